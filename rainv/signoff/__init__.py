@@ -1,0 +1,1 @@
+"""Sign-off: KLayout and Magic DRC, Magic extraction with Netgen LVS, parasitic extraction."""

@@ -1,0 +1,68 @@
+"""`rainv signoff inv6`: the clean cell passes every step; each planted fault is caught by the
+check named for it."""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from rainv import spec as specmod
+from rainv.cli import main
+
+from .helpers import ROOT
+
+pytestmark = pytest.mark.nokit
+
+
+def signoff(tmp_path_factory, fault=None) -> tuple[int, dict]:
+    out = tmp_path_factory.mktemp("signoff") / "signoff.json"
+    args = ["signoff", "inv6", "--json", str(out)] + (["--fault", fault] if fault else [])
+    rc = main(args)
+    return rc, json.loads(out.read_text())
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    return signoff(tmp_path_factory)
+
+
+def test_clean_signoff_passes(clean):
+    rc, summary = clean
+    assert rc == 0, summary["failed"]
+    assert summary["ok"] and summary["failed"] == []
+    steps = summary["steps"]
+    assert steps["drc"]["klayout"]["count"] == 0
+    assert steps["drc"]["magic"]["count"] == 0
+    assert steps["lvs"]["ok"] and steps["lvs"]["reasons"] == []
+
+
+def test_post_layout_figures(clean):
+    _, summary = clean
+    pex = summary["steps"]["pex"]
+    para = pex["parasitics"]
+    assert para["c"] > 0 and para["c_fF"] > 1.0, para      # parasitics were extracted
+    (post,) = pex["results"]
+    assert post["view"] == "pex"
+    # GMD against (gmN + gmP)/2 of the extracted devices' operating point
+    assert post["gmd_uS"] == pytest.approx(post["gmd_op_uS"], rel=0.05)
+    spec = specmod.load(ROOT / "spec" / "gm100u.toml")
+    for row in spec.rows:
+        if row.key in post and row.kind == "binding":
+            assert specmod.check(row, post[row.key]), (row.key, post[row.key])
+    assert summary["steps"]["spec"]["ok"], summary["steps"]["spec"]["problems"]
+
+
+def test_short_outp_vdd_fails_lvs(tmp_path_factory):
+    rc, summary = signoff(tmp_path_factory, "short_outp_vdd")
+    assert rc == 1
+    assert "lvs" in summary["failed"]
+    assert summary["steps"]["lvs"]["reasons"]
+
+
+def test_nwell_spacing_fails_drc(tmp_path_factory):
+    rc, summary = signoff(tmp_path_factory, "nwell_spacing")
+    assert rc == 1
+    assert "drc" in summary["failed"]
+    magic = summary["steps"]["drc"]["magic"]
+    assert magic["count"] > 0
+    assert any("diff/tap.9" in m for m in magic["messages"]), magic["messages"]
