@@ -53,6 +53,7 @@ def run_tool(args: list[str], cwd: Path, log: str, what: str, timeout: int | Non
     from .pdk import need_tool
 
     need_tool(args[0])
+    Path(cwd).mkdir(parents=True, exist_ok=True)
     log_path = Path(cwd) / log
     with open(log_path, "w") as out:
         proc = subprocess.run(args, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,

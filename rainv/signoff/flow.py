@@ -51,11 +51,11 @@ def _lvs(cell, gds: Path, folder: Path) -> dict:
     return {"ok": ok, "reasons": list(reasons)}
 
 
-def _pex(cell, gds: Path, folder: Path, spec, jobs: int) -> dict:
-    netlist = pex.extract(gds, cell.NAME, folder / "extract")
+def _pex(cell, gds: Path, folder: Path, spec) -> dict:
+    netlist = pex.extract(gds, cell.NAME, folder)
     cond = spec.conditions
     args = ([cond["corner"]], [float(cond["temp_C"])], [float(cond["vdd_V"])], cond)
-    pex_rows = gm.run(cell, netlist, "pex", *args, folder / "bench_pex", jobs=1)
+    pex_rows = gm.run(cell, netlist, "pex", *args, folder.parent / "bench_pex", jobs=1)
     return {"ok": True, "netlist": str(netlist), "parasitics": pex.parasitics(netlist),
             "results": pex_rows}
 
@@ -99,7 +99,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int = 2,
             "drc_klayout": (_drc_klayout, gds, cell.NAME, base / "drc_klayout"),
             "drc_magic": (_drc_magic, gds, cell.NAME, base / "drc_magic"),
             "lvs": (_lvs, cell, gds, base / "lvs"),
-            "pex": (_pex, cell, gds, base / "pex", spec, jobs),
+            "pex": (_pex, cell, gds, base / "pex", spec),
             "bench_sch": (lambda c, f, s: {"ok": True, "results": _bench_sch(c, f, s)},
                           cell, base / "bench_sch", spec),
         }

@@ -1,0 +1,475 @@
+"""Layout of inv6: a row of identical inverters, drawn from rainv.cells.inv6's INVERTERS and SIZING.
+
+Floor plan, bottom to top (every spacing below is derived from rainv.pdk.rules):
+
+    vss met1 rail over a p+ substrate tap row (psdm)
+    far gate contacts of the nfets (one poly bar with a row of licons a column)
+    nfets (nsdm), one column an inverter, source left of the gate, drain right
+    channel: horizontal met2 tracks, one a signal net (TRACK_ORDER), gate and drain contacts
+    pfets (psdm, in the nwell), same columns, gates shared with the nfets below
+    far gate contacts of the pfets (in nsdm, licon.9 away from the pfet psdm)
+    vdd met1 rail over an n+ well tap row (nsdm, in the nwell)
+
+Each column: the nfet and pfet share one gate. In the channel the gate widens into a poly plate
+under a column of licons and an li1 strip, centred between the drain lines around it; one
+mcon/met1/via1 stack lands it on its input track (met1 kept that small: a met1 pad beside a drain
+line couples the input into the output). Each gate is also contacted at its far end (below the
+nfet, above the pfet): a poly bar with a row of licons, an mcon/via1/via2 stack, and one met3
+strap a column joins both far ends and lands on the input track with a via2 (met2 tracks run
+along x, met3 straps along y, so they cross freely). The gate finger is thus fed from both ends.
+
+Every S/D contact column carries mcons and a met1 strap: the sources' straps run straight into
+their met1 rail, the two drains of a column are one met1 line through the channel with a via1 on
+the output track. Both tap rows run the full width of the cell, so every diffusion lies well
+within the latch-up distance of a tap of its own well.
+
+Planted faults (applied only to the layout being built, see FAULTS) let the sign-off flow prove
+that it catches what it should.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import pdk
+from ..cells import inv6 as schematic
+from ..errors import RainvError
+from ..pdk import layers as L
+from ..pdk import rules as R
+from . import prims
+from .prims import nm
+
+NAME = schematic.NAME
+
+#: Signal tracks in the channel, bottom to top. Each input track runs beside the output that its
+#: own inverters do NOT drive (inm beside outm, inp beside outp), and a sits between the two
+#: inputs. That side-by-side coupling feeds each output the opposite input's signal and so
+#: offsets part of the gate-drain capacitance of I2/I6 (inm -> outp, inp -> outm) that sets the
+#: phase of GMD (capacitive neutralisation: extracted f1deg about 130 MHz with the order
+#: inp inm a outm outp, 145 MHz with this one, the schematic 138). outp is the top one, next to
+#: the pfets, so that the short_outp_vdd fault reaches the vdd rail without crossing a track.
+TRACK_ORDER = ("outm", "inm", "a", "inp", "outp")
+
+#: Width of the vdd/vss met1 rails (um): a design choice, well above met1.1.
+RAIL_WIDTH = 0.48
+
+#: Length (um) of a pin shape along its track or rail, at the left end of the cell.
+PIN_LENGTH = 0.5
+
+#: Planted faults: name -> what it does.
+FAULTS = {
+    "short_outp_vdd": "a met2 strip with a via1 shorts the outp track to the vdd rail (DRC clean)",
+    "nwell_spacing": "an n+ diffusion closer to the nwell than difftap.9 allows",
+}
+
+#: Distance (um) of the nwell_spacing fault's n+ diffusion from the nwell: below difftap.9 (0.34).
+FAULT_NWELL_SPACE = 0.25
+
+#: Side (um) of that fault's square diffusion: one implant width, so its nsdm clears nsd.1.
+FAULT_DIFF_SIDE = R.IMPLANT_WIDTH
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Coordinates (nm) that the faults and tests need after drawing."""
+
+    x0: int               # left edge of the drawn cell (taps and rails run x0..x1)
+    x1: int
+    track_x0: int         # met2 tracks run track_x0..track_x1
+    track_x1: int
+    track_y: dict         # net -> y centre of its met2 track
+    y_vss: int            # rail centres
+    y_vdd: int
+    pdiff_y0: int         # pfet diffusion span
+    pdiff_y1: int
+    nwell: db.Box
+    strap_x: tuple        # x centre of each column's met3 strap (and far-end via stacks)
+    far_m2_width: int     # width of the met2 pads of the far-end via stacks
+
+
+def _check_sizing(sizing) -> None:
+    """Refuse sizes that are not positive multiples of the manufacturing grid."""
+    for name in ("wn", "ln", "wp", "lp"):
+        value = getattr(sizing, name)
+        if value <= 0 or nm(value) % prims.GRID:
+            raise RainvError(f"sizing {name}={value} um is not a positive multiple of {R.GRID} um")
+
+
+def inv6(sizing=None, fault: str | None = None) -> db.Layout:
+    """Build the inv6 layout: top cell "inv6", ports inp inm outp outm vdd vss.
+
+    Args:
+        sizing: a rainv.cells.inv6.Sizing (um); the cell's SIZING when None.
+        fault: None, or a planted fault from FAULTS for sign-off tests.
+
+    Returns the klayout.db.Layout (dbu 1 nm). Raises RainvError for an unknown fault or a sizing
+    that cannot be drawn.
+    """
+    if fault is not None and fault not in FAULTS:
+        raise RainvError(f"unknown fault '{fault}': choose from {', '.join(FAULTS)}")
+    sizing = schematic.SIZING if sizing is None else sizing
+    _check_sizing(sizing)
+    layout = db.Layout()
+    layout.dbu = prims.DBU
+    cell = layout.create_cell(NAME)
+    plan = _draw(cell, sizing)
+    if fault == "short_outp_vdd":
+        _fault_short_outp_vdd(cell, plan)
+    elif fault == "nwell_spacing":
+        _fault_nwell_spacing(cell, plan)
+    return layout
+
+
+@dataclass(frozen=True)
+class _Geo:
+    """Sizes (nm) and the offsets shared by every column.
+
+    x offsets are taken from a column's gate right edge (both gates are right-aligned there),
+    y values are absolute.
+    """
+
+    pitch: int            # column pitch
+    lmax: int             # the longer gate
+    src_w: int            # met1 strap over a source column
+    drn_w: int            # met1 drain line (holds the output via1)
+    far_l: int            # far-end met1 pad, between the two source straps around it
+    far_r: int
+    far_c: int            # far-end via stack and met3 strap centre
+    far_h: int            # far-end met1 pad height
+    span: int             # length of the row of licons on a far-end poly bar
+    bar: dict             # "n"/"p" -> (left, right) of the far-end poly bar
+    chan_l: int           # channel gate contact (li1 pad), centred between two drain lines
+    chan_r: int
+    licon_gap: int        # poly licon edge to the diffusion edge
+    licon_gap_p: int      # the same beside the pfets (licon.9 to their psdm)
+    y_vss: int            # vss rail and p-tap row centre
+    yc_fn: int            # nfets' far-end contact row centre
+    yn0: int              # nfet diffusion
+    yn1: int
+    y_pad0: int           # channel span open to gate met1 (met1.2 from the S/D straps)
+    y_pad1: int
+    track_y: dict         # net -> met2 track centre
+    yp0: int              # pfet diffusion
+    yp1: int
+    yc_fp: int            # pfets' far-end contact row centre
+    y_vdd: int            # vdd rail and n-tap row centre
+
+
+def _pitch(sizing, src_w: int, drn_w: int, pad_min: int) -> int:
+    """Column pitch (nm): the largest of the spacings that two neighbouring columns need."""
+    sd, ln, lp = nm(pdk.SD_EXT), nm(sizing.ln), nm(sizing.lp)
+    lmax, gtc, m1s = max(ln, lp), prims.GATE_TO_CUT, nm(R.MET1_SPACE)
+    return prims.snap_up(max(
+        2 * sd + lmax + nm(R.DIFFTAP_SPACE),                       # difftap.3 between columns
+        lmax + nm(R.POLY_SPACE),                                   # poly.2
+        lmax + 2 * gtc + prims.LICON + nm(R.LI_SPACE),    # li.3: source li vs last drain li
+        lmax + 2 * gtc + (src_w + drn_w) // 2 + m1s,      # met1.2: source strap vs drain line
+        drn_w + 2 * m1s + pad_min,                        # channel gate pad between drain lines
+        src_w + 2 * m1s + abs(ln - lp) + pad_min,         # far gate pad between source straps
+        prims.met3_strap_width() + nm(R.MET3_SPACE),               # met3.2 between straps
+    ))
+
+
+def _far_licon_span(pitch: int) -> int:
+    """Length (nm) of the row of licons on a far-end poly bar: as many as fit in a pitch."""
+    room = pitch - max(nm(R.LI_SPACE) + 2 * nm(R.LI_ENC_LICON_ONE),          # li.3, li.5
+                       nm(R.POLY_SPACE) + 2 * nm(R.LICON_POLY_ENC_ONE))      # poly.2, licon.8a
+    step = prims.LICON + nm(R.LICON_SPACE)
+    count = (room + nm(R.LICON_SPACE)) // step
+    if count < 1:
+        raise RainvError("no far-end gate contact fits in the column pitch")
+    return count * step - nm(R.LICON_SPACE)
+
+
+def _geometry(sizing) -> _Geo:
+    """Every size and offset of the floor plan, derived from the sizing and the rules."""
+    sd = nm(pdk.SD_EXT)
+    ln, lp, wn, wp = nm(sizing.ln), nm(sizing.lp), nm(sizing.wn), nm(sizing.wp)
+    lic, half_lic = prims.LICON, prims.LICON // 2
+    rail_w = nm(RAIL_WIDTH)
+    m1s, gtc = nm(R.MET1_SPACE), prims.GATE_TO_CUT
+    imp, cap = nm(R.IMPLANT_ENC_DIFF), nm(R.POLY_ENDCAP)
+    enc_m1 = nm(R.MET1_ENC_MCON_ONE)
+
+    # --- columns (x) ---
+    src_w = prims.MCON + 2 * nm(R.MET1_ENC_MCON)              # met1.4 around the mcons
+    drn_w = prims.met1_pad_size(via=True)[0]
+    pad_min = max(prims.MCON + 2 * enc_m1, prims.VIA + 2 * nm(R.MET1_ENC_VIA_ONE),
+                  lic + 2 * nm(R.LI_ENC_LICON_ONE))            # narrowest gate contact pad
+    pitch = _pitch(sizing, src_w, drn_w, pad_min)
+    if min(ln, lp) + 2 * gtc < (src_w + drn_w) // 2 + m1s:
+        raise RainvError("gate too short to keep a source strap met1.2 away from its drain line")
+    sx = (-ln - gtc, -lp - gtc)                                # source contact columns
+    far_l = max(sx) + src_w // 2 + m1s
+    far_r = min(sx) + pitch - src_w // 2 - m1s
+    far_c = prims.snap_down((far_l + far_r) // 2)
+    far_h = prims.grow_for_area(far_r - far_l, max(prims.MCON + 2 * nm(R.MET1_ENC_MCON),
+                                                   prims.VIA + 2 * nm(R.MET1_ENC_VIA)), R.MET1_AREA)
+    far_h = prims.snap_up(far_h // 2) * 2                      # centred on a grid point
+    span = _far_licon_span(pitch)
+    bar_half = span // 2 + nm(R.LICON_POLY_ENC_ONE)            # licon.8a along the bar
+    bar = {k: (min(-length, far_c - bar_half), max(0, far_c + bar_half))
+           for k, length in (("n", ln), ("p", lp))}
+    if any(pitch - (hi - lo) < nm(R.POLY_SPACE) for lo, hi in bar.values()):
+        raise RainvError("far-end poly bars of neighbouring columns closer than poly.2")
+
+    # --- rows (y) ---
+    tap_half = prims.TAP_HEIGHT // 2
+    # Far contact row centre above its tap row's centre.
+    far_off = prims.snap_up(max(
+        tap_half + imp + nm(R.POLY_LICON_PSDM_SPACE) + half_lic,             # licon.9 (tap psdm)
+        tap_half + nm(R.POLY_TAP_SPACE) + nm(R.LICON_POLY_ENC) + half_lic,   # poly.5
+        rail_w // 2 + m1s + far_h // 2,                                      # met1.2 vs the rail
+        prims.TAP_LI_HALF + nm(R.LI_SPACE) + half_lic,                       # li.3 vs the tap li1
+        lic + nm(R.DIFF_LICON_NPC_SPACE) + nm(R.NPC_ENC_POLY_LICON),         # licon.13 (tap licon)
+    ))
+    # Poly licon edge to the diffusion edge (far end and channel alike).
+    licon_gap = max(nm(R.POLY_LICON_DIFF_SPACE),                                    # licon.14
+                    nm(R.LI_SPACE) + prims.SD_LI_OVERSHOOT,                         # li.3 vs S/D li
+                    nm(R.LICON_POLY_ENC) + nm(R.POLY_DIFF_SPACE),                   # poly.4
+                    nm(R.NPC_ENC_POLY_LICON) + nm(R.DIFF_LICON_NPC_SPACE)
+                    - nm(R.LICON_DIFF_ENC_ONE),                                     # licon.13
+                    cap + nm(R.LICON_POLY_ENC))                # inside a plate beyond the end cap
+    licon_gap_p = max(licon_gap, nm(R.POLY_LICON_PSDM_SPACE) + imp)  # licon.9 (Magic: psd.5a)
+    y_vss = rail_w // 2
+    yc_fn = y_vss + far_off
+    yn0 = max(yc_fn + half_lic + licon_gap, y_vss + tap_half + nm(R.DIFFTAP_SPACE))
+    yn1 = yn0 + wn
+    # Channel: the gate contacts' met1 pads (one on each input track) keep met1.2 from the S/D
+    # straps, which may reach SD_LI_OVERSHOOT + met1.5 past their diffusion.
+    strap_over = prims.SD_LI_OVERSHOOT + enc_m1
+    pad_to_track = prims.met1_pad_size(via=True)[1] // 2
+    track_pitch = prims.met2_track_width() + nm(R.MET2_SPACE)
+    y_pad0 = yn1 + strap_over + m1s
+    track_y = {net: prims.snap_up(y_pad0 + pad_to_track) + k * track_pitch
+               for k, net in enumerate(TRACK_ORDER)}
+    y_pad1 = track_y[TRACK_ORDER[-1]] + pad_to_track
+    yp0 = y_pad1 + m1s + strap_over
+    yp1 = yp0 + wp
+    yc_fp = yp1 + licon_gap_p + half_lic
+    y_vdd = max(yc_fp + far_off, yp1 + tap_half + nm(R.DIFFTAP_SPACE))
+
+    lu = nm(R.LU_TAP_DISTANCE)
+    if yn1 - y_vss > lu or y_vdd - yp0 > lu:
+        raise RainvError(f"a device wider than the latch-up distance {R.LU_TAP_DISTANCE} um "
+                         "needs taps on both sides: not drawn by this generator")
+    # Channel contact: one licon wide, centred between the drain lines around it, as far from
+    # them as it can be (its coupling to the drains feeds the inputs into the outputs).
+    chan_c = prims.snap_down(gtc - pitch // 2)
+    chan_half = prims.snap_up(pad_min // 2)
+    return _Geo(pitch, max(ln, lp), src_w, drn_w, far_l, far_r, far_c, far_h, span, bar,
+                chan_c - chan_half, chan_c + chan_half, licon_gap, licon_gap_p,
+                y_vss, yc_fn, yn0, yn1, y_pad0, y_pad1, track_y, yp0, yp1, yc_fp, y_vdd)
+
+
+def _poly_licons(cell: db.Cell, li: db.Box) -> db.Box:
+    """An li1 pad `li` with as many poly licons under it as fit (li.5 along x, none along y).
+
+    Returns the licons' bounding box; the caller draws the poly and the npc."""
+    enc = nm(R.LI_ENC_LICON_ONE)
+    area = db.Box(li.left + enc, li.bottom, li.right - enc, li.top)
+    cuts = prims.cut_grid(cell, L.LICON, area, prims.LICON, nm(R.LICON_SPACE))
+    prims.rect(cell, L.LI, li.left, li.bottom, li.right, li.top)
+    return cuts
+
+
+def _pad_mcons(cell: db.Cell, pad: db.Box, li: db.Box) -> None:
+    """mcons filling the overlap of a met1 pad (met1.5 along x, met1.4 along y) and its li1."""
+    enc1, enc = nm(R.MET1_ENC_MCON_ONE), nm(R.MET1_ENC_MCON)
+    inner = db.Box(max(pad.left + enc1, li.left), max(pad.bottom + enc, li.bottom),
+                   min(pad.right - enc1, li.right), min(pad.top - enc, li.top))
+    prims.cut_grid(cell, L.MCON, inner, prims.MCON, nm(R.MCON_SPACE))
+
+
+def _far_contact(cell: db.Cell, geo: _Geo, gx1: int, kind: str,
+                 gate: db.Box) -> tuple[db.Box, db.Box]:
+    """The far-end contact of one gate (below the nfet, above the pfet): poly bar and stub,
+    a row of licons, li1, mcons, a met1 pad, and a via1/met2/via2 stack for the met3 strap.
+
+    Returns (the licons' bounding box, the met1 pad)."""
+    xc, yc = gx1 + geo.far_c, geo.yc_fn if kind == "n" else geo.yc_fp
+    half_lic, li_enc = prims.LICON // 2, nm(R.LI_ENC_LICON_ONE)
+    li = db.Box(xc - geo.span // 2 - li_enc, yc - half_lic, xc + geo.span // 2 + li_enc,
+                yc + half_lic)
+    cuts = _poly_licons(cell, li)
+    pe = nm(R.LICON_POLY_ENC)
+    lo, hi = geo.bar[kind]
+    prims.rect(cell, L.POLY, gx1 + lo, cuts.bottom - pe, gx1 + hi, cuts.top + pe)
+    if kind == "n":                                            # gate stub to the bar
+        prims.rect(cell, L.POLY, gate.left, cuts.bottom - pe, gate.right, gate.bottom)
+    else:
+        prims.rect(cell, L.POLY, gate.left, gate.top, gate.right, cuts.top + pe)
+    pad = prims.rect(cell, L.MET1, gx1 + geo.far_l, yc - geo.far_h // 2,
+                     gx1 + geo.far_r, yc + geo.far_h // 2)
+    _pad_mcons(cell, pad, li)
+    m2_w, m2_h = prims.met2_via12_pad_size()
+    prims.centred(cell, L.VIA, xc, yc, prims.VIA, prims.VIA)
+    prims.centred(cell, L.MET2, xc, yc, m2_w, m2_h)
+    prims.centred(cell, L.VIA2, xc, yc, prims.VIA2, prims.VIA2)
+    return cuts, pad
+
+
+def _channel_contact(cell: db.Cell, geo: _Geo, gx1: int, gate_l: int,
+                     y_in: int) -> tuple[db.Box, int]:
+    """The channel contact of one gate: a poly plate joining both gates (the shorter one of
+    length gate_l) under a column of licons and an li1 strip running the channel's height, with
+    one mcon/met1/via1 stack onto the input track at y_in. The met1 is no bigger than the via1
+    needs: a met1 pad beside the drain lines couples the input into the output.
+
+    Returns (the licons' bounding box, the via1 x centre)."""
+    cl, cr = gx1 + geo.chan_l, gx1 + geo.chan_r
+    cap = nm(R.POLY_ENDCAP)
+    cuts = _poly_licons(cell, db.Box(cl, geo.yn1 + geo.licon_gap, cr, geo.yp0 - geo.licon_gap_p))
+    # The plate reaches over both gates by at least poly.1a.
+    prims.rect(cell, L.POLY, min(cl, gx1 - geo.lmax), geo.yn1 + cap,
+               max(cr, gx1 - gate_l + nm(R.POLY_WIDTH)), geo.yp0 - cap)
+    xc = prims.snap_down((cl + cr) // 2)
+    prims.via_stack(cell, xc, y_in)
+    return cuts, xc
+
+
+def _column(cell: db.Cell, geo: _Geo, sizing, gx1: int, inv) -> dict:
+    """One inverter whose gates' right edge is at gx1: devices, gate contacts at both ends of
+    the gate, met3 strap, source straps into the rails and the drain line.
+
+    Returns {"n"/"chan"/"p": licons' bounding box, "vias_x": [...], "strap_x": x}."""
+    nfet = prims.mos(cell, "n", sizing.wn, sizing.ln, gx1, geo.yn0, pdk.SD_EXT)
+    pfet = prims.mos(cell, "p", sizing.wp, sizing.lp, gx1, geo.yp0, pdk.SD_EXT)
+    y_in, y_out = geo.track_y[inv.inp], geo.track_y[inv.out]
+    m1s, enc_m1 = nm(R.MET1_SPACE), nm(R.MET1_ENC_MCON_ONE)
+
+    # Both far ends, joined by one met3 strap that lands on the input track with a via2.
+    n_cuts, n_pad = _far_contact(cell, geo, gx1, "n", nfet.gate)
+    p_cuts, p_pad = _far_contact(cell, geo, gx1, "p", pfet.gate)
+    xc, half = gx1 + geo.far_c, prims.met3_strap_width() // 2
+    prims.rect(cell, L.MET3, xc - half, geo.yc_fn - half, xc + half, geo.yc_fp + half)
+    prims.centred(cell, L.VIA2, xc, y_in, prims.VIA2, prims.VIA2)
+    chan_cuts, via_x = _channel_contact(cell, geo, gx1, min(nm(sizing.ln), nm(sizing.lp)), y_in)
+
+    # Sources: met1 straps straight into the rails.
+    s_n = prims.sd_strap(cell, nfet.source_li, nfet.source_li.bottom, nfet.source_li.top, geo.src_w)
+    prims.rect(cell, L.MET1, s_n.left, geo.y_vss, s_n.right, s_n.top)
+    s_p = prims.sd_strap(cell, pfet.source_li, pfet.source_li.bottom, pfet.source_li.top, geo.src_w)
+    prims.rect(cell, L.MET1, s_p.left, s_p.bottom, s_p.right, geo.y_vdd)
+    # Drains: one met1 line from the nfet's to the pfet's, met1.2 clear of the far-end pads.
+    d_n = prims.sd_strap(cell, nfet.drain_li, n_pad.top + m1s + enc_m1, nfet.drain_li.top,
+                         geo.drn_w)
+    d_p = prims.sd_strap(cell, pfet.drain_li, pfet.drain_li.bottom, p_pad.bottom - m1s - enc_m1,
+                         geo.drn_w)
+    prims.rect(cell, L.MET1, d_n.left, d_n.bottom, d_n.right, d_p.top)
+    prims.centred(cell, L.VIA, nfet.drain_x, y_out, prims.VIA, prims.VIA)
+    return {"n": n_cuts, "chan": chan_cuts, "p": p_cuts,
+            "vias_x": [via_x, nfet.drain_x], "strap_x": xc}
+
+
+def _draw(cell: db.Cell, sizing) -> Plan:
+    """Draw the clean cell into `cell` and return the coordinates the faults need."""
+    geo = _geometry(sizing)
+    sd, imp = nm(pdk.SD_EXT), nm(R.IMPLANT_ENC_DIFF)
+    columns = [_column(cell, geo, sizing, sd + geo.lmax + i * geo.pitch, inv)
+               for i, inv in enumerate(schematic.INVERTERS)]
+
+    # npc strips over each row of poly licons (licon.15; one strip a row, so no npc.2).
+    npc = nm(R.NPC_ENC_POLY_LICON)
+    for row in ("n", "chan", "p"):
+        boxes = [col[row] for col in columns]
+        prims.rect(cell, L.NPC, min(b.left for b in boxes) - npc,
+                   min(b.bottom for b in boxes) - npc, max(b.right for b in boxes) + npc,
+                   max(b.top for b in boxes) + npc)
+
+    # --- wells, implants, taps over the whole drawn width ---
+    drawn = cell.bbox()
+    x0, x1 = drawn.left, drawn.right
+    rail_w, tap_half = nm(RAIL_WIDTH), prims.TAP_HEIGHT // 2
+    nw_lo = geo.yn1 + nm(R.NDIFF_NWELL_SPACE)                     # difftap.9
+    nw_hi = geo.yp0 - nm(R.NWELL_ENC_PDIFF)                       # difftap.8
+    if nw_lo > nw_hi:
+        raise RainvError("channel too short to place the nwell edge between the devices")
+    nw_y0 = prims.snap_down((nw_lo + nw_hi) // 2)
+    nw_enc = max(nm(R.NWELL_ENC_PDIFF), nm(R.NWELL_ENC_NTAP))
+    nwell = prims.rect(cell, L.NWELL, x0 - nw_enc, nw_y0, x1 + nw_enc,
+                       geo.y_vdd + tap_half + nm(R.NWELL_ENC_NTAP))
+    ptap = prims.tap_row(cell, "p", x0, x1, geo.y_vss, rail_w)
+    ntap = prims.tap_row(cell, "n", x0, x1, geo.y_vdd, rail_w)
+    # Device implants abut the tap implants (no gap, no overlap). The pfets' psdm stops at
+    # psd.5a past their diffusion; the n-tap's nsdm reaches down to it over the far contacts.
+    prims.rect(cell, L.NSDM, x0 - imp, ptap.implant.top, x1 + imp, geo.yn1 + imp)
+    prims.rect(cell, L.PSDM, x0 - imp, geo.yp0 - imp, x1 + imp, geo.yp1 + imp)
+    prims.rect(cell, L.NSDM, x0 - imp, geo.yp1 + imp, x1 + imp, ntap.implant.bottom)
+
+    # --- met2 tracks and pins ---
+    track_w = prims.met2_track_width()
+    strap_x = [col["strap_x"] for col in columns]
+    via_xs = [x for col in columns for x in col["vias_x"]] + strap_x
+    run_out = max(prims.VIA // 2 + nm(R.MET2_ENC_VIA_ONE),           # met2.5 past the end vias
+                  prims.VIA2 // 2 + nm(R.MET2_ENC_VIA2_ONE))          # via2.5
+    tx0 = min(x0, min(via_xs) - run_out)
+    tx1 = max(x1, max(via_xs) + run_out)
+    pin_len = nm(PIN_LENGTH)
+    ports = {}
+    for net, y in geo.track_y.items():
+        track = prims.rect(cell, L.MET2, tx0, y - track_w // 2, tx1, y + track_w // 2)
+        ports[net] = (L.MET2, db.Box(tx0, track.bottom, tx0 + pin_len, track.top))
+    ports["vdd"] = (L.MET1, db.Box(x0, ntap.rail.bottom, x0 + pin_len, ntap.rail.top))
+    ports["vss"] = (L.MET1, db.Box(x0, ptap.rail.bottom, x0 + pin_len, ptap.rail.top))
+    # Pins in the schematic's port order: Magic numbers ports in the order it reads them.
+    for name in schematic.PORTS:
+        metal, box = ports[name]
+        prims.pin(cell, metal, box, name)
+    for net in TRACK_ORDER:
+        if net not in schematic.PORTS:              # internal net: a name, no port
+            centre = ports[net][1].center()
+            prims.label(cell, L.MET2, centre.x, centre.y, net)
+
+    return Plan(x0, x1, tx0, tx1, geo.track_y, geo.y_vss, geo.y_vdd, geo.yp0, geo.yp1, nwell,
+                tuple(strap_x), prims.met2_via12_pad_size()[0])
+
+
+def _fault_short_outp_vdd(cell: db.Cell, plan: Plan) -> None:
+    """A met2 strip from the outp track up to the vdd rail, landed on it with a via1.
+
+    It runs halfway between the last two columns' met3 straps, clear of their far-end met2 pads.
+    """
+    if TRACK_ORDER[-1] != "outp":
+        raise RainvError("short_outp_vdd expects outp to be the top track")
+    half_via = prims.VIA // 2
+    x = prims.snap_down((plan.strap_x[-2] + plan.strap_x[-1]) // 2)
+    width = prims.met2_track_width()
+    if (plan.strap_x[-1] - x) - (plan.far_m2_width + width) // 2 < nm(R.MET2_SPACE):
+        raise RainvError("no room for the short_outp_vdd strip between the far-end met2 pads")
+    y0 = plan.track_y["outp"] - width // 2
+    y1 = plan.y_vdd + half_via + nm(R.MET2_ENC_VIA_ONE)
+    prims.rect(cell, L.MET2, x - width // 2, y0, x + width // 2, y1)
+    prims.centred(cell, L.VIA, x, plan.y_vdd, prims.VIA, prims.VIA)
+
+
+def _fault_nwell_spacing(cell: db.Cell, plan: Plan) -> None:
+    """An n+ diffusion (with nsdm) FAULT_NWELL_SPACE right of the nwell, beside the pfets."""
+    side = nm(FAULT_DIFF_SIDE)
+    xa = plan.nwell.right + nm(FAULT_NWELL_SPACE)
+    yc = prims.snap_down((plan.pdiff_y0 + plan.pdiff_y1) // 2)
+    diff = prims.rect(cell, L.DIFF, xa, yc - side // 2, xa + side, yc + side // 2)
+    imp = nm(R.IMPLANT_ENC_DIFF)
+    prims.rect(cell, L.NSDM, diff.left - imp, diff.bottom - imp, diff.right + imp, diff.top + imp)
+
+
+def write_gds(path: str | Path, fault: str | None = None, sizing=None) -> Path:
+    """Write the inv6 layout (optionally with a planted fault) to the GDS file `path`.
+
+    The file appears complete or not at all (written beside it, then renamed).
+    """
+    path = Path(path)
+    layout = inv6(sizing=sizing, fault=fault)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.part")
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    try:
+        layout.write(str(tmp), options)
+        tmp.replace(path)
+    except BaseException:
+        tmp.unlink(missing_ok=True)
+        raise
+    return path
