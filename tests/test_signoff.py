@@ -66,3 +66,19 @@ def test_nwell_spacing_fails_drc(tmp_path_factory):
     magic = summary["steps"]["drc"]["magic"]
     assert magic["count"] > 0
     assert any("diff/tap.9" in m for m in magic["messages"]), magic["messages"]
+
+
+def test_bench_view_pex_after_signoff(clean, tmp_path):
+    """`rainv bench inv6 --view pex` benches the extracted netlist of the last clean sign-off."""
+    out = tmp_path / "pex.json"
+    assert main(["bench", "inv6", "--view", "pex", "--json", str(out)]) == 0
+    (row,) = json.loads(out.read_text())
+    (signed,) = clean[1]["steps"]["pex"]["results"]
+    assert row["view"] == "pex"
+    assert row["gmd_uS"] == pytest.approx(signed["gmd_uS"], rel=1e-6)
+
+
+def test_bench_view_pex_without_signoff_is_an_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("RAINV_BUILD", str(tmp_path / "empty"))
+    assert main(["bench", "inv6", "--view", "pex"]) == 2
+    assert "run `rainv signoff inv6` first" in capsys.readouterr().err

@@ -17,6 +17,7 @@ from pathlib import Path
 from .. import pdk
 from ..errors import RainvError
 from ..runs import run_tool, write_atomic
+from .magic import load_script
 
 #: Sign-off limit on DRC violations.
 DRC_LIMIT = 0
@@ -106,14 +107,7 @@ def klayout_drc(gds: str | Path, top: str, rundir: str | Path) -> tuple[int, Pat
 
 def magic_drc_script(gds: Path, top: str) -> str:
     """The Tcl script Magic runs: read, full-deck check, count and messages between tags."""
-    return f"""\
-gds read {{{gds}}}
-if {{[cellname list exists {top}] == 0}} {{
-    puts "RAINV_DRC_ERROR no cell {top} in the GDS"
-    quit -noprompt
-}}
-load {top}
-select top cell
+    return load_script(gds, top, "RAINV_DRC_ERROR") + f"""\
 drc style drc(full)
 drc check
 drc catchup

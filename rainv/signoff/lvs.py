@@ -13,6 +13,7 @@ from pathlib import Path
 from .. import pdk
 from ..errors import RainvError
 from ..runs import run_tool, write_atomic
+from .magic import load_script
 
 NO_PIN = "(no matching pin)"
 
@@ -99,14 +100,7 @@ def judge(report, top: str | None = None) -> tuple[bool, list[str]]:
 
 def extract_script(gds: Path, top: str, out: str) -> str:
     """Magic Tcl script: read the GDS, extract `top` for LVS and write the SPICE netlist `out`."""
-    return f"""\
-gds read {{{gds}}}
-if {{[cellname list exists {top}] == 0}} {{
-    puts "RAINV_EXTRACT_ERROR no cell {top} in the GDS"
-    quit -noprompt
-}}
-load {top}
-select top cell
+    return load_script(gds, top, "RAINV_EXTRACT_ERROR") + f"""\
 extract do local
 extract all
 ext2spice lvs

@@ -10,11 +10,9 @@ from pathlib import Path
 from .. import pdk
 from ..errors import RainvError
 from ..runs import build_root, run_tool
+from .magic import load_script
 
 TCL = """\
-gds read {gds}
-load {top}
-select top cell
 extract do local
 extract do capacitance
 extract do coupling
@@ -46,9 +44,14 @@ def extract(gds: Path, top: str, rundir: Path) -> Path:
     """Extract R and C of `top` from `gds` in `rundir`; returns the netlist path."""
     rundir.mkdir(parents=True, exist_ok=True)
     out = f"{top}.pex.spice"
-    (rundir / "pex.tcl").write_text(TCL.format(gds=Path(gds).resolve(), top=top, out=out))
+    script = load_script(Path(gds).resolve(), top, "RAINV_PEX_ERROR") + TCL.format(out=out)
+    (rundir / "pex.tcl").write_text(script)
     run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), "pex.tcl"],
              cwd=rundir, log="magic_pex.log", what="Magic extraction")
+    log = (rundir / "magic_pex.log").read_text(errors="replace")
+    for line in log.splitlines():
+        if line.startswith("RAINV_PEX_ERROR"):
+            raise RainvError(f"Magic extraction: {line.split(' ', 1)[-1]}")
     path = rundir / out
     if not path.is_file() or f".subckt {top}" not in path.read_text().lower():
         raise RainvError(f"Magic extraction wrote no subckt {top}, see {rundir / 'magic_pex.log'}")

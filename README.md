@@ -49,6 +49,13 @@ The hand sizing (Wn/Ln = 3.4/0.40, Wp/Lp = 4.5/0.35, one finger each) and why ar
 
 Ports, in order: `inp inm outp outm vdd vss`.
 
+The layout (`rainv/layout/inv6.py`, drawn with klayout.db from rainv's own shapes, rule values
+with their rule ids in `rainv/pdk/rules.py`) is a row of eight columns, nfets over a p-tap/vss
+rail, pfets under an n-tap/vdd rail, five met2 signal tracks between them. Every gate is
+contacted at both ends (a met3 strap a column brings the far end back to its track), every
+source/drain column has a met1 strap, and each input track runs beside the output its own
+inverters do not drive, which offsets part of the gate-drain capacitance that sets GMD's phase.
+
 ## The bench
 
 Current mode at the spec's conditions: both outputs held by 0 V sources at the cell's own
