@@ -185,7 +185,6 @@ def _far_licon_span(pitch: int) -> int:
 
 def _geometry(sizing) -> _Geo:
     """Every size and offset of the floor plan, derived from the sizing and the rules."""
-    sd = nm(pdk.SD_EXT)
     ln, lp, wn, wp = nm(sizing.ln), nm(sizing.lp), nm(sizing.wn), nm(sizing.wp)
     lic, half_lic = prims.LICON, prims.LICON // 2
     rail_w = nm(RAIL_WIDTH)

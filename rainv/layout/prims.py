@@ -103,20 +103,10 @@ TAP_LI_HALF = LICON // 2 + nm(R.LI_ENC_LICON_ONE)
 SD_LI_OVERSHOOT = nm(R.LI_ENC_LICON_ONE) - nm(R.LICON_DIFF_ENC_ONE)
 
 
-def poly_pad_size() -> tuple[int, int]:
-    """(width, height) nm of the poly pad under a poly contact: licon.8 across, licon.8a along y."""
-    return LICON + 2 * nm(R.LICON_POLY_ENC), LICON + 2 * nm(R.LICON_POLY_ENC_ONE)
 
 
-def poly_li_pad_size() -> tuple[int, int]:
-    """(width, height) nm of the li1 pad over a poly contact: li.5 along y, grown for li.6."""
-    w = LICON
-    return w, grow_for_area(w, LICON + 2 * nm(R.LI_ENC_LICON_ONE), R.LI_AREA)
 
 
-def npc_half() -> int:
-    """Half size (nm) of the square npc drawn around a poly licon (licon.15, npc.1)."""
-    return max(LICON // 2 + nm(R.NPC_ENC_POLY_LICON), snap_up(nm(R.NPC_WIDTH) // 2))
 
 
 def met1_pad_size(via: bool) -> tuple[int, int]:
@@ -257,19 +247,6 @@ def mos(cell: db.Cell, kind: str, w: float, l: float, gate_x1: int, diff_y0: int
     return Mos(kind, diff, gate, source_x, drain_x, source_li, drain_li)
 
 
-def poly_contact(cell: db.Cell, xc: int, yc: int) -> db.Box:
-    """A poly contact centred on (xc, yc): licon, poly pad, npc around it and an li1 pad.
-
-    The poly pad meets licon.8/licon.8a, the npc licon.15 and npc.1, the li1 pad li.5 and li.6.
-    The caller joins the poly pad to its gate. Returns the li1 pad.
-    """
-    centred(cell, L.LICON, xc, yc, LICON, LICON)
-    pw, ph = poly_pad_size()
-    centred(cell, L.POLY, xc, yc, pw, ph)
-    half = npc_half()
-    rect(cell, L.NPC, xc - half, yc - half, xc + half, yc + half)
-    lw, lh = poly_li_pad_size()
-    return centred(cell, L.LI, xc, yc, lw, lh)
 
 
 def via_stack(cell: db.Cell, xc: int, yc: int, via: bool = True) -> db.Box:

@@ -7,6 +7,7 @@ the spec beside the schematic's, under the same unmet list.
 """
 from __future__ import annotations
 
+import json
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -25,7 +26,7 @@ def _say(text: str) -> None:
     print(f"rainv: {text}", file=sys.stderr, flush=True)
 
 
-def _guard(name: str, fn, *args):
+def _guard(fn, *args):
     """Run a step; a RainvError becomes a failed step with its message."""
     try:
         return fn(*args)
@@ -89,7 +90,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int = 2,
 
     _say(f"signoff {cell.NAME}: layout")
     gds = base / "layout" / f"{cell.NAME}.gds"
-    steps["layout"] = _guard("layout", lambda: {"ok": True, "gds": str(layout.draw(cell.NAME, gds, fault))})
+    steps["layout"] = _guard(lambda: {"ok": True, "gds": str(layout.draw(cell.NAME, gds, fault))})
     if not steps["layout"]["ok"]:
         for step in STEPS[1:]:
             steps[step] = {"ok": False, "error": "no layout"}
@@ -104,7 +105,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int = 2,
                           cell, base / "bench_sch", spec),
         }
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            futures = {name: pool.submit(_guard, name, item[0], *item[1:])
+            futures = {name: pool.submit(_guard, item[0], *item[1:])
                        for name, item in work.items()}
             done = {}
             for name, future in futures.items():
@@ -138,6 +139,5 @@ def signoff(cell, spec, fault: str | None = None, jobs: int = 2,
     failed = [name for name, step in steps.items() if not step["ok"]]
     summary = {"cell": cell.NAME, "fault": fault, "ok": not failed, "failed": failed,
                "steps": steps}
-    import json
     runs.write_atomic(base / "signoff.json", json.dumps(summary, indent=1) + "\n")
     return summary
