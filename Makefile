@@ -9,6 +9,8 @@ RAINV  := $(VENV)/bin/rainv
 CELL   ?= inv6
 SPEC   ?= spec/gm100u.toml
 BUILD  ?= build
+# rainv's build root (run folders, published results) follows BUILD
+export RAINV_BUILD := $(abspath $(BUILD))
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -25,21 +27,24 @@ netlist: venv ## write the cell's SPICE netlist to build/CELL/CELL.spice
 	$(RAINV) netlist $(CELL) -o $(BUILD)/$(CELL)/$(CELL).spice
 
 bench: venv ## bench the cell at the spec's nominal condition
-	$(RAINV) bench $(CELL) --spec $(SPEC) --json $(BUILD)/$(CELL)/bench.json
+	$(RAINV) bench $(CELL) --spec $(SPEC)
+
+pvt: venv ## all 15 corner/temperature points, VDD tuned and at a fixed 1.8 V
+	$(RAINV) bench $(CELL) --spec $(SPEC) --corners tt,ss,ff,sf,fs --temp -40,27,125 --tune
 
 gds: venv ## draw the cell's layout into build/CELL/CELL.gds
 	$(RAINV) layout $(CELL) -o $(BUILD)/$(CELL)/$(CELL).gds
 
 signoff: venv ## the main job: layout, DRC, LVS, extraction, post-layout bench, spec table
-	$(RAINV) signoff $(CELL) --spec $(SPEC) --json $(BUILD)/$(CELL)/signoff.json
+	$(RAINV) signoff $(CELL) --spec $(SPEC)
 
 unmet: venv ## print the figures not yet met (spec/unmet.toml)
 	$(RAINV) unmet --spec $(SPEC)
 
-test: venv ## run the tests (tests that need the kit say nokit where it is absent)
+test: venv ## run the tests (tests that need the kit carry the marker `kit`)
 	$(VENV)/bin/python -m pytest -q
 
 clean: ## remove build output and run folders
 	rm -rf $(BUILD)
 
-.PHONY: help venv netlist bench gds signoff unmet test clean
+.PHONY: help venv netlist bench pvt gds signoff unmet test clean

@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 
 from . import pdk
-from .errors import RainvError
+from .errors import RainvError, UsageError
 
 # fault -> (command that takes it, the check that must catch it)
 FAULTS = {
@@ -20,7 +20,7 @@ def check_fault(fault: str | None, command: str) -> None:
         return
     if fault not in FAULTS or FAULTS[fault][0] != command:
         mine = [name for name, (cmd, _) in FAULTS.items() if cmd == command]
-        raise RainvError(f"unknown fault '{fault}' for {command}: choose from {', '.join(mine)}")
+        raise UsageError(f"unknown fault '{fault}' for {command}: choose from {', '.join(mine)}")
 
 
 def apply_netlist_fault(text: str, fault: str, cell_mod) -> str:

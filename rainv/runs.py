@@ -1,8 +1,9 @@
 """Run folders and all-or-nothing result files.
 
-Every flow step works in a folder of its own under build/<cell>/, so that independent steps can run
-at the same time. A result is written to a temporary name beside its target and renamed into place
-only when complete, so a failed step leaves no half-written result.
+Every flow step works in a scratch folder of its own under build/<cell>/, so that independent
+steps can run at the same time; the next run of that step empties it. Results are published apart
+from the scratch folders, each written to a temporary name beside its target and renamed into
+place only when the run completes: a failed run leaves the last good result as it was.
 """
 from __future__ import annotations
 
@@ -12,7 +13,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .errors import RainvError
+from .errors import RainvError, UsageError
 
 def build_root() -> Path:
     """Where run folders and build output go: $RAINV_BUILD, else ./build."""
@@ -20,12 +21,34 @@ def build_root() -> Path:
 
 
 def run_dir(cell: str, step: str) -> Path:
-    """A fresh, empty run folder build/<cell>/<step>/ (an earlier one of that step is removed)."""
+    """A fresh, empty scratch folder build/<cell>/<step>/ (an earlier one of that step is removed;
+    results are never kept in it)."""
     path = build_root() / cell / step
     if path.exists():
         shutil.rmtree(path)
     path.mkdir(parents=True)
     return path.resolve()
+
+
+def check_writable(path: Path | str) -> Path:
+    """Fail before any work starts when a result could not be written to `path`."""
+    path = Path(path)
+    if path.is_dir():
+        raise UsageError(f"cannot write {path}: it is a folder")
+    probe = path.parent
+    while not probe.exists() and probe != probe.parent:
+        probe = probe.parent
+    if not probe.is_dir():
+        raise UsageError(f"cannot write {path}: {probe} is not a folder")
+    try:
+        fd, tmp = tempfile.mkstemp(dir=probe, prefix=".rainv-probe-")
+        os.close(fd)
+        os.unlink(tmp)
+    except OSError as exc:
+        raise UsageError(f"cannot write {path}: {probe}: {exc.strerror}") from None
+    if path.exists() and not os.access(path, os.W_OK):
+        raise UsageError(f"cannot write {path}: the file is read-only")
+    return path
 
 
 def write_atomic(path: Path | str, text: str | bytes) -> Path:

@@ -2,8 +2,11 @@
 
 A row holds one figure: its key as the benches report it, a unit, a sense (min or max), the limit,
 the brief's figure and the conditions. `check` holds a value against a row; `evaluate` takes the
-worst value of each row over every condition a bench ran; `reconcile` holds an evaluation against
-the unmet list: a binding row that fails must be listed, a listed row that passes is an error.
+worst value of each row over every binding point a bench ran (the nominal point and every tuned
+point; fixed-VDD points away from nominal are information); `reconcile` holds an evaluation
+against the unmet list: a binding row that fails must be listed, a listed row that passes is an
+error. The [tuning] table adds one gate of its own, `tune_err_pct`: GMD within the tolerance of
+its target at every tuned point, i.e. the tuning range covers every corner and temperature.
 """
 from __future__ import annotations
 
@@ -12,13 +15,17 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import RainvError
+from .errors import UsageError
 
-DEFAULT_SPEC = Path("spec/gm100u.toml")
-DEFAULT_UNMET = Path("spec/unmet.toml")
+# The project's spec and unmet list, found from the package, so the defaults work from any folder.
+PROJECT = Path(__file__).resolve().parent.parent
+DEFAULT_SPEC = PROJECT / "spec" / "gm100u.toml"
+DEFAULT_UNMET = PROJECT / "spec" / "unmet.toml"
 SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
 ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "brief", "kind", "conditions")
+TUNING_FIELDS = ("knob", "min_V", "max_V", "target", "tol_pct", "max_solves", "signoff_points")
+TUNE_KEY = "tune_err_pct"
 
 
 @dataclass(frozen=True)
@@ -40,12 +47,25 @@ class Spec:
     conditions: dict
     rows: tuple[Row, ...]
     path: Path = field(default=DEFAULT_SPEC)
+    tuning: dict | None = None
+
+    @property
+    def gates(self) -> tuple[Row, ...]:
+        """The rows and, with a [tuning] table, its gate on GMD at the tuned points."""
+        if not self.tuning:
+            return self.rows
+        t = self.tuning
+        tune = Row(key=TUNE_KEY, what="GMD off its target at the tuned VDD", unit="%",
+                   sense="max", limit=float(t["tol_pct"]),
+                   brief=f"tuning range {t['min_V']:g}-{t['max_V']:g} V covers every point",
+                   kind="binding", conditions="every tuned point")
+        return self.rows + (tune,)
 
     def row(self, key: str) -> Row:
-        for row in self.rows:
+        for row in self.gates:
             if row.key == key:
                 return row
-        raise RainvError(f"spec {self.path} has no row '{key}'")
+        raise UsageError(f"spec {self.path} has no row '{key}'")
 
 
 def _read_toml(path: Path) -> dict:
@@ -53,45 +73,84 @@ def _read_toml(path: Path) -> dict:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise RainvError(f"spec file not found: {path}") from None
+        raise UsageError(f"spec file not found: {path}") from None
     except tomllib.TOMLDecodeError as exc:
-        raise RainvError(f"malformed TOML in {path}: {exc}") from None
+        raise UsageError(f"malformed TOML in {path}: {exc}") from None
 
 
 def load(path: Path | str = DEFAULT_SPEC) -> Spec:
-    """Read and validate a spec; any defect is a one-line RainvError naming the file and row."""
+    """Read and validate a spec; any defect is a one-line UsageError naming the file and row."""
     path = Path(path)
     data = _read_toml(path)
     for key in ("name", "conditions", "row"):
         if key not in data:
-            raise RainvError(f"malformed spec {path}: no '{key}'")
+            raise UsageError(f"malformed spec {path}: no '{key}'")
     if not isinstance(data["row"], list) or not data["row"]:
-        raise RainvError(f"malformed spec {path}: 'row' must be a non-empty array of tables")
+        raise UsageError(f"malformed spec {path}: 'row' must be a non-empty array of tables")
     rows, seen = [], set()
     for number, raw in enumerate(data["row"], 1):
         missing = [name for name in ROW_FIELDS if name not in raw]
         if missing:
-            raise RainvError(f"malformed spec {path}: row {number} lacks {', '.join(missing)}")
+            raise UsageError(f"malformed spec {path}: row {number} lacks {', '.join(missing)}")
         unknown = sorted(set(raw) - set(ROW_FIELDS) - {"changed"})
         if unknown:
-            raise RainvError(f"malformed spec {path}: row {number} has unknown field {unknown[0]}")
+            raise UsageError(f"malformed spec {path}: row {number} has unknown field {unknown[0]}")
         if raw["sense"] not in SENSES:
-            raise RainvError(f"malformed spec {path}: row '{raw['key']}' sense must be min or max")
+            raise UsageError(f"malformed spec {path}: row '{raw['key']}' sense must be min or max")
         if raw["kind"] not in KINDS:
-            raise RainvError(f"malformed spec {path}: row '{raw['key']}' kind must be binding or stretch")
+            raise UsageError(f"malformed spec {path}: row '{raw['key']}' kind must be binding or stretch")
         limit = raw["limit"]
         if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
-            raise RainvError(f"malformed spec {path}: row '{raw['key']}' limit must be a number")
+            raise UsageError(f"malformed spec {path}: row '{raw['key']}' limit must be a number")
         if raw["key"] in seen:
-            raise RainvError(f"malformed spec {path}: row '{raw['key']}' appears twice")
+            raise UsageError(f"malformed spec {path}: row '{raw['key']}' appears twice")
         seen.add(raw["key"])
         rows.append(Row(**{**raw, "limit": float(limit)}))
     conditions = data["conditions"]
     for key in ("corner", "temp_C", "vdd_V", "freq_Hz", "dc_freq_Hz",
                 "ac_start_Hz", "ac_stop_Hz", "ac_points_per_decade"):
         if key not in conditions:
-            raise RainvError(f"malformed spec {path}: [conditions] lacks {key}")
-    return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path)
+            raise UsageError(f"malformed spec {path}: [conditions] lacks {key}")
+    tuning = _tuning(data.get("tuning"), path)
+    return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path,
+                tuning=tuning)
+
+
+def _number(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _tuning(raw: dict | None, path: Path) -> dict | None:
+    """The [tuning] table, checked; None where the spec has none."""
+    if raw is None:
+        return None
+    bad = f"malformed spec {path}: [tuning]"
+    missing = [name for name in TUNING_FIELDS if name not in raw]
+    if missing:
+        raise UsageError(f"{bad} lacks {', '.join(missing)}")
+    unknown = sorted(set(raw) - set(TUNING_FIELDS))
+    if unknown:
+        raise UsageError(f"{bad} has unknown field {unknown[0]}")
+    if raw["knob"] != "vdd":
+        raise UsageError(f"{bad} knob must be \"vdd\" (inverter cells are tuned by their supply)")
+    if raw["target"] != "nominal":
+        raise UsageError(f"{bad} target must be \"nominal\" (the cell's own GMD at [conditions])")
+    for name in ("min_V", "max_V", "tol_pct"):
+        if not _number(raw[name]) or raw[name] <= 0:
+            raise UsageError(f"{bad} {name} must be a positive number")
+    if not raw["min_V"] < raw["max_V"]:
+        raise UsageError(f"{bad} min_V must lie below max_V")
+    solves = raw["max_solves"]
+    if isinstance(solves, bool) or not isinstance(solves, int) or solves < 2:
+        raise UsageError(f"{bad} max_solves must be a whole number of at least 2")
+    points = raw["signoff_points"]
+    if not isinstance(points, list) or not all(
+            isinstance(p, list) and len(p) == 2 and isinstance(p[0], str) and _number(p[1])
+            for p in points):
+        raise UsageError(f"{bad} signoff_points must be a list of [corner, temperature] pairs")
+    return {**raw, "min_V": float(raw["min_V"]), "max_V": float(raw["max_V"]),
+            "tol_pct": float(raw["tol_pct"]),
+            "signoff_points": [(c, float(temp)) for c, temp in points]}
 
 
 def check(row: Row, value: float | None) -> bool:
@@ -116,18 +175,35 @@ class Verdict:
     view: str
     value: float | None  # None: not measured
     ok: bool
+    at: str = ""         # the point that gave the worst value
+
+
+def where(result: dict) -> str:
+    """A point as a designer names it: corner, temperature, VDD and how VDD was set."""
+    how = "tuned" if result.get("tuned") else "fixed"
+    return (f"{result.get('corner', '?')} {result.get('temp_C', float('nan')):g} C "
+            f"{result.get('vdd_V', float('nan')):.3f} V {how}")
 
 
 def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
-    """One verdict per row and view: worst value over every condition of that view."""
+    """One verdict per row and view: the worst value over every binding point of that view (a
+    result without a `binding` key counts as binding). The tuning gate reads the tuned points,
+    and applies only to a view that has some."""
     views = sorted({r["view"] for r in results}) or ["sch"]
     verdicts = []
     for view in views:
-        mine = [r for r in results if r["view"] == view]
-        for row in spec.rows:
-            values = [r[row.key] for r in mine if row.key in r]
-            value = worst(row, values) if values else None
-            verdicts.append(Verdict(row, view, value, value is not None and check(row, value)))
+        mine = [r for r in results if r["view"] == view and r.get("binding", True)]
+        for row in spec.gates:
+            have = [r for r in mine if r.get(row.key) is not None]
+            if row.key == TUNE_KEY:
+                have = [r for r in have if r.get("tuned")]
+                if not any(r.get("tuned") for r in mine):
+                    continue
+            value = worst(row, [r[row.key] for r in have]) if have else None
+            at = ""
+            if have and value is not None and math.isfinite(value):
+                at = where(next(r for r in have if r[row.key] == value))
+            verdicts.append(Verdict(row, view, value, value is not None and check(row, value), at))
     return verdicts
 
 
@@ -139,18 +215,28 @@ class Unmet:
     key: str
     view: str
     reason: str
+    worst: str = ""
+
+
+UNMET_FIELDS = ("key", "reason", "worst")
 
 
 def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> list[Unmet]:
+    """The unmet list: binding rows only, each with its reason and its worst value."""
     path = Path(path)
     data = _read_toml(path)
     entries = []
     for number, raw in enumerate(data.get("unmet", []), 1):
-        if not {"key", "reason"} <= set(raw):
-            raise RainvError(f"malformed {path}: entry {number} needs key and reason")
-        if spec is not None:
-            spec.row(raw["key"])
-        entries.append(Unmet(raw["key"], raw.get("view", ANY_VIEW), raw["reason"]))
+        missing = [name for name in UNMET_FIELDS if not raw.get(name)]
+        if missing:
+            raise UsageError(f"malformed {path}: entry {number} lacks {', '.join(missing)}")
+        unknown = sorted(set(raw) - set(UNMET_FIELDS) - {"view"})
+        if unknown:
+            raise UsageError(f"malformed {path}: entry {number} has unknown field {unknown[0]}")
+        if spec is not None and spec.row(raw["key"]).kind != "binding":
+            raise UsageError(f"malformed {path}: {raw['key']} is a stretch row; the list holds "
+                             "binding rows only")
+        entries.append(Unmet(raw["key"], raw.get("view", ANY_VIEW), raw["reason"], raw["worst"]))
     return entries
 
 
@@ -175,11 +261,12 @@ def reconcile(verdicts: list[Verdict], unmet: list[Unmet]) -> list[str]:
 
 def table(verdicts: list[Verdict]) -> str:
     """A Markdown table: row, view, limit, worst value, status."""
-    lines = ["| figure | view | limit | worst | status | brief |", "|---|---|---|---|---|---|"]
+    lines = ["| figure | view | limit | worst | at | status | brief |",
+             "|---|---|---|---|---|---|---|"]
     for v in verdicts:
         op = ">=" if v.row.sense == "min" else "<="
         value = "-" if v.value is None else f"{v.value:.4g}"
         status = "not measured" if v.value is None else ("pass" if v.ok else "FAIL")
         lines.append(f"| {v.row.key} | {v.view} | {op} {v.row.limit:g} {v.row.unit} | {value} | "
-                     f"{status} | {v.row.brief} |")
+                     f"{v.at or '-'} | {status} | {v.row.brief} |")
     return "\n".join(lines)

@@ -1,18 +1,25 @@
-"""Test set-up: tests that need the SKY130 kit or the EDA tools carry the `nokit` marker.
+"""Test set-up.
 
-Where the kit or a tool is missing such a test is skipped with a reason that starts with "nokit",
-unless RAINV_REQUIRE_KIT=1 (CI sets it), in which case the missing kit is a failure.
+Tests that need the SKY130 kit or the EDA tools carry the `kit` marker. Where the kit or a tool is
+missing such a test is skipped with a reason that starts with "kit:", unless RAINV_REQUIRE_KIT=1
+(CI sets it), in which case the missing kit is a failure.
+
+Every test writes into one build root of the session's own (RAINV_BUILD), never the user's build/.
 """
 from __future__ import annotations
 
 import os
 import shutil
+import tempfile
 
 import pytest
 
 from rainv import pdk
 
 TOOLS = ("ngspice", "magic", "netgen", "klayout")
+
+# Set at import, before any test module runs: the session's own build root.
+os.environ["RAINV_BUILD"] = tempfile.mkdtemp(prefix="rainv-tests-")
 
 
 def _missing() -> str:
@@ -23,8 +30,8 @@ def _missing() -> str:
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "nokit: needs the sky130A kit and the EDA tools; "
-                            "skipped (reason 'nokit: ...') where they are not installed")
+    config.addinivalue_line("markers", "kit: needs the sky130A kit and the EDA tools; "
+                            "skipped (reason 'kit: ...') where they are not installed")
 
 
 def pytest_collection_modifyitems(config, items):
@@ -34,5 +41,9 @@ def pytest_collection_modifyitems(config, items):
     if os.environ.get("RAINV_REQUIRE_KIT") == "1":
         raise pytest.UsageError(f"RAINV_REQUIRE_KIT=1 but {missing}")
     for item in items:
-        if "nokit" in item.keywords:
-            item.add_marker(pytest.mark.skip(reason=f"nokit: {missing}"))
+        if item.get_closest_marker("kit") is not None:
+            item.add_marker(pytest.mark.skip(reason=f"kit: {missing}"))
+
+
+def pytest_sessionfinish(session, exitstatus):
+    shutil.rmtree(os.environ["RAINV_BUILD"], ignore_errors=True)

@@ -15,6 +15,7 @@ from rainv import spec as specmod
 from rainv.benches import gm
 from rainv.cells import inv6
 from rainv.cli import main
+from rainv.errors import RainvError
 
 from .helpers import CASES
 
@@ -84,22 +85,25 @@ CONDITIONS = [("tt", 27.0, 1.8), ("ss", 125.0, 1.9)]
 
 @pytest.fixture(scope="module")
 def bench_results(tmp_path_factory):
+    """Fixed points only: the nominal point binds (and passes), the seven others are information
+    (tt 125 C at 1.8 V fails CMRR at a fixed supply, and must not fail the run)."""
     out = tmp_path_factory.mktemp("bench") / "bench.json"
     rc = main(["bench", "inv6", "--corners", "tt,ss", "--temp", "27,125", "--vdd", "1.8,1.9",
                "--json", str(out)])
-    assert rc in (0, 1)
-    return json.loads(out.read_text())
+    assert rc == 0
+    return json.loads(out.read_text())["results"]
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_bench_json_keys(bench_results):
     assert len(bench_results) == 8
     for r in bench_results:
         assert set(r) == set(gm.KEYS)
-        assert r["view"] == "sch"
+        assert r["view"] == "sch" and not r["tuned"]
+        assert r["binding"] == ((r["corner"], r["temp_C"], r["vdd_V"]) == ("tt", 27.0, 1.8))
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 @pytest.mark.parametrize("corner,temp,vdd", CONDITIONS)
 def test_bench_against_independent(bench_results, tmp_path, corner, temp, vdd):
     got = next(r for r in bench_results
@@ -129,48 +133,94 @@ def test_bench_against_independent(bench_results, tmp_path, corner, temp, vdd):
     assert got["f1deg_MHz"] == pytest.approx(f1 / 1e6, rel=0.10)
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_bench_conditions_follow_spec(tmp_path):
-    """The deck sweeps what the spec says and reads GMD where the spec says."""
+    """The deck sweeps what the spec says, reads GMD where the spec says and tunes VDD inside the
+    spec's range to the spec's count of solves."""
     spec = specmod.load()
-    c = spec.conditions
+    c, t = spec.conditions, spec.tuning
     dut = tmp_path / "inv6.spice"
     dut.write_text(inv6.netlist())
-    deck = gm.render("inv6", dut, "sch", c["corner"], [gm.Condition(c["temp_C"], c["vdd_V"])],
-                     c, {"n": "XMN2", "p": "XMP2"})
+    points = [gm.Point(c["corner"], c["temp_C"], c["vdd_V"], "nominal", is_target=True),
+              gm.Point("ss", -40.0, None, "tuned")]
+    deck = gm.render("inv6", dut, "sch", c["corner"], points, c, {"n": "XMN2", "p": "XMP2"}, t)
     assert f"ac dec {int(c['ac_points_per_decade'])} {c['ac_start_Hz']} {c['ac_stop_Hz']}" in deck
-    assert f"option temp={c['temp_C']}" in deck
-    assert f"alter vdd dc={c['vdd_V']}" in deck
-    assert f".lib {pdk.model_lib()} {c['corner']}" in deck
+    assert f"ac lin 3 {c['dc_freq_Hz']} {c['freq_Hz']}" in deck
+    assert f"ac lin 1 {c['freq_Hz']} {c['freq_Hz']}" in deck
+    assert f"option temp={c['temp_C']}" in deck and "option temp=-40.0" in deck
+    assert f"let vddv = {c['vdd_V']}" in deck
+    assert f"let ta = {t['min_V']}" in deck and f"let tb = {t['max_V']}" in deck
+    assert f"while nsolve < {t['max_solves']}" in deck
+    assert f".lib {pdk.corner_library(c['corner'])} {c['corner']}" in deck
     assert "set num_threads=1" in deck
 
 
+def _lin(cond, **traces):
+    freq = np.array([cond["dc_freq_Hz"], (cond["dc_freq_Hz"] + cond["freq_Hz"]) / 2,
+                     cond["freq_Hz"]])
+    return {"frequency": freq, **{k: np.asarray(v, dtype=complex) for k, v in traces.items()}}
+
+
 def test_figures_read_at_spec_frequencies():
-    """figures() reads GMD/GCM at freq_Hz and A0 at dc_freq_Hz: a synthetic AC plot with a
-    known roll-off tells which frequency was read."""
-    freq = np.logspace(3, 10, 281)
+    """figures() reads GMD/GCM at freq_Hz and A0 at dc_freq_Hz: synthetic plots whose values
+    differ between the two frequencies tell which one was read."""
     cond = {"freq_Hz": 1e5, "dc_freq_Hz": 1e3}
-    pole = 1.0 / (1 + 1j * freq / 1e5)   # |.| = 0.707 at 100 kHz, 1.0 at 1 kHz
-    ac = {"frequency": freq, "i(vhp1)": 150e-6 * pole, "i(vhp2)": 7.5e-6 * np.ones_like(pole),
-          "v(outp3)": 20 * pole, "v(outm3)": -20 * pole}
-    op = {"v(trip)": np.array([0.72]), "i(vs1)": np.array([90e-6])}
+    sweep_f = np.logspace(3, 10, 281)
+    sweep = {"frequency": sweep_f, "i(vhp)": 150e-6 * (1 - 1j * sweep_f / 5e9)}
+    # differential drive: 150 uS at freq_Hz, 160 uS at dc_freq_Hz; outputs in antiphase
+    diff = _lin(cond, **{"i(vhp)": [160e-6, 0, 150e-6], "i(vhm)": [-160e-6, 0, -150e-6]})
+    cm = _lin(cond, **{"i(vhp)": [9e-6, 0, 7.5e-6], "i(vhm)": [9e-6, 0, 7.5e-6]})
+    # output admittance: 4 uS on the diagonal, 1 uS across (at dc_freq_Hz)
+    yp = _lin(cond, **{"i(vhp)": [4e-6, 0, 0], "i(vhm)": [1e-6, 0, 0]})
+    ym = _lin(cond, **{"i(vhp)": [1e-6, 0, 0], "i(vhm)": [4e-6, 0, 0]})
+    op = {"v(cm)": np.array([0.72]), "i(vdd)": np.array([-90e-6])}
     for kind, model in (("n", pdk.NFET), ("p", pdk.PFET)):
         op[gm.op_vector("x1", f"xm{kind}2", model, "gm")] = np.array([150e-6])
-    fig = gm.figures(op, ac, {"n": "XMN2", "p": "XMP2"}, cond)
-    assert fig["gmd_uS"] == pytest.approx(150 / math.sqrt(2), rel=1e-3)
-    assert fig["gcm_uS"] == pytest.approx(7.5, rel=1e-3)
-    assert fig["cmrr_dB"] == pytest.approx(20 * math.log10(150 / math.sqrt(2) / 7.5), abs=0.01)
-    assert fig["a0_dB"] == pytest.approx(20 * math.log10(40), abs=0.01)
-    assert fig["idd_uA"] == pytest.approx(90)
+    plots = {"op": op, "sweep": sweep, "diff": diff, "cm": cm, "yp": yp, "ym": ym}
+    fig = gm.figures(plots, {"n": "XMN2", "p": "XMP2"}, cond)
+    assert fig["gmd_uS"] == pytest.approx(150, rel=1e-9)
+    assert fig["gcm_uS"] == pytest.approx(7.5, rel=1e-9)
+    assert fig["cmrr_dB"] == pytest.approx(20 * math.log10(150 / 7.5), abs=1e-6)
+    # open outputs: v = -Y^-1 g; a differential g against a differential admittance 4 - 1 = 3 uS
+    assert fig["a0_dB"] == pytest.approx(20 * math.log10(2 * 160 / 3), abs=1e-6)
+    assert fig["idd_uA"] == pytest.approx(90)           # supply current counted positive
+    assert fig["vcm_V"] == pytest.approx(0.72)
     assert fig["gmd_op_uS"] == pytest.approx(150)
+    assert fig["f1deg_MHz"] == pytest.approx(5e9 * TAN1 / 1e6, rel=2e-3)
 
 
-@pytest.mark.nokit
+def test_open_loop_gain_by_hand():
+    """v = -Y^-1 g for a 2x2 case worked by hand: Y = [[2, 0], [0, 4]], g = [2, -4] -> v = [-1, 1]."""
+    assert gm.open_loop_gain(np.array([2.0, -4.0]), np.array([[2.0, 0], [0, 4.0]])) == \
+        pytest.approx(-2.0)
+
+
+def test_lin_plot_at_other_frequencies_is_refused():
+    cond = {"freq_Hz": 1e5, "dc_freq_Hz": 1e3}
+    bad = {"frequency": np.array([1e3, 2e3, 1e4]), "i(vhp)": np.ones(3, complex),
+           "i(vhm)": np.ones(3, complex)}
+    plots = {"op": {}, "sweep": {}, "diff": bad, "cm": bad, "yp": bad, "ym": bad}
+    with pytest.raises(RainvError, match="runs 1000..10000 Hz, not 1000..100000 Hz"):
+        gm.figures(plots, {"n": "XMN2", "p": "XMP2"}, cond)
+
+
+@pytest.mark.kit
 def test_pmos_half_fails_cmrr(tmp_path, capsys):
+    """The fault breaks the common-mode cancellation of outp: CMRR fails, and since vcm is found
+    on the benched copy itself, the supply current and the gain stay near the clean cell's."""
     out = tmp_path / "fault.json"
     rc = main(["bench", "inv6", "--fault", "pmos_half", "--json", str(out)])
     assert rc == 1
-    (r,) = json.loads(out.read_text())
+    (r,) = json.loads(out.read_text())["results"]
+    err = capsys.readouterr().err
+    clean = tmp_path / "clean.json"
+    assert main(["bench", "inv6", "--json", str(clean)]) == 0
+    (c,) = json.loads(clean.read_text())["results"]
     spec = specmod.load()
     assert not specmod.check(spec.row("cmrr_dB"), r["cmrr_dB"])
-    assert "cmrr_dB" in capsys.readouterr().err
+    assert "spec not met: cmrr_dB" in err
+    for key in ("idd_uA", "a0_dB", "gmd_uS", "f1deg_MHz"):   # only CMRR fails
+        assert specmod.check(spec.row(key), r[key]), key
+        assert key not in err.split("spec not met:")[1]
+    assert r["idd_uA"] == pytest.approx(c["idd_uA"], rel=0.25)
+    assert r["a0_dB"] == pytest.approx(c["a0_dB"], abs=1.5)

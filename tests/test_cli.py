@@ -1,14 +1,17 @@
-"""Bad input ends in one line on stderr, a non-zero exit and no half-written result."""
+"""Bad input ends in one line on stderr, the exit code of its kind and no half-written result.
+
+Exit codes: 0 met, 1 spec not met, 2 usage error (checked before any simulation), 3 failed run."""
 from __future__ import annotations
 
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from rainv.cli import parse_floats
-from rainv.errors import RainvError
+from rainv.errors import UsageError
 
 from .helpers import CASES, ROOT
 
@@ -19,21 +22,39 @@ def rainv(*args, env=None, cwd=None):
                           env=full, cwd=cwd or ROOT)
 
 
-def one_line_error(proc):
-    assert proc.returncode != 0
+def one_line_error(proc, code=2):
+    assert proc.returncode == code, (proc.returncode, proc.stderr)
     lines = [line for line in proc.stderr.splitlines() if line.strip()]
     assert len(lines) == 1, proc.stderr
     assert lines[0].startswith("rainv: error:")
     return lines[0]
 
 
+def usage_error_before_any_run(tmp_path, *args):
+    """A usage error: exit 2, one line, and nothing simulated or written."""
+    build = tmp_path / "build"
+    out = tmp_path / "r.json"
+    line = one_line_error(rainv(*args, "--json", str(out), env={"RAINV_BUILD": str(build)}))
+    assert not out.exists()
+    assert not (build / "inv6").exists(), "a run folder was made before the arguments were checked"
+    return line
+
+
 def test_parse_floats():
     assert parse_floats("1.6:2.0:0.1", "VDD") == [1.6, 1.7, 1.8, 1.9, 2.0]
     assert parse_floats("-40,27,125", "T") == [-40, 27, 125]
     assert parse_floats("27", "T") == [27]
-    for bad in ("1.6:2.0", "2.0:1.6:0.1", "1.6:2.0:0", "a,b", ""):
-        with pytest.raises(RainvError):
+    for bad in ("1.6:2.0", "2.0:1.6:0.1", "1.6:2.0:0", "a,b", "", "1,1", "0:inf:1", "nan"):
+        with pytest.raises(UsageError):
             parse_floats(bad, "VDD")
+
+
+def test_parse_floats_limit_by_count():
+    assert len(parse_floats("0:100:1", "T", limit=101)) == 101       # just inside
+    with pytest.raises(UsageError, match="gives 102 values; at most 101"):
+        parse_floats("0:101:1", "T", limit=101)                        # just past
+    with pytest.raises(UsageError, match="at most"):
+        parse_floats(",".join(str(k) for k in range(102)), "T", limit=101)
 
 
 def test_unknown_topology(tmp_path):
@@ -48,6 +69,63 @@ def test_unknown_option():
 
 def test_unknown_command():
     one_line_error(rainv("frobnicate"))
+
+
+@pytest.mark.parametrize("args,needle", [
+    (("--temp", "1000"), "temperature 1000 C lies outside -55..150 C"),
+    (("--temp", "-300"), "temperature -300 C lies outside"),
+    (("--temp", "150.5"), "temperature 150.5 C lies outside"),          # just past the top
+    (("--temp", "-55.5"), "temperature -55.5 C lies outside"),          # just past the bottom
+    (("--temp", "0:100:1e-7"), "at most 101"),
+    (("--vdd", "0.05"), "VDD 0.05 V lies outside 1..2 V"),
+    (("--vdd", "2.01"), "VDD 2.01 V lies outside"),
+    (("--vdd", "0.99"), "VDD 0.99 V lies outside"),
+    (("--jobs", "-3"), "-3 is not in 1..64"),
+    (("--jobs", "0"), "0 is not in 1..64"),
+    (("--jobs", "two"), "'two' is not a whole number"),
+    (("--corners", "tt,tt"), "corner 'tt' given twice"),
+    (("--temp", "27,27"), "names a value twice"),
+    (("--corners", "tt,ss", "--temp", "-40:125:2", "--vdd", "1.6:2.0:0.01"), "points asked for; at most 2000"),
+])
+def test_usage_errors_before_any_simulation(tmp_path, args, needle):
+    assert needle in usage_error_before_any_run(tmp_path, "bench", "inv6", *args)
+
+
+def test_unwritable_json_target_fails_before_simulation(tmp_path):
+    """A target under a regular file, and one in a folder no file can be made in (chmod for a
+    normal user; /proc, where not even root can make a file)."""
+    afile = tmp_path / "afile"
+    afile.write_text("x")
+    build = tmp_path / "build"
+    for target in (afile / "r.json", Path("/proc/rainv/r.json")):
+        line = one_line_error(rainv("bench", "inv6", "--json", str(target),
+                                    env={"RAINV_BUILD": str(build)}))
+        assert f"cannot write {target}" in line
+    if os.geteuid() != 0:
+        locked = tmp_path / "locked"
+        locked.mkdir()
+        locked.chmod(0o555)
+        line = one_line_error(rainv("bench", "inv6", "--json", str(locked / "r.json"),
+                                    env={"RAINV_BUILD": str(build)}))
+        assert "cannot write" in line
+    assert not (build / "inv6").exists()
+    line = one_line_error(rainv("netlist", "inv6", "-o", str(afile / "inv6.spice")))
+    assert "cannot write" in line
+
+
+def test_default_spec_from_any_folder(tmp_path):
+    proc = rainv("unmet", cwd=tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert "spec/unmet.toml" in proc.stdout
+
+
+def test_tune_needs_a_tuning_table(tmp_path):
+    spec = tmp_path / "spec.toml"
+    text = (ROOT / "spec" / "gm100u.toml").read_text()
+    start = text.index("[tuning]")
+    spec.write_text(text[:start] + text[text.index("[[row]]", start):])
+    assert "--tune needs a [tuning] table" in usage_error_before_any_run(
+        tmp_path, "bench", "inv6", "--spec", str(spec), "--tune")
 
 
 def test_malformed_spec(tmp_path):
@@ -65,7 +143,7 @@ def test_unknown_corner(tmp_path):
 
 def test_bad_temperature_and_vdd():
     assert "bad temperature" in one_line_error(rainv("bench", "inv6", "--temp", "hot"))
-    assert "VDD must lie" in one_line_error(rainv("bench", "inv6", "--vdd", "3.3"))
+    assert "VDD 3.3 V lies outside" in one_line_error(rainv("bench", "inv6", "--vdd", "3.3"))
 
 
 def test_unknown_fault():
@@ -74,41 +152,54 @@ def test_unknown_fault():
 
 
 def test_missing_kit(tmp_path):
+    """A kit that is not there (the made-up name `nokit`) is a failed run, exit 3."""
     out = tmp_path / "r.json"
     line = one_line_error(rainv("bench", "inv6", "--json", str(out),
                                 env={"PDK_ROOT": str(tmp_path / "nokit"),
-                                     "RAINV_BUILD": str(tmp_path / "build")}))
+                                     "RAINV_BUILD": str(tmp_path / "build")}), code=3)
     assert "sky130A not found" in line and not out.exists()
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_missing_tool(tmp_path):
     out = tmp_path / "r.json"
     line = one_line_error(rainv("bench", "inv6", "--json", str(out),
                                 env={"PATH": os.path.dirname(sys.executable),
-                                     "RAINV_BUILD": str(tmp_path / "build")}))
+                                     "RAINV_BUILD": str(tmp_path / "build")}), code=3)
     assert "'ngspice' not found" in line and not out.exists()
 
 
-@pytest.mark.nokit
-def test_failed_simulation(tmp_path):
-    """A netlist whose device has no model: ngspice fails, no result is written."""
-    bad = tmp_path / "bad.spice"
-    bad.write_text((CASES / "inv6_no_model.spice").read_text())
+@pytest.mark.kit
+@pytest.mark.parametrize("case,needle", [
+    ("inv6_no_model.spice", "simulation failed at tt (the deck did not load): Error: unknown subckt"),
+    ("inv6_no_converge.spice", "simulation failed at tt, 27 C, VDD 1.8 V: Warning: source stepping failed"),
+    ("inv6_off_rails.spice", "simulation failed at tt, 27 C, VDD 1.8 V: node v(x1.x) at 1e+06 V lies outside the rails"),
+])
+def test_failed_simulation_writes_nothing_and_keeps_the_last_good_result(tmp_path, case, needle):
+    """A failed point ends the run with one line naming corner, temperature and VDD (exit 3); no
+    result is written and the last good result of that bench survives."""
+    build = tmp_path / "build"
+    env = {"RAINV_BUILD": str(build)}
+    good = rainv("bench", "inv6", env=env)
+    assert good.returncode == 0, good.stderr
+    published = build / "inv6" / "bench-sch.json"
+    before = published.read_text()
     out = tmp_path / "r.json"
-    line = one_line_error(rainv("bench", "inv6", "--netlist", str(bad), "--json", str(out),
-                                env={"RAINV_BUILD": str(tmp_path / "build")}))
-    assert "ngspice" in line and not out.exists()
-    assert not (tmp_path / "build" / "inv6" / "bench-sch" / "results.json").exists()
+    proc = rainv("bench", "inv6", "--netlist", str(CASES / case), "--json", str(out), env=env)
+    lines = [line for line in proc.stderr.splitlines() if line.startswith("rainv: error:")]
+    assert proc.returncode == 3 and len(lines) == 1, proc.stderr
+    assert needle in lines[0]
+    assert not out.exists()
+    assert published.read_text() == before
 
 
 def test_missing_netlist(tmp_path):
-    line = one_line_error(rainv("bench", "inv6", "--netlist", str(tmp_path / "none.spice"),
-                                env={"RAINV_BUILD": str(tmp_path / "build")}))
+    line = usage_error_before_any_run(tmp_path, "bench", "inv6", "--netlist",
+                                      str(tmp_path / "none.spice"))
     assert "netlist not found" in line
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_netlist_command(tmp_path):
     out = tmp_path / "inv6.spice"
     proc = rainv("netlist", "inv6", "-o", str(out))

@@ -92,7 +92,7 @@ def _gds(gds_dir, fault=None):
     return path if path.exists() else gen.write_gds(path, fault=fault)
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_klayout_clean(gds_dir):
     count, report = drc.klayout_drc(_gds(gds_dir), "inv6", run_dir("inv6", "test_drc_klayout"))
     assert report.is_file()
@@ -100,13 +100,13 @@ def test_klayout_clean(gds_dir):
     assert drc.passes(count)
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_magic_clean(gds_dir):
     count, why = drc.magic_drc(_gds(gds_dir), "inv6", run_dir("inv6", "test_drc_magic"))
     assert (count, why) == (0, [])
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_klayout_sees_a_violation(tmp_path):
     """Guard against a false clean: a 0.10 um met1 line must be reported (m1.1)."""
     layout = db.Layout()
@@ -120,7 +120,7 @@ def test_klayout_sees_a_violation(tmp_path):
     assert "m1.1" in drc.lyrdb_categories(report.read_text())
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_nwell_fault_caught_by_magic_only(gds_dir):
     gds = _gds(gds_dir, "nwell_spacing")
     count, why = drc.magic_drc(gds, "inv6", run_dir("inv6", "test_drc_magic_nwell"))
@@ -132,7 +132,7 @@ def test_nwell_fault_caught_by_magic_only(gds_dir):
     assert k_count == 0, drc.lyrdb_categories(report.read_text())
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_short_fault_is_drc_clean(gds_dir):
     """The short is meant for LVS: both decks pass it, so only LVS can catch it."""
     gds = _gds(gds_dir, "short_outp_vdd")

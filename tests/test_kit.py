@@ -8,7 +8,7 @@ import pytest
 
 from rainv import pdk
 
-pytestmark = pytest.mark.nokit
+pytestmark = pytest.mark.kit
 
 DECK = """* corner direction
 .lib {lib} {section}

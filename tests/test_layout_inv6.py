@@ -144,7 +144,7 @@ def test_no_bare_micron_numbers_in_drawing_code():
                 assert not floats, f"{name}:{func.name} has bare numbers {floats}"
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_minimum_sizing_signs_off():
     """The generator follows SIZING: at minimum W and L the cell is still clean in both decks
     and matches its own netlist."""

@@ -53,7 +53,7 @@ def gds_dir():
     return run_dir("inv6", "test_lvs")
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_clean_cell_passes(gds_dir):
     gds = gen.write_gds(gds_dir / "inv6.gds")
     result = lvs.lvs(gds, "inv6", run_dir("inv6", "test_lvs_clean"))
@@ -64,7 +64,7 @@ def test_clean_cell_passes(gds_dir):
     assert header and tuple(header.group(1).split()) == schematic.PORTS
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_short_outp_vdd_fails(gds_dir):
     gds = gen.write_gds(gds_dir / "inv6_short.gds", fault="short_outp_vdd")
     result = lvs.lvs(gds, "inv6", run_dir("inv6", "test_lvs_short"))
@@ -73,7 +73,7 @@ def test_short_outp_vdd_fails(gds_dir):
     assert any("shorted" in w for w in result.warnings), result.warnings
 
 
-@pytest.mark.nokit
+@pytest.mark.kit
 def test_width_mismatch_fails_on_properties(gds_dir):
     """Netgen prints "match uniquely" for a width mismatch; the judgement must still fail."""
     gds = gen.write_gds(gds_dir / "inv6.gds")

@@ -11,7 +11,7 @@ from rainv.cli import main
 
 from .helpers import ROOT
 
-pytestmark = pytest.mark.nokit
+pytestmark = pytest.mark.kit
 
 
 def signoff(tmp_path_factory, fault=None) -> tuple[int, dict]:
@@ -52,6 +52,23 @@ def test_post_layout_figures(clean):
     assert summary["steps"]["spec"]["ok"], summary["steps"]["spec"]["problems"]
 
 
+def test_schematic_held_at_nominal_and_extreme_tuned_points(clean):
+    """Sign-off benches the schematic at the nominal point and tuned at ss -40 C and ff 125 C;
+    every binding row holds there or is listed in spec/unmet.toml (the spec step passed)."""
+    _, summary = clean
+    rows = summary["steps"]["bench_sch"]["results"]
+    got = {(r["corner"], r["temp_C"], r["reading"]) for r in rows}
+    assert got == {("tt", 27.0, "nominal"), ("ss", -40.0, "tuned"), ("ff", 125.0, "tuned")}
+    assert summary["steps"]["bench_sch"]["model_loads"] == {"tt": 1, "ss": 1, "ff": 1}
+    spec = specmod.load(ROOT / "spec" / "gm100u.toml")
+    listed = {e.key for e in specmod.load_unmet(ROOT / "spec" / "unmet.toml", spec)}
+    for row in spec.rows:
+        if row.kind != "binding" or row.key in listed:
+            continue
+        for r in rows:
+            assert specmod.check(row, r[row.key]), (row.key, r["corner"], r["temp_C"], r[row.key])
+
+
 def test_short_outp_vdd_fails_lvs(tmp_path_factory):
     rc, summary = signoff(tmp_path_factory, "short_outp_vdd")
     assert rc == 1
@@ -72,7 +89,7 @@ def test_bench_view_pex_after_signoff(clean, tmp_path):
     """`rainv bench inv6 --view pex` benches the extracted netlist of the last clean sign-off."""
     out = tmp_path / "pex.json"
     assert main(["bench", "inv6", "--view", "pex", "--json", str(out)]) == 0
-    (row,) = json.loads(out.read_text())
+    (row,) = json.loads(out.read_text())["results"]
     (signed,) = clean[1]["steps"]["pex"]["results"]
     assert row["view"] == "pex"
     assert row["gmd_uS"] == pytest.approx(signed["gmd_uS"], rel=1e-6)

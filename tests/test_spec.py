@@ -26,6 +26,8 @@ BRIEF = {
     "gmd_tune_ratio": ("min", None, "stretch"),
 }
 NOMINAL = {"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "freq_Hz": 100e3}
+# The tuning the issue asks for (issue 5), written here a second time on purpose.
+TUNING = {"knob": "vdd", "min_V": 1.60, "max_V": 1.95, "target": "nominal", "tol_pct": 0.5}
 
 
 def test_rows_match_the_brief():
@@ -43,6 +45,17 @@ def test_nominal_conditions_match_the_brief():
         assert SPEC.conditions[key] == value
     assert SPEC.conditions["vcm_brief"] == "VDD/2"
     assert "trip point" in (ROOT / "spec" / "gm100u.toml").read_text()
+
+
+def test_tuning_matches_the_issue():
+    for key, value in TUNING.items():
+        assert SPEC.tuning[key] == value, key
+    assert ("ss", -40.0) in SPEC.tuning["signoff_points"]
+    assert ("ff", 125.0) in SPEC.tuning["signoff_points"]
+    tune = SPEC.row(specmod.TUNE_KEY)
+    assert (tune.sense, tune.limit, tune.kind) == ("max", TUNING["tol_pct"], "binding")
+    text = (ROOT / "spec" / "gm100u.toml").read_text()
+    assert "tuning loop" in text and "binding" in text      # the written reason
 
 
 def test_limit_changes_stay_within_a_factor_of_two():
@@ -66,7 +79,7 @@ def _just(row, past: bool) -> float:
     return row.limit + (outward if past else -outward)
 
 
-@pytest.mark.parametrize("row", SPEC.rows, ids=lambda r: r.key)
+@pytest.mark.parametrize("row", SPEC.gates, ids=lambda r: r.key)
 def test_gate_just_past_fails_just_inside_passes(row):
     assert not specmod.check(row, _just(row, past=True))
     assert specmod.check(row, _just(row, past=False))
@@ -89,8 +102,47 @@ def test_worst_takes_min_for_min_and_max_for_max():
     assert math.isnan(specmod.worst(hi, [3.0, float("nan")]))
 
 
+def _point(corner, temp, vdd, tuned=False, binding=True, **values):
+    return {"view": "sch", "corner": corner, "temp_C": temp, "vdd_V": vdd, "tuned": tuned,
+            "binding": binding, **values}
+
+
+@pytest.mark.parametrize("key,bad", [("cmrr_dB", 24.9), ("idd_uA", 401.0)])
+def test_evaluate_reads_every_binding_point(key, bad):
+    """The failing point is the last of three: a min row and a max row each take it."""
+    results = [_point("tt", 27, 1.8, **GOOD), _point("ss", -40, 1.92, True, **GOOD),
+               _point("ff", 125, 1.64, True, **{**GOOD, key: bad})]
+    (v,) = [v for v in specmod.evaluate(SPEC, results) if v.row.key == key]
+    assert v.value == bad and not v.ok and v.at == "ff 125 C 1.640 V tuned"
+    results[2][key] = GOOD[key]
+    (v,) = [v for v in specmod.evaluate(SPEC, results) if v.row.key == key]
+    assert v.ok
+
+
+def test_evaluate_leaves_fixed_points_away_from_nominal_out():
+    results = [_point("tt", 27, 1.8, **GOOD),
+               _point("ff", 125, 1.8, binding=False, **{**GOOD, "cmrr_dB": 20.0})]
+    (v,) = [v for v in specmod.evaluate(SPEC, results) if v.row.key == "cmrr_dB"]
+    assert v.ok and v.value == GOOD["cmrr_dB"]
+
+
+def test_tuning_gate_reads_the_tuned_points_only():
+    tol = SPEC.tuning["tol_pct"]
+    results = [_point("tt", 27, 1.8, **GOOD, tune_err_pct=None),
+               _point("ss", -40, 1.95, True, **GOOD, tune_err_pct=tol * 0.999),
+               _point("ff", 125, 1.6, True, **GOOD, tune_err_pct=tol * 1.001)]
+    (v,) = [v for v in specmod.evaluate(SPEC, results) if v.row.key == specmod.TUNE_KEY]
+    assert not v.ok and v.value == tol * 1.001
+    (v,) = [v for v in specmod.evaluate(SPEC, results[:2]) if v.row.key == specmod.TUNE_KEY]
+    assert v.ok
+    # no tuned point: the gate does not apply
+    assert not [v for v in specmod.evaluate(SPEC, results[:1]) if v.row.key == specmod.TUNE_KEY]
+
+
 def _verdicts(values: dict) -> list:
-    results = [{"view": "sch", **values}]
+    """The nominal point and one tuned point, both with these values."""
+    results = [_point("tt", 27, 1.8, **values),
+               _point("ss", -40, 1.92, True, **values, tune_err_pct=0.1)]
     return specmod.evaluate(SPEC, results)
 
 
@@ -115,9 +167,19 @@ def test_reconcile_unmeasured_binding_row_must_be_listed():
     assert any("thd_pct" in p and "not measured" in p for p in problems)
 
 
-def test_unmet_file_names_real_rows_with_reasons():
+def test_unmet_file_names_binding_rows_with_reasons_and_worst_values():
     entries = specmod.load_unmet(ROOT / "spec" / "unmet.toml", SPEC)
-    assert entries and all(e.reason for e in entries)
+    assert entries and all(e.reason and e.worst for e in entries)
+    assert all(SPEC.row(e.key).kind == "binding" for e in entries)
+
+
+@pytest.mark.parametrize("case,needle", [
+    ("unmet_stretch_row.toml", "noise_nV is a stretch row"),
+    ("unmet_no_worst.toml", "entry 1 lacks worst"),
+])
+def test_malformed_unmet_list(case, needle):
+    with pytest.raises(RainvError, match=needle):
+        specmod.load_unmet(CASES / case, SPEC)
 
 
 @pytest.mark.parametrize("case,needle", [
@@ -126,6 +188,9 @@ def test_unmet_file_names_real_rows_with_reasons():
     ("spec_no_limit.toml", "lacks limit"),
     ("spec_dup_row.toml", "appears twice"),
     ("spec_text_limit.toml", "limit must be a number"),
+    ("spec_tuning_range.toml", r"\[tuning\] min_V must lie below max_V"),
+    ("spec_tuning_solves.toml", r"\[tuning\] max_solves must be a whole number of at least 2"),
+    ("spec_tuning_knob.toml", r"\[tuning\] knob must be \"vdd\""),
 ])
 def test_malformed_spec_is_one_line_error(case, needle):
     with pytest.raises(RainvError, match=needle) as info:

@@ -1,25 +1,37 @@
 """Current-mode Gm bench: vcm, supply current, GMD, GCM, CMRR, open-loop gain, 1-degree phase.
 
-One ngspice process a corner; inside it every (temperature, VDD) condition runs on one loaded
-model library. Each condition writes an operating-point raw file and an AC raw file, read back
-with spicelib. Figures (keys are those of spec/gm100u.toml):
+One ngspice process a corner loads that corner's model section once; inside it every point runs:
+fixed points at a given VDD, and tuned points, where a search sets VDD so that GMD equals the
+target (the cell's own GMD at the nominal condition), as the cell's users run it with their tuning
+loop. One instance X1 of the cell is benched at every point; each point writes one raw file of six
+plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
 
-  vcm_V      the cell's own common-mode voltage (replica X0, all ports tied)
-  idd_uA     supply current of X1, inputs and outputs at vcm
-  gmd_uS     |Iout+ / (Vin+ - Vin-)| of X1 at freq_Hz, outputs held at vcm
-  gcm_uS     |Iout+ / Vcm| of X2 at freq_Hz, outputs held at vcm
+  vcm_V      the common-mode point of X1 itself: the voltage of inputs = outputs at which the two
+             hold currents are smallest (least squares); both are zero there in a symmetric cell
+  idd_uA     supply current, inputs and outputs at vcm
+  gmd_uS     |Iout+ / (Vin+ - Vin-)| at freq_Hz, outputs held at vcm
+  gcm_uS     |Iout+ / Vcm| at freq_Hz, outputs held at vcm
   cmrr_dB    20 log10(gmd / gcm)
-  a0_dB      20 log10 |(Vout+ - Vout-) / (Vin+ - Vin-)| of X3 at dc_freq_Hz, outputs unloaded
-  f1deg_MHz  where the phase of X1's Iout+ has moved 1 degree from its value at ac_start_Hz
+  a0_dB      open-loop differential gain at dc_freq_Hz, outputs unloaded: -Y^-1 g from the
+             transconductances g and the 2x2 output admittance Y of the same instance
+  f1deg_MHz  where the phase of Iout+ has moved 1 degree from its value at ac_start_Hz
   gmd_op_uS  (gmN + gmP) / 2 of the inverter that drives outp from inm, from the operating point
+
+A failed point (ngspice's failure lines in the log, no zero of the hold currents, a figure without
+physical sense) ends the run with one line naming corner, temperature and VDD; nothing is written.
 """
 from __future__ import annotations
 
 import math
+import os
 import re
+import shutil
+import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -27,17 +39,70 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from .. import pdk
 from ..errors import RainvError
-from ..runs import run_tool
 
 FIGURES = ("vcm_V", "idd_uA", "gmd_uS", "gcm_uS", "cmrr_dB", "a0_dB", "f1deg_MHz", "gmd_op_uS")
-KEYS = ("corner", "temp_C", "vdd_V", "view") + FIGURES
+TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_err_pct")
+KEYS = ("corner", "temp_C", "vdd_V", "view") + TUNE_KEYS + FIGURES
 PHASE_DEG = 1.0
+
+# The vcm search: a DC sweep on this grid finds the neighbourhood, Illinois on the slope of the
+# squared hold currents (a finite difference of this step) refines it to the tolerance.
+SOLVER = {"vcm_grid_V": 0.025, "vcm_step_V": 1e-5, "vcm_tol_V": 1e-8, "vcm_max_iter": 30}
+# The VDD search stops when GMD is this close to its target (relative; the gate is the spec's
+# tolerance, 50 times wider).
+TUNE_SOLVER_TOL = 1e-4
+
+# Raw-file plots of one point, in the order the deck writes them.
+PLOTS = ("op", "sweep", "diff", "cm", "yp", "ym")
+
+# ngspice's own words for a failed analysis. Any of them inside a point fails that point.
+FAILURE_LINES = re.compile(
+    r"source stepping failed|simulation\(s\) aborted|could not be simulated|DC solution failed"
+    r"|Timestep too small|iteration limit reached|singular matrix|no such vector|is not available"
+    r"|could not find a valid modelname|^Error\b|^rainv: fail", re.I | re.M)
+
+# Figures must make physical sense: node voltages inside the rails (with this margin).
+RAIL_MARGIN_V = 0.1
 
 
 @dataclass(frozen=True)
 class Condition:
     temp_C: float
     vdd_V: float
+
+
+@dataclass(frozen=True)
+class Point:
+    """One point of a corner's deck: fixed (at vdd_V) or tuned (VDD searched)."""
+
+    corner: str
+    temp_C: float
+    vdd_V: float | None
+    reading: str                # "nominal", "fixed" or "tuned"
+    is_target: bool = False     # its GMD is the tuning target
+
+    @property
+    def tuned(self) -> bool:
+        return self.reading == "tuned"
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner} {self.temp_C:g} C"
+
+    def where(self, vdd: float | str | None = None) -> str:
+        vdd = self.vdd_V if vdd is None else vdd
+        text = "tuned" if vdd is None else (f"{vdd:g} V" if isinstance(vdd, float) else f"{vdd} V")
+        return f"{self.corner}, {self.temp_C:g} C, VDD {text}"
+
+
+@dataclass
+class BenchRun:
+    """What a bench run measured and what it cost."""
+
+    results: list[dict]
+    target_uS: float | None = None
+    processes: dict[str, int] = field(default_factory=dict)   # corner -> ngspice processes
+    solves: dict[str, int] = field(default_factory=dict)      # corner -> VDD solves
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
@@ -81,9 +146,11 @@ def _env() -> Environment:
                        undefined=StrictUndefined, keep_trailing_newline=True)
 
 
-def render(cell: str, dut: Path, view: str, corner: str, conditions: list[Condition],
-           spec_conditions: dict, devices: dict[str, str]) -> str:
-    """The bench deck of one corner."""
+def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
+           spec_conditions: dict, devices: dict[str, str], tuning: dict | None = None,
+           target: float | None = None, lib: Path | None = None) -> str:
+    """The bench deck of one corner. `lib` is the model library file (default: the corner's own
+    section cut from the kit's combined library)."""
     text = Path(dut).read_text()
     order = subckt_ports(text, cell)
 
@@ -93,26 +160,38 @@ def render(cell: str, dut: Path, view: str, corner: str, conditions: list[Condit
             raise RainvError(f"{dut}: subckt {cell} ports {order} differ from {sorted(nets)}")
         return " ".join(nets[p] for p in order)
 
+    if any(p.tuned for p in points) and not tuning:
+        raise RainvError("tuned points need the spec's [tuning] table")
     vectors = [op_vector("x1", devices[k], model, param)
                for k, model in (("n", pdk.NFET), ("p", pdk.PFET)) for param in ("gm", "gds", "id")]
+    tune = None
+    if tuning:
+        tune = {"min_V": tuning["min_V"], "max_V": tuning["max_V"],
+                "max_solves": int(tuning["max_solves"]), "solver_tol": TUNE_SOLVER_TOL}
+    section = pdk.corner_section(corner)
     return _env().get_template("gm.cir.j2").render(
-        cell=cell, view=view, corner=corner, lib=pdk.model_lib(),
-        section=pdk.corner_section(corner), dut=Path(dut).resolve(), ports=ports,
-        conditions=conditions, op_vectors=vectors,
+        cell=cell, view=view, corner=corner, section=section,
+        lib=lib or pdk.corner_library(corner), dut=Path(dut).resolve(), ports=ports,
+        points=points, op_vectors=vectors, vdd0=spec_conditions["vdd_V"], solver=SOLVER, tuning=tune,
+        target=None if target is None else repr(float(target)),
+        freq=spec_conditions["freq_Hz"], fdc=spec_conditions["dc_freq_Hz"],
         ac={"points": int(spec_conditions["ac_points_per_decade"]),
             "start": spec_conditions["ac_start_Hz"], "stop": spec_conditions["ac_stop_Hz"]},
     )
 
 
-def _read(path: Path) -> dict[str, np.ndarray]:
+def read_plots(path: Path) -> list[dict[str, np.ndarray]]:
+    """Every plot of a raw file, each as {trace name (lower case): values}."""
     from spicelib import RawRead
 
     if not path.exists():
         raise RainvError(f"simulation wrote no {path.name}: see {path.parent / 'ngspice.log'}")
-    raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
-    out = {}
-    for name in raw.get_trace_names():
-        out[name.lower()] = np.asarray(raw.get_wave(name))
+    raw = RawRead(str(path), traces_to_read=None, dialect="ngspice", verbose=False)
+    out = []
+    for plot in raw.plots:
+        names = plot.get_trace_names()
+        plot.read_trace_data(names)
+        out.append({name.lower(): np.asarray(plot.get_wave(name)) for name in names})
     return out
 
 
@@ -137,75 +216,318 @@ def phase_deviation_freq(freq: np.ndarray, values: np.ndarray, degrees: float = 
     return float(np.exp(np.interp(degrees, [dev[k - 1], dev[k]], x)))
 
 
-def figures(op: dict, ac: dict, devices: dict[str, str], spec_conditions: dict) -> dict:
-    """The bench's figures of one condition from its operating point and AC plots."""
-    freq = np.real(ac["frequency"])
+def open_loop_gain(g: np.ndarray, y: np.ndarray) -> complex:
+    """Differential voltage gain with both outputs open.
+
+    The hold currents of the outputs are i = g vin + Y v (g: currents at vin = 1, v = 0; Y: the
+    2x2 output admittance, column j the currents with 1 V on output j). Open outputs: i = 0, so
+    v = -Y^-1 g vin and the gain is v+ - v-."""
+    v = -np.linalg.solve(y, g)
+    return complex(v[0] - v[1])
+
+
+def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: dict) -> dict:
+    """The bench's figures of one point from its six plots (see PLOTS)."""
+    op, sweep = plots["op"], plots["sweep"]
+    # the lin plots run from dc_freq_Hz to freq_Hz: read their first and last points
+    diff, cm, yp, ym = (plots[k] for k in ("diff", "cm", "yp", "ym"))
     f0, fdc = float(spec_conditions["freq_Hz"]), float(spec_conditions["dc_freq_Hz"])
-    gmd = _at(freq, ac["i(vhp1)"], f0)
-    gcm = _at(freq, ac["i(vhp2)"], f0)
-    a0 = _at(freq, ac["v(outp3)"] - ac["v(outm3)"], fdc)
+    for plot in (diff, cm, yp, ym):
+        ends = np.real(plot["frequency"][[0, -1]])
+        if not np.allclose(ends, [fdc, f0], rtol=1e-9):
+            raise RainvError(f"AC plot runs {ends[0]:g}..{ends[1]:g} Hz, not {fdc:g}..{f0:g} Hz")
+    gmd = abs(diff["i(vhp)"][-1])
+    gcm = abs(cm["i(vhp)"][-1])
+    g = np.array([diff["i(vhp)"][0], diff["i(vhm)"][0]])
+    y = np.array([[yp["i(vhp)"][0], ym["i(vhp)"][0]], [yp["i(vhm)"][0], ym["i(vhm)"][0]]])
+    a0 = abs(open_loop_gain(g, y))
 
     def opv(device: str, model: str, param: str) -> float:
         return float(np.real(op[op_vector("x1", device, model, param)][0]))
 
     gm_op = opv(devices["n"], pdk.NFET, "gm") + opv(devices["p"], pdk.PFET, "gm")
+    freq = np.real(sweep["frequency"])
     return {
-        "vcm_V": float(np.real(op["v(trip)"][0])),
-        "idd_uA": float(np.real(op["i(vs1)"][0])) * 1e6,
+        "vcm_V": float(np.real(op["v(cm)"][0])),
+        "idd_uA": -float(np.real(op["i(vdd)"][0])) * 1e6,
         "gmd_uS": gmd * 1e6,
         "gcm_uS": gcm * 1e6,
         "cmrr_dB": 20 * math.log10(gmd / gcm) if gcm > 0 else float("inf"),
-        "a0_dB": 20 * math.log10(a0),
-        "f1deg_MHz": phase_deviation_freq(freq, ac["i(vhp1)"]) / 1e6,
+        "a0_dB": 20 * math.log10(a0) if a0 > 0 else float("-inf"),
+        "f1deg_MHz": phase_deviation_freq(freq, sweep["i(vhp)"]) / 1e6,
         "gmd_op_uS": gm_op / 2 * 1e6,
     }
 
 
-def run_corner(cell_mod, dut: Path, view: str, corner: str, conditions: list[Condition],
-               spec_conditions: dict, rundir: Path) -> list[dict]:
-    """Run one corner's deck in its own folder and return one result a condition."""
-    text = Path(dut).read_text()
-    gate, drain = cell_mod.GMD_NETS
-    devices = {"n": find_device(text, pdk.NFET, gate, drain),
-               "p": find_device(text, pdk.PFET, gate, drain)}
-    folder = rundir / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = render(cell_mod.NAME, dut, view, corner, conditions, spec_conditions, devices)
-    (folder / "bench.cir").write_text(deck)
-    run_tool(["ngspice", "-b", "bench.cir"], cwd=folder, log="ngspice.log",
-             what=f"ngspice ({cell_mod.NAME} {view} {corner})")
-    log = (folder / "ngspice.log").read_text(errors="replace")
-    if "rainv: done" not in log:
-        raise RainvError(f"ngspice stopped early ({corner}), see {folder / 'ngspice.log'}")
-    results = []
-    for k, cond in enumerate(conditions):
-        fig = figures(_read(folder / f"op{k}.raw"), _read(folder / f"ac{k}.raw"), devices,
-                      spec_conditions)
-        bad = [key for key, value in fig.items() if not math.isfinite(value)]
-        if bad:
-            raise RainvError(f"{corner} T={cond.temp_C} VDD={cond.vdd_V}: no value for "
-                             f"{', '.join(bad)} (simulation failed?), see {folder}")
-        results.append({"corner": corner, "temp_C": cond.temp_C, "vdd_V": cond.vdd_V,
-                        "view": view, **fig})
-    return results
+def sanity(fig: dict, op: dict, vdd: float) -> str:
+    """Why a point's figures make no physical sense ('' when they do)."""
+    bad = [k for k, v in fig.items() if not math.isfinite(v)]
+    if bad:
+        return f"no finite value for {', '.join(bad)}"
+    nodes = {k: float(np.real(v[0])) for k, v in op.items() if k.startswith("v(")}
+    lo, hi = -RAIL_MARGIN_V, vdd + RAIL_MARGIN_V
+    outside = sorted(k for k, v in nodes.items() if not lo <= v <= hi)
+    if outside:
+        k = outside[0]
+        return f"node {k} at {nodes[k]:.4g} V lies outside the rails 0..{vdd:g} V"
+    if not 0 < fig["vcm_V"] < vdd:
+        return f"vcm {fig['vcm_V']:.4g} V lies outside the rails"
+    if not 0 < fig["idd_uA"]:
+        return f"supply current {fig['idd_uA']:.4g} uA is not positive"
+    if not fig["gmd_uS"] > 0:
+        return "GMD is zero"
+    return ""
 
 
-def run(cell_mod, dut: Path, view: str, corners: list[str], temps: list[float],
-        vdds: list[float], spec_conditions: dict, rundir: Path, jobs: int = 1) -> list[dict]:
-    """Every corner x temperature x VDD; corners run in parallel up to `jobs` processes."""
-    for corner in corners:
+def _failure(log: str, points: list[Point]) -> tuple[Point | None, str, str | None] | None:
+    """The first failure in an ngspice log: (point, the line, VDD at the time) or None."""
+    current, vdd = None, None
+    for line in log.splitlines():
+        marker = re.match(r"rainv: point (\d+) ", line)
+        if marker:
+            current, vdd = points[int(marker.group(1))], None
+            continue
+        trial = re.match(r"rainv: vdd (\S+)", line)
+        if trial:
+            vdd = trial.group(1)
+            continue
+        if FAILURE_LINES.search(line):
+            return current, line.strip(), vdd
+    return None
+
+
+def _where_failed(corner: str, point: Point | None, vdd: str | None) -> str:
+    if point is None:
+        return f"{corner} (the deck did not load)"
+    return point.where(vdd)
+
+
+def _tune_lines(log: str) -> dict[int, tuple[str, int]]:
+    """k -> (status, solves) from the deck's `rainv: tuned k status solves` lines."""
+    return {int(k): (status, int(float(n)))
+            for k, status, n in re.findall(r"^rainv: tuned (\d+) (\w+) (\S+)$", log, re.M)}
+
+
+class CornerRun:
+    """One corner's deck, run in its own folder by one ngspice process."""
+
+    def __init__(self, cell_mod, dut: Path, view: str, corner: str, points: list[Point],
+                 spec_conditions: dict, tuning: dict | None, rundir: Path,
+                 lib: Path | None = None):
+        self.cell_mod, self.dut, self.view, self.corner = cell_mod, dut, view, corner
+        self.points, self.cond, self.tuning, self.lib = points, spec_conditions, tuning, lib
+        self.folder = rundir / corner
+        text = Path(dut).read_text()
+        gate, drain = cell_mod.GMD_NETS
+        self.devices = {"n": find_device(text, pdk.NFET, gate, drain),
+                        "p": find_device(text, pdk.PFET, gate, drain)}
+
+    def _what(self) -> str:
+        return f"{self.cell_mod.NAME} {self.view}"
+
+    def start(self, target: float | None) -> subprocess.Popen:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = render(self.cell_mod.NAME, self.dut, self.view, self.corner, self.points,
+                      self.cond, self.devices, self.tuning, target, self.lib)
+        (self.folder / "bench.cir").write_text(deck)
+        pdk.need_tool("ngspice")
+        self.log_handle = open(self.folder / "ngspice.log", "w")
+        # Line-buffered stdout, so that the deck's markers and ngspice's failure lines (stderr)
+        # reach the log in the order they happen.
+        stdbuf = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
+        return subprocess.Popen(stdbuf + ["ngspice", "-b", "bench.cir"], cwd=self.folder,
+                                stdout=self.log_handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+
+    def point_figures(self, k: int) -> dict:
+        plots = read_plots(self.folder / f"p{k}.raw")
+        if len(plots) != len(PLOTS):
+            raise RainvError(f"{self._what()}: {self.points[k].where()}: the raw file holds "
+                             f"{len(plots)} plots, not {len(PLOTS)}, see {self.folder}")
+        return figures(dict(zip(PLOTS, plots)), self.devices, self.cond), plots[0]
+
+    def finish(self, proc: subprocess.Popen, target: float | None) -> list[dict]:
+        rc = proc.wait()
+        self.log_handle.close()
+        log_path = self.folder / "ngspice.log"
+        log = log_path.read_text(errors="replace")
+        failed = _failure(log, self.points)
+        if failed:
+            point, line, vdd = failed
+            where = _where_failed(self.corner, point, vdd)
+            raise RainvError(f"{self._what()}: simulation failed at {where}: {line[:160]} "
+                             f"(see {log_path})")
+        if rc != 0 or "rainv: done" not in log:
+            raise RainvError(f"{self._what()}: ngspice stopped early at corner {self.corner} "
+                             f"(exit {rc}), see {log_path}")
+        tuned = _tune_lines(log)
+        results = []
+        for k, p in enumerate(self.points):
+            fig, op = self.point_figures(k)
+            vdd = float(np.real(op["v(vdd)"][0]))
+            why = sanity(fig, op, vdd)
+            if why:
+                raise RainvError(f"{self._what()}: simulation failed at {p.where(vdd)}: {why} "
+                                 f"(see {log_path})")
+            row = {"corner": p.corner, "temp_C": p.temp_C, "vdd_V": round(vdd, 9),
+                   "view": self.view, "reading": p.reading, "binding": p.reading != "fixed",
+                   "tuned": p.tuned, "tune_status": None, "tune_solves": None,
+                   "tune_err_pct": None, **fig}
+            if p.tuned:
+                status, solves = tuned.get(k, ("missing", 0))
+                row.update(tune_status=status, tune_solves=solves,
+                           tune_err_pct=abs(fig["gmd_uS"] / (target * 1e6) - 1) * 100)
+            results.append(row)
+        return results
+
+
+COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"), ("vdd_V", "VDD (V)", "{:.4f}"),
+           ("view", "view", "{}"), ("vcm_V", "vcm (V)", "{:.4f}"), ("idd_uA", "IDD (uA)", "{:.2f}"),
+           ("gmd_uS", "GMD (uS)", "{:.2f}"), ("gcm_uS", "GCM (uS)", "{:.3f}"),
+           ("cmrr_dB", "CMRR (dB)", "{:.2f}"), ("a0_dB", "A0 (dB)", "{:.2f}"),
+           ("f1deg_MHz", "f1deg (MHz)", "{:.1f}"), ("gmd_op_uS", "GMD op (uS)", "{:.2f}"))
+
+
+def condition_table(results: list[dict]) -> str:
+    """One line a point; tuned points add the search's outcome and GMD's distance to target."""
+    tuned = any(r.get("tuned") for r in results)
+    head = [title for _, title, _ in COLUMNS] + (["tuning", "solves", "GMD off (%)"] if tuned else [])
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in results:
+        cells_ = [fmt.format(r[key]) for key, _, fmt in COLUMNS]
+        if tuned:
+            cells_ += [str(r.get("tune_status") or "-"), str(r.get("tune_solves") or "-"),
+                       "-" if r.get("tune_err_pct") is None else f"{r['tune_err_pct']:.3f}"]
+        lines.append("| " + " | ".join(cells_) + " |")
+    return "\n".join(lines)
+
+
+def nominal_point(spec_conditions: dict) -> tuple[str, float, float]:
+    c = spec_conditions
+    return c["corner"], float(c["temp_C"]), float(c["vdd_V"])
+
+
+def grid(corners: list[str], temps: list[float], vdds: list[float]
+         ) -> tuple[list[tuple[str, float, float]], list[tuple[str, float]]]:
+    """Fixed points corner x temperature x VDD and tuned points corner x temperature."""
+    fixed = [(c, t, v) for c in corners for t in temps for v in vdds]
+    return fixed, [(c, t) for c in corners for t in temps]
+
+
+def plan(fixed: list[tuple[str, float, float]], tuned: list[tuple[str, float]],
+         spec_conditions: dict) -> dict[str, list[Point]]:
+    """The points of every corner's deck, fixed points first. With tuned points, the nominal
+    point comes first in the nominal corner's deck (added if the fixed points lack it, in a deck
+    of its own if that corner is not asked for), and that deck runs first: the nominal point's
+    GMD is the target of every search."""
+    nom = nominal_point(spec_conditions)
+    decks: dict[str, list[Point]] = {}
+    for corner, temp, vdd in fixed:
+        reading = "nominal" if (corner, temp, vdd) == nom else "fixed"
+        decks.setdefault(corner, []).append(Point(corner, temp, vdd, reading))
+    for corner, temp in tuned:
+        decks.setdefault(corner, []).append(Point(corner, temp, None, "tuned"))
+    if tuned:
+        target = Point(*nom, reading="nominal", is_target=True)
+        mine = decks.pop(nom[0], [])
+        mine = [target] + [p for p in mine if (p.corner, p.temp_C, p.vdd_V) != nom]
+        decks = {nom[0]: mine, **decks}
+    return decks
+
+
+def default_jobs(n: int) -> int:
+    """Corners side by side up to the cores this process may use."""
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    return max(1, min(n, cores or 1))
+
+
+def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
+        tuned: list[tuple[str, float]], spec_conditions: dict, rundir: Path,
+        jobs: int | None = None, tuning: dict | None = None, lib_of=None) -> BenchRun:
+    """The fixed points (corner, temperature, VDD) and the tuned points (corner, temperature);
+    corners run side by side, up to `jobs` ngspice processes at once (default: one a corner, up
+    to the cores). `lib_of(corner)` names the model library file (default: the corner's own
+    section)."""
+    for corner in {p[0] for p in fixed + tuned}:
         pdk.corner_section(corner)
-    conditions = [Condition(t, v) for t in temps for v in vdds]
+    if tuned and not tuning:
+        raise RainvError("tuned points need the spec's [tuning] table")
+    tuning = tuning if tuned else None
+    decks = plan(fixed, tuned, spec_conditions)
+    runs = {c: CornerRun(cell_mod, dut, view, c, pts, spec_conditions, tuning, rundir,
+                         lib_of(c) if lib_of else None) for c, pts in decks.items()}
+    first = next(iter(runs))
+    ready = threading.Event()
+    state: dict = {"target": None, "error": None}
     done = 0
+    lock = threading.Lock()
+
+    def say(text: str) -> None:
+        print(f"rainv: bench {cell_mod.NAME} {view}: {text}", file=sys.stderr, flush=True)
+
+    def target_from(job: CornerRun, proc: subprocess.Popen) -> None:
+        """Wait for the nominal point of the first deck and take its GMD as the target."""
+        flag = job.folder / "target.ready"
+        while proc.poll() is None and not flag.exists():
+            time.sleep(0.02)
+        if not flag.exists():
+            job.finish(proc, None)   # raises the failure that stopped it
+            raise RainvError(f"{cell_mod.NAME} {view}: the nominal point wrote no target, "
+                             f"see {job.folder / 'ngspice.log'}")
+        fig, op = job.point_figures(0)
+        why = sanity(fig, op, float(spec_conditions["vdd_V"]))
+        if why:
+            raise RainvError(f"{cell_mod.NAME} {view}: simulation failed at "
+                             f"{job.points[0].where()}: {why}")
+        state["target"] = fig["gmd_uS"] / 1e6
+        say(f"tuning target GMD {fig['gmd_uS']:.3f} uS (the nominal point)")
 
     def one(corner: str) -> list[dict]:
         nonlocal done
-        out = run_corner(cell_mod, dut, view, corner, conditions, spec_conditions, rundir)
-        done += 1
-        print(f"rainv: bench {cell_mod.NAME} {view}: corner {corner} done ({done}/{len(corners)})",
-              file=sys.stderr, flush=True)
+        job = runs[corner]
+        leader = tuning is not None and corner == first
+        if tuning is not None and not leader:
+            ready.wait()
+            if state["target"] is None:
+                raise RainvError(f"{cell_mod.NAME} {view}: no tuning target ({state['error']})")
+        proc = None
+        try:
+            proc = job.start(state["target"])
+            if leader:
+                target_from(job, proc)
+                ready.set()
+            out = job.finish(proc, state["target"])
+        except BaseException as exc:
+            if leader and not ready.is_set():
+                state["error"] = str(exc)
+                ready.set()
+            raise
+        finally:
+            if proc is not None and proc.poll() is None:
+                proc.kill()
+                proc.wait()
+        with lock:
+            done += 1
+            solves = sum(r["tune_solves"] or 0 for r in out)
+            say(f"corner {corner} done ({done}/{len(runs)}): {len(out)} points"
+                + (f", {solves} VDD solves" if tuning is not None else ""))
         return out
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        per_corner = list(pool.map(one, corners))
-    return [r for rows in per_corner for r in rows]
+    workers = jobs or default_jobs(len(runs))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(one, c) for c in runs]
+        per_corner, first_error = [], None
+        for f in futures:
+            try:
+                per_corner.append(f.result())
+            except BaseException as exc:
+                first_error = first_error or exc
+                ready.set()
+        if first_error:
+            raise first_error
+    results = [r for rows in per_corner for r in rows]
+    return BenchRun(results=results,
+                    target_uS=None if state["target"] is None else state["target"] * 1e6,
+                    processes={c: 1 for c in runs},
+                    solves={c: sum(r["tune_solves"] or 0 for r in rows)
+                            for c, rows in zip(runs, per_corner)})

@@ -20,8 +20,13 @@ Hand sizing (tt, 27 C, VDD = 1.8 V; figures from ngspice sweeps of one inverter 
   * CMRR and f1deg trade against each other through L. A longer nfet buys more CMRR for less
     f1deg than a longer pfet: Ln = 0.40, Lp = 0.35 gave CMRR 26.4 dB and f1deg 138 MHz, where
     0.35/0.35 gave 26.1 dB / 148 MHz and 0.40/0.40 gave 27.3 dB / 115 MHz.
+  * Held over corners and temperature as the cell is used (VDD tuned so that GMD stays at its
+    nominal value, see spec/gm100u.toml [tuning]), CMRR is lowest hot: 0.40/0.35 gave 24.75 dB at
+    ff 125 C, below the 25 dB row. Ln = 0.45 lifts the worst tuned point to 25.2 dB and costs f1deg
+    (worst 117 MHz, ss -40 C) and some GMD (144 uS nominal, still 44 % above the row); 0.42/0.36
+    gave 25.1 dB / 118 MHz, 0.40/0.38 25.3 dB / 114 MHz.
   * W sets GMD alone (at fixed L, gm and the capacitances scale together): Wn = 3.4, Wp = 4.5 give
-    GMD of about 150 uS (50 % above the limit, for the slow corners to come) at about 92 uA in all.
+    GMD of about 144 uS (44 % above the limit) at about 90 uA in all.
 """
 from __future__ import annotations
 
@@ -67,7 +72,7 @@ class Sizing:
     """Device sizes in um: every inverter has the same nfet and pfet (one finger each)."""
 
     wn: float = 3.4
-    ln: float = 0.40
+    ln: float = 0.45
     wp: float = 4.5
     lp: float = 0.35
 

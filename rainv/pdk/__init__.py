@@ -5,11 +5,13 @@ package writes a kit path or a bare rule number.
 """
 from __future__ import annotations
 
+import hashlib
 import os
+import re
 import shutil
 from pathlib import Path
 
-from ..errors import RainvError
+from ..errors import RainvError, UsageError
 
 KIT = "sky130A"
 
@@ -54,6 +56,54 @@ def model_lib() -> Path:
     return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def corner_library(corner: str, cache: Path | None = None) -> Path:
+    """A model library file holding only this corner's section of the combined library.
+
+    Asked for one section of the combined library, ngspice still reads the files of all its
+    sections (about 2,200 file opens, 3-4 s a process). This file holds the section's own lines,
+    its `.param` lines and its `.include`s made absolute, so the same models load in a fraction of
+    the time with the same figures (tests/test_bench.py compares them bit for bit). It is cut from
+    the kit's own library and cached under the build root, keyed by that library's path, size and
+    time, so a changed kit makes a new cut."""
+    from ..runs import build_root, write_atomic
+
+    section = corner_section(corner)
+    combined = model_lib()
+    if not combined.is_file():
+        raise RainvError(f"model library {combined} not found in kit {KIT}")
+    stat = combined.stat()
+    key = hashlib.sha1(f"{combined.resolve()}|{stat.st_size}|{stat.st_mtime_ns}".encode())
+    folder = (cache or build_root() / ".kit") / f"{KIT}-{key.hexdigest()[:12]}"
+    path = folder / f"{section}.lib.spice"
+    if path.is_file():
+        return path.resolve()
+    lines = combined.read_text(errors="replace").splitlines()
+    start = [k for k, line in enumerate(lines)
+             if re.match(rf"^\.lib\s+{re.escape(section)}\s*$", line.strip(), re.I)]
+    if len(start) != 1:
+        raise RainvError(f"{combined}: no single section '.lib {section}'")
+    out = [f"* Section {section} of {combined}, its includes made absolute (cut by rainv)."]
+    for line in lines[start[0]:]:
+        words = line.strip()
+        include = re.match(r'^\.include\s+"?([^"\s]+)"?\s*$', words, re.I)
+        if include:
+            target = Path(include.group(1))
+            target = target if target.is_absolute() else combined.parent / target
+            if not target.is_file():
+                raise RainvError(f"{combined}: section {section} includes {target}, not found")
+            out.append(f'.include "{target.resolve()}"')
+        elif re.match(r"^\.lib\b", words, re.I) and out[1:]:
+            raise RainvError(f"{combined}: section {section} calls another section ({words})")
+        else:
+            out.append(line)
+        if re.match(r"^\.endl\b", words, re.I):
+            break
+    else:
+        raise RainvError(f"{combined}: section {section} has no .endl")
+    write_atomic(path, "\n".join(out) + "\n")
+    return path.resolve()
+
+
 def magicrc() -> Path:
     return pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
 
@@ -68,7 +118,7 @@ def klayout_drc_deck() -> Path:
 
 def corner_section(corner: str) -> str:
     if corner not in CORNERS:
-        raise RainvError(f"unknown corner '{corner}': choose from {', '.join(CORNERS)}")
+        raise UsageError(f"unknown corner '{corner}': choose from {', '.join(CORNERS)}")
     return CORNERS[corner]
 
 

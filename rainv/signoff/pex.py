@@ -8,7 +8,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import pdk
-from ..errors import RainvError
+from ..errors import RainvError, UsageError
 from ..runs import build_root, run_tool
 from .magic import load_script
 
@@ -32,11 +32,16 @@ quit -noprompt
 """
 
 
+def published_netlist(cell: str) -> Path:
+    """Where sign-off publishes the extracted netlist of `cell` (the view "pex")."""
+    return build_root() / cell / f"{cell}.pex.spice"
+
+
 def extracted_netlist(cell: str) -> Path:
-    """The extracted netlist of the last clean sign-off of `cell`."""
-    path = build_root() / cell / "signoff" / "pex" / f"{cell}.pex.spice"
+    """The extracted netlist of the last completed sign-off of `cell` without a planted fault."""
+    path = published_netlist(cell)
     if not path.is_file():
-        raise RainvError(f"no extracted netlist for {cell}: run `rainv signoff {cell}` first")
+        raise UsageError(f"no extracted netlist for {cell}: run `rainv signoff {cell}` first")
     return path
 
 

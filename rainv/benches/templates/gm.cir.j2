@@ -1,51 +1,241 @@
 * rainv current-mode Gm bench: cell {{ cell }}, view {{ view }}, corner {{ corner }}
-* One process a corner: the model library is loaded once, then every (temperature, VDD) runs.
+* One ngspice process a corner: the model library is loaded once, then every point (temperature,
+* VDD) and every VDD tuning search runs on it. One instance X1 is benched: its common-mode point,
+* its transconductances and its output admittance all come from the same copy of the cell.
 .lib {{ lib }} {{ section }}
 .include {{ dut }}
 
-Vdd vdd 0 {{ conditions[0].vdd_V }}
+Vdd vdd 0 {{ vdd0 }}
 Vss vss 0 0
-
-* X0, a replica with every port tied to one node, settles where inputs = outputs = v draw no
-* DC current: the cell's own common-mode voltage vcm. Ecm copies it (bench-only ideal source).
-Vs0 vdd vdd0 0
-X0 {{ ports(inp='trip', inm='trip', outp='trip', outm='trip', vdd='vdd0', vss='vss') }} {{ cell }}
-Ecm cm 0 trip 0 1
-
-* X1: current mode, differential drive (Vin+ - Vin- = 1), outputs held at vcm by 0 V sources.
-Vs1 vdd vdd1 0
-Vip1 inp1 cm dc 0 ac 0.5
-Vim1 inm1 cm dc 0 ac 0.5 180
-Vhp1 outp1 cm 0
-Vhm1 outm1 cm 0
-X1 {{ ports(inp='inp1', inm='inm1', outp='outp1', outm='outm1', vdd='vdd1', vss='vss') }} {{ cell }}
-
-* X2: current mode, common-mode drive (Vcm = 1), outputs held at vcm.
-Vs2 vdd vdd2 0
-Vic2 in2 cm dc 0 ac 1
-Vhp2 outp2 cm 0
-Vhm2 outm2 cm 0
-X2 {{ ports(inp='in2', inm='in2', outp='outp2', outm='outm2', vdd='vdd2', vss='vss') }} {{ cell }}
-
-* X3: voltage mode, differential drive, outputs unloaded (open-loop gain).
-Vs3 vdd vdd3 0
-Vip3 inp3 cm dc 0 ac 0.5
-Vim3 inm3 cm dc 0 ac 0.5 180
-X3 {{ ports(inp='inp3', inm='inm3', outp='outp3', outm='outm3', vdd='vdd3', vss='vss') }} {{ cell }}
+* cm: the inputs and the output holds sit on it. Its value, vcm, is solved on X1 itself: the
+* voltage at which the two hold currents sum to zero (inputs = outputs = vcm).
+Vcm cm 0 0
+Vip inp cm dc 0 ac 0.5
+Vim inm cm dc 0 ac 0.5 180
+Vhp outp cm dc 0 ac 0
+Vhm outm cm dc 0 ac 0
+X1 {{ ports(inp='inp', inm='inm', outp='outp', outm='outm', vdd='vdd', vss='vss') }} {{ cell }}
 
 .control
 set num_threads=1
 set filetype=binary
-save v(trip) i(vs1) i(vhp1) i(vhm1) i(vhp2) i(vhm2) v(outp3) v(outm3){% for vec in op_vectors %} {{ vec }}{% endfor %}
-{%- for c in conditions %}
-echo rainv: condition {{ loop.index }}/{{ conditions|length }} T={{ c.temp_C }} VDD={{ c.vdd_V }}
-option temp={{ c.temp_C }}
-alter vdd dc={{ c.vdd_V }}
+set appendwrite
+save all{% for vec in op_vectors %} {{ vec }}{% endfor %}
+* Vectors made before the first analysis live in the const plot and survive `destroy all`.
+let vddv = {{ vdd0 }}
+let vc = 0
+let vh = 0
+let va = 0
+let vz = 0
+let vprev = 0
+let ya = 0
+let yz = 0
+let yc = 0
+let side = 0
+let fa = 0
+let fb = 0
+let ga = 0
+let gb = 0
+let it = 0
+let nop = 0
+let gg = 0
+let target = {{ target if target is not none else 0 }}
+let ta = 0
+let tb = 0
+let tc = 0
+let gc = 0
+let tside = 0
+let nsolve = 0
+{#- ---------------------------------------------------------------------------------------- #}
+{%- macro slope_at(var, out) %}
+alter vcm dc = {{ var }}
 op
-write op{{ loop.index0 }}.raw
-ac dec {{ ac.points }} {{ ac.start }} {{ ac.stop }}
-write ac{{ loop.index0 }}.raw
+let fa = i(vhp)
+let fb = i(vhm)
 destroy all
+let vh = {{ var }} + {{ solver.vcm_step_V }}
+alter vcm dc = vh
+op
+let {{ out }} = (fa * (i(vhp) - fa) + fb * (i(vhm) - fb)) / {{ solver.vcm_step_V }}
+destroy all
+let nop = nop + 2
+{%- endmacro %}
+{%- macro solve_vcm(label) %}
+* vcm at VDD = vddv: the voltage of inputs = outputs at which the hold currents are smallest,
+* min s = (i(vhp)^2 + i(vhm)^2) / 2; for a symmetric cell both are zero there. A DC sweep on a
+* coarse grid finds the neighbourhood; Illinois finds the zero of ds/dv (slopes by a finite
+* difference) inside one grid step either side.
+echo rainv: vdd $&vddv
+alter vdd dc = vddv
+dc vcm 0 $&vddv {{ solver.vcm_grid_V }}
+let ssq = i(vhp) * i(vhp) + i(vhm) * i(vhm)
+let smin = vecmin(ssq)
+let vc = vecmax((ssq <= smin) * v(cm))
+destroy all
+let va = vc - {{ solver.vcm_grid_V }}
+if va < 0
+  let va = 0
+end
+let vz = vc + {{ solver.vcm_grid_V }}
+if vz > vddv - {{ solver.vcm_step_V }}
+  let vz = vddv - {{ solver.vcm_step_V }}
+end
+{{- slope_at("va", "ya") }}
+{{- slope_at("vz", "yz") }}
+if ya * yz > 0
+  echo rainv: fail {{ label }} VDD $&vddv V: no common-mode point between 0 and VDD
+  quit 1
+end
+let vprev = -1
+let side = 0
+let it = 0
+while it < {{ solver.vcm_max_iter }}
+  let vprev = vc
+  let vc = (va * yz - vz * ya) / (yz - ya)
+{{- slope_at("vc", "yc") | indent(2) }}
+  let it = it + 1
+  if abs(vc - vprev) < {{ solver.vcm_tol_V }}
+    break
+  end
+  if yc * yz > 0
+    let vz = vc
+    let yz = yc
+    if side = -1
+      let ya = ya / 2
+    end
+    let side = -1
+  else
+    let va = vc
+    let ya = yc
+    if side = 1
+      let yz = yz / 2
+    end
+    let side = 1
+  end
+end
+if abs(vc - vprev) >= {{ solver.vcm_tol_V }}
+  echo rainv: fail {{ label }} VDD $&vddv V: vcm did not converge in {{ solver.vcm_max_iter }} steps
+  quit 1
+end
+alter vcm dc = vc
+{%- endmacro %}
+{#- ---------------------------------------------------------------------------------------- #}
+{%- macro gmd_at(label) %}
+{{- solve_vcm(label) }}
+ac lin 1 {{ freq }} {{ freq }}
+let gg = mag(i(vhp))
+destroy all
+let nsolve = nsolve + 1
+{%- endmacro %}
+{#- ---------------------------------------------------------------------------------------- #}
+{%- macro measure(p, k) %}
+{{- solve_vcm(p.label) }}
+op
+write p{{ k }}.raw
+destroy all
+* differential drive (Vin+ - Vin- = 1): the sweep for the phase of GMD, then fdc and freq.
+* (`ac lin 3 a b` gives a, (a+b)/2, b; ngspice 45's `ac lin 2 a b` gives a alone.)
+ac dec {{ ac.points }} {{ ac.start }} {{ ac.stop }}
+write p{{ k }}.raw
+destroy all
+ac lin 3 {{ fdc }} {{ freq }}
+write p{{ k }}.raw
+destroy all
+* common-mode drive (Vcm = 1)
+alter @vip[acmag] = 1
+alter @vim[acmag] = 1
+alter @vim[acphase] = 0
+ac lin 3 {{ fdc }} {{ freq }}
+write p{{ k }}.raw
+destroy all
+* output admittance: 1 V on the outp hold, then on the outm hold, inputs quiet
+alter @vip[acmag] = 0
+alter @vim[acmag] = 0
+alter @vhp[acmag] = 1
+ac lin 3 {{ fdc }} {{ freq }}
+write p{{ k }}.raw
+destroy all
+alter @vhp[acmag] = 0
+alter @vhm[acmag] = 1
+ac lin 3 {{ fdc }} {{ freq }}
+write p{{ k }}.raw
+destroy all
+alter @vhm[acmag] = 0
+alter @vip[acmag] = 0.5
+alter @vim[acmag] = 0.5
+alter @vim[acphase] = 180
+{%- endmacro %}
+{#- ---------------------------------------------------------------------------------------- #}
+{%- for p in points %}
+echo rainv: point {{ loop.index0 }} {{ p.label }}
+option temp={{ p.temp_C }}
+{%- if p.tuned %}
+* tune VDD in [{{ tuning.min_V }}, {{ tuning.max_V }}] so that GMD = target (Illinois on GMD - target)
+let nsolve = 0
+let ta = {{ tuning.min_V }}
+let vddv = ta
+{{- gmd_at(p.label) }}
+let ga = gg - target
+let tb = {{ tuning.max_V }}
+let vddv = tb
+{{- gmd_at(p.label) }}
+let gb = gg - target
+if gb < 0
+  let vddv = tb
+  echo rainv: tuned {{ loop.index0 }} above $&nsolve
+else
+  if ga > 0
+    let vddv = ta
+    echo rainv: tuned {{ loop.index0 }} below $&nsolve
+  else
+    let tside = 0
+    let gc = gb
+    let tc = tb
+    while nsolve < {{ tuning.max_solves }}
+      let tc = (ta * gb - tb * ga) / (gb - ga)
+      let vddv = tc
+{{- gmd_at(p.label) | indent(6) }}
+      let gc = gg - target
+      if abs(gc) < {{ tuning.solver_tol }} * target
+        break
+      end
+      if gc * gb > 0
+        let tb = tc
+        let gb = gc
+        if tside = -1
+          let ga = ga / 2
+        end
+        let tside = -1
+      else
+        let ta = tc
+        let ga = gc
+        if tside = 1
+          let gb = gb / 2
+        end
+        let tside = 1
+      end
+    end
+    let vddv = tc
+    if abs(gc) < {{ tuning.solver_tol }} * target
+      echo rainv: tuned {{ loop.index0 }} ok $&nsolve
+    else
+      echo rainv: tuned {{ loop.index0 }} unconverged $&nsolve
+    end
+  end
+end
+{%- else %}
+let vddv = {{ p.vdd_V }}
+{%- endif %}
+{{- measure(p, loop.index0) }}
+{%- if p.is_target %}
+* the target of the tuning searches: GMD of this point (read by rainv from p{{ loop.index0 }}.raw)
+ac lin 1 {{ freq }} {{ freq }}
+let target = mag(i(vhp))
+destroy all
+op
+write target.ready
+destroy all
+{%- endif %}
 {%- endfor %}
 echo rainv: done
 quit 0

@@ -1,0 +1,175 @@
+"""Every gate where the flow applies it: the bench command's spec rows (and the tuning gate), and
+the sign-off's DRC count, LVS and spec reconciliation. The simulators and tools are replaced by
+stubs that return chosen figures, so each gate sees a value just past its limit (must fail) and
+one just inside (must pass), on each side and of each kind."""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from rainv import spec as specmod
+from rainv.benches import gm
+from rainv.cells import inv6
+from rainv.cli import main
+from rainv.signoff import flow
+
+from .helpers import ROOT
+
+SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
+GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,
+        "a0_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7}
+
+
+def point(corner, temp, vdd, reading, view="sch", **values) -> dict:
+    tuned = reading == "tuned"
+    return {"corner": corner, "temp_C": temp, "vdd_V": vdd, "view": view, "reading": reading,
+            "binding": reading != "fixed", "tuned": tuned, "tune_status": "ok" if tuned else None,
+            "tune_solves": 6 if tuned else None, "tune_err_pct": 0.01 if tuned else None,
+            **GOOD, **values}
+
+
+def just(row, past: bool) -> float:
+    step = max(abs(row.limit) * 1e-3, 1e-6)
+    outward = -step if row.sense == "min" else step
+    return row.limit + (outward if past else -outward)
+
+
+def stub_bench(monkeypatch, results):
+    def fake_run(cell_mod, dut, view, fixed, tuned, cond, rundir, jobs=None, tuning=None,
+                 lib_of=None):
+        corners = {r["corner"] for r in results}
+        return gm.BenchRun(results=[dict(r) for r in results], target_uS=144.0,
+                           processes={c: 1 for c in corners}, solves={c: 6 for c in corners})
+    monkeypatch.setattr(gm, "run", fake_run)
+
+
+MEASURED = [r for r in SPEC.gates if r.key in GOOD or r.key == specmod.TUNE_KEY]
+
+
+@pytest.mark.parametrize("row", MEASURED, ids=lambda r: r.key)
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_bench_command_gates_each_row(monkeypatch, tmp_path, capsys, row, past):
+    """The value sits on the third of three binding points (the last tuned one): a binding row
+    just past its limit fails the command (exit 1, the row named), just inside passes (exit 0);
+    the fixed point away from nominal carries a value far past every limit and is ignored."""
+    far = {k: (-1e3 if r.sense == "min" else 1e6) for r in SPEC.rows for k in [r.key] if k in GOOD}
+    results = [point("tt", 27.0, 1.8, "nominal"),
+               point("ff", 125.0, 1.8, "fixed", **far),
+               point("ss", -40.0, 1.92, "tuned"),
+               point("ff", 125.0, 1.64, "tuned", **{row.key: just(row, past)})]
+    stub_bench(monkeypatch, results)
+    out = tmp_path / "r.json"
+    rc = main(["bench", "inv6", "--tune", "--json", str(out)])
+    err = capsys.readouterr().err
+    if past and row.kind == "binding":
+        assert rc == 1 and f"spec not met: {row.key}=" in err
+        assert "(ff 125 C 1.640 V tuned)" in err
+    else:
+        assert rc == 0, err
+    assert json.loads(out.read_text())["results"][3][row.key] == just(row, past)
+
+
+def test_stretch_rows_gate_nothing(monkeypatch, tmp_path, capsys):
+    stretch = [r for r in SPEC.rows if r.kind == "stretch"]
+    assert stretch
+    values = {r.key: just(r, past=True) for r in stretch}
+    stub_bench(monkeypatch, [point("tt", 27.0, 1.8, "nominal", **values)])
+    assert main(["bench", "inv6"]) == 0
+    out = capsys.readouterr().out
+    for r in stretch:
+        assert f"| {r.key} | sch |" in out and "FAIL" in out
+
+
+# --- the sign-off flow --------------------------------------------------------------------------
+
+def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None, pex_rows=None):
+    """Replace every tool of the sign-off by a stub; returns the calls gm.run received."""
+    calls = []
+
+    def draw(name, gds, fault):
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        gds.write_bytes(b"gds")
+        return gds
+
+    def extract(gds, top, rundir):
+        rundir.mkdir(parents=True, exist_ok=True)
+        out = rundir / f"{top}.pex.spice"
+        out.write_text(inv6.netlist())
+        return out
+
+    def fake_run(cell_mod, dut, view, fixed, tuned, cond, rundir, jobs=None, tuning=None,
+                 lib_of=None):
+        calls.append({"view": view, "fixed": fixed, "tuned": tuned, "tuning": tuning})
+        rows = (pex_rows or [point("tt", 27.0, 1.8, "nominal", view="pex")]) if view == "pex" \
+            else (sch or [point("tt", 27.0, 1.8, "nominal"), point("ss", -40.0, 1.95, "tuned"),
+                          point("ff", 125.0, 1.6, "tuned")])
+        return gm.BenchRun(results=rows, target_uS=144.0)
+
+    monkeypatch.setattr(flow.layout, "draw", draw)
+    monkeypatch.setattr(flow.drc, "klayout_drc", lambda gds, top, folder: (drc_klayout, folder / "r"))
+    monkeypatch.setattr(flow.drc, "magic_drc", lambda gds, top, folder: (drc_magic, []))
+    monkeypatch.setattr(flow.lvs, "lvs", lambda gds, name, folder: (lvs_ok, [] if lvs_ok else ["pins differ"]))
+    monkeypatch.setattr(flow.pex, "extract", extract)
+    monkeypatch.setattr(flow.pex, "parasitics", lambda path: {"r": 1, "c": 1, "r_ohm": 1.0, "c_fF": 1.0})
+    monkeypatch.setattr(flow.gm, "run", fake_run)
+    return calls
+
+
+def unmet_file(tmp_path, *keys) -> str:
+    """An unmet list of these keys; "key@view" lists the key for one view."""
+    path = tmp_path / "unmet.toml"
+    text = ""
+    for key in keys:
+        key, _, view = key.partition("@")
+        text += f'[[unmet]]\nkey = "{key}"\nworst = "w"\nreason = "r"\n'
+        text += f'view = "{view}"\n\n' if view else "\n"
+    path.write_text(text)
+    return str(path)
+
+
+@pytest.mark.parametrize("tool", ["drc_klayout", "drc_magic"])
+@pytest.mark.parametrize("count,ok", [(0, True), (1, False)])
+def test_signoff_drc_count_gate(monkeypatch, tmp_path, tool, count, ok):
+    """Limit 0: a count of 1 (just past) fails the sign-off's DRC step, 0 passes."""
+    stub_signoff(monkeypatch, **{tool: count})
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    assert ("drc" not in summary["failed"]) == ok
+    assert summary["steps"]["drc"][tool.split("_")[1]]["count"] == count
+
+
+def test_signoff_lvs_gate(monkeypatch, tmp_path):
+    stub_signoff(monkeypatch, lvs_ok=False)
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    assert "lvs" in summary["failed"]
+
+
+def test_signoff_spec_gate_reads_every_point_and_the_unmet_list(monkeypatch, tmp_path):
+    """CMRR just past its limit at the last tuned point fails the sign-off unless listed;
+    a listed row that passes fails it too."""
+    row = SPEC.row("cmrr_dB")
+    sch = [point("tt", 27.0, 1.8, "nominal"), point("ss", -40.0, 1.95, "tuned"),
+           point("ff", 125.0, 1.6, "tuned", cmrr_dB=just(row, past=True))]
+    stub_signoff(monkeypatch, sch=sch)
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    assert "spec" in summary["failed"]
+    assert any("cmrr_dB (sch) fails" in p for p in summary["steps"]["spec"]["problems"])
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct", "cmrr_dB@sch"))
+    assert summary["failed"] == []
+    sch[2]["cmrr_dB"] = just(row, past=False)
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct", "cmrr_dB@sch"))
+    assert any("now passes" in p for p in summary["steps"]["spec"]["problems"])
+
+
+def test_signoff_benches_the_spec_points(monkeypatch, tmp_path):
+    """The schematic at the nominal point and the spec's tuned sign-off points with the spec's
+    tuning; the extracted netlist at the nominal point."""
+    calls = stub_signoff(monkeypatch)
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    assert summary["failed"] == []
+    sch = next(c for c in calls if c["view"] == "sch")
+    post = next(c for c in calls if c["view"] == "pex")
+    nominal = (SPEC.conditions["corner"], SPEC.conditions["temp_C"], SPEC.conditions["vdd_V"])
+    assert sch["fixed"] == [nominal] and post["fixed"] == [nominal]
+    assert sch["tuned"] == SPEC.tuning["signoff_points"] and post["tuned"] == []
+    assert sch["tuning"] == SPEC.tuning

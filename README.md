@@ -17,12 +17,15 @@ make test      # sets up .venv and runs the tests
 ```
 
 CI (`.ci/run`) checks the tools and the kit, runs `make test` with every kit test required
-(`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`, the figures not yet met.
+(`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`, the figures not yet met. Tests that need the
+kit carry the pytest marker `kit`; the tests write only into a build root of their own.
 
 ## Commands
 
 ```sh
 rainv netlist inv6 -o inv6.spice                    # the cell's SPICE subckt
+rainv bench inv6                                     # the nominal point (tt, 27 C, 1.8 V)
+rainv bench inv6 --corners tt,ss,ff,sf,fs --temp -40,27,125 --tune   # tuned and fixed (make pvt)
 rainv bench inv6 --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 1.6:2.0:0.1 --json r.json
 rainv bench inv6 --view pex                          # bench the extracted netlist of the last sign-off
 rainv layout inv6 [-o FILE]                          # GDS, default build/inv6/inv6.gds (make gds)
@@ -30,10 +33,21 @@ rainv signoff inv6 [--json FILE]                     # layout, DRC, LVS, extract
 rainv unmet                                          # figures not yet met
 ```
 
-`make` alone lists the make targets; each is a thin call of the CLI. Every step works in its own
-run folder under `build/<cell>/`; results are written as JSON beside a Markdown table.
-Bad input (a malformed spec, an unknown topology, corner, fault or option, a missing tool or
-kit, a failed simulation) ends in one line on stderr and a non-zero exit, with no result written.
+`make` alone lists the make targets; each is a thin call of the CLI. The default spec is found
+from the package, so the commands work from any folder. Every step works in a scratch folder of
+its own under `build/<cell>/` (`$RAINV_BUILD`, or `BUILD=` for make); a run publishes its result
+only when it completes, as JSON beside a Markdown table: `build/<cell>/bench-<view>.json` and
+`.md`, `build/<cell>/signoff.json` and `.md`, and the extracted netlist `build/<cell>/<cell>.pex.spice`.
+A failed run leaves the last good result as it was.
+
+Every failure ends in one line on stderr and an exit code of its kind:
+
+| exit | meaning |
+|---|---|
+| 0 | every binding row met (sign-off: every step passed) |
+| 1 | a binding row not met, or a sign-off step failed |
+| 2 | usage error, found before anything runs: an unknown option, cell, corner or fault; a malformed spec or unmet list; a temperature outside -55..150 C, a VDD outside 1.0..2.0 V, a value given twice, more than 101 values an option or 2000 points a run, `--jobs` outside 1..64, an output that cannot be written |
+| 3 | a failed run: a missing tool or kit, a simulation that fails (ngspice's failure lines in its log: source stepping failed, singular matrix, ...) or gives a figure without physical sense (a node outside the rails, a supply current that is not positive); the line names corner, temperature and VDD |
 
 ## The cell `inv6`
 
@@ -60,19 +74,51 @@ inverters do not drive, which offsets part of the gate-drain capacitance that se
 
 Current mode at the spec's conditions: both outputs held by 0 V sources at the cell's own
 common-mode voltage vcm. The brief says VDD/2; on SKY130 the trip point of an
-nfet_01v8/pfet_01v8 inverter is far below it (about 0.72 V at 1.8 V), so vcm is the voltage at
-which inputs = outputs = v draw no DC current into the holds (found by a replica with every port
-tied). Reports print VDD/2 beside vcm; the reason is written in the spec. Figures: `vcm_V`,
-`idd_uA`, `gmd_uS`, `gcm_uS`, `cmrr_dB` (at 100 kHz), `a0_dB` (open loop, outputs unloaded),
-`f1deg_MHz` (1-degree phase deviation of GMD) and `gmd_op_uS` ((gmN + gmP)/2 of the inverter
-driving outp, from the operating point). One ngspice process a corner loads the model library
-once and runs every temperature and VDD; spicelib reads the raw files.
+nfet_01v8/pfet_01v8 inverter is far below it (about 0.72 V at 1.8 V), so vcm is found on the
+benched instance itself: the voltage of inputs = outputs at which the two hold currents are
+smallest (least squares; both are zero there for a symmetric cell). A coarse DC sweep finds its
+neighbourhood and an Illinois search on the slope refines it to 10 nV. A planted asymmetry
+(`--fault pmos_half`) therefore moves vcm with the cell it belongs to and fails CMRR alone.
+Reports print VDD/2 beside vcm; the reason is written in the spec.
+
+Figures: `vcm_V`, `idd_uA`, `gmd_uS` and `gcm_uS` (at 100 kHz), `cmrr_dB`, `a0_dB` (open-loop
+differential gain at 1 kHz with both outputs open: -Y^-1 g from the transconductances g and the
+2x2 output admittance Y of the same instance), `f1deg_MHz` (1-degree phase deviation of GMD) and
+`gmd_op_uS` ((gmN + gmP)/2 of the inverter driving outp, from the operating point). Tests hold
+each against other analyses in an independent deck (a DC sweep for vcm, device currents and gm,
+gds and capacitances from the operating point, a DC transfer slope for A0).
+
+One ngspice process a corner loads the model library once and runs every point of that corner;
+spicelib reads one raw file a point. The library is that corner's own section cut from the kit's
+combined `sky130.lib.spice` (its `.param` lines and its `.include`s made absolute, cached under
+the build root by the kit library's path, size and time): asked for one section of the combined
+library ngspice still reads the files of all 19, which took most of a corner's time. A test
+compares the figures of the two libraries bit for bit. Corners run side by side, one process each,
+up to the cores (`--jobs`).
+
+### The supply-tuned reading
+
+An inverter cell has no tail current: at a fixed 1.8 V inv6's GMD spans 45 to 245 uS from
+ss -40 C to ff 125 C. It is used, like Nauta's filters, with a tuning loop that sets its supply
+so that GMD stays at its design value. `--tune` does what that loop does: at every corner and
+temperature an Illinois search inside the corner's ngspice process sets VDD, within the spec's
+`[tuning]` range 1.60 to 1.95 V, so that GMD equals the target, the cell's own GMD at the nominal
+point (tt, 27 C, 1.8 V, measured first in the nominal corner's process). A tuned point reports
+`vdd_V` as tuned, `tuned: true`, the search's outcome (`ok`, or `above`/`below` when the target
+lies outside the range and the search stopped at its end) and its number of solves. The binding
+rows hold at the nominal point and at every tuned point, plus one gate of the tuning itself,
+`tune_err_pct`: GMD within 0.5 % of its target at every tuned point, i.e. the range covers every
+point. The fixed-VDD points away from nominal are printed beside them as information.
+`make pvt` runs the 15 corner/temperature points, tuned and at 1.8 V; sign-off holds the
+nominal point and the tuned ss -40 C and ff 125 C points on the schematic, and the nominal point
+on the extracted netlist.
 
 ## Specification and the unmet list
 
 `spec/gm100u.toml` holds the brief's six binding rows and three stretch rows, each with unit,
-sense (min/max), conditions and the brief's figure. `spec/unmet.toml` lists what is not yet met or
-not yet measured; a listed row that passes fails CI until it is removed.
+sense (min/max), conditions and the brief's figure, and the `[tuning]` table. `spec/unmet.toml`
+lists the binding rows not yet met or not yet measured, each with its reason and worst value; a
+listed row that passes fails CI until it is removed.
 
 ## Planted faults
 
