@@ -171,6 +171,9 @@ def bench_report(bench, verdicts) -> str:
     if binding:
         parts.append("## Binding points (the nominal point and every tuned point)\n\n"
                      + gm.condition_table(binding))
+        extra = gm.extras_table(binding)
+        if extra:
+            parts.append("## THD, noise, PSRR and output swing at the binding points\n\n" + extra)
     if info:
         parts.append("## Information: fixed VDD away from nominal (not binding: a supply-tuned "
                      "cell runs with its tuning loop)\n\n" + gm.condition_table(info))
@@ -237,14 +240,19 @@ def cmd_bench(args) -> int:
     folder = runs.run_dir(cell.NAME, tag)
     dut = bench_netlist(cell, args.view, args.netlist, args.fault, folder)
     bench = gm.run(cell, dut, args.view, fixed, tuned, cond, folder, jobs=args.jobs,
-                   tuning=spec.tuning)
+                   tuning=spec.tuning, benches=spec.benches)
     verdicts = specmod.evaluate(spec, [r for r in bench.results if r["binding"]])
     report = bench_report(bench, verdicts)
     doc = {"cell": cell.NAME, "view": args.view, "fault": args.fault, "spec": str(args.spec),
            "target_gmd_uS": bench.target_uS, "model_loads": bench.processes,
-           "solves": bench.solves, "results": bench.results}
+           "solves": bench.solves, "gmd_vs_vdd": bench.curve, "results": bench.results}
     text = json.dumps(doc, indent=1) + "\n"
+    from .benches import plots
+
+    pictures = plots.files(cell.NAME, args.view, bench.curve, bench.traces)
     published = runs.build_root() / cell.NAME / tag
+    for suffix, data in pictures.items():
+        runs.write_atomic(published.parent / f"{tag}.{suffix}", data)
     runs.write_atomic(published.with_suffix(".json"), text)
     runs.write_atomic(published.with_suffix(".md"), report)
     if args.json:

@@ -26,6 +26,16 @@ KINDS = ("binding", "stretch")
 ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "brief", "kind", "conditions")
 TUNING_FIELDS = ("knob", "min_V", "max_V", "target", "tol_pct", "max_solves", "signoff_points")
 TUNE_KEY = "tune_err_pct"
+# [benches]: name -> (kind, lower bound exclusive); "n" a number, "i" a whole number, "band" and
+# "sweep" lists of numbers.
+BENCH_FIELDS = {
+    "thd_freq_Hz": "n", "thd_vpp": "n", "thd_load_ohm": "n", "thd_settle_periods": "i",
+    "thd_periods": "i", "thd_points_per_period": "i", "thd_harmonics": "i", "thd_amp_tol_pct": "n",
+    "noise_freq_Hz": "n", "noise_band_Hz": "band", "noise_points_per_decade": "i",
+    "psrr_freq_Hz": "n", "psrr_load_F": "n",
+    "swing_gmd_drop_pct": "n", "swing_dvin_V": "n", "swing_step_V": "n",
+    "tune_sweep_V": "sweep",
+}
 
 
 @dataclass(frozen=True)
@@ -48,6 +58,7 @@ class Spec:
     rows: tuple[Row, ...]
     path: Path = field(default=DEFAULT_SPEC)
     tuning: dict | None = None
+    benches: dict | None = None
 
     @property
     def gates(self) -> tuple[Row, ...]:
@@ -112,8 +123,50 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
         if key not in conditions:
             raise UsageError(f"malformed spec {path}: [conditions] lacks {key}")
     tuning = _tuning(data.get("tuning"), path)
+    benches = _benches(data.get("benches"), path)
     return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path,
-                tuning=tuning)
+                tuning=tuning, benches=benches)
+
+
+def _table_fields(raw: dict, names, bad: str) -> str:
+    """Check a table holds exactly these fields; returns the message prefix for its errors."""
+    missing = [name for name in names if name not in raw]
+    if missing:
+        raise UsageError(f"{bad} lacks {', '.join(missing)}")
+    unknown = sorted(set(raw) - set(names))
+    if unknown:
+        raise UsageError(f"{bad} has unknown field {unknown[0]}")
+    return bad
+
+
+def _benches(raw: dict | None, path: Path) -> dict | None:
+    """The [benches] table, checked; None where the spec has none."""
+    if raw is None:
+        return None
+    bad = _table_fields(raw, BENCH_FIELDS, f"malformed spec {path}: [benches]")
+    out = {}
+    for name, kind in BENCH_FIELDS.items():
+        value = raw[name]
+        if kind == "i":
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise UsageError(f"{bad} {name} must be a whole number of at least 1")
+        elif kind == "n":
+            if not _number(value) or value <= 0:
+                raise UsageError(f"{bad} {name} must be a positive number")
+            value = float(value)
+        else:
+            size = 2 if kind == "band" else 3
+            if not isinstance(value, list) or len(value) != size or \
+                    not all(_number(v) and v > 0 for v in value) or not value[0] < value[1]:
+                what = "[low, high]" if kind == "band" else "[start, stop, step]"
+                raise UsageError(f"{bad} {name} must be {what}, positive and rising")
+            value = [float(v) for v in value]
+        out[name] = value
+    if raw["thd_harmonics"] < 2:
+        raise UsageError(f"{bad} thd_harmonics must be at least 2")
+    if raw["thd_points_per_period"] < 4 * raw["thd_harmonics"]:
+        raise UsageError(f"{bad} thd_points_per_period must be at least 4 x thd_harmonics")
+    return out
 
 
 def _number(value) -> bool:
@@ -124,13 +177,7 @@ def _tuning(raw: dict | None, path: Path) -> dict | None:
     """The [tuning] table, checked; None where the spec has none."""
     if raw is None:
         return None
-    bad = f"malformed spec {path}: [tuning]"
-    missing = [name for name in TUNING_FIELDS if name not in raw]
-    if missing:
-        raise UsageError(f"{bad} lacks {', '.join(missing)}")
-    unknown = sorted(set(raw) - set(TUNING_FIELDS))
-    if unknown:
-        raise UsageError(f"{bad} has unknown field {unknown[0]}")
+    bad = _table_fields(raw, TUNING_FIELDS, f"malformed spec {path}: [tuning]")
     if raw["knob"] != "vdd":
         raise UsageError(f"{bad} knob must be \"vdd\" (inverter cells are tuned by their supply)")
     if raw["target"] != "nominal":

@@ -141,9 +141,28 @@ def test_bench_conditions_follow_spec(tmp_path):
     c, t = spec.conditions, spec.tuning
     dut = tmp_path / "inv6.spice"
     dut.write_text(inv6.netlist())
-    points = [gm.Point(c["corner"], c["temp_C"], c["vdd_V"], "nominal", is_target=True),
-              gm.Point("ss", -40.0, None, "tuned")]
-    deck = gm.render("inv6", dut, "sch", c["corner"], points, c, {"n": "XMN2", "p": "XMP2"}, t)
+    b = spec.benches
+    points = [gm.Point(c["corner"], c["temp_C"], c["vdd_V"], "nominal", is_target=True,
+                       extras=True, curve=True),
+              gm.Point("ss", -40.0, None, "tuned", extras=True)]
+    deck = gm.render("inv6", dut, "sch", c["corner"], points, c, {"n": "XMN2", "p": "XMP2"}, t,
+                     benches=b)
+    # the extra benches at the spec's conditions
+    period = 1 / b["thd_freq_Hz"]
+    step = period / b["thd_points_per_period"]
+    start = b["thd_settle_periods"] * period
+    stop = start + (b["thd_periods"] * b["thd_points_per_period"] - 1) * step
+    assert f"tran {step!r} {stop!r} {start!r} {step!r}" in deck
+    assert f"alter rlp = {b['thd_load_ohm']}" in deck and f"alter rlm = {b['thd_load_ohm']}" in deck
+    assert f"let ampin = {b['thd_vpp'] / 2} / (2 * gthd)" in deck
+    assert f"fourier {b['thd_freq_Hz']} vd" in deck
+    lo, hi = b["noise_band_Hz"]
+    assert f"noise v(nout) vip dec {b['noise_points_per_decade']} {lo} {hi}" in deck
+    assert deck.count(f"ac lin 1 {b['psrr_freq_Hz']} {b['psrr_freq_Hz']}") == 2 * 4
+    assert f"dc vhp $&lo $&hi {b['swing_step_V']}" in deck
+    assert f"alter vip dc = {b['swing_dvin_V'] / 2}" in deck
+    for v in (1.6, 1.7, 1.8, 1.9, 2.0):
+        assert f"let vddv = {v}\n" in deck
     assert f"ac dec {int(c['ac_points_per_decade'])} {c['ac_start_Hz']} {c['ac_stop_Hz']}" in deck
     assert f"ac lin 3 {c['dc_freq_Hz']} {c['freq_Hz']}" in deck
     assert f"ac lin 1 {c['freq_Hz']} {c['freq_Hz']}" in deck

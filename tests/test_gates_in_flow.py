@@ -18,7 +18,10 @@ from .helpers import ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,
-        "a0_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7}
+        "a0_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "thd_pct": 0.2,
+        "thd_fourier_pct": 0.2, "thd_fund_vpp": 0.8, "thd_in_vpp": 0.16, "noise_nV": 80.0,
+        "noise_int_uV": 400.0, "psrr_dB": 40.0, "swing_Vpp": 1.5, "swing_lo_V": 0.1,
+        "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0, "gmd_tune_ratio": 6.0}
 
 
 def point(corner, temp, vdd, reading, view="sch", **values) -> dict:
@@ -37,14 +40,18 @@ def just(row, past: bool) -> float:
 
 def stub_bench(monkeypatch, results):
     def fake_run(cell_mod, dut, view, fixed, tuned, cond, rundir, jobs=None, tuning=None,
-                 lib_of=None):
+                 lib_of=None, benches=None):
         corners = {r["corner"] for r in results}
         return gm.BenchRun(results=[dict(r) for r in results], target_uS=144.0,
                            processes={c: 1 for c in corners}, solves={c: 6 for c in corners})
     monkeypatch.setattr(gm, "run", fake_run)
 
 
-MEASURED = [r for r in SPEC.gates if r.key in GOOD or r.key == specmod.TUNE_KEY]
+MEASURED = list(SPEC.gates)
+
+
+def test_every_gate_is_measured_here():
+    assert {r.key for r in SPEC.gates} <= set(GOOD) | {specmod.TUNE_KEY}
 
 
 @pytest.mark.parametrize("row", MEASURED, ids=lambda r: r.key)
@@ -99,7 +106,7 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
         return out
 
     def fake_run(cell_mod, dut, view, fixed, tuned, cond, rundir, jobs=None, tuning=None,
-                 lib_of=None):
+                 lib_of=None, benches=None):
         calls.append({"view": view, "fixed": fixed, "tuned": tuned, "tuning": tuning})
         rows = (pex_rows or [point("tt", 27.0, 1.8, "nominal", view="pex")]) if view == "pex" \
             else (sch or [point("tt", 27.0, 1.8, "nominal"), point("ss", -40.0, 1.95, "tuned"),
@@ -133,14 +140,14 @@ def unmet_file(tmp_path, *keys) -> str:
 def test_signoff_drc_count_gate(monkeypatch, tmp_path, tool, count, ok):
     """Limit 0: a count of 1 (just past) fails the sign-off's DRC step, 0 passes."""
     stub_signoff(monkeypatch, **{tool: count})
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
     assert ("drc" not in summary["failed"]) == ok
     assert summary["steps"]["drc"][tool.split("_")[1]]["count"] == count
 
 
 def test_signoff_lvs_gate(monkeypatch, tmp_path):
     stub_signoff(monkeypatch, lvs_ok=False)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
     assert "lvs" in summary["failed"]
 
 
@@ -151,13 +158,13 @@ def test_signoff_spec_gate_reads_every_point_and_the_unmet_list(monkeypatch, tmp
     sch = [point("tt", 27.0, 1.8, "nominal"), point("ss", -40.0, 1.95, "tuned"),
            point("ff", 125.0, 1.6, "tuned", cmrr_dB=just(row, past=True))]
     stub_signoff(monkeypatch, sch=sch)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
     assert "spec" in summary["failed"]
     assert any("cmrr_dB (sch) fails" in p for p in summary["steps"]["spec"]["problems"])
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct", "cmrr_dB@sch"))
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "cmrr_dB@sch"))
     assert summary["failed"] == []
     sch[2]["cmrr_dB"] = just(row, past=False)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct", "cmrr_dB@sch"))
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "cmrr_dB@sch"))
     assert any("now passes" in p for p in summary["steps"]["spec"]["problems"])
 
 
@@ -165,7 +172,7 @@ def test_signoff_benches_the_spec_points(monkeypatch, tmp_path):
     """The schematic at the nominal point and the spec's tuned sign-off points with the spec's
     tuning; the extracted netlist at the nominal point."""
     calls = stub_signoff(monkeypatch)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "thd_pct"))
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
     assert summary["failed"] == []
     sch = next(c for c in calls if c["view"] == "sch")
     post = next(c for c in calls if c["view"] == "pex")

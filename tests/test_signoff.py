@@ -3,6 +3,8 @@ check named for it."""
 from __future__ import annotations
 
 import json
+import os
+from pathlib import Path
 
 import pytest
 
@@ -67,6 +69,27 @@ def test_schematic_held_at_nominal_and_extreme_tuned_points(clean):
             continue
         for r in rows:
             assert specmod.check(row, r[row.key]), (row.key, r["corner"], r["temp_C"], r[row.key])
+
+
+def test_extra_benches_on_both_views(clean):
+    """THD, noise, PSRR and swing at the three schematic points and at the extracted nominal
+    point; GMD across VDD at the nominal point of each; the plots published beside signoff.json."""
+    _, summary = clean
+    sch = summary["steps"]["bench_sch"]["results"]
+    (post,) = summary["steps"]["pex"]["results"]
+    for r in sch + [post]:
+        for key in ("thd_pct", "thd_fund_vpp", "noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp"):
+            assert r[key] is not None and r[key] > 0, (r["view"], r["corner"], key)
+    nominal = next(r for r in sch if r["reading"] == "nominal")
+    assert nominal["gmd_tune_ratio"] > 1 and post["gmd_tune_ratio"] > 1
+    # parasitics leave the extracted cell close to its schematic
+    for key, rel in (("thd_pct", 0.5), ("noise_nV", 0.1), ("psrr_dB", 0.1), ("swing_Vpp", 0.1)):
+        assert post[key] == pytest.approx(nominal[key], rel=rel), key
+    folder = Path(os.environ["RAINV_BUILD"]) / "inv6"
+    for name in ("signoff.json", "signoff.md", "signoff.sch.gmd_vs_vdd.png",
+                 "signoff.pex.gmd_vs_vdd.png", "signoff.sch.ss_-40C_tuned.png",
+                 "signoff.pex.tt_27C_nominal.png", "inv6.pex.spice"):
+        assert (folder / name).is_file(), name
 
 
 def test_short_outp_vdd_fails_lvs(tmp_path_factory):

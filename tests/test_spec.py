@@ -191,6 +191,7 @@ def test_malformed_unmet_list(case, needle):
     ("spec_tuning_range.toml", r"\[tuning\] min_V must lie below max_V"),
     ("spec_tuning_solves.toml", r"\[tuning\] max_solves must be a whole number of at least 2"),
     ("spec_tuning_knob.toml", r"\[tuning\] knob must be \"vdd\""),
+    ("spec_benches_harmonics.toml", r"\[benches\] thd_harmonics must be at least 2"),
 ])
 def test_malformed_spec_is_one_line_error(case, needle):
     with pytest.raises(RainvError, match=needle) as info:

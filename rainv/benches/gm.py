@@ -39,10 +39,11 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from .. import pdk
 from ..errors import RainvError
+from . import extras as xb
 
 FIGURES = ("vcm_V", "idd_uA", "gmd_uS", "gcm_uS", "cmrr_dB", "a0_dB", "f1deg_MHz", "gmd_op_uS")
 TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_err_pct")
-KEYS = ("corner", "temp_C", "vdd_V", "view") + TUNE_KEYS + FIGURES
+KEYS = ("corner", "temp_C", "vdd_V", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + ("thd_corrected",)
 PHASE_DEG = 1.0
 
 # The vcm search: a DC sweep on this grid finds the neighbourhood, Illinois on the slope of the
@@ -80,6 +81,8 @@ class Point:
     vdd_V: float | None
     reading: str                # "nominal", "fixed" or "tuned"
     is_target: bool = False     # its GMD is the tuning target
+    extras: bool = False        # the benches of rainv.benches.extras run here too
+    curve: bool = False         # GMD across the VDD sweep runs here too
 
     @property
     def tuned(self) -> bool:
@@ -103,6 +106,8 @@ class BenchRun:
     target_uS: float | None = None
     processes: dict[str, int] = field(default_factory=dict)   # corner -> ngspice processes
     solves: dict[str, int] = field(default_factory=dict)      # corner -> VDD solves
+    traces: list[tuple[dict, dict]] = field(default_factory=list)  # (result, its curves)
+    curve: list[tuple[float, float]] = field(default_factory=list)  # (VDD, GMD uS), nominal
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
@@ -148,7 +153,8 @@ def _env() -> Environment:
 
 def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
            spec_conditions: dict, devices: dict[str, str], tuning: dict | None = None,
-           target: float | None = None, lib: Path | None = None) -> str:
+           target: float | None = None, lib: Path | None = None,
+           benches: dict | None = None) -> str:
     """The bench deck of one corner. `lib` is the model library file (default: the corner's own
     section cut from the kit's combined library)."""
     text = Path(dut).read_text()
@@ -162,6 +168,8 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
 
     if any(p.tuned for p in points) and not tuning:
         raise RainvError("tuned points need the spec's [tuning] table")
+    if any(p.extras or p.curve for p in points) and not benches:
+        raise RainvError("the extra benches need the spec's [benches] table")
     vectors = [op_vector("x1", devices[k], model, param)
                for k, model in (("n", pdk.NFET), ("p", pdk.PFET)) for param in ("gm", "gds", "id")]
     tune = None
@@ -172,7 +180,11 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
     return _env().get_template("gm.cir.j2").render(
         cell=cell, view=view, corner=corner, section=section,
         lib=lib or pdk.corner_library(corner), dut=Path(dut).resolve(), ports=ports,
-        points=points, op_vectors=vectors, vdd0=spec_conditions["vdd_V"], solver=SOLVER, tuning=tune,
+        points=points, op_vectors=vectors, vdd0=spec_conditions["vdd_V"],
+        b=benches, r_hold=xb.R_HOLD, thd=xb.thd_timing(benches) if benches else None,
+        noise_start=xb.noise_span(benches)[0] if benches else None,
+        noise_stop=xb.noise_span(benches)[1] if benches else None,
+        curve=xb.sweep_values(benches["tune_sweep_V"]) if benches else [], solver=SOLVER, tuning=tune,
         target=None if target is None else repr(float(target)),
         freq=spec_conditions["freq_Hz"], fdc=spec_conditions["dc_freq_Hz"],
         ac={"points": int(spec_conditions["ac_points_per_decade"]),
@@ -313,9 +325,12 @@ class CornerRun:
 
     def __init__(self, cell_mod, dut: Path, view: str, corner: str, points: list[Point],
                  spec_conditions: dict, tuning: dict | None, rundir: Path,
-                 lib: Path | None = None):
+                 lib: Path | None = None, benches: dict | None = None):
         self.cell_mod, self.dut, self.view, self.corner = cell_mod, dut, view, corner
         self.points, self.cond, self.tuning, self.lib = points, spec_conditions, tuning, lib
+        self.benches = benches
+        self.traces: dict[int, dict] = {}     # point -> curves for the plots
+        self.curve: list[tuple[float, float]] = []
         self.folder = rundir / corner
         text = Path(dut).read_text()
         gate, drain = cell_mod.GMD_NETS
@@ -328,7 +343,7 @@ class CornerRun:
     def start(self, target: float | None) -> subprocess.Popen:
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = render(self.cell_mod.NAME, self.dut, self.view, self.corner, self.points,
-                      self.cond, self.devices, self.tuning, target, self.lib)
+                      self.cond, self.devices, self.tuning, target, self.lib, self.benches)
         (self.folder / "bench.cir").write_text(deck)
         pdk.need_tool("ngspice")
         self.log_handle = open(self.folder / "ngspice.log", "w")
@@ -339,12 +354,39 @@ class CornerRun:
                                 stdout=self.log_handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
 
-    def point_figures(self, k: int) -> dict:
+    def point_figures(self, k: int, with_extras: bool = False) -> tuple[dict, dict]:
+        """Figures of point k from p<k>.raw (the Gm bench) and, with_extras, x<k>.raw (the extra
+        benches, a file of their own: p<k>.raw is complete once the next point starts)."""
         plots = read_plots(self.folder / f"p{k}.raw")
         if len(plots) != len(PLOTS):
             raise RainvError(f"{self._what()}: {self.points[k].where()}: the raw file holds "
                              f"{len(plots)} plots, not {len(PLOTS)}, see {self.folder}")
-        return figures(dict(zip(PLOTS, plots)), self.devices, self.cond), plots[0]
+        named = dict(zip(PLOTS, plots))
+        fig = figures(named, self.devices, self.cond)
+        if with_extras:
+            fig.update(dict.fromkeys(xb.FIGURES), thd_corrected=None)
+        if with_extras and self.points[k].extras:
+            more = read_plots(self.folder / f"x{k}.raw")
+            if len(more) != len(xb.PLOTS):
+                raise RainvError(f"{self._what()}: {self.points[k].where()}: the extra benches "
+                                 f"wrote {len(more)} plots, not {len(xb.PLOTS)}, see {self.folder}")
+            named.update(zip(xb.PLOTS, more))
+            fig.update(xb.figures(named, self.benches, named["sweep"], fig["vcm_V"]))
+            self.traces[k] = xb.traces(named, self.benches)
+        return fig, plots[0]
+
+    def _extra_lines(self, log: str, k: int) -> dict:
+        """What the deck printed of point k's THD run: input amplitude, correction, and the THD
+        of ngspice's `fourier` on the same waveform."""
+        out = {"thd_corrected": bool(re.search(rf"^rainv: thd {k} corrected$", log, re.M))}
+        amp = re.search(rf"^rainv: thd {k} input (\S+) fundamental (\S+)$", log, re.M)
+        four = re.search(rf"^rainv: fourier {k}$.*?THD: (\S+) %", log, re.M | re.S)
+        if not amp or not four:
+            raise RainvError(f"{self._what()}: {self.points[k].where()}: the THD run printed no "
+                             f"amplitude or fourier result, see {self.folder / 'ngspice.log'}")
+        out["thd_in_vpp"] = 4 * float(amp.group(1))        # two inputs in antiphase, peak to peak
+        out["thd_fourier_pct"] = float(four.group(1))
+        return out
 
     def finish(self, proc: subprocess.Popen, target: float | None) -> list[dict]:
         rc = proc.wait()
@@ -363,9 +405,12 @@ class CornerRun:
         tuned = _tune_lines(log)
         results = []
         for k, p in enumerate(self.points):
-            fig, op = self.point_figures(k)
+            fig, op = self.point_figures(k, with_extras=True)
             vdd = float(np.real(op["v(vdd)"][0]))
-            why = sanity(fig, op, vdd)
+            if p.extras:
+                fig.update(self._extra_lines(log, k))
+            why = sanity({key: fig[key] for key in FIGURES}, op, vdd) or \
+                (xb.sanity(fig, self.benches) if p.extras else "")
             if why:
                 raise RainvError(f"{self._what()}: simulation failed at {p.where(vdd)}: {why} "
                                  f"(see {log_path})")
@@ -376,8 +421,18 @@ class CornerRun:
             if p.tuned:
                 status, solves = tuned.get(k, ("missing", 0))
                 row.update(tune_status=status, tune_solves=solves,
-                           tune_err_pct=abs(fig["gmd_uS"] / (target * 1e6) - 1) * 100)
+                           tune_err_pct=float(abs(fig["gmd_uS"] / (target * 1e6) - 1) * 100))
             results.append(row)
+        curve_points = [p for p in self.points if p.curve]
+        if curve_points:
+            vdds = xb.sweep_values(self.benches["tune_sweep_V"])
+            plots = read_plots(self.folder / "curve.raw")
+            if len(plots) != len(vdds):
+                raise RainvError(f"{self._what()}: the VDD sweep wrote {len(plots)} points, "
+                                 f"not {len(vdds)}, see {self.folder}")
+            self.curve = [(v, abs(complex(pl["i(vhp)"][0])) * 1e6) for v, pl in zip(vdds, plots)]
+            k = self.points.index(curve_points[0])
+            results[k]["gmd_tune_ratio"] = self.curve[-1][1] / self.curve[0][1]
         return results
 
 
@@ -402,6 +457,28 @@ def condition_table(results: list[dict]) -> str:
     return "\n".join(lines)
 
 
+EXTRA_COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"), ("vdd_V", "VDD (V)", "{:.4f}"),
+                 ("view", "view", "{}"), ("thd_pct", "THD (%)", "{:.4f}"),
+                 ("thd_fourier_pct", "THD fourier (%)", "{:.4f}"),
+                 ("thd_fund_vpp", "out (Vpp)", "{:.4f}"), ("thd_in_vpp", "in (Vpp)", "{:.4f}"),
+                 ("noise_nV", "noise (nV/rtHz)", "{:.2f}"), ("noise_int_uV", "noise int (uV)", "{:.1f}"),
+                 ("psrr_dB", "PSRR (dB)", "{:.2f}"), ("swing_Vpp", "swing (Vpp)", "{:.3f}"),
+                 ("swing_lo_V", "from (V)", "{:.3f}"), ("swing_hi_V", "to (V)", "{:.3f}"),
+                 ("iout_lo_uA", "Iout lo (uA)", "{:.2f}"), ("iout_hi_uA", "Iout hi (uA)", "{:.2f}"),
+                 ("gmd_tune_ratio", "GMD top/bottom VDD", "{:.3f}"))
+
+
+def extras_table(results: list[dict]) -> str:
+    """The extra benches of every point that ran them."""
+    rows = [r for r in results if r.get("thd_pct") is not None]
+    head = [title for _, title, _ in EXTRA_COLUMNS]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in rows:
+        lines.append("| " + " | ".join("-" if r.get(k) is None else fmt.format(r[k])
+                                       for k, _, fmt in EXTRA_COLUMNS) + " |")
+    return "\n".join(lines) if rows else ""
+
+
 def nominal_point(spec_conditions: dict) -> tuple[str, float, float]:
     c = spec_conditions
     return c["corner"], float(c["temp_C"]), float(c["vdd_V"])
@@ -415,7 +492,7 @@ def grid(corners: list[str], temps: list[float], vdds: list[float]
 
 
 def plan(fixed: list[tuple[str, float, float]], tuned: list[tuple[str, float]],
-         spec_conditions: dict) -> dict[str, list[Point]]:
+         spec_conditions: dict, extras: bool = False) -> dict[str, list[Point]]:
     """The points of every corner's deck, fixed points first. With tuned points, the nominal
     point comes first in the nominal corner's deck (added if the fixed points lack it, in a deck
     of its own if that corner is not asked for), and that deck runs first: the nominal point's
@@ -424,11 +501,13 @@ def plan(fixed: list[tuple[str, float, float]], tuned: list[tuple[str, float]],
     decks: dict[str, list[Point]] = {}
     for corner, temp, vdd in fixed:
         reading = "nominal" if (corner, temp, vdd) == nom else "fixed"
-        decks.setdefault(corner, []).append(Point(corner, temp, vdd, reading))
+        decks.setdefault(corner, []).append(
+            Point(corner, temp, vdd, reading, extras=extras and reading == "nominal",
+                  curve=extras and reading == "nominal"))
     for corner, temp in tuned:
-        decks.setdefault(corner, []).append(Point(corner, temp, None, "tuned"))
+        decks.setdefault(corner, []).append(Point(corner, temp, None, "tuned", extras=extras))
     if tuned:
-        target = Point(*nom, reading="nominal", is_target=True)
+        target = Point(*nom, reading="nominal", is_target=True, extras=extras, curve=extras)
         mine = decks.pop(nom[0], [])
         mine = [target] + [p for p in mine if (p.corner, p.temp_C, p.vdd_V) != nom]
         decks = {nom[0]: mine, **decks}
@@ -443,19 +522,21 @@ def default_jobs(n: int) -> int:
 
 def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
         tuned: list[tuple[str, float]], spec_conditions: dict, rundir: Path,
-        jobs: int | None = None, tuning: dict | None = None, lib_of=None) -> BenchRun:
+        jobs: int | None = None, tuning: dict | None = None, lib_of=None,
+        benches: dict | None = None) -> BenchRun:
     """The fixed points (corner, temperature, VDD) and the tuned points (corner, temperature);
     corners run side by side, up to `jobs` ngspice processes at once (default: one a corner, up
     to the cores). `lib_of(corner)` names the model library file (default: the corner's own
-    section)."""
+    section). With `benches` (the spec's [benches] table) the extra benches run at every binding
+    point and GMD across the VDD sweep at the nominal point."""
     for corner in {p[0] for p in fixed + tuned}:
         pdk.corner_section(corner)
     if tuned and not tuning:
         raise RainvError("tuned points need the spec's [tuning] table")
     tuning = tuning if tuned else None
-    decks = plan(fixed, tuned, spec_conditions)
+    decks = plan(fixed, tuned, spec_conditions, extras=benches is not None)
     runs = {c: CornerRun(cell_mod, dut, view, c, pts, spec_conditions, tuning, rundir,
-                         lib_of(c) if lib_of else None) for c, pts in decks.items()}
+                         lib_of(c) if lib_of else None, benches) for c, pts in decks.items()}
     first = next(iter(runs))
     ready = threading.Event()
     state: dict = {"target": None, "error": None}
@@ -526,7 +607,10 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
         if first_error:
             raise first_error
     results = [r for rows in per_corner for r in rows]
-    return BenchRun(results=results,
+    traces = [(rows[k], job.traces[k]) for job, rows in zip(runs.values(), per_corner)
+              for k in sorted(job.traces)]
+    curve = next((job.curve for job in runs.values() if job.curve), [])
+    return BenchRun(results=results, traces=traces, curve=curve,
                     target_uS=None if state["target"] is None else state["target"] * 1e6,
                     processes={c: 1 for c in runs},
                     solves={c: sum(r["tune_solves"] or 0 for r in rows)

@@ -56,9 +56,9 @@ def _pex(cell, gds: Path, folder: Path, spec) -> dict:
     netlist = pex.extract(gds, cell.NAME, folder)
     cond = spec.conditions
     bench = gm.run(cell, netlist, "pex", [gm.nominal_point(cond)], [], cond,
-                   folder.parent / "bench_pex", jobs=1)
+                   folder.parent / "bench_pex", jobs=1, benches=spec.benches)
     return {"ok": True, "netlist": str(netlist), "parasitics": pex.parasitics(netlist),
-            "results": bench.results}
+            "results": bench.results, "bench": bench}
 
 
 def _bench_sch(cell, folder: Path, spec) -> dict:
@@ -68,9 +68,10 @@ def _bench_sch(cell, folder: Path, spec) -> dict:
     dut.write_text(cell.netlist())
     cond = spec.conditions
     bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], spec.tuning["signoff_points"],
-                   cond, folder, tuning=spec.tuning)
+                   cond, folder, tuning=spec.tuning, benches=spec.benches)
     return {"ok": True, "results": bench.results, "target_gmd_uS": bench.target_uS,
-            "model_loads": bench.processes, "solves": bench.solves}
+            "model_loads": bench.processes, "solves": bench.solves,
+            "gmd_vs_vdd": bench.curve, "bench": bench}
 
 
 def side_by_side(sch: list[dict], post: list[dict]) -> str:
@@ -137,13 +138,24 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
               f"Magic {done['drc_magic'].get('count', 'error')} (limit {drc.DRC_LIMIT})\n\n"
               f"LVS: {'match' if steps['lvs']['ok'] else 'FAIL'}\n\n"
               + (gm.condition_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
+              + (gm.extras_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
               + f"{steps['spec']['side_by_side']}\n\n{steps['spec']['table']}\n"
               + "".join(f"\nproblem: {p}" for p in problems) + "\n")
     print(report)
     failed = [name for name, step in steps.items() if not step["ok"]]
+    from ..benches import plots
+
+    pictures = {}
+    for view, step in (("sch", done["bench_sch"]), ("pex", done["pex"])):
+        bench = step.pop("bench", None)
+        if bench is not None:
+            for suffix, data in plots.files(cell.NAME, view, bench.curve, bench.traces).items():
+                pictures[f"{view}.{suffix}"] = data
     summary = {"cell": cell.NAME, "fault": fault, "ok": not failed, "failed": failed,
                "steps": steps}
     published = runs.build_root() / cell.NAME / tag
+    for suffix, data in pictures.items():
+        runs.write_atomic(published.parent / f"{tag}.{suffix}", data)
     if not fault and done["pex"]["ok"]:
         netlist = Path(done["pex"]["netlist"])
         runs.write_atomic(pex.published_netlist(cell.NAME), netlist.read_text())

@@ -10,10 +10,16 @@ Vss vss 0 0
 * cm: the inputs and the output holds sit on it. Its value, vcm, is solved on X1 itself: the
 * voltage at which the two hold currents sum to zero (inputs = outputs = vcm).
 Vcm cm 0 0
-Vip inp cm dc 0 ac 0.5
-Vim inm cm dc 0 ac 0.5 180
-Vhp outp cm dc 0 ac 0
-Vhm outm cm dc 0 ac 0
+Vip inp cm dc 0 ac 0.5 sin(0 0 {{ b.thd_freq_Hz if b else 1e6 }})
+Vim inm cm dc 0 ac 0.5 180 sin(0 0 {{ b.thd_freq_Hz if b else 1e6 }})
+* The holds sit behind RLP/RLM: 1 mOhm in current mode (against an output resistance of hundreds of
+* kOhm), the THD load when that bench runs; the hold source is then the load's source at vcm.
+RLP outp hp {{ r_hold }}
+RLM outm hm {{ r_hold }}
+Vhp hp cm dc 0 ac 0
+Vhm hm cm dc 0 ac 0
+* Hn turns the outp hold current into a voltage (1 V/A) for the noise analysis.
+Hn nout 0 Vhp 1
 X1 {{ ports(inp='inp', inm='inm', outp='outp', outm='outm', vdd='vdd', vss='vss') }} {{ cell }}
 
 .control
@@ -46,6 +52,14 @@ let tc = 0
 let gc = 0
 let tside = 0
 let nsolve = 0
+let lo = 0
+let hi = 0
+let gthd = 0
+let ampin = 0
+let nampin = 0
+let amp1 = 0
+let a1 = 0
+let b1 = 0
 {#- ---------------------------------------------------------------------------------------- #}
 {%- macro slope_at(var, out) %}
 alter vcm dc = {{ var }}
@@ -166,6 +180,89 @@ alter @vim[acmag] = 0.5
 alter @vim[acphase] = 180
 {%- endmacro %}
 {#- ---------------------------------------------------------------------------------------- #}
+{%- macro thd_run() %}
+let nampin = -ampin
+alter @vip[sin] = [ 0 $&ampin {{ b.thd_freq_Hz }} ]
+alter @vim[sin] = [ 0 $&nampin {{ b.thd_freq_Hz }} ]
+tran {{ thd.step }} {{ thd.stop }} {{ thd.start }} {{ thd.step }}
+linearize v(outp) v(outm)
+let vd = v(outp) - v(outm)
+let wt = 2 * pi * {{ b.thd_freq_Hz }} * (time - {{ thd.start }})
+let a1 = 2 * mean(vd * cos(wt))
+let b1 = 2 * mean(vd * sin(wt))
+let amp1 = sqrt(a1 * a1 + b1 * b1)
+{%- endmacro %}
+{%- macro extras(k) %}
+* --- PSRR at psrr_freq_Hz: transconductances, output admittance and the VDD drive of the same
+* instance; rainv adds the load and solves for the open outputs.
+ac lin 1 {{ b.psrr_freq_Hz }} {{ b.psrr_freq_Hz }}
+write x{{ k }}.raw
+destroy all
+alter @vip[acmag] = 0
+alter @vim[acmag] = 0
+alter @vhp[acmag] = 1
+ac lin 1 {{ b.psrr_freq_Hz }} {{ b.psrr_freq_Hz }}
+write x{{ k }}.raw
+destroy all
+alter @vhp[acmag] = 0
+alter @vhm[acmag] = 1
+ac lin 1 {{ b.psrr_freq_Hz }} {{ b.psrr_freq_Hz }}
+write x{{ k }}.raw
+destroy all
+alter @vhm[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 {{ b.psrr_freq_Hz }} {{ b.psrr_freq_Hz }}
+write x{{ k }}.raw
+destroy all
+alter @vdd[acmag] = 0
+alter @vip[acmag] = 0.5
+alter @vim[acmag] = 0.5
+* --- noise of the outp hold current (current mode), written as its spectrum
+noise v(nout) vip dec {{ b.noise_points_per_decade }} {{ noise_start }} {{ noise_stop }}
+setplot previous
+write x{{ k }}.raw
+destroy all
+* --- THD: the load from each output to its hold source, the input amplitude from the
+* small-signal gain, corrected once if the fundamental misses the target
+alter rlp = {{ b.thd_load_ohm }}
+alter rlm = {{ b.thd_load_ohm }}
+ac lin 1 {{ b.thd_freq_Hz }} {{ b.thd_freq_Hz }}
+let gthd = mag(v(outp) - v(outm))
+destroy all
+let ampin = {{ thd.peak }} / (2 * gthd)
+{{- thd_run() }}
+if abs(amp1 / {{ thd.peak }} - 1) > {{ b.thd_amp_tol_pct / 100 }}
+  destroy all
+  let ampin = ampin * {{ thd.peak }} / amp1
+  echo rainv: thd {{ k }} corrected
+{{- thd_run() | indent(2) }}
+end
+echo rainv: thd {{ k }} input $&ampin fundamental $&amp1
+echo rainv: fourier {{ k }}
+fourier {{ b.thd_freq_Hz }} vd
+write x{{ k }}.raw
+destroy all
+alter rlp = {{ r_hold }}
+alter rlm = {{ r_hold }}
+alter @vip[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
+alter @vim[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
+* --- output swing: DC sweeps of the outp hold over the rails at Vin+ - Vin- = +d and -d
+let lo = -vc
+let hi = vddv - vc
+alter vip dc = {{ b.swing_dvin_V / 2 }}
+alter vim dc = {{ -b.swing_dvin_V / 2 }}
+dc vhp $&lo $&hi {{ b.swing_step_V }}
+write x{{ k }}.raw
+destroy all
+alter vip dc = {{ -b.swing_dvin_V / 2 }}
+alter vim dc = {{ b.swing_dvin_V / 2 }}
+dc vhp $&lo $&hi {{ b.swing_step_V }}
+write x{{ k }}.raw
+destroy all
+alter vip dc = 0
+alter vim dc = 0
+{%- endmacro %}
+{#- ---------------------------------------------------------------------------------------- #}
 {%- for p in points %}
 echo rainv: point {{ loop.index0 }} {{ p.label }}
 option temp={{ p.temp_C }}
@@ -235,6 +332,19 @@ destroy all
 op
 write target.ready
 destroy all
+{%- endif %}
+{%- if p.extras and b %}
+{{- extras(loop.index0) }}
+{%- endif %}
+{%- if p.curve and b %}
+* GMD across the VDD sweep at this point's temperature (one AC point a VDD, into curve.raw)
+{%- for v in curve %}
+let vddv = {{ v }}
+{{- solve_vcm(p.label) }}
+ac lin 1 {{ freq }} {{ freq }}
+write curve.raw
+destroy all
+{%- endfor %}
 {%- endif %}
 {%- endfor %}
 echo rainv: done

@@ -1,0 +1,200 @@
+"""The benches beside the current-mode Gm bench: THD into a resistive load, input-referred noise,
+PSRR with a capacitive load, output swing and GMD across the VDD sweep.
+
+They run in the corner's deck (rainv/benches/templates/gm.cir.j2, macro `extras`) at every binding
+point, right after that point's Gm bench and on the same solved common-mode point; this module
+holds the deck's timing arithmetic and turns its plots into figures. Conditions come from the
+spec's [benches] table. Figures (keys):
+
+  thd_pct         THD of Vout+ - Vout-, harmonics 2..thd_harmonics, numpy FFT without window over
+                  an integer number of periods on a uniform grid, fundamental at thd_vpp
+  thd_fund_vpp    the differential fundamental the transient reached (peak to peak)
+  thd_in_vpp      the differential input amplitude that gave it (peak to peak)
+  thd_fourier_pct THD of the same waveform by ngspice's own `fourier` (a check, not a row)
+  noise_nV        input-referred noise density at noise_freq_Hz: the outp hold current's noise
+                  over |GMD| at that frequency (nV/rtHz)
+  noise_int_uV    the input-referred noise integrated over noise_band_Hz (uV rms)
+  psrr_dB         |differential gain| over |gain from VDD to Vout+|, outputs open but for
+                  psrr_load_F to ground each, at psrr_freq_Hz
+  swing_lo_V, swing_hi_V, swing_Vpp
+                  the outp hold voltages between which GMD stays within swing_gmd_drop_pct of its
+                  value at vcm (DC sweeps of the hold at Vin+ - Vin- = +-swing_dvin_V)
+  iout_lo_uA, iout_hi_uA
+                  the outp current out of the cell at those ends (inputs at vcm)
+  gmd_tune_ratio  GMD at the top of tune_sweep_V over GMD at its bottom (nominal point only)
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from ..errors import RainvError
+
+FIGURES = ("thd_pct", "thd_fund_vpp", "thd_in_vpp", "thd_fourier_pct", "noise_nV",
+           "noise_int_uV", "psrr_dB", "swing_lo_V", "swing_hi_V", "swing_Vpp", "iout_lo_uA",
+           "iout_hi_uA", "gmd_tune_ratio")
+# The extra plots of a point, in the order the deck writes them after the Gm bench's six.
+PLOTS = ("pdiff", "pyp", "pym", "pvdd", "noise", "thd", "swp", "swm")
+# The hold resistance in current mode (the THD load replaces it while THD runs).
+R_HOLD = 1e-3
+
+
+def thd_timing(b: dict) -> dict:
+    """Transient step, start and stop: settle periods discarded, then exactly thd_periods periods
+    of thd_points_per_period points each (the last point one step short of the next period)."""
+    period = 1.0 / b["thd_freq_Hz"]
+    step = period / b["thd_points_per_period"]
+    start = b["thd_settle_periods"] * period
+    count = b["thd_periods"] * b["thd_points_per_period"]
+    return {"peak": b["thd_vpp"] / 2, "step": repr(step), "start": repr(start),
+            "stop": repr(start + (count - 1) * step), "count": count}
+
+
+def noise_span(b: dict) -> tuple[float, float]:
+    lo, hi = b["noise_band_Hz"]
+    return min(lo, b["noise_freq_Hz"]), max(hi, b["noise_freq_Hz"])
+
+
+def sweep_values(sweep: list[float]) -> list[float]:
+    start, stop, step = sweep
+    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    return [round(start + k * step, 9) for k in range(count)]
+
+
+def thd_from_waveform(time: np.ndarray, v: np.ndarray, freq: float, periods: int,
+                      harmonics: int) -> tuple[float, float]:
+    """(THD in %, fundamental amplitude) of a waveform sampled uniformly over exactly `periods`
+    periods of `freq`: harmonic k sits in FFT bin k x periods; no window."""
+    n = len(v)
+    if n < 2 * periods * (harmonics + 1):
+        raise RainvError(f"THD: {n} samples are too few for {harmonics} harmonics")
+    dt = np.diff(time)
+    if not np.allclose(dt, dt[0], rtol=1e-6, atol=0):
+        raise RainvError("THD: the waveform is not on a uniform time grid")
+    span = dt[0] * n
+    if not math.isclose(span * freq, periods, rel_tol=1e-6):
+        raise RainvError(f"THD: the waveform spans {span * freq:.6g} periods, not {periods}")
+    spectrum = np.abs(np.fft.rfft(v)) * 2 / n
+    amps = np.array([spectrum[k * periods] for k in range(1, harmonics + 1)])
+    return float(np.sqrt(np.sum(amps[1:] ** 2)) / amps[0] * 100), float(amps[0])
+
+
+def _loglog(x: np.ndarray, y: np.ndarray, at) -> np.ndarray:
+    return np.exp(np.interp(np.log(at), np.log(x), np.log(np.abs(y))))
+
+
+def input_noise(freq: np.ndarray, s_out: np.ndarray, ac_freq: np.ndarray, gmd: np.ndarray,
+                f0: float, band: list[float]) -> tuple[float, float]:
+    """(density at f0 in V/rtHz, rms over the band in V) of the input-referred noise: the output
+    current noise density s_out (A/rtHz) over |GMD| (A/V) at each frequency."""
+    s_in = s_out / _loglog(ac_freq, gmd, freq)
+    density = float(_loglog(freq, s_in, f0))
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    f, s = freq[inside], s_in[inside]
+    if len(f) < 2:
+        raise RainvError("noise: fewer than two points inside the band")
+    total = float(np.sqrt(np.sum((s[1:] ** 2 + s[:-1] ** 2) / 2 * np.diff(f))))
+    return density, total
+
+
+def open_outputs(g: np.ndarray, y: np.ndarray, load: complex = 0) -> np.ndarray:
+    """Output voltages with both outputs open but for `load` (an admittance) each: i = g + Y v
+    with i = -load v, so v = -(Y + load I)^-1 g."""
+    return -np.linalg.solve(y + load * np.eye(2), g)
+
+
+def psrr_db(g_diff: np.ndarray, g_vdd: np.ndarray, y: np.ndarray, freq: float, c_load: float) -> float:
+    """20 log10 of |differential gain| over |gain from VDD to Vout+|, c_load on each output."""
+    load = 2j * math.pi * freq * c_load
+    vd = open_outputs(g_diff, y, load)
+    vs = open_outputs(g_vdd, y, load)
+    return 20 * math.log10(abs(vd[0] - vd[1]) / abs(vs[0]))
+
+
+def swing(vout: np.ndarray, i_plus: np.ndarray, i_minus: np.ndarray, dvin: float, vcm: float,
+          drop_pct: float) -> dict:
+    """The hold-voltage range around vcm where GMD = |i+ - i-| / (2 dvin) stays within drop_pct
+    of its value at vcm, and the output current (the mean of the two) at its ends."""
+    order = np.argsort(vout)
+    x, ip, im = vout[order], i_plus[order], i_minus[order]
+    gmd = np.abs(ip - im) / (2 * dvin)
+    g0 = float(np.interp(vcm, x, gmd))
+    if not g0 > 0:
+        raise RainvError("swing: GMD is zero at vcm")
+    floor = g0 * (1 - drop_pct / 100)
+
+    def end(direction: int) -> float:
+        """Walk from vcm until GMD falls below the floor; the crossing, interpolated."""
+        px, pg = vcm, g0
+        ks = np.nonzero(x > vcm)[0] if direction > 0 else np.nonzero(x < vcm)[0][::-1]
+        for k in ks:
+            if gmd[k] < floor:
+                return float(px + (floor - pg) * (x[k] - px) / (gmd[k] - pg))
+            px, pg = x[k], gmd[k]
+        return float(px)
+
+    lo, hi = end(-1), end(+1)
+    iout = (ip + im) / 2
+    return {"swing_lo_V": lo, "swing_hi_V": hi, "swing_Vpp": hi - lo,
+            "iout_lo_uA": float(np.interp(lo, x, iout)) * 1e6,
+            "iout_hi_uA": float(np.interp(hi, x, iout)) * 1e6, "gmd0_uS": g0 * 1e6}
+
+
+def figures(plots: dict, spec_b: dict, sweep: dict, vcm: float) -> dict:
+    """The extra figures of one point from its extra plots (see PLOTS) and the Gm bench's sweep
+    (for GMD across frequency)."""
+    first = lambda plot, name: complex(plot[name][0])  # noqa: E731
+    g_diff = np.array([first(plots["pdiff"], "i(vhp)"), first(plots["pdiff"], "i(vhm)")])
+    g_vdd = np.array([first(plots["pvdd"], "i(vhp)"), first(plots["pvdd"], "i(vhm)")])
+    y = np.array([[first(plots["pyp"], "i(vhp)"), first(plots["pym"], "i(vhp)")],
+                  [first(plots["pyp"], "i(vhm)"), first(plots["pym"], "i(vhm)")]])
+    psrr = psrr_db(g_diff, g_vdd, y, spec_b["psrr_freq_Hz"], spec_b["psrr_load_F"])
+
+    noise = plots["noise"]
+    density, total = input_noise(np.real(noise["frequency"]), np.real(noise["onoise_spectrum"]),
+                                 np.real(sweep["frequency"]), sweep["i(vhp)"],
+                                 spec_b["noise_freq_Hz"], spec_b["noise_band_Hz"])
+
+    thd_plot = plots["thd"]
+    vd = np.real(thd_plot["v(outp)"] - thd_plot["v(outm)"])
+    thd, fund = thd_from_waveform(np.real(thd_plot["time"]), vd, spec_b["thd_freq_Hz"],
+                                  spec_b["thd_periods"], spec_b["thd_harmonics"])
+
+    sw = swing(np.real(plots["swp"]["v(outp)"]), np.real(plots["swp"]["i(vhp)"]),
+               np.real(plots["swm"]["i(vhp)"]), spec_b["swing_dvin_V"], vcm,
+               spec_b["swing_gmd_drop_pct"])
+    return {"thd_pct": thd, "thd_fund_vpp": 2 * fund, "psrr_dB": psrr,
+            "noise_nV": density * 1e9, "noise_int_uV": total * 1e6,
+            **{k: v for k, v in sw.items() if k in FIGURES}}
+
+
+def sanity(fig: dict, spec_b: dict) -> str:
+    """Why a point's extra figures make no physical sense ('' when they do)."""
+    keys = ("thd_pct", "thd_fund_vpp", "noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp")
+    bad = [k for k in keys if fig.get(k) is None or not math.isfinite(fig[k])]
+    if bad:
+        return f"no finite value for {', '.join(bad)}"
+    miss = abs(fig["thd_fund_vpp"] / spec_b["thd_vpp"] - 1) * 100
+    if miss > spec_b["thd_amp_tol_pct"]:
+        return (f"the THD transient's fundamental is {fig['thd_fund_vpp']:.4g} Vpp, "
+                f"{miss:.2g} % off {spec_b['thd_vpp']:g} Vpp after one correction")
+    if not fig["noise_nV"] > 0 or not fig["swing_Vpp"] > 0:
+        return "zero noise or zero swing"
+    return ""
+
+
+def traces(plots: dict, spec_b: dict) -> dict:
+    """The curves behind a point's extra figures, for its plot and CSV."""
+    noise, thd_plot, sweep = plots["noise"], plots["thd"], plots["sweep"]
+    freq = np.real(noise["frequency"])
+    s_in = np.real(noise["onoise_spectrum"]) / _loglog(np.real(sweep["frequency"]),
+                                                       sweep["i(vhp)"], freq)
+    vd = np.real(thd_plot["v(outp)"] - thd_plot["v(outm)"])
+    spectrum = np.abs(np.fft.rfft(vd)) * 2 / len(vd)
+    periods = spec_b["thd_periods"]
+    harmonics = np.arange(1, spec_b["thd_harmonics"] + 1)
+    vout = np.real(plots["swp"]["v(outp)"])
+    gmd = np.abs(np.real(plots["swp"]["i(vhp)"] - plots["swm"]["i(vhp)"])) / (2 * spec_b["swing_dvin_V"])
+    return {"noise_f": freq, "noise_in": s_in, "harmonics": harmonics,
+            "harmonic_amp": spectrum[harmonics * periods], "swing_v": vout, "swing_gmd": gmd}

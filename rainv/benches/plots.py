@@ -1,0 +1,79 @@
+"""PNG plots and CSV curves of a bench run, written beside its JSON and Markdown results.
+
+`files()` returns {suffix: bytes}; the caller publishes them atomically with the results, so a
+failed run leaves the last good plots as they were.
+"""
+from __future__ import annotations
+
+import io
+
+import numpy as np
+
+
+def _png(fig) -> bytes:
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=110)
+    return buf.getvalue()
+
+
+def _name(result: dict) -> str:
+    return f"{result['corner']}_{result['temp_C']:g}C_{result['reading']}"
+
+
+def curve_csv(curve: list[tuple[float, float]]) -> bytes:
+    lines = ["vdd_V,gmd_uS"] + [f"{v:.6g},{g:.9g}" for v, g in curve]
+    return ("\n".join(lines) + "\n").encode()
+
+
+def files(cell: str, view: str, curve: list[tuple[float, float]],
+          traces: list[tuple[dict, dict]]) -> dict[str, bytes]:
+    """The plots of a run: GMD across VDD (PNG and CSV) and, for every point with the extra
+    benches, its input noise, THD harmonics and GMD across the output hold voltage (PNG)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot as plt
+
+    out: dict[str, bytes] = {}
+    if curve:
+        v, g = np.array(curve).T
+        fig, ax = plt.subplots(figsize=(5, 3.5))
+        ax.plot(v, g, "o-")
+        ax.set_xlabel("VDD (V)")
+        ax.set_ylabel("GMD (uS)")
+        ax.set_title(f"{cell} {view}: GMD across VDD, ratio {g[-1] / g[0]:.2f}")
+        ax.grid(True, alpha=0.4)
+        fig.tight_layout()
+        out["gmd_vs_vdd.png"] = _png(fig)
+        out["gmd_vs_vdd.csv"] = curve_csv(curve)
+        plt.close(fig)
+    for result, tr in traces:
+        fig, axes = plt.subplots(1, 3, figsize=(13, 3.6))
+        ax = axes[0]
+        ax.loglog(tr["noise_f"], tr["noise_in"] * 1e9)
+        ax.set_xlabel("f (Hz)")
+        ax.set_ylabel("input noise (nV/rtHz)")
+        ax.set_title(f"noise {result['noise_nV']:.1f} nV/rtHz at 1 MHz")
+        ax.grid(True, which="both", alpha=0.3)
+        ax = axes[1]
+        amp = np.maximum(tr["harmonic_amp"], 1e-12)
+        dbc = 20 * np.log10(amp[1:] / amp[0])
+        ax.stem(tr["harmonics"][1:], dbc, bottom=min(-160.0, float(dbc.min()) - 10))
+        ax.grid(True, alpha=0.4)
+        ax.set_xlabel("harmonic")
+        ax.set_ylabel("dBc")
+        ax.set_title(f"THD {result['thd_pct']:.3g} % at {result['thd_fund_vpp']:.3g} Vpp")
+        ax = axes[2]
+        ax.plot(tr["swing_v"], tr["swing_gmd"] * 1e6)
+        for key in ("swing_lo_V", "swing_hi_V"):
+            ax.axvline(result[key], color="gray", ls="--")
+        ax.set_xlabel("outp hold voltage (V)")
+        ax.set_ylabel("GMD, DC (uS)")
+        ax.set_title(f"swing {result['swing_Vpp']:.3g} Vpp")
+        ax.grid(True, alpha=0.4)
+        fig.suptitle(f"{cell} {view}: {result['corner']} {result['temp_C']:g} C "
+                     f"{result['vdd_V']:.3f} V ({result['reading']})")
+        fig.tight_layout()
+        out[f"{_name(result)}.png"] = _png(fig)
+        plt.close(fig)
+    return out

@@ -113,6 +113,39 @@ point. The fixed-VDD points away from nominal are printed beside them as informa
 nominal point and the tuned ss -40 C and ff 125 C points on the schematic, and the nominal point
 on the extracted netlist.
 
+### THD, noise, PSRR, output swing and GMD across VDD
+
+At every binding point (the nominal point and every tuned point) the corner's deck goes on, on the
+same solved common-mode point, with the benches of `rainv/benches/extras.py`; their conditions are
+the spec's `[benches]` table:
+
+- THD (`thd_pct`, binding): a transient at 1 MHz with 20 kOhm from each output to its hold source
+  at vcm (the holds sit behind a 1 mOhm resistor that becomes the load), the input amplitude set
+  from the small-signal gain so that the differential output is 0.8 Vpp; the fundamental must land
+  within 2 % or the amplitude is corrected once. Three periods settle, eight are kept on a uniform
+  grid of 256 points a period (ngspice's `linearize`), harmonics 2 to 9 from a numpy FFT without
+  window. ngspice's own `fourier` of the same waveform is reported beside it (`thd_fourier_pct`).
+- Noise (`noise_nV`, stretch): `.noise` of the outp hold current in current mode, divided by GMD
+  at each frequency; the density at 1 MHz and the noise integrated over 1 kHz to 100 MHz.
+- PSRR (`psrr_dB`, stretch): the differential gain over the gain from VDD to Vout+ at 1 kHz with
+  0.5 pF from each output to ground, from the same instance's transconductances, output admittance
+  and VDD drive (outputs open but for the load: v = -(Y + jwC)^-1 g).
+- Output swing (reported, not a row): the outp hold voltages between which GMD, from DC sweeps of
+  the hold at Vin+ - Vin- = +-1 mV, stays within 10 % of its value at vcm, and the output current
+  at those ends.
+- GMD across VDD (`gmd_tune_ratio`, stretch): at the nominal corner and temperature over the
+  brief's sweep 1.6:2.0:0.1 V, the ratio top over bottom; the curve as CSV and PNG.
+
+Each point's noise spectrum, THD harmonics and GMD-versus-hold-voltage curve are drawn into a PNG
+beside the results (`bench-sch.<corner>_<T>C_<reading>.png`, `bench-sch.gmd_vs_vdd.png` and
+`.csv`; sign-off writes `signoff.sch.*` and `signoff.pex.*`). Tests hold each figure against an
+independent simulation or hand formula: THD against `fourier` and against a run at half the
+amplitude; noise against one inverter's noise simulated alone, summed over the inverters that
+feed outp (I2 and I4 whole, a quarter of each of I1, I3, I5 and I7 through node A) over GMD, and
+its thermal floor against 4kT gamma gm; PSRR against DC finite differences of the open outputs;
+the swing ends against GMD by AC at those hold voltages; the tune ratio against two single-VDD
+bench runs.
+
 ## Specification and the unmet list
 
 `spec/gm100u.toml` holds the brief's six binding rows and three stretch rows, each with unit,
@@ -130,4 +163,5 @@ lacks that rule).
 
 ## Packages
 
-numpy, scipy, spicelib, jinja2, klayout and pytest, all installed from PyPI into `.venv`.
+numpy, scipy, spicelib, jinja2, klayout, matplotlib (the PNG plots) and pytest, all installed from
+PyPI into `.venv`.
