@@ -16,7 +16,7 @@ import pytest
 
 from rainv import pdk
 
-TOOLS = ("ngspice", "magic", "netgen", "klayout")
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "xschem")
 
 # Set at import, before any test module runs: the session's own build root.
 os.environ["RAINV_BUILD"] = tempfile.mkdtemp(prefix="rainv-tests-")

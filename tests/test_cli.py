@@ -204,7 +204,7 @@ def test_netlist_command(tmp_path):
     out = tmp_path / "inv6.spice"
     proc = rainv("netlist", "inv6", "-o", str(out))
     assert proc.returncode == 0, proc.stderr
-    text = out.read_text()
+    text = out.read_text().replace("\n+", " ")
     assert ".subckt inv6 inp inm outp outm vdd vss" in text
     devices = [line for line in text.splitlines() if line.startswith("XM")]
     assert len(devices) == 16

@@ -151,14 +151,14 @@ def independent(tmp_path, r: dict) -> dict:
     def ports(**nets):
         return " ".join(nets[p] for p in order)
 
-    s = inv6.SIZING
+    s = inv6.load_sizing()
     lo, hi = B["noise_band_Hz"]
     ppd = B["noise_points_per_decade"]
     k_of = lambda f: round(math.log10(f / lo) * ppd)  # noqa: E731
     deck = Template((CASES / "indep_extras.cir.j2").read_text()).render(
         lib=pdk.model_lib(), section=pdk.corner_section(r["corner"]), dut=dut, cell="inv6",
         vdd=r["vdd_V"], vcm=r["vcm_V"], temp=r["temp_C"], nfet=pdk.NFET, pfet=pdk.PFET,
-        n=inv6._device(s.wn, s.ln), p=inv6._device(s.wp, s.lp), cload=B["psrr_load_F"],
+        n=inv6._device(s.wn, s.ln, s.nfn), p=inv6._device(s.wp, s.lp, s.nfp), cload=B["psrr_load_F"],
         ports_b=ports(inp="ipb", inm="imb", outp="opb", outm="omb", vdd="vddb", vss="0"),
         ports_c=ports(inp="ipc", inm="imc", outp="opc", outm="omc", vdd="vdd", vss="0"),
         ppd=ppd, f_lo=lo, f_hi=hi, f0=B["noise_freq_Hz"], k_f0=k_of(B["noise_freq_Hz"]),

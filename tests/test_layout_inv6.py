@@ -71,7 +71,7 @@ def test_six_pins_on_datatype_16_and_5(layout):
 
 
 def test_devices_follow_sizing_and_sd_ext():
-    sizing = dataclasses.replace(schematic.SIZING, wn=2.0, wp=3.0, ln=0.5, lp=0.3)
+    sizing = dataclasses.replace(schematic.load_sizing(), wn=2.0, wp=3.0, ln=0.5, lp=0.3)
     layout = gen.inv6(sizing=sizing)
     gates = (_region(layout, L.DIFF) & _region(layout, L.POLY)).each()
     sizes = sorted((b.bbox().width(), b.bbox().height()) for b in gates)
@@ -83,7 +83,7 @@ def test_devices_follow_sizing_and_sd_ext():
 
 
 def test_default_devices_are_the_schematic_sizes(layout):
-    s = schematic.SIZING
+    s = schematic.load_sizing()
     gates = (_region(layout, L.DIFF) & _region(layout, L.POLY)).each()
     sizes = sorted((b.bbox().width(), b.bbox().height()) for b in gates)
     n = len(schematic.INVERTERS)
@@ -100,7 +100,7 @@ def test_unknown_fault_is_a_one_line_error():
 
 def test_off_grid_sizing_is_refused():
     with pytest.raises(RainvError):
-        gen.inv6(sizing=dataclasses.replace(schematic.SIZING, wn=3.4012))
+        gen.inv6(sizing=dataclasses.replace(schematic.load_sizing(), wn=3.4012))
 
 
 @pytest.mark.parametrize("fault, layers", [
@@ -150,7 +150,7 @@ def test_minimum_sizing_signs_off():
     and matches its own netlist."""
     from rainv.signoff import drc, lvs
 
-    sizing = dataclasses.replace(schematic.SIZING, wn=0.42, wp=0.42, ln=0.15, lp=0.15)
+    sizing = dataclasses.replace(schematic.load_sizing(), wn=0.42, wp=0.42, ln=0.15, lp=0.15)
     folder = run_dir("inv6", "test_layout_min")
     gds = gen.write_gds(folder / "inv6.gds", sizing=sizing)
     assert drc.klayout_drc(gds, "inv6", folder)[0] == 0

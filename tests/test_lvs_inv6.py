@@ -1,6 +1,7 @@
 """LVS of inv6: the JSON judgement on hand-written cases, and Magic + Netgen on the cell."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -77,7 +78,8 @@ def test_short_outp_vdd_fails(gds_dir):
 def test_width_mismatch_fails_on_properties(gds_dir):
     """Netgen prints "match uniquely" for a width mismatch; the judgement must still fail."""
     gds = gen.write_gds(gds_dir / "inv6.gds")
-    wider = schematic.netlist(schematic.Sizing(wn=schematic.SIZING.wn + 0.1))
+    sizing = schematic.load_sizing()
+    wider = schematic.netlist(dataclasses.replace(sizing, wn=sizing.wn + 0.1), lvs=True)
     result = lvs.lvs(gds, "inv6", run_dir("inv6", "test_lvs_width"), schematic=wider)
     assert not result.ok
     assert any("property" in r for r in result.reasons), result.reasons

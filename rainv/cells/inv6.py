@@ -69,43 +69,85 @@ GMD_NETS = ("inm", "outp")
 
 @dataclass(frozen=True)
 class Sizing:
-    """Device sizes in um: every inverter has the same nfet and pfet (one finger each)."""
+    """Device sizes in um and fingers: every inverter has the same nfet and pfet."""
 
-    wn: float = 3.4
-    ln: float = 0.45
-    wp: float = 4.5
-    lp: float = 0.35
+    wn: float
+    ln: float
+    wp: float
+    lp: float
+    nfn: int = 1
+    nfp: int = 1
 
 
-SIZING = Sizing()
+SIZING_FILE = Path(__file__).with_name("inv6.sizing.toml")
+SCHEMATIC_FILE = Path(__file__).with_name("inv6.sch")
+# xschem symbols of the ports, in port order (the order of the .subckt line)
+PIN_SYMBOL = {"inp": "ipin.sym", "inm": "ipin.sym", "outp": "opin.sym", "outm": "opin.sym",
+              "vdd": "iopin.sym", "vss": "iopin.sym"}
+# The kit symbols' own source/drain area and perimeter expressions (SD_EXT = 0.29 um, see pdk)
+FET_PROPS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
+             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
+
+
+def load_sizing(path: Path | str = SIZING_FILE) -> Sizing:
+    """The sizing file: [nfet] and [pfet] with w, l (um) and nf."""
+    import tomllib
+
+    from ..errors import UsageError
+
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise UsageError(f"sizing {path}: {exc}") from None
+    try:
+        n, p = data["nfet"], data["pfet"]
+        sizing = Sizing(wn=float(n["w"]), ln=float(n["l"]), wp=float(p["w"]), lp=float(p["l"]),
+                        nfn=int(n.get("nf", 1)), nfp=int(p.get("nf", 1)))
+    except (KeyError, TypeError, ValueError) as exc:
+        raise UsageError(f"sizing {path}: needs [nfet] and [pfet] with w, l and nf ({exc})") from None
+    if min(sizing.wn, sizing.ln, sizing.wp, sizing.lp) <= 0 or min(sizing.nfn, sizing.nfp) < 1:
+        raise UsageError(f"sizing {path}: sizes must be positive and fingers at least 1")
+    return sizing
+
+
+def sizing_toml(s: Sizing, header: str = "") -> str:
+    lines = [header.rstrip()] if header else []
+    lines += ["[nfet]", f"w = {s.wn:g}", f"l = {s.ln:g}", f"nf = {s.nfn}", "",
+              "[pfet]", f"w = {s.wp:g}", f"l = {s.lp:g}", f"nf = {s.nfp}"]
+    return "\n".join(lines) + "\n"
 
 
 def device_name(kind: str, index: int) -> str:
-    """Instance name of the nfet ('n') or pfet ('p') of inverter `index`."""
+    """Instance name (as netlisted) of the nfet ('n') or pfet ('p') of inverter `index`."""
     return f"XM{kind.upper()}{index}"
 
 
-def _device(width: float, length: float) -> dict:
+def _device(width: float, length: float, nf: int = 1) -> dict:
+    """W, L and the source/drain geometry the kit's symbols compute, for a single device."""
     ext = pdk.SD_EXT
-    area = round(width * ext, 6)
-    perim = round(2 * (width + ext), 6)
-    return {"w": width, "l": length, "ad": area, "as": area, "pd": perim, "ps": perim}
+    fw = width / nf
+    return {"w": width, "l": length, "nf": nf,
+            "ad": round((nf + 1) // 2 * fw * ext, 6), "as": round((nf + 2) // 2 * fw * ext, 6),
+            "pd": round(2 * ((nf + 1) // 2) * (fw + ext), 6),
+            "ps": round(2 * ((nf + 2) // 2) * (fw + ext), 6)}
 
 
-def netlist(sizing: Sizing = SIZING) -> str:
-    """The SPICE subckt inv6, ad/as/pd/ps on every device."""
-    env = Environment(
-        loader=FileSystemLoader(Path(__file__).with_name("templates")),
-        undefined=StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    return env.get_template("inv6.spice.j2").render(
-        name=NAME,
-        ports=PORTS,
-        inverters=INVERTERS,
-        nfet=pdk.NFET,
-        pfet=pdk.PFET,
-        n=_device(sizing.wn, sizing.ln),
-        p=_device(sizing.wp, sizing.lp),
-        device_name=device_name,
-    )
+def schematic(sizing: Sizing | None = None) -> str:
+    """The xschem schematic of inv6 with the kit's nfet_01v8/pfet_01v8 symbols."""
+    sizing = sizing or load_sizing()
+    env = Environment(loader=FileSystemLoader(Path(__file__).with_name("templates")),
+                      undefined=StrictUndefined, keep_trailing_newline=True)
+    return env.get_template("inv6.sch.j2").render(
+        name=NAME, ports=PORTS, inverters=INVERTERS, s=sizing, pin_symbol=PIN_SYMBOL,
+        fet_props=FET_PROPS, sizing_file=SIZING_FILE.name)
+
+
+def netlist(sizing: Sizing | None = None, lvs: bool = False) -> str:
+    """The SPICE subckt inv6 as xschem netlists the schematic: the committed inv6.sch (the
+    signed-off view) by default, or one drawn from `sizing`."""
+    from ..xschem import netlist as xschem_netlist
+
+    text = SCHEMATIC_FILE.read_text() if sizing is None else schematic(sizing)
+    return xschem_netlist(NAME, text, lvs=lvs)

@@ -95,13 +95,16 @@ def _check_sizing(sizing) -> None:
         value = getattr(sizing, name)
         if value <= 0 or nm(value) % prims.GRID:
             raise RainvError(f"sizing {name}={value} um is not a positive multiple of {R.GRID} um")
+    if (sizing.nfn, sizing.nfp) != (1, 1):
+        raise RainvError(f"sizing nf={sizing.nfn}/{sizing.nfp}: the inv6 layout draws one finger "
+                         "a device")
 
 
 def inv6(sizing=None, fault: str | None = None) -> db.Layout:
     """Build the inv6 layout: top cell "inv6", ports inp inm outp outm vdd vss.
 
     Args:
-        sizing: a rainv.cells.inv6.Sizing (um); the cell's SIZING when None.
+        sizing: a rainv.cells.inv6.Sizing (um); the cell's sizing file when None.
         fault: None, or a planted fault from FAULTS for sign-off tests.
 
     Returns the klayout.db.Layout (dbu 1 nm). Raises RainvError for an unknown fault or a sizing
@@ -109,7 +112,7 @@ def inv6(sizing=None, fault: str | None = None) -> db.Layout:
     """
     if fault is not None and fault not in FAULTS:
         raise RainvError(f"unknown fault '{fault}': choose from {', '.join(FAULTS)}")
-    sizing = schematic.SIZING if sizing is None else sizing
+    sizing = schematic.load_sizing() if sizing is None else sizing
     _check_sizing(sizing)
     layout = db.Layout()
     layout.dbu = prims.DBU

@@ -147,7 +147,7 @@ def lvs(gds: str | Path, top: str, rundir: str | Path, schematic: str | None = N
     rundir = Path(rundir).resolve()
     if schematic is None:
         from .. import cells
-        schematic = cells.get(top).netlist()
+        schematic = cells.get(top).netlist(lvs=True)
     ext_dir = rundir / "extract"
     ext_dir.mkdir(parents=True, exist_ok=True)
     layout_net, warnings = extract(gds, top, ext_dir)
