@@ -32,6 +32,12 @@ bench: venv ## bench the cell at the spec's nominal condition
 pvt: venv ## all 15 corner/temperature points, VDD tuned and at a fixed 1.8 V
 	$(RAINV) bench $(CELL) --spec $(SPEC) --corners tt,ss,ff,sf,fs --temp -40,27,125 --tune
 
+lut: venv ## build the gm/ID tables the sizing reads (cached under the build root)
+	$(RAINV) lut --spec $(SPEC)
+
+size: venv ## size inv6 by hand analysis on the gm/ID tables, write its sizing and schematic, verify
+	$(RAINV) size --spec $(SPEC) --topo $(CELL)
+
 gds: venv ## draw the cell's layout into build/CELL/CELL.gds
 	$(RAINV) layout $(CELL) -o $(BUILD)/$(CELL)/$(CELL).gds
 
@@ -47,4 +53,4 @@ test: venv ## run the tests (tests that need the kit carry the marker `kit`)
 clean: ## remove build output and run folders
 	rm -rf $(BUILD)
 
-.PHONY: help venv netlist bench pvt gds signoff unmet test clean
+.PHONY: help venv netlist bench pvt lut size gds signoff unmet test clean

@@ -1,4 +1,4 @@
-"""rainv command line: netlist, bench, layout, signoff, unmet.
+"""rainv command line: netlist, bench, size, lut, layout, signoff, unmet.
 
 Every failure the user can cause or meet ends in one line on stderr and an exit code of its own
 (rainv.errors: 1 spec not met, 2 usage error, 3 failed run). Arguments are checked before any
@@ -146,6 +146,17 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--json", help="write the sign-off summary here too")
     s.add_argument("--fault", help="plant a layout fault (short_outp_vdd, nwell_spacing)")
     s.add_argument("--jobs", type=jobs_arg, help="tool processes at once (default: the cores)")
+
+    z = sub.add_parser("size", help="size cells by hand analysis on gm/ID tables, then verify by bench")
+    z.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+    z.add_argument("--topo", nargs="+", default=["inv6"], help="topologies to size (inv6)")
+    z.add_argument("-o", "--output", help="folder for <cell>.sizing.toml and <cell>.sch "
+                   "(default: the cell's own files in rainv/cells)")
+    z.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
+
+    t = sub.add_parser("lut", help="build the gm/ID tables the sizing reads (cached)")
+    t.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+    t.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
 
     u = sub.add_parser("unmet", help="print the figures not yet met (spec/unmet.toml)")
     u.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
@@ -302,6 +313,36 @@ def cmd_signoff(args) -> int:
     return EXIT_OK
 
 
+def lut_points(spec) -> list[tuple[str, float]]:
+    """The (corner, temperature) points the sizing reads: nominal and the tuned sign-off points."""
+    c = spec.conditions
+    points = [(c["corner"], float(c["temp_C"]))]
+    for corner, temp in (spec.tuning or {}).get("signoff_points", []):
+        if (corner, temp) not in points:
+            points.append((corner, temp))
+    return points
+
+
+def cmd_lut(args) -> int:
+    from . import lut, pdk
+
+    spec = specmod.load(args.spec)
+    pdk.pdk_root()
+    done = lut.build(lut_points(spec), jobs=args.jobs)
+    print(f"rainv: gm/ID tables: {done['processes']} ngspice processes, {done['points']} points "
+          f"built, {done['cached']} table(s) cached")
+    for (device, corner, temp), path in done["tables"].items():
+        print(f"  {device} {corner} {temp:g} C: {path}")
+    return EXIT_OK
+
+
+def cmd_size(args) -> int:
+    from . import size
+
+    spec = specmod.load(args.spec)
+    return size.run(spec, args.topo, args.output, args.jobs)
+
+
 def cmd_unmet(args) -> int:
     spec = specmod.load(args.spec)
     entries = specmod.load_unmet(args.unmet, spec)
@@ -313,7 +354,7 @@ def cmd_unmet(args) -> int:
 
 
 COMMANDS = {"netlist": cmd_netlist, "bench": cmd_bench, "layout": cmd_layout,
-            "signoff": cmd_signoff, "unmet": cmd_unmet}
+            "signoff": cmd_signoff, "size": cmd_size, "lut": cmd_lut, "unmet": cmd_unmet}
 
 
 def main(argv: list[str] | None = None) -> int:

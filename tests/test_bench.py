@@ -126,8 +126,12 @@ def test_bench_against_independent(bench_results, tmp_path, corner, temp, vdd):
     # GCM = 2 gd (Eq. 3 of the reference)
     assert got["gcm_uS"] == pytest.approx(2 * gd_i2 * 1e6, rel=0.10)
     assert got["cmrr_dB"] == pytest.approx(20 * math.log10(gm_i2 / 2 / (2 * gd_i2)), abs=1.0)
-    # open-loop gain from the slope of a DC transfer
-    assert got["a0_dB"] == pytest.approx(20 * math.log10(abs(ind["a0"])), abs=0.5)
+    # the differential open-loop gain from the slope of a DC transfer, outputs free
+    assert got["adiff_dB"] == pytest.approx(20 * math.log10(abs(ind["a0"])), abs=0.5)
+    # A0 as Eq. 6 reads it: GMD R0, R0 = 1 / (gds of I2 and I4) at OUT+
+    i4 = next(inv.index for inv in inv6.INVERTERS if (inv.inp, inv.out) == ("a", two[1]))
+    gd_out = gd_i2 + ind[f"n{i4}_gds"] + ind[f"p{i4}_gds"]
+    assert got["a0_dB"] == pytest.approx(20 * math.log10(gm_i2 / 2 / gd_out), abs=0.3)
     # 1-degree phase: drain-gate transcapacitance against gm
     f1 = TAN1 * gm_i2 / (2 * math.pi * cdg_i2)
     assert got["f1deg_MHz"] == pytest.approx(f1 / 1e6, rel=0.10)
@@ -201,7 +205,9 @@ def test_figures_read_at_spec_frequencies():
     assert fig["gcm_uS"] == pytest.approx(7.5, rel=1e-9)
     assert fig["cmrr_dB"] == pytest.approx(20 * math.log10(150 / 7.5), abs=1e-6)
     # open outputs: v = -Y^-1 g; a differential g against a differential admittance 4 - 1 = 3 uS
-    assert fig["a0_dB"] == pytest.approx(20 * math.log10(2 * 160 / 3), abs=1e-6)
+    assert fig["adiff_dB"] == pytest.approx(20 * math.log10(2 * 160 / 3), abs=1e-6)
+    # Eq. 6: GMD at dc_freq_Hz (160 uS) times R0 = 1 / Y11 (1 / 4 uS)
+    assert fig["a0_dB"] == pytest.approx(20 * math.log10(160 / 4), abs=1e-6)
     assert fig["idd_uA"] == pytest.approx(90)           # supply current counted positive
     assert fig["vcm_V"] == pytest.approx(0.72)
     assert fig["gmd_op_uS"] == pytest.approx(150)

@@ -25,6 +25,16 @@ BRIEF = {
     "psrr_dB": ("min", None, "stretch"),
     "gmd_tune_ratio": ("min", None, "stretch"),
 }
+# The table is fixed (issue 7): every binding row's sense, limit, unit and conditions, pinned.
+# A change here is a change of the specification: it needs its written reason in the spec.
+PINNED = {
+    'gmd_uS': ('min', 100.0, 'uS', 'current mode, f = freq_Hz'),
+    'idd_uA': ('max', 400.0, 'uA', 'DC operating point'),
+    'cmrr_dB': ('min', 25.0, 'dB', 'current mode, f = freq_Hz'),
+    'a0_dB': ('min', 25.0, 'dB', 'current mode, f = dc_freq_Hz; R0 = 1 / Y11 with OUT- held'),
+    'thd_pct': ('max', 1.0, '%', '[benches] thd_*: 0.8 Vpp differential output at 1 MHz, 20 kOhm from each output to vcm'),
+    'f1deg_MHz': ('min', 100.0, 'MHz', 'current mode'),
+}
 NOMINAL = {"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "freq_Hz": 100e3}
 # The tuning the issue asks for (issue 5), written here a second time on purpose.
 TUNING = {"knob": "vdd", "min_V": 1.60, "max_V": 1.95, "target": "nominal", "tol_pct": 0.5}
@@ -38,6 +48,19 @@ def test_rows_match_the_brief():
         if limit is not None:
             assert row.limit == limit, row.key
         assert row.brief and row.unit and row.conditions
+
+
+def test_binding_rows_are_pinned():
+    binding = {r.key: (r.sense, r.limit, r.unit, r.conditions) for r in SPEC.rows
+               if r.kind == "binding"}
+    assert binding == PINNED
+
+
+def test_every_binding_row_was_confirmed_or_revised_with_its_reason():
+    for row in SPEC.rows:
+        if row.kind == "binding":
+            assert row.changed.startswith(("confirmed", "revised")), row.key
+            assert len(row.changed) > 60, row.key
 
 
 def test_nominal_conditions_match_the_brief():

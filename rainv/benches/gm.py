@@ -12,8 +12,10 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
   gmd_uS     |Iout+ / (Vin+ - Vin-)| at freq_Hz, outputs held at vcm
   gcm_uS     |Iout+ / Vcm| at freq_Hz, outputs held at vcm
   cmrr_dB    20 log10(gmd / gcm)
-  a0_dB      open-loop differential gain at dc_freq_Hz, outputs unloaded: -Y^-1 g from the
-             transconductances g and the 2x2 output admittance Y of the same instance
+  a0_dB      open-loop gain as seed 000 Eq. 6 defines it: 20 log10(GMD R0) at dc_freq_Hz, R0 the
+             output resistance at OUT+ (1 / Y11, OUT- held)
+  adiff_dB   the differential open-loop voltage gain at dc_freq_Hz, both outputs open: -Y^-1 g
+             from the transconductances g and the 2x2 output admittance Y (information)
   f1deg_MHz  where the phase of Iout+ has moved 1 degree from its value at ac_start_Hz
   gmd_op_uS  (gmN + gmP) / 2 of the inverter that drives outp from inm, from the operating point
 
@@ -41,7 +43,8 @@ from .. import pdk
 from ..errors import RainvError
 from . import extras as xb
 
-FIGURES = ("vcm_V", "idd_uA", "gmd_uS", "gcm_uS", "cmrr_dB", "a0_dB", "f1deg_MHz", "gmd_op_uS")
+FIGURES = ("vcm_V", "idd_uA", "gmd_uS", "gcm_uS", "cmrr_dB", "a0_dB", "adiff_dB", "f1deg_MHz",
+           "gmd_op_uS")
 TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_err_pct")
 KEYS = ("corner", "temp_C", "vdd_V", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + ("thd_corrected",)
 PHASE_DEG = 1.0
@@ -252,7 +255,8 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
     gcm = abs(cm["i(vhp)"][-1])
     g = np.array([diff["i(vhp)"][0], diff["i(vhm)"][0]])
     y = np.array([[yp["i(vhp)"][0], ym["i(vhp)"][0]], [yp["i(vhm)"][0], ym["i(vhm)"][0]]])
-    a0 = abs(open_loop_gain(g, y))
+    adiff = abs(open_loop_gain(g, y))
+    a0 = abs(g[0]) / abs(y[0, 0])
 
     def opv(device: str, model: str, param: str) -> float:
         return float(np.real(op[op_vector("x1", device, model, param)][0]))
@@ -266,6 +270,7 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
         "gcm_uS": gcm * 1e6,
         "cmrr_dB": 20 * math.log10(gmd / gcm) if gcm > 0 else float("inf"),
         "a0_dB": 20 * math.log10(a0) if a0 > 0 else float("-inf"),
+        "adiff_dB": 20 * math.log10(adiff) if adiff > 0 else float("-inf"),
         "f1deg_MHz": phase_deviation_freq(freq, sweep["i(vhp)"]) / 1e6,
         "gmd_op_uS": gm_op / 2 * 1e6,
     }
@@ -440,6 +445,7 @@ COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"), ("vdd_V", "V
            ("view", "view", "{}"), ("vcm_V", "vcm (V)", "{:.4f}"), ("idd_uA", "IDD (uA)", "{:.2f}"),
            ("gmd_uS", "GMD (uS)", "{:.2f}"), ("gcm_uS", "GCM (uS)", "{:.3f}"),
            ("cmrr_dB", "CMRR (dB)", "{:.2f}"), ("a0_dB", "A0 (dB)", "{:.2f}"),
+           ("adiff_dB", "Adiff (dB)", "{:.2f}"),
            ("f1deg_MHz", "f1deg (MHz)", "{:.1f}"), ("gmd_op_uS", "GMD op (uS)", "{:.2f}"))
 
 

@@ -10,23 +10,14 @@ gives Iout+ = (gm/2)(Vin+ - Vin-) with gm = gmN + gmP of one inverter. That is I
 identical inverters. The command name stays `inv6` as users type it. The paper's power figure
 agrees: 8 x 40 uA x 2.5 V = 800 uW (Table 2).
 
-Hand sizing (tt, 27 C, VDD = 1.8 V; figures from ngspice sweeps of one inverter and of the cell):
-  * Vthn + |Vthp| is about 1.58 V, so at 1.8 V both devices sit in weak/moderate inversion and one
-    inverter reaches gm/ID of about 26 /V: the current budget (400 uA / 8 = 50 uA) is not binding.
-  * CMRR = GMD / GCM = (gm/2) / (2 gd) = gm / (4 gd): 25 dB needs gm/gd >= 71 (one inverter gave
-    68 at L = 0.30, 79 at 0.35, 92 at 0.40). A0 came out about 6 dB above CMRR in the cell.
-  * The 1-degree phase of GMD comes from the drain-gate transcapacitance of I2/I6, which scales with
-    L, not W: f1deg was 200 MHz at L = 0.30, 148 MHz at 0.35, 115 MHz at 0.40 (limit 100 MHz).
-  * CMRR and f1deg trade against each other through L. A longer nfet buys more CMRR for less
-    f1deg than a longer pfet: Ln = 0.40, Lp = 0.35 gave CMRR 26.4 dB and f1deg 138 MHz, where
-    0.35/0.35 gave 26.1 dB / 148 MHz and 0.40/0.40 gave 27.3 dB / 115 MHz.
-  * Held over corners and temperature as the cell is used (VDD tuned so that GMD stays at its
-    nominal value, see spec/gm100u.toml [tuning]), CMRR is lowest hot: 0.40/0.35 gave 24.75 dB at
-    ff 125 C, below the 25 dB row. Ln = 0.45 lifts the worst tuned point to 25.2 dB and costs f1deg
-    (worst 117 MHz, ss -40 C) and some GMD (144 uS nominal, still 44 % above the row); 0.42/0.36
-    gave 25.1 dB / 118 MHz, 0.40/0.38 25.3 dB / 114 MHz.
-  * W sets GMD alone (at fixed L, gm and the capacitances scale together): Wn = 3.4, Wp = 4.5 give
-    GMD of about 144 uS (44 % above the limit) at about 90 uA in all.
+Sizing. The sizes are data, inv6.sizing.toml, written by `rainv size` (rainv/size.py): a hand
+analysis on gm/ID tables of the kit's devices (GMD = gm/2, CMRR = A0 = gm/4gd, f1deg = tan(1 deg)
+gm / (2 pi Cgd), IDD = 8 ID) read at the nominal point and at the spec's tuned sign-off points,
+checked by the bench. What it found: CMRR and f1deg trade through L (f1deg falls below 100 MHz near
+L = 0.42 um for both devices, CMRR needs about 0.4 um for 25 dB), a longer nfet buys CMRR cheaper
+than a longer pfet, and a pfet narrower than the nfet (Wp/Wn = 0.75) lifts CMRR at the hot corner;
+W alone sets GMD, aimed at 110 uS at the point of least GMD. The schematic inv6.sch is drawn from
+the sizing by a Jinja2 template with the kit's xschem symbols, and xschem netlists it.
 """
 from __future__ import annotations
 

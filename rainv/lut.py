@@ -1,0 +1,243 @@
+"""gm/ID tables of sky130_fd_pr__nfet_01v8 and pfet_01v8, and lookups into them.
+
+`build()` characterises each device with ngspice at each (corner, temperature) asked for: one
+process a device and point, one thread each, side by side. Inside a process a loop over the
+channel lengths re-evaluates the device (`alterparam` + `reset`) and runs one nested DC sweep of
+VDS and VGS (VSB = 0). For the pfet the sweep is of -VDS and -VGS and every quantity is stored as a
+magnitude, so both devices read alike: VGS and VDS mean |VGS| and |VDS|.
+
+Stored per unit width (devices of each width of WIDTHS, one finger): id (A/um), gm and gds
+(S/um), cgg, cgd and cdd (F/um) and vth (V). cgd is the drain-gate capacitance that carries the
+gate's signal into the drain, |cdg| + cgdo (the intrinsic transcapacitance and the overlap): the
+one that sets the phase of a transconductor's output current.
+
+Tables are cached under the build root, keyed by the kit's model library and the sweep, so a
+second build costs nothing. `Table.at()` interpolates: log of id, gm and gds (they are exponential
+in weak inversion), linear for the capacitances and vth; log of W and of L.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import pdk
+from .errors import RainvError, UsageError
+from .runs import build_root, write_atomic
+
+DEVICES = {"nfet": pdk.NFET, "pfet": pdk.PFET}
+# Channel lengths (um): the kit's bin edges from 0.15 to 2 um and points between them.
+LENGTHS = (0.15, 0.18, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.65, 0.8, 1.0, 1.5, 2.0)
+# Widths (um): per-unit-width figures still move with W (narrow-width effects and the kit's W
+# bins, about 6 % between 3.7 and 5 um), so W is an axis too.
+WIDTHS = (1.0, 2.0, 3.0, 5.0, 8.0)
+VGS_STEP, VDS_STEP, V_MAX = 0.025, 0.05, 1.95
+QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cdd", "vth")
+LOG = ("id", "gm", "gds")
+FLOOR = 1e-30
+
+
+def sweep() -> dict:
+    return {"lengths": list(LENGTHS), "widths": list(WIDTHS), "vgs_step": VGS_STEP,
+            "vds_step": VDS_STEP, "v_max": V_MAX, "quantities": list(QUANTITIES)}
+
+
+def grid(step: float) -> np.ndarray:
+    return np.round(np.arange(0, int(round(V_MAX / step)) + 1) * step, 9)
+
+
+def _key() -> str:
+    lib = pdk.corner_library("tt")
+    text = json.dumps(sweep(), sort_keys=True) + str(lib.parent.name)
+    return hashlib.sha1(text.encode()).hexdigest()[:12]
+
+
+def table_path(device: str, corner: str, temp: float) -> Path:
+    return build_root() / ".lut" / _key() / f"{device}_{corner}_{temp:g}C.npz"
+
+
+def _deck(device: str, corner: str, temp: float) -> str:
+    model = DEVICES[device]
+    sign = 1 if device == "nfet" else -1
+    inst = f"@m.xm1.m{model}"
+    ext = pdk.SD_EXT
+    saves = " ".join(f"{inst}[{q}]" for q in ("id", "gm", "gds", "cgg", "cdg", "cgdo", "cdd", "vth"))
+    lines = [f"* rainv gm/ID table: {model}, corner {corner}, {temp:g} C",
+             f".lib {pdk.corner_library(corner)} {pdk.corner_section(corner)}",
+             f".param lx={LENGTHS[0]} wx={WIDTHS[0]}",
+             "Vg g 0 0", "Vd d 0 0",
+             f"XM1 d g 0 0 {model} L={{lx}} W={{wx}} nf=1 ad={{wx*{ext}}} as={{wx*{ext}}} "
+             f"pd={{2*(wx+{ext})}} ps={{2*(wx+{ext})}} nrd={{{ext}/wx}} nrs={{{ext}/wx}}",
+             ".control", "set num_threads=1", "set filetype=binary", "set appendwrite"]
+    for width in WIDTHS:
+        for length in LENGTHS:
+            # `reset` re-reads the circuit and its options: the temperature comes after it
+            lines += [f"alterparam lx={length}", f"alterparam wx={width}", "reset",
+                      f"option temp={temp}", f"save {saves}",
+                      f"dc vd 0 {sign * V_MAX} {sign * VDS_STEP} vg 0 {sign * V_MAX} {sign * VGS_STEP}",
+                      "write table.raw", "destroy all"]
+        lines.append(f"echo rainv: lut W={width} done")
+    lines += ["echo rainv: done", "quit 0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _characterise(device: str, corner: str, temp: float) -> Path:
+    """One ngspice process: the table of one device at one corner and temperature."""
+    from .benches.gm import read_plots
+
+    out = table_path(device, corner, temp)
+    folder = (build_root() / device / f"lut_{corner}_{temp:g}C").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "table.raw").unlink(missing_ok=True)
+    (folder / "lut.cir").write_text(_deck(device, corner, temp))
+    pdk.need_tool("ngspice")
+    with open(folder / "ngspice.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "lut.cir"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if rc != 0 or "rainv: done" not in text:
+        raise RainvError(f"gm/ID table of {device} at {corner} {temp:g} C failed, see {folder}")
+    plots = read_plots(folder / "table.raw")
+    if len(plots) != len(LENGTHS) * len(WIDTHS):
+        raise RainvError(f"gm/ID table of {device}: {len(plots)} sweeps, not "
+                         f"{len(LENGTHS) * len(WIDTHS)}")
+    vgs, vds = grid(VGS_STEP), grid(VDS_STEP)
+    model = DEVICES[device]
+    data = {q: np.empty((len(WIDTHS), len(LENGTHS), len(vds), len(vgs))) for q in QUANTITIES}
+    for n, plot in enumerate(plots):
+        j, i = divmod(n, len(LENGTHS))
+        w = WIDTHS[j]
+
+        def vec(name, kind=""):
+            key = f"{kind}(@m.xm1.m{model}[{name}])" if kind else f"@m.xm1.m{model}[{name}]"
+            values = np.real(plot[key.lower()])
+            if values.size != len(vds) * len(vgs):
+                raise RainvError(f"gm/ID table of {device}: sweep of {values.size} points")
+            # the DC sweep runs VDS inside VGS: reshape to (VGS, VDS), store as (VDS, VGS)
+            return values.reshape(len(vgs), len(vds)).T
+
+        data["id"][j, i] = np.abs(vec("id", "i")) / w
+        data["gm"][j, i] = np.abs(vec("gm")) / w
+        data["gds"][j, i] = np.abs(vec("gds")) / w
+        data["cgg"][j, i] = np.abs(vec("cgg")) / w
+        data["cgd"][j, i] = (np.abs(vec("cdg")) + np.abs(vec("cgdo"))) / w
+        data["cdd"][j, i] = np.abs(vec("cdd")) / w
+        data["vth"][j, i] = np.abs(vec("vth", "v"))
+    buf = out.with_suffix(".part.npz")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(buf, widths=np.array(WIDTHS), lengths=np.array(LENGTHS), vgs=vgs,
+                        vds=vds, **data)
+    buf.replace(out)
+    return out
+
+
+def build(points: list[tuple[str, float]], jobs: int | None = None, say=None) -> dict:
+    """Tables of both devices at each (corner, temperature); cached ones are not rebuilt.
+    Returns {"tables": {(device, corner, temp): path}, "built": n, "cached": n, "points": n}."""
+    for corner, _ in points:
+        pdk.corner_section(corner)
+    work = [(d, c, t) for c, t in points for d in DEVICES]
+    todo = [w for w in work if not table_path(*w).is_file()]
+    say = say or (lambda text: print(f"rainv: lut: {text}", file=sys.stderr, flush=True))
+    say(f"{len(work)} tables, {len(work) - len(todo)} cached, {len(todo)} to build "
+        f"({len(WIDTHS)} widths x {len(LENGTHS)} lengths x {len(grid(VDS_STEP))} VDS x "
+        f"{len(grid(VGS_STEP))} VGS each)")
+    from .benches.gm import default_jobs
+
+    done = 0
+
+    def one(item):
+        nonlocal done
+        path = _characterise(*item)
+        done += 1
+        say(f"{item[0]} {item[1]} {item[2]:g} C built ({done}/{len(todo)})")
+        return path
+
+    with ThreadPoolExecutor(max_workers=jobs or default_jobs(max(1, len(todo)))) as pool:
+        list(pool.map(one, todo))
+    per = len(WIDTHS) * len(LENGTHS) * len(grid(VDS_STEP)) * len(grid(VGS_STEP))
+    return {"tables": {w: table_path(*w) for w in work}, "built": len(todo),
+            "cached": len(work) - len(todo), "points": per * len(todo), "processes": len(todo)}
+
+
+@dataclass
+class Table:
+    """One device's table at one corner and temperature."""
+
+    widths: np.ndarray
+    lengths: np.ndarray
+    vgs: np.ndarray
+    vds: np.ndarray
+    data: dict
+    _interp: dict | None = None
+
+    @classmethod
+    def load(cls, path: Path | str) -> "Table":
+        path = Path(path)
+        if not path.is_file():
+            raise UsageError(f"no gm/ID table {path}: run `rainv lut` first")
+        with np.load(path) as z:
+            return cls(z["widths"], z["lengths"], z["vgs"], z["vds"],
+                       {q: z[q] for q in QUANTITIES if q in z})
+
+    def at(self, q: str, length: float, vgs: float, vds: float, width: float = 1.0) -> float:
+        """Quantity q of a device W wide (um) and L long at |VGS|, |VDS|: per-width value x W."""
+        from scipy.interpolate import RegularGridInterpolator
+
+        if q not in self.data:
+            raise RainvError(f"the table holds no {q}")
+        if len(self.lengths) > 1 and not self.lengths[0] <= length <= self.lengths[-1]:
+            raise RainvError(f"L = {length} um lies outside the table's {self.lengths[0]}.."
+                             f"{self.lengths[-1]} um")
+        log = q in LOG
+        if self._interp is None:
+            self._interp = {}
+        axes = (np.log(self.widths), np.log(self.lengths), self.vds, self.vgs)
+        keep = [k for k, a in enumerate(axes) if len(a) > 1]    # a table of one W or one L
+        if q not in self._interp:
+            values = np.log(np.maximum(self.data[q], FLOOR)) if log else self.data[q]
+            values = values.reshape([len(axes[k]) for k in keep])
+            self._interp[q] = RegularGridInterpolator([axes[k] for k in keep], values,
+                                                      bounds_error=False, fill_value=None)
+        interp = self._interp[q]
+        wf = min(max(width, self.widths[0]), self.widths[-1])   # per-width figures held at the ends
+        point = (math.log(wf), math.log(length), min(max(vds, 0.0), V_MAX),
+                 min(max(vgs, 0.0), V_MAX))
+        value = float(interp([[point[k] for k in keep]])[0])
+        return (math.exp(value) if log else value) * (width if q != "vth" else 1.0)
+
+    @classmethod
+    def from_csv(cls, path: Path | str, width: float, length: float) -> "Table":
+        """A table of one W and one L from a CSV with columns vds, vgs and the quantities
+        (per unit width), as tests/cases holds one."""
+        rows = np.genfromtxt(path, delimiter=",", names=True)
+        vds, vgs = np.unique(rows["vds"]), np.unique(rows["vgs"])
+        data = {}
+        for q in QUANTITIES:
+            grid_ = np.full((len(vds), len(vgs)), np.nan)
+            grid_[np.searchsorted(vds, rows["vds"]), np.searchsorted(vgs, rows["vgs"])] = rows[q]
+            if np.isnan(grid_).any():
+                raise RainvError(f"{path}: the table is not a full VDS x VGS grid")
+            data[q] = grid_[None, None]
+        return cls(np.array([width]), np.array([length]), vgs, vds, data)
+
+    def to_csv(self, path: Path | str, wi: int, li: int, every_vgs: int = 1,
+               every_vds: int = 1) -> None:
+        """One W and one L of the table as CSV (per unit width), thinned by the steps given."""
+        lines = ["vds,vgs," + ",".join(QUANTITIES)]
+        for i in range(0, len(self.vds), every_vds):
+            for j in range(0, len(self.vgs), every_vgs):
+                vals = ",".join(f"{self.data[q][wi, li, i, j]:.6e}" for q in QUANTITIES)
+                lines.append(f"{self.vds[i]:g},{self.vgs[j]:g},{vals}")
+        write_atomic(path, "\n".join(lines) + "\n")
+
+def tables(points: list[tuple[str, float]]) -> dict:
+    """{(device, corner, temp): Table} of tables already built."""
+    return {(d, c, t): Table.load(table_path(d, c, t)) for c, t in points for d in DEVICES}

@@ -23,7 +23,9 @@ kit carry the pytest marker `kit`; the tests write only into a build root of the
 ## Commands
 
 ```sh
-rainv netlist inv6 -o inv6.spice                    # the cell's SPICE subckt
+rainv size --spec spec/gm100u.toml --topo inv6      # size by hand analysis on gm/ID tables (make size)
+rainv lut                                            # the gm/ID tables alone (make lut; cached)
+rainv netlist inv6 -o inv6.spice                    # the cell's SPICE subckt, as xschem netlists it
 rainv bench inv6                                     # the nominal point (tt, 27 C, 1.8 V)
 rainv bench inv6 --corners tt,ss,ff,sf,fs --temp -40,27,125 --tune   # tuned and fixed (make pvt)
 rainv bench inv6 --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 1.6:2.0:0.1 --json r.json
@@ -58,8 +60,8 @@ GCM = 2gd, one shared node A. The command-line name is `inv6`, as users type it,
 RA = 1/(2gm): two diode-connected inverters load A (I3, I7, sharing the node) and two drive it
 (I1 from Vin+, I5 from Vin-); each output sums two inverters (outp: I2 from Vin-, I4 from A;
 outm: I6 from Vin+, I8 from A). The paper's power figure agrees: 8 x 40 uA x 2.5 V = 800 uW.
-The hand sizing (Wn/Ln = 3.4/0.40, Wp/Lp = 4.5/0.35, one finger each) and why are written in
-`rainv/cells/inv6.py`.
+The sizing (today Wn/Ln = 3.555/0.45, Wp/Lp = 2.665/0.35 um, one finger each) is data,
+`rainv/cells/inv6.sizing.toml`, chosen by `rainv size` (below).
 
 Ports, in order: `inp inm outp outm vdd vss`.
 
@@ -69,6 +71,27 @@ rail, pfets under an n-tap/vdd rail, five met2 signal tracks between them. Every
 contacted at both ends (a met3 strap a column brings the far end back to its track), every
 source/drain column has a met1 strap, and each input track runs beside the output its own
 inverters do not drive, which offsets part of the gate-drain capacitance that sets GMD's phase.
+
+## Sizing: gm/ID tables, `rainv size`, the schematic
+
+`rainv lut` characterises sky130_fd_pr__nfet_01v8 and pfet_01v8 with ngspice (`rainv/lut.py`): W
+1 to 8 um, L 0.15 to 2 um (the kit's bin edges and points between), |VGS| and |VDS| 0 to 1.95 V, at
+the nominal point and the spec's tuned sign-off points (tt 27 C, ss -40 C, ff 125 C): ID, gm,
+gds, Cgg, Cgd (|cdg| + cgdo), Cdd and Vth per unit width. One ngspice process a device and point,
+side by side; cached under the build root by the kit and the sweep. Lookups interpolate in log W,
+log L, VDS and VGS (ID, gm and gds in log).
+
+`rainv size --topo inv6` (`rainv/size.py`) writes the hand analysis as code: the trip point vcm
+where IDn = IDp, GMD = gm/2, CMRR = A0 = gm/(4 gd) (Eq. 3 and 6 of the paper), f1deg =
+tan(1 deg) gm / (2 pi Cgd) of the inverter driving the output, IDD = 8 ID, each at the nominal
+point and, with VDD tuned to hold GMD, at the sign-off points. It searches Ln, Lp and Wp/Wn with W
+set for GMD 110 uS at the point of least GMD, keeps the sizings that meet every binding row with a
+margin (10 % on GMD, IDD and f1deg, 0.5 dB on CMRR and A0) and takes the least supply current. It
+prints the reasoning (predicted figure, limit, margin), writes `rainv/cells/inv6.sizing.toml` and
+the schematic `rainv/cells/inv6.sch` (a Jinja2 template with the kit's xschem symbols), benches the
+new schematic and prints predicted beside simulated (within 2 % today). The netlist every bench,
+LVS and sign-off use is xschem's (`xschem -n -s -q -x --rcfile <kit xschemrc>`) of that schematic;
+the layout reads the sizing file. `--topo nauta diffpair` says the rivals are not there yet.
 
 ## The bench
 
@@ -81,9 +104,10 @@ neighbourhood and an Illinois search on the slope refines it to 10 nV. A planted
 (`--fault pmos_half`) therefore moves vcm with the cell it belongs to and fails CMRR alone.
 Reports print VDD/2 beside vcm; the reason is written in the spec.
 
-Figures: `vcm_V`, `idd_uA`, `gmd_uS` and `gcm_uS` (at 100 kHz), `cmrr_dB`, `a0_dB` (open-loop
-differential gain at 1 kHz with both outputs open: -Y^-1 g from the transconductances g and the
-2x2 output admittance Y of the same instance), `f1deg_MHz` (1-degree phase deviation of GMD) and
+Figures: `vcm_V`, `idd_uA`, `gmd_uS` and `gcm_uS` (at 100 kHz), `cmrr_dB`, `a0_dB` (the open-loop
+gain as Eq. 6 of the paper defines it, GMD R0 at 1 kHz with R0 the output resistance at OUT+;
+the differential gain with both outputs open, -Y^-1 g from the transconductances g and the 2x2
+output admittance Y of the same instance, is printed beside it as `adiff_dB`), `f1deg_MHz` (1-degree phase deviation of GMD) and
 `gmd_op_uS` ((gmN + gmP)/2 of the inverter driving outp, from the operating point). Tests hold
 each against other analyses in an independent deck (a DC sweep for vcm, device currents and gm,
 gds and capacitances from the operating point, a DC transfer slope for A0).
