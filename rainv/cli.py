@@ -154,6 +154,11 @@ def build_parser() -> argparse.ArgumentParser:
                    "(default: the cell's own files in rainv/cells)")
     z.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
 
+    c = sub.add_parser("compare", help="bench the three rivals on the spec and print one table")
+    c.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+    c.add_argument("--json", help="write the comparison (JSON) here too")
+    c.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
+
     t = sub.add_parser("lut", help="build the gm/ID tables the sizing reads (cached)")
     t.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
     t.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
@@ -256,11 +261,11 @@ def cmd_bench(args) -> int:
     report = bench_report(bench, verdicts)
     doc = {"cell": cell.NAME, "view": args.view, "fault": args.fault, "spec": str(args.spec),
            "target_gmd_uS": bench.target_uS, "model_loads": bench.processes,
-           "solves": bench.solves, "gmd_vs_vdd": bench.curve, "results": bench.results}
+           "solves": bench.solves, "gmd_vs_knob": bench.curve, "knob": bench.knob, "results": bench.results}
     text = json.dumps(doc, indent=1) + "\n"
     from .benches import plots
 
-    pictures = plots.files(cell.NAME, args.view, bench.curve, bench.traces)
+    pictures = plots.files(cell.NAME, args.view, bench.curve, bench.traces, bench.knob)
     published = runs.build_root() / cell.NAME / tag
     for suffix, data in pictures.items():
         runs.write_atomic(published.parent / f"{tag}.{suffix}", data)
@@ -277,8 +282,15 @@ def cmd_bench(args) -> int:
     return EXIT_OK
 
 
+def needs_layout(cell) -> None:
+    if not getattr(cell, "HAS_LAYOUT", False):
+        have = [c.NAME for c in cells.registry() if getattr(c, "HAS_LAYOUT", False)]
+        raise UsageError(f"{cell.NAME} has no layout yet: only {', '.join(have)} is drawn and signed off")
+
+
 def cmd_layout(args) -> int:
     cell = cells.get(args.cell)
+    needs_layout(cell)
     from .layout import draw
 
     out = Path(args.output) if args.output else runs.build_root() / cell.NAME / f"{cell.NAME}.gds"
@@ -290,6 +302,7 @@ def cmd_layout(args) -> int:
 
 def cmd_signoff(args) -> int:
     cell = cells.get(args.cell)
+    needs_layout(cell)
     spec = specmod.load(args.spec)
     specmod.load_unmet(args.unmet, spec)
     faults.check_fault(args.fault, "signoff")
@@ -343,6 +356,18 @@ def cmd_size(args) -> int:
     return size.run(spec, args.topo, args.output, args.jobs)
 
 
+def cmd_compare(args) -> int:
+    from . import compare, pdk
+
+    spec = specmod.load(args.spec)
+    if not spec.tuning or not spec.benches:
+        raise UsageError(f"rainv compare needs [tuning] and [benches] tables in {args.spec}")
+    pdk.pdk_root()
+    for tool in ("ngspice", "xschem"):
+        pdk.need_tool(tool)
+    return compare.run(spec, args.json, args.jobs)
+
+
 def cmd_unmet(args) -> int:
     spec = specmod.load(args.spec)
     entries = specmod.load_unmet(args.unmet, spec)
@@ -354,7 +379,8 @@ def cmd_unmet(args) -> int:
 
 
 COMMANDS = {"netlist": cmd_netlist, "bench": cmd_bench, "layout": cmd_layout,
-            "signoff": cmd_signoff, "size": cmd_size, "lut": cmd_lut, "unmet": cmd_unmet}
+            "signoff": cmd_signoff, "size": cmd_size, "lut": cmd_lut, "compare": cmd_compare,
+            "unmet": cmd_unmet}
 
 
 def main(argv: list[str] | None = None) -> int:

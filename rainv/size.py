@@ -60,17 +60,13 @@ class Candidate:
 class Point:
     """The tables of both devices at one (corner, temperature)."""
 
-    def __init__(self, corner: str, temp: float, tables: dict):
+    def __init__(self, corner: str, temp: float, tables: dict, cell=None):
+        from .cells import inv6
+
         self.corner, self.temp = corner, temp
         self.n = tables[("nfet", corner, temp)]
         self.p = tables[("pfet", corner, temp)]
-
-    def _q(self, table, q, length, vgs, width):
-        vgs = np.asarray(vgs, dtype=float)
-        flat = vgs.ravel()
-        out = np.array([table.at(q, length, v, v, width) for v in flat]) if flat.size < 8 else \
-            _vector(table, q, length, flat, width)
-        return out.reshape(vgs.shape)
+        self.cell = cell or inv6
 
     def vcm(self, c: Candidate, vdd: np.ndarray) -> np.ndarray:
         """The trip point at each supply: IDn(v, v) = IDp(V - v, V - v)."""
@@ -90,25 +86,25 @@ class Point:
         return out
 
     def figures(self, c: Candidate, vdd) -> dict:
-        """The hand analysis at each supply in `vdd` (an array)."""
+        """The cell's hand analysis (cell.hand of one inverter) at each supply in `vdd`."""
+        from .cells import inverters
+
         vdd = np.atleast_1d(np.asarray(vdd, dtype=float))
         v = self.vcm(c, vdd)
-        n = {q: _vector(self.n, q, c.ln, v, c.wn) for q in ("id", "gm", "gds", "cgd")}
-        p = {q: _vector(self.p, q, c.lp, vdd - v, c.wp) for q in ("id", "gm", "gds", "cgd")}
-        gm, gd, cgd = n["gm"] + p["gm"], n["gds"] + p["gds"], n["cgd"] + p["cgd"]
-        gmd = gm / 2
-        return {"vdd_V": vdd, "vcm_V": v, "gmd_uS": gmd * 1e6, "gcm_uS": 2 * gd * 1e6,
-                "cmrr_dB": 20 * np.log10(gm / (4 * gd)), "a0_dB": 20 * np.log10(gmd / (2 * gd)),
-                "f1deg_MHz": TAN1 * gm / (2 * math.pi * cgd) / 1e6, "idd_uA": 8 * n["id"] * 1e6}
+        x = inverters.inverter(self.n, self.p, c, vdd, v)
+        return {"vdd_V": vdd, "vcm_V": v, **self.cell.hand(x)}
 
 
-def _vector(table, q: str, length: float, vgs: np.ndarray, width: float) -> np.ndarray:
-    """Table lookups at VGS = VDS = each of vgs (one interpolation call)."""
+def _vector(table, q: str, length: float, vgs: np.ndarray, width: float,
+            vds: np.ndarray | None = None) -> np.ndarray:
+    """Table lookups at each of vgs, and VDS = vds (VGS where not given): one interpolation call."""
     table.at(q, length, 0.5, 0.5, width)            # builds the interpolator
     interp = table._interp[q]
-    vgs = np.clip(np.asarray(vgs, dtype=float), 0.0, lut.V_MAX)
+    vgs = np.clip(np.asarray(vgs, dtype=float).ravel(), 0.0, lut.V_MAX)
+    vds = vgs if vds is None else np.clip(np.broadcast_to(np.asarray(vds, dtype=float),
+                                                          vgs.shape).ravel(), 0.0, lut.V_MAX)
     wf = min(max(width, table.widths[0]), table.widths[-1])
-    cols = [np.full(vgs.size, math.log(wf)), np.full(vgs.size, math.log(length)), vgs, vgs]
+    cols = [np.full(vgs.size, math.log(wf)), np.full(vgs.size, math.log(length)), vds, vgs]
     axes = (table.widths, table.lengths, table.vds, table.vgs)
     pts = np.column_stack([c for c, a in zip(cols, axes) if len(a) > 1])
     values = interp(pts)
@@ -155,10 +151,13 @@ def evaluate(points: list[Point], c: Candidate, spec) -> list[dict]:
     return rows
 
 
-def margins_met(rows: list[dict], spec, with_margin: bool = True) -> dict:
+ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
+
+
+def margins_met(rows: list[dict], spec, with_margin: bool = True, keys=ROWS) -> dict:
     """Per row key: the worst margin over the points (positive = met), in the row's units."""
     out = {}
-    for key in ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz"):
+    for key in keys:
         row = spec.row(key)
         need = row.limit
         if with_margin:
@@ -180,7 +179,8 @@ def search(points: list[Point], spec, say=None) -> dict:
     say = say or (lambda text: None)
     vdd = float(spec.conditions["vdd_V"])
     gmd_aim = spec.row("gmd_uS").limit * (1 + MARGINS["gmd_uS"])
-    shapes, tried = [], 0
+    keys = points[0].cell.SIZED_ROWS
+    shapes, tried, fallback = [], 0, None
     for ln in LENGTHS:
         for lp in LENGTHS:
             for ratio in RATIOS:
@@ -193,13 +193,21 @@ def search(points: list[Point], spec, say=None) -> dict:
                 # W is set so that the point of least GMD (a tuned point the range does not
                 # cover) still has the aimed GMD
                 scale = gmd_aim / min(r["gmd_uS"] for r in rows)
-                m = margins_met(rows, spec)
+                m = margins_met(rows, spec, keys=keys)
                 m["idd_uA"] = margins_met([{**r, "idd_uA": r["idd_uA"] * scale} for r in rows],
-                                          spec)["idd_uA"]
+                                          spec, keys=("idd_uA",))["idd_uA"]
                 m["gmd_uS"] = 0.0
+                spread = rows[0]["gmd_uS"] / min(r["gmd_uS"] for r in rows)
                 if min(m.values()) > -0.3:          # near enough to pass once sized exactly
-                    shapes.append((rows[0]["idd_uA"] * scale, ln, lp, ratio,
-                                   rows[0]["gmd_uS"] / min(r["gmd_uS"] for r in rows)))
+                    shapes.append((rows[0]["idd_uA"] * scale, ln, lp, ratio, spread))
+                # the least bad shape, should none pass: the best worst margin, in units of the
+                # factor of 2 (6 dB) a limit may move
+                plain = margins_met(rows, spec, with_margin=False, keys=keys)
+                plain.pop("gmd_uS", None)
+                plain.pop("idd_uA", None)
+                norm = min(normalised(spec.row(k), v) for k, v in plain.items())
+                if fallback is None or norm > fallback[0]:
+                    fallback = (norm, ln, lp, ratio, spread)
         say(f"Ln {ln:.2f} um: {tried} shapes read, {len(shapes)} near every row's margin")
     best, feasible = None, 0
     for _, ln, lp, ratio, spread in sorted(shapes)[:40]:
@@ -208,7 +216,7 @@ def search(points: list[Point], spec, say=None) -> dict:
             rows = evaluate(points, c, spec)
         except RainvError:
             continue
-        m = margins_met(rows, spec)
+        m = margins_met(rows, spec, keys=keys)
         if min(m.values()) < 0:
             continue
         feasible += 1
@@ -216,16 +224,31 @@ def search(points: list[Point], spec, say=None) -> dict:
         key = (not covered, rows[0]["idd_uA"])
         if best is None or key < best[0]:
             best = (key, c, rows, m)
+    least_bad = False
     if best is None:
-        raise RainvError(f"no sizing of {tried} shapes meets every binding row with its margin")
+        if fallback is None:
+            raise RainvError(f"no sizing of {tried} shapes gives a trip point at every point")
+        _, ln, lp, ratio, spread = fallback
+        c = size_for_gmd(points[0], ln, lp, ratio, gmd_aim * spread * 1.002, vdd)
+        rows = evaluate(points, c, spec)
+        best = ((not all(r["status"] in ("ok", "nominal") for r in rows), 0.0), c, rows, None)
+        least_bad = True
+        say(f"no shape meets every row it is sized for with its margin: taking the least bad "
+            f"(Ln {ln}, Lp {lp}, Wp/Wn {ratio})")
     _, c, rows, m = best
-    return {"candidate": c, "rows": rows, "margins": m, "tried": tried, "feasible": feasible,
-            "covered": not best[0][0]}
+    return {"candidate": c, "rows": rows, "margins": margins_met(rows, spec), "tried": tried,
+            "feasible": feasible, "covered": not best[0][0], "sized_rows": keys,
+            "least_bad": least_bad}
+
+
+def normalised(row, margin: float) -> float:
+    """A margin in units of what a limit may move: 6 dB, or a factor of 2."""
+    return margin / 6.0 if row.unit == "dB" else margin / row.limit
 
 
 def f1deg_vs_length(point: Point, spec, ratio: float = 1.3) -> list[tuple[float, float, float]]:
     """(L, f1deg MHz, CMRR dB) with Ln = Lp = L at this point's nominal supply: how long L may
-    get before the 100 MHz row binds."""
+    get before the 100 MHz row binds (the inverter of inv6)."""
     out = []
     vdd = float(spec.conditions["vdd_V"])
     for length in LENGTHS:
@@ -239,25 +262,27 @@ def fingers(width: float) -> int:
     return max(1, math.ceil(width / W_FINGER_MAX - 1e-9))
 
 
-# Topologies the brief names that have no cell yet.
-NOT_YET = ("nauta", "diffpair")
-KEYS = ("vdd_V", "vcm_V", "gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
+KEYS = ("vdd_V", "ibias_uA", "vcm_V", "gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
 
 
-def reasoning_table(rows: list[dict], spec) -> str:
-    """Predicted figure, limit and margin of every row at every point."""
-    head = "| point | VDD (V) | row | predicted | limit | margin |"
+def reasoning_table(rows: list[dict], spec, sized=ROWS) -> str:
+    """Predicted figure, limit and margin of every row at every point; rows the sizing does not
+    design for (the topology cannot meet them) are marked."""
+    head = "| point | knob | row | predicted | limit | margin |"
     lines = [head, "|---|---|---|---|---|---|"]
     for r in rows:
         where = f"{r['corner']} {r['temp_C']:g} C ({r['status']})"
-        for key in ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz"):
+        knob = (f"{r['ibias_uA']:.3g} uA" if r.get("ibias_uA") is not None
+                else f"{r['vdd_V']:.3f} V")
+        for key in ROWS:
             row = spec.row(key)
             op = ">=" if row.sense == "min" else "<="
             margin = r[key] - row.limit if row.sense == "min" else row.limit - r[key]
             unit = row.unit
             pct = "" if unit == "dB" else f" ({margin / row.limit * 100:+.0f} %)"
-            lines.append(f"| {where} | {r['vdd_V']:.3f} | {key} | {r[key]:.4g} | {op} {row.limit:g} "
-                         f"{unit} | {margin:+.3g} {unit}{pct} |")
+            note = "" if key in sized else " (not sized for: the topology)"
+            lines.append(f"| {where} | {knob} | {key} | {r[key]:.4g} | {op} {row.limit:g} {unit} | "
+                         f"{margin:+.3g} {unit}{pct}{note} |")
     return "\n".join(lines)
 
 
@@ -267,95 +292,126 @@ def compare_table(pred: list[dict], sim: list[dict]) -> str:
     for p, s in zip(pred, sim):
         where = f"{p['corner']} {p['temp_C']:g} C"
         for key in KEYS:
+            if p.get(key) is None or s.get(key) is None:
+                continue
             change = (s[key] / p[key] - 1) * 100 if p[key] else float("nan")
             lines.append(f"| {where} | {key} | {p[key]:.4g} | {s[key]:.4g} | {change:+.1f} % |")
     return "\n".join(lines)
 
 
+def size_inverter_cell(cell, tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+    """The search over Ln, Lp and Wp/Wn for an inverter cell, on its own hand equations."""
+    from .cells import inverters
+
+    model = [Point(c, t, tabs, cell) for c, t in points]
+    found = search(model, spec, say)
+    c = found["candidate"]
+    sizing = inverters.Sizing(wn=c.wn, ln=c.ln, wp=c.wp, lp=c.lp, nfn=fingers(c.wn),
+                              nfp=fingers(c.wp))
+    found["sizing"] = sizing
+    found["describe"] = (f"every inverter: nfet W = {c.wn} um, L = {c.ln} um, nf = {sizing.nfn}; "
+                         f"pfet W = {c.wp} um, L = {c.lp} um, nf = {sizing.nfp}")
+    readers = ("the schematic, the netlist, the benches,\n# the layout and sign-off all read it"
+               if cell.HAS_LAYOUT else "the schematic, the netlist and the\n# benches read it")
+    found["header"] = (f"# {cell.NAME} sizing: every inverter has this nfet and this pfet (um). "
+                       f"Written by\n# `rainv size` from gm/ID tables; {readers}. Predicted at the "
+                       f"nominal point: GMD {found['rows'][0]['gmd_uS']:.1f} uS,\n# IDD "
+                       f"{found['rows'][0]['idd_uA']:.1f} uA, CMRR {found['rows'][0]['cmrr_dB']:.2f} dB, "
+                       f"f1deg {found['rows'][0]['f1deg_MHz']:.1f} MHz.\n")
+    if cell.NAME == "inv6":
+        found["lengths"] = f1deg_vs_length(model[0], spec)
+    return found
+
+
 def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
-    """`rainv size`: tables, search, the sizing written as data and schematic, then the bench."""
-    import json
+    """`rainv size`: tables, then for each cell the search, its sizing written as data and
+    schematic, and the bench on the new schematic."""
     import sys
 
     from . import cells, pdk, runs
-    from .benches import gm
-    from .cells import inv6
 
-    unknown = [t for t in topos if t not in cells.TOPOLOGIES and t not in NOT_YET]
-    if unknown:
-        raise UsageError(f"unknown topology '{unknown[0]}': choose from "
-                         f"{', '.join(cells.TOPOLOGIES + NOT_YET)}")
-    not_yet = [t for t in topos if t in NOT_YET]
-    if not_yet:
-        raise UsageError(f"{' and '.join(not_yet)} cannot be sized yet: only inv6 has a cell "
-                         "today (the rivals come in a later issue)")
+    mods = [cells.get(t) for t in topos]
+    if len(set(topos)) != len(topos):
+        raise UsageError("a topology is named twice")
     if not spec.tuning:
         raise UsageError(f"rainv size needs a [tuning] table in {spec.path}")
-    out = Path(output) if output else inv6.SIZING_FILE.parent
-    targets = (out / inv6.SIZING_FILE.name, out / inv6.SCHEMATIC_FILE.name)
-    for target in targets:
-        runs.check_writable(target)
+    for cell in mods:
+        out = Path(output) if output else cell.SIZING_FILE.parent
+        for target in (out / cell.SIZING_FILE.name, out / cell.SCHEMATIC_FILE.name):
+            runs.check_writable(target)
     pdk.pdk_root()
     for tool in ("ngspice", "xschem"):
         pdk.need_tool(tool)
-
-    def say(text: str) -> None:
-        print(f"rainv: size inv6: {text}", file=sys.stderr, flush=True)
-
     from .cli import lut_points
 
     points = lut_points(spec)
     built = lut.build(points, jobs=jobs)
     tabs = lut.tables(points)
-    model = [Point(c, t, tabs) for c, t in points]
-    found = search(model, spec, say)
-    c = found["candidate"]
-    sizing = inv6.Sizing(wn=c.wn, ln=c.ln, wp=c.wp, lp=c.lp, nfn=fingers(c.wn), nfp=fingers(c.wp))
-    pred = found["rows"]
-    worst = {k: v for k, v in found["margins"].items()}
-    header = ("# inv6 sizing: every inverter I1..I8 has this nfet and this pfet (um). Written by\n"
-              "# `rainv size` from gm/ID tables; the schematic (inv6.sch), the netlist, the benches,\n"
-              "# the layout and sign-off all read it. Predicted at the nominal point: "
-              f"GMD {pred[0]['gmd_uS']:.1f} uS,\n# IDD {pred[0]['idd_uA']:.1f} uA, "
-              f"CMRR {pred[0]['cmrr_dB']:.2f} dB, f1deg {pred[0]['f1deg_MHz']:.1f} MHz.\n")
-    say(f"chosen Wn {c.wn} Ln {c.ln} Wp {c.wp} Lp {c.lp} um of {found['tried']} shapes "
-        f"({found['feasible']} sized exactly and feasible); verifying with the bench")
+    worst = EXIT_OK
+    for cell in mods:
+        def say(text: str, name=cell.NAME) -> None:
+            print(f"rainv: size {name}: {text}", file=sys.stderr, flush=True)
 
-    folder = runs.run_dir("inv6", "size")
-    dut = folder / "inv6.sch.spice"
-    dut.write_text(inv6.netlist(sizing))
+        code = size_one(cell, spec, tabs, points, built, output, jobs, say)
+        worst = max(worst, code)
+    return worst
+
+
+def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
+    import json
+    import sys
+
+    from . import runs
+    from .benches import gm
+
+    sizer = getattr(cell, "size_search", None)
+    found = sizer(tabs, points, spec, say) if sizer else size_inverter_cell(cell, tabs, points,
+                                                                             spec, say)
+    sizing, pred = found["sizing"], found["rows"]
+    say(f"chosen: {found['describe']} ({found['tried']} shapes read, {found['feasible']} "
+        "feasible); verifying with the bench")
+    folder = runs.run_dir(cell.NAME, "size")
+    dut = folder / f"{cell.NAME}.sch.spice"
+    dut.write_text(cell.netlist(sizing))
     cond = spec.conditions
-    bench = gm.run(inv6, dut, "sch", [gm.nominal_point(cond)], spec.tuning["signoff_points"],
+    bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], spec.tuning["signoff_points"],
                    cond, folder / "bench", jobs=jobs, tuning=spec.tuning)
     sim = bench.results
-    lengths = f1deg_vs_length(model[0], spec)
-    report = "\n\n".join([
-        f"# rainv size inv6 ({spec.path})",
-        f"Chosen: nfet W = {c.wn} um, L = {c.ln} um, nf = {sizing.nfn}; pfet W = {c.wp} um, "
-        f"L = {c.lp} um, nf = {sizing.nfp}. {found['tried']} shapes (Ln, Lp, Wp/Wn) read, "
-        f"{found['feasible']} sized exactly and meeting every row with its margin "
-        f"({', '.join(f'{k} {v:g}' for k, v in MARGINS.items())}); the least supply current "
-        f"wins. The tuning range covers every point: {'yes' if found['covered'] else 'no'}.",
-        "## Hand analysis: predicted figure, limit, margin\n\n" + reasoning_table(pred, spec),
-        "## Predicted beside simulated (the bench on the new schematic)\n\n"
-        + compare_table(pred, sim),
-        "## How long L may get: f1deg and CMRR with Ln = Lp = L, tt 27 C 1.8 V, GMD 110 uS\n\n"
-        + "| L (um) | f1deg (MHz) | CMRR (dB) |\n|---|---|---|\n"
-        + "\n".join(f"| {length:.2f} | {f:.1f} | {cm:.2f} |" for length, f, cm in lengths),
-        f"gm/ID tables: {built['processes']} ngspice processes, {built['points']} points built, "
-        f"{built['cached']} cached."])
-    doc = {"sizing": sizing.__dict__, "predicted": pred, "simulated": sim, "margins": worst,
-           "tried": found["tried"], "feasible": found["feasible"], "covered": found["covered"],
-           "f1deg_vs_length": lengths, "lut": {k: v for k, v in built.items() if k != "tables"}}
-    runs.write_atomic(targets[0], inv6.sizing_toml(sizing, header))
-    runs.write_atomic(targets[1], inv6.schematic(sizing))
-    published = runs.build_root() / "inv6" / "size"
+    sized = found.get("sized_rows", ROWS)
+    parts = [f"# rainv size {cell.NAME} ({spec.path})",
+             f"Chosen: {found['describe']}. {found['tried']} shapes read, {found['feasible']} "
+             f"sized exactly and meeting every row it designs for ({', '.join(sized)}) with its "
+             f"margin ({', '.join(f'{k} {v:g}' for k, v in MARGINS.items() if k in sized)}); the "
+             + ("least supply current wins." if not found.get("least_bad") else
+                "none does, so the least bad is taken: the best worst margin, counted in the "
+                "factor of 2 (6 dB) a limit may move.")
+             + f" The tuning range covers every point: {'yes' if found['covered'] else 'no'}.",
+             "## Hand analysis: predicted figure, limit, margin\n\n"
+             + reasoning_table(pred, spec, sized),
+             "## Predicted beside simulated (the bench on the new schematic)\n\n"
+             + compare_table(pred, sim)]
+    if found.get("lengths"):
+        parts.append("## How long L may get: f1deg and CMRR with Ln = Lp = L, tt 27 C 1.8 V, "
+                     "GMD 110 uS\n\n| L (um) | f1deg (MHz) | CMRR (dB) |\n|---|---|---|\n"
+                     + "\n".join(f"| {length:.2f} | {f:.1f} | {cm:.2f} |"
+                                 for length, f, cm in found["lengths"]))
+    parts.append(f"gm/ID tables: {built['processes']} ngspice processes, {built['points']} points "
+                 f"built, {built['cached']} cached.")
+    report = "\n\n".join(parts)
+    doc = {"cell": cell.NAME, "sizing": dict(sizing.__dict__), "predicted": pred, "simulated": sim,
+           "margins": found["margins"], "sized_rows": list(sized), "tried": found["tried"],
+           "feasible": found["feasible"], "covered": found["covered"],
+           "f1deg_vs_length": found.get("lengths"),
+           "lut": {k: v for k, v in built.items() if k != "tables"}}
+    out = Path(output) if output else cell.SIZING_FILE.parent
+    runs.write_atomic(out / cell.SIZING_FILE.name, cell.sizing_toml(sizing, found["header"]))
+    runs.write_atomic(out / cell.SCHEMATIC_FILE.name, cell.schematic(sizing))
+    published = runs.build_root() / cell.NAME / "size"
     runs.write_atomic(published.with_suffix(".json"), json.dumps(doc, indent=1, default=float) + "\n")
     runs.write_atomic(published.with_suffix(".md"), report + "\n")
     print(report)
-    failed = [k for k in ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
-              if margins_met(sim, spec, with_margin=False)[k] < 0]
+    failed = [k for k in sized if margins_met(sim, spec, with_margin=False, keys=(k,))[k] < 0]
     if failed:
-        print(f"rainv: size inv6: the bench misses {', '.join(failed)}", file=sys.stderr)
+        print(f"rainv: size {cell.NAME}: the bench misses {', '.join(failed)}", file=sys.stderr)
         return EXIT_UNMET
     return EXIT_OK

@@ -68,7 +68,8 @@ class Spec:
         t = self.tuning
         tune = Row(key=TUNE_KEY, what="GMD off its target at the tuned VDD", unit="%",
                    sense="max", limit=float(t["tol_pct"]),
-                   brief=f"tuning range {t['min_V']:g}-{t['max_V']:g} V covers every point",
+                   brief=(f"the tuning range covers every point (VDD {t['min_V']:g}-{t['max_V']:g} V; "
+                          "a bias-tuned cell: its own current range)"),
                    kind="binding", conditions="every tuned point")
         return self.rows + (tune,)
 
@@ -246,10 +247,17 @@ def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
                 have = [r for r in have if r.get("tuned")]
                 if not any(r.get("tuned") for r in mine):
                     continue
-            value = worst(row, [r[row.key] for r in have]) if have else None
+            # a figure the bench could not read at the row's condition fails the row
+            value = worst(row, [float("nan") if row.key in r.get("off_condition", ()) else r[row.key]
+                                for r in have]) if have else None
             at = ""
             if have and value is not None and math.isfinite(value):
                 at = where(next(r for r in have if r[row.key] == value))
+            elif have and value is not None:
+                bad = next(r for r in have if row.key in r.get("off_condition", ())
+                           or not math.isfinite(r[row.key]))
+                at = where(bad) + (" (not read at its condition)"
+                                   if row.key in bad.get("off_condition", ()) else "")
             verdicts.append(Verdict(row, view, value, value is not None and check(row, value), at))
     return verdicts
 

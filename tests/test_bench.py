@@ -199,6 +199,7 @@ def test_figures_read_at_spec_frequencies():
     op = {"v(cm)": np.array([0.72]), "i(vdd)": np.array([-90e-6])}
     for kind, model in (("n", pdk.NFET), ("p", pdk.PFET)):
         op[gm.op_vector("x1", f"xm{kind}2", model, "gm")] = np.array([150e-6])
+        op[gm.op_vector("x1", f"xm{kind}2", model, "gds")] = np.array([1.5e-6])
     plots = {"op": op, "sweep": sweep, "diff": diff, "cm": cm, "yp": yp, "ym": ym}
     fig = gm.figures(plots, {"n": "XMN2", "p": "XMP2"}, cond)
     assert fig["gmd_uS"] == pytest.approx(150, rel=1e-9)
@@ -206,11 +207,12 @@ def test_figures_read_at_spec_frequencies():
     assert fig["cmrr_dB"] == pytest.approx(20 * math.log10(150 / 7.5), abs=1e-6)
     # open outputs: v = -Y^-1 g; a differential g against a differential admittance 4 - 1 = 3 uS
     assert fig["adiff_dB"] == pytest.approx(20 * math.log10(2 * 160 / 3), abs=1e-6)
-    # Eq. 6: GMD at dc_freq_Hz (160 uS) times R0 = 1 / Y11 (1 / 4 uS)
-    assert fig["a0_dB"] == pytest.approx(20 * math.log10(160 / 4), abs=1e-6)
+    # Eq. 6: GMD at dc_freq_Hz (160 uS) times the differential-mode R0 = 1 / (Y11 - Y12) = 1 / 3 uS
+    assert fig["a0_dB"] == pytest.approx(20 * math.log10(160 / 3), abs=1e-6)
     assert fig["idd_uA"] == pytest.approx(90)           # supply current counted positive
     assert fig["vcm_V"] == pytest.approx(0.72)
     assert fig["gmd_op_uS"] == pytest.approx(150)
+    assert fig["gd_op_uS"] == pytest.approx(3.0)
     assert fig["f1deg_MHz"] == pytest.approx(5e9 * TAN1 / 1e6, rel=2e-3)
 
 

@@ -230,7 +230,7 @@ def test_tune_ratio_against_two_single_vdd_runs(run, tmp_path):
         (r,) = json.loads(out.read_text())["results"]
         gmd[vdd] = r["gmd_uS"]
     assert points["nominal"]["gmd_tune_ratio"] == pytest.approx(gmd[stop] / gmd[start], rel=1e-6)
-    curve = dict(map(tuple, doc["gmd_vs_vdd"]))
+    curve = dict(map(tuple, doc["gmd_vs_knob"]))
     assert curve[start] == pytest.approx(gmd[start], rel=1e-6)
     assert curve[stop] == pytest.approx(gmd[stop], rel=1e-6)
     assert curve[1.8] == pytest.approx(points["nominal"]["gmd_uS"], rel=1e-9)
@@ -240,10 +240,10 @@ def test_tune_ratio_against_two_single_vdd_runs(run, tmp_path):
 def test_plots_and_curve_written_beside_the_results(run):
     _, _, tmp = run
     folder = tmp / "build" / "inv6"
-    for name in ("bench-sch.json", "bench-sch.md", "bench-sch.gmd_vs_vdd.png",
-                 "bench-sch.gmd_vs_vdd.csv", "bench-sch.tt_27C_nominal.png",
+    for name in ("bench-sch.json", "bench-sch.md", "bench-sch.gmd_vs_knob.png",
+                 "bench-sch.gmd_vs_knob.csv", "bench-sch.tt_27C_nominal.png",
                  "bench-sch.ss_-40C_tuned.png"):
         assert (folder / name).is_file(), name
     assert (folder / "bench-sch.tt_27C_nominal.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    rows = (folder / "bench-sch.gmd_vs_vdd.csv").read_text().split()
+    rows = (folder / "bench-sch.gmd_vs_knob.csv").read_text().split()
     assert rows[0] == "vdd_V,gmd_uS" and len(rows) == 6

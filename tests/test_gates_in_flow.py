@@ -18,7 +18,7 @@ from .helpers import ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,
-        "a0_dB": 26.9, "adiff_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "thd_pct": 0.2,
+        "a0_dB": 26.9, "adiff_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "gd_op_uS": 2.4, "thd_pct": 0.2,
         "thd_fourier_pct": 0.2, "thd_fund_vpp": 0.8, "thd_in_vpp": 0.16, "noise_nV": 80.0,
         "noise_int_uV": 400.0, "psrr_dB": 40.0, "swing_Vpp": 1.5, "swing_lo_V": 0.1,
         "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0, "gmd_tune_ratio": 6.0}

@@ -86,8 +86,8 @@ def test_extra_benches_on_both_views(clean):
     for key, rel in (("thd_pct", 0.5), ("noise_nV", 0.1), ("psrr_dB", 0.1), ("swing_Vpp", 0.1)):
         assert post[key] == pytest.approx(nominal[key], rel=rel), key
     folder = Path(os.environ["RAINV_BUILD"]) / "inv6"
-    for name in ("signoff.json", "signoff.md", "signoff.sch.gmd_vs_vdd.png",
-                 "signoff.pex.gmd_vs_vdd.png", "signoff.sch.ss_-40C_tuned.png",
+    for name in ("signoff.json", "signoff.md", "signoff.sch.gmd_vs_knob.png",
+                 "signoff.pex.gmd_vs_knob.png", "signoff.sch.ss_-40C_tuned.png",
                  "signoff.pex.tt_27C_nominal.png", "inv6.pex.spice"):
         assert (folder / name).is_file(), name
 

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-from rainv import lut, pdk, size
+from rainv import cells, lut, pdk, size
 from rainv import spec as specmod
 from rainv.cells import inv6
 
@@ -78,11 +78,11 @@ def test_schematic_holds_the_sizing_and_the_ports():
         assert f"lab={port}}}" in text
 
 
-def test_rivals_cannot_be_sized_yet():
-    proc = rainv("size", "--topo", "nauta", "diffpair")
+def test_unknown_topology_cannot_be_sized():
+    proc = rainv("size", "--topo", "inv6", "folded")
     assert proc.returncode == 2
     lines = [line for line in proc.stderr.splitlines() if line.strip()]
-    assert len(lines) == 1 and "nauta and diffpair cannot be sized yet" in lines[0], proc.stderr
+    assert len(lines) == 1 and "unknown topology 'folded'" in lines[0], proc.stderr
 
 
 # --- against ngspice (kit) ----------------------------------------------------------------------
@@ -139,25 +139,42 @@ def test_committed_fixture_is_what_the_table_build_writes():
 def sized(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("size")
     build = tmp / "build"
-    proc = rainv("size", "--topo", "inv6", "-o", str(tmp), env={"RAINV_BUILD": str(build)})
-    assert proc.returncode == 0, proc.stderr
+    names = [c.NAME for c in cells.registry()]
+    proc = rainv("size", "--topo", *names, "-o", str(tmp), env={"RAINV_BUILD": str(build)})
+    # inv6 meets every row it is sized for; the rivals miss rows by their topology
+    assert proc.returncode == 1, proc.stderr
+    assert "rainv: size inv6: the bench misses" not in proc.stderr
     again = rainv("lut", env={"RAINV_BUILD": str(build)})
     assert again.returncode == 0 and "0 ngspice processes" in again.stdout, again.stdout
-    return tmp, json.loads((build / "inv6" / "size.json").read_text()), proc.stdout
+    return tmp, json.loads((build / "inv6" / "size.json").read_text()), proc.stdout, build
 
 
 @pytest.mark.kit
-def test_size_reproduces_the_committed_sizing_and_schematic(sized):
-    tmp, _, _ = sized
-    assert (tmp / "inv6.sizing.toml").read_text() == inv6.SIZING_FILE.read_text()
-    assert (tmp / "inv6.sch").read_text() == inv6.SCHEMATIC_FILE.read_text()
+@pytest.mark.parametrize("name", cells.TOPOLOGIES)
+def test_size_reproduces_the_committed_sizing_and_schematic(sized, name):
+    tmp = sized[0]
+    cell = cells.get(name)
+    assert (tmp / cell.SIZING_FILE.name).read_text() == cell.SIZING_FILE.read_text()
+    assert (tmp / cell.SCHEMATIC_FILE.name).read_text() == cell.SCHEMATIC_FILE.read_text()
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", cells.TOPOLOGIES)
+def test_prediction_against_the_bench_at_the_nominal_point(sized, name):
+    """Every cell's hand analysis against its bench at the nominal point: GMD and IDD within
+    15 %, f1deg within 25 %."""
+    doc = json.loads((sized[3] / name / "size.json").read_text())
+    p, s = doc["predicted"][0], doc["simulated"][0]
+    assert s["gmd_uS"] == pytest.approx(p["gmd_uS"], rel=0.15)
+    assert s["idd_uA"] == pytest.approx(p["idd_uA"], rel=0.15)
+    assert s["f1deg_MHz"] == pytest.approx(p["f1deg_MHz"], rel=0.25)
 
 
 @pytest.mark.kit
 def test_prediction_against_the_bench(sized):
     """The hand analysis against the real bench at the nominal and the tuned sign-off points:
     GMD and IDD within 15 %, f1deg within 25 %, the tuned supply within 20 mV."""
-    _, doc, report = sized
+    _, doc, report, _ = sized
     pred, sim = doc["predicted"], doc["simulated"]
     assert len(pred) == len(sim) == 1 + len(SPEC.tuning["signoff_points"])
     for p, s in zip(pred, sim):
@@ -171,7 +188,7 @@ def test_prediction_against_the_bench(sized):
 
 @pytest.mark.kit
 def test_chosen_sizing_meets_every_row_with_its_margin(sized):
-    _, doc, _ = sized
+    _, doc, _, _ = sized
     assert all(m >= 0 for m in doc["margins"].values()), doc["margins"]
     s = doc["sizing"]
     assert (s["nfn"], s["nfp"]) == (size.fingers(s["wn"]), size.fingers(s["wp"]))

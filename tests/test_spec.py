@@ -31,7 +31,7 @@ PINNED = {
     'gmd_uS': ('min', 100.0, 'uS', 'current mode, f = freq_Hz'),
     'idd_uA': ('max', 400.0, 'uA', 'DC operating point'),
     'cmrr_dB': ('min', 25.0, 'dB', 'current mode, f = freq_Hz'),
-    'a0_dB': ('min', 25.0, 'dB', 'current mode, f = dc_freq_Hz; R0 = 1 / Y11 with OUT- held'),
+    'a0_dB': ('min', 25.0, 'dB', 'current mode, f = dc_freq_Hz; R0 = 1 / (Y11 - Y12), the differential-mode output resistance at OUT+'),
     'thd_pct': ('max', 1.0, '%', '[benches] thd_*: 0.8 Vpp differential output at 1 MHz, 20 kOhm from each output to vcm'),
     'f1deg_MHz': ('min', 100.0, 'MHz', 'current mode'),
 }

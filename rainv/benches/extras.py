@@ -175,13 +175,17 @@ def sanity(fig: dict, spec_b: dict) -> str:
     bad = [k for k in keys if fig.get(k) is None or not math.isfinite(fig[k])]
     if bad:
         return f"no finite value for {', '.join(bad)}"
-    miss = abs(fig["thd_fund_vpp"] / spec_b["thd_vpp"] - 1) * 100
-    if miss > spec_b["thd_amp_tol_pct"]:
-        return (f"the THD transient's fundamental is {fig['thd_fund_vpp']:.4g} Vpp, "
-                f"{miss:.2g} % off {spec_b['thd_vpp']:g} Vpp after one correction")
     if not fig["noise_nV"] > 0 or not fig["swing_Vpp"] > 0:
         return "zero noise or zero swing"
     return ""
+
+
+def off_condition(fig: dict, spec_b: dict) -> list[str]:
+    """Figures not read at the spec's condition: THD when the fundamental still misses thd_vpp
+    after the one correction (the cell compresses before it reaches the amplitude). The row then
+    fails: it is not met at its condition, whatever THD the smaller swing gave."""
+    miss = abs(fig["thd_fund_vpp"] / spec_b["thd_vpp"] - 1) * 100
+    return ["thd_pct"] if miss > spec_b["thd_amp_tol_pct"] else []
 
 
 def traces(plots: dict, spec_b: dict) -> dict:

@@ -13,11 +13,12 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
   gcm_uS     |Iout+ / Vcm| at freq_Hz, outputs held at vcm
   cmrr_dB    20 log10(gmd / gcm)
   a0_dB      open-loop gain as seed 000 Eq. 6 defines it: 20 log10(GMD R0) at dc_freq_Hz, R0 the
-             output resistance at OUT+ (1 / Y11, OUT- held)
+             differential-mode output resistance at OUT+, 1 / (Y11 - Y12) (OUT- moving opposite)
   adiff_dB   the differential open-loop voltage gain at dc_freq_Hz, both outputs open: -Y^-1 g
              from the transconductances g and the 2x2 output admittance Y (information)
   f1deg_MHz  where the phase of Iout+ has moved 1 degree from its value at ac_start_Hz
-  gmd_op_uS  (gmN + gmP) / 2 of the inverter that drives outp from inm, from the operating point
+  gmd_op_uS  (gmN + gmP) / 2 of the devices that drive outp from inm, from the operating point
+  gd_op_uS   gdsN + gdsP of those devices (the gd of the reference's equations)
 
 A failed point (ngspice's failure lines in the log, no zero of the hold currents, a figure without
 physical sense) ends the run with one line naming corner, temperature and VDD; nothing is written.
@@ -44,9 +45,10 @@ from ..errors import RainvError
 from . import extras as xb
 
 FIGURES = ("vcm_V", "idd_uA", "gmd_uS", "gcm_uS", "cmrr_dB", "a0_dB", "adiff_dB", "f1deg_MHz",
-           "gmd_op_uS")
+           "gmd_op_uS", "gd_op_uS")
 TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_err_pct")
-KEYS = ("corner", "temp_C", "vdd_V", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + ("thd_corrected",)
+KEYS = ("corner", "temp_C", "vdd_V", "ibias_uA", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + \
+    ("thd_corrected", "off_condition")
 PHASE_DEG = 1.0
 
 # The vcm search: a DC sweep on this grid finds the neighbourhood, Illinois on the slope of the
@@ -110,7 +112,8 @@ class BenchRun:
     processes: dict[str, int] = field(default_factory=dict)   # corner -> ngspice processes
     solves: dict[str, int] = field(default_factory=dict)      # corner -> VDD solves
     traces: list[tuple[dict, dict]] = field(default_factory=list)  # (result, its curves)
-    curve: list[tuple[float, float]] = field(default_factory=list)  # (VDD, GMD uS), nominal
+    curve: list[tuple[float, float]] = field(default_factory=list)  # (knob, GMD uS), nominal
+    knob: str = "vdd_V"                                            # the curve's knob, unit
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
@@ -154,12 +157,33 @@ def _env() -> Environment:
                        undefined=StrictUndefined, keep_trailing_newline=True)
 
 
+STANDARD_NETS = {"inp": "inp", "inm": "inm", "outp": "outp", "outm": "outm", "vdd": "vdd",
+                 "vss": "vss", "ibias": "ibias"}
+
+
+def knob_of(cell_mod, spec_conditions: dict, tuning: dict | None, benches: dict | None) -> dict:
+    """The cell's tuning knob as the deck uses it: its ngspice variable, range, nominal value and
+    sweep. Supply-tuned cells take the spec's [tuning] range and [benches] sweep; a cell tuned by
+    its bias current gives its own (cell.knob())."""
+    name = getattr(cell_mod, "KNOB", "vdd")
+    if name == "vdd":
+        sweep = xb.sweep_values(benches["tune_sweep_V"]) if benches else []
+        return {"name": "vdd", "var": "vddv", "unit": "V", "nominal": float(spec_conditions["vdd_V"]),
+                "min": tuning["min_V"] if tuning else None,
+                "max": tuning["max_V"] if tuning else None, "sweep": sweep}
+    if name == "ibias":
+        own = cell_mod.knob()
+        return {"name": "ibias", "var": "kbv", "unit": "A", **own}
+    raise RainvError(f"cell {cell_mod.NAME}: unknown knob '{name}'")
+
+
 def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
            spec_conditions: dict, devices: dict[str, str], tuning: dict | None = None,
            target: float | None = None, lib: Path | None = None,
-           benches: dict | None = None) -> str:
+           benches: dict | None = None, knob: dict | None = None) -> str:
     """The bench deck of one corner. `lib` is the model library file (default: the corner's own
-    section cut from the kit's combined library)."""
+    section cut from the kit's combined library); `knob` the cell's tuning knob (knob_of; the
+    supply when None)."""
     text = Path(dut).read_text()
     order = subckt_ports(text, cell)
 
@@ -179,6 +203,12 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
     if tuning:
         tune = {"min_V": tuning["min_V"], "max_V": tuning["max_V"],
                 "max_solves": int(tuning["max_solves"]), "solver_tol": TUNE_SOLVER_TOL}
+    if knob is None:
+        knob = {"name": "vdd", "var": "vddv", "unit": "V", "nominal": float(spec_conditions["vdd_V"]),
+                "min": tuning["min_V"] if tuning else None,
+                "max": tuning["max_V"] if tuning else None,
+                "sweep": xb.sweep_values(benches["tune_sweep_V"]) if benches else []}
+    port_nets = {name: STANDARD_NETS[name] for name in order if name in STANDARD_NETS}
     section = pdk.corner_section(corner)
     return _env().get_template("gm.cir.j2").render(
         cell=cell, view=view, corner=corner, section=section,
@@ -187,7 +217,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
         b=benches, r_hold=xb.R_HOLD, thd=xb.thd_timing(benches) if benches else None,
         noise_start=xb.noise_span(benches)[0] if benches else None,
         noise_stop=xb.noise_span(benches)[1] if benches else None,
-        curve=xb.sweep_values(benches["tune_sweep_V"]) if benches else [], solver=SOLVER, tuning=tune,
+        curve=knob["sweep"], knob=knob, port_nets=port_nets, solver=SOLVER, tuning=tune,
         target=None if target is None else repr(float(target)),
         freq=spec_conditions["freq_Hz"], fdc=spec_conditions["dc_freq_Hz"],
         ac={"points": int(spec_conditions["ac_points_per_decade"]),
@@ -256,12 +286,13 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
     g = np.array([diff["i(vhp)"][0], diff["i(vhm)"][0]])
     y = np.array([[yp["i(vhp)"][0], ym["i(vhp)"][0]], [yp["i(vhm)"][0], ym["i(vhm)"][0]]])
     adiff = abs(open_loop_gain(g, y))
-    a0 = abs(g[0]) / abs(y[0, 0])
+    a0 = abs(g[0]) / abs(y[0, 0] - y[0, 1])
 
     def opv(device: str, model: str, param: str) -> float:
         return float(np.real(op[op_vector("x1", device, model, param)][0]))
 
     gm_op = opv(devices["n"], pdk.NFET, "gm") + opv(devices["p"], pdk.PFET, "gm")
+    gd_op = opv(devices["n"], pdk.NFET, "gds") + opv(devices["p"], pdk.PFET, "gds")
     freq = np.real(sweep["frequency"])
     return {
         "vcm_V": float(np.real(op["v(cm)"][0])),
@@ -273,6 +304,7 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
         "adiff_dB": 20 * math.log10(adiff) if adiff > 0 else float("-inf"),
         "f1deg_MHz": phase_deviation_freq(freq, sweep["i(vhp)"]) / 1e6,
         "gmd_op_uS": gm_op / 2 * 1e6,
+        "gd_op_uS": gd_op * 1e6,
     }
 
 
@@ -334,6 +366,7 @@ class CornerRun:
         self.cell_mod, self.dut, self.view, self.corner = cell_mod, dut, view, corner
         self.points, self.cond, self.tuning, self.lib = points, spec_conditions, tuning, lib
         self.benches = benches
+        self.knob = knob_of(cell_mod, spec_conditions, tuning, benches)
         self.traces: dict[int, dict] = {}     # point -> curves for the plots
         self.curve: list[tuple[float, float]] = []
         self.folder = rundir / corner
@@ -348,7 +381,8 @@ class CornerRun:
     def start(self, target: float | None) -> subprocess.Popen:
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = render(self.cell_mod.NAME, self.dut, self.view, self.corner, self.points,
-                      self.cond, self.devices, self.tuning, target, self.lib, self.benches)
+                      self.cond, self.devices, self.tuning, target, self.lib, self.benches,
+                      self.knob)
         (self.folder / "bench.cir").write_text(deck)
         pdk.need_tool("ngspice")
         self.log_handle = open(self.folder / "ngspice.log", "w")
@@ -422,7 +456,10 @@ class CornerRun:
             row = {"corner": p.corner, "temp_C": p.temp_C, "vdd_V": round(vdd, 9),
                    "view": self.view, "reading": p.reading, "binding": p.reading != "fixed",
                    "tuned": p.tuned, "tune_status": None, "tune_solves": None,
-                   "tune_err_pct": None, **fig}
+                   "tune_err_pct": None, **fig,
+                   "off_condition": xb.off_condition(fig, self.benches) if p.extras else []}
+            knob_value = re.search(rf"^rainv: knob {k} (\S+)$", log, re.M)
+            row["ibias_uA"] = float(knob_value.group(1)) * 1e6 if knob_value else None
             if p.tuned:
                 status, solves = tuned.get(k, ("missing", 0))
                 row.update(tune_status=status, tune_solves=solves,
@@ -430,7 +467,7 @@ class CornerRun:
             results.append(row)
         curve_points = [p for p in self.points if p.curve]
         if curve_points:
-            vdds = xb.sweep_values(self.benches["tune_sweep_V"])
+            vdds = self.knob["sweep"]
             plots = read_plots(self.folder / "curve.raw")
             if len(plots) != len(vdds):
                 raise RainvError(f"{self._what()}: the VDD sweep wrote {len(plots)} points, "
@@ -616,7 +653,9 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
     traces = [(rows[k], job.traces[k]) for job, rows in zip(runs.values(), per_corner)
               for k in sorted(job.traces)]
     curve = next((job.curve for job in runs.values() if job.curve), [])
-    return BenchRun(results=results, traces=traces, curve=curve,
+    first_job = next(iter(runs.values()))
+    knob = f"{first_job.knob['name']}_{first_job.knob['unit']}"
+    return BenchRun(results=results, traces=traces, curve=curve, knob=knob,
                     target_uS=None if state["target"] is None else state["target"] * 1e6,
                     processes={c: 1 for c in runs},
                     solves={c: sum(r["tune_solves"] or 0 for r in rows)

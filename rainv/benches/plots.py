@@ -20,13 +20,13 @@ def _name(result: dict) -> str:
     return f"{result['corner']}_{result['temp_C']:g}C_{result['reading']}"
 
 
-def curve_csv(curve: list[tuple[float, float]]) -> bytes:
-    lines = ["vdd_V,gmd_uS"] + [f"{v:.6g},{g:.9g}" for v, g in curve]
+def curve_csv(curve: list[tuple[float, float]], knob: str = "vdd_V") -> bytes:
+    lines = [f"{knob},gmd_uS"] + [f"{v:.6g},{g:.9g}" for v, g in curve]
     return ("\n".join(lines) + "\n").encode()
 
 
 def files(cell: str, view: str, curve: list[tuple[float, float]],
-          traces: list[tuple[dict, dict]]) -> dict[str, bytes]:
+          traces: list[tuple[dict, dict]], knob: str = "vdd_V") -> dict[str, bytes]:
     """The plots of a run: GMD across VDD (PNG and CSV) and, for every point with the extra
     benches, its input noise, THD harmonics and GMD across the output hold voltage (PNG)."""
     import matplotlib
@@ -38,14 +38,14 @@ def files(cell: str, view: str, curve: list[tuple[float, float]],
     if curve:
         v, g = np.array(curve).T
         fig, ax = plt.subplots(figsize=(5, 3.5))
-        ax.plot(v, g, "o-")
-        ax.set_xlabel("VDD (V)")
+        ax.plot(v * (1e6 if knob == "ibias_A" else 1), g, "o-")
+        ax.set_xlabel("reference current (uA)" if knob == "ibias_A" else "VDD (V)")
         ax.set_ylabel("GMD (uS)")
-        ax.set_title(f"{cell} {view}: GMD across VDD, ratio {g[-1] / g[0]:.2f}")
+        ax.set_title(f"{cell} {view}: GMD across its knob, ratio {g[-1] / g[0]:.2f}")
         ax.grid(True, alpha=0.4)
         fig.tight_layout()
-        out["gmd_vs_vdd.png"] = _png(fig)
-        out["gmd_vs_vdd.csv"] = curve_csv(curve)
+        out["gmd_vs_knob.png"] = _png(fig)
+        out["gmd_vs_knob.csv"] = curve_csv(curve, knob)
         plt.close(fig)
     for result, tr in traces:
         fig, axes = plt.subplots(1, 3, figsize=(13, 3.6))

@@ -21,25 +21,17 @@ the sizing by a Jinja2 template with the kit's xschem symbols, and xschem netlis
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
-from .. import pdk
+from . import inverters as inv
+from .inverters import (FET_PROPS, PIN_SYMBOL, PORTS, Inverter, Sizing,  # noqa: F401
+                        device as _device, device_name, sizing_toml)
 
 NAME = "inv6"
-PORTS = ("inp", "inm", "outp", "outm", "vdd", "vss")
-
-
-@dataclass(frozen=True)
-class Inverter:
-    """One inverter In: its index (as in the paper's Fig. 5), input net and output net."""
-
-    index: int
-    inp: str
-    out: str
-
+TITLE = "inverter-only fully differential OTA (Barthelemy et al. 2008, Fig. 5)"
+KNOB = "vdd"
+HAS_LAYOUT = True
 
 # Fig. 5 of the reference, derived in the module docstring.
 INVERTERS = (
@@ -57,82 +49,36 @@ INVERTERS = (
 # operating point. Given as (gate net, drain net) so that extracted netlists are searched alike.
 GMD_NETS = ("inm", "outp")
 
-
-@dataclass(frozen=True)
-class Sizing:
-    """Device sizes in um and fingers: every inverter has the same nfet and pfet."""
-
-    wn: float
-    ln: float
-    wp: float
-    lp: float
-    nfn: int = 1
-    nfp: int = 1
-
-
 SIZING_FILE = Path(__file__).with_name("inv6.sizing.toml")
 SCHEMATIC_FILE = Path(__file__).with_name("inv6.sch")
-# xschem symbols of the ports, in port order (the order of the .subckt line)
-PIN_SYMBOL = {"inp": "ipin.sym", "inm": "ipin.sym", "outp": "opin.sym", "outm": "opin.sym",
-              "vdd": "iopin.sym", "vss": "iopin.sym"}
-# The kit symbols' own source/drain area and perimeter expressions (SD_EXT = 0.29 um, see pdk)
-FET_PROPS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
-             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
-             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
+# The rows the sizing designs for (all of the brief's binding rows that a hand figure gives).
+SIZED_ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
+
+
+def hand(x: dict) -> dict:
+    """inv6's figures from one inverter's gm, gd, Cgd and ID (Eq. 3 and 6 of the reference):
+    GMD = gm/2, GCM = 2gd, CMRR = A0 = gm/(4gd) (R0 = 1/(2gd) at OUT+), f1deg from the Cgd of the
+    inverter driving the output (node A is quiet under a differential drive), IDD = 8 ID."""
+    gm, gd = x["gm"], x["gd"]
+    return {"gmd_uS": gm / 2 * 1e6, "gcm_uS": 2 * gd * 1e6,
+            "cmrr_dB": 20 * _log10(gm / (4 * gd)), "a0_dB": 20 * _log10(gm / 2 / (2 * gd)),
+            "f1deg_MHz": inv.TAN1 * gm / (2 * math.pi * x["cgd"]) / 1e6,
+            "idd_uA": len(INVERTERS) * x["id"] * 1e6}
+
+
+def _log10(x):
+    import numpy as np
+
+    return np.log10(x)
 
 
 def load_sizing(path: Path | str = SIZING_FILE) -> Sizing:
-    """The sizing file: [nfet] and [pfet] with w, l (um) and nf."""
-    import tomllib
-
-    from ..errors import UsageError
-
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise UsageError(f"sizing {path}: {exc}") from None
-    try:
-        n, p = data["nfet"], data["pfet"]
-        sizing = Sizing(wn=float(n["w"]), ln=float(n["l"]), wp=float(p["w"]), lp=float(p["l"]),
-                        nfn=int(n.get("nf", 1)), nfp=int(p.get("nf", 1)))
-    except (KeyError, TypeError, ValueError) as exc:
-        raise UsageError(f"sizing {path}: needs [nfet] and [pfet] with w, l and nf ({exc})") from None
-    if min(sizing.wn, sizing.ln, sizing.wp, sizing.lp) <= 0 or min(sizing.nfn, sizing.nfp) < 1:
-        raise UsageError(f"sizing {path}: sizes must be positive and fingers at least 1")
-    return sizing
-
-
-def sizing_toml(s: Sizing, header: str = "") -> str:
-    lines = [header.rstrip()] if header else []
-    lines += ["[nfet]", f"w = {s.wn:g}", f"l = {s.ln:g}", f"nf = {s.nfn}", "",
-              "[pfet]", f"w = {s.wp:g}", f"l = {s.lp:g}", f"nf = {s.nfp}"]
-    return "\n".join(lines) + "\n"
-
-
-def device_name(kind: str, index: int) -> str:
-    """Instance name (as netlisted) of the nfet ('n') or pfet ('p') of inverter `index`."""
-    return f"XM{kind.upper()}{index}"
-
-
-def _device(width: float, length: float, nf: int = 1) -> dict:
-    """W, L and the source/drain geometry the kit's symbols compute, for a single device."""
-    ext = pdk.SD_EXT
-    fw = width / nf
-    return {"w": width, "l": length, "nf": nf,
-            "ad": round((nf + 1) // 2 * fw * ext, 6), "as": round((nf + 2) // 2 * fw * ext, 6),
-            "pd": round(2 * ((nf + 1) // 2) * (fw + ext), 6),
-            "ps": round(2 * ((nf + 2) // 2) * (fw + ext), 6)}
+    return inv.load_sizing(path)
 
 
 def schematic(sizing: Sizing | None = None) -> str:
     """The xschem schematic of inv6 with the kit's nfet_01v8/pfet_01v8 symbols."""
-    sizing = sizing or load_sizing()
-    env = Environment(loader=FileSystemLoader(Path(__file__).with_name("templates")),
-                      undefined=StrictUndefined, keep_trailing_newline=True)
-    return env.get_template("inv6.sch.j2").render(
-        name=NAME, ports=PORTS, inverters=INVERTERS, s=sizing, pin_symbol=PIN_SYMBOL,
-        fet_props=FET_PROPS, sizing_file=SIZING_FILE.name)
+    return inv.schematic(NAME, TITLE, INVERTERS, sizing or load_sizing(), SIZING_FILE.name)
 
 
 def netlist(sizing: Sizing | None = None, lvs: bool = False) -> str:
@@ -142,3 +88,9 @@ def netlist(sizing: Sizing | None = None, lvs: bool = False) -> str:
 
     text = SCHEMATIC_FILE.read_text() if sizing is None else schematic(sizing)
     return xschem_netlist(NAME, text, lvs=lvs)
+
+
+def area_um2(sizing: Sizing | None = None) -> float:
+    """Gate area of every device, sum of W L."""
+    s = sizing or load_sizing()
+    return len(INVERTERS) * (s.wn * s.ln + s.wp * s.lp)

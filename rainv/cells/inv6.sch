@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {inv6: inverter-only fully differential OTA, 8 identical inverters (Barthelemy et al. 2008, Fig. 5).} 0 -560 0 0 0.4 0.4 {}
+T {inv6: inverter-only fully differential OTA (Barthelemy et al. 2008, Fig. 5), 8 identical inverters.} 0 -560 0 0 0.4 0.4 {}
 T {Written by rainv size from inv6.sizing.toml: nfet W=3.555 L=0.45 nf=1, pfet W=2.665 L=0.35 nf=1 (um).} 0 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -360 0 0 {name=p2 lab=inm}

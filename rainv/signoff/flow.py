@@ -71,7 +71,7 @@ def _bench_sch(cell, folder: Path, spec) -> dict:
                    cond, folder, tuning=spec.tuning, benches=spec.benches)
     return {"ok": True, "results": bench.results, "target_gmd_uS": bench.target_uS,
             "model_loads": bench.processes, "solves": bench.solves,
-            "gmd_vs_vdd": bench.curve, "bench": bench}
+            "gmd_vs_knob": bench.curve, "knob": bench.knob, "bench": bench}
 
 
 def side_by_side(sch: list[dict], post: list[dict]) -> str:
@@ -149,7 +149,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
     for view, step in (("sch", done["bench_sch"]), ("pex", done["pex"])):
         bench = step.pop("bench", None)
         if bench is not None:
-            for suffix, data in plots.files(cell.NAME, view, bench.curve, bench.traces).items():
+            for suffix, data in plots.files(cell.NAME, view, bench.curve, bench.traces, bench.knob).items():
                 pictures[f"{view}.{suffix}"] = data
     summary = {"cell": cell.NAME, "fault": fault, "ok": not failed, "failed": failed,
                "steps": steps}

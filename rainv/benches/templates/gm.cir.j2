@@ -20,7 +20,12 @@ Vhp hp cm dc 0 ac 0
 Vhm hm cm dc 0 ac 0
 * Hn turns the outp hold current into a voltage (1 V/A) for the noise analysis.
 Hn nout 0 Vhp 1
-X1 {{ ports(inp='inp', inm='inm', outp='outp', outm='outm', vdd='vdd', vss='vss') }} {{ cell }}
+{%- if knob.name == 'ibias' %}
+* The cell's bias: a reference current from the supply into its ibias port (a bench source into a
+* diode-connected device of the cell; the tuning knob of this cell).
+Ib vdd ibias dc {{ knob.nominal }}
+{%- endif %}
+X1 {{ ports(**port_nets) }} {{ cell }}
 
 .control
 set num_threads=1
@@ -29,6 +34,7 @@ set appendwrite
 save all{% for vec in op_vectors %} {{ vec }}{% endfor %}
 * Vectors made before the first analysis live in the const plot and survive `destroy all`.
 let vddv = {{ vdd0 }}
+let kbv = {{ knob.nominal if knob.name == 'ibias' else 0 }}
 let vc = 0
 let vh = 0
 let va = 0
@@ -81,6 +87,10 @@ let nop = nop + 2
 * difference) inside one grid step either side.
 echo rainv: vdd $&vddv
 alter vdd dc = vddv
+{%- if knob.name == 'ibias' %}
+echo rainv: ibias $&kbv
+alter ib dc = kbv
+{%- endif %}
 dc vcm 0 $&vddv {{ solver.vcm_grid_V }}
 let ssq = i(vhp) * i(vhp) + i(vhm) * i(vhm)
 let smin = vecmin(ssq)
@@ -144,6 +154,9 @@ let nsolve = nsolve + 1
 {#- ---------------------------------------------------------------------------------------- #}
 {%- macro measure(p, k) %}
 {{- solve_vcm(p.label) }}
+{%- if knob.name == 'ibias' %}
+echo rainv: knob {{ k }} $&kbv
+{%- endif %}
 op
 write p{{ k }}.raw
 destroy all
@@ -267,22 +280,25 @@ alter vim dc = 0
 echo rainv: point {{ loop.index0 }} {{ p.label }}
 option temp={{ p.temp_C }}
 {%- if p.tuned %}
-* tune VDD in [{{ tuning.min_V }}, {{ tuning.max_V }}] so that GMD = target (Illinois on GMD - target)
+{%- if knob.name == 'ibias' %}
+let vddv = {{ vdd0 }}
+{%- endif %}
+* tune the knob ({{ knob.name }}) in [{{ knob.min }}, {{ knob.max }}] so that GMD = target (Illinois on GMD - target)
 let nsolve = 0
-let ta = {{ tuning.min_V }}
-let vddv = ta
+let ta = {{ knob.min }}
+let {{ knob.var }} = ta
 {{- gmd_at(p.label) }}
 let ga = gg - target
-let tb = {{ tuning.max_V }}
-let vddv = tb
+let tb = {{ knob.max }}
+let {{ knob.var }} = tb
 {{- gmd_at(p.label) }}
 let gb = gg - target
 if gb < 0
-  let vddv = tb
+  let {{ knob.var }} = tb
   echo rainv: tuned {{ loop.index0 }} above $&nsolve
 else
   if ga > 0
-    let vddv = ta
+    let {{ knob.var }} = ta
     echo rainv: tuned {{ loop.index0 }} below $&nsolve
   else
     let tside = 0
@@ -290,7 +306,7 @@ else
     let tc = tb
     while nsolve < {{ tuning.max_solves }}
       let tc = (ta * gb - tb * ga) / (gb - ga)
-      let vddv = tc
+      let {{ knob.var }} = tc
 {{- gmd_at(p.label) | indent(6) }}
       let gc = gg - target
       if abs(gc) < {{ tuning.solver_tol }} * target
@@ -312,7 +328,7 @@ else
         let tside = 1
       end
     end
-    let vddv = tc
+    let {{ knob.var }} = tc
     if abs(gc) < {{ tuning.solver_tol }} * target
       echo rainv: tuned {{ loop.index0 }} ok $&nsolve
     else
@@ -322,6 +338,9 @@ else
 end
 {%- else %}
 let vddv = {{ p.vdd_V }}
+{%- if knob.name == 'ibias' %}
+let kbv = {{ knob.nominal }}
+{%- endif %}
 {%- endif %}
 {{- measure(p, loop.index0) }}
 {%- if p.is_target %}
@@ -337,9 +356,9 @@ destroy all
 {{- extras(loop.index0) }}
 {%- endif %}
 {%- if p.curve and b %}
-* GMD across the VDD sweep at this point's temperature (one AC point a VDD, into curve.raw)
+* GMD across the knob's sweep at this point's temperature (one AC point a step, into curve.raw)
 {%- for v in curve %}
-let vddv = {{ v }}
+let {{ knob.var }} = {{ v }}
 {{- solve_vcm(p.label) }}
 ac lin 1 {{ freq }} {{ freq }}
 write curve.raw

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {{ '{' }}{{ name }}: inverter-only fully differential OTA, {{ inverters|length }} identical inverters (Barthelemy et al. 2008, Fig. 5).{{ '}' }} 0 -560 0 0 0.4 0.4 {}
+T {{ '{' }}{{ name }}: {{ title }}, {{ inverters|length }} identical inverters.{{ '}' }} 0 -560 0 0 0.4 0.4 {}
 T {{ '{' }}Written by rainv size from {{ sizing_file }}: nfet W={{ s.wn }} L={{ s.ln }} nf={{ s.nfn }}, pfet W={{ s.wp }} L={{ s.lp }} nf={{ s.nfp }} (um).{{ '}' }} 0 -520 0 0 0.3 0.3 {}
 {%- for port in ports %}
 C {{ '{' }}{{ pin_symbol[port] }}{{ '}' }} -200 {{ -400 + 40 * loop.index0 }} 0 0 {name=p{{ loop.index }} lab={{ port }}}

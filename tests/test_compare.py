@@ -1,0 +1,121 @@
+"""`rainv compare`: the three rivals in one table, held against seed 000's findings in current
+mode (Table 2, Sect. 3.5) and against each cell's own hand equations from the operating point."""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from rainv import cells, pdk
+from rainv import spec as specmod
+
+from .helpers import ROOT
+
+pytestmark = pytest.mark.kit
+SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
+
+
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("compare")
+    out = tmp / "compare.json"
+    proc = subprocess.run([sys.executable, "-m", "rainv", "compare", "--json", str(out)],
+                          capture_output=True, text=True, cwd=ROOT,
+                          env={**os.environ, "RAINV_BUILD": str(tmp / "build")})
+    assert proc.returncode == 0, proc.stderr
+    doc = json.loads(out.read_text())
+    return {c["cell"]: c for c in doc["cells"]}, proc.stdout, tmp / "build"
+
+
+def nominal(c: dict) -> dict:
+    return next(r for r in c["results"] if r["reading"] == "nominal")
+
+
+def test_table_and_files(compared):
+    by, text, build = compared
+    assert list(by) == ["inv6", "nauta", "diffpair"]
+    for name in ("compare.md", "compare.csv", "compare.json"):
+        assert (build / name).is_file()
+    header = text.splitlines()[2]
+    for name in by:
+        assert f"{name} nominal" in header and f"{name} worst tuned" in header
+    for row in SPEC.gates:
+        assert f"| {row.key} ({row.kind}) |" in text
+    # every cell benched at the nominal point and the two extreme tuned points
+    for c in by.values():
+        got = {(r["corner"], r["temp_C"], r["reading"]) for r in c["results"]}
+        assert got == {("tt", 27.0, "nominal"), ("ss", -40.0, "tuned"), ("ff", 125.0, "tuned")}
+
+
+def test_seed_findings_in_current_mode(compared):
+    """Nauta's GCM is of the order of its GMD or above (CMRR below 6 dB); inv6's CMRR is at least
+    15 dB above Nauta's; inv6's GCM is close to 2 gd of the inverter driving OUT+ (Eq. 3)."""
+    by, _, _ = compared
+    nauta, inv6 = nominal(by["nauta"]), nominal(by["inv6"])
+    assert nauta["cmrr_dB"] < 6.0
+    assert nauta["gcm_uS"] == pytest.approx(2 * nauta["gmd_uS"], rel=0.05)     # GCM -> gm
+    assert inv6["cmrr_dB"] >= nauta["cmrr_dB"] + 15.0
+    assert inv6["gcm_uS"] == pytest.approx(2 * inv6["gd_op_uS"], rel=0.10)
+
+
+def test_each_cell_gmd_against_its_hand_equation(compared):
+    by, _, _ = compared
+    for c in by.values():
+        for r in c["results"]:
+            assert r["gmd_uS"] == pytest.approx(r["gmd_op_uS"], rel=0.05), (c["cell"], r["corner"])
+
+
+DECK = """* diffpair's tails at its bench's common-mode point
+.lib {lib} tt
+.include {dut}
+Vdd vdd 0 {vdd}
+Ib vdd ibias dc {iref}
+Vc c 0 {vcm}
+Vhp outp c 0
+Vhm outm c 0
+X1 c c outp outm vdd 0 ibias diffpair
+.control
+op
+echo OP gds_b $&@m.x1.xmb.msky130_fd_pr__nfet_01v8[gds]
+echo OP gm_n $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gm]
+echo OP gmb_n $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gmbs]
+echo OP gds_n $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gds]
+echo OP gm_p $&@m.x1.xm4.msky130_fd_pr__pfet_01v8[gm]
+echo OP gds_p $&@m.x1.xm4.msky130_fd_pr__pfet_01v8[gds]
+echo OP gds_e1 $&@m.x1.xme1.msky130_fd_pr__pfet_01v8[gds]
+echo OP gds_e2 $&@m.x1.xme2.msky130_fd_pr__pfet_01v8[gds]
+quit 0
+.endc
+.end
+"""
+
+
+def test_diffpair_gcm_against_its_tails(compared, tmp_path):
+    """With the outputs held, a common-mode input moves the tail nodes: the tails' output
+    conductance carries the common-mode current. A tail node follows the input by
+    gm / (gm + gmb + gds) of its pair (the nmos pair's body sits at vss, the pmos pair's at its
+    source), so GCM = gds_B/2 gmN/(gmN + gmbN + gdsN) + (gds_E1 + gds_E2)/2 gmP/(gmP + gdsP).
+    Eq. 4's gd/2 of the pair assumes tails no better than the pair's own gd; diffpair's long
+    tails do better at the nominal point."""
+    by, _, _ = compared
+    r = nominal(by["diffpair"])
+    cell = cells.get("diffpair")
+    dut = tmp_path / "diffpair.spice"
+    dut.write_text(cell.netlist())
+    (tmp_path / "op.cir").write_text(DECK.format(lib=pdk.corner_library("tt"), dut=dut,
+                                                 vdd=r["vdd_V"], iref=r["ibias_uA"] * 1e-6,
+                                                 vcm=r["vcm_V"]))
+    out = subprocess.run(["ngspice", "-b", "op.cir"], cwd=tmp_path, capture_output=True,
+                         text=True, check=True).stdout
+    op = {k: float(v) for k, v in re.findall(r"^OP (\S+) (\S+)$", out, re.M)}
+    n = op["gm_n"] / (op["gm_n"] + op["gmb_n"] + op["gds_n"])
+    p = op["gm_p"] / (op["gm_p"] + op["gds_p"])
+    hand = op["gds_b"] / 2 * n + (op["gds_e1"] + op["gds_e2"]) / 2 * p
+    assert r["gcm_uS"] == pytest.approx(hand * 1e6, rel=0.10)
+    assert r["gcm_uS"] <= r["gd_op_uS"] / 2 * 1.05                  # no worse than Eq. 4
+    assert not math.isnan(r["cmrr_dB"])

@@ -23,7 +23,8 @@ kit carry the pytest marker `kit`; the tests write only into a build root of the
 ## Commands
 
 ```sh
-rainv size --spec spec/gm100u.toml --topo inv6      # size by hand analysis on gm/ID tables (make size)
+rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair   # size by hand analysis on gm/ID tables (make size)
+rainv compare [--json FILE]                          # the three rivals benched on the spec, one table
 rainv lut                                            # the gm/ID tables alone (make lut; cached)
 rainv netlist inv6 -o inv6.spice                    # the cell's SPICE subckt, as xschem netlists it
 rainv bench inv6                                     # the nominal point (tt, 27 C, 1.8 V)
@@ -93,6 +94,51 @@ new schematic and prints predicted beside simulated (within 2 % today). The netl
 LVS and sign-off use is xschem's (`xschem -n -s -q -x --rcfile <kit xschemrc>`) of that schematic;
 the layout reads the sizing file. `--topo nauta diffpair` says the rivals are not there yet.
 
+## The rivals and the comparison
+
+The cells live in a registry (`rainv/cells/__init__.py`); each module holds everything its cell
+knows: ports, knob, the devices whose (gmN + gmP)/2 is GMD, its hand equations, sizing file,
+schematic template. The bench, the tuned reading, `rainv size`, `rainv compare` and the tests
+ask the cell; a fourth cell is its own files and one registry line.
+
+- `inv6` (Fig. 5 of the paper): eight inverters, GMD = gm/2, GCM = 2gd, tuned by VDD.
+- `nauta` (Fig. 7, Eq. 5): six inverters; I1/I2 carry the signal, I5/I6 are diodes and I3/I4
+  cross-coupled at the outputs. With the outputs held nothing cancels the common-mode current:
+  GCM -> gm = 2 GMD, CMRR -6 dB whatever the sizing. Tuned by VDD.
+- `diffpair` (Fig. 6, Eq. 4): an nmos and a pmos pair; an nmos tail mirrored (1:4) from a
+  diode at the `ibias` port, into which the bench pushes the reference current (its knob); the
+  pmos tail is two pmos with their gates at OUT+ and OUT-: the common-mode feedback, which holds
+  the output common mode at VDD - VSG of the tail. GMD = (gmN + gmP)/2; with the outputs held the
+  tails' output conductance sets GCM (gds_B/2 + gds_E, below Eq. 4's gd/2 of the pair).
+
+`rainv compare` benches each schematic at the nominal point and tuned by its own knob at ss -40 C
+and ff 125 C, with every bench of the spec, and prints the spec's rows against the three cells
+(nominal value, worst tuned value, pass or fail), the supply current, the knob range used and the
+device area; `build/compare.md`, `.csv` and `.json` hold it. Today's table (schematics):
+
+| row | limit | inv6 nominal / worst tuned | nauta | diffpair |
+|---|---|---|---|---|
+| GMD | >= 100 uS | 113.1 / 109.4 | 113.6 / 111.8 | 109.6 / 85.0 FAIL |
+| IDD | <= 400 uA | 71.2 / 89.7 | 50.1 / 63.1 | 14.2 / 18.1 |
+| CMRR | >= 25 dB | 27.6 / 25.9 | -6.0 / -6.0 FAIL | 28.8 / 4.9 FAIL |
+| A0 (Eq. 6) | >= 25 dB | 27.4 / 25.6 | 24.8 / 23.2 FAIL | 15.4 / 12.2 FAIL |
+| THD at 0.8 Vpp | <= 1 % | 0.17 / 0.49 | 1.8 / 2.3 FAIL | 0.63 / 5.7 FAIL |
+| f1deg | >= 100 MHz | 119 / 113 | 82 / 79 FAIL | 61 / 47 FAIL |
+| tuning range | <= 0.5 % off | 3.3 % FAIL (ss -40 C) | 1.6 % FAIL | 22 % FAIL |
+| device area | | 20.3 um2 | 22.8 um2 | 30.6 um2 |
+
+**inv6 wins and stays the signed-off cell.** It meets every binding row at the nominal point and
+at both tuned extremes but the tuning range at ss -40 C. Nauta has the same GMD per inverter and
+draws less current (six inverters, not eight), but in current mode its common-mode current is
+twice its GMD (-6 dB) and, with identical inverters, its differential output resistance 1/(3gd)
+leaves A0 about 3.5 dB under inv6's gm/4gd; the tables give no L that holds both A0 and f1deg.
+diffpair is the most frugal (14 uA) and quietest (47 nV/rtHz) but does not fit 1.8 V: a pmos pair
+over an nmos pair needs VGSn + VSGp (about 0.6 + 0.9 V) plus two tail saturation voltages, so
+its pairs must sit in weak inversion on wide, short devices, which costs A0 (15 dB at L = 0.15
+um) and f1deg (Cgd of 16 um devices); at ss -40 C the tails leave saturation and the cell
+collapses (GMD 85 uS at twice the nominal current, CMRR 5 dB). `rainv size` reports that no
+sizing of either rival meets every row and takes the least bad (the best worst margin).
+
 ## The bench
 
 Current mode at the spec's conditions: both outputs held by 0 V sources at the cell's own
@@ -161,7 +207,7 @@ the spec's `[benches]` table:
   brief's sweep 1.6:2.0:0.1 V, the ratio top over bottom; the curve as CSV and PNG.
 
 Each point's noise spectrum, THD harmonics and GMD-versus-hold-voltage curve are drawn into a PNG
-beside the results (`bench-sch.<corner>_<T>C_<reading>.png`, `bench-sch.gmd_vs_vdd.png` and
+beside the results (`bench-sch.<corner>_<T>C_<reading>.png`, `bench-sch.gmd_vs_knob.png` and
 `.csv`; sign-off writes `signoff.sch.*` and `signoff.pex.*`). Tests hold each figure against an
 independent simulation or hand formula: THD against `fourier` and against a run at half the
 amplitude; noise against one inverter's noise simulated alone, summed over the inverters that
