@@ -38,6 +38,12 @@ lut: venv ## build the gm/ID tables the sizing reads (cached under the build roo
 size: venv ## size inv6 by hand analysis on the gm/ID tables, write its sizing and schematic, verify
 	$(RAINV) size --spec $(SPEC) --topo $(CELL)
 
+mc: venv ## local-mismatch Monte Carlo, the spec's runs (40) at tt 27 C
+	$(RAINV) mc $(CELL) --spec $(SPEC)
+
+mc-full: venv ## the long Monte Carlo: 500 runs
+	$(RAINV) mc $(CELL) --spec $(SPEC) --runs 500
+
 gds: venv ## draw the cell's layout into build/CELL/CELL.gds
 	$(RAINV) layout $(CELL) -o $(BUILD)/$(CELL)/$(CELL).gds
 
@@ -53,4 +59,4 @@ test: venv ## run the tests (tests that need the kit carry the marker `kit`)
 clean: ## remove build output and run folders
 	rm -rf $(BUILD)
 
-.PHONY: help venv netlist bench pvt lut size gds signoff unmet test clean
+.PHONY: help venv netlist bench pvt lut size mc mc-full gds signoff unmet test clean

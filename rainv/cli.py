@@ -154,6 +154,16 @@ def build_parser() -> argparse.ArgumentParser:
                    "(default: the cell's own files in rainv/cells)")
     z.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
 
+    m = sub.add_parser("mc", help="local-mismatch Monte Carlo of a cell's schematic")
+    m.add_argument("cell")
+    m.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+    m.add_argument("--runs", type=int, help="runs (default: the spec's [montecarlo] runs)")
+    m.add_argument("--seed", type=int, help="seed (default: the spec's)")
+    m.add_argument("--corner", help="process corner (default: the spec's)")
+    m.add_argument("--temp", help="degC (default: the spec's)")
+    m.add_argument("--jobs", type=jobs_arg, help="ngspice workers (default: the cores)")
+    m.add_argument("--json", help="write the results (JSON) here too")
+
     c = sub.add_parser("compare", help="bench the three rivals on the spec and print one table")
     c.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
     c.add_argument("--json", help="write the comparison (JSON) here too")
@@ -356,6 +366,22 @@ def cmd_size(args) -> int:
     return size.run(spec, args.topo, args.output, args.jobs)
 
 
+def cmd_mc(args) -> int:
+    from . import mc
+
+    cell = cells.get(args.cell)
+    spec = specmod.load(args.spec)
+    m = spec.montecarlo or {}
+    runs_ = args.runs if args.runs is not None else int(m.get("runs", 40))
+    seed = args.seed if args.seed is not None else int(m.get("seed", 7))
+    corner = args.corner or m.get("corner", spec.conditions["corner"])
+    temp = parse_floats(args.temp, "temperature") if args.temp else [float(m.get("temp_C", spec.conditions["temp_C"]))]
+    if len(temp) != 1:
+        raise UsageError("--temp takes one temperature for a Monte Carlo run")
+    within(temp, TEMP_RANGE_C, "temperature", "C", "the range the benches accept")
+    return mc.run(cell, spec, runs_, seed, corner, temp[0], args.jobs, args.json)
+
+
 def cmd_compare(args) -> int:
     from . import compare, pdk
 
@@ -379,7 +405,7 @@ def cmd_unmet(args) -> int:
 
 
 COMMANDS = {"netlist": cmd_netlist, "bench": cmd_bench, "layout": cmd_layout,
-            "signoff": cmd_signoff, "size": cmd_size, "lut": cmd_lut, "compare": cmd_compare,
+            "signoff": cmd_signoff, "size": cmd_size, "lut": cmd_lut, "compare": cmd_compare, "mc": cmd_mc,
             "unmet": cmd_unmet}
 
 

@@ -26,6 +26,7 @@ KINDS = ("binding", "stretch")
 ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "brief", "kind", "conditions")
 TUNING_FIELDS = ("knob", "min_V", "max_V", "target", "tol_pct", "max_solves", "signoff_points")
 TUNE_KEY = "tune_err_pct"
+MC_FIELDS = ("runs", "runs_full", "seed", "corner", "temp_C")
 # [benches]: name -> (kind, lower bound exclusive); "n" a number, "i" a whole number, "band" and
 # "sweep" lists of numbers.
 BENCH_FIELDS = {
@@ -49,6 +50,7 @@ class Row:
     kind: str
     conditions: str
     changed: str = ""
+    view: str = ""          # the one view the row applies to ("" for every view)
 
 
 @dataclass(frozen=True)
@@ -59,6 +61,7 @@ class Spec:
     path: Path = field(default=DEFAULT_SPEC)
     tuning: dict | None = None
     benches: dict | None = None
+    montecarlo: dict | None = None
 
     @property
     def gates(self) -> tuple[Row, ...]:
@@ -104,7 +107,7 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
         missing = [name for name in ROW_FIELDS if name not in raw]
         if missing:
             raise UsageError(f"malformed spec {path}: row {number} lacks {', '.join(missing)}")
-        unknown = sorted(set(raw) - set(ROW_FIELDS) - {"changed"})
+        unknown = sorted(set(raw) - set(ROW_FIELDS) - {"changed", "view"})
         if unknown:
             raise UsageError(f"malformed spec {path}: row {number} has unknown field {unknown[0]}")
         if raw["sense"] not in SENSES:
@@ -125,8 +128,23 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
             raise UsageError(f"malformed spec {path}: [conditions] lacks {key}")
     tuning = _tuning(data.get("tuning"), path)
     benches = _benches(data.get("benches"), path)
+    montecarlo = _montecarlo(data.get("montecarlo"), path)
     return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path,
-                tuning=tuning, benches=benches)
+                tuning=tuning, benches=benches, montecarlo=montecarlo)
+
+
+def _montecarlo(raw: dict | None, path: Path) -> dict | None:
+    """The [montecarlo] table, checked; None where the spec has none."""
+    if raw is None:
+        return None
+    bad = _table_fields(raw, MC_FIELDS, f"malformed spec {path}: [montecarlo]")
+    for name in ("runs", "runs_full", "seed"):
+        v = raw[name]
+        if isinstance(v, bool) or not isinstance(v, int) or v < (2 if name != "seed" else 0):
+            raise UsageError(f"{bad} {name} must be a whole number")
+    if not isinstance(raw["corner"], str) or not _number(raw["temp_C"]):
+        raise UsageError(f"{bad} corner must be a name and temp_C a number")
+    return {**raw, "temp_C": float(raw["temp_C"])}
 
 
 def _table_fields(raw: dict, names, bad: str) -> str:
@@ -242,6 +260,8 @@ def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
     for view in views:
         mine = [r for r in results if r["view"] == view and r.get("binding", True)]
         for row in spec.gates:
+            if row.view and row.view != view:
+                continue
             have = [r for r in mine if r.get(row.key) is not None]
             if row.key == TUNE_KEY:
                 have = [r for r in have if r.get("tuned")]

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import hashlib
 import re
+import uuid
 
 from . import pdk
 from .errors import RainvError
@@ -31,13 +32,15 @@ def netlist(cell: str, schematic: str, lvs: bool = False) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     write_atomic(folder / f"{cell}.sch", schematic)
     tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
-    part = f"{cell}.spice.part"
+    # a name of this call's own: two steps may netlist the same schematic at once
+    part = f"{cell}.{uuid.uuid4().hex[:12]}.spice.part"
     run_tool(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
-              "-o", str(folder), "-N", part, f"{cell}.sch"], cwd=folder, log="xschem.log",
+              "-o", str(folder), "-N", part, f"{cell}.sch"], cwd=folder, log=f"{part}.log",
              what=f"xschem netlisting of {cell}")
     text = (folder / part).read_text() if (folder / part).is_file() else ""
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) or "IS MISSING" in text:
-        raise RainvError(f"xschem wrote no clean .subckt {cell}, see {folder / 'xschem.log'}")
+        raise RainvError(f"xschem wrote no clean .subckt {cell}, see {folder / (part + '.log')}")
     write_atomic(out, text)
     (folder / part).unlink()
+    (folder / f"{part}.log").unlink(missing_ok=True)
     return text

@@ -233,8 +233,9 @@ def test_lin_plot_at_other_frequencies_is_refused():
 
 @pytest.mark.kit
 def test_pmos_half_fails_cmrr(tmp_path, capsys):
-    """The fault breaks the common-mode cancellation of outp: CMRR fails, and since vcm is found
-    on the benched copy itself, the supply current and the gain stay near the clean cell's."""
+    """The fault breaks the common-mode cancellation of outp: CMRR fails. vcm is found on the
+    benched copy itself (node A's inverters are intact), so the supply current and the gain stay
+    near the clean cell's; GMD drops with the halved pfet's gm, as it should."""
     out = tmp_path / "fault.json"
     rc = main(["bench", "inv6", "--fault", "pmos_half", "--json", str(out)])
     assert rc == 1
@@ -245,9 +246,11 @@ def test_pmos_half_fails_cmrr(tmp_path, capsys):
     (c,) = json.loads(clean.read_text())["results"]
     spec = specmod.load()
     assert not specmod.check(spec.row("cmrr_dB"), r["cmrr_dB"])
-    assert "spec not met: cmrr_dB" in err
-    for key in ("idd_uA", "a0_dB", "gmd_uS", "f1deg_MHz"):   # only CMRR fails
+    failed = err.split("spec not met:")[1]
+    assert "cmrr_dB" in failed
+    for key in ("idd_uA", "a0_dB", "f1deg_MHz"):        # not dragged with it
         assert specmod.check(spec.row(key), r[key]), key
-        assert key not in err.split("spec not met:")[1]
-    assert r["idd_uA"] == pytest.approx(c["idd_uA"], rel=0.25)
+        assert key not in failed
+    assert r["idd_uA"] == pytest.approx(c["idd_uA"], rel=0.10)
     assert r["a0_dB"] == pytest.approx(c["a0_dB"], abs=1.5)
+    assert r["vcm_V"] == pytest.approx(c["vcm_V"], abs=1e-6)

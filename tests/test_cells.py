@@ -87,7 +87,7 @@ def test_bench_of_every_cell(nominal, cell):
         assert r["ibias_uA"] == pytest.approx(cell.knob()["nominal"] * 1e6, rel=1e-5)
     else:
         assert r["ibias_uA"] is None
-    failing = [row.key for row in SPEC.rows if row.kind == "binding"
+    failing = [row.key for row in SPEC.rows if row.kind == "binding" and row.key in r
                and (row.key in r.get("off_condition", []) or not specmod.check(row, r[row.key]))]
     assert rc == (1 if failing else 0), failing
 

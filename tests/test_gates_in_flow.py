@@ -21,7 +21,8 @@ GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB"
         "a0_dB": 26.9, "adiff_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "gd_op_uS": 2.4, "thd_pct": 0.2,
         "thd_fourier_pct": 0.2, "thd_fund_vpp": 0.8, "thd_in_vpp": 0.16, "noise_nV": 80.0,
         "noise_int_uV": 400.0, "psrr_dB": 40.0, "swing_Vpp": 1.5, "swing_lo_V": 0.1,
-        "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0, "gmd_tune_ratio": 6.0}
+        "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0, "gmd_tune_ratio": 6.0,
+        "gmd_sigma_pct": 3.0, "vocm_3s_mV": 60.0}
 
 
 def point(corner, temp, vdd, reading, view="sch", **values) -> dict:
@@ -120,6 +121,11 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
     monkeypatch.setattr(flow.pex, "extract", extract)
     monkeypatch.setattr(flow.pex, "parasitics", lambda path: {"r": 1, "c": 1, "r_ohm": 1.0, "c_fF": 1.0})
     monkeypatch.setattr(flow.gm, "run", fake_run)
+    mc_result = {"view": "sch", "binding": True, "corner": "tt", "temp_C": 27.0, "vdd_V": 1.8,
+                 "tuned": False, "reading": "mc", "gmd_sigma_pct": GOOD["gmd_sigma_pct"],
+                 "vocm_3s_mV": GOOD["vocm_3s_mV"]}
+    monkeypatch.setattr(flow, "_mc", lambda cell, folder, spec: {
+        "ok": True, "runs": 40, "loads": 1, "figures": {}, "summary": {}, "result": mc_result})
     return calls
 
 

@@ -63,9 +63,14 @@ def test_schematic_held_at_nominal_and_extreme_tuned_points(clean):
     assert got == {("tt", 27.0, "nominal"), ("ss", -40.0, "tuned"), ("ff", 125.0, "tuned")}
     assert summary["steps"]["bench_sch"]["model_loads"] == {"tt": 1, "ss": 1, "ff": 1}
     spec = specmod.load(ROOT / "spec" / "gm100u.toml")
+    # the spec's Monte Carlo on the schematic, its rows met
+    mc = summary["steps"]["mc"]
+    assert mc["runs"] == spec.montecarlo["runs"]
+    for key in ("gmd_sigma_pct", "vocm_3s_mV"):
+        assert specmod.check(spec.row(key), mc["figures"][key]), key
     listed = {e.key for e in specmod.load_unmet(ROOT / "spec" / "unmet.toml", spec)}
     for row in spec.rows:
-        if row.kind != "binding" or row.key in listed:
+        if row.kind != "binding" or row.key in listed or row.key not in rows[0]:
             continue
         for r in rows:
             assert specmod.check(row, r[row.key]), (row.key, r["corner"], r["temp_C"], r[row.key])

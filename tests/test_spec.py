@@ -21,6 +21,8 @@ BRIEF = {
     "a0_dB": ("min", 25.0, "binding"),
     "thd_pct": ("max", 1.0, "binding"),
     "f1deg_MHz": ("min", 100.0, "binding"),
+    "gmd_sigma_pct": ("max", None, "binding"),      # not in the brief: Monte Carlo (issue 9)
+    "vocm_3s_mV": ("max", None, "binding"),
     "noise_nV": ("max", None, "stretch"),
     "psrr_dB": ("min", None, "stretch"),
     "gmd_tune_ratio": ("min", None, "stretch"),
@@ -34,6 +36,8 @@ PINNED = {
     'a0_dB': ('min', 25.0, 'dB', 'current mode, f = dc_freq_Hz; R0 = 1 / (Y11 - Y12), the differential-mode output resistance at OUT+'),
     'thd_pct': ('max', 1.0, '%', '[benches] thd_*: 0.8 Vpp differential output at 1 MHz, 20 kOhm from each output to vcm'),
     'f1deg_MHz': ('min', 100.0, 'MHz', 'current mode'),
+    'gmd_sigma_pct': ('max', 4.0, '%', '[montecarlo] runs at its corner and temperature, schematic, tt_mm local mismatch'),
+    'vocm_3s_mV': ('max', 80.0, 'mV', '[montecarlo] runs, schematic, |mean| + 3 sigma of the loaded output common-mode shift'),
 }
 NOMINAL = {"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "freq_Hz": 100e3}
 # The tuning the issue asks for (issue 5), written here a second time on purpose.
@@ -59,7 +63,7 @@ def test_binding_rows_are_pinned():
 def test_every_binding_row_was_confirmed_or_revised_with_its_reason():
     for row in SPEC.rows:
         if row.kind == "binding":
-            assert row.changed.startswith(("confirmed", "revised")), row.key
+            assert row.changed.startswith(("confirmed", "revised", "set from")), row.key
             assert len(row.changed) > 60, row.key
 
 
@@ -179,7 +183,8 @@ def test_reconcile_listed_row_that_passes_is_a_problem():
 
 
 def test_reconcile_unlisted_failure_is_a_problem():
-    unmet = [specmod.Unmet("thd_pct", "sch", "r")]
+    unmet = [specmod.Unmet("thd_pct", "sch", "r"), specmod.Unmet("gmd_sigma_pct", "sch", "r"),
+             specmod.Unmet("vocm_3s_mV", "sch", "r")]
     problems = specmod.reconcile(_verdicts({**GOOD, "cmrr_dB": 24.9}), unmet)
     assert any("cmrr_dB" in p and "not in spec/unmet.toml" in p for p in problems)
     assert specmod.reconcile(_verdicts(GOOD), unmet) == []

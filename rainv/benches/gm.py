@@ -88,6 +88,7 @@ class Point:
     is_target: bool = False     # its GMD is the tuning target
     extras: bool = False        # the benches of rainv.benches.extras run here too
     curve: bool = False         # GMD across the VDD sweep runs here too
+    seed: int | None = None     # a Monte Carlo run: setseed + reset before it
 
     @property
     def tuned(self) -> bool:
@@ -180,7 +181,8 @@ def knob_of(cell_mod, spec_conditions: dict, tuning: dict | None, benches: dict 
 def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
            spec_conditions: dict, devices: dict[str, str], tuning: dict | None = None,
            target: float | None = None, lib: Path | None = None,
-           benches: dict | None = None, knob: dict | None = None) -> str:
+           benches: dict | None = None, knob: dict | None = None,
+           section: str | None = None, cm_node: str | None = None) -> str:
     """The bench deck of one corner. `lib` is the model library file (default: the corner's own
     section cut from the kit's combined library); `knob` the cell's tuning knob (knob_of; the
     supply when None)."""
@@ -198,7 +200,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
     if any(p.extras or p.curve for p in points) and not benches:
         raise RainvError("the extra benches need the spec's [benches] table")
     vectors = [op_vector("x1", devices[k], model, param)
-               for k, model in (("n", pdk.NFET), ("p", pdk.PFET)) for param in ("gm", "gds", "id")]
+               for k, model in (("n", pdk.NFET), ("p", pdk.PFET)) for param in ("gm", "gds", "id", "vth")]
     tune = None
     if tuning:
         tune = {"min_V": tuning["min_V"], "max_V": tuning["max_V"],
@@ -209,7 +211,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
                 "max": tuning["max_V"] if tuning else None,
                 "sweep": xb.sweep_values(benches["tune_sweep_V"]) if benches else []}
     port_nets = {name: STANDARD_NETS[name] for name in order if name in STANDARD_NETS}
-    section = pdk.corner_section(corner)
+    section = section or pdk.corner_section(corner)
     return _env().get_template("gm.cir.j2").render(
         cell=cell, view=view, corner=corner, section=section,
         lib=lib or pdk.corner_library(corner), dut=Path(dut).resolve(), ports=ports,
@@ -218,6 +220,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
         noise_start=xb.noise_span(benches)[0] if benches else None,
         noise_stop=xb.noise_span(benches)[1] if benches else None,
         curve=knob["sweep"], knob=knob, port_nets=port_nets, solver=SOLVER, tuning=tune,
+        cm_node=cm_node,
         target=None if target is None else repr(float(target)),
         freq=spec_conditions["freq_Hz"], fdc=spec_conditions["dc_freq_Hz"],
         ac={"points": int(spec_conditions["ac_points_per_decade"]),
@@ -362,8 +365,10 @@ class CornerRun:
 
     def __init__(self, cell_mod, dut: Path, view: str, corner: str, points: list[Point],
                  spec_conditions: dict, tuning: dict | None, rundir: Path,
-                 lib: Path | None = None, benches: dict | None = None):
+                 lib: Path | None = None, benches: dict | None = None,
+                 section: str | None = None):
         self.cell_mod, self.dut, self.view, self.corner = cell_mod, dut, view, corner
+        self.section = section
         self.points, self.cond, self.tuning, self.lib = points, spec_conditions, tuning, lib
         self.benches = benches
         self.knob = knob_of(cell_mod, spec_conditions, tuning, benches)
@@ -382,7 +387,7 @@ class CornerRun:
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = render(self.cell_mod.NAME, self.dut, self.view, self.corner, self.points,
                       self.cond, self.devices, self.tuning, target, self.lib, self.benches,
-                      self.knob)
+                      self.knob, self.section, getattr(self.cell_mod, "CM_NODE", None))
         (self.folder / "bench.cir").write_text(deck)
         pdk.need_tool("ngspice")
         self.log_handle = open(self.folder / "ngspice.log", "w")

@@ -48,6 +48,11 @@ INVERTERS = (
 # The inverter that drives outp from inm (I2): (gmN + gmP)/2 of its devices is GMD from the
 # operating point. Given as (gate net, drain net) so that extracted netlists are searched alike.
 GMD_NETS = ("inm", "outp")
+# The cell's own common-mode node: I1 and I5 drive A from the inputs, I3 and I7 load it, so A
+# sits at the inputs' level exactly when those four are at their trip point. The benches take
+# that input level as vcm: the hold currents' own zero is ill-conditioned (their common-mode
+# slope is only 2 gd, the cell's rejection), and under mismatch it wanders by hundreds of mV.
+CM_NODE = "a"
 
 SIZING_FILE = Path(__file__).with_name("inv6.sizing.toml")
 SCHEMATIC_FILE = Path(__file__).with_name("inv6.sch")
@@ -94,3 +99,58 @@ def area_um2(sizing: Sizing | None = None) -> float:
     """Gate area of every device, sum of W L."""
     s = sizing or load_sizing()
     return len(INVERTERS) * (s.wn * s.ln + s.wp * s.lp)
+
+
+def pelgrom(sizing: Sizing | None = None, tables: dict | None = None, load_ohm: float = 20e3,
+            corner: str = "tt", temp: float = 27.0, vdd: float = 1.8) -> dict:
+    """Hand Pelgrom estimate of inv6's matching at the nominal point (the spec's Monte Carlo
+    limits come from it).
+
+    sigma(Vth) of a device = A * f(W, L) / sqrt(W L), A the kit's sw_mm_vth0 (3.356 mV um for the
+    nfet, 5.856 for the pfet) and f the nfet model's geometry factor (1 for the pfet). One
+    inverter's trip point moves by sigma_t = sqrt((gmN sN)^2 + (gmP sP)^2) / gm. vcm is node A's
+    level, the mean trip of I1, I3, I5 and I7; GMD is I2's (gmN + gmP)/2, moved by its own
+    thresholds (d ln gm / dV from the tables) and by vcm. An output hold carries its two
+    inverters' trips against vcm: sqrt(3) gm sigma_t. The output common mode with a load R to vcm
+    on each output: the four output inverters' trips against vcm, i_cm = sqrt(2) gm sigma_t,
+    over 1/R + 2 gd."""
+    from .. import lut, pdk
+    from ..size import Point, Candidate
+
+    s = sizing or load_sizing()
+    if tables is None:
+        lut.build([(corner, temp)], say=lambda text: None)
+        tables = lut.tables([(corner, temp)])
+    point = Point(corner, temp, tables)
+    c = Candidate(s.wn, s.ln, s.wp, s.lp)
+    v = float(point.vcm(c, [vdd])[0])
+    from ..size import _vector
+
+    def q(table, name, length, width, vgs):
+        return float(_vector(table, name, length, [vgs], width)[0])
+
+    fn = ((0.008 * 8 / s.ln + 0.992) * (0.035 * 7 / s.wn + 0.965)
+          * (0.001 * 56 / (s.wn * s.ln) + 0.999))
+    sn = pdk.MM_VTH0[pdk.NFET] * fn / math.sqrt(s.wn * s.ln)
+    sp = pdk.MM_VTH0[pdk.PFET] / math.sqrt(s.wp * s.lp)
+    gmn = q(point.n, "gm", s.ln, s.wn, v)
+    gmp = q(point.p, "gm", s.lp, s.wp, vdd - v)
+    gd = q(point.n, "gds", s.ln, s.wn, v) + q(point.p, "gds", s.lp, s.wp, vdd - v)
+    gm = gmn + gmp
+    dv = 1e-3
+    kn = math.log(q(point.n, "gm", s.ln, s.wn, v + dv) / q(point.n, "gm", s.ln, s.wn, v - dv)) / (2 * dv)
+    kp = math.log(q(point.p, "gm", s.lp, s.wp, vdd - v + dv)
+                  / q(point.p, "gm", s.lp, s.wp, vdd - v - dv)) / (2 * dv)
+    sigma_t = math.hypot(gmn * sn, gmp * sp) / gm
+    sigma_vcm = sigma_t / 2                      # mean of four trips
+    # GMD: I2's own thresholds, and vcm moving both devices (nfet up, pfet down)
+    own = math.hypot(gmn * kn * sn, gmp * kp * sp) / gm
+    common = abs(gmn * kn - gmp * kp) / gm * sigma_vcm
+    gmd_sigma = math.hypot(own, common)
+    # the common-mode hold current (mean of the two outputs): four output trips against vcm, itself
+    # the mean of four: var = gm^2 (4 + 16/4) sigma_t^2 / 4
+    i_cm = math.sqrt(2) * gm * sigma_t
+    vocm = i_cm / (1 / load_ohm + 2 * gd)
+    return {"sigma_vth_n_V": sn, "sigma_vth_p_V": sp, "sigma_trip_V": sigma_t,
+            "sigma_vcm_V": sigma_vcm, "gmd_sigma_pct": gmd_sigma * 100,
+            "vocm_3s_mV": 3 * vocm * 1e3, "i_hold_sigma_uA": math.sqrt(3) * gm * sigma_t * 1e6}

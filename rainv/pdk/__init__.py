@@ -28,6 +28,10 @@ CORNERS = {
     "fs": "fs",
 }
 
+# Local mismatch (the kit's continuous/models_global.spice): sigma of a device's threshold is
+# MM_VTH0[model] * mismatch_factor / sqrt(L W m) (um) times the model's geometry factors.
+MM_VTH0 = {NFET: 3.356e-3, PFET: 5.856e-3}
+
 # Source/drain diffusion length beyond the gate on a single-finger device, as drawn by
 # rainv.layout (licon.11 0.055 + licon 0.17 + licon.5c 0.06 = 0.285, rounded up to the
 # 0.005 grid is 0.29): the netlist's ad/as/pd/ps use the same figure.
@@ -56,7 +60,12 @@ def model_lib() -> Path:
     return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def corner_library(corner: str, cache: Path | None = None) -> Path:
+def mismatch_section(corner: str) -> str:
+    """The section of the combined library with local mismatch on (tt -> tt_mm)."""
+    return corner_section(corner) + "_mm"
+
+
+def corner_library(corner: str, cache: Path | None = None, mismatch: bool = False) -> Path:
     """A model library file holding only this corner's section of the combined library.
 
     Asked for one section of the combined library, ngspice still reads the files of all its
@@ -67,7 +76,7 @@ def corner_library(corner: str, cache: Path | None = None) -> Path:
     time, so a changed kit makes a new cut."""
     from ..runs import build_root, write_atomic
 
-    section = corner_section(corner)
+    section = mismatch_section(corner) if mismatch else corner_section(corner)
     combined = model_lib()
     if not combined.is_file():
         raise RainvError(f"model library {combined} not found in kit {KIT}")

@@ -74,6 +74,23 @@ def _bench_sch(cell, folder: Path, spec) -> dict:
             "gmd_vs_knob": bench.curve, "knob": bench.knob, "bench": bench}
 
 
+def _mc(cell, folder: Path, spec) -> dict:
+    """The spec's Monte Carlo on the schematic: its rows (GMD spread, output common-mode offset)."""
+    from .. import mc
+
+    m = spec.montecarlo
+    folder.mkdir(parents=True, exist_ok=True)
+    sim = mc.simulate(cell, spec, int(m["runs"]), int(m["seed"]), m["corner"], float(m["temp_C"]),
+                      None, folder)
+    rows = sim["runs"]
+    summary = {k: mc.stats([r[k] for r in rows]) for k in mc.FIGS}
+    figures = mc.mc_rows(summary)
+    result = {"view": "sch", "binding": True, "corner": m["corner"], "temp_C": float(m["temp_C"]),
+              "vdd_V": float(spec.conditions["vdd_V"]), "tuned": False, "reading": "mc", **figures}
+    return {"ok": True, "runs": len(rows), "loads": sim["loads"], "figures": figures,
+            "summary": summary, "result": result}
+
+
 def side_by_side(sch: list[dict], post: list[dict]) -> str:
     """Schematic and extracted figures of the nominal point, with the change in percent."""
     lines = ["| figure | sch | pex | change |", "|---|---|---|---|"]
@@ -96,6 +113,8 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         _say(f"signoff {cell.NAME}: schematic bench (nominal and tuned sign-off points)")
         futures = {"bench_sch": pool.submit(_guard, _bench_sch, cell, base / "bench_sch", spec)}
+        if spec.montecarlo:
+            futures["mc"] = pool.submit(_guard, _mc, cell, base / "mc", spec)
         _say(f"signoff {cell.NAME}: layout")
         gds = base / "layout" / f"{cell.NAME}.gds"
         steps["layout"] = _guard(lambda: {"ok": True, "gds": str(layout.draw(cell.NAME, gds, fault))})
@@ -120,13 +139,19 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
     steps["bench_sch"] = done["bench_sch"]
     sch_rows = done["bench_sch"].get("results", [])
     pex_rows = done["pex"].get("results", [])
-    verdicts = specmod.evaluate(spec, sch_rows + pex_rows)
+    mc_rows = []
+    if "mc" in done:
+        steps["mc"] = done["mc"]
+        mc_rows = [done["mc"]["result"]] if done["mc"]["ok"] else []
+    verdicts = specmod.evaluate(spec, sch_rows + mc_rows + pex_rows)
     unmet = specmod.load_unmet(unmet_path, spec)
     problems = specmod.reconcile(verdicts, unmet)
     if not done["bench_sch"]["ok"]:
         problems.append(f"schematic bench failed: {done['bench_sch'].get('error')}")
     if not done["pex"]["ok"]:
         problems.append(f"extraction or its bench failed: {done['pex'].get('error')}")
+    if "mc" in done and not done["mc"]["ok"]:
+        problems.append(f"Monte Carlo failed: {done['mc'].get('error')}")
     steps["spec"] = {
         "ok": not problems and bool(sch_rows) and bool(pex_rows),
         "problems": problems,

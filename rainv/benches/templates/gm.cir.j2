@@ -31,7 +31,8 @@ X1 {{ ports(**port_nets) }} {{ cell }}
 set num_threads=1
 set filetype=binary
 set appendwrite
-save all{% for vec in op_vectors %} {{ vec }}{% endfor %}
+{%- set save_line %}save all{% for vec in op_vectors %} {{ vec }}{% endfor %}{% endset %}
+{{ save_line }}
 * Vectors made before the first analysis live in the const plot and survive `destroy all`.
 let vddv = {{ vdd0 }}
 let kbv = {{ knob.nominal if knob.name == 'ibias' else 0 }}
@@ -46,6 +47,8 @@ let yc = 0
 let side = 0
 let fa = 0
 let fb = 0
+let fcm = 0
+let fmin = 0
 let ga = 0
 let gb = 0
 let it = 0
@@ -80,6 +83,13 @@ let {{ out }} = (fa * (i(vhp) - fa) + fb * (i(vhm) - fb)) / {{ solver.vcm_step_V
 destroy all
 let nop = nop + 2
 {%- endmacro %}
+{%- macro cm_at(var, out) %}
+alter vcm dc = {{ var }}
+op
+let {{ out }} = v(x1.{{ cm_node }}) - v(cm)
+destroy all
+let nop = nop + 1
+{%- endmacro %}
 {%- macro solve_vcm(label) %}
 * vcm at VDD = vddv: the voltage of inputs = outputs at which the hold currents are smallest,
 * min s = (i(vhp)^2 + i(vhm)^2) / 2; for a symmetric cell both are zero there. A DC sweep on a
@@ -91,6 +101,23 @@ alter vdd dc = vddv
 echo rainv: ibias $&kbv
 alter ib dc = kbv
 {%- endif %}
+{%- if cm_node %}
+* the cell's own common-mode node: vcm is the input level at which x1.{{ cm_node }} sits at the
+* same level (its sensing inverters at their trip point), found by a DC sweep and Illinois
+dc vcm 0 $&vddv {{ solver.vcm_grid_V }}
+let fcm = v(x1.{{ cm_node }}) - v(cm)
+let fmin = vecmin(abs(fcm))
+let vc = vecmax((abs(fcm) <= fmin) * v(cm))
+destroy all
+let va = vc - {{ solver.vcm_grid_V }}
+let vz = vc + {{ solver.vcm_grid_V }}
+{{- cm_at("va", "ya") }}
+{{- cm_at("vz", "yz") }}
+if ya * yz > 0
+  echo rainv: fail {{ label }} VDD $&vddv V: the common-mode node never crosses the inputs' level
+  quit 1
+end
+{%- else %}
 dc vcm 0 $&vddv {{ solver.vcm_grid_V }}
 let ssq = i(vhp) * i(vhp) + i(vhm) * i(vhm)
 let smin = vecmin(ssq)
@@ -110,13 +137,18 @@ if ya * yz > 0
   echo rainv: fail {{ label }} VDD $&vddv V: no common-mode point between 0 and VDD
   quit 1
 end
+{%- endif %}
 let vprev = -1
 let side = 0
 let it = 0
 while it < {{ solver.vcm_max_iter }}
   let vprev = vc
   let vc = (va * yz - vz * ya) / (yz - ya)
+{%- if cm_node %}
+{{- cm_at("vc", "yc") | indent(2) }}
+{%- else %}
 {{- slope_at("vc", "yc") | indent(2) }}
+{%- endif %}
   let it = it + 1
   if abs(vc - vprev) < {{ solver.vcm_tol_V }}
     break
@@ -278,6 +310,12 @@ alter vim dc = 0
 {#- ---------------------------------------------------------------------------------------- #}
 {%- for p in points %}
 echo rainv: point {{ loop.index0 }} {{ p.label }}
+{%- if p.seed is not none %}
+* Monte Carlo run: the local-mismatch draw of this run depends on its seed alone
+setseed {{ p.seed }}
+reset
+{{ save_line }}
+{%- endif %}
 option temp={{ p.temp_C }}
 {%- if p.tuned %}
 {%- if knob.name == 'ibias' %}

@@ -25,6 +25,7 @@ kit carry the pytest marker `kit`; the tests write only into a build root of the
 ```sh
 rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair   # size by hand analysis on gm/ID tables (make size)
 rainv compare [--json FILE]                          # the three rivals benched on the spec, one table
+rainv mc inv6 --runs 40 --seed 7 [--jobs J]          # local-mismatch Monte Carlo (make mc; make mc-full: 500)
 rainv lut                                            # the gm/ID tables alone (make lut; cached)
 rainv netlist inv6 -o inv6.spice                    # the cell's SPICE subckt, as xschem netlists it
 rainv bench inv6                                     # the nominal point (tt, 27 C, 1.8 V)
@@ -215,6 +216,25 @@ feed outp (I2 and I4 whole, a quarter of each of I1, I3, I5 and I7 through node 
 its thermal floor against 4kT gamma gm; PSRR against DC finite differences of the open outputs;
 the swing ends against GMD by AC at those hold voltages; the tune ratio against two single-VDD
 bench runs.
+
+### Monte Carlo
+
+`rainv mc CELL` runs the kit's local-mismatch section (`tt_mm`, ...) on the schematic: run k of
+seed S draws after `setseed` of a number made of (S, k) alone and a `reset`, so a seed gives the
+same runs bit for bit on one worker or eight (a test checks both); the model library loads once a
+worker. Each run solves its own cell's common-mode point: for inv6 the input level at which node A
+sits at the same level (the trip of I1, I3, I5 and I7). The hold currents' own zero, which the
+benches used before, is ill-conditioned: their common-mode slope is only 2 gd, the cell's
+rejection, and under mismatch it wandered by up to 180 mV. Per run: GMD, GCM, CMRR, IDD, the DC
+current into each output hold, the input-referred offset, the output common-mode shift with the
+outputs open and with 20 kOhm to vcm each, and the thresholds of I2's devices. Summary with mean,
+sigma, min, max and mean -+ 3 sigma; a histogram PNG, JSON per run and CSV. The spec's Monte Carlo
+rows (GMD spread, output common-mode offset at 3 sigma) take their limits from the hand Pelgrom
+estimate of `rainv/cells/inv6.py` (`pelgrom`); sign-off runs the spec's 40 runs, `make mc-full`
+500. Today (500 runs, tt 27 C): GMD 113.1 +- 3.9 uS (3.5 %), hold currents +- 1.2 uA, CMRR
+25.2 +- 9.8 dB (min 10.8 dB: an inverter cell's CMRR is set by matching), loaded output common
+mode 66 mV at 3 sigma; sigma(Vth) 3.23 mV (nfet) and 6.19 mV (pfet) against the Pelgrom 3.22
+and 6.06 mV.
 
 ## Specification and the unmet list
 
