@@ -12,6 +12,9 @@ FAULTS = {
     "pmos_half": ("bench", "cmrr_dB row"),
     "short_outp_vdd": ("signoff", "lvs"),
     "nwell_spacing": ("signoff", "drc (Magic diff/tap.9)"),
+    "open_outm": ("signoff", "lvs (outm pin)"),
+    "wide_nfet": ("signoff", "lvs (property W of I2's nfet)"),
+    "no_guard_ring": ("signoff", "lrc (guard.p.present)"),
 }
 
 

@@ -62,6 +62,7 @@ class Spec:
     tuning: dict | None = None
     benches: dict | None = None
     montecarlo: dict | None = None
+    pex: dict | None = None
 
     @property
     def gates(self) -> tuple[Row, ...]:
@@ -129,8 +130,24 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
     tuning = _tuning(data.get("tuning"), path)
     benches = _benches(data.get("benches"), path)
     montecarlo = _montecarlo(data.get("montecarlo"), path)
+    pex = _pex(data.get("pex"), path)
     return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path,
-                tuning=tuning, benches=benches, montecarlo=montecarlo)
+                tuning=tuning, benches=benches, montecarlo=montecarlo, pex=pex)
+
+
+RC_VARIANTS = ("nominal", "hrhc", "lrlc", "hrlc", "lrhc")
+
+
+def _pex(raw: dict | None, path: Path) -> dict | None:
+    """The [pex] table: device corner -> RC corner of the extraction."""
+    if raw is None:
+        return None
+    bad = _table_fields(raw, ("rc_corners",), f"malformed spec {path}: [pex]")
+    pairs = raw["rc_corners"]
+    if not isinstance(pairs, dict) or not pairs or \
+            not all(isinstance(v, str) and v in RC_VARIANTS for v in pairs.values()):
+        raise UsageError(f"{bad} rc_corners must map corners to one of {', '.join(RC_VARIANTS)}")
+    return {"rc_corners": dict(pairs)}
 
 
 def _montecarlo(raw: dict | None, path: Path) -> dict | None:

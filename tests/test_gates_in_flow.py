@@ -91,7 +91,8 @@ def test_stretch_rows_gate_nothing(monkeypatch, tmp_path, capsys):
 
 # --- the sign-off flow --------------------------------------------------------------------------
 
-def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None, pex_rows=None):
+def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None, pex_rows=None,
+                 lrc_found=()):
     """Replace every tool of the sign-off by a stub; returns the calls gm.run received."""
     calls = []
 
@@ -100,18 +101,23 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
         gds.write_bytes(b"gds")
         return gds
 
-    def extract(gds, top, rundir):
+    def extract(gds, top, rundir, rc="nominal"):
+        calls.append({"extract": rc})
         rundir.mkdir(parents=True, exist_ok=True)
         out = rundir / f"{top}.pex.spice"
         out.write_text(inv6.netlist())
         return out
 
     def fake_run(cell_mod, dut, view, fixed, tuned, cond, rundir, jobs=None, tuning=None,
-                 lib_of=None, benches=None):
-        calls.append({"view": view, "fixed": fixed, "tuned": tuned, "tuning": tuning})
-        rows = (pex_rows or [point("tt", 27.0, 1.8, "nominal", view="pex")]) if view == "pex" \
-            else (sch or [point("tt", 27.0, 1.8, "nominal"), point("ss", -40.0, 1.95, "tuned"),
-                          point("ff", 125.0, 1.6, "tuned")])
+                 lib_of=None, benches=None, target_uS=None):
+        calls.append({"view": view, "fixed": fixed, "tuned": tuned, "tuning": tuning,
+                      "target_uS": target_uS, "dut": str(dut)})
+        if view == "pex":
+            rows = pex_rows or ([point("tt", 27.0, 1.8, "nominal", view="pex")] if fixed else
+                                [point(c, t, 1.9, "tuned", view="pex") for c, t in tuned])
+        else:
+            rows = sch or [point("tt", 27.0, 1.8, "nominal"), point("ss", -40.0, 1.95, "tuned"),
+                           point("ff", 125.0, 1.6, "tuned")]
         return gm.BenchRun(results=rows, target_uS=144.0)
 
     monkeypatch.setattr(flow.layout, "draw", draw)
@@ -121,6 +127,7 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
     monkeypatch.setattr(flow.pex, "extract", extract)
     monkeypatch.setattr(flow.pex, "parasitics", lambda path: {"r": 1, "c": 1, "r_ohm": 1.0, "c_fF": 1.0})
     monkeypatch.setattr(flow.gm, "run", fake_run)
+    monkeypatch.setattr(flow.lrc, "check", lambda gds, top: list(lrc_found))
     mc_result = {"view": "sch", "binding": True, "corner": "tt", "temp_C": 27.0, "vdd_V": 1.8,
                  "tuned": False, "reading": "mc", "gmd_sigma_pct": GOOD["gmd_sigma_pct"],
                  "vocm_3s_mV": GOOD["vocm_3s_mV"]}
@@ -149,6 +156,36 @@ def test_signoff_drc_count_gate(monkeypatch, tmp_path, tool, count, ok):
     summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
     assert ("drc" not in summary["failed"]) == ok
     assert summary["steps"]["drc"][tool.split("_")[1]]["count"] == count
+
+
+@pytest.mark.parametrize("found,ok", [((), True), (("guard.p.present: no p+ tap",), False)])
+def test_signoff_guard_rule_gate(monkeypatch, tmp_path, found, ok):
+    """Limit 0: one finding (just past) fails the sign-off's guard rule step, none passes."""
+    stub_signoff(monkeypatch, lrc_found=found)
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    assert ("lrc" not in summary["failed"]) == ok
+    assert summary["steps"]["lrc"]["messages"] == list(found)
+
+
+def test_signoff_extracts_each_tuned_point_at_its_rc_corner(monkeypatch, tmp_path):
+    """The device corner -> RC corner pairs the flow uses are the spec's; the tuned extracted
+    points take the nominal extraction's GMD as their target."""
+    calls = stub_signoff(monkeypatch)
+    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    assert summary["failed"] == []
+    pairs = SPEC.pex["rc_corners"]
+    extracted = [c["extract"] for c in calls if "extract" in c]
+    assert extracted[0] == "nominal"
+    wanted = {pairs[c] for c, _ in SPEC.tuning["signoff_points"]} - {"nominal"}
+    assert set(extracted[1:]) == wanted
+    tuned = [c for c in calls if c.get("view") == "pex" and c["tuned"]]
+    assert {tuple(c["tuned"][0]) for c in tuned} == {tuple(p) for p in SPEC.tuning["signoff_points"]}
+    for c in tuned:
+        corner = c["tuned"][0][0]
+        folder = "pex" if pairs[corner] == "nominal" else f"pex_{pairs[corner]}"
+        assert f"/{folder}/" in c["dut"], (corner, c["dut"])
+        assert c["target_uS"] == GOOD["gmd_uS"]
+    assert summary["steps"]["pex"]["rc_corners"] == {c: pairs[c] for c, _ in SPEC.tuning["signoff_points"]}
 
 
 def test_signoff_lvs_gate(monkeypatch, tmp_path):
@@ -180,8 +217,8 @@ def test_signoff_benches_the_spec_points(monkeypatch, tmp_path):
     calls = stub_signoff(monkeypatch)
     summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
     assert summary["failed"] == []
-    sch = next(c for c in calls if c["view"] == "sch")
-    post = next(c for c in calls if c["view"] == "pex")
+    sch = next(c for c in calls if c.get("view") == "sch")
+    post = next(c for c in calls if c.get("view") == "pex")
     nominal = (SPEC.conditions["corner"], SPEC.conditions["temp_C"], SPEC.conditions["vdd_V"])
     assert sch["fixed"] == [nominal] and post["fixed"] == [nominal]
     assert sch["tuned"] == SPEC.tuning["signoff_points"] and post["tuned"] == []

@@ -189,7 +189,7 @@ def test_far_gate_ends_strapped_to_their_input_track(layout):
     met2 = _region(layout, L.MET2)
     straps = sorted((p.bbox() for p in _region(layout, L.MET3).each()), key=lambda b: b.left)
     assert len(straps) == len(schematic.INVERTERS)
-    for strap, inv in zip(straps, schematic.INVERTERS):
+    for strap, inv in zip(straps, gen.placed()):
         track = met2.interacting(db.Region(db.Box(texts[inv.inp], texts[inv.inp]).enlarged(1)))
         landed = via2.interacting(db.Region(strap)) & track
         assert not landed.is_empty(), f"inverter {inv.index}: strap not landed on {inv.inp}"

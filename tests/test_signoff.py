@@ -43,7 +43,7 @@ def test_post_layout_figures(clean):
     pex = summary["steps"]["pex"]
     para = pex["parasitics"]
     assert para["c"] > 0 and para["c_fF"] > 1.0, para      # parasitics were extracted
-    (post,) = pex["results"]
+    post = next(r for r in pex["results"] if r["reading"] == "nominal")
     assert post["view"] == "pex"
     # GMD against (gmN + gmP)/2 of the extracted devices' operating point
     assert post["gmd_uS"] == pytest.approx(post["gmd_op_uS"], rel=0.05)
@@ -81,7 +81,7 @@ def test_extra_benches_on_both_views(clean):
     point; GMD across VDD at the nominal point of each; the plots published beside signoff.json."""
     _, summary = clean
     sch = summary["steps"]["bench_sch"]["results"]
-    (post,) = summary["steps"]["pex"]["results"]
+    post = next(r for r in summary["steps"]["pex"]["results"] if r["reading"] == "nominal")
     for r in sch + [post]:
         for key in ("thd_pct", "thd_fund_vpp", "noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp"):
             assert r[key] is not None and r[key] > 0, (r["view"], r["corner"], key)
@@ -91,7 +91,7 @@ def test_extra_benches_on_both_views(clean):
     for key, rel in (("thd_pct", 0.5), ("noise_nV", 0.1), ("psrr_dB", 0.1), ("swing_Vpp", 0.1)):
         assert post[key] == pytest.approx(nominal[key], rel=rel), key
     folder = Path(os.environ["RAINV_BUILD"]) / "inv6"
-    for name in ("signoff.json", "signoff.md", "signoff.sch.gmd_vs_knob.png",
+    for name in ("signoff.json", "signoff.md", "signoff.layout.png", "signoff.sch.gmd_vs_knob.png",
                  "signoff.pex.gmd_vs_knob.png", "signoff.sch.ss_-40C_tuned.png",
                  "signoff.pex.tt_27C_nominal.png", "inv6.pex.spice"):
         assert (folder / name).is_file(), name
@@ -102,6 +102,30 @@ def test_short_outp_vdd_fails_lvs(tmp_path_factory):
     assert rc == 1
     assert "lvs" in summary["failed"]
     assert summary["steps"]["lvs"]["reasons"]
+
+
+def test_open_outm_fails_lvs_at_the_outm_pin(tmp_path_factory):
+    rc, summary = signoff(tmp_path_factory, "open_outm")
+    assert rc == 1 and "lvs" in summary["failed"]
+    assert any("outm" in r for r in summary["steps"]["lvs"]["reasons"])
+
+
+def test_wide_nfet_fails_lvs_on_its_width(tmp_path_factory):
+    rc, summary = signoff(tmp_path_factory, "wide_nfet")
+    assert rc == 1 and "lvs" in summary["failed"]
+    from rainv.cells import inv6
+    from rainv.layout import inv6 as gen
+
+    wide = f"w {inv6.load_sizing().wn + gen.WIDE_NFET_EXTRA:g}"
+    assert any("MN2" in r and wide in r for r in summary["steps"]["lvs"]["reasons"]), \
+        summary["steps"]["lvs"]["reasons"]
+    assert summary["steps"]["drc"]["ok"]            # drawn clean: only LVS can see it
+
+
+def test_no_guard_ring_fails_the_guard_rule_check(tmp_path_factory):
+    rc, summary = signoff(tmp_path_factory, "no_guard_ring")
+    assert rc == 1 and "lrc" in summary["failed"]
+    assert summary["steps"]["lrc"]["messages"][0].startswith("guard.p.present")
 
 
 def test_nwell_spacing_fails_drc(tmp_path_factory):
@@ -118,7 +142,7 @@ def test_bench_view_pex_after_signoff(clean, tmp_path):
     out = tmp_path / "pex.json"
     assert main(["bench", "inv6", "--view", "pex", "--json", str(out)]) == 0
     (row,) = json.loads(out.read_text())["results"]
-    (signed,) = clean[1]["steps"]["pex"]["results"]
+    signed = next(r for r in clean[1]["steps"]["pex"]["results"] if r["reading"] == "nominal")
     assert row["view"] == "pex"
     assert row["gmd_uS"] == pytest.approx(signed["gmd_uS"], rel=1e-6)
 

@@ -540,7 +540,8 @@ def grid(corners: list[str], temps: list[float], vdds: list[float]
 
 
 def plan(fixed: list[tuple[str, float, float]], tuned: list[tuple[str, float]],
-         spec_conditions: dict, extras: bool = False) -> dict[str, list[Point]]:
+         spec_conditions: dict, extras: bool = False, own_target: bool = True
+         ) -> dict[str, list[Point]]:
     """The points of every corner's deck, fixed points first. With tuned points, the nominal
     point comes first in the nominal corner's deck (added if the fixed points lack it, in a deck
     of its own if that corner is not asked for), and that deck runs first: the nominal point's
@@ -554,7 +555,7 @@ def plan(fixed: list[tuple[str, float, float]], tuned: list[tuple[str, float]],
                   curve=extras and reading == "nominal"))
     for corner, temp in tuned:
         decks.setdefault(corner, []).append(Point(corner, temp, None, "tuned", extras=extras))
-    if tuned:
+    if tuned and own_target:
         target = Point(*nom, reading="nominal", is_target=True, extras=extras, curve=extras)
         mine = decks.pop(nom[0], [])
         mine = [target] + [p for p in mine if (p.corner, p.temp_C, p.vdd_V) != nom]
@@ -571,23 +572,28 @@ def default_jobs(n: int) -> int:
 def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
         tuned: list[tuple[str, float]], spec_conditions: dict, rundir: Path,
         jobs: int | None = None, tuning: dict | None = None, lib_of=None,
-        benches: dict | None = None) -> BenchRun:
+        benches: dict | None = None, target_uS: float | None = None) -> BenchRun:
     """The fixed points (corner, temperature, VDD) and the tuned points (corner, temperature);
     corners run side by side, up to `jobs` ngspice processes at once (default: one a corner, up
     to the cores). `lib_of(corner)` names the model library file (default: the corner's own
     section). With `benches` (the spec's [benches] table) the extra benches run at every binding
-    point and GMD across the VDD sweep at the nominal point."""
+    point and GMD across the VDD sweep at the nominal point. With `target_uS` the tuned points
+    take that target (another netlist's nominal GMD, e.g. an RC corner's) and no nominal point of
+    their own."""
     for corner in {p[0] for p in fixed + tuned}:
         pdk.corner_section(corner)
     if tuned and not tuning:
         raise RainvError("tuned points need the spec's [tuning] table")
     tuning = tuning if tuned else None
-    decks = plan(fixed, tuned, spec_conditions, extras=benches is not None)
+    decks = plan(fixed, tuned, spec_conditions, extras=benches is not None,
+                 own_target=target_uS is None)
     runs = {c: CornerRun(cell_mod, dut, view, c, pts, spec_conditions, tuning, rundir,
                          lib_of(c) if lib_of else None, benches) for c, pts in decks.items()}
     first = next(iter(runs))
     ready = threading.Event()
-    state: dict = {"target": None, "error": None}
+    state: dict = {"target": None if target_uS is None else target_uS * 1e-6, "error": None}
+    if target_uS is not None:
+        ready.set()
     done = 0
     lock = threading.Lock()
 
@@ -614,7 +620,7 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
     def one(corner: str) -> list[dict]:
         nonlocal done
         job = runs[corner]
-        leader = tuning is not None and corner == first
+        leader = tuning is not None and corner == first and target_uS is None
         if tuning is not None and not leader:
             ready.wait()
             if state["target"] is None:

@@ -52,6 +52,13 @@ NAME = schematic.NAME
 #: the pfets, so that the short_outp_vdd fault reaches the vdd rail without crossing a track.
 TRACK_ORDER = ("outm", "inm", "a", "inp", "outp")
 
+#: Column order, left to right, by inverter index: each matched pair sits mirrored about the
+#: centre (a one-dimensional common centroid), the output drivers I2/I6 innermost, then I4/I8
+#: (the outputs' other halves), then node A's I3/I7 and I1/I5. A gradient across the row then
+#: moves both halves of every pair alike: GMD (I2 against I6) and CMRR (I2+I4 against I6+I8)
+#: see it as common mode.
+PLACEMENT = (1, 3, 4, 2, 6, 8, 7, 5)
+
 #: Width of the vdd/vss met1 rails (um): a design choice, well above met1.1.
 RAIL_WIDTH = 0.48
 
@@ -62,7 +69,14 @@ PIN_LENGTH = 0.5
 FAULTS = {
     "short_outp_vdd": "a met2 strip with a via1 shorts the outp track to the vdd rail (DRC clean)",
     "nwell_spacing": "an n+ diffusion closer to the nwell than difftap.9 allows",
+    "open_outm": "the outm track cut between its pin and the first column that drives it",
+    "wide_nfet": "I2's nfet drawn WIDE_NFET_EXTRA wider than the schematic",
+    "no_guard_ring": "the p+ substrate tap row under the nfets left out",
 }
+
+#: How much wider (um) the wide_nfet fault draws I2's nfet: 1.4 % of today's width, ten grid steps,
+#: multiple, more than Netgen's property tolerance.
+WIDE_NFET_EXTRA = 0.05
 
 #: Distance (um) of the nwell_spacing fault's n+ diffusion from the nwell: below difftap.9 (0.34).
 FAULT_NWELL_SPACE = 0.25
@@ -117,7 +131,7 @@ def inv6(sizing=None, fault: str | None = None) -> db.Layout:
     layout = db.Layout()
     layout.dbu = prims.DBU
     cell = layout.create_cell(NAME)
-    plan = _draw(cell, sizing)
+    plan = _draw(cell, sizing, fault)
     if fault == "short_outp_vdd":
         _fault_short_outp_vdd(cell, plan)
     elif fault == "nwell_spacing":
@@ -366,12 +380,27 @@ def _column(cell: db.Cell, geo: _Geo, sizing, gx1: int, inv) -> dict:
             "vias_x": [via_x, nfet.drain_x], "strap_x": xc}
 
 
-def _draw(cell: db.Cell, sizing) -> Plan:
-    """Draw the clean cell into `cell` and return the coordinates the faults need."""
+def placed():
+    """The inverters in column order (PLACEMENT)."""
+    by_index = {inv.index: inv for inv in schematic.INVERTERS}
+    if sorted(PLACEMENT) != sorted(by_index):
+        raise RainvError("PLACEMENT must name every inverter once")
+    return [by_index[k] for k in PLACEMENT]
+
+
+def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
+    """Draw the cell (with the faults drawn into it, if any) and return the coordinates the
+    faults applied afterwards need."""
+    import dataclasses
+
     geo = _geometry(sizing)
     sd, imp = nm(pdk.SD_EXT), nm(R.IMPLANT_ENC_DIFF)
-    columns = [_column(cell, geo, sizing, sd + geo.lmax + i * geo.pitch, inv)
-               for i, inv in enumerate(schematic.INVERTERS)]
+    columns = []
+    for i, inv in enumerate(placed()):
+        s = sizing
+        if fault == "wide_nfet" and (inv.inp, inv.out) == schematic.GMD_NETS:
+            s = dataclasses.replace(sizing, wn=round(sizing.wn + WIDE_NFET_EXTRA, 3))
+        columns.append(_column(cell, geo, s, sd + geo.lmax + i * geo.pitch, inv))
 
     # npc strips over each row of poly licons (licon.15; one strip a row, so no npc.2).
     npc = nm(R.NPC_ENC_POLY_LICON)
@@ -393,7 +422,14 @@ def _draw(cell: db.Cell, sizing) -> Plan:
     nw_enc = max(nm(R.NWELL_ENC_PDIFF), nm(R.NWELL_ENC_NTAP))
     nwell = prims.rect(cell, L.NWELL, x0 - nw_enc, nw_y0, x1 + nw_enc,
                        geo.y_vdd + tap_half + nm(R.NWELL_ENC_NTAP))
-    ptap = prims.tap_row(cell, "p", x0, x1, geo.y_vss, rail_w)
+    if fault == "no_guard_ring":
+        # the p-tap row left out: only the met1 rail stays, the nfets' well goes untapped
+        rail = prims.rect(cell, L.MET1, x0, geo.y_vss - rail_w // 2, x1, geo.y_vss + rail_w // 2)
+        implant = db.Box(x0 - imp, geo.y_vss - tap_half, x1 + imp, geo.y_vss + tap_half)
+        ptap = prims.TapRow(tap=None, implant=implant, li=None, rail=rail)
+        prims.rect(cell, L.PSDM, implant.left, implant.bottom, implant.right, implant.top)
+    else:
+        ptap = prims.tap_row(cell, "p", x0, x1, geo.y_vss, rail_w)
     ntap = prims.tap_row(cell, "n", x0, x1, geo.y_vdd, rail_w)
     # Device implants abut the tap implants (no gap, no overlap). The pfets' psdm stops at
     # psd.5a past their diffusion; the n-tap's nsdm reaches down to it over the far contacts.
@@ -414,6 +450,11 @@ def _draw(cell: db.Cell, sizing) -> Plan:
     for net, y in geo.track_y.items():
         track = prims.rect(cell, L.MET2, tx0, y - track_w // 2, tx1, y + track_w // 2)
         ports[net] = (L.MET2, db.Box(tx0, track.bottom, tx0 + pin_len, track.top))
+        if fault == "open_outm" and net == "outm":
+            # cut between the first two columns: left of every column that drives outm
+            gap = max(nm(R.MET2_SPACE), prims.GRID)
+            xc = prims.snap_down((strap_x[0] + strap_x[1]) // 2)
+            _erase(cell, L.MET2, db.Box(xc - gap, track.bottom, xc + gap, track.top))
     ports["vdd"] = (L.MET1, db.Box(x0, ntap.rail.bottom, x0 + pin_len, ntap.rail.top))
     ports["vss"] = (L.MET1, db.Box(x0, ptap.rail.bottom, x0 + pin_len, ptap.rail.top))
     # Pins in the schematic's port order: Magic numbers ports in the order it reads them.
@@ -427,6 +468,14 @@ def _draw(cell: db.Cell, sizing) -> Plan:
 
     return Plan(x0, x1, tx0, tx1, geo.track_y, geo.y_vss, geo.y_vdd, geo.yp0, geo.yp1, nwell,
                 tuple(strap_x), prims.met2_via12_pad_size()[0])
+
+
+def _erase(cell: db.Cell, layer: tuple[int, int], box: db.Box) -> None:
+    """Cut `box` out of every shape of `layer` in `cell`."""
+    index = cell.layout().layer(*layer)
+    region = db.Region(cell.shapes(index)) - db.Region(box)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
 
 
 def _fault_short_outp_vdd(cell: db.Cell, plan: Plan) -> None:

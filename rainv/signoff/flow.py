@@ -19,7 +19,7 @@ from .. import layout, runs
 from .. import spec as specmod
 from ..benches import gm
 from ..errors import RainvError
-from . import drc, lvs, pex
+from . import drc, lrc, lvs, pex
 
 def _say(text: str) -> None:
     print(f"rainv: {text}", file=sys.stderr, flush=True)
@@ -53,12 +53,35 @@ def _lvs(cell, gds: Path, folder: Path) -> dict:
 
 
 def _pex(cell, gds: Path, folder: Path, spec) -> dict:
+    """Extraction and the extracted bench: the nominal point on the nominal RC extraction, each
+    tuned sign-off point on the extraction of its RC corner (the spec's [pex] pairs), tuned to
+    the nominal extraction's GMD."""
     netlist = pex.extract(gds, cell.NAME, folder)
     cond = spec.conditions
     bench = gm.run(cell, netlist, "pex", [gm.nominal_point(cond)], [], cond,
                    folder.parent / "bench_pex", jobs=1, benches=spec.benches)
+    results = [{**r, "rc": "nominal"} for r in bench.results]
+    target = results[0]["gmd_uS"]
+    pairs = (spec.pex or {}).get("rc_corners", {})
+    netlists = {"nominal": netlist}
+    for corner, temp in (spec.tuning or {}).get("signoff_points", []):
+        rc = pairs.get(corner, "nominal")
+        if rc not in netlists:
+            netlists[rc] = pex.extract(gds, cell.NAME, folder.parent / f"pex_{rc}", rc)
+        tuned = gm.run(cell, netlists[rc], "pex", [], [(corner, temp)], cond,
+                       folder.parent / f"bench_pex_{corner}", jobs=1, tuning=spec.tuning,
+                       benches=spec.benches, target_uS=target)
+        results += [{**r, "rc": rc} for r in tuned.results]
     return {"ok": True, "netlist": str(netlist), "parasitics": pex.parasitics(netlist),
-            "results": bench.results, "bench": bench}
+            "results": results, "bench": bench,
+            "rc_corners": {c: pairs.get(c, "nominal")
+                           for c, _ in (spec.tuning or {}).get("signoff_points", [])}}
+
+
+def _lrc(gds: Path, top: str) -> dict:
+    found = lrc.check(gds, top)
+    return {"ok": lrc.passes(len(found)), "count": len(found), "limit": lrc.LRC_LIMIT,
+            "messages": found}
 
 
 def _bench_sch(cell, folder: Path, spec) -> dict:
@@ -119,6 +142,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
         gds = base / "layout" / f"{cell.NAME}.gds"
         steps["layout"] = _guard(lambda: {"ok": True, "gds": str(layout.draw(cell.NAME, gds, fault))})
         work = {
+            "lrc": (_lrc, gds, cell.NAME),
             "drc_klayout": (_drc_klayout, gds, cell.NAME, base / "drc_klayout"),
             "drc_magic": (_drc_magic, gds, cell.NAME, base / "drc_magic"),
             "lvs": (_lvs, cell, gds, base / "lvs"),
@@ -132,6 +156,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
         for name, future in futures.items():
             done[name] = future.result()
             _say(f"signoff {cell.NAME}: {name} {'ok' if done[name]['ok'] else 'FAILED'}")
+    steps["lrc"] = done["lrc"]
     steps["drc"] = {"ok": done["drc_klayout"]["ok"] and done["drc_magic"]["ok"],
                     "klayout": done["drc_klayout"], "magic": done["drc_magic"]}
     steps["lvs"] = done["lvs"]
@@ -161,7 +186,10 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
     report = (f"# signoff {cell.NAME}{' (fault ' + fault + ')' if fault else ''}\n\n"
               f"DRC: KLayout {done['drc_klayout'].get('count', 'error')}, "
               f"Magic {done['drc_magic'].get('count', 'error')} (limit {drc.DRC_LIMIT})\n\n"
-              f"LVS: {'match' if steps['lvs']['ok'] else 'FAIL'}\n\n"
+              f"LVS: {'match' if steps['lvs']['ok'] else 'FAIL'}"
+              + "".join(f"; {r}" for r in steps["lvs"].get("reasons", [])) + "\n\n"
+              f"Guard rule check: {done['lrc'].get('count', 'error')} (limit {lrc.LRC_LIMIT})"
+              + "".join(f"; {m}" for m in done["lrc"].get("messages", [])) + "\n\n"
               + (gm.condition_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
               + (gm.extras_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
               + f"{steps['spec']['side_by_side']}\n\n{steps['spec']['table']}\n"
@@ -178,6 +206,13 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
                 pictures[f"{view}.{suffix}"] = data
     summary = {"cell": cell.NAME, "fault": fault, "ok": not failed, "failed": failed,
                "steps": steps}
+    if steps["layout"]["ok"]:
+        from ..layout import picture
+
+        try:
+            pictures["layout.png"] = picture.png(steps["layout"]["gds"], cell.NAME)
+        except Exception as exc:          # a picture must not fail the sign-off
+            _say(f"signoff {cell.NAME}: no layout picture ({exc})")
     published = runs.build_root() / cell.NAME / tag
     for suffix, data in pictures.items():
         runs.write_atomic(published.parent / f"{tag}.{suffix}", data)

@@ -46,6 +46,23 @@ def _device_counts(entry) -> dict[str, int]:
     return counts
 
 
+def _where(key: str, value) -> str:
+    """The place of a property mismatch, as Netgen names it: the schematic device and the
+    property values on both sides."""
+    if key != "properties":
+        return ""
+    try:
+        layout_dev, schem_dev = value[0][0], value[0][1]
+        lname, lprops = layout_dev[0], dict((k.lower(), v) for k, v in layout_dev[1])
+        sname, sprops = schem_dev[0], dict((k.lower(), v) for k, v in schem_dev[1])
+        diffs = [f"{k} {lprops[k]} (layout) against {sprops[k]} (schematic)" for k in sprops
+                 if k in lprops and lprops[k] != sprops[k]]
+        return f": schematic {sname.split(':')[-1]}, layout {lname.split(':')[-1]}, " + \
+            ", ".join(diffs)
+    except (IndexError, TypeError, ValueError):
+        return ""
+
+
 def judge(report, top: str | None = None) -> tuple[bool, list[str]]:
     """Judge a Netgen JSON report (the parsed list): (ok, reasons it fails).
 
@@ -69,7 +86,7 @@ def judge(report, top: str | None = None) -> tuple[bool, list[str]]:
             reasons.append(f"no '{key}' entry in the report")
         elif value:
             what = {"badnets": "nets", "badelements": "devices", "properties": "property"}[key]
-            reasons.append(f"{len(value)} {what} mismatch(es) ({key})")
+            reasons.append(f"{len(value)} {what} mismatch(es) ({key})" + _where(key, value))
     nets = last.get("nets")
     if not (isinstance(nets, list) and len(nets) == 2):
         reasons.append("no net counts in the report")

@@ -12,7 +12,12 @@ from ..errors import RainvError, UsageError
 from ..runs import build_root, run_tool
 from .magic import load_script
 
+#: Magic's RC extraction variants of style ngspice in the sky130A tech: nominal, high or low
+#: resistance (hr/lr) with high or low capacitance (hc/lc).
+RC_VARIANTS = ("nominal", "hrhc", "lrlc", "hrlc", "lrhc")
+
 TCL = """\
+{style}
 extract do local
 extract do capacitance
 extract do coupling
@@ -45,11 +50,16 @@ def extracted_netlist(cell: str) -> Path:
     return path
 
 
-def extract(gds: Path, top: str, rundir: Path) -> Path:
-    """Extract R and C of `top` from `gds` in `rundir`; returns the netlist path."""
+def extract(gds: Path, top: str, rundir: Path, rc: str = "nominal") -> Path:
+    """Extract R and C of `top` from `gds` in `rundir` with the RC variant `rc`; returns the
+    netlist path."""
+    if rc not in RC_VARIANTS:
+        raise RainvError(f"unknown RC corner '{rc}': choose from {', '.join(RC_VARIANTS)}")
     rundir.mkdir(parents=True, exist_ok=True)
     out = f"{top}.pex.spice"
-    script = load_script(Path(gds).resolve(), top, "RAINV_PEX_ERROR") + TCL.format(out=out)
+    style = "extract style ngspice" + ("" if rc == "nominal" else f"({rc})")
+    script = load_script(Path(gds).resolve(), top, "RAINV_PEX_ERROR") + TCL.format(out=out,
+                                                                                      style=style)
     (rundir / "pex.tcl").write_text(script)
     run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), "pex.tcl"],
              cwd=rundir, log="magic_pex.log", what="Magic extraction")

@@ -1,0 +1,62 @@
+"""A PNG picture of a layout, drawn from its GDS with matplotlib: wells, diffusion, poly, li1 and
+the metals, each a translucent colour, with the pin names."""
+from __future__ import annotations
+
+import io
+from pathlib import Path
+
+import klayout.db as db
+
+from ..pdk import layers as L
+
+# (layer, colour, alpha), bottom to top
+STACK = ((L.NWELL, "#c8c8ff", 0.35), (L.DIFF, "#3cb43c", 0.55), (L.TAP, "#2a7f2a", 0.55),
+         (L.POLY, "#d23c3c", 0.6), (L.LI, "#8c5ab4", 0.35), (L.MET1, "#3c78d2", 0.30),
+         (L.MET2, "#d2a03c", 0.30), (L.MET3, "#3cc8c8", 0.30))
+
+
+def png(gds: str | Path, top: str, title: str = "") -> bytes:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot as plt
+    from matplotlib.patches import Polygon
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(top)
+    dbu = layout.dbu
+    box = cell.bbox()
+    width, height = box.width() * dbu, box.height() * dbu
+    fig, ax = plt.subplots(figsize=(max(6.0, min(16.0, width * 0.6)), max(4.0, min(12.0, height * 0.6))))
+    for layer, colour, alpha in STACK:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        for poly in region.each():
+            pts = [(p.x * dbu, p.y * dbu) for p in poly.each_point_hull()]
+            ax.add_patch(Polygon(pts, closed=True, facecolor=colour, edgecolor=colour,
+                                 alpha=alpha, linewidth=0.3))
+    for layer in (L.MET1_LABEL, L.MET2_LABEL):
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        it = cell.begin_shapes_rec(index)
+        while not it.at_end():
+            shape = it.shape()
+            if shape.is_text():
+                t = shape.text.transformed(it.trans())
+                ax.annotate(t.string, (t.x * dbu, t.y * dbu), fontsize=7, color="black")
+            it.next()
+    ax.set_xlim(box.left * dbu - 0.5, box.right * dbu + 0.5)
+    ax.set_ylim(box.bottom * dbu - 0.5, box.top * dbu + 0.5)
+    ax.set_aspect("equal")
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.set_title(title or f"{top}: {width:.2f} x {height:.2f} um")
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=130)
+    plt.close(fig)
+    return buf.getvalue()

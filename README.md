@@ -245,11 +245,29 @@ listed row that passes fails CI until it is removed.
 
 ## Planted faults
 
-Each is applied to a copy in a run folder, never to committed sources:
+Each is applied to a copy in a run folder, never to committed sources, and names the step that
+must catch it (each step's report names the place):
 `rainv bench inv6 --fault pmos_half` (the CMRR row fails),
-`rainv signoff inv6 --fault short_outp_vdd` (LVS fails),
-`rainv signoff inv6 --fault nwell_spacing` (Magic's DRC fails on diff/tap.9; the KLayout deck
-lacks that rule).
+`rainv signoff inv6 --fault short_outp_vdd` (LVS: pins),
+`--fault nwell_spacing` (Magic's DRC fails on diff/tap.9; the KLayout deck lacks that rule),
+`--fault open_outm` (the outm track cut between its pin and its drivers: LVS, the outm pin),
+`--fault wide_nfet` (I2's nfet drawn 0.05 um wider: DRC clean, LVS names MN2 and both widths),
+`--fault no_guard_ring` (the p+ tap row under the nfets left out: rainv's guard rule check).
+
+## Layout rules of rainv's own, RC corners, the picture
+
+`rainv/signoff/lrc.py` checks the guard taps of every device group: present, continuous along
+the row, spanning every device of the group, and tied through licon, li1, mcon and met1 to the
+supply's pin; sign-off gates on its count (limit 0). Each device row of inv6 is guarded by a
+full-width tap row of its own well; closed rings around each group are not drawn (the inverters'
+shared gates cross between the rows). The columns are placed as a one-dimensional common
+centroid, `PLACEMENT = (1, 3, 4, 2, 6, 8, 7, 5)`: I2/I6 (the output drivers) innermost, then
+I4/I8, I3/I7 and I1/I5 mirrored about the centre.
+
+Sign-off extracts the nominal RC for the nominal point and, for each tuned sign-off point, the RC
+corner the spec pairs with its device corner (`[pex] rc_corners`: tt nominal, ss high R high C,
+ff low R low C, sf and fs nominal), and benches it tuned to the nominal extraction's GMD. A
+picture of the layout (`signoff.layout.png`) is written beside the report.
 
 ## Packages
 
