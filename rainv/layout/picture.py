@@ -34,7 +34,7 @@ def png(gds: str | Path, top: str, title: str = "") -> bytes:
         if index is None:
             continue
         region = db.Region(cell.begin_shapes_rec(index)).merged()
-        for poly in region.each():
+        for poly in region.decompose_trapezoids_to_region().each():
             pts = [(p.x * dbu, p.y * dbu) for p in poly.each_point_hull()]
             ax.add_patch(Polygon(pts, closed=True, facecolor=colour, edgecolor=colour,
                                  alpha=alpha, linewidth=0.3))

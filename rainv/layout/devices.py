@@ -1,0 +1,215 @@
+"""Device-level layout primitives of rainv's own, each a function of the kit's rules (rule ids in
+rainv.pdk.rules): a multi-finger MOS, a guard ring and dummy devices tied off.
+
+Coordinates are integer nm, as in rainv.layout.prims. A MOS's gates run vertically; its fingers
+share their source/drain columns (S, D, S, D, ...); the gates join in a poly bar above the
+diffusion, contacted at its left end, beyond the diffusion. Sources join in a met1 bar below the
+diffusion, drains in a met1 bar above the gate bar.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..errors import RainvError
+from ..pdk import layers as L
+from ..pdk import rules as R
+from . import prims
+from .prims import GATE_TO_CUT, LICON, MCON, nm, rect
+
+#: Source/drain length of an end column: the contact column with licon.11 and licon.5c, at least
+#: poly.7 (0.285 um, on the grid 0.29).
+SD_END = prims.snap_up(max(nm(R.DIFF_EXT_GATE), GATE_TO_CUT + LICON // 2 + nm(R.LICON_DIFF_ENC_ONE)))
+#: Gate edge to gate edge across a shared contact column: licon.11 on both sides of a licon.
+SD_SHARED = 2 * nm(R.DIFF_LICON_GATE_SPACE) + LICON
+#: The gate bar: a licon with licon.8a above and below it.
+BAR_H = LICON + 2 * nm(R.LICON_POLY_ENC_ONE)
+#: Width of a tap side of a guard ring: a licon with licon.7 on both sides.
+RING_T = prims.TAP_HEIGHT
+#: Guard ring to the devices inside: difftap.3, and room for both implants (nsd.5a/psd.5a) to
+#: stop short of each other.
+RING_CLEAR = prims.snap_up(max(nm(R.DIFFTAP_SPACE), 2 * nm(R.IMPLANT_ENC_DIFF) + prims.GRID * 4))
+
+
+@dataclass(frozen=True)
+class FingerMos:
+    """What finger_mos drew (nm boxes): diffusion, the gate terminal (met1 pad), the source and
+    drain met1 bars, and the bounding box of everything drawn."""
+
+    diff: db.Box
+    gate: db.Box
+    source: db.Box
+    drain: db.Box
+    bbox: db.Box
+
+
+def finger_mos(cell: db.Cell, kind: str, w: float, l: float, nf: int, x0: int, y0: int,
+               implant: bool = True) -> FingerMos:
+    """An nf-finger MOS, each finger w um wide and l um long; diffusion from (x0, y0).
+
+    kind "n" or "p": the implant (nsdm/psdm, nsd.5a) is drawn when `implant`; the nwell of a pfet
+    is the caller's. Gate bar: poly.8 above the diffusion, its licons licon.14 clear of it, an npc
+    around them (licon.15), li1 (li.5), an mcon and a met1 pad left of the diffusion.
+    """
+    if kind not in ("n", "p"):
+        raise RainvError(f"MOS kind must be 'n' or 'p', not {kind!r}")
+    if nf < 1:
+        raise RainvError("a MOS needs one finger at least")
+    wn, ln = nm(w), nm(l)
+    if any(v % prims.GRID for v in (wn, ln)) or ln < nm(R.POLY_WIDTH) or wn < nm(R.DIFF_WIDTH):
+        raise RainvError(f"MOS W={w} L={l} um is off the grid or below poly.1a/difftap.1")
+    y1 = y0 + wn
+    length = 2 * SD_END + nf * ln + (nf - 1) * SD_SHARED
+    diff = rect(cell, L.DIFF, x0, y0, x0 + length, y1)
+    gates = [x0 + SD_END + k * (ln + SD_SHARED) for k in range(nf)]
+    cap = nm(R.POLY_ENDCAP)
+    bar_y0 = y1 + cap
+    for gx in gates:
+        rect(cell, L.POLY, gx, y0 - cap, gx + ln, bar_y0)
+    # the gate bar, extended left past the diffusion to hold the gate contact there
+    pad_w, pad_h = prims.met1_pad_size(via=False)
+    contact_x = x0 - nm(R.POLY_DIFF_SPACE) - nm(R.LICON_POLY_ENC_ONE) - LICON
+    bar_x0 = contact_x - nm(R.LICON_POLY_ENC_ONE)
+    bar = rect(cell, L.POLY, bar_x0, bar_y0, max(gates[-1] + ln, bar_x0 + BAR_H), bar_y0 + BAR_H)
+    lic_y = bar_y0 + BAR_H // 2
+    lic_x = contact_x + LICON // 2
+    prims.centred(cell, L.LICON, lic_x, lic_y, LICON, LICON)
+    npc = nm(R.NPC_ENC_POLY_LICON)
+    rect(cell, L.NPC, lic_x - LICON // 2 - npc, lic_y - LICON // 2 - npc,
+         lic_x + LICON // 2 + npc, lic_y + LICON // 2 + npc)
+    li_enc = nm(R.LI_ENC_LICON_ONE)
+    li_w = LICON + 2 * li_enc
+    li_h = prims.grow_for_area(li_w, LICON, R.LI_AREA)
+    lo = prims.snap_down(lic_y - li_h // 2)
+    rect(cell, L.LI, lic_x - li_w // 2, lo, lic_x + li_w // 2, prims.snap_up(lo + li_h))
+    prims.centred(cell, L.MCON, lic_x, lic_y, MCON, MCON)
+    lo = prims.snap_down(lic_y - pad_h // 2)
+    gate_pad = rect(cell, L.MET1, lic_x - pad_w // 2, lo, lic_x + pad_w // 2,
+                    prims.snap_up(lo + pad_h))
+    # source/drain columns: S at the even places, D at the odd ones
+    cols = [x0 + SD_END - GATE_TO_CUT] + [g + ln + GATE_TO_CUT for g in gates]
+    strap_w = MCON + 2 * nm(R.MET1_ENC_MCON)
+    m1s = nm(R.MET1_SPACE)
+    s_bar_top = y0 - cap - m1s
+    s_bar = rect(cell, L.MET1, cols[0] - strap_w // 2, s_bar_top - pad_h, cols[-1] + strap_w // 2,
+                 s_bar_top)
+    d_bar_y0 = max(gate_pad.top, bar.top) + m1s
+    drains = cols[1::2]
+    d_bar = rect(cell, L.MET1, min(drains) - strap_w // 2, d_bar_y0, max(drains) + strap_w // 2,
+                 d_bar_y0 + pad_h)
+    for k, xc in enumerate(cols):
+        sd_li = prims.diff_contacts(cell, xc, y0, y1)
+        strap = prims.sd_strap(cell, sd_li, sd_li.bottom, sd_li.top, strap_w)
+        if k % 2 == 0:
+            rect(cell, L.MET1, strap.left, s_bar.bottom, strap.right, strap.top)
+        else:
+            rect(cell, L.MET1, strap.left, strap.bottom, strap.right, d_bar.top)
+    if implant:
+        enc = nm(R.IMPLANT_ENC_DIFF)
+        rect(cell, L.NSDM if kind == "n" else L.PSDM, diff.left - enc, diff.bottom - enc,
+             diff.right + enc, diff.top + enc)
+    shapes = db.Region()
+    for layer in (L.DIFF, L.POLY, L.LI, L.MET1):
+        shapes += db.Region(cell.shapes(cell.layout().layer(*layer)))
+    return FingerMos(diff, gate_pad, s_bar, d_bar, shapes.bbox())
+
+
+@dataclass(frozen=True)
+class Ring:
+    """What guard_ring drew: the ring's outer and inner edges (tap) and its met1."""
+
+    outer: db.Box
+    inner: db.Box
+    met1: db.Region
+
+
+def guard_ring(cell: db.Cell, kind: str, inside: db.Box) -> Ring:
+    """A closed tap ring around `inside` (the devices' diffusion, nm), RING_CLEAR away from it.
+
+    kind "p": p+ substrate tap (psdm) around nfets; "n": n+ well tap (nsdm) around pfets, in an
+    nwell the caller draws (difftap.10). Licons along every side (licon.7), li1 over them (li.5),
+    mcons and a met1 ring of the tap's width (met1.4/met1.5): the ring's supply connects there.
+    """
+    if kind not in ("n", "p"):
+        raise RainvError(f"ring kind must be 'n' or 'p', not {kind!r}")
+    ix0, iy0 = inside.left - RING_CLEAR, inside.bottom - RING_CLEAR
+    ix1, iy1 = inside.right + RING_CLEAR, inside.top + RING_CLEAR
+    t = RING_T
+    sides = [db.Box(ix0 - t, iy0 - t, ix1 + t, iy0), db.Box(ix0 - t, iy1, ix1 + t, iy1 + t),
+             db.Box(ix0 - t, iy0, ix0, iy1), db.Box(ix1, iy0, ix1 + t, iy1)]
+    for s in sides:
+        rect(cell, L.TAP, s.left, s.bottom, s.right, s.top)
+    enc = nm(R.IMPLANT_ENC_DIFF)
+    imp = L.NSDM if kind == "n" else L.PSDM
+    outer = db.Box(ix0 - t, iy0 - t, ix1 + t, iy1 + t)
+    frame = db.Region(outer.enlarged(enc, enc)) - db.Region(db.Box(ix0, iy0, ix1, iy1).enlarged(-enc, -enc))
+    cell.shapes(cell.layout().layer(*imp)).insert(frame)
+    t_enc = nm(R.LICON_TAP_ENC_ONE)
+    m_enc = nm(R.MET1_ENC_MCON_ONE)
+    li_frame = db.Region()
+    for k, s in enumerate(sides):
+        horizontal = k < 2
+        if horizontal:
+            yc = (s.top + s.bottom) // 2
+            for xc in prims.cut_centres(s.left + t_enc, s.right - t_enc, LICON, nm(R.LICON_SPACE)):
+                prims.centred(cell, L.LICON, xc, yc, LICON, LICON)
+            for xc in prims.cut_centres(s.left + m_enc, s.right - m_enc, MCON, nm(R.MCON_SPACE)):
+                prims.centred(cell, L.MCON, xc, yc, MCON, MCON)
+        else:
+            xc = (s.left + s.right) // 2
+            lo, hi = s.bottom + t_enc + LICON, s.top - t_enc - LICON    # clear of the corners
+            if hi - lo >= LICON:
+                for yc in prims.cut_centres(lo, hi, LICON, nm(R.LICON_SPACE)):
+                    prims.centred(cell, L.LICON, xc, yc, LICON, LICON)
+            lo, hi = s.bottom + m_enc + MCON, s.top - m_enc - MCON
+            if hi - lo >= MCON:
+                for yc in prims.cut_centres(lo, hi, MCON, nm(R.MCON_SPACE)):
+                    prims.centred(cell, L.MCON, xc, yc, MCON, MCON)
+        li_frame += db.Region(s)
+    cell.shapes(cell.layout().layer(*L.LI)).insert(li_frame.merged())
+    met1 = li_frame.merged()
+    cell.shapes(cell.layout().layer(*L.MET1)).insert(met1)
+    return Ring(outer, db.Box(ix0, iy0, ix1, iy1), met1)
+
+
+def dummy(cell: db.Cell, kind: str, w: float, l: float, x0: int, y0: int, tie: db.Box) -> FingerMos:
+    """A one-finger MOS tied off: its gate, source and drain are one met1 plate reaching the `tie`
+    shape (the group's supply: vss for an nfet, vdd for a pfet), so that it never conducts."""
+    mos = finger_mos(cell, kind, w, l, 1, x0, y0)
+    lo = min(tie.bottom, mos.source.bottom)
+    hi = max(tie.top, mos.drain.top)
+    rect(cell, L.MET1, min(mos.gate.left, mos.source.left), lo,
+         max(mos.source.right, mos.drain.right), hi)
+    return mos
+
+
+def test_structure(cell: db.Cell, kind: str, w: float, l: float, nf: int, x0: int, y0: int) -> db.Box:
+    """A guarded device group as rainv draws one: an nf-finger MOS, a dummy at each end tied to
+    the ring, a guard ring of the group's own well around them (and, for pfets, their nwell).
+    Returns the structure's bounding box. Used by the tests to check each primitive with both
+    DRC decks."""
+    gap = nm(R.DIFFTAP_SPACE) + prims.snap_up(nm(0.3))
+    # place the three devices in a row at y0, then the ring around their diffusion
+    probe = db.Layout()
+    probe.dbu = prims.DBU
+    pc = probe.create_cell("probe")
+    one = finger_mos(pc, kind, w, l, 1, 0, 0).diff.width()
+    main = finger_mos(pc, kind, w, l, nf, 0, 0)
+    ext = main.bbox
+    left_room = main.diff.left - ext.left          # the gate contact sticks out on the left
+    xa = x0 + left_room
+    xm = xa + one + gap + left_room
+    xb = xm + main.diff.width() + gap + left_room
+    inside = db.Box(xa - left_room, y0 + (ext.bottom - main.diff.bottom),
+                    xb + one, y0 + (ext.top - main.diff.bottom))
+    ring = guard_ring(cell, "p" if kind == "n" else "n", inside)
+    tie = ring.outer
+    bottom_side = db.Box(tie.left, tie.bottom, tie.right, ring.inner.bottom)
+    dummy(cell, kind, w, l, xa, y0, bottom_side)
+    finger_mos(cell, kind, w, l, nf, xm, y0)
+    dummy(cell, kind, w, l, xb, y0, bottom_side)
+    if kind == "p":
+        enc = max(nm(R.NWELL_ENC_PDIFF), nm(R.NWELL_ENC_NTAP))
+        rect(cell, L.NWELL, tie.left - enc, tie.bottom - enc, tie.right + enc, tie.top + enc)
+    return tie

@@ -1,0 +1,76 @@
+"""rainv's device primitives (rainv/layout/devices.py): a multi-finger MOS, a guard ring and
+dummies, each drawn across a few sizes and held against both DRC decks."""
+from __future__ import annotations
+
+import klayout.db as db
+import pytest
+
+from rainv.layout import devices as D
+from rainv.layout import prims
+from rainv.pdk import layers as L
+from rainv.runs import run_dir
+from rainv.signoff import drc
+
+SIZES = [("n", 1.0, 0.15, 1), ("n", 2.5, 0.5, 4), ("p", 1.5, 0.35, 2), ("p", 3.0, 0.15, 3)]
+
+
+def region(cell, layer):
+    return db.Region(cell.shapes(cell.layout().layer(*layer))).merged()
+
+
+def fresh():
+    layout = db.Layout()
+    layout.dbu = prims.DBU
+    return layout, layout.create_cell("t")
+
+
+@pytest.mark.parametrize("nf", [1, 2, 5])
+def test_finger_mos_shares_its_contact_columns(nf):
+    layout, cell = fresh()
+    mos = D.finger_mos(cell, "n", 1.0, 0.15, nf, 0, 0)
+    gates = region(cell, L.POLY) & region(cell, L.DIFF)
+    assert gates.count() == nf                                  # one gate a finger
+    assert mos.diff.width() == 2 * D.SD_END + nf * 150 + (nf - 1) * D.SD_SHARED
+    licon_cols = {p.bbox().center().x for p in (region(cell, L.LICON) & region(cell, L.DIFF)).each()}
+    assert len(licon_cols) == nf + 1                            # S, D, S, ... shared
+    # sources and drains are two met1 nets, the gate a third
+    met1 = region(cell, L.MET1)
+    assert met1.count() == 3
+    for a, b in ((mos.gate, mos.source), (mos.gate, mos.drain), (mos.source, mos.drain)):
+        pa = [p for p in met1.each() if p.bbox().overlaps(a)][0]
+        assert not pa.bbox().overlaps(b) or not db.Region(pa).interacting(db.Region(b)).count()
+
+
+def test_guard_ring_is_closed_and_clear_of_the_devices():
+    layout, cell = fresh()
+    inside = db.Box(0, 0, 3000, 2000)
+    ring = D.guard_ring(cell, "p", inside)
+    tap = region(cell, L.TAP)
+    (poly,) = list(tap.each())
+    assert poly.holes() == 1                                     # one closed ring
+    assert ring.inner.enlarged(-D.RING_CLEAR, -D.RING_CLEAR) == inside
+    assert D.RING_CLEAR >= prims.nm(0.27)                       # difftap.3
+
+
+def test_dummy_is_one_net_with_its_tie():
+    layout, cell = fresh()
+    tie = db.Box(-1000, -2000, 3000, -1600)
+    prims.rect(cell, L.MET1, tie.left, tie.bottom, tie.right, tie.top)
+    D.dummy(cell, "n", 1.0, 0.15, 0, 0, tie)
+    assert region(cell, L.MET1).count() == 1                    # gate, S, D and the tie: one net
+
+
+@pytest.mark.kit
+def test_primitives_pass_both_drc_decks():
+    layout, cell = fresh()
+    x = 0
+    for kind, w, l, nf in SIZES:
+        box = D.test_structure(cell, kind, w, l, nf, x, 0)
+        x = box.right + prims.nm(3.0)
+    folder = run_dir("prims", "test_drc")
+    gds = folder / "prims.gds"
+    layout.write(str(gds))
+    count, _ = drc.klayout_drc(gds, "t", folder / "klayout")
+    assert count == 0
+    count, why = drc.magic_drc(gds, "t", folder / "magic")
+    assert count == 0, list(why)[:5]
