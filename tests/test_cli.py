@@ -207,7 +207,7 @@ def test_netlist_command(tmp_path):
     text = out.read_text().replace("\n+", " ")
     assert ".subckt inv6 inp inm outp outm vdd vss" in text
     devices = [line for line in text.splitlines() if line.startswith("XM")]
-    assert len(devices) == 16
+    assert len(devices) == 16 + 4                     # 8 inverters and the layout's 4 dummies
     for line in devices:
         for key in ("ad=", "as=", "pd=", "ps=", "nf=1"):
             assert key in line, line

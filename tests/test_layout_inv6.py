@@ -75,7 +75,7 @@ def test_devices_follow_sizing_and_sd_ext():
     layout = gen.inv6(sizing=sizing)
     gates = (_region(layout, L.DIFF) & _region(layout, L.POLY)).each()
     sizes = sorted((b.bbox().width(), b.bbox().height()) for b in gates)
-    n = len(schematic.INVERTERS)
+    n = len(schematic.INVERTERS) + 2 * gen.DUMMIES              # the dummies are alike
     assert sizes == sorted([(300, 3000)] * n + [(500, 2000)] * n)
     sd = round(pdk.SD_EXT * 1000)
     widths = sorted(p.bbox().width() for p in _region(layout, L.DIFF).each())
@@ -86,7 +86,7 @@ def test_default_devices_are_the_schematic_sizes(layout):
     s = schematic.load_sizing()
     gates = (_region(layout, L.DIFF) & _region(layout, L.POLY)).each()
     sizes = sorted((b.bbox().width(), b.bbox().height()) for b in gates)
-    n = len(schematic.INVERTERS)
+    n = len(schematic.INVERTERS) + 2 * gen.DUMMIES
     expect = [(round(s.lp * 1000), round(s.wp * 1000))] * n + \
              [(round(s.ln * 1000), round(s.wn * 1000))] * n
     assert sizes == sorted(expect)
@@ -165,21 +165,24 @@ def _gates(layout: db.Layout) -> list[db.Box]:
     return [p.bbox() for p in (_region(layout, L.DIFF) & _region(layout, L.POLY)).each()]
 
 
-def test_every_gate_contacted_at_both_ends(layout):
-    """Each gate finger is fed from both ends: its poly reaches poly licons below and above it."""
+def test_every_gate_contacted_at_its_far_end(layout):
+    """Each gate finger is contacted at its far end (below an nfet, above a pfet) by a row of
+    licons; the gates are split between the rows (no poly crosses the guard rings) and joined
+    through the met3 strap of their column (next test)."""
     diff_tap = _region(layout, L.DIFF) + _region(layout, L.TAP)
     poly_licons = (_region(layout, L.LICON) & _region(layout, L.POLY)) - diff_tap
     poly = _region(layout, L.POLY)
     gates = _gates(layout)
-    assert len(gates) == 2 * len(schematic.INVERTERS)
+    assert len(gates) == 2 * (len(schematic.INVERTERS) + 2 * gen.DUMMIES)
+    nwell = _region(layout, L.NWELL)
     for gate in gates:
         net = poly.interacting(db.Region(gate))
         cuts = [c.bbox() for c in poly_licons.interacting(net).each()]
-        assert any(c.top < gate.bottom for c in cuts), f"gate {gate} has no contact below it"
-        assert any(c.bottom > gate.top for c in cuts), f"gate {gate} has no contact above it"
-        # several licons at each end, not one
-        assert sum(c.top < gate.bottom for c in cuts) >= 2
-        assert sum(c.bottom > gate.top for c in cuts) >= 2
+        pfet = not nwell.interacting(db.Region(gate)).is_empty()
+        far = [c for c in cuts if (c.bottom > gate.top if pfet else c.top < gate.bottom)]
+        near = [c for c in cuts if (c.top < gate.bottom if pfet else c.bottom > gate.top)]
+        assert len(far) >= 2, f"gate {gate} has no row of licons at its far end"
+        assert not near, f"gate {gate} reaches into the channel"
 
 
 def test_far_gate_ends_strapped_to_their_input_track(layout):

@@ -70,10 +70,10 @@ def test_committed_schematic_is_the_template_of_the_sizing_file():
 def test_schematic_holds_the_sizing_and_the_ports():
     s = inv6.load_sizing()
     text = inv6.SCHEMATIC_FILE.read_text()
-    assert text.count("{sky130_fd_pr/nfet_01v8.sym}") == 8
-    assert text.count("{sky130_fd_pr/pfet_01v8.sym}") == 8
-    assert text.count(f"L={s.ln:g} W={s.wn:g} nf={s.nfn}") == 8
-    assert text.count(f"L={s.lp:g} W={s.wp:g} nf={s.nfp}") == 8
+    assert text.count("{sky130_fd_pr/nfet_01v8.sym}") == 8 + 2     # and the two dummies
+    assert text.count("{sky130_fd_pr/pfet_01v8.sym}") == 8 + 2
+    assert text.count(f"L={s.ln:g} W={s.wn:g} nf={s.nfn}") == 8 + 2
+    assert text.count(f"L={s.lp:g} W={s.wp:g} nf={s.nfp}") == 8 + 2
     for port in inv6.PORTS:
         assert f"lab={port}}}" in text
 
@@ -202,8 +202,8 @@ def test_xschem_netlist_of_the_committed_schematic():
     s = inv6.load_sizing()
     assert re.search(r"^\.subckt inv6 inp inm outp outm vdd vss\s*$", text, re.M)
     devices = [line for line in text.splitlines() if line.startswith("XM")]
-    assert len(devices) == 16
-    assert sum(f"L={s.ln:g} W={s.wn:g} nf={s.nfn}" in d for d in devices) == 8
-    assert sum(f"L={s.lp:g} W={s.wp:g} nf={s.nfp}" in d for d in devices) == 8
+    assert len(devices) == 16 + len(inv6.DUMMIES)
+    assert sum(f"L={s.ln:g} W={s.wn:g} nf={s.nfn}" in d for d in devices) == 8 + 2
+    assert sum(f"L={s.lp:g} W={s.wp:g} nf={s.nfp}" in d for d in devices) == 8 + 2
     lvs = inv6.netlist(lvs=True)
-    assert "ad=" not in lvs and lvs.count("sky130_fd_pr__") == 16
+    assert "ad=" not in lvs and lvs.count("sky130_fd_pr__") == 16 + len(inv6.DUMMIES)

@@ -25,7 +25,7 @@ import math
 from pathlib import Path
 
 from . import inverters as inv
-from .inverters import (FET_PROPS, PIN_SYMBOL, PORTS, Inverter, Sizing,  # noqa: F401
+from .inverters import (FET_PROPS, PIN_SYMBOL, PORTS, Dummy, Inverter, Sizing,  # noqa: F401
                         device as _device, device_name, sizing_toml)
 
 NAME = "inv6"
@@ -44,6 +44,11 @@ INVERTERS = (
     Inverter(7, "a", "a"),
     Inverter(8, "a", "outm"),
 )
+
+# The layout's dummy columns, one at each end of the row: an nfet tied to vss and a pfet tied to
+# vdd each (rainv/layout/inv6.py draws them, the schematic carries them for LVS).
+DUMMIES = (Dummy("DN1", "n", "vss"), Dummy("DP1", "p", "vdd"),
+           Dummy("DN2", "n", "vss"), Dummy("DP2", "p", "vdd"))
 
 # The inverter that drives outp from inm (I2): (gmN + gmP)/2 of its devices is GMD from the
 # operating point. Given as (gate net, drain net) so that extracted netlists are searched alike.
@@ -83,7 +88,8 @@ def load_sizing(path: Path | str = SIZING_FILE) -> Sizing:
 
 def schematic(sizing: Sizing | None = None) -> str:
     """The xschem schematic of inv6 with the kit's nfet_01v8/pfet_01v8 symbols."""
-    return inv.schematic(NAME, TITLE, INVERTERS, sizing or load_sizing(), SIZING_FILE.name)
+    return inv.schematic(NAME, TITLE, INVERTERS, sizing or load_sizing(), SIZING_FILE.name,
+                         DUMMIES)
 
 
 def netlist(sizing: Sizing | None = None, lvs: bool = False) -> str:

@@ -100,3 +100,27 @@ C {lab_pin.sym} 1420 -30 0 0 {name=ln8d lab=outm}
 C {lab_pin.sym} 1380 0 0 0 {name=ln8g lab=a}
 C {lab_pin.sym} 1420 30 0 0 {name=ln8s lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=ln8b lab=vss}
+T {dummy DN1: every terminal on vss} 1600 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MDN1 L=0.45 W=3.555 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=lDN1d lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=lDN1g lab=vss}
+C {lab_pin.sym} 1620 30 0 0 {name=lDN1s lab=vss}
+C {lab_pin.sym} 1620 0 0 0 {name=lDN1b lab=vss}
+T {dummy DP1: every terminal on vdd} 1800 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MDP1 L=0.35 W=2.665 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 0 {name=lDP1s lab=vdd}
+C {lab_pin.sym} 1780 -200 0 0 {name=lDP1g lab=vdd}
+C {lab_pin.sym} 1820 -170 0 0 {name=lDP1d lab=vdd}
+C {lab_pin.sym} 1820 -200 0 0 {name=lDP1b lab=vdd}
+T {dummy DN2: every terminal on vss} 2000 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MDN2 L=0.45 W=3.555 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=lDN2d lab=vss}
+C {lab_pin.sym} 1980 0 0 0 {name=lDN2g lab=vss}
+C {lab_pin.sym} 2020 30 0 0 {name=lDN2s lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=lDN2b lab=vss}
+T {dummy DP2: every terminal on vdd} 2200 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MDP2 L=0.35 W=2.665 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -230 0 0 {name=lDP2s lab=vdd}
+C {lab_pin.sym} 2180 -200 0 0 {name=lDP2g lab=vdd}
+C {lab_pin.sym} 2220 -170 0 0 {name=lDP2d lab=vdd}
+C {lab_pin.sym} 2220 -200 0 0 {name=lDP2b lab=vdd}

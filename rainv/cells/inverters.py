@@ -90,13 +90,23 @@ def device(width: float, length: float, nf: int = 1) -> dict:
             "ps": round(2 * ((nf + 2) // 2) * (fw + ext), 6)}
 
 
-def schematic(name: str, title: str, inverters, sizing: Sizing, sizing_file: str) -> str:
+@dataclass(frozen=True)
+class Dummy:
+    """A tied-off device of the layout's row ends: every terminal on one supply."""
+
+    name: str
+    kind: str       # "n" or "p"
+    net: str
+
+
+def schematic(name: str, title: str, inverters, sizing: Sizing, sizing_file: str,
+              dummies=()) -> str:
     """The xschem schematic of an inverter cell with the kit's nfet_01v8/pfet_01v8 symbols."""
     env = Environment(loader=FileSystemLoader(Path(__file__).with_name("templates")),
                       undefined=StrictUndefined, keep_trailing_newline=True)
     return env.get_template("inverters.sch.j2").render(
         name=name, title=title, ports=PORTS, inverters=inverters, s=sizing, pin_symbol=PIN_SYMBOL,
-        fet_props=FET_PROPS, sizing_file=sizing_file)
+        fet_props=FET_PROPS, sizing_file=sizing_file, dummies=dummies)
 
 
 def inverter(table_n, table_p, s: Sizing, vdd, vcm) -> dict:

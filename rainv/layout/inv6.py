@@ -1,27 +1,31 @@
-"""Layout of inv6: a row of identical inverters, drawn from rainv.cells.inv6's INVERTERS and SIZING.
+"""Layout of inv6: a row of identical inverters, drawn from rainv.cells.inv6's INVERTERS and its
+sizing file, with dummies at both ends and a guard ring round each device row.
 
 Floor plan, bottom to top (every spacing below is derived from rainv.pdk.rules):
 
-    vss met1 rail over a p+ substrate tap row (psdm)
+    vss met1 rail over a p+ tap row: the bottom side of the nfets' p+ guard ring
     far gate contacts of the nfets (one poly bar with a row of licons a column)
     nfets (nsdm), one column an inverter, source left of the gate, drain right
-    channel: horizontal met2 tracks, one a signal net (TRACK_ORDER), gate and drain contacts
-    pfets (psdm, in the nwell), same columns, gates shared with the nfets below
+    channel: the p+ ring's top side, horizontal met2 tracks (one a signal net, TRACK_ORDER), the
+    nwell edge, the n+ ring's bottom side
+    pfets (psdm, in the nwell)
     far gate contacts of the pfets (in nsdm, licon.9 away from the pfet psdm)
-    vdd met1 rail over an n+ well tap row (nsdm, in the nwell)
+    vdd met1 rail over an n+ tap row: the top side of the pfets' n+ guard ring
 
-Each column: the nfet and pfet share one gate. In the channel the gate widens into a poly plate
-under a column of licons and an li1 strip, centred between the drain lines around it; one
-mcon/met1/via1 stack lands it on its input track (met1 kept that small: a met1 pad beside a drain
-line couples the input into the output). Each gate is also contacted at its far end (below the
-nfet, above the pfet): a poly bar with a row of licons, an mcon/via1/via2 stack, and one met3
-strap a column joins both far ends and lands on the input track with a via2 (met2 tracks run
-along x, met3 straps along y, so they cross freely). The gate finger is thus fed from both ends.
+Each ring is closed by a vertical tap side at both ends of the row; its channel and vertical sides
+are tap, licons and li1, tied to the supply through the tap row that carries the rail. The
+columns are placed as a one-dimensional common centroid (PLACEMENT): matched pairs mirrored about
+the centre. A dummy column at each end (DUMMIES) gives the outer active columns the same
+neighbours as the inner ones; its nfet is tied to vss and its pfet to vdd at every terminal.
+
+Each column: the nfet's and the pfet's gates are split (no poly crosses a ring) and contacted at
+their far ends (below the nfet, above the pfet): a poly bar with a row of licons, an
+mcon/via1/via2 stack, and one met3 strap a column joins both far ends and lands on the input
+track with a via2 (met2 tracks run along x, met3 straps along y, so they cross freely).
 
 Every S/D contact column carries mcons and a met1 strap: the sources' straps run straight into
-their met1 rail, the two drains of a column are one met1 line through the channel with a via1 on
-the output track. Both tap rows run the full width of the cell, so every diffusion lies well
-within the latch-up distance of a tap of its own well.
+their met1 rail, the two drains of a column are one met1 line through the channel (over the rings'
+li1 there) with a via1 on the output track.
 
 Planted faults (applied only to the layout being built, see FAULTS) let the sign-off flow prove
 that it catches what it should.
@@ -71,7 +75,7 @@ FAULTS = {
     "nwell_spacing": "an n+ diffusion closer to the nwell than difftap.9 allows",
     "open_outm": "the outm track cut between its pin and the first column that drives it",
     "wide_nfet": "I2's nfet drawn WIDE_NFET_EXTRA wider than the schematic",
-    "no_guard_ring": "the p+ substrate tap row under the nfets left out",
+    "no_guard_ring": "the p+ guard ring round the nfets left out (all four sides)",
 }
 
 #: How much wider (um) the wide_nfet fault draws I2's nfet: 1.4 % of today's width, ten grid steps,
@@ -300,7 +304,7 @@ def _pad_mcons(cell: db.Cell, pad: db.Box, li: db.Box) -> None:
 
 
 def _far_contact(cell: db.Cell, geo: _Geo, gx1: int, kind: str,
-                 gate: db.Box) -> tuple[db.Box, db.Box]:
+                 gate: db.Box, stack: bool = True) -> tuple[db.Box, db.Box]:
     """The far-end contact of one gate (below the nfet, above the pfet): poly bar and stub,
     a row of licons, li1, mcons, a met1 pad, and a via1/met2/via2 stack for the met3 strap.
 
@@ -320,6 +324,8 @@ def _far_contact(cell: db.Cell, geo: _Geo, gx1: int, kind: str,
     pad = prims.rect(cell, L.MET1, gx1 + geo.far_l, yc - geo.far_h // 2,
                      gx1 + geo.far_r, yc + geo.far_h // 2)
     _pad_mcons(cell, pad, li)
+    if not stack:
+        return cuts, pad
     m2_w, m2_h = prims.met2_via12_pad_size()
     prims.centred(cell, L.VIA, xc, yc, prims.VIA, prims.VIA)
     prims.centred(cell, L.MET2, xc, yc, m2_w, m2_h)
@@ -362,7 +368,6 @@ def _column(cell: db.Cell, geo: _Geo, sizing, gx1: int, inv) -> dict:
     xc, half = gx1 + geo.far_c, prims.met3_strap_width() // 2
     prims.rect(cell, L.MET3, xc - half, geo.yc_fn - half, xc + half, geo.yc_fp + half)
     prims.centred(cell, L.VIA2, xc, y_in, prims.VIA2, prims.VIA2)
-    chan_cuts, via_x = _channel_contact(cell, geo, gx1, min(nm(sizing.ln), nm(sizing.lp)), y_in)
 
     # Sources: met1 straps straight into the rails.
     s_n = prims.sd_strap(cell, nfet.source_li, nfet.source_li.bottom, nfet.source_li.top, geo.src_w)
@@ -376,8 +381,33 @@ def _column(cell: db.Cell, geo: _Geo, sizing, gx1: int, inv) -> dict:
                          geo.drn_w)
     prims.rect(cell, L.MET1, d_n.left, d_n.bottom, d_n.right, d_p.top)
     prims.centred(cell, L.VIA, nfet.drain_x, y_out, prims.VIA, prims.VIA)
-    return {"n": n_cuts, "chan": chan_cuts, "p": p_cuts,
-            "vias_x": [via_x, nfet.drain_x], "strap_x": xc}
+    return {"n": n_cuts, "p": p_cuts, "vias_x": [nfet.drain_x], "strap_x": xc,
+            "nfet": nfet, "pfet": pfet}
+
+
+def _dummy_column(cell: db.Cell, geo: _Geo, sizing, gx1: int) -> dict:
+    """A dummy column at a row's end: an nfet and a pfet like the others, every terminal of the
+    nfet tied to vss and of the pfet to vdd (gates through their far-end pads), so that the
+    active columns all see the same neighbours."""
+    nfet = prims.mos(cell, "n", sizing.wn, sizing.ln, gx1, geo.yn0, pdk.SD_EXT)
+    pfet = prims.mos(cell, "p", sizing.wp, sizing.lp, gx1, geo.yp0, pdk.SD_EXT)
+    n_cuts, n_pad = _far_contact(cell, geo, gx1, "n", nfet.gate, stack=False)
+    p_cuts, p_pad = _far_contact(cell, geo, gx1, "p", pfet.gate, stack=False)
+    prims.rect(cell, L.MET1, n_pad.left, geo.y_vss, n_pad.right, n_pad.top)
+    prims.rect(cell, L.MET1, p_pad.left, p_pad.bottom, p_pad.right, geo.y_vdd)
+    for mos, rail in ((nfet, geo.y_vss), (pfet, geo.y_vdd)):
+        for li, width in ((mos.source_li, geo.src_w), (mos.drain_li, geo.drn_w)):
+            strap = prims.sd_strap(cell, li, li.bottom, li.top, width)
+            prims.rect(cell, L.MET1, strap.left, min(strap.bottom, rail), strap.right,
+                       max(strap.top, rail))
+    return {"n": n_cuts, "p": p_cuts}
+
+
+#: Extra clearance (um) of a guard ring beyond difftap.3.
+RING_MARGIN = 0.07
+
+#: Dummy columns at each end of the row.
+DUMMIES = 1
 
 
 def placed():
@@ -401,41 +431,56 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
         if fault == "wide_nfet" and (inv.inp, inv.out) == schematic.GMD_NETS:
             s = dataclasses.replace(sizing, wn=round(sizing.wn + WIDE_NFET_EXTRA, 3))
         columns.append(_column(cell, geo, s, sd + geo.lmax + i * geo.pitch, inv))
+    dummies = [_dummy_column(cell, geo, sizing, sd + geo.lmax + i * geo.pitch)
+               for i in list(range(-DUMMIES, 0)) + list(range(len(columns), len(columns) + DUMMIES))]
 
     # npc strips over each row of poly licons (licon.15; one strip a row, so no npc.2).
     npc = nm(R.NPC_ENC_POLY_LICON)
-    for row in ("n", "chan", "p"):
-        boxes = [col[row] for col in columns]
+    for row in ("n", "p"):
+        boxes = [col[row] for col in columns + dummies]
         prims.rect(cell, L.NPC, min(b.left for b in boxes) - npc,
                    min(b.bottom for b in boxes) - npc, max(b.right for b in boxes) + npc,
                    max(b.top for b in boxes) + npc)
 
-    # --- wells, implants, taps over the whole drawn width ---
+    # --- guard rings, wells and implants ---
+    # Each device row sits in a closed tap ring of its own well type: a p+ ring round the nfets
+    # (its bottom side the vss tap row, its top side in the channel), an n+ ring round the pfets
+    # (top side the vdd tap row, bottom side in the channel). The gates are split between the
+    # rows and fed from both far ends through the met3 straps, so no poly crosses a ring.
+    rail_w, tap_half, t_h = nm(RAIL_WIDTH), prims.TAP_HEIGHT // 2, prims.TAP_HEIGHT
+    # difftap.3 and room for both implants, plus RING_MARGIN: a device may grow by that much
+    # (the wide_nfet fault does) without touching its ring
+    clear = max(nm(R.DIFFTAP_SPACE), 2 * imp + 2 * prims.GRID) + nm(RING_MARGIN)
     drawn = cell.bbox()
-    x0, x1 = drawn.left, drawn.right
-    rail_w, tap_half = nm(RAIL_WIDTH), prims.TAP_HEIGHT // 2
-    nw_lo = geo.yn1 + nm(R.NDIFF_NWELL_SPACE)                     # difftap.9
-    nw_hi = geo.yp0 - nm(R.NWELL_ENC_PDIFF)                       # difftap.8
-    if nw_lo > nw_hi:
-        raise RainvError("channel too short to place the nwell edge between the devices")
-    nw_y0 = prims.snap_down((nw_lo + nw_hi) // 2)
-    nw_enc = max(nm(R.NWELL_ENC_PDIFF), nm(R.NWELL_ENC_NTAP))
+    dev = (db.Region(cell.shapes(cell.layout().layer(*L.DIFF)))
+           + db.Region(cell.shapes(cell.layout().layer(*L.POLY)))).bbox()
+    rx0, rx1 = dev.left - clear, dev.right + clear                    # rings' inner edges (x)
+    x0, x1 = rx0 - t_h, rx1 + t_h                                     # and outer edges
+    yn_top0 = geo.yn1 + clear                                         # nfet ring, channel side
+    yp_bot1 = geo.yp0 - clear                                         # pfet ring, channel side
+    nw_y0 = yp_bot1 - t_h - nm(R.NWELL_ENC_NTAP)                      # difftap.10
+    if nw_y0 - (yn_top0 + t_h) < nm(R.PTAP_NWELL_SPACE):              # difftap.11
+        raise RainvError("channel too short for both rings' channel sides and the nwell edge")
+    nw_enc = nm(R.NWELL_ENC_NTAP)
     nwell = prims.rect(cell, L.NWELL, x0 - nw_enc, nw_y0, x1 + nw_enc,
-                       geo.y_vdd + tap_half + nm(R.NWELL_ENC_NTAP))
+                       geo.y_vdd + tap_half + nw_enc)
     if fault == "no_guard_ring":
-        # the p-tap row left out: only the met1 rail stays, the nfets' well goes untapped
+        # the p+ ring left out, all four sides: only the vss met1 rail stays
         rail = prims.rect(cell, L.MET1, x0, geo.y_vss - rail_w // 2, x1, geo.y_vss + rail_w // 2)
-        implant = db.Box(x0 - imp, geo.y_vss - tap_half, x1 + imp, geo.y_vss + tap_half)
+        implant = db.Box(x0 - imp, geo.y_vss - tap_half - imp, x1 + imp, geo.y_vss + tap_half + imp)
         ptap = prims.TapRow(tap=None, implant=implant, li=None, rail=rail)
-        prims.rect(cell, L.PSDM, implant.left, implant.bottom, implant.right, implant.top)
     else:
         ptap = prims.tap_row(cell, "p", x0, x1, geo.y_vss, rail_w)
+        _ring_side(cell, "p", x0, yn_top0, x1, yn_top0 + t_h)                    # channel side
+        for xa in (x0, rx1):                                                      # left, right
+            _ring_side(cell, "p", xa, ptap.tap.top, xa + t_h, yn_top0, vertical=True)
     ntap = prims.tap_row(cell, "n", x0, x1, geo.y_vdd, rail_w)
-    # Device implants abut the tap implants (no gap, no overlap). The pfets' psdm stops at
-    # psd.5a past their diffusion; the n-tap's nsdm reaches down to it over the far contacts.
-    prims.rect(cell, L.NSDM, x0 - imp, ptap.implant.top, x1 + imp, geo.yn1 + imp)
-    prims.rect(cell, L.PSDM, x0 - imp, geo.yp0 - imp, x1 + imp, geo.yp1 + imp)
-    prims.rect(cell, L.NSDM, x0 - imp, geo.yp1 + imp, x1 + imp, ntap.implant.bottom)
+    _ring_side(cell, "n", x0, yp_bot1 - t_h, x1, yp_bot1)
+    for xa in (x0, rx1):
+        _ring_side(cell, "n", xa, yp_bot1, xa + t_h, ntap.tap.bottom, vertical=True)
+    # Device implants fill each ring's inside and abut the ring's own implant.
+    prims.rect(cell, L.NSDM, rx0 + imp, ptap.implant.top, rx1 - imp, yn_top0 - imp)
+    prims.rect(cell, L.PSDM, rx0 + imp, yp_bot1 + imp, rx1 - imp, ntap.implant.bottom)
 
     # --- met2 tracks and pins ---
     track_w = prims.met2_track_width()
@@ -468,6 +513,33 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
 
     return Plan(x0, x1, tx0, tx1, geo.track_y, geo.y_vss, geo.y_vdd, geo.yp0, geo.yp1, nwell,
                 tuple(strap_x), prims.met2_via12_pad_size()[0])
+
+
+def _ring_side(cell: db.Cell, kind: str, x0: int, y0: int, x1: int, y1: int,
+               vertical: bool = False) -> None:
+    """One side of a guard ring that is not a tap row: tap, its implant (nsd.5a/psd.5a), licons
+    along it (licon.7 across, clear of the corners it shares), li1 over them (li.5)."""
+    prims.rect(cell, L.TAP, x0, y0, x1, y1)
+    imp = nm(R.IMPLANT_ENC_DIFF)
+    layer = L.NSDM if kind == "n" else L.PSDM
+    if vertical:
+        prims.rect(cell, layer, x0 - imp, y0, x1 + imp, y1)
+        xc = (x0 + x1) // 2
+        lo, hi = y0 + nm(R.LICON_SPACE), y1 - nm(R.LICON_SPACE)
+        if hi - lo >= prims.LICON:
+            cuts = prims.cut_centres(lo, hi, prims.LICON, nm(R.LICON_SPACE))
+            for yc in cuts:
+                prims.centred(cell, L.LICON, xc, yc, prims.LICON, prims.LICON)
+        # li1 runs on into the li1 of the rows it joins (their strips stop short of the tap edge)
+        reach = prims.TAP_HEIGHT // 2
+        prims.rect(cell, L.LI, xc - prims.LICON // 2, y0 - reach, xc + prims.LICON // 2, y1 + reach)
+    else:
+        prims.rect(cell, layer, x0 - imp, y0 - imp, x1 + imp, y1 + imp)
+        yc = (y0 + y1) // 2
+        enc = nm(R.LICON_TAP_ENC_ONE)
+        for xc in prims.cut_centres(x0 + enc, x1 - enc, prims.LICON, nm(R.LICON_SPACE)):
+            prims.centred(cell, L.LICON, xc, yc, prims.LICON, prims.LICON)
+        prims.rect(cell, L.LI, x0, yc - prims.TAP_LI_HALF, x1, yc + prims.TAP_LI_HALF)
 
 
 def _erase(cell: db.Cell, layer: tuple[int, int], box: db.Box) -> None:
@@ -503,7 +575,10 @@ def _fault_nwell_spacing(cell: db.Cell, plan: Plan) -> None:
     yc = prims.snap_down((plan.pdiff_y0 + plan.pdiff_y1) // 2)
     diff = prims.rect(cell, L.DIFF, xa, yc - side // 2, xa + side, yc + side // 2)
     imp = nm(R.IMPLANT_ENC_DIFF)
-    prims.rect(cell, L.NSDM, diff.left - imp, diff.bottom - imp, diff.right + imp, diff.top + imp)
+    # its nsdm runs on into the n+ ring's nsdm (one implant, no nsd.2 gap between them)
+    ring_nsdm = plan.nwell.right - nm(R.NWELL_ENC_NTAP) + imp
+    prims.rect(cell, L.NSDM, min(diff.left - imp, ring_nsdm - prims.GRID), diff.bottom - imp,
+               diff.right + imp, diff.top + imp)
 
 
 def write_gds(path: str | Path, fault: str | None = None, sizing=None) -> Path:

@@ -1,12 +1,11 @@
 """rainv's own layout rule check: the guard taps of every device group.
 
-The inv6 layout guards each device row with a full-width tap row in its own well: a p+ substrate
-tap under the nfets tied to vss, an n+ well tap over the pfets tied to vdd. (Closed rings around
-each group are not drawn: the inverters' shared gates cross between the rows.) The foundry decks
-check latch-up distances only where a tap exists; these rules check that the guard is there:
+The inv6 layout guards each device row with a closed tap ring of its own well type: p+ round the
+nfets tied to vss, n+ round the pfets tied to vdd. The foundry decks check latch-up distances only
+where a tap exists; these rules check that the guard is there:
 
   guard.<p|n>.present    the group has a tap of its own well type
-  guard.<p|n>.continuous the tap is one piece along the row (not cut open)
+  guard.<p|n>.continuous the tap is one piece (a ring not cut open)
   guard.<p|n>.covers     every device of the group lies within the tap's span along the row
   guard.<p|n>.tied       the tap carries contacts (licon, mcon) up to a met1 shape that holds the
                          supply's pin (vss for p, vdd for n)

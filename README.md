@@ -68,11 +68,12 @@ The sizing (today Wn/Ln = 3.555/0.45, Wp/Lp = 2.665/0.35 um, one finger each) is
 Ports, in order: `inp inm outp outm vdd vss`.
 
 The layout (`rainv/layout/inv6.py`, drawn with klayout.db from rainv's own shapes, rule values
-with their rule ids in `rainv/pdk/rules.py`) is a row of eight columns, nfets over a p-tap/vss
-rail, pfets under an n-tap/vdd rail, five met2 signal tracks between them. Every gate is
-contacted at both ends (a met3 strap a column brings the far end back to its track), every
-source/drain column has a met1 strap, and each input track runs beside the output its own
-inverters do not drive, which offsets part of the gate-drain capacitance that sets GMD's phase.
+with their rule ids in `rainv/pdk/rules.py`) is a row of eight columns and a dummy at each end,
+nfets in a p+ guard ring on vss, pfets in an n+ guard ring on vdd, five met2 signal tracks in
+the channel between them. Each gate is contacted at its far end and joined to its column's
+other gate and input track by a met3 strap, every source/drain column has a met1 strap, and each
+input track runs beside the output its own inverters do not drive, which offsets part of the
+gate-drain capacitance that sets GMD's phase. Details in "Layout rules of rainv's own" below.
 
 ## Sizing: gm/ID tables, `rainv size`, the schematic
 
@@ -252,17 +253,21 @@ must catch it (each step's report names the place):
 `--fault nwell_spacing` (Magic's DRC fails on diff/tap.9; the KLayout deck lacks that rule),
 `--fault open_outm` (the outm track cut between its pin and its drivers: LVS, the outm pin),
 `--fault wide_nfet` (I2's nfet drawn 0.05 um wider: DRC clean, LVS names MN2 and both widths),
-`--fault no_guard_ring` (the p+ tap row under the nfets left out: rainv's guard rule check).
+`--fault no_guard_ring` (the p+ guard ring round the nfets left out: rainv's guard rule check).
 
 ## Layout rules of rainv's own, RC corners, the picture
 
-`rainv/signoff/lrc.py` checks the guard taps of every device group: present, continuous along
-the row, spanning every device of the group, and tied through licon, li1, mcon and met1 to the
-supply's pin; sign-off gates on its count (limit 0). Each device row of inv6 is guarded by a
-full-width tap row of its own well; closed rings around each group are not drawn (the inverters'
-shared gates cross between the rows). The columns are placed as a one-dimensional common
-centroid, `PLACEMENT = (1, 3, 4, 2, 6, 8, 7, 5)`: I2/I6 (the output drivers) innermost, then
-I4/I8, I3/I7 and I1/I5 mirrored about the centre.
+`rainv/signoff/lrc.py` checks the guard ring of every device group: present, one closed piece,
+spanning every device of the group, and tied through licon, li1, mcon and met1 to the supply's
+pin; sign-off gates on its count (limit 0). The layout (`rainv/layout/inv6.py`) puts each device
+row in a closed ring of its own well type (p+ round the nfets on vss, n+ round the pfets on
+vdd); the inverters' gates are split between the rows and joined through their met3 straps, so
+no poly crosses a ring. The columns form a one-dimensional common centroid,
+`PLACEMENT = (1, 3, 4, 2, 6, 8, 7, 5)`: I2/I6 (the output drivers) innermost, then I4/I8, I3/I7
+and I1/I5 mirrored about the centre, with a tied-off dummy column at each end (carried in the
+schematic too, for LVS). The primitives it shares with other cells, a multi-finger MOS with
+shared contact columns, a closed guard ring and a tied-off dummy (`rainv/layout/devices.py`),
+pass both DRC decks across sizes in a test.
 
 Sign-off extracts the nominal RC for the nominal point and, for each tuned sign-off point, the RC
 corner the spec pairs with its device corner (`[pex] rc_corners`: tt nominal, ss high R high C,
