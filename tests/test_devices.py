@@ -5,6 +5,7 @@ from __future__ import annotations
 import klayout.db as db
 import pytest
 
+from rainv.errors import RainvError
 from rainv.layout import devices as D
 from rainv.layout import prims
 from rainv.pdk import layers as L
@@ -50,6 +51,31 @@ def test_guard_ring_is_closed_and_clear_of_the_devices():
     assert poly.holes() == 1                                     # one closed ring
     assert ring.inner.enlarged(-D.RING_CLEAR, -D.RING_CLEAR) == inside
     assert D.RING_CLEAR >= prims.nm(0.27)                       # difftap.3
+
+
+def test_guard_ring_clearance_gate():
+    layout, cell = fresh()
+    inside = db.Box(0, 0, 3000, 2000)
+    with pytest.raises(RainvError, match="closer than"):
+        D.guard_ring(cell, "p", inside, clear=D.RING_CLEAR - prims.GRID)     # just past
+    ring = D.guard_ring(cell, "p", inside, clear=D.RING_CLEAR)                # just inside
+    assert ring.inner == inside.enlarged(D.RING_CLEAR, D.RING_CLEAR)
+
+
+def test_ring_straps_only_the_sides_named():
+    layout, cell = fresh()
+    inner = db.Box(0, 0, 4000, 3000)
+    ring = D.ring(cell, "n", inner, straps=("bottom",))
+    tap, li = region(cell, L.TAP), region(cell, L.LI)
+    assert list(tap.each())[0].holes() == 1 and list(li.each())[0].holes() == 1   # closed, tap and li1
+    met1 = region(cell, L.MET1)
+    assert met1.count() == 1 and met1.bbox() == ring.sides["bottom"]
+    mcons = region(cell, L.MCON)
+    assert mcons.count() > 0 and (mcons - db.Region(ring.sides["bottom"])).is_empty()
+    implant = region(cell, L.NSDM)
+    assert (tap - implant).is_empty()                                # nsd.5a: tap inside its implant
+    with pytest.raises(RainvError, match="ring sides"):
+        D.ring(cell, "n", inner, straps=("channel",))
 
 
 def test_dummy_is_one_net_with_its_tie():

@@ -117,60 +117,90 @@ def finger_mos(cell: db.Cell, kind: str, w: float, l: float, nf: int, x0: int, y
 
 @dataclass(frozen=True)
 class Ring:
-    """What guard_ring drew: the ring's outer and inner edges (tap) and its met1."""
+    """What a ring drew: its tap's outer and inner edges, each side's tap box and its met1."""
 
     outer: db.Box
     inner: db.Box
+    sides: dict
     met1: db.Region
 
 
-def guard_ring(cell: db.Cell, kind: str, inside: db.Box) -> Ring:
-    """A closed tap ring around `inside` (the devices' diffusion, nm), RING_CLEAR away from it.
+#: The sides of a ring, by name.
+SIDES = ("bottom", "top", "left", "right")
 
-    kind "p": p+ substrate tap (psdm) around nfets; "n": n+ well tap (nsdm) around pfets, in an
-    nwell the caller draws (difftap.10). Licons along every side (licon.7), li1 over them (li.5),
-    mcons and a met1 ring of the tap's width (met1.4/met1.5): the ring's supply connects there.
+
+def ring(cell: db.Cell, kind: str, inner: db.Box, straps=SIDES) -> Ring:
+    """A closed tap ring RING_T wide whose inside edge is `inner` (nm).
+
+    kind "p": p+ substrate tap (psdm), the guard of nfets; "n": n+ well tap (nsdm), the guard of
+    pfets, in an nwell the caller draws (difftap.10). The implant is a frame nsd.5a/psd.5a past
+    the tap on both edges, so a device implant drawn up to `inner` shrunk by that much abuts it.
+    Licons run along every side (licon.7; the vertical sides' clear of the corners), under li1
+    (li.5): a strip along each horizontal side, a licon-wide one up each vertical side, one closed
+    li1 frame. The sides named in `straps` also carry mcons and met1 over their tap (met1.4/met1.5):
+    a caller whose wiring crosses a side (drain lines over a ring's channel side) leaves that side
+    in li1 only, strapped through the others.
     """
     if kind not in ("n", "p"):
         raise RainvError(f"ring kind must be 'n' or 'p', not {kind!r}")
-    ix0, iy0 = inside.left - RING_CLEAR, inside.bottom - RING_CLEAR
-    ix1, iy1 = inside.right + RING_CLEAR, inside.top + RING_CLEAR
+    unknown = set(straps) - set(SIDES)
+    if unknown:
+        raise RainvError(f"ring sides are {', '.join(SIDES)}, not {', '.join(sorted(unknown))}")
+    ix0, iy0, ix1, iy1 = inner.left, inner.bottom, inner.right, inner.top
     t = RING_T
-    sides = [db.Box(ix0 - t, iy0 - t, ix1 + t, iy0), db.Box(ix0 - t, iy1, ix1 + t, iy1 + t),
-             db.Box(ix0 - t, iy0, ix0, iy1), db.Box(ix1, iy0, ix1 + t, iy1)]
-    for s in sides:
+    sides = {"bottom": db.Box(ix0 - t, iy0 - t, ix1 + t, iy0),
+             "top": db.Box(ix0 - t, iy1, ix1 + t, iy1 + t),
+             "left": db.Box(ix0 - t, iy0, ix0, iy1),
+             "right": db.Box(ix1, iy0, ix1 + t, iy1)}
+    for s in sides.values():
         rect(cell, L.TAP, s.left, s.bottom, s.right, s.top)
     enc = nm(R.IMPLANT_ENC_DIFF)
-    imp = L.NSDM if kind == "n" else L.PSDM
     outer = db.Box(ix0 - t, iy0 - t, ix1 + t, iy1 + t)
-    frame = db.Region(outer.enlarged(enc, enc)) - db.Region(db.Box(ix0, iy0, ix1, iy1).enlarged(-enc, -enc))
-    cell.shapes(cell.layout().layer(*imp)).insert(frame)
-    t_enc = nm(R.LICON_TAP_ENC_ONE)
-    m_enc = nm(R.MET1_ENC_MCON_ONE)
-    li_frame = db.Region()
-    for k, s in enumerate(sides):
-        horizontal = k < 2
-        if horizontal:
+    frame = db.Region(outer.enlarged(enc, enc)) - db.Region(inner.enlarged(-enc, -enc))
+    cell.shapes(cell.layout().layer(*(L.NSDM if kind == "n" else L.PSDM))).insert(frame)
+    t_enc, m_enc = nm(R.LICON_TAP_ENC_ONE), nm(R.MET1_ENC_MCON_ONE)
+    li = db.Region()
+    met1 = db.Region()
+    for name, s in sides.items():
+        strap = name in straps
+        if name in ("bottom", "top"):
             yc = (s.top + s.bottom) // 2
             for xc in prims.cut_centres(s.left + t_enc, s.right - t_enc, LICON, nm(R.LICON_SPACE)):
                 prims.centred(cell, L.LICON, xc, yc, LICON, LICON)
-            for xc in prims.cut_centres(s.left + m_enc, s.right - m_enc, MCON, nm(R.MCON_SPACE)):
-                prims.centred(cell, L.MCON, xc, yc, MCON, MCON)
+            li += db.Region(db.Box(s.left, yc - prims.TAP_LI_HALF, s.right, yc + prims.TAP_LI_HALF))
+            if strap:
+                for xc in prims.cut_centres(s.left + m_enc, s.right - m_enc, MCON,
+                                            nm(R.MCON_SPACE)):
+                    prims.centred(cell, L.MCON, xc, yc, MCON, MCON)
         else:
             xc = (s.left + s.right) // 2
-            lo, hi = s.bottom + t_enc + LICON, s.top - t_enc - LICON    # clear of the corners
+            lo, hi = s.bottom + t_enc, s.top - t_enc              # clear of the corners
             if hi - lo >= LICON:
                 for yc in prims.cut_centres(lo, hi, LICON, nm(R.LICON_SPACE)):
                     prims.centred(cell, L.LICON, xc, yc, LICON, LICON)
-            lo, hi = s.bottom + m_enc + MCON, s.top - m_enc - MCON
-            if hi - lo >= MCON:
+            # up into the horizontal sides' li1 strips
+            reach = t // 2
+            li += db.Region(db.Box(xc - LICON // 2, s.bottom - reach, xc + LICON // 2, s.top + reach))
+            lo, hi = s.bottom + m_enc, s.top - m_enc
+            if strap and hi - lo >= MCON:
                 for yc in prims.cut_centres(lo, hi, MCON, nm(R.MCON_SPACE)):
                     prims.centred(cell, L.MCON, xc, yc, MCON, MCON)
-        li_frame += db.Region(s)
-    cell.shapes(cell.layout().layer(*L.LI)).insert(li_frame.merged())
-    met1 = li_frame.merged()
+        if strap:
+            met1 += db.Region(s)
+    met1.merge()
+    cell.shapes(cell.layout().layer(*L.LI)).insert(li.merged())
     cell.shapes(cell.layout().layer(*L.MET1)).insert(met1)
-    return Ring(outer, db.Box(ix0, iy0, ix1, iy1), met1)
+    return Ring(outer, inner, sides, met1)
+
+
+def guard_ring(cell: db.Cell, kind: str, inside: db.Box, clear: int = RING_CLEAR,
+               straps=SIDES) -> Ring:
+    """A closed guard ring (see `ring`) `clear` nm (RING_CLEAR: difftap.3 and room for both
+    implants) outside `inside`, the devices' diffusion and poly (nm)."""
+    if clear < RING_CLEAR:
+        raise RainvError(f"a guard ring {clear} nm from its devices is closer than {RING_CLEAR} nm "
+                         "(difftap.3 and both implants)")
+    return ring(cell, kind, inside.enlarged(clear, clear), straps)
 
 
 def dummy(cell: db.Cell, kind: str, w: float, l: float, x0: int, y0: int, tie: db.Box) -> FingerMos:

@@ -3,17 +3,18 @@ sizing file, with dummies at both ends and a guard ring round each device row.
 
 Floor plan, bottom to top (every spacing below is derived from rainv.pdk.rules):
 
-    vss met1 rail over a p+ tap row: the bottom side of the nfets' p+ guard ring
+    vss met1 rail over the bottom side of the nfets' p+ guard ring
     far gate contacts of the nfets (one poly bar with a row of licons a column)
     nfets (nsdm), one column an inverter, source left of the gate, drain right
     channel: the p+ ring's top side, horizontal met2 tracks (one a signal net, TRACK_ORDER), the
     nwell edge, the n+ ring's bottom side
     pfets (psdm, in the nwell)
     far gate contacts of the pfets (in nsdm, licon.9 away from the pfet psdm)
-    vdd met1 rail over an n+ tap row: the top side of the pfets' n+ guard ring
+    vdd met1 rail over the top side of the pfets' n+ guard ring
 
-Each ring is closed by a vertical tap side at both ends of the row; its channel and vertical sides
-are tap, licons and li1, tied to the supply through the tap row that carries the rail. The
+Each ring (rainv.layout.devices.ring) is closed by a vertical tap side at both ends of the row;
+its channel and vertical sides are tap, licons and li1, tied to the supply through the side under
+the rail, which alone carries mcons. The
 columns are placed as a one-dimensional common centroid (PLACEMENT): matched pairs mirrored about
 the centre. A dummy column at each end (DUMMIES) gives the outer active columns the same
 neighbours as the inner ones; its nfet is tied to vss and its pfet to vdd at every terminal.
@@ -42,7 +43,7 @@ from ..cells import inv6 as schematic
 from ..errors import RainvError
 from ..pdk import layers as L
 from ..pdk import rules as R
-from . import prims
+from . import devices, prims
 from .prims import nm
 
 NAME = schematic.NAME
@@ -443,15 +444,16 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
                    max(b.top for b in boxes) + npc)
 
     # --- guard rings, wells and implants ---
-    # Each device row sits in a closed tap ring of its own well type: a p+ ring round the nfets
-    # (its bottom side the vss tap row, its top side in the channel), an n+ ring round the pfets
-    # (top side the vdd tap row, bottom side in the channel). The gates are split between the
-    # rows and fed from both far ends through the met3 straps, so no poly crosses a ring.
+    # Each device row sits in a closed tap ring of its own well type (devices.ring): a p+ ring
+    # round the nfets (its bottom side under the vss rail, its top side in the channel), an n+
+    # ring round the pfets (top side under the vdd rail, bottom side in the channel). The gates
+    # are split between the rows and fed from both far ends through the met3 straps, so no poly
+    # crosses a ring; the drain lines cross the channel sides in met1, so only the rail sides
+    # carry mcons.
     rail_w, tap_half, t_h = nm(RAIL_WIDTH), prims.TAP_HEIGHT // 2, prims.TAP_HEIGHT
     # difftap.3 and room for both implants, plus RING_MARGIN: a device may grow by that much
     # (the wide_nfet fault does) without touching its ring
-    clear = max(nm(R.DIFFTAP_SPACE), 2 * imp + 2 * prims.GRID) + nm(RING_MARGIN)
-    drawn = cell.bbox()
+    clear = devices.RING_CLEAR + nm(RING_MARGIN)
     dev = (db.Region(cell.shapes(cell.layout().layer(*L.DIFF)))
            + db.Region(cell.shapes(cell.layout().layer(*L.POLY)))).bbox()
     rx0, rx1 = dev.left - clear, dev.right + clear                    # rings' inner edges (x)
@@ -464,23 +466,18 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
     nw_enc = nm(R.NWELL_ENC_NTAP)
     nwell = prims.rect(cell, L.NWELL, x0 - nw_enc, nw_y0, x1 + nw_enc,
                        geo.y_vdd + tap_half + nw_enc)
-    if fault == "no_guard_ring":
-        # the p+ ring left out, all four sides: only the vss met1 rail stays
-        rail = prims.rect(cell, L.MET1, x0, geo.y_vss - rail_w // 2, x1, geo.y_vss + rail_w // 2)
-        implant = db.Box(x0 - imp, geo.y_vss - tap_half - imp, x1 + imp, geo.y_vss + tap_half + imp)
-        ptap = prims.TapRow(tap=None, implant=implant, li=None, rail=rail)
-    else:
-        ptap = prims.tap_row(cell, "p", x0, x1, geo.y_vss, rail_w)
-        _ring_side(cell, "p", x0, yn_top0, x1, yn_top0 + t_h)                    # channel side
-        for xa in (x0, rx1):                                                      # left, right
-            _ring_side(cell, "p", xa, ptap.tap.top, xa + t_h, yn_top0, vertical=True)
-    ntap = prims.tap_row(cell, "n", x0, x1, geo.y_vdd, rail_w)
-    _ring_side(cell, "n", x0, yp_bot1 - t_h, x1, yp_bot1)
-    for xa in (x0, rx1):
-        _ring_side(cell, "n", xa, yp_bot1, xa + t_h, ntap.tap.bottom, vertical=True)
+    p_inner = db.Box(rx0, geo.y_vss + tap_half, rx1, yn_top0)
+    n_inner = db.Box(rx0, yp_bot1, rx1, geo.y_vdd - tap_half)
+    if fault != "no_guard_ring":          # the fault leaves the p+ ring out, all four sides
+        devices.ring(cell, "p", p_inner, straps=("bottom",))
+    devices.ring(cell, "n", n_inner, straps=("top",))
+    # The supply rails over the rings' strapped sides; the pins sit on them.
+    vss = prims.rect(cell, L.MET1, x0, geo.y_vss - rail_w // 2, x1, geo.y_vss + rail_w // 2)
+    vdd = prims.rect(cell, L.MET1, x0, geo.y_vdd - rail_w // 2, x1, geo.y_vdd + rail_w // 2)
     # Device implants fill each ring's inside and abut the ring's own implant.
-    prims.rect(cell, L.NSDM, rx0 + imp, ptap.implant.top, rx1 - imp, yn_top0 - imp)
-    prims.rect(cell, L.PSDM, rx0 + imp, yp_bot1 + imp, rx1 - imp, ntap.implant.bottom)
+    for layer, inner in ((L.NSDM, p_inner), (L.PSDM, n_inner)):
+        box = inner.enlarged(-imp, -imp)
+        prims.rect(cell, layer, box.left, box.bottom, box.right, box.top)
 
     # --- met2 tracks and pins ---
     track_w = prims.met2_track_width()
@@ -500,8 +497,8 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
             gap = max(nm(R.MET2_SPACE), prims.GRID)
             xc = prims.snap_down((strap_x[0] + strap_x[1]) // 2)
             _erase(cell, L.MET2, db.Box(xc - gap, track.bottom, xc + gap, track.top))
-    ports["vdd"] = (L.MET1, db.Box(x0, ntap.rail.bottom, x0 + pin_len, ntap.rail.top))
-    ports["vss"] = (L.MET1, db.Box(x0, ptap.rail.bottom, x0 + pin_len, ptap.rail.top))
+    ports["vdd"] = (L.MET1, db.Box(x0, vdd.bottom, x0 + pin_len, vdd.top))
+    ports["vss"] = (L.MET1, db.Box(x0, vss.bottom, x0 + pin_len, vss.top))
     # Pins in the schematic's port order: Magic numbers ports in the order it reads them.
     for name in schematic.PORTS:
         metal, box = ports[name]
@@ -513,33 +510,6 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
 
     return Plan(x0, x1, tx0, tx1, geo.track_y, geo.y_vss, geo.y_vdd, geo.yp0, geo.yp1, nwell,
                 tuple(strap_x), prims.met2_via12_pad_size()[0])
-
-
-def _ring_side(cell: db.Cell, kind: str, x0: int, y0: int, x1: int, y1: int,
-               vertical: bool = False) -> None:
-    """One side of a guard ring that is not a tap row: tap, its implant (nsd.5a/psd.5a), licons
-    along it (licon.7 across, clear of the corners it shares), li1 over them (li.5)."""
-    prims.rect(cell, L.TAP, x0, y0, x1, y1)
-    imp = nm(R.IMPLANT_ENC_DIFF)
-    layer = L.NSDM if kind == "n" else L.PSDM
-    if vertical:
-        prims.rect(cell, layer, x0 - imp, y0, x1 + imp, y1)
-        xc = (x0 + x1) // 2
-        lo, hi = y0 + nm(R.LICON_SPACE), y1 - nm(R.LICON_SPACE)
-        if hi - lo >= prims.LICON:
-            cuts = prims.cut_centres(lo, hi, prims.LICON, nm(R.LICON_SPACE))
-            for yc in cuts:
-                prims.centred(cell, L.LICON, xc, yc, prims.LICON, prims.LICON)
-        # li1 runs on into the li1 of the rows it joins (their strips stop short of the tap edge)
-        reach = prims.TAP_HEIGHT // 2
-        prims.rect(cell, L.LI, xc - prims.LICON // 2, y0 - reach, xc + prims.LICON // 2, y1 + reach)
-    else:
-        prims.rect(cell, layer, x0 - imp, y0 - imp, x1 + imp, y1 + imp)
-        yc = (y0 + y1) // 2
-        enc = nm(R.LICON_TAP_ENC_ONE)
-        for xc in prims.cut_centres(x0 + enc, x1 - enc, prims.LICON, nm(R.LICON_SPACE)):
-            prims.centred(cell, L.LICON, xc, yc, prims.LICON, prims.LICON)
-        prims.rect(cell, L.LI, x0, yc - prims.TAP_LI_HALF, x1, yc + prims.TAP_LI_HALF)
 
 
 def _erase(cell: db.Cell, layer: tuple[int, int], box: db.Box) -> None:

@@ -263,43 +263,6 @@ def via_stack(cell: db.Cell, xc: int, yc: int, via: bool = True) -> db.Box:
     return pad
 
 
-@dataclass(frozen=True)
-class TapRow:
-    """What tap_row() drew (nm boxes): the tap, its implant, its li1 strip and the met1 rail."""
-
-    tap: db.Box
-    implant: db.Box
-    li: db.Box
-    rail: db.Box
-
-
-def tap_row(cell: db.Cell, kind: str, x0: int, x1: int, yc: int, rail_width: int) -> TapRow:
-    """A horizontal tap from x0 to x1 centred on y = yc, contacted up to a met1 rail.
-
-    kind "p": p+ substrate tap (psdm); kind "n": n+ well tap (nsdm; the caller's nwell must enclose
-    it by difftap.10). Licons keep licon.7 along the row and across it, li1 covers them with li.5,
-    mcons along the row land on a met1 rail `rail_width` nm wide (met1.4/met1.5).
-    """
-    if kind not in ("n", "p"):
-        raise RainvError(f"tap kind must be 'n' or 'p', not {kind!r}")
-    half = TAP_HEIGHT // 2
-    tap = rect(cell, L.TAP, x0, yc - half, x1, yc + half)
-    enc = nm(R.IMPLANT_ENC_DIFF)
-    implant = rect(cell, L.NSDM if kind == "n" else L.PSDM,
-                   x0 - enc, yc - half - enc, x1 + enc, yc + half + enc)
-    t_enc = nm(R.LICON_TAP_ENC_ONE)
-    for xc in cut_centres(x0 + t_enc, x1 - t_enc, LICON, nm(R.LICON_SPACE)):
-        centred(cell, L.LICON, xc, yc, LICON, LICON)
-    li = rect(cell, L.LI, x0, yc - TAP_LI_HALF, x1, yc + TAP_LI_HALF)
-    if rail_width < MCON + 2 * nm(R.MET1_ENC_MCON):
-        raise RainvError(f"rail width {rail_width} nm cannot enclose an mcon (met1.4)")
-    m_enc = nm(R.MET1_ENC_MCON_ONE)
-    for xc in cut_centres(x0 + m_enc, x1 - m_enc, MCON, nm(R.MCON_SPACE)):
-        centred(cell, L.MCON, xc, yc, MCON, MCON)
-    rail = rect(cell, L.MET1, x0, yc - rail_width // 2, x1, yc + rail_width // 2)
-    return TapRow(tap, implant, li, rail)
-
-
 def pin(cell: db.Cell, metal: tuple[int, int], box: db.Box, name: str) -> None:
     """A port `name` on `metal`: a pin shape (datatype 16) over `box` and a label text (datatype 5)
     at its centre. `box` must lie on drawn `metal` (Magic takes the port from the pin shape,

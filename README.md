@@ -265,9 +265,12 @@ vdd); the inverters' gates are split between the rows and joined through their m
 no poly crosses a ring. The columns form a one-dimensional common centroid,
 `PLACEMENT = (1, 3, 4, 2, 6, 8, 7, 5)`: I2/I6 (the output drivers) innermost, then I4/I8, I3/I7
 and I1/I5 mirrored about the centre, with a tied-off dummy column at each end (carried in the
-schematic too, for LVS). The primitives it shares with other cells, a multi-finger MOS with
-shared contact columns, a closed guard ring and a tied-off dummy (`rainv/layout/devices.py`),
-pass both DRC decks across sizes in a test.
+schematic too, for LVS; a dummy is drawn like the active columns, so that they see the same
+neighbours). The device primitives (`rainv/layout/devices.py`): a multi-finger MOS with shared
+contact columns, a closed guard ring (`ring`, `guard_ring`; inv6's two rings are drawn by it,
+strapped in met1 on their rail sides only, since the drain lines cross their channel sides) and a
+tied-off dummy; they pass both DRC decks across sizes in a test. inv6's columns are one-finger
+devices (its sizing has nf = 1; the generator refuses another nf).
 
 Sign-off extracts the nominal RC for the nominal point and, for each tuned sign-off point, the RC
 corner the spec pairs with its device corner (`[pex] rc_corners`: tt nominal, ss high R high C,
