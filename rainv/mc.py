@@ -151,10 +151,13 @@ def mc_rows(summary: dict) -> dict:
     """The figures the spec's Monte Carlo rows hold: GMD spread and the 3-sigma offsets."""
     g = summary["gmd_uS"]
     v = summary["vocm_load_mV"]
-    c = summary["cmrr_dB"]
+    c = summary["gcm_uS"]
     return {"gmd_sigma_pct": g["sigma"] / g["mean"] * 100,
             "vocm_3s_mV": abs(v["mean"]) + 3 * v["sigma"],
-            "cmrr_3s_dB": c["mean"] - 3 * c["sigma"]}
+            # CMRR in dB is far from normal (a run whose GCM nears 0 reads 50 dB), so its 3-sigma
+            # value is the mean GMD over GCM at 3 sigma: GCM is a magnitude, 2 gd plus a term of
+            # either sign, so mean + 3 sigma of |GCM| stands for the 3-sigma cell
+            "cmrr_3s_dB": 20 * math.log10(g["mean"] / (c["mean"] + 3 * c["sigma"]))}
 
 
 def write_csv(rows: list[dict]) -> str:
@@ -193,8 +196,9 @@ def run(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int 
               f"Model loads: {sim['loads']} (one a worker, {sim['workers']} workers); runs: "
               f"{n_runs}.\n\n{summary_table(summary)}\n\n"
               f"GMD spread {figures['gmd_sigma_pct']:.3g} % (sigma/mean); output common-mode "
-              f"offset, loaded, at 3 sigma {figures['vocm_3s_mV']:.4g} mV; CMRR at mean - 3 sigma "
-              f"{figures['cmrr_3s_dB']:.4g} dB.\n\n" + specmod.table(verdicts) + "\n")
+              f"offset, loaded, at 3 sigma {figures['vocm_3s_mV']:.4g} mV; CMRR at 3 sigma "
+              f"{figures['cmrr_3s_dB']:.4g} dB (mean GMD over GCM's mean + 3 sigma; lowest run "
+              f"{summary['cmrr_dB']['min']:.4g} dB).\n\n" + specmod.table(verdicts) + "\n")
     doc = {"cell": cell.NAME, "runs": n_runs, "seed": seed, "corner": corner, "temp_C": temp,
            "loads": sim["loads"], "summary": summary, "figures": figures, "per_run": rows}
     base = runs.build_root() / cell.NAME / tag

@@ -89,6 +89,9 @@ def test_pelgrom_check(ci_runs):
     assert sd["vth_p_V"]["sigma"] == pytest.approx(hand["sigma_vth_p_V"], rel=0.20)
     for key in ("ihp_uA", "ihm_uA"):
         assert sd[key]["sigma"] == pytest.approx(hand["i_hold_sigma_uA"], rel=0.30)
+    # CMRR at 3 sigma against the hand sum of the gm errors into GCM: 3 dB catches a factor of 2
+    assert doc["figures"]["cmrr_3s_dB"] == pytest.approx(hand["cmrr_3s_dB"], abs=3.0)
+    assert doc["figures"]["cmrr_3s_dB"] < sd["cmrr_dB"]["mean"] - 6.0
 
 
 @pytest.mark.kit

@@ -119,7 +119,7 @@ def pelgrom(sizing: Sizing | None = None, tables: dict | None = None, load_ohm: 
     thresholds (d ln gm / dV from the tables) and by vcm. An output hold carries its two
     inverters' trips against vcm: sqrt(3) gm sigma_t. The output common mode with a load R to vcm
     on each output: the four output inverters' trips against vcm, i_cm = sqrt(2) gm sigma_t,
-    over 1/R + 2 gd."""
+    over 1/R + 2 gd. CMRR at 3 sigma: GMD = gm/2 over GCM at 3 sigma (below)."""
     from .. import lut, pdk
     from ..size import Point, Candidate
 
@@ -157,6 +157,11 @@ def pelgrom(sizing: Sizing | None = None, tables: dict | None = None, load_ohm: 
     # the mean of four: var = gm^2 (4 + 16/4) sigma_t^2 / 4
     i_cm = math.sqrt(2) * gm * sigma_t
     vocm = i_cm / (1 / load_ohm + 2 * gd)
+    # GCM (outp's current over the input common mode): I2 from the input and I4 from A, with A
+    # at -(gm1 + gm5)/(gm3 + gm7) of the input; each gm off by its own relative error e_k:
+    # GCM = 2 gd + gm (e4 - e2 + (e1 + e5)/2 - (e3 + e7)/2), sigma sqrt(3) gm e
+    gcm_3s = 2 * gd + 3 * math.sqrt(3) * gm * own
     return {"sigma_vth_n_V": sn, "sigma_vth_p_V": sp, "sigma_trip_V": sigma_t,
             "sigma_vcm_V": sigma_vcm, "gmd_sigma_pct": gmd_sigma * 100,
-            "vocm_3s_mV": 3 * vocm * 1e3, "i_hold_sigma_uA": math.sqrt(3) * gm * sigma_t * 1e6}
+            "vocm_3s_mV": 3 * vocm * 1e3, "i_hold_sigma_uA": math.sqrt(3) * gm * sigma_t * 1e6,
+            "gcm_3s_uS": gcm_3s * 1e6, "cmrr_3s_dB": 20 * math.log10(gm / 2 / gcm_3s)}

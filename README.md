@@ -232,9 +232,12 @@ outputs open and with 20 kOhm to vcm each, and the thresholds of I2's devices. S
 sigma, min, max and mean -+ 3 sigma; a histogram PNG, JSON per run and CSV. The spec's Monte Carlo
 rows (GMD spread, output common-mode offset at 3 sigma) take their limits from the hand Pelgrom
 estimate of `rainv/cells/inv6.py` (`pelgrom`); sign-off runs the spec's 40 runs, `make mc-full`
-500. Today (500 runs, tt 27 C): GMD 113.1 +- 3.9 uS (3.5 %), hold currents +- 1.2 uA, CMRR
-25.2 +- 9.8 dB (min 10.8 dB: an inverter cell's CMRR is set by matching), loaded output common
-mode 66 mV at 3 sigma; sigma(Vth) 3.23 mV (nfet) and 6.19 mV (pfet) against the Pelgrom 3.22
+500. CMRR is printed at 3 sigma as the mean GMD over GCM at its mean + 3 sigma (CMRR in dB is
+far from normal), beside the hand figure of `pelgrom` (GCM = 2 gd plus the gm errors of I2, I4
+and node A's four inverters, sigma sqrt(3) gm e). Today (500 runs, tt 27 C): GMD 113.1 +- 3.9 uS
+(3.5 %), hold currents +- 1.2 uA, CMRR 25.2 +- 9.8 dB, 11.7 dB at 3 sigma (hand 9.9 dB; lowest
+run 10.8 dB: an inverter cell's CMRR is set by matching), loaded output common mode 66 mV at 3
+sigma; sigma(Vth) 3.23 mV (nfet) and 6.19 mV (pfet) against the Pelgrom 3.22
 and 6.06 mV.
 
 ## Specification and the unmet list
