@@ -38,11 +38,11 @@ lut: venv ## build the gm/ID tables the sizing reads (cached under the build roo
 size: venv ## size inv6 by hand analysis on the gm/ID tables, write its sizing and schematic, verify
 	$(RAINV) size --spec $(SPEC) --topo $(CELL)
 
-mc: venv ## local-mismatch Monte Carlo, the spec's runs (40) at tt 27 C
+mc: venv ## local-mismatch Monte Carlo: the spec's [montecarlo] runs, corner and temperature
 	$(RAINV) mc $(CELL) --spec $(SPEC)
 
-mc-full: venv ## the long Monte Carlo: 500 runs
-	$(RAINV) mc $(CELL) --spec $(SPEC) --runs 500
+mc-full: venv ## the long Monte Carlo: the spec's [montecarlo] runs_full
+	$(RAINV) mc $(CELL) --spec $(SPEC) --full
 
 gds: venv ## draw the cell's layout into build/CELL/CELL.gds
 	$(RAINV) layout $(CELL) -o $(BUILD)/$(CELL)/$(CELL).gds

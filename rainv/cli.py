@@ -1,4 +1,4 @@
-"""rainv command line: netlist, bench, size, lut, layout, signoff, unmet.
+"""rainv command line: netlist, bench, size, lut, mc, compare, layout, signoff, unmet.
 
 Every failure the user can cause or meet ends in one line on stderr and an exit code of its own
 (rainv.errors: 1 spec not met, 2 usage error, 3 failed run). Arguments are checked before any
@@ -13,28 +13,26 @@ import math
 import sys
 from pathlib import Path
 
-from . import cells, faults, runs, spec as specmod
+from . import cells, faults, pdk, runs, spec as specmod
 from .errors import EXIT_OK, EXIT_UNMET, EXIT_USAGE, RainvError, UsageError
 
 # Options whose values may start with '-' (a temperature of -40): glued to their value before
 # argparse sees them, so `--temp -40,27` works as users type it.
 SIGNED_OPTIONS = ("--temp", "--vdd")
 
-# What the benches accept. Temperatures: the military range and 25 C beyond its top (the
-# models are fitted inside it; beyond, figures are extrapolations and ngspice stops converging
-# long before 1000 C). VDD: from where the inverters of 1.8 V devices still conduct to the top of
-# the brief's sweep (the devices are rated to 1.95 V).
-TEMP_RANGE_C = (-55.0, 150.0)
-VDD_RANGE_V = (1.0, 2.0)
+# What the benches accept in temperature and VDD is the kit's (rainv.pdk: TEMP_RANGE_C,
+# VDD_RANGE_V); the spec's own values are held to the same ranges when it loads.
 # Limits by count: values of one option, and points of one bench run.
 MAX_VALUES = 101
 MAX_POINTS = 2000
 MAX_JOBS = 64
+# The range check of each option that takes a list of values.
+RANGE_CHECKS = {"temperature": pdk.check_temps, "VDD": pdk.check_vdds}
 
 
-def parse_floats(text: str, what: str, limit: int = MAX_VALUES) -> list[float]:
-    """'27' -> [27]; '-40,27,125' -> list; 'a:b:s' -> a, a+s, ... b (inclusive). At most `limit`
-    values, none twice."""
+def parse_floats(text: str, what: str) -> list[float]:
+    """'27' -> [27]; '-40,27,125' -> list; 'a:b:s' -> a, a+s, ... b (inclusive). At most
+    MAX_VALUES values, none twice."""
     bad = f"bad {what} '{text}': give a value, a list a,b,c or a range start:stop:step"
     try:
         if ":" in text:
@@ -44,8 +42,9 @@ def parse_floats(text: str, what: str, limit: int = MAX_VALUES) -> list[float]:
                 raise ValueError
             start, stop, step = parts
             count = math.floor((stop - start) / step + 1e-9) + 1
-            if count > limit:
-                raise UsageError(f"{what} range '{text}' gives {count:.4g} values; at most {limit}")
+            if count > MAX_VALUES:
+                raise UsageError(f"{what} range '{text}' gives {count:.4g} values; "
+                                 f"at most {MAX_VALUES}")
             values = [round(start + k * step, 6) for k in range(count)]
         else:
             values = [float(x) for x in text.split(",")]
@@ -53,24 +52,29 @@ def parse_floats(text: str, what: str, limit: int = MAX_VALUES) -> list[float]:
         raise UsageError(bad) from None
     if not values or not all(math.isfinite(v) for v in values):
         raise UsageError(bad)
-    if len(values) > limit:
-        raise UsageError(f"{what} '{text}' gives {len(values)} values; at most {limit}")
+    if len(values) > MAX_VALUES:
+        raise UsageError(f"{what} '{text}' gives {len(values)} values; at most {MAX_VALUES}")
     if len(set(values)) != len(values):
         raise UsageError(f"{what} '{text}' names a value twice")
     return values
 
 
-def within(values: list[float], span: tuple[float, float], what: str, unit: str, why: str) -> list[float]:
-    lo, hi = span
-    out = [v for v in values if not lo <= v <= hi]
-    if out:
-        raise UsageError(f"{what} {out[0]:g} {unit} lies outside {lo:g}..{hi:g} {unit} ({why})")
+def option_values(text: str | None, default: float, what: str) -> list[float]:
+    """The values of --temp or --vdd as given, else the spec's one value; each inside the range
+    the benches accept."""
+    values = parse_floats(text, what) if text else [float(default)]
+    RANGE_CHECKS[what](values)
     return values
 
 
-def parse_corners(text: str) -> list[str]:
-    from . import pdk
+def check_points(fixed: list, tuned: list) -> None:
+    """At most MAX_POINTS points, fixed and tuned, in one bench run."""
+    count = len(fixed) + len(tuned)
+    if count > MAX_POINTS:
+        raise UsageError(f"{count} points asked for; at most {MAX_POINTS} a run")
 
+
+def parse_corners(text: str) -> list[str]:
     names = [c.strip() for c in text.split(",") if c.strip()]
     if not names:
         raise UsageError("no corner given")
@@ -92,6 +96,16 @@ def jobs_arg(text: str) -> int:
     return value
 
 
+def writable(text: str) -> str:
+    """argparse type of an output file: one that can be written, checked before any work starts
+    (a failure is argparse's one-line usage error, exit 2)."""
+    try:
+        runs.check_writable(text)
+    except UsageError as exc:
+        raise argparse.ArgumentTypeError(str(exc)) from None
+    return text
+
+
 def _glue_signed(argv: list[str]) -> list[str]:
     out, k = [], 0
     while k < len(argv):
@@ -110,29 +124,47 @@ class Parser(argparse.ArgumentParser):
         sys.exit(EXIT_USAGE)
 
 
+JOBS_HELP = "ngspice processes at once (default: the cores)"
+
+
+def spec_option(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+
+
+def unmet_option(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--unmet", default=str(specmod.DEFAULT_UNMET))
+
+
+def jobs_option(p: argparse.ArgumentParser, help: str = JOBS_HELP) -> None:
+    p.add_argument("--jobs", type=jobs_arg, help=help)
+
+
+def json_option(p: argparse.ArgumentParser, help: str) -> None:
+    p.add_argument("--json", type=writable, help=help)
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = Parser(prog="rainv", description="Size, bench, lay out and sign off supply-tuned Gm cells on SKY130.")
     sub = p.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     n = sub.add_parser("netlist", help="write the SPICE subckt of a cell")
     n.add_argument("cell")
-    n.add_argument("-o", "--output", required=True)
+    n.add_argument("-o", "--output", required=True, type=writable)
 
     b = sub.add_parser("bench", help="current-mode bench of a cell over corners, temperature and VDD")
     b.add_argument("cell")
-    b.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+    spec_option(b)
     b.add_argument("--corners", help="comma list (default: the spec's corner)")
     b.add_argument("--temp", help="degC: value, list or start:stop:step (default: the spec's)")
     b.add_argument("--vdd", help="V: value, list or start:stop:step (default: the spec's); fixed points")
     b.add_argument("--tune", action="store_true",
                    help="also read every corner and temperature with VDD tuned so that GMD "
                         "stays at its nominal value (the binding reading away from nominal)")
-    b.add_argument("--view", choices=("sch", "pex"), default="sch")
+    b.add_argument("--view", choices=specmod.VIEWS, default="sch")
     b.add_argument("--netlist", help="bench this netlist instead of the view's")
-    b.add_argument("--json", help="write the results (JSON) here too")
+    json_option(b, "write the results (JSON) here too")
     b.add_argument("--fault", help="plant a fault in the benched copy (pmos_half)")
-    b.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once "
-                   "(default: one a corner, up to the cores)")
+    jobs_option(b, "ngspice processes at once (default: one a corner, up to the cores)")
 
     lay = sub.add_parser("layout", help="draw a cell's layout (GDS)")
     lay.add_argument("cell")
@@ -141,47 +173,49 @@ def build_parser() -> argparse.ArgumentParser:
 
     s = sub.add_parser("signoff", help="layout, DRC, LVS, extraction and the post-layout bench")
     s.add_argument("cell")
-    s.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
-    s.add_argument("--unmet", default=str(specmod.DEFAULT_UNMET))
-    s.add_argument("--json", help="write the sign-off summary here too")
+    spec_option(s)
+    unmet_option(s)
+    json_option(s, "write the sign-off summary here too")
     s.add_argument("--fault", help="plant a layout fault (short_outp_vdd, nwell_spacing)")
-    s.add_argument("--jobs", type=jobs_arg, help="tool processes at once (default: the cores)")
+    jobs_option(s, "tool processes at once (default: the cores)")
 
     z = sub.add_parser("size", help="size cells by hand analysis on gm/ID tables, then verify by bench")
-    z.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+    spec_option(z)
     z.add_argument("--topo", nargs="+", default=["inv6"], help="topologies to size (inv6)")
     z.add_argument("-o", "--output", help="folder for <cell>.sizing.toml and <cell>.sch "
                    "(default: the cell's own files in rainv/cells)")
-    z.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
+    jobs_option(z)
 
     m = sub.add_parser("mc", help="local-mismatch Monte Carlo of a cell's schematic")
     m.add_argument("cell")
-    m.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
-    m.add_argument("--runs", type=int, help="runs (default: the spec's [montecarlo] runs)")
+    spec_option(m)
+    many = m.add_mutually_exclusive_group()
+    many.add_argument("--runs", type=int, help="runs (default: the spec's [montecarlo] runs)")
+    many.add_argument("--full", action="store_true",
+                      help="the long run: the spec's [montecarlo] runs_full (make mc-full)")
     m.add_argument("--seed", type=int, help="seed (default: the spec's)")
     m.add_argument("--corner", help="process corner (default: the spec's)")
     m.add_argument("--temp", help="degC (default: the spec's)")
-    m.add_argument("--jobs", type=jobs_arg, help="ngspice workers (default: the cores)")
-    m.add_argument("--json", help="write the results (JSON) here too")
+    jobs_option(m, "ngspice workers (default: the cores)")
+    json_option(m, "write the results (JSON) here too")
 
     c = sub.add_parser("compare", help="bench the three rivals on the spec and print one table")
-    c.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
-    c.add_argument("--json", help="write the comparison (JSON) here too")
-    c.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
+    spec_option(c)
+    json_option(c, "write the comparison (JSON) here too")
+    jobs_option(c)
 
     t = sub.add_parser("lut", help="build the gm/ID tables the sizing reads (cached)")
-    t.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
-    t.add_argument("--jobs", type=jobs_arg, help="ngspice processes at once (default: the cores)")
+    spec_option(t)
+    jobs_option(t)
 
     u = sub.add_parser("unmet", help="print the figures not yet met (spec/unmet.toml)")
-    u.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
-    u.add_argument("--unmet", default=str(specmod.DEFAULT_UNMET))
+    spec_option(u)
+    unmet_option(u)
     return p
 
 
 def cmd_netlist(args) -> int:
     cell = cells.get(args.cell)
-    runs.check_writable(args.output)
     runs.write_atomic(args.output, cell.netlist())
     print(f"rainv: wrote {args.output}")
     return EXIT_OK
@@ -215,16 +249,24 @@ def bench_report(bench, verdicts) -> str:
     return "\n\n".join(parts) + "\n"
 
 
-def bench_netlist(cell, view: str, given: str | None, fault: str | None, folder: Path) -> Path:
-    """The netlist to bench, copied into the run folder (with the fault, if any)."""
+def source_netlist(cell, view: str, given: str | None) -> Path | None:
+    """The netlist file to bench, found before anything runs: the one given, the extracted
+    netlist of the last sign-off for the view pex, or None: the schematic's own netlist."""
     if given:
-        text = Path(given).read_text()
-    elif view == "sch":
-        text = cell.netlist()
-    else:
+        if not Path(given).is_file():
+            raise UsageError(f"netlist not found: {given}")
+        return Path(given)
+    if view == "pex":
         from .signoff import pex
 
-        text = pex.extracted_netlist(cell.NAME).read_text()
+        return pex.extracted_netlist(cell.NAME)
+    return None
+
+
+def bench_netlist(cell, view: str, source: Path | None, fault: str | None, folder: Path) -> Path:
+    """The netlist to bench (source_netlist's, or the schematic's), copied into the run folder
+    (with the fault, if any)."""
+    text = source.read_text() if source else cell.netlist()
     if fault:
         text = faults.apply_netlist_fault(text, fault, cell)
     dut = folder / f"{cell.NAME}.{view}.spice"
@@ -233,7 +275,6 @@ def bench_netlist(cell, view: str, given: str | None, fault: str | None, folder:
 
 
 def cmd_bench(args) -> int:
-    from . import pdk
     from .benches import gm
 
     cell = cells.get(args.cell)
@@ -241,33 +282,22 @@ def cmd_bench(args) -> int:
     faults.check_fault(args.fault, "bench")
     cond = spec.conditions
     corners = parse_corners(args.corners or cond["corner"])
-    temps = parse_floats(args.temp, "temperature") if args.temp else [float(cond["temp_C"])]
-    within(temps, TEMP_RANGE_C, "temperature", "C", "the range the benches accept")
-    vdds = parse_floats(args.vdd, "VDD") if args.vdd else [float(cond["vdd_V"])]
-    within(vdds, VDD_RANGE_V, "VDD", "V", "1.8 V devices, rated to 1.95 V; the brief sweeps to 2.0 V")
-    if args.tune and not spec.tuning:
-        raise UsageError(f"--tune needs a [tuning] table in {args.spec}")
+    temps = option_values(args.temp, cond["temp_C"], "temperature")
+    vdds = option_values(args.vdd, cond["vdd_V"], "VDD")
+    if args.tune:
+        spec.require("tuning", who="--tune")
     fixed, tuned = gm.grid(corners, temps, vdds)
     tuned = tuned if args.tune else []
-    if len(fixed) + len(tuned) > MAX_POINTS:
-        raise UsageError(f"{len(fixed) + len(tuned)} points asked for; at most {MAX_POINTS} a run")
-    if args.netlist and not Path(args.netlist).is_file():
-        raise UsageError(f"netlist not found: {args.netlist}")
-    if args.json:
-        runs.check_writable(args.json)
-    if args.view == "pex" and not args.netlist:
-        from .signoff import pex
-
-        pex.extracted_netlist(cell.NAME)
-    pdk.pdk_root()
-    pdk.need_tool("ngspice")
+    check_points(fixed, tuned)
+    source = source_netlist(cell, args.view, args.netlist)
+    pdk.need_kit("ngspice")
 
     tag = f"bench-{args.view}" + (f"-{args.fault}" if args.fault else "")
     folder = runs.run_dir(cell.NAME, tag)
-    dut = bench_netlist(cell, args.view, args.netlist, args.fault, folder)
+    dut = bench_netlist(cell, args.view, source, args.fault, folder)
     bench = gm.run(cell, dut, args.view, fixed, tuned, cond, folder, jobs=args.jobs,
                    tuning=spec.tuning, benches=spec.benches)
-    verdicts = specmod.evaluate(spec, [r for r in bench.results if r["binding"]])
+    verdicts = specmod.evaluate(spec, bench.results)    # evaluate reads the binding points
     report = bench_report(bench, verdicts)
     doc = {"cell": cell.NAME, "view": args.view, "fault": args.fault, "spec": str(args.spec),
            "target_gmd_uS": bench.target_uS, "model_loads": bench.processes,
@@ -284,7 +314,7 @@ def cmd_bench(args) -> int:
     if args.json:
         runs.write_atomic(args.json, text)
     print(report)
-    failed = [v for v in verdicts if v.value is not None and not v.ok and v.row.kind == "binding"]
+    failed = specmod.failures(verdicts)
     if failed:
         names = ", ".join(f"{v.row.key}={v.value:.4g} ({v.at})" for v in failed)
         print(f"rainv: bench {cell.NAME}: spec not met: {names}", file=sys.stderr)
@@ -314,19 +344,13 @@ def cmd_signoff(args) -> int:
     cell = cells.get(args.cell)
     needs_layout(cell)
     spec = specmod.load(args.spec)
-    specmod.load_unmet(args.unmet, spec)
+    unmet = specmod.load_unmet(args.unmet, spec)
     faults.check_fault(args.fault, "signoff")
-    if not spec.tuning:
-        raise UsageError(f"signoff needs a [tuning] table in {args.spec}")
-    if args.json:
-        runs.check_writable(args.json)
-    from . import pdk
+    spec.require("tuning", who="signoff")
     from .signoff import flow
 
-    pdk.pdk_root()
-    for point in spec.tuning["signoff_points"]:
-        pdk.corner_section(point[0])
-    summary = flow.signoff(cell, spec, fault=args.fault, jobs=args.jobs, unmet_path=args.unmet)
+    pdk.need_kit()
+    summary = flow.signoff(cell, spec, fault=args.fault, jobs=args.jobs, unmet=unmet)
     if args.json:
         runs.write_atomic(args.json, json.dumps(summary, indent=1) + "\n")
     if summary["failed"]:
@@ -336,22 +360,12 @@ def cmd_signoff(args) -> int:
     return EXIT_OK
 
 
-def lut_points(spec) -> list[tuple[str, float]]:
-    """The (corner, temperature) points the sizing reads: nominal and the tuned sign-off points."""
-    c = spec.conditions
-    points = [(c["corner"], float(c["temp_C"]))]
-    for corner, temp in (spec.tuning or {}).get("signoff_points", []):
-        if (corner, temp) not in points:
-            points.append((corner, temp))
-    return points
-
-
 def cmd_lut(args) -> int:
-    from . import lut, pdk
+    from . import lut
 
     spec = specmod.load(args.spec)
-    pdk.pdk_root()
-    done = lut.build(lut_points(spec), jobs=args.jobs)
+    pdk.need_kit()
+    done = lut.build(specmod.lut_points(spec), jobs=args.jobs)
     print(f"rainv: gm/ID tables: {done['processes']} ngspice processes, {done['points']} points "
           f"built, {done['cached']} table(s) cached")
     for (device, corner, temp), path in done["tables"].items():
@@ -372,32 +386,32 @@ def cmd_mc(args) -> int:
     cell = cells.get(args.cell)
     spec = specmod.load(args.spec)
     m = spec.montecarlo or {}
-    runs_ = args.runs if args.runs is not None else int(m.get("runs", 40))
+    if args.full:
+        spec.require("montecarlo", who="--full")
+        runs_ = m["runs_full"]
+    else:
+        runs_ = args.runs if args.runs is not None else int(m.get("runs", 40))
     seed = args.seed if args.seed is not None else int(m.get("seed", 7))
     corner = args.corner or m.get("corner", spec.conditions["corner"])
-    temp = parse_floats(args.temp, "temperature") if args.temp else [float(m.get("temp_C", spec.conditions["temp_C"]))]
+    temp = option_values(args.temp, m.get("temp_C", spec.conditions["temp_C"]), "temperature")
     if len(temp) != 1:
         raise UsageError("--temp takes one temperature for a Monte Carlo run")
-    within(temp, TEMP_RANGE_C, "temperature", "C", "the range the benches accept")
     return mc.run(cell, spec, runs_, seed, corner, temp[0], args.jobs, args.json)
 
 
 def cmd_compare(args) -> int:
-    from . import compare, pdk
+    from . import compare
 
     spec = specmod.load(args.spec)
-    if not spec.tuning or not spec.benches:
-        raise UsageError(f"rainv compare needs [tuning] and [benches] tables in {args.spec}")
-    pdk.pdk_root()
-    for tool in ("ngspice", "xschem"):
-        pdk.need_tool(tool)
+    spec.require("tuning", "benches", who="rainv compare")
+    pdk.need_kit("ngspice", "xschem")
     return compare.run(spec, args.json, args.jobs)
 
 
 def cmd_unmet(args) -> int:
     spec = specmod.load(args.spec)
     entries = specmod.load_unmet(args.unmet, spec)
-    print(f"spec/unmet.toml: {len(entries)} binding figure(s) not yet met")
+    print(f"{args.unmet}: {len(entries)} binding figure(s) not yet met")
     for e in entries:
         row = spec.row(e.key)
         print(f"  {e.key} [{e.view}] {row.brief}: worst {e.worst}; {e.reason}")

@@ -3,9 +3,10 @@
 Each cell of the registry is benched on its schematic at the nominal point and, tuned by its own
 knob (the supply, or the reference current), at the spec's tuned sign-off points, with every
 bench of the spec (rainv.benches.gm and rainv.benches.extras). The table has the spec's rows down
-and the cells across: each cell's value at the nominal point, its worst over the tuned points and
-whether the row passes there, then the supply current, the knob range the tuning used and the
-device area (sum of W L). Written as Markdown, CSV and JSON.
+and the cells across: each cell's value at the nominal point and its worst over the tuned points,
+each as the spec's checker reads it (rainv.spec.evaluate) and marked pass or FAIL by it, then the
+supply current, the knob range the tuning used and the device area (sum of W L). Written as
+Markdown, CSV and JSON.
 """
 from __future__ import annotations
 
@@ -28,29 +29,39 @@ def bench_cell(cell, spec, jobs=None) -> dict:
     cond = spec.conditions
     bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], spec.tuning["signoff_points"],
                    cond, folder, jobs=jobs, tuning=spec.tuning, benches=spec.benches)
-    return {"results": bench.results, "knob": bench.knob}
+    return {"results": bench.results}
+
+
+def verdicts(spec, results: list[dict]) -> dict:
+    """{row key: (value, ok, at)} as the spec's checker reads these results: the worst value,
+    whether it passes and where it was read; (None, None, "") for a row they do not measure."""
+    out = {row.key: (None, None, "") for row in spec.gates}
+    for v in specmod.evaluate(spec, results):
+        out[v.row.key] = (v.value, None if v.value is None else v.ok, v.at)
+    return out
 
 
 def summary(cell, spec, got: dict) -> dict:
+    """One cell's column: per row its nominal value and its worst tuned value, each with the
+    verdict of the spec's checker on it; the binding rows failed at either."""
     results = got["results"]
     nominal = next(r for r in results if r["reading"] == "nominal")
     tuned = [r for r in results if r["tuned"]]
-    verdicts = {v.row.key: v for v in specmod.evaluate(spec, results)}
+    at_nominal, at_tuned = verdicts(spec, [nominal]), verdicts(spec, tuned)
     rows = {}
     for row in spec.gates:
-        values = [r.get(row.key) for r in tuned if r.get(row.key) is not None]
-        worst = specmod.worst(row, values) if values else None
-        v = verdicts.get(row.key)
-        rows[row.key] = {"nominal": nominal.get(row.key), "worst_tuned": worst,
-                         "at": v.at if v else "", "ok": None if v is None or v.value is None
-                         else v.ok}
-    if cell.KNOB == "vdd":
+        (nom, nom_ok, _), (worst, ok, at) = at_nominal[row.key], at_tuned[row.key]
+        rows[row.key] = {"nominal": nom, "nominal_ok": nom_ok, "worst_tuned": worst, "at": at,
+                         "ok": ok}
+    # the knob as the bench reports it: a bias-tuned cell's reference current, else the supply
+    iref = [r["ibias_uA"] for r in tuned if r.get("ibias_uA") is not None]
+    if iref:
+        knob = f"Iref {min(iref):.3g}-{max(iref):.3g} uA (nominal {nominal['ibias_uA']:.3g})"
+    else:
         used = [r["vdd_V"] for r in tuned]
         knob = f"VDD {min(used):.3f}-{max(used):.3f} V"
-    else:
-        used = [r["ibias_uA"] for r in tuned]
-        knob = f"Iref {min(used):.3g}-{max(used):.3g} uA (nominal {nominal['ibias_uA']:.3g})"
-    failed = [k for k, r in rows.items() if r["ok"] is False and spec.row(k).kind == "binding"]
+    failed = [k for k, r in rows.items() if spec.row(k).kind == "binding"
+              and (r["nominal_ok"] is False or r["ok"] is False)]
     return {"cell": cell.NAME, "rows": rows, "idd_nominal_uA": nominal["idd_uA"],
             "knob_used": knob, "area_um2": cell.area_um2(), "binding_failed": failed,
             "results": results}
@@ -64,6 +75,10 @@ def fmt(value) -> str:
     return f"{value:.4g}"
 
 
+def mark(ok: bool | None) -> str:
+    return "" if ok is None else (" pass" if ok else " FAIL")
+
+
 def table(spec, sums: list[dict]) -> str:
     head = "| row | limit | " + " | ".join(f"{s['cell']} nominal | {s['cell']} worst tuned"
                                             for s in sums) + " |"
@@ -73,8 +88,8 @@ def table(spec, sums: list[dict]) -> str:
         cells_ = []
         for s in sums:
             r = s["rows"][row.key]
-            mark = "" if r["ok"] is None else (" pass" if r["ok"] else " FAIL")
-            cells_ += [fmt(r["nominal"]), fmt(r["worst_tuned"]) + mark]
+            cells_ += [fmt(r["nominal"]) + mark(r["nominal_ok"]),
+                       fmt(r["worst_tuned"]) + mark(r["ok"])]
         lines.append(f"| {row.key} ({row.kind}) | {op} {row.limit:g} {row.unit} | "
                      + " | ".join(cells_) + " |")
     lines.append("| supply current, nominal (uA) | | " + " | ".join(
@@ -90,23 +105,22 @@ def table(spec, sums: list[dict]) -> str:
 def as_csv(spec, sums: list[dict]) -> str:
     out = io.StringIO()
     w = csv.writer(out)
+    what = ("nominal", "nominal_ok", "worst_tuned", "ok")
     w.writerow(["row", "kind", "sense", "limit", "unit"] +
-               [f"{s['cell']}_{what}" for s in sums for what in ("nominal", "worst_tuned", "ok")])
+               [f"{s['cell']}_{k}" for s in sums for k in what])
     for row in spec.gates:
         values = []
         for s in sums:
             r = s["rows"][row.key]
-            values += [r["nominal"], r["worst_tuned"], r["ok"]]
+            values += [r[k] for k in what]
         w.writerow([row.key, row.kind, row.sense, row.limit, row.unit] + values)
     for label, key in (("idd_nominal_uA", "idd_nominal_uA"), ("knob_used", "knob_used"),
                        ("area_um2", "area_um2")):
-        w.writerow([label, "", "", "", ""] + [v for s in sums for v in (s[key], "", "")])
+        w.writerow([label, "", "", "", ""] + [v for s in sums for v in (s[key],) + ("",) * 3])
     return out.getvalue()
 
 
 def run(spec, json_path: str | None, jobs=None) -> int:
-    if json_path:
-        runs.check_writable(json_path)
     sums = []
     for cell in cells.registry():
         print(f"rainv: compare: benching {cell.NAME}", file=sys.stderr, flush=True)

@@ -1,8 +1,9 @@
 """The error types the command line turns into a one-line message and an exit code.
 
-Exit codes (written in the README): 0 every binding row met, 1 a binding row or a sign-off check
-failed, 2 a usage error (bad arguments, a malformed spec, an unknown cell, corner or fault),
-3 a failed run (a missing tool or kit, a failed or non-converging simulation, a failed step).
+Exit codes (written in the README): 0 every binding row the command measures met, 1 a binding
+row or a sign-off check failed, 2 a usage error (bad arguments, a malformed spec, an unknown cell,
+corner or fault), 3 a failed run (a missing tool or kit, a failed or non-converging simulation, a
+failed step).
 """
 
 EXIT_OK = 0

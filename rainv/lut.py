@@ -12,15 +12,16 @@ gate's signal into the drain, |cdg| + cgdo (the intrinsic transcapacitance and t
 one that sets the phase of a transconductor's output current.
 
 Tables are cached under the build root, keyed by the kit's model library and the sweep, so a
-second build costs nothing. `Table.at()` interpolates: log of id, gm and gds (they are exponential
-in weak inversion), linear for the capacitances and vth; log of W and of L.
+second build costs nothing. `Table.at()` interpolates (`Table.at_many()` at arrays of VGS and
+VDS in one call): log of id, gm and gds (they are exponential in weak inversion), linear for the
+capacitances and vth; log of W and of L.
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -30,7 +31,7 @@ import numpy as np
 
 from . import pdk
 from .errors import RainvError, UsageError
-from .runs import build_root, write_atomic
+from .runs import build_root, run_tool, write_atomic
 
 DEVICES = {"nfet": pdk.NFET, "pfet": pdk.PFET}
 # Channel lengths (um): the kit's bin edges from 0.15 to 2 um and points between them.
@@ -53,6 +54,7 @@ def grid(step: float) -> np.ndarray:
     return np.round(np.arange(0, int(round(V_MAX / step)) + 1) * step, 9)
 
 
+@functools.cache
 def _key() -> str:
     lib = pdk.corner_library("tt")
     text = json.dumps(sweep(), sort_keys=True) + str(lib.parent.name)
@@ -97,13 +99,10 @@ def _characterise(device: str, corner: str, temp: float) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "table.raw").unlink(missing_ok=True)
     (folder / "lut.cir").write_text(_deck(device, corner, temp))
-    pdk.need_tool("ngspice")
-    with open(folder / "ngspice.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "lut.cir"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if rc != 0 or "rainv: done" not in text:
-        raise RainvError(f"gm/ID table of {device} at {corner} {temp:g} C failed, see {folder}")
+    what = f"gm/ID table of {device} at {corner} {temp:g} C"
+    run_tool(["ngspice", "-b", "lut.cir"], cwd=folder, log="ngspice.log", what=what)
+    if "rainv: done" not in (folder / "ngspice.log").read_text(errors="replace"):
+        raise RainvError(f"{what} stopped early, see {folder / 'ngspice.log'}")
     plots = read_plots(folder / "table.raw")
     if len(plots) != len(LENGTHS) * len(WIDTHS):
         raise RainvError(f"gm/ID table of {device}: {len(plots)} sweeps, not "
@@ -187,8 +186,9 @@ class Table:
             return cls(z["widths"], z["lengths"], z["vgs"], z["vds"],
                        {q: z[q] for q in QUANTITIES if q in z})
 
-    def at(self, q: str, length: float, vgs: float, vds: float, width: float = 1.0) -> float:
-        """Quantity q of a device W wide (um) and L long at |VGS|, |VDS|: per-width value x W."""
+    def _interpolator(self, q: str, length: float):
+        """The interpolator of q over the table's axes of more than one value, and those axes'
+        indices among (W, L, VDS, VGS); built on first use."""
         from scipy.interpolate import RegularGridInterpolator
 
         if q not in self.data:
@@ -196,22 +196,38 @@ class Table:
         if len(self.lengths) > 1 and not self.lengths[0] <= length <= self.lengths[-1]:
             raise RainvError(f"L = {length} um lies outside the table's {self.lengths[0]}.."
                              f"{self.lengths[-1]} um")
-        log = q in LOG
         if self._interp is None:
             self._interp = {}
         axes = (np.log(self.widths), np.log(self.lengths), self.vds, self.vgs)
         keep = [k for k, a in enumerate(axes) if len(a) > 1]    # a table of one W or one L
         if q not in self._interp:
-            values = np.log(np.maximum(self.data[q], FLOOR)) if log else self.data[q]
+            values = np.log(np.maximum(self.data[q], FLOOR)) if q in LOG else self.data[q]
             values = values.reshape([len(axes[k]) for k in keep])
             self._interp[q] = RegularGridInterpolator([axes[k] for k in keep], values,
                                                       bounds_error=False, fill_value=None)
-        interp = self._interp[q]
+        return self._interp[q], keep
+
+    def at(self, q: str, length: float, vgs: float, vds: float, width: float = 1.0) -> float:
+        """Quantity q of a device W wide (um) and L long at |VGS|, |VDS|: per-width value x W."""
+        interp, keep = self._interpolator(q, length)
         wf = min(max(width, self.widths[0]), self.widths[-1])   # per-width figures held at the ends
         point = (math.log(wf), math.log(length), min(max(vds, 0.0), V_MAX),
                  min(max(vgs, 0.0), V_MAX))
         value = float(interp([[point[k] for k in keep]])[0])
-        return (math.exp(value) if log else value) * (width if q != "vth" else 1.0)
+        return (math.exp(value) if q in LOG else value) * (width if q != "vth" else 1.0)
+
+    def at_many(self, q: str, length: float, vgs, vds=None, width: float = 1.0) -> np.ndarray:
+        """`at` of one device at each of the |VGS| in `vgs` and |VDS| in `vds` (VGS where not
+        given; flattened): one interpolation call for them all."""
+        interp, keep = self._interpolator(q, length)
+        vgs = np.clip(np.asarray(vgs, dtype=float).ravel(), 0.0, V_MAX)
+        vds = vgs if vds is None else np.clip(np.broadcast_to(np.asarray(vds, dtype=float),
+                                                              vgs.shape).ravel(), 0.0, V_MAX)
+        wf = min(max(width, self.widths[0]), self.widths[-1])
+        cols = [np.full(vgs.size, math.log(wf)), np.full(vgs.size, math.log(length)), vds, vgs]
+        values = interp(np.column_stack([cols[k] for k in keep]))
+        values = np.exp(values) if q in LOG else values
+        return values * (width if q != "vth" else 1.0)
 
     @classmethod
     def from_csv(cls, path: Path | str, width: float, length: float) -> "Table":

@@ -3,8 +3,9 @@
 The kit's mismatch sections (tt_mm, ...) give every device its own threshold draw. Run k of seed S
 is drawn after `setseed` with a number made of (S, k) alone and a `reset`, so the same seed gives
 the same runs bit for bit, however the runs are split among workers (one ngspice process a worker,
-the model library loaded once in each). Each run solves its own cell's common-mode point (the
-least-squares zero of its own hold currents) and reads:
+the model library loaded once in each: `loads` counts the library lines of every deck an ngspice
+process was started on). Each run solves its own cell's common-mode point (the least-squares zero
+of its own hold currents) and reads:
 
   gmd_uS, gcm_uS, cmrr_dB, idd_uA  the Gm bench's figures of the run's cell
   ihp_uA, ihm_uA                   the DC current into each output hold at vcm
@@ -25,6 +26,7 @@ import csv
 import io
 import json
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -32,9 +34,10 @@ from pathlib import Path
 import numpy as np
 
 from . import pdk, runs
-from .benches import gm
+from . import spec as specmod
+from .benches import gm, plots
 from .benches.extras import open_outputs
-from .errors import RainvError, UsageError
+from .errors import UsageError
 
 FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV",
         "vocm_load_mV", "vod_load_mV", "vth_n_V", "vth_p_V")
@@ -46,15 +49,17 @@ def run_seed(seed: int, k: int) -> int:
     return (seed * SEED_STRIDE + k) % 2147483647 or 1
 
 
-def mc_figures(fig: dict, op: dict, plots: dict, devices: dict, load_ohm: float) -> dict:
-    """The run's own offsets from its operating point and admittances at dc_freq_Hz."""
+def mc_figures(row: dict, plots: dict, devices: dict, load_ohm: float) -> dict:
+    """The run's own offsets from its operating point and admittances at dc_freq_Hz (`plots`: the
+    run's raw file, by gm.PLOTS name) and its GMD (`row`: the bench's figures of the run)."""
+    op = plots["op"]
     i = np.array([float(np.real(op["i(vhp)"][0])), float(np.real(op["i(vhm)"][0]))])
     yp, ym = plots["yp"], plots["ym"]
     y = np.array([[yp["i(vhp)"][0], ym["i(vhp)"][0]], [yp["i(vhm)"][0], ym["i(vhm)"][0]]])
     y = np.real(y)                       # at dc_freq_Hz the admittance is all conductance
     v_open = open_outputs(i, y)
     v_load = open_outputs(i, y, 1.0 / load_ohm)
-    gmd = fig["gmd_uS"] * 1e-6
+    gmd = row["gmd_uS"] * 1e-6
 
     def vth(kind, model):
         name = gm.op_vector("x1", devices[kind], model, "vth")
@@ -77,7 +82,8 @@ def stats(values: list[float]) -> dict:
 
 def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int | None,
              folder: Path, dut: Path | None = None) -> dict:
-    """Every run, split among workers; returns the runs in order and the cost."""
+    """Every run, split among workers; returns the runs in order and the cost: the ngspice
+    processes started and the model library loads (the `.lib` lines of the decks they ran)."""
     cond = spec.conditions
     vdd = float(cond["vdd_V"])
     if dut is None:
@@ -88,24 +94,24 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
     chunks = [list(range(n_runs))[j::workers] for j in range(workers)]
     load = float(spec.benches["thd_load_ohm"]) if spec.benches else 20e3
     done = [0]
+    started: list[int] = []         # a deck's model library loads, one entry a process started
 
     def one(j: int) -> list[dict]:
         points = [gm.Point(corner, temp, vdd, "fixed", seed=run_seed(seed, k)) for k in chunks[j]]
         job = gm.CornerRun(cell, dut, "sch", corner, points, cond, None, folder / f"w{j}", lib=lib,
                            section=pdk.mismatch_section(corner))
         proc = job.start(None)
+        deck = (job.folder / "bench.cir").read_text()
+        started.append(len(re.findall(r"^\s*\.lib\s", deck, re.M | re.I)))
         rows = job.finish(proc, None)
         out = []
-        for k, point_rows in zip(chunks[j], range(len(points))):
-            fig, op = job.point_figures(point_rows)
-            from .benches.gm import PLOTS, read_plots
-
-            plots = dict(zip(PLOTS, read_plots(job.folder / f"p{point_rows}.raw")))
-            r = rows[point_rows]
+        for n, k in enumerate(chunks[j]):
+            raw = dict(zip(gm.PLOTS, gm.read_plots(job.folder / f"p{n}.raw")))
+            r = rows[n]
             out.append({"run": k, "seed": run_seed(seed, k),
                         **{key: r[key] for key in ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA",
                                                    "vcm_V")},
-                        **mc_figures(fig, op, plots, job.devices, load)})
+                        **mc_figures(r, raw, job.devices, load)})
         done[0] += len(points)
         print(f"rainv: mc {cell.NAME}: worker {j} done, {done[0]}/{n_runs} runs", file=sys.stderr,
               flush=True)
@@ -114,7 +120,7 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
     with ThreadPoolExecutor(max_workers=workers) as pool:
         per = list(pool.map(one, range(workers)))
     rows = sorted((r for chunk in per for r in chunk), key=lambda r: r["run"])
-    return {"runs": rows, "loads": workers, "workers": workers}
+    return {"runs": rows, "loads": sum(started), "processes": len(started)}
 
 
 def histograms(cell: str, rows: list[dict]) -> bytes:
@@ -132,10 +138,9 @@ def histograms(cell: str, rows: list[dict]) -> bytes:
         ax.grid(True, alpha=0.3)
     fig.suptitle(f"{cell}: local-mismatch Monte Carlo, {len(rows)} runs")
     fig.tight_layout()
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=110)
+    data = plots.png_bytes(fig)
     plt.close(fig)
-    return buf.getvalue()
+    return data
 
 
 def summary_table(summary: dict) -> str:
@@ -160,6 +165,17 @@ def mc_rows(summary: dict) -> dict:
             "cmrr_3s_dB": 20 * math.log10(g["mean"] / (c["mean"] + 3 * c["sigma"]))}
 
 
+def summarise(spec, rows: list[dict], corner: str, temp: float) -> dict:
+    """The runs' statistics, the spec's Monte Carlo figures and the result row the spec's rows
+    are held against (a binding schematic point at the runs' condition, reading "mc")."""
+    summary = {k: stats([r[k] for r in rows]) for k in FIGS}
+    figures = mc_rows(summary)
+    result = {"view": "sch", "binding": True, "corner": corner, "temp_C": float(temp),
+              "vdd_V": float(spec.conditions["vdd_V"]), "tuned": False, "reading": "mc",
+              **figures}
+    return {"summary": summary, "figures": figures, "result": result}
+
+
 def write_csv(rows: list[dict]) -> str:
     out = io.StringIO()
     w = csv.DictWriter(out, fieldnames=list(rows[0]))
@@ -170,37 +186,30 @@ def write_csv(rows: list[dict]) -> str:
 
 def run(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int | None,
         json_path: str | None) -> int:
-    from . import spec as specmod
-
     if not 2 <= n_runs <= MAX_RUNS:
         raise UsageError(f"--runs {n_runs}: give 2 to {MAX_RUNS} runs")
     if seed < 0:
         raise UsageError("--seed must be 0 or more")
     pdk.corner_section(corner)
-    if json_path:
-        runs.check_writable(json_path)
-    pdk.pdk_root()
-    for tool in ("ngspice", "xschem"):
-        pdk.need_tool(tool)
+    pdk.need_kit("ngspice", "xschem")
     tag = f"mc-{corner}-{temp:g}C"
     folder = runs.run_dir(cell.NAME, tag)
     sim = simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder)
     rows = sim["runs"]
-    summary = {k: stats([r[k] for r in rows]) for k in FIGS}
-    figures = mc_rows(summary)
-    mc_results = [{"view": "sch", "binding": True, "corner": corner, "temp_C": temp,
-                   "vdd_V": float(spec.conditions["vdd_V"]), "tuned": False, **figures}]
-    verdicts = [v for v in specmod.evaluate(spec, mc_results) if v.row.key in figures]
+    done = summarise(spec, rows, corner, temp)
+    summary, figures = done["summary"], done["figures"]
+    verdicts = [v for v in specmod.evaluate(spec, [done["result"]]) if v.row.key in figures]
     report = (f"# rainv mc {cell.NAME}: {n_runs} runs, seed {seed}, {corner} {temp:g} C, "
               f"VDD {spec.conditions['vdd_V']} V ({corner}_mm)\n\n"
-              f"Model loads: {sim['loads']} (one a worker, {sim['workers']} workers); runs: "
-              f"{n_runs}.\n\n{summary_table(summary)}\n\n"
+              f"Model loads: {sim['loads']} ({sim['processes']} ngspice processes, one a worker); "
+              f"runs: {n_runs}.\n\n{summary_table(summary)}\n\n"
               f"GMD spread {figures['gmd_sigma_pct']:.3g} % (sigma/mean); output common-mode "
               f"offset, loaded, at 3 sigma {figures['vocm_3s_mV']:.4g} mV; CMRR at 3 sigma "
               f"{figures['cmrr_3s_dB']:.4g} dB (mean GMD over GCM's mean + 3 sigma; lowest run "
               f"{summary['cmrr_dB']['min']:.4g} dB).\n\n" + specmod.table(verdicts) + "\n")
     doc = {"cell": cell.NAME, "runs": n_runs, "seed": seed, "corner": corner, "temp_C": temp,
-           "loads": sim["loads"], "summary": summary, "figures": figures, "per_run": rows}
+           "loads": sim["loads"], "processes": sim["processes"], "summary": summary,
+           "figures": figures, "per_run": rows}
     base = runs.build_root() / cell.NAME / tag
     runs.write_atomic(base.with_suffix(".png"), histograms(cell.NAME, rows))
     runs.write_atomic(base.with_suffix(".csv"), write_csv(rows))
@@ -210,7 +219,7 @@ def run(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int 
     if json_path:
         runs.write_atomic(json_path, text)
     print(report)
-    failed = [v for v in verdicts if v.value is not None and not v.ok and v.row.kind == "binding"]
+    failed = specmod.failures(verdicts)
     if failed:
         print(f"rainv: mc {cell.NAME}: spec not met: "
               + ", ".join(f"{v.row.key}={v.value:.4g}" for v in failed), file=sys.stderr)

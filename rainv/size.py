@@ -20,20 +20,18 @@ Predictions are then checked by the real bench.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
-from pathlib import Path
-
-from . import lut
+from . import cells, lut
+from . import spec as specmod
+from .cells.inverters import Sizing, inverter
 from .errors import EXIT_OK, EXIT_UNMET, RainvError, UsageError
 
-TAN1 = math.tan(math.radians(1.0))
 GRID_UM = 0.005
 W_MIN = 0.42
-# A finger a device up to this width; a wider device is split into fingers.
-W_FINGER_MAX = 8.0
 # Margins the sizing aims at: GMD and f1deg 10 % above their limits, IDD 10 % below, CMRR and A0
 # 0.5 dB above.
 MARGINS = {"gmd_uS": 0.10, "f1deg_MHz": 0.10, "idd_uA": 0.10, "cmrr_dB": 0.5, "a0_dB": 0.5}
@@ -49,14 +47,6 @@ def snap(x: float) -> float:
     return round(round(x / GRID_UM) * GRID_UM, 4)
 
 
-@dataclass(frozen=True)
-class Candidate:
-    wn: float
-    ln: float
-    wp: float
-    lp: float
-
-
 class Point:
     """The tables of both devices at one (corner, temperature)."""
 
@@ -68,13 +58,13 @@ class Point:
         self.p = tables[("pfet", corner, temp)]
         self.cell = cell or inv6
 
-    def vcm(self, c: Candidate, vdd: np.ndarray) -> np.ndarray:
+    def vcm(self, c: Sizing, vdd: np.ndarray) -> np.ndarray:
         """The trip point at each supply: IDn(v, v) = IDp(V - v, V - v)."""
         vdd = np.atleast_1d(vdd)
         frac = np.linspace(0.02, 0.98, CM_POINTS)
         v = vdd[:, None] * frac[None, :]
-        idn = _vector(self.n, "id", c.ln, v.ravel(), c.wn).reshape(v.shape)
-        idp = _vector(self.p, "id", c.lp, (vdd[:, None] - v).ravel(), c.wp).reshape(v.shape)
+        idn = self.n.at_many("id", c.ln, v, width=c.wn).reshape(v.shape)
+        idp = self.p.at_many("id", c.lp, vdd[:, None] - v, width=c.wp).reshape(v.shape)
         f = np.log(idn) - np.log(idp)                     # rises with v
         out = np.empty(len(vdd))
         for k in range(len(vdd)):
@@ -85,62 +75,50 @@ class Point:
             out[k] = x0 - y0 * (x1 - x0) / (y1 - y0)
         return out
 
-    def figures(self, c: Candidate, vdd) -> dict:
+    def figures(self, c: Sizing, vdd) -> dict:
         """The cell's hand analysis (cell.hand of one inverter) at each supply in `vdd`."""
-        from .cells import inverters
-
         vdd = np.atleast_1d(np.asarray(vdd, dtype=float))
         v = self.vcm(c, vdd)
-        x = inverters.inverter(self.n, self.p, c, vdd, v)
+        x = inverter(self.n, self.p, c, vdd, v)
         return {"vdd_V": vdd, "vcm_V": v, **self.cell.hand(x)}
 
 
-def _vector(table, q: str, length: float, vgs: np.ndarray, width: float,
-            vds: np.ndarray | None = None) -> np.ndarray:
-    """Table lookups at each of vgs, and VDS = vds (VGS where not given): one interpolation call."""
-    table.at(q, length, 0.5, 0.5, width)            # builds the interpolator
-    interp = table._interp[q]
-    vgs = np.clip(np.asarray(vgs, dtype=float).ravel(), 0.0, lut.V_MAX)
-    vds = vgs if vds is None else np.clip(np.broadcast_to(np.asarray(vds, dtype=float),
-                                                          vgs.shape).ravel(), 0.0, lut.V_MAX)
-    wf = min(max(width, table.widths[0]), table.widths[-1])
-    cols = [np.full(vgs.size, math.log(wf)), np.full(vgs.size, math.log(length)), vds, vgs]
-    axes = (table.widths, table.lengths, table.vds, table.vgs)
-    pts = np.column_stack([c for c, a in zip(cols, axes) if len(a) > 1])
-    values = interp(pts)
-    values = np.exp(values) if q in lut.LOG else values
-    return values * (width if q != "vth" else 1.0)
+def knob_for(target: float, knobs: np.ndarray, gmd: np.ndarray, lo: float, hi: float,
+             log: bool = False) -> tuple[float, str]:
+    """The knob setting that brings GMD to `target`, from GMD (rising) at the settings `knobs`
+    between lo and hi: interpolated (in log of the knob with `log`), with status "ok"; or the end
+    of the range it stops at, "above" (the target lies above the range's GMD) or "below"."""
+    if target > gmd[-1]:
+        return hi, "above"
+    if target < gmd[0]:
+        return lo, "below"
+    if log:
+        return float(np.exp(np.interp(target, gmd, np.log(knobs)))), "ok"
+    return float(np.interp(target, gmd, knobs)), "ok"
 
 
-def tuned(point: Point, c: Candidate, target_uS: float, lo: float, hi: float) -> dict:
+def tuned(point: Point, c: Sizing, target_uS: float, lo: float, hi: float) -> dict:
     """The figures at the supply that brings GMD to target, or at the range end it stops at."""
     grid = V_GRID[(V_GRID >= lo - 1e-9) & (V_GRID <= hi + 1e-9)]
-    fig = point.figures(c, grid)
-    g = fig["gmd_uS"]
-    if target_uS > g[-1]:
-        vdd, status = hi, "above"
-    elif target_uS < g[0]:
-        vdd, status = lo, "below"
-    else:
-        vdd, status = float(np.interp(target_uS, g, grid)), "ok"
+    vdd, status = knob_for(target_uS, grid, point.figures(c, grid)["gmd_uS"], lo, hi)
     out = {k: float(v[0]) for k, v in point.figures(c, [vdd]).items()}
     out.update(status=status, corner=point.corner, temp_C=point.temp)
     return out
 
 
 def size_for_gmd(nominal: Point, ln: float, lp: float, ratio: float, gmd_uS: float,
-                 vdd: float) -> Candidate:
+                 vdd: float) -> Sizing:
     """Widths that give this GMD at the nominal supply (GMD grows with W at fixed L and ratio)."""
     wn = 3.0
     for _ in range(4):
-        c = Candidate(wn, ln, wn * ratio, lp)
+        c = Sizing(wn, ln, wn * ratio, lp)
         got = float(nominal.figures(c, [vdd])["gmd_uS"][0])
         wn *= gmd_uS / got
     wn = max(W_MIN, snap(wn))
-    return Candidate(wn, ln, max(W_MIN, snap(wn * ratio)), lp)
+    return Sizing(wn, ln, max(W_MIN, snap(wn * ratio)), lp)
 
 
-def evaluate(points: list[Point], c: Candidate, spec) -> list[dict]:
+def evaluate(points: list[Point], c: Sizing, spec) -> list[dict]:
     """The nominal point (fixed supply) and every tuned point of `points[1:]`."""
     cond, t = spec.conditions, spec.tuning
     nom = {k: float(v[0]) for k, v in points[0].figures(c, [float(cond["vdd_V"])]).items()}
@@ -151,11 +129,14 @@ def evaluate(points: list[Point], c: Candidate, spec) -> list[dict]:
     return rows
 
 
+# The rows every cell's hand analysis predicts (the report shows them all); a cell sizes for its
+# SIZED_ROWS of them, those its topology can meet.
 ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
 
 
 def margins_met(rows: list[dict], spec, with_margin: bool = True, keys=ROWS) -> dict:
-    """Per row key: the worst margin over the points (positive = met), in the row's units."""
+    """Per row key: the margin of the worst value over the points (specmod.worst; positive =
+    met), in the row's units. A value that is not a number makes the margin NaN: see failed()."""
     out = {}
     for key in keys:
         row = spec.row(key)
@@ -163,10 +144,18 @@ def margins_met(rows: list[dict], spec, with_margin: bool = True, keys=ROWS) -> 
         if with_margin:
             m = MARGINS[key]
             need = need + m if row.unit == "dB" else need * (1 + m if row.sense == "min" else 1 - m)
-        values = [r[key] for r in rows]
-        out[key] = min(v - need for v in values) if row.sense == "min" else \
-            min(need - v for v in values)
+        worst = specmod.worst(row, [r[key] for r in rows])
+        out[key] = worst - need if row.sense == "min" else need - worst
     return out
+
+
+def failed(margins: dict) -> list[str]:
+    """The keys whose margin is not met: below 0, or not a number."""
+    return [key for key, m in margins.items() if not m >= 0]
+
+
+def met(margins: dict) -> bool:
+    return not failed(margins)
 
 
 def search(points: list[Point], spec, say=None) -> dict:
@@ -185,7 +174,7 @@ def search(points: list[Point], spec, say=None) -> dict:
         for lp in LENGTHS:
             for ratio in RATIOS:
                 tried += 1
-                trial = Candidate(3.0, ln, snap(3.0 * ratio), lp)
+                trial = Sizing(3.0, ln, snap(3.0 * ratio), lp)
                 try:
                     rows = evaluate(points, trial, spec)
                 except RainvError:
@@ -198,14 +187,14 @@ def search(points: list[Point], spec, say=None) -> dict:
                                           spec, keys=("idd_uA",))["idd_uA"]
                 m["gmd_uS"] = 0.0
                 spread = rows[0]["gmd_uS"] / min(r["gmd_uS"] for r in rows)
-                if min(m.values()) > -0.3:          # near enough to pass once sized exactly
+                if all(v > -0.3 for v in m.values()):   # near enough to pass once sized exactly
                     shapes.append((rows[0]["idd_uA"] * scale, ln, lp, ratio, spread))
                 # the least bad shape, should none pass: the best worst margin, in units of the
                 # factor of 2 (6 dB) a limit may move
                 plain = margins_met(rows, spec, with_margin=False, keys=keys)
                 plain.pop("gmd_uS", None)
                 plain.pop("idd_uA", None)
-                norm = min(normalised(spec.row(k), v) for k, v in plain.items())
+                norm = worst_normalised(spec, plain)
                 if fallback is None or norm > fallback[0]:
                     fallback = (norm, ln, lp, ratio, spread)
         say(f"Ln {ln:.2f} um: {tried} shapes read, {len(shapes)} near every row's margin")
@@ -217,7 +206,7 @@ def search(points: list[Point], spec, say=None) -> dict:
         except RainvError:
             continue
         m = margins_met(rows, spec, keys=keys)
-        if min(m.values()) < 0:
+        if not met(m):
             continue
         feasible += 1
         covered = all(r["status"] in ("ok", "nominal") for r in rows)
@@ -246,6 +235,13 @@ def normalised(row, margin: float) -> float:
     return margin / 6.0 if row.unit == "dB" else margin / row.limit
 
 
+def worst_normalised(spec, margins: dict) -> float:
+    """The worst of these margins (margins_met) normalised; one that is not a number is the
+    worst there is."""
+    return min(-math.inf if math.isnan(v) else normalised(spec.row(k), v)
+               for k, v in margins.items())
+
+
 def f1deg_vs_length(point: Point, spec, ratio: float = 1.3) -> list[tuple[float, float, float]]:
     """(L, f1deg MHz, CMRR dB) with Ln = Lp = L at this point's nominal supply: how long L may
     get before the 100 MHz row binds (the inverter of inv6)."""
@@ -258,14 +254,10 @@ def f1deg_vs_length(point: Point, spec, ratio: float = 1.3) -> list[tuple[float,
     return out
 
 
-def fingers(width: float) -> int:
-    return max(1, math.ceil(width / W_FINGER_MAX - 1e-9))
-
-
 KEYS = ("vdd_V", "ibias_uA", "vcm_V", "gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
 
 
-def reasoning_table(rows: list[dict], spec, sized=ROWS) -> str:
+def reasoning_table(rows: list[dict], spec, sized) -> str:
     """Predicted figure, limit and margin of every row at every point; rows the sizing does not
     design for (the topology cannot meet them) are marked."""
     head = "| point | knob | row | predicted | limit | margin |"
@@ -300,14 +292,12 @@ def compare_table(pred: list[dict], sim: list[dict]) -> str:
 
 
 def size_inverter_cell(cell, tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
-    """The search over Ln, Lp and Wp/Wn for an inverter cell, on its own hand equations."""
-    from .cells import inverters
-
+    """The search over Ln, Lp and Wp/Wn for an inverter cell, on its own hand equations (the
+    inverter cells' size_search)."""
     model = [Point(c, t, tabs, cell) for c, t in points]
     found = search(model, spec, say)
     c = found["candidate"]
-    sizing = inverters.Sizing(wn=c.wn, ln=c.ln, wp=c.wp, lp=c.lp, nfn=fingers(c.wn),
-                              nfp=fingers(c.wp))
+    sizing = replace(c, nfn=cells.parts(c.wn), nfp=cells.parts(c.wp))
     found["sizing"] = sizing
     found["describe"] = (f"every inverter: nfet W = {c.wn} um, L = {c.ln} um, nf = {sizing.nfn}; "
                          f"pfet W = {c.wp} um, L = {c.lp} um, nf = {sizing.nfp}")
@@ -318,8 +308,6 @@ def size_inverter_cell(cell, tabs: dict, points: list[tuple[str, float]], spec, 
                        f"nominal point: GMD {found['rows'][0]['gmd_uS']:.1f} uS,\n# IDD "
                        f"{found['rows'][0]['idd_uA']:.1f} uA, CMRR {found['rows'][0]['cmrr_dB']:.2f} dB, "
                        f"f1deg {found['rows'][0]['f1deg_MHz']:.1f} MHz.\n")
-    if cell.NAME == "inv6":
-        found["lengths"] = f1deg_vs_length(model[0], spec)
     return found
 
 
@@ -328,23 +316,18 @@ def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
     schematic, and the bench on the new schematic."""
     import sys
 
-    from . import cells, pdk, runs
+    from . import pdk, runs
 
     mods = [cells.get(t) for t in topos]
     if len(set(topos)) != len(topos):
         raise UsageError("a topology is named twice")
-    if not spec.tuning:
-        raise UsageError(f"rainv size needs a [tuning] table in {spec.path}")
+    spec.require("tuning", who="rainv size")
     for cell in mods:
         out = Path(output) if output else cell.SIZING_FILE.parent
         for target in (out / cell.SIZING_FILE.name, out / cell.SCHEMATIC_FILE.name):
             runs.check_writable(target)
-    pdk.pdk_root()
-    for tool in ("ngspice", "xschem"):
-        pdk.need_tool(tool)
-    from .cli import lut_points
-
-    points = lut_points(spec)
+    pdk.need_kit("ngspice", "xschem")
+    points = specmod.lut_points(spec)
     built = lut.build(points, jobs=jobs)
     tabs = lut.tables(points)
     worst = EXIT_OK
@@ -364,20 +347,20 @@ def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
     from . import runs
     from .benches import gm
 
-    sizer = getattr(cell, "size_search", None)
-    found = sizer(tabs, points, spec, say) if sizer else size_inverter_cell(cell, tabs, points,
-                                                                             spec, say)
+    found = cell.size_search(tabs, points, spec, say)
     sizing, pred = found["sizing"], found["rows"]
     say(f"chosen: {found['describe']} ({found['tried']} shapes read, {found['feasible']} "
         "feasible); verifying with the bench")
     folder = runs.run_dir(cell.NAME, "size")
     dut = folder / f"{cell.NAME}.sch.spice"
+    # the bench reads the new sizing (its netlist, and a bias-tuned cell's reference current),
+    # not the committed sizing file: that is written only after, and never with -o
     dut.write_text(cell.netlist(sizing))
     cond = spec.conditions
     bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], spec.tuning["signoff_points"],
-                   cond, folder / "bench", jobs=jobs, tuning=spec.tuning)
+                   cond, folder / "bench", jobs=jobs, tuning=spec.tuning, sizing=sizing)
     sim = bench.results
-    sized = found.get("sized_rows", ROWS)
+    sized = found["sized_rows"]
     parts = [f"# rainv size {cell.NAME} ({spec.path})",
              f"Chosen: {found['describe']}. {found['tried']} shapes read, {found['feasible']} "
              f"sized exactly and meeting every row it designs for ({', '.join(sized)}) with its "
@@ -410,8 +393,8 @@ def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
     runs.write_atomic(published.with_suffix(".json"), json.dumps(doc, indent=1, default=float) + "\n")
     runs.write_atomic(published.with_suffix(".md"), report + "\n")
     print(report)
-    failed = [k for k in sized if margins_met(sim, spec, with_margin=False, keys=(k,))[k] < 0]
-    if failed:
-        print(f"rainv: size {cell.NAME}: the bench misses {', '.join(failed)}", file=sys.stderr)
+    missed = failed(margins_met(sim, spec, with_margin=False, keys=sized))
+    if missed:
+        print(f"rainv: size {cell.NAME}: the bench misses {', '.join(missed)}", file=sys.stderr)
         return EXIT_UNMET
     return EXIT_OK

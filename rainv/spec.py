@@ -7,6 +7,8 @@ point; fixed-VDD points away from nominal are information); `reconcile` holds an
 against the unmet list: a binding row that fails must be listed, a listed row that passes is an
 error. The [tuning] table adds one gate of its own, `tune_err_pct`: GMD within the tolerance of
 its target at every tuned point, i.e. the tuning range covers every corner and temperature.
+`load` checks every corner, temperature, VDD and view the spec names against what the kit and
+the benches accept (rainv.pdk), so a command meets them valid.
 """
 from __future__ import annotations
 
@@ -15,6 +17,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import pdk
 from .errors import UsageError
 
 # The project's spec and unmet list, found from the package, so the defaults work from any folder.
@@ -23,6 +26,7 @@ DEFAULT_SPEC = PROJECT / "spec" / "gm100u.toml"
 DEFAULT_UNMET = PROJECT / "spec" / "unmet.toml"
 SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
+VIEWS = ("sch", "pex")      # the schematic and the extracted netlist
 ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "brief", "kind", "conditions")
 TUNING_FIELDS = ("knob", "min_V", "max_V", "target", "tol_pct", "max_solves", "signoff_points")
 TUNE_KEY = "tune_err_pct"
@@ -77,6 +81,16 @@ class Spec:
                    kind="binding", conditions="every tuned point")
         return self.rows + (tune,)
 
+    def require(self, *tables: str, who: str) -> None:
+        """Fail before any work starts when `who` (a command or option) needs a table the spec
+        does not hold."""
+        if all(getattr(self, name) for name in tables):
+            return
+        if len(tables) == 1:
+            raise UsageError(f"{who} needs a [{tables[0]}] table in {self.path}")
+        names = " and ".join(f"[{name}]" for name in tables)
+        raise UsageError(f"{who} needs {names} tables in {self.path}")
+
     def row(self, key: str) -> Row:
         for row in self.gates:
             if row.key == key:
@@ -115,6 +129,9 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
             raise UsageError(f"malformed spec {path}: row '{raw['key']}' sense must be min or max")
         if raw["kind"] not in KINDS:
             raise UsageError(f"malformed spec {path}: row '{raw['key']}' kind must be binding or stretch")
+        if "view" in raw and raw["view"] not in VIEWS:
+            raise UsageError(f"malformed spec {path}: row '{raw['key']}' view must be "
+                             f"{' or '.join(VIEWS)} (or left out for every view)")
         limit = raw["limit"]
         if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
             raise UsageError(f"malformed spec {path}: row '{raw['key']}' limit must be a number")
@@ -127,6 +144,13 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
                 "ac_start_Hz", "ac_stop_Hz", "ac_points_per_decade"):
         if key not in conditions:
             raise UsageError(f"malformed spec {path}: [conditions] lacks {key}")
+    bad = f"malformed spec {path}: [conditions]"
+    if not isinstance(conditions["corner"], str) or not _number(conditions["temp_C"]) \
+            or not _number(conditions["vdd_V"]):
+        raise UsageError(f"{bad} corner must be a name, temp_C and vdd_V numbers")
+    _corner(conditions["corner"], f"{bad} corner")
+    pdk.check_temps([conditions["temp_C"]], f"{bad} temp_C")
+    pdk.check_vdds([conditions["vdd_V"]], f"{bad} vdd_V")
     tuning = _tuning(data.get("tuning"), path)
     benches = _benches(data.get("benches"), path)
     montecarlo = _montecarlo(data.get("montecarlo"), path)
@@ -147,6 +171,8 @@ def _pex(raw: dict | None, path: Path) -> dict | None:
     if not isinstance(pairs, dict) or not pairs or \
             not all(isinstance(v, str) and v in RC_VARIANTS for v in pairs.values()):
         raise UsageError(f"{bad} rc_corners must map corners to one of {', '.join(RC_VARIANTS)}")
+    for corner in pairs:
+        _corner(corner, f"{bad} rc_corners")
     return {"rc_corners": dict(pairs)}
 
 
@@ -161,7 +187,17 @@ def _montecarlo(raw: dict | None, path: Path) -> dict | None:
             raise UsageError(f"{bad} {name} must be a whole number")
     if not isinstance(raw["corner"], str) or not _number(raw["temp_C"]):
         raise UsageError(f"{bad} corner must be a name and temp_C a number")
+    _corner(raw["corner"], f"{bad} corner")
+    pdk.check_temps([raw["temp_C"]], f"{bad} temp_C")
     return {**raw, "temp_C": float(raw["temp_C"])}
+
+
+def _corner(name: str, bad: str) -> None:
+    """A corner the kit has, else the kit's one-line message behind `bad`."""
+    try:
+        pdk.corner_section(name)
+    except UsageError as exc:
+        raise UsageError(f"{bad}: {exc}") from None
 
 
 def _table_fields(raw: dict, names, bad: str) -> str:
@@ -223,6 +259,8 @@ def _tuning(raw: dict | None, path: Path) -> dict | None:
             raise UsageError(f"{bad} {name} must be a positive number")
     if not raw["min_V"] < raw["max_V"]:
         raise UsageError(f"{bad} min_V must lie below max_V")
+    pdk.check_vdds([raw["min_V"]], f"{bad} min_V")
+    pdk.check_vdds([raw["max_V"]], f"{bad} max_V")
     solves = raw["max_solves"]
     if isinstance(solves, bool) or not isinstance(solves, int) or solves < 2:
         raise UsageError(f"{bad} max_solves must be a whole number of at least 2")
@@ -231,9 +269,22 @@ def _tuning(raw: dict | None, path: Path) -> dict | None:
             isinstance(p, list) and len(p) == 2 and isinstance(p[0], str) and _number(p[1])
             for p in points):
         raise UsageError(f"{bad} signoff_points must be a list of [corner, temperature] pairs")
+    for corner, temp in points:
+        _corner(corner, f"{bad} signoff_points")
+        pdk.check_temps([temp], f"{bad} signoff_points temperature")
     return {**raw, "min_V": float(raw["min_V"]), "max_V": float(raw["max_V"]),
             "tol_pct": float(raw["tol_pct"]),
             "signoff_points": [(c, float(temp)) for c, temp in points]}
+
+
+def lut_points(spec: Spec) -> list[tuple[str, float]]:
+    """The (corner, temperature) points the sizing reads: nominal and the tuned sign-off points."""
+    c = spec.conditions
+    points = [(c["corner"], float(c["temp_C"]))]
+    for corner, temp in (spec.tuning or {}).get("signoff_points", []):
+        if (corner, temp) not in points:
+            points.append((corner, temp))
+    return points
 
 
 def check(row: Row, value: float | None) -> bool:
@@ -259,6 +310,11 @@ class Verdict:
     value: float | None  # None: not measured
     ok: bool
     at: str = ""         # the point that gave the worst value
+
+
+def failures(verdicts: list[Verdict]) -> list[Verdict]:
+    """The binding rows measured and not met: what turns a command's exit code to 1."""
+    return [v for v in verdicts if v.value is not None and not v.ok and v.row.kind == "binding"]
 
 
 def where(result: dict) -> str:
@@ -325,6 +381,9 @@ def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> li
         unknown = sorted(set(raw) - set(UNMET_FIELDS) - {"view"})
         if unknown:
             raise UsageError(f"malformed {path}: entry {number} has unknown field {unknown[0]}")
+        if raw.get("view", ANY_VIEW) not in VIEWS + (ANY_VIEW,):
+            raise UsageError(f"malformed {path}: entry {number} view must be {' or '.join(VIEWS)} "
+                             "(or left out for every view)")
         if spec is not None and spec.row(raw["key"]).kind != "binding":
             raise UsageError(f"malformed {path}: {raw['key']} is a stretch row; the list holds "
                              "binding rows only")

@@ -12,6 +12,7 @@ from jinja2 import Template
 
 from rainv import pdk
 from rainv import spec as specmod
+from rainv.benches import extras as xb
 from rainv.benches import gm
 from rainv.cells import inv6
 from rainv.cli import main
@@ -40,13 +41,6 @@ def test_phase_deviation_of_a_zero():
 def test_phase_deviation_never_reached_is_nan():
     freq = np.logspace(3, 6, 31)
     assert math.isnan(gm.phase_deviation_freq(freq, np.ones_like(freq) * (1 + 0j)))
-
-
-def test_magnitude_interpolation():
-    freq = np.logspace(3, 7, 41)
-    values = 1.0 / (1 + 1j * freq / 1e6)
-    assert gm._at(freq, values, 1e6) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
-    assert gm._at(freq, values, 2.5e4) == pytest.approx(1.0, rel=1e-3)
 
 
 def test_subckt_ports_and_device_lookup():
@@ -162,14 +156,28 @@ def test_bench_conditions_follow_spec(tmp_path):
     assert f"fourier {b['thd_freq_Hz']} vd" in deck
     lo, hi = b["noise_band_Hz"]
     assert f"noise v(nout) vip dec {b['noise_points_per_decade']} {lo} {hi}" in deck
-    assert deck.count(f"ac lin 1 {b['psrr_freq_Hz']} {b['psrr_freq_Hz']}") == 2 * 4
+    # PSRR at dc_freq_Hz: the transconductances and the output admittance are the first points of
+    # the Gm bench's diff, yp and ym sweeps, so of its four drives only VDD runs, once a point
+    assert b["psrr_freq_Hz"] == c["dc_freq_Hz"]
+    assert deck.count(f"ac lin 1 {b['psrr_freq_Hz']} {b['psrr_freq_Hz']}") == 2 * 1
+    # ... at another frequency all four run at every point with the extra benches
+    other = {**b, "psrr_freq_Hz": 2 * c["dc_freq_Hz"]}
+    deck_other = gm.render("inv6", dut, "sch", c["corner"], points, c, {"n": "XMN2", "p": "XMP2"},
+                           t, benches=other)
+    assert deck_other.count(f"ac lin 1 {other['psrr_freq_Hz']} {other['psrr_freq_Hz']}") == 2 * 4
     assert f"dc vhp $&lo $&hi {b['swing_step_V']}" in deck
     assert f"alter vip dc = {b['swing_dvin_V'] / 2}" in deck
     for v in (1.6, 1.7, 1.8, 1.9, 2.0):
         assert f"let vddv = {v}\n" in deck
     assert f"ac dec {int(c['ac_points_per_decade'])} {c['ac_start_Hz']} {c['ac_stop_Hz']}" in deck
     assert f"ac lin 3 {c['dc_freq_Hz']} {c['freq_Hz']}" in deck
-    assert f"ac lin 1 {c['freq_Hz']} {c['freq_Hz']}" in deck
+    # single AC points at freq_Hz: the search's two range ends and its Illinois step, and one a
+    # step of the knob's sweep; the target is the last point of the nominal point's diff sweep,
+    # read there, not a fresh analysis of its own
+    sweep = xb.sweep_values(b["tune_sweep_V"])
+    assert deck.count(f"ac lin 1 {c['freq_Hz']} {c['freq_Hz']}") == 3 + len(sweep)
+    assert deck.count("let target = mag(i(vhp)[2])") == 1
+    assert "echo $&target > target.ready" in deck
     assert f"option temp={c['temp_C']}" in deck and "option temp=-40.0" in deck
     assert f"let vddv = {c['vdd_V']}" in deck
     assert f"let ta = {t['min_V']}" in deck and f"let tb = {t['max_V']}" in deck
@@ -220,6 +228,109 @@ def test_open_loop_gain_by_hand():
     """v = -Y^-1 g for a 2x2 case worked by hand: Y = [[2, 0], [0, 4]], g = [2, -4] -> v = [-1, 1]."""
     assert gm.open_loop_gain(np.array([2.0, -4.0]), np.array([[2.0, 0], [0, 4.0]])) == \
         pytest.approx(-2.0)
+
+
+# --- the sense checks of a point's figures, on each side of each limit (no kit) ------------------
+
+SANE = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,
+        "a0_dB": 26.9, "adiff_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "gd_op_uS": 2.4}
+VDD = 1.8
+MV = 1e-3   # how far past or inside a limit the cases sit
+
+
+def _op(**nodes: float) -> dict:
+    """An operating point of node voltages, the supply at VDD."""
+    return {"v(vdd)": np.array([VDD]), **{f"v({k})": np.array([v]) for k, v in nodes.items()}}
+
+
+def test_sane_figures_pass():
+    assert set(SANE) == set(gm.FIGURES)
+    assert gm.sanity(SANE, _op(cm=0.72, outp=0.72), VDD) == ""
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_sanity_rail_margin(side, past):
+    """A node may sit RAIL_MARGIN_V outside the rails and no further: 1 mV beyond fails, 1 mV
+    short of it passes, below 0 V and above VDD."""
+    reach = gm.RAIL_MARGIN_V + (MV if past else -MV)
+    v = -reach if side == "below" else VDD + reach
+    why = gm.sanity(SANE, _op(**{"x1.x": v}), VDD)
+    if past:
+        assert why == f"node v(x1.x) at {v:.4g} V lies outside the rails 0..{VDD:g} V"
+    else:
+        assert why == ""
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("where", ["past", "at", "inside"])
+def test_sanity_vcm_inside_the_rails(side, where):
+    """vcm lies strictly between 0 and VDD (no margin): 1 mV past a rail and the rail itself fail,
+    1 mV inside passes. The operating point holds no node there, so only this check can tell."""
+    rail, inward = (0.0, 1) if side == "below" else (VDD, -1)
+    vcm = rail + inward * {"past": -MV, "at": 0.0, "inside": MV}[where]
+    why = gm.sanity({**SANE, "vcm_V": vcm}, _op(), VDD)
+    if where == "inside":
+        assert why == ""
+    else:
+        assert why == f"vcm {vcm:.4g} V lies outside the rails"
+
+
+@pytest.mark.parametrize("key,why", [("idd_uA", "supply current"), ("gmd_uS", "GMD is zero")])
+@pytest.mark.parametrize("value,ok", [(-MV, False), (0.0, False), (MV, True)])
+def test_sanity_positive_figures(key, why, value, ok):
+    """Supply current and GMD must be above zero: zero and below fail, just above passes."""
+    got = gm.sanity({**SANE, key: value}, _op(), VDD)
+    assert (got == "") if ok else got.startswith(why)
+
+
+@pytest.mark.parametrize("key", gm.FIGURES)
+def test_sanity_wants_finite_figures(key):
+    assert gm.sanity({**SANE, key: float("nan")}, _op(), VDD) == f"no finite value for {key}"
+
+
+# --- THD off its amplitude where the bench command gates it (no simulation) --------------------
+
+EXTRAS = {"thd_pct": 0.2, "thd_fourier_pct": 0.2, "thd_fund_vpp": 0.8, "thd_in_vpp": 0.16,
+          "noise_nV": 80.0, "noise_int_uV": 400.0, "psrr_dB": 40.0, "swing_Vpp": 1.5,
+          "swing_lo_V": 0.1, "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0,
+          "gmd_tune_ratio": 6.0}
+
+
+@pytest.mark.kit          # the command looks for the kit and ngspice before it benches
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_thd_off_its_amplitude_fails_the_bench(monkeypatch, tmp_path, capsys, sign, past):
+    """The bench's result for a nominal point whose THD meets its row, its fundamental 0.01 % of
+    thd_vpp past thd_amp_tol_pct from thd_vpp (above or below): THD was not read at its condition,
+    so the command fails on thd_pct (exit 1, the point named); 0.01 % inside, it passes. gm.run is
+    replaced by a stub that builds the row as CornerRun.finish does (xb.off_condition)."""
+    spec = specmod.load()
+    b = spec.benches
+    assert EXTRAS["thd_pct"] < spec.row("thd_pct").limit
+    miss = b["thd_amp_tol_pct"] / 100 + (1e-4 if past else -1e-4)
+    fig = {**SANE, **EXTRAS, "thd_fund_vpp": b["thd_vpp"] * (1 + sign * miss)}
+    row = {"corner": "tt", "temp_C": 27.0, "vdd_V": VDD, "ibias_uA": None, "view": "sch",
+           "reading": "nominal", "binding": True, "tuned": False, "tune_status": None,
+           "tune_solves": None, "tune_err_pct": None, **fig, "thd_corrected": True,
+           "off_condition": xb.off_condition(fig, b)}
+    assert set(row) == set(gm.KEYS)
+
+    def fake_run(*args, **kwargs):
+        return gm.BenchRun(results=[row], processes={"tt": 1}, solves={"tt": 0})
+
+    monkeypatch.setattr(gm, "run", fake_run)
+    out = tmp_path / "r.json"
+    rc = main(["bench", "inv6", "--json", str(out)])
+    err = capsys.readouterr().err
+    if past:
+        assert rc == 1, err
+        assert ("spec not met: thd_pct=nan (tt 27 C 1.800 V fixed (not read at its condition))"
+                in err)
+    else:
+        assert rc == 0, err
+    (got,) = json.loads(out.read_text())["results"]
+    assert got["off_condition"] == (["thd_pct"] if past else [])
 
 
 def test_lin_plot_at_other_frequencies_is_refused():

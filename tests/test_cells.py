@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
@@ -36,16 +37,29 @@ def test_cell_files(cell):
     assert cell.PORTS[:6] == ("inp", "inm", "outp", "outm", "vdd", "vss")
     assert cell.KNOB in ("vdd", "ibias") and ("ibias" in cell.PORTS) == (cell.KNOB == "ibias")
     assert cell.SCHEMATIC_FILE.read_text() == cell.schematic(cell.load_sizing())
-    assert cell.area_um2() > 0
     assert set(cell.SIZED_ROWS) <= {r.key for r in SPEC.rows}
+    assert callable(cell.size_search)
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=NAMES)
+def test_the_bench_knob_follows_the_sizing_benched():
+    """What `rainv size` benches: a bias-tuned cell's reference current from the sizing given to
+    the bench, the committed file's where none is given."""
+    cell = cells.get("diffpair")
+    old = cell.load_sizing()
+    new = replace(old, iref_uA=old.iref_uA * 2, wn=old.wn / 2)
+    knob = gm.knob_of(cell, SPEC.conditions, SPEC.tuning, None, new)
+    assert knob["nominal"] == pytest.approx(new.iref_uA * 1e-6, rel=1e-12)
+    committed = gm.knob_of(cell, SPEC.conditions, SPEC.tuning, None)
+    assert committed["nominal"] == pytest.approx(old.iref_uA * 1e-6, rel=1e-12)
+    assert cell.schematic(new) != cell.schematic() and cell.area_um2(new) < cell.area_um2()
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if not c.HAS_LAYOUT],
+                         ids=[c.NAME for c in CELLS if not c.HAS_LAYOUT])
 def test_rivals_have_no_layout_yet(cell, tmp_path):
     proc = rainv("layout", cell.NAME, "-o", str(tmp_path / "x.gds"))
-    if cell.HAS_LAYOUT:
-        return
     assert proc.returncode == 2 and "has no layout yet" in proc.stderr
+    assert not (tmp_path / "x.gds").exists()
 
 
 @pytest.mark.kit
@@ -60,6 +74,31 @@ def test_netlist_from_xschem(cell):
     assert gm.find_device(text, pdk.PFET, gate, drain)
     schematic_devices = cell.SCHEMATIC_FILE.read_text().count("{sky130_fd_pr/")
     assert len([line for line in text.splitlines() if line.startswith("XM")]) == schematic_devices
+
+
+def device_area(netlist: str) -> float:
+    """Sum of W L m of the devices of a netlist that carry signal: a tied-off device (a layout
+    dummy, every terminal on one net) is left out, as the compare table's device area leaves it."""
+    total = 0.0
+    for line in netlist.replace("\n+", " ").splitlines():
+        toks = line.split()
+        if not line.startswith("XM") or len(set(toks[1:5])) == 1:
+            continue
+        p = dict(re.findall(r"\b(L|W|m)=([0-9.eE+-]+)(?=\s|$)", line))
+        total += float(p["W"]) * float(p["L"]) * float(p.get("m", 1))
+    return total
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("cell", CELLS, ids=NAMES)
+def test_area_is_the_netlists_device_area(cell):
+    """area_um2 (the compare table's device area) against the sum of W L m of the netlist xschem
+    writes, committed sizing and a sizing of twice the widths, L and fingers unchanged."""
+    assert cell.area_um2() == pytest.approx(device_area(cell.netlist()), rel=1e-9)
+    s = cell.load_sizing()
+    wide = replace(s, **{k: 2 * getattr(s, k) for k in ("wn", "wp")})
+    assert cell.area_um2(wide) == pytest.approx(device_area(cell.netlist(wide)), rel=1e-9)
+    assert cell.area_um2(wide) > cell.area_um2()
 
 
 @pytest.fixture(scope="module")

@@ -3,6 +3,7 @@
 Exit codes: 0 met, 1 spec not met, 2 usage error (checked before any simulation), 3 failed run."""
 from __future__ import annotations
 
+import argparse
 import os
 import subprocess
 import sys
@@ -10,8 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from rainv.cli import parse_floats
-from rainv.errors import UsageError
+from rainv import pdk
+from rainv import spec as specmod
+from rainv.cli import (MAX_JOBS, MAX_POINTS, MAX_VALUES, check_points, jobs_arg, option_values,
+                       parse_floats)
+from rainv.errors import RainvError, UsageError
 
 from .helpers import CASES, ROOT
 
@@ -50,11 +54,68 @@ def test_parse_floats():
 
 
 def test_parse_floats_limit_by_count():
-    assert len(parse_floats("0:100:1", "T", limit=101)) == 101       # just inside
+    """MAX_VALUES values an option: a range or a list of 101 passes, of 102 fails."""
+    assert MAX_VALUES == 101
+    assert len(parse_floats("0:100:1", "T")) == 101                    # just inside
+    assert len(parse_floats(",".join(str(k) for k in range(101)), "T")) == 101
     with pytest.raises(UsageError, match="gives 102 values; at most 101"):
-        parse_floats("0:101:1", "T", limit=101)                        # just past
-    with pytest.raises(UsageError, match="at most"):
-        parse_floats(",".join(str(k) for k in range(102)), "T", limit=101)
+        parse_floats("0:101:1", "T")                                   # just past
+    with pytest.raises(UsageError, match="gives 102 values; at most 101"):
+        parse_floats(",".join(str(k) for k in range(102)), "T")
+
+
+def test_jobs_limits():
+    assert MAX_JOBS == 64
+    assert jobs_arg("1") == 1 and jobs_arg("64") == 64                  # just inside
+    for past in ("0", "65"):                                            # just past
+        with pytest.raises(argparse.ArgumentTypeError, match=f"{past} is not in 1..64"):
+            jobs_arg(past)
+
+
+@pytest.mark.parametrize("what,inside,past", [
+    ("temperature", ("-55", "150"), ("-55.001", "150.001")),
+    ("VDD", ("1.0", "2.0"), ("0.999", "2.001")),
+])
+def test_temperature_and_vdd_limits(what, inside, past):
+    """-55..150 C and 1.0..2.0 V, ends included: given as an option or as the spec's default."""
+    for text in inside:
+        assert option_values(text, 27.0, what) == [float(text)]
+        assert option_values(None, float(text), what) == [float(text)]
+    assert option_values(",".join(inside), 27.0, what) == [float(v) for v in inside]
+    for text in past:
+        with pytest.raises(UsageError, match=f"{what} {float(text):g} [CV] lies outside"):
+            option_values(text, 27.0, what)
+        with pytest.raises(UsageError, match="lies outside"):
+            option_values(None, float(text), what)
+
+
+def test_points_limit():
+    assert MAX_POINTS == 2000
+    point = ("tt", 27.0, 1.8)
+    check_points([point] * 2000, [])                                    # just inside
+    check_points([point] * 1999, [("tt", 27.0)])
+    with pytest.raises(UsageError, match="2001 points asked for; at most 2000 a run"):
+        check_points([point] * 2001, [])                                # just past
+    with pytest.raises(UsageError, match="2001 points asked for"):
+        check_points([point] * 2000, [("tt", 27.0)])
+
+
+def test_readme_states_the_limits_the_code_applies():
+    """The exit-code table's usage line names the limits as the code holds them."""
+    (line,) = [ln for ln in (ROOT / "README.md").read_text().splitlines() if ln.startswith("| 2 |")]
+    t, v = pdk.TEMP_RANGE_C, pdk.VDD_RANGE_V
+    assert f"a temperature outside {t[0]:g}..{t[1]:g} C" in line
+    assert f"a VDD outside {v[0]:.1f}..{v[1]:.1f} V" in line
+    assert f"more than {MAX_VALUES} values an option or {MAX_POINTS} points a run" in line
+    assert f"`--jobs` outside 1..{MAX_JOBS}" in line
+    assert (t, v) == ((-55.0, 150.0), (1.0, 2.0))
+
+
+def test_need_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RainvError, match="kit sky130A not found") as info:
+        pdk.need_kit("ngspice")
+    assert info.value.exit_code == 3
 
 
 def test_unknown_topology(tmp_path):
@@ -116,7 +177,12 @@ def test_unwritable_json_target_fails_before_simulation(tmp_path):
 def test_default_spec_from_any_folder(tmp_path):
     proc = rainv("unmet", cwd=tmp_path)
     assert proc.returncode == 0, proc.stderr
-    assert "spec/unmet.toml" in proc.stdout
+    assert proc.stdout.startswith(f"{specmod.DEFAULT_UNMET}: 1 binding figure(s) not yet met")
+    other = tmp_path / "other.toml"
+    other.write_text("")
+    proc = rainv("unmet", "--unmet", str(other), cwd=tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stdout == f"{other}: 0 binding figure(s) not yet met\n"
 
 
 def test_tune_needs_a_tuning_table(tmp_path):
@@ -126,6 +192,30 @@ def test_tune_needs_a_tuning_table(tmp_path):
     spec.write_text(text[:start] + text[text.index("[[row]]", start):])
     assert "--tune needs a [tuning] table" in usage_error_before_any_run(
         tmp_path, "bench", "inv6", "--spec", str(spec), "--tune")
+
+
+def test_mc_full_reads_the_spec_runs_full(tmp_path):
+    """`rainv mc --full` (make mc-full) takes the spec's runs_full: a spec asking one run past
+    mc's limit fails before anything runs, naming that count."""
+    from rainv import mc
+
+    spec = tmp_path / "spec.toml"
+    text = (ROOT / "spec" / "gm100u.toml").read_text()
+    assert "runs_full = 500\n" in text
+    spec.write_text(text.replace("runs_full = 500\n", f"runs_full = {mc.MAX_RUNS + 1}\n"))
+    line = usage_error_before_any_run(tmp_path, "mc", "inv6", "--spec", str(spec), "--full")
+    assert f"--runs {mc.MAX_RUNS + 1}: give 2 to {mc.MAX_RUNS} runs" in line
+    assert "not allowed with argument --runs" in one_line_error(
+        rainv("mc", "inv6", "--runs", "40", "--full"))
+    start = text.index("[montecarlo]")
+    spec.write_text(text[:start] + text[text.index("[pex]", start):])
+    assert "--full needs a [montecarlo] table" in usage_error_before_any_run(
+        tmp_path, "mc", "inv6", "--spec", str(spec), "--full")
+
+
+def test_make_mc_full_takes_its_runs_from_the_spec():
+    recipe = (ROOT / "Makefile").read_text().split("\nmc-full:", 1)[1].split("\n\n", 1)[0]
+    assert "--full" in recipe and "--runs" not in recipe
 
 
 def test_malformed_spec(tmp_path):

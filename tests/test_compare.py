@@ -3,7 +3,6 @@ mode (Table 2, Sect. 3.5) and against each cell's own hand equations from the op
 from __future__ import annotations
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -11,12 +10,11 @@ import sys
 
 import pytest
 
-from rainv import cells, pdk
+from rainv import cells, compare, pdk
 from rainv import spec as specmod
 
 from .helpers import ROOT
 
-pytestmark = pytest.mark.kit
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 
 
@@ -36,6 +34,84 @@ def nominal(c: dict) -> dict:
     return next(r for r in c["results"] if r["reading"] == "nominal")
 
 
+# --- the table's marks on synthetic results (no kit) ---------------------------------------------
+
+def point(reading: str, **figures) -> dict:
+    tuned = reading == "tuned"
+    return {"corner": "ss" if tuned else "tt", "temp_C": -40.0 if tuned else 27.0, "vdd_V": 1.8,
+            "ibias_uA": None, "view": "sch", "reading": reading, "binding": True, "tuned": tuned,
+            "off_condition": [], **figures}
+
+
+# A cell that meets every row it is read on: GMD >= 100 uS, IDD <= 400 uA, CMRR >= 25 dB, GMD
+# within 0.5 % of its target at the tuned points, GMD across the VDD sweep (nominal only).
+EASY = {"gmd_uS": 120.0, "idd_uA": 100.0, "cmrr_dB": 30.0}
+
+
+def summary(nom: dict, tuned: list[dict], cell="inv6") -> dict:
+    results = [point("nominal", **{**EASY, "gmd_tune_ratio": 1.6, **nom})]
+    results += [point("tuned", **{**EASY, "tune_err_pct": 0.1, **t}) for t in tuned]
+    return compare.summary(cells.get(cell), SPEC, {"results": results})
+
+
+# (row, just inside its limit, just past it): a min row, a max row, a dB row and the tuning gate
+EDGES = [("gmd_uS", 100.0001, 99.9999), ("idd_uA", 399.9999, 400.0001),
+         ("cmrr_dB", 25.0001, 24.9999), ("tune_err_pct", 0.4999, 0.5001)]
+
+
+@pytest.mark.parametrize("key, inside, past", EDGES)
+def test_worst_tuned_value_and_its_mark_agree(key, inside, past):
+    """The worst tuned value shown is the one marked: just inside the limit at one tuned point
+    passes, just past it fails and the row is a binding row failed; NaN fails."""
+    for value, ok in ((inside, True), (past, False), (float("nan"), False)):
+        s = summary({}, [{}, {key: value}])
+        r = s["rows"][key]
+        assert r["worst_tuned"] == pytest.approx(value, nan_ok=True)
+        assert r["ok"] is ok and r["nominal_ok"] in (True, None)
+        assert (key in s["binding_failed"]) == (not ok)
+        line = next(line for line in compare.table(SPEC, [s]).splitlines()
+                    if line.startswith(f"| {key} "))
+        assert f"{compare.fmt(r['worst_tuned'])} {'pass' if ok else 'FAIL'} |" in line
+
+
+@pytest.mark.parametrize("key, inside, past", EDGES[:3])
+def test_nominal_value_and_its_mark_agree(key, inside, past):
+    """A row missed at the nominal point only: the nominal column carries the FAIL, the tuned
+    column its own pass, and the row is a binding row failed."""
+    for value, ok in ((inside, True), (past, False), (float("nan"), False)):
+        s = summary({key: value}, [{}, {}])
+        r = s["rows"][key]
+        assert r["nominal"] == pytest.approx(value, nan_ok=True) and r["nominal_ok"] is ok
+        assert r["ok"] is True
+        assert (key in s["binding_failed"]) == (not ok)
+        line = next(line for line in compare.table(SPEC, [s]).splitlines()
+                    if line.startswith(f"| {key} "))
+        assert f"| {compare.fmt(r['nominal'])} {'pass' if ok else 'FAIL'} | " in line
+
+
+def test_rows_not_read_carry_no_mark():
+    """GMD across the VDD sweep is read at the nominal point only: no value and no mark in the
+    tuned column; the Monte Carlo rows are read by neither; stretch rows never count as failed."""
+    s = summary({"gmd_tune_ratio": 1.4999}, [{}])
+    r = s["rows"]["gmd_tune_ratio"]
+    assert (r["nominal_ok"], r["worst_tuned"], r["ok"]) == (False, None, None)
+    assert s["rows"]["gmd_sigma_pct"] == {"nominal": None, "nominal_ok": None,
+                                           "worst_tuned": None, "at": "", "ok": None}
+    assert s["binding_failed"] == []
+    assert "| 1.5 FAIL | - |" in compare.table(SPEC, [s])
+
+
+def test_knob_range_as_the_bench_reports_it():
+    """Labelled from the results: a reference current where the bench reports one, else VDD."""
+    s = summary({}, [{"vdd_V": 1.65}, {"vdd_V": 1.9}])
+    assert s["knob_used"] == "VDD 1.650-1.900 V"
+    s = summary({"ibias_uA": 2.7}, [{"ibias_uA": 2.0}, {"ibias_uA": 4.5}], cell="diffpair")
+    assert s["knob_used"] == "Iref 2-4.5 uA (nominal 2.7)"
+
+
+# --- against the benches (kit) --------------------------------------------------------------------
+
+@pytest.mark.kit
 def test_table_and_files(compared):
     by, text, build = compared
     assert list(by) == ["inv6", "nauta", "diffpair"]
@@ -52,6 +128,7 @@ def test_table_and_files(compared):
         assert got == {("tt", 27.0, "nominal"), ("ss", -40.0, "tuned"), ("ff", 125.0, "tuned")}
 
 
+@pytest.mark.kit
 def test_seed_findings_in_current_mode(compared):
     """Nauta's GCM is of the order of its GMD or above (CMRR below 6 dB); inv6's CMRR is at least
     15 dB above Nauta's; inv6's GCM is close to 2 gd of the inverter driving OUT+ (Eq. 3)."""
@@ -63,6 +140,7 @@ def test_seed_findings_in_current_mode(compared):
     assert inv6["gcm_uS"] == pytest.approx(2 * inv6["gd_op_uS"], rel=0.10)
 
 
+@pytest.mark.kit
 def test_each_cell_gmd_against_its_hand_equation(compared):
     by, _, _ = compared
     for c in by.values():
@@ -95,6 +173,7 @@ quit 0
 """
 
 
+@pytest.mark.kit
 def test_diffpair_gcm_against_its_tails(compared, tmp_path):
     """With the outputs held, a common-mode input moves the tail nodes: the tails' output
     conductance carries the common-mode current. A tail node follows the input by
@@ -118,4 +197,3 @@ def test_diffpair_gcm_against_its_tails(compared, tmp_path):
     hand = op["gds_b"] / 2 * n + (op["gds_e1"] + op["gds_e2"]) / 2 * p
     assert r["gcm_uS"] == pytest.approx(hand * 1e6, rel=0.10)
     assert r["gcm_uS"] <= r["gd_op_uS"] / 2 * 1.05                  # no worse than Eq. 4
-    assert not math.isnan(r["cmrr_dB"])

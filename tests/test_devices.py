@@ -9,8 +9,11 @@ from rainv.errors import RainvError
 from rainv.layout import devices as D
 from rainv.layout import prims
 from rainv.pdk import layers as L
+from rainv.pdk import rules as R
 from rainv.runs import run_dir
 from rainv.signoff import drc
+
+from .helpers import guarded_group
 
 SIZES = [("n", 1.0, 0.15, 1), ("n", 2.5, 0.5, 4), ("p", 1.5, 0.35, 2), ("p", 3.0, 0.15, 3)]
 
@@ -42,18 +45,52 @@ def test_finger_mos_shares_its_contact_columns(nf):
         assert not pa.bbox().overlaps(b) or not db.Region(pa).interacting(db.Region(b)).count()
 
 
-def test_guard_ring_is_closed_and_clear_of_the_devices():
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_guard_ring_is_closed_and_clear_of_the_devices(kind):
+    """Measured on what was drawn: the tap is one closed ring, difftap.3 (and no less) from the
+    devices' box on every side, and its implant frame stops an implant enclosure (nsd.5a/psd.5a)
+    short of the devices' own implant."""
     layout, cell = fresh()
     inside = db.Box(0, 0, 3000, 2000)
-    ring = D.guard_ring(cell, "p", inside)
+    D.guard_ring(cell, kind, inside)
     tap = region(cell, L.TAP)
     (poly,) = list(tap.each())
     assert poly.holes() == 1                                     # one closed ring
-    assert ring.inner.enlarged(-D.RING_CLEAR, -D.RING_CLEAR) == inside
-    assert D.RING_CLEAR >= prims.nm(0.27)                       # difftap.3
+    devices = db.Region(inside)
+    difftap3 = prims.nm(R.DIFFTAP_SPACE)
+    assert (tap & devices).is_empty()
+    assert tap.separation_check(devices, difftap3).is_empty()    # difftap.3 met all round
+    # the same measurement sees the ring where it is: one grid step further it flags all 4 sides
+    assert tap.separation_check(devices, D.RING_CLEAR + prims.GRID).count() == 4
+    implant = region(cell, L.PSDM if kind == "p" else L.NSDM)
+    enc = prims.nm(R.IMPLANT_ENC_DIFF)
+    assert (implant & db.Region(inside.enlarged(enc, enc))).is_empty()
+
+
+@pytest.mark.parametrize("side", D.SIDES)
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_ring_clearance_gate_on_each_side(side, past):
+    """The gate inv6 goes through (devices.ring with its devices' box): a ring one grid step
+    closer than RING_CLEAR on any one side is refused, exactly RING_CLEAR is drawn."""
+    layout, cell = fresh()
+    devices = db.Box(0, 0, 3000, 2000)
+    inner = devices.enlarged(D.RING_CLEAR + prims.nm(0.1), D.RING_CLEAR + prims.nm(0.1))
+    gap = D.RING_CLEAR - prims.GRID if past else D.RING_CLEAR
+    edges = {"left": inner.left, "bottom": inner.bottom, "right": inner.right, "top": inner.top}
+    edges[side] = {"left": devices.left - gap, "bottom": devices.bottom - gap,
+                   "right": devices.right + gap, "top": devices.top + gap}[side]
+    inner = db.Box(edges["left"], edges["bottom"], edges["right"], edges["top"])
+    if past:
+        with pytest.raises(RainvError, match=f"\\({side} side\\) is closer than {D.RING_CLEAR} nm"):
+            D.ring(cell, "p", inner, devices=devices)
+        assert region(cell, L.TAP).is_empty()                   # nothing drawn
+    else:
+        ring = D.ring(cell, "p", inner, devices=devices)
+        assert ring.inner == inner
 
 
 def test_guard_ring_clearance_gate():
+    """guard_ring goes through the same gate: `clear` one grid step below RING_CLEAR fails."""
     layout, cell = fresh()
     inside = db.Box(0, 0, 3000, 2000)
     with pytest.raises(RainvError, match="closer than"):
@@ -91,7 +128,7 @@ def test_primitives_pass_both_drc_decks():
     layout, cell = fresh()
     x = 0
     for kind, w, l, nf in SIZES:
-        box = D.test_structure(cell, kind, w, l, nf, x, 0)
+        box = guarded_group(cell, kind, w, l, nf, x, 0)
         x = box.right + prims.nm(3.0)
     folder = run_dir("prims", "test_drc")
     gds = folder / "prims.gds"

@@ -4,17 +4,20 @@ stubs that return chosen figures, so each gate sees a value just past its limit 
 one just inside (must pass), on each side and of each kind."""
 from __future__ import annotations
 
+import dataclasses
 import json
 
 import pytest
 
+from rainv import mc
 from rainv import spec as specmod
 from rainv.benches import gm
 from rainv.cells import inv6
 from rainv.cli import main
+from rainv.errors import RainvError
 from rainv.signoff import flow
 
-from .helpers import ROOT
+from .helpers import ROOT, mc_runs
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,
@@ -91,9 +94,14 @@ def test_stretch_rows_gate_nothing(monkeypatch, tmp_path, capsys):
 
 # --- the sign-off flow --------------------------------------------------------------------------
 
+MC_KEYS = ("gmd_sigma_pct", "vocm_3s_mV")
+
+
 def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None, pex_rows=None,
-                 lrc_found=()):
-    """Replace every tool of the sign-off by a stub; returns the calls gm.run received."""
+                 lrc_found=(), mc_figures=None):
+    """Replace every tool of the sign-off by a stub; returns the calls gm.run and the Monte Carlo
+    received. The Monte Carlo's runs give the figures `mc_figures` (GOOD's by default) through
+    the flow's own summary."""
     calls = []
 
     def draw(name, gds, fault):
@@ -111,7 +119,7 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
     def fake_run(cell_mod, dut, view, fixed, tuned, cond, rundir, jobs=None, tuning=None,
                  lib_of=None, benches=None, target_uS=None):
         calls.append({"view": view, "fixed": fixed, "tuned": tuned, "tuning": tuning,
-                      "target_uS": target_uS, "dut": str(dut)})
+                      "target_uS": target_uS, "dut": str(dut), "rundir": str(rundir)})
         if view == "pex":
             rows = pex_rows or ([point("tt", 27.0, 1.8, "nominal", view="pex")] if fixed else
                                 [point(c, t, 1.9, "tuned", view="pex") for c, t in tuned])
@@ -128,11 +136,13 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
     monkeypatch.setattr(flow.pex, "parasitics", lambda path: {"r": 1, "c": 1, "r_ohm": 1.0, "c_fF": 1.0})
     monkeypatch.setattr(flow.gm, "run", fake_run)
     monkeypatch.setattr(flow.lrc, "check", lambda gds, top: list(lrc_found))
-    mc_result = {"view": "sch", "binding": True, "corner": "tt", "temp_C": 27.0, "vdd_V": 1.8,
-                 "tuned": False, "reading": "mc", "gmd_sigma_pct": GOOD["gmd_sigma_pct"],
-                 "vocm_3s_mV": GOOD["vocm_3s_mV"]}
-    monkeypatch.setattr(flow, "_mc", lambda cell, folder, spec: {
-        "ok": True, "runs": 40, "loads": 1, "figures": {}, "summary": {}, "result": mc_result})
+    figures = {key: GOOD[key] for key in MC_KEYS} | (mc_figures or {})
+
+    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None):
+        calls.append({"mc": n_runs, "jobs": jobs, "corner": corner, "temp_C": temp})
+        return {"runs": mc_runs(**figures), "loads": 1, "processes": 1}
+
+    monkeypatch.setattr(mc, "simulate", simulate)
     return calls
 
 
@@ -148,12 +158,17 @@ def unmet_file(tmp_path, *keys) -> str:
     return str(path)
 
 
+def unmet_entries(tmp_path, *keys) -> list:
+    """The entries of that list, read as the CLI reads its file."""
+    return specmod.load_unmet(unmet_file(tmp_path, *keys), SPEC)
+
+
 @pytest.mark.parametrize("tool", ["drc_klayout", "drc_magic"])
 @pytest.mark.parametrize("count,ok", [(0, True), (1, False)])
 def test_signoff_drc_count_gate(monkeypatch, tmp_path, tool, count, ok):
     """Limit 0: a count of 1 (just past) fails the sign-off's DRC step, 0 passes."""
     stub_signoff(monkeypatch, **{tool: count})
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
     assert ("drc" not in summary["failed"]) == ok
     assert summary["steps"]["drc"][tool.split("_")[1]]["count"] == count
 
@@ -162,7 +177,7 @@ def test_signoff_drc_count_gate(monkeypatch, tmp_path, tool, count, ok):
 def test_signoff_guard_rule_gate(monkeypatch, tmp_path, found, ok):
     """Limit 0: one finding (just past) fails the sign-off's guard rule step, none passes."""
     stub_signoff(monkeypatch, lrc_found=found)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
     assert ("lrc" not in summary["failed"]) == ok
     assert summary["steps"]["lrc"]["messages"] == list(found)
 
@@ -171,7 +186,7 @@ def test_signoff_extracts_each_tuned_point_at_its_rc_corner(monkeypatch, tmp_pat
     """The device corner -> RC corner pairs the flow uses are the spec's; the tuned extracted
     points take the nominal extraction's GMD as their target."""
     calls = stub_signoff(monkeypatch)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
     assert summary["failed"] == []
     pairs = SPEC.pex["rc_corners"]
     extracted = [c["extract"] for c in calls if "extract" in c]
@@ -188,9 +203,80 @@ def test_signoff_extracts_each_tuned_point_at_its_rc_corner(monkeypatch, tmp_pat
     assert summary["steps"]["pex"]["rc_corners"] == {c: pairs[c] for c, _ in SPEC.tuning["signoff_points"]}
 
 
+@pytest.mark.parametrize("key", MC_KEYS)
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_signoff_monte_carlo_gates(monkeypatch, tmp_path, key, past):
+    """The Monte Carlo rows where sign-off holds them: the runs' figure just past its limit fails
+    the spec step (the row named), just inside passes. The Monte Carlo runs on the sign-off's
+    own `jobs`."""
+    row = SPEC.row(key)
+    assert row.kind == "binding" and row.sense == "max"
+    calls = stub_signoff(monkeypatch, mc_figures={key: just(row, past)})
+    summary = flow.signoff(inv6, SPEC, jobs=3, unmet=unmet_entries(tmp_path))
+    assert ("spec" in summary["failed"]) == past
+    failing = [p for p in summary["steps"]["spec"]["problems"] if f"{key} (sch) fails" in p]
+    assert bool(failing) == past, summary["steps"]["spec"]["problems"]
+    step = summary["steps"]["mc"]
+    assert step["figures"][key] == pytest.approx(just(row, past), rel=1e-9)
+    assert step["result"]["reading"] == "mc" and step["runs"] == 4
+    (run,) = [c for c in calls if "mc" in c]
+    m = SPEC.montecarlo
+    assert run == {"mc": m["runs"], "jobs": 3, "corner": m["corner"], "temp_C": m["temp_C"]}
+
+
+def test_signoff_benches_two_points_of_one_corner_apart(monkeypatch, tmp_path):
+    """Two tuned sign-off points of one corner are benched extracted in folders of their own."""
+    calls = stub_signoff(monkeypatch)
+    points = [("ss", -40.0), ("ss", 125.0)]
+    spec = dataclasses.replace(SPEC, tuning={**SPEC.tuning, "signoff_points": points})
+    flow.signoff(inv6, spec, unmet=unmet_entries(tmp_path))
+    tuned = [c for c in calls if c.get("view") == "pex" and c["tuned"]]
+    assert [tuple(c["tuned"][0]) for c in tuned] == points
+    assert len({c["rundir"] for c in tuned}) == 2
+    nominal = next(c for c in calls if c.get("view") == "pex" and c["fixed"])
+    assert nominal["rundir"] not in {c["rundir"] for c in tuned}
+
+
+def test_signoff_reuses_the_layout_free_steps(monkeypatch, tmp_path):
+    """A sign-off given an earlier run's schematic bench and Monte Carlo runs neither again, marks
+    them reused and still holds their figures against the spec (a reused Monte Carlo row just past
+    its limit fails the spec step)."""
+    calls = stub_signoff(monkeypatch)
+    first = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
+    assert first["failed"] == []
+    reuse = {k: json.loads(json.dumps(first["steps"][k])) for k in flow.LAYOUT_FREE}
+    calls.clear()
+    again = flow.signoff(inv6, SPEC, fault="open_outm", reuse=reuse,
+                         unmet=unmet_entries(tmp_path))
+    assert again["failed"] == []
+    assert not [c for c in calls if c.get("view") == "sch" or "mc" in c]
+    assert [c["view"] for c in calls if "view" in c] == ["pex"] * 3      # the layout's steps ran
+    for key in flow.LAYOUT_FREE:
+        assert again["steps"][key]["reused"] and again["steps"][key]["ok"]
+    row = SPEC.row("vocm_3s_mV")
+    reuse["mc"]["result"]["vocm_3s_mV"] = just(row, past=True)
+    bad = flow.signoff(inv6, SPEC, reuse=reuse, unmet=unmet_entries(tmp_path))
+    assert "spec" in bad["failed"]
+    with pytest.raises(RainvError, match="reuse"):
+        flow.signoff(inv6, SPEC, reuse={"lvs": {"ok": True}}, unmet=unmet_entries(tmp_path))
+
+
+def test_signoff_command_exit_code_with_a_fault(monkeypatch, tmp_path, capsys):
+    """`rainv signoff --fault`: a failing step (here LVS) exits 1 and names it; the fault is
+    recorded in the summary."""
+    out = tmp_path / "s.json"
+    for lvs_ok, rc_wanted in ((False, 1), (True, 0)):
+        stub_signoff(monkeypatch, lvs_ok=lvs_ok)
+        rc = main(["signoff", "inv6", "--fault", "open_outm", "--json", str(out),
+                   "--unmet", unmet_file(tmp_path)])
+        summary = json.loads(out.read_text())
+        assert rc == rc_wanted and summary["fault"] == "open_outm"
+        assert ("failed at: lvs" in capsys.readouterr().err) == (not lvs_ok)
+
+
 def test_signoff_lvs_gate(monkeypatch, tmp_path):
     stub_signoff(monkeypatch, lvs_ok=False)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
     assert "lvs" in summary["failed"]
 
 
@@ -201,13 +287,13 @@ def test_signoff_spec_gate_reads_every_point_and_the_unmet_list(monkeypatch, tmp
     sch = [point("tt", 27.0, 1.8, "nominal"), point("ss", -40.0, 1.95, "tuned"),
            point("ff", 125.0, 1.6, "tuned", cmrr_dB=just(row, past=True))]
     stub_signoff(monkeypatch, sch=sch)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
     assert "spec" in summary["failed"]
     assert any("cmrr_dB (sch) fails" in p for p in summary["steps"]["spec"]["problems"])
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "cmrr_dB@sch"))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path, "cmrr_dB@sch"))
     assert summary["failed"] == []
     sch[2]["cmrr_dB"] = just(row, past=False)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path, "cmrr_dB@sch"))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path, "cmrr_dB@sch"))
     assert any("now passes" in p for p in summary["steps"]["spec"]["problems"])
 
 
@@ -215,7 +301,7 @@ def test_signoff_benches_the_spec_points(monkeypatch, tmp_path):
     """The schematic at the nominal point and the spec's tuned sign-off points with the spec's
     tuning; the extracted netlist at the nominal point."""
     calls = stub_signoff(monkeypatch)
-    summary = flow.signoff(inv6, SPEC, unmet_path=unmet_file(tmp_path))
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
     assert summary["failed"] == []
     sch = next(c for c in calls if c.get("view") == "sch")
     post = next(c for c in calls if c.get("view") == "pex")

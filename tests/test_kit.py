@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from rainv import pdk
+from rainv.errors import RainvError
 
 pytestmark = pytest.mark.kit
 
@@ -55,3 +56,12 @@ def test_corner_table_names_every_corner_of_the_brief():
     for corner, section in pdk.CORNERS.items():
         assert f".lib {section}" in pdk.model_lib().read_text() or \
             re.search(rf"^\.lib\s+{section}\b", pdk.model_lib().read_text(), re.M)
+
+
+def test_need_kit_checks_the_kit_then_each_tool():
+    """The check every command makes before it starts: the kit, then each tool it names."""
+    assert pdk.need_kit() == pdk.pdk_root()
+    assert pdk.need_kit("ngspice", "xschem") == pdk.pdk_root()
+    with pytest.raises(RainvError, match="tool 'rainv-no-such-tool' not found on PATH") as info:
+        pdk.need_kit("ngspice", "rainv-no-such-tool")
+    assert info.value.exit_code == 3

@@ -8,9 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rainv import pdk
+from rainv import faults, pdk
 from rainv.cells import inv6 as schematic
 from rainv.errors import RainvError
+from rainv.layout import devices
 from rainv.layout import inv6 as gen
 from rainv.pdk import layers as L
 from rainv.pdk import rules as R
@@ -103,9 +104,16 @@ def test_off_grid_sizing_is_refused():
         gen.inv6(sizing=dataclasses.replace(schematic.load_sizing(), wn=3.4012))
 
 
+def test_the_fault_registries_agree():
+    """The faults `rainv signoff --fault` takes (rainv.faults) are the ones the layout plants."""
+    signoff = {name for name, (command, _) in faults.FAULTS.items() if command == "signoff"}
+    assert signoff == set(gen.FAULTS)
+
+
 @pytest.mark.parametrize("fault, layers", [
     ("short_outp_vdd", {L.MET2, L.VIA}),
     ("nwell_spacing", {L.DIFF, L.NSDM}),
+    ("open_outm", {L.MET2}),
 ])
 def test_faults_change_only_the_layout_written(fault, layers):
     clean, faulty = gen.inv6(), gen.inv6(fault=fault)
@@ -116,6 +124,31 @@ def test_faults_change_only_the_layout_written(fault, layers):
     again = gen.inv6()                  # a fault leaves nothing behind for the next build
     for layer in layers:
         assert (_region(clean, layer) ^ _region(again, layer)).is_empty()
+
+
+@pytest.mark.parametrize("fault", [None, "no_guard_ring"], ids=["p_ring", "n_ring"])
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_rings_keep_their_clearance_in_the_cell(monkeypatch, fault, past):
+    """inv6 draws its rings through the clearance gate (devices.ring with each row's diffusion):
+    with RING_MARGIN one grid step below 0 the channel sides come one step closer than
+    RING_CLEAR to the diffusion and the cell is refused; at 0 (exactly RING_CLEAR) it is drawn.
+    no_guard_ring leaves the p+ ring out, so the n+ ring meets the gate alone."""
+    monkeypatch.setattr(gen, "RING_MARGIN", -R.GRID if past else 0.0)
+    if past:
+        ring = "n" if fault else "p"
+        called = []
+        real = devices.ring
+        monkeypatch.setattr(devices, "ring", lambda cell, kind, *a, **k: (
+            called.append(kind), real(cell, kind, *a, **k))[1])
+        with pytest.raises(RainvError, match=f"{devices.RING_CLEAR - GRID_NM} nm from its devices"):
+            gen.inv6(fault=fault)
+        assert called == [ring]
+    else:
+        layout = gen.inv6(fault=fault)
+        tap = _region(layout, L.TAP)
+        clear = devices.RING_CLEAR
+        assert tap.separation_check(_region(layout, L.DIFF), clear).is_empty()
+        assert not tap.separation_check(_region(layout, L.DIFF), clear + GRID_NM).is_empty()
 
 
 def _ndiff_to_nwell_violations(layout: db.Layout, space_nm: int) -> int:

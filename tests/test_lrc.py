@@ -1,5 +1,6 @@
 """rainv's guard rule check on small layouts drawn here: each rule just past its limit fails,
-just inside passes; and on inv6 with and without its planted fault."""
+just inside passes; and on inv6 with and without its planted fault. The count gate (limit 0) is
+tested where the sign-off applies it: tests/test_gates_in_flow.py, test_signoff_guard_rule_gate."""
 from __future__ import annotations
 
 import klayout.db as db
@@ -65,10 +66,6 @@ def test_missing_cut_and_untied_taps_fail(tmp_path):
     assert any(f.startswith("guard.p.continuous") for f in found)
     assert lrc.check(draw(tmp_path / "nolicon.gds", licon=False), "t")[0].startswith("guard.p.tied")
     assert lrc.check(draw(tmp_path / "nopin.gds", pin=False), "t")[0].startswith("guard.p.tied")
-
-
-def test_gate_where_the_flow_applies_it():
-    assert lrc.passes(0) and not lrc.passes(1) and lrc.LRC_LIMIT == 0
 
 
 def test_inv6_clean_and_no_guard_ring(tmp_path):

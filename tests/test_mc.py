@@ -3,17 +3,19 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from rainv import mc
+from rainv import mc, pdk
 from rainv import spec as specmod
 from rainv.cells import inv6
+from rainv.cli import main
 
-from .helpers import ROOT
+from .helpers import ROOT, counting_path, mc_runs
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 
@@ -44,7 +46,7 @@ def test_offsets_by_hand():
         op[f"v(@m.x1.xm{kind}2.m{model}[vth])"] = np.array([0.6])
     y = {"yp": {"i(vhp)": np.array([5e-6]), "i(vhm)": np.array([0.0])},
          "ym": {"i(vhp)": np.array([0.0]), "i(vhm)": np.array([5e-6])}}
-    got = mc.mc_figures({"gmd_uS": 100.0}, op, y, {"n": "XMN2", "p": "XMP2"}, 20e3)
+    got = mc.mc_figures({"gmd_uS": 100.0}, {"op": op, **y}, {"n": "XMN2", "p": "XMP2"}, 20e3)
     assert got["vocm_open_mV"] == pytest.approx(0.0, abs=1e-9)
     assert got["vod_load_mV"] == pytest.approx(-2e-6 / (5e-6 + 5e-5) * 1e3)
     assert got["vos_in_mV"] == pytest.approx(-10.0)
@@ -52,25 +54,39 @@ def test_offsets_by_hand():
 
 @pytest.fixture(scope="module")
 def ci_runs(tmp_path_factory):
-    """The spec's CI Monte Carlo (40 runs, tt 27 C), on four workers."""
+    """The spec's CI Monte Carlo (40 runs, tt 27 C), on four workers; the ngspice starts are
+    counted by a stand-in on PATH."""
     tmp = tmp_path_factory.mktemp("mc")
+    env, count = counting_path(tmp)
     out = tmp / "mc.json"
     m = SPEC.montecarlo
     proc = rainv("mc", "inv6", "--runs", str(m["runs"]), "--seed", str(m["seed"]), "--jobs", "4",
-                 "--json", str(out), env={"RAINV_BUILD": str(tmp / "build")})
+                 "--json", str(out), env={**env, "RAINV_BUILD": str(tmp / "build")})
     assert proc.returncode == 0, proc.stderr
-    return json.loads(out.read_text()), tmp / "build"
+    return json.loads(out.read_text()), tmp / "build", count.read_text().split()
+
+
+def model_loads(build, tag: str) -> int:
+    """The model library lines of every worker's deck (each deck is run by one ngspice)."""
+    decks = sorted((build / "inv6" / tag).glob("w*/*/bench.cir"))
+    return sum(len(re.findall(r"^\s*\.lib\s", d.read_text(), re.M | re.I)) for d in decks)
 
 
 @pytest.mark.kit
 def test_same_seed_same_runs_on_one_worker(ci_runs, tmp_path):
-    doc, _ = ci_runs
+    """One ngspice a worker, the library loaded once in each: the starts counted outside rainv
+    and the decks' .lib lines against the reported loads; the runs bit for bit on 1 and 4."""
+    doc, build, starts = ci_runs
+    assert len(starts) == 4 and len(set(starts)) == 4              # four workers, one start each
+    assert doc["loads"] == doc["processes"] == 4 == model_loads(build, "mc-tt-27C")
+    env, count = counting_path(tmp_path)
     out = tmp_path / "one.json"
     proc = rainv("mc", "inv6", "--runs", "12", "--seed", str(doc["seed"]), "--jobs", "1",
-                 "--json", str(out), env={"RAINV_BUILD": str(tmp_path / "b")})
+                 "--json", str(out), env={**env, "RAINV_BUILD": str(tmp_path / "b")})
     assert proc.returncode in (0, 1), proc.stderr
     one = json.loads(out.read_text())
-    assert one["loads"] == 1 and doc["loads"] == 4
+    assert len(count.read_text().split()) == 1
+    assert one["loads"] == one["processes"] == 1 == model_loads(tmp_path / "b", "mc-tt-27C")
     assert one["per_run"] == doc["per_run"][:12]          # bit for bit, 1 worker against 4
     other = tmp_path / "other.json"
     rainv("mc", "inv6", "--runs", "12", "--seed", "8", "--jobs", "1", "--json", str(other),
@@ -82,7 +98,7 @@ def test_same_seed_same_runs_on_one_worker(ci_runs, tmp_path):
 def test_pelgrom_check(ci_runs):
     """The Monte Carlo really varies: sigma of Vth of I2's devices over the runs against the kit's
     Pelgrom figure for their W and L, within 20 %; and the hold currents against the hand sum."""
-    doc, _ = ci_runs
+    doc = ci_runs[0]
     hand = inv6.pelgrom()
     sd = doc["summary"]
     assert sd["vth_n_V"]["sigma"] == pytest.approx(hand["sigma_vth_n_V"], rel=0.20)
@@ -97,7 +113,7 @@ def test_pelgrom_check(ci_runs):
 @pytest.mark.kit
 def test_monte_carlo_rows_and_their_hand_limits(ci_runs):
     """The rows are met, and their limits are 1.5 x the hand Pelgrom estimate (as the spec says)."""
-    doc, build = ci_runs
+    doc, build, _ = ci_runs
     hand = inv6.pelgrom()
     for key in ("gmd_sigma_pct", "vocm_3s_mV"):
         row = SPEC.row(key)
@@ -106,3 +122,44 @@ def test_monte_carlo_rows_and_their_hand_limits(ci_runs):
     assert doc["summary"]["gmd_uS"]["sigma"] > 0 and doc["runs"] == SPEC.montecarlo["runs"]
     for suffix in (".json", ".csv", ".md", ".png"):
         assert (build / "inv6" / f"mc-tt-27C{suffix}").is_file()
+
+
+# --- the Monte Carlo rows' limits where `rainv mc` applies them (the exit code) -----------------
+
+def just(row, past: bool) -> float:
+    step = max(abs(row.limit) * 1e-3, 1e-6)
+    outward = -step if row.sense == "min" else step
+    return row.limit + (outward if past else -outward)
+
+
+@pytest.mark.parametrize("key", ["gmd_sigma_pct", "vocm_3s_mV"])
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_mc_command_gates_each_row(monkeypatch, tmp_path, capsys, key, past):
+    """Runs whose Monte Carlo figure sits just past its limit fail `rainv mc` (exit 1, the row
+    named), just inside pass (exit 0); the other row sits at half its limit. The simulator is
+    replaced by a stand-in returning those runs."""
+    rows = {k: SPEC.row(k) for k in ("gmd_sigma_pct", "vocm_3s_mV")}
+    values = {k: r.limit / 2 for k, r in rows.items()}
+    values[key] = just(rows[key], past)
+    assert rows[key].kind == "binding" and rows[key].sense == "max"
+    seen = {}
+
+    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None):
+        seen.update(runs=n_runs, jobs=jobs, corner=corner)
+        return {"runs": mc_runs(**values), "loads": 1, "processes": 1}
+
+    monkeypatch.setattr(mc, "simulate", simulate)
+    monkeypatch.setattr(pdk, "pdk_root", lambda: tmp_path)
+    monkeypatch.setattr(pdk, "need_tool", lambda name: name)
+    out = tmp_path / "mc.json"
+    rc = main(["mc", "inv6", "--runs", "4", "--jobs", "2", "--json", str(out)])
+    err = capsys.readouterr().err
+    doc = json.loads(out.read_text())
+    assert doc["figures"][key] == pytest.approx(values[key], rel=1e-9)
+    assert seen == {"runs": 4, "jobs": 2, "corner": SPEC.montecarlo["corner"]}
+    if past:
+        assert rc == 1 and f"spec not met: {key}=" in err
+        other = next(k for k in rows if k != key)
+        assert f"{other}=" not in err
+    else:
+        assert rc == 0, err

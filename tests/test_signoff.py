@@ -1,5 +1,7 @@
 """`rainv signoff inv6`: the clean cell passes every step; each planted fault is caught by the
-check named for it."""
+check named for it. The fault sign-offs take the clean run's schematic bench and Monte Carlo
+(flow.signoff's `reuse`: neither depends on the layout) and run every layout step afresh; the
+command's exit code with a fault is tested with stubs in tests/test_gates_in_flow.py."""
 from __future__ import annotations
 
 import json
@@ -9,23 +11,34 @@ from pathlib import Path
 import pytest
 
 from rainv import spec as specmod
+from rainv.cells import inv6
 from rainv.cli import main
+from rainv.signoff import flow
 
 from .helpers import ROOT
 
 pytestmark = pytest.mark.kit
 
 
-def signoff(tmp_path_factory, fault=None) -> tuple[int, dict]:
+def signoff(tmp_path_factory) -> tuple[int, dict]:
     out = tmp_path_factory.mktemp("signoff") / "signoff.json"
-    args = ["signoff", "inv6", "--json", str(out)] + (["--fault", fault] if fault else [])
-    rc = main(args)
+    rc = main(["signoff", "inv6", "--json", str(out)])
     return rc, json.loads(out.read_text())
 
 
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
     return signoff(tmp_path_factory)
+
+
+def with_fault(clean, fault) -> dict:
+    """The sign-off of inv6 with `fault` planted, the layout-free steps taken from `clean`."""
+    steps = clean[1]["steps"]
+    summary = flow.signoff(inv6, specmod.load(specmod.DEFAULT_SPEC), fault=fault,
+                           reuse={k: steps[k] for k in flow.LAYOUT_FREE})
+    assert summary["fault"] == fault and not summary["ok"]
+    assert all(summary["steps"][k]["reused"] for k in flow.LAYOUT_FREE)
+    return summary
 
 
 def test_clean_signoff_passes(clean):
@@ -97,23 +110,21 @@ def test_extra_benches_on_both_views(clean):
         assert (folder / name).is_file(), name
 
 
-def test_short_outp_vdd_fails_lvs(tmp_path_factory):
-    rc, summary = signoff(tmp_path_factory, "short_outp_vdd")
-    assert rc == 1
+def test_short_outp_vdd_fails_lvs(clean):
+    summary = with_fault(clean, "short_outp_vdd")
     assert "lvs" in summary["failed"]
     assert summary["steps"]["lvs"]["reasons"]
 
 
-def test_open_outm_fails_lvs_at_the_outm_pin(tmp_path_factory):
-    rc, summary = signoff(tmp_path_factory, "open_outm")
-    assert rc == 1 and "lvs" in summary["failed"]
+def test_open_outm_fails_lvs_at_the_outm_pin(clean):
+    summary = with_fault(clean, "open_outm")
+    assert "lvs" in summary["failed"]
     assert any("outm" in r for r in summary["steps"]["lvs"]["reasons"])
 
 
-def test_wide_nfet_fails_lvs_on_its_width(tmp_path_factory):
-    rc, summary = signoff(tmp_path_factory, "wide_nfet")
-    assert rc == 1 and "lvs" in summary["failed"]
-    from rainv.cells import inv6
+def test_wide_nfet_fails_lvs_on_its_width(clean):
+    summary = with_fault(clean, "wide_nfet")
+    assert "lvs" in summary["failed"]
     from rainv.layout import inv6 as gen
 
     wide = f"w {inv6.load_sizing().wn + gen.WIDE_NFET_EXTRA:g}"
@@ -122,15 +133,14 @@ def test_wide_nfet_fails_lvs_on_its_width(tmp_path_factory):
     assert summary["steps"]["drc"]["ok"]            # drawn clean: only LVS can see it
 
 
-def test_no_guard_ring_fails_the_guard_rule_check(tmp_path_factory):
-    rc, summary = signoff(tmp_path_factory, "no_guard_ring")
-    assert rc == 1 and "lrc" in summary["failed"]
+def test_no_guard_ring_fails_the_guard_rule_check(clean):
+    summary = with_fault(clean, "no_guard_ring")
+    assert "lrc" in summary["failed"]
     assert summary["steps"]["lrc"]["messages"][0].startswith("guard.p.present")
 
 
-def test_nwell_spacing_fails_drc(tmp_path_factory):
-    rc, summary = signoff(tmp_path_factory, "nwell_spacing")
-    assert rc == 1
+def test_nwell_spacing_fails_drc(clean):
+    summary = with_fault(clean, "nwell_spacing")
     assert "drc" in summary["failed"]
     magic = summary["steps"]["drc"]["magic"]
     assert magic["count"] > 0

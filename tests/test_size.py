@@ -7,13 +7,16 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from rainv import cells, lut, pdk, size
 from rainv import spec as specmod
-from rainv.cells import inv6
+from rainv.benches import gm
+from rainv.cells import diffpair, inv6
+from rainv.errors import EXIT_OK, EXIT_UNMET, RainvError
 
 from .helpers import CASES, ROOT
 
@@ -61,11 +64,123 @@ def test_table_physics(fixture_table):
     assert 0.5 < fixture_table.at("vth", 0.45, 0.7, 0.9) < 0.7
 
 
+@pytest.mark.parametrize("q", lut.QUANTITIES)
+def test_table_lookups_at_many_points_are_the_lookups_one_at_a_time(fixture_table, q):
+    """at_many (what the hand analyses read) against at: VGS and VDS off the grid and beyond its
+    ends (held there), VDS = VGS when not given, per unit width x W."""
+    vgs = np.array([-0.1, 0.0, 0.313, 0.8, 1.237, 1.95, 2.3])
+    vds = np.array([0.9, 0.05, 1.777, 0.8, 0.4, 2.5, 1.1])
+    many = fixture_table.at_many(q, 0.45, vgs, vds, width=2.5)
+    one = [fixture_table.at(q, 0.45, g, d, 2.5) for g, d in zip(vgs, vds)]
+    assert many == pytest.approx(one, rel=1e-12, abs=0)
+    same = fixture_table.at_many(q, 0.45, vgs.reshape(7, 1), width=2.5)
+    assert same == pytest.approx([fixture_table.at(q, 0.45, g, g, 2.5) for g in vgs], rel=1e-12,
+                                 abs=0)
+
+
+def test_table_lookups_refuse_a_length_outside_the_table(tmp_path):
+    """A table of two lengths (0.45 and 0.5 um): both ends read, just past either end refused."""
+    one = lut.Table.from_csv(FIXTURE, 3.0, 0.45)
+    two = lut.Table(one.widths, np.array([0.45, 0.5]), one.vgs, one.vds,
+                    {q: np.concatenate([v, v], axis=1) for q, v in one.data.items()})
+    for length in (0.45, 0.5):
+        assert two.at_many("id", length, [0.8], width=3.0)[0] == pytest.approx(
+            two.at("id", length, 0.8, 0.8, 3.0), rel=1e-12)
+    for length in (0.4499, 0.5001):
+        with pytest.raises(RainvError, match="outside the table"):
+            two.at_many("id", length, [0.8], width=3.0)
+        with pytest.raises(RainvError, match="outside the table"):
+            two.at("id", length, 0.8, 0.8, 3.0)
+
+
+# --- the sizing's gates (no kit) -----------------------------------------------------------------
+
+# (row, just inside, just past): a min row, a max row and a dB row, with the sizing's margin (GMD
+# and f1deg 10 % above the limit, IDD 10 % below, dB rows 0.5 dB above) and without.
+WITH_MARGIN = [("gmd_uS", 110.0001, 109.9999), ("idd_uA", 359.9999, 360.0001),
+               ("cmrr_dB", 25.5001, 25.4999)]
+PLAIN = [("gmd_uS", 100.0001, 99.9999), ("idd_uA", 399.9999, 400.0001),
+         ("cmrr_dB", 25.0001, 24.9999)]
+EASY = {"gmd_uS": 200.0, "idd_uA": 100.0, "cmrr_dB": 40.0}      # a point far inside every row
+
+
+@pytest.mark.parametrize("with_margin, key, inside, past",
+                         [(True, *c) for c in WITH_MARGIN] + [(False, *c) for c in PLAIN])
+def test_margin_gate_on_each_side(with_margin, key, inside, past):
+    """The worst point decides: a value just inside the limit passes, one just past it fails,
+    and a value that is not a number fails, whatever the other points read."""
+    def gate(value):
+        rows = [EASY, {**EASY, key: value}]
+        margins = size.margins_met(rows, SPEC, with_margin=with_margin, keys=(key,))
+        return size.failed(margins), size.met(margins)
+
+    assert gate(inside) == ([], True)
+    assert gate(past) == ([key], False)
+    assert gate(float("nan")) == ([key], False)
+    assert gate(None) == ([key], False)
+
+
+def test_margins_are_in_the_rows_units():
+    m = size.margins_met([EASY, {"gmd_uS": 120.0, "idd_uA": 300.0, "cmrr_dB": 26.0}], SPEC,
+                         keys=("gmd_uS", "idd_uA", "cmrr_dB"))
+    assert m == pytest.approx({"gmd_uS": 10.0, "idd_uA": 60.0, "cmrr_dB": 0.5})
+    assert size.worst_normalised(SPEC, {"gmd_uS": 10.0, "cmrr_dB": 0.6}) == pytest.approx(0.1)
+    assert size.worst_normalised(SPEC, {"gmd_uS": 10.0, "cmrr_dB": float("nan")}) == -math.inf
+
+
+def test_knob_for_on_each_side_of_the_range():
+    """The tuning of the hand analysis: interpolated inside GMD's range (in log of the knob for a
+    current), the range's end and "above"/"below" just past it."""
+    knobs, gmd = np.array([1.6, 1.7, 1.8]), np.array([90.0, 100.0, 120.0])
+    assert size.knob_for(110.0, knobs, gmd, 1.6, 1.8) == (pytest.approx(1.75), "ok")
+    assert size.knob_for(120.0, knobs, gmd, 1.6, 1.8) == (pytest.approx(1.8), "ok")
+    assert size.knob_for(120.0001, knobs, gmd, 1.6, 1.8) == (1.8, "above")
+    assert size.knob_for(90.0, knobs, gmd, 1.6, 1.8) == (pytest.approx(1.6), "ok")
+    assert size.knob_for(89.9999, knobs, gmd, 1.6, 1.8) == (1.6, "below")
+    currents = np.array([1e-6, 4e-6])
+    assert size.knob_for(105.0, currents, np.array([90.0, 120.0]), 1e-6, 4e-6, log=True) == (
+        pytest.approx(2e-6), "ok")
+
+
+# The predicted and simulated nominal point of the stub below: every row diffpair is sized for met.
+MET = {"corner": "tt", "temp_C": 27.0, "status": "nominal", "vdd_V": 1.8, "vcm_V": 0.9,
+       "gmd_uS": 110.0, "idd_uA": 20.0, "cmrr_dB": 30.0, "a0_dB": 30.0, "f1deg_MHz": 120.0}
+
+
+@pytest.mark.parametrize("f1deg, code", [(100.0001, EXIT_OK), (99.9999, EXIT_UNMET),
+                                         (float("nan"), EXIT_UNMET)])
+def test_size_benches_the_sizing_it_found(tmp_path, monkeypatch, capsys, f1deg, code):
+    """`rainv size` benches the new sizing: its netlist and, for a bias-tuned cell, its reference
+    current (not the committed file's, written only after the bench and never with -o); and it
+    fails when the bench misses a row it sized for, NaN included. Search and bench stubbed."""
+    old = diffpair.load_sizing()
+    new = replace(old, iref_uA=old.iref_uA * 2)
+    pred = {**MET, "ibias_uA": new.iref_uA}
+    found = {"sizing": new, "rows": [pred], "describe": "the stub's sizing", "tried": 1,
+             "feasible": 1, "margins": {}, "covered": True, "sized_rows": diffpair.SIZED_ROWS,
+             "least_bad": False, "header": "# the stub's sizing\n"}
+    used = {}
+
+    def bench(cell, dut, view, fixed, tuned, cond, rundir, jobs=None, tuning=None, sizing=None,
+              **kw):
+        used["knob"] = gm.knob_of(cell, cond, tuning, None, sizing)
+        used["dut"] = dut.read_text()
+        return gm.BenchRun(results=[{**pred, "f1deg_MHz": f1deg}])
+
+    monkeypatch.setattr(diffpair, "size_search", lambda *args: found)
+    monkeypatch.setattr(diffpair, "netlist", lambda sizing=None, lvs=False: f"* {sizing}\n")
+    monkeypatch.setattr(gm, "run", bench)
+    built = {"processes": 0, "points": 0, "cached": 6}
+    got = size.size_one(diffpair, SPEC, {}, [], built, str(tmp_path), 1, lambda text: None)
+    assert got == code
+    assert ("the bench misses f1deg_MHz" in capsys.readouterr().err) == (code == EXIT_UNMET)
+    assert used["knob"]["nominal"] == pytest.approx(new.iref_uA * 1e-6, rel=1e-12)
+    assert used["dut"] == f"* {new}\n"
+    assert diffpair.load_sizing(tmp_path / diffpair.SIZING_FILE.name) == new
+    assert diffpair.load_sizing() == old
+
+
 # --- the sizing as data and the schematic (no kit) ----------------------------------------------
-
-def test_committed_schematic_is_the_template_of_the_sizing_file():
-    assert inv6.SCHEMATIC_FILE.read_text() == inv6.schematic(inv6.load_sizing())
-
 
 def test_schematic_holds_the_sizing_and_the_ports():
     s = inv6.load_sizing()
@@ -187,11 +302,10 @@ def test_prediction_against_the_bench(sized):
 
 
 @pytest.mark.kit
-def test_chosen_sizing_meets_every_row_with_its_margin(sized):
+def test_chosen_sizing_is_on_the_grid_in_fingers(sized):
     _, doc, _, _ = sized
-    assert all(m >= 0 for m in doc["margins"].values()), doc["margins"]
     s = doc["sizing"]
-    assert (s["nfn"], s["nfp"]) == (size.fingers(s["wn"]), size.fingers(s["wp"]))
+    assert (s["nfn"], s["nfp"]) == (cells.parts(s["wn"]), cells.parts(s["wp"]))
     for key in ("wn", "ln", "wp", "lp"):
         assert round(s[key] / size.GRID_UM) * size.GRID_UM == pytest.approx(s[key], abs=1e-9)
 

@@ -2,7 +2,9 @@
 unmet list."""
 from __future__ import annotations
 
+import dataclasses
 import math
+import re
 
 import pytest
 
@@ -12,6 +14,7 @@ from rainv.errors import RainvError
 from .helpers import CASES, ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
+SPEC_TEXT = (ROOT / "spec" / "gm100u.toml").read_text()
 
 # The brief's figures, written here a second time on purpose: the spec must carry them.
 BRIEF = {
@@ -81,8 +84,10 @@ def test_tuning_matches_the_issue():
     assert ("ff", 125.0) in SPEC.tuning["signoff_points"]
     tune = SPEC.row(specmod.TUNE_KEY)
     assert (tune.sense, tune.limit, tune.kind) == ("max", TUNING["tol_pct"], "binding")
-    text = (ROOT / "spec" / "gm100u.toml").read_text()
-    assert "tuning loop" in text and "binding" in text      # the written reason
+    # the written reason, in the [tuning] table itself
+    start = SPEC_TEXT.index("\n[tuning]\n")
+    section = SPEC_TEXT[start:SPEC_TEXT.index("\n[", start + 1)]
+    assert "tuning loop" in section and "the binding rows hold" in section
 
 
 def test_limit_changes_stay_within_a_factor_of_two():
@@ -195,6 +200,44 @@ def test_reconcile_unmeasured_binding_row_must_be_listed():
     assert any("thd_pct" in p and "not measured" in p for p in problems)
 
 
+@pytest.mark.parametrize("view", specmod.VIEWS)
+def test_real_unmet_list_entry_for_every_view(view):
+    """spec/unmet.toml lists tune_err_pct for every view: on either view a value just inside the
+    tolerance is a listed row that now passes (CI fails), one just past is excused."""
+    unmet = specmod.load_unmet(ROOT / "spec" / "unmet.toml", SPEC)
+    assert [e.view for e in unmet if e.key == specmod.TUNE_KEY] == [specmod.ANY_VIEW]
+    tol = SPEC.tuning["tol_pct"]
+
+    def problems(err: float) -> list[str]:
+        results = [{**_point("tt", 27, 1.8, **GOOD), "view": view},
+                   {**_point("ss", -40, 1.95, True, **GOOD, tune_err_pct=err), "view": view}]
+        return [p for p in specmod.reconcile(specmod.evaluate(SPEC, results), unmet)
+                if p.startswith(specmod.TUNE_KEY)]
+
+    inside = problems(tol * 0.999)
+    assert len(inside) == 1 and f"({view}) now passes" in inside[0], inside
+    assert problems(tol * 1.001) == []
+
+
+def test_failures_are_the_measured_binding_rows_not_met():
+    verdicts = _verdicts({**GOOD, "cmrr_dB": 24.9, "noise_nV": 86.0})
+    assert [v.row.key for v in specmod.failures(verdicts)] == ["cmrr_dB"]   # noise_nV: stretch
+    assert specmod.failures(_verdicts(GOOD)) == []      # thd_pct and the rest: not measured
+
+
+def test_require_names_the_missing_tables():
+    SPEC.require("tuning", "benches", "montecarlo", "pex", who="x")
+    bare = dataclasses.replace(SPEC, tuning=None, benches=None)
+    with pytest.raises(RainvError, match=r"^--tune needs a \[tuning\] table in .*gm100u.toml$"):
+        bare.require("tuning", who="--tune")
+    with pytest.raises(RainvError, match=r"^rainv compare needs \[tuning\] and \[benches\] tables"):
+        bare.require("tuning", "benches", who="rainv compare")
+
+
+def test_lut_points_are_nominal_then_the_signoff_points():
+    assert specmod.lut_points(SPEC) == [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)]
+
+
 def test_unmet_file_names_binding_rows_with_reasons_and_worst_values():
     entries = specmod.load_unmet(ROOT / "spec" / "unmet.toml", SPEC)
     assert entries and all(e.reason and e.worst for e in entries)
@@ -204,6 +247,7 @@ def test_unmet_file_names_binding_rows_with_reasons_and_worst_values():
 @pytest.mark.parametrize("case,needle", [
     ("unmet_stretch_row.toml", "noise_nV is a stretch row"),
     ("unmet_no_worst.toml", "entry 1 lacks worst"),
+    ("unmet_bad_view.toml", "entry 1 view must be sch or pex"),
 ])
 def test_malformed_unmet_list(case, needle):
     with pytest.raises(RainvError, match=needle):
@@ -220,8 +264,88 @@ def test_malformed_unmet_list(case, needle):
     ("spec_tuning_solves.toml", r"\[tuning\] max_solves must be a whole number of at least 2"),
     ("spec_tuning_knob.toml", r"\[tuning\] knob must be \"vdd\""),
     ("spec_benches_harmonics.toml", r"\[benches\] thd_harmonics must be at least 2"),
+    ("spec_bad_view.toml", r"row 'gmd_uS' view must be sch or pex"),
 ])
 def test_malformed_spec_is_one_line_error(case, needle):
     with pytest.raises(RainvError, match=needle) as info:
         specmod.load(CASES / case)
     assert "\n" not in str(info.value)
+
+
+def _spec_with(tmp_path, section: str, key: str, value: str):
+    """The project's spec with one line `key = ...` of one table replaced by `key = value`."""
+    start = SPEC_TEXT.index(f"\n[{section}]\n")
+    end = SPEC_TEXT.index("\n[", start + 1)
+    line = re.compile(rf"^{key} = .*$", re.M).search(SPEC_TEXT, start, end)
+    assert line, (section, key)
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC_TEXT[:line.start()] + f"{key} = {value}" + SPEC_TEXT[line.end():])
+    return path
+
+
+# Corners, temperatures and VDDs of the spec, held when it loads to what the kit and the benches
+# accept (pdk: -55..150 C, 1.0..2.0 V): each edge just inside loads, just past is a one-line error.
+@pytest.mark.parametrize("section,key,value,needle", [
+    ("conditions", "temp_C", "-55.0", None),
+    ("conditions", "temp_C", "150.0", None),
+    ("conditions", "temp_C", "-55.01", r"\[conditions\] temp_C -55.01 C lies outside -55..150 C"),
+    ("conditions", "temp_C", "150.01", r"\[conditions\] temp_C 150.01 C lies outside"),
+    ("conditions", "vdd_V", "1.0", None),
+    ("conditions", "vdd_V", "2.0", None),
+    ("conditions", "vdd_V", "0.99", r"\[conditions\] vdd_V 0.99 V lies outside 1..2 V"),
+    ("conditions", "vdd_V", "2.01", r"\[conditions\] vdd_V 2.01 V lies outside"),
+    ("conditions", "corner", '"sf"', None),
+    ("conditions", "corner", '"xx"', r"\[conditions\] corner: unknown corner 'xx'"),
+    ("tuning", "min_V", "1.0", None),
+    ("tuning", "min_V", "0.99", r"\[tuning\] min_V 0.99 V lies outside 1..2 V"),
+    ("tuning", "max_V", "2.0", None),
+    ("tuning", "max_V", "2.01", r"\[tuning\] max_V 2.01 V lies outside"),
+    ("tuning", "signoff_points", '[["ss", -55.0], ["ff", 150.0]]', None),
+    ("tuning", "signoff_points", '[["ss", -55.01], ["ff", 125.0]]',
+     r"\[tuning\] signoff_points temperature -55.01 C lies outside -55..150 C"),
+    ("tuning", "signoff_points", '[["ss", -40.0], ["ff", 150.01]]',
+     r"\[tuning\] signoff_points temperature 150.01 C lies outside"),
+    ("tuning", "signoff_points", '[["sf", -40.0], ["fs", 125.0]]', None),
+    ("tuning", "signoff_points", '[["ss", -40.0], ["xx", 125.0]]',
+     r"\[tuning\] signoff_points: unknown corner 'xx'"),
+    ("montecarlo", "temp_C", "-55.0", None),
+    ("montecarlo", "temp_C", "150.0", None),
+    ("montecarlo", "temp_C", "-55.01", r"\[montecarlo\] temp_C -55.01 C lies outside -55..150 C"),
+    ("montecarlo", "temp_C", "150.01", r"\[montecarlo\] temp_C 150.01 C lies outside"),
+    ("montecarlo", "corner", '"ff"', None),
+    ("montecarlo", "corner", '"xx"', r"\[montecarlo\] corner: unknown corner 'xx'"),
+    ("pex", "rc_corners", '{ sf = "nominal" }', None),
+    ("pex", "rc_corners", '{ tt = "nominal", xx = "hrhc" }',
+     r"\[pex\] rc_corners: unknown corner 'xx'"),
+])
+def test_spec_corners_temperatures_and_vdd_in_range(tmp_path, section, key, value, needle):
+    path = _spec_with(tmp_path, section, key, value)
+    if needle is None:
+        specmod.load(path)
+        return
+    with pytest.raises(RainvError, match=needle) as info:
+        specmod.load(path)
+    assert "\n" not in str(info.value) and str(info.value).startswith(f"malformed spec {path}")
+
+
+@pytest.mark.parametrize("view,ok", [("sch", True), ("pex", True), ("sh", False), ("", False)])
+def test_row_view_is_a_known_view(tmp_path, view, ok):
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC_TEXT.replace('view = "sch"', f'view = "{view}"', 1))
+    if ok:
+        (row,) = [r for r in specmod.load(path).rows if r.key == "gmd_sigma_pct"]
+        assert row.view == view
+    else:
+        with pytest.raises(RainvError, match="row 'gmd_sigma_pct' view must be sch or pex"):
+            specmod.load(path)
+
+
+WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven",
+         8: "eight", 9: "nine", 10: "ten"}
+
+
+def test_readme_counts_the_spec_rows():
+    readme = (ROOT / "README.md").read_text()
+    kinds = [r.kind for r in SPEC.rows]
+    assert f"holds {WORDS[kinds.count('binding')]} binding rows" in readme
+    assert f"{WORDS[kinds.count('stretch')]} stretch rows" in readme

@@ -6,9 +6,10 @@ from __future__ import annotations
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
+from collections import Counter
+from pathlib import Path
 
 import pytest
 
@@ -17,7 +18,7 @@ from rainv import spec as specmod
 from rainv.benches import gm
 from rainv.cells import inv6
 
-from .helpers import ROOT
+from .helpers import ROOT, counting_path
 
 pytestmark = pytest.mark.kit
 
@@ -27,17 +28,6 @@ SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 def rainv(*args, env=None):
     return subprocess.run([sys.executable, "-m", "rainv", *args], capture_output=True, text=True,
                           env={**os.environ, **(env or {})}, cwd=ROOT)
-
-
-def counting_path(tmp_path) -> tuple[dict, object]:
-    """A PATH whose `ngspice` logs each start to a file, then runs the real one."""
-    real = shutil.which("ngspice")
-    shim = tmp_path / "shim"
-    shim.mkdir()
-    count = tmp_path / "ngspice.starts"
-    (shim / "ngspice").write_text(f'#!/bin/sh\necho "$PWD" >> "{count}"\nexec "{real}" "$@"\n')
-    (shim / "ngspice").chmod(0o755)
-    return {"PATH": f"{shim}:{os.environ['PATH']}"}, count
 
 
 @pytest.fixture(scope="module")
@@ -58,12 +48,49 @@ def tuned(tmp_path_factory):
 def test_one_model_load_a_corner(tuned):
     doc, starts, build = tuned
     assert len(starts) == 3 and len(set(starts)) == 3          # one ngspice a corner
+    # what the bench reports: the processes it started, as the shim counted them in each
+    # corner's folder
+    assert doc["model_loads"] == dict(Counter(Path(s).name for s in starts))
     assert doc["model_loads"] == {"tt": 1, "ss": 1, "ff": 1}
     for corner in ("tt", "ss", "ff"):
         deck = (build / "inv6" / "bench-sch" / corner / "bench.cir").read_text()
         assert len(re.findall(r"^\.lib\s", deck, re.M | re.I)) == 1
         assert not re.search(r"^\s*(reset|source|load)\b", deck, re.M)
         assert doc["solves"][corner] >= 4                       # two range ends a tuned point
+
+
+def test_model_loads_count_the_processes_started(tmp_path, monkeypatch):
+    """The count the bench reports is the ngspice processes a corner started (each loads the
+    models once): a corner started twice reads 2."""
+    dut = tmp_path / "inv6.spice"
+    dut.write_text(inv6.netlist())
+    job = gm.CornerRun(inv6, dut, "sch", "tt", [gm.Point("tt", 27.0, 1.8, "nominal")],
+                       SPEC.conditions, None, tmp_path)
+    started = []
+    monkeypatch.setattr(gm.subprocess, "Popen", lambda *args, **kwargs: started.append(args))
+    assert job.processes == 0
+    for _ in range(2):
+        job.start(None)
+        job.log_handle.close()
+    assert job.processes == len(started) == 2
+
+
+def test_vcm_solved_once_a_knob_value(tuned):
+    """A tuned point's measurement runs where its last GMD solve left vcm: its vcm solves (one a
+    `rainv: vdd` line of the log) are its GMD solves, and one more where the search ends below the
+    range (the last solve ran at the top, the point is measured at the bottom)."""
+    doc, _, build = tuned
+    seen = set()
+    for corner in ("tt", "ss", "ff"):
+        log = (build / "inv6" / "bench-sch" / corner / "ngspice.log").read_text()
+        sections = re.split(r"^rainv: point (\d+) .*$", log, flags=re.M)
+        vcm_solves = {int(k): len(re.findall(r"^rainv: vdd ", text, re.M))
+                      for k, text in zip(sections[1::2], sections[2::2])}
+        for k, status, solves in re.findall(r"^rainv: tuned (\d+) (\w+) (\d+)$", log, re.M):
+            extra = 1 if status == "below" else 0
+            assert vcm_solves[int(k)] == int(solves) + extra, (corner, k, status)
+            seen.add(status)
+    assert {"ok", "above", "below"} <= seen
 
 
 def test_tuned_points_hold_gmd_at_the_nominal_target(tuned):

@@ -34,7 +34,8 @@ from ..errors import RainvError
 FIGURES = ("thd_pct", "thd_fund_vpp", "thd_in_vpp", "thd_fourier_pct", "noise_nV",
            "noise_int_uV", "psrr_dB", "swing_lo_V", "swing_hi_V", "swing_Vpp", "iout_lo_uA",
            "iout_hi_uA", "gmd_tune_ratio")
-# The extra plots of a point, in the order the deck writes them after the Gm bench's six.
+# The extra plots of a point, in the order the deck writes them after the Gm bench's six. PSRR's
+# first three are left out where the Gm bench's own sweeps hold them (see psrr_shared).
 PLOTS = ("pdiff", "pyp", "pym", "pvdd", "noise", "thd", "swp", "swm")
 # The hold resistance in current mode (the THD load replaces it while THD runs).
 R_HOLD = 1e-3
@@ -48,10 +49,23 @@ def thd_timing(b: dict) -> dict:
     start = b["thd_settle_periods"] * period
     count = b["thd_periods"] * b["thd_points_per_period"]
     return {"peak": b["thd_vpp"] / 2, "step": repr(step), "start": repr(start),
-            "stop": repr(start + (count - 1) * step), "count": count}
+            "stop": repr(start + (count - 1) * step)}
+
+
+def psrr_shared(b: dict, dc_freq: float) -> bool:
+    """Whether PSRR takes its transconductances and output admittance from the first points of
+    the Gm bench's diff, yp and ym sweeps (at dc_freq_Hz, the same drives) instead of runs of its
+    own: so when psrr_freq_Hz is dc_freq_Hz."""
+    return b["psrr_freq_Hz"] == dc_freq
+
+
+def plots_of(b: dict, dc_freq: float) -> tuple[str, ...]:
+    """The extra plots the deck writes for a point (PLOTS, less PSRR's own runs when shared)."""
+    return PLOTS[3:] if psrr_shared(b, dc_freq) else PLOTS
 
 
 def noise_span(b: dict) -> tuple[float, float]:
+    """Start and stop of the noise analysis: the band, widened to take in noise_freq_Hz."""
     lo, hi = b["noise_band_Hz"]
     return min(lo, b["noise_freq_Hz"]), max(hi, b["noise_freq_Hz"])
 
@@ -63,9 +77,10 @@ def sweep_values(sweep: list[float]) -> list[float]:
 
 
 def thd_from_waveform(time: np.ndarray, v: np.ndarray, freq: float, periods: int,
-                      harmonics: int) -> tuple[float, float]:
-    """(THD in %, fundamental amplitude) of a waveform sampled uniformly over exactly `periods`
-    periods of `freq`: harmonic k sits in FFT bin k x periods; no window."""
+                      harmonics: int) -> tuple[float, float, np.ndarray]:
+    """(THD in %, fundamental amplitude, amplitudes of harmonics 1..harmonics) of a waveform
+    sampled uniformly over exactly `periods` periods of `freq`: harmonic k sits in FFT bin
+    k x periods; no window."""
     n = len(v)
     if n < 2 * periods * (harmonics + 1):
         raise RainvError(f"THD: {n} samples are too few for {harmonics} harmonics")
@@ -77,7 +92,7 @@ def thd_from_waveform(time: np.ndarray, v: np.ndarray, freq: float, periods: int
         raise RainvError(f"THD: the waveform spans {span * freq:.6g} periods, not {periods}")
     spectrum = np.abs(np.fft.rfft(v)) * 2 / n
     amps = np.array([spectrum[k * periods] for k in range(1, harmonics + 1)])
-    return float(np.sqrt(np.sum(amps[1:] ** 2)) / amps[0] * 100), float(amps[0])
+    return float(np.sqrt(np.sum(amps[1:] ** 2)) / amps[0] * 100), float(amps[0]), amps
 
 
 def _loglog(x: np.ndarray, y: np.ndarray, at) -> np.ndarray:
@@ -85,9 +100,10 @@ def _loglog(x: np.ndarray, y: np.ndarray, at) -> np.ndarray:
 
 
 def input_noise(freq: np.ndarray, s_out: np.ndarray, ac_freq: np.ndarray, gmd: np.ndarray,
-                f0: float, band: list[float]) -> tuple[float, float]:
-    """(density at f0 in V/rtHz, rms over the band in V) of the input-referred noise: the output
-    current noise density s_out (A/rtHz) over |GMD| (A/V) at each frequency."""
+                f0: float, band: list[float]) -> tuple[float, float, np.ndarray]:
+    """(density at f0 in V/rtHz, rms over the band in V, the density at each of `freq`) of the
+    input-referred noise: the output current noise density s_out (A/rtHz) over |GMD| (A/V) at
+    each frequency."""
     s_in = s_out / _loglog(ac_freq, gmd, freq)
     density = float(_loglog(freq, s_in, f0))
     inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
@@ -95,7 +111,7 @@ def input_noise(freq: np.ndarray, s_out: np.ndarray, ac_freq: np.ndarray, gmd: n
     if len(f) < 2:
         raise RainvError("noise: fewer than two points inside the band")
     total = float(np.sqrt(np.sum((s[1:] ** 2 + s[:-1] ** 2) / 2 * np.diff(f))))
-    return density, total
+    return density, total, s_in
 
 
 def open_outputs(g: np.ndarray, y: np.ndarray, load: complex = 0) -> np.ndarray:
@@ -113,9 +129,10 @@ def psrr_db(g_diff: np.ndarray, g_vdd: np.ndarray, y: np.ndarray, freq: float, c
 
 
 def swing(vout: np.ndarray, i_plus: np.ndarray, i_minus: np.ndarray, dvin: float, vcm: float,
-          drop_pct: float) -> dict:
+          drop_pct: float) -> tuple[dict, np.ndarray, np.ndarray]:
     """The hold-voltage range around vcm where GMD = |i+ - i-| / (2 dvin) stays within drop_pct
-    of its value at vcm, and the output current (the mean of the two) at its ends."""
+    of its value at vcm, and the output current (the mean of the two) at its ends; with the
+    curve it was read from (hold voltages in ascending order, GMD at each)."""
     order = np.argsort(vout)
     x, ip, im = vout[order], i_plus[order], i_minus[order]
     gmd = np.abs(ip - im) / (2 * dvin)
@@ -138,38 +155,48 @@ def swing(vout: np.ndarray, i_plus: np.ndarray, i_minus: np.ndarray, dvin: float
     iout = (ip + im) / 2
     return {"swing_lo_V": lo, "swing_hi_V": hi, "swing_Vpp": hi - lo,
             "iout_lo_uA": float(np.interp(lo, x, iout)) * 1e6,
-            "iout_hi_uA": float(np.interp(hi, x, iout)) * 1e6, "gmd0_uS": g0 * 1e6}
+            "iout_hi_uA": float(np.interp(hi, x, iout)) * 1e6}, x, gmd
 
 
-def figures(plots: dict, spec_b: dict, sweep: dict, vcm: float) -> dict:
-    """The extra figures of one point from its extra plots (see PLOTS) and the Gm bench's sweep
-    (for GMD across frequency)."""
-    first = lambda plot, name: complex(plot[name][0])  # noqa: E731
-    g_diff = np.array([first(plots["pdiff"], "i(vhp)"), first(plots["pdiff"], "i(vhm)")])
-    g_vdd = np.array([first(plots["pvdd"], "i(vhp)"), first(plots["pvdd"], "i(vhm)")])
-    y = np.array([[first(plots["pyp"], "i(vhp)"), first(plots["pym"], "i(vhp)")],
-                  [first(plots["pyp"], "i(vhm)"), first(plots["pym"], "i(vhm)")]])
+def figures(plots: dict, spec_b: dict, vcm: float) -> tuple[dict, dict]:
+    """The extra figures of one point from its extra plots (see plots_of) and the Gm bench's
+    (its sweep for GMD across frequency; its diff, yp and ym where PSRR shares them); with the
+    curves behind them, for its plot and CSV."""
+    def first(drive: str, name: str) -> complex:
+        """The first point of PSRR's plot of this drive: its own run, else the Gm bench's."""
+        plot = plots["p" + drive] if "p" + drive in plots else plots[drive]
+        return complex(plot[name][0])
+
+    g_diff = np.array([first("diff", "i(vhp)"), first("diff", "i(vhm)")])
+    g_vdd = np.array([first("vdd", "i(vhp)"), first("vdd", "i(vhm)")])
+    y = np.array([[first("yp", "i(vhp)"), first("ym", "i(vhp)")],
+                  [first("yp", "i(vhm)"), first("ym", "i(vhm)")]])
     psrr = psrr_db(g_diff, g_vdd, y, spec_b["psrr_freq_Hz"], spec_b["psrr_load_F"])
 
-    noise = plots["noise"]
-    density, total = input_noise(np.real(noise["frequency"]), np.real(noise["onoise_spectrum"]),
-                                 np.real(sweep["frequency"]), sweep["i(vhp)"],
-                                 spec_b["noise_freq_Hz"], spec_b["noise_band_Hz"])
+    noise, sweep = plots["noise"], plots["sweep"]
+    noise_f = np.real(noise["frequency"])
+    density, total, noise_in = input_noise(noise_f, np.real(noise["onoise_spectrum"]),
+                                           np.real(sweep["frequency"]), sweep["i(vhp)"],
+                                           spec_b["noise_freq_Hz"], spec_b["noise_band_Hz"])
 
     thd_plot = plots["thd"]
     vd = np.real(thd_plot["v(outp)"] - thd_plot["v(outm)"])
-    thd, fund = thd_from_waveform(np.real(thd_plot["time"]), vd, spec_b["thd_freq_Hz"],
-                                  spec_b["thd_periods"], spec_b["thd_harmonics"])
+    thd, fund, amps = thd_from_waveform(np.real(thd_plot["time"]), vd, spec_b["thd_freq_Hz"],
+                                        spec_b["thd_periods"], spec_b["thd_harmonics"])
 
-    sw = swing(np.real(plots["swp"]["v(outp)"]), np.real(plots["swp"]["i(vhp)"]),
-               np.real(plots["swm"]["i(vhp)"]), spec_b["swing_dvin_V"], vcm,
-               spec_b["swing_gmd_drop_pct"])
-    return {"thd_pct": thd, "thd_fund_vpp": 2 * fund, "psrr_dB": psrr,
-            "noise_nV": density * 1e9, "noise_int_uV": total * 1e6,
-            **{k: v for k, v in sw.items() if k in FIGURES}}
+    swp, swm = plots["swp"], plots["swm"]
+    sw, swing_v, swing_gmd = swing(np.real(swp["v(outp)"]), np.real(swp["i(vhp)"]),
+                                   np.real(swm["i(vhp)"]), spec_b["swing_dvin_V"], vcm,
+                                   spec_b["swing_gmd_drop_pct"])
+    fig = {"thd_pct": thd, "thd_fund_vpp": 2 * fund, "psrr_dB": psrr,
+           "noise_nV": density * 1e9, "noise_int_uV": total * 1e6, **sw}
+    curves = {"noise_f": noise_f, "noise_in": noise_in,
+              "harmonics": np.arange(1, spec_b["thd_harmonics"] + 1), "harmonic_amp": amps,
+              "swing_v": swing_v, "swing_gmd": swing_gmd}
+    return fig, curves
 
 
-def sanity(fig: dict, spec_b: dict) -> str:
+def sanity(fig: dict) -> str:
     """Why a point's extra figures make no physical sense ('' when they do)."""
     keys = ("thd_pct", "thd_fund_vpp", "noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp")
     bad = [k for k in keys if fig.get(k) is None or not math.isfinite(fig[k])]
@@ -187,18 +214,3 @@ def off_condition(fig: dict, spec_b: dict) -> list[str]:
     miss = abs(fig["thd_fund_vpp"] / spec_b["thd_vpp"] - 1) * 100
     return ["thd_pct"] if miss > spec_b["thd_amp_tol_pct"] else []
 
-
-def traces(plots: dict, spec_b: dict) -> dict:
-    """The curves behind a point's extra figures, for its plot and CSV."""
-    noise, thd_plot, sweep = plots["noise"], plots["thd"], plots["sweep"]
-    freq = np.real(noise["frequency"])
-    s_in = np.real(noise["onoise_spectrum"]) / _loglog(np.real(sweep["frequency"]),
-                                                       sweep["i(vhp)"], freq)
-    vd = np.real(thd_plot["v(outp)"] - thd_plot["v(outm)"])
-    spectrum = np.abs(np.fft.rfft(vd)) * 2 / len(vd)
-    periods = spec_b["thd_periods"]
-    harmonics = np.arange(1, spec_b["thd_harmonics"] + 1)
-    vout = np.real(plots["swp"]["v(outp)"])
-    gmd = np.abs(np.real(plots["swp"]["i(vhp)"] - plots["swm"]["i(vhp)"])) / (2 * spec_b["swing_dvin_V"])
-    return {"noise_f": freq, "noise_in": s_in, "harmonics": harmonics,
-            "harmonic_amp": spectrum[harmonics * periods], "swing_v": vout, "swing_gmd": gmd}

@@ -72,12 +72,6 @@ RAIL_MARGIN_V = 0.1
 
 
 @dataclass(frozen=True)
-class Condition:
-    temp_C: float
-    vdd_V: float
-
-
-@dataclass(frozen=True)
 class Point:
     """One point of a corner's deck: fixed (at vdd_V) or tuned (VDD searched)."""
 
@@ -162,18 +156,24 @@ STANDARD_NETS = {"inp": "inp", "inm": "inm", "outp": "outp", "outm": "outm", "vd
                  "vss": "vss", "ibias": "ibias"}
 
 
-def knob_of(cell_mod, spec_conditions: dict, tuning: dict | None, benches: dict | None) -> dict:
+def supply_knob(spec_conditions: dict, tuning: dict | None, benches: dict | None) -> dict:
+    """The supply as the deck's tuning knob: the spec's [tuning] range and [benches] sweep."""
+    return {"name": "vdd", "var": "vddv", "unit": "V", "nominal": float(spec_conditions["vdd_V"]),
+            "min": tuning["min_V"] if tuning else None,
+            "max": tuning["max_V"] if tuning else None,
+            "sweep": xb.sweep_values(benches["tune_sweep_V"]) if benches else []}
+
+
+def knob_of(cell_mod, spec_conditions: dict, tuning: dict | None, benches: dict | None,
+            sizing=None) -> dict:
     """The cell's tuning knob as the deck uses it: its ngspice variable, range, nominal value and
-    sweep. Supply-tuned cells take the spec's [tuning] range and [benches] sweep; a cell tuned by
-    its bias current gives its own (cell.knob())."""
+    sweep. Supply-tuned cells take the spec's (supply_knob); a cell tuned by its bias current
+    gives its own (cell.knob(sizing): the sizing benched, its committed file where None)."""
     name = getattr(cell_mod, "KNOB", "vdd")
     if name == "vdd":
-        sweep = xb.sweep_values(benches["tune_sweep_V"]) if benches else []
-        return {"name": "vdd", "var": "vddv", "unit": "V", "nominal": float(spec_conditions["vdd_V"]),
-                "min": tuning["min_V"] if tuning else None,
-                "max": tuning["max_V"] if tuning else None, "sweep": sweep}
+        return supply_knob(spec_conditions, tuning, benches)
     if name == "ibias":
-        own = cell_mod.knob()
+        own = cell_mod.knob(sizing)
         return {"name": "ibias", "var": "kbv", "unit": "A", **own}
     raise RainvError(f"cell {cell_mod.NAME}: unknown knob '{name}'")
 
@@ -203,13 +203,10 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
                for k, model in (("n", pdk.NFET), ("p", pdk.PFET)) for param in ("gm", "gds", "id", "vth")]
     tune = None
     if tuning:
-        tune = {"min_V": tuning["min_V"], "max_V": tuning["max_V"],
-                "max_solves": int(tuning["max_solves"]), "solver_tol": TUNE_SOLVER_TOL}
+        tune = {"max_solves": int(tuning["max_solves"]), "solver_tol": TUNE_SOLVER_TOL}
     if knob is None:
-        knob = {"name": "vdd", "var": "vddv", "unit": "V", "nominal": float(spec_conditions["vdd_V"]),
-                "min": tuning["min_V"] if tuning else None,
-                "max": tuning["max_V"] if tuning else None,
-                "sweep": xb.sweep_values(benches["tune_sweep_V"]) if benches else []}
+        knob = supply_knob(spec_conditions, tuning, benches)
+    noise_start, noise_stop = xb.noise_span(benches) if benches else (None, None)
     port_nets = {name: STANDARD_NETS[name] for name in order if name in STANDARD_NETS}
     section = section or pdk.corner_section(corner)
     return _env().get_template("gm.cir.j2").render(
@@ -217,8 +214,8 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
         lib=lib or pdk.corner_library(corner), dut=Path(dut).resolve(), ports=ports,
         points=points, op_vectors=vectors, vdd0=spec_conditions["vdd_V"],
         b=benches, r_hold=xb.R_HOLD, thd=xb.thd_timing(benches) if benches else None,
-        noise_start=xb.noise_span(benches)[0] if benches else None,
-        noise_stop=xb.noise_span(benches)[1] if benches else None,
+        psrr_shared=bool(benches) and xb.psrr_shared(benches, spec_conditions["dc_freq_Hz"]),
+        noise_start=noise_start, noise_stop=noise_stop,
         curve=knob["sweep"], knob=knob, port_nets=port_nets, solver=SOLVER, tuning=tune,
         cm_node=cm_node,
         target=None if target is None else repr(float(target)),
@@ -243,13 +240,6 @@ def read_plots(path: Path) -> list[dict[str, np.ndarray]]:
     return out
 
 
-def _at(freq: np.ndarray, values: np.ndarray, f: float) -> float:
-    """|values| at f, interpolated linearly in log-frequency and log-magnitude."""
-    if not freq[0] <= f <= freq[-1]:
-        raise RainvError(f"{f:g} Hz lies outside the AC sweep {freq[0]:g}..{freq[-1]:g} Hz")
-    return float(np.exp(np.interp(np.log(f), np.log(freq), np.log(np.abs(values)))))
-
-
 def phase_deviation_freq(freq: np.ndarray, values: np.ndarray, degrees: float = PHASE_DEG) -> float:
     """First frequency where the unwrapped phase has moved `degrees` from its first value."""
     phase = np.degrees(np.unwrap(np.angle(values)))
@@ -270,7 +260,7 @@ def open_loop_gain(g: np.ndarray, y: np.ndarray) -> complex:
     The hold currents of the outputs are i = g vin + Y v (g: currents at vin = 1, v = 0; Y: the
     2x2 output admittance, column j the currents with 1 V on output j). Open outputs: i = 0, so
     v = -Y^-1 g vin and the gain is v+ - v-."""
-    v = -np.linalg.solve(y, g)
+    v = xb.open_outputs(g, y)
     return complex(v[0] - v[1])
 
 
@@ -366,14 +356,16 @@ class CornerRun:
     def __init__(self, cell_mod, dut: Path, view: str, corner: str, points: list[Point],
                  spec_conditions: dict, tuning: dict | None, rundir: Path,
                  lib: Path | None = None, benches: dict | None = None,
-                 section: str | None = None):
+                 section: str | None = None, sizing=None):
         self.cell_mod, self.dut, self.view, self.corner = cell_mod, dut, view, corner
         self.section = section
         self.points, self.cond, self.tuning, self.lib = points, spec_conditions, tuning, lib
         self.benches = benches
-        self.knob = knob_of(cell_mod, spec_conditions, tuning, benches)
+        self.knob = knob_of(cell_mod, spec_conditions, tuning, benches, sizing)
         self.traces: dict[int, dict] = {}     # point -> curves for the plots
         self.curve: list[tuple[float, float]] = []
+        self.processes = 0                    # ngspice processes started (a model load each)
+        self._read: dict[int, tuple[dict, dict]] = {}   # point -> its Gm plots and figures
         self.folder = rundir / corner
         text = Path(dut).read_text()
         gate, drain = cell_mod.GMD_NETS
@@ -394,36 +386,50 @@ class CornerRun:
         # Line-buffered stdout, so that the deck's markers and ngspice's failure lines (stderr)
         # reach the log in the order they happen.
         stdbuf = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
+        self.processes += 1
         return subprocess.Popen(stdbuf + ["ngspice", "-b", "bench.cir"], cwd=self.folder,
                                 stdout=self.log_handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
 
     def point_figures(self, k: int, with_extras: bool = False) -> tuple[dict, dict]:
         """Figures of point k from p<k>.raw (the Gm bench) and, with_extras, x<k>.raw (the extra
-        benches, a file of their own: p<k>.raw is complete once the next point starts)."""
-        plots = read_plots(self.folder / f"p{k}.raw")
-        if len(plots) != len(PLOTS):
-            raise RainvError(f"{self._what()}: {self.points[k].where()}: the raw file holds "
-                             f"{len(plots)} plots, not {len(PLOTS)}, see {self.folder}")
-        named = dict(zip(PLOTS, plots))
-        fig = figures(named, self.devices, self.cond)
+        benches, a file of their own: p<k>.raw is complete once the next point starts), and the
+        point's operating point. The Gm bench of a point is read and its sense checked once: the
+        nominal point's, read early for the tuning target, is not read again at the end."""
+        if k not in self._read:
+            plots = read_plots(self.folder / f"p{k}.raw")
+            if len(plots) != len(PLOTS):
+                raise RainvError(f"{self._what()}: {self.points[k].where()}: the raw file holds "
+                                 f"{len(plots)} plots, not {len(PLOTS)}, see {self.folder}")
+            named = dict(zip(PLOTS, plots))
+            fig = figures(named, self.devices, self.cond)
+            op = named["op"]
+            vdd = float(np.real(op["v(vdd)"][0]))
+            why = sanity(fig, op, vdd)
+            if why:
+                raise RainvError(f"{self._what()}: simulation failed at "
+                                 f"{self.points[k].where(vdd)}: {why} "
+                                 f"(see {self.folder / 'ngspice.log'})")
+            self._read[k] = (named, fig)
+        named, fig = dict(self._read[k][0]), dict(self._read[k][1])
         if with_extras:
             fig.update(dict.fromkeys(xb.FIGURES), thd_corrected=None)
         if with_extras and self.points[k].extras:
             more = read_plots(self.folder / f"x{k}.raw")
-            if len(more) != len(xb.PLOTS):
+            names = xb.plots_of(self.benches, self.cond["dc_freq_Hz"])
+            if len(more) != len(names):
                 raise RainvError(f"{self._what()}: {self.points[k].where()}: the extra benches "
-                                 f"wrote {len(more)} plots, not {len(xb.PLOTS)}, see {self.folder}")
-            named.update(zip(xb.PLOTS, more))
-            fig.update(xb.figures(named, self.benches, named["sweep"], fig["vcm_V"]))
-            self.traces[k] = xb.traces(named, self.benches)
-        return fig, plots[0]
+                                 f"wrote {len(more)} plots, not {len(names)}, see {self.folder}")
+            named.update(zip(names, more))
+            more_fig, self.traces[k] = xb.figures(named, self.benches, fig["vcm_V"])
+            fig.update(more_fig)
+        return fig, named["op"]
 
     def _extra_lines(self, log: str, k: int) -> dict:
         """What the deck printed of point k's THD run: input amplitude, correction, and the THD
         of ngspice's `fourier` on the same waveform."""
         out = {"thd_corrected": bool(re.search(rf"^rainv: thd {k} corrected$", log, re.M))}
-        amp = re.search(rf"^rainv: thd {k} input (\S+) fundamental (\S+)$", log, re.M)
+        amp = re.search(rf"^rainv: thd {k} input (\S+) fundamental \S+$", log, re.M)
         four = re.search(rf"^rainv: fourier {k}$.*?THD: (\S+) %", log, re.M | re.S)
         if not amp or not four:
             raise RainvError(f"{self._what()}: {self.points[k].where()}: the THD run printed no "
@@ -453,11 +459,10 @@ class CornerRun:
             vdd = float(np.real(op["v(vdd)"][0]))
             if p.extras:
                 fig.update(self._extra_lines(log, k))
-            why = sanity({key: fig[key] for key in FIGURES}, op, vdd) or \
-                (xb.sanity(fig, self.benches) if p.extras else "")
-            if why:
-                raise RainvError(f"{self._what()}: simulation failed at {p.where(vdd)}: {why} "
-                                 f"(see {log_path})")
+                why = xb.sanity(fig)
+                if why:
+                    raise RainvError(f"{self._what()}: simulation failed at {p.where(vdd)}: {why} "
+                                     f"(see {log_path})")
             row = {"corner": p.corner, "temp_C": p.temp_C, "vdd_V": round(vdd, 9),
                    "view": self.view, "reading": p.reading, "binding": p.reading != "fixed",
                    "tuned": p.tuned, "tune_status": None, "tune_solves": None,
@@ -572,23 +577,25 @@ def default_jobs(n: int) -> int:
 def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
         tuned: list[tuple[str, float]], spec_conditions: dict, rundir: Path,
         jobs: int | None = None, tuning: dict | None = None, lib_of=None,
-        benches: dict | None = None, target_uS: float | None = None) -> BenchRun:
+        benches: dict | None = None, target_uS: float | None = None,
+        sizing=None) -> BenchRun:
     """The fixed points (corner, temperature, VDD) and the tuned points (corner, temperature);
     corners run side by side, up to `jobs` ngspice processes at once (default: one a corner, up
     to the cores). `lib_of(corner)` names the model library file (default: the corner's own
     section). With `benches` (the spec's [benches] table) the extra benches run at every binding
     point and GMD across the VDD sweep at the nominal point. With `target_uS` the tuned points
     take that target (another netlist's nominal GMD, e.g. an RC corner's) and no nominal point of
-    their own."""
+    their own. `sizing` is the sizing that `dut` was netlisted from, where it is not the cell's
+    committed file (`rainv size` benches a new one): a bias-tuned cell's reference current
+    follows it."""
     for corner in {p[0] for p in fixed + tuned}:
         pdk.corner_section(corner)
-    if tuned and not tuning:
-        raise RainvError("tuned points need the spec's [tuning] table")
     tuning = tuning if tuned else None
     decks = plan(fixed, tuned, spec_conditions, extras=benches is not None,
                  own_target=target_uS is None)
     runs = {c: CornerRun(cell_mod, dut, view, c, pts, spec_conditions, tuning, rundir,
-                         lib_of(c) if lib_of else None, benches) for c, pts in decks.items()}
+                         lib_of(c) if lib_of else None, benches, sizing=sizing)
+            for c, pts in decks.items()}
     first = next(iter(runs))
     ready = threading.Event()
     state: dict = {"target": None if target_uS is None else target_uS * 1e-6, "error": None}
@@ -609,11 +616,7 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
             job.finish(proc, None)   # raises the failure that stopped it
             raise RainvError(f"{cell_mod.NAME} {view}: the nominal point wrote no target, "
                              f"see {job.folder / 'ngspice.log'}")
-        fig, op = job.point_figures(0)
-        why = sanity(fig, op, float(spec_conditions["vdd_V"]))
-        if why:
-            raise RainvError(f"{cell_mod.NAME} {view}: simulation failed at "
-                             f"{job.points[0].where()}: {why}")
+        fig, _ = job.point_figures(0)      # read and checked here once; finish() reuses it
         state["target"] = fig["gmd_uS"] / 1e6
         say(f"tuning target GMD {fig['gmd_uS']:.3f} uS (the nominal point)")
 
@@ -668,6 +671,6 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
     knob = f"{first_job.knob['name']}_{first_job.knob['unit']}"
     return BenchRun(results=results, traces=traces, curve=curve, knob=knob,
                     target_uS=None if state["target"] is None else state["target"] * 1e6,
-                    processes={c: 1 for c in runs},
+                    processes={c: job.processes for c, job in runs.items()},
                     solves={c: sum(r["tune_solves"] or 0 for r in rows)
                             for c, rows in zip(runs, per_corner)})

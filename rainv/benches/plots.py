@@ -10,9 +10,10 @@ import io
 import numpy as np
 
 
-def _png(fig) -> bytes:
+def png_bytes(fig, dpi: int = 110) -> bytes:
+    """A matplotlib figure as PNG bytes (written atomically by the caller)."""
     buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=110)
+    fig.savefig(buf, format="png", dpi=dpi)
     return buf.getvalue()
 
 
@@ -44,7 +45,7 @@ def files(cell: str, view: str, curve: list[tuple[float, float]],
         ax.set_title(f"{cell} {view}: GMD across its knob, ratio {g[-1] / g[0]:.2f}")
         ax.grid(True, alpha=0.4)
         fig.tight_layout()
-        out["gmd_vs_knob.png"] = _png(fig)
+        out["gmd_vs_knob.png"] = png_bytes(fig)
         out["gmd_vs_knob.csv"] = curve_csv(curve, knob)
         plt.close(fig)
     for result, tr in traces:
@@ -74,6 +75,6 @@ def files(cell: str, view: str, curve: list[tuple[float, float]],
         fig.suptitle(f"{cell} {view}: {result['corner']} {result['temp_C']:g} C "
                      f"{result['vdd_V']:.3f} V ({result['reading']})")
         fig.tight_layout()
-        out[f"{_name(result)}.png"] = _png(fig)
+        out[f"{_name(result)}.png"] = png_bytes(fig)
         plt.close(fig)
     return out

@@ -1,17 +1,23 @@
 """The cells, one module each, and the registry the CLI, the benches and the tests loop over.
 
-A cell module gives: NAME, PORTS, KNOB ("vdd", or "ibias" with knob()), GMD_NETS (the gate and
-drain nets of the devices whose (gmN + gmP)/2 is GMD from the operating point), hand(x) (its hand
-equations), SIZED_ROWS, SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(),
-netlist(), and HAS_LAYOUT. Adding a cell: its own files and one line here.
+A cell module gives: NAME, PORTS, KNOB ("vdd", or "ibias" with knob(sizing=None)), GMD_NETS (the
+gate and drain nets of the devices whose (gmN + gmP)/2 is GMD from the operating point),
+SIZED_ROWS, size_search(tabs, points, spec, say) (its `rainv size` search on the gm/ID tables),
+SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(), netlist(), area_um2()
+and HAS_LAYOUT. The inverter cells add hand(x), their figures from one inverter, which the search
+of rainv.size reads. Adding a cell: its own files and one line here.
 """
 from __future__ import annotations
 
 import importlib
+import math
 
 from ..errors import UsageError
 
 TOPOLOGIES = ("inv6", "nauta", "diffpair")
+# A device up to this wide (um) is drawn as one; a wider one is split into equal parts, each at
+# most this wide: fingers of an inverter's device, devices in parallel (mult) for diffpair.
+W_PART_MAX = 8.0
 
 
 def get(name: str):
@@ -23,3 +29,23 @@ def get(name: str):
 
 def registry() -> list:
     return [get(name) for name in TOPOLOGIES]
+
+
+def parts(width: float) -> int:
+    """How many equal parts a device `width` um wide is split into."""
+    return max(1, math.ceil(width / W_PART_MAX - 1e-9))
+
+
+def netlister(name: str, schematic_file, schematic):
+    """A cell's netlist(sizing=None, lvs=False), from its name, its committed schematic file and
+    its schematic(sizing)."""
+    def netlist(sizing=None, lvs: bool = False) -> str:
+        """The cell's SPICE subckt as xschem netlists its schematic: the committed one (the
+        signed-off view) by default, or one drawn from `sizing`."""
+        from ..xschem import netlist as xschem_netlist
+
+        text = schematic_file.read_text() if sizing is None else schematic(sizing)
+        return xschem_netlist(name, text, lvs=lvs)
+
+    return netlist
+

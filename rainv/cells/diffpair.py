@@ -31,6 +31,7 @@ import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from ..errors import RainvError, UsageError
+from . import netlister, parts
 from .inverters import FET_PROPS, PIN_SYMBOL, TAN1
 
 NAME = "diffpair"
@@ -46,7 +47,6 @@ SIZED_ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
 # The knob's range around its nominal value, and the steps of its sweep (a factor of 4 in all).
 KNOB_RANGE = (0.5, 2.0)
 KNOB_SWEEP = 5
-W_DEVICE_MAX = 8.0          # wider devices are built of several in parallel (mult)
 
 
 @dataclass(frozen=True)
@@ -97,7 +97,8 @@ def knob(sizing: Sizing | None = None) -> dict:
 
 
 def _split(width: float) -> tuple[float, int]:
-    m = max(1, math.ceil(width / W_DEVICE_MAX - 1e-9))
+    """A device `width` um wide as devices in parallel: the width of each, and how many."""
+    m = parts(width)
     return round(width / m, 4), m
 
 
@@ -129,32 +130,32 @@ def schematic(sizing: Sizing | None = None) -> str:
         fet_props=FET_PROPS, sizing_file=SIZING_FILE.name)
 
 
-def netlist(sizing: Sizing | None = None, lvs: bool = False) -> str:
-    from ..xschem import netlist as xschem_netlist
-
-    text = SCHEMATIC_FILE.read_text() if sizing is None else schematic(sizing)
-    return xschem_netlist(NAME, text, lvs=lvs)
+netlist = netlister(NAME, SCHEMATIC_FILE, schematic)
 
 
 # --- hand analysis on the gm/ID tables ---------------------------------------------------------
 
 def _look(table, q, length, width, vgs, vds):
-    from ..size import _vector
-
     w1, m = _split(width)
-    return _vector(table, q, length, vgs, w1, vds) * (m if q != "vth" else 1)
+    return table.at_many(q, length, vgs, vds, w1) * (m if q != "vth" else 1)
 
 
-def operating_point(n, p, s: Sizing, vdd: float, iref: float) -> dict:
+def diode(n, s: Sizing) -> tuple[np.ndarray, np.ndarray]:
+    """The reference diode MA: its VGS grid and log of its current there (whatever Iref)."""
+    vg = np.linspace(0.2, 1.8, 321)
+    return vg, np.log(_look(n, "id", s.lb, s.wb / s.k, vg, vg))
+
+
+def operating_point(n, p, s: Sizing, vdd: float, iref: float, ma=None) -> dict:
     """vcm, the tail nodes and I0 with the outputs held at the inputs' level (the cell's own
-    common mode: the pmos tail carries what the nmos tail sinks).
+    common mode: the pmos tail carries what the nmos tail sinks). `ma`: diode(n, s), when the
+    caller holds it.
 
     For each trial vcm: tp where ME's current (VSG = VDD - vcm) equals the pmos pair's (VSG = tp -
     vcm), tn where MB's (VGS of the diode MA at Iref) equals the nmos pair's (VGS = vcm - tn); vcm
     where the two tails agree. VSB = 0 throughout: the nmos pair's body effect is left out."""
-    vg = np.linspace(0.2, 1.8, 321)
-    ida = _look(n, "id", s.lb, s.wb / s.k, vg, vg)
-    vga = float(np.interp(math.log(iref), np.log(ida), vg))
+    vg, log_ida = diode(n, s) if ma is None else ma
+    vga = float(np.interp(math.log(iref), log_ida, vg))
     vcms = np.linspace(0.25, vdd - 0.25, 91)
     x = np.linspace(0.0, 1.0, 121)
     # pmos side: tp between vcm and vdd
@@ -200,9 +201,9 @@ def operating_point(n, p, s: Sizing, vdd: float, iref: float) -> dict:
     return {"vcm": vcm, "tn": tn_c, "tp": tp_c, "i0": i0, "vga": vga}
 
 
-def hand_at(n, p, s: Sizing, vdd: float, iref: float) -> dict:
-    """diffpair's figures at one supply and reference current."""
-    op = operating_point(n, p, s, vdd, iref)
+def hand_at(n, p, s: Sizing, vdd: float, iref: float, ma=None) -> dict:
+    """diffpair's figures at one supply and reference current (`ma` as operating_point takes)."""
+    op = operating_point(n, p, s, vdd, iref, ma)
     vcm, tn, tp = op["vcm"], op["tn"], op["tp"]
 
     def q(table, name, length, width, vgs, vds):
@@ -219,18 +220,10 @@ def hand_at(n, p, s: Sizing, vdd: float, iref: float) -> dict:
     gmd = (gm_n + gm_p) / 2
     gcm = g_b / 2 + g_e
     return {"vdd_V": vdd, "ibias_uA": iref * 1e6, "vcm_V": vcm, "gmd_uS": gmd * 1e6,
-            "gcm_uS": gcm * 1e6, "gcm_eq4_uS": (gd_n + gd_p) / 2 * 1e6,
+            "gcm_uS": gcm * 1e6,
             "cmrr_dB": 20 * math.log10(gmd / gcm), "a0_dB": 20 * math.log10(gmd / (gd_n + gd_p)),
             "f1deg_MHz": TAN1 * (gm_n + gm_p) / (2 * math.pi * (c_n + c_p)) / 1e6,
             "idd_uA": (op["i0"] + iref) * 1e6, "tn_V": tn, "tp_V": tp}
-
-
-def hand(x: dict) -> dict:
-    """The registry's hand equations from operating-point values of the GMD devices (M2, M4) and
-    the tails (B, E): GMD = (gmN + gmP)/2, GCM = gds_B/2 + gds_E, A0 = GMD / (gdsN + gdsP)."""
-    gmd = (x["gm_n"] + x["gm_p"]) / 2
-    return {"gmd_uS": gmd * 1e6, "gcm_uS": (x["gds_b"] / 2 + x["gds_e"]) * 1e6,
-            "a0_dB": 20 * math.log10(gmd / (x["gds_n"] + x["gds_p"]))}
 
 
 def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
@@ -238,7 +231,7 @@ def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
     shape's reference current set for GMD 110 uS at the nominal point and read there first; the
     most promising shapes are then read at every point with the current tuned. The feasible shape
     of least supply current wins; if none is feasible, the least bad (best worst margin)."""
-    from ..size import MARGINS, margins_met, normalised
+    from ..size import MARGINS, margins_met, met, worst_normalised
 
     cond = spec.conditions
     vdd = float(cond["vdd_V"])
@@ -249,31 +242,29 @@ def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
         for wn in (2.0, 4.0, 8.0, 16.0):
             for wp in (2.0, 4.0, 8.0, 16.0):
                 for we in (2.0, 4.0, 8.0, 16.0):
-                    for wb in (4.0,):
-                        tried += 1
-                        s = Sizing(wn=wn, ln=length, wp=wp, lp=length, we=we, le=0.5, wb=wb,
-                                   lb=1.0, k=4, iref_uA=2.0)
-                        try:
-                            nom, s = _nominal(pts[0], s, gmd_aim, vdd)
-                        except RainvError:
-                            continue
-                        plain = margins_met([nom], spec, with_margin=False, keys=SIZED_ROWS)
-                        score = min(normalised(spec.row(k), v) for k, v in plain.items())
-                        shapes.append((score, s))
+                    tried += 1
+                    s = Sizing(wn=wn, ln=length, wp=wp, lp=length, we=we, le=0.5, wb=4.0,
+                               lb=1.0, k=4, iref_uA=2.0)
+                    try:
+                        nom, s = _nominal(pts[0], s, gmd_aim, vdd)
+                    except RainvError:
+                        continue
+                    plain = margins_met([nom], spec, with_margin=False, keys=SIZED_ROWS)
+                    shapes.append((worst_normalised(spec, plain), s, nom))
         say(f"L {length} um: {tried} shapes read at the nominal point")
     best, fallback, feasible = None, None, 0
-    for score, s in sorted(shapes, key=lambda x: -x[0])[:24]:
+    for _, s, nom in sorted(shapes, key=lambda x: -x[0])[:24]:
         try:
-            rows = _tuned_rows(pts, s, vdd)
+            rows = _tuned_rows(pts, s, vdd, nom)
         except RainvError:
             continue
         m = margins_met(rows, spec, keys=SIZED_ROWS)
         plain = margins_met(rows, spec, with_margin=False, keys=SIZED_ROWS)
-        worst = min(normalised(spec.row(k), v) for k, v in plain.items())
+        worst = worst_normalised(spec, plain)
         covered = all(r["status"] in ("ok", "nominal") for r in rows)
         if fallback is None or worst > fallback[0]:
             fallback = (worst, s, rows, covered)
-        if min(m.values()) < 0:
+        if not met(m):
             continue
         feasible += 1
         key = (not covered, rows[0]["idd_uA"])
@@ -305,34 +296,30 @@ def _nominal(pt, s: Sizing, gmd_aim: float, vdd: float):
     from dataclasses import replace
 
     c0, t0, n0, p0 = pt
+    ma = diode(n0, s)
     iref = s.iref_uA * 1e-6
     for _ in range(5):
-        got = hand_at(n0, p0, s, vdd, iref)["gmd_uS"]
+        got = hand_at(n0, p0, s, vdd, iref, ma)["gmd_uS"]
         iref = min(max(iref * (gmd_aim / got) ** 1.2, 0.05e-6), 200e-6)
     s = replace(s, iref_uA=round(iref * 1e6, 3))
-    nom = hand_at(n0, p0, s, vdd, s.iref_uA * 1e-6)
+    nom = hand_at(n0, p0, s, vdd, s.iref_uA * 1e-6, ma)
     nom.update(status="nominal", corner=c0, temp_C=t0)
     return nom, s
 
 
-def _tuned_rows(pts, s: Sizing, vdd: float) -> list[dict]:
-    """The nominal point and every other point with the reference current tuned to hold GMD."""
-    c0, t0, n0, p0 = pts[0]
+def _tuned_rows(pts, s: Sizing, vdd: float, nom: dict) -> list[dict]:
+    """The nominal point's figures `nom` and every other point with the reference current tuned
+    to hold its GMD."""
+    from ..size import knob_for
+
     k = knob(s)
-    nom = hand_at(n0, p0, s, vdd, k["nominal"])
-    nom.update(status="nominal", corner=c0, temp_C=t0)
     rows = [nom]
     currents = np.geomspace(k["min"], k["max"], 9)
     for c, t, n, p in pts[1:]:
-        g = np.array([hand_at(n, p, s, vdd, i)["gmd_uS"] for i in currents])
-        target = nom["gmd_uS"]
-        if target > g[-1]:
-            i, status = k["max"], "above"
-        elif target < g[0]:
-            i, status = k["min"], "below"
-        else:
-            i, status = float(np.exp(np.interp(target, g, np.log(currents)))), "ok"
-        r = hand_at(n, p, s, vdd, i)
+        ma = diode(n, s)
+        g = np.array([hand_at(n, p, s, vdd, i, ma)["gmd_uS"] for i in currents])
+        i, status = knob_for(nom["gmd_uS"], currents, g, k["min"], k["max"], log=True)
+        r = hand_at(n, p, s, vdd, i, ma)
         r.update(status=status, corner=c, temp_C=t)
         rows.append(r)
     return rows

@@ -22,7 +22,10 @@ the sizing by a Jinja2 template with the kit's xschem symbols, and xschem netlis
 from __future__ import annotations
 
 import math
+import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import inverters as inv
 from .inverters import (FET_PROPS, PIN_SYMBOL, PORTS, Dummy, Inverter, Sizing,  # noqa: F401
@@ -71,40 +74,26 @@ def hand(x: dict) -> dict:
     inverter driving the output (node A is quiet under a differential drive), IDD = 8 ID."""
     gm, gd = x["gm"], x["gd"]
     return {"gmd_uS": gm / 2 * 1e6, "gcm_uS": 2 * gd * 1e6,
-            "cmrr_dB": 20 * _log10(gm / (4 * gd)), "a0_dB": 20 * _log10(gm / 2 / (2 * gd)),
+            "cmrr_dB": 20 * np.log10(gm / (4 * gd)), "a0_dB": 20 * np.log10(gm / 2 / (2 * gd)),
             "f1deg_MHz": inv.TAN1 * gm / (2 * math.pi * x["cgd"]) / 1e6,
             "idd_uA": len(INVERTERS) * x["id"] * 1e6}
 
 
-def _log10(x):
-    import numpy as np
-
-    return np.log10(x)
-
-
-def load_sizing(path: Path | str = SIZING_FILE) -> Sizing:
-    return inv.load_sizing(path)
+# The sizing file, the schematic drawn from it (with the dummies, for LVS), the netlist xschem
+# writes of it (the committed inv6.sch, the signed-off view, by default) and the device area.
+load_sizing, schematic, netlist, area_um2 = inv.cell_functions(
+    NAME, TITLE, INVERTERS, SIZING_FILE, SCHEMATIC_FILE, DUMMIES)
 
 
-def schematic(sizing: Sizing | None = None) -> str:
-    """The xschem schematic of inv6 with the kit's nfet_01v8/pfet_01v8 symbols."""
-    return inv.schematic(NAME, TITLE, INVERTERS, sizing or load_sizing(), SIZING_FILE.name,
-                         DUMMIES)
+def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+    """`rainv size`: the search of rainv.size over Ln, Lp and Wp/Wn on hand(), and how long L may
+    get before the f1deg row binds (f1deg and CMRR with Ln = Lp = L at the nominal point)."""
+    from .. import size
 
-
-def netlist(sizing: Sizing | None = None, lvs: bool = False) -> str:
-    """The SPICE subckt inv6 as xschem netlists the schematic: the committed inv6.sch (the
-    signed-off view) by default, or one drawn from `sizing`."""
-    from ..xschem import netlist as xschem_netlist
-
-    text = SCHEMATIC_FILE.read_text() if sizing is None else schematic(sizing)
-    return xschem_netlist(NAME, text, lvs=lvs)
-
-
-def area_um2(sizing: Sizing | None = None) -> float:
-    """Gate area of every device, sum of W L."""
-    s = sizing or load_sizing()
-    return len(INVERTERS) * (s.wn * s.ln + s.wp * s.lp)
+    me = sys.modules[__name__]
+    found = size.size_inverter_cell(me, tabs, points, spec, say)
+    found["lengths"] = size.f1deg_vs_length(size.Point(*points[0], tabs, me), spec)
+    return found
 
 
 def pelgrom(sizing: Sizing | None = None, tables: dict | None = None, load_ohm: float = 20e3,
@@ -121,19 +110,17 @@ def pelgrom(sizing: Sizing | None = None, tables: dict | None = None, load_ohm: 
     on each output: the four output inverters' trips against vcm, i_cm = sqrt(2) gm sigma_t,
     over 1/R + 2 gd. CMRR at 3 sigma: GMD = gm/2 over GCM at 3 sigma (below)."""
     from .. import lut, pdk
-    from ..size import Point, Candidate
+    from ..size import Point
 
     s = sizing or load_sizing()
     if tables is None:
         lut.build([(corner, temp)], say=lambda text: None)
         tables = lut.tables([(corner, temp)])
     point = Point(corner, temp, tables)
-    c = Candidate(s.wn, s.ln, s.wp, s.lp)
-    v = float(point.vcm(c, [vdd])[0])
-    from ..size import _vector
+    v = float(point.vcm(s, [vdd])[0])
 
     def q(table, name, length, width, vgs):
-        return float(_vector(table, name, length, [vgs], width)[0])
+        return float(table.at_many(name, length, [vgs], width=width)[0])
 
     fn = ((0.008 * 8 / s.ln + 0.992) * (0.035 * 7 / s.wn + 0.965)
           * (0.001 * 56 / (s.wn * s.ln) + 0.999))

@@ -1,6 +1,7 @@
 """What the inverter-only cells (inv6, nauta) share: identical inverters of one nfet and one pfet,
 tuned by their supply; their sizing as data, their xschem schematic from one Jinja2 template, the
-netlist xschem writes of it, and the hand analysis of one inverter that `rainv size` reads.
+netlist xschem writes of it, their device area (cell_functions), and the hand analysis of one
+inverter that `rainv size` reads.
 
 A cell module names its inverters (index, input net, output net), its files and its hand
 equations (`hand`: the cell's figures from one inverter's gm, gd, Cgd and ID).
@@ -16,9 +17,9 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from .. import pdk
 from ..errors import UsageError
+from . import netlister
 
 PORTS = ("inp", "inm", "outp", "outm", "vdd", "vss")
-KNOB = "vdd"
 TAN1 = math.tan(math.radians(1.0))
 # xschem symbols of the ports, in port order (the order of the .subckt line)
 PIN_SYMBOL = {"inp": "ipin.sym", "inm": "ipin.sym", "outp": "opin.sym", "outm": "opin.sym",
@@ -109,12 +110,29 @@ def schematic(name: str, title: str, inverters, sizing: Sizing, sizing_file: str
         fet_props=FET_PROPS, sizing_file=sizing_file, dummies=dummies)
 
 
+def cell_functions(name: str, title: str, inverters, sizing_file: Path, schematic_file: Path,
+                   dummies=()) -> tuple:
+    """An inverter cell's load_sizing(path), schematic(sizing), netlist(sizing, lvs) and
+    area_um2(sizing): its committed sizing file when no sizing is given."""
+    def load(path: Path | str = sizing_file) -> Sizing:
+        return load_sizing(path)
+
+    def draw(sizing: Sizing | None = None) -> str:
+        """The cell's xschem schematic with the kit's nfet_01v8/pfet_01v8 symbols."""
+        return schematic(name, title, inverters, sizing or load(), sizing_file.name, dummies)
+
+    def area(sizing: Sizing | None = None) -> float:
+        """Gate area of the inverters' devices, sum of W L (the tied-off dummies left out)."""
+        s = sizing or load()
+        return len(inverters) * (s.wn * s.ln + s.wp * s.lp)
+
+    return load, draw, netlister(name, schematic_file, draw), area
+
+
 def inverter(table_n, table_p, s: Sizing, vdd, vcm) -> dict:
     """One inverter's gm, gd, Cgd (the drain-gate transcapacitance) and ID at inputs = output
     = vcm, from the gm/ID tables (arrays of supplies and trip points)."""
-    from ..size import _vector
-
-    n = {q: _vector(table_n, q, s.ln, vcm, s.wn) for q in ("id", "gm", "gds", "cgd")}
-    p = {q: _vector(table_p, q, s.lp, vdd - vcm, s.wp) for q in ("id", "gm", "gds", "cgd")}
+    n = {q: table_n.at_many(q, s.ln, vcm, width=s.wn) for q in ("id", "gm", "gds", "cgd")}
+    p = {q: table_p.at_many(q, s.lp, vdd - vcm, width=s.wp) for q in ("id", "gm", "gds", "cgd")}
     return {"gm": n["gm"] + p["gm"], "gd": n["gds"] + p["gds"], "cgd": n["cgd"] + p["cgd"],
             "id": n["id"]}

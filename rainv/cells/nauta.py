@@ -15,6 +15,7 @@ CMRR is near -6 dB whatever the sizing. Tuned by its supply, like inv6.
 from __future__ import annotations
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -56,22 +57,14 @@ def hand(x: dict) -> dict:
             "idd_uA": len(INVERTERS) * x["id"] * 1e6}
 
 
-def load_sizing(path: Path | str = SIZING_FILE) -> Sizing:
-    return inv.load_sizing(path)
+# The sizing file, the schematic drawn from it, the netlist xschem writes of it (the committed
+# nauta.sch by default) and the device area.
+load_sizing, schematic, netlist, area_um2 = inv.cell_functions(
+    NAME, TITLE, INVERTERS, SIZING_FILE, SCHEMATIC_FILE)
 
 
-def schematic(sizing: Sizing | None = None) -> str:
-    return inv.schematic(NAME, TITLE, INVERTERS, sizing or load_sizing(), SIZING_FILE.name)
+def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+    """`rainv size`: the search of rainv.size over Ln, Lp and Wp/Wn on hand()."""
+    from .. import size
 
-
-def netlist(sizing: Sizing | None = None, lvs: bool = False) -> str:
-    from ..xschem import netlist as xschem_netlist
-
-    text = SCHEMATIC_FILE.read_text() if sizing is None else schematic(sizing)
-    return xschem_netlist(NAME, text, lvs=lvs)
-
-
-def area_um2(sizing: Sizing | None = None) -> float:
-    """Gate area of every device, sum of W L."""
-    s = sizing or load_sizing()
-    return len(INVERTERS) * (s.wn * s.ln + s.wp * s.lp)
+    return size.size_inverter_cell(sys.modules[__name__], tabs, points, spec, say)

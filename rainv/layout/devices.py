@@ -19,8 +19,8 @@ from . import prims
 from .prims import GATE_TO_CUT, LICON, MCON, nm, rect
 
 #: Source/drain length of an end column: the contact column with licon.11 and licon.5c, at least
-#: poly.7 (0.285 um, on the grid 0.29).
-SD_END = prims.snap_up(max(nm(R.DIFF_EXT_GATE), GATE_TO_CUT + LICON // 2 + nm(R.LICON_DIFF_ENC_ONE)))
+#: poly.7 (prims.SD_MIN, 0.285 um, on the grid 0.29).
+SD_END = prims.snap_up(prims.SD_MIN)
 #: Gate edge to gate edge across a shared contact column: licon.11 on both sides of a licon.
 SD_SHARED = 2 * nm(R.DIFF_LICON_GATE_SPACE) + LICON
 #: The gate bar: a licon with licon.8a above and below it.
@@ -68,25 +68,23 @@ def finger_mos(cell: db.Cell, kind: str, w: float, l: float, nf: int, x0: int, y
     for gx in gates:
         rect(cell, L.POLY, gx, y0 - cap, gx + ln, bar_y0)
     # the gate bar, extended left past the diffusion to hold the gate contact there
-    pad_w, pad_h = prims.met1_pad_size(via=False)
+    pad_h = prims.met1_pad_size(via=False)[1]
     contact_x = x0 - nm(R.POLY_DIFF_SPACE) - nm(R.LICON_POLY_ENC_ONE) - LICON
     bar_x0 = contact_x - nm(R.LICON_POLY_ENC_ONE)
     bar = rect(cell, L.POLY, bar_x0, bar_y0, max(gates[-1] + ln, bar_x0 + BAR_H), bar_y0 + BAR_H)
     lic_y = bar_y0 + BAR_H // 2
     lic_x = contact_x + LICON // 2
-    prims.centred(cell, L.LICON, lic_x, lic_y, LICON, LICON)
-    npc = nm(R.NPC_ENC_POLY_LICON)
-    rect(cell, L.NPC, lic_x - LICON // 2 - npc, lic_y - LICON // 2 - npc,
-         lic_x + LICON // 2 + npc, lic_y + LICON // 2 + npc)
-    li_enc = nm(R.LI_ENC_LICON_ONE)
-    li_w = LICON + 2 * li_enc
+    # one licon under an li1 pad (li.5 along the bar, grown to li.6), in an npc (licon.15)
+    li_w = LICON + 2 * nm(R.LI_ENC_LICON_ONE)
     li_h = prims.grow_for_area(li_w, LICON, R.LI_AREA)
     lo = prims.snap_down(lic_y - li_h // 2)
-    rect(cell, L.LI, lic_x - li_w // 2, lo, lic_x + li_w // 2, prims.snap_up(lo + li_h))
-    prims.centred(cell, L.MCON, lic_x, lic_y, MCON, MCON)
-    lo = prims.snap_down(lic_y - pad_h // 2)
-    gate_pad = rect(cell, L.MET1, lic_x - pad_w // 2, lo, lic_x + pad_w // 2,
-                    prims.snap_up(lo + pad_h))
+    cut = prims.poly_licons(cell, db.Box(lic_x - li_w // 2, lo, lic_x + li_w // 2,
+                                         prims.snap_up(lo + li_h)))
+    if cut.center() != db.Point(lic_x, lic_y):
+        raise RainvError("the gate contact's licon is off its place on the gate bar")
+    npc = nm(R.NPC_ENC_POLY_LICON)
+    rect(cell, L.NPC, cut.left - npc, cut.bottom - npc, cut.right + npc, cut.top + npc)
+    gate_pad = prims.via_stack(cell, lic_x, lic_y, via=False)
     # source/drain columns: S at the even places, D at the odd ones
     cols = [x0 + SD_END - GATE_TO_CUT] + [g + ln + GATE_TO_CUT for g in gates]
     strap_w = MCON + 2 * nm(R.MET1_ENC_MCON)
@@ -129,8 +127,13 @@ class Ring:
 SIDES = ("bottom", "top", "left", "right")
 
 
-def ring(cell: db.Cell, kind: str, inner: db.Box, straps=SIDES) -> Ring:
+def ring(cell: db.Cell, kind: str, inner: db.Box, straps=SIDES,
+         devices: db.Box | None = None) -> Ring:
     """A closed tap ring RING_T wide whose inside edge is `inner` (nm).
+
+    `devices`, the box of the diffusion the ring guards (nm): the ring is refused where it comes
+    closer to it than RING_CLEAR on any side (difftap.3, and room for the ring's implant and the
+    devices' own to stop short of each other).
 
     kind "p": p+ substrate tap (psdm), the guard of nfets; "n": n+ well tap (nsdm), the guard of
     pfets, in an nwell the caller draws (difftap.10). The implant is a frame nsd.5a/psd.5a past
@@ -147,6 +150,13 @@ def ring(cell: db.Cell, kind: str, inner: db.Box, straps=SIDES) -> Ring:
     if unknown:
         raise RainvError(f"ring sides are {', '.join(SIDES)}, not {', '.join(sorted(unknown))}")
     ix0, iy0, ix1, iy1 = inner.left, inner.bottom, inner.right, inner.top
+    if devices is not None:
+        gaps = {"bottom": devices.bottom - iy0, "top": iy1 - devices.top,
+                "left": devices.left - ix0, "right": ix1 - devices.right}
+        side, gap = min(gaps.items(), key=lambda kv: kv[1])
+        if gap < RING_CLEAR:
+            raise RainvError(f"a guard ring {gap} nm from its devices ({side} side) is closer "
+                             f"than {RING_CLEAR} nm (difftap.3 and both implants)")
     t = RING_T
     sides = {"bottom": db.Box(ix0 - t, iy0 - t, ix1 + t, iy0),
              "top": db.Box(ix0 - t, iy1, ix1 + t, iy1 + t),
@@ -195,12 +205,9 @@ def ring(cell: db.Cell, kind: str, inner: db.Box, straps=SIDES) -> Ring:
 
 def guard_ring(cell: db.Cell, kind: str, inside: db.Box, clear: int = RING_CLEAR,
                straps=SIDES) -> Ring:
-    """A closed guard ring (see `ring`) `clear` nm (RING_CLEAR: difftap.3 and room for both
-    implants) outside `inside`, the devices' diffusion and poly (nm)."""
-    if clear < RING_CLEAR:
-        raise RainvError(f"a guard ring {clear} nm from its devices is closer than {RING_CLEAR} nm "
-                         "(difftap.3 and both implants)")
-    return ring(cell, kind, inside.enlarged(clear, clear), straps)
+    """A closed guard ring (see `ring`) `clear` nm outside `inside`, the devices' diffusion and
+    poly (nm); refused closer than RING_CLEAR (difftap.3 and room for both implants)."""
+    return ring(cell, kind, inside.enlarged(clear, clear), straps, devices=inside)
 
 
 def dummy(cell: db.Cell, kind: str, w: float, l: float, x0: int, y0: int, tie: db.Box) -> FingerMos:
@@ -212,34 +219,3 @@ def dummy(cell: db.Cell, kind: str, w: float, l: float, x0: int, y0: int, tie: d
     rect(cell, L.MET1, min(mos.gate.left, mos.source.left), lo,
          max(mos.source.right, mos.drain.right), hi)
     return mos
-
-
-def test_structure(cell: db.Cell, kind: str, w: float, l: float, nf: int, x0: int, y0: int) -> db.Box:
-    """A guarded device group as rainv draws one: an nf-finger MOS, a dummy at each end tied to
-    the ring, a guard ring of the group's own well around them (and, for pfets, their nwell).
-    Returns the structure's bounding box. Used by the tests to check each primitive with both
-    DRC decks."""
-    gap = nm(R.DIFFTAP_SPACE) + prims.snap_up(nm(0.3))
-    # place the three devices in a row at y0, then the ring around their diffusion
-    probe = db.Layout()
-    probe.dbu = prims.DBU
-    pc = probe.create_cell("probe")
-    one = finger_mos(pc, kind, w, l, 1, 0, 0).diff.width()
-    main = finger_mos(pc, kind, w, l, nf, 0, 0)
-    ext = main.bbox
-    left_room = main.diff.left - ext.left          # the gate contact sticks out on the left
-    xa = x0 + left_room
-    xm = xa + one + gap + left_room
-    xb = xm + main.diff.width() + gap + left_room
-    inside = db.Box(xa - left_room, y0 + (ext.bottom - main.diff.bottom),
-                    xb + one, y0 + (ext.top - main.diff.bottom))
-    ring = guard_ring(cell, "p" if kind == "n" else "n", inside)
-    tie = ring.outer
-    bottom_side = db.Box(tie.left, tie.bottom, tie.right, ring.inner.bottom)
-    dummy(cell, kind, w, l, xa, y0, bottom_side)
-    finger_mos(cell, kind, w, l, nf, xm, y0)
-    dummy(cell, kind, w, l, xb, y0, bottom_side)
-    if kind == "p":
-        enc = max(nm(R.NWELL_ENC_PDIFF), nm(R.NWELL_ENC_NTAP))
-        rect(cell, L.NWELL, tie.left - enc, tie.bottom - enc, tie.right + enc, tie.top + enc)
-    return tie

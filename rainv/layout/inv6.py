@@ -94,10 +94,6 @@ FAULT_DIFF_SIDE = R.IMPLANT_WIDTH
 class Plan:
     """Coordinates (nm) that the faults and tests need after drawing."""
 
-    x0: int               # left edge of the drawn cell (taps and rails run x0..x1)
-    x1: int
-    track_x0: int         # met2 tracks run track_x0..track_x1
-    track_x1: int
     track_y: dict         # net -> y centre of its met2 track
     y_vss: int            # rail centres
     y_vdd: int
@@ -141,6 +137,8 @@ def inv6(sizing=None, fault: str | None = None) -> db.Layout:
         _fault_short_outp_vdd(cell, plan)
     elif fault == "nwell_spacing":
         _fault_nwell_spacing(cell, plan)
+    elif fault == "open_outm":
+        _fault_open_outm(cell, plan)
     return layout
 
 
@@ -162,16 +160,10 @@ class _Geo:
     far_h: int            # far-end met1 pad height
     span: int             # length of the row of licons on a far-end poly bar
     bar: dict             # "n"/"p" -> (left, right) of the far-end poly bar
-    chan_l: int           # channel gate contact (li1 pad), centred between two drain lines
-    chan_r: int
-    licon_gap: int        # poly licon edge to the diffusion edge
-    licon_gap_p: int      # the same beside the pfets (licon.9 to their psdm)
     y_vss: int            # vss rail and p-tap row centre
     yc_fn: int            # nfets' far-end contact row centre
     yn0: int              # nfet diffusion
     yn1: int
-    y_pad0: int           # channel span open to gate met1 (met1.2 from the S/D straps)
-    y_pad1: int
     track_y: dict         # net -> met2 track centre
     yp0: int              # pfet diffusion
     yp1: int
@@ -188,7 +180,6 @@ def _pitch(sizing, src_w: int, drn_w: int, pad_min: int) -> int:
         lmax + nm(R.POLY_SPACE),                                   # poly.2
         lmax + 2 * gtc + prims.LICON + nm(R.LI_SPACE),    # li.3: source li vs last drain li
         lmax + 2 * gtc + (src_w + drn_w) // 2 + m1s,      # met1.2: source strap vs drain line
-        drn_w + 2 * m1s + pad_min,                        # channel gate pad between drain lines
         src_w + 2 * m1s + abs(ln - lp) + pad_min,         # far gate pad between source straps
         prims.met3_strap_width() + nm(R.MET3_SPACE),               # met3.2 between straps
     ))
@@ -258,8 +249,9 @@ def _geometry(sizing) -> _Geo:
     yc_fn = y_vss + far_off
     yn0 = max(yc_fn + half_lic + licon_gap, y_vss + tap_half + nm(R.DIFFTAP_SPACE))
     yn1 = yn0 + wn
-    # Channel: the gate contacts' met1 pads (one on each input track) keep met1.2 from the S/D
-    # straps, which may reach SD_LI_OVERSHOOT + met1.5 past their diffusion.
+    # Channel: the tracks span what a met1 pad over a via1 on each of them would need to keep
+    # met1.2 from the S/D straps, which may reach SD_LI_OVERSHOOT + met1.5 past their diffusion;
+    # both rings' channel sides and the nwell edge lie in that span (checked in _draw).
     strap_over = prims.SD_LI_OVERSHOOT + enc_m1
     pad_to_track = prims.met1_pad_size(via=True)[1] // 2
     track_pitch = prims.met2_track_width() + nm(R.MET2_SPACE)
@@ -276,24 +268,8 @@ def _geometry(sizing) -> _Geo:
     if yn1 - y_vss > lu or y_vdd - yp0 > lu:
         raise RainvError(f"a device wider than the latch-up distance {R.LU_TAP_DISTANCE} um "
                          "needs taps on both sides: not drawn by this generator")
-    # Channel contact: one licon wide, centred between the drain lines around it, as far from
-    # them as it can be (its coupling to the drains feeds the inputs into the outputs).
-    chan_c = prims.snap_down(gtc - pitch // 2)
-    chan_half = prims.snap_up(pad_min // 2)
     return _Geo(pitch, max(ln, lp), src_w, drn_w, far_l, far_r, far_c, far_h, span, bar,
-                chan_c - chan_half, chan_c + chan_half, licon_gap, licon_gap_p,
-                y_vss, yc_fn, yn0, yn1, y_pad0, y_pad1, track_y, yp0, yp1, yc_fp, y_vdd)
-
-
-def _poly_licons(cell: db.Cell, li: db.Box) -> db.Box:
-    """An li1 pad `li` with as many poly licons under it as fit (li.5 along x, none along y).
-
-    Returns the licons' bounding box; the caller draws the poly and the npc."""
-    enc = nm(R.LI_ENC_LICON_ONE)
-    area = db.Box(li.left + enc, li.bottom, li.right - enc, li.top)
-    cuts = prims.cut_grid(cell, L.LICON, area, prims.LICON, nm(R.LICON_SPACE))
-    prims.rect(cell, L.LI, li.left, li.bottom, li.right, li.top)
-    return cuts
+                y_vss, yc_fn, yn0, yn1, track_y, yp0, yp1, yc_fp, y_vdd)
 
 
 def _pad_mcons(cell: db.Cell, pad: db.Box, li: db.Box) -> None:
@@ -314,7 +290,7 @@ def _far_contact(cell: db.Cell, geo: _Geo, gx1: int, kind: str,
     half_lic, li_enc = prims.LICON // 2, nm(R.LI_ENC_LICON_ONE)
     li = db.Box(xc - geo.span // 2 - li_enc, yc - half_lic, xc + geo.span // 2 + li_enc,
                 yc + half_lic)
-    cuts = _poly_licons(cell, li)
+    cuts = prims.poly_licons(cell, li)
     pe = nm(R.LICON_POLY_ENC)
     lo, hi = geo.bar[kind]
     prims.rect(cell, L.POLY, gx1 + lo, cuts.bottom - pe, gx1 + hi, cuts.top + pe)
@@ -334,30 +310,11 @@ def _far_contact(cell: db.Cell, geo: _Geo, gx1: int, kind: str,
     return cuts, pad
 
 
-def _channel_contact(cell: db.Cell, geo: _Geo, gx1: int, gate_l: int,
-                     y_in: int) -> tuple[db.Box, int]:
-    """The channel contact of one gate: a poly plate joining both gates (the shorter one of
-    length gate_l) under a column of licons and an li1 strip running the channel's height, with
-    one mcon/met1/via1 stack onto the input track at y_in. The met1 is no bigger than the via1
-    needs: a met1 pad beside the drain lines couples the input into the output.
-
-    Returns (the licons' bounding box, the via1 x centre)."""
-    cl, cr = gx1 + geo.chan_l, gx1 + geo.chan_r
-    cap = nm(R.POLY_ENDCAP)
-    cuts = _poly_licons(cell, db.Box(cl, geo.yn1 + geo.licon_gap, cr, geo.yp0 - geo.licon_gap_p))
-    # The plate reaches over both gates by at least poly.1a.
-    prims.rect(cell, L.POLY, min(cl, gx1 - geo.lmax), geo.yn1 + cap,
-               max(cr, gx1 - gate_l + nm(R.POLY_WIDTH)), geo.yp0 - cap)
-    xc = prims.snap_down((cl + cr) // 2)
-    prims.via_stack(cell, xc, y_in)
-    return cuts, xc
-
-
 def _column(cell: db.Cell, geo: _Geo, sizing, gx1: int, inv) -> dict:
     """One inverter whose gates' right edge is at gx1: devices, gate contacts at both ends of
     the gate, met3 strap, source straps into the rails and the drain line.
 
-    Returns {"n"/"chan"/"p": licons' bounding box, "vias_x": [...], "strap_x": x}."""
+    Returns {"n"/"p": licons' bounding box, "vias_x": [...], "strap_x": x}."""
     nfet = prims.mos(cell, "n", sizing.wn, sizing.ln, gx1, geo.yn0, pdk.SD_EXT)
     pfet = prims.mos(cell, "p", sizing.wp, sizing.lp, gx1, geo.yp0, pdk.SD_EXT)
     y_in, y_out = geo.track_y[inv.inp], geo.track_y[inv.out]
@@ -382,8 +339,7 @@ def _column(cell: db.Cell, geo: _Geo, sizing, gx1: int, inv) -> dict:
                          geo.drn_w)
     prims.rect(cell, L.MET1, d_n.left, d_n.bottom, d_n.right, d_p.top)
     prims.centred(cell, L.VIA, nfet.drain_x, y_out, prims.VIA, prims.VIA)
-    return {"n": n_cuts, "p": p_cuts, "vias_x": [nfet.drain_x], "strap_x": xc,
-            "nfet": nfet, "pfet": pfet}
+    return {"n": n_cuts, "p": p_cuts, "vias_x": [nfet.drain_x], "strap_x": xc}
 
 
 def _dummy_column(cell: db.Cell, geo: _Geo, sizing, gx1: int) -> dict:
@@ -468,9 +424,14 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
                        geo.y_vdd + tap_half + nw_enc)
     p_inner = db.Box(rx0, geo.y_vss + tap_half, rx1, yn_top0)
     n_inner = db.Box(rx0, yp_bot1, rx1, geo.y_vdd - tap_half)
+    # each ring refuses to come closer than RING_CLEAR to its own row's diffusion
+    diff = db.Region(cell.shapes(cell.layout().layer(*L.DIFF)))
+    y_mid = (geo.yn1 + geo.yp0) // 2
+    nfets = (diff & db.Region(db.Box(dev.left, dev.bottom, dev.right, y_mid))).bbox()
+    pfets = (diff & db.Region(db.Box(dev.left, y_mid, dev.right, dev.top))).bbox()
     if fault != "no_guard_ring":          # the fault leaves the p+ ring out, all four sides
-        devices.ring(cell, "p", p_inner, straps=("bottom",))
-    devices.ring(cell, "n", n_inner, straps=("top",))
+        devices.ring(cell, "p", p_inner, straps=("bottom",), devices=nfets)
+    devices.ring(cell, "n", n_inner, straps=("top",), devices=pfets)
     # The supply rails over the rings' strapped sides; the pins sit on them.
     vss = prims.rect(cell, L.MET1, x0, geo.y_vss - rail_w // 2, x1, geo.y_vss + rail_w // 2)
     vdd = prims.rect(cell, L.MET1, x0, geo.y_vdd - rail_w // 2, x1, geo.y_vdd + rail_w // 2)
@@ -492,11 +453,6 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
     for net, y in geo.track_y.items():
         track = prims.rect(cell, L.MET2, tx0, y - track_w // 2, tx1, y + track_w // 2)
         ports[net] = (L.MET2, db.Box(tx0, track.bottom, tx0 + pin_len, track.top))
-        if fault == "open_outm" and net == "outm":
-            # cut between the first two columns: left of every column that drives outm
-            gap = max(nm(R.MET2_SPACE), prims.GRID)
-            xc = prims.snap_down((strap_x[0] + strap_x[1]) // 2)
-            _erase(cell, L.MET2, db.Box(xc - gap, track.bottom, xc + gap, track.top))
     ports["vdd"] = (L.MET1, db.Box(x0, vdd.bottom, x0 + pin_len, vdd.top))
     ports["vss"] = (L.MET1, db.Box(x0, vss.bottom, x0 + pin_len, vss.top))
     # Pins in the schematic's port order: Magic numbers ports in the order it reads them.
@@ -508,8 +464,8 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
             centre = ports[net][1].center()
             prims.label(cell, L.MET2, centre.x, centre.y, net)
 
-    return Plan(x0, x1, tx0, tx1, geo.track_y, geo.y_vss, geo.y_vdd, geo.yp0, geo.yp1, nwell,
-                tuple(strap_x), prims.met2_via12_pad_size()[0])
+    return Plan(geo.track_y, geo.y_vss, geo.y_vdd, geo.yp0, geo.yp1, nwell, tuple(strap_x),
+                prims.met2_via12_pad_size()[0])
 
 
 def _erase(cell: db.Cell, layer: tuple[int, int], box: db.Box) -> None:
@@ -536,6 +492,15 @@ def _fault_short_outp_vdd(cell: db.Cell, plan: Plan) -> None:
     y1 = plan.y_vdd + half_via + nm(R.MET2_ENC_VIA_ONE)
     prims.rect(cell, L.MET2, x - width // 2, y0, x + width // 2, y1)
     prims.centred(cell, L.VIA, x, plan.y_vdd, prims.VIA, prims.VIA)
+
+
+def _fault_open_outm(cell: db.Cell, plan: Plan) -> None:
+    """The outm track cut between the first two columns: left of every column that drives outm,
+    so its pin is left on a stub. The cut is met2.2 wide."""
+    gap = max(nm(R.MET2_SPACE), prims.GRID)
+    xc = prims.snap_down((plan.strap_x[0] + plan.strap_x[1]) // 2)
+    y, half = plan.track_y["outm"], prims.met2_track_width() // 2
+    _erase(cell, L.MET2, db.Box(xc - gap, y - half, xc + gap, y + half))
 
 
 def _fault_nwell_spacing(cell: db.Cell, plan: Plan) -> None:

@@ -2,12 +2,11 @@
 the metals, each a translucent colour, with the pin names."""
 from __future__ import annotations
 
-import io
 from pathlib import Path
 
-import klayout.db as db
-
+from ..benches.plots import png_bytes
 from ..pdk import layers as L
+from . import shapes
 
 # (layer, colour, alpha), bottom to top
 STACK = ((L.NWELL, "#c8c8ff", 0.35), (L.DIFF, "#3cb43c", 0.55), (L.TAP, "#2a7f2a", 0.55),
@@ -22,33 +21,20 @@ def png(gds: str | Path, top: str, title: str = "") -> bytes:
     from matplotlib import pyplot as plt
     from matplotlib.patches import Polygon
 
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(top)
+    layout, cell = shapes.load(gds, top)
     dbu = layout.dbu
     box = cell.bbox()
     width, height = box.width() * dbu, box.height() * dbu
     fig, ax = plt.subplots(figsize=(max(6.0, min(16.0, width * 0.6)), max(4.0, min(12.0, height * 0.6))))
     for layer, colour, alpha in STACK:
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        region = shapes.region(layout, cell, layer)
         for poly in region.decompose_trapezoids_to_region().each():
             pts = [(p.x * dbu, p.y * dbu) for p in poly.each_point_hull()]
             ax.add_patch(Polygon(pts, closed=True, facecolor=colour, edgecolor=colour,
                                  alpha=alpha, linewidth=0.3))
     for layer in (L.MET1_LABEL, L.MET2_LABEL):
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        it = cell.begin_shapes_rec(index)
-        while not it.at_end():
-            shape = it.shape()
-            if shape.is_text():
-                t = shape.text.transformed(it.trans())
-                ax.annotate(t.string, (t.x * dbu, t.y * dbu), fontsize=7, color="black")
-            it.next()
+        for name, at in shapes.texts(layout, cell, layer):
+            ax.annotate(name, (at.x * dbu, at.y * dbu), fontsize=7, color="black")
     ax.set_xlim(box.left * dbu - 0.5, box.right * dbu + 0.5)
     ax.set_ylim(box.bottom * dbu - 0.5, box.top * dbu + 0.5)
     ax.set_aspect("equal")
@@ -56,7 +42,6 @@ def png(gds: str | Path, top: str, title: str = "") -> bytes:
     ax.set_ylabel("y (um)")
     ax.set_title(title or f"{top}: {width:.2f} x {height:.2f} um")
     fig.tight_layout()
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=130)
+    data = png_bytes(fig, dpi=130)
     plt.close(fig)
-    return buf.getvalue()
+    return data

@@ -102,11 +102,9 @@ TAP_LI_HALF = LICON // 2 + nm(R.LI_ENC_LICON_ONE)
 #: How far an S/D li strip can reach beyond its diffusion edge (li.5 minus licon.5c).
 SD_LI_OVERSHOOT = nm(R.LI_ENC_LICON_ONE) - nm(R.LICON_DIFF_ENC_ONE)
 
-
-
-
-
-
+#: Shortest S/D diffusion beyond a gate: poly.7, and the contact column with licon.11 and
+#: licon.5c.
+SD_MIN = max(nm(R.DIFF_EXT_GATE), GATE_TO_CUT + LICON // 2 + nm(R.LICON_DIFF_ENC_ONE))
 
 
 def met1_pad_size(via: bool) -> tuple[int, int]:
@@ -230,9 +228,9 @@ def mos(cell: db.Cell, kind: str, w: float, l: float, gate_x1: int, diff_y0: int
     wn, ln, sd = nm(w), nm(l), nm(sd_ext)
     if any(v % GRID for v in (wn, ln, sd)):
         raise RainvError(f"MOS W={w} L={l} S/D={sd_ext} um is off the {R.GRID} um grid")
-    need = max(nm(R.DIFF_EXT_GATE), GATE_TO_CUT + LICON // 2 + nm(R.LICON_DIFF_ENC_ONE))
-    if sd < need:
-        raise RainvError(f"S/D extension {sd_ext} um is below the {need / 1000} um the rules need")
+    if sd < SD_MIN:
+        raise RainvError(f"S/D extension {sd_ext} um is below the {SD_MIN * DBU:g} um the rules "
+                         "need")
     if ln < nm(R.POLY_WIDTH):
         raise RainvError(f"L={l} um is below poly.1a ({R.POLY_WIDTH} um)")
     gate_x0 = gate_x1 - ln
@@ -247,17 +245,29 @@ def mos(cell: db.Cell, kind: str, w: float, l: float, gate_x1: int, diff_y0: int
     return Mos(kind, diff, gate, source_x, drain_x, source_li, drain_li)
 
 
+def poly_licons(cell: db.Cell, li: db.Box) -> db.Box:
+    """An li1 pad `li` with as many poly licons under it as fit (li.5 along x, none along y).
+
+    Returns the licons' bounding box; the caller draws the poly and the npc."""
+    enc = nm(R.LI_ENC_LICON_ONE)
+    area = db.Box(li.left + enc, li.bottom, li.right - enc, li.top)
+    cuts = cut_grid(cell, L.LICON, area, LICON, nm(R.LICON_SPACE))
+    rect(cell, L.LI, li.left, li.bottom, li.right, li.top)
+    return cuts
 
 
 def via_stack(cell: db.Cell, xc: int, yc: int, via: bool = True) -> db.Box:
     """An mcon on li1 with its met1 pad and, if `via`, a via1 on top, centred on (xc, yc).
 
+    The pad (met1_pad_size) is centred along x; along y it starts on the grid point at or below
+    its centred place, its height rounded up to the grid (a met1.6 height may be odd in nm).
     The caller provides li1 under the mcon (ct.4) and met2 over the via (met2.4/met2.5).
     Returns the met1 pad.
     """
     centred(cell, L.MCON, xc, yc, MCON, MCON)
     w, h = met1_pad_size(via)
-    pad = centred(cell, L.MET1, xc, yc, w, h)
+    lo = snap_down(yc - h // 2)
+    pad = rect(cell, L.MET1, xc - w // 2, lo, xc + w // 2, snap_up(lo + h))
     if via:
         centred(cell, L.VIA, xc, yc, VIA, VIA)
     return pad

@@ -28,6 +28,16 @@ CORNERS = {
     "fs": "fs",
 }
 
+# What the benches accept (the command line's options and the spec's conditions alike).
+# Temperatures: the military range and 25 C beyond its top (the models are fitted inside it;
+# beyond, figures are extrapolations and ngspice stops converging long before 1000 C). VDD: from
+# where the inverters of 1.8 V devices still conduct to the top of the brief's sweep (the devices
+# are rated to 1.95 V).
+TEMP_RANGE_C = (-55.0, 150.0)
+VDD_RANGE_V = (1.0, 2.0)
+TEMP_WHY = "the range the benches accept"
+VDD_WHY = "1.8 V devices, rated to 1.95 V; the brief sweeps to 2.0 V"
+
 # Local mismatch (the kit's continuous/models_global.spice): sigma of a device's threshold is
 # MM_VTH0[model] * mismatch_factor / sqrt(L W m) (um) times the model's geometry factors.
 MM_VTH0 = {NFET: 3.356e-3, PFET: 5.856e-3}
@@ -65,7 +75,7 @@ def mismatch_section(corner: str) -> str:
     return corner_section(corner) + "_mm"
 
 
-def corner_library(corner: str, cache: Path | None = None, mismatch: bool = False) -> Path:
+def corner_library(corner: str, mismatch: bool = False) -> Path:
     """A model library file holding only this corner's section of the combined library.
 
     Asked for one section of the combined library, ngspice still reads the files of all its
@@ -82,7 +92,7 @@ def corner_library(corner: str, cache: Path | None = None, mismatch: bool = Fals
         raise RainvError(f"model library {combined} not found in kit {KIT}")
     stat = combined.stat()
     key = hashlib.sha1(f"{combined.resolve()}|{stat.st_size}|{stat.st_mtime_ns}".encode())
-    folder = (cache or build_root() / ".kit") / f"{KIT}-{key.hexdigest()[:12]}"
+    folder = build_root() / ".kit" / f"{KIT}-{key.hexdigest()[:12]}"
     path = folder / f"{section}.lib.spice"
     if path.is_file():
         return path.resolve()
@@ -136,3 +146,27 @@ def need_tool(name: str) -> str:
     if not path:
         raise RainvError(f"tool '{name}' not found on PATH")
     return path
+
+
+def need_kit(*tools: str) -> Path:
+    """Fail before any work starts when the kit or one of these tools is missing (exit 3)."""
+    root = pdk_root()
+    for tool in tools:
+        need_tool(tool)
+    return root
+
+
+def within(values: list[float], span: tuple[float, float], what: str, unit: str, why: str) -> None:
+    """Every value inside `span` (ends included), else a UsageError naming the first outside."""
+    lo, hi = span
+    out = [v for v in values if not lo <= v <= hi]
+    if out:
+        raise UsageError(f"{what} {out[0]:g} {unit} lies outside {lo:g}..{hi:g} {unit} ({why})")
+
+
+def check_temps(values: list[float], what: str = "temperature") -> None:
+    within(values, TEMP_RANGE_C, what, "C", TEMP_WHY)
+
+
+def check_vdds(values: list[float], what: str = "VDD") -> None:
+    within(values, VDD_RANGE_V, what, "V", VDD_WHY)

@@ -2,10 +2,11 @@
 
 The schematic bench (the nominal point and the spec's tuned sign-off points) starts first, since it
 does not wait on the layout; the layout is drawn meanwhile, then DRC, LVS and extraction run side by
-side, each in a run folder of its own, at most `jobs` at once. Every step runs even when another
-fails, so the summary names all the steps that failed. The post-layout figures (nominal point) are
-held against the spec beside the schematic's, under the same unmet list. The summary, and for a
-run without a planted fault the extracted netlist, are published when the run completes.
+side, each in a run folder of its own, at most `jobs` at once (the Monte Carlo's workers too).
+Every step runs even when another fails, so the summary names all the steps that failed. The
+post-layout figures (nominal point) are held against the spec beside the schematic's, under the
+same unmet list. The summary, and for a run without a planted fault the extracted netlist, are
+published when the run completes.
 """
 from __future__ import annotations
 
@@ -15,11 +16,16 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import layout, runs
+from .. import layout, mc, runs
 from .. import spec as specmod
 from ..benches import gm
 from ..errors import RainvError
 from . import drc, lrc, lvs, pex
+
+#: The steps that do not depend on the layout: a sign-off may take them from an earlier run of
+#: the same cell and spec (`reuse`).
+LAYOUT_FREE = ("bench_sch", "mc")
+
 
 def _say(text: str) -> None:
     print(f"rainv: {text}", file=sys.stderr, flush=True)
@@ -68,9 +74,10 @@ def _pex(cell, gds: Path, folder: Path, spec) -> dict:
         rc = pairs.get(corner, "nominal")
         if rc not in netlists:
             netlists[rc] = pex.extract(gds, cell.NAME, folder.parent / f"pex_{rc}", rc)
+        # a folder a point: two sign-off points of one corner must not share one
         tuned = gm.run(cell, netlists[rc], "pex", [], [(corner, temp)], cond,
-                       folder.parent / f"bench_pex_{corner}", jobs=1, tuning=spec.tuning,
-                       benches=spec.benches, target_uS=target)
+                       folder.parent / f"bench_pex_{corner}_{temp:g}C", jobs=1,
+                       tuning=spec.tuning, benches=spec.benches, target_uS=target)
         results += [{**r, "rc": rc} for r in tuned.results]
     return {"ok": True, "netlist": str(netlist), "parasitics": pex.parasitics(netlist),
             "results": results, "bench": bench,
@@ -80,8 +87,8 @@ def _pex(cell, gds: Path, folder: Path, spec) -> dict:
 
 def _lrc(gds: Path, top: str) -> dict:
     found = lrc.check(gds, top)
-    return {"ok": lrc.passes(len(found)), "count": len(found), "limit": lrc.LRC_LIMIT,
-            "messages": found}
+    return {"ok": drc.passes(len(found), lrc.LRC_LIMIT), "count": len(found),
+            "limit": lrc.LRC_LIMIT, "messages": found}
 
 
 def _bench_sch(cell, folder: Path, spec) -> dict:
@@ -97,21 +104,17 @@ def _bench_sch(cell, folder: Path, spec) -> dict:
             "gmd_vs_knob": bench.curve, "knob": bench.knob, "bench": bench}
 
 
-def _mc(cell, folder: Path, spec) -> dict:
-    """The spec's Monte Carlo on the schematic: its rows (GMD spread, output common-mode offset)."""
-    from .. import mc
-
+def _mc(cell, folder: Path, spec, jobs: int) -> dict:
+    """The spec's Monte Carlo on the schematic, on up to `jobs` workers: its rows (GMD spread,
+    output common-mode offset)."""
     m = spec.montecarlo
     folder.mkdir(parents=True, exist_ok=True)
     sim = mc.simulate(cell, spec, int(m["runs"]), int(m["seed"]), m["corner"], float(m["temp_C"]),
-                      None, folder)
+                      jobs, folder)
     rows = sim["runs"]
-    summary = {k: mc.stats([r[k] for r in rows]) for k in mc.FIGS}
-    figures = mc.mc_rows(summary)
-    result = {"view": "sch", "binding": True, "corner": m["corner"], "temp_C": float(m["temp_C"]),
-              "vdd_V": float(spec.conditions["vdd_V"]), "tuned": False, "reading": "mc", **figures}
-    return {"ok": True, "runs": len(rows), "loads": sim["loads"], "figures": figures,
-            "summary": summary, "result": result}
+    done = mc.summarise(spec, rows, m["corner"], float(m["temp_C"]))
+    return {"ok": True, "runs": len(rows), "loads": sim["loads"], "processes": sim["processes"],
+            **done}
 
 
 def side_by_side(sch: list[dict], post: list[dict]) -> str:
@@ -128,16 +131,33 @@ def side_by_side(sch: list[dict], post: list[dict]) -> str:
 
 
 def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
-            unmet_path: Path | str = specmod.DEFAULT_UNMET) -> dict:
+            unmet: list | None = None, reuse: dict | None = None) -> dict:
+    """Sign `cell` off against `spec`; returns the summary (also published as JSON).
+
+    `unmet` is the unmet list's entries (specmod.load_unmet), the default list where None.
+
+    `reuse` maps steps of LAYOUT_FREE to their results in an earlier sign-off summary of the same
+    cell and spec (its "steps"): those steps are taken from there, marked "reused", and not run
+    again (the planted-fault tests change the layout alone)."""
     tag = "signoff" + (f"-{fault}" if fault else "")
     base = runs.run_dir(cell.NAME, tag)
     jobs = jobs or gm.default_jobs(5)
+    reuse = reuse or {}
+    unknown = set(reuse) - set(LAYOUT_FREE)
+    if unknown:
+        raise RainvError(f"signoff can reuse {', '.join(LAYOUT_FREE)} only, not "
+                         f"{', '.join(sorted(unknown))}")
     steps: dict[str, dict] = {}
+    reused = {name: {**step, "reused": True} for name, step in reuse.items()}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        _say(f"signoff {cell.NAME}: schematic bench (nominal and tuned sign-off points)")
-        futures = {"bench_sch": pool.submit(_guard, _bench_sch, cell, base / "bench_sch", spec)}
-        if spec.montecarlo:
-            futures["mc"] = pool.submit(_guard, _mc, cell, base / "mc", spec)
+        futures = {}
+        if reused:
+            _say(f"signoff {cell.NAME}: {', '.join(reused)} taken from an earlier run")
+        if "bench_sch" not in reused:
+            _say(f"signoff {cell.NAME}: schematic bench (nominal and tuned sign-off points)")
+            futures["bench_sch"] = pool.submit(_guard, _bench_sch, cell, base / "bench_sch", spec)
+        if spec.montecarlo and "mc" not in reused:
+            futures["mc"] = pool.submit(_guard, _mc, cell, base / "mc", spec, jobs)
         _say(f"signoff {cell.NAME}: layout")
         gds = base / "layout" / f"{cell.NAME}.gds"
         steps["layout"] = _guard(lambda: {"ok": True, "gds": str(layout.draw(cell.NAME, gds, fault))})
@@ -153,6 +173,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
             for name, item in work.items():
                 futures[name] = pool.submit(_guard, item[0], *item[1:])
         done = {name: {"ok": False, "error": "no layout"} for name in work}
+        done.update(reused)
         for name, future in futures.items():
             done[name] = future.result()
             _say(f"signoff {cell.NAME}: {name} {'ok' if done[name]['ok'] else 'FAILED'}")
@@ -169,7 +190,8 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
         steps["mc"] = done["mc"]
         mc_rows = [done["mc"]["result"]] if done["mc"]["ok"] else []
     verdicts = specmod.evaluate(spec, sch_rows + mc_rows + pex_rows)
-    unmet = specmod.load_unmet(unmet_path, spec)
+    if unmet is None:
+        unmet = specmod.load_unmet(specmod.DEFAULT_UNMET, spec)
     problems = specmod.reconcile(verdicts, unmet)
     if not done["bench_sch"]["ok"]:
         problems.append(f"schematic bench failed: {done['bench_sch'].get('error')}")

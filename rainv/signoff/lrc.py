@@ -11,7 +11,7 @@ where a tap exists; these rules check that the guard is there:
                          supply's pin (vss for p, vdd for n)
 
 `check(gds, top)` returns the violations, each a line naming the rule and the place; the sign-off
-gate is their count against LRC_LIMIT (0).
+gate is their count against LRC_LIMIT (0), through the DRC count gate (drc.passes).
 """
 from __future__ import annotations
 
@@ -19,38 +19,17 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..errors import RainvError
+from ..layout import shapes
 from ..pdk import layers as L
 
 LRC_LIMIT = 0
 GROUPS = {"p": ("nfet", "vss"), "n": ("pfet", "vdd")}
 
 
-def passes(count: int, limit: int = LRC_LIMIT) -> bool:
-    if count < 0:
-        raise RainvError(f"negative rule-check count {count}")
-    return count <= limit
-
-
-def _region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def _labels(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> dict[str, list]:
-    index = layout.find_layer(*layer)
     out: dict[str, list] = {}
-    if index is None:
-        return out
-    it = cell.begin_shapes_rec(index)
-    while not it.at_end():
-        shape = it.shape()
-        if shape.is_text():
-            text = shape.text.transformed(it.trans())
-            out.setdefault(text.string, []).append(db.Point(text.x, text.y))
-        it.next()
+    for name, point in shapes.texts(layout, cell, layer):
+        out.setdefault(name, []).append(point)
     return out
 
 
@@ -60,16 +39,9 @@ def _um(value: int, dbu: float) -> str:
 
 def check(gds: str | Path, top: str) -> list[str]:
     """The violations of the guard rules in `top` of `gds` (empty when clean)."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise RainvError(f"GDS file not found: {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(top)
-    if cell is None:
-        raise RainvError(f"{gds} has no cell {top}")
+    layout, cell = shapes.load(gds, top)
     dbu = layout.dbu
-    r = {name: _region(layout, cell, layer) for name, layer in (
+    r = {name: shapes.region(layout, cell, layer) for name, layer in (
         ("diff", L.DIFF), ("tap", L.TAP), ("nwell", L.NWELL), ("poly", L.POLY),
         ("nsdm", L.NSDM), ("psdm", L.PSDM), ("licon", L.LICON), ("li", L.LI),
         ("mcon", L.MCON), ("met1", L.MET1))}

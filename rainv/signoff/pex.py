@@ -10,11 +10,10 @@ from pathlib import Path
 from .. import pdk
 from ..errors import RainvError, UsageError
 from ..runs import build_root, run_tool
+# Magic's RC extraction variants of style ngspice in the sky130A tech (nominal, high or low
+# resistance hr/lr with high or low capacitance hc/lc): the spec's [pex] pairs name them too.
+from ..spec import RC_VARIANTS
 from .magic import load_script
-
-#: Magic's RC extraction variants of style ngspice in the sky130A tech: nominal, high or low
-#: resistance (hr/lr) with high or low capacitance (hc/lc).
-RC_VARIANTS = ("nominal", "hrhc", "lrlc", "hrlc", "lrhc")
 
 TCL = """\
 {style}

@@ -184,8 +184,10 @@ destroy all
 let nsolve = nsolve + 1
 {%- endmacro %}
 {#- ---------------------------------------------------------------------------------------- #}
-{%- macro measure(p, k) %}
+{%- macro measure(p, k, solved=false) %}
+{%- if not solved %}
 {{- solve_vcm(p.label) }}
+{%- endif %}
 {%- if knob.name == 'ibias' %}
 echo rainv: knob {{ k }} $&kbv
 {%- endif %}
@@ -199,6 +201,11 @@ write p{{ k }}.raw
 destroy all
 ac lin 3 {{ fdc }} {{ freq }}
 write p{{ k }}.raw
+{%- if p.is_target %}
+* the target of the tuning searches: GMD of this point at freq, the last point of this sweep (rainv
+* reads the same point from p{{ k }}.raw)
+let target = mag(i(vhp)[2])
+{%- endif %}
 destroy all
 * common-mode drive (Vcm = 1)
 alter @vip[acmag] = 1
@@ -240,6 +247,12 @@ let amp1 = sqrt(a1 * a1 + b1 * b1)
 {%- macro extras(k) %}
 * --- PSRR at psrr_freq_Hz: transconductances, output admittance and the VDD drive of the same
 * instance; rainv adds the load and solves for the open outputs.
+{%- if psrr_shared %}
+* (psrr_freq_Hz is dc_freq_Hz: the first points of the Gm bench's diff, yp and ym sweeps in
+* p{{ k }}.raw are those transconductances and that admittance; only the VDD drive runs here)
+alter @vip[acmag] = 0
+alter @vim[acmag] = 0
+{%- else %}
 ac lin 1 {{ b.psrr_freq_Hz }} {{ b.psrr_freq_Hz }}
 write x{{ k }}.raw
 destroy all
@@ -255,6 +268,7 @@ ac lin 1 {{ b.psrr_freq_Hz }} {{ b.psrr_freq_Hz }}
 write x{{ k }}.raw
 destroy all
 alter @vhm[acmag] = 0
+{%- endif %}
 alter @vdd[acmag] = 1
 ac lin 1 {{ b.psrr_freq_Hz }} {{ b.psrr_freq_Hz }}
 write x{{ k }}.raw
@@ -338,6 +352,8 @@ else
   if ga > 0
     let {{ knob.var }} = ta
     echo rainv: tuned {{ loop.index0 }} below $&nsolve
+* the last solve ran at tb: vcm again at ta (every other outcome ends on the knob value it solved)
+{{- solve_vcm(p.label) | indent(4) }}
   else
     let tside = 0
     let gc = gb
@@ -380,15 +396,10 @@ let vddv = {{ p.vdd_V }}
 let kbv = {{ knob.nominal }}
 {%- endif %}
 {%- endif %}
-{{- measure(p, loop.index0) }}
+{{- measure(p, loop.index0, solved=p.tuned) }}
 {%- if p.is_target %}
-* the target of the tuning searches: GMD of this point (read by rainv from p{{ loop.index0 }}.raw)
-ac lin 1 {{ freq }} {{ freq }}
-let target = mag(i(vhp))
-destroy all
-op
-write target.ready
-destroy all
+* p{{ loop.index0 }}.raw is complete: rainv may read the target
+echo $&target > target.ready
 {%- endif %}
 {%- if p.extras and b %}
 {{- extras(loop.index0) }}

@@ -1,0 +1,22 @@
+# A row whose view is a typo: it would apply to no view and drop out of every evaluation.
+name = "bad"
+[conditions]
+corner = "tt"
+temp_C = 27.0
+vdd_V = 1.8
+freq_Hz = 1e5
+dc_freq_Hz = 1e3
+ac_start_Hz = 1e3
+ac_stop_Hz = 1e10
+ac_points_per_decade = 40
+
+[[row]]
+key = "gmd_uS"
+what = "w"
+unit = "uS"
+brief = "b"
+kind = "binding"
+conditions = "c"
+sense = "min"
+limit = 100.0
+view = "sh"

@@ -8,7 +8,7 @@ the extracted netlist against the same specification.
 
 ## On a fresh machine
 
-The machine needs ngspice, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`
+The machine needs ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`), and Python 3.11 or newer. Two commands:
 
 ```sh
@@ -25,7 +25,7 @@ kit carry the pytest marker `kit`; the tests write only into a build root of the
 ```sh
 rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair   # size by hand analysis on gm/ID tables (make size)
 rainv compare [--json FILE]                          # the three rivals benched on the spec, one table
-rainv mc inv6 --runs 40 --seed 7 [--jobs J]          # local-mismatch Monte Carlo (make mc; make mc-full: 500)
+rainv mc inv6 [--runs N | --full] [--seed S] [--jobs J]   # local-mismatch Monte Carlo (make mc; make mc-full: --full)
 rainv lut                                            # the gm/ID tables alone (make lut; cached)
 rainv netlist inv6 -o inv6.spice                    # the cell's SPICE subckt, as xschem netlists it
 rainv bench inv6                                     # the nominal point (tt, 27 C, 1.8 V)
@@ -33,8 +33,8 @@ rainv bench inv6 --corners tt,ss,ff,sf,fs --temp -40,27,125 --tune   # tuned and
 rainv bench inv6 --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 1.6:2.0:0.1 --json r.json
 rainv bench inv6 --view pex                          # bench the extracted netlist of the last sign-off
 rainv layout inv6 [-o FILE]                          # GDS, default build/inv6/inv6.gds (make gds)
-rainv signoff inv6 [--json FILE]                     # layout, DRC, LVS, extraction, post-layout bench
-rainv unmet                                          # figures not yet met
+rainv signoff inv6 [--json FILE] [--unmet FILE]     # layout, DRC, LVS, extraction, post-layout bench
+rainv unmet [--unmet FILE]                           # figures not yet met
 ```
 
 `make` alone lists the make targets; each is a thin call of the CLI. The default spec is found
@@ -48,10 +48,10 @@ Every failure ends in one line on stderr and an exit code of its kind:
 
 | exit | meaning |
 |---|---|
-| 0 | every binding row met (sign-off: every step passed) |
+| 0 | every binding row the command measures is met (`rainv bench` measures the rows its points read, never the Monte Carlo rows, which are `rainv mc`'s); sign-off: every step passed, where a binding row listed in `spec/unmet.toml` may fail |
 | 1 | a binding row not met, or a sign-off step failed |
-| 2 | usage error, found before anything runs: an unknown option, cell, corner or fault; a malformed spec or unmet list; a temperature outside -55..150 C, a VDD outside 1.0..2.0 V, a value given twice, more than 101 values an option or 2000 points a run, `--jobs` outside 1..64, an output that cannot be written |
-| 3 | a failed run: a missing tool or kit, a simulation that fails (ngspice's failure lines in its log: source stepping failed, singular matrix, ...) or gives a figure without physical sense (a node outside the rails, a supply current that is not positive); the line names corner, temperature and VDD |
+| 2 | usage error, found before anything runs: an unknown option, cell, corner or fault; a malformed spec or unmet list (a spec's corners, temperatures and VDDs are held to the ranges below); a temperature outside -55..150 C, a VDD outside 1.0..2.0 V, a value given twice, more than 101 values an option or 2000 points a run, `--jobs` outside 1..64, an output that cannot be written |
+| 3 | a failed run: a missing tool or kit, a simulation that fails (ngspice's failure lines in its log: source stepping failed, singular matrix, ...) or gives a figure without physical sense (a node outside the rails, a supply current that is not positive); the line names the point: corner, temperature and VDD, or the corner alone when its deck does not load |
 
 ## The cell `inv6`
 
@@ -94,7 +94,8 @@ prints the reasoning (predicted figure, limit, margin), writes `rainv/cells/inv6
 the schematic `rainv/cells/inv6.sch` (a Jinja2 template with the kit's xschem symbols), benches the
 new schematic and prints predicted beside simulated (within 2 % today). The netlist every bench,
 LVS and sign-off use is xschem's (`xschem -n -s -q -x --rcfile <kit xschemrc>`) of that schematic;
-the layout reads the sizing file. `--topo nauta diffpair` says the rivals are not there yet.
+the layout reads the sizing file. `--topo nauta diffpair` sizes the two rivals the same way, each
+by its own hand equations (below).
 
 ## The rivals and the comparison
 
@@ -223,7 +224,7 @@ bench runs.
 `rainv mc CELL` runs the kit's local-mismatch section (`tt_mm`, ...) on the schematic: run k of
 seed S draws after `setseed` of a number made of (S, k) alone and a `reset`, so a seed gives the
 same runs bit for bit on one worker or eight (a test checks both); the model library loads once a
-worker. Each run solves its own cell's common-mode point: for inv6 the input level at which node A
+worker (the report counts the ngspice processes started and the libraries their decks load). Each run solves its own cell's common-mode point: for inv6 the input level at which node A
 sits at the same level (the trip of I1, I3, I5 and I7). The hold currents' own zero, which the
 benches used before, is ill-conditioned: their common-mode slope is only 2 gd, the cell's
 rejection, and under mismatch it wandered by up to 180 mV. Per run: GMD, GCM, CMRR, IDD, the DC
@@ -231,10 +232,10 @@ current into each output hold, the input-referred offset, the output common-mode
 outputs open and with 20 kOhm to vcm each, and the thresholds of I2's devices. Summary with mean,
 sigma, min, max and mean -+ 3 sigma; a histogram PNG, JSON per run and CSV. The spec's Monte Carlo
 rows (GMD spread, output common-mode offset at 3 sigma) take their limits from the hand Pelgrom
-estimate of `rainv/cells/inv6.py` (`pelgrom`); sign-off runs the spec's 40 runs, `make mc-full`
-500. CMRR is printed at 3 sigma as the mean GMD over GCM at its mean + 3 sigma (CMRR in dB is
-far from normal), beside the hand figure of `pelgrom` (GCM = 2 gd plus the gm errors of I2, I4
-and node A's four inverters, sigma sqrt(3) gm e). Today (500 runs, tt 27 C): GMD 113.1 +- 3.9 uS
+estimate of `rainv/cells/inv6.py` (`pelgrom`); sign-off runs the spec's `runs` (40), `rainv mc
+--full` (`make mc-full`) its `runs_full` (500). CMRR is printed at 3 sigma as the mean GMD over
+GCM at its mean + 3 sigma (CMRR in dB is far from normal), beside the hand figure of `pelgrom`
+(GCM = 2 gd plus the gm errors of I2, I4 and node A's four inverters, sigma sqrt(3) gm e). Today (500 runs, tt 27 C): GMD 113.1 +- 3.9 uS
 (3.5 %), hold currents +- 1.2 uA, CMRR 25.2 +- 9.8 dB, 11.7 dB at 3 sigma (hand 9.9 dB; lowest
 run 10.8 dB: an inverter cell's CMRR is set by matching), loaded output common mode 66 mV at 3
 sigma; sigma(Vth) 3.23 mV (nfet) and 6.19 mV (pfet) against the Pelgrom 3.22
@@ -242,10 +243,14 @@ and 6.06 mV.
 
 ## Specification and the unmet list
 
-`spec/gm100u.toml` holds the brief's six binding rows and three stretch rows, each with unit,
-sense (min/max), conditions and the brief's figure, and the `[tuning]` table. `spec/unmet.toml`
-lists the binding rows not yet met or not yet measured, each with its reason and worst value; a
-listed row that passes fails CI until it is removed.
+`spec/gm100u.toml` holds eight binding rows (the brief's six and two Monte Carlo rows of
+matching, `gmd_sigma_pct` and `vocm_3s_mV`, schematic only) and three stretch rows, each with unit,
+sense (min/max), conditions and the brief's figure; the `[tuning]` table, which adds one binding
+gate of its own (`tune_err_pct`); and the `[benches]`, `[montecarlo]` and `[pex]` tables. Every
+corner, temperature, VDD and view it names is checked when it loads. `spec/unmet.toml` lists the
+binding rows not yet met or not yet measured, each with its reason and worst value (an entry
+without `view` holds for sch and pex alike); a listed row that passes fails CI until it is
+removed.
 
 ## Planted faults
 
@@ -257,6 +262,8 @@ must catch it (each step's report names the place):
 `--fault open_outm` (the outm track cut between its pin and its drivers: LVS, the outm pin),
 `--fault wide_nfet` (I2's nfet drawn 0.05 um wider: DRC clean, LVS names MN2 and both widths),
 `--fault no_guard_ring` (the p+ guard ring round the nfets left out: rainv's guard rule check).
+The tests of the faults take the clean sign-off's schematic bench and Monte Carlo, which no layout
+changes (`flow.signoff(reuse=...)`), and run every layout step again.
 
 ## Layout rules of rainv's own, RC corners, the picture
 
@@ -271,7 +278,8 @@ and I1/I5 mirrored about the centre, with a tied-off dummy column at each end (c
 schematic too, for LVS; a dummy is drawn like the active columns, so that they see the same
 neighbours). The device primitives (`rainv/layout/devices.py`): a multi-finger MOS with shared
 contact columns, a closed guard ring (`ring`, `guard_ring`; inv6's two rings are drawn by it,
-strapped in met1 on their rail sides only, since the drain lines cross their channel sides) and a
+strapped in met1 on their rail sides only, since the drain lines cross their channel sides; a
+ring closer than difftap.3 and both implants to the diffusion it guards is refused) and a
 tied-off dummy; they pass both DRC decks across sizes in a test. inv6's columns are one-finger
 devices (its sizing has nf = 1; the generator refuses another nf).
 
