@@ -41,7 +41,7 @@ size: venv ## size inv6 by hand analysis on the gm/ID tables, write its sizing a
 mc: venv ## local-mismatch Monte Carlo: the spec's [montecarlo] runs, corner and temperature
 	$(RAINV) mc $(CELL) --spec $(SPEC)
 
-mc-full: venv ## the long Monte Carlo: the spec's [montecarlo] runs_full
+mc-full: venv ## the long Monte Carlo: the spec's runs_full at its condition, runs_full_tuned at each tuned point
 	$(RAINV) mc $(CELL) --spec $(SPEC) --full
 
 gds: venv ## draw the cell's layout into build/CELL/CELL.gds

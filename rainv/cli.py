@@ -192,10 +192,19 @@ def build_parser() -> argparse.ArgumentParser:
     many = m.add_mutually_exclusive_group()
     many.add_argument("--runs", type=int, help="runs (default: the spec's [montecarlo] runs)")
     many.add_argument("--full", action="store_true",
-                      help="the long run: the spec's [montecarlo] runs_full (make mc-full)")
+                      help="the long run (make mc-full): the spec's [montecarlo] runs_full at its "
+                           "condition and runs_full_tuned at each tuned sign-off point")
+    many.add_argument("--signoff", action="store_true",
+                      help="the sign-off's points: the spec's runs at its condition and at each "
+                           "tuned sign-off point")
     m.add_argument("--seed", type=int, help="seed (default: the spec's)")
     m.add_argument("--corner", help="process corner (default: the spec's)")
     m.add_argument("--temp", help="degC (default: the spec's)")
+    vdd = m.add_mutually_exclusive_group()
+    vdd.add_argument("--vdd", help="V (default: the spec's)")
+    vdd.add_argument("--tune", action="store_true",
+                     help="VDD as the cell's users' tuning loop sets it at this corner and "
+                          "temperature (GMD at its nominal value)")
     jobs_option(m, "ngspice workers (default: the cores)")
     json_option(m, "write the results (JSON) here too")
 
@@ -385,37 +394,73 @@ def cmd_mc(args) -> int:
 
     cell = cells.get(args.cell)
     spec = specmod.load(args.spec)
-    m = spec.montecarlo or {}
-    if args.full:
-        spec.require("montecarlo", who="--full")
-        runs_ = m["runs_full"]
-    else:
-        runs_ = args.runs if args.runs is not None else int(m.get("runs", 40))
-    seed = args.seed if args.seed is not None else int(m.get("seed", 7))
-    corner = args.corner or m.get("corner", spec.conditions["corner"])
-    temp = option_values(args.temp, m.get("temp_C", spec.conditions["temp_C"]), "temperature")
+    spec.require("montecarlo", who="rainv mc")
+    m = spec.montecarlo
+    seed = args.seed if args.seed is not None else int(m["seed"])
+    sets = args.full or args.signoff
+    if sets:
+        given = [name for name in ("corner", "temp", "vdd") if getattr(args, name) is not None]
+        if given or args.tune:
+            flag = "--full" if args.full else "--signoff"
+            raise UsageError(f"{flag} runs the spec's points; it takes no "
+                             f"--{(given or ['tune'])[0]}")
+        spec.require("tuning", who="--full" if args.full else "--signoff")
+        points = (mc.spec_points(spec, int(m["runs_full"]), int(m["runs_full_tuned"]))
+                  if args.full else mc.spec_points(spec, int(m["runs"])))
+        name = "mc-full" if args.full else "mc-signoff"
+        for p in points:
+            mc.check_runs(p.runs)
+        return mc.run(cell, spec, points, seed, args.jobs, args.json, name=name)
+    runs_ = args.runs if args.runs is not None else int(m["runs"])
+    corner = args.corner or m["corner"]
+    pdk.corner_section(corner)
+    temp = option_values(args.temp, m["temp_C"], "temperature")
     if len(temp) != 1:
         raise UsageError("--temp takes one temperature for a Monte Carlo run")
-    return mc.run(cell, spec, runs_, seed, corner, temp[0], args.jobs, args.json)
+    if args.tune:
+        spec.require("tuning", who="--tune")
+        vdd = None
+    else:
+        vdds = option_values(args.vdd, spec.conditions["vdd_V"], "VDD")
+        if len(vdds) != 1:
+            raise UsageError("--vdd takes one supply for a Monte Carlo run")
+        vdd = vdds[0]
+    return mc.run(cell, spec, [mc.McPoint(corner, temp[0], vdd, runs_)], seed, args.jobs,
+                  args.json)
 
 
 def cmd_compare(args) -> int:
     from . import compare
 
     spec = specmod.load(args.spec)
-    spec.require("tuning", "benches", who="rainv compare")
+    spec.require("tuning", "benches", "montecarlo", who="rainv compare")
     pdk.need_kit("ngspice", "xschem")
     return compare.run(spec, args.json, args.jobs)
 
 
 def cmd_unmet(args) -> int:
+    from . import unbuilt
+
     spec = specmod.load(args.spec)
     entries = specmod.load_unmet(args.unmet, spec)
-    print(f"{args.unmet}: {len(entries)} binding figure(s) not yet met")
+    missing = specmod.load_unbuilt(args.unmet)
+    print(f"{args.unmet}: {len(entries)} binding figure(s) not yet met, "
+          f"{len(missing)} thing(s) the brief names not yet built")
     for e in entries:
         row = spec.row(e.key)
-        print(f"  {e.key} [{e.view}] {row.brief}: worst {e.worst}; {e.reason}")
-    return EXIT_OK
+        print(f"  {e.key} [{e.view}] {row.brief}: worst {e.worst}; {e.reason}"
+              + (f" ({len(e.attempts)} attempt(s) recorded)" if e.attempts else
+                 " (no attempt recorded yet)"))
+        for k, attempt in enumerate(e.attempts, 1):
+            print(f"    attempt {k}: {attempt}")
+    for u in missing:
+        print(f"  not built: {u.kind} {u.name}: {u.what}; closes: {u.closes}")
+    problems = unbuilt.problems(missing)
+    for problem in problems:
+        print(f"rainv: unmet: {problem}", file=sys.stderr)
+    if entries or missing:
+        print("No release while this list holds an entry.")
+    return EXIT_UNMET if problems else EXIT_OK
 
 
 COMMANDS = {"netlist": cmd_netlist, "bench": cmd_bench, "layout": cmd_layout,

@@ -2,11 +2,13 @@
 
 Each cell of the registry is benched on its schematic at the nominal point and, tuned by its own
 knob (the supply, or the reference current), at the spec's tuned sign-off points, with every
-bench of the spec (rainv.benches.gm and rainv.benches.extras). The table has the spec's rows down
-and the cells across: each cell's value at the nominal point and its worst over the tuned points,
-each as the spec's checker reads it (rainv.spec.evaluate) and marked pass or FAIL by it, then the
-supply current, the knob range the tuning used and the device area (sum of W L). Written as
-Markdown, CSV and JSON.
+bench of the spec (rainv.benches.gm and rainv.benches.extras), and over local mismatch at the
+spec's [montecarlo] condition (its `runs`, rainv.mc). The table has the spec's rows down and the
+cells across: each cell's value at the nominal point, its worst over the tuned points and its Monte
+Carlo reading (the row's 3-sigma side, row `<key>@mc`; the matching rows read there too), each as
+the spec's checker reads it (rainv.spec.evaluate) and marked pass or FAIL by it, then the supply
+current, the knob range the tuning used and the device area (sum of W L). Written as Markdown,
+CSV and JSON.
 """
 from __future__ import annotations
 
@@ -16,7 +18,7 @@ import json
 import math
 import sys
 
-from . import cells, runs
+from . import cells, mc, runs
 from . import spec as specmod
 from .benches import gm
 
@@ -32,6 +34,16 @@ def bench_cell(cell, spec, jobs=None) -> dict:
     return {"results": bench.results}
 
 
+def mc_cell(cell, spec, jobs=None) -> dict:
+    """The Monte Carlo of one cell's schematic at the spec's [montecarlo] condition, its runs."""
+    m = spec.montecarlo
+    folder = runs.run_dir(cell.NAME, "compare-mc")
+    point = mc.McPoint(m["corner"], float(m["temp_C"]), float(spec.conditions["vdd_V"]),
+                       int(m["runs"]))
+    (done,) = mc.run_points(cell, spec, [point], int(m["seed"]), jobs, folder)
+    return done["result"]
+
+
 def verdicts(spec, results: list[dict]) -> dict:
     """{row key: (value, ok, at)} as the spec's checker reads these results: the worst value,
     whether it passes and where it was read; (None, None, "") for a row they do not measure."""
@@ -41,18 +53,31 @@ def verdicts(spec, results: list[dict]) -> dict:
     return out
 
 
+def table_rows(spec) -> tuple:
+    """The rows the table has down: the spec's rows and its tuning gate (a row's Monte Carlo
+    reading, row `<key>@mc`, is a column of its own)."""
+    return tuple(r for r in spec.gates if not r.key.endswith(specmod.MC_SUFFIX))
+
+
 def summary(cell, spec, got: dict) -> dict:
-    """One cell's column: per row its nominal value and its worst tuned value, each with the
-    verdict of the spec's checker on it; the binding rows failed at either."""
+    """One cell's column: per row its nominal value, its worst tuned value and its Monte Carlo
+    reading (`got["mc"]`, the result row of rainv.mc, where given), each with the verdict of the
+    spec's checker on it; the binding rows failed at any of them."""
     results = got["results"]
     nominal = next(r for r in results if r["reading"] == "nominal")
     tuned = [r for r in results if r["tuned"]]
     at_nominal, at_tuned = verdicts(spec, [nominal]), verdicts(spec, tuned)
+    at_mc = verdicts(spec, [got["mc"]]) if got.get("mc") else {}
     rows = {}
-    for row in spec.gates:
+    for row in table_rows(spec):
         (nom, nom_ok, _), (worst, ok, at) = at_nominal[row.key], at_tuned[row.key]
+        own = row.view == "sch" and row.key in (got.get("mc") or {})     # a matching row
+        mc_value, mc_ok, _ = at_mc.get(row.key if own else row.key + specmod.MC_SUFFIX,
+                                       (None, None, ""))
+        if own:                  # read at the Monte Carlo point only: not a nominal figure
+            nom, nom_ok = None, None
         rows[row.key] = {"nominal": nom, "nominal_ok": nom_ok, "worst_tuned": worst, "at": at,
-                         "ok": ok}
+                         "ok": ok, "mc": mc_value, "mc_ok": mc_ok}
     # the knob as the bench reports it: a bias-tuned cell's reference current, else the supply
     iref = [r["ibias_uA"] for r in tuned if r.get("ibias_uA") is not None]
     if iref:
@@ -61,7 +86,7 @@ def summary(cell, spec, got: dict) -> dict:
         used = [r["vdd_V"] for r in tuned]
         knob = f"VDD {min(used):.3f}-{max(used):.3f} V"
     failed = [k for k, r in rows.items() if spec.row(k).kind == "binding"
-              and (r["nominal_ok"] is False or r["ok"] is False)]
+              and False in (r["nominal_ok"], r["ok"], r["mc_ok"])]
     return {"cell": cell.NAME, "rows": rows, "idd_nominal_uA": nominal["idd_uA"],
             "knob_used": knob, "area_um2": cell.area_um2(), "binding_failed": failed,
             "results": results}
@@ -79,36 +104,41 @@ def mark(ok: bool | None) -> str:
     return "" if ok is None else (" pass" if ok else " FAIL")
 
 
+COLUMNS = (("nominal", "nominal_ok", "nominal"), ("worst_tuned", "ok", "worst tuned"),
+           ("mc", "mc_ok", "MC 3 sigma"))
+
+
 def table(spec, sums: list[dict]) -> str:
-    head = "| row | limit | " + " | ".join(f"{s['cell']} nominal | {s['cell']} worst tuned"
-                                            for s in sums) + " |"
-    lines = [head, "|" + "---|" * (2 + 2 * len(sums))]
-    for row in spec.gates:
+    head = "| row | limit | " + " | ".join(f"{s['cell']} {title}" for s in sums
+                                            for _, _, title in COLUMNS) + " |"
+    lines = [head, "|" + "---|" * (2 + len(COLUMNS) * len(sums))]
+    gap = " | " * (len(COLUMNS) - 1)
+    for row in table_rows(spec):
         op = ">=" if row.sense == "min" else "<="
         cells_ = []
         for s in sums:
             r = s["rows"][row.key]
-            cells_ += [fmt(r["nominal"]) + mark(r["nominal_ok"]),
-                       fmt(r["worst_tuned"]) + mark(r["ok"])]
+            cells_ += [fmt(r[value]) + mark(r[ok]) for value, ok, _ in COLUMNS]
         lines.append(f"| {row.key} ({row.kind}) | {op} {row.limit:g} {row.unit} | "
                      + " | ".join(cells_) + " |")
     lines.append("| supply current, nominal (uA) | | " + " | ".join(
-        f"{s['idd_nominal_uA']:.4g} | " for s in sums) + " |")
-    lines.append("| knob range used | | " + " | ".join(f"{s['knob_used']} | " for s in sums) + " |")
+        f"{s['idd_nominal_uA']:.4g}{gap}" for s in sums) + " |")
+    lines.append("| knob range used | | " + " | ".join(f"{s['knob_used']}{gap}" for s in sums)
+                 + " |")
     lines.append("| device area, sum of W L (um2) | | " + " | ".join(
-        f"{s['area_um2']:.4g} | " for s in sums) + " |")
+        f"{s['area_um2']:.4g}{gap}" for s in sums) + " |")
     lines.append("| binding rows failed | | " + " | ".join(
-        f"{', '.join(s['binding_failed']) or 'none'} | " for s in sums) + " |")
+        f"{', '.join(s['binding_failed']) or 'none'}{gap}" for s in sums) + " |")
     return "\n".join(lines)
 
 
 def as_csv(spec, sums: list[dict]) -> str:
     out = io.StringIO()
     w = csv.writer(out)
-    what = ("nominal", "nominal_ok", "worst_tuned", "ok")
+    what = ("nominal", "nominal_ok", "worst_tuned", "ok", "mc", "mc_ok")
     w.writerow(["row", "kind", "sense", "limit", "unit"] +
                [f"{s['cell']}_{k}" for s in sums for k in what])
-    for row in spec.gates:
+    for row in table_rows(spec):
         values = []
         for s in sums:
             r = s["rows"][row.key]
@@ -116,19 +146,25 @@ def as_csv(spec, sums: list[dict]) -> str:
         w.writerow([row.key, row.kind, row.sense, row.limit, row.unit] + values)
     for label, key in (("idd_nominal_uA", "idd_nominal_uA"), ("knob_used", "knob_used"),
                        ("area_um2", "area_um2")):
-        w.writerow([label, "", "", "", ""] + [v for s in sums for v in (s[key],) + ("",) * 3])
+        w.writerow([label, "", "", "", ""] + [v for s in sums
+                                              for v in (s[key],) + ("",) * (len(what) - 1)])
     return out.getvalue()
 
 
 def run(spec, json_path: str | None, jobs=None) -> int:
     sums = []
+    m = spec.montecarlo
     for cell in cells.registry():
         print(f"rainv: compare: benching {cell.NAME}", file=sys.stderr, flush=True)
-        sums.append(summary(cell, spec, bench_cell(cell, spec, jobs)))
+        got = bench_cell(cell, spec, jobs)
+        print(f"rainv: compare: Monte Carlo of {cell.NAME}", file=sys.stderr, flush=True)
+        got["mc"] = mc_cell(cell, spec, jobs)
+        sums.append(summary(cell, spec, got))
     text = table(spec, sums)
-    report = (f"# rainv compare ({spec.path}): schematics at the nominal point and tuned at "
-              f"{', '.join(f'{c} {t:g} C' for c, t in spec.tuning['signoff_points'])}\n\n"
-              f"{text}\n")
+    report = (f"# rainv compare ({spec.path}): schematics at the nominal point, tuned at "
+              f"{', '.join(f'{c} {t:g} C' for c, t in spec.tuning['signoff_points'])}, and over "
+              f"local mismatch ({m['runs']} runs, seed {m['seed']}, {m['corner']} "
+              f"{m['temp_C']:g} C)\n\n{text}\n")
     doc = json.dumps({"spec": str(spec.path), "cells": sums}, indent=1, default=float) + "\n"
     base = runs.build_root() / "compare"
     runs.write_atomic(base.with_suffix(".md"), report)

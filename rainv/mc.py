@@ -1,13 +1,16 @@
-"""`rainv mc CELL`: local-mismatch Monte Carlo of a cell's schematic.
+"""`rainv mc CELL`: local-mismatch Monte Carlo of a cell's schematic, every binding row read.
 
 The kit's mismatch sections (tt_mm, ...) give every device its own threshold draw. Run k of seed S
 is drawn after `setseed` with a number made of (S, k) alone and a `reset`, so the same seed gives
 the same runs bit for bit, however the runs are split among workers (one ngspice process a worker,
 the model library loaded once in each: `loads` counts the library lines of every deck an ngspice
-process was started on). Each run solves its own cell's common-mode point (the least-squares zero
-of its own hold currents) and reads:
+process was started on), and the same draws at every point (corner, temperature, VDD): the same
+dies, read at another condition. Each run is the Gm bench of rainv.benches.gm on its own cell and
+its own common-mode point, with the THD bench (rainv.benches.extras) after it, and reads:
 
-  gmd_uS, gcm_uS, cmrr_dB, idd_uA  the Gm bench's figures of the run's cell
+  gmd_uS, gcm_uS, cmrr_dB, idd_uA, a0_dB, adiff_dB, f1deg_MHz
+                                   the Gm bench's figures of the run's cell
+  thd_pct, thd_fund_vpp            THD into the spec's load at its output amplitude
   ihp_uA, ihm_uA                   the DC current into each output hold at vcm
   vos_in_mV                        the input-referred offset: the differential hold current over
                                    2 GMD, with the sign of the input that cancels it
@@ -17,8 +20,18 @@ of its own hold currents) and reads:
   vod_load_mV                      the differential output offset with that load
   vth_n_V, vth_p_V                 the thresholds of the devices that drive OUT+ from IN- (the
                                    Pelgrom check)
-Summary: mean, sigma, min, max and mean -+ 3 sigma of each; histograms of GMD, CMRR and the
-loaded output common-mode offset; JSON per run and CSV.
+
+The Monte Carlo reading of each binding row the spec's [montecarlo] `rows` names (`reading`): its
+3-sigma side in the row's bad direction (mean - 3 sigma for a min row, mean + 3 sigma for a max
+row); for CMRR, whose dB value is far from normal (a run whose GCM nears 0 reads 50 dB), the mean
+GMD over |GCM| at its mean + 3 sigma. A row whose distribution (for CMRR: |GCM|'s) is far from
+normal (Shapiro-Wilk below NORMAL_P) says so and takes its worst run where that is worse. The
+reading is held against the row's own limit, as row `<key>@mc` (rainv.spec). Beside them the
+spec's Monte Carlo rows of matching, read at the [montecarlo] condition only: GMD spread and the
+loaded output common mode at 3 sigma.
+
+Points: one (a corner, temperature and VDD, or the VDD its users' tuning loop sets there), or the
+spec's set (`MC_POINTS`): the [montecarlo] condition and each tuned sign-off point.
 """
 from __future__ import annotations
 
@@ -28,7 +41,9 @@ import json
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -37,16 +52,55 @@ from . import pdk, runs
 from . import spec as specmod
 from .benches import gm, plots
 from .benches.extras import open_outputs
-from .errors import UsageError
+from .errors import RainvError, UsageError
 
-FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV",
-        "vocm_load_mV", "vod_load_mV", "vth_n_V", "vth_p_V")
+FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "thd_pct",
+        "thd_fund_vpp", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV", "vocm_load_mV",
+        "vod_load_mV", "vth_n_V", "vth_p_V")
+BENCH_FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "vcm_V")
 MAX_RUNS = 5000
 SEED_STRIDE = 100003        # run k of seed S draws after setseed(S * SEED_STRIDE + k)
+# A distribution is "far from normal" when the Shapiro-Wilk test rejects normality at this level.
+NORMAL_P = 0.01
+MC = specmod.MC_SUFFIX
 
 
 def run_seed(seed: int, k: int) -> int:
     return (seed * SEED_STRIDE + k) % 2147483647 or 1
+
+
+@dataclass(frozen=True)
+class McPoint:
+    """Where a Monte Carlo runs: corner, temperature, VDD (None: tuned, as the cell's users run
+    it) and the runs."""
+
+    corner: str
+    temp_C: float
+    vdd_V: float | None
+    runs: int
+
+    @property
+    def tuned(self) -> bool:
+        return self.vdd_V is None
+
+    def tag(self) -> str:
+        how = "-tuned" if self.tuned else ""
+        return f"mc-{self.corner}-{self.temp_C:g}C{how}"
+
+    def label(self, vdd: float | None = None) -> str:
+        v = self.vdd_V if vdd is None else vdd
+        volts = "tuned" if v is None else f"{v:.3f} V"
+        return f"{self.corner} {self.temp_C:g} C {volts}{' (tuned)' if self.tuned and v else ''}"
+
+
+def spec_points(spec, runs_: int, tuned_runs: int | None = None) -> list[McPoint]:
+    """The spec's Monte Carlo points: its [montecarlo] condition at the spec's VDD, then each
+    tuned sign-off point ([tuning] signoff_points) at its tuned VDD."""
+    m = spec.montecarlo
+    points = [McPoint(m["corner"], float(m["temp_C"]), float(spec.conditions["vdd_V"]), runs_)]
+    for corner, temp in (spec.tuning or {}).get("signoff_points", []):
+        points.append(McPoint(corner, float(temp), None, tuned_runs or runs_))
+    return points
 
 
 def mc_figures(row: dict, plots: dict, devices: dict, load_ohm: float) -> dict:
@@ -80,26 +134,108 @@ def stats(values: list[float]) -> dict:
             "minus3s": mean - 3 * sigma, "plus3s": mean + 3 * sigma}
 
 
+def normality(values) -> float:
+    """Shapiro-Wilk p-value of the values (1.0 where there are too few or all are equal)."""
+    from scipy import stats as sst
+
+    a = np.asarray(values, dtype=float)
+    if len(a) < 3 or not np.ptp(a) > 0:
+        return 1.0
+    return float(sst.shapiro(a).pvalue)
+
+
+def worse(sense: str, a: float, b: float) -> bool:
+    """Whether a is worse than b for a row of this sense."""
+    return a < b if sense == "min" else a > b
+
+
+def reading(row, runs_: list[dict]) -> dict:
+    """The Monte Carlo reading of one binding row over the runs (see the module docstring)."""
+    key = row.key
+    values = np.array([r[key] for r in runs_], dtype=float)
+    if key == "cmrr_dB":
+        g = stats([r["gmd_uS"] for r in runs_])
+        c = stats([abs(r["gcm_uS"]) for r in runs_])
+        three = 20 * math.log10(g["mean"] / (c["mean"] + 3 * c["sigma"]))
+        basis, basis_name = [abs(r["gcm_uS"]) for r in runs_], "|GCM|"
+    else:
+        s = stats(values)
+        three = s["minus3s"] if row.sense == "min" else s["plus3s"]
+        basis, basis_name = values, key
+    k = int(np.argmin(values) if row.sense == "min" else np.argmax(values))
+    worst = float(values[k])
+    p = normality(basis)
+    normal = p >= NORMAL_P
+    use_worst = not normal and worse(row.sense, worst, three)
+    out = {"key": key, "mean": float(values.mean()),
+           "sigma": float(values.std(ddof=1)) if len(values) > 1 else 0.0,
+           "three_sigma": three, "worst": worst, "worst_run": runs_[k]["run"],
+           "normal_p": p, "normal": normal, "basis": basis_name,
+           "value": worst if use_worst else three,
+           "by": "worst run (far from normal)" if use_worst else "3 sigma"}
+    off = [r["run"] for r in runs_ if key in r.get("off_condition", ())]
+    if off:
+        out.update(value=float("nan"), by=f"not read at its condition in run(s) {off[:5]}")
+    return out
+
+
+def readings(spec, runs_: list[dict]) -> dict:
+    """The Monte Carlo reading of every row the spec's [montecarlo] `rows` names."""
+    return {key: reading(spec.row(key), runs_) for key in spec.montecarlo["rows"]}
+
+
+def matching(summary: dict) -> dict:
+    """The spec's Monte Carlo rows of matching: GMD spread and the loaded output common mode at
+    3 sigma."""
+    g, v = summary["gmd_uS"], summary["vocm_load_mV"]
+    return {"gmd_sigma_pct": g["sigma"] / g["mean"] * 100,
+            "vocm_3s_mV": abs(v["mean"]) + 3 * v["sigma"]}
+
+
+def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
+    """The runs' statistics, their readings and the result row the spec's rows are held against
+    (a binding schematic point, reading "mc"): `<key>@mc` of every reading, and the matching rows
+    where the point is the [montecarlo] condition, whose rows they are."""
+    summary = {k: stats([r[k] for r in rows]) for k in FIGS if all(k in r for r in rows)}
+    read = readings(spec, rows)
+    figures = {f"{key}{MC}": r["value"] for key, r in read.items()}
+    info = matching(summary)
+    m = spec.montecarlo
+    own = (point.corner, point.temp_C) == (m["corner"], float(m["temp_C"])) and not point.tuned
+    if own:
+        figures.update(info)
+    result = {"view": "sch", "binding": True, "corner": point.corner, "temp_C": point.temp_C,
+              "vdd_V": float(vdd), "tuned": False, "vdd_tuned": point.tuned, "reading": "mc",
+              "runs": len(rows), **figures}
+    return {"summary": summary, "readings": read, "figures": figures, "matching": info,
+            "result": result}
+
+
 def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int | None,
-             folder: Path, dut: Path | None = None) -> dict:
-    """Every run, split among workers; returns the runs in order and the cost: the ngspice
-    processes started and the model library loads (the `.lib` lines of the decks they ran)."""
+             folder: Path, dut: Path | None = None, vdd: float | None = None) -> dict:
+    """Every run at (corner, temp, vdd: the spec's VDD where None), split among workers; returns
+    the runs in order and the cost: the ngspice processes started and the model library loads
+    (the `.lib` lines of the decks they ran)."""
     cond = spec.conditions
-    vdd = float(cond["vdd_V"])
+    vdd = float(cond["vdd_V"]) if vdd is None else float(vdd)
+    folder.mkdir(parents=True, exist_ok=True)
     if dut is None:
         dut = folder / f"{cell.NAME}.sch.spice"
         dut.write_text(cell.netlist())
     lib = pdk.corner_library(corner, mismatch=True)
     workers = max(1, min(jobs or gm.default_jobs(n_runs), n_runs))
     chunks = [list(range(n_runs))[j::workers] for j in range(workers)]
-    load = float(spec.benches["thd_load_ohm"]) if spec.benches else 20e3
+    benches = spec.benches
+    load = float(benches["thd_load_ohm"]) if benches else 20e3
     done = [0]
+    lock = threading.Lock()
     started: list[int] = []         # a deck's model library loads, one entry a process started
 
     def one(j: int) -> list[dict]:
-        points = [gm.Point(corner, temp, vdd, "fixed", seed=run_seed(seed, k)) for k in chunks[j]]
+        points = [gm.Point(corner, temp, vdd, "fixed", seed=run_seed(seed, k), thd=bool(benches))
+                  for k in chunks[j]]
         job = gm.CornerRun(cell, dut, "sch", corner, points, cond, None, folder / f"w{j}", lib=lib,
-                           section=pdk.mismatch_section(corner))
+                           benches=benches, section=pdk.mismatch_section(corner))
         proc = job.start(None)
         deck = (job.folder / "bench.cir").read_text()
         started.append(len(re.findall(r"^\s*\.lib\s", deck, re.M | re.I)))
@@ -108,35 +244,82 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
         for n, k in enumerate(chunks[j]):
             raw = dict(zip(gm.PLOTS, gm.read_plots(job.folder / f"p{n}.raw")))
             r = rows[n]
+            thd = {key: r[key] for key in ("thd_pct", "thd_fund_vpp")} if benches else {}
             out.append({"run": k, "seed": run_seed(seed, k),
-                        **{key: r[key] for key in ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA",
-                                                   "vcm_V")},
-                        **mc_figures(r, raw, job.devices, load)})
-        done[0] += len(points)
-        print(f"rainv: mc {cell.NAME}: worker {j} done, {done[0]}/{n_runs} runs", file=sys.stderr,
-              flush=True)
+                        **{key: r[key] for key in BENCH_FIGS}, **thd,
+                        **mc_figures(r, raw, job.devices, load),
+                        "thd_corrected": r.get("thd_corrected"),
+                        "off_condition": list(r.get("off_condition") or [])})
+        with lock:
+            done[0] += len(points)
+            print(f"rainv: mc {cell.NAME} {corner} {temp:g} C {vdd:.3f} V: worker {j} done, "
+                  f"{done[0]}/{n_runs} runs", file=sys.stderr, flush=True)
         return out
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         per = list(pool.map(one, range(workers)))
     rows = sorted((r for chunk in per for r in chunk), key=lambda r: r["run"])
-    return {"runs": rows, "loads": sum(started), "processes": len(started)}
+    return {"runs": rows, "loads": sum(started), "processes": len(started), "vdd_V": vdd,
+            "dut": dut}
 
 
-def histograms(cell: str, rows: list[dict]) -> bytes:
+def tuned_vdds(cell, spec, points: list[tuple[str, float]], folder: Path,
+               jobs: int | None = None) -> dict[tuple[str, float], float]:
+    """The VDD the cell's users' tuning loop sets at each (corner, temperature): the tuned bench
+    of the schematic without mismatch (rainv.benches.gm), its GMD on the nominal point's."""
+    spec.require("tuning", who="a tuned Monte Carlo point")
+    dut = folder / f"{cell.NAME}.sch.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    dut.write_text(cell.netlist())
+    bench = gm.run(cell, dut, "sch", [], points, spec.conditions, folder, jobs=jobs,
+                   tuning=spec.tuning)
+    return {(r["corner"], float(r["temp_C"])): float(r["vdd_V"])
+            for r in bench.results if r["tuned"]}
+
+
+def run_points(cell, spec, points: list[McPoint], seed: int, jobs: int | None, folder: Path,
+               tuned: dict | None = None) -> list[dict]:
+    """Every point's runs and summary. `tuned` gives the VDD of the tuned points where known
+    (the sign-off's schematic bench); else a tuned bench finds it first."""
+    require_rows(spec)
+    tuned = dict(tuned or {})
+    need = [(p.corner, p.temp_C) for p in points if p.tuned and (p.corner, p.temp_C) not in tuned]
+    if need:
+        print(f"rainv: mc {cell.NAME}: tuning VDD at {', '.join(f'{c} {t:g} C' for c, t in need)}",
+              file=sys.stderr, flush=True)
+        tuned.update(tuned_vdds(cell, spec, need, folder / "tune", jobs))
+    done, dut = [], None
+    for point in points:
+        vdd = tuned[(point.corner, point.temp_C)] if point.tuned else point.vdd_V
+        sim = simulate(cell, spec, point.runs, seed, point.corner, point.temp_C, jobs,
+                       folder / point.tag(), dut=dut, vdd=vdd)
+        dut = sim.get("dut")          # netlisted once, by the first point
+        done.append({"point": point, "vdd_V": vdd, "loads": sim["loads"],
+                     "processes": sim["processes"], "per_run": sim["runs"],
+                     **summarise(spec, sim["runs"], point, vdd)})
+    return done
+
+
+def histograms(cell: str, label: str, rows: list[dict]) -> bytes:
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot as plt
 
-    fig, axes = plt.subplots(1, 3, figsize=(13, 3.6))
-    for ax, key, label in zip(axes, ("gmd_uS", "cmrr_dB", "vocm_load_mV"),
-                              ("GMD (uS)", "CMRR (dB)", "output CM offset, loaded (mV)")):
+    panels = [(k, t) for k, t in (("gmd_uS", "GMD (uS)"), ("cmrr_dB", "CMRR (dB)"),
+                                  ("a0_dB", "A0 (dB)"), ("f1deg_MHz", "f1deg (MHz)"),
+                                  ("thd_pct", "THD (%)"),
+                                  ("vocm_load_mV", "output CM offset, loaded (mV)"))
+              if all(k in r for r in rows)]
+    fig, axes = plt.subplots(2, 3, figsize=(13, 6.6))
+    for ax, (key, title) in zip(axes.flat, panels):
         ax.hist([r[key] for r in rows], bins=max(10, int(math.sqrt(len(rows))) + 1))
-        ax.set_xlabel(label)
+        ax.set_xlabel(title)
         ax.set_ylabel("runs")
         ax.grid(True, alpha=0.3)
-    fig.suptitle(f"{cell}: local-mismatch Monte Carlo, {len(rows)} runs")
+    for ax in list(axes.flat)[len(panels):]:
+        ax.set_visible(False)
+    fig.suptitle(f"{cell}: local-mismatch Monte Carlo, {len(rows)} runs, {label}")
     fig.tight_layout()
     data = plots.png_bytes(fig)
     plt.close(fig)
@@ -152,76 +335,113 @@ def summary_table(summary: dict) -> str:
     return "\n".join(lines)
 
 
-def mc_rows(summary: dict) -> dict:
-    """The figures the spec's Monte Carlo rows hold: GMD spread and the 3-sigma offsets."""
-    g = summary["gmd_uS"]
-    v = summary["vocm_load_mV"]
-    c = summary["gcm_uS"]
-    return {"gmd_sigma_pct": g["sigma"] / g["mean"] * 100,
-            "vocm_3s_mV": abs(v["mean"]) + 3 * v["sigma"],
-            # CMRR in dB is far from normal (a run whose GCM nears 0 reads 50 dB), so its 3-sigma
-            # value is the mean GMD over GCM at 3 sigma: GCM is a magnitude, 2 gd plus a term of
-            # either sign, so mean + 3 sigma of |GCM| stands for the 3-sigma cell
-            "cmrr_3s_dB": 20 * math.log10(g["mean"] / (c["mean"] + 3 * c["sigma"]))}
+def readings_table(spec, read: dict) -> str:
+    """Each binding row's Monte Carlo reading beside its worst run and its normality."""
+    lines = ["| row | limit | mean | sigma | 3-sigma side | worst run (run) | normal? (Shapiro p) "
+             "| reading | by | status |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for key, r in read.items():
+        row = spec.row(f"{key}{MC}")
+        op = ">=" if row.sense == "min" else "<="
+        ok = specmod.check(row, r["value"])
+        normal = "yes" if r["normal"] else "NO"
+        lines.append(f"| {key} | {op} {row.limit:g} {row.unit} | {r['mean']:.4g} | "
+                     f"{r['sigma']:.3g} | {r['three_sigma']:.4g} | {r['worst']:.4g} "
+                     f"({r['worst_run']}) | {normal} ({r['basis']}, {r['normal_p']:.2g}) | "
+                     f"{r['value']:.4g} | {r['by']} | {'pass' if ok else 'FAIL'} |")
+    return "\n".join(lines)
 
 
-def summarise(spec, rows: list[dict], corner: str, temp: float) -> dict:
-    """The runs' statistics, the spec's Monte Carlo figures and the result row the spec's rows
-    are held against (a binding schematic point at the runs' condition, reading "mc")."""
-    summary = {k: stats([r[k] for r in rows]) for k in FIGS}
-    figures = mc_rows(summary)
-    result = {"view": "sch", "binding": True, "corner": corner, "temp_C": float(temp),
-              "vdd_V": float(spec.conditions["vdd_V"]), "tuned": False, "reading": "mc",
-              **figures}
-    return {"summary": summary, "figures": figures, "result": result}
+def point_report(cell, spec, done: dict, seed: int) -> str:
+    p: McPoint = done["point"]
+    label = p.label(done["vdd_V"])
+    m = done["matching"]
+    section = pdk.mismatch_section(p.corner)
+    return (f"## {label}: {p.runs} runs, seed {seed} ({section})\n\n"
+            f"Model loads: {done['loads']} ({done['processes']} ngspice processes, one a worker)."
+            f"\n\n### Binding rows over mismatch\n\n{readings_table(spec, done['readings'])}\n\n"
+            f"GMD spread {m['gmd_sigma_pct']:.3g} % (sigma/mean); output common-mode offset, "
+            f"loaded, at 3 sigma {m['vocm_3s_mV']:.4g} mV"
+            + ("" if "gmd_sigma_pct" in done["figures"] else
+               " (information: the matching rows are read at the [montecarlo] condition)")
+            + f".\n\n### Every figure\n\n{summary_table(done['summary'])}\n")
 
 
 def write_csv(rows: list[dict]) -> str:
     out = io.StringIO()
     w = csv.DictWriter(out, fieldnames=list(rows[0]))
     w.writeheader()
-    w.writerows(rows)
+    for r in rows:
+        w.writerow({k: (" ".join(v) if isinstance(v, list) else v) for k, v in r.items()})
     return out.getvalue()
 
 
-def run(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int | None,
-        json_path: str | None) -> int:
+def point_doc(cell, done: dict, seed: int) -> dict:
+    p: McPoint = done["point"]
+    return {"cell": cell.NAME, "runs": p.runs, "seed": seed, "corner": p.corner,
+            "temp_C": p.temp_C, "vdd_V": done["vdd_V"], "vdd_tuned": p.tuned,
+            "loads": done["loads"], "processes": done["processes"], "summary": done["summary"],
+            "readings": done["readings"], "matching": done["matching"],
+            "figures": done["figures"], "result": done["result"], "per_run": done["per_run"]}
+
+
+def check_runs(n_runs: int) -> None:
     if not 2 <= n_runs <= MAX_RUNS:
         raise UsageError(f"--runs {n_runs}: give 2 to {MAX_RUNS} runs")
+
+
+def run(cell, spec, points: list[McPoint], seed: int, jobs: int | None,
+        json_path: str | None, name: str | None = None) -> int:
+    """`rainv mc`: the points' runs, published per point (JSON, CSV, Markdown, histograms) and,
+    for a set of points, as one report `name`; the exit code from the spec's rows over them."""
+    for p in points:
+        check_runs(p.runs)
+        pdk.corner_section(p.corner)
     if seed < 0:
         raise UsageError("--seed must be 0 or more")
-    pdk.corner_section(corner)
+    if not spec.montecarlo:
+        raise UsageError(f"rainv mc needs a [montecarlo] table in {spec.path}")
     pdk.need_kit("ngspice", "xschem")
-    tag = f"mc-{corner}-{temp:g}C"
-    folder = runs.run_dir(cell.NAME, tag)
-    sim = simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder)
-    rows = sim["runs"]
-    done = summarise(spec, rows, corner, temp)
-    summary, figures = done["summary"], done["figures"]
-    verdicts = [v for v in specmod.evaluate(spec, [done["result"]]) if v.row.key in figures]
-    report = (f"# rainv mc {cell.NAME}: {n_runs} runs, seed {seed}, {corner} {temp:g} C, "
-              f"VDD {spec.conditions['vdd_V']} V ({corner}_mm)\n\n"
-              f"Model loads: {sim['loads']} ({sim['processes']} ngspice processes, one a worker); "
-              f"runs: {n_runs}.\n\n{summary_table(summary)}\n\n"
-              f"GMD spread {figures['gmd_sigma_pct']:.3g} % (sigma/mean); output common-mode "
-              f"offset, loaded, at 3 sigma {figures['vocm_3s_mV']:.4g} mV; CMRR at 3 sigma "
-              f"{figures['cmrr_3s_dB']:.4g} dB (mean GMD over GCM's mean + 3 sigma; lowest run "
-              f"{summary['cmrr_dB']['min']:.4g} dB).\n\n" + specmod.table(verdicts) + "\n")
-    doc = {"cell": cell.NAME, "runs": n_runs, "seed": seed, "corner": corner, "temp_C": temp,
-           "loads": sim["loads"], "processes": sim["processes"], "summary": summary,
-           "figures": figures, "per_run": rows}
-    base = runs.build_root() / cell.NAME / tag
-    runs.write_atomic(base.with_suffix(".png"), histograms(cell.NAME, rows))
-    runs.write_atomic(base.with_suffix(".csv"), write_csv(rows))
+    folder = runs.run_dir(cell.NAME, name or points[0].tag())
+    done = run_points(cell, spec, points, seed, jobs, folder)
+    results = [d["result"] for d in done]
+    keys = {k for d in done for k in d["figures"]}
+    verdicts = [v for v in specmod.evaluate(spec, results) if v.row.key in keys]
+    head = (f"# rainv mc {cell.NAME}: seed {seed}, "
+            + ", ".join(f"{d['point'].label(d['vdd_V'])} ({d['point'].runs} runs)" for d in done)
+            + "\n\nEach binding row over local mismatch: its 3-sigma side in its bad direction "
+            "(CMRR: mean GMD over |GCM| at its mean + 3 sigma), the worst run where the "
+            "distribution is far from normal and that run is worse.\n\n")
+    report = head + "\n".join(point_report(cell, spec, d, seed) for d in done) + \
+        "\n## The spec's rows over the points\n\n" + specmod.table(verdicts) + "\n"
+    docs = [point_doc(cell, d, seed) for d in done]
+    doc = docs[0] if len(docs) == 1 else {"cell": cell.NAME, "seed": seed, "points": docs}
+    root = runs.build_root() / cell.NAME
+    for d, one_doc in zip(done, docs):
+        base = root / d["point"].tag()
+        label = d["point"].label(d["vdd_V"])
+        runs.write_atomic(base.with_suffix(".png"), histograms(cell.NAME, label, d["per_run"]))
+        runs.write_atomic(base.with_suffix(".csv"), write_csv(d["per_run"]))
+        runs.write_atomic(base.with_suffix(".json"), json.dumps(one_doc, indent=1) + "\n")
+        if len(done) == 1:
+            runs.write_atomic(base.with_suffix(".md"), report)
     text = json.dumps(doc, indent=1) + "\n"
-    runs.write_atomic(base.with_suffix(".json"), text)
-    runs.write_atomic(base.with_suffix(".md"), report)
+    if len(done) > 1:
+        runs.write_atomic(root / f"{name}.json", text)
+        runs.write_atomic(root / f"{name}.md", report)
     if json_path:
         runs.write_atomic(json_path, text)
     print(report)
     failed = specmod.failures(verdicts)
     if failed:
         print(f"rainv: mc {cell.NAME}: spec not met: "
-              + ", ".join(f"{v.row.key}={v.value:.4g}" for v in failed), file=sys.stderr)
+              + ", ".join(f"{v.row.key}={v.value:.4g} ({v.at})" for v in failed), file=sys.stderr)
         return 1
     return 0
+
+
+def require_rows(spec) -> None:
+    """The rows a Monte Carlo reads must be figures a run gives."""
+    for key in spec.montecarlo["rows"]:
+        if key not in FIGS:
+            raise UsageError(f"{spec.path}: [montecarlo] rows names {key}, which a Monte Carlo "
+                             f"run does not read")

@@ -13,8 +13,10 @@ inverter of nfet (Wn, Ln) and pfet (Wp, Lp) at supply V:
 
 Away from nominal the cell is read as it is used: V is tuned so that GMD equals its nominal value.
 The search runs over Ln, Lp and Wp/Wn; W follows from the GMD aimed at (the row's limit with its
-margin). Among the sizings that meet every binding row with its margin at every point the spec
-reads (the nominal point and the tuned sign-off points), it takes the one of least supply current.
+margin) at the point of least GMD, read at its 3-sigma side over local mismatch where the cell has
+a hand Pelgrom estimate (inv6: pelgrom; mismatch_factor). Among the sizings that meet every binding
+row with its margin at every point the spec reads (the nominal point and the tuned sign-off
+points), it takes the one of least supply current.
 Predictions are then checked by the real bench.
 """
 from __future__ import annotations
@@ -158,9 +160,27 @@ def met(margins: dict) -> bool:
     return not failed(margins)
 
 
+def mismatch_factor(points: list[Point], c: Sizing, rows: list[dict], spec) -> float:
+    """How much more GMD the point of least GMD needs so that its 3-sigma side over local
+    mismatch (the spec's gmd_uS@mc) still has the aimed GMD: 1 / (1 - 3 sigma) with sigma the
+    cell's hand Pelgrom estimate there (its `pelgrom`); 1 for a cell without one, or a spec that
+    does not read GMD over mismatch."""
+    cell = points[0].cell
+    if not hasattr(cell, "pelgrom") or "gmd_uS" not in (spec.montecarlo or {}).get("rows", ()):
+        return 1.0
+    k = min(range(len(rows)), key=lambda j: rows[j]["gmd_uS"])
+    point, r = points[k], rows[k]
+    tables = {("nfet", point.corner, point.temp): point.n, ("pfet", point.corner, point.temp): point.p}
+    sigma = cell.pelgrom(c, tables, corner=point.corner, temp=point.temp,
+                         vdd=r["vdd_V"])["gmd_sigma_pct"] / 100
+    return 1.0 / (1.0 - 3.0 * sigma)
+
+
 def search(points: list[Point], spec, say=None) -> dict:
-    """Every (Ln, Lp, Wp/Wn) with W set for GMD = limit x (1 + margin) at nominal; the feasible
-    one of least nominal supply current, preferring those whose tuning range covers every point.
+    """Every (Ln, Lp, Wp/Wn) with W set for GMD = limit x (1 + margin) at the point of least GMD,
+    at its 3-sigma side over mismatch where the cell has a hand Pelgrom estimate
+    (mismatch_factor); the feasible one of least nominal supply current, preferring those whose
+    tuning range covers every point.
 
     CMRR, A0 and f1deg do not depend on W at fixed L and Wp/Wn (gm, gds and the capacitances
     scale together), so each shape is read at a trial width first; the shapes that pass are then
@@ -189,8 +209,8 @@ def search(points: list[Point], spec, say=None) -> dict:
                 spread = rows[0]["gmd_uS"] / min(r["gmd_uS"] for r in rows)
                 if all(v > -0.3 for v in m.values()):   # near enough to pass once sized exactly
                     shapes.append((rows[0]["idd_uA"] * scale, ln, lp, ratio, spread))
-                # the least bad shape, should none pass: the best worst margin, in units of the
-                # factor of 2 (6 dB) a limit may move
+                # the least bad shape, should none pass: the best worst margin, counted in
+                # units of 6 dB or a factor of 2 (a scale for margins of unlike rows)
                 plain = margins_met(rows, spec, with_margin=False, keys=keys)
                 plain.pop("gmd_uS", None)
                 plain.pop("idd_uA", None)
@@ -203,6 +223,10 @@ def search(points: list[Point], spec, say=None) -> dict:
         try:
             c = size_for_gmd(points[0], ln, lp, ratio, gmd_aim * spread * 1.002, vdd)
             rows = evaluate(points, c, spec)
+            mm = mismatch_factor(points, c, rows, spec)
+            if mm > 1.0:     # sized again for the 3-sigma side (its sigma read on the narrower c)
+                c = size_for_gmd(points[0], ln, lp, ratio, gmd_aim * spread * 1.002 * mm, vdd)
+                rows = evaluate(points, c, spec)
         except RainvError:
             continue
         m = margins_met(rows, spec, keys=keys)
@@ -231,7 +255,7 @@ def search(points: list[Point], spec, say=None) -> dict:
 
 
 def normalised(row, margin: float) -> float:
-    """A margin in units of what a limit may move: 6 dB, or a factor of 2."""
+    """A margin in units of 6 dB, or of a factor of 2 (a common scale for unlike rows)."""
     return margin / 6.0 if row.unit == "dB" else margin / row.limit
 
 
@@ -366,8 +390,8 @@ def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
              f"sized exactly and meeting every row it designs for ({', '.join(sized)}) with its "
              f"margin ({', '.join(f'{k} {v:g}' for k, v in MARGINS.items() if k in sized)}); the "
              + ("least supply current wins." if not found.get("least_bad") else
-                "none does, so the least bad is taken: the best worst margin, counted in the "
-                "factor of 2 (6 dB) a limit may move.")
+                "none does, so the least bad is taken: the best worst margin, counted in units "
+                "of 6 dB or a factor of 2.")
              + f" The tuning range covers every point: {'yes' if found['covered'] else 'no'}.",
              "## Hand analysis: predicted figure, limit, margin\n\n"
              + reasoning_table(pred, spec, sized),

@@ -30,7 +30,9 @@ VIEWS = ("sch", "pex")      # the schematic and the extracted netlist
 ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "brief", "kind", "conditions")
 TUNING_FIELDS = ("knob", "min_V", "max_V", "target", "tol_pct", "max_solves", "signoff_points")
 TUNE_KEY = "tune_err_pct"
-MC_FIELDS = ("runs", "runs_full", "seed", "corner", "temp_C")
+MC_FIELDS = ("runs", "runs_full", "runs_full_tuned", "seed", "corner", "temp_C", "rows")
+# A binding row read over local mismatch is the gate `<key>@mc` (rainv.mc: its 3-sigma side).
+MC_SUFFIX = "@mc"
 # [benches]: name -> (kind, lower bound exclusive); "n" a number, "i" a whole number, "band" and
 # "sweep" lists of numbers.
 BENCH_FIELDS = {
@@ -69,17 +71,40 @@ class Spec:
     pex: dict | None = None
 
     @property
+    def mc_gates(self) -> tuple[Row, ...]:
+        """Each row the [montecarlo] table names, read over local mismatch: the same limit and
+        sense, held against the Monte Carlo reading (its 3-sigma side in its bad direction, see
+        rainv.mc), on the schematic."""
+        if not self.montecarlo:
+            return ()
+        out = []
+        for key in self.montecarlo["rows"]:
+            row = next(r for r in self.rows if r.key == key)
+            out.append(Row(key=key + MC_SUFFIX, what=f"{row.what}, over local mismatch",
+                           unit=row.unit, sense=row.sense, limit=row.limit, brief=row.brief,
+                           kind="binding", view="sch",
+                           conditions=("[montecarlo] runs at each Monte Carlo point: "
+                                       + ("mean - 3 sigma" if row.sense == "min" else
+                                          "mean + 3 sigma")
+                                       + (" (CMRR: mean GMD over |GCM| at its mean + 3 sigma)"
+                                          if key == "cmrr_dB" else "")
+                                       + "; the worst run where the distribution is far from "
+                                         "normal and that run is worse")))
+        return tuple(out)
+
+    @property
     def gates(self) -> tuple[Row, ...]:
-        """The rows and, with a [tuning] table, its gate on GMD at the tuned points."""
+        """The rows, their Monte Carlo readings and, with a [tuning] table, its gate on GMD at
+        the tuned points."""
         if not self.tuning:
-            return self.rows
+            return self.rows + self.mc_gates
         t = self.tuning
         tune = Row(key=TUNE_KEY, what="GMD off its target at the tuned VDD", unit="%",
                    sense="max", limit=float(t["tol_pct"]),
                    brief=(f"the tuning range covers every point (VDD {t['min_V']:g}-{t['max_V']:g} V; "
                           "a bias-tuned cell: its own current range)"),
                    kind="binding", conditions="every tuned point")
-        return self.rows + (tune,)
+        return self.rows + self.mc_gates + (tune,)
 
     def require(self, *tables: str, who: str) -> None:
         """Fail before any work starts when `who` (a command or option) needs a table the spec
@@ -153,7 +178,7 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
     pdk.check_vdds([conditions["vdd_V"]], f"{bad} vdd_V")
     tuning = _tuning(data.get("tuning"), path)
     benches = _benches(data.get("benches"), path)
-    montecarlo = _montecarlo(data.get("montecarlo"), path)
+    montecarlo = _montecarlo(data.get("montecarlo"), path, rows)
     pex = _pex(data.get("pex"), path)
     return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path,
                 tuning=tuning, benches=benches, montecarlo=montecarlo, pex=pex)
@@ -176,12 +201,23 @@ def _pex(raw: dict | None, path: Path) -> dict | None:
     return {"rc_corners": dict(pairs)}
 
 
-def _montecarlo(raw: dict | None, path: Path) -> dict | None:
-    """The [montecarlo] table, checked; None where the spec has none."""
+def _montecarlo(raw: dict | None, path: Path, rows: list[Row]) -> dict | None:
+    """The [montecarlo] table, checked; None where the spec has none. Its `rows` are binding rows
+    read at a point (no view of their own), each once."""
     if raw is None:
         return None
     bad = _table_fields(raw, MC_FIELDS, f"malformed spec {path}: [montecarlo]")
-    for name in ("runs", "runs_full", "seed"):
+    names = raw["rows"]
+    if not isinstance(names, list) or not all(isinstance(k, str) for k in names):
+        raise UsageError(f"{bad} rows must be a list of row keys")
+    by_key = {r.key: r for r in rows}
+    for key in names:
+        row = by_key.get(key)
+        if row is None or row.kind != "binding" or row.view:
+            raise UsageError(f"{bad} rows names '{key}', not a binding row read at a point")
+        if names.count(key) > 1:
+            raise UsageError(f"{bad} rows names '{key}' twice")
+    for name in ("runs", "runs_full", "runs_full_tuned", "seed"):
         v = raw[name]
         if isinstance(v, bool) or not isinstance(v, int) or v < (2 if name != "seed" else 0):
             raise UsageError(f"{bad} {name} must be a whole number")
@@ -318,10 +354,14 @@ def failures(verdicts: list[Verdict]) -> list[Verdict]:
 
 
 def where(result: dict) -> str:
-    """A point as a designer names it: corner, temperature, VDD and how VDD was set."""
-    how = "tuned" if result.get("tuned") else "fixed"
-    return (f"{result.get('corner', '?')} {result.get('temp_C', float('nan')):g} C "
+    """A point as a designer names it: corner, temperature, VDD and how VDD was set; a Monte
+    Carlo result with its runs."""
+    how = "tuned" if result.get("tuned") or result.get("vdd_tuned") else "fixed"
+    text = (f"{result.get('corner', '?')} {result.get('temp_C', float('nan')):g} C "
             f"{result.get('vdd_V', float('nan')):.3f} V {how}")
+    if result.get("reading") == "mc":
+        text = f"MC {result.get('runs', '?')} runs, {text}"
+    return text
 
 
 def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
@@ -364,30 +404,87 @@ class Unmet:
     view: str
     reason: str
     worst: str = ""
+    attempts: tuple[str, ...] = ()
 
 
 UNMET_FIELDS = ("key", "reason", "worst")
+UNMET_OPTIONAL = ("view", "attempts")
+# The second part of the list: what the brief names and rainv does not build yet.
+UNBUILT_KINDS = ("cell", "verb", "view", "primitive", "row", "fault")
+UNBUILT_FIELDS = ("kind", "name", "what", "closes")
+TOP_TABLES = ("unmet", "unbuilt")
+
+
+@dataclass(frozen=True)
+class Unbuilt:
+    kind: str       # one of UNBUILT_KINDS
+    name: str       # the name it will have: a registered cell, a verb, a view writer, ...
+    what: str
+    closes: str     # what closes the entry (the work, the issue)
 
 
 def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> list[Unmet]:
-    """The unmet list: binding rows only, each with its reason and its worst value."""
+    """The unmet list's first part: binding rows only, each with its reason, its worst value
+    (the design's best figure so far, at its worst point) and the attempts made."""
     path = Path(path)
     data = _read_toml(path)
+    unknown = sorted(set(data) - set(TOP_TABLES))
+    if unknown:
+        raise UsageError(f"malformed {path}: unknown table {unknown[0]} (it holds "
+                         f"{' and '.join(TOP_TABLES)})")
     entries = []
+    if not isinstance(data.get("unmet", []), list):
+        raise UsageError(f"malformed {path}: unmet must be an array of tables")
     for number, raw in enumerate(data.get("unmet", []), 1):
+        if not isinstance(raw, dict):
+            raise UsageError(f"malformed {path}: entry {number} is not a table")
         missing = [name for name in UNMET_FIELDS if not raw.get(name)]
         if missing:
             raise UsageError(f"malformed {path}: entry {number} lacks {', '.join(missing)}")
-        unknown = sorted(set(raw) - set(UNMET_FIELDS) - {"view"})
+        unknown = sorted(set(raw) - set(UNMET_FIELDS) - set(UNMET_OPTIONAL))
         if unknown:
             raise UsageError(f"malformed {path}: entry {number} has unknown field {unknown[0]}")
+        attempts = raw.get("attempts", [])
+        if not isinstance(attempts, list) or not all(isinstance(a, str) and a for a in attempts):
+            raise UsageError(f"malformed {path}: entry {number} attempts must be a list of texts")
         if raw.get("view", ANY_VIEW) not in VIEWS + (ANY_VIEW,):
             raise UsageError(f"malformed {path}: entry {number} view must be {' or '.join(VIEWS)} "
                              "(or left out for every view)")
         if spec is not None and spec.row(raw["key"]).kind != "binding":
             raise UsageError(f"malformed {path}: {raw['key']} is a stretch row; the list holds "
                              "binding rows only")
-        entries.append(Unmet(raw["key"], raw.get("view", ANY_VIEW), raw["reason"], raw["worst"]))
+        entries.append(Unmet(raw["key"], raw.get("view", ANY_VIEW), raw["reason"], raw["worst"],
+                             tuple(attempts)))
+    return entries
+
+
+def load_unbuilt(path: Path | str = DEFAULT_UNMET) -> list[Unbuilt]:
+    """The unmet list's second part: what the brief names and rainv does not build yet, each
+    with its kind, the name it will have and what closes it."""
+    path = Path(path)
+    data = _read_toml(path)
+    raw_list = data.get("unbuilt", [])
+    if not isinstance(raw_list, list):
+        raise UsageError(f"malformed {path}: unbuilt must be an array of tables")
+    entries, seen = [], set()
+    for number, raw in enumerate(raw_list, 1):
+        if not isinstance(raw, dict):
+            raise UsageError(f"malformed {path}: unbuilt entry {number} is not a table")
+        missing = [name for name in UNBUILT_FIELDS
+                   if not isinstance(raw.get(name), str) or not raw.get(name)]
+        if missing:
+            raise UsageError(f"malformed {path}: unbuilt entry {number} lacks {', '.join(missing)}")
+        unknown = sorted(set(raw) - set(UNBUILT_FIELDS))
+        if unknown:
+            raise UsageError(f"malformed {path}: unbuilt entry {number} has unknown field "
+                             f"{unknown[0]}")
+        if raw["kind"] not in UNBUILT_KINDS:
+            raise UsageError(f"malformed {path}: unbuilt entry {number} kind must be one of "
+                             f"{', '.join(UNBUILT_KINDS)}")
+        if (raw["kind"], raw["name"]) in seen:
+            raise UsageError(f"malformed {path}: {raw['kind']} {raw['name']} is listed twice")
+        seen.add((raw["kind"], raw["name"]))
+        entries.append(Unbuilt(raw["kind"], raw["name"], raw["what"], raw["closes"]))
     return entries
 
 

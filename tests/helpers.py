@@ -62,18 +62,38 @@ def guarded_group(cell: db.Cell, kind: str, w: float, l: float, nf: int, x0: int
 #: Four values of mean 0 and sample standard deviation (ddof 1) 1.
 _Z = np.array([-3.0, -1.0, 1.0, 3.0]) / np.std([-3.0, -1.0, 1.0, 3.0], ddof=1)
 
+#: Monte Carlo readings (rainv.mc: a row's 3-sigma side) comfortably inside every row's limit,
+#: and the sigma each figure is given.
+MC_READINGS = {"gmd_uS": 127.4, "idd_uA": 103.0, "cmrr_dB": 30.0, "a0_dB": 26.1,
+               "thd_pct": 0.35, "f1deg_MHz": 135.0}
+MC_SIGMA = {"idd_uA": 1.0, "a0_dB": 0.3, "thd_pct": 0.05, "f1deg_MHz": 5.0}
 
-def mc_runs(gmd_sigma_pct: float, vocm_3s_mV: float, gmd_uS: float = 140.0) -> list[dict]:
-    """Four Monte Carlo runs (rainv.mc's per-run rows) whose Monte Carlo figures (mc.mc_rows) are
-    `gmd_sigma_pct` and `vocm_3s_mV`: GMD spread about its mean, the loaded output common-mode
-    offset of mean 0 and sigma a third of `vocm_3s_mV`."""
+
+def mc_runs(gmd_sigma_pct: float = 3.0, vocm_3s_mV: float = 60.0, **readings) -> list[dict]:
+    """Four Monte Carlo runs (rainv.mc's per-run rows) whose Monte Carlo figures are the ones
+    given: the matching rows `gmd_sigma_pct` (GMD's sigma over its mean) and `vocm_3s_mV` (the
+    loaded output common-mode offset, of mean 0 and sigma a third of it), and the reading of each
+    binding row (MC_READINGS where not given): mean -+ 3 sigma of a symmetric, normal-looking
+    set; for CMRR the mean GMD over |GCM| at its mean + 3 sigma."""
     from rainv import mc
+    from rainv import spec as specmod
 
+    spec = specmod.load(ROOT / "spec" / "gm100u.toml")
+    want = {**MC_READINGS, **readings}
+    pct = gmd_sigma_pct / 100
+    gmd_mean = want["gmd_uS"] / (1 - 3 * pct)
+    gmd = gmd_mean * (1 + pct * _Z)
+    gcm_3s = gmd_mean / 10 ** (want["cmrr_dB"] / 20)        # mean + 3 sigma of |GCM|
+    gcm = gcm_3s / 2 + gcm_3s / 6 * _Z                        # sigma a sixth, mean a half
     rows = []
     for k, z in enumerate(_Z):
         row = {"run": k, "seed": k + 1, **dict.fromkeys(mc.FIGS, 1.0), "vcm_V": 0.7,
-               "gcm_uS": 5.0, "cmrr_dB": 29.0,
-               "gmd_uS": gmd_uS * (1 + gmd_sigma_pct / 100 * z),
+               "thd_corrected": False, "off_condition": [],
+               "gmd_uS": float(gmd[k]), "gcm_uS": float(gcm[k]),
+               "cmrr_dB": 20 * float(np.log10(gmd[k] / gcm[k])),
                "vocm_load_mV": vocm_3s_mV / 3 * z}
+        for key, sigma in MC_SIGMA.items():
+            side = -3 if spec.row(key).sense == "min" else 3    # mean - 3 sigma for a min row
+            row[key] = want[key] - side * sigma + sigma * z
         rows.append(row)
     return rows

@@ -248,6 +248,15 @@ def test_sane_figures_pass():
     assert gm.sanity(SANE, _op(cm=0.72, outp=0.72), VDD) == ""
 
 
+def test_sanity_reads_nodes_not_device_quantities():
+    """A saved device quantity (a threshold, -0.12 V for an lvt pfet at a fast hot corner) is no
+    node: it does not fail the rail check; a node at that voltage does."""
+    op = _op(cm=0.72)
+    op["v(@m.x1.xmp2.msky130_fd_pr__pfet_01v8[vth])"] = np.array([-0.118])
+    assert gm.sanity(SANE, op, VDD) == ""
+    assert "outside the rails" in gm.sanity(SANE, _op(cm=0.72, x=-0.118), VDD)
+
+
 @pytest.mark.parametrize("side", ["below", "above"])
 @pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
 def test_sanity_rail_margin(side, past):

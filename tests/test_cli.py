@@ -177,12 +177,14 @@ def test_unwritable_json_target_fails_before_simulation(tmp_path):
 def test_default_spec_from_any_folder(tmp_path):
     proc = rainv("unmet", cwd=tmp_path)
     assert proc.returncode == 0, proc.stderr
-    assert proc.stdout.startswith(f"{specmod.DEFAULT_UNMET}: 1 binding figure(s) not yet met")
+    rows = len(specmod.load_unmet(specmod.DEFAULT_UNMET))
+    assert proc.stdout.startswith(f"{specmod.DEFAULT_UNMET}: {rows} binding figure(s) not yet met")
     other = tmp_path / "other.toml"
     other.write_text("")
     proc = rainv("unmet", "--unmet", str(other), cwd=tmp_path)
     assert proc.returncode == 0, proc.stderr
-    assert proc.stdout == f"{other}: 0 binding figure(s) not yet met\n"
+    assert proc.stdout == (f"{other}: 0 binding figure(s) not yet met, 0 thing(s) the brief "
+                           "names not yet built\n")
 
 
 def test_tune_needs_a_tuning_table(tmp_path):
@@ -205,11 +207,19 @@ def test_mc_full_reads_the_spec_runs_full(tmp_path):
     spec.write_text(text.replace("runs_full = 500\n", f"runs_full = {mc.MAX_RUNS + 1}\n"))
     line = usage_error_before_any_run(tmp_path, "mc", "inv6", "--spec", str(spec), "--full")
     assert f"--runs {mc.MAX_RUNS + 1}: give 2 to {mc.MAX_RUNS} runs" in line
+    assert "runs_full_tuned = 200\n" in text
+    spec.write_text(text.replace("runs_full_tuned = 200\n", "runs_full_tuned = 1\n"))
+    line = usage_error_before_any_run(tmp_path, "mc", "inv6", "--spec", str(spec), "--full")
+    assert "runs_full_tuned must be a whole number" in line
     assert "not allowed with argument --runs" in one_line_error(
         rainv("mc", "inv6", "--runs", "40", "--full"))
+    assert "--full runs the spec's points; it takes no --corner" in one_line_error(
+        rainv("mc", "inv6", "--full", "--corner", "ss"))
+    assert "not allowed with argument --vdd" in one_line_error(
+        rainv("mc", "inv6", "--vdd", "1.8", "--tune"))
     start = text.index("[montecarlo]")
     spec.write_text(text[:start] + text[text.index("[pex]", start):])
-    assert "--full needs a [montecarlo] table" in usage_error_before_any_run(
+    assert "rainv mc needs a [montecarlo] table" in usage_error_before_any_run(
         tmp_path, "mc", "inv6", "--spec", str(spec), "--full")
 
 

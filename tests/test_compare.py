@@ -3,6 +3,7 @@ mode (Table 2, Sect. 3.5) and against each cell's own hand equations from the op
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -96,7 +97,8 @@ def test_rows_not_read_carry_no_mark():
     r = s["rows"]["gmd_tune_ratio"]
     assert (r["nominal_ok"], r["worst_tuned"], r["ok"]) == (False, None, None)
     assert s["rows"]["gmd_sigma_pct"] == {"nominal": None, "nominal_ok": None,
-                                           "worst_tuned": None, "at": "", "ok": None}
+                                           "worst_tuned": None, "at": "", "ok": None,
+                                           "mc": None, "mc_ok": None}
     assert s["binding_failed"] == []
     assert "| 1.5 FAIL | - |" in compare.table(SPEC, [s])
 
@@ -119,8 +121,9 @@ def test_table_and_files(compared):
         assert (build / name).is_file()
     header = text.splitlines()[2]
     for name in by:
-        assert f"{name} nominal" in header and f"{name} worst tuned" in header
-    for row in SPEC.gates:
+        assert (f"{name} nominal" in header and f"{name} worst tuned" in header
+                and f"{name} MC 3 sigma" in header)
+    for row in compare.table_rows(SPEC):
         assert f"| {row.key} ({row.kind}) |" in text
     # every cell benched at the nominal point and the two extreme tuned points
     for c in by.values():
@@ -138,6 +141,24 @@ def test_seed_findings_in_current_mode(compared):
     assert nauta["gcm_uS"] == pytest.approx(2 * nauta["gmd_uS"], rel=0.05)     # GCM -> gm
     assert inv6["cmrr_dB"] >= nauta["cmrr_dB"] + 15.0
     assert inv6["gcm_uS"] == pytest.approx(2 * inv6["gd_op_uS"], rel=0.10)
+
+
+@pytest.mark.kit
+def test_monte_carlo_column_of_every_cell(compared):
+    """Every cell read over mismatch ([montecarlo] runs at its condition), each binding row its
+    reading: Nauta's CMRR stays near -6 dB under mismatch (GCM -> gm whatever the draw); inv6's
+    CMRR at 3 sigma lies within 3 dB of the hand Pelgrom sum (rainv.cells.inv6.pelgrom)."""
+    from rainv.cells import inv6 as inv6_cell
+
+    by, _, _ = compared
+    for c in by.values():
+        for key in SPEC.montecarlo["rows"]:
+            value = c["rows"][key]["mc"]
+            assert value is not None and math.isfinite(value), (c["cell"], key)
+        assert c["rows"]["gmd_sigma_pct"]["mc"] > 0
+    assert by["nauta"]["rows"]["cmrr_dB"]["mc"] == pytest.approx(-6.0, abs=1.5)
+    assert by["inv6"]["rows"]["cmrr_dB"]["mc"] == pytest.approx(
+        inv6_cell.pelgrom()["cmrr_3s_dB"], abs=3.0)
 
 
 @pytest.mark.kit

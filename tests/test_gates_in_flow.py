@@ -26,6 +26,8 @@ GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB"
         "noise_int_uV": 400.0, "psrr_dB": 40.0, "swing_Vpp": 1.5, "swing_lo_V": 0.1,
         "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0, "gmd_tune_ratio": 6.0,
         "gmd_sigma_pct": 3.0, "vocm_3s_mV": 60.0}
+# Monte Carlo readings (rows <key>@mc) well inside their limits
+GOOD.update({r.key: (r.limit * 1.2 if r.sense == "min" else r.limit * 0.5) for r in SPEC.mc_gates})
 
 
 def point(corner, temp, vdd, reading, view="sch", **values) -> dict:
@@ -94,7 +96,7 @@ def test_stretch_rows_gate_nothing(monkeypatch, tmp_path, capsys):
 
 # --- the sign-off flow --------------------------------------------------------------------------
 
-MC_KEYS = ("gmd_sigma_pct", "vocm_3s_mV")
+MC_KEYS = ("gmd_sigma_pct", "vocm_3s_mV") + tuple(r.key for r in SPEC.mc_gates)
 
 
 def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None, pex_rows=None,
@@ -136,10 +138,10 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
     monkeypatch.setattr(flow.pex, "parasitics", lambda path: {"r": 1, "c": 1, "r_ohm": 1.0, "c_fF": 1.0})
     monkeypatch.setattr(flow.gm, "run", fake_run)
     monkeypatch.setattr(flow.lrc, "check", lambda gds, top: list(lrc_found))
-    figures = {key: GOOD[key] for key in MC_KEYS} | (mc_figures or {})
+    figures = {key.replace(specmod.MC_SUFFIX, ""): value for key, value in (mc_figures or {}).items()}
 
-    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None):
-        calls.append({"mc": n_runs, "jobs": jobs, "corner": corner, "temp_C": temp})
+    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None):
+        calls.append({"mc": n_runs, "jobs": jobs, "corner": corner, "temp_C": temp, "vdd": vdd})
         return {"runs": mc_runs(**figures), "loads": 1, "processes": 1}
 
     monkeypatch.setattr(mc, "simulate", simulate)
@@ -208,20 +210,29 @@ def test_signoff_extracts_each_tuned_point_at_its_rc_corner(monkeypatch, tmp_pat
 def test_signoff_monte_carlo_gates(monkeypatch, tmp_path, key, past):
     """The Monte Carlo rows where sign-off holds them: the runs' figure just past its limit fails
     the spec step (the row named), just inside passes. The Monte Carlo runs on the sign-off's
-    own `jobs`."""
+    own `jobs`, its runs at the [montecarlo] condition and at each tuned sign-off point, at the
+    VDD the schematic bench tuned there."""
     row = SPEC.row(key)
-    assert row.kind == "binding" and row.sense == "max"
+    assert row.kind == "binding"
     calls = stub_signoff(monkeypatch, mc_figures={key: just(row, past)})
     summary = flow.signoff(inv6, SPEC, jobs=3, unmet=unmet_entries(tmp_path))
     assert ("spec" in summary["failed"]) == past
     failing = [p for p in summary["steps"]["spec"]["problems"] if f"{key} (sch) fails" in p]
     assert bool(failing) == past, summary["steps"]["spec"]["problems"]
     step = summary["steps"]["mc"]
-    assert step["figures"][key] == pytest.approx(just(row, past), rel=1e-9)
-    assert step["result"]["reading"] == "mc" and step["runs"] == 4
-    (run,) = [c for c in calls if "mc" in c]
+    nominal = step["points"][0]
+    assert nominal["figures"][key] == pytest.approx(just(row, past), rel=1e-9)
+    assert [r["reading"] for r in step["results"]] == ["mc"] * 3 and step["runs"] == 40
     m = SPEC.montecarlo
-    assert run == {"mc": m["runs"], "jobs": 3, "corner": m["corner"], "temp_C": m["temp_C"]}
+    runs = [c for c in calls if "mc" in c]
+    assert runs == [{"mc": m["runs"], "jobs": 3, "corner": m["corner"], "temp_C": m["temp_C"],
+                     "vdd": SPEC.conditions["vdd_V"]},
+                    {"mc": m["runs"], "jobs": 3, "corner": "ss", "temp_C": -40.0, "vdd": 1.95},
+                    {"mc": m["runs"], "jobs": 3, "corner": "ff", "temp_C": 125.0, "vdd": 1.6}]
+    # the matching rows are read at the [montecarlo] condition only
+    for p in step["points"][1:]:
+        assert "gmd_sigma_pct" not in p["figures"] and key.endswith(specmod.MC_SUFFIX) == (
+            key in p["figures"])
 
 
 def test_signoff_benches_two_points_of_one_corner_apart(monkeypatch, tmp_path):
@@ -254,7 +265,7 @@ def test_signoff_reuses_the_layout_free_steps(monkeypatch, tmp_path):
     for key in flow.LAYOUT_FREE:
         assert again["steps"][key]["reused"] and again["steps"][key]["ok"]
     row = SPEC.row("vocm_3s_mV")
-    reuse["mc"]["result"]["vocm_3s_mV"] = just(row, past=True)
+    reuse["mc"]["results"][0]["vocm_3s_mV"] = just(row, past=True)
     bad = flow.signoff(inv6, SPEC, reuse=reuse, unmet=unmet_entries(tmp_path))
     assert "spec" in bad["failed"]
     with pytest.raises(RainvError, match="reuse"):

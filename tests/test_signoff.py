@@ -80,8 +80,19 @@ def test_schematic_held_at_nominal_and_extreme_tuned_points(clean):
     mc = summary["steps"]["mc"]
     assert mc["runs"] == spec.montecarlo["runs"]
     for key in ("gmd_sigma_pct", "vocm_3s_mV"):
-        assert specmod.check(spec.row(key), mc["figures"][key]), key
+        assert specmod.check(spec.row(key), mc["points"][0]["figures"][key]), key
     listed = {e.key for e in specmod.load_unmet(ROOT / "spec" / "unmet.toml", spec)}
+    # over mismatch: at the [montecarlo] condition and at each tuned sign-off point, at the VDD
+    # the schematic bench tuned there; each row read there holds or is listed
+    tuned = {(r["corner"], r["temp_C"]): r["vdd_V"] for r in rows if r["tuned"]}
+    points = mc["points"]
+    assert [(p["corner"], p["temp_C"]) for p in points] == [("tt", 27.0)] + list(tuned)
+    assert all(p["vdd_V"] == tuned[(p["corner"], p["temp_C"])] for p in points[1:])
+    for p in points:
+        assert p["runs"] == spec.montecarlo["runs"]
+        for key, value in p["figures"].items():
+            if key not in listed:
+                assert specmod.check(spec.row(key), value), (key, p["label"], value)
     for row in spec.rows:
         if row.kind != "binding" or row.key in listed or row.key not in rows[0]:
             continue

@@ -190,6 +190,7 @@ def test_reconcile_listed_row_that_passes_is_a_problem():
 def test_reconcile_unlisted_failure_is_a_problem():
     unmet = [specmod.Unmet("thd_pct", "sch", "r"), specmod.Unmet("gmd_sigma_pct", "sch", "r"),
              specmod.Unmet("vocm_3s_mV", "sch", "r")]
+    unmet += [specmod.Unmet(r.key, "sch", "r") for r in SPEC.mc_gates]      # not measured here
     problems = specmod.reconcile(_verdicts({**GOOD, "cmrr_dB": 24.9}), unmet)
     assert any("cmrr_dB" in p and "not in spec/unmet.toml" in p for p in problems)
     assert specmod.reconcile(_verdicts(GOOD), unmet) == []
@@ -349,3 +350,39 @@ def test_readme_counts_the_spec_rows():
     kinds = [r.kind for r in SPEC.rows]
     assert f"holds {WORDS[kinds.count('binding')]} binding rows" in readme
     assert f"{WORDS[kinds.count('stretch')]} stretch rows" in readme
+
+
+def test_monte_carlo_gates_hold_the_rows_limits_on_the_schematic():
+    """Each row [montecarlo] names has a gate `<key>@mc`: the row's sense and limit, binding, on
+    the schematic; a Monte Carlo result just past a limit fails it, just inside passes, and the
+    verdict names the Monte Carlo point."""
+    for row in SPEC.mc_gates:
+        base = SPEC.row(row.key[:-len(specmod.MC_SUFFIX)])
+        assert (row.sense, row.limit, row.kind, row.view) == (base.sense, base.limit,
+                                                              "binding", "sch")
+        step = max(abs(row.limit) * 1e-3, 1e-6) * (-1 if row.sense == "min" else 1)
+        for value, ok in ((row.limit + step, False), (row.limit - step, True)):
+            result = {"view": "sch", "binding": True, "reading": "mc", "runs": 40, "corner": "ss",
+                      "temp_C": -40.0, "vdd_V": 1.95, "tuned": False, "vdd_tuned": True,
+                      row.key: value}
+            (v,) = [v for v in specmod.evaluate(SPEC, [result]) if v.row.key == row.key]
+            assert v.ok is ok and v.at == "MC 40 runs, ss -40 C 1.950 V tuned", row.key
+    pex = [v for v in specmod.evaluate(SPEC, [{"view": "pex", "gmd_uS": 150.0}])
+           if v.row.key.endswith(specmod.MC_SUFFIX)]
+    assert pex == []                                   # read on the schematic only
+
+
+@pytest.mark.parametrize("rows, needle", [
+    ('["gmd_uS", "noise_nV"]', "rows names 'noise_nV', not a binding row read at a point"),
+    ('["gmd_uS", "gmd_sigma_pct"]', "rows names 'gmd_sigma_pct', not a binding row"),
+    ('["gmd_uS", "gmd_uS"]', "rows names 'gmd_uS' twice"),
+    ('"gmd_uS"', "rows must be a list of row keys"),
+])
+def test_malformed_montecarlo_rows(tmp_path, rows, needle):
+    text = (ROOT / "spec" / "gm100u.toml").read_text()
+    old = 'rows = ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz"]'
+    assert old in text
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(old, f"rows = {rows}"))
+    with pytest.raises(RainvError, match=re.escape(needle)):
+        specmod.load(path)

@@ -59,8 +59,11 @@ def psrr_shared(b: dict, dc_freq: float) -> bool:
     return b["psrr_freq_Hz"] == dc_freq
 
 
-def plots_of(b: dict, dc_freq: float) -> tuple[str, ...]:
-    """The extra plots the deck writes for a point (PLOTS, less PSRR's own runs when shared)."""
+def plots_of(b: dict, dc_freq: float, thd_only: bool = False) -> tuple[str, ...]:
+    """The extra plots the deck writes for a point (PLOTS, less PSRR's own runs when shared; the
+    THD plot alone at a point that runs the THD bench alone)."""
+    if thd_only:
+        return ("thd",)
     return PLOTS[3:] if psrr_shared(b, dc_freq) else PLOTS
 
 
@@ -158,6 +161,15 @@ def swing(vout: np.ndarray, i_plus: np.ndarray, i_minus: np.ndarray, dvin: float
             "iout_hi_uA": float(np.interp(hi, x, iout)) * 1e6}, x, gmd
 
 
+def thd_figures(plot: dict, spec_b: dict) -> tuple[dict, np.ndarray]:
+    """THD and the differential fundamental (peak to peak) of the THD bench's transient, with the
+    amplitudes of harmonics 1..thd_harmonics."""
+    vd = np.real(plot["v(outp)"] - plot["v(outm)"])
+    thd, fund, amps = thd_from_waveform(np.real(plot["time"]), vd, spec_b["thd_freq_Hz"],
+                                        spec_b["thd_periods"], spec_b["thd_harmonics"])
+    return {"thd_pct": thd, "thd_fund_vpp": 2 * fund}, amps
+
+
 def figures(plots: dict, spec_b: dict, vcm: float) -> tuple[dict, dict]:
     """The extra figures of one point from its extra plots (see plots_of) and the Gm bench's
     (its sweep for GMD across frequency; its diff, yp and ym where PSRR shares them); with the
@@ -179,16 +191,13 @@ def figures(plots: dict, spec_b: dict, vcm: float) -> tuple[dict, dict]:
                                            np.real(sweep["frequency"]), sweep["i(vhp)"],
                                            spec_b["noise_freq_Hz"], spec_b["noise_band_Hz"])
 
-    thd_plot = plots["thd"]
-    vd = np.real(thd_plot["v(outp)"] - thd_plot["v(outm)"])
-    thd, fund, amps = thd_from_waveform(np.real(thd_plot["time"]), vd, spec_b["thd_freq_Hz"],
-                                        spec_b["thd_periods"], spec_b["thd_harmonics"])
+    thd_fig, amps = thd_figures(plots["thd"], spec_b)
 
     swp, swm = plots["swp"], plots["swm"]
     sw, swing_v, swing_gmd = swing(np.real(swp["v(outp)"]), np.real(swp["i(vhp)"]),
                                    np.real(swm["i(vhp)"]), spec_b["swing_dvin_V"], vcm,
                                    spec_b["swing_gmd_drop_pct"])
-    fig = {"thd_pct": thd, "thd_fund_vpp": 2 * fund, "psrr_dB": psrr,
+    fig = {**thd_fig, "psrr_dB": psrr,
            "noise_nV": density * 1e9, "noise_int_uV": total * 1e6, **sw}
     curves = {"noise_f": noise_f, "noise_in": noise_in,
               "harmonics": np.arange(1, spec_b["thd_harmonics"] + 1), "harmonic_amp": amps,
@@ -196,12 +205,16 @@ def figures(plots: dict, spec_b: dict, vcm: float) -> tuple[dict, dict]:
     return fig, curves
 
 
-def sanity(fig: dict) -> str:
-    """Why a point's extra figures make no physical sense ('' when they do)."""
-    keys = ("thd_pct", "thd_fund_vpp", "noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp")
+def sanity(fig: dict, thd_only: bool = False) -> str:
+    """Why a point's extra figures (its THD alone, thd_only) make no physical sense ('' when
+    they do)."""
+    keys = ("thd_pct", "thd_fund_vpp") + (() if thd_only else
+                                          ("noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp"))
     bad = [k for k in keys if fig.get(k) is None or not math.isfinite(fig[k])]
     if bad:
         return f"no finite value for {', '.join(bad)}"
+    if thd_only:
+        return ""
     if not fig["noise_nV"] > 0 or not fig["swing_Vpp"] > 0:
         return "zero noise or zero swing"
     return ""

@@ -81,6 +81,7 @@ class Point:
     reading: str                # "nominal", "fixed" or "tuned"
     is_target: bool = False     # its GMD is the tuning target
     extras: bool = False        # the benches of rainv.benches.extras run here too
+    thd: bool = False           # the THD bench alone runs here (a Monte Carlo run)
     curve: bool = False         # GMD across the VDD sweep runs here too
     seed: int | None = None     # a Monte Carlo run: setseed + reset before it
 
@@ -197,7 +198,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
 
     if any(p.tuned for p in points) and not tuning:
         raise RainvError("tuned points need the spec's [tuning] table")
-    if any(p.extras or p.curve for p in points) and not benches:
+    if any(p.extras or p.thd or p.curve for p in points) and not benches:
         raise RainvError("the extra benches need the spec's [benches] table")
     vectors = [op_vector("x1", devices[k], model, param)
                for k, model in (("n", pdk.NFET), ("p", pdk.PFET)) for param in ("gm", "gds", "id", "vth")]
@@ -306,7 +307,9 @@ def sanity(fig: dict, op: dict, vdd: float) -> str:
     bad = [k for k, v in fig.items() if not math.isfinite(v)]
     if bad:
         return f"no finite value for {', '.join(bad)}"
-    nodes = {k: float(np.real(v[0])) for k, v in op.items() if k.startswith("v(")}
+    # node voltages only: the saved device quantities (v(@m...[vth]) and the like) are not nodes
+    nodes = {k: float(np.real(v[0])) for k, v in op.items()
+             if k.startswith("v(") and not k.startswith("v(@")}
     lo, hi = -RAIL_MARGIN_V, vdd + RAIL_MARGIN_V
     outside = sorted(k for k, v in nodes.items() if not lo <= v <= hi)
     if outside:
@@ -377,6 +380,8 @@ class CornerRun:
 
     def start(self, target: float | None) -> subprocess.Popen:
         self.folder.mkdir(parents=True, exist_ok=True)
+        # an earlier run's flag in a reused folder must not pass for this run's target
+        (self.folder / "target.ready").unlink(missing_ok=True)
         deck = render(self.cell_mod.NAME, self.dut, self.view, self.corner, self.points,
                       self.cond, self.devices, self.tuning, target, self.lib, self.benches,
                       self.knob, self.section, getattr(self.cell_mod, "CM_NODE", None))
@@ -414,14 +419,18 @@ class CornerRun:
         named, fig = dict(self._read[k][0]), dict(self._read[k][1])
         if with_extras:
             fig.update(dict.fromkeys(xb.FIGURES), thd_corrected=None)
-        if with_extras and self.points[k].extras:
+        point = self.points[k]
+        if with_extras and (point.extras or point.thd):
             more = read_plots(self.folder / f"x{k}.raw")
-            names = xb.plots_of(self.benches, self.cond["dc_freq_Hz"])
+            names = xb.plots_of(self.benches, self.cond["dc_freq_Hz"], thd_only=not point.extras)
             if len(more) != len(names):
                 raise RainvError(f"{self._what()}: {self.points[k].where()}: the extra benches "
                                  f"wrote {len(more)} plots, not {len(names)}, see {self.folder}")
             named.update(zip(names, more))
-            more_fig, self.traces[k] = xb.figures(named, self.benches, fig["vcm_V"])
+            if point.extras:
+                more_fig, self.traces[k] = xb.figures(named, self.benches, fig["vcm_V"])
+            else:
+                more_fig, _ = xb.thd_figures(named["thd"], self.benches)
             fig.update(more_fig)
         return fig, named["op"]
 
@@ -457,9 +466,9 @@ class CornerRun:
         for k, p in enumerate(self.points):
             fig, op = self.point_figures(k, with_extras=True)
             vdd = float(np.real(op["v(vdd)"][0]))
-            if p.extras:
+            if p.extras or p.thd:
                 fig.update(self._extra_lines(log, k))
-                why = xb.sanity(fig)
+                why = xb.sanity(fig, thd_only=not p.extras)
                 if why:
                     raise RainvError(f"{self._what()}: simulation failed at {p.where(vdd)}: {why} "
                                      f"(see {log_path})")
@@ -467,7 +476,8 @@ class CornerRun:
                    "view": self.view, "reading": p.reading, "binding": p.reading != "fixed",
                    "tuned": p.tuned, "tune_status": None, "tune_solves": None,
                    "tune_err_pct": None, **fig,
-                   "off_condition": xb.off_condition(fig, self.benches) if p.extras else []}
+                   "off_condition": (xb.off_condition(fig, self.benches)
+                                     if p.extras or p.thd else [])}
             knob_value = re.search(rf"^rainv: knob {k} (\S+)$", log, re.M)
             row["ibias_uA"] = float(knob_value.group(1)) * 1e6 if knob_value else None
             if p.tuned:

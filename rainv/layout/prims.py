@@ -162,13 +162,18 @@ def cut_grid(cell: db.Cell, layer: tuple[int, int], box: db.Box, size: int, spac
 
 def sd_strap(cell: db.Cell, li: db.Box, y0: int, y1: int, width: int) -> db.Box:
     """mcons along an S/D li1 strip, kept inside [y0, y1], and a met1 strap `width` nm wide over
-    them (met1.4 across, met1.5 at the ends). Returns the met1 strap."""
+    them (met1.4 across, met1.5 at the ends) and over every licon of the strip inside [y0, y1]
+    (the mcon grid's pitch differs from the licons': its end cuts may stop short of the end
+    licons, which would then reach met1 only through li1). Returns the met1 strap."""
     span = db.Box(li.left, max(li.bottom, y0), li.right, min(li.top, y1))
     cuts = cut_grid(cell, L.MCON, span, MCON, nm(R.MCON_SPACE))
     if width < MCON + 2 * nm(R.MET1_ENC_MCON):
         raise RainvError(f"S/D strap width {width} nm cannot enclose an mcon (met1.4)")
     xc, enc = cuts.center().x, nm(R.MET1_ENC_MCON_ONE)
-    return rect(cell, L.MET1, xc - width // 2, cuts.bottom - enc, xc + width // 2, cuts.top + enc)
+    li_enc = nm(R.LI_ENC_LICON_ONE)
+    bottom = min(cuts.bottom - enc, max(li.bottom + li_enc, y0))
+    top = max(cuts.top + enc, min(li.top - li_enc, y1))
+    return rect(cell, L.MET1, xc - width // 2, bottom, xc + width // 2, top)
 
 
 def diff_contacts(cell: db.Cell, xc: int, y0: int, y1: int) -> db.Box:

@@ -42,6 +42,24 @@ VDD_WHY = "1.8 V devices, rated to 1.95 V; the brief sweeps to 2.0 V"
 # MM_VTH0[model] * mismatch_factor / sqrt(L W m) (um) times the model's geometry factors.
 MM_VTH0 = {NFET: 3.356e-3, PFET: 5.856e-3}
 
+# Source/drain junction capacitance of the 1.8 V devices at tt (libs.ref/sky130_fd_pr/spice,
+# <device>__tt.pm3.spice; F/m2 and F/m, the netlist's um under the library's scale): bottom
+# (cjs, graded by mjs over pbs), field sidewall (cjsws) and gate-edge sidewall (cjswgs). The hand
+# analyses read a drain's capacitance from them (rainv.cells.inv6.pelgrom).
+JUNCTION = {NFET: {"cjs": 1.339749237e-3, "mjs": 0.44, "pbs": 0.729, "cjsws": 3.67354204e-11,
+                   "cjswgs": 2.38232788e-10},
+            PFET: {"cjs": 7.380194454e-4, "mjs": 0.34629, "pbs": 0.6587, "cjsws": 9.888892e-11,
+                   "cjswgs": 2.39155046e-10}}
+
+
+def drain_junction(model: str, width: float, reverse_V: float) -> float:
+    """Capacitance (F) of a single-finger drain W um wide (SD_EXT long) at this reverse bias, by
+    hand: the bottom, field-sidewall and gate-edge terms at zero bias, all graded as the bottom."""
+    j = JUNCTION[model]
+    area, field = width * SD_EXT * 1e-12, 2 * SD_EXT * 1e-6 + width * 1e-6
+    zero = j["cjs"] * area + j["cjsws"] * field + j["cjswgs"] * width * 1e-6
+    return zero * (1 + max(reverse_V, 0.0) / j["pbs"]) ** -j["mjs"]
+
 # Source/drain diffusion length beyond the gate on a single-finger device, as drawn by
 # rainv.layout (licon.11 0.055 + licon 0.17 + licon.5c 0.06 = 0.285, rounded up to the
 # 0.005 grid is 0.29): the netlist's ad/as/pd/ps use the same figure.

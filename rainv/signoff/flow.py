@@ -104,17 +104,32 @@ def _bench_sch(cell, folder: Path, spec) -> dict:
             "gmd_vs_knob": bench.curve, "knob": bench.knob, "bench": bench}
 
 
-def _mc(cell, folder: Path, spec, jobs: int) -> dict:
-    """The spec's Monte Carlo on the schematic, on up to `jobs` workers: its rows (GMD spread,
-    output common-mode offset)."""
+def _mc(cell, folder: Path, spec, jobs: int, bench=None) -> dict:
+    """The spec's Monte Carlo on the schematic, on up to `jobs` workers: its `runs` at the
+    [montecarlo] condition and at each tuned sign-off point, at the VDD the schematic bench tuned
+    there (`bench`: that step's result, or its future; the Monte Carlo waits for it). Every binding
+    row the spec's [montecarlo] names is read over the runs (rows `<key>@mc`), beside the
+    matching rows (GMD spread, output common-mode offset)."""
     m = spec.montecarlo
     folder.mkdir(parents=True, exist_ok=True)
-    sim = mc.simulate(cell, spec, int(m["runs"]), int(m["seed"]), m["corner"], float(m["temp_C"]),
-                      jobs, folder)
-    rows = sim["runs"]
-    done = mc.summarise(spec, rows, m["corner"], float(m["temp_C"]))
-    return {"ok": True, "runs": len(rows), "loads": sim["loads"], "processes": sim["processes"],
-            **done}
+    step = bench.result() if hasattr(bench, "result") else bench
+    tuned = {(r["corner"], float(r["temp_C"])): float(r["vdd_V"])
+             for r in (step or {}).get("results", []) if r.get("tuned")}
+    points = (mc.spec_points(spec, int(m["runs"])) if spec.tuning else
+              [mc.McPoint(m["corner"], float(m["temp_C"]), float(spec.conditions["vdd_V"]),
+                          int(m["runs"]))])
+    done = mc.run_points(cell, spec, points, int(m["seed"]), jobs, folder, tuned)
+    return {"ok": True, "runs": int(m["runs"]), "seed": int(m["seed"]),
+            "loads": sum(d["loads"] for d in done),
+            "processes": sum(d["processes"] for d in done),
+            "points": [{"label": d["point"].label(d["vdd_V"]), "corner": d["point"].corner,
+                        "temp_C": d["point"].temp_C, "vdd_V": d["vdd_V"],
+                        "vdd_tuned": d["point"].tuned, "runs": d["point"].runs,
+                        "readings": d["readings"], "matching": d["matching"],
+                        "figures": d["figures"], "summary": d["summary"]} for d in done],
+            "results": [d["result"] for d in done],
+            "table": "\n\n".join(f"{d['point'].label(d['vdd_V'])}, {d['point'].runs} runs:\n\n"
+                                  + mc.readings_table(spec, d["readings"]) for d in done)}
 
 
 def side_by_side(sch: list[dict], post: list[dict]) -> str:
@@ -157,7 +172,8 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
             _say(f"signoff {cell.NAME}: schematic bench (nominal and tuned sign-off points)")
             futures["bench_sch"] = pool.submit(_guard, _bench_sch, cell, base / "bench_sch", spec)
         if spec.montecarlo and "mc" not in reused:
-            futures["mc"] = pool.submit(_guard, _mc, cell, base / "mc", spec, jobs)
+            bench = futures.get("bench_sch") or reused.get("bench_sch")
+            futures["mc"] = pool.submit(_guard, _mc, cell, base / "mc", spec, jobs, bench)
         _say(f"signoff {cell.NAME}: layout")
         gds = base / "layout" / f"{cell.NAME}.gds"
         steps["layout"] = _guard(lambda: {"ok": True, "gds": str(layout.draw(cell.NAME, gds, fault))})
@@ -188,7 +204,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
     mc_rows = []
     if "mc" in done:
         steps["mc"] = done["mc"]
-        mc_rows = [done["mc"]["result"]] if done["mc"]["ok"] else []
+        mc_rows = list(done["mc"]["results"]) if done["mc"]["ok"] else []
     verdicts = specmod.evaluate(spec, sch_rows + mc_rows + pex_rows)
     if unmet is None:
         unmet = specmod.load_unmet(specmod.DEFAULT_UNMET, spec)
@@ -214,6 +230,8 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
               + "".join(f"; {m}" for m in done["lrc"].get("messages", [])) + "\n\n"
               + (gm.condition_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
               + (gm.extras_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
+              + (f"Monte Carlo (schematic, local mismatch):\n\n{done['mc']['table']}\n\n"
+                 if done.get("mc", {}).get("ok") else "")
               + f"{steps['spec']['side_by_side']}\n\n{steps['spec']['table']}\n"
               + "".join(f"\nproblem: {p}" for p in problems) + "\n")
     print(report)

@@ -244,7 +244,7 @@ let a1 = 2 * mean(vd * cos(wt))
 let b1 = 2 * mean(vd * sin(wt))
 let amp1 = sqrt(a1 * a1 + b1 * b1)
 {%- endmacro %}
-{%- macro extras(k) %}
+{%- macro psrr_noise(k) %}
 * --- PSRR at psrr_freq_Hz: transconductances, output admittance and the VDD drive of the same
 * instance; rainv adds the load and solves for the open outputs.
 {%- if psrr_shared %}
@@ -281,6 +281,8 @@ noise v(nout) vip dec {{ b.noise_points_per_decade }} {{ noise_start }} {{ noise
 setplot previous
 write x{{ k }}.raw
 destroy all
+{%- endmacro %}
+{%- macro thd_bench(k) %}
 * --- THD: the load from each output to its hold source, the input amplitude from the
 * small-signal gain, corrected once if the fundamental misses the target
 alter rlp = {{ b.thd_load_ohm }}
@@ -305,6 +307,8 @@ alter rlp = {{ r_hold }}
 alter rlm = {{ r_hold }}
 alter @vip[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
 alter @vim[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
+{%- endmacro %}
+{%- macro swing_bench(k) %}
 * --- output swing: DC sweeps of the outp hold over the rails at Vin+ - Vin- = +d and -d
 let lo = -vc
 let hi = vddv - vc
@@ -402,7 +406,12 @@ let kbv = {{ knob.nominal }}
 echo $&target > target.ready
 {%- endif %}
 {%- if p.extras and b %}
-{{- extras(loop.index0) }}
+{{- psrr_noise(loop.index0) }}
+{{- thd_bench(loop.index0) }}
+{{- swing_bench(loop.index0) }}
+{%- elif p.thd and b %}
+* (a Monte Carlo run: the THD bench alone, the binding row among the extra benches)
+{{- thd_bench(loop.index0) }}
 {%- endif %}
 {%- if p.curve and b %}
 * GMD across the knob's sweep at this point's temperature (one AC point a step, into curve.raw)

@@ -1,0 +1,155 @@
+"""The one list of what is not yet met or built (spec/unmet.toml), held against the brief and the
+code both ways: a thing the brief names is built or listed, never neither, never both; a listed
+thing that exists fails `rainv unmet` (and so CI); every limit stands at the brief's figure."""
+from __future__ import annotations
+
+import sys
+import types
+
+import pytest
+
+from rainv import cells, cli, faults, unbuilt
+from rainv import spec as specmod
+from rainv.cli import main
+from rainv.errors import RainvError
+from rainv.layout import devices
+
+from .helpers import ROOT
+
+SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
+UNMET = ROOT / "spec" / "unmet.toml"
+
+# What the brief names, by kind, with the names rainv gives them (cells and blocks as users type
+# them, verbs as `rainv VERB`, the four views of `rainv views`, the two layout primitives by the
+# kit device they draw, the sample-and-hold's stretch rows by their spec keys). The brief names no
+# planted fault.
+BRIEF = {
+    "cell": ("inv6", "nauta", "diffpair", "gyrator", "bpf", "sh_tg", "sh_boot"),
+    "verb": ("size", "bench", "mc", "layout", "signoff", "compare", "views"),
+    "view": ("symbol", "lef", "veriloga", "datasheet"),
+    "primitive": ("cap_mim_m3_1", "res_high_po"),
+    "row": ("track_err_mV", "pedestal_mV"),
+    "fault": (),
+}
+# The brief's binding figures for the Gm cell: row key -> (sense, limit).
+BRIEF_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB": ("min", 25.0),
+                "a0_dB": ("min", 25.0), "thd_pct": ("max", 1.0), "f1deg_MHz": ("min", 100.0)}
+
+
+def test_every_name_the_brief_gives_is_built_or_listed_never_both():
+    listed = {(u.kind, u.name) for u in specmod.load_unbuilt(UNMET)}
+    for kind, names in BRIEF.items():
+        for name in names:
+            built = unbuilt.exists(kind, name)
+            assert built != ((kind, name) in listed), (kind, name, "built" if built else "missing")
+
+
+def test_every_listed_thing_is_a_name_of_the_brief():
+    for u in specmod.load_unbuilt(UNMET):
+        assert u.name in BRIEF[u.kind], (u.kind, u.name)
+        assert u.what and u.closes
+
+
+def test_the_real_list_has_no_problem_and_rainv_unmet_prints_both_parts(capsys):
+    assert unbuilt.problems(specmod.load_unbuilt(UNMET)) == []
+    assert main(["unmet"]) == 0
+    out = capsys.readouterr().out
+    rows, things = len(specmod.load_unmet(UNMET, SPEC)), len(specmod.load_unbuilt(UNMET))
+    assert out.startswith(f"{specmod.DEFAULT_UNMET}: {rows} binding figure(s) not yet met, "
+                          f"{things} thing(s) the brief names not yet built")
+    assert "not built: verb views" in out and "No release while this list holds an entry." in out
+
+
+def entry(kind: str, name: str) -> str:
+    return f'[[unbuilt]]\nkind = "{kind}"\nname = "{name}"\nwhat = "w"\ncloses = "c"\n'
+
+
+@pytest.mark.parametrize("kind, name, build", [
+    ("cell", "gyrator", lambda mp: mp.setattr(cells, "TOPOLOGIES", cells.TOPOLOGIES + ("gyrator",))),
+    ("verb", "views", lambda mp: mp.setitem(cli.COMMANDS, "views", lambda args: 0)),
+    ("view", "lef", lambda mp: mp.setitem(sys.modules, "rainv.views", types.SimpleNamespace(
+        WRITERS={"lef": None}, __spec__=object()))),
+    ("primitive", "cap_mim_m3_1", lambda mp: mp.setattr(devices, "cap_mim_m3_1", lambda *a: None,
+                                                        raising=False)),
+    ("fault", "ring_gap", lambda mp: mp.setitem(faults.FAULTS, "ring_gap", ("signoff", "lrc"))),
+])
+def test_a_listed_thing_that_exists_fails_rainv_unmet(monkeypatch, tmp_path, capsys, kind, name,
+                                                       build):
+    """Listed and not built: exit 0. Built (a stand-in registered the way the real one will be)
+    and still listed: exit 1, the line names it."""
+    path = tmp_path / "unmet.toml"
+    path.write_text(entry(kind, name))
+    assert main(["unmet", "--unmet", str(path)]) == 0, capsys.readouterr().err
+    capsys.readouterr()
+    build(monkeypatch)
+    assert unbuilt.exists(kind, name)
+    assert main(["unmet", "--unmet", str(path)]) == 1
+    assert f"{kind} {name} exists now: remove it from spec/unmet.toml" in capsys.readouterr().err
+
+
+def test_a_listed_row_that_a_spec_now_holds_is_a_problem(monkeypatch, tmp_path):
+    specs = tmp_path / "spec"
+    specs.mkdir()
+    monkeypatch.setattr(specmod, "DEFAULT_SPEC", specs / "gm100u.toml")
+    monkeypatch.setattr(specmod, "DEFAULT_UNMET", specs / "unmet.toml")
+    listed = [specmod.Unbuilt("row", "pedestal_mV", "w", "c")]
+    assert unbuilt.problems(listed) == []
+    (specs / "sh.toml").write_text('[[row]]\nkey = "pedestal_mV"\n')
+    assert unbuilt.problems(listed) == ["row pedestal_mV exists now: remove it from spec/unmet.toml"]
+
+
+@pytest.mark.parametrize("text, needle", [
+    (entry("gadget", "x"), "kind must be one of"),
+    ('[[unbuilt]]\nkind = "cell"\nname = "bpf"\nwhat = "w"\n', "lacks closes"),
+    (entry("cell", "bpf") + entry("cell", "bpf"), "cell bpf is listed twice"),
+    ('[[unbuilt]]\nkind = "cell"\nname = "bpf"\nwhat = "w"\ncloses = "c"\nwhen = 1\n',
+     "unknown field when"),
+    ('[[missing]]\nkind = "cell"\n', "unknown table missing"),
+])
+def test_malformed_unbuilt_entries(tmp_path, text, needle):
+    path = tmp_path / "unmet.toml"
+    path.write_text(text)
+    with pytest.raises(RainvError, match=needle):
+        specmod.load_unbuilt(path)
+        specmod.load_unmet(path, SPEC)
+
+
+def test_unmet_attempts_are_texts(tmp_path):
+    path = tmp_path / "unmet.toml"
+    path.write_text('[[unmet]]\nkey = "cmrr_dB@mc"\nworst = "w"\nreason = "r"\nattempts = [1]\n')
+    with pytest.raises(RainvError, match="attempts must be a list of texts"):
+        specmod.load_unmet(path, SPEC)
+    path.write_text('[[unmet]]\nkey = "cmrr_dB@mc"\nworst = "w"\nreason = "r"\n'
+                    'attempts = ["1: analysis", "2: area x4"]\n')
+    (e,) = specmod.load_unmet(path, SPEC)
+    assert e.attempts == ("1: analysis", "2: area x4")
+
+
+def test_every_failing_row_records_its_attempts():
+    """Each row the list holds carries its reason, its best figure and at least one attempt."""
+    for e in specmod.load_unmet(UNMET, SPEC):
+        assert e.reason and e.worst and e.attempts, e.key
+        assert "PENDING" not in e.reason + e.worst
+
+
+# --- the limits stand at the brief's figures ----------------------------------------------------
+
+def test_every_brief_row_limit_is_the_brief_figure():
+    """A limit never changes: each brief row's sense and limit as the brief writes them, and its
+    Monte Carlo reading held against the same figure."""
+    for key, (sense, limit) in BRIEF_LIMITS.items():
+        row = SPEC.row(key)
+        assert (row.sense, row.limit, row.kind) == (sense, limit, "binding"), key
+        mc = SPEC.row(key + specmod.MC_SUFFIX)
+        assert (mc.sense, mc.limit, mc.kind, mc.view) == (sense, limit, "binding", "sch"), key
+
+
+def test_every_binding_point_row_is_read_over_mismatch():
+    """[montecarlo] rows names every binding row a bench reads at a point (no view of its own)."""
+    point_rows = {r.key for r in SPEC.rows if r.kind == "binding" and not r.view}
+    assert set(SPEC.montecarlo["rows"]) == point_rows == set(BRIEF_LIMITS)
+
+
+def test_the_spec_says_a_limit_never_changes():
+    head = (ROOT / "spec" / "gm100u.toml").read_text().split("name =", 1)[0]
+    assert "A limit never changes" in head and "may change" not in head

@@ -17,7 +17,8 @@ make test      # sets up .venv and runs the tests
 ```
 
 CI (`.ci/run`) checks the tools and the kit, runs `make test` with every kit test required
-(`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`, the figures not yet met. Tests that need the
+(`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`: the figures not yet met and what the
+brief names that is not yet built. Tests that need the
 kit carry the pytest marker `kit`; the tests write only into a build root of their own.
 
 ## Commands
@@ -25,7 +26,8 @@ kit carry the pytest marker `kit`; the tests write only into a build root of the
 ```sh
 rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair   # size by hand analysis on gm/ID tables (make size)
 rainv compare [--json FILE]                          # the three rivals benched on the spec, one table
-rainv mc inv6 [--runs N | --full] [--seed S] [--jobs J]   # local-mismatch Monte Carlo (make mc; make mc-full: --full)
+rainv mc inv6 [--runs N] [--seed S] [--corner C] [--temp T] [--vdd V | --tune] [--jobs J]   # local mismatch, one point (make mc)
+rainv mc inv6 --signoff | --full                     # the spec's points: 40 runs each, or 500 + 200 at each tuned point (make mc-full)
 rainv lut                                            # the gm/ID tables alone (make lut; cached)
 rainv netlist inv6 -o inv6.spice                    # the cell's SPICE subckt, as xschem netlists it
 rainv bench inv6                                     # the nominal point (tt, 27 C, 1.8 V)
@@ -34,7 +36,7 @@ rainv bench inv6 --corners tt,ss,ff,sf,fs --temp -40,27,125 --vdd 1.6:2.0:0.1 --
 rainv bench inv6 --view pex                          # bench the extracted netlist of the last sign-off
 rainv layout inv6 [-o FILE]                          # GDS, default build/inv6/inv6.gds (make gds)
 rainv signoff inv6 [--json FILE] [--unmet FILE]     # layout, DRC, LVS, extraction, post-layout bench
-rainv unmet [--unmet FILE]                           # figures not yet met
+rainv unmet [--unmet FILE]                           # figures not yet met, things not yet built
 ```
 
 `make` alone lists the make targets; each is a thin call of the CLI. The default spec is found
@@ -48,7 +50,7 @@ Every failure ends in one line on stderr and an exit code of its kind:
 
 | exit | meaning |
 |---|---|
-| 0 | every binding row the command measures is met (`rainv bench` measures the rows its points read, never the Monte Carlo rows, which are `rainv mc`'s); sign-off: every step passed, where a binding row listed in `spec/unmet.toml` may fail |
+| 0 | every binding row the command measures is met (`rainv bench` measures the rows its points read, never the Monte Carlo rows, which are `rainv mc`'s); sign-off: every step passed, where a binding row listed in `spec/unmet.toml` may fail; `rainv unmet`: the list is consistent (no listed thing exists yet) |
 | 1 | a binding row not met, or a sign-off step failed |
 | 2 | usage error, found before anything runs: an unknown option, cell, corner or fault; a malformed spec or unmet list (a spec's corners, temperatures and VDDs are held to the ranges below); a temperature outside -55..150 C, a VDD outside 1.0..2.0 V, a value given twice, more than 101 values an option or 2000 points a run, `--jobs` outside 1..64, an output that cannot be written |
 | 3 | a failed run: a missing tool or kit, a simulation that fails (ngspice's failure lines in its log: source stepping failed, singular matrix, ...) or gives a figure without physical sense (a node outside the rails, a supply current that is not positive); the line names the point: corner, temperature and VDD, or the corner alone when its deck does not load |
@@ -62,7 +64,7 @@ GCM = 2gd, one shared node A. The command-line name is `inv6`, as users type it,
 RA = 1/(2gm): two diode-connected inverters load A (I3, I7, sharing the node) and two drive it
 (I1 from Vin+, I5 from Vin-); each output sums two inverters (outp: I2 from Vin-, I4 from A;
 outm: I6 from Vin+, I8 from A). The paper's power figure agrees: 8 x 40 uA x 2.5 V = 800 uW.
-The sizing (today Wn/Ln = 3.555/0.45, Wp/Lp = 2.665/0.35 um, one finger each) is data,
+The sizing (today Wn/Ln = 3.995/0.45, Wp/Lp = 2.995/0.35 um, one finger each) is data,
 `rainv/cells/inv6.sizing.toml`, chosen by `rainv size` (below).
 
 Ports, in order: `inp inm outp outm vdd vss`.
@@ -88,8 +90,11 @@ log L, VDS and VGS (ID, gm and gds in log).
 where IDn = IDp, GMD = gm/2, CMRR = A0 = gm/(4 gd) (Eq. 3 and 6 of the paper), f1deg =
 tan(1 deg) gm / (2 pi Cgd) of the inverter driving the output, IDD = 8 ID, each at the nominal
 point and, with VDD tuned to hold GMD, at the sign-off points. It searches Ln, Lp and Wp/Wn with W
-set for GMD 110 uS at the point of least GMD, keeps the sizings that meet every binding row with a
-margin (10 % on GMD, IDD and f1deg, 0.5 dB on CMRR and A0) and takes the least supply current. It
+set for GMD 110 uS at the point of least GMD, read at its 3-sigma side over local mismatch: the
+mean there is 110 uS / (1 - 3 sigma), sigma inv6's hand Pelgrom spread at that point (3.5 % at
+ss -40 C by hand, 4.2 % simulated), so GMD holds over mismatch at the cold end too (the widths
+grew 12 % for it). It keeps the sizings that meet every binding row with a margin (10 % on GMD,
+IDD and f1deg, 0.5 dB on CMRR and A0) and takes the least supply current. It
 prints the reasoning (predicted figure, limit, margin), writes `rainv/cells/inv6.sizing.toml` and
 the schematic `rainv/cells/inv6.sch` (a Jinja2 template with the kit's xschem symbols), benches the
 new schematic and prints predicted beside simulated (within 2 % today). The netlist every bench,
@@ -115,23 +120,29 @@ ask the cell; a fourth cell is its own files and one registry line.
   tails' output conductance sets GCM (gds_B/2 + gds_E, below Eq. 4's gd/2 of the pair).
 
 `rainv compare` benches each schematic at the nominal point and tuned by its own knob at ss -40 C
-and ff 125 C, with every bench of the spec, and prints the spec's rows against the three cells
-(nominal value, worst tuned value, pass or fail), the supply current, the knob range used and the
-device area; `build/compare.md`, `.csv` and `.json` hold it. Today's table (schematics):
+and ff 125 C, with every bench of the spec, and over local mismatch (the spec's 40 runs at tt
+27 C, `rainv mc`'s reading of each binding row: its 3-sigma side), and prints the spec's rows
+against the three cells (nominal value, worst tuned value, Monte Carlo reading, pass or fail),
+the supply current, the knob range used and the device area; `build/compare.md`, `.csv` and
+`.json` hold it. Today's table (schematics; nominal / worst tuned / Monte Carlo 3 sigma):
 
-| row | limit | inv6 nominal / worst tuned | nauta | diffpair |
+| row | limit | inv6 | nauta | diffpair |
 |---|---|---|---|---|
-| GMD | >= 100 uS | 113.1 / 109.4 | 113.6 / 111.8 | 109.6 / 85.0 FAIL |
-| IDD | <= 400 uA | 71.2 / 89.7 | 50.1 / 63.1 | 14.2 / 18.1 |
-| CMRR | >= 25 dB | 27.6 / 25.9 | -6.0 / -6.0 FAIL | 28.8 / 4.9 FAIL |
-| A0 (Eq. 6) | >= 25 dB | 27.4 / 25.6 | 24.8 / 23.2 FAIL | 15.4 / 12.2 FAIL |
-| THD at 0.8 Vpp | <= 1 % | 0.17 / 0.49 | 1.8 / 2.3 FAIL | 0.63 / 5.7 FAIL |
-| f1deg | >= 100 MHz | 119 / 113 | 82 / 79 FAIL | 61 / 47 FAIL |
-| tuning range | <= 0.5 % off | 3.3 % FAIL (ss -40 C) | 1.6 % FAIL | 22 % FAIL |
-| device area | | 20.3 um2 | 22.8 um2 | 30.6 um2 |
+| GMD | >= 100 uS | 127.3 / 123.5 / 115.7 | 113.6 / 111.8 / 105.9 | 109.6 / 85.0 FAIL / 93.9 FAIL |
+| IDD | <= 400 uA | 79.9 / 100.4 / 82.9 | 50.1 / 63.1 / 51.7 | 14.2 / 18.1 / 15.7 |
+| CMRR | >= 25 dB | 27.5 / 25.8 / 11.3 FAIL | -6.0 / -6.0 / -6.6 FAIL | 28.8 / 4.9 FAIL / 25.8 |
+| A0 (Eq. 6) | >= 25 dB | 27.3 / 25.5 / 26.6 | 24.8 / 23.2 / -4.6 FAIL | 15.4 / 12.2 / 12.9 FAIL |
+| THD at 0.8 Vpp | <= 1 % | 0.12 / 0.39 / 0.32 | 1.8 / 2.3 / 3.7 FAIL | 0.63 / nan / 2.4 FAIL |
+| f1deg | >= 100 MHz | 119 / 113 / 80 FAIL | 82 / 79 / 77 FAIL | 61 / 47 / 37 FAIL |
+| GMD spread (MC) | <= 4 % | 3.2 % | 2.5 % | 4.3 % FAIL |
+| output CM offset (MC) | <= 80 mV | 71 mV | 0.6 mV | 1.6 mV |
+| tuning range | <= 0.5 % off | 3.1 % FAIL (ss -40 C) | 1.6 % FAIL | 22 % FAIL |
+| device area | | 22.8 um2 | 22.8 um2 | 30.6 um2 |
 
 **inv6 wins and stays the signed-off cell.** It meets every binding row at the nominal point and
-at both tuned extremes but the tuning range at ss -40 C. Nauta has the same GMD per inverter and
+at both tuned extremes but the tuning range at ss -40 C; over mismatch its CMRR (set by the
+inverters' matching) and its f1deg (node A's leak, below) fail, as the rivals' do. Nauta's A0
+over mismatch collapses: its R0 rests on the cancellation of its diode and cross-coupled pairs. Nauta has the same GMD per inverter and
 draws less current (six inverters, not eight), but in current mode its common-mode current is
 twice its GMD (-6 dB) and, with identical inverters, its differential output resistance 1/(3gd)
 leaves A0 about 3.5 dB under inv6's gm/4gd; the tables give no L that holds both A0 and f1deg.
@@ -171,7 +182,7 @@ up to the cores (`--jobs`).
 
 ### The supply-tuned reading
 
-An inverter cell has no tail current: at a fixed 1.8 V inv6's GMD spans 45 to 245 uS from
+An inverter cell has no tail current: at a fixed 1.8 V inv6's GMD spans about 50 to 275 uS from
 ss -40 C to ff 125 C. It is used, like Nauta's filters, with a tuning loop that sets its supply
 so that GMD stays at its design value. `--tune` does what that loop does: at every corner and
 temperature an Illinois search inside the corner's ngspice process sets VDD, within the spec's
@@ -223,34 +234,83 @@ bench runs.
 
 `rainv mc CELL` runs the kit's local-mismatch section (`tt_mm`, ...) on the schematic: run k of
 seed S draws after `setseed` of a number made of (S, k) alone and a `reset`, so a seed gives the
-same runs bit for bit on one worker or eight (a test checks both); the model library loads once a
-worker (the report counts the ngspice processes started and the libraries their decks load). Each run solves its own cell's common-mode point: for inv6 the input level at which node A
-sits at the same level (the trip of I1, I3, I5 and I7). The hold currents' own zero, which the
-benches used before, is ill-conditioned: their common-mode slope is only 2 gd, the cell's
-rejection, and under mismatch it wandered by up to 180 mV. Per run: GMD, GCM, CMRR, IDD, the DC
-current into each output hold, the input-referred offset, the output common-mode shift with the
-outputs open and with 20 kOhm to vcm each, and the thresholds of I2's devices. Summary with mean,
-sigma, min, max and mean -+ 3 sigma; a histogram PNG, JSON per run and CSV. The spec's Monte Carlo
-rows (GMD spread, output common-mode offset at 3 sigma) take their limits from the hand Pelgrom
-estimate of `rainv/cells/inv6.py` (`pelgrom`); sign-off runs the spec's `runs` (40), `rainv mc
---full` (`make mc-full`) its `runs_full` (500). CMRR is printed at 3 sigma as the mean GMD over
-GCM at its mean + 3 sigma (CMRR in dB is far from normal), beside the hand figure of `pelgrom`
-(GCM = 2 gd plus the gm errors of I2, I4 and node A's four inverters, sigma sqrt(3) gm e). Today (500 runs, tt 27 C): GMD 113.1 +- 3.9 uS
-(3.5 %), hold currents +- 1.2 uA, CMRR 25.2 +- 9.8 dB, 11.7 dB at 3 sigma (hand 9.9 dB; lowest
-run 10.8 dB: an inverter cell's CMRR is set by matching), loaded output common mode 66 mV at 3
-sigma; sigma(Vth) 3.23 mV (nfet) and 6.19 mV (pfet) against the Pelgrom 3.22
-and 6.06 mV.
+same runs bit for bit on one worker or eight (a test checks both), and the same dies at every
+corner, temperature and VDD; the model library loads once a worker (the report counts the ngspice
+processes started and the libraries their decks load). Each run is the Gm bench on its own cell
+and its own common-mode point (for inv6 the input level at which node A sits at the same level:
+the hold currents' own zero is ill-conditioned, their common-mode slope being only 2 gd), then
+the THD bench into 20 kOhm at 0.8 Vpp. Per run: GMD, GCM, CMRR, IDD, A0 (Eq. 6), f1deg, THD (every
+binding row the bench reads at a point), the DC current into each output hold, the input-referred
+offset, the output common-mode shift with the outputs open and with 20 kOhm to vcm each, and the
+thresholds of I2's devices. A test reads three of CI's runs again, one at a time, in an independent
+deck on the same die (the same seed and instance: I2's thresholds agree to 1 uV): A0 from two DC
+transfer slopes within 0.1 dB, f1deg from a finer AC sweep within 2 %.
+
+Each binding row the spec's `[montecarlo] rows` names is held over mismatch as row `<key>@mc`,
+with the row's own limit: its 3-sigma side in the row's bad direction (mean - 3 sigma for a min
+row, mean + 3 sigma for a max row); for CMRR, whose dB value is far from normal (a run whose GCM
+nears zero reads 50 dB), the mean GMD over |GCM| at its mean + 3 sigma. The worst run is printed
+beside each, and a row whose distribution (for CMRR |GCM|'s) the Shapiro-Wilk test finds far from
+normal (p < 0.01) says so and takes its worst run where that is worse. The two matching rows of
+the spec, GMD spread and the loaded output common mode at 3 sigma, are read at the
+`[montecarlo]` condition. Points: `rainv mc` one point (the spec's condition, or `--corner`,
+`--temp`, `--vdd`; `--tune` takes the VDD the tuning loop of the cell without mismatch sets there,
+as a loop holds the mean cell); sign-off and `rainv mc --signoff` the spec's `runs` (40) at tt
+27 C and at each tuned sign-off point; `rainv mc --full` (`make mc-full`) `runs_full` (500) at tt
+27 C and `runs_full_tuned` (200) at ss -40 C and ff 125 C. Summary with mean, sigma, min, max and
+mean -+ 3 sigma; histograms (PNG), JSON per run and CSV.
+
+Today (seed 7; the reading as held, with the worst run where it matters):
+
+| row | limit | tt 27 C, 40 / 500 runs | ss -40 C 1.95 V, 40 / 200 | ff 125 C 1.60 V, 40 / 200 |
+|---|---|---|---|---|
+| GMD (uS) | >= 100 | 115.7 / 114.9 (worst run 114.2) | 109.4 / 108.1 (110.0) | 118.2 / 117.3 (118.6) |
+| IDD (uA) | <= 400 | 82.9 / 83.8 | 66.4 / 67.0 | 103.4 / 104.1 |
+| CMRR (dB) | >= 25 | 11.3 / 11.2 FAIL (worst run) | 9.8 / 9.8 FAIL | 12.4 / 12.5 FAIL |
+| A0 (dB) | >= 25 | 26.6 / 26.6 | 27.6 / 27.6 | 24.99 / 24.99 FAIL (25.08) |
+| THD (%) | <= 1 | 0.32 / 0.39 (worst run) | 0.63 / 0.74 | 0.23 / 0.26 |
+| f1deg (MHz) | >= 100 | 80.4 / 78.6 FAIL (89.2) | 65.8 / 63.8 FAIL (84.3) | 91.3 / 90.0 FAIL (101.0) |
+| GMD spread (%) | <= 4 | 3.20 / 3.26 | | |
+| output CM offset (mV) | <= 80 | 71.1 / 71.2 | | |
+
+The hand figures beside them (`rainv/cells/inv6.py`, `pelgrom` and `mismatch_bounds`, checked
+by the tests): sigma(Vth) of I2's devices against the kit's Pelgrom figure; CMRR at 3 sigma
+10.2 dB (GCM = 2 gd plus the gm errors of I2, I4 and node A's four inverters, sigma sqrt(3) gm e:
+matching, not gd, sets an inverter cell's CMRR); f1deg's spread 11.1 % by hand against 11.8 %
+simulated. f1deg spreads because node A is quiet under a differential drive only while I1 and I5
+match: their gm difference leaks into A and reaches OUT+ through I4 behind node A's pole
+(1.14 GHz), a phase of its own beside the 1 degree of I2's gate-drain zero. Scaling W and L of
+every device by s raises the linear CMRR at 3 sigma as s^0.94 but lowers f1deg as s^-1.97 (I2's
+Cgd grows with W L): 25 dB at 3 sigma takes 37 times today's gate area and leaves 3.5 MHz. Those
+rows stand in `spec/unmet.toml` with their analyses and attempts.
 
 ## Specification and the unmet list
 
 `spec/gm100u.toml` holds eight binding rows (the brief's six and two Monte Carlo rows of
 matching, `gmd_sigma_pct` and `vocm_3s_mV`, schematic only) and three stretch rows, each with unit,
 sense (min/max), conditions and the brief's figure; the `[tuning]` table, which adds one binding
-gate of its own (`tune_err_pct`); and the `[benches]`, `[montecarlo]` and `[pex]` tables. Every
-corner, temperature, VDD and view it names is checked when it loads. `spec/unmet.toml` lists the
-binding rows not yet met or not yet measured, each with its reason and worst value (an entry
-without `view` holds for sch and pex alike); a listed row that passes fails CI until it is
-removed.
+gate of its own (`tune_err_pct`); the `[montecarlo]` table, whose `rows` adds a binding gate
+`<key>@mc` for each of the brief's six rows over mismatch (same limit, schematic); and the
+`[benches]` and `[pex]` tables. A limit never changes: the brief's figures stand as written, and a
+test holds every brief row's limit and its Monte Carlo gate at the brief's figure. Every corner,
+temperature, VDD and view the spec names is checked when it loads.
+
+`spec/unmet.toml` is the one list of what is not yet met, in two parts. `[[unmet]]`: every binding
+row that fails (or is not measured), with its reason, its best figure so far (`worst`: where and
+how it was measured) and the attempts made, in order; an entry without `view` holds for sch and
+pex alike. `[[unbuilt]]`: every cell, block, verb, view, primitive, row and fault the brief names
+that rainv does not build yet, with the name it will have and what closes it. `rainv unmet` and CI
+print both. A listed row that passes, or a listed thing that exists (a registered cell, a verb, a
+view writer of `rainv views`, a layout primitive of `rainv/layout/devices.py`, a spec row, a planted
+fault: `rainv/unbuilt.py`), fails CI until it is removed; a test carries the brief's names and
+holds each built or listed, never both. **No release while the list holds an entry.** A row may
+stand at a release only when a written analysis and three recorded attempts show it out of reach;
+from the first release on, a miss fails CI.
+
+Today it holds four rows (the tuning range at ss -40 C; CMRR, f1deg and, by 0.01 dB at ff 125 C,
+A0 over mismatch) and thirteen things not built (the gyrator, the biquad, both sample-and-hold
+cells, `rainv views` and its four views, the cap_mim_m3_1 and res_high_po primitives, the
+sample-and-hold's tracking-error and pedestal rows).
 
 ## Planted faults
 
