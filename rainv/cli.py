@@ -408,8 +408,6 @@ def cmd_mc(args) -> int:
         points = (mc.spec_points(spec, int(m["runs_full"]), int(m["runs_full_tuned"]))
                   if args.full else mc.spec_points(spec, int(m["runs"])))
         name = "mc-full" if args.full else "mc-signoff"
-        for p in points:
-            mc.check_runs(p.runs)
         return mc.run(cell, spec, points, seed, args.jobs, args.json, name=name)
     runs_ = args.runs if args.runs is not None else int(m["runs"])
     corner = args.corner or m["corner"]

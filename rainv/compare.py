@@ -31,16 +31,16 @@ def bench_cell(cell, spec, jobs=None) -> dict:
     cond = spec.conditions
     bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], spec.tuning["signoff_points"],
                    cond, folder, jobs=jobs, tuning=spec.tuning, benches=spec.benches)
-    return {"results": bench.results}
+    return {"results": bench.results, "dut": dut}
 
 
-def mc_cell(cell, spec, jobs=None) -> dict:
-    """The Monte Carlo of one cell's schematic at the spec's [montecarlo] condition, its runs."""
+def mc_cell(cell, spec, dut, jobs=None) -> dict:
+    """The Monte Carlo of one cell's schematic netlist `dut` (the bench's) at the spec's
+    [montecarlo] condition, its runs."""
     m = spec.montecarlo
     folder = runs.run_dir(cell.NAME, "compare-mc")
-    point = mc.McPoint(m["corner"], float(m["temp_C"]), float(spec.conditions["vdd_V"]),
-                       int(m["runs"]))
-    (done,) = mc.run_points(cell, spec, [point], int(m["seed"]), jobs, folder)
+    point = mc.spec_points(spec, int(m["runs"]))[0]
+    (done,) = mc.run_points(cell, spec, [point], int(m["seed"]), jobs, folder, dut=dut)
     return done["result"]
 
 
@@ -158,7 +158,7 @@ def run(spec, json_path: str | None, jobs=None) -> int:
         print(f"rainv: compare: benching {cell.NAME}", file=sys.stderr, flush=True)
         got = bench_cell(cell, spec, jobs)
         print(f"rainv: compare: Monte Carlo of {cell.NAME}", file=sys.stderr, flush=True)
-        got["mc"] = mc_cell(cell, spec, jobs)
+        got["mc"] = mc_cell(cell, spec, got["dut"], jobs)
         sums.append(summary(cell, spec, got))
     text = table(spec, sums)
     report = (f"# rainv compare ({spec.path}): schematics at the nominal point, tuned at "

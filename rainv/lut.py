@@ -208,13 +208,9 @@ class Table:
         return self._interp[q], keep
 
     def at(self, q: str, length: float, vgs: float, vds: float, width: float = 1.0) -> float:
-        """Quantity q of a device W wide (um) and L long at |VGS|, |VDS|: per-width value x W."""
-        interp, keep = self._interpolator(q, length)
-        wf = min(max(width, self.widths[0]), self.widths[-1])   # per-width figures held at the ends
-        point = (math.log(wf), math.log(length), min(max(vds, 0.0), V_MAX),
-                 min(max(vgs, 0.0), V_MAX))
-        value = float(interp([[point[k] for k in keep]])[0])
-        return (math.exp(value) if q in LOG else value) * (width if q != "vth" else 1.0)
+        """Quantity q of a device W wide (um) and L long at |VGS|, |VDS|: per-width value x W
+        (per-width figures held at the table's widest and narrowest)."""
+        return float(self.at_many(q, length, [vgs], [vds], width)[0])
 
     def at_many(self, q: str, length: float, vgs, vds=None, width: float = 1.0) -> np.ndarray:
         """`at` of one device at each of the |VGS| in `vgs` and |VDS| in `vds` (VGS where not

@@ -10,7 +10,8 @@ its own common-mode point, with the THD bench (rainv.benches.extras) after it, a
 
   gmd_uS, gcm_uS, cmrr_dB, idd_uA, a0_dB, adiff_dB, f1deg_MHz
                                    the Gm bench's figures of the run's cell
-  thd_pct, thd_fund_vpp            THD into the spec's load at its output amplitude
+  thd_pct, thd_fund_vpp            THD into the spec's load at its output amplitude (and
+  thd_fourier_pct                  ngspice's `fourier` of the same waveform, a check)
   ihp_uA, ihm_uA                   the DC current into each output hold at vcm
   vos_in_mV                        the input-referred offset: the differential hold current over
                                    2 GMD, with the sign of the input that cancels it
@@ -31,7 +32,7 @@ spec's Monte Carlo rows of matching, read at the [montecarlo] condition only: GM
 loaded output common mode at 3 sigma.
 
 Points: one (a corner, temperature and VDD, or the VDD its users' tuning loop sets there), or the
-spec's set (`MC_POINTS`): the [montecarlo] condition and each tuned sign-off point.
+spec's set (`spec_points`): the [montecarlo] condition and each tuned sign-off point.
 """
 from __future__ import annotations
 
@@ -52,7 +53,7 @@ from . import pdk, runs
 from . import spec as specmod
 from .benches import gm, plots
 from .benches.extras import open_outputs
-from .errors import RainvError, UsageError
+from .errors import UsageError
 
 FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "thd_pct",
         "thd_fund_vpp", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV", "vocm_load_mV",
@@ -242,9 +243,10 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
         rows = job.finish(proc, None)
         out = []
         for n, k in enumerate(chunks[j]):
-            raw = dict(zip(gm.PLOTS, gm.read_plots(job.folder / f"p{n}.raw")))
+            raw = job.plots(n)          # read once, by the bench's own figures
             r = rows[n]
-            thd = {key: r[key] for key in ("thd_pct", "thd_fund_vpp")} if benches else {}
+            thd = ({key: r[key] for key in ("thd_pct", "thd_fund_vpp", "thd_fourier_pct")}
+                   if benches else {})
             out.append({"run": k, "seed": run_seed(seed, k),
                         **{key: r[key] for key in BENCH_FIGS}, **thd,
                         **mc_figures(r, raw, job.devices, load),
@@ -264,36 +266,41 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
 
 
 def tuned_vdds(cell, spec, points: list[tuple[str, float]], folder: Path,
-               jobs: int | None = None) -> dict[tuple[str, float], float]:
+               jobs: int | None = None, dut: Path | None = None
+               ) -> tuple[dict[tuple[str, float], float], Path]:
     """The VDD the cell's users' tuning loop sets at each (corner, temperature): the tuned bench
-    of the schematic without mismatch (rainv.benches.gm), its GMD on the nominal point's."""
+    of the schematic without mismatch (rainv.benches.gm), its GMD on the nominal point's; and the
+    netlist it benched (`dut`, or the schematic's, written here)."""
     spec.require("tuning", who="a tuned Monte Carlo point")
-    dut = folder / f"{cell.NAME}.sch.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    dut.write_text(cell.netlist())
+    if dut is None:
+        dut = folder / f"{cell.NAME}.sch.spice"
+        dut.write_text(cell.netlist())
     bench = gm.run(cell, dut, "sch", [], points, spec.conditions, folder, jobs=jobs,
                    tuning=spec.tuning)
-    return {(r["corner"], float(r["temp_C"])): float(r["vdd_V"])
-            for r in bench.results if r["tuned"]}
+    return ({(r["corner"], float(r["temp_C"])): float(r["vdd_V"])
+             for r in bench.results if r["tuned"]}, dut)
 
 
 def run_points(cell, spec, points: list[McPoint], seed: int, jobs: int | None, folder: Path,
-               tuned: dict | None = None) -> list[dict]:
-    """Every point's runs and summary. `tuned` gives the VDD of the tuned points where known
-    (the sign-off's schematic bench); else a tuned bench finds it first."""
+               tuned: dict | None = None, dut: Path | None = None) -> list[dict]:
+    """Every point's runs and summary, on `dut` (the schematic's netlist, written once, where
+    None). `tuned` gives the VDD of the tuned points where known (the sign-off's schematic
+    bench); else a tuned bench finds it first."""
     require_rows(spec)
     tuned = dict(tuned or {})
     need = [(p.corner, p.temp_C) for p in points if p.tuned and (p.corner, p.temp_C) not in tuned]
     if need:
         print(f"rainv: mc {cell.NAME}: tuning VDD at {', '.join(f'{c} {t:g} C' for c, t in need)}",
               file=sys.stderr, flush=True)
-        tuned.update(tuned_vdds(cell, spec, need, folder / "tune", jobs))
-    done, dut = [], None
+        found, dut = tuned_vdds(cell, spec, need, folder / "tune", jobs, dut)
+        tuned.update(found)
+    done = []
     for point in points:
         vdd = tuned[(point.corner, point.temp_C)] if point.tuned else point.vdd_V
         sim = simulate(cell, spec, point.runs, seed, point.corner, point.temp_C, jobs,
                        folder / point.tag(), dut=dut, vdd=vdd)
-        dut = sim.get("dut")          # netlisted once, by the first point
+        dut = sim.get("dut", dut)     # netlisted once, at the latest by the first point
         done.append({"point": point, "vdd_V": vdd, "loads": sim["loads"],
                      "processes": sim["processes"], "per_run": sim["runs"],
                      **summarise(spec, sim["runs"], point, vdd)})
@@ -398,8 +405,6 @@ def run(cell, spec, points: list[McPoint], seed: int, jobs: int | None,
         pdk.corner_section(p.corner)
     if seed < 0:
         raise UsageError("--seed must be 0 or more")
-    if not spec.montecarlo:
-        raise UsageError(f"rainv mc needs a [montecarlo] table in {spec.path}")
     pdk.need_kit("ngspice", "xschem")
     folder = runs.run_dir(cell.NAME, name or points[0].tag())
     done = run_points(cell, spec, points, seed, jobs, folder)

@@ -408,6 +408,7 @@ def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
     doc = {"cell": cell.NAME, "sizing": dict(sizing.__dict__), "predicted": pred, "simulated": sim,
            "margins": found["margins"], "sized_rows": list(sized), "tried": found["tried"],
            "feasible": found["feasible"], "covered": found["covered"],
+           "least_bad": bool(found.get("least_bad")),
            "f1deg_vs_length": found.get("lengths"),
            "lut": {k: v for k, v in built.items() if k != "tables"}}
     out = Path(output) if output else cell.SIZING_FILE.parent

@@ -123,7 +123,7 @@ class Spec:
         raise UsageError(f"spec {self.path} has no row '{key}'")
 
 
-def _read_toml(path: Path) -> dict:
+def read_toml(path: Path) -> dict:
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
@@ -136,7 +136,7 @@ def _read_toml(path: Path) -> dict:
 def load(path: Path | str = DEFAULT_SPEC) -> Spec:
     """Read and validate a spec; any defect is a one-line UsageError naming the file and row."""
     path = Path(path)
-    data = _read_toml(path)
+    data = read_toml(path)
     for key in ("name", "conditions", "row"):
         if key not in data:
             raise UsageError(f"malformed spec {path}: no '{key}'")
@@ -423,19 +423,25 @@ class Unbuilt:
     closes: str     # what closes the entry (the work, the issue)
 
 
-def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> list[Unmet]:
-    """The unmet list's first part: binding rows only, each with its reason, its worst value
-    (the design's best figure so far, at its worst point) and the attempts made."""
-    path = Path(path)
-    data = _read_toml(path)
+def _list_part(path: Path, part: str) -> list:
+    """One part of the unmet list file (an array of tables, empty where absent); the file holds
+    no table but TOP_TABLES."""
+    data = read_toml(path)
     unknown = sorted(set(data) - set(TOP_TABLES))
     if unknown:
         raise UsageError(f"malformed {path}: unknown table {unknown[0]} (it holds "
                          f"{' and '.join(TOP_TABLES)})")
+    if not isinstance(data.get(part, []), list):
+        raise UsageError(f"malformed {path}: {part} must be an array of tables")
+    return data.get(part, [])
+
+
+def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> list[Unmet]:
+    """The unmet list's first part: binding rows only, each with its reason, its worst value
+    (the design's best figure so far, at its worst point) and the attempts made."""
+    path = Path(path)
     entries = []
-    if not isinstance(data.get("unmet", []), list):
-        raise UsageError(f"malformed {path}: unmet must be an array of tables")
-    for number, raw in enumerate(data.get("unmet", []), 1):
+    for number, raw in enumerate(_list_part(path, "unmet"), 1):
         if not isinstance(raw, dict):
             raise UsageError(f"malformed {path}: entry {number} is not a table")
         missing = [name for name in UNMET_FIELDS if not raw.get(name)]
@@ -462,12 +468,8 @@ def load_unbuilt(path: Path | str = DEFAULT_UNMET) -> list[Unbuilt]:
     """The unmet list's second part: what the brief names and rainv does not build yet, each
     with its kind, the name it will have and what closes it."""
     path = Path(path)
-    data = _read_toml(path)
-    raw_list = data.get("unbuilt", [])
-    if not isinstance(raw_list, list):
-        raise UsageError(f"malformed {path}: unbuilt must be an array of tables")
     entries, seen = [], set()
-    for number, raw in enumerate(raw_list, 1):
+    for number, raw in enumerate(_list_part(path, "unbuilt"), 1):
         if not isinstance(raw, dict):
             raise UsageError(f"malformed {path}: unbuilt entry {number} is not a table")
         missing = [name for name in UNBUILT_FIELDS

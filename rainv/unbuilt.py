@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import importlib
 import importlib.util
-import tomllib
 
 from . import spec as specmod
 
@@ -31,8 +30,7 @@ def spec_rows() -> set[str]:
     for path in sorted(specmod.DEFAULT_SPEC.parent.glob("*.toml")):
         if path.resolve() == specmod.DEFAULT_UNMET.resolve():
             continue
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+        data = specmod.read_toml(path)
         keys |= {row.get("key") for row in data.get("row", []) if isinstance(row, dict)}
     return keys
 

@@ -137,3 +137,12 @@ def test_primitives_pass_both_drc_decks():
     assert count == 0
     count, why = drc.magic_drc(gds, "t", folder / "magic")
     assert count == 0, list(why)[:5]
+
+
+def test_device_end_length_is_the_netlists():
+    """The source/drain length the primitives draw at a device's end is the one the netlists'
+    ad/as/pd/ps assume (pdk.SD_EXT): the rule minimum, snapped up to the grid."""
+    from rainv import pdk
+    from rainv.layout import prims
+
+    assert D.SD_END == prims.nm(pdk.SD_EXT) >= prims.SD_MIN

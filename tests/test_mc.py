@@ -146,6 +146,8 @@ def test_monte_carlo_rows_and_their_hand_limits(ci_runs):
         assert all(math.isfinite(r[key]) for r in doc["per_run"]), key
         assert doc["figures"][key + specmod.MC_SUFFIX] == doc["readings"][key]["value"]
     assert all(0.79 < r["thd_fund_vpp"] < 0.81 for r in doc["per_run"])    # THD at 0.8 Vpp
+    for r in doc["per_run"]:        # each run's THD against ngspice's fourier of its waveform
+        assert r["thd_pct"] == pytest.approx(r["thd_fourier_pct"], rel=0.02), r["run"]
     for suffix in (".json", ".csv", ".md", ".png"):
         assert (build / "inv6" / f"mc-tt-27C{suffix}").is_file()
 
@@ -167,7 +169,7 @@ def independent_run(tmp_path, seed: int, corner="tt", temp=27.0, vdd=1.8) -> dic
     out = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=tmp_path, capture_output=True,
                          text=True)
     got = {k: float(v) for k, v in re.findall(r"^INDEP (\S+) (\S+)$", out.stdout, re.M)}
-    assert {"vcm", "vth_n", "vth_p", "gin", "gout", "f1"} <= set(got), out.stdout[-2000:]
+    assert {"vcm", "idd", "vth_n", "vth_p", "gin", "gout", "f1"} <= set(got), out.stdout[-2000:]
     got["a0_dB"] = 20 * math.log10(abs(got["gin"]) / (2 * abs(got["gout"])))
     got["f1deg_MHz"] = got["f1"] / 1e6
     return got
@@ -177,7 +179,8 @@ def independent_run(tmp_path, seed: int, corner="tt", temp=27.0, vdd=1.8) -> dic
 def test_per_run_a0_and_f1deg_against_a_single_run_bench_of_the_same_die(ci_runs, tmp_path):
     """Three runs (the first, the lowest f1deg and the lowest A0) read again one at a time by an
     independent deck on the same draw (the thresholds of I2's devices agree to 1 uV): A0 within
-    0.1 dB (a factor of 2 is 6 dB), f1deg within 2 % (its spread is 12 %), vcm within 50 uV."""
+    0.1 dB (a factor of 2 is 6 dB), f1deg within 2 % (its spread is 12 %), vcm within 50 uV,
+    GMD within 1 % and IDD within 0.5 % (their spreads are 3 % and 1.4 %)."""
     rows = ci_runs[0]["per_run"]
     picks = {rows[0]["run"], min(rows, key=lambda r: r["f1deg_MHz"])["run"],
              min(rows, key=lambda r: r["a0_dB"])["run"]}
@@ -191,6 +194,9 @@ def test_per_run_a0_and_f1deg_against_a_single_run_bench_of_the_same_die(ci_runs
         assert got["vcm"] == pytest.approx(r["vcm_V"], abs=5e-5), k
         assert got["a0_dB"] == pytest.approx(r["a0_dB"], abs=0.1), k
         assert got["f1deg_MHz"] == pytest.approx(r["f1deg_MHz"], rel=0.02), k
+        # GMD (a DC slope against the bench's AC at 100 kHz) and IDD (the operating point)
+        assert abs(got["gin"]) * 1e6 == pytest.approx(r["gmd_uS"], rel=0.01), k
+        assert got["idd"] * 1e6 == pytest.approx(r["idd_uA"], rel=0.005), k
 
 
 # --- the readings and the Monte Carlo rows' limits where `rainv mc` applies them ---------------
@@ -228,6 +234,20 @@ def test_reading_far_from_normal_takes_its_worse_worst_run():
     normal = [{"run": k, "gmd_uS": 110 + 2 * v} for k, v in enumerate(z)]
     n = mc.reading(row, normal)
     assert n["normal"] and n["value"] == n["three_sigma"] and n["worst"] == 103.0
+
+
+@pytest.mark.parametrize("p, far", [(mc.NORMAL_P, False), (mc.NORMAL_P * 0.999, True)],
+                         ids=["at_the_level", "just_below"])
+def test_normality_level_decides_the_worst_run(monkeypatch, p, far):
+    """The Shapiro-Wilk level where the worst run takes over: 19 runs at 110 uS and one at 90 uS
+    (mean - 3 sigma 95.6 uS, the worst run below it); a p-value at NORMAL_P is normal and keeps
+    the 3-sigma side, one just below it is far from normal and takes the worst run."""
+    runs_ = [{"run": k, "gmd_uS": 90.0 if k == 0 else 110.0} for k in range(20)]
+    monkeypatch.setattr(mc, "normality", lambda values: p)
+    r = mc.reading(SPEC.row("gmd_uS"), runs_)
+    assert r["three_sigma"] == pytest.approx(109.0 - 3 * math.sqrt(20.0))
+    assert r["normal"] is not far
+    assert r["value"] == (90.0 if far else r["three_sigma"])
 
 
 def test_reading_fails_where_thd_is_off_its_condition():
@@ -302,8 +322,8 @@ def test_mc_tuned_point_runs_at_the_tuned_vdd(monkeypatch, tmp_path, capsys):
         return {"runs": mc_runs(gmd_sigma_pct=9.0), "loads": 1, "processes": 1}
 
     monkeypatch.setattr(mc, "simulate", simulate)
-    monkeypatch.setattr(mc, "tuned_vdds", lambda cell, spec, points, folder, jobs=None:
-                        {p: 1.9234 for p in points})
+    monkeypatch.setattr(mc, "tuned_vdds", lambda cell, spec, points, folder, jobs=None, dut=None:
+                        ({p: 1.9234 for p in points}, dut))
     monkeypatch.setattr(pdk, "pdk_root", lambda: tmp_path)
     monkeypatch.setattr(pdk, "need_tool", lambda name: name)
     out = tmp_path / "mc.json"

@@ -303,7 +303,11 @@ def test_prediction_against_the_bench(sized):
 
 @pytest.mark.kit
 def test_chosen_sizing_is_on_the_grid_in_fingers(sized):
+    """inv6's sizing meets every row it is sized for with rainv size's margins (no least-bad
+    fallback), on the grid, in the fingers its widths need."""
     _, doc, _, _ = sized
+    assert not doc["least_bad"]
+    assert size.met({k: doc["margins"][k] for k in doc["sized_rows"]}), doc["margins"]
     s = doc["sizing"]
     assert (s["nfn"], s["nfp"]) == (cells.parts(s["wn"]), cells.parts(s["wp"]))
     for key in ("wn", "ln", "wp", "lp"):
@@ -321,3 +325,33 @@ def test_xschem_netlist_of_the_committed_schematic():
     assert sum(f"L={s.lp:g} W={s.wp:g} nf={s.nfp}" in d for d in devices) == 8 + 2
     lvs = inv6.netlist(lvs=True)
     assert "ad=" not in lvs and lvs.count("sky130_fd_pr__") == 16 + len(inv6.DUMMIES)
+
+
+def test_mismatch_factor_aims_the_least_gmd_point_at_its_3_sigma_side():
+    """W grows by 1 / (1 - 3 sigma) at the point of least GMD, sigma the cell's hand Pelgrom
+    spread read there (corner, temperature and the supply it was tuned to); 1 for a cell without
+    a hand estimate or a spec that does not read GMD over mismatch."""
+    import dataclasses
+    import types
+
+    from rainv import spec as specmod
+
+    spec = specmod.load(ROOT / "spec" / "gm100u.toml")
+    seen = {}
+
+    def pelgrom(c, tables, corner, temp, vdd):
+        seen.update(corner=corner, temp=temp, vdd=vdd, tables=sorted(tables))
+        return {"gmd_sigma_pct": 4.0}
+
+    cell = types.SimpleNamespace(pelgrom=pelgrom)
+    points = [types.SimpleNamespace(cell=cell, corner=c, temp=t, n="N", p="P")
+              for c, t in (("tt", 27.0), ("ss", -40.0), ("ff", 125.0))]
+    rows = [{"gmd_uS": 114.0, "vdd_V": 1.8}, {"gmd_uS": 110.0, "vdd_V": 1.95},
+            {"gmd_uS": 114.5, "vdd_V": 1.6}]
+    assert size.mismatch_factor(points, None, rows, spec) == pytest.approx(1 / (1 - 0.12))
+    assert seen == {"corner": "ss", "temp": -40.0, "vdd": 1.95,
+                    "tables": [("nfet", "ss", -40.0), ("pfet", "ss", -40.0)]}
+    bare = [types.SimpleNamespace(**{**vars(p), "cell": types.SimpleNamespace()}) for p in points]
+    assert size.mismatch_factor(bare, None, rows, spec) == 1.0
+    no_gmd = dataclasses.replace(spec, montecarlo={**spec.montecarlo, "rows": ["idd_uA"]})
+    assert size.mismatch_factor(points, None, rows, no_gmd) == 1.0

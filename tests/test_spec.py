@@ -379,10 +379,8 @@ def test_monte_carlo_gates_hold_the_rows_limits_on_the_schematic():
     ('"gmd_uS"', "rows must be a list of row keys"),
 ])
 def test_malformed_montecarlo_rows(tmp_path, rows, needle):
-    text = (ROOT / "spec" / "gm100u.toml").read_text()
-    old = 'rows = ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz"]'
-    assert old in text
-    path = tmp_path / "spec.toml"
-    path.write_text(text.replace(old, f"rows = {rows}"))
     with pytest.raises(RainvError, match=re.escape(needle)):
-        specmod.load(path)
+        specmod.load(_spec_with(tmp_path, "montecarlo", "rows", rows))
+    # a well-formed subset loads, with a gate for each row it names and no other
+    spec = specmod.load(_spec_with(tmp_path, "montecarlo", "rows", '["gmd_uS", "thd_pct"]'))
+    assert [r.key for r in spec.mc_gates] == ["gmd_uS@mc", "thd_pct@mc"]

@@ -105,13 +105,13 @@ def test_a_listed_row_that_a_spec_now_holds_is_a_problem(monkeypatch, tmp_path):
     ('[[unbuilt]]\nkind = "cell"\nname = "bpf"\nwhat = "w"\ncloses = "c"\nwhen = 1\n',
      "unknown field when"),
     ('[[missing]]\nkind = "cell"\n', "unknown table missing"),
+    ('unbuilt = 3\n', "unbuilt must be an array of tables"),
 ])
 def test_malformed_unbuilt_entries(tmp_path, text, needle):
     path = tmp_path / "unmet.toml"
     path.write_text(text)
     with pytest.raises(RainvError, match=needle):
         specmod.load_unbuilt(path)
-        specmod.load_unmet(path, SPEC)
 
 
 def test_unmet_attempts_are_texts(tmp_path):

@@ -396,6 +396,11 @@ class CornerRun:
                                 stdout=self.log_handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
 
+    def plots(self, k: int) -> dict[str, dict]:
+        """Point k's Gm plots by PLOTS name, as point_figures read and checked them (once)."""
+        self.point_figures(k)
+        return dict(self._read[k][0])
+
     def point_figures(self, k: int, with_extras: bool = False) -> tuple[dict, dict]:
         """Figures of point k from p<k>.raw (the Gm bench) and, with_extras, x<k>.raw (the extra
         benches, a file of their own: p<k>.raw is complete once the next point starts), and the

@@ -12,15 +12,16 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import pdk
 from ..errors import RainvError
 from ..pdk import layers as L
 from ..pdk import rules as R
 from . import prims
 from .prims import GATE_TO_CUT, LICON, MCON, nm, rect
 
-#: Source/drain length of an end column: the contact column with licon.11 and licon.5c, at least
-#: poly.7 (prims.SD_MIN, 0.285 um, on the grid 0.29).
-SD_END = prims.snap_up(prims.SD_MIN)
+#: Source/drain length of an end column: the netlists' figure (pdk.SD_EXT, 0.29 um), which holds
+#: the contact column with licon.11 and licon.5c and poly.7 (prims.SD_MIN, 0.285 um).
+SD_END = nm(pdk.SD_EXT)
 #: Gate edge to gate edge across a shared contact column: licon.11 on both sides of a licon.
 SD_SHARED = 2 * nm(R.DIFF_LICON_GATE_SPACE) + LICON
 #: The gate bar: a licon with licon.8a above and below it.

@@ -95,8 +95,7 @@ class Plan:
     """Coordinates (nm) that the faults and tests need after drawing."""
 
     track_y: dict         # net -> y centre of its met2 track
-    y_vss: int            # rail centres
-    y_vdd: int
+    y_vdd: int            # vdd rail centre
     pdiff_y0: int         # pfet diffusion span
     pdiff_y1: int
     nwell: db.Box
@@ -464,7 +463,7 @@ def _draw(cell: db.Cell, sizing, fault: str | None = None) -> Plan:
             centre = ports[net][1].center()
             prims.label(cell, L.MET2, centre.x, centre.y, net)
 
-    return Plan(geo.track_y, geo.y_vss, geo.y_vdd, geo.yp0, geo.yp1, nwell, tuple(strap_x),
+    return Plan(geo.track_y, geo.y_vdd, geo.yp0, geo.yp1, nwell, tuple(strap_x),
                 prims.met2_via12_pad_size()[0])
 
 

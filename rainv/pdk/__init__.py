@@ -60,9 +60,9 @@ def drain_junction(model: str, width: float, reverse_V: float) -> float:
     zero = j["cjs"] * area + j["cjsws"] * field + j["cjswgs"] * width * 1e-6
     return zero * (1 + max(reverse_V, 0.0) / j["pbs"]) ** -j["mjs"]
 
-# Source/drain diffusion length beyond the gate on a single-finger device, as drawn by
-# rainv.layout (licon.11 0.055 + licon 0.17 + licon.5c 0.06 = 0.285, rounded up to the
-# 0.005 grid is 0.29): the netlist's ad/as/pd/ps use the same figure.
+# Source/drain diffusion length beyond the gate of a device's end, as drawn by rainv.layout
+# (at least licon.11 0.055 + licon 0.17 + licon.5c 0.06 = 0.285, taken as 0.29): the netlist's
+# ad/as/pd/ps use the same figure (tests/test_devices.py holds the two together).
 SD_EXT = 0.29
 
 

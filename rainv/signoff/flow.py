@@ -115,10 +115,8 @@ def _mc(cell, folder: Path, spec, jobs: int, bench=None) -> dict:
     step = bench.result() if hasattr(bench, "result") else bench
     tuned = {(r["corner"], float(r["temp_C"])): float(r["vdd_V"])
              for r in (step or {}).get("results", []) if r.get("tuned")}
-    points = (mc.spec_points(spec, int(m["runs"])) if spec.tuning else
-              [mc.McPoint(m["corner"], float(m["temp_C"]), float(spec.conditions["vdd_V"]),
-                          int(m["runs"]))])
-    done = mc.run_points(cell, spec, points, int(m["seed"]), jobs, folder, tuned)
+    done = mc.run_points(cell, spec, mc.spec_points(spec, int(m["runs"])), int(m["seed"]), jobs,
+                         folder, tuned)
     return {"ok": True, "runs": int(m["runs"]), "seed": int(m["seed"]),
             "loads": sum(d["loads"] for d in done),
             "processes": sum(d["processes"] for d in done),

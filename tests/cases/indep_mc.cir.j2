@@ -1,6 +1,7 @@
 * Independent check of one Monte Carlo run (tests/test_mc.py): the same die (the same seed and
 * the same instance of the cell, X1, so the same draw), read by other analyses than the bench's.
-* vcm: a DC sweep of inputs = outputs = v, where node A crosses the inputs' level (meas).
+* vcm: a DC sweep of inputs = outputs = v, where node A crosses the inputs' level (meas); IDD
+* from the operating point there.
 * A0 = GMD R0 from two DC transfer slopes at vcm: i(outp hold) against a differential input, and
 * against a differential output voltage (R0 = 1 / (Y11 - Y12) at OUT+).
 * f1deg: an AC sweep at 200 points a decade, the phase's distance from its first value (meas).
@@ -30,6 +31,8 @@ meas dc vcm when fa=0
 echo INDEP vcm $&vcm
 alter vc dc = $&vcm
 op
+let iddv = -i(vdd)
+echo INDEP idd $&iddv
 echo INDEP vth_n $&{{ vth_n }}
 echo INDEP vth_p $&{{ vth_p }}
 dc vdi -0.002 0.002 0.0005
