@@ -208,7 +208,7 @@ def build_parser() -> argparse.ArgumentParser:
     jobs_option(m, "ngspice workers (default: the cores)")
     json_option(m, "write the results (JSON) here too")
 
-    c = sub.add_parser("compare", help="bench the three rivals on the spec and print one table")
+    c = sub.add_parser("compare", help="bench every rival on the spec, print one table and the winner")
     spec_option(c)
     json_option(c, "write the comparison (JSON) here too")
     jobs_option(c)

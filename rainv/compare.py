@@ -1,14 +1,20 @@
-"""`rainv compare`: the three rivals benched against one specification, in one table.
+"""`rainv compare`: every rival benched against one specification, in one table, and a winner.
 
 Each cell of the registry is benched on its schematic at the nominal point and, tuned by its own
 knob (the supply, or the reference current), at the spec's tuned sign-off points, with every
-bench of the spec (rainv.benches.gm and rainv.benches.extras), and over local mismatch at the
-spec's [montecarlo] condition (its `runs`, rainv.mc). The table has the spec's rows down and the
-cells across: each cell's value at the nominal point, its worst over the tuned points and its Monte
-Carlo reading (the row's 3-sigma side, row `<key>@mc`; the matching rows read there too), each as
-the spec's checker reads it (rainv.spec.evaluate) and marked pass or FAIL by it, then the supply
-current, the knob range the tuning used and the device area (sum of W L). Written as Markdown,
-CSV and JSON.
+bench of the spec (rainv.benches.gm and rainv.benches.extras), and over local mismatch at each of
+the spec's Monte Carlo points (its [montecarlo] condition and each tuned sign-off point, `runs`
+runs each, rainv.mc), all alike. The table has the spec's rows down and the cells across: each
+cell's value at the nominal point, its worst over the tuned points and its worst Monte Carlo
+reading over the points (the row's 3-sigma side, row `<key>@mc`; the matching rows read at the
+[montecarlo] condition), each as the spec's checker reads it (rainv.spec.evaluate) and marked
+pass or FAIL by it, then the supply current, the knob range the tuning used, the device area (sum
+of W L), the binding rows met and the worst margin.
+
+The decision (decide): the winner is the cell that meets the most binding rows (a row is met when
+every reading of it passes: nominal, worst tuned, Monte Carlo), ties broken by the worst margin
+over every binding reading, in units of 6 dB or of a factor of 2 (rainv.size.normalised). Written
+as Markdown, CSV and JSON.
 """
 from __future__ import annotations
 
@@ -34,14 +40,15 @@ def bench_cell(cell, spec, jobs=None) -> dict:
     return {"results": bench.results, "dut": dut}
 
 
-def mc_cell(cell, spec, dut, jobs=None) -> dict:
-    """The Monte Carlo of one cell's schematic netlist `dut` (the bench's) at the spec's
-    [montecarlo] condition, its runs."""
+def mc_cell(cell, spec, dut, jobs=None) -> list[dict]:
+    """The Monte Carlo of one cell's schematic netlist `dut` (the bench's) at each of the spec's
+    Monte Carlo points (mc.spec_points: the [montecarlo] condition and each tuned sign-off point,
+    the knob tuned there as the cell's users tune it), its `runs` runs each: the result rows."""
     m = spec.montecarlo
     folder = runs.run_dir(cell.NAME, "compare-mc")
-    point = mc.spec_points(spec, int(m["runs"]))[0]
-    (done,) = mc.run_points(cell, spec, [point], int(m["seed"]), jobs, folder, dut=dut)
-    return done["result"]
+    points = mc.spec_points(spec, int(m["runs"]))
+    done = mc.run_points(cell, spec, points, int(m["seed"]), jobs, folder, dut=dut)
+    return [d["result"] for d in done]
 
 
 def verdicts(spec, results: list[dict]) -> dict:
@@ -49,7 +56,8 @@ def verdicts(spec, results: list[dict]) -> dict:
     whether it passes and where it was read; (None, None, "") for a row they do not measure."""
     out = {row.key: (None, None, "") for row in spec.gates}
     for v in specmod.evaluate(spec, results):
-        out[v.row.key] = (v.value, None if v.value is None else v.ok, v.at)
+        value = None if v.value is None else float(v.value)
+        out[v.row.key] = (value, None if value is None else bool(v.ok), v.at)
     return out
 
 
@@ -59,25 +67,37 @@ def table_rows(spec) -> tuple:
     return tuple(r for r in spec.gates if not r.key.endswith(specmod.MC_SUFFIX))
 
 
+def margin(row, value) -> float:
+    """A reading's margin to its row's limit (positive = met) in units of 6 dB or of a factor of
+    2 (rainv.size.normalised); a reading that is not a number has the worst margin there is."""
+    from .size import normalised
+
+    if value is None or not math.isfinite(value):
+        return -math.inf
+    return normalised(row, value - row.limit if row.sense == "min" else row.limit - value)
+
+
 def summary(cell, spec, got: dict) -> dict:
     """One cell's column: per row its nominal value, its worst tuned value and its Monte Carlo
-    reading (`got["mc"]`, the result row of rainv.mc, where given), each with the verdict of the
-    spec's checker on it; the binding rows failed at any of them."""
+    reading (`got["mc"]`, the result rows of rainv.mc, where given: the worst over its points),
+    each with the verdict of the spec's checker on it; the binding rows failed at any of them,
+    the binding rows met, and the worst margin over every binding reading (and where)."""
     results = got["results"]
     nominal = next(r for r in results if r["reading"] == "nominal")
     tuned = [r for r in results if r["tuned"]]
     at_nominal, at_tuned = verdicts(spec, [nominal]), verdicts(spec, tuned)
-    at_mc = verdicts(spec, [got["mc"]]) if got.get("mc") else {}
+    mc_results = got.get("mc") or []
+    at_mc = verdicts(spec, mc_results) if mc_results else {}
     rows = {}
     for row in table_rows(spec):
         (nom, nom_ok, _), (worst, ok, at) = at_nominal[row.key], at_tuned[row.key]
-        own = row.view == "sch" and row.key in (got.get("mc") or {})     # a matching row
-        mc_value, mc_ok, _ = at_mc.get(row.key if own else row.key + specmod.MC_SUFFIX,
-                                       (None, None, ""))
+        own = row.view == "sch" and any(row.key in r for r in mc_results)   # a matching row
+        mc_value, mc_ok, mc_at = at_mc.get(row.key if own else row.key + specmod.MC_SUFFIX,
+                                           (None, None, ""))
         if own:                  # read at the Monte Carlo point only: not a nominal figure
             nom, nom_ok = None, None
         rows[row.key] = {"nominal": nom, "nominal_ok": nom_ok, "worst_tuned": worst, "at": at,
-                         "ok": ok, "mc": mc_value, "mc_ok": mc_ok}
+                         "ok": ok, "mc": mc_value, "mc_ok": mc_ok, "mc_at": mc_at}
     # the knob as the bench reports it: a bias-tuned cell's reference current, else the supply
     iref = [r["ibias_uA"] for r in tuned if r.get("ibias_uA") is not None]
     if iref:
@@ -85,11 +105,48 @@ def summary(cell, spec, got: dict) -> dict:
     else:
         used = [r["vdd_V"] for r in tuned]
         knob = f"VDD {min(used):.3f}-{max(used):.3f} V"
-    failed = [k for k, r in rows.items() if spec.row(k).kind == "binding"
-              and False in (r["nominal_ok"], r["ok"], r["mc_ok"])]
+    binding = [k for k in rows if spec.row(k).kind == "binding"]
+    failed = [k for k in binding if False in (rows[k]["nominal_ok"], rows[k]["ok"],
+                                              rows[k]["mc_ok"])]
+    read = [k for k in binding if any(rows[k][c] is not None for c, _, _ in COLUMNS)]
+    worst = (math.inf, "")
+    for k in binding:
+        for value_key, _, title in COLUMNS:
+            value = rows[k][value_key]
+            if value is not None:            # a row not read anywhere is not met (not counted)
+                got_margin = margin(spec.row(k), value)
+                if got_margin < worst[0]:
+                    worst = (got_margin, f"{k} {title}")
     return {"cell": cell.NAME, "rows": rows, "idd_nominal_uA": nominal["idd_uA"],
             "knob_used": knob, "area_um2": cell.area_um2(), "binding_failed": failed,
-            "results": results}
+            "binding_met": len([k for k in read if k not in failed]),
+            "binding_rows": len(binding),
+            "worst_margin": worst[0], "worst_at": worst[1], "results": results,
+            "mc_results": mc_results}
+
+
+def decide(sums: list[dict]) -> dict:
+    """The winner: the most binding rows met, ties broken by the worst margin (the larger wins);
+    with the reason in words."""
+    ranked = sorted(sums, key=lambda s: (-s["binding_met"], -s["worst_margin"]))
+    win = ranked[0]
+    others = ", ".join(f"{s['cell']} {s['binding_met']}" for s in ranked[1:])
+    tied = [s for s in ranked[1:] if s["binding_met"] == win["binding_met"]]
+    why = (f"{win['cell']} meets {win['binding_met']} of {win['binding_rows']} binding rows "
+           f"(the others: {others or 'none'})")
+    if tied:
+        why += (f"; tied with {', '.join(s['cell'] for s in tied)}, it has the larger worst "
+                f"margin ({fmt_margin(win)} against "
+                + ", ".join(fmt_margin(s) for s in tied) + ")")
+    else:
+        why += f"; its worst margin {fmt_margin(win)}"
+    return {"winner": win["cell"], "why": why, "order": [s["cell"] for s in ranked]}
+
+
+def fmt_margin(s: dict) -> str:
+    m = s["worst_margin"]
+    value = "nan" if not math.isfinite(m) else f"{m:+.3f}"
+    return f"{value} at {s['worst_at']}" if s["worst_at"] else value
 
 
 def fmt(value) -> str:
@@ -129,6 +186,10 @@ def table(spec, sums: list[dict]) -> str:
         f"{s['area_um2']:.4g}{gap}" for s in sums) + " |")
     lines.append("| binding rows failed | | " + " | ".join(
         f"{', '.join(s['binding_failed']) or 'none'}{gap}" for s in sums) + " |")
+    lines.append("| binding rows met | | " + " | ".join(
+        f"{s['binding_met']} of {s['binding_rows']}{gap}" for s in sums) + " |")
+    lines.append("| worst margin (6 dB or x2 units) | | " + " | ".join(
+        f"{fmt_margin(s)}{gap}" for s in sums) + " |")
     return "\n".join(lines)
 
 
@@ -145,7 +206,8 @@ def as_csv(spec, sums: list[dict]) -> str:
             values += [r[k] for k in what]
         w.writerow([row.key, row.kind, row.sense, row.limit, row.unit] + values)
     for label, key in (("idd_nominal_uA", "idd_nominal_uA"), ("knob_used", "knob_used"),
-                       ("area_um2", "area_um2")):
+                       ("area_um2", "area_um2"), ("binding_met", "binding_met"),
+                       ("worst_margin", "worst_margin")):
         w.writerow([label, "", "", "", ""] + [v for s in sums
                                               for v in (s[key],) + ("",) * (len(what) - 1)])
     return out.getvalue()
@@ -154,18 +216,24 @@ def as_csv(spec, sums: list[dict]) -> str:
 def run(spec, json_path: str | None, jobs=None) -> int:
     sums = []
     m = spec.montecarlo
+    points = mc.spec_points(spec, int(m["runs"]))
     for cell in cells.registry():
         print(f"rainv: compare: benching {cell.NAME}", file=sys.stderr, flush=True)
         got = bench_cell(cell, spec, jobs)
-        print(f"rainv: compare: Monte Carlo of {cell.NAME}", file=sys.stderr, flush=True)
+        print(f"rainv: compare: Monte Carlo of {cell.NAME} at {len(points)} points",
+              file=sys.stderr, flush=True)
         got["mc"] = mc_cell(cell, spec, got["dut"], jobs)
         sums.append(summary(cell, spec, got))
     text = table(spec, sums)
+    decision = decide(sums)
+    where_mc = ", ".join(p.label() for p in points)
     report = (f"# rainv compare ({spec.path}): schematics at the nominal point, tuned at "
               f"{', '.join(f'{c} {t:g} C' for c, t in spec.tuning['signoff_points'])}, and over "
-              f"local mismatch ({m['runs']} runs, seed {m['seed']}, {m['corner']} "
-              f"{m['temp_C']:g} C)\n\n{text}\n")
-    doc = json.dumps({"spec": str(spec.path), "cells": sums}, indent=1, default=float) + "\n"
+              f"local mismatch ({m['runs']} runs a point, seed {m['seed']}: {where_mc})\n\n"
+              f"{text}\n\n**Winner: {decision['winner']}.** {decision['why'][0].upper()}"
+              f"{decision['why'][1:]}.\n")
+    doc = json.dumps({"spec": str(spec.path), "winner": decision, "cells": sums}, indent=1,
+                     default=float) + "\n"
     base = runs.build_root() / "compare"
     runs.write_atomic(base.with_suffix(".md"), report)
     runs.write_atomic(base.with_suffix(".csv"), as_csv(spec, sums))

@@ -27,12 +27,14 @@ def check_fault(fault: str | None, command: str) -> None:
 
 
 def apply_netlist_fault(text: str, fault: str, cell_mod) -> str:
-    """pmos_half: the pfet of the inverter driving outp from inm at half its width."""
+    """pmos_half: the pfet at outp that the benches read (the inverter driving outp from inm; a
+    pair's load) at half its width."""
     if fault != "pmos_half":
         raise RainvError(f"fault '{fault}' does not apply to a netlist")
     from .benches.gm import find_device
+    from .cells import op_devices
 
-    gate, drain = cell_mod.GMD_NETS
+    gate, drain = op_devices(cell_mod)["p"]
     name = find_device(text, pdk.PFET, gate, drain)
     lines = text.splitlines(keepends=True)
     for k, line in enumerate(lines):

@@ -213,8 +213,10 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
 
 
 def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int | None,
-             folder: Path, dut: Path | None = None, vdd: float | None = None) -> dict:
-    """Every run at (corner, temp, vdd: the spec's VDD where None), split among workers; returns
+             folder: Path, dut: Path | None = None, vdd: float | None = None,
+             ibias: float | None = None) -> dict:
+    """Every run at (corner, temp, vdd: the spec's VDD where None; ibias: a bias-tuned cell's
+    reference current in A, its nominal where None), split among workers; returns
     the runs in order and the cost: the ngspice processes started and the model library loads
     (the `.lib` lines of the decks they ran)."""
     cond = spec.conditions
@@ -233,7 +235,8 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
     started: list[int] = []         # a deck's model library loads, one entry a process started
 
     def one(j: int) -> list[dict]:
-        points = [gm.Point(corner, temp, vdd, "fixed", seed=run_seed(seed, k), thd=bool(benches))
+        points = [gm.Point(corner, temp, vdd, "fixed", seed=run_seed(seed, k), thd=bool(benches),
+                           ibias=ibias)
                   for k in chunks[j]]
         job = gm.CornerRun(cell, dut, "sch", corner, points, cond, None, folder / f"w{j}", lib=lib,
                            benches=benches, section=pdk.mismatch_section(corner))
@@ -267,10 +270,11 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
 
 def tuned_vdds(cell, spec, points: list[tuple[str, float]], folder: Path,
                jobs: int | None = None, dut: Path | None = None
-               ) -> tuple[dict[tuple[str, float], float], Path]:
-    """The VDD the cell's users' tuning loop sets at each (corner, temperature): the tuned bench
-    of the schematic without mismatch (rainv.benches.gm), its GMD on the nominal point's; and the
-    netlist it benched (`dut`, or the schematic's, written here)."""
+               ) -> tuple[dict[tuple[str, float], float], Path, dict[tuple[str, float], float]]:
+    """The knob the cell's users' tuning loop sets at each (corner, temperature): the tuned bench
+    of the schematic without mismatch (rainv.benches.gm), its GMD on the nominal point's. Returns
+    the VDD there, the netlist it benched (`dut`, or the schematic's, written here) and, for a
+    bias-tuned cell, the reference current there (A)."""
     spec.require("tuning", who="a tuned Monte Carlo point")
     folder.mkdir(parents=True, exist_ok=True)
     if dut is None:
@@ -278,30 +282,37 @@ def tuned_vdds(cell, spec, points: list[tuple[str, float]], folder: Path,
         dut.write_text(cell.netlist())
     bench = gm.run(cell, dut, "sch", [], points, spec.conditions, folder, jobs=jobs,
                    tuning=spec.tuning)
-    return ({(r["corner"], float(r["temp_C"])): float(r["vdd_V"])
-             for r in bench.results if r["tuned"]}, dut)
+    tuned = [r for r in bench.results if r["tuned"]]
+    return ({(r["corner"], float(r["temp_C"])): float(r["vdd_V"]) for r in tuned}, dut,
+            {(r["corner"], float(r["temp_C"])): r["ibias_uA"] * 1e-6 for r in tuned
+             if r.get("ibias_uA") is not None})
 
 
 def run_points(cell, spec, points: list[McPoint], seed: int, jobs: int | None, folder: Path,
                tuned: dict | None = None, dut: Path | None = None) -> list[dict]:
     """Every point's runs and summary, on `dut` (the schematic's netlist, written once, where
     None). `tuned` gives the VDD of the tuned points where known (the sign-off's schematic
-    bench); else a tuned bench finds it first."""
+    bench, of a supply-tuned cell); else a tuned bench finds the knob first (a bias-tuned cell's
+    reference current with it)."""
     require_rows(spec)
     tuned = dict(tuned or {})
+    currents: dict = {}
     need = [(p.corner, p.temp_C) for p in points if p.tuned and (p.corner, p.temp_C) not in tuned]
     if need:
-        print(f"rainv: mc {cell.NAME}: tuning VDD at {', '.join(f'{c} {t:g} C' for c, t in need)}",
-              file=sys.stderr, flush=True)
-        found, dut = tuned_vdds(cell, spec, need, folder / "tune", jobs, dut)
+        print(f"rainv: mc {cell.NAME}: tuning {gm.knob_name(cell)} at "
+              f"{', '.join(f'{c} {t:g} C' for c, t in need)}", file=sys.stderr, flush=True)
+        found, dut, currents = tuned_vdds(cell, spec, need, folder / "tune", jobs, dut)
         tuned.update(found)
     done = []
     for point in points:
-        vdd = tuned[(point.corner, point.temp_C)] if point.tuned else point.vdd_V
+        key = (point.corner, point.temp_C)
+        vdd = tuned[key] if point.tuned else point.vdd_V
+        ibias = currents.get(key) if point.tuned else None
         sim = simulate(cell, spec, point.runs, seed, point.corner, point.temp_C, jobs,
-                       folder / point.tag(), dut=dut, vdd=vdd)
+                       folder / point.tag(), dut=dut, vdd=vdd, ibias=ibias)
         dut = sim.get("dut", dut)     # netlisted once, at the latest by the first point
         done.append({"point": point, "vdd_V": vdd, "loads": sim["loads"],
+                     "ibias_uA": None if ibias is None else ibias * 1e6,
                      "processes": sim["processes"], "per_run": sim["runs"],
                      **summarise(spec, sim["runs"], point, vdd)})
     return done
@@ -361,6 +372,8 @@ def readings_table(spec, read: dict) -> str:
 def point_report(cell, spec, done: dict, seed: int) -> str:
     p: McPoint = done["point"]
     label = p.label(done["vdd_V"])
+    if done.get("ibias_uA") is not None:
+        label += f", Iref {done['ibias_uA']:.4g} uA (tuned)"
     m = done["matching"]
     section = pdk.mismatch_section(p.corner)
     return (f"## {label}: {p.runs} runs, seed {seed} ({section})\n\n"
@@ -386,7 +399,7 @@ def point_doc(cell, done: dict, seed: int) -> dict:
     p: McPoint = done["point"]
     return {"cell": cell.NAME, "runs": p.runs, "seed": seed, "corner": p.corner,
             "temp_C": p.temp_C, "vdd_V": done["vdd_V"], "vdd_tuned": p.tuned,
-            "loads": done["loads"], "processes": done["processes"], "summary": done["summary"],
+            "ibias_uA": done.get("ibias_uA"), "loads": done["loads"], "processes": done["processes"], "summary": done["summary"],
             "readings": done["readings"], "matching": done["matching"],
             "figures": done["figures"], "result": done["result"], "per_run": done["per_run"]}
 

@@ -352,14 +352,20 @@ def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
             runs.check_writable(target)
     pdk.need_kit("ngspice", "xschem")
     points = specmod.lut_points(spec)
-    built = lut.build(points, jobs=jobs)
-    tabs = lut.tables(points)
+    # a cell may read more points than the spec's (SIZE_POINTS: the pair cells' headroom binds at
+    # the skewed corners); the tables are built once for all
+    every = points + [pt for cell in mods for pt in getattr(cell, "SIZE_POINTS", ())
+                      if pt not in points]
+    every = list(dict.fromkeys(every))
+    built = lut.build(every, jobs=jobs)
+    tabs = lut.tables(every)
     worst = EXIT_OK
     for cell in mods:
         def say(text: str, name=cell.NAME) -> None:
             print(f"rainv: size {name}: {text}", file=sys.stderr, flush=True)
 
-        code = size_one(cell, spec, tabs, points, built, output, jobs, say)
+        own = points + [pt for pt in getattr(cell, "SIZE_POINTS", ()) if pt not in points]
+        code = size_one(cell, spec, tabs, own, built, output, jobs, say)
         worst = max(worst, code)
     return worst
 

@@ -28,7 +28,7 @@ def rainv(*args, env=None):
 
 
 def test_registry_names_the_brief_rivals():
-    assert NAMES == ["inv6", "nauta", "diffpair"]
+    assert NAMES == ["inv6", "nauta", "diffpair", "vpair"]
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=NAMES)
@@ -67,11 +67,11 @@ def test_rivals_have_no_layout_yet(cell, tmp_path):
 def test_netlist_from_xschem(cell):
     text = cell.netlist().replace("\n+", " ")
     assert re.search(rf"^\.subckt {cell.NAME} {' '.join(cell.PORTS)}\s*$", text, re.M)
-    gate, drain = cell.GMD_NETS
     from rainv import pdk
 
-    assert gm.find_device(text, pdk.NFET, gate, drain)
-    assert gm.find_device(text, pdk.PFET, gate, drain)
+    ops = cells.op_devices(cell)
+    assert gm.find_device(text, pdk.NFET, *ops["n"])
+    assert gm.find_device(text, pdk.PFET, *ops["p"])
     schematic_devices = cell.SCHEMATIC_FILE.read_text().count("{sky130_fd_pr/")
     assert len([line for line in text.splitlines() if line.startswith("XM")]) == schematic_devices
 
@@ -96,7 +96,7 @@ def test_area_is_the_netlists_device_area(cell):
     writes, committed sizing and a sizing of twice the widths, L and fingers unchanged."""
     assert cell.area_um2() == pytest.approx(device_area(cell.netlist()), rel=1e-9)
     s = cell.load_sizing()
-    wide = replace(s, **{k: 2 * getattr(s, k) for k in ("wn", "wp")})
+    wide = replace(s, **{k: 2 * getattr(s, k) for k in ("wn", "wp", "wl") if hasattr(s, k)})
     assert cell.area_um2(wide) == pytest.approx(device_area(cell.netlist(wide)), rel=1e-9)
     assert cell.area_um2(wide) > cell.area_um2()
 
@@ -135,6 +135,6 @@ def test_bench_of_every_cell(nominal, cell):
 @pytest.mark.parametrize("cell", CELLS, ids=NAMES)
 def test_gmd_against_its_own_hand_equation(nominal, cell):
     """GMD from the AC holds against (gmN + gmP)/2 of the devices driving OUT+ from IN-, read
-    from the operating point: within 5 % (the brief)."""
+    from the operating point (a pair's gm/2 of its nfet alone): within 5 % (the brief)."""
     (r,) = nominal[cell.NAME][1]["results"]
     assert r["gmd_uS"] == pytest.approx(r["gmd_op_uS"], rel=0.05)

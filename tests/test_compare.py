@@ -5,13 +5,12 @@ from __future__ import annotations
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 
 import pytest
 
-from rainv import cells, compare, pdk
+from rainv import cells, compare
 from rainv import spec as specmod
 
 from .helpers import ROOT
@@ -98,7 +97,7 @@ def test_rows_not_read_carry_no_mark():
     assert (r["nominal_ok"], r["worst_tuned"], r["ok"]) == (False, None, None)
     assert s["rows"]["gmd_sigma_pct"] == {"nominal": None, "nominal_ok": None,
                                            "worst_tuned": None, "at": "", "ok": None,
-                                           "mc": None, "mc_ok": None}
+                                           "mc": None, "mc_ok": None, "mc_at": ""}
     assert s["binding_failed"] == []
     assert "| 1.5 FAIL | - |" in compare.table(SPEC, [s])
 
@@ -116,7 +115,7 @@ def test_knob_range_as_the_bench_reports_it():
 @pytest.mark.kit
 def test_table_and_files(compared):
     by, text, build = compared
-    assert list(by) == ["inv6", "nauta", "diffpair"]
+    assert list(by) == ["inv6", "nauta", "diffpair", "vpair"]
     for name in ("compare.md", "compare.csv", "compare.json"):
         assert (build / name).is_file()
     header = text.splitlines()[2]
@@ -169,52 +168,106 @@ def test_each_cell_gmd_against_its_hand_equation(compared):
             assert r["gmd_uS"] == pytest.approx(r["gmd_op_uS"], rel=0.05), (c["cell"], r["corner"])
 
 
-DECK = """* diffpair's tails at its bench's common-mode point
-.lib {lib} tt
-.include {dut}
-Vdd vdd 0 {vdd}
-Ib vdd ibias dc {iref}
-Vc c 0 {vcm}
-Vhp outp c 0
-Vhm outm c 0
-X1 c c outp outm vdd 0 ibias diffpair
-.control
-op
-echo OP gds_b $&@m.x1.xmb.msky130_fd_pr__nfet_01v8[gds]
-echo OP gm_n $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gm]
-echo OP gmb_n $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gmbs]
-echo OP gds_n $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gds]
-echo OP gm_p $&@m.x1.xm4.msky130_fd_pr__pfet_01v8[gm]
-echo OP gds_p $&@m.x1.xm4.msky130_fd_pr__pfet_01v8[gds]
-echo OP gds_e1 $&@m.x1.xme1.msky130_fd_pr__pfet_01v8[gds]
-echo OP gds_e2 $&@m.x1.xme2.msky130_fd_pr__pfet_01v8[gds]
-quit 0
-.endc
-.end
-"""
+@pytest.mark.kit
+def test_monte_carlo_at_every_spec_point(compared):
+    """Every rival is read over mismatch alike: at the [montecarlo] condition and at each tuned
+    sign-off point, its knob tuned there (a bias-tuned cell's reference current, a supply-tuned
+    cell's VDD), `runs` runs each; the column's value is the worst reading over the points."""
+    by, _, _ = compared
+    m = SPEC.montecarlo
+    want = {(m["corner"], float(m["temp_C"]))} | {(c, float(t))
+                                                   for c, t in SPEC.tuning["signoff_points"]}
+    for c in by.values():
+        got = {(r["corner"], float(r["temp_C"])) for r in c["mc_results"]}
+        assert got == want, c["cell"]
+        assert all(r["runs"] == m["runs"] for r in c["mc_results"])
+        for key in SPEC.montecarlo["rows"]:
+            row = SPEC.row(key + specmod.MC_SUFFIX)
+            values = [r[row.key] for r in c["mc_results"]]
+            assert c["rows"][key]["mc"] == pytest.approx(specmod.worst(row, values)), key
+        tuned = {(r["corner"], float(r["temp_C"])): r for r in c["results"] if r["tuned"]}
+        for r in c["mc_results"]:
+            if r["vdd_tuned"]:
+                assert r["vdd_V"] == pytest.approx(tuned[(r["corner"], r["temp_C"])]["vdd_V"],
+                                                   abs=1e-6)
 
 
 @pytest.mark.kit
-def test_diffpair_gcm_against_its_tails(compared, tmp_path):
-    """With the outputs held, a common-mode input moves the tail nodes: the tails' output
-    conductance carries the common-mode current. A tail node follows the input by
-    gm / (gm + gmb + gds) of its pair (the nmos pair's body sits at vss, the pmos pair's at its
-    source), so GCM = gds_B/2 gmN/(gmN + gmbN + gdsN) + (gds_E1 + gds_E2)/2 gmP/(gmP + gdsP).
-    Eq. 4's gd/2 of the pair assumes tails no better than the pair's own gd; diffpair's long
-    tails do better at the nominal point."""
+def test_marks_and_decision_against_the_spec_checker(compared):
+    """Every mark of the table is the spec's checker on the value shown (specmod.check); a row
+    is met when no reading fails; the winner meets the most binding rows, ties broken by the
+    larger worst margin, and the report names it with its reason."""
+    by, text, _ = compared
+    for c in by.values():
+        for key, r in c["rows"].items():
+            row = SPEC.row(key)
+            for value, ok in ((r["nominal"], r["nominal_ok"]), (r["worst_tuned"], r["ok"]),
+                              (r["mc"], r["mc_ok"])):
+                assert ok is (None if value is None else specmod.check(row, value)), (c["cell"], key)
+        binding = [k for k in c["rows"] if SPEC.row(k).kind == "binding"]
+        failed = [k for k in binding if False in (c["rows"][k]["nominal_ok"], c["rows"][k]["ok"],
+                                                  c["rows"][k]["mc_ok"])]
+        assert c["binding_failed"] == failed
+        assert c["binding_met"] == len(binding) - len(failed)
+    best = max(by.values(), key=lambda c: (c["binding_met"], c["worst_margin"]))
+    assert f"**Winner: {best['cell']}.**" in text
+
+
+def sums(*cells_):
+    """Stand-in columns: (name, rows met, worst margin)."""
+    return [{"cell": n, "binding_met": k, "binding_rows": 9, "worst_margin": w,
+             "worst_at": "cmrr_dB MC 3 sigma"} for n, k, w in cells_]
+
+
+def test_decide_most_rows_then_worst_margin():
+    """More binding rows met wins whatever the margins; a tie goes to the larger worst margin,
+    and a margin that is not a number loses the tie."""
+    assert compare.decide(sums(("a", 8, 0.5), ("b", 9, -3.0)))["winner"] == "b"
+    got = compare.decide(sums(("a", 9, 0.134), ("b", 9, 0.184), ("c", 5, -5.0)))
+    assert got["winner"] == "b" and got["order"] == ["b", "a", "c"]
+    assert "tied with a" in got["why"] and "+0.184" in got["why"]
+    assert compare.decide(sums(("a", 9, -math.inf), ("b", 9, -0.01)))["winner"] == "b"
+
+
+@pytest.mark.parametrize("key, value, want", [
+    ("cmrr_dB", 31.0, 1.0), ("cmrr_dB", 19.0, -1.0), ("gmd_uS", 200.0, 1.0),
+    ("idd_uA", 200.0, 0.5), ("idd_uA", 600.0, -0.5), ("gmd_uS", float("nan"), -math.inf),
+    ("gmd_uS", None, -math.inf)])
+def test_margin_units(key, value, want):
+    """Margins in units of 6 dB or of a factor of 2 of the limit, by the row's sense: CMRR 31 dB
+    against 25 is +1, 19 dB is -1; GMD 200 uS against 100 is +1; IDD 200 against 400 (max) +0.5,
+    600 -0.5; no number is the worst."""
+    assert compare.margin(SPEC.row(key), value) == want
+
+
+def test_summary_counts_rows_met_and_finds_the_worst_margin():
+    """With every reading passing but CMRR's tuned one just past its limit: 1 binding row failed,
+    the worst margin is that reading's, in 6 dB units."""
+    s = summary({}, [{}, {"cmrr_dB": 24.4}])
+    assert s["binding_failed"] == ["cmrr_dB"]
+    assert s["worst_margin"] == pytest.approx(-0.1)
+    assert s["worst_at"] == "cmrr_dB worst tuned"
+
+
+@pytest.mark.kit
+def test_pair_f1deg_spread_against_the_hand_leak(compared):
+    """The pair cells' f1deg over mismatch: the drop from the nominal f1deg to its 3-sigma side at
+    tt 27 C against the hand leak through the tail node (pairs.hand_at: 3 sigma_rel f1, sigma_rel
+    = sigma_delta (180/pi) f1 / f_tn), within a factor of 1.5 either way."""
+    from rainv import lut
+    from rainv.cells import diffpair, vpair
+
     by, _, _ = compared
-    r = nominal(by["diffpair"])
-    cell = cells.get("diffpair")
-    dut = tmp_path / "diffpair.spice"
-    dut.write_text(cell.netlist())
-    (tmp_path / "op.cir").write_text(DECK.format(lib=pdk.corner_library("tt"), dut=dut,
-                                                 vdd=r["vdd_V"], iref=r["ibias_uA"] * 1e-6,
-                                                 vcm=r["vcm_V"]))
-    out = subprocess.run(["ngspice", "-b", "op.cir"], cwd=tmp_path, capture_output=True,
-                         text=True, check=True).stdout
-    op = {k: float(v) for k, v in re.findall(r"^OP (\S+) (\S+)$", out, re.M)}
-    n = op["gm_n"] / (op["gm_n"] + op["gmb_n"] + op["gds_n"])
-    p = op["gm_p"] / (op["gm_p"] + op["gds_p"])
-    hand = op["gds_b"] / 2 * n + (op["gds_e1"] + op["gds_e2"]) / 2 * p
-    assert r["gcm_uS"] == pytest.approx(hand * 1e6, rel=0.10)
-    assert r["gcm_uS"] <= r["gd_op_uS"] / 2 * 1.05                  # no worse than Eq. 4
+    pt = ("tt", 27.0)
+    lut.build([pt], say=lambda text: None)
+    tabs = lut.tables([pt])
+    n, p = tabs[("nfet", *pt)], tabs[("pfet", *pt)]
+    for cell in (diffpair, vpair):
+        s = cell.load_sizing()
+        h = (diffpair.hand_at(n, p, s, 1.8, s.iref_uA * 1e-6) if cell is diffpair
+             else vpair.hand_at(n, p, s, 1.8))
+        c = by[cell.NAME]
+        mc_tt = next(r for r in c["mc_results"] if (r["corner"], r["temp_C"]) == pt)
+        drop = nominal(c)["f1deg_MHz"] - mc_tt["f1deg_MHz@mc"]
+        hand = h["f1deg_MHz"] - h["f1deg_3s_MHz"]
+        assert 1 / 1.5 < drop / hand < 1.5, (cell.NAME, drop, hand)

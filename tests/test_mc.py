@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 from jinja2 import Template
 
-from rainv import mc, pdk
+from rainv import cells, mc, pdk
 from rainv import spec as specmod
 from rainv.cells import inv6
 from rainv.cli import main
@@ -290,7 +290,8 @@ def test_mc_command_gates_each_row(monkeypatch, tmp_path, capsys, key, past):
     assert row.kind == "binding"
     seen = {}
 
-    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None):
+    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
+                 ibias=None):
         seen.update(runs=n_runs, jobs=jobs, corner=corner, vdd=vdd)
         return {"runs": runs_with(key, just(row, past)), "loads": 1, "processes": 1}
 
@@ -317,13 +318,14 @@ def test_mc_tuned_point_runs_at_the_tuned_vdd(monkeypatch, tmp_path, capsys):
     which the spec reads at its [montecarlo] condition, are not held there."""
     seen = {}
 
-    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None):
+    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
+                 ibias=None):
         seen.update(corner=corner, temp=temp, vdd=vdd)
         return {"runs": mc_runs(gmd_sigma_pct=9.0), "loads": 1, "processes": 1}
 
     monkeypatch.setattr(mc, "simulate", simulate)
     monkeypatch.setattr(mc, "tuned_vdds", lambda cell, spec, points, folder, jobs=None, dut=None:
-                        ({p: 1.9234 for p in points}, dut))
+                        ({p: 1.9234 for p in points}, dut, {}))
     monkeypatch.setattr(pdk, "pdk_root", lambda: tmp_path)
     monkeypatch.setattr(pdk, "need_tool", lambda name: name)
     out = tmp_path / "mc.json"
@@ -334,6 +336,27 @@ def test_mc_tuned_point_runs_at_the_tuned_vdd(monkeypatch, tmp_path, capsys):
     doc = json.loads(out.read_text())
     assert doc["vdd_tuned"] and doc["result"]["vdd_V"] == 1.9234
     assert "gmd_sigma_pct" not in doc["figures"]                 # 9 % would fail it
+
+
+def test_a_bias_tuned_cell_runs_at_its_tuned_reference_current(monkeypatch, tmp_path):
+    """A cell tuned by its reference current (diffpair): at a tuned point the runs take the
+    current its tuning loop set there (a stand-in tuned bench gives 6.5 uA at ss -40 C), at the
+    spec's VDD; at the [montecarlo] condition its nominal current (None)."""
+    seen = []
+
+    def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
+                 ibias=None):
+        seen.append((corner, temp, vdd, ibias))
+        return {"runs": mc_runs(), "loads": 1, "processes": 1}
+
+    monkeypatch.setattr(mc, "simulate", simulate)
+    monkeypatch.setattr(mc, "tuned_vdds", lambda cell, spec, points, folder, jobs=None, dut=None:
+                        ({p: 1.8 for p in points}, dut, {p: 6.5e-6 for p in points}))
+    points = [mc.McPoint("tt", 27.0, 1.8, 4), mc.McPoint("ss", -40.0, None, 4)]
+    done = mc.run_points(cells.get("diffpair"), SPEC, points, 7, 1, tmp_path, dut=tmp_path / "d")
+    assert seen == [("tt", 27.0, 1.8, None), ("ss", -40.0, 1.8, 6.5e-6)]
+    assert [d["ibias_uA"] for d in done] == [None, pytest.approx(6.5)]
+    assert "Iref 6.5 uA (tuned)" in mc.point_report(cells.get("diffpair"), SPEC, done[1], 7)
 
 
 @pytest.mark.kit

@@ -18,7 +18,9 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
              from the transconductances g and the 2x2 output admittance Y (information)
   f1deg_MHz  where the phase of Iout+ has moved 1 degree from its value at ac_start_Hz
   gmd_op_uS  (gmN + gmP) / 2 of the devices that drive outp from inm, from the operating point
-  gd_op_uS   gdsN + gdsP of those devices (the gd of the reference's equations)
+             (gm / 2 of the nfet alone for a pair with a pmos load: cells.gmd_kinds)
+  gd_op_uS   gdsN + gdsP of the nfet and pfet at outp (the gd of the reference's equations; a
+             pair's output conductance)
 
 A failed point (ngspice's failure lines in the log, no zero of the hold currents, a figure without
 physical sense) ends the run with one line naming corner, temperature and VDD; nothing is written.
@@ -40,7 +42,7 @@ from pathlib import Path
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from .. import pdk
+from .. import cells, pdk
 from ..errors import RainvError
 from . import extras as xb
 
@@ -84,6 +86,7 @@ class Point:
     thd: bool = False           # the THD bench alone runs here (a Monte Carlo run)
     curve: bool = False         # GMD across the VDD sweep runs here too
     seed: int | None = None     # a Monte Carlo run: setseed + reset before it
+    ibias: float | None = None  # a bias-tuned cell's reference current here (A; None: nominal)
 
     @property
     def tuned(self) -> bool:
@@ -163,6 +166,11 @@ def supply_knob(spec_conditions: dict, tuning: dict | None, benches: dict | None
             "min": tuning["min_V"] if tuning else None,
             "max": tuning["max_V"] if tuning else None,
             "sweep": xb.sweep_values(benches["tune_sweep_V"]) if benches else []}
+
+
+def knob_name(cell_mod) -> str:
+    """What tunes the cell, in words: the supply, or the reference current."""
+    return "the reference current" if getattr(cell_mod, "KNOB", "vdd") == "ibias" else "VDD"
 
 
 def knob_of(cell_mod, spec_conditions: dict, tuning: dict | None, benches: dict | None,
@@ -265,8 +273,10 @@ def open_loop_gain(g: np.ndarray, y: np.ndarray) -> complex:
     return complex(v[0] - v[1])
 
 
-def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: dict) -> dict:
-    """The bench's figures of one point from its six plots (see PLOTS)."""
+def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: dict,
+            gmd_kinds: tuple[str, ...] = ("n", "p")) -> dict:
+    """The bench's figures of one point from its six plots (see PLOTS); GMD from the operating
+    point is half the gm of the devices of `gmd_kinds` (cells.gmd_kinds)."""
     op, sweep = plots["op"], plots["sweep"]
     # the lin plots run from dc_freq_Hz to freq_Hz: read their first and last points
     diff, cm, yp, ym = (plots[k] for k in ("diff", "cm", "yp", "ym"))
@@ -285,7 +295,8 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
     def opv(device: str, model: str, param: str) -> float:
         return float(np.real(op[op_vector("x1", device, model, param)][0]))
 
-    gm_op = opv(devices["n"], pdk.NFET, "gm") + opv(devices["p"], pdk.PFET, "gm")
+    models = {"n": pdk.NFET, "p": pdk.PFET}
+    gm_op = sum(opv(devices[k], models[k], "gm") for k in gmd_kinds)
     gd_op = opv(devices["n"], pdk.NFET, "gds") + opv(devices["p"], pdk.PFET, "gds")
     freq = np.real(sweep["frequency"])
     return {
@@ -371,9 +382,10 @@ class CornerRun:
         self._read: dict[int, tuple[dict, dict]] = {}   # point -> its Gm plots and figures
         self.folder = rundir / corner
         text = Path(dut).read_text()
-        gate, drain = cell_mod.GMD_NETS
-        self.devices = {"n": find_device(text, pdk.NFET, gate, drain),
-                        "p": find_device(text, pdk.PFET, gate, drain)}
+        models = {"n": pdk.NFET, "p": pdk.PFET}
+        self.devices = {k: find_device(text, models[k], gate, drain)
+                        for k, (gate, drain) in cells.op_devices(cell_mod).items()}
+        self.gmd_kinds = cells.gmd_kinds(cell_mod)
 
     def _what(self) -> str:
         return f"{self.cell_mod.NAME} {self.view}"
@@ -412,7 +424,7 @@ class CornerRun:
                 raise RainvError(f"{self._what()}: {self.points[k].where()}: the raw file holds "
                                  f"{len(plots)} plots, not {len(PLOTS)}, see {self.folder}")
             named = dict(zip(PLOTS, plots))
-            fig = figures(named, self.devices, self.cond)
+            fig = figures(named, self.devices, self.cond, self.gmd_kinds)
             op = named["op"]
             vdd = float(np.real(op["v(vdd)"][0]))
             why = sanity(fig, op, vdd)

@@ -1,7 +1,8 @@
 """The cells, one module each, and the registry the CLI, the benches and the tests loop over.
 
 A cell module gives: NAME, PORTS, KNOB ("vdd", or "ibias" with knob(sizing=None)), GMD_NETS (the
-gate and drain nets of the devices whose (gmN + gmP)/2 is GMD from the operating point),
+gate and drain nets of the devices whose (gmN + gmP)/2 is GMD from the operating point; a cell
+whose output is driven by one kind only gives OP_DEVICES and GMD_KINDS instead, see op_devices),
 SIZED_ROWS, size_search(tabs, points, spec, say) (its `rainv size` search on the gm/ID tables),
 SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(), netlist(), area_um2()
 and HAS_LAYOUT. The inverter cells add hand(x), their figures from one inverter, which the search
@@ -14,7 +15,7 @@ import math
 
 from ..errors import UsageError
 
-TOPOLOGIES = ("inv6", "nauta", "diffpair")
+TOPOLOGIES = ("inv6", "nauta", "diffpair", "vpair")
 # A device up to this wide (um) is drawn as one; a wider one is split into equal parts, each at
 # most this wide: fingers of an inverter's device, devices in parallel (mult) for diffpair.
 W_PART_MAX = 8.0
@@ -29,6 +30,20 @@ def get(name: str):
 
 def registry() -> list:
     return [get(name) for name in TOPOLOGIES]
+
+
+def op_devices(cell) -> dict[str, tuple[str, str]]:
+    """The devices the benches read at the operating point, by kind ("n", "p"): (gate net, drain
+    net) of the nfet and the pfet at OUT+. An inverter cell's are the inverter that drives outp
+    from inm (GMD_NETS for both); a pair's are its nfet from inm and its pmos load (OP_DEVICES)."""
+    own = getattr(cell, "OP_DEVICES", None)
+    return dict(own) if own else {"n": cell.GMD_NETS, "p": cell.GMD_NETS}
+
+
+def gmd_kinds(cell) -> tuple[str, ...]:
+    """The kinds of op_devices whose gm summed and halved is GMD: both for an inverter, whose
+    nfet and pfet share the input (GMD = (gmN + gmP)/2); the pair's nfet alone (GMD = gm/2)."""
+    return tuple(getattr(cell, "GMD_KINDS", ("n", "p")))
 
 
 def parts(width: float) -> int:

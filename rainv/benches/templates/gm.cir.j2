@@ -397,7 +397,7 @@ end
 {%- else %}
 let vddv = {{ p.vdd_V }}
 {%- if knob.name == 'ibias' %}
-let kbv = {{ knob.nominal }}
+let kbv = {{ p.ibias if p.ibias is not none else knob.nominal }}
 {%- endif %}
 {%- endif %}
 {{- measure(p, loop.index0, solved=p.tuned) }}

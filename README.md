@@ -24,8 +24,8 @@ kit carry the pytest marker `kit`; the tests write only into a build root of the
 ## Commands
 
 ```sh
-rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair   # size by hand analysis on gm/ID tables (make size)
-rainv compare [--json FILE]                          # the three rivals benched on the spec, one table
+rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair vpair   # size by hand analysis on gm/ID tables (make size)
+rainv compare [--json FILE]                          # every rival benched on the spec, one table and the winner
 rainv mc inv6 [--runs N] [--seed S] [--corner C] [--temp T] [--vdd V | --tune] [--jobs J]   # local mismatch, one point (make mc)
 rainv mc inv6 --signoff | --full                     # the spec's points: 40 runs each, or 500 + 200 at each tuned point (make mc-full)
 rainv lut                                            # the gm/ID tables alone (make lut; cached)
@@ -99,59 +99,82 @@ prints the reasoning (predicted figure, limit, margin), writes `rainv/cells/inv6
 the schematic `rainv/cells/inv6.sch` (a Jinja2 template with the kit's xschem symbols), benches the
 new schematic and prints predicted beside simulated (within 2 % today). The netlist every bench,
 LVS and sign-off use is xschem's (`xschem -n -s -q -x --rcfile <kit xschemrc>`) of that schematic;
-the layout reads the sizing file. `--topo nauta diffpair` sizes the two rivals the same way, each
-by its own hand equations (below).
+the layout reads the sizing file. `--topo nauta diffpair vpair` sizes the rivals the same way,
+each by its own hand equations (below). The pair cells' search (`rainv/cells/pairs.py`) reads
+every corner and temperature, not only the spec's points, because their headroom binds at the
+skewed corners (the loads at a slow pmos and 125 C, the tail at a slow nmos and 125 C); it
+varies the pair's W and L, the tail ratio and the reference diode, keeps the headroom and THD
+rules (the pair's current swing x = 20 uA / I0 gives a third harmonic of x^2 / 12) and takes the
+least current, then the best worst margin. Its hand figures (with the nmos body effect fitted to
+the kit) land within 1 % of the bench on GMD and f1deg and within 3 dB on CMRR.
 
 ## The rivals and the comparison
 
 The cells live in a registry (`rainv/cells/__init__.py`); each module holds everything its cell
-knows: ports, knob, the devices whose (gmN + gmP)/2 is GMD, its hand equations, sizing file,
-schematic template. The bench, the tuned reading, `rainv size`, `rainv compare` and the tests
-ask the cell; a fourth cell is its own files and one registry line.
+knows: ports, knob, the devices the benches read at the operating point, its hand equations,
+sizing file, schematic template. The bench, the tuned reading, `rainv size`, `rainv compare` and
+the tests ask the cell; a further cell is its own files and one registry line.
 
 - `inv6` (Fig. 5 of the paper): eight inverters, GMD = gm/2, GCM = 2gd, tuned by VDD.
 - `nauta` (Fig. 7, Eq. 5): six inverters; I1/I2 carry the signal, I5/I6 are diodes and I3/I4
   cross-coupled at the outputs. With the outputs held nothing cancels the common-mode current:
   GCM -> gm = 2 GMD, CMRR -6 dB whatever the sizing. Tuned by VDD.
-- `diffpair` (Fig. 6, Eq. 4): an nmos and a pmos pair; an nmos tail mirrored (1:4) from a
-  diode at the `ibias` port, into which the bench pushes the reference current (its knob); the
-  pmos tail is two pmos with their gates at OUT+ and OUT-: the common-mode feedback, which holds
-  the output common mode at VDD - VSG of the tail. GMD = (gmN + gmP)/2; with the outputs held the
-  tails' output conductance sets GCM (gds_B/2 + gds_E, below Eq. 4's gd/2 of the pair).
+- `diffpair`: the conventional wide-swing fully differential OTA a designer draws for 1.8 V
+  (`rainv/cells/pairs.py`): one nmos pair on a long tail, pmos current-source loads whose gates a
+  two-pair common-mode feedback sets (long sense devices), the outputs at the pair's drains, the
+  outputs' common mode at a reference VDD - VSG + VGS that follows the tuned supply. Its knob is
+  the bias current: the bench pushes a reference current into the diode at its `ibias` port.
+  GMD = gm/2 of the nfet; with the outputs held the tail node follows a common-mode input, so
+  GCM = gds_B/2 (the tail's output conductance), and mismatch of the pair moves it only by
+  gds (e1 - e2)/2: its CMRR rests on the tail, not on matching. The seed's Fig. 6 (nmos and
+  pmos pairs stacked between two tails) was this cell before; it does not fit 1.8 V (GMD 85 uS
+  and CMRR 4.9 dB at ss -40 C) and is not kept.
+- `vpair`: rainv's own fourth cell, aimed at the row inv6 fails (CMRR at 3 sigma over mismatch)
+  with f1deg, GMD and tuning by the supply kept. It is diffpair's circuit with its bias drawn from
+  its own supply (a pmos diode over an nmos diode, mirrored into the tails), so VDD tunes it like
+  the inverter cells. The hand analysis in `rainv/cells/vpair.py` says why: in an inverter cell
+  the common-mode current cancels only by the match of I2 and I4 (13 dB at 3 sigma whatever the
+  area of node A's inverters), and tails under inverters do not fit 1.95 V; a pair with the pfets
+  out of the signal path does both.
 
 `rainv compare` benches each schematic at the nominal point and tuned by its own knob at ss -40 C
-and ff 125 C, with every bench of the spec, and over local mismatch (the spec's 40 runs at tt
-27 C, `rainv mc`'s reading of each binding row: its 3-sigma side), and prints the spec's rows
-against the three cells (nominal value, worst tuned value, Monte Carlo reading, pass or fail),
-the supply current, the knob range used and the device area; `build/compare.md`, `.csv` and
-`.json` hold it. Today's table (schematics; nominal / worst tuned / Monte Carlo 3 sigma):
+and ff 125 C, with every bench of the spec, and over local mismatch alike for every cell (the
+spec's 40 runs at tt 27 C and at each tuned point, `rainv mc`'s reading of each binding row: its
+3-sigma side), and prints the spec's rows against the cells (nominal value, worst tuned value,
+worst Monte Carlo reading, pass or fail), the supply current, the knob range used, the device
+area, the binding rows met and the worst margin (in units of 6 dB or of a factor of 2). The
+winner meets the most binding rows, ties broken by the worst margin; the report says which and
+why. `build/compare.md`, `.csv` and `.json` hold it. Today's table (schematics; nominal / worst
+tuned / Monte Carlo 3 sigma, the worst of the three points):
 
-| row | limit | inv6 | nauta | diffpair |
-|---|---|---|---|---|
-| GMD | >= 100 uS | 127.3 / 123.5 / 115.7 | 113.6 / 111.8 / 105.9 | 109.6 / 85.0 FAIL / 93.9 FAIL |
-| IDD | <= 400 uA | 79.9 / 100.4 / 82.9 | 50.1 / 63.1 / 51.7 | 14.2 / 18.1 / 15.7 |
-| CMRR | >= 25 dB | 27.5 / 25.8 / 11.3 FAIL | -6.0 / -6.0 / -6.6 FAIL | 28.8 / 4.9 FAIL / 25.8 |
-| A0 (Eq. 6) | >= 25 dB | 27.3 / 25.5 / 26.6 | 24.8 / 23.2 / -4.6 FAIL | 15.4 / 12.2 / 12.9 FAIL |
-| THD at 0.8 Vpp | <= 1 % | 0.12 / 0.39 / 0.32 | 1.8 / 2.3 / 3.7 FAIL | 0.63 / nan / 2.4 FAIL |
-| f1deg | >= 100 MHz | 119 / 113 / 80 FAIL | 82 / 79 / 77 FAIL | 61 / 47 / 37 FAIL |
-| GMD spread (MC) | <= 4 % | 3.2 % | 2.5 % | 4.3 % FAIL |
-| output CM offset (MC) | <= 80 mV | 71 mV | 0.6 mV | 1.6 mV |
-| tuning range | <= 0.5 % off | 3.1 % FAIL (ss -40 C) | 1.6 % FAIL | 22 % FAIL |
-| device area | | 22.8 um2 | 22.8 um2 | 30.6 um2 |
+| row | limit | inv6 | nauta | diffpair | vpair |
+|---|---|---|---|---|---|
+| GMD | >= 100 uS | 127.3 / 123.5 / 109.4 | 113.6 / 111.8 / 102.7 | 315.6 / 315.6 / 302.7 | 293.1 / 293.1 / 283.0 |
+| IDD | <= 400 uA | 79.9 / 100.4 / 103.4 | 50.1 / 63.1 / 64.7 | 141.9 / 182.5 / 188.2 | 121.8 / 145.4 / 150.4 |
+| CMRR | >= 25 dB | 27.5 / 25.8 / 9.8 FAIL | -6.0 / -6.0 / -6.8 FAIL | 35.9 / 34.5 / 33.2 | 36.7 / 28.9 / 26.2 |
+| A0 (Eq. 6) | >= 25 dB | 27.3 / 25.5 / 24.99 FAIL | 24.8 / 23.2 / -6.5 FAIL | 33.7 / 31.7 / 31.3 | 33.9 / 31.9 / 31.6 |
+| THD at 0.8 Vpp | <= 1 % | 0.12 / 0.39 / 0.63 | 1.8 / 2.3 / 3.8 FAIL | 0.32 / 0.41 / 0.58 | 0.36 / 0.49 / 0.68 |
+| f1deg | >= 100 MHz | 119 / 113 / 66 FAIL | 82 / 79 / 73 FAIL | 160 / 157 / 118 | 149 / 147 / 113 |
+| GMD spread (MC) | <= 4 % | 3.2 % | 2.5 % | 0.90 % | 0.83 % |
+| output CM offset (MC) | <= 80 mV | 71 mV | 0.6 mV | 36 mV | 41 mV |
+| tuning range | <= 0.5 % off | 3.1 % FAIL (ss -40 C) | 1.6 % FAIL | 0.009 % | 0.002 % |
+| noise (stretch) | <= 85 nV/rtHz | 83 / 88 | 77 / 83 | 126 / 136 | 137 / 141 |
+| supply, knob | | VDD 1.600-1.950 V | VDD 1.603-1.950 V | Iref 3.98-6.56 uA | VDD 1.629-1.933 V |
+| device area | | 22.8 um2 | 22.8 um2 | 830 um2 | 818 um2 |
+| binding rows met | | 5 of 9 | 4 of 9 | 9 of 9 | 9 of 9 |
+| worst margin | | -5.1 (tuning, ss -40 C) | -5.3 (CMRR, MC) | +0.18 (f1deg, MC) | +0.13 (f1deg, MC) |
 
-**inv6 wins and stays the signed-off cell.** It meets every binding row at the nominal point and
-at both tuned extremes but the tuning range at ss -40 C; over mismatch its CMRR (set by the
-inverters' matching) and its f1deg (node A's leak, below) fail, as the rivals' do. Nauta's A0
-over mismatch collapses: its R0 rests on the cancellation of its diode and cross-coupled pairs. Nauta has the same GMD per inverter and
-draws less current (six inverters, not eight), but in current mode its common-mode current is
-twice its GMD (-6 dB) and, with identical inverters, its differential output resistance 1/(3gd)
-leaves A0 about 3.5 dB under inv6's gm/4gd; the tables give no L that holds both A0 and f1deg.
-diffpair is the most frugal (14 uA) and quietest (47 nV/rtHz) but does not fit 1.8 V: a pmos pair
-over an nmos pair needs VGSn + VSGp (about 0.6 + 0.9 V) plus two tail saturation voltages, so
-its pairs must sit in weak inversion on wide, short devices, which costs A0 (15 dB at L = 0.15
-um) and f1deg (Cgd of 16 um devices); at ss -40 C the tails leave saturation and the cell
-collapses (GMD 85 uS at twice the nominal current, CMRR 5 dB). `rainv size` reports that no
-sizing of either rival meets every row and takes the least bad (the best worst margin).
+**diffpair wins**: it meets all 9 binding rows, as vpair does, and has the larger worst margin
+(f1deg at 3 sigma, 118 against 113 MHz). Both pair cells hold every binding row at all 15 corner
+and temperature points tuned (`rainv bench CELL --corners tt,ss,ff,sf,fs --temp -40,27,125
+--tune`) and over mismatch at the three Monte Carlo points. What they pay: ten times the gate area
+(the loads and the tail are long), about 1.5 times the current, and input noise above the stretch
+row (126-141 nV/rtHz against inv6's 83). Their GMD is near 300 uS, three times the row: the THD
+row sets the tail current (each output carries 10 uA at 0.8 Vpp into 20 kOhm, so the pair's
+currents swing 20 uA, a fifth of the tail), and at that current the pair gives that gm. inv6
+stays the signed-off cell for now: the winner's layout and sign-off is a later step (diffpair has
+no layout yet). Nauta's A0 over mismatch collapses: its R0 rests on the cancellation of its diode
+and cross-coupled pairs.
 
 ## The bench
 
