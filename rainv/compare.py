@@ -40,14 +40,15 @@ def bench_cell(cell, spec, jobs=None) -> dict:
     return {"results": bench.results, "dut": dut}
 
 
-def mc_cell(cell, spec, dut, jobs=None) -> list[dict]:
-    """The Monte Carlo of one cell's schematic netlist `dut` (the bench's) at each of the spec's
+def mc_cell(cell, spec, got: dict, jobs=None) -> list[dict]:
+    """The Monte Carlo of one cell's schematic netlist (bench_cell's `got`) at each of the spec's
     Monte Carlo points (mc.spec_points: the [montecarlo] condition and each tuned sign-off point,
-    the knob tuned there as the cell's users tune it), its `runs` runs each: the result rows."""
+    at the knob the bench tuned there), its `runs` runs each: the result rows."""
     m = spec.montecarlo
     folder = runs.run_dir(cell.NAME, "compare-mc")
     points = mc.spec_points(spec, int(m["runs"]))
-    done = mc.run_points(cell, spec, points, int(m["seed"]), jobs, folder, dut=dut)
+    done = mc.run_points(cell, spec, points, int(m["seed"]), jobs, folder,
+                         tuned=mc.tuned_knobs(got["results"]), dut=got["dut"])
     return [d["result"] for d in done]
 
 
@@ -222,7 +223,7 @@ def run(spec, json_path: str | None, jobs=None) -> int:
         got = bench_cell(cell, spec, jobs)
         print(f"rainv: compare: Monte Carlo of {cell.NAME} at {len(points)} points",
               file=sys.stderr, flush=True)
-        got["mc"] = mc_cell(cell, spec, got["dut"], jobs)
+        got["mc"] = mc_cell(cell, spec, got, jobs)
         sums.append(summary(cell, spec, got))
     text = table(spec, sums)
     decision = decide(sums)

@@ -116,8 +116,8 @@ def mc_figures(row: dict, plots: dict, devices: dict, load_ohm: float) -> dict:
     v_load = open_outputs(i, y, 1.0 / load_ohm)
     gmd = row["gmd_uS"] * 1e-6
 
-    def vth(kind, model):
-        name = gm.op_vector("x1", devices[kind], model, "vth")
+    def vth(kind):
+        name = gm.op_vector("x1", devices[kind], gm.MODELS[kind], "vth")
         return float(np.real(op.get(name, op.get(f"v({name})"))[0]))
 
     return {"ihp_uA": i[0] * 1e6, "ihm_uA": i[1] * 1e6,
@@ -125,7 +125,7 @@ def mc_figures(row: dict, plots: dict, devices: dict, load_ohm: float) -> dict:
             "vocm_open_mV": float(np.mean(v_open)) * 1e3,
             "vocm_load_mV": float(np.mean(v_load)) * 1e3,
             "vod_load_mV": float(v_load[0] - v_load[1]) * 1e3,
-            "vth_n_V": vth("n", pdk.NFET), "vth_p_V": vth("p", pdk.PFET)}
+            "vth_n_V": vth("n"), "vth_p_V": vth("p")}
 
 
 def stats(values: list[float]) -> dict:
@@ -268,13 +268,19 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
             "dut": dut}
 
 
-def tuned_vdds(cell, spec, points: list[tuple[str, float]], folder: Path,
-               jobs: int | None = None, dut: Path | None = None
-               ) -> tuple[dict[tuple[str, float], float], Path, dict[tuple[str, float], float]]:
+def tuned_knobs(results: list[dict]) -> dict[tuple[str, float], tuple[float, float | None]]:
+    """The knob each tuned point of a bench run was read at: (corner, temperature) -> (VDD, the
+    reference current in A of a bias-tuned cell, else None)."""
+    return {(r["corner"], float(r["temp_C"])):
+            (float(r["vdd_V"]), None if r.get("ibias_uA") is None else r["ibias_uA"] * 1e-6)
+            for r in results if r.get("tuned")}
+
+
+def tuned_settings(cell, spec, points: list[tuple[str, float]], folder: Path,
+                   jobs: int | None = None, dut: Path | None = None) -> tuple[dict, Path]:
     """The knob the cell's users' tuning loop sets at each (corner, temperature): the tuned bench
-    of the schematic without mismatch (rainv.benches.gm), its GMD on the nominal point's. Returns
-    the VDD there, the netlist it benched (`dut`, or the schematic's, written here) and, for a
-    bias-tuned cell, the reference current there (A)."""
+    of the schematic without mismatch (rainv.benches.gm), its GMD on the nominal point's, read by
+    tuned_knobs; and the netlist it benched (`dut`, or the schematic's, written here)."""
     spec.require("tuning", who="a tuned Monte Carlo point")
     folder.mkdir(parents=True, exist_ok=True)
     if dut is None:
@@ -282,32 +288,26 @@ def tuned_vdds(cell, spec, points: list[tuple[str, float]], folder: Path,
         dut.write_text(cell.netlist())
     bench = gm.run(cell, dut, "sch", [], points, spec.conditions, folder, jobs=jobs,
                    tuning=spec.tuning)
-    tuned = [r for r in bench.results if r["tuned"]]
-    return ({(r["corner"], float(r["temp_C"])): float(r["vdd_V"]) for r in tuned}, dut,
-            {(r["corner"], float(r["temp_C"])): r["ibias_uA"] * 1e-6 for r in tuned
-             if r.get("ibias_uA") is not None})
+    return tuned_knobs(bench.results), dut
 
 
 def run_points(cell, spec, points: list[McPoint], seed: int, jobs: int | None, folder: Path,
                tuned: dict | None = None, dut: Path | None = None) -> list[dict]:
     """Every point's runs and summary, on `dut` (the schematic's netlist, written once, where
-    None). `tuned` gives the VDD of the tuned points where known (the sign-off's schematic
-    bench, of a supply-tuned cell); else a tuned bench finds the knob first (a bias-tuned cell's
-    reference current with it)."""
+    None). `tuned` gives the knob of the tuned points where a bench already tuned them
+    (tuned_knobs of the sign-off's or compare's schematic bench); else a tuned bench finds it
+    first (tuned_settings)."""
     require_rows(spec)
     tuned = dict(tuned or {})
-    currents: dict = {}
     need = [(p.corner, p.temp_C) for p in points if p.tuned and (p.corner, p.temp_C) not in tuned]
     if need:
         print(f"rainv: mc {cell.NAME}: tuning {gm.knob_name(cell)} at "
               f"{', '.join(f'{c} {t:g} C' for c, t in need)}", file=sys.stderr, flush=True)
-        found, dut, currents = tuned_vdds(cell, spec, need, folder / "tune", jobs, dut)
+        found, dut = tuned_settings(cell, spec, need, folder / "tune", jobs, dut)
         tuned.update(found)
     done = []
     for point in points:
-        key = (point.corner, point.temp_C)
-        vdd = tuned[key] if point.tuned else point.vdd_V
-        ibias = currents.get(key) if point.tuned else None
+        vdd, ibias = tuned[(point.corner, point.temp_C)] if point.tuned else (point.vdd_V, None)
         sim = simulate(cell, spec, point.runs, seed, point.corner, point.temp_C, jobs,
                        folder / point.tag(), dut=dut, vdd=vdd, ibias=ibias)
         dut = sim.get("dut", dut)     # netlisted once, at the latest by the first point

@@ -354,9 +354,8 @@ def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
     points = specmod.lut_points(spec)
     # a cell may read more points than the spec's (SIZE_POINTS: the pair cells' headroom binds at
     # the skewed corners); the tables are built once for all
-    every = points + [pt for cell in mods for pt in getattr(cell, "SIZE_POINTS", ())
-                      if pt not in points]
-    every = list(dict.fromkeys(every))
+    every = list(dict.fromkeys(points + [pt for cell in mods
+                                         for pt in getattr(cell, "SIZE_POINTS", ())]))
     built = lut.build(every, jobs=jobs)
     tabs = lut.tables(every)
     worst = EXIT_OK
@@ -364,7 +363,7 @@ def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
         def say(text: str, name=cell.NAME) -> None:
             print(f"rainv: size {name}: {text}", file=sys.stderr, flush=True)
 
-        own = points + [pt for pt in getattr(cell, "SIZE_POINTS", ()) if pt not in points]
+        own = list(dict.fromkeys(points + list(getattr(cell, "SIZE_POINTS", ()))))
         code = size_one(cell, spec, tabs, own, built, output, jobs, say)
         worst = max(worst, code)
     return worst

@@ -8,6 +8,7 @@ Every test writes into one build root of the session's own (RAINV_BUILD), never 
 """
 from __future__ import annotations
 
+import json
 import os
 import shutil
 import tempfile
@@ -47,3 +48,20 @@ def pytest_collection_modifyitems(config, items):
 
 def pytest_sessionfinish(session, exitstatus):
     shutil.rmtree(os.environ["RAINV_BUILD"], ignore_errors=True)
+
+
+@pytest.fixture(scope="session")
+def nominal(tmp_path_factory):
+    """Each cell benched at the nominal point (its knob at its nominal value)."""
+    from rainv import cells
+
+    from .helpers import rainv
+
+    out = {}
+    for cell in cells.registry():
+        tmp = tmp_path_factory.mktemp(cell.NAME)
+        path = tmp / "r.json"
+        proc = rainv("bench", cell.NAME, "--json", str(path), env={"RAINV_BUILD": str(tmp / "b")})
+        assert proc.returncode in (0, 1), proc.stderr
+        out[cell.NAME] = (proc.returncode, json.loads(path.read_text()))
+    return out

@@ -11,6 +11,15 @@ FIXTURES = HERE / "fixtures"
 ROOT = HERE.parent
 
 
+def rainv(*args, env=None, cwd=None):
+    """`python -m rainv ARGS` from the project (or `cwd`), its environment plus `env`."""
+    import subprocess
+    import sys
+
+    return subprocess.run([sys.executable, "-m", "rainv", *args], capture_output=True, text=True,
+                          env={**os.environ, **(env or {})}, cwd=cwd or ROOT)
+
+
 def counting_path(tmp_path) -> tuple[dict, object]:
     """A PATH whose `ngspice` logs each start (its folder) to a file, then runs the real one."""
     real = shutil.which("ngspice")

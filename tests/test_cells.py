@@ -3,10 +3,7 @@ cell gets these tests by its registry line alone."""
 from __future__ import annotations
 
 import json
-import os
 import re
-import subprocess
-import sys
 from dataclasses import replace
 
 import pytest
@@ -15,16 +12,11 @@ from rainv import cells
 from rainv import spec as specmod
 from rainv.benches import gm
 
-from .helpers import ROOT
+from .helpers import ROOT, rainv
 
 CELLS = cells.registry()
 NAMES = [c.NAME for c in CELLS]
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
-
-
-def rainv(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "rainv", *args], capture_output=True, text=True,
-                          env={**os.environ, **(env or {})}, cwd=ROOT)
 
 
 def test_registry_names_the_brief_rivals():
@@ -99,19 +91,6 @@ def test_area_is_the_netlists_device_area(cell):
     wide = replace(s, **{k: 2 * getattr(s, k) for k in ("wn", "wp", "wl") if hasattr(s, k)})
     assert cell.area_um2(wide) == pytest.approx(device_area(cell.netlist(wide)), rel=1e-9)
     assert cell.area_um2(wide) > cell.area_um2()
-
-
-@pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
-    """Each cell benched at the nominal point (its knob at its nominal value)."""
-    out = {}
-    for cell in CELLS:
-        tmp = tmp_path_factory.mktemp(cell.NAME)
-        path = tmp / "r.json"
-        proc = rainv("bench", cell.NAME, "--json", str(path), env={"RAINV_BUILD": str(tmp / "b")})
-        assert proc.returncode in (0, 1), proc.stderr
-        out[cell.NAME] = (proc.returncode, json.loads(path.read_text()))
-    return out
 
 
 @pytest.mark.kit

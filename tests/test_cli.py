@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,13 +16,7 @@ from rainv.cli import (MAX_JOBS, MAX_POINTS, MAX_VALUES, check_points, jobs_arg,
                        parse_floats)
 from rainv.errors import RainvError, UsageError
 
-from .helpers import CASES, ROOT
-
-
-def rainv(*args, env=None, cwd=None):
-    full = {**os.environ, **(env or {})}
-    return subprocess.run([sys.executable, "-m", "rainv", *args], capture_output=True, text=True,
-                          env=full, cwd=cwd or ROOT)
+from .helpers import CASES, ROOT, rainv
 
 
 def one_line_error(proc, code=2):

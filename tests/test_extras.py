@@ -5,10 +5,8 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -21,7 +19,7 @@ from rainv.benches import gm
 from rainv.cells import inv6
 from rainv.errors import RainvError
 
-from .helpers import CASES, ROOT
+from .helpers import CASES, ROOT, rainv
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 B = SPEC.benches
@@ -234,11 +232,6 @@ def test_psrr_shares_the_gm_sweeps_only_at_their_frequency():
 
 
 # --- against independent simulations (kit) ------------------------------------------------------
-
-def rainv(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "rainv", *args], capture_output=True, text=True,
-                          env={**os.environ, **(env or {})}, cwd=ROOT)
-
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):

@@ -4,10 +4,8 @@ die, and each Monte Carlo gate just past and just inside its limit."""
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
-import sys
 
 import math
 
@@ -20,14 +18,9 @@ from rainv import spec as specmod
 from rainv.cells import inv6
 from rainv.cli import main
 
-from .helpers import CASES, MC_READINGS, ROOT, counting_path, mc_runs
+from .helpers import CASES, MC_READINGS, ROOT, counting_path, mc_runs, rainv
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
-
-
-def rainv(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "rainv", *args], capture_output=True, text=True,
-                          env={**os.environ, **(env or {})}, cwd=ROOT)
 
 
 def test_run_seeds_depend_on_seed_and_run_alone():
@@ -324,8 +317,8 @@ def test_mc_tuned_point_runs_at_the_tuned_vdd(monkeypatch, tmp_path, capsys):
         return {"runs": mc_runs(gmd_sigma_pct=9.0), "loads": 1, "processes": 1}
 
     monkeypatch.setattr(mc, "simulate", simulate)
-    monkeypatch.setattr(mc, "tuned_vdds", lambda cell, spec, points, folder, jobs=None, dut=None:
-                        ({p: 1.9234 for p in points}, dut, {}))
+    monkeypatch.setattr(mc, "tuned_settings", lambda cell, spec, points, folder, jobs=None,
+                        dut=None: ({p: (1.9234, None) for p in points}, dut))
     monkeypatch.setattr(pdk, "pdk_root", lambda: tmp_path)
     monkeypatch.setattr(pdk, "need_tool", lambda name: name)
     out = tmp_path / "mc.json"
@@ -336,6 +329,16 @@ def test_mc_tuned_point_runs_at_the_tuned_vdd(monkeypatch, tmp_path, capsys):
     doc = json.loads(out.read_text())
     assert doc["vdd_tuned"] and doc["result"]["vdd_V"] == 1.9234
     assert "gmd_sigma_pct" not in doc["figures"]                 # 9 % would fail it
+
+
+def test_tuned_knobs_read_what_the_bench_tuned():
+    """The knob of each tuned result: its VDD and, for a bias-tuned cell, its reference current
+    in A; fixed and nominal results are not tuned points."""
+    results = [{"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "ibias_uA": 5.0, "tuned": False},
+               {"corner": "ss", "temp_C": -40, "vdd_V": 1.8, "ibias_uA": 6.5, "tuned": True},
+               {"corner": "ff", "temp_C": 125.0, "vdd_V": 1.63, "ibias_uA": None, "tuned": True}]
+    got = mc.tuned_knobs(results)
+    assert got == {("ss", -40.0): (1.8, pytest.approx(6.5e-6)), ("ff", 125.0): (1.63, None)}
 
 
 def test_a_bias_tuned_cell_runs_at_its_tuned_reference_current(monkeypatch, tmp_path):
@@ -350,8 +353,8 @@ def test_a_bias_tuned_cell_runs_at_its_tuned_reference_current(monkeypatch, tmp_
         return {"runs": mc_runs(), "loads": 1, "processes": 1}
 
     monkeypatch.setattr(mc, "simulate", simulate)
-    monkeypatch.setattr(mc, "tuned_vdds", lambda cell, spec, points, folder, jobs=None, dut=None:
-                        ({p: 1.8 for p in points}, dut, {p: 6.5e-6 for p in points}))
+    monkeypatch.setattr(mc, "tuned_settings", lambda cell, spec, points, folder, jobs=None,
+                        dut=None: ({p: (1.8, 6.5e-6) for p in points}, dut))
     points = [mc.McPoint("tt", 27.0, 1.8, 4), mc.McPoint("ss", -40.0, None, 4)]
     done = mc.run_points(cells.get("diffpair"), SPEC, points, 7, 1, tmp_path, dut=tmp_path / "d")
     assert seen == [("tt", 27.0, 1.8, None), ("ss", -40.0, 1.8, 6.5e-6)]

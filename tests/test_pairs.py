@@ -12,7 +12,6 @@ import pytest
 
 from rainv import cells, lut, pdk
 from rainv import spec as specmod
-from rainv.benches import gm
 from rainv.cells import diffpair, pairs, vpair
 from rainv.errors import UsageError
 
@@ -155,17 +154,9 @@ def own_bench(cell, tmp_path, r: dict, drive: str) -> dict:
 
 
 @pytest.fixture(scope="module")
-def benched(tmp_path_factory):
-    """Each pair cell on rainv's Gm bench at the nominal point."""
-    out = {}
-    for cell in PAIRS:
-        folder = tmp_path_factory.mktemp(cell.NAME)
-        dut = folder / "dut.spice"
-        dut.write_text(cell.netlist())
-        bench = gm.run(cell, dut, "sch", [gm.nominal_point(SPEC.conditions)], [],
-                       SPEC.conditions, folder / "b")
-        (out[cell.NAME],) = bench.results
-    return out
+def benched(nominal):
+    """Each pair cell's result row from the one nominal bench of every cell (conftest)."""
+    return {cell.NAME: nominal[cell.NAME][1]["results"][0] for cell in PAIRS}
 
 
 @pytest.mark.kit
@@ -195,7 +186,8 @@ def test_gcm_cmrr_and_gmd_against_a_bench_of_its_own(benched, cell, tmp_path):
 def test_hand_equations_against_the_bench(benched, cell):
     """pairs.hand_at on the gm/ID tables at the nominal point against the bench: GMD and f1deg
     within 5 %, vcm within 0.1 V, A0 within 1.5 dB, CMRR within 4 dB (the tail's gds near its
-    saturation edge), IDD within 10 %."""
+    saturation edge), IDD within 10 %, the output swing (one output's range) within 15 %, and the
+    THD bench against the pair's third harmonic x^2 / 12 within a factor of 1.5."""
     r = benched[cell.NAME]
     pt = ("tt", 27.0)
     lut.build([pt], say=lambda text: None)
@@ -210,6 +202,8 @@ def test_hand_equations_against_the_bench(benched, cell):
     assert h["a0_dB"] == pytest.approx(r["a0_dB"], abs=1.5)
     assert h["cmrr_dB"] == pytest.approx(r["cmrr_dB"], abs=4.0)
     assert h["idd_uA"] == pytest.approx(r["idd_uA"], rel=0.10)
+    assert h["swing_Vpp"] == pytest.approx(r["swing_Vpp"], rel=0.15)
+    assert 1 / 1.5 < r["thd_pct"] / h["thd_hand_pct"] < 1.5
 
 
 @pytest.mark.kit
@@ -225,7 +219,7 @@ def test_vpair_bias_stack_against_the_kit(benched):
     assert r["idd_uA"] * 1e-6 / (1 + s.kk + s.k + s.kc) == pytest.approx(ib, rel=0.10)
 
 
-def test_tuned_rows_hold_the_nominal_gmd():
+def test_tuned_rows_hold_the_nominal_gmd(monkeypatch):
     """pairs.tuned_rows with stand-in hand figures: each point's knob is where GMD crosses the
     nominal GMD (GMD rising with the knob), and a point past the knob's range says so."""
     s = diffpair.load_sizing()
@@ -234,15 +228,22 @@ def test_tuned_rows_hold_the_nominal_gmd():
         scale = {"tt": 1.0, "ss": 0.8, "ff": 1.3}[pt[0]]
         return {"gmd_uS": 100.0 * scale * value / 5e-6, "vdd_V": vdd, "ibias_uA": value * 1e6}
 
-    original = pairs.at_knob
-    pairs.at_knob = fake
-    try:
-        pts = [("tt", 27.0, None, None), ("ss", -40.0, None, None), ("ff", 125.0, None, None)]
-        rows = pairs.tuned_rows(pts, s, 5e-6, list(np.geomspace(2.5e-6, 10e-6, 9)), 1.8, False)
-    finally:
-        pairs.at_knob = original
+    monkeypatch.setattr(pairs, "at_knob", fake)
+    pts = [("tt", 27.0, None, None), ("ss", -40.0, None, None), ("ff", 125.0, None, None)]
+    rows = pairs.tuned_rows(pts, s, 5e-6, list(np.geomspace(2.5e-6, 10e-6, 9)), 1.8, False)
     assert [r["status"] for r in rows] == ["nominal", "ok", "ok"]
     assert rows[1]["ibias_uA"] == pytest.approx(5 / 0.8, rel=1e-2)
     assert rows[2]["ibias_uA"] == pytest.approx(5 / 1.3, rel=1e-2)
     for r in rows:
         assert r["gmd_uS"] == pytest.approx(100.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("key, inside, past", [
+    ("tail_room_V", pairs.HEADROOM_V + 1e-6, pairs.HEADROOM_V - 1e-6),
+    ("load_room_V", pairs.HEADROOM_V + 1e-6, pairs.HEADROOM_V - 1e-6),
+    ("thd_hand_pct", pairs.THD_HAND_MAX - 1e-6, pairs.THD_HAND_MAX + 1e-6)])
+def test_sizing_rules_at_their_edges(key, inside, past):
+    """The search's headroom and THD rules (pairs.fits): just inside each passes, just past fails."""
+    ok = {"tail_room_V": 1.0, "load_room_V": 1.0, "thd_hand_pct": 0.0}
+    assert pairs.fits({**ok, key: inside}) and not pairs.fits({**ok, key: past})
+

@@ -52,6 +52,8 @@ TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_
 KEYS = ("corner", "temp_C", "vdd_V", "ibias_uA", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + \
     ("thd_corrected", "off_condition")
 PHASE_DEG = 1.0
+# The model of each kind of device the benches read at the operating point (cells.op_devices).
+MODELS = {"n": pdk.NFET, "p": pdk.PFET}
 
 # The vcm search: a DC sweep on this grid finds the neighbourhood, Illinois on the slope of the
 # squared hold currents (a finite difference of this step) refines it to the tolerance.
@@ -209,7 +211,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
     if any(p.extras or p.thd or p.curve for p in points) and not benches:
         raise RainvError("the extra benches need the spec's [benches] table")
     vectors = [op_vector("x1", devices[k], model, param)
-               for k, model in (("n", pdk.NFET), ("p", pdk.PFET)) for param in ("gm", "gds", "id", "vth")]
+               for k, model in MODELS.items() for param in ("gm", "gds", "id", "vth")]
     tune = None
     if tuning:
         tune = {"max_solves": int(tuning["max_solves"]), "solver_tol": TUNE_SOLVER_TOL}
@@ -295,9 +297,8 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
     def opv(device: str, model: str, param: str) -> float:
         return float(np.real(op[op_vector("x1", device, model, param)][0]))
 
-    models = {"n": pdk.NFET, "p": pdk.PFET}
-    gm_op = sum(opv(devices[k], models[k], "gm") for k in gmd_kinds)
-    gd_op = opv(devices["n"], pdk.NFET, "gds") + opv(devices["p"], pdk.PFET, "gds")
+    gm_op = sum(opv(devices[k], MODELS[k], "gm") for k in gmd_kinds)
+    gd_op = sum(opv(devices[k], model, "gds") for k, model in MODELS.items())
     freq = np.real(sweep["frequency"])
     return {
         "vcm_V": float(np.real(op["v(cm)"][0])),
@@ -382,8 +383,7 @@ class CornerRun:
         self._read: dict[int, tuple[dict, dict]] = {}   # point -> its Gm plots and figures
         self.folder = rundir / corner
         text = Path(dut).read_text()
-        models = {"n": pdk.NFET, "p": pdk.PFET}
-        self.devices = {k: find_device(text, models[k], gate, drain)
+        self.devices = {k: find_device(text, MODELS[k], gate, drain)
                         for k, (gate, drain) in cells.op_devices(cell_mod).items()}
         self.gmd_kinds = cells.gmd_kinds(cell_mod)
 

@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlister, pairs
+from . import pairs
 from .pairs import CM_NODE, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS, Sizing  # noqa: F401
 
 NAME = "diffpair"
@@ -41,12 +41,10 @@ KNOB_RANGE = (0.5, 2.0)
 KNOB_SWEEP = 5
 
 
-def load_sizing(path: Path | str = SIZING_FILE) -> Sizing:
-    return pairs.load_sizing(path)
-
-
-def sizing_toml(s: Sizing, header: str = "") -> str:
-    return pairs.sizing_toml(s, header)
+# The sizing file, its writer, the devices drawn from it, the schematic (xschem's, from the
+# devices), the netlist xschem writes of it and the gate area (rainv/cells/pairs.py).
+load_sizing, sizing_toml, devices, schematic, netlist, area_um2 = pairs.cell_functions(
+    NAME, TITLE, PORTS, False, SIZING_FILE, SCHEMATIC_FILE)
 
 
 def knob(sizing: Sizing | None = None) -> dict:
@@ -56,21 +54,6 @@ def knob(sizing: Sizing | None = None) -> dict:
     lo, hi = nominal * KNOB_RANGE[0], nominal * KNOB_RANGE[1]
     sweep = [float(v) for v in np.geomspace(lo, hi, KNOB_SWEEP)]
     return {"nominal": nominal, "min": lo, "max": hi, "sweep": sweep}
-
-
-def devices(s: Sizing | None = None) -> list[dict]:
-    return pairs.devices(s or load_sizing(), supply=False)
-
-
-def schematic(sizing: Sizing | None = None) -> str:
-    return pairs.schematic(NAME, TITLE, PORTS, sizing or load_sizing(), False, SIZING_FILE.name)
-
-
-netlist = netlister(NAME, SCHEMATIC_FILE, schematic)
-
-
-def area_um2(s: Sizing | None = None) -> float:
-    return pairs.area_um2(s or load_sizing(), supply=False)
 
 
 def hand_at(n, p, s: Sizing, vdd: float, iref: float) -> dict:

@@ -54,7 +54,8 @@ of the pair added by GAMMA and PHI below):
             law as inv6's node A, so a long tail of small drain area keeps f1deg at 3 sigma
   IDD     = the bias branch (twice for diffpair: MA's and MN's) + kk Ib (MQ and MY into MK)
             + I0 + Ic
-  swing   the outputs may move from tn + VDSAT of the pair to VDD - VSDAT of the loads
+  swing   an output may move from tn + VDSAT of the pair to VDD - VSDAT of the loads (the
+            bench's swing_Vpp: the range of the outp hold voltage)
   THD     each output carries 10 uA at the THD bench's 0.8 Vpp into 20 kOhm, so the pair's
           currents swing 20 uA about I0 / 2: x = 20 uA / I0 gives a third harmonic of x^2 / 12
           (the tanh of a pair in weak inversion; x^2 / 32 in strong inversion), held under
@@ -72,7 +73,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from .. import pdk
 from ..errors import RainvError, UsageError
-from . import parts
+from . import netlister, parts
 from .inverters import FET_PROPS, PIN_SYMBOL, TAN1
 
 # Devices the benches read at the operating point: the pair device driving outp from inm and
@@ -213,15 +214,32 @@ def area_um2(s: Sizing, supply: bool) -> float:
     return sum(d["w"] * d["l"] * d["m"] for d in devices(s, supply))
 
 
+def cell_functions(name: str, title: str, ports, supply: bool, sizing_file: Path,
+                   schematic_file: Path) -> tuple:
+    """A pair cell's load_sizing(path), sizing_toml(s, header), devices(s), schematic(s),
+    netlist(s, lvs) and area_um2(s): its committed sizing file when no sizing is given (as
+    inverters.cell_functions for the inverter cells)."""
+    def load(path: Path | str = sizing_file) -> Sizing:
+        return load_sizing(path)
+
+    def toml(s: Sizing, header: str = "") -> str:
+        return sizing_toml(s, header, with_iref=not supply)
+
+    def devs(s: Sizing | None = None) -> list[dict]:
+        return devices(s or load(), supply)
+
+    def draw(s: Sizing | None = None) -> str:
+        return schematic(name, title, ports, s or load(), supply, sizing_file.name)
+
+    def area(s: Sizing | None = None) -> float:
+        return area_um2(s or load(), supply)
+
+    return load, toml, devs, draw, netlister(name, schematic_file, draw), area
+
+
 # --- hand analysis on the gm/ID tables ---------------------------------------------------------
 
 VG = np.linspace(0.05, 1.95, 381)
-
-
-def _id_diode(table, length: float, width: float) -> np.ndarray:
-    """Log of a diode-connected device's current (VGS = VDS) over VG."""
-    w1, m = _split(width)
-    return np.log(table.at_many("id", length, VG, VG, w1) * m)
 
 
 def _vgs_at(table, length: float, width: float, current: float, vds=None) -> float:
@@ -240,21 +258,25 @@ def _q(table, name: str, length: float, width: float, vgs: float, vds: float) ->
     return value * (m if name != "vth" else 1)
 
 
+def _zero(x: np.ndarray, f: np.ndarray, what: str) -> float:
+    """The first x where f crosses zero (linear between grid points)."""
+    j = np.nonzero(np.diff(np.sign(f)) != 0)[0]
+    if not len(j):
+        raise RainvError(f"{what} has no operating point")
+    j = j[0]
+    return float(x[j] + (x[j + 1] - x[j]) * f[j] / (f[j] - f[j + 1]))
+
+
 def stack_current(n, p, s: Sizing, vdd: float) -> float:
     """vpair's bias: the current of MP (pmos diode) over MA (nmos diode) at VDD, where the two
     diode currents agree."""
     x = np.linspace(0.2, vdd - 0.2, 321)
     wa, ma = _split(s.wa)
     wb, mb = _split(s.wb)
-    i_n = n.at_many("id", s.la, x, x, wa) * ma
-    i_p = p.at_many("id", s.lb, vdd - x, vdd - x, wb) * mb
-    f = np.log(i_n) - np.log(i_p)
-    j = np.nonzero(np.diff(np.sign(f)) != 0)[0]
-    if not len(j):
-        raise RainvError(f"vpair: the bias stack has no operating point at VDD {vdd:g} V")
-    j = j[0]
-    t = f[j] / (f[j] - f[j + 1])
-    return float(np.exp(np.log(i_n[j]) + t * (np.log(i_n[j + 1]) - np.log(i_n[j]))))
+    f = (np.log(n.at_many("id", s.la, x, x, wa) * ma)
+         - np.log(p.at_many("id", s.lb, vdd - x, vdd - x, wb) * mb))
+    nb = _zero(x, f, f"vpair's bias stack at VDD {vdd:g} V")
+    return _q(n, "id", s.la, s.wa, nb, nb)
 
 
 def _node_y(n, p, s: Sizing, vdd: float, vga: float, ik: float, iq: float) -> float:
@@ -265,12 +287,8 @@ def _node_y(n, p, s: Sizing, vdd: float, vga: float, ik: float, iq: float) -> fl
     wy, my = _split(s.wy)
     i_k = n.at_many("id", s.la, np.full(y.size, vga), y, wk) * mk
     i_y = p.at_many("id", s.ly, vdd - y, vdd - y, wy) * my
-    f = i_k - i_y - iq                  # falls as y rises: MY gives more, MK no more
-    j = np.nonzero(np.diff(np.sign(f)) != 0)[0]
-    if not len(j):
-        raise RainvError(f"the reference branch has no operating point at VDD {vdd:g} V")
-    j = j[0]
-    return float(y[j] + (y[j + 1] - y[j]) * f[j] / (f[j] - f[j + 1]))
+    # falls as y rises: MY gives more, MK no more
+    return _zero(y, i_k - i_y - iq, f"the reference branch at VDD {vdd:g} V")
 
 
 def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
@@ -312,7 +330,8 @@ def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
             + 2 * m_n * pdk.drain_junction(pdk.NFET, w_n, tn))
     f_tn = 2 * gm / (2 * math.pi * c_tn)
     dv = 1e-3
-    k_gm = math.log(_q(n, "gm", s.ln, s.wn, vgs0 + dv, vgs) / _q(n, "gm", s.ln, s.wn, vgs0 - dv, vgs)) / (2 * dv)
+    k_gm = math.log(_q(n, "gm", s.ln, s.wn, vgs0 + dv, vgs)
+                    / _q(n, "gm", s.ln, s.wn, vgs0 - dv, vgs)) / (2 * dv)
     sigma_vth = pdk.MM_VTH0[pdk.NFET] / math.sqrt(s.wn * s.ln)
     sigma_delta = k_gm * math.sqrt(2) * sigma_vth / 2
     f1 = TAN1 * gm / (2 * math.pi * cgd)
@@ -327,9 +346,8 @@ def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
             "idd_uA": ((1 if supply else 2) * ib + ik + i0 + ic) * 1e6,
             "tn_V": tn, "tail_room_V": tn - max(sat_b, 0.0),
             "load_room_V": vsd_l - V_SWING - max(sat_l, 0.0),
-            "swing_Vpp": 2 * ((vdd - max(sat_l, 0.0)) - (tn + max(sat_n, 0.0))),
-            "thd_x": I_SWING / i0, "thd_hand_pct": 100 * (I_SWING / i0) ** 2 / 12,
-            "gm_id": gm / (i0 / 2)}
+            "swing_Vpp": (vdd - max(sat_l, 0.0)) - (tn + max(sat_n, 0.0)),
+            "thd_hand_pct": 100 * (I_SWING / i0) ** 2 / 12}
 
 
 def fits(r: dict) -> bool:
@@ -374,13 +392,12 @@ def tuned_rows(pts, s: Sizing, nominal: float, grid, vdd: float, supply: bool) -
 
 def search(name: str, tabs: dict, points, spec, say, supply: bool, base: Sizing, knob) -> dict:
     """`rainv size` for a pair cell: the pair's W and L, the tail ratio k and the reference
-    nmos diode's W around `base`, each shape read on the hand equations at the nominal point and at
-    every tuned point the spec reads (the knob tuned to hold the nominal GMD); a shape must keep
+    nmos diode's W around `base`, each shape read on the hand equations at the nominal point and
+    at every point it is given (SIZE_POINTS) (the knob tuned to hold the nominal GMD); a shape must keep
     the headroom and THD rules (fits) everywhere. The feasible shape of least supply current (to
     5 uA) wins, then the one of best worst margin; if none is feasible, the least bad (best worst
-    margin). `knob(s) -> (nominal, grid)`:
-    the knob's nominal value and the settings read at a tuned point (reference currents for
-    diffpair, supplies for vpair)."""
+    margin). `knob(s) -> (nominal, grid)`: the knob's nominal value and the settings read at a
+    tuned point (reference currents for diffpair, supplies for vpair)."""
     from ..size import margins_met, met, worst_normalised
 
     vdd = float(spec.conditions["vdd_V"])

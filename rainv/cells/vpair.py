@@ -40,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlister, pairs
+from . import pairs
 from .inverters import PORTS  # noqa: F401
 from .pairs import CM_NODE, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS, Sizing  # noqa: F401
 
@@ -53,27 +53,10 @@ SIZING_FILE = Path(__file__).with_name("vpair.sizing.toml")
 SCHEMATIC_FILE = Path(__file__).with_name("vpair.sch")
 
 
-def load_sizing(path: Path | str = SIZING_FILE) -> Sizing:
-    return pairs.load_sizing(path)
-
-
-def sizing_toml(s: Sizing, header: str = "") -> str:
-    return pairs.sizing_toml(s, header, with_iref=False)
-
-
-def devices(s: Sizing | None = None) -> list[dict]:
-    return pairs.devices(s or load_sizing(), supply=True)
-
-
-def schematic(sizing: Sizing | None = None) -> str:
-    return pairs.schematic(NAME, TITLE, PORTS, sizing or load_sizing(), True, SIZING_FILE.name)
-
-
-netlist = netlister(NAME, SCHEMATIC_FILE, schematic)
-
-
-def area_um2(s: Sizing | None = None) -> float:
-    return pairs.area_um2(s or load_sizing(), supply=True)
+# The sizing file, its writer, the devices drawn from it, the schematic (xschem's, from the
+# devices), the netlist xschem writes of it and the gate area (rainv/cells/pairs.py).
+load_sizing, sizing_toml, devices, schematic, netlist, area_um2 = pairs.cell_functions(
+    NAME, TITLE, PORTS, True, SIZING_FILE, SCHEMATIC_FILE)
 
 
 def hand_at(n, p, s: Sizing, vdd: float) -> dict:

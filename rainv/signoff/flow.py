@@ -113,8 +113,7 @@ def _mc(cell, folder: Path, spec, jobs: int, bench=None) -> dict:
     m = spec.montecarlo
     folder.mkdir(parents=True, exist_ok=True)
     step = bench.result() if hasattr(bench, "result") else bench
-    tuned = {(r["corner"], float(r["temp_C"])): float(r["vdd_V"])
-             for r in (step or {}).get("results", []) if r.get("tuned")}
+    tuned = mc.tuned_knobs((step or {}).get("results", []))
     done = mc.run_points(cell, spec, mc.spec_points(spec, int(m["runs"])), int(m["seed"]), jobs,
                          folder, tuned)
     return {"ok": True, "runs": int(m["runs"]), "seed": int(m["seed"]),
