@@ -443,10 +443,10 @@ def cmd_unmet(args) -> int:
     entries = specmod.load_unmet(args.unmet, spec)
     missing = specmod.load_unbuilt(args.unmet)
     print(f"{args.unmet}: {len(entries)} binding figure(s) not yet met, "
-          f"{len(missing)} thing(s) the brief names not yet built")
+          f"{len(missing)} thing(s) named not yet built")
     for e in entries:
         row = spec.row(e.key)
-        print(f"  {e.key} [{e.view}] {row.brief}: worst {e.worst}; {e.reason}"
+        print(f"  {e.key} [{e.view}] {row.required}: worst {e.worst}; {e.reason}"
               + (f" ({len(e.attempts)} attempt(s) recorded)" if e.attempts else
                  " (no attempt recorded yet)"))
         for k, attempt in enumerate(e.attempts, 1):

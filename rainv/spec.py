@@ -1,7 +1,7 @@
 """The written specification (spec/gm100u.toml) and the list of figures not yet met (spec/unmet.toml).
 
 A row holds one figure: its key as the benches report it, a unit, a sense (min or max), the limit,
-the brief's figure and the conditions. `check` holds a value against a row; `evaluate` takes the
+the written figure and the conditions. `check` holds a value against a row; `evaluate` takes the
 worst value of each row over every binding point a bench ran (the nominal point and every tuned
 point; fixed-VDD points away from nominal are information); `reconcile` holds an evaluation
 against the unmet list: a binding row that fails must be listed, a listed row that passes is an
@@ -27,7 +27,7 @@ DEFAULT_UNMET = PROJECT / "spec" / "unmet.toml"
 SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
 VIEWS = ("sch", "pex")      # the schematic and the extracted netlist
-ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "brief", "kind", "conditions")
+ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "required", "kind", "conditions")
 TUNING_FIELDS = ("knob", "min_V", "max_V", "target", "tol_pct", "max_solves", "signoff_points")
 TUNE_KEY = "tune_err_pct"
 MC_FIELDS = ("runs", "runs_full", "runs_full_tuned", "seed", "corner", "temp_C", "rows")
@@ -52,7 +52,7 @@ class Row:
     unit: str
     sense: str
     limit: float
-    brief: str
+    required: str
     kind: str
     conditions: str
     changed: str = ""
@@ -81,7 +81,7 @@ class Spec:
         for key in self.montecarlo["rows"]:
             row = next(r for r in self.rows if r.key == key)
             out.append(Row(key=key + MC_SUFFIX, what=f"{row.what}, over local mismatch",
-                           unit=row.unit, sense=row.sense, limit=row.limit, brief=row.brief,
+                           unit=row.unit, sense=row.sense, limit=row.limit, required=row.required,
                            kind="binding", view="sch",
                            conditions=("[montecarlo] runs at each Monte Carlo point: "
                                        + ("mean - 3 sigma" if row.sense == "min" else
@@ -101,7 +101,7 @@ class Spec:
         t = self.tuning
         tune = Row(key=TUNE_KEY, what="GMD off its target at the tuned VDD", unit="%",
                    sense="max", limit=float(t["tol_pct"]),
-                   brief=(f"the tuning range covers every point (VDD {t['min_V']:g}-{t['max_V']:g} V; "
+                   required=(f"the tuning range covers every point (VDD {t['min_V']:g}-{t['max_V']:g} V; "
                           "a bias-tuned cell: its own current range)"),
                    kind="binding", conditions="every tuned point")
         return self.rows + self.mc_gates + (tune,)
@@ -409,7 +409,7 @@ class Unmet:
 
 UNMET_FIELDS = ("key", "reason", "worst")
 UNMET_OPTIONAL = ("view", "attempts")
-# The second part of the list: what the brief names and rainv does not build yet.
+# The second part of the list: what the project names and rainv does not build yet.
 UNBUILT_KINDS = ("cell", "verb", "view", "primitive", "row", "fault")
 UNBUILT_FIELDS = ("kind", "name", "what", "closes")
 TOP_TABLES = ("unmet", "unbuilt")
@@ -465,7 +465,7 @@ def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> li
 
 
 def load_unbuilt(path: Path | str = DEFAULT_UNMET) -> list[Unbuilt]:
-    """The unmet list's second part: what the brief names and rainv does not build yet, each
+    """The unmet list's second part: what the project names and rainv does not build yet, each
     with its kind, the name it will have and what closes it."""
     path = Path(path)
     entries, seen = [], set()
@@ -511,12 +511,12 @@ def reconcile(verdicts: list[Verdict], unmet: list[Unmet]) -> list[str]:
 
 def table(verdicts: list[Verdict]) -> str:
     """A Markdown table: row, view, limit, worst value, status."""
-    lines = ["| figure | view | limit | worst | at | status | brief |",
+    lines = ["| figure | view | limit | worst | at | status | required |",
              "|---|---|---|---|---|---|---|"]
     for v in verdicts:
         op = ">=" if v.row.sense == "min" else "<="
         value = "-" if v.value is None else f"{v.value:.4g}"
         status = "not measured" if v.value is None else ("pass" if v.ok else "FAIL")
         lines.append(f"| {v.row.key} | {v.view} | {op} {v.row.limit:g} {v.row.unit} | {value} | "
-                     f"{v.at or '-'} | {status} | {v.row.brief} |")
+                     f"{v.at or '-'} | {status} | {v.row.required} |")
     return "\n".join(lines)

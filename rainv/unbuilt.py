@@ -1,4 +1,4 @@
-"""Whether a thing the brief names exists in rainv yet: the unmet list's second part is held
+"""Whether a thing the project names exists in rainv yet: the unmet list's second part is held
 against the code (a listed thing that exists is an error, `problems`).
 
 Where each kind lives once built:

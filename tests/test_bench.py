@@ -114,7 +114,7 @@ def test_bench_against_independent(bench_results, tmp_path, corner, temp, vdd):
     assert got["vcm_V"] == pytest.approx(ind["vcm"], abs=2e-3)
     # idd: the supply source against the sum of the nfet drain currents
     assert got["idd_uA"] == pytest.approx(idd * 1e6, rel=0.01)
-    # GMD from the AC holds against (gmN + gmP)/2 of the operating point (brief: 5 %)
+    # GMD from the AC holds against (gmN + gmP)/2 of the operating point (5 %, as specified)
     assert got["gmd_uS"] == pytest.approx(gm_i2 / 2 * 1e6, rel=0.05)
     assert got["gmd_op_uS"] == pytest.approx(gm_i2 / 2 * 1e6, rel=0.01)
     # GCM = 2 gd (Eq. 3 of the reference)

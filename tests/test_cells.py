@@ -114,6 +114,6 @@ def test_bench_of_every_cell(nominal, cell):
 @pytest.mark.parametrize("cell", CELLS, ids=NAMES)
 def test_gmd_against_its_own_hand_equation(nominal, cell):
     """GMD from the AC holds against (gmN + gmP)/2 of the devices driving OUT+ from IN-, read
-    from the operating point (a pair's gm/2 of its nfet alone): within 5 % (the brief)."""
+    from the operating point (a pair's gm/2 of its nfet alone): within 5 % (as specified)."""
     (r,) = nominal[cell.NAME][1]["results"]
     assert r["gmd_uS"] == pytest.approx(r["gmd_op_uS"], rel=0.05)

@@ -176,8 +176,8 @@ def test_default_spec_from_any_folder(tmp_path):
     other.write_text("")
     proc = rainv("unmet", "--unmet", str(other), cwd=tmp_path)
     assert proc.returncode == 0, proc.stderr
-    assert proc.stdout == (f"{other}: 0 binding figure(s) not yet met, 0 thing(s) the brief "
-                           "names not yet built\n")
+    assert proc.stdout == (f"{other}: 0 binding figure(s) not yet met, 0 thing(s) named "
+                           "not yet built\n")
 
 
 def test_tune_needs_a_tuning_table(tmp_path):

@@ -1,4 +1,4 @@
-"""`rainv compare`: the three rivals in one table, held against seed 000's findings in current
+"""`rainv compare`: the three rivals in one table, held against Barthelemy et al. 2008's findings in current
 mode (Table 2, Sect. 3.5) and against each cell's own hand equations from the operating point."""
 from __future__ import annotations
 

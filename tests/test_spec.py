@@ -16,15 +16,15 @@ from .helpers import CASES, ROOT
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 SPEC_TEXT = (ROOT / "spec" / "gm100u.toml").read_text()
 
-# The brief's figures, written here a second time on purpose: the spec must carry them.
-BRIEF = {
+# The specified figures, written here a second time on purpose: the spec must carry them.
+REQUIRED = {
     "gmd_uS": ("min", 100.0, "binding"),
     "idd_uA": ("max", 400.0, "binding"),
     "cmrr_dB": ("min", 25.0, "binding"),
     "a0_dB": ("min", 25.0, "binding"),
     "thd_pct": ("max", 1.0, "binding"),
     "f1deg_MHz": ("min", 100.0, "binding"),
-    "gmd_sigma_pct": ("max", None, "binding"),      # not in the brief: Monte Carlo (issue 9)
+    "gmd_sigma_pct": ("max", None, "binding"),      # no written figure: Monte Carlo (issue 9)
     "vocm_3s_mV": ("max", None, "binding"),
     "noise_nV": ("max", None, "stretch"),
     "psrr_dB": ("min", None, "stretch"),
@@ -48,13 +48,13 @@ TUNING = {"knob": "vdd", "min_V": 1.60, "max_V": 1.95, "target": "nominal", "tol
 
 
 def test_rows_match_the_brief():
-    assert {r.key for r in SPEC.rows} == set(BRIEF)
+    assert {r.key for r in SPEC.rows} == set(REQUIRED)
     for row in SPEC.rows:
-        sense, limit, kind = BRIEF[row.key]
+        sense, limit, kind = REQUIRED[row.key]
         assert (row.sense, row.kind) == (sense, kind), row.key
         if limit is not None:
             assert row.limit == limit, row.key
-        assert row.brief and row.unit and row.conditions
+        assert row.required and row.unit and row.conditions
 
 
 def test_binding_rows_are_pinned():
@@ -73,7 +73,7 @@ def test_every_binding_row_was_confirmed_or_revised_with_its_reason():
 def test_nominal_conditions_match_the_brief():
     for key, value in NOMINAL.items():
         assert SPEC.conditions[key] == value
-    assert SPEC.conditions["vcm_brief"] == "VDD/2"
+    assert SPEC.conditions["vcm_required"] == "VDD/2"
     assert "trip point" in (ROOT / "spec" / "gm100u.toml").read_text()
 
 
@@ -93,10 +93,10 @@ def test_tuning_matches_the_issue():
 def test_limit_changes_stay_within_a_factor_of_two():
     """A changed limit names its reason and moves at most 2x (6 dB, 10 degrees)."""
     for row in SPEC.rows:
-        sense, limit, _ = BRIEF[row.key]
+        sense, limit, _ = REQUIRED[row.key]
         if limit is None or row.limit == limit:
             continue
-        assert row.changed, f"{row.key} moved from the brief without a written reason"
+        assert row.changed, f"{row.key} moved from its written figure without a written reason"
         if row.unit == "dB":
             assert abs(row.limit - limit) <= 6.0
         elif row.unit == "deg":

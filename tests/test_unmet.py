@@ -1,6 +1,6 @@
-"""The one list of what is not yet met or built (spec/unmet.toml), held against the brief and the
-code both ways: a thing the brief names is built or listed, never neither, never both; a listed
-thing that exists fails `rainv unmet` (and so CI); every limit stands at the brief's figure."""
+"""The one list of what is not yet met or built (spec/unmet.toml), held against the specification and the
+code both ways: a thing the project names is built or listed, never neither, never both; a listed
+thing that exists fails `rainv unmet` (and so CI); every limit stands at the written figure."""
 from __future__ import annotations
 
 import sys
@@ -19,11 +19,11 @@ from .helpers import ROOT
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 UNMET = ROOT / "spec" / "unmet.toml"
 
-# What the brief names, by kind, with the names rainv gives them (cells and blocks as users type
+# What the project names, by kind, with the names rainv gives them (cells and blocks as users type
 # them, verbs as `rainv VERB`, the four views of `rainv views`, the two layout primitives by the
-# kit device they draw, the sample-and-hold's stretch rows by their spec keys). The brief names no
-# planted fault.
-BRIEF = {
+# kit device they draw, the sample-and-hold's stretch rows by their spec keys). The specification names
+# no planted fault.
+REQUIRED = {
     "cell": ("inv6", "nauta", "diffpair", "gyrator", "bpf", "sh_tg", "sh_boot"),
     "verb": ("size", "bench", "mc", "layout", "signoff", "compare", "views"),
     "view": ("symbol", "lef", "veriloga", "datasheet"),
@@ -31,22 +31,22 @@ BRIEF = {
     "row": ("track_err_mV", "pedestal_mV"),
     "fault": (),
 }
-# The brief's binding figures for the Gm cell: row key -> (sense, limit).
-BRIEF_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB": ("min", 25.0),
+# The specified binding figures for the Gm cell: row key -> (sense, limit).
+REQUIRED_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB": ("min", 25.0),
                 "a0_dB": ("min", 25.0), "thd_pct": ("max", 1.0), "f1deg_MHz": ("min", 100.0)}
 
 
-def test_every_name_the_brief_gives_is_built_or_listed_never_both():
+def test_every_name_the_project_gives_is_built_or_listed_never_both():
     listed = {(u.kind, u.name) for u in specmod.load_unbuilt(UNMET)}
-    for kind, names in BRIEF.items():
+    for kind, names in REQUIRED.items():
         for name in names:
             built = unbuilt.exists(kind, name)
             assert built != ((kind, name) in listed), (kind, name, "built" if built else "missing")
 
 
-def test_every_listed_thing_is_a_name_of_the_brief():
+def test_every_listed_thing_is_a_name_the_project_gives():
     for u in specmod.load_unbuilt(UNMET):
-        assert u.name in BRIEF[u.kind], (u.kind, u.name)
+        assert u.name in REQUIRED[u.kind], (u.kind, u.name)
         assert u.what and u.closes
 
 
@@ -56,7 +56,7 @@ def test_the_real_list_has_no_problem_and_rainv_unmet_prints_both_parts(capsys):
     out = capsys.readouterr().out
     rows, things = len(specmod.load_unmet(UNMET, SPEC)), len(specmod.load_unbuilt(UNMET))
     assert out.startswith(f"{specmod.DEFAULT_UNMET}: {rows} binding figure(s) not yet met, "
-                          f"{things} thing(s) the brief names not yet built")
+                          f"{things} thing(s) named not yet built")
     assert "not built: verb views" in out and "No release while this list holds an entry." in out
 
 
@@ -132,12 +132,12 @@ def test_every_failing_row_records_its_attempts():
         assert "PENDING" not in e.reason + e.worst
 
 
-# --- the limits stand at the brief's figures ----------------------------------------------------
+# --- the limits stand at the written figures ----------------------------------------------------
 
-def test_every_brief_row_limit_is_the_brief_figure():
-    """A limit never changes: each brief row's sense and limit as the brief writes them, and its
+def test_every_written_row_limit_is_its_written_figure():
+    """A limit never changes: each written row's sense and limit as written, and its
     Monte Carlo reading held against the same figure."""
-    for key, (sense, limit) in BRIEF_LIMITS.items():
+    for key, (sense, limit) in REQUIRED_LIMITS.items():
         row = SPEC.row(key)
         assert (row.sense, row.limit, row.kind) == (sense, limit, "binding"), key
         mc = SPEC.row(key + specmod.MC_SUFFIX)
@@ -147,7 +147,7 @@ def test_every_brief_row_limit_is_the_brief_figure():
 def test_every_binding_point_row_is_read_over_mismatch():
     """[montecarlo] rows names every binding row a bench reads at a point (no view of its own)."""
     point_rows = {r.key for r in SPEC.rows if r.kind == "binding" and not r.view}
-    assert set(SPEC.montecarlo["rows"]) == point_rows == set(BRIEF_LIMITS)
+    assert set(SPEC.montecarlo["rows"]) == point_rows == set(REQUIRED_LIMITS)
 
 
 def test_the_spec_says_a_limit_never_changes():

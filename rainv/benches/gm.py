@@ -12,7 +12,7 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
   gmd_uS     |Iout+ / (Vin+ - Vin-)| at freq_Hz, outputs held at vcm
   gcm_uS     |Iout+ / Vcm| at freq_Hz, outputs held at vcm
   cmrr_dB    20 log10(gmd / gcm)
-  a0_dB      open-loop gain as seed 000 Eq. 6 defines it: 20 log10(GMD R0) at dc_freq_Hz, R0 the
+  a0_dB      open-loop gain as Barthelemy et al. 2008 Eq. 6 defines it: 20 log10(GMD R0) at dc_freq_Hz, R0 the
              differential-mode output resistance at OUT+, 1 / (Y11 - Y12) (OUT- moving opposite)
   adiff_dB   the differential open-loop voltage gain at dc_freq_Hz, both outputs open: -Y^-1 g
              from the transconductances g and the 2x2 output admittance Y (information)

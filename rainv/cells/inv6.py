@@ -1,6 +1,6 @@
 """inv6: the inverter-only fully differential OTA of Barthelemy et al. 2008.
 
-Reference: ../shared/references/000_a5246f904483c4ed.txt, Sect. 3.2, Fig. 5, Eq. 3.
+Reference: Barthelemy et al. 2008, Sect. 3.2, Fig. 5, Eq. 3.
 
 How many inverters. Eq. 3 takes the node-A resistance as RA = 1/(2 gm): two diode-connected
 inverters (I3, I7) load the single shared node A. A settles at -(Vin+ + Vin-)/2 only if the current
@@ -65,7 +65,7 @@ CM_NODE = "a"
 
 SIZING_FILE = Path(__file__).with_name("inv6.sizing.toml")
 SCHEMATIC_FILE = Path(__file__).with_name("inv6.sch")
-# The rows the sizing designs for (all of the brief's binding rows that a hand figure gives).
+# The rows the sizing designs for (all of the specified binding rows that a hand figure gives).
 SIZED_ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
 
 

@@ -1,6 +1,6 @@
-"""nauta: Nauta's transconductor as seed 000 draws it (Sect. 3.4, Fig. 7, Eq. 5).
+"""nauta: Nauta's transconductor as Barthelemy et al. 2008 draws it (Sect. 3.4, Fig. 7, Eq. 5).
 
-Reference: ../shared/references/000_a5246f904483c4ed.txt; the thesis 001_3a68047f223d830a.txt
+Reference: Barthelemy et al. 2008; Arya 2013 (PhD thesis)
 treats the same cell at length.
 
 Six identical inverters. I1 (from Vin+) drives OUT- and I2 (from Vin-) drives OUT+: they carry the
@@ -24,7 +24,7 @@ from . import inverters as inv
 from .inverters import Inverter, Sizing, device_name, sizing_toml  # noqa: F401
 
 NAME = "nauta"
-TITLE = "Nauta's transconductor (Fig. 7 of 000_a5246f904483c4ed.txt)"
+TITLE = "Nauta's transconductor (Fig. 7 of Barthelemy et al. 2008)"
 PORTS = inv.PORTS
 KNOB = "vdd"
 HAS_LAYOUT = False

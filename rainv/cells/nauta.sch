@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {nauta: Nauta's transconductor (Fig. 7 of 000_a5246f904483c4ed.txt), 6 identical inverters.} 0 -560 0 0 0.4 0.4 {}
+T {nauta: Nauta's transconductor (Fig. 7 of Barthelemy et al. 2008), 6 identical inverters.} 0 -560 0 0 0.4 0.4 {}
 T {Written by rainv size from nauta.sizing.toml: nfet W=5.62 L=0.45 nf=1, pfet W=2.81 L=0.45 nf=1 (um).} 0 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -360 0 0 {name=p2 lab=inm}

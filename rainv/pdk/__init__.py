@@ -31,12 +31,12 @@ CORNERS = {
 # What the benches accept (the command line's options and the spec's conditions alike).
 # Temperatures: the military range and 25 C beyond its top (the models are fitted inside it;
 # beyond, figures are extrapolations and ngspice stops converging long before 1000 C). VDD: from
-# where the inverters of 1.8 V devices still conduct to the top of the brief's sweep (the devices
+# where the inverters of 1.8 V devices still conduct to the top of the specified sweep (the devices
 # are rated to 1.95 V).
 TEMP_RANGE_C = (-55.0, 150.0)
 VDD_RANGE_V = (1.0, 2.0)
 TEMP_WHY = "the range the benches accept"
-VDD_WHY = "1.8 V devices, rated to 1.95 V; the brief sweeps to 2.0 V"
+VDD_WHY = "1.8 V devices, rated to 1.95 V; the specified sweep reaches 2.0 V"
 
 # Local mismatch (the kit's continuous/models_global.spice): sigma of a device's threshold is
 # MM_VTH0[model] * mismatch_factor / sqrt(L W m) (um) times the model's geometry factors.

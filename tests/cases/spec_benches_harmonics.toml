@@ -34,13 +34,13 @@ noise_points_per_decade = 20
 # to ground only (open otherwise), at psrr_freq_Hz.
 psrr_freq_Hz = 1.0e3
 psrr_load_F = 0.5e-12
-# Output swing (reported beside the rows, Table 2 of 000_a5246f904483c4ed.txt): the range of the
+# Output swing (reported beside the rows, Table 2 of Barthelemy et al. 2008): the range of the
 # outp hold voltage over which GMD, read from DC sweeps at Vin+ - Vin- = +-swing_dvin_V, stays
 # within swing_gmd_drop_pct of its value at vcm; swept in swing_step_V steps.
 swing_gmd_drop_pct = 10.0
 swing_dvin_V = 1.0e-3
 swing_step_V = 5.0e-3
-# GMD across VDD (row gmd_tune_ratio): the nominal corner and temperature over the brief's sweep
+# GMD across VDD (row gmd_tune_ratio): the nominal corner and temperature over the specified sweep
 # (start, stop, step in V); the ratio of GMD at the top to GMD at the bottom.
 tune_sweep_V = [1.6, 2.0, 0.1]
 
@@ -57,7 +57,7 @@ signoff_points = [["ss", -40.0]]
 key = "gmd_uS"
 what = "w"
 unit = "uS"
-brief = "b"
+required = "b"
 kind = "binding"
 conditions = "c"
 sense = "min"

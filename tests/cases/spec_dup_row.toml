@@ -13,7 +13,7 @@ ac_points_per_decade = 40
 key = "gmd_uS"
 what = "w"
 unit = "uS"
-brief = "b"
+required = "b"
 kind = "binding"
 conditions = "c"
 sense = "min"
@@ -22,7 +22,7 @@ limit = 100.0
 key = "gmd_uS"
 what = "w"
 unit = "uS"
-brief = "b"
+required = "b"
 kind = "binding"
 conditions = "c"
 sense = "min"

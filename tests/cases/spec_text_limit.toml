@@ -13,7 +13,7 @@ ac_points_per_decade = 40
 key = "gmd_uS"
 what = "w"
 unit = "uS"
-brief = "b"
+required = "b"
 kind = "binding"
 conditions = "c"
 sense = "min"

@@ -23,7 +23,7 @@ signoff_points = [["ss", -40.0]]
 key = "gmd_uS"
 what = "w"
 unit = "uS"
-brief = "b"
+required = "b"
 kind = "binding"
 conditions = "c"
 sense = "min"

@@ -18,7 +18,7 @@ make test      # sets up .venv and runs the tests
 
 CI (`.ci/run`) checks the tools and the kit, runs `make test` with every kit test required
 (`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`: the figures not yet met and what the
-brief names that is not yet built. Tests that need the
+project names that is not yet built. Tests that need the
 kit carry the pytest marker `kit`; the tests write only into a build root of their own.
 
 ## Commands
@@ -58,7 +58,7 @@ Every failure ends in one line on stderr and an exit code of its kind:
 ## The cell `inv6`
 
 The inverter-only fully differential OTA of Barthelemy et al. 2008
-(`../shared/references/000_a5246f904483c4ed.txt`, Sect. 3.2, Fig. 5, Eq. 3): GMD = gm/2,
+(Barthelemy et al. 2008, Sect. 3.2, Fig. 5, Eq. 3): GMD = gm/2,
 GCM = 2gd, one shared node A. The command-line name is `inv6`, as users type it, but the cell has
 **eight** identical inverters, I1 to I8. Eq. 3 needs node A to sit at -(Vin+ + Vin-)/2 with
 RA = 1/(2gm): two diode-connected inverters load A (I3, I7, sharing the node) and two drive it
@@ -179,7 +179,7 @@ and cross-coupled pairs.
 ## The bench
 
 Current mode at the spec's conditions: both outputs held by 0 V sources at the cell's own
-common-mode voltage vcm. The brief says VDD/2; on SKY130 the trip point of an
+common-mode voltage vcm. The written specification says VDD/2; on SKY130 the trip point of an
 nfet_01v8/pfet_01v8 inverter is far below it (about 0.72 V at 1.8 V), so vcm is found on the
 benched instance itself: the voltage of inputs = outputs at which the two hold currents are
 smallest (least squares; both are zero there for a symmetric cell). A coarse DC sweep finds its
@@ -241,7 +241,7 @@ the spec's `[benches]` table:
   the hold at Vin+ - Vin- = +-1 mV, stays within 10 % of its value at vcm, and the output current
   at those ends.
 - GMD across VDD (`gmd_tune_ratio`, stretch): at the nominal corner and temperature over the
-  brief's sweep 1.6:2.0:0.1 V, the ratio top over bottom; the curve as CSV and PNG.
+  specified sweep 1.6:2.0:0.1 V, the ratio top over bottom; the curve as CSV and PNG.
 
 Each point's noise spectrum, THD harmonics and GMD-versus-hold-voltage curve are drawn into a PNG
 beside the results (`bench-sch.<corner>_<T>C_<reading>.png`, `bench-sch.gmd_vs_knob.png` and
@@ -309,23 +309,23 @@ rows stand in `spec/unmet.toml` with their analyses and attempts.
 
 ## Specification and the unmet list
 
-`spec/gm100u.toml` holds eight binding rows (the brief's six and two Monte Carlo rows of
+`spec/gm100u.toml` holds eight binding rows (the six written and two Monte Carlo rows of
 matching, `gmd_sigma_pct` and `vocm_3s_mV`, schematic only) and three stretch rows, each with unit,
-sense (min/max), conditions and the brief's figure; the `[tuning]` table, which adds one binding
+sense (min/max), conditions and the written figure; the `[tuning]` table, which adds one binding
 gate of its own (`tune_err_pct`); the `[montecarlo]` table, whose `rows` adds a binding gate
-`<key>@mc` for each of the brief's six rows over mismatch (same limit, schematic); and the
-`[benches]` and `[pex]` tables. A limit never changes: the brief's figures stand as written, and a
-test holds every brief row's limit and its Monte Carlo gate at the brief's figure. Every corner,
+`<key>@mc` for each of the six written rows over mismatch (same limit, schematic); and the
+`[benches]` and `[pex]` tables. A limit never changes: the written figures stand, and a
+test holds every written row's limit and its Monte Carlo gate at the written figure. Every corner,
 temperature, VDD and view the spec names is checked when it loads.
 
 `spec/unmet.toml` is the one list of what is not yet met, in two parts. `[[unmet]]`: every binding
 row that fails (or is not measured), with its reason, its best figure so far (`worst`: where and
 how it was measured) and the attempts made, in order; an entry without `view` holds for sch and
-pex alike. `[[unbuilt]]`: every cell, block, verb, view, primitive, row and fault the brief names
+pex alike. `[[unbuilt]]`: every cell, block, verb, view, primitive, row and fault the project names
 that rainv does not build yet, with the name it will have and what closes it. `rainv unmet` and CI
 print both. A listed row that passes, or a listed thing that exists (a registered cell, a verb, a
 view writer of `rainv views`, a layout primitive of `rainv/layout/devices.py`, a spec row, a planted
-fault: `rainv/unbuilt.py`), fails CI until it is removed; a test carries the brief's names and
+fault: `rainv/unbuilt.py`), fails CI until it is removed; a test carries the specified names and
 holds each built or listed, never both. **No release while the list holds an entry.** A row may
 stand at a release only when a written analysis and three recorded attempts show it out of reach;
 from the first release on, a miss fails CI.
