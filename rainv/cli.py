@@ -1,20 +1,23 @@
 """rainv command line: netlist, bench, size, lut, mc, compare, layout, signoff, unmet.
 
 Every failure the user can cause or meet ends in one line on stderr and an exit code of its own
-(rainv.errors: 1 spec not met, 2 usage error, 3 failed run). Arguments are checked before any
-simulation starts; results are published only when a run completes, so a failed run leaves the
-last good result as it was.
+(rainv.errors: 1 spec not met, 2 usage error, 3 failed run, 128 + N stopped by signal N).
+Arguments, the files named and the tools each command needs are checked before anything runs; a
+command that publishes into a cell's folder holds that cell's lock (a second run refuses); results
+are published only when a run completes, all together, so a failed, killed or stopped run leaves
+the last good result as it was.
 """
 from __future__ import annotations
 
 import argparse
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
-from . import cells, faults, pdk, runs, spec as specmod
-from .errors import EXIT_OK, EXIT_UNMET, EXIT_USAGE, RainvError, UsageError
+from . import __version__, cells, faults, pdk, procs, runs, spec as specmod
+from .errors import EXIT_FAILED, EXIT_OK, EXIT_UNMET, EXIT_USAGE, RainvError, UsageError
 
 # Options whose values may start with '-' (a temperature of -40): glued to their value before
 # argparse sees them, so `--temp -40,27` works as users type it.
@@ -62,7 +65,7 @@ def parse_floats(text: str, what: str) -> list[float]:
 def option_values(text: str | None, default: float, what: str) -> list[float]:
     """The values of --temp or --vdd as given, else the spec's one value; each inside the range
     the benches accept."""
-    values = parse_floats(text, what) if text else [float(default)]
+    values = parse_floats(text, what) if text is not None else [float(default)]
     RANGE_CHECKS[what](values)
     return values
 
@@ -75,9 +78,11 @@ def check_points(fixed: list, tuned: list) -> None:
 
 
 def parse_corners(text: str) -> list[str]:
-    names = [c.strip() for c in text.split(",") if c.strip()]
-    if not names:
+    names = [c.strip() for c in text.split(",")]
+    if not any(names):
         raise UsageError("no corner given")
+    if not all(names):
+        raise UsageError(f"an empty corner in '{text}': give a comma list of {CORNERS}")
     for name in names:
         pdk.corner_section(name)
     twice = sorted({n for n in names if names.count(n) > 1})
@@ -96,16 +101,6 @@ def jobs_arg(text: str) -> int:
     return value
 
 
-def writable(text: str) -> str:
-    """argparse type of an output file: one that can be written, checked before any work starts
-    (a failure is argparse's one-line usage error, exit 2)."""
-    try:
-        runs.check_writable(text)
-    except UsageError as exc:
-        raise argparse.ArgumentTypeError(str(exc)) from None
-    return text
-
-
 def _glue_signed(argv: list[str]) -> list[str]:
     out, k = [], 0
     while k < len(argv):
@@ -118,21 +113,51 @@ def _glue_signed(argv: list[str]) -> list[str]:
     return out
 
 
+def _once(action_class):
+    """An argparse action that refuses to be given twice (the last would silently win)."""
+    class Once(action_class):
+        def __call__(self, parser, namespace, values, option_string=None):
+            seen = namespace.__dict__.setdefault("_given", set())
+            if self.dest in seen:
+                parser.error(f"{'/'.join(self.option_strings)} given twice")
+            seen.add(self.dest)
+            super().__call__(parser, namespace, values, option_string)
+    return Once
+
+
 class Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        for name in (None, "store", "store_true", "store_const"):
+            self.register("action", name, _once(self._registry_get("action", name)))
+
     def error(self, message):  # one line, the usage exit code
         print(f"rainv: error: {message}", file=sys.stderr)
         sys.exit(EXIT_USAGE)
 
 
 JOBS_HELP = "ngspice processes at once (default: the cores)"
+CELLS = ", ".join(cells.TOPOLOGIES)
+CORNERS = ", ".join(pdk.CORNERS)
+
+
+def cell_argument(p: argparse.ArgumentParser, what: str = "the cell") -> None:
+    p.add_argument("cell", help=f"{what}: {CELLS}")
+
+
+def faults_of(command: str) -> str:
+    return ", ".join(f"{name} ({check})" for name, (cmd, check) in faults.FAULTS.items()
+                     if cmd == command)
 
 
 def spec_option(p: argparse.ArgumentParser) -> None:
-    p.add_argument("--spec", default=str(specmod.DEFAULT_SPEC))
+    p.add_argument("--spec", default=str(specmod.DEFAULT_SPEC),
+                   help="the specification (default: %(default)s)")
 
 
 def unmet_option(p: argparse.ArgumentParser) -> None:
-    p.add_argument("--unmet", default=str(specmod.DEFAULT_UNMET))
+    p.add_argument("--unmet", default=str(specmod.DEFAULT_UNMET),
+                   help="the list of what is not yet met (default: %(default)s)")
 
 
 def jobs_option(p: argparse.ArgumentParser, help: str = JOBS_HELP) -> None:
@@ -140,21 +165,22 @@ def jobs_option(p: argparse.ArgumentParser, help: str = JOBS_HELP) -> None:
 
 
 def json_option(p: argparse.ArgumentParser, help: str) -> None:
-    p.add_argument("--json", type=writable, help=help)
+    p.add_argument("--json", help=help)
 
 
 def build_parser() -> argparse.ArgumentParser:
     p = Parser(prog="rainv", description="Size, bench, lay out and sign off supply-tuned Gm cells on SKY130.")
+    p.add_argument("--version", action="version", version=f"rainv {__version__}")
     sub = p.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     n = sub.add_parser("netlist", help="write the SPICE subckt of a cell")
-    n.add_argument("cell")
-    n.add_argument("-o", "--output", required=True, type=writable)
+    cell_argument(n)
+    n.add_argument("-o", "--output", required=True, help="the SPICE file to write")
 
     b = sub.add_parser("bench", help="current-mode bench of a cell over corners, temperature and VDD")
-    b.add_argument("cell")
+    cell_argument(b)
     spec_option(b)
-    b.add_argument("--corners", help="comma list (default: the spec's corner)")
+    b.add_argument("--corners", help=f"comma list of {CORNERS} (default: the spec's corner)")
     b.add_argument("--temp", help="degC: value, list or start:stop:step (default: the spec's)")
     b.add_argument("--vdd", help="V: value, list or start:stop:step (default: the spec's); fixed points")
     b.add_argument("--tune", action="store_true",
@@ -163,31 +189,31 @@ def build_parser() -> argparse.ArgumentParser:
     b.add_argument("--view", choices=specmod.VIEWS, default="sch")
     b.add_argument("--netlist", help="bench this netlist instead of the view's")
     json_option(b, "write the results (JSON) here too")
-    b.add_argument("--fault", help="plant a fault in the benched copy (pmos_half)")
+    b.add_argument("--fault", help=f"plant a fault in the benched copy: {faults_of('bench')}")
     jobs_option(b, "ngspice processes at once (default: one a corner, up to the cores)")
 
     lay = sub.add_parser("layout", help="draw a cell's layout (GDS)")
-    lay.add_argument("cell")
+    cell_argument(lay, "a cell with a layout")
     lay.add_argument("-o", "--output", help="GDS file (default build/<cell>/<cell>.gds)")
     lay.add_argument("--fault", help=argparse.SUPPRESS)
 
     s = sub.add_parser("signoff", help="layout, DRC, LVS, extraction and the post-layout bench")
-    s.add_argument("cell")
+    cell_argument(s, "a cell with a layout")
     spec_option(s)
     unmet_option(s)
     json_option(s, "write the sign-off summary here too")
-    s.add_argument("--fault", help="plant a layout fault (short_outp_vdd, nwell_spacing)")
+    s.add_argument("--fault", help=f"plant a layout fault: {faults_of('signoff')}")
     jobs_option(s, "tool processes at once (default: the cores)")
 
     z = sub.add_parser("size", help="size cells by hand analysis on gm/ID tables, then verify by bench")
     spec_option(z)
-    z.add_argument("--topo", nargs="+", default=["inv6"], help="topologies to size (inv6)")
+    z.add_argument("--topo", nargs="+", default=["inv6"], help=f"cells to size: {CELLS}")
     z.add_argument("-o", "--output", help="folder for <cell>.sizing.toml and <cell>.sch "
                    "(default: the cell's own files in rainv/cells)")
     jobs_option(z)
 
     m = sub.add_parser("mc", help="local-mismatch Monte Carlo of a cell's schematic")
-    m.add_argument("cell")
+    cell_argument(m)
     spec_option(m)
     many = m.add_mutually_exclusive_group()
     many.add_argument("--runs", type=int, help="runs (default: the spec's [montecarlo] runs)")
@@ -198,7 +224,7 @@ def build_parser() -> argparse.ArgumentParser:
                       help="the sign-off's points: the spec's runs at its condition and at each "
                            "tuned sign-off point")
     m.add_argument("--seed", type=int, help="seed (default: the spec's)")
-    m.add_argument("--corner", help="process corner (default: the spec's)")
+    m.add_argument("--corner", help=f"process corner: {CORNERS} (default: the spec's)")
     m.add_argument("--temp", help="degC (default: the spec's)")
     vdd = m.add_mutually_exclusive_group()
     vdd.add_argument("--vdd", help="V (default: the spec's)")
@@ -223,10 +249,32 @@ def build_parser() -> argparse.ArgumentParser:
     return p
 
 
+# What each command needs on PATH, checked by name before anything runs (with the kit).
+TOOLS = {"netlist": ("xschem",), "bench": ("ngspice", "xschem"), "layout": (),
+         "signoff": ("ngspice", "xschem", "magic", "netgen", "klayout"),
+         "size": ("ngspice", "xschem"), "mc": ("ngspice", "xschem"),
+         "compare": ("ngspice", "xschem"), "lut": ("ngspice",), "unmet": ()}
+
+
+def check_files(args) -> None:
+    """Before anything runs: every output a regular file or a new path, none of them an input;
+    the build root usable (every command but `unmet` works under it)."""
+    inputs = {"spec": getattr(args, "spec", None), "unmet list": getattr(args, "unmet", None),
+              "netlist": getattr(args, "netlist", None)}
+    for name in ("json", "output"):
+        target = getattr(args, name, None)
+        if target is not None and not (args.command == "size" and name == "output"):
+            runs.check_output(target, inputs)
+    if args.command != "unmet":
+        runs.check_build_root()
+
+
 def cmd_netlist(args) -> int:
     cell = cells.get(args.cell)
-    runs.write_atomic(args.output, cell.netlist())
-    print(f"rainv: wrote {args.output}")
+    pdk.need_kit(*TOOLS["netlist"])
+    out = runs.Publication()
+    out.add(args.output, cell.netlist())
+    out.commit()
     return EXIT_OK
 
 
@@ -262,8 +310,6 @@ def source_netlist(cell, view: str, given: str | None) -> Path | None:
     """The netlist file to bench, found before anything runs: the one given, the extracted
     netlist of the last sign-off for the view pex, or None: the schematic's own netlist."""
     if given:
-        if not Path(given).is_file():
-            raise UsageError(f"netlist not found: {given}")
         return Path(given)
     if view == "pex":
         from .signoff import pex
@@ -275,7 +321,7 @@ def source_netlist(cell, view: str, given: str | None) -> Path | None:
 def bench_netlist(cell, view: str, source: Path | None, fault: str | None, folder: Path) -> Path:
     """The netlist to bench (source_netlist's, or the schematic's), copied into the run folder
     (with the fault, if any)."""
-    text = source.read_text() if source else cell.netlist()
+    text = runs.read_input(source, "netlist") if source else cell.netlist()
     if fault:
         text = faults.apply_netlist_fault(text, fault, cell)
     dut = folder / f"{cell.NAME}.{view}.spice"
@@ -290,7 +336,7 @@ def cmd_bench(args) -> int:
     spec = specmod.load(args.spec)
     faults.check_fault(args.fault, "bench")
     cond = spec.conditions
-    corners = parse_corners(args.corners or cond["corner"])
+    corners = parse_corners(args.corners if args.corners is not None else cond["corner"])
     temps = option_values(args.temp, cond["temp_C"], "temperature")
     vdds = option_values(args.vdd, cond["vdd_V"], "VDD")
     if args.tune:
@@ -299,30 +345,36 @@ def cmd_bench(args) -> int:
     tuned = tuned if args.tune else []
     check_points(fixed, tuned)
     source = source_netlist(cell, args.view, args.netlist)
-    pdk.need_kit("ngspice")
+    if source:
+        runs.read_input(source, "netlist")          # readable, text, within its cap
+    pdk.need_kit(*(("ngspice",) if source else TOOLS["bench"]))
 
     tag = f"bench-{args.view}" + (f"-{args.fault}" if args.fault else "")
-    folder = runs.run_dir(cell.NAME, tag)
-    dut = bench_netlist(cell, args.view, source, args.fault, folder)
-    bench = gm.run(cell, dut, args.view, fixed, tuned, cond, folder, jobs=args.jobs,
-                   tuning=spec.tuning, benches=spec.benches)
-    verdicts = specmod.evaluate(spec, bench.results)    # evaluate reads the binding points
-    report = bench_report(bench, verdicts)
-    doc = {"cell": cell.NAME, "view": args.view, "fault": args.fault, "spec": str(args.spec),
-           "target_gmd_uS": bench.target_uS, "model_loads": bench.processes,
-           "solves": bench.solves, "gmd_vs_knob": bench.curve, "knob": bench.knob, "results": bench.results}
-    text = json.dumps(doc, indent=1) + "\n"
-    from .benches import plots
+    with runs.lock(cell.NAME, command=f"rainv bench {cell.NAME}"):
+        folder = runs.run_dir(cell.NAME, tag)
+        dut = bench_netlist(cell, args.view, source, args.fault, folder)
+        bench = gm.run(cell, dut, args.view, fixed, tuned, cond, folder, jobs=args.jobs,
+                       tuning=spec.tuning, benches=spec.benches)
+        verdicts = specmod.evaluate(spec, bench.results)    # evaluate reads the binding points
+        report = bench_report(bench, verdicts)
+        doc = {"cell": cell.NAME, "view": args.view, "fault": args.fault, "spec": str(args.spec),
+               "target_gmd_uS": bench.target_uS, "model_loads": bench.processes,
+               "solves": bench.solves, "gmd_vs_knob": bench.curve, "knob": bench.knob,
+               "results": bench.results}
+        text = json.dumps(doc, indent=1) + "\n"
+        from .benches import plots
 
-    pictures = plots.files(cell.NAME, args.view, bench.curve, bench.traces, bench.knob)
-    published = runs.build_root() / cell.NAME / tag
-    for suffix, data in pictures.items():
-        runs.write_atomic(published.parent / f"{tag}.{suffix}", data)
-    runs.write_atomic(published.with_suffix(".json"), text)
-    runs.write_atomic(published.with_suffix(".md"), report)
-    if args.json:
-        runs.write_atomic(args.json, text)
-    print(report)
+        pictures = plots.files(cell.NAME, args.view, bench.curve, bench.traces, bench.knob)
+        published = runs.build_root() / cell.NAME / tag
+        out = runs.Publication()
+        for suffix, data in pictures.items():
+            out.add(published.parent / f"{tag}.{suffix}", data)
+        out.add(published.with_suffix(".json"), text)
+        out.add(published.with_suffix(".md"), report)
+        if args.json:
+            out.add(args.json, text)
+        print(report)
+        out.commit()
     failed = specmod.failures(verdicts)
     if failed:
         names = ", ".join(f"{v.row.key}={v.value:.4g} ({v.at})" for v in failed)
@@ -343,9 +395,13 @@ def cmd_layout(args) -> int:
     from .layout import draw
 
     out = Path(args.output) if args.output else runs.build_root() / cell.NAME / f"{cell.NAME}.gds"
-    runs.check_writable(out)
-    draw(cell.NAME, out, fault=args.fault)
-    print(f"rainv: wrote {out}")
+    runs.check_output(out)
+    with runs.lock(cell.NAME, command=f"rainv layout {cell.NAME}"):
+        folder = runs.run_dir(cell.NAME, "layout")
+        gds = draw(cell.NAME, folder / out.name, fault=args.fault)
+        done = runs.Publication()
+        done.add(out, gds.read_bytes())
+        done.commit()
     return EXIT_OK
 
 
@@ -358,10 +414,10 @@ def cmd_signoff(args) -> int:
     spec.require("tuning", who="signoff")
     from .signoff import flow
 
-    pdk.need_kit()
-    summary = flow.signoff(cell, spec, fault=args.fault, jobs=args.jobs, unmet=unmet)
-    if args.json:
-        runs.write_atomic(args.json, json.dumps(summary, indent=1) + "\n")
+    pdk.need_kit(*TOOLS["signoff"])
+    with runs.lock(cell.NAME, command=f"rainv signoff {cell.NAME}"):
+        summary = flow.signoff(cell, spec, fault=args.fault, jobs=args.jobs, unmet=unmet,
+                               json_path=args.json)
     if summary["failed"]:
         print(f"rainv: signoff {cell.NAME} failed at: {', '.join(summary['failed'])}", file=sys.stderr)
         return EXIT_UNMET
@@ -373,7 +429,7 @@ def cmd_lut(args) -> int:
     from . import lut
 
     spec = specmod.load(args.spec)
-    pdk.need_kit()
+    pdk.need_kit(*TOOLS["lut"])
     done = lut.build(specmod.lut_points(spec), jobs=args.jobs)
     print(f"rainv: gm/ID tables: {done['processes']} ngspice processes, {done['points']} points "
           f"built, {done['cached']} table(s) cached")
@@ -386,7 +442,10 @@ def cmd_size(args) -> int:
     from . import size
 
     spec = specmod.load(args.spec)
-    return size.run(spec, args.topo, args.output, args.jobs)
+    mods = [cells.get(t) for t in args.topo]
+    pdk.need_kit(*TOOLS["size"])
+    with runs.lock(*(c.NAME for c in mods), command=f"rainv size --topo {' '.join(args.topo)}"):
+        return size.run(spec, args.topo, args.output, args.jobs)
 
 
 def cmd_mc(args) -> int:
@@ -408,23 +467,26 @@ def cmd_mc(args) -> int:
         points = (mc.spec_points(spec, int(m["runs_full"]), int(m["runs_full_tuned"]))
                   if args.full else mc.spec_points(spec, int(m["runs"])))
         name = "mc-full" if args.full else "mc-signoff"
-        return mc.run(cell, spec, points, seed, args.jobs, args.json, name=name)
-    runs_ = args.runs if args.runs is not None else int(m["runs"])
-    corner = args.corner or m["corner"]
-    pdk.corner_section(corner)
-    temp = option_values(args.temp, m["temp_C"], "temperature")
-    if len(temp) != 1:
-        raise UsageError("--temp takes one temperature for a Monte Carlo run")
-    if args.tune:
-        spec.require("tuning", who="--tune")
-        vdd = None
     else:
-        vdds = option_values(args.vdd, spec.conditions["vdd_V"], "VDD")
-        if len(vdds) != 1:
-            raise UsageError("--vdd takes one supply for a Monte Carlo run")
-        vdd = vdds[0]
-    return mc.run(cell, spec, [mc.McPoint(corner, temp[0], vdd, runs_)], seed, args.jobs,
-                  args.json)
+        runs_ = args.runs if args.runs is not None else int(m["runs"])
+        corner = args.corner if args.corner is not None else m["corner"]
+        pdk.corner_section(corner)
+        temp = option_values(args.temp, m["temp_C"], "temperature")
+        if len(temp) != 1:
+            raise UsageError("--temp takes one temperature for a Monte Carlo run")
+        if args.tune:
+            spec.require("tuning", who="--tune")
+            vdd = None
+        else:
+            vdds = option_values(args.vdd, spec.conditions["vdd_V"], "VDD")
+            if len(vdds) != 1:
+                raise UsageError("--vdd takes one supply for a Monte Carlo run")
+            vdd = vdds[0]
+        points, name = [mc.McPoint(corner, temp[0], vdd, runs_)], None
+    mc.check(points, seed)
+    pdk.need_kit(*TOOLS["mc"])
+    with runs.lock(cell.NAME, command=f"rainv mc {cell.NAME}"):
+        return mc.run(cell, spec, points, seed, args.jobs, args.json, name=name)
 
 
 def cmd_compare(args) -> int:
@@ -432,8 +494,9 @@ def cmd_compare(args) -> int:
 
     spec = specmod.load(args.spec)
     spec.require("tuning", "benches", "montecarlo", who="rainv compare")
-    pdk.need_kit("ngspice", "xschem")
-    return compare.run(spec, args.json, args.jobs)
+    pdk.need_kit(*TOOLS["compare"])
+    with runs.lock("compare", command="rainv compare"):
+        return compare.run(spec, args.json, args.jobs)
 
 
 def cmd_unmet(args) -> int:
@@ -472,11 +535,24 @@ def main(argv: list[str] | None = None) -> int:
         args = build_parser().parse_args(argv)
     except SystemExit as exc:   # --help, or a usage error already printed
         return exc.code if isinstance(exc.code, int) else EXIT_USAGE
-    try:
-        return COMMANDS[args.command](args)
-    except RainvError as exc:
-        print(f"rainv: error: {exc}", file=sys.stderr)
-        return exc.exit_code
-    except KeyboardInterrupt:
-        print("rainv: interrupted", file=sys.stderr)
-        return 130
+    with procs.signals_handled():
+        try:
+            check_files(args)
+            return COMMANDS[args.command](args)
+        except procs.Interrupted as exc:
+            print(f"rainv: {exc}", file=sys.stderr)
+            return exc.exit_code
+        except RainvError as exc:
+            print(f"rainv: error: {exc}", file=sys.stderr)
+            return exc.exit_code
+        except OSError as exc:
+            where = f" {exc.filename}" if exc.filename else ""
+            print(f"rainv: error: cannot use{where}: {exc.strerror or exc}", file=sys.stderr)
+            return EXIT_FAILED
+        except Exception as exc:
+            if os.environ.get("RAINV_TRACE"):
+                raise
+            print(f"rainv: error: internal error, a bug in rainv: {type(exc).__name__}: "
+                  f"{str(exc).splitlines()[0] if str(exc) else ''} (RAINV_TRACE=1 shows where)",
+                  file=sys.stderr)
+            return EXIT_FAILED

@@ -236,10 +236,12 @@ def run(spec, json_path: str | None, jobs=None) -> int:
     doc = json.dumps({"spec": str(spec.path), "winner": decision, "cells": sums}, indent=1,
                      default=float) + "\n"
     base = runs.build_root() / "compare"
-    runs.write_atomic(base.with_suffix(".md"), report)
-    runs.write_atomic(base.with_suffix(".csv"), as_csv(spec, sums))
-    runs.write_atomic(base.with_suffix(".json"), doc)
+    out = runs.Publication()
+    out.add(base.with_suffix(".md"), report)
+    out.add(base.with_suffix(".csv"), as_csv(spec, sums))
+    out.add(base.with_suffix(".json"), doc)
     if json_path:
-        runs.write_atomic(json_path, doc)
+        out.add(json_path, doc)
     print(report)
+    out.commit()
     return 0

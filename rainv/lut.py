@@ -22,6 +22,7 @@ import functools
 import hashlib
 import json
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -31,7 +32,7 @@ import numpy as np
 
 from . import pdk
 from .errors import RainvError, UsageError
-from .runs import build_root, run_tool, write_atomic
+from .runs import build_root, lock, run_tool, write_atomic
 
 DEVICES = {"nfet": pdk.NFET, "pfet": pdk.PFET}
 # Channel lengths (um): the kit's bin edges from 0.15 to 2 um and points between them.
@@ -65,14 +66,23 @@ def table_path(device: str, corner: str, temp: float) -> Path:
     return build_root() / ".lut" / _key() / f"{device}_{corner}_{temp:g}C.npz"
 
 
+def _folder(device: str, corner: str, temp: float) -> Path:
+    """The run folder of one table's ngspice process."""
+    return (build_root() / device / f"lut_{corner}_{temp:g}C").resolve()
+
+
 def _deck(device: str, corner: str, temp: float) -> str:
     model = DEVICES[device]
     sign = 1 if device == "nfet" else -1
     inst = f"@m.xm1.m{model}"
     ext = pdk.SD_EXT
     saves = " ".join(f"{inst}[{q}]" for q in ("id", "gm", "gds", "cgg", "cdg", "cgdo", "cdd", "vth"))
+    # ngspice 45 ends a `.lib` file name at its first space, quoted or not: the library is named
+    # relative to the folder the deck runs in, so a build root whose path holds a space never
+    # enters the deck.
+    lib = os.path.relpath(pdk.corner_library(corner), _folder(device, corner, temp))
     lines = [f"* rainv gm/ID table: {model}, corner {corner}, {temp:g} C",
-             f".lib {pdk.corner_library(corner)} {pdk.corner_section(corner)}",
+             f'.lib "{lib}" {pdk.corner_section(corner)}',
              f".param lx={LENGTHS[0]} wx={WIDTHS[0]}",
              "Vg g 0 0", "Vd d 0 0",
              f"XM1 d g 0 0 {model} L={{lx}} W={{wx}} nf=1 ad={{wx*{ext}}} as={{wx*{ext}}} "
@@ -95,7 +105,7 @@ def _characterise(device: str, corner: str, temp: float) -> Path:
     from .benches.gm import read_plots
 
     out = table_path(device, corner, temp)
-    folder = (build_root() / device / f"lut_{corner}_{temp:g}C").resolve()
+    folder = _folder(device, corner, temp)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "table.raw").unlink(missing_ok=True)
     (folder / "lut.cir").write_text(_deck(device, corner, temp))
@@ -143,24 +153,26 @@ def build(points: list[tuple[str, float]], jobs: int | None = None, say=None) ->
     for corner, _ in points:
         pdk.corner_section(corner)
     work = [(d, c, t) for c, t in points for d in DEVICES]
-    todo = [w for w in work if not table_path(*w).is_file()]
     say = say or (lambda text: print(f"rainv: lut: {text}", file=sys.stderr, flush=True))
-    say(f"{len(work)} tables, {len(work) - len(todo)} cached, {len(todo)} to build "
-        f"({len(WIDTHS)} widths x {len(LENGTHS)} lengths x {len(grid(VDS_STEP))} VDS x "
-        f"{len(grid(VGS_STEP))} VGS each)")
-    from .benches.gm import default_jobs
+    # one builder at a time under a build root: a second run waits, then finds the tables built
+    with lock("lut", command="rainv building gm/ID tables", wait=True):
+        todo = [w for w in work if not table_path(*w).is_file()]
+        say(f"{len(work)} tables, {len(work) - len(todo)} cached, {len(todo)} to build "
+            f"({len(WIDTHS)} widths x {len(LENGTHS)} lengths x {len(grid(VDS_STEP))} VDS x "
+            f"{len(grid(VGS_STEP))} VGS each)")
+        from .benches.gm import default_jobs
 
-    done = 0
+        done = 0
 
-    def one(item):
-        nonlocal done
-        path = _characterise(*item)
-        done += 1
-        say(f"{item[0]} {item[1]} {item[2]:g} C built ({done}/{len(todo)})")
-        return path
+        def one(item):
+            nonlocal done
+            path = _characterise(*item)
+            done += 1
+            say(f"{item[0]} {item[1]} {item[2]:g} C built ({done}/{len(todo)})")
+            return path
 
-    with ThreadPoolExecutor(max_workers=jobs or default_jobs(max(1, len(todo)))) as pool:
-        list(pool.map(one, todo))
+        with ThreadPoolExecutor(max_workers=jobs or default_jobs(max(1, len(todo)))) as pool:
+            list(pool.map(one, todo))
     per = len(WIDTHS) * len(LENGTHS) * len(grid(VDS_STEP)) * len(grid(VGS_STEP))
     return {"tables": {w: table_path(*w) for w in work}, "built": len(todo),
             "cached": len(work) - len(todo), "points": per * len(todo), "processes": len(todo)}

@@ -59,7 +59,11 @@ FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz
         "thd_fund_vpp", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV", "vocm_load_mV",
         "vod_load_mV", "vth_n_V", "vth_p_V")
 BENCH_FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "vcm_V")
-MAX_RUNS = 5000
+MAX_RUNS = specmod.MC_MAX_RUNS     # runs a point, and the largest seed (the spec's caps)
+MAX_SEED = specmod.MAX_SEED
+# Progress: said at every 5 % of a point's runs; the workers' logs read twice a second.
+PROGRESS_STEP = 0.05
+PROGRESS_POLL_S = 0.5
 SEED_STRIDE = 100003        # run k of seed S draws after setseed(S * SEED_STRIDE + k)
 # A distribution is "far from normal" when the Shapiro-Wilk test rejects normality at this level.
 NORMAL_P = 0.01
@@ -230,9 +234,8 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
     chunks = [list(range(n_runs))[j::workers] for j in range(workers)]
     benches = spec.benches
     load = float(benches["thd_load_ohm"]) if benches else 20e3
-    done = [0]
-    lock = threading.Lock()
     started: list[int] = []         # a deck's model library loads, one entry a process started
+    where = f"{cell.NAME} {corner} {temp:g} C {vdd:.3f} V"
 
     def one(j: int) -> list[dict]:
         points = [gm.Point(corner, temp, vdd, "fixed", seed=run_seed(seed, k), thd=bool(benches),
@@ -255,17 +258,57 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
                         **mc_figures(r, raw, job.devices, load),
                         "thd_corrected": r.get("thd_corrected"),
                         "off_condition": list(r.get("off_condition") or [])})
-        with lock:
-            done[0] += len(points)
-            print(f"rainv: mc {cell.NAME} {corner} {temp:g} C {vdd:.3f} V: worker {j} done, "
-                  f"{done[0]}/{n_runs} runs", file=sys.stderr, flush=True)
         return out
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with Progress(f"mc {where}", n_runs, [folder / f"w{j}" / corner for j in range(workers)]), \
+            ThreadPoolExecutor(max_workers=workers) as pool:
         per = list(pool.map(one, range(workers)))
     rows = sorted((r for chunk in per for r in chunk), key=lambda r: r["run"])
     return {"runs": rows, "loads": sum(started), "processes": len(started), "vdd_V": vdd,
             "dut": dut}
+
+
+class Progress:
+    """Runs done, read from the workers' ngspice logs (a run is done when the next one starts,
+    or its deck ends) and said on stderr at every PROGRESS_STEP of the runs, so that a long
+    Monte Carlo shows it moves, on one worker as on eight."""
+
+    def __init__(self, what: str, total: int, folders: list[Path]):
+        self.what, self.total, self.folders = what, total, folders
+        self.step = max(1, math.ceil(total * PROGRESS_STEP))
+        self.said = 0
+        self.stop = threading.Event()
+        self.thread = threading.Thread(target=self._watch, daemon=True)
+
+    def done(self) -> int:
+        count = 0
+        for folder in self.folders:
+            try:
+                log = (folder / "ngspice.log").read_text(errors="replace")
+            except OSError:
+                continue
+            count += max(0, len(re.findall(r"^rainv: point \d+ ", log, re.M)) - 1)
+            count += bool(re.search(r"^rainv: done$", log, re.M))
+        return count
+
+    def _watch(self) -> None:
+        while not self.stop.wait(PROGRESS_POLL_S):
+            self.say(self.done())
+
+    def say(self, count: int) -> None:
+        if count >= self.said + self.step or (count == self.total > self.said):
+            self.said = count
+            print(f"rainv: {self.what}: {count}/{self.total} runs", file=sys.stderr, flush=True)
+
+    def __enter__(self):
+        self.thread.start()
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.stop.set()
+        self.thread.join()
+        if kind is None:
+            self.say(self.total)
 
 
 def tuned_knobs(results: list[dict]) -> dict[tuple[str, float], tuple[float, float | None]]:
@@ -409,16 +452,20 @@ def check_runs(n_runs: int) -> None:
         raise UsageError(f"--runs {n_runs}: give 2 to {MAX_RUNS} runs")
 
 
+def check(points: list[McPoint], seed: int) -> None:
+    """The points' runs and corners and the seed, before anything runs."""
+    for p in points:
+        check_runs(p.runs)
+        pdk.corner_section(p.corner)
+    if not 0 <= seed <= MAX_SEED:
+        raise UsageError(f"--seed {seed}: give 0 to {MAX_SEED}")
+
+
 def run(cell, spec, points: list[McPoint], seed: int, jobs: int | None,
         json_path: str | None, name: str | None = None) -> int:
     """`rainv mc`: the points' runs, published per point (JSON, CSV, Markdown, histograms) and,
     for a set of points, as one report `name`; the exit code from the spec's rows over them."""
-    for p in points:
-        check_runs(p.runs)
-        pdk.corner_section(p.corner)
-    if seed < 0:
-        raise UsageError("--seed must be 0 or more")
-    pdk.need_kit("ngspice", "xschem")
+    check(points, seed)
     folder = runs.run_dir(cell.NAME, name or points[0].tag())
     done = run_points(cell, spec, points, seed, jobs, folder)
     results = [d["result"] for d in done]
@@ -434,21 +481,23 @@ def run(cell, spec, points: list[McPoint], seed: int, jobs: int | None,
     docs = [point_doc(cell, d, seed) for d in done]
     doc = docs[0] if len(docs) == 1 else {"cell": cell.NAME, "seed": seed, "points": docs}
     root = runs.build_root() / cell.NAME
+    out = runs.Publication()
     for d, one_doc in zip(done, docs):
         base = root / d["point"].tag()
         label = d["point"].label(d["vdd_V"])
-        runs.write_atomic(base.with_suffix(".png"), histograms(cell.NAME, label, d["per_run"]))
-        runs.write_atomic(base.with_suffix(".csv"), write_csv(d["per_run"]))
-        runs.write_atomic(base.with_suffix(".json"), json.dumps(one_doc, indent=1) + "\n")
+        out.add(base.with_suffix(".png"), histograms(cell.NAME, label, d["per_run"]))
+        out.add(base.with_suffix(".csv"), write_csv(d["per_run"]))
+        out.add(base.with_suffix(".json"), json.dumps(one_doc, indent=1) + "\n")
         if len(done) == 1:
-            runs.write_atomic(base.with_suffix(".md"), report)
+            out.add(base.with_suffix(".md"), report)
     text = json.dumps(doc, indent=1) + "\n"
     if len(done) > 1:
-        runs.write_atomic(root / f"{name}.json", text)
-        runs.write_atomic(root / f"{name}.md", report)
+        out.add(root / f"{name}.json", text)
+        out.add(root / f"{name}.md", report)
     if json_path:
-        runs.write_atomic(json_path, text)
+        out.add(json_path, text)
     print(report)
+    out.commit()
     failed = specmod.failures(verdicts)
     if failed:
         print(f"rainv: mc {cell.NAME}: spec not met: "

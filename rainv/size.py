@@ -340,7 +340,7 @@ def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
     schematic, and the bench on the new schematic."""
     import sys
 
-    from . import pdk, runs
+    from . import runs
 
     mods = [cells.get(t) for t in topos]
     if len(set(topos)) != len(topos):
@@ -348,9 +348,10 @@ def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
     spec.require("tuning", who="rainv size")
     for cell in mods:
         out = Path(output) if output else cell.SIZING_FILE.parent
+        if out.exists() and not out.is_dir():
+            raise UsageError(f"cannot write into {out}: not a folder")
         for target in (out / cell.SIZING_FILE.name, out / cell.SCHEMATIC_FILE.name):
-            runs.check_writable(target)
-    pdk.need_kit("ngspice", "xschem")
+            runs.check_output(target, {"spec": spec.path})
     points = specmod.lut_points(spec)
     # a cell may read more points than the spec's (SIZE_POINTS: the pair cells' headroom binds at
     # the skewed corners); the tables are built once for all
@@ -417,12 +418,14 @@ def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
            "f1deg_vs_length": found.get("lengths"),
            "lut": {k: v for k, v in built.items() if k != "tables"}}
     out = Path(output) if output else cell.SIZING_FILE.parent
-    runs.write_atomic(out / cell.SIZING_FILE.name, cell.sizing_toml(sizing, found["header"]))
-    runs.write_atomic(out / cell.SCHEMATIC_FILE.name, cell.schematic(sizing))
     published = runs.build_root() / cell.NAME / "size"
-    runs.write_atomic(published.with_suffix(".json"), json.dumps(doc, indent=1, default=float) + "\n")
-    runs.write_atomic(published.with_suffix(".md"), report + "\n")
+    files = runs.Publication()
+    files.add(out / cell.SIZING_FILE.name, cell.sizing_toml(sizing, found["header"]))
+    files.add(out / cell.SCHEMATIC_FILE.name, cell.schematic(sizing))
+    files.add(published.with_suffix(".json"), json.dumps(doc, indent=1, default=float) + "\n")
+    files.add(published.with_suffix(".md"), report + "\n")
     print(report)
+    files.commit()
     missed = failed(margins_met(sim, spec, with_margin=False, keys=sized))
     if missed:
         print(f"rainv: size {cell.NAME}: the bench misses {', '.join(missed)}", file=sys.stderr)

@@ -7,8 +7,16 @@ point; fixed-VDD points away from nominal are information); `reconcile` holds an
 against the unmet list: a binding row that fails must be listed, a listed row that passes is an
 error. The [tuning] table adds one gate of its own, `tune_err_pct`: GMD within the tolerance of
 its target at every tuned point, i.e. the tuning range covers every corner and temperature.
-`load` checks every corner, temperature, VDD and view the spec names against what the kit and
-the benches accept (rainv.pdk), so a command meets them valid.
+
+Both files are read through rainv.runs.read_input and validated whole before anything runs: each
+table is described field by field (`Field`: its kind, its range, whether it may be left out) and
+held to that description by one function (`_fields`), which refuses a value of the wrong kind or
+outside its range, a missing field and an unknown one, naming it; what ties fields together (the
+AC sweep's order, amplitudes within the supply, no entry twice) is checked after, by hand. Every
+corner, temperature and VDD is held to what the kit and the benches accept (rainv.pdk), every
+count to a cap below, so a command meets them valid. Any defect is one UsageError line,
+`malformed spec <path>: [table] <field> ...` (rows: `row '<key>'`, or `row N` before a key is
+known; the unmet list: `malformed unmet list <path>: entry N ...`).
 """
 from __future__ import annotations
 
@@ -16,9 +24,11 @@ import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from . import pdk
 from .errors import UsageError
+from .runs import read_input
 
 # The project's spec and unmet list, found from the package, so the defaults work from any folder.
 PROJECT = Path(__file__).resolve().parent.parent
@@ -27,22 +37,222 @@ DEFAULT_UNMET = PROJECT / "spec" / "unmet.toml"
 SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
 VIEWS = ("sch", "pex")      # the schematic and the extracted netlist
-ROW_FIELDS = ("key", "what", "unit", "sense", "limit", "required", "kind", "conditions")
-TUNING_FIELDS = ("knob", "min_V", "max_V", "target", "tol_pct", "max_solves", "signoff_points")
 TUNE_KEY = "tune_err_pct"
-MC_FIELDS = ("runs", "runs_full", "runs_full_tuned", "seed", "corner", "temp_C", "rows")
 # A binding row read over local mismatch is the gate `<key>@mc` (rainv.mc: its 3-sigma side).
 MC_SUFFIX = "@mc"
-# [benches]: name -> (kind, lower bound exclusive); "n" a number, "i" a whole number, "band" and
-# "sweep" lists of numbers.
-BENCH_FIELDS = {
-    "thd_freq_Hz": "n", "thd_vpp": "n", "thd_load_ohm": "n", "thd_settle_periods": "i",
-    "thd_periods": "i", "thd_points_per_period": "i", "thd_harmonics": "i", "thd_amp_tol_pct": "n",
-    "noise_freq_Hz": "n", "noise_band_Hz": "band", "noise_points_per_decade": "i",
-    "psrr_freq_Hz": "n", "psrr_load_F": "n",
-    "swing_gmd_drop_pct": "n", "swing_dvin_V": "n", "swing_step_V": "n",
-    "tune_sweep_V": "sweep",
+# Magic's RC corners of the extraction (sky130A tech, style ngspice).
+RC_VARIANTS = ("nominal", "hrhc", "lrlc", "hrlc", "lrhc")
+
+# Caps on what a spec may ask of a run, each well above what the project's spec asks today.
+MAX_POINTS_PER_DECADE = 1000    # ac_points_per_decade, noise_points_per_decade (today 40, 20)
+MAX_PERIODS = 1000              # thd_settle_periods, thd_periods (today 3, 8)
+MAX_POINTS_PER_PERIOD = 4096    # thd_points_per_period (today 256)
+MAX_HARMONICS = 50              # thd_harmonics (today 9)
+MAX_SOLVES = 200                # [tuning] max_solves (today 24)
+# [montecarlo] runs, runs_full, runs_full_tuned (today 40, 500, 200) and seed (today 7): what
+# `rainv mc` takes, rainv.mc.MAX_RUNS and MAX_SEED (written here again, since rainv.mc imports this
+# module; a test holds them equal).
+MC_MAX_RUNS = 5000
+MAX_SEED = 2**31 - 1
+MAX_SWEEP_VALUES = 101          # tune_sweep_V, as an option of the command line (cli.MAX_VALUES)
+# Every frequency of the spec: from 1 mHz to 100 GHz (today 1 kHz to 10 GHz); the models mean
+# nothing beyond.
+FREQ_RANGE_HZ = (1.0e-3, 1.0e11)
+MAX_LOAD_F = 1.0e-6             # psrr_load_F (today 0.5 pF)
+
+
+@dataclass(frozen=True)
+class Field:
+    """One field of a spec or unmet-list table, as `_fields` holds it.
+
+    kind: "text" (a non-empty string), "name" (a string; one of `choices` where given),
+    "number" (finite, int or float), "whole" (an integer), "table", "list" (its items are
+    checked by hand). A number or whole number lies in lo..hi, an end excluded where `above` or
+    `below` says so. `check(value, what)` runs after (the kit's corners, temperatures, VDDs),
+    raising its own line behind `what`. `what` says what the field must be where the kind alone
+    does not; `why` ends the message in parentheses."""
+    kind: str
+    lo: float | None = None
+    hi: float | None = None
+    above: bool = False
+    below: bool = False
+    choices: tuple[str, ...] = ()
+    unit: str = ""
+    optional: bool = False
+    check: Callable[[object, str], None] | None = None
+    what: str = ""
+    why: str = ""
+
+    def holds(self, value) -> bool:
+        if self.kind == "text":
+            return isinstance(value, str) and value != ""
+        if self.kind == "name":
+            return isinstance(value, str) and (not self.choices or value in self.choices)
+        if self.kind == "table":
+            return isinstance(value, dict)
+        if self.kind == "list":
+            return isinstance(value, list)
+        if self.kind == "whole":
+            if isinstance(value, bool) or not isinstance(value, int):
+                return False
+        elif not _number(value):
+            return False
+        return ((self.lo is None or (value > self.lo if self.above else value >= self.lo)) and
+                (self.hi is None or (value < self.hi if self.below else value <= self.hi)))
+
+    def describe(self) -> str:
+        if self.what:
+            return self.what
+        if self.kind == "name" and self.choices:
+            if len(self.choices) == 1:
+                return self.choices[0]
+            if len(self.choices) == 2:
+                return " or ".join(self.choices)
+            return "one of " + ", ".join(self.choices)
+        what = {"text": "a non-empty text", "name": "a name", "table": "a table", "list": "a list",
+                "whole": "a whole number", "number": "a number"}[self.kind]
+        unit = f" {self.unit}" if self.unit else ""
+        lo, hi = self.lo, self.hi
+        if lo is not None and hi is not None and not self.above and not self.below:
+            return f"{what} {_g(lo)}..{_g(hi)}{unit}"
+        ends = []
+        if lo is not None:
+            ends.append(f"above {_g(lo)}" if self.above else f"at least {_g(lo)}")
+        if hi is not None:
+            ends.append(f"below {_g(hi)}" if self.below else f"at most {_g(hi)}")
+        return f"{what} {' and '.join(ends)}{unit}" if ends else what
+
+
+def _number(value) -> bool:
+    """A finite number a float holds (TOML's integers may be longer than any float)."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
+def _g(value) -> str:
+    """A number as a message shows it: an integer whole, a float in %g."""
+    return str(value) if isinstance(value, int) else f"{value:g}"
+
+
+def _shown(value) -> str:
+    """A value as a message shows it, on one line and short."""
+    if isinstance(value, bool):
+        text = "true" if value else "false"
+    elif isinstance(value, (int, float)):
+        text = _g(value)
+    elif isinstance(value, dict):
+        text = "a table"
+    elif isinstance(value, list):
+        text = "[" + ", ".join(_shown(v) for v in value[:4]) + (", ...]" if len(value) > 4 else "]")
+    else:
+        text = repr(value) if isinstance(value, str) else str(value)
+    return text if len(text) <= 60 else text[:57] + "..."
+
+
+def _fields(raw, fields: dict[str, Field], bad: str) -> dict:
+    """`raw` held to `fields`: a table, no unknown key (the first named), none missing, each value
+    of its kind and range; numbers come back as float. `bad` heads every message."""
+    if not isinstance(raw, dict):
+        raise UsageError(f"{bad} must be a table, not {_shown(raw)}")
+    unknown = [name for name in raw if name not in fields]
+    if unknown:
+        raise UsageError(f"{bad} {unknown[0]} is not a known key (known: {', '.join(fields)})")
+    missing = [name for name, f in fields.items() if not f.optional and name not in raw]
+    if missing:
+        raise UsageError(f"{bad} lacks {', '.join(missing)}")
+    out = {}
+    for name, f in fields.items():
+        if name not in raw:
+            continue
+        value = raw[name]
+        if not f.holds(value):
+            why = f" ({f.why})" if f.why else ""
+            raise UsageError(f"{bad} {name} must be {f.describe()}, not {_shown(value)}{why}")
+        if f.check is not None:
+            f.check(value, f"{bad} {name}")
+        out[name] = float(value) if f.kind == "number" else value
+    return out
+
+
+def _corner(name: str, bad: str) -> None:
+    """A corner the kit has, else the kit's one-line message behind `bad`."""
+    try:
+        pdk.corner_section(name)
+    except UsageError as exc:
+        raise UsageError(f"{bad}: {exc}") from None
+
+
+def _temp(value: float, what: str) -> None:
+    pdk.check_temps([value], what)
+
+
+def _vdd(value: float, what: str) -> None:
+    pdk.check_vdds([value], what)
+
+
+TEXT = Field("text")
+CORNER = Field("name", check=_corner)
+TEMP = Field("number", check=_temp)
+VDD = Field("number", check=_vdd)
+FREQ = Field("number", *FREQ_RANGE_HZ, unit="Hz")
+PCT = Field("number", 0, 100, above=True, below=True, unit="%")
+# an amplitude of the benches, held below [conditions] vdd_V by hand
+AMPLITUDE = Field("number", 0, above=True, unit="V")
+
+
+def _count(hi: int, lo: int = 1) -> Field:
+    return Field("whole", lo, hi)
+
+
+SPEC_FIELDS = {
+    "name": TEXT, "title": Field("text", optional=True),
+    "conditions": Field("table"), "row": Field("list", what="a non-empty array of tables, [[row]]"),
+    "benches": Field("table", optional=True), "tuning": Field("table", optional=True),
+    "montecarlo": Field("table", optional=True), "pex": Field("table", optional=True),
 }
+ROW_FIELDS = {
+    "key": TEXT, "what": TEXT, "unit": TEXT, "sense": Field("name", choices=SENSES),
+    "limit": Field("number"), "required": TEXT, "kind": Field("name", choices=KINDS),
+    "conditions": TEXT, "changed": Field("text", optional=True),
+    "view": Field("name", choices=VIEWS, optional=True, why="or left out for every view"),
+}
+CONDITION_FIELDS = {
+    "corner": CORNER, "temp_C": TEMP, "vdd_V": VDD, "freq_Hz": FREQ, "dc_freq_Hz": FREQ,
+    "ac_start_Hz": FREQ, "ac_stop_Hz": FREQ, "ac_points_per_decade": _count(MAX_POINTS_PER_DECADE),
+    "vcm": Field("name", choices=("self",), optional=True,
+                 why="the cell's own common-mode voltage, found on the benched instance"),
+    "vcm_required": Field("text", optional=True),
+}
+# [benches]: the conditions of the benches beside the Gm bench (rainv.benches.extras).
+BENCH_FIELDS = {
+    "thd_freq_Hz": FREQ, "thd_vpp": AMPLITUDE, "thd_load_ohm": Field("number", 0, above=True,
+                                                                     unit="Ohm"),
+    "thd_settle_periods": _count(MAX_PERIODS), "thd_periods": _count(MAX_PERIODS),
+    "thd_points_per_period": _count(MAX_POINTS_PER_PERIOD),
+    "thd_harmonics": _count(MAX_HARMONICS, lo=2), "thd_amp_tol_pct": PCT,
+    "noise_freq_Hz": FREQ, "noise_band_Hz": Field("list", what="[low, high] in Hz"),
+    "noise_points_per_decade": _count(MAX_POINTS_PER_DECADE),
+    "psrr_freq_Hz": FREQ, "psrr_load_F": Field("number", 0, MAX_LOAD_F, above=True, unit="F"),
+    "swing_gmd_drop_pct": PCT, "swing_dvin_V": AMPLITUDE, "swing_step_V": AMPLITUDE,
+    "tune_sweep_V": Field("list", what="[start, stop, step] in V"),
+}
+TUNING_FIELDS = {
+    "knob": Field("name", choices=("vdd",), why="inverter cells are tuned by their supply"),
+    "min_V": VDD, "max_V": VDD,
+    "target": Field("name", choices=("nominal",), why="the cell's own GMD at [conditions]"),
+    "tol_pct": PCT, "max_solves": _count(MAX_SOLVES, lo=2),
+    "signoff_points": Field("list", what="a list of [corner, temperature] pairs"),
+}
+MC_FIELDS = {
+    "runs": _count(MC_MAX_RUNS, lo=2), "runs_full": _count(MC_MAX_RUNS, lo=2),
+    "runs_full_tuned": _count(MC_MAX_RUNS, lo=2), "seed": _count(MAX_SEED, lo=0),
+    "corner": CORNER, "temp_C": TEMP, "rows": Field("list", what="a list of row keys"),
+}
+PEX_FIELDS = {"rc_corners": Field("table", what="a table of corner = RC corner")}
 
 
 @dataclass(frozen=True)
@@ -123,93 +333,109 @@ class Spec:
         raise UsageError(f"spec {self.path} has no row '{key}'")
 
 
-def read_toml(path: Path) -> dict:
+def read_toml(path: Path | str, what: str = "spec") -> dict:
+    """A TOML file the user names (`what`: "spec" or "unmet list"), read through
+    rainv.runs.read_input; a file that is not TOML is one UsageError line."""
+    text = read_input(path, what)
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise UsageError(f"spec file not found: {path}") from None
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as exc:
-        raise UsageError(f"malformed TOML in {path}: {exc}") from None
+        raise UsageError(f"malformed {what} {path}: not TOML: "
+                         f"{' '.join(str(exc).split())}") from None
+    except ValueError:          # an integer of more digits than Python converts
+        raise UsageError(f"malformed {what} {path}: not TOML: a number too long") from None
+    except RecursionError:
+        raise UsageError(f"malformed {what} {path}: not TOML: nested too deep") from None
 
 
 def load(path: Path | str = DEFAULT_SPEC) -> Spec:
-    """Read and validate a spec; any defect is a one-line UsageError naming the file and row."""
+    """Read and validate a spec whole; any defect is a one-line UsageError naming the file, the
+    table or row and the field."""
     path = Path(path)
-    data = read_toml(path)
-    for key in ("name", "conditions", "row"):
-        if key not in data:
-            raise UsageError(f"malformed spec {path}: no '{key}'")
-    if not isinstance(data["row"], list) or not data["row"]:
-        raise UsageError(f"malformed spec {path}: 'row' must be a non-empty array of tables")
-    rows, seen = [], set()
-    for number, raw in enumerate(data["row"], 1):
-        missing = [name for name in ROW_FIELDS if name not in raw]
-        if missing:
-            raise UsageError(f"malformed spec {path}: row {number} lacks {', '.join(missing)}")
-        unknown = sorted(set(raw) - set(ROW_FIELDS) - {"changed", "view"})
-        if unknown:
-            raise UsageError(f"malformed spec {path}: row {number} has unknown field {unknown[0]}")
-        if raw["sense"] not in SENSES:
-            raise UsageError(f"malformed spec {path}: row '{raw['key']}' sense must be min or max")
-        if raw["kind"] not in KINDS:
-            raise UsageError(f"malformed spec {path}: row '{raw['key']}' kind must be binding or stretch")
-        if "view" in raw and raw["view"] not in VIEWS:
-            raise UsageError(f"malformed spec {path}: row '{raw['key']}' view must be "
-                             f"{' or '.join(VIEWS)} (or left out for every view)")
-        limit = raw["limit"]
-        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
-            raise UsageError(f"malformed spec {path}: row '{raw['key']}' limit must be a number")
-        if raw["key"] in seen:
-            raise UsageError(f"malformed spec {path}: row '{raw['key']}' appears twice")
-        seen.add(raw["key"])
-        rows.append(Row(**{**raw, "limit": float(limit)}))
-    conditions = data["conditions"]
-    for key in ("corner", "temp_C", "vdd_V", "freq_Hz", "dc_freq_Hz",
-                "ac_start_Hz", "ac_stop_Hz", "ac_points_per_decade"):
-        if key not in conditions:
-            raise UsageError(f"malformed spec {path}: [conditions] lacks {key}")
-    bad = f"malformed spec {path}: [conditions]"
-    if not isinstance(conditions["corner"], str) or not _number(conditions["temp_C"]) \
-            or not _number(conditions["vdd_V"]):
-        raise UsageError(f"{bad} corner must be a name, temp_C and vdd_V numbers")
-    _corner(conditions["corner"], f"{bad} corner")
-    pdk.check_temps([conditions["temp_C"]], f"{bad} temp_C")
-    pdk.check_vdds([conditions["vdd_V"]], f"{bad} vdd_V")
-    tuning = _tuning(data.get("tuning"), path)
-    benches = _benches(data.get("benches"), path)
-    montecarlo = _montecarlo(data.get("montecarlo"), path, rows)
-    pex = _pex(data.get("pex"), path)
+    bad = f"malformed spec {path}:"
+    data = _fields(read_toml(path, "spec"), SPEC_FIELDS, bad)
+    rows = _rows(data["row"], bad)
+    conditions = _conditions(data["conditions"], f"{bad} [conditions]")
+    tuning = _tuning(data.get("tuning"), f"{bad} [tuning]")
+    benches = _benches(data.get("benches"), f"{bad} [benches]", conditions)
+    montecarlo = _montecarlo(data.get("montecarlo"), f"{bad} [montecarlo]", rows)
+    pex = _pex(data.get("pex"), f"{bad} [pex]")
     return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path,
                 tuning=tuning, benches=benches, montecarlo=montecarlo, pex=pex)
 
 
-RC_VARIANTS = ("nominal", "hrhc", "lrlc", "hrlc", "lrhc")
+def _rows(raw: list, bad: str) -> list[Row]:
+    """The [[row]] tables, each key once; no key is the name of a gate the spec adds itself."""
+    if not raw:
+        raise UsageError(f"{bad} row must be {SPEC_FIELDS['row'].describe()}, not []")
+    rows, seen = [], set()
+    for number, table in enumerate(raw, 1):
+        key = table.get("key") if isinstance(table, dict) else None
+        at = f"{bad} row '{key}'" if isinstance(key, str) and key else f"{bad} row {number}"
+        fields = _fields(table, ROW_FIELDS, at)
+        if key == TUNE_KEY or key.endswith(MC_SUFFIX):
+            raise UsageError(f"{at} key is the name of a gate the spec adds itself ({TUNE_KEY}, "
+                             f"the [tuning] gate; <key>{MC_SUFFIX}, a row over mismatch)")
+        if key in seen:
+            raise UsageError(f"{at} appears twice")
+        seen.add(key)
+        rows.append(Row(**fields))
+    return rows
 
 
-def _pex(raw: dict | None, path: Path) -> dict | None:
+def _conditions(raw: dict, bad: str) -> dict:
+    """[conditions]: the nominal point and the Gm bench's frequencies. The bench's lin AC sweeps
+    run from dc_freq_Hz to freq_Hz (the figures read their first and last points); f1deg is the
+    phase of GMD moved from its value at ac_start_Hz in the AC sweep, which stands for GMD's
+    low-frequency phase only at or below the frequency the spec treats as DC, and the sweep is
+    the one reading of GMD over frequency (the noise bench refers its noise to the input by it):
+    so ac_start_Hz <= dc_freq_Hz < freq_Hz <= ac_stop_Hz."""
+    c = _fields(raw, CONDITION_FIELDS, bad)
+    start, stop = c["ac_start_Hz"], c["ac_stop_Hz"]
+    if not start < stop:
+        raise UsageError(f"{bad} ac_start_Hz {_g(start)} Hz must lie below ac_stop_Hz "
+                         f"{_g(stop)} Hz")
+    if not c["dc_freq_Hz"] < c["freq_Hz"]:
+        raise UsageError(f"{bad} dc_freq_Hz {_g(c['dc_freq_Hz'])} Hz must lie below freq_Hz "
+                         f"{_g(c['freq_Hz'])} Hz (the Gm bench's lin AC sweeps run from "
+                         "dc_freq_Hz to freq_Hz)")
+    for name in ("dc_freq_Hz", "freq_Hz"):
+        _in_ac_sweep(c, name, c[name], bad, "f1deg takes GMD's low-frequency phase at "
+                     "ac_start_Hz; the sweep takes in every frequency the Gm bench reads")
+    return c
+
+
+def _in_ac_sweep(c: dict, name: str, value: float, bad: str, why: str) -> None:
+    start, stop = c["ac_start_Hz"], c["ac_stop_Hz"]
+    if not start <= value <= stop:
+        raise UsageError(f"{bad} {name} {_g(value)} Hz lies outside the AC sweep [conditions] "
+                         f"ac_start_Hz..ac_stop_Hz, {_g(start)}..{_g(stop)} Hz ({why})")
+
+
+def _pex(raw: dict | None, bad: str) -> dict | None:
     """The [pex] table: device corner -> RC corner of the extraction."""
     if raw is None:
         return None
-    bad = _table_fields(raw, ("rc_corners",), f"malformed spec {path}: [pex]")
-    pairs = raw["rc_corners"]
-    if not isinstance(pairs, dict) or not pairs or \
-            not all(isinstance(v, str) and v in RC_VARIANTS for v in pairs.values()):
-        raise UsageError(f"{bad} rc_corners must map corners to one of {', '.join(RC_VARIANTS)}")
-    for corner in pairs:
+    pairs = _fields(raw, PEX_FIELDS, bad)["rc_corners"]
+    if not pairs:
+        raise UsageError(f"{bad} rc_corners must map at least one corner to its RC corner")
+    for corner, rc in pairs.items():
         _corner(corner, f"{bad} rc_corners")
+        if not isinstance(rc, str) or rc not in RC_VARIANTS:
+            raise UsageError(f"{bad} rc_corners {corner} must be one of {', '.join(RC_VARIANTS)}, "
+                             f"not {_shown(rc)}")
     return {"rc_corners": dict(pairs)}
 
 
-def _montecarlo(raw: dict | None, path: Path, rows: list[Row]) -> dict | None:
+def _montecarlo(raw: dict | None, bad: str, rows: list[Row]) -> dict | None:
     """The [montecarlo] table, checked; None where the spec has none. Its `rows` are binding rows
     read at a point (no view of their own), each once."""
     if raw is None:
         return None
-    bad = _table_fields(raw, MC_FIELDS, f"malformed spec {path}: [montecarlo]")
-    names = raw["rows"]
-    if not isinstance(names, list) or not all(isinstance(k, str) for k in names):
-        raise UsageError(f"{bad} rows must be a list of row keys")
+    m = _fields(raw, MC_FIELDS, bad)
+    names = m["rows"]
+    if not all(isinstance(k, str) for k in names):
+        raise UsageError(f"{bad} rows must be a list of row keys, not {_shown(names)}")
     by_key = {r.key: r for r in rows}
     for key in names:
         row = by_key.get(key)
@@ -217,100 +443,76 @@ def _montecarlo(raw: dict | None, path: Path, rows: list[Row]) -> dict | None:
             raise UsageError(f"{bad} rows names '{key}', not a binding row read at a point")
         if names.count(key) > 1:
             raise UsageError(f"{bad} rows names '{key}' twice")
-    for name in ("runs", "runs_full", "runs_full_tuned", "seed"):
-        v = raw[name]
-        if isinstance(v, bool) or not isinstance(v, int) or v < (2 if name != "seed" else 0):
-            raise UsageError(f"{bad} {name} must be a whole number")
-    if not isinstance(raw["corner"], str) or not _number(raw["temp_C"]):
-        raise UsageError(f"{bad} corner must be a name and temp_C a number")
-    _corner(raw["corner"], f"{bad} corner")
-    pdk.check_temps([raw["temp_C"]], f"{bad} temp_C")
-    return {**raw, "temp_C": float(raw["temp_C"])}
+    return m
 
 
-def _corner(name: str, bad: str) -> None:
-    """A corner the kit has, else the kit's one-line message behind `bad`."""
-    try:
-        pdk.corner_section(name)
-    except UsageError as exc:
-        raise UsageError(f"{bad}: {exc}") from None
-
-
-def _table_fields(raw: dict, names, bad: str) -> str:
-    """Check a table holds exactly these fields; returns the message prefix for its errors."""
-    missing = [name for name in names if name not in raw]
-    if missing:
-        raise UsageError(f"{bad} lacks {', '.join(missing)}")
-    unknown = sorted(set(raw) - set(names))
-    if unknown:
-        raise UsageError(f"{bad} has unknown field {unknown[0]}")
-    return bad
-
-
-def _benches(raw: dict | None, path: Path) -> dict | None:
-    """The [benches] table, checked; None where the spec has none."""
+def _benches(raw: dict | None, bad: str, conditions: dict) -> dict | None:
+    """The [benches] table, checked against itself and [conditions]; None where the spec has
+    none. The THD grid must resolve its harmonics (4 points a period each at least); an amplitude
+    lies below the supply (thd_vpp is the differential output peak to peak: each output swings
+    half of it about vcm, inside the rails); the noise bench refers its noise to the input by GMD
+    from the AC sweep, so its frequencies lie inside that sweep."""
     if raw is None:
         return None
-    bad = _table_fields(raw, BENCH_FIELDS, f"malformed spec {path}: [benches]")
-    out = {}
-    for name, kind in BENCH_FIELDS.items():
-        value = raw[name]
-        if kind == "i":
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise UsageError(f"{bad} {name} must be a whole number of at least 1")
-        elif kind == "n":
-            if not _number(value) or value <= 0:
-                raise UsageError(f"{bad} {name} must be a positive number")
-            value = float(value)
-        else:
-            size = 2 if kind == "band" else 3
-            if not isinstance(value, list) or len(value) != size or \
-                    not all(_number(v) and v > 0 for v in value) or not value[0] < value[1]:
-                what = "[low, high]" if kind == "band" else "[start, stop, step]"
-                raise UsageError(f"{bad} {name} must be {what}, positive and rising")
-            value = [float(v) for v in value]
-        out[name] = value
-    if raw["thd_harmonics"] < 2:
-        raise UsageError(f"{bad} thd_harmonics must be at least 2")
-    if raw["thd_points_per_period"] < 4 * raw["thd_harmonics"]:
-        raise UsageError(f"{bad} thd_points_per_period must be at least 4 x thd_harmonics")
-    return out
+    b = _fields(raw, BENCH_FIELDS, bad)
+    if b["thd_points_per_period"] < 4 * b["thd_harmonics"]:
+        raise UsageError(f"{bad} thd_points_per_period must be at least 4 x thd_harmonics "
+                         f"({4 * b['thd_harmonics']}), not {b['thd_points_per_period']}")
+    vdd = conditions["vdd_V"]
+    for name in ("thd_vpp", "swing_dvin_V", "swing_step_V"):
+        if not b[name] < vdd:
+            raise UsageError(f"{bad} {name} {_g(b[name])} V must lie below [conditions] vdd_V "
+                             f"{_g(vdd)} V")
+    band = b["noise_band_Hz"]
+    if len(band) != 2 or not all(FREQ.holds(f) for f in band) or not band[0] < band[1]:
+        raise UsageError(f"{bad} noise_band_Hz must be [low, high], each {FREQ.describe()} and "
+                         f"low below high, not {_shown(band)}")
+    b["noise_band_Hz"] = [float(f) for f in band]
+    why = "the noise is referred to the input by GMD from the AC sweep"
+    _in_ac_sweep(conditions, "noise_freq_Hz", b["noise_freq_Hz"], bad, why)
+    for end, f in zip(("low", "high"), b["noise_band_Hz"]):
+        _in_ac_sweep(conditions, f"noise_band_Hz {end}", f, bad, why)
+    b["tune_sweep_V"] = _sweep(b["tune_sweep_V"], f"{bad} tune_sweep_V")
+    return b
 
 
-def _number(value) -> bool:
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+def _sweep(value: list, bad: str) -> list[float]:
+    """[start, stop, step] in V: start and stop VDDs the benches accept, 2 to MAX_SWEEP_VALUES
+    values (counted as rainv.benches.extras.sweep_values counts them)."""
+    if len(value) != 3 or not all(_number(v) for v in value) or not value[0] < value[1] \
+            or not value[2] > 0:
+        raise UsageError(f"{bad} must be [start, stop, step] in V, start below stop and step "
+                         f"above 0, not {_shown(value)}")
+    start, stop, step = (float(v) for v in value)
+    _vdd(start, f"{bad} start")
+    _vdd(stop, f"{bad} stop")
+    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    if not 2 <= count <= MAX_SWEEP_VALUES:
+        raise UsageError(f"{bad} {_shown(value)} gives {count} value{'s' * (count > 1)}; "
+                         f"give 2 to {MAX_SWEEP_VALUES}")
+    return [start, stop, step]
 
 
-def _tuning(raw: dict | None, path: Path) -> dict | None:
+def _tuning(raw: dict | None, bad: str) -> dict | None:
     """The [tuning] table, checked; None where the spec has none."""
     if raw is None:
         return None
-    bad = _table_fields(raw, TUNING_FIELDS, f"malformed spec {path}: [tuning]")
-    if raw["knob"] != "vdd":
-        raise UsageError(f"{bad} knob must be \"vdd\" (inverter cells are tuned by their supply)")
-    if raw["target"] != "nominal":
-        raise UsageError(f"{bad} target must be \"nominal\" (the cell's own GMD at [conditions])")
-    for name in ("min_V", "max_V", "tol_pct"):
-        if not _number(raw[name]) or raw[name] <= 0:
-            raise UsageError(f"{bad} {name} must be a positive number")
-    if not raw["min_V"] < raw["max_V"]:
+    t = _fields(raw, TUNING_FIELDS, bad)
+    if not t["min_V"] < t["max_V"]:
         raise UsageError(f"{bad} min_V must lie below max_V")
-    pdk.check_vdds([raw["min_V"]], f"{bad} min_V")
-    pdk.check_vdds([raw["max_V"]], f"{bad} max_V")
-    solves = raw["max_solves"]
-    if isinstance(solves, bool) or not isinstance(solves, int) or solves < 2:
-        raise UsageError(f"{bad} max_solves must be a whole number of at least 2")
-    points = raw["signoff_points"]
-    if not isinstance(points, list) or not all(
-            isinstance(p, list) and len(p) == 2 and isinstance(p[0], str) and _number(p[1])
-            for p in points):
-        raise UsageError(f"{bad} signoff_points must be a list of [corner, temperature] pairs")
+    points = t["signoff_points"]
+    if not all(isinstance(p, list) and len(p) == 2 and isinstance(p[0], str) and _number(p[1])
+               for p in points):
+        raise UsageError(f"{bad} signoff_points must be a list of [corner, temperature] pairs, "
+                         f"not {_shown(points)}")
+    seen = []
     for corner, temp in points:
         _corner(corner, f"{bad} signoff_points")
         pdk.check_temps([temp], f"{bad} signoff_points temperature")
-    return {**raw, "min_V": float(raw["min_V"]), "max_V": float(raw["max_V"]),
-            "tol_pct": float(raw["tol_pct"]),
-            "signoff_points": [(c, float(temp)) for c, temp in points]}
+        if (corner, float(temp)) in seen:
+            raise UsageError(f"{bad} signoff_points names {corner} {_g(float(temp))} C twice")
+        seen.append((corner, float(temp)))
+    return {**t, "signoff_points": seen}
 
 
 def lut_points(spec: Spec) -> list[tuple[str, float]]:
@@ -407,11 +609,16 @@ class Unmet:
     attempts: tuple[str, ...] = ()
 
 
-UNMET_FIELDS = ("key", "reason", "worst")
-UNMET_OPTIONAL = ("view", "attempts")
+UNMET_FIELDS = {
+    "key": TEXT, "reason": TEXT, "worst": TEXT,
+    "view": Field("name", choices=VIEWS, optional=True, why="or left out for every view"),
+    "attempts": Field("list", optional=True, what="a list of texts, none empty"),
+}
+UNMET_OPTIONAL = tuple(name for name, f in UNMET_FIELDS.items() if f.optional)
 # The second part of the list: what the project names and rainv does not build yet.
 UNBUILT_KINDS = ("cell", "verb", "view", "primitive", "row", "fault")
-UNBUILT_FIELDS = ("kind", "name", "what", "closes")
+UNBUILT_FIELDS = {"kind": Field("name", choices=UNBUILT_KINDS), "name": TEXT, "what": TEXT,
+                  "closes": TEXT}
 TOP_TABLES = ("unmet", "unbuilt")
 
 
@@ -426,42 +633,56 @@ class Unbuilt:
 def _list_part(path: Path, part: str) -> list:
     """One part of the unmet list file (an array of tables, empty where absent); the file holds
     no table but TOP_TABLES."""
-    data = read_toml(path)
+    data = read_toml(path, "unmet list")
     unknown = sorted(set(data) - set(TOP_TABLES))
     if unknown:
-        raise UsageError(f"malformed {path}: unknown table {unknown[0]} (it holds "
+        raise UsageError(f"malformed unmet list {path}: unknown table {unknown[0]} (it holds "
                          f"{' and '.join(TOP_TABLES)})")
     if not isinstance(data.get(part, []), list):
-        raise UsageError(f"malformed {path}: {part} must be an array of tables")
+        raise UsageError(f"malformed unmet list {path}: {part} must be an array of tables, "
+                         f"[[{part}]]")
     return data.get(part, [])
 
 
+def _for(view: str) -> str:
+    return "for every view" if view == ANY_VIEW else f"for {view}"
+
+
 def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> list[Unmet]:
-    """The unmet list's first part: binding rows only, each with its reason, its worst value
-    (the design's best figure so far, at its worst point) and the attempts made."""
+    """The unmet list's first part: binding rows only (of `spec`, where given), each with its
+    reason, its worst value (the design's best figure so far, at its worst point) and the
+    attempts made. A row is listed once a view: an entry without view holds for every view, so
+    it stands alone."""
     path = Path(path)
-    entries = []
+    entries: list[tuple[int, Unmet]] = []
     for number, raw in enumerate(_list_part(path, "unmet"), 1):
-        if not isinstance(raw, dict):
-            raise UsageError(f"malformed {path}: entry {number} is not a table")
-        missing = [name for name in UNMET_FIELDS if not raw.get(name)]
-        if missing:
-            raise UsageError(f"malformed {path}: entry {number} lacks {', '.join(missing)}")
-        unknown = sorted(set(raw) - set(UNMET_FIELDS) - set(UNMET_OPTIONAL))
-        if unknown:
-            raise UsageError(f"malformed {path}: entry {number} has unknown field {unknown[0]}")
-        attempts = raw.get("attempts", [])
-        if not isinstance(attempts, list) or not all(isinstance(a, str) and a for a in attempts):
-            raise UsageError(f"malformed {path}: entry {number} attempts must be a list of texts")
-        if raw.get("view", ANY_VIEW) not in VIEWS + (ANY_VIEW,):
-            raise UsageError(f"malformed {path}: entry {number} view must be {' or '.join(VIEWS)} "
-                             "(or left out for every view)")
-        if spec is not None and spec.row(raw["key"]).kind != "binding":
-            raise UsageError(f"malformed {path}: {raw['key']} is a stretch row; the list holds "
-                             "binding rows only")
-        entries.append(Unmet(raw["key"], raw.get("view", ANY_VIEW), raw["reason"], raw["worst"],
-                             tuple(attempts)))
-    return entries
+        bad = f"malformed unmet list {path}: entry {number}"
+        e = _fields(raw, UNMET_FIELDS, bad)
+        attempts = e.get("attempts", [])
+        if not all(isinstance(a, str) and a for a in attempts):
+            raise UsageError(f"{bad} attempts must be a list of texts, none empty, not "
+                             f"{_shown(attempts)}")
+        key, view = e["key"], e.get("view", ANY_VIEW)
+        if spec is not None:
+            row = next((r for r in spec.gates if r.key == key), None)
+            if row is None:
+                raise UsageError(f"{bad} key '{key}' is not a row of spec {spec.path}")
+            if row.kind != "binding":
+                raise UsageError(f"{bad} key '{key}' is a stretch row; the list holds binding "
+                                 "rows only")
+            if row.view and view not in (ANY_VIEW, row.view):
+                raise UsageError(f"{bad} lists {key} for {view}, a row read on {row.view} only")
+        for other, earlier in entries:
+            if earlier.key != key:
+                continue
+            if earlier.view == view:
+                raise UsageError(f"{bad} lists {key} {_for(view)} again (entry {other})")
+            if ANY_VIEW in (earlier.view, view):
+                raise UsageError(f"{bad} lists {key} {_for(view)} and entry {other} "
+                                 f"{_for(earlier.view)}: an entry without view holds for every "
+                                 "view")
+        entries.append((number, Unmet(key, view, e["reason"], e["worst"], tuple(attempts))))
+    return [entry for _, entry in entries]
 
 
 def load_unbuilt(path: Path | str = DEFAULT_UNMET) -> list[Unbuilt]:
@@ -470,23 +691,12 @@ def load_unbuilt(path: Path | str = DEFAULT_UNMET) -> list[Unbuilt]:
     path = Path(path)
     entries, seen = [], set()
     for number, raw in enumerate(_list_part(path, "unbuilt"), 1):
-        if not isinstance(raw, dict):
-            raise UsageError(f"malformed {path}: unbuilt entry {number} is not a table")
-        missing = [name for name in UNBUILT_FIELDS
-                   if not isinstance(raw.get(name), str) or not raw.get(name)]
-        if missing:
-            raise UsageError(f"malformed {path}: unbuilt entry {number} lacks {', '.join(missing)}")
-        unknown = sorted(set(raw) - set(UNBUILT_FIELDS))
-        if unknown:
-            raise UsageError(f"malformed {path}: unbuilt entry {number} has unknown field "
-                             f"{unknown[0]}")
-        if raw["kind"] not in UNBUILT_KINDS:
-            raise UsageError(f"malformed {path}: unbuilt entry {number} kind must be one of "
-                             f"{', '.join(UNBUILT_KINDS)}")
-        if (raw["kind"], raw["name"]) in seen:
-            raise UsageError(f"malformed {path}: {raw['kind']} {raw['name']} is listed twice")
-        seen.add((raw["kind"], raw["name"]))
-        entries.append(Unbuilt(raw["kind"], raw["name"], raw["what"], raw["closes"]))
+        e = _fields(raw, UNBUILT_FIELDS, f"malformed unmet list {path}: unbuilt entry {number}")
+        if (e["kind"], e["name"]) in seen:
+            raise UsageError(f"malformed unmet list {path}: {e['kind']} {e['name']} is listed "
+                             "twice")
+        seen.add((e["kind"], e["name"]))
+        entries.append(Unbuilt(e["kind"], e["name"], e["what"], e["closes"]))
     return entries
 
 

@@ -31,6 +31,55 @@ def counting_path(tmp_path) -> tuple[dict, object]:
     return {"PATH": f"{shim}:{os.environ['PATH']}"}, count
 
 
+def recording_path(tmp_path, tools=("ngspice", "magic", "netgen", "klayout", "xschem"),
+                   broken=(), system: bool = True) -> tuple[dict, Path]:
+    """A PATH whose EDA tools are only these, each a wrapper that appends its PID to a file of
+    its own (tmp_path/pids/<tool>) and becomes the real tool (exec keeps the PID); a tool in
+    `broken` exits 1 at once instead. With `system`, /usr/bin and /bin follow (what the tools'
+    own scripts call; KLayout is there too, behind its wrapper). Returns the env and the folder
+    of the PID files."""
+    shim, pids = tmp_path / "shim", tmp_path / "pids"
+    shim.mkdir()
+    pids.mkdir()
+    for tool in tools:
+        real = shutil.which(tool)
+        body = "exit 1" if tool in broken else f'exec "{real}" "$@"'
+        (shim / tool).write_text(f'#!/bin/sh\necho $$ >> "{pids / tool}"\n{body}\n')
+        (shim / tool).chmod(0o755)
+    return {"PATH": f"{shim}:/usr/bin:/bin" if system else str(shim)}, pids
+
+
+def recorded(pids: Path) -> dict[str, list[int]]:
+    """tool -> the PIDs its wrapper recorded (recording_path)."""
+    return {f.name: [int(x) for x in f.read_text().split()] for f in pids.iterdir()}
+
+
+def alive(pid: int) -> bool:
+    """Whether process `pid` still runs (a zombie waiting to be reaped does not)."""
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (OSError, IndexError):
+        return False
+    return state not in ("Z", "X")
+
+
+def published(root: Path, *more: Path) -> dict[str, str]:
+    """sha256 of every published result under a build root (the files at its top and at the top
+    of each cell's folder; not the run folders, caches or locks) and of the files `more`."""
+    import hashlib
+
+    files = [p for p in Path(root).glob("*") if p.is_file()] + \
+        [p for p in Path(root).glob("*/*") if p.is_file() and not p.parent.name.startswith(".")]
+    files += [Path(m) for m in more if Path(m).is_file() or Path(m).is_symlink()]
+    out = {}
+    for f in files:
+        if f.is_symlink():
+            out[str(f)] = "link -> " + os.readlink(f)
+        else:
+            out[str(f)] = hashlib.sha256(f.read_bytes()).hexdigest()
+    return out
+
+
 def guarded_group(cell: db.Cell, kind: str, w: float, l: float, nf: int, x0: int,
                   y0: int) -> db.Box:
     """A guarded device group drawn with rainv's device primitives (rainv.layout.devices): an

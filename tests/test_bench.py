@@ -182,7 +182,7 @@ def test_bench_conditions_follow_spec(tmp_path):
     assert f"let vddv = {c['vdd_V']}" in deck
     assert f"let ta = {t['min_V']}" in deck and f"let tb = {t['max_V']}" in deck
     assert f"while nsolve < {t['max_solves']}" in deck
-    assert f".lib {pdk.corner_library(c['corner'])} {c['corner']}" in deck
+    assert f'.lib "{pdk.corner_library(c["corner"])}" {c["corner"]}' in deck
     assert "set num_threads=1" in deck
 
 

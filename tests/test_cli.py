@@ -199,7 +199,9 @@ def test_mc_full_reads_the_spec_runs_full(tmp_path):
     assert "runs_full = 500\n" in text
     spec.write_text(text.replace("runs_full = 500\n", f"runs_full = {mc.MAX_RUNS + 1}\n"))
     line = usage_error_before_any_run(tmp_path, "mc", "inv6", "--spec", str(spec), "--full")
-    assert f"--runs {mc.MAX_RUNS + 1}: give 2 to {mc.MAX_RUNS} runs" in line
+    assert f"[montecarlo] runs_full must be a whole number 2..{mc.MAX_RUNS}, not {mc.MAX_RUNS + 1}" in line
+    assert "--runs 5001: give 2 to 5000 runs" in usage_error_before_any_run(
+        tmp_path, "mc", "inv6", "--runs", str(mc.MAX_RUNS + 1))
     assert "runs_full_tuned = 200\n" in text
     spec.write_text(text.replace("runs_full_tuned = 200\n", "runs_full_tuned = 1\n"))
     line = usage_error_before_any_run(tmp_path, "mc", "inv6", "--spec", str(spec), "--full")
@@ -259,7 +261,7 @@ def test_missing_tool(tmp_path):
     line = one_line_error(rainv("bench", "inv6", "--json", str(out),
                                 env={"PATH": os.path.dirname(sys.executable),
                                      "RAINV_BUILD": str(tmp_path / "build")}), code=3)
-    assert "'ngspice' not found" in line and not out.exists()
+    assert "ngspice, xschem not found on PATH" in line and not out.exists()
 
 
 @pytest.mark.kit
@@ -289,7 +291,7 @@ def test_failed_simulation_writes_nothing_and_keeps_the_last_good_result(tmp_pat
 def test_missing_netlist(tmp_path):
     line = usage_error_before_any_run(tmp_path, "bench", "inv6", "--netlist",
                                       str(tmp_path / "none.spice"))
-    assert "netlist not found" in line
+    assert f"cannot read netlist {tmp_path / 'none.spice'}: No such file or directory" in line
 
 
 @pytest.mark.kit

@@ -238,8 +238,9 @@ def test_signoff_monte_carlo_gates(monkeypatch, tmp_path, key, past):
 
 def test_signoff_benches_two_points_of_one_corner_apart(monkeypatch, tmp_path):
     """Two tuned sign-off points of one corner are benched extracted in folders of their own."""
-    calls = stub_signoff(monkeypatch)
     points = [("ss", -40.0), ("ss", 125.0)]
+    calls = stub_signoff(monkeypatch, sch=[point("tt", 27.0, 1.8, "nominal")]
+                         + [point(c, t, 1.9, "tuned") for c, t in points])
     spec = dataclasses.replace(SPEC, tuning={**SPEC.tuning, "signoff_points": points})
     flow.signoff(inv6, spec, unmet=unmet_entries(tmp_path))
     tuned = [c for c in calls if c.get("view") == "pex" and c["tuned"]]

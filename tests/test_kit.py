@@ -51,7 +51,7 @@ def test_corner_names_follow_the_parameter_files(tmp_path):
         assert (p - tt[1]) * p_sense > 0, (corner, "pfet", p, tt[1])
 
 
-def test_corner_table_names_every_corner_of_the_brief():
+def test_corner_table_names_every_corner_of_the_spec():
     assert set(pdk.CORNERS) == {"tt", "ss", "ff", "sf", "fs"}
     for corner, section in pdk.CORNERS.items():
         assert f".lib {section}" in pdk.model_lib().read_text() or \
@@ -62,6 +62,7 @@ def test_need_kit_checks_the_kit_then_each_tool():
     """The check every command makes before it starts: the kit, then each tool it names."""
     assert pdk.need_kit() == pdk.pdk_root()
     assert pdk.need_kit("ngspice", "xschem") == pdk.pdk_root()
-    with pytest.raises(RainvError, match="tool 'rainv-no-such-tool' not found on PATH") as info:
+    with pytest.raises(RainvError, match=r"^rainv-no-such-tool not found on PATH \(this command "
+                                         r"needs ngspice, rainv-no-such-tool\)$") as info:
         pdk.need_kit("ngspice", "rainv-no-such-tool")
     assert info.value.exit_code == 3

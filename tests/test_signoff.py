@@ -13,9 +13,10 @@ import pytest
 from rainv import spec as specmod
 from rainv.cells import inv6
 from rainv.cli import main
+from rainv.errors import RainvError
 from rainv.signoff import flow
 
-from .helpers import ROOT
+from .helpers import ROOT, published, recorded, recording_path
 
 pytestmark = pytest.mark.kit
 
@@ -172,3 +173,22 @@ def test_bench_view_pex_without_signoff_is_an_error(tmp_path, monkeypatch, capsy
     monkeypatch.setenv("RAINV_BUILD", str(tmp_path / "empty"))
     assert main(["bench", "inv6", "--view", "pex"]) == 2
     assert "run `rainv signoff inv6` first" in capsys.readouterr().err
+
+
+def test_a_step_that_could_not_run_publishes_nothing(clean, tmp_path, monkeypatch):
+    """Magic present but failing at once: its DRC and LVS's extraction could not run, which is
+    no verdict on the layout (nor is the RC extraction, which follows LVS); the sign-off ends
+    with the steps named (exit 3) and the last good sign-off stands, every file of it."""
+    env, pids = recording_path(tmp_path, broken=("magic",))
+    monkeypatch.setenv("PATH", env["PATH"])
+    root = Path(os.environ["RAINV_BUILD"])
+    before = published(root)
+    steps = clean[1]["steps"]
+    with pytest.raises(RainvError, match=r"^signoff inv6: step drc_magic \(and lvs\) could "
+                                         r"not run: Magic DRC failed \(exit 1\).*; nothing "
+                                         r"published$") as info:
+        flow.signoff(inv6, specmod.load(specmod.DEFAULT_SPEC),
+                     reuse={k: steps[k] for k in flow.LAYOUT_FREE})
+    assert info.value.exit_code == 3
+    assert len(recorded(pids)["magic"]) == 2            # DRC and LVS's extraction
+    assert published(root) == before

@@ -9,7 +9,7 @@ import re
 import pytest
 
 from rainv import spec as specmod
-from rainv.errors import RainvError
+from rainv.errors import RainvError, UsageError
 
 from .helpers import CASES, ROOT
 
@@ -246,7 +246,7 @@ def test_unmet_file_names_binding_rows_with_reasons_and_worst_values():
 
 
 @pytest.mark.parametrize("case,needle", [
-    ("unmet_stretch_row.toml", "noise_nV is a stretch row"),
+    ("unmet_stretch_row.toml", "entry 1 key 'noise_nV' is a stretch row"),
     ("unmet_no_worst.toml", "entry 1 lacks worst"),
     ("unmet_bad_view.toml", "entry 1 view must be sch or pex"),
 ])
@@ -256,15 +256,15 @@ def test_malformed_unmet_list(case, needle):
 
 
 @pytest.mark.parametrize("case,needle", [
-    ("spec_bad_toml.toml", "malformed TOML"),
+    ("spec_bad_toml.toml", "not TOML"),
     ("spec_bad_sense.toml", "sense must be min or max"),
     ("spec_no_limit.toml", "lacks limit"),
     ("spec_dup_row.toml", "appears twice"),
     ("spec_text_limit.toml", "limit must be a number"),
     ("spec_tuning_range.toml", r"\[tuning\] min_V must lie below max_V"),
-    ("spec_tuning_solves.toml", r"\[tuning\] max_solves must be a whole number of at least 2"),
-    ("spec_tuning_knob.toml", r"\[tuning\] knob must be \"vdd\""),
-    ("spec_benches_harmonics.toml", r"\[benches\] thd_harmonics must be at least 2"),
+    ("spec_tuning_solves.toml", r"\[tuning\] max_solves must be a whole number 2\.\.200, not 1$"),
+    ("spec_tuning_knob.toml", r"\[tuning\] knob must be vdd, not 'ibias' \(inverter cells"),
+    ("spec_benches_harmonics.toml", r"\[benches\] thd_harmonics must be a whole number 2\.\.50, not 1$"),
     ("spec_bad_view.toml", r"row 'gmd_uS' view must be sch or pex"),
 ])
 def test_malformed_spec_is_one_line_error(case, needle):
@@ -282,6 +282,15 @@ def _spec_with(tmp_path, section: str, key: str, value: str):
     path = tmp_path / "spec.toml"
     path.write_text(SPEC_TEXT[:line.start()] + f"{key} = {value}" + SPEC_TEXT[line.end():])
     return path
+
+
+def _at_edge(tmp_path, table: str, key: str, value: str, message: str | None) -> None:
+    """[table] key = value loads where `message` is None, else is refused with that message."""
+    path = _spec_with(tmp_path, table, key, value)
+    if message is None:
+        specmod.load(path)
+    else:
+        assert _refused(path) == f"malformed spec {path}: [{table}] {message}"
 
 
 # Corners, temperatures and VDDs of the spec, held when it loads to what the kit and the benches
@@ -384,3 +393,420 @@ def test_malformed_montecarlo_rows(tmp_path, rows, needle):
     # a well-formed subset loads, with a gate for each row it names and no other
     spec = specmod.load(_spec_with(tmp_path, "montecarlo", "rows", '["gmd_uS", "thd_pct"]'))
     assert [r.key for r in spec.mc_gates] == ["gmd_uS@mc", "thd_pct@mc"]
+
+
+# --- the spec validated whole: every field of every table, at both edges of each rule ------------
+
+def _refused(path, load=specmod.load) -> str:
+    """The one line a malformed file gives."""
+    with pytest.raises(UsageError) as info:
+        load(path)
+    message = str(info.value)
+    assert "\n" not in message
+    return message
+
+
+def _spec_text(tmp_path, text: str):
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+def _spec_top(tmp_path, section: str, line: str):
+    """The project's spec with the table [section] (or every [[row]]) cut out and `line` written
+    among the top-level keys, after the title."""
+    text = SPEC_TEXT
+    if section == "row":
+        text = text[:text.index("\n[[row]]\n")] + "\n"
+    elif section:
+        start = text.index(f"\n[{section}]\n")
+        text = text[:start] + text[text.index("\n[", start + 1):]
+    title = re.search(r"^title = .*$", text, re.M)
+    return _spec_text(tmp_path, text[:title.end()] + f"\n{line}" + text[title.end():])
+
+
+def test_caps_are_the_project_caps():
+    """The Monte Carlo runs and seed caps are `rainv mc`'s own; the VDD sweep's count the command
+    line's."""
+    from rainv import cli, mc
+
+    assert specmod.MC_MAX_RUNS == mc.MAX_RUNS == 5000
+    assert specmod.MAX_SEED == getattr(mc, "MAX_SEED", 2**31 - 1) == 2**31 - 1
+    assert specmod.MAX_SWEEP_VALUES == cli.MAX_VALUES
+
+
+def test_today_values_lie_well_inside_the_caps():
+    c, b, t, m = SPEC.conditions, SPEC.benches, SPEC.tuning, SPEC.montecarlo
+    assert 10 * c["ac_points_per_decade"] <= specmod.MAX_POINTS_PER_DECADE
+    assert 10 * b["noise_points_per_decade"] <= specmod.MAX_POINTS_PER_DECADE
+    assert 10 * b["thd_points_per_period"] <= specmod.MAX_POINTS_PER_PERIOD
+    assert 10 * max(b["thd_periods"], b["thd_settle_periods"]) <= specmod.MAX_PERIODS
+    assert 5 * b["thd_harmonics"] <= specmod.MAX_HARMONICS
+    assert 5 * t["max_solves"] <= specmod.MAX_SOLVES
+    assert 10 * max(m["runs"], m["runs_full"], m["runs_full_tuned"]) <= specmod.MC_MAX_RUNS
+
+
+KNOWN_TOP = ", ".join(specmod.SPEC_FIELDS)
+AC = "[conditions] ac_start_Hz..ac_stop_Hz, 1000..1e+10 Hz"
+WHY_AC = ("f1deg takes GMD's low-frequency phase at ac_start_Hz; the sweep takes in every "
+          "frequency the Gm bench reads")
+WHY_NOISE = "the noise is referred to the input by GMD from the AC sweep"
+WHY_VDD = "(1.8 V devices, rated to 1.95 V; the specified sweep reaches 2.0 V)"
+
+
+@pytest.mark.parametrize("section,line,message", [
+    ("", "colour = 1", f"colour is not a known key (known: {KNOWN_TOP})"),
+    ("conditions", "conditions = 5", "conditions must be a table, not 5"),
+    ("benches", "benches = 5", "benches must be a table, not 5"),
+    ("tuning", 'tuning = "vdd"', "tuning must be a table, not 'vdd'"),
+    ("montecarlo", "montecarlo = [1]", "montecarlo must be a table, not [1]"),
+    ("pex", "pex = true", "pex must be a table, not true"),
+    ("conditions", "", "lacks conditions"),
+    ("row", "", "lacks row"),
+    ("row", "row = [1, 2]", "row 1 must be a table, not 1"),
+    ("row", "row = 5", "row must be a non-empty array of tables, [[row]], not 5"),
+    ("row", "row = []", "row must be a non-empty array of tables, [[row]], not []"),
+    ("row", 'row = [{ key = "gmd_uS" }]', "row 'gmd_uS' lacks what, unit, sense, limit, "
+                                          "required, kind, conditions"),
+])
+def test_spec_of_the_wrong_shape(tmp_path, section, line, message):
+    path = _spec_top(tmp_path, section, line)
+    assert _refused(path) == f"malformed spec {path}: {message}"
+
+
+@pytest.mark.parametrize("value,message", [
+    ('"gm"', None),
+    ("5", "name must be a non-empty text, not 5"),
+    ('""', "name must be a non-empty text, not ''"),
+])
+def test_spec_name_is_a_text(tmp_path, value, message):
+    path = _spec_text(tmp_path, SPEC_TEXT.replace('name = "gm100u"', f"name = {value}", 1))
+    if message is None:
+        assert specmod.load(path).name == "gm"
+    else:
+        assert _refused(path) == f"malformed spec {path}: {message}"
+
+
+def test_spec_title_is_a_text(tmp_path):
+    path = _spec_text(tmp_path, re.sub(r"^title = .*$", "title = 5", SPEC_TEXT, flags=re.M))
+    assert _refused(path) == f"malformed spec {path}: title must be a non-empty text, not 5"
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ('key = "gmd_uS"', "key = 5", "row 1 key must be a non-empty text, not 5"),
+    ('key = "idd_uA"', 'key = ""', "row 2 key must be a non-empty text, not ''"),
+    ('unit = "uS"', "unit = 3", "row 'gmd_uS' unit must be a non-empty text, not 3"),
+    ('what = "input-referred noise density"', "what = true",
+     "row 'noise_nV' what must be a non-empty text, not true"),
+    ('required = "GMD >= 100 uS"', "required = [1]",
+     "row 'gmd_uS' required must be a non-empty text, not [1]"),
+    ('conditions = "DC operating point"', "conditions = 5",
+     "row 'idd_uA' conditions must be a non-empty text, not 5"),
+    ('kind = "stretch"', 'kind = "soft"',
+     "row 'noise_nV' kind must be binding or stretch, not 'soft'"),
+    ('limit = 100.0', "limit = nan", "row 'gmd_uS' limit must be a number, not nan"),
+    ('limit = 100.0', "limit = true", "row 'gmd_uS' limit must be a number, not true"),
+    ('view = "sch"', "view = 1",
+     "row 'gmd_sigma_pct' view must be sch or pex, not 1 (or left out for every view)"),
+    ('changed = "confirmed at 400 uA', 'colour = "red"\nchanged = "confirmed at 400 uA',
+     "row 'idd_uA' colour is not a known key (known: key, what, unit, sense, limit, required, "
+     "kind, conditions, changed, view)"),
+    ('key = "gmd_uS"', 'key = "gmd_uS@mc"', "row 'gmd_uS@mc' key is the name of a gate the spec "
+     "adds itself (tune_err_pct, the [tuning] gate; <key>@mc, a row over mismatch)"),
+    ('key = "noise_nV"', 'key = "tune_err_pct"', "row 'tune_err_pct' key is the name of a gate "
+     "the spec adds itself (tune_err_pct, the [tuning] gate; <key>@mc, a row over mismatch)"),
+    ('key = "noise_nV"', 'key = "gmd_uS"', "row 'gmd_uS' appears twice"),
+])
+def test_row_fields_of_the_wrong_kind(tmp_path, old, new, message):
+    assert SPEC_TEXT.count(old) >= 1, old
+    path = _spec_text(tmp_path, SPEC_TEXT.replace(old, new, 1))
+    assert _refused(path) == f"malformed spec {path}: {message}"
+
+
+def test_rows_that_are_not_tables(tmp_path):
+    path = CASES / "spec_rows_not_tables.toml"
+    assert _refused(path) == f"malformed spec {path}: row 1 must be a table, not 1"
+
+
+# [conditions]: the nominal point and the Gm bench's frequencies. None: loads.
+@pytest.mark.parametrize("key,value,message", [
+    ("ac_points_per_decade", "1", None),
+    ("ac_points_per_decade", "1000", None),
+    ("ac_points_per_decade", "1001",
+     "ac_points_per_decade must be a whole number 1..1000, not 1001"),
+    ("ac_points_per_decade", "0", "ac_points_per_decade must be a whole number 1..1000, not 0"),
+    ("ac_points_per_decade", "2.5", "ac_points_per_decade must be a whole number 1..1000, not 2.5"),
+    ("ac_points_per_decade", "40.0", "ac_points_per_decade must be a whole number 1..1000, not 40"),
+    ("ac_points_per_decade", '"40"',
+     "ac_points_per_decade must be a whole number 1..1000, not '40'"),
+    ("freq_Hz", '"100k"', "freq_Hz must be a number 0.001..1e+11 Hz, not '100k'"),
+    ("freq_Hz", "-100e3", "freq_Hz must be a number 0.001..1e+11 Hz, not -100000"),
+    ("freq_Hz", "0", "freq_Hz must be a number 0.001..1e+11 Hz, not 0"),
+    ("freq_Hz", "inf", "freq_Hz must be a number 0.001..1e+11 Hz, not inf"),
+    ("ac_stop_Hz", "1e11", None),
+    ("ac_stop_Hz", "1.001e11", "ac_stop_Hz must be a number 0.001..1e+11 Hz, not 1.001e+11"),
+    ("dc_freq_Hz", "1e-3", "dc_freq_Hz 0.001 Hz lies outside the AC sweep [conditions] "
+                          f"ac_start_Hz..ac_stop_Hz, 1000..1e+10 Hz ({WHY_AC})"),
+    ("dc_freq_Hz", "0.99e-3", "dc_freq_Hz must be a number 0.001..1e+11 Hz, not 0.00099"),
+    # the AC sweep's order: ac_start_Hz below ac_stop_Hz
+    ("ac_start_Hz", "1e10", "ac_start_Hz 1e+10 Hz must lie below ac_stop_Hz 1e+10 Hz"),
+    ("ac_start_Hz", "2e10", "ac_start_Hz 2e+10 Hz must lie below ac_stop_Hz 1e+10 Hz"),
+    # the lin sweeps: dc_freq_Hz below freq_Hz
+    ("dc_freq_Hz", "99.999e3", None),
+    ("dc_freq_Hz", "100e3", "dc_freq_Hz 100000 Hz must lie below freq_Hz 100000 Hz (the Gm "
+                            "bench's lin AC sweeps run from dc_freq_Hz to freq_Hz)"),
+    # both inside the AC sweep: ac_start_Hz <= dc_freq_Hz, freq_Hz <= ac_stop_Hz
+    ("ac_start_Hz", "1.0e3", None),
+    ("ac_start_Hz", "1.001e3", f"dc_freq_Hz 1000 Hz lies outside the AC sweep [conditions] "
+                               f"ac_start_Hz..ac_stop_Hz, 1001..1e+10 Hz ({WHY_AC})"),
+    ("dc_freq_Hz", "999.0", f"dc_freq_Hz 999 Hz lies outside the AC sweep {AC} ({WHY_AC})"),
+    ("freq_Hz", "1e10", None),
+    ("freq_Hz", "1.001e10", f"freq_Hz 1.001e+10 Hz lies outside the AC sweep {AC} ({WHY_AC})"),
+    ("vcm", '"self"', None),
+    ("vcm", '"half"', "vcm must be self, not 'half' (the cell's own common-mode voltage, found "
+                      "on the benched instance)"),
+    ("vcm_required", "5", "vcm_required must be a non-empty text, not 5"),
+    ("corner", "5", "corner must be a name, not 5"),
+    ("temp_C", '"hot"', "temp_C must be a number, not 'hot'"),
+    ("vdd_V", "true", "vdd_V must be a number, not true"),
+])
+def test_conditions_at_both_edges(tmp_path, key, value, message):
+    _at_edge(tmp_path, "conditions", key, value, message)
+
+
+def test_freq_hz_reaching_the_top_of_the_ac_sweep_loads(tmp_path):
+    """freq_Hz at ac_stop_Hz loads, just above it does not (a spec without [benches], whose noise
+    frequencies lie above 100 kHz)."""
+    text = _spec_with(tmp_path, "conditions", "ac_stop_Hz", "1e5").read_text()
+    start = text.index("\n[benches]\n")
+    text = text[:start] + text[text.index("\n[", start + 1):]
+    spec = specmod.load(_spec_text(tmp_path, text))
+    assert spec.conditions["freq_Hz"] == spec.conditions["ac_stop_Hz"] == 1e5
+    path = _spec_text(tmp_path, re.sub(r"^ac_stop_Hz = .*$", "ac_stop_Hz = 99999.0", text,
+                                       flags=re.M))
+    assert _refused(path) == (f"malformed spec {path}: [conditions] freq_Hz 100000 Hz lies "
+                              "outside the AC sweep [conditions] ac_start_Hz..ac_stop_Hz, "
+                              f"1000..99999 Hz ({WHY_AC})")
+
+
+@pytest.mark.parametrize("table,fields", [
+    ("conditions", specmod.CONDITION_FIELDS), ("benches", specmod.BENCH_FIELDS),
+    ("tuning", specmod.TUNING_FIELDS), ("montecarlo", specmod.MC_FIELDS),
+    ("pex", specmod.PEX_FIELDS),
+])
+def test_an_unknown_key_is_named_in_every_table(tmp_path, table, fields):
+    """A misspelt key (here `vdd` for vdd_V) is refused by its name, not taken silently."""
+    start = SPEC_TEXT.index(f"\n[{table}]\n") + len(f"\n[{table}]\n")
+    path = _spec_text(tmp_path, SPEC_TEXT[:start] + "vdd = 1.8\n" + SPEC_TEXT[start:])
+    assert _refused(path) == (f"malformed spec {path}: [{table}] vdd is not a known key "
+                              f"(known: {', '.join(fields)})")
+
+
+@pytest.mark.parametrize("table,key", [(t, k) for t, fields in [
+    ("conditions", specmod.CONDITION_FIELDS), ("benches", specmod.BENCH_FIELDS),
+    ("tuning", specmod.TUNING_FIELDS), ("montecarlo", specmod.MC_FIELDS),
+    ("pex", specmod.PEX_FIELDS)] for k, f in fields.items() if not f.optional])
+def test_every_field_is_required(tmp_path, table, key):
+    start = SPEC_TEXT.index(f"\n[{table}]\n")
+    end = SPEC_TEXT.index("\n[", start + 1)
+    line = re.compile(rf"^{key} = .*\n", re.M).search(SPEC_TEXT, start, end)
+    path = _spec_text(tmp_path, SPEC_TEXT[:line.start()] + SPEC_TEXT[line.end():])
+    assert _refused(path) == f"malformed spec {path}: [{table}] lacks {key}"
+
+
+# [benches]: amplitudes below [conditions] vdd_V (1.8 V), percentages below 100, counts within
+# their caps, frequencies inside the sane band and the noise's inside the AC sweep.
+@pytest.mark.parametrize("key,value,message", [
+    ("thd_vpp", "1.79", None),
+    ("thd_vpp", "1.8", "thd_vpp 1.8 V must lie below [conditions] vdd_V 1.8 V"),
+    ("thd_vpp", "80", "thd_vpp 80 V must lie below [conditions] vdd_V 1.8 V"),
+    ("thd_vpp", "0", "thd_vpp must be a number above 0 V, not 0"),
+    ("swing_dvin_V", "1.79", None),
+    ("swing_dvin_V", "1.8", "swing_dvin_V 1.8 V must lie below [conditions] vdd_V 1.8 V"),
+    ("swing_step_V", "1.79", None),
+    ("swing_step_V", "1.8", "swing_step_V 1.8 V must lie below [conditions] vdd_V 1.8 V"),
+    ("swing_step_V", "-5e-3", "swing_step_V must be a number above 0 V, not -0.005"),
+    ("thd_amp_tol_pct", "99.9", None),
+    ("thd_amp_tol_pct", "100", "thd_amp_tol_pct must be a number above 0 and below 100 %, not 100"),
+    ("thd_amp_tol_pct", "0", "thd_amp_tol_pct must be a number above 0 and below 100 %, not 0"),
+    ("swing_gmd_drop_pct", "99.9", None),
+    ("swing_gmd_drop_pct", "100.0",
+     "swing_gmd_drop_pct must be a number above 0 and below 100 %, not 100"),
+    ("thd_settle_periods", "1000", None),
+    ("thd_settle_periods", "1001", "thd_settle_periods must be a whole number 1..1000, not 1001"),
+    ("thd_settle_periods", "0", "thd_settle_periods must be a whole number 1..1000, not 0"),
+    ("thd_periods", "1000", None),
+    ("thd_periods", "1001", "thd_periods must be a whole number 1..1000, not 1001"),
+    ("thd_periods", "2.5", "thd_periods must be a whole number 1..1000, not 2.5"),
+    ("thd_points_per_period", "4096", None),
+    ("thd_points_per_period", "4097", "thd_points_per_period must be a whole number 1..4096, "
+                                      "not 4097"),
+    ("thd_points_per_period", "36", None),
+    ("thd_points_per_period", "35", "thd_points_per_period must be at least 4 x thd_harmonics "
+                                    "(36), not 35"),
+    ("thd_harmonics", "50", None),
+    ("thd_harmonics", "51", "thd_harmonics must be a whole number 2..50, not 51"),
+    ("thd_harmonics", "2", None),
+    ("thd_harmonics", "1", "thd_harmonics must be a whole number 2..50, not 1"),
+    ("noise_points_per_decade", "1000", None),
+    ("noise_points_per_decade", "1001",
+     "noise_points_per_decade must be a whole number 1..1000, not 1001"),
+    ("noise_points_per_decade", "-1", "noise_points_per_decade must be a whole number 1..1000, "
+                                      "not -1"),
+    ("psrr_load_F", "1e-6", None),
+    ("psrr_load_F", "1.001e-6", "psrr_load_F must be a number above 0 and at most 1e-06 F, "
+                                "not 1.001e-06"),
+    ("psrr_load_F", "0", "psrr_load_F must be a number above 0 and at most 1e-06 F, not 0"),
+    ("thd_load_ohm", "1e-3", None),
+    ("thd_load_ohm", "0", "thd_load_ohm must be a number above 0 Ohm, not 0"),
+    ("thd_freq_Hz", '"1M"', "thd_freq_Hz must be a number 0.001..1e+11 Hz, not '1M'"),
+    ("thd_freq_Hz", "1e11", None),
+    ("thd_freq_Hz", "1.001e11", "thd_freq_Hz must be a number 0.001..1e+11 Hz, not 1.001e+11"),
+    ("psrr_freq_Hz", "1e-3", None),
+    ("psrr_freq_Hz", "-1e3", "psrr_freq_Hz must be a number 0.001..1e+11 Hz, not -1000"),
+    ("noise_freq_Hz", "1e10", None),
+    ("noise_freq_Hz", "1.001e10",
+     f"noise_freq_Hz 1.001e+10 Hz lies outside the AC sweep {AC} ({WHY_NOISE})"),
+    ("noise_freq_Hz", "999.0",
+     f"noise_freq_Hz 999 Hz lies outside the AC sweep {AC} ({WHY_NOISE})"),
+    ("noise_band_Hz", "[1e3, 1e10]", None),
+    ("noise_band_Hz", "[999.0, 1e8]",
+     f"noise_band_Hz low 999 Hz lies outside the AC sweep {AC} ({WHY_NOISE})"),
+    ("noise_band_Hz", "[1e3, 1.001e10]",
+     f"noise_band_Hz high 1.001e+10 Hz lies outside the AC sweep {AC} ({WHY_NOISE})"),
+    ("noise_band_Hz", "[1e8, 1e3]", "noise_band_Hz must be [low, high], each a number "
+                                    "0.001..1e+11 Hz and low below high, not [1e+08, 1000]"),
+    ("noise_band_Hz", "[1e3, 1e3]", "noise_band_Hz must be [low, high], each a number "
+                                    "0.001..1e+11 Hz and low below high, not [1000, 1000]"),
+    ("noise_band_Hz", "[1e3]", "noise_band_Hz must be [low, high], each a number "
+                               "0.001..1e+11 Hz and low below high, not [1000]"),
+    ("noise_band_Hz", "1e3", "noise_band_Hz must be [low, high] in Hz, not 1000"),
+    # the VDD sweep: start and stop VDDs the benches accept, 2 to 101 values
+    ("tune_sweep_V", "[1.0, 2.0, 0.01]", None),
+    ("tune_sweep_V", "[1.0, 2.0, 0.0099]", "tune_sweep_V [1, 2, 0.0099] gives 102 values; "
+                                           "give 2 to 101"),
+    ("tune_sweep_V", "[1.6, 2.0, 0.4]", None),
+    ("tune_sweep_V", "[1.6, 2.0, 0.41]",
+     "tune_sweep_V [1.6, 2, 0.41] gives 1 value; give 2 to 101"),
+    ("tune_sweep_V", "[0.99, 2.0, 0.1]",
+     f"tune_sweep_V start 0.99 V lies outside 1..2 V {WHY_VDD}"),
+    ("tune_sweep_V", "[1.6, 2.01, 0.1]", f"tune_sweep_V stop 2.01 V lies outside 1..2 V {WHY_VDD}"),
+    ("tune_sweep_V", "[2.0, 1.6, 0.1]", "tune_sweep_V must be [start, stop, step] in V, start "
+                                        "below stop and step above 0, not [2, 1.6, 0.1]"),
+    ("tune_sweep_V", "[1.6, 2.0, 0]", "tune_sweep_V must be [start, stop, step] in V, start "
+                                      "below stop and step above 0, not [1.6, 2, 0]"),
+    ("tune_sweep_V", '"1.6:2.0:0.1"', "tune_sweep_V must be [start, stop, step] in V, not "
+                                      "'1.6:2.0:0.1'"),
+])
+def test_benches_at_both_edges(tmp_path, key, value, message):
+    _at_edge(tmp_path, "benches", key, value, message)
+
+
+def test_amplitudes_follow_the_specs_vdd(tmp_path):
+    """The rails are the spec's own: at vdd_V 1.0 V, thd_vpp 0.8 loads and 1.0 does not."""
+    text = _spec_with(tmp_path, "conditions", "vdd_V", "1.0").read_text()
+    specmod.load(_spec_text(tmp_path, text))
+    path = _spec_text(tmp_path, re.sub(r"^thd_vpp = .*$", "thd_vpp = 1.0", text, flags=re.M))
+    assert _refused(path) == (f"malformed spec {path}: [benches] thd_vpp 1 V must lie below "
+                              "[conditions] vdd_V 1 V")
+
+
+@pytest.mark.parametrize("sweep", [[1.6, 2.0, 0.1], [1.0, 2.0, 0.01], [1.6, 2.0, 0.4],
+                                   [1.0, 2.0, 0.0099]])
+def test_the_sweep_is_counted_as_the_bench_counts_it(tmp_path, sweep):
+    from rainv.benches import extras
+
+    count = len(extras.sweep_values(sweep))
+    path = _spec_with(tmp_path, "benches", "tune_sweep_V", str(sweep))
+    if count <= specmod.MAX_SWEEP_VALUES:
+        assert specmod.load(path).benches["tune_sweep_V"] == sweep
+    else:
+        assert f"gives {count} values" in _refused(path)
+
+
+@pytest.mark.parametrize("key,value,message", [
+    ("tol_pct", "99.9", None),
+    ("tol_pct", "100", "tol_pct must be a number above 0 and below 100 %, not 100"),
+    ("tol_pct", "0", "tol_pct must be a number above 0 and below 100 %, not 0"),
+    ("max_solves", "200", None),
+    ("max_solves", "201", "max_solves must be a whole number 2..200, not 201"),
+    ("max_solves", "2", None),
+    ("max_solves", "1", "max_solves must be a whole number 2..200, not 1"),
+    ("knob", "5", "knob must be vdd, not 5 (inverter cells are tuned by their supply)"),
+    ("target", '"fixed"',
+     "target must be nominal, not 'fixed' (the cell's own GMD at [conditions])"),
+    ("min_V", '"1.6 V"', "min_V must be a number, not '1.6 V'"),
+    ("signoff_points", '[["ss", -40.0], ["ss", 125.0]]', None),
+    ("signoff_points", '[["ss", -40.0], ["ff", 125.0], ["ss", -40]]',
+     "signoff_points names ss -40 C twice"),
+    ("signoff_points", '[["ss", -40.0, 1.95]]', "signoff_points must be a list of [corner, "
+                                                "temperature] pairs, not [['ss', -40, 1.95]]"),
+    ("signoff_points", '"ss"', "signoff_points must be a list of [corner, temperature] pairs, "
+                               "not 'ss'"),
+])
+def test_tuning_at_both_edges(tmp_path, key, value, message):
+    _at_edge(tmp_path, "tuning", key, value, message)
+
+
+@pytest.mark.parametrize("key,value,message", [
+    (key, value, message) for key in ("runs", "runs_full", "runs_full_tuned")
+    for value, message in (("2", None), ("5000", None),
+                           ("1", f"{key} must be a whole number 2..5000, not 1"),
+                           ("5001", f"{key} must be a whole number 2..5000, not 5001"),
+                           ("40.0", f"{key} must be a whole number 2..5000, not 40"))
+] + [
+    ("seed", "0", None),
+    ("seed", "2147483647", None),
+    ("seed", "-1", "seed must be a whole number 0..2147483647, not -1"),
+    ("seed", "2147483648", "seed must be a whole number 0..2147483647, not 2147483648"),
+    ("seed", '"7"', "seed must be a whole number 0..2147483647, not '7'"),
+    ("corner", "1", "corner must be a name, not 1"),
+    ("rows", "[1]", "rows must be a list of row keys, not [1]"),
+])
+def test_montecarlo_at_both_edges(tmp_path, key, value, message):
+    _at_edge(tmp_path, "montecarlo", key, value, message)
+
+
+@pytest.mark.parametrize("value,message", [
+    ('{ tt = "lrlc" }', None),
+    ('{ tt = "hrlx" }', "rc_corners tt must be one of nominal, hrhc, lrlc, hrlc, lrhc, not 'hrlx'"),
+    ('{ tt = 5 }', "rc_corners tt must be one of nominal, hrhc, lrlc, hrlc, lrhc, not 5"),
+    ("{}", "rc_corners must map at least one corner to its RC corner"),
+    ('"nominal"', "rc_corners must be a table of corner = RC corner, not 'nominal'"),
+])
+def test_pex_rc_corners(tmp_path, value, message):
+    path = _spec_with(tmp_path, "pex", "rc_corners", value)
+    if message is None:
+        assert specmod.load(path).pex == {"rc_corners": {"tt": "lrlc"}}
+    else:
+        assert _refused(path) == f"malformed spec {path}: [pex] {message}"
+
+
+# --- reading: through rainv.runs.read_input, then TOML -------------------------------------------
+
+def test_a_missing_spec_is_one_line(tmp_path):
+    path = tmp_path / "none.toml"
+    assert _refused(path) == f"cannot read spec {path}: No such file or directory"
+
+
+def test_a_spec_that_is_no_text_is_one_line(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_bytes(SPEC_TEXT.encode() + b"\0")
+    assert _refused(path) == f"cannot read spec {path}: binary, not text"
+    assert _refused(tmp_path) == f"cannot read spec {tmp_path}: it is a folder"
+
+
+def test_a_spec_that_is_not_toml_is_one_line(tmp_path):
+    path = CASES / "spec_bad_toml.toml"
+    assert _refused(path) == (f"malformed spec {path}: not TOML: Expected ']]' at the end of an "
+                              "array declaration (at line 12, column 6)")
+    deep = _spec_text(tmp_path, "x = " + "[" * 100_000 + "]" * 100_000 + "\n")
+    assert _refused(deep) == f"malformed spec {deep}: not TOML: nested too deep"
+    long = _spec_with(tmp_path, "conditions", "temp_C", "1" * 5000)
+    assert _refused(long) == f"malformed spec {long}: not TOML: a number too long"
+
+
+def test_an_integer_past_any_float_is_no_number(tmp_path):
+    path = _spec_text(tmp_path, SPEC_TEXT.replace("limit = 100.0", "limit = 1" + "0" * 400, 1))
+    assert _refused(path) == (f"malformed spec {path}: row 'gmd_uS' limit must be a number, not "
+                              f"1{'0' * 56}...")

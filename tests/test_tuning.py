@@ -67,7 +67,7 @@ def test_model_loads_count_the_processes_started(tmp_path, monkeypatch):
     job = gm.CornerRun(inv6, dut, "sch", "tt", [gm.Point("tt", 27.0, 1.8, "nominal")],
                        SPEC.conditions, None, tmp_path)
     started = []
-    monkeypatch.setattr(gm.subprocess, "Popen", lambda *args, **kwargs: started.append(args))
+    monkeypatch.setattr(gm.procs, "popen", lambda *args, **kwargs: started.append(args))
     assert job.processes == 0
     for _ in range(2):
         job.start(None)
@@ -150,8 +150,10 @@ def test_cut_library_gives_bit_identical_figures(tmp_path):
     cut = gm.run(*args, tmp_path / "cut", tuning=SPEC.tuning)
     combined = gm.run(*args, tmp_path / "combined", tuning=SPEC.tuning,
                       lib_of=lambda corner: pdk.model_lib())
-    assert f".lib {pdk.model_lib()} sf" in (tmp_path / "combined" / "sf" / "bench.cir").read_text()
-    assert f".lib {pdk.corner_library('sf')} sf" in (tmp_path / "cut" / "sf" / "bench.cir").read_text()
+    for name, lib in (("combined", pdk.model_lib()), ("cut", pdk.corner_library("sf"))):
+        # named from the deck's own folder (ngspice ends a .lib name at a space, quoted or not)
+        deck = (tmp_path / name / "sf" / "bench.cir").read_text()
+        assert f'.lib "{os.path.relpath(lib, tmp_path / name / "sf")}" sf' in deck
     assert cut.results == combined.results
     assert cut.target_uS == combined.target_uS
 

@@ -11,7 +11,7 @@ import pytest
 from rainv import cells, cli, faults, unbuilt
 from rainv import spec as specmod
 from rainv.cli import main
-from rainv.errors import RainvError
+from rainv.errors import RainvError, UsageError
 from rainv.layout import devices
 
 from .helpers import ROOT
@@ -103,7 +103,7 @@ def test_a_listed_row_that_a_spec_now_holds_is_a_problem(monkeypatch, tmp_path):
     ('[[unbuilt]]\nkind = "cell"\nname = "bpf"\nwhat = "w"\n', "lacks closes"),
     (entry("cell", "bpf") + entry("cell", "bpf"), "cell bpf is listed twice"),
     ('[[unbuilt]]\nkind = "cell"\nname = "bpf"\nwhat = "w"\ncloses = "c"\nwhen = 1\n',
-     "unknown field when"),
+     "unbuilt entry 1 when is not a known key"),
     ('[[missing]]\nkind = "cell"\n', "unknown table missing"),
     ('unbuilt = 3\n', "unbuilt must be an array of tables"),
 ])
@@ -153,3 +153,118 @@ def test_every_binding_point_row_is_read_over_mismatch():
 def test_the_spec_says_a_limit_never_changes():
     head = (ROOT / "spec" / "gm100u.toml").read_text().split("name =", 1)[0]
     assert "A limit never changes" in head and "may change" not in head
+
+
+# --- the list validated whole: every field, no row twice a view, every key a row of the spec ------
+
+def _unmet(key: str = "cmrr_dB@mc", **fields) -> str:
+    """One [[unmet]] entry: key, worst and reason, then `fields` as TOML values."""
+    text = f'[[unmet]]\nkey = "{key}"\nworst = "w"\nreason = "r"\n' if key else "[[unmet]]\n"
+    return text + "".join(f"{name} = {value}\n" for name, value in fields.items()) + "\n"
+
+
+def _refused(path, load) -> str:
+    with pytest.raises(UsageError) as info:
+        load(path)
+    message = str(info.value)
+    assert "\n" not in message
+    return message
+
+
+def _load_unmet(path):
+    return specmod.load_unmet(path, SPEC)
+
+
+@pytest.mark.parametrize("text,message", [
+    (_unmet("cmrr_dB") + _unmet("cmrr_dB@mc", view='"sch"'), None),
+    ('[[unmet]]\nkey = 5\nworst = "w"\nreason = "r"\n',
+     "entry 1 key must be a non-empty text, not 5"),
+    ('[[unmet]]\nkey = "cmrr_dB"\nworst = "w"\nreason = ""\n',
+     "entry 1 reason must be a non-empty text, not ''"),
+    ('[[unmet]]\nkey = "cmrr_dB"\nworst = 24.9\nreason = "r"\n',
+     "entry 1 worst must be a non-empty text, not 24.9"),
+    ('[[unmet]]\nkey = "cmrr_dB"\nreason = "r"\n', "entry 1 lacks worst"),
+    (_unmet(view="1"), "entry 1 view must be sch or pex, not 1 (or left out for every view)"),
+    (_unmet(view='"*"'), "entry 1 view must be sch or pex, not '*' (or left out for every view)"),
+    (_unmet(attempts='"tried"'),
+     "entry 1 attempts must be a list of texts, none empty, not 'tried'"),
+    (_unmet(attempts='["a", ""]'), "entry 1 attempts must be a list of texts, none empty, not "
+                                   "['a', '']"),
+    (_unmet(attempts='["a", 2]'), "entry 1 attempts must be a list of texts, none empty, not "
+                                  "['a', 2]"),
+    (_unmet(colour='"red"'), "entry 1 colour is not a known key (known: key, reason, worst, view, "
+                             "attempts)"),
+    (_unmet("cmrr"), f"entry 1 key 'cmrr' is not a row of spec {SPEC.path}"),
+    (_unmet("psrr_dB"), "entry 1 key 'psrr_dB' is a stretch row; the list holds binding rows only"),
+    (_unmet("cmrr_dB@mc", view='"pex"'),
+     "entry 1 lists cmrr_dB@mc for pex, a row read on sch only"),
+    (_unmet("gmd_sigma_pct", view='"pex"'),
+     "entry 1 lists gmd_sigma_pct for pex, a row read on sch only"),
+    (_unmet("gmd_sigma_pct"), None),
+    ("unmet = [1]\n", "entry 1 must be a table, not 1"),
+    ("unmet = 3\n", "unmet must be an array of tables, [[unmet]]"),
+    # a row once a view: the same (key, view) twice, or a view beside an entry for every view
+    (_unmet("cmrr_dB", view='"sch"') + _unmet("cmrr_dB", view='"pex"'), None),
+    (_unmet("cmrr_dB", view='"sch"') + _unmet("a0_dB", view='"sch"'), None),
+    (_unmet("cmrr_dB", view='"sch"') + _unmet("cmrr_dB", view='"sch"'),
+     "entry 2 lists cmrr_dB for sch again (entry 1)"),
+    (_unmet("cmrr_dB") + _unmet("a0_dB") + _unmet("cmrr_dB"),
+     "entry 3 lists cmrr_dB for every view again (entry 1)"),
+    (_unmet("cmrr_dB") + _unmet("cmrr_dB", view='"pex"'),
+     "entry 2 lists cmrr_dB for pex and entry 1 for every view: an entry without view holds for "
+     "every view"),
+    (_unmet("cmrr_dB", view='"sch"') + _unmet("cmrr_dB"),
+     "entry 2 lists cmrr_dB for every view and entry 1 for sch: an entry without view holds for "
+     "every view"),
+])
+def test_unmet_entries_at_both_edges(tmp_path, text, message):
+    path = tmp_path / "unmet.toml"
+    path.write_text(text)
+    if message is None:
+        assert _load_unmet(path)
+    else:
+        assert _refused(path, _load_unmet) == f"malformed unmet list {path}: {message}"
+
+
+def test_an_entry_for_every_view_beside_one_for_a_view_is_refused():
+    path = ROOT / "tests" / "cases" / "unmet_every_view_and_sch.toml"
+    assert _refused(path, _load_unmet) == (
+        f"malformed unmet list {path}: entry 2 lists tune_err_pct for sch and entry 1 for every "
+        "view: an entry without view holds for every view")
+
+
+def test_without_a_spec_the_keys_are_not_held_to_a_spec(tmp_path):
+    path = tmp_path / "unmet.toml"
+    path.write_text(_unmet("cmrr"))
+    (e,) = specmod.load_unmet(path)
+    assert (e.key, e.view) == ("cmrr", specmod.ANY_VIEW)
+
+
+@pytest.mark.parametrize("text,message", [
+    ('[[unbuilt]]\nkind = 5\nname = "bpf"\nwhat = "w"\ncloses = "c"\n',
+     "unbuilt entry 1 kind must be one of cell, verb, view, primitive, row, fault, not 5"),
+    ('[[unbuilt]]\nkind = "cell"\nname = ""\nwhat = "w"\ncloses = "c"\n',
+     "unbuilt entry 1 name must be a non-empty text, not ''"),
+    ('[[unbuilt]]\nkind = "cell"\nname = "bpf"\nwhat = ["w"]\ncloses = "c"\n',
+     "unbuilt entry 1 what must be a non-empty text, not ['w']"),
+    ("unbuilt = [true]\n", "unbuilt entry 1 must be a table, not true"),
+    (entry("cell", "bpf") + entry("view", "bpf"), None),
+])
+def test_unbuilt_entries_at_both_edges(tmp_path, text, message):
+    path = tmp_path / "unmet.toml"
+    path.write_text(text)
+    if message is None:
+        assert len(specmod.load_unbuilt(path)) == 2
+    else:
+        assert _refused(path, specmod.load_unbuilt) == f"malformed unmet list {path}: {message}"
+
+
+def test_the_list_is_read_as_text_through_read_input(tmp_path):
+    path = tmp_path / "none.toml"
+    missing = f"cannot read unmet list {path}: No such file or directory"
+    assert _refused(path, _load_unmet) == missing
+    assert _refused(path, specmod.load_unbuilt) == missing
+    path.write_bytes(b"\xff\xfe")
+    assert _refused(path, _load_unmet) == f"cannot read unmet list {path}: not UTF-8 text (byte 0)"
+    path.write_text("[[unmet]\n")
+    assert _refused(path, _load_unmet).startswith(f"malformed unmet list {path}: not TOML: ")

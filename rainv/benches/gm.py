@@ -42,8 +42,8 @@ from pathlib import Path
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from .. import cells, pdk
-from ..errors import RainvError
+from .. import cells, pdk, procs
+from ..errors import BenchFailed, RainvError
 from . import extras as xb
 
 FIGURES = ("vcm_V", "idd_uA", "gmd_uS", "gcm_uS", "cmrr_dB", "a0_dB", "adiff_dB", "f1deg_MHz",
@@ -122,7 +122,7 @@ def subckt_ports(text: str, name: str) -> list[str]:
     text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
     if not match:
-        raise RainvError(f"netlist holds no .subckt {name}")
+        raise BenchFailed(f"netlist holds no .subckt {name}")
     return [tok for tok in match.group(1).split() if "=" not in tok]
 
 
@@ -144,7 +144,7 @@ def find_device(text: str, model: str, gate: str, drain: str) -> str:
         if g == gate and drain in (d, s):
             found.append(toks[0])
     if len(found) != 1:
-        raise RainvError(f"expected one {model} with gate {gate} on {drain}, found {len(found)}")
+        raise BenchFailed(f"expected one {model} with gate {gate} on {drain}, found {len(found)}")
     return found[0]
 
 
@@ -203,7 +203,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
     def ports(**nets: str) -> str:
         missing = [p for p in order if p not in nets]
         if missing or len(order) != len(nets):
-            raise RainvError(f"{dut}: subckt {cell} ports {order} differ from {sorted(nets)}")
+            raise BenchFailed(f"{dut}: subckt {cell} ports {order} differ from {sorted(nets)}")
         return " ".join(nets[p] for p in order)
 
     if any(p.tuned for p in points) and not tuning:
@@ -241,7 +241,7 @@ def read_plots(path: Path) -> list[dict[str, np.ndarray]]:
     from spicelib import RawRead
 
     if not path.exists():
-        raise RainvError(f"simulation wrote no {path.name}: see {path.parent / 'ngspice.log'}")
+        raise BenchFailed(f"simulation wrote no {path.name}: see {path.parent / 'ngspice.log'}")
     raw = RawRead(str(path), traces_to_read=None, dialect="ngspice", verbose=False)
     out = []
     for plot in raw.plots:
@@ -394,8 +394,11 @@ class CornerRun:
         self.folder.mkdir(parents=True, exist_ok=True)
         # an earlier run's flag in a reused folder must not pass for this run's target
         (self.folder / "target.ready").unlink(missing_ok=True)
+        # ngspice 45 ends a `.lib` file name at its first space, quoted or not: the library is
+        # named relative to the deck's folder, where ngspice runs
+        lib = Path(os.path.relpath(self.lib or pdk.corner_library(self.corner), self.folder))
         deck = render(self.cell_mod.NAME, self.dut, self.view, self.corner, self.points,
-                      self.cond, self.devices, self.tuning, target, self.lib, self.benches,
+                      self.cond, self.devices, self.tuning, target, lib, self.benches,
                       self.knob, self.section, getattr(self.cell_mod, "CM_NODE", None))
         (self.folder / "bench.cir").write_text(deck)
         pdk.need_tool("ngspice")
@@ -404,9 +407,9 @@ class CornerRun:
         # reach the log in the order they happen.
         stdbuf = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
         self.processes += 1
-        return subprocess.Popen(stdbuf + ["ngspice", "-b", "bench.cir"], cwd=self.folder,
-                                stdout=self.log_handle, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
+        return procs.popen(stdbuf + ["ngspice", "-b", "bench.cir"], cwd=self.folder,
+                           stdout=self.log_handle, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL)
 
     def plots(self, k: int) -> dict[str, dict]:
         """Point k's Gm plots by PLOTS name, as point_figures read and checked them (once)."""
@@ -429,9 +432,9 @@ class CornerRun:
             vdd = float(np.real(op["v(vdd)"][0]))
             why = sanity(fig, op, vdd)
             if why:
-                raise RainvError(f"{self._what()}: simulation failed at "
-                                 f"{self.points[k].where(vdd)}: {why} "
-                                 f"(see {self.folder / 'ngspice.log'})")
+                raise BenchFailed(f"{self._what()}: simulation failed at "
+                                  f"{self.points[k].where(vdd)}: {why} "
+                                  f"(see {self.folder / 'ngspice.log'})")
             self._read[k] = (named, fig)
         named, fig = dict(self._read[k][0]), dict(self._read[k][1])
         if with_extras:
@@ -465,7 +468,7 @@ class CornerRun:
         return out
 
     def finish(self, proc: subprocess.Popen, target: float | None) -> list[dict]:
-        rc = proc.wait()
+        rc = procs.wait(proc)
         self.log_handle.close()
         log_path = self.folder / "ngspice.log"
         log = log_path.read_text(errors="replace")
@@ -473,11 +476,14 @@ class CornerRun:
         if failed:
             point, line, vdd = failed
             where = _where_failed(self.corner, point, vdd)
-            raise RainvError(f"{self._what()}: simulation failed at {where}: {line[:160]} "
-                             f"(see {log_path})")
+            raise BenchFailed(f"{self._what()}: simulation failed at {where}: {line[:160]} "
+                              f"(see {log_path})")
         if rc != 0 or "rainv: done" not in log:
-            raise RainvError(f"{self._what()}: ngspice stopped early at corner {self.corner} "
-                             f"(exit {rc}), see {log_path}")
+            # killed (a negative code) is a run that could not finish; an exit of its own is
+            # ngspice's verdict on the deck
+            kind = BenchFailed if rc >= 0 else RainvError
+            raise kind(f"{self._what()}: ngspice stopped early at corner {self.corner} "
+                       f"(exit {rc}), see {log_path}")
         tuned = _tune_lines(log)
         results = []
         for k, p in enumerate(self.points):
@@ -487,8 +493,8 @@ class CornerRun:
                 fig.update(self._extra_lines(log, k))
                 why = xb.sanity(fig, thd_only=not p.extras)
                 if why:
-                    raise RainvError(f"{self._what()}: simulation failed at {p.where(vdd)}: {why} "
-                                     f"(see {log_path})")
+                    raise BenchFailed(f"{self._what()}: simulation failed at "
+                                      f"{p.where(vdd)}: {why} (see {log_path})")
             row = {"corner": p.corner, "temp_C": p.temp_C, "vdd_V": round(vdd, 9),
                    "view": self.view, "reading": p.reading, "binding": p.reading != "fixed",
                    "tuned": p.tuned, "tune_status": None, "tune_solves": None,
@@ -668,9 +674,8 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
                 ready.set()
             raise
         finally:
-            if proc is not None and proc.poll() is None:
-                proc.kill()
-                proc.wait()
+            if proc is not None:
+                procs.end(proc)
         with lock:
             done += 1
             solves = sum(r["tune_solves"] or 0 for r in out)

@@ -167,10 +167,13 @@ def need_tool(name: str) -> str:
 
 
 def need_kit(*tools: str) -> Path:
-    """Fail before any work starts when the kit or one of these tools is missing (exit 3)."""
+    """Fail before any work starts when the kit or one of these tools is missing (exit 3),
+    naming every tool that is not on PATH."""
     root = pdk_root()
-    for tool in tools:
-        need_tool(tool)
+    missing = [tool for tool in tools if not shutil.which(tool)]
+    if missing:
+        raise RainvError(f"{', '.join(missing)} not found on PATH (this command needs "
+                         f"{', '.join(tools)})")
     return root
 
 

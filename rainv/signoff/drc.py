@@ -162,6 +162,7 @@ def magic_drc(gds: str | Path, top: str, rundir: str | Path) -> tuple[int, list[
         raise RainvError(f"GDS file not found: {gds}")
     script = write_atomic(rundir / "magic_drc.tcl", magic_drc_script(gds, top))
     log = "magic_drc.log"
-    run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)],
+    # the script by its name in the run folder (Magic runs there), the GDS braced inside it
+    run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), script.name],
              cwd=rundir, log=log, what="Magic DRC")
     return parse_magic_drc((rundir / log).read_text(errors="replace"))

@@ -5,8 +5,11 @@ does not wait on the layout; the layout is drawn meanwhile, then DRC, LVS and ex
 side, each in a run folder of its own, at most `jobs` at once (the Monte Carlo's workers too).
 Every step runs even when another fails, so the summary names all the steps that failed. The
 post-layout figures (nominal point) are held against the spec beside the schematic's, under the
-same unmet list. The summary, and for a run without a planted fault the extracted netlist, are
-published when the run completes.
+same unmet list. A failed step is a result: a DRC count over its limit, an LVS mismatch, a
+netlist that fails its bench (rainv.errors.BenchFailed). A step that could not run (a tool that
+is missing, crashed or left no report; a bug) is not: the sign-off then publishes nothing and
+ends with that step named (exit 3). When every step ran, the summary, its pictures and, for a run
+without a planted fault, the extracted netlist are published together.
 """
 from __future__ import annotations
 
@@ -16,10 +19,10 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import layout, mc, runs
+from .. import layout, mc, procs, runs
 from .. import spec as specmod
 from ..benches import gm
-from ..errors import RainvError
+from ..errors import BenchFailed, RainvError
 from . import drc, lrc, lvs, pex
 
 #: The steps that do not depend on the layout: a sign-off may take them from an earlier run of
@@ -32,13 +35,19 @@ def _say(text: str) -> None:
 
 
 def _guard(fn, *args):
-    """Run a step; a RainvError becomes a failed step with its message."""
+    """Run a step. A netlist that fails its bench is the step's verdict (a failed step); any
+    other error means the step could not run (`ran` False, see the module docstring)."""
+    procs.check()
     try:
         return fn(*args)
-    except RainvError as exc:
+    except procs.Interrupted:
+        raise
+    except BenchFailed as exc:
         return {"ok": False, "error": str(exc)}
+    except RainvError as exc:
+        return {"ok": False, "ran": False, "error": str(exc)}
     except Exception as exc:  # a bug in a step still leaves the others their say
-        return {"ok": False, "error": f"{type(exc).__name__}: {exc}",
+        return {"ok": False, "ran": False, "error": f"{type(exc).__name__}: {exc}",
                 "trace": traceback.format_exc(limit=3)}
 
 
@@ -58,10 +67,16 @@ def _lvs(cell, gds: Path, folder: Path) -> dict:
     return {"ok": ok, "reasons": list(reasons)}
 
 
-def _pex(cell, gds: Path, folder: Path, spec) -> dict:
+def _pex(cell, gds: Path, folder: Path, spec, lvs_step=None) -> dict:
     """Extraction and the extracted bench: the nominal point on the nominal RC extraction, each
     tuned sign-off point on the extraction of its RC corner (the spec's [pex] pairs), tuned to
-    the nominal extraction's GMD."""
+    the nominal extraction's GMD. It follows LVS (`lvs_step`: that step's result, or its
+    future): a layout that is not the cell's schematic is not extracted, as in any flow (its
+    netlist would not be the cell's; a short can even crash Magic's resistance extraction)."""
+    step = lvs_step.result() if hasattr(lvs_step, "result") else lvs_step
+    if step is not None and not step.get("ok"):
+        return {"ok": False, "error": "not extracted: the layout does not match its schematic "
+                                      "(LVS)"}
     netlist = pex.extract(gds, cell.NAME, folder)
     cond = spec.conditions
     bench = gm.run(cell, netlist, "pex", [gm.nominal_point(cond)], [], cond,
@@ -143,8 +158,10 @@ def side_by_side(sch: list[dict], post: list[dict]) -> str:
 
 
 def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
-            unmet: list | None = None, reuse: dict | None = None) -> dict:
-    """Sign `cell` off against `spec`; returns the summary (also published as JSON).
+            unmet: list | None = None, reuse: dict | None = None,
+            json_path: str | None = None) -> dict:
+    """Sign `cell` off against `spec`; returns the summary (also published as JSON, and to
+    `json_path` where given). A step that could not run raises RainvError and publishes nothing.
 
     `unmet` is the unmet list's entries (specmod.load_unmet), the default list where None.
 
@@ -184,12 +201,20 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
         if steps["layout"]["ok"]:
             _say(f"signoff {cell.NAME}: DRC (KLayout, Magic), LVS, extraction, {jobs} at once")
             for name, item in work.items():
-                futures[name] = pool.submit(_guard, item[0], *item[1:])
+                after = (futures["lvs"],) if name == "pex" else ()
+                futures[name] = pool.submit(_guard, item[0], *item[1:], *after)
         done = {name: {"ok": False, "error": "no layout"} for name in work}
         done.update(reused)
         for name, future in futures.items():
             done[name] = future.result()
             _say(f"signoff {cell.NAME}: {name} {'ok' if done[name]['ok'] else 'FAILED'}")
+    stuck = [(name, step) for name, step in {**steps, **done}.items()
+              if step.get("ran") is False]
+    if stuck:
+        name, step = stuck[0]
+        more = f" (and {', '.join(n for n, _ in stuck[1:])})" if stuck[1:] else ""
+        raise RainvError(f"signoff {cell.NAME}: step {name}{more} could not run: {step['error']}; "
+                         "nothing published")
     steps["lrc"] = done["lrc"]
     steps["drc"] = {"ok": done["drc_klayout"]["ok"] and done["drc_magic"]["ok"],
                     "klayout": done["drc_klayout"], "magic": done["drc_magic"]}
@@ -251,11 +276,16 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
         except Exception as exc:          # a picture must not fail the sign-off
             _say(f"signoff {cell.NAME}: no layout picture ({exc})")
     published = runs.build_root() / cell.NAME / tag
+    out = runs.Publication()
     for suffix, data in pictures.items():
-        runs.write_atomic(published.parent / f"{tag}.{suffix}", data)
+        out.add(published.parent / f"{tag}.{suffix}", data)
     if not fault and done["pex"]["ok"]:
         netlist = Path(done["pex"]["netlist"])
-        runs.write_atomic(pex.published_netlist(cell.NAME), netlist.read_text())
-    runs.write_atomic(published.with_suffix(".md"), report)
-    runs.write_atomic(published.with_suffix(".json"), json.dumps(summary, indent=1) + "\n")
+        out.add(pex.published_netlist(cell.NAME), netlist.read_text())
+    text = json.dumps(summary, indent=1) + "\n"
+    out.add(published.with_suffix(".md"), report)
+    out.add(published.with_suffix(".json"), text)
+    if json_path:
+        out.add(json_path, text)
+    out.commit()
     return summary

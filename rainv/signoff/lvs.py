@@ -13,7 +13,7 @@ from pathlib import Path
 from .. import pdk
 from ..errors import RainvError
 from ..runs import run_tool, write_atomic
-from .magic import load_script
+from .magic import load_script, tcl_word
 
 NO_PIN = "(no matching pin)"
 
@@ -121,7 +121,7 @@ def extract_script(gds: Path, top: str, out: str) -> str:
 extract do local
 extract all
 ext2spice lvs
-ext2spice -o {{{out}}}
+ext2spice -o {tcl_word(out)}
 puts "{_DONE_TAG}"
 quit -noprompt
 """
@@ -139,7 +139,7 @@ def extract(gds: str | Path, top: str, rundir: str | Path) -> tuple[Path, list[s
     out.unlink(missing_ok=True)
     script = write_atomic(rundir / "extract.tcl", extract_script(gds, top, out.name))
     log = "magic_extract.log"
-    run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)],
+    run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), script.name],
              cwd=rundir, log=log, what="Magic extraction")
     text = (rundir / log).read_text(errors="replace")
     for line in text.splitlines():
@@ -173,8 +173,14 @@ def lvs(gds: str | Path, top: str, rundir: str | Path, schematic: str | None = N
     json_report = report.with_suffix(".json")
     for stale in (report, json_report):
         stale.unlink(missing_ok=True)
-    args = ["netgen", "-batch", "lvs", f"{layout_net} {top}", f"{schem} {top}",
-            str(pdk.netgen_setup()), str(report), "-json"]
+    # Netgen reads each side as the Tcl list {file cell}: the file is one braced word, named
+    # relative to the run folder it runs in, so a build root whose path holds a space stays
+    # one file name.
+    def side(path: Path) -> str:
+        return f"{tcl_word(path.relative_to(rundir))} {top}"
+
+    args = ["netgen", "-batch", "lvs", side(layout_net), side(schem),
+            str(pdk.netgen_setup()), report.name, "-json"]
     run_tool(args, cwd=rundir, log="netgen.log", what="Netgen LVS")
     if not json_report.is_file():
         raise RainvError(f"Netgen wrote no JSON report {json_report}, see {rundir / 'netgen.log'}")

@@ -13,7 +13,7 @@ from ..runs import build_root, run_tool
 # Magic's RC extraction variants of style ngspice in the sky130A tech (nominal, high or low
 # resistance hr/lr with high or low capacitance hc/lc): the spec's [pex] pairs name them too.
 from ..spec import RC_VARIANTS
-from .magic import load_script
+from .magic import load_script, tcl_word
 
 TCL = """\
 {style}
@@ -57,8 +57,8 @@ def extract(gds: Path, top: str, rundir: Path, rc: str = "nominal") -> Path:
     rundir.mkdir(parents=True, exist_ok=True)
     out = f"{top}.pex.spice"
     style = "extract style ngspice" + ("" if rc == "nominal" else f"({rc})")
-    script = load_script(Path(gds).resolve(), top, "RAINV_PEX_ERROR") + TCL.format(out=out,
-                                                                                      style=style)
+    script = load_script(Path(gds).resolve(), top, "RAINV_PEX_ERROR") + TCL.format(
+        out=tcl_word(out), style=style)
     (rundir / "pex.tcl").write_text(script)
     run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), "pex.tcl"],
              cwd=rundir, log="magic_pex.log", what="Magic extraction")

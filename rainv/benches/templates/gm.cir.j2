@@ -2,8 +2,11 @@
 * One ngspice process a corner: the model library is loaded once, then every point (temperature,
 * VDD) and every VDD tuning search runs on it. One instance X1 is benched: its common-mode point,
 * its transconductances and its output admittance all come from the same copy of the cell.
-.lib {{ lib }} {{ section }}
-.include {{ dut }}
+* Paths in double quotes: `.include` takes a quoted path whole, but ngspice 45 ends a `.lib` file
+* name at its first space, quoted or not, so the library comes named relative to the deck's folder
+* (ngspice reads a relative name from there) wherever the build root's path may hold a space.
+.lib "{{ lib }}" {{ section }}
+.include "{{ dut }}"
 
 Vdd vdd 0 {{ vdd0 }}
 Vss vss 0 0

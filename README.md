@@ -39,12 +39,46 @@ rainv signoff inv6 [--json FILE] [--unmet FILE]     # layout, DRC, LVS, extracti
 rainv unmet [--unmet FILE]                           # figures not yet met, things not yet built
 ```
 
-`make` alone lists the make targets; each is a thin call of the CLI. The default spec is found
-from the package, so the commands work from any folder. Every step works in a scratch folder of
-its own under `build/<cell>/` (`$RAINV_BUILD`, or `BUILD=` for make); a run publishes its result
-only when it completes, as JSON beside a Markdown table: `build/<cell>/bench-<view>.json` and
-`.md`, `build/<cell>/signoff.json` and `.md`, and the extracted netlist `build/<cell>/<cell>.pex.spice`.
-A failed run leaves the last good result as it was.
+`make` alone lists the make targets; each is a thin call of the CLI. `rainv --version` names the
+release; `rainv COMMAND --help` lists the choices (cells, corners, planted faults) from rainv's
+own registries. The default spec is found from the package, so the commands work from any
+folder. Every step works in a scratch folder of its own under `build/<cell>/` (`$RAINV_BUILD`, or
+`BUILD=` for make; a path with spaces works); a run publishes its results only when it
+completes, all of them together, as JSON beside a Markdown table: `build/<cell>/bench-<view>.json`
+and `.md`, `build/<cell>/signoff.json` and `.md`, and the extracted netlist
+`build/<cell>/<cell>.pex.spice`. Every command says on stderr where it published. Long work shows
+progress: corners done, sign-off steps, Monte Carlo runs done (every 5 % of a point's runs, on one
+worker as on eight).
+
+What a run never does:
+
+- **Replace a good result with a bad one.** Each file is written beside its target and all are
+  renamed into place at the end, with signals held for those renames; a failed, killed or
+  stopped run leaves every published file as it was.
+- **Interleave with another run.** A command that publishes into a cell's folder (bench, mc,
+  signoff, layout, size) holds that cell's lock under the build root (`build/.locks/<cell>.lock`)
+  for its whole run; `rainv compare` holds one of its own. A second run of the same cell and build
+  root **refuses at once** in one line naming the run that holds it (exit 3); run it again when
+  that one ends. The lock ends with its holder, however it ends. The gm/ID tables, a cache shared
+  by `lut`, `size` and `compare`, are built by one run at a time: a second **waits** (and says so),
+  then finds them built.
+- **Start work it cannot finish.** Before anything runs: the options (an empty list, or an option
+  given twice, is a usage error), the spec and the unmet list validated whole (below), every file
+  named read through one reader (a regular file, UTF-8 text, at most 1 MiB for a spec or an unmet
+  list and 64 MiB for a netlist; any OS or decoding error is one line), every output a regular
+  file or a new path that is none of the command's inputs (a symbolic link, a device, a pipe or a
+  folder is refused), the build root usable (an empty `RAINV_BUILD` is refused), and every tool
+  the command needs on PATH, named if missing (`signoff` needs ngspice, xschem, Magic, Netgen and
+  KLayout).
+- **Leave a tool running.** SIGTERM (what `timeout` and job schedulers send), SIGINT (Ctrl-C, or
+  a `kill -INT` of rainv's own PID) and SIGHUP end every tool process at once (each runs in a
+  process group of its own) and exit 143, 130 or 129, publishing nothing.
+
+A sign-off publishes only when every step ran. A failed step is a result (a DRC count over its
+limit, an LVS mismatch, an extracted netlist that fails its bench; the RC extraction follows a
+clean LVS, as in any flow, so a layout that is not its schematic is not extracted); a step that
+could not run (a tool that failed or crashed, a report that is missing) is not: the sign-off names
+it and exits 3, and the last good sign-off stands.
 
 Every failure ends in one line on stderr and an exit code of its kind:
 
@@ -52,8 +86,9 @@ Every failure ends in one line on stderr and an exit code of its kind:
 |---|---|
 | 0 | every binding row the command measures is met (`rainv bench` measures the rows its points read, never the Monte Carlo rows, which are `rainv mc`'s); sign-off: every step passed, where a binding row listed in `spec/unmet.toml` may fail; `rainv unmet`: the list is consistent (no listed thing exists yet) |
 | 1 | a binding row not met, or a sign-off step failed |
-| 2 | usage error, found before anything runs: an unknown option, cell, corner or fault; a malformed spec or unmet list (a spec's corners, temperatures and VDDs are held to the ranges below); a temperature outside -55..150 C, a VDD outside 1.0..2.0 V, a value given twice, more than 101 values an option or 2000 points a run, `--jobs` outside 1..64, an output that cannot be written |
-| 3 | a failed run: a missing tool or kit, a simulation that fails (ngspice's failure lines in its log: source stepping failed, singular matrix, ...) or gives a figure without physical sense (a node outside the rails, a supply current that is not positive); the line names the point: corner, temperature and VDD, or the corner alone when its deck does not load |
+| 2 | usage error, found before anything runs: an unknown option, cell, corner or fault; an option given twice or an empty list; a malformed spec or unmet list (a spec's corners, temperatures and VDDs are held to the ranges below); a temperature outside -55..150 C, a VDD outside 1.0..2.0 V, a value given twice, more than 101 values an option or 2000 points a run, `--jobs` outside 1..64; a file that cannot be read; an output that cannot be written or names an input; a build root that cannot be used |
+| 3 | a failed run: a missing tool or kit, a simulation that fails (ngspice's failure lines in its log: source stepping failed, singular matrix, ...) or gives a figure without physical sense (a node outside the rails, a supply current that is not positive), a sign-off step that could not run, the cell's folder in use by another run; the line names the point: corner, temperature and VDD, or the corner alone when its deck does not load |
+| 130, 143, 129 | stopped by SIGINT, SIGTERM or SIGHUP: every tool process ended, nothing published |
 
 ## The cell `inv6`
 
@@ -316,7 +351,14 @@ gate of its own (`tune_err_pct`); the `[montecarlo]` table, whose `rows` adds a 
 `<key>@mc` for each of the six written rows over mismatch (same limit, schematic); and the
 `[benches]` and `[pex]` tables. A limit never changes: the written figures stand, and a
 test holds every written row's limit and its Monte Carlo gate at the written figure. Every corner,
-temperature, VDD and view the spec names is checked when it loads.
+temperature, VDD and view the spec names is checked when it loads, and the spec and the unmet list
+are validated whole before anything runs (`rainv/spec.py`): each table's fields with their types,
+an unknown key or table refused by name (a misspelt `vdd` in `[conditions]` too), a row or an
+unmet entry given twice refused, frequencies positive and ordered (`ac_start_Hz <= dc_freq_Hz <
+freq_Hz <= ac_stop_Hz`, the noise band inside the AC sweep), counts whole numbers within caps (40
+points a decade today, at most 1000; 256 points a THD period, at most 4096; Monte Carlo runs at
+most 5000), amplitudes (`thd_vpp`, the swing steps) above 0 and below `vdd_V`, percentages below
+100, the VDD sweep inside the range the benches accept.
 
 `spec/unmet.toml` is the one list of what is not yet met, in two parts. `[[unmet]]`: every binding
 row that fails (or is not measured), with its reason, its best figure so far (`worst`: where and
