@@ -318,10 +318,10 @@ def source_netlist(cell, view: str, given: str | None) -> Path | None:
     return None
 
 
-def bench_netlist(cell, view: str, source: Path | None, fault: str | None, folder: Path) -> Path:
-    """The netlist to bench (source_netlist's, or the schematic's), copied into the run folder
-    (with the fault, if any)."""
-    text = runs.read_input(source, "netlist") if source else cell.netlist()
+def bench_netlist(cell, view: str, given: str | None, fault: str | None, folder: Path) -> Path:
+    """The netlist to bench (the text source_netlist's file holds, or the schematic's), copied
+    into the run folder (with the fault, if any)."""
+    text = given if given is not None else cell.netlist()
     if fault:
         text = faults.apply_netlist_fault(text, fault, cell)
     dut = folder / f"{cell.NAME}.{view}.spice"
@@ -345,14 +345,13 @@ def cmd_bench(args) -> int:
     tuned = tuned if args.tune else []
     check_points(fixed, tuned)
     source = source_netlist(cell, args.view, args.netlist)
-    if source:
-        runs.read_input(source, "netlist")          # readable, text, within its cap
+    given = runs.read_input(source, "netlist") if source else None
     pdk.need_kit(*(("ngspice",) if source else TOOLS["bench"]))
 
     tag = f"bench-{args.view}" + (f"-{args.fault}" if args.fault else "")
     with runs.lock(cell.NAME, command=f"rainv bench {cell.NAME}"):
         folder = runs.run_dir(cell.NAME, tag)
-        dut = bench_netlist(cell, args.view, source, args.fault, folder)
+        dut = bench_netlist(cell, args.view, given, args.fault, folder)
         bench = gm.run(cell, dut, args.view, fixed, tuned, cond, folder, jobs=args.jobs,
                        tuning=spec.tuning, benches=spec.benches)
         verdicts = specmod.evaluate(spec, bench.results)    # evaluate reads the binding points

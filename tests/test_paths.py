@@ -65,7 +65,8 @@ def test_lut_deck_names_its_library_without_the_build_root(tmp_path, monkeypatch
                                   "/a\\b c/}d", 'q"r;s t', "/plain/inv6.gds", "layout.spice"])
 def test_tcl_word_reads_back_whole(text):
     """A file name written into a Magic or Netgen script is one Tcl word, read back unchanged."""
-    tkinter = pytest.importorskip("tkinter")
+    import tkinter          # Tcl itself, as CPython ships it
+
     tcl = tkinter.Tcl()
     assert tcl.eval(f"llength [list {tcl_word(text)}]") == "1"
     assert tcl.eval(f"set rainv_word {tcl_word(text)}") == text

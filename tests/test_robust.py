@@ -132,28 +132,30 @@ def bad_files(tmp_path) -> dict:
             "too big": (big, "larger than 1 MiB, the most a spec may be")}
 
 
-@pytest.mark.parametrize("kind", ["folder", "binary", "latin-1", "unreadable", "device", "missing",
-                                  "long name", "too big"])
-@pytest.mark.parametrize("what,args", [
-    ("spec", ["bench", "inv6", "--spec"]),
-    ("spec", ["unmet", "--spec"]),
-    ("unmet list", ["unmet", "--unmet"]),
-    ("unmet list", ["signoff", "inv6", "--unmet"]),
-    ("netlist", ["bench", "inv6", "--netlist"]),
-])
-def test_unreadable_input_is_one_line(tmp_path, build, kind, what, args):
+READERS = [("spec", ["bench", "inv6", "--spec"]), ("spec", ["unmet", "--spec"]),
+           ("unmet list", ["unmet", "--unmet"]), ("unmet list", ["signoff", "inv6", "--unmet"]),
+           ("netlist", ["bench", "inv6", "--netlist"])]
+KINDS = ["folder", "binary", "latin-1", "unreadable", "device", "missing", "long name"]
+
+
+@pytest.mark.parametrize("what,args,kind", [(what, args, kind) for what, args in READERS
+                                            for kind in KINDS] +
+                         [(what, args, "too big") for what, args in READERS if what != "netlist"])
+def test_unreadable_input_is_one_line(tmp_path, build, what, args, kind):
     path, needle = bad_files(tmp_path)[kind]
-    if kind == "too big":
-        needle = needle.replace("a spec", f"a {what}")
-        if what == "netlist":
-            pytest.skip("a netlist's cap is 64 MiB: held in tests/test_robust.py::test_caps")
+    needle = needle.replace("a spec", f"a {what}")
     refused(build, args + [str(path)], 2, f"cannot read {what} {path}: {needle}")
 
 
-def test_caps():
-    """The size caps of what rainv reads: a page of text for a spec or an unmet list, an
-    extracted cell for a netlist (today's extracted inv6 is about 60 kB)."""
+def test_a_netlist_past_its_cap(tmp_path, build):
+    """A netlist's cap is an extracted cell's (today's extracted inv6 is about 60 kB): 64 MiB and
+    one byte is refused before it is read whole (a sparse file: nothing is written)."""
     assert runs.INPUT_CAP == {"spec": 1 << 20, "unmet list": 1 << 20, "netlist": 64 << 20}
+    big = tmp_path / "big.spice"
+    with open(big, "wb") as handle:
+        handle.truncate(runs.INPUT_CAP["netlist"] + 1)
+    refused(build, ["bench", "inv6", "--netlist", str(big)], 2,
+            f"cannot read netlist {big}: larger than 64 MiB, the most a netlist may be")
 
 
 def test_reader_at_its_cap(tmp_path):

@@ -90,6 +90,9 @@ Every failure ends in one line on stderr and an exit code of its kind:
 | 3 | a failed run: a missing tool or kit, a simulation that fails (ngspice's failure lines in its log: source stepping failed, singular matrix, ...) or gives a figure without physical sense (a node outside the rails, a supply current that is not positive), a sign-off step that could not run, the cell's folder in use by another run; the line names the point: corner, temperature and VDD, or the corner alone when its deck does not load |
 | 130, 143, 129 | stopped by SIGINT, SIGTERM or SIGHUP: every tool process ended, nothing published |
 
+A bug in rainv itself ends the same way, in one line that says so (`internal error`, exit 3);
+`RAINV_TRACE=1` prints its traceback instead.
+
 ## The cell `inv6`
 
 The inverter-only fully differential OTA of Barthelemy et al. 2008
