@@ -447,15 +447,11 @@ def point_doc(cell, done: dict, seed: int) -> dict:
             "figures": done["figures"], "result": done["result"], "per_run": done["per_run"]}
 
 
-def check_runs(n_runs: int) -> None:
-    if not 2 <= n_runs <= MAX_RUNS:
-        raise UsageError(f"--runs {n_runs}: give 2 to {MAX_RUNS} runs")
-
-
 def check(points: list[McPoint], seed: int) -> None:
-    """The points' runs and corners and the seed, before anything runs."""
+    """The points' runs and corners and the seed, before anything runs (`rainv mc`)."""
     for p in points:
-        check_runs(p.runs)
+        if not 2 <= p.runs <= MAX_RUNS:
+            raise UsageError(f"--runs {p.runs}: give 2 to {MAX_RUNS} runs")
         pdk.corner_section(p.corner)
     if not 0 <= seed <= MAX_SEED:
         raise UsageError(f"--seed {seed}: give 0 to {MAX_SEED}")
@@ -464,8 +460,8 @@ def check(points: list[McPoint], seed: int) -> None:
 def run(cell, spec, points: list[McPoint], seed: int, jobs: int | None,
         json_path: str | None, name: str | None = None) -> int:
     """`rainv mc`: the points' runs, published per point (JSON, CSV, Markdown, histograms) and,
-    for a set of points, as one report `name`; the exit code from the spec's rows over them."""
-    check(points, seed)
+    for a set of points, as one report `name`; the exit code from the spec's rows over them.
+    The points and seed are held by `check` first."""
     folder = runs.run_dir(cell.NAME, name or points[0].tag())
     done = run_points(cell, spec, points, seed, jobs, folder)
     results = [d["result"] for d in done]

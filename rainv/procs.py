@@ -34,11 +34,6 @@ class Interrupted(RainvError):
                          "nothing published (the last good result stands)")
 
 
-def stopping() -> int:
-    """The signal that stopped this run, 0 while it runs."""
-    return _stopped[0] if _stopped else 0
-
-
 def check() -> None:
     """Raise Interrupted where the run has been told to stop (a worker about to start work)."""
     if _stopped:
@@ -93,12 +88,6 @@ def end(proc: subprocess.Popen) -> None:
 def run(args: list[str], **kwargs) -> int:
     """Start a child with `popen` and wait for it; its exit code."""
     return wait(popen(args, **kwargs))
-
-
-def live() -> list[int]:
-    """The PIDs of the children not yet waited for."""
-    with _live_lock:
-        return list(_live)
 
 
 def _handler(signum, frame) -> None:

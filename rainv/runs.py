@@ -43,14 +43,19 @@ def build_root() -> Path:
     return Path(os.path.abspath(value or "build"))
 
 
+def _probe(folder: Path) -> None:
+    """Make and remove a file in `folder`: an OSError where none can be made there."""
+    fd, probe = tempfile.mkstemp(dir=folder, prefix=".rainv-probe-")
+    os.close(fd)
+    os.unlink(probe)
+
+
 def check_build_root() -> Path:
     """The build root, made if need be and shown writable before any work starts."""
     root = build_root()
     try:
         root.mkdir(parents=True, exist_ok=True)
-        fd, probe = tempfile.mkstemp(dir=root, prefix=".rainv-probe-")
-        os.close(fd)
-        os.unlink(probe)
+        _probe(root)
     except OSError as exc:
         raise UsageError(f"cannot use build root {root}: {exc.strerror or exc}") from None
     return root
@@ -126,9 +131,7 @@ def check_output(path: Path | str, inputs: dict[str, Path | str] | None = None) 
             probe = probe.parent
         if not probe.is_dir():
             raise UsageError(f"{bad}: {probe} is not a folder")
-        fd, tmp = tempfile.mkstemp(dir=probe, prefix=".rainv-probe-")
-        os.close(fd)
-        os.unlink(tmp)
+        _probe(probe)
     except OSError as exc:
         raise UsageError(f"{bad}: {probe}: {exc.strerror or exc}") from None
     if mode is not None and not os.access(path, os.W_OK):

@@ -421,3 +421,20 @@ def test_monte_carlo_on_one_worker_shows_its_runs(tmp_path, build):
     proc = rainv("mc", "inv6", "--runs", "3", "--jobs", "1", env={"RAINV_BUILD": str(build)})
     assert proc.returncode in (0, 1), proc.stderr
     assert "rainv: mc inv6 tt 27 C 1.800 V: 3/3 runs" in proc.stderr.splitlines()
+
+
+def test_monte_carlo_runs_and_seed_at_both_edges():
+    """`rainv mc`'s own gates (the spec's caps): 2 to 5000 runs a point, seeds 0 to 2**31 - 1."""
+    from rainv import mc
+
+    def point(runs_):
+        return [mc.McPoint("tt", 27.0, 1.8, runs_)]
+
+    for runs_, seed in ((2, 0), (mc.MAX_RUNS, mc.MAX_SEED)):                  # just inside
+        mc.check(point(runs_), seed)
+    for runs_, seed, message in ((1, 0, "--runs 1: give 2 to 5000 runs"),
+                                 (mc.MAX_RUNS + 1, 0, "--runs 5001: give 2 to 5000 runs"),
+                                 (2, -1, "--seed -1: give 0 to 2147483647"),
+                                 (2, mc.MAX_SEED + 1, "--seed 2147483648: give 0 to 2147483647")):
+        with pytest.raises(runs.UsageError, match=f"^{message}$"):
+            mc.check(point(runs_), seed)
