@@ -55,7 +55,7 @@ def nominal(tmp_path_factory):
     """Each cell benched at the nominal point (its knob at its nominal value)."""
     from rainv import cells
 
-    from .helpers import rainv
+    from .support import rainv
 
     out = {}
     for cell in cells.registry():

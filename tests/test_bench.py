@@ -18,7 +18,7 @@ from rainv.cells import inv6
 from rainv.cli import main
 from rainv.errors import RainvError
 
-from .helpers import CASES
+from .support import CASES
 
 TAN1 = math.tan(math.radians(1.0))
 

@@ -12,14 +12,14 @@ from rainv import cells
 from rainv import spec as specmod
 from rainv.benches import gm
 
-from .helpers import ROOT, rainv
+from .support import ROOT, rainv
 
 CELLS = cells.registry()
 NAMES = [c.NAME for c in CELLS]
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 
 
-def test_registry_names_the_brief_rivals():
+def test_registry_names_the_specified_rivals():
     assert NAMES == ["inv6", "nauta", "diffpair", "vpair"]
 
 

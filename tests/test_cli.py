@@ -16,7 +16,7 @@ from rainv.cli import (MAX_JOBS, MAX_POINTS, MAX_VALUES, check_points, jobs_arg,
                        parse_floats)
 from rainv.errors import RainvError, UsageError
 
-from .helpers import CASES, ROOT, rainv
+from .support import CASES, ROOT, rainv
 
 
 def one_line_error(proc, code=2):

@@ -13,7 +13,7 @@ import pytest
 from rainv import cells, compare
 from rainv import spec as specmod
 
-from .helpers import ROOT
+from .support import ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 

@@ -13,7 +13,7 @@ from rainv.pdk import rules as R
 from rainv.runs import run_dir
 from rainv.signoff import drc
 
-from .helpers import guarded_group
+from .support import guarded_group
 
 SIZES = [("n", 1.0, 0.15, 1), ("n", 2.5, 0.5, 4), ("p", 1.5, 0.35, 2), ("p", 3.0, 0.15, 3)]
 

@@ -19,7 +19,7 @@ from rainv.benches import gm
 from rainv.cells import inv6
 from rainv.errors import RainvError
 
-from .helpers import CASES, ROOT, rainv
+from .support import CASES, ROOT, rainv
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 B = SPEC.benches

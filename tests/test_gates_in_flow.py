@@ -17,7 +17,7 @@ from rainv.cli import main
 from rainv.errors import RainvError
 from rainv.signoff import flow
 
-from .helpers import ROOT, mc_runs
+from .support import ROOT, mc_runs
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,

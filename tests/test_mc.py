@@ -18,7 +18,7 @@ from rainv import spec as specmod
 from rainv.cells import inv6
 from rainv.cli import main
 
-from .helpers import CASES, MC_READINGS, ROOT, counting_path, mc_runs, rainv
+from .support import CASES, MC_READINGS, ROOT, counting_path, mc_runs, rainv
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 

@@ -15,7 +15,7 @@ from rainv import spec as specmod
 from rainv.cells import diffpair, pairs, vpair
 from rainv.errors import UsageError
 
-from .helpers import ROOT
+from .support import ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 PAIRS = (diffpair, vpair)

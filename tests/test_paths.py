@@ -15,7 +15,7 @@ from rainv import spec as specmod
 from rainv.benches import gm
 from rainv.signoff.magic import load_script, tcl_word
 
-from .helpers import rainv
+from .support import rainv
 
 SPACED = "build root with space"
 

@@ -17,7 +17,7 @@ import pytest
 
 from rainv import cells, cli, faults, pdk, runs
 
-from .helpers import ROOT, alive, published, rainv, recorded, recording_path
+from .support import ROOT, alive, published, rainv, recorded, recording_path
 
 SPEC = ROOT / "spec" / "gm100u.toml"
 UNMET = ROOT / "spec" / "unmet.toml"

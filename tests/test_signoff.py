@@ -16,7 +16,7 @@ from rainv.cli import main
 from rainv.errors import RainvError
 from rainv.signoff import flow
 
-from .helpers import ROOT, published, recorded, recording_path
+from .support import ROOT, published, recorded, recording_path
 
 pytestmark = pytest.mark.kit
 

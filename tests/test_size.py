@@ -18,7 +18,7 @@ from rainv.benches import gm
 from rainv.cells import diffpair, inv6
 from rainv.errors import EXIT_OK, EXIT_UNMET, RainvError
 
-from .helpers import CASES, ROOT
+from .support import CASES, ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 FIXTURE = CASES / "lut_nfet_tt_27C_W3_L0.45.csv"

@@ -11,7 +11,7 @@ import pytest
 from rainv import spec as specmod
 from rainv.errors import RainvError, UsageError
 
-from .helpers import CASES, ROOT
+from .support import CASES, ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 SPEC_TEXT = (ROOT / "spec" / "gm100u.toml").read_text()
@@ -43,11 +43,11 @@ PINNED = {
     'vocm_3s_mV': ('max', 80.0, 'mV', '[montecarlo] runs, schematic, |mean| + 3 sigma of the loaded output common-mode shift'),
 }
 NOMINAL = {"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "freq_Hz": 100e3}
-# The tuning the issue asks for (issue 5), written here a second time on purpose.
+# The tuning the specification sets, written here a second time on purpose.
 TUNING = {"knob": "vdd", "min_V": 1.60, "max_V": 1.95, "target": "nominal", "tol_pct": 0.5}
 
 
-def test_rows_match_the_brief():
+def test_rows_match_the_specification():
     assert {r.key for r in SPEC.rows} == set(REQUIRED)
     for row in SPEC.rows:
         sense, limit, kind = REQUIRED[row.key]
@@ -70,7 +70,7 @@ def test_every_binding_row_was_confirmed_or_revised_with_its_reason():
             assert len(row.changed) > 60, row.key
 
 
-def test_nominal_conditions_match_the_brief():
+def test_nominal_conditions_match_the_specification():
     for key, value in NOMINAL.items():
         assert SPEC.conditions[key] == value
     assert SPEC.conditions["vcm_required"] == "VDD/2"

@@ -18,7 +18,7 @@ from rainv import spec as specmod
 from rainv.benches import gm
 from rainv.cells import inv6
 
-from .helpers import ROOT, counting_path
+from .support import ROOT, counting_path
 
 pytestmark = pytest.mark.kit
 

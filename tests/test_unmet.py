@@ -14,7 +14,7 @@ from rainv.cli import main
 from rainv.errors import RainvError, UsageError
 from rainv.layout import devices
 
-from .helpers import ROOT
+from .support import ROOT
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 UNMET = ROOT / "spec" / "unmet.toml"
