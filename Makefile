@@ -15,13 +15,15 @@ export RAINV_BUILD := $(abspath $(BUILD))
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
 
+# Debian and Ubuntu ship `python3 -m venv` without ensurepip: it then fails, and the package
+# python3-venv (python3.X-venv) is missing. A venv left half made is removed.
 $(VENV)/.done: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -m venv $(VENV) || { rm -rf $(VENV); echo "make: $(PYTHON) -m venv failed; on Debian or Ubuntu install python3-venv (apt-get install python3-venv) and run make again" >&2; exit 1; }
 	$(VENV)/bin/pip install --no-cache-dir -q --upgrade pip
 	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test]'
 	touch $@
 
-venv: $(VENV)/.done ## make the Python venv with rainv and its dependencies
+venv: $(VENV)/.done ## make the Python venv with rainv and its dependencies (rainv is then .venv/bin/rainv)
 
 netlist: venv ## write the cell's SPICE netlist to build/CELL/CELL.spice
 	$(RAINV) netlist $(CELL) -o $(BUILD)/$(CELL)/$(CELL).spice

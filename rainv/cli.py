@@ -417,11 +417,72 @@ def cmd_signoff(args) -> int:
     with runs.lock(cell.NAME, command=f"rainv signoff {cell.NAME}"):
         summary = flow.signoff(cell, spec, fault=args.fault, jobs=args.jobs, unmet=unmet,
                                json_path=args.json)
+    for line in signoff_end(cell, args.unmet, summary, args.json):
+        print(f"rainv: signoff {cell.NAME}: {line}")
+    sys.stdout.flush()
     if summary["failed"]:
         print(f"rainv: signoff {cell.NAME} failed at: {', '.join(summary['failed'])}", file=sys.stderr)
         return EXIT_UNMET
-    print(f"rainv: signoff {cell.NAME} passed")
+    held = [r for r in summary["steps"]["spec"]["not_met"] if r["binding"]]
+    print(f"rainv: signoff {cell.NAME} passed: every step passed; "
+          + (f"{len(held)} binding row(s) not met, each held in the unmet list (named above)"
+             if held else "every binding row met"))
     return EXIT_OK
+
+
+#: The sign-off's steps (rainv.signoff.flow's summary) as its last lines name them.
+SIGNOFF_STEPS = {"layout": "layout", "lrc": "guard rings", "drc": "DRC", "lvs": "LVS",
+                 "pex": "extraction and its bench", "bench_sch": "schematic bench",
+                 "mc": "Monte Carlo", "spec": "spec"}
+
+
+def signoff_end(cell, unmet_path, summary: dict, json_path) -> list[str]:
+    """The last lines of `rainv signoff`: the steps that passed and failed, the binding rows not
+    met (by name, each said held in the unmet list or not) and the stretch rows short of their
+    figure, and the files published."""
+    steps = summary["steps"]
+
+    def step(name: str) -> str:
+        s = steps[name]
+        text = SIGNOFF_STEPS.get(name, name)
+        if name == "drc":
+            text += (f" (KLayout {s.get('klayout', {}).get('count', '-')}, "
+                     f"Magic {s.get('magic', {}).get('count', '-')})")
+        elif name == "lrc":
+            text += f" ({s.get('count', '-')})"
+        return text + (" (reused)" if s.get("reused") else "")
+
+    def row(r: dict) -> str:
+        at = f" at {r['at']}" if r["at"] else ""
+        return f"{r['key']} ({r['view']}, {r['value']:.4g} {r['unit']}{at})"
+
+    where = Path(unmet_path)
+    if where.resolve().is_relative_to(specmod.PROJECT):
+        where = where.resolve().relative_to(specmod.PROJECT)
+    rows = steps["spec"]["not_met"]
+    held = [r for r in rows if r["binding"] and r["listed"]]
+    loose = [r for r in rows if r["binding"] and not r["listed"]]
+    stretch = [r for r in rows if not r["binding"]]
+    tag = "signoff" + (f"-{summary.get('fault')}" if summary.get("fault") else "")
+    base = runs.build_root() / cell.NAME / tag
+    files = [str(base.with_suffix(".json")), str(base.with_suffix(".md"))]
+    if json_path:
+        files.append(str(json_path))
+    if not summary.get("fault") and steps["pex"].get("ok"):
+        from .signoff import pex
+
+        files.append(f"extracted netlist {pex.published_netlist(cell.NAME)}")
+    lines = [
+        "steps passed: " + (", ".join(step(n) for n, s in steps.items() if s["ok"]) or "none"),
+        "steps failed: " + (", ".join(step(n) for n, s in steps.items() if not s["ok"]) or "none"),
+        f"binding rows not met, held in {where}: " + (", ".join(map(row, held)) or "none")]
+    if loose:
+        lines.append(f"binding rows not met and NOT in {where}: " + ", ".join(map(row, loose)))
+    if stretch:
+        lines.append("stretch rows short of their figure (not binding): "
+                     + ", ".join(map(row, stretch)))
+    lines.append("results: " + ", ".join(files))
+    return lines
 
 
 def cmd_lut(args) -> int:

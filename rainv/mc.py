@@ -26,10 +26,11 @@ The Monte Carlo reading of each binding row the spec's [montecarlo] `rows` names
 3-sigma side in the row's bad direction (mean - 3 sigma for a min row, mean + 3 sigma for a max
 row); for CMRR, whose dB value is far from normal (a run whose GCM nears 0 reads 50 dB), the mean
 GMD over |GCM| at its mean + 3 sigma. A row whose distribution (for CMRR: |GCM|'s) is far from
-normal (Shapiro-Wilk below NORMAL_P) says so and takes its worst run where that is worse. The
-reading is held against the row's own limit, as row `<key>@mc` (rainv.spec). Beside them the
-spec's Monte Carlo rows of matching, read at the [montecarlo] condition only: GMD spread and the
-loaded output common mode at 3 sigma.
+normal (Shapiro-Wilk below NORMAL_P) says so and takes its worst run where that is worse (the
+result's `notes` name that run, and the spec's verdict with it). The reading is held against the
+row's own limit, as row `<key>@mc` (rainv.spec). Beside them the spec's Monte Carlo rows of
+matching, read at the [montecarlo] condition only: GMD spread and the loaded output common mode
+at 3 sigma.
 
 Points: one (a corner, temperature and VDD, or the VDD its users' tuning loop sets there), or the
 spec's set (`spec_points`): the [montecarlo] condition and each tuned sign-off point.
@@ -177,7 +178,8 @@ def reading(row, runs_: list[dict]) -> dict:
            "three_sigma": three, "worst": worst, "worst_run": runs_[k]["run"],
            "normal_p": p, "normal": normal, "basis": basis_name,
            "value": worst if use_worst else three,
-           "by": "worst run (far from normal)" if use_worst else "3 sigma"}
+           "by": (f"worst run {runs_[k]['run']}, far from normal: Shapiro-Wilk p {p:.2g} on "
+                  f"{basis_name}") if use_worst else "3 sigma"}
     off = [r["run"] for r in runs_ if key in r.get("off_condition", ())]
     if off:
         out.update(value=float("nan"), by=f"not read at its condition in run(s) {off[:5]}")
@@ -204,6 +206,9 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
     summary = {k: stats([r[k] for r in rows]) for k in FIGS if all(k in r for r in rows)}
     read = readings(spec, rows)
     figures = {f"{key}{MC}": r["value"] for key, r in read.items()}
+    # how a reading not taken at its 3-sigma side was taken (its worst run, or not read at its
+    # condition): the spec's verdict names it beside the point
+    notes = {f"{key}{MC}": r["by"] for key, r in read.items() if r["by"] != "3 sigma"}
     info = matching(summary)
     m = spec.montecarlo
     own = (point.corner, point.temp_C) == (m["corner"], float(m["temp_C"])) and not point.tuned
@@ -211,7 +216,7 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
         figures.update(info)
     result = {"view": "sch", "binding": True, "corner": point.corner, "temp_C": point.temp_C,
               "vdd_V": float(vdd), "tuned": False, "vdd_tuned": point.tuned, "reading": "mc",
-              "runs": len(rows), **figures}
+              "runs": len(rows), **figures, "notes": notes}
     return {"summary": summary, "readings": read, "figures": figures, "matching": info,
             "result": result}
 

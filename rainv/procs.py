@@ -49,8 +49,14 @@ def _kill(proc: subprocess.Popen) -> None:
 
 def popen(args: list[str], **kwargs) -> subprocess.Popen:
     """subprocess.Popen in a process group of its own, known until `wait`; refused once the run
-    has been told to stop."""
+    has been told to stop. The tool is looked up by rainv's one lookup, pdk.find_tool (Netgen as
+    `netgen` or, where that is absent, `netgen-lvs`)."""
+    from .pdk import find_tool
+
     check()
+    env = kwargs.get("env")
+    found = find_tool(args[0], path=env.get("PATH") if env else None)
+    args = [found or args[0], *args[1:]]
     proc = subprocess.Popen(args, start_new_session=True, **kwargs)
     try:
         with _live_lock:

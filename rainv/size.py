@@ -1,6 +1,6 @@
 """`rainv size`: inv6 sized by hand analysis on gm/ID tables.
 
-The hand analysis of inv6 (Barthelemy et al. 2008, Eq. 3 and 6), for one
+The hand analysis of inv6 (Barthelemy et al. 2008, Sect. 3.2, Eq. 3 and Sect. 3.5, Eq. 6), for one
 inverter of nfet (Wn, Ln) and pfet (Wp, Lp) at supply V:
 
   vcm     where IDn(VGS = VDS = v) = IDp(VSG = VSD = V - v): inputs = outputs = vcm

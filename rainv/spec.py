@@ -6,7 +6,9 @@ worst value of each row over every binding point a bench ran (the nominal point 
 point; fixed-VDD points away from nominal are information); `reconcile` holds an evaluation
 against the unmet list: a binding row that fails must be listed, a listed row that passes is an
 error. The [tuning] table adds one gate of its own, `tune_err_pct`: GMD within the tolerance of
-its target at every tuned point, i.e. the tuning range covers every corner and temperature.
+its target at every tuned point, i.e. the tuning range covers every corner and temperature (a
+point stopped at a range end is judged by its error; a search that did not converge, or wrote no
+outcome, fails the gate whatever its error).
 
 Both files are read through rainv.runs.read_input and validated whole before anything runs: each
 table is described field by field (`Field`: its kind, its range, whether it may be left out) and
@@ -360,6 +362,11 @@ def load(path: Path | str = DEFAULT_SPEC) -> Spec:
     benches = _benches(data.get("benches"), f"{bad} [benches]", conditions)
     montecarlo = _montecarlo(data.get("montecarlo"), f"{bad} [montecarlo]", rows)
     pex = _pex(data.get("pex"), f"{bad} [pex]")
+    if pex and tuning:
+        lone = [c for c, _ in tuning["signoff_points"] if c not in pex["rc_corners"]]
+        if lone:
+            raise UsageError(f"{bad} [pex] rc_corners names no RC corner for the sign-off point "
+                             f"corner {lone[0]} ([tuning] signoff_points)")
     return Spec(name=data["name"], conditions=conditions, rows=tuple(rows), path=path,
                 tuning=tuning, benches=benches, montecarlo=montecarlo, pex=pex)
 
@@ -557,19 +564,35 @@ def failures(verdicts: list[Verdict]) -> list[Verdict]:
 
 def where(result: dict) -> str:
     """A point as a designer names it: corner, temperature, VDD and how VDD was set; a Monte
-    Carlo result with its runs."""
+    Carlo result with its runs; an extracted result (sign-off's, which carries "rc") with the RC
+    corner of the extraction it was benched on."""
     how = "tuned" if result.get("tuned") or result.get("vdd_tuned") else "fixed"
     text = (f"{result.get('corner', '?')} {result.get('temp_C', float('nan')):g} C "
             f"{result.get('vdd_V', float('nan')):.3f} V {how}")
     if result.get("reading") == "mc":
         text = f"MC {result.get('runs', '?')} runs, {text}"
+    if result.get("rc"):
+        text = f"{text}, RC corner {result['rc']}"
     return text
+
+
+#: How a tuned point's search may end and still count: on its target, or at a range end ("above":
+#: the top of the range gives too little GMD, "below": the bottom too much), where the error
+#: from the target then decides. A search that did not converge or wrote no outcome fails the
+#: tuning gate whatever its error.
+ENDED = ("ok", "above", "below")
 
 
 def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
     """One verdict per row and view: the worst value over every binding point of that view (a
-    result without a `binding` key counts as binding). The tuning gate reads the tuned points,
-    and applies only to a view that has some."""
+    result without a `binding` key counts as binding), and where it was read. The tuning gate
+    reads every tuned point, and applies only to a view that has some. A row fails at a point
+    that gives it no number: a figure not read at its condition (`off_condition`), a tuned point
+    without its error from the target; and the tuning gate fails at a tuned point whose search
+    did not end (`tune_status` not in ENDED: not converged, no outcome), whatever error it
+    reads; a point stopped at a range end is judged by its error, and named with its status. A
+    result may carry `notes` ({row key: text}, e.g. the run a Monte Carlo reading was taken
+    from), which `at` adds."""
     views = sorted({r["view"] for r in results}) or ["sch"]
     verdicts = []
     for view in views:
@@ -577,24 +600,50 @@ def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
         for row in spec.gates:
             if row.view and row.view != view:
                 continue
-            have = [r for r in mine if r.get(row.key) is not None]
             if row.key == TUNE_KEY:
-                have = [r for r in have if r.get("tuned")]
-                if not any(r.get("tuned") for r in mine):
+                have = [r for r in mine if r.get("tuned")]
+                if not have:
                     continue
-            # a figure the bench could not read at the row's condition fails the row
-            value = worst(row, [float("nan") if row.key in r.get("off_condition", ()) else r[row.key]
-                                for r in have]) if have else None
+            else:
+                have = [r for r in mine if r.get(row.key) is not None]
+            values = [_reading(row, r) for r in have]
+            value = worst(row, values) if have else None
+            ok = value is not None and check(row, value)
             at = ""
-            if have and value is not None and math.isfinite(value):
-                at = where(next(r for r in have if r[row.key] == value))
-            elif have and value is not None:
-                bad = next(r for r in have if row.key in r.get("off_condition", ())
-                           or not math.isfinite(r[row.key]))
-                at = where(bad) + (" (not read at its condition)"
-                                   if row.key in bad.get("off_condition", ()) else "")
-            verdicts.append(Verdict(row, view, value, value is not None and check(row, value), at))
+            if have and value is not None:
+                k = values.index(value) if math.isfinite(value) else \
+                    next(n for n, v in enumerate(values) if not math.isfinite(v))
+                at = where(have[k]) + _marks(row, have[k])
+                unended = [r for r in have if row.key == TUNE_KEY
+                           and r.get("tune_status") not in ENDED]
+                if ok and unended:
+                    ok, k = False, have.index(unended[0])
+                    at = where(have[k])
+                if row.key == TUNE_KEY and not ok and have[k].get("tune_status") != "ok":
+                    at += f" (tuning did not reach its target: {have[k].get('tune_status')})"
+            verdicts.append(Verdict(row, view, value, ok, at))
     return verdicts
+
+
+def _reading(row: Row, result: dict) -> float:
+    """What one point gives a row: its figure, NaN where the figure was not read at the row's
+    condition or is missing."""
+    value = result.get(row.key)
+    if row.key in result.get("off_condition", ()) or value is None:
+        return float("nan")
+    return value
+
+
+def _marks(row: Row, result: dict) -> str:
+    """What the verdict's `at` adds to the point that decides a row: not read at its condition,
+    and the result's own note on the row."""
+    marks = []
+    if row.key in result.get("off_condition", ()):
+        marks.append("not read at its condition")
+    note = (result.get("notes") or {}).get(row.key)
+    if note:
+        marks.append(note)
+    return "".join(f" ({m})" for m in marks)
 
 
 ANY_VIEW = "*"
@@ -710,11 +759,12 @@ def reconcile(verdicts: list[Verdict], unmet: list[Unmet]) -> list[str]:
             if v.row.kind == "binding" and not is_listed:
                 problems.append(f"{v.row.key} ({v.view}) is not measured and not in spec/unmet.toml")
             continue
+        at = f" ({v.at})" if v.at else ""
         if v.ok and is_listed:
-            problems.append(f"{v.row.key} ({v.view}) now passes at {v.value:.4g} {v.row.unit}: "
-                            "remove it from spec/unmet.toml")
+            problems.append(f"{v.row.key} ({v.view}) now passes at {v.value:.4g} {v.row.unit}"
+                            f"{at}: remove it from spec/unmet.toml")
         if not v.ok and not is_listed and v.row.kind == "binding":
-            problems.append(f"{v.row.key} ({v.view}) fails at {v.value:.4g} {v.row.unit} "
+            problems.append(f"{v.row.key} ({v.view}) fails at {v.value:.4g} {v.row.unit}{at} "
                             f"(limit {v.row.sense} {v.row.limit:g}) and is not in spec/unmet.toml")
     return problems
 

@@ -26,7 +26,7 @@ os.environ["RAINV_BUILD"] = tempfile.mkdtemp(prefix="rainv-tests-")
 def _missing() -> str:
     if not pdk.have_kit():
         return "sky130A kit not found under PDK_ROOT"
-    absent = [tool for tool in TOOLS if shutil.which(tool) is None]
+    absent = [tool for tool in TOOLS if pdk.find_tool(tool) is None]   # netgen or netgen-lvs
     return f"tools not on PATH: {', '.join(absent)}" if absent else ""
 
 

@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+from rainv import pdk
+
 HERE = Path(__file__).parent
 CASES = HERE / "cases"
 FIXTURES = HERE / "fixtures"
@@ -42,7 +44,7 @@ def recording_path(tmp_path, tools=("ngspice", "magic", "netgen", "klayout", "xs
     shim.mkdir()
     pids.mkdir()
     for tool in tools:
-        real = shutil.which(tool)
+        real = pdk.find_tool(tool)        # rainv's lookup: Netgen may be netgen-lvs
         body = "exit 1" if tool in broken else f'exec "{real}" "$@"'
         (shim / tool).write_text(f'#!/bin/sh\necho $$ >> "{pids / tool}"\n{body}\n')
         (shim / tool).chmod(0o755)

@@ -117,7 +117,7 @@ def test_bench_against_independent(bench_results, tmp_path, corner, temp, vdd):
     # GMD from the AC holds against (gmN + gmP)/2 of the operating point (5 %, as specified)
     assert got["gmd_uS"] == pytest.approx(gm_i2 / 2 * 1e6, rel=0.05)
     assert got["gmd_op_uS"] == pytest.approx(gm_i2 / 2 * 1e6, rel=0.01)
-    # GCM = 2 gd (Eq. 3 of the reference)
+    # GCM = 2 gd (Barthelemy et al. 2008, Sect. 3.2, Eq. 3)
     assert got["gcm_uS"] == pytest.approx(2 * gd_i2 * 1e6, rel=0.10)
     assert got["cmrr_dB"] == pytest.approx(20 * math.log10(gm_i2 / 2 / (2 * gd_i2)), abs=1.0)
     # the differential open-loop gain from the slope of a DC transfer, outputs free

@@ -242,7 +242,8 @@ def run(tmp_path_factory):
     proc = rainv("bench", "inv6", "--corners", "ss", "--temp", "-40", "--tune", "--json", str(out),
                  env={"RAINV_BUILD": str(tmp / "build")})
     assert proc.returncode == 1, proc.stderr
-    assert re.search(r"spec not met: tune_err_pct=[0-9.]+ \(ss -40 C 1\.950 V tuned\)$",
+    assert re.search(r"spec not met: tune_err_pct=[0-9.]+ \(ss -40 C 1\.950 V tuned "
+                     r"\(tuning did not reach its target: above\)\)$",
                      proc.stderr.strip()), proc.stderr
     doc = json.loads(out.read_text())
     points = {r["reading"]: r for r in doc["results"] if r["binding"]}

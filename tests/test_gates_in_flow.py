@@ -9,7 +9,7 @@ import json
 
 import pytest
 
-from rainv import mc
+from rainv import mc, pdk, runs
 from rainv import spec as specmod
 from rainv.benches import gm
 from rainv.cells import inv6
@@ -322,3 +322,52 @@ def test_signoff_benches_the_spec_points(monkeypatch, tmp_path):
     assert sch["fixed"] == [nominal] and post["fixed"] == [nominal]
     assert sch["tuned"] == SPEC.tuning["signoff_points"] and post["tuned"] == []
     assert sch["tuning"] == SPEC.tuning
+
+
+def test_signoff_ends_saying_what_passed_what_did_not_and_where(monkeypatch, tmp_path, capsys):
+    """`rainv signoff` ends in what passed (its steps, DRC counts), what did not (the binding
+    rows not met, by name, each held in the unmet list or not; the stretch rows short of their
+    figure) and where the results are (the published JSON and Markdown, --json, the extracted
+    netlist)."""
+    gmd, cmrr, noise = SPEC.row("gmd_uS"), SPEC.row("cmrr_dB"), SPEC.row("noise_nV")
+    sch = [point("tt", 27.0, 1.8, "nominal", cmrr_dB=cmrr.limit - 1, noise_nV=noise.limit + 5),
+           point("ss", -40.0, 1.95, "tuned"), point("ff", 125.0, 1.6, "tuned")]
+    pex_rows = [point("tt", 27.0, 1.8, "nominal", view="pex", gmd_uS=gmd.limit - 1)]
+    stub_signoff(monkeypatch, sch=sch, pex_rows=pex_rows)
+    monkeypatch.setattr(pdk, "need_kit", lambda *tools: None)
+    unmet = unmet_file(tmp_path, "cmrr_dB@sch")
+    out = tmp_path / "s.json"
+    assert main(["signoff", "inv6", "--unmet", unmet, "--json", str(out)]) == 1
+    got = capsys.readouterr()
+    lines = [x for x in got.out.splitlines() if x.startswith("rainv: signoff inv6: ")]
+    root = runs.build_root() / "inv6"
+    assert lines[0] == ("rainv: signoff inv6: steps passed: layout, guard rings (0), DRC "
+                        "(KLayout 0, Magic 0), LVS, extraction and its bench, schematic bench, "
+                        "Monte Carlo")
+    assert lines[1] == "rainv: signoff inv6: steps failed: spec"
+    assert lines[2] == (f"rainv: signoff inv6: binding rows not met, held in {unmet}: "
+                        f"cmrr_dB (sch, {cmrr.limit - 1:.4g} dB at tt 27 C 1.800 V fixed)")
+    assert lines[3] == (f"rainv: signoff inv6: binding rows not met and NOT in {unmet}: gmd_uS "
+                        f"(pex, {gmd.limit - 1:.4g} uS at tt 27 C 1.800 V fixed, RC corner "
+                        "nominal)")
+    assert lines[4].startswith("rainv: signoff inv6: stretch rows short of their figure (not "
+                               f"binding): noise_nV (sch, {noise.limit + 5:.4g} nV/rtHz")
+    assert lines[5] == (f"rainv: signoff inv6: results: {root / 'signoff.json'}, "
+                        f"{root / 'signoff.md'}, {out}, extracted netlist "
+                        f"{root / 'inv6.pex.spice'}")
+    assert got.err.strip().splitlines()[-1] == "rainv: signoff inv6 failed at: spec"
+    # every binding row met: "none", and the last line says so
+    sch[0]["cmrr_dB"], pex_rows[0]["gmd_uS"] = cmrr.limit + 1, gmd.limit + 1
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert main(["signoff", "inv6", "--unmet", unmet_file(empty)]) == 0
+    out_lines = capsys.readouterr().out.strip().splitlines()
+    assert f"rainv: signoff inv6: binding rows not met, held in {unmet_file(empty)}: none" \
+        in out_lines, out_lines
+    assert out_lines[-1] == "rainv: signoff inv6 passed: every step passed; every binding row met"
+    # listed and not met: the step passes, and the last line counts the rows held
+    sch[0]["cmrr_dB"] = cmrr.limit - 1
+    assert main(["signoff", "inv6", "--unmet", unmet]) == 0
+    out_lines = capsys.readouterr().out.strip().splitlines()
+    assert out_lines[-1] == ("rainv: signoff inv6 passed: every step passed; 1 binding row(s) "
+                             "not met, each held in the unmet list (named above)")

@@ -1,4 +1,5 @@
-"""Kit facts rainv relies on, checked against the kit itself."""
+"""Kit facts rainv relies on, checked against the kit itself (marker `kit`), and how rainv finds
+the tools it runs."""
 from __future__ import annotations
 
 import re
@@ -6,10 +7,8 @@ import subprocess
 
 import pytest
 
-from rainv import pdk
+from rainv import cli, pdk, runs
 from rainv.errors import RainvError
-
-pytestmark = pytest.mark.kit
 
 DECK = """* corner direction
 .lib {lib} {section}
@@ -21,6 +20,7 @@ Vgp gp 0 0.9
 XN dn g 0 0 {nfet} W=2 L=0.5 nf=1
 XP dp gp vdd vdd {pfet} W=2 L=0.5 nf=1
 .control
+set num_threads=1
 op
 let in = i(vn)
 let ip = i(vp)
@@ -41,6 +41,7 @@ def currents(tmp_path, corner):
     return abs(float(n)), abs(float(p))
 
 
+@pytest.mark.kit
 def test_corner_names_follow_the_parameter_files(tmp_path):
     """sf: fast nfet, slow pfet; fs: the opposite (the library's header comment says otherwise)."""
     tt = currents(tmp_path, "tt")
@@ -51,6 +52,7 @@ def test_corner_names_follow_the_parameter_files(tmp_path):
         assert (p - tt[1]) * p_sense > 0, (corner, "pfet", p, tt[1])
 
 
+@pytest.mark.kit
 def test_corner_table_names_every_corner_of_the_spec():
     assert set(pdk.CORNERS) == {"tt", "ss", "ff", "sf", "fs"}
     for corner, section in pdk.CORNERS.items():
@@ -58,6 +60,7 @@ def test_corner_table_names_every_corner_of_the_spec():
             re.search(rf"^\.lib\s+{section}\b", pdk.model_lib().read_text(), re.M)
 
 
+@pytest.mark.kit
 def test_need_kit_checks_the_kit_then_each_tool():
     """The check every command makes before it starts: the kit, then each tool it names."""
     assert pdk.need_kit() == pdk.pdk_root()
@@ -66,3 +69,42 @@ def test_need_kit_checks_the_kit_then_each_tool():
                                          r"needs ngspice, rainv-no-such-tool\)$") as info:
         pdk.need_kit("ngspice", "rainv-no-such-tool")
     assert info.value.exit_code == 3
+
+
+def stubs(folder, *tools):
+    """Shell stubs of these tools in `folder`: each appends its own name and arguments to
+    folder/calls and exits 0."""
+    folder.mkdir(exist_ok=True)
+    calls = folder / "calls"
+    for tool in tools:
+        (folder / tool).write_text(f'#!/bin/sh\necho "{tool} $*" >> "{calls}"\n')
+        (folder / tool).chmod(0o755)
+    return calls
+
+
+def test_netgen_is_found_as_netgen_lvs(tmp_path, monkeypatch):
+    """Debian's package netgen-lvs installs Netgen as `netgen-lvs` alone. On a PATH that holds
+    only stubs (the sign-off's tools, Netgen as netgen-lvs), rainv's one lookup finds it: the tool
+    check of `rainv signoff` (cli.TOOLS, pdk.need_kit) passes and the LVS step's call of `netgen`
+    runs the netgen-lvs stub. Where `netgen` is there too it is the one run; where neither is,
+    the check names netgen."""
+    bin_ = tmp_path / "bin"
+    calls = stubs(bin_, "ngspice", "xschem", "magic", "klayout", "netgen-lvs")
+    monkeypatch.setenv("PATH", str(bin_))
+    (tmp_path / "pdk" / pdk.KIT).mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    assert "netgen" in cli.TOOLS["signoff"]
+    assert pdk.find_tool("netgen") == str(bin_ / "netgen-lvs")
+    assert pdk.need_kit(*cli.TOOLS["signoff"]) == tmp_path / "pdk" / pdk.KIT
+    assert pdk.need_tool("netgen") == str(bin_ / "netgen-lvs")
+    lvs = ["netgen", "-batch", "lvs", "lay.spice inv6", "sch.spice inv6", "setup.tcl", "r.txt",
+           "-json"]
+    runs.run_tool(lvs, cwd=tmp_path / "run", log="netgen.log", what="Netgen LVS")
+    assert calls.read_text() == "netgen-lvs -batch lvs lay.spice inv6 sch.spice inv6 setup.tcl " \
+                                "r.txt -json\n"
+    stubs(bin_, "netgen")
+    assert pdk.find_tool("netgen") == str(bin_ / "netgen")
+    (bin_ / "netgen").unlink()
+    (bin_ / "netgen-lvs").unlink()
+    with pytest.raises(RainvError, match=r"^netgen not found on PATH \(this command needs "):
+        pdk.need_kit(*cli.TOOLS["signoff"])

@@ -89,7 +89,7 @@ def test_body_effect_against_the_kit(tmp_path):
     0.6 and 0.8 V above its vth at 0 within 10 %."""
     lines = [f".lib {pdk.corner_library('tt')} {pdk.corner_section('tt')}", "Vg g 0 0.9",
              "Vd d 0 0.9", "Vb b 0 0", "XM1 d g 0 b sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1",
-             ".control"]
+             ".control", "set num_threads=1"]
     for vsb in (0.0, 0.2, 0.4, 0.6, 0.8):
         lines += [f"alter vb dc = {-vsb}", "op",
                   f"echo VT {vsb} $&@m.xm1.msky130_fd_pr__nfet_01v8[vth]"]

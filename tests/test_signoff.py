@@ -14,7 +14,7 @@ from rainv import spec as specmod
 from rainv.cells import inv6
 from rainv.cli import main
 from rainv.errors import RainvError
-from rainv.signoff import flow
+from rainv.signoff import drc, flow
 
 from .support import ROOT, published, recorded, recording_path
 
@@ -32,14 +32,43 @@ def clean(tmp_path_factory):
     return signoff(tmp_path_factory)
 
 
-def with_fault(clean, fault) -> dict:
-    """The sign-off of inv6 with `fault` planted, the layout-free steps taken from `clean`."""
+def with_fault(clean, fault, capsys) -> tuple[dict, str]:
+    """The sign-off of inv6 with `fault` planted, the layout-free steps taken from `clean`:
+    (summary, the report it printed)."""
     steps = clean[1]["steps"]
+    capsys.readouterr()
     summary = flow.signoff(inv6, specmod.load(specmod.DEFAULT_SPEC), fault=fault,
                            reuse={k: steps[k] for k in flow.LAYOUT_FREE})
     assert summary["fault"] == fault and not summary["ok"]
     assert all(summary["steps"][k]["reused"] for k in flow.LAYOUT_FREE)
-    return summary
+    return summary, capsys.readouterr().out
+
+
+#: What follows a failed LVS: the RC extraction is not run, and the spec step then lacks the
+#: extracted figures (and only those: the schematic's and the Monte Carlo's rows hold as in the
+#: clean run).
+AFTER_LVS = ["pex", "spec"]
+NOT_EXTRACTED = "not extracted: the layout does not match its schematic (LVS)"
+
+
+def caught_by(summary, failed: list[str]) -> None:
+    """The sign-off failed exactly at `failed` (in the summary's order); every other step
+    passed. A failed LVS is followed by the pex step (not extracted); a failed pex step by the
+    spec step, for that reason alone (the schematic's and the Monte Carlo's rows hold)."""
+    assert summary["failed"] == failed, summary["failed"]
+    for name, step in summary["steps"].items():
+        assert step["ok"] == (name not in failed), name
+    if "lvs" in failed:
+        assert summary["steps"]["pex"]["error"] == NOT_EXTRACTED
+    if "pex" in failed:
+        assert summary["steps"]["spec"]["problems"] == \
+            [f"extraction or its bench failed: {summary['steps']['pex']['error']}"]
+
+
+def printed(report: str, start: str) -> str:
+    """The one line of the printed sign-off report that starts with `start`."""
+    (line,) = [x for x in report.splitlines() if x.startswith(start)]
+    return line
 
 
 def test_clean_signoff_passes(clean):
@@ -122,41 +151,84 @@ def test_extra_benches_on_both_views(clean):
         assert (folder / name).is_file(), name
 
 
-def test_short_outp_vdd_fails_lvs(clean):
-    summary = with_fault(clean, "short_outp_vdd")
-    assert "lvs" in summary["failed"]
-    assert summary["steps"]["lvs"]["reasons"]
+def test_short_outp_vdd_fails_lvs(clean, capsys):
+    """outp shorted to vdd: LVS alone among the layout's checks; one net fewer, and the merged
+    net named."""
+    summary, report = with_fault(clean, "short_outp_vdd", capsys)
+    caught_by(summary, ["lvs"] + AFTER_LVS)
+    reasons = summary["steps"]["lvs"]["reasons"]
+    assert "net count differs: layout 6, schematic 7" in reasons, reasons
+    (badnets,) = [r for r in reasons if "(badnets)" in r]
+    assert "schematic outp, outm, vdd" in badnets and "connections differ on vdd" in badnets
+    line = printed(report, "LVS:")
+    assert line.startswith("LVS: FAIL; ") and all(r in line for r in reasons)
 
 
-def test_open_outm_fails_lvs_at_the_outm_pin(clean):
-    summary = with_fault(clean, "open_outm")
-    assert "lvs" in summary["failed"]
-    assert any("outm" in r for r in summary["steps"]["lvs"]["reasons"])
+def test_open_outm_fails_lvs_at_the_outm_pin(clean, capsys):
+    """The outm track cut off its pin: LVS names the outm pin alone. KLayout's deck sees it too,
+    as one item: the pin's met2 stub left floating (m2.x); Magic's deck and the guard rule check
+    pass."""
+    summary, report = with_fault(clean, "open_outm", capsys)
+    caught_by(summary, ["drc", "lvs"] + AFTER_LVS)
+    reason = "pin matching failed: layout pins without a match [], schematic pins without a " \
+             "match ['outm']"
+    assert summary["steps"]["lvs"]["reasons"] == [reason]
+    assert printed(report, "LVS:") == f"LVS: FAIL; {reason}"
+    klayout, magic = summary["steps"]["drc"]["klayout"], summary["steps"]["drc"]["magic"]
+    assert (klayout["count"], magic["count"]) == (1, 0) and magic["ok"]
+    assert drc.lyrdb_categories(Path(klayout["report"]).read_text()) == {"m2.x": 1}
+    assert printed(report, "DRC:") == \
+        f"DRC: KLayout 1, Magic 0 (limit 0); failed: KLayout (report {klayout['report']})"
 
 
-def test_wide_nfet_fails_lvs_on_its_width(clean):
-    summary = with_fault(clean, "wide_nfet")
-    assert "lvs" in summary["failed"]
+def test_wide_nfet_fails_lvs_on_its_width(clean, capsys):
+    """I2's nfet drawn wider: LVS alone, with one reason naming MN2 and both widths; the DRC
+    decks and the guard rule check pass (it is drawn clean)."""
+    summary, report = with_fault(clean, "wide_nfet", capsys)
+    caught_by(summary, ["lvs"] + AFTER_LVS)
     from rainv.layout import inv6 as gen
 
-    wide = f"w {inv6.load_sizing().wn + gen.WIDE_NFET_EXTRA:g}"
-    assert any("MN2" in r and wide in r for r in summary["steps"]["lvs"]["reasons"]), \
-        summary["steps"]["lvs"]["reasons"]
-    assert summary["steps"]["drc"]["ok"]            # drawn clean: only LVS can see it
+    wn = inv6.load_sizing().wn
+    wide = f"w {wn + gen.WIDE_NFET_EXTRA:g} (layout) against {wn:g} (schematic)"
+    (reason,) = summary["steps"]["lvs"]["reasons"]
+    assert "schematic MN2," in reason and wide in reason, reason
+    assert printed(report, "LVS:") == f"LVS: FAIL; {reason}"
+    assert printed(report, "DRC:") == "DRC: KLayout 0, Magic 0 (limit 0)"
 
 
-def test_no_guard_ring_fails_the_guard_rule_check(clean):
-    summary = with_fault(clean, "no_guard_ring")
-    assert "lrc" in summary["failed"]
-    assert summary["steps"]["lrc"]["messages"][0].startswith("guard.p.present")
+def test_no_guard_ring_fails_the_guard_rule_check(clean, capsys):
+    """The p+ ring left out: the guard rule check names guard.p.present alone. With no tap the
+    nfets' body is tied to nothing, which the other checks see too: Magic's latch-up rule (the
+    n-diffusion beyond a p-tap's reach, LU.2; the KLayout deck has no such rule) and LVS (the
+    substrate a net of its own, apart from vss)."""
+    summary, report = with_fault(clean, "no_guard_ring", capsys)
+    caught_by(summary, ["lrc", "drc", "lvs"] + AFTER_LVS)
+    (found,) = summary["steps"]["lrc"]["messages"]
+    assert found.startswith("guard.p.present: no p+ tap guards the nfets at x ")
+    assert printed(report, "Guard rule check:") == f"Guard rule check: 1 (limit 0); {found}"
+    klayout, magic = summary["steps"]["drc"]["klayout"], summary["steps"]["drc"]["magic"]
+    assert klayout["count"] == 0 and magic["count"] > 0
+    assert magic["messages"] == ["N-diff distance to P-tap must be < 15.0um (LU.2)"]
+    assert "failed: Magic (N-diff distance to P-tap" in printed(report, "DRC:")
+    (badnets,) = [r for r in summary["steps"]["lvs"]["reasons"] if "(badnets)" in r]
+    assert "layout vss, VSUBS against schematic vss" in badnets, badnets
 
 
-def test_nwell_spacing_fails_drc(clean):
-    summary = with_fault(clean, "nwell_spacing")
-    assert "drc" in summary["failed"]
-    magic = summary["steps"]["drc"]["magic"]
-    assert magic["count"] > 0
-    assert any("diff/tap.9" in m for m in magic["messages"]), magic["messages"]
+def test_nwell_spacing_fails_drc(clean, capsys):
+    """An n+ diffusion too near the nwell: of the two decks Magic's alone (difftap.9, which
+    KLayout's deck lacks), one rule; LVS and the guard rule check pass. The diffusion is tied to
+    nothing, a node of the extracted netlist with no DC path, on which the extracted bench's
+    operating point fails (singular matrix): the pex step fails too, and the spec step for want
+    of extracted figures."""
+    summary, report = with_fault(clean, "nwell_spacing", capsys)
+    caught_by(summary, ["drc", "pex", "spec"])
+    assert "singular matrix" in summary["steps"]["pex"]["error"]
+    klayout, magic = summary["steps"]["drc"]["klayout"], summary["steps"]["drc"]["magic"]
+    assert klayout["count"] == 0 and magic["count"] > 0
+    why = "N-Diffusion spacing to N-well < 0.34um (diff/tap.9)"
+    assert magic["messages"] == [why]
+    assert printed(report, "DRC:") == \
+        f"DRC: KLayout 0, Magic {magic['count']} (limit 0); failed: Magic ({why})"
 
 
 def test_bench_view_pex_after_signoff(clean, tmp_path):

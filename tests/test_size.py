@@ -208,6 +208,7 @@ Vg g 0 {vg}
 Vd d 0 {vd}
 XM1 d g 0 0 {model} L={l} W={w} nf=1 ad={ad} as={ad} pd={pd} ps={pd} nrd={nr} nrs={nr}
 .control
+set num_threads=1
 op
 echo OP $&@m.xm1.m{model}[id] $&@m.xm1.m{model}[gm] $&@m.xm1.m{model}[gds] $&@m.xm1.m{model}[cdg] $&@m.xm1.m{model}[cgdo]
 quit 0

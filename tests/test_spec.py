@@ -5,6 +5,8 @@ from __future__ import annotations
 import dataclasses
 import math
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -16,51 +18,191 @@ from .support import CASES, ROOT
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 SPEC_TEXT = (ROOT / "spec" / "gm100u.toml").read_text()
 
-# The specified figures, written here a second time on purpose: the spec must carry them.
-REQUIRED = {
-    "gmd_uS": ("min", 100.0, "binding"),
-    "idd_uA": ("max", 400.0, "binding"),
-    "cmrr_dB": ("min", 25.0, "binding"),
-    "a0_dB": ("min", 25.0, "binding"),
-    "thd_pct": ("max", 1.0, "binding"),
-    "f1deg_MHz": ("min", 100.0, "binding"),
-    "gmd_sigma_pct": ("max", None, "binding"),      # no written figure: Monte Carlo (issue 9)
-    "vocm_3s_mV": ("max", None, "binding"),
-    "noise_nV": ("max", None, "stretch"),
-    "psrr_dB": ("min", None, "stretch"),
-    "gmd_tune_ratio": ("min", None, "stretch"),
-}
-# The table is fixed (issue 7): every binding row's sense, limit, unit and conditions, pinned.
-# A change here is a change of the specification: it needs its written reason in the spec.
+# --- every spec file read as written, and pinned ------------------------------------------------
+
+
+def spec_files(folder: Path) -> list[Path]:
+    """Every spec in a spec folder: its TOML files, the unmet list aside (a list, not a spec)."""
+    return [p for p in sorted(folder.glob("*.toml")) if p.name != specmod.DEFAULT_UNMET.name]
+
+
+# Each spec file's values, written here a second time on purpose: the code must read what the
+# spec says, and a change of a spec is a change here, with its written reason in the spec. A spec
+# file that has no table here fails (a new block's spec is held from its first day). Rows: key ->
+# (kind, sense, limit, unit, view, conditions); the tables as rainv.spec.load gives them.
 PINNED = {
-    'gmd_uS': ('min', 100.0, 'uS', 'current mode, f = freq_Hz'),
-    'idd_uA': ('max', 400.0, 'uA', 'DC operating point'),
-    'cmrr_dB': ('min', 25.0, 'dB', 'current mode, f = freq_Hz'),
-    'a0_dB': ('min', 25.0, 'dB', 'current mode, f = dc_freq_Hz; R0 = 1 / (Y11 - Y12), the differential-mode output resistance at OUT+'),
-    'thd_pct': ('max', 1.0, '%', '[benches] thd_*: 0.8 Vpp differential output at 1 MHz, 20 kOhm from each output to vcm'),
-    'f1deg_MHz': ('min', 100.0, 'MHz', 'current mode'),
-    'gmd_sigma_pct': ('max', 4.0, '%', '[montecarlo] runs at its corner and temperature, schematic, tt_mm local mismatch'),
-    'vocm_3s_mV': ('max', 80.0, 'mV', '[montecarlo] runs, schematic, |mean| + 3 sigma of the loaded output common-mode shift'),
+    "gm100u.toml": {
+        "rows": {
+            "gmd_uS": ("binding", "min", 100.0, "uS", "", "current mode, f = freq_Hz"),
+            "idd_uA": ("binding", "max", 400.0, "uA", "", "DC operating point"),
+            "cmrr_dB": ("binding", "min", 25.0, "dB", "", "current mode, f = freq_Hz"),
+            "a0_dB": ("binding", "min", 25.0, "dB", "",
+                      "current mode, f = dc_freq_Hz; R0 = 1 / (Y11 - Y12), the differential-mode "
+                      "output resistance at OUT+"),
+            "thd_pct": ("binding", "max", 1.0, "%", "",
+                        "[benches] thd_*: 0.8 Vpp differential output at 1 MHz, 20 kOhm from each "
+                        "output to vcm"),
+            "f1deg_MHz": ("binding", "min", 100.0, "MHz", "", "current mode"),
+            "gmd_sigma_pct": ("binding", "max", 4.0, "%", "sch",
+                              "[montecarlo] runs at its corner and temperature, schematic, tt_mm "
+                              "local mismatch"),
+            "vocm_3s_mV": ("binding", "max", 80.0, "mV", "sch",
+                           "[montecarlo] runs, schematic, |mean| + 3 sigma of the loaded output "
+                           "common-mode shift"),
+            "noise_nV": ("stretch", "max", 85.0, "nV/rtHz", "",
+                         "[benches] noise_*: current mode, outputs held (0 Ohm: the 50 Ohm of "
+                         "Barthelemy et al. 2008, Table 2, moves the reading by 50 Ohm / r_out, "
+                         "under 0.1 %), f = 1 MHz"),
+            "psrr_dB": ("stretch", "min", 37.0, "dB", "",
+                        "[benches] psrr_*: 0.5 pF from each output to ground, f = 1 kHz"),
+            "gmd_tune_ratio": ("stretch", "min", 1.5, "x", "",
+                               "[benches] tune_sweep_V: tt 27 C, VDD 1.6 to 2.0 V, current mode, "
+                               "f = freq_Hz"),
+        },
+        "conditions": {"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "freq_Hz": 100e3,
+                       "dc_freq_Hz": 1e3, "ac_start_Hz": 1e3, "ac_stop_Hz": 1e10,
+                       "ac_points_per_decade": 40, "vcm": "self", "vcm_required": "VDD/2"},
+        "tuning": {"knob": "vdd", "min_V": 1.60, "max_V": 1.95, "target": "nominal",
+                   "tol_pct": 0.5, "max_solves": 24,
+                   "signoff_points": [["ss", -40.0], ["ff", 125.0]]},
+        "benches": {"thd_freq_Hz": 1e6, "thd_vpp": 0.8, "thd_load_ohm": 20e3,
+                    "thd_settle_periods": 3, "thd_periods": 8, "thd_points_per_period": 256,
+                    "thd_harmonics": 9, "thd_amp_tol_pct": 2.0, "noise_freq_Hz": 1e6,
+                    "noise_band_Hz": [1e3, 100e6], "noise_points_per_decade": 20,
+                    "psrr_freq_Hz": 1e3, "psrr_load_F": 0.5e-12, "swing_gmd_drop_pct": 10.0,
+                    "swing_dvin_V": 1e-3, "swing_step_V": 5e-3, "tune_sweep_V": [1.6, 2.0, 0.1]},
+        "montecarlo": {"runs": 40, "runs_full": 500, "runs_full_tuned": 200, "seed": 7,
+                       "corner": "tt", "temp_C": 27.0,
+                       "rows": ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz"]},
+        "rc_corners": {"tt": "nominal", "ss": "hrhc", "ff": "lrlc", "sf": "nominal",
+                       "fs": "nominal"},
+    },
 }
-NOMINAL = {"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "freq_Hz": 100e3}
-# The tuning the specification sets, written here a second time on purpose.
-TUNING = {"knob": "vdd", "min_V": 1.60, "max_V": 1.95, "target": "nominal", "tol_pct": 0.5}
+PARTS = ("rows", "conditions", "tuning", "benches", "montecarlo", "rc_corners")
 
 
-def test_rows_match_the_specification():
-    assert {r.key for r in SPEC.rows} == set(REQUIRED)
-    for row in SPEC.rows:
-        sense, limit, kind = REQUIRED[row.key]
-        assert (row.sense, row.kind) == (sense, kind), row.key
-        if limit is not None:
-            assert row.limit == limit, row.key
-        assert row.required and row.unit and row.conditions
+def as_loaded(spec: specmod.Spec) -> dict:
+    """What the code uses of a spec, in the pinned tables' shape."""
+    tuning = None if spec.tuning is None else {
+        **spec.tuning, "signoff_points": [list(p) for p in spec.tuning["signoff_points"]]}
+    return {"rows": {r.key: (r.kind, r.sense, r.limit, r.unit, r.view, r.conditions)
+                     for r in spec.rows},
+            "conditions": dict(spec.conditions), "tuning": tuning, "benches": spec.benches,
+            "montecarlo": spec.montecarlo, "rc_corners": (spec.pex or {}).get("rc_corners")}
 
 
-def test_binding_rows_are_pinned():
-    binding = {r.key: (r.sense, r.limit, r.unit, r.conditions) for r in SPEC.rows
-               if r.kind == "binding"}
-    assert binding == PINNED
+def as_written(path: Path) -> dict:
+    """The same values read from the file with tomllib alone, apart from rainv.spec."""
+    data = tomllib.loads(path.read_text())
+    tuning = data.get("tuning")
+    if tuning is not None:
+        tuning = {**tuning, "signoff_points": [[c, float(t)] for c, t in tuning["signoff_points"]]}
+    return {"rows": {r["key"]: (r["kind"], r["sense"], float(r["limit"]), r["unit"],
+                                r.get("view", ""), r["conditions"]) for r in data["row"]},
+            "conditions": data["conditions"], "tuning": tuning, "benches": data.get("benches"),
+            "montecarlo": data.get("montecarlo"),
+            "rc_corners": data.get("pex", {}).get("rc_corners")}
+
+
+def _differ(name: str, part: str, got, want, what: str) -> list[str]:
+    """One line for each item of a part where `got` (rainv.spec.load) is not `want`."""
+    if isinstance(got, dict) and isinstance(want, dict):
+        return [f"{name} {part} {key}: rainv.spec.load gives {got.get(key, 'nothing')!r}, "
+                f"{what} {want.get(key, 'nothing')!r}"
+                for key in list(want) + [k for k in got if k not in want]
+                if got.get(key, ...) != want.get(key, ...)]
+    if got != want:
+        return [f"{name} {part}: rainv.spec.load gives {got!r}, {what} {want!r}"]
+    return []
+
+
+def unheld(path: Path, pinned: dict = PINNED) -> list[str]:
+    """What rainv.spec.load gives of the spec file `path` against the file read with tomllib and
+    against its table in `pinned`: one line for each item that differs."""
+    name = f"{path.parent.name}/{path.name}"
+    if path.name not in pinned:
+        return [f"{name} is not pinned in tests/test_spec.py"]
+    code, text, pin = as_loaded(specmod.load(path)), as_written(path), pinned[path.name]
+    out = []
+    for part in PARTS:
+        out += _differ(name, part, code[part], text[part], "the file says")
+        out += _differ(name, part, code[part], pin.get(part), "tests/test_spec.py pins")
+    return out
+
+
+@pytest.mark.parametrize("path", spec_files(ROOT / "spec"), ids=lambda p: p.name)
+def test_every_spec_file_is_read_as_written_and_pinned(path):
+    assert unheld(path) == []
+
+
+def test_every_spec_file_is_held_from_its_first_day(tmp_path):
+    """A second spec beside the first: found by the glob (the unmet list aside), refused until it
+    is pinned, then held item by item: one value changed in the file (a min row's limit, a max
+    row's, a row's conditions, a condition, the tuning, an RC pair, the Monte Carlo) is named
+    alone."""
+    folder = tmp_path / "spec"
+    folder.mkdir()
+    text = SPEC_TEXT.replace('name = "gm100u"', 'name = "sh"')
+    (folder / "gm100u.toml").write_text(SPEC_TEXT)
+    (folder / "sh.toml").write_text(text)
+    (folder / "unmet.toml").write_text((ROOT / "spec" / "unmet.toml").read_text())
+    assert [p.name for p in spec_files(folder)] == ["gm100u.toml", "sh.toml"]
+    assert unheld(folder / "gm100u.toml") == []
+    assert unheld(folder / "sh.toml") == ["spec/sh.toml is not pinned in tests/test_spec.py"]
+    pinned = {**PINNED, "sh.toml": PINNED["gm100u.toml"]}
+    assert unheld(folder / "sh.toml", pinned) == []
+    pin = pinned["sh.toml"]
+
+    def row(key: str, **changed) -> str:
+        was = dict(zip(("kind", "sense", "limit", "unit", "view", "conditions"), pin["rows"][key]))
+        gives = tuple({**was, **changed}.values())
+        return (f"rows {key}: rainv.spec.load gives {gives!r}, tests/test_spec.py pins "
+                f"{pin['rows'][key]!r}")
+
+    for old, new, line in [
+        ('limit = 100.0\nrequired = "GMD', 'limit = 99.9\nrequired = "GMD',
+         row("gmd_uS", limit=99.9)),
+        ("limit = 400.0", "limit = 400.4", row("idd_uA", limit=400.4)),
+        ('conditions = "DC operating point"', 'conditions = "DC operating point, 27 C"',
+         row("idd_uA", conditions="DC operating point, 27 C")),
+        ("vdd_V = 1.8\n", "vdd_V = 1.75\n",
+         "conditions vdd_V: rainv.spec.load gives 1.75, tests/test_spec.py pins 1.8"),
+        ("tol_pct = 0.5", "tol_pct = 0.6",
+         "tuning tol_pct: rainv.spec.load gives 0.6, tests/test_spec.py pins 0.5"),
+        ('ss = "hrhc"', 'ss = "hrlc"',
+         "rc_corners ss: rainv.spec.load gives 'hrlc', tests/test_spec.py pins 'hrhc'"),
+        ("runs = 40\n", "runs = 41\n",
+         "montecarlo runs: rainv.spec.load gives 41, tests/test_spec.py pins 40"),
+    ]:
+        assert text.count(old) == 1, old
+        (folder / "sh.toml").write_text(text.replace(old, new))
+        assert unheld(folder / "sh.toml", pinned) == [f"spec/sh.toml {line}"], old
+
+
+def test_the_code_is_held_to_the_file_as_well(monkeypatch):
+    """Read against the file with tomllib as well as against the pin: a loader that read one RC
+    pair, or one row's limit, other than the file says is named there, item by item."""
+    path = ROOT / "spec" / "gm100u.toml"
+    pex, rows = specmod._pex, specmod._rows
+    monkeypatch.setattr(specmod, "_pex", lambda raw, bad: {"rc_corners": {
+        **pex(raw, bad)["rc_corners"], "ff": "hrhc"}})
+    assert unheld(path) == [
+        "spec/gm100u.toml rc_corners ff: rainv.spec.load gives 'hrhc', the file says 'lrlc'",
+        "spec/gm100u.toml rc_corners ff: rainv.spec.load gives 'hrhc', tests/test_spec.py pins "
+        "'lrlc'"]
+    monkeypatch.setattr(specmod, "_pex", pex)
+    monkeypatch.setattr(specmod, "_rows", lambda raw, bad: [
+        dataclasses.replace(r, limit=24.9) if r.key == "cmrr_dB" else r for r in rows(raw, bad)])
+    lines = unheld(path)
+    assert len(lines) == 2 and all(line.startswith("spec/gm100u.toml rows cmrr_dB: "
+                                                   "rainv.spec.load gives ('binding', 'min', "
+                                                   "24.9, ") for line in lines), lines
+
+
+@pytest.mark.parametrize("path", spec_files(ROOT / "spec"), ids=lambda p: p.name)
+def test_every_row_carries_its_written_figure_unit_and_conditions(path):
+    for row in specmod.load(path).rows:
+        assert row.required and row.unit and row.conditions, row.key
 
 
 def test_every_binding_row_was_confirmed_or_revised_with_its_reason():
@@ -70,39 +212,19 @@ def test_every_binding_row_was_confirmed_or_revised_with_its_reason():
             assert len(row.changed) > 60, row.key
 
 
-def test_nominal_conditions_match_the_specification():
-    for key, value in NOMINAL.items():
-        assert SPEC.conditions[key] == value
+def test_the_conditions_say_why_vcm_is_the_cells_own():
     assert SPEC.conditions["vcm_required"] == "VDD/2"
-    assert "trip point" in (ROOT / "spec" / "gm100u.toml").read_text()
+    assert "trip point" in SPEC_TEXT
 
 
-def test_tuning_matches_the_issue():
-    for key, value in TUNING.items():
-        assert SPEC.tuning[key] == value, key
-    assert ("ss", -40.0) in SPEC.tuning["signoff_points"]
-    assert ("ff", 125.0) in SPEC.tuning["signoff_points"]
+def test_the_tuning_gate_holds_the_specs_tolerance_and_states_its_reason():
     tune = SPEC.row(specmod.TUNE_KEY)
-    assert (tune.sense, tune.limit, tune.kind) == ("max", TUNING["tol_pct"], "binding")
+    tol = PINNED["gm100u.toml"]["tuning"]["tol_pct"]
+    assert (tune.sense, tune.limit, tune.kind) == ("max", tol, "binding")
     # the written reason, in the [tuning] table itself
     start = SPEC_TEXT.index("\n[tuning]\n")
     section = SPEC_TEXT[start:SPEC_TEXT.index("\n[", start + 1)]
     assert "tuning loop" in section and "the binding rows hold" in section
-
-
-def test_limit_changes_stay_within_a_factor_of_two():
-    """A changed limit names its reason and moves at most 2x (6 dB, 10 degrees)."""
-    for row in SPEC.rows:
-        sense, limit, _ = REQUIRED[row.key]
-        if limit is None or row.limit == limit:
-            continue
-        assert row.changed, f"{row.key} moved from its written figure without a written reason"
-        if row.unit == "dB":
-            assert abs(row.limit - limit) <= 6.0
-        elif row.unit == "deg":
-            assert abs(row.limit - limit) <= 10.0
-        else:
-            assert 0.5 <= row.limit / limit <= 2.0
 
 
 def _just(row, past: bool) -> float:
@@ -136,7 +258,7 @@ def test_worst_takes_min_for_min_and_max_for_max():
 
 def _point(corner, temp, vdd, tuned=False, binding=True, **values):
     return {"view": "sch", "corner": corner, "temp_C": temp, "vdd_V": vdd, "tuned": tuned,
-            "binding": binding, **values}
+            "binding": binding, "tune_status": "ok" if tuned else None, **values}
 
 
 @pytest.mark.parametrize("key,bad", [("cmrr_dB", 24.9), ("idd_uA", 401.0)])
@@ -324,7 +446,9 @@ def _at_edge(tmp_path, table: str, key: str, value: str, message: str | None) ->
     ("montecarlo", "temp_C", "150.01", r"\[montecarlo\] temp_C 150.01 C lies outside"),
     ("montecarlo", "corner", '"ff"', None),
     ("montecarlo", "corner", '"xx"', r"\[montecarlo\] corner: unknown corner 'xx'"),
-    ("pex", "rc_corners", '{ sf = "nominal" }', None),
+    ("pex", "rc_corners", '{ ss = "hrhc", ff = "lrlc" }', None),
+    ("pex", "rc_corners", '{ ss = "hrhc", sf = "nominal" }',
+     r"\[pex\] rc_corners names no RC corner for the sign-off point corner ff"),
     ("pex", "rc_corners", '{ tt = "nominal", xx = "hrhc" }',
      r"\[pex\] rc_corners: unknown corner 'xx'"),
 ])
@@ -768,7 +892,7 @@ def test_montecarlo_at_both_edges(tmp_path, key, value, message):
 
 
 @pytest.mark.parametrize("value,message", [
-    ('{ tt = "lrlc" }', None),
+    ('{ tt = "lrlc", ss = "hrhc", ff = "lrlc" }', None),
     ('{ tt = "hrlx" }', "rc_corners tt must be one of nominal, hrhc, lrlc, hrlc, lrhc, not 'hrlx'"),
     ('{ tt = 5 }', "rc_corners tt must be one of nominal, hrhc, lrlc, hrlc, lrhc, not 5"),
     ("{}", "rc_corners must map at least one corner to its RC corner"),
@@ -777,7 +901,8 @@ def test_montecarlo_at_both_edges(tmp_path, key, value, message):
 def test_pex_rc_corners(tmp_path, value, message):
     path = _spec_with(tmp_path, "pex", "rc_corners", value)
     if message is None:
-        assert specmod.load(path).pex == {"rc_corners": {"tt": "lrlc"}}
+        assert specmod.load(path).pex == {"rc_corners": {"tt": "lrlc", "ss": "hrhc",
+                                                          "ff": "lrlc"}}
     else:
         assert _refused(path) == f"malformed spec {path}: [pex] {message}"
 

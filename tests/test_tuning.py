@@ -40,7 +40,8 @@ def tuned(tmp_path_factory):
     proc = rainv("bench", "inv6", "--corners", "tt,ss,ff", "--temp", "-40,125", "--tune",
                  "--json", str(out), env={**env, "RAINV_BUILD": str(tmp / "build")})
     assert proc.returncode == 1, proc.stderr
-    assert re.search(r"spec not met: tune_err_pct=[0-9.]+ \(ss -40 C 1\.950 V tuned\)$",
+    assert re.search(r"spec not met: tune_err_pct=[0-9.]+ \(ss -40 C 1\.950 V tuned "
+                     r"\(tuning did not reach its target: above\)\)$",
                      proc.stderr.strip()), proc.stderr
     return json.loads(out.read_text()), count.read_text().split(), tmp / "build"
 

@@ -37,11 +37,9 @@ REQUIRED_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB"
 
 
 def test_every_name_the_project_gives_is_built_or_listed_never_both():
-    listed = {(u.kind, u.name) for u in specmod.load_unbuilt(UNMET)}
-    for kind, names in REQUIRED.items():
-        for name in names:
-            built = unbuilt.exists(kind, name)
-            assert built != ((kind, name) in listed), (kind, name, "built" if built else "missing")
+    entries = specmod.load_unbuilt(UNMET)
+    assert unbuilt.unaccounted(REQUIRED, entries) == []
+    assert unbuilt.problems(entries) == []
 
 
 def test_every_listed_thing_is_a_name_the_project_gives():

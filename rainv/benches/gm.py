@@ -12,15 +12,16 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
   gmd_uS     |Iout+ / (Vin+ - Vin-)| at freq_Hz, outputs held at vcm
   gcm_uS     |Iout+ / Vcm| at freq_Hz, outputs held at vcm
   cmrr_dB    20 log10(gmd / gcm)
-  a0_dB      open-loop gain as Barthelemy et al. 2008 Eq. 6 defines it: 20 log10(GMD R0) at dc_freq_Hz, R0 the
-             differential-mode output resistance at OUT+, 1 / (Y11 - Y12) (OUT- moving opposite)
+  a0_dB      open-loop gain as Barthelemy et al. 2008, Sect. 3.5, Eq. 6 defines it: 20 log10(GMD R0)
+             at dc_freq_Hz, R0 the differential-mode output resistance at OUT+, 1 / (Y11 - Y12)
+             (OUT- moving opposite)
   adiff_dB   the differential open-loop voltage gain at dc_freq_Hz, both outputs open: -Y^-1 g
              from the transconductances g and the 2x2 output admittance Y (information)
   f1deg_MHz  where the phase of Iout+ has moved 1 degree from its value at ac_start_Hz
   gmd_op_uS  (gmN + gmP) / 2 of the devices that drive outp from inm, from the operating point
              (gm / 2 of the nfet alone for a pair with a pmos load: cells.gmd_kinds)
-  gd_op_uS   gdsN + gdsP of the nfet and pfet at outp (the gd of the reference's equations; a
-             pair's output conductance)
+  gd_op_uS   gdsN + gdsP of the nfet and pfet at outp (the gd of Barthelemy et al. 2008,
+             Sect. 3.2, Eq. 3; a pair's output conductance)
 
 A failed point (ngspice's failure lines in the log, no zero of the hold currents, a figure without
 physical sense) ends the run with one line naming corner, temperature and VDD; nothing is written.

@@ -5,8 +5,8 @@ reference current into the diode MA (port ibias), and the tails mirror it.
 
 The circuit, its hand equations (GMD = gm/2, GCM = gds_B/2 from the tail's output conductance,
 A0 = GMD R0, f1deg from the pair's Cgd, IDD, output swing, the THD rule) and its `rainv size`
-search are shared with vpair: rainv/cells/pairs.py. The seed's Fig. 6 form (nmos and pmos pairs
-stacked between two tails, Barthelemy et al. 2008 Sect. 3.3) was this
+search are shared with vpair: rainv/cells/pairs.py. The traditional OTA of
+Barthelemy et al. 2008, Sect. 3.3, Fig. 6 (nmos and pmos pairs stacked between two tails) was this
 cell before: squeezed into 1.8 V it collapsed at ss -40 C (GMD 85 uS, CMRR 4.9 dB) with A0 near
 15 dB, and it is not kept: it adds nothing to the table but a weakened rival.
 

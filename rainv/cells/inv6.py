@@ -1,4 +1,4 @@
-"""inv6: the inverter-only fully differential OTA of Barthelemy et al. 2008.
+"""inv6: the inverter-only fully differential OTA of Barthelemy et al. 2008, Sect. 3.2, Fig. 5.
 
 Reference: Barthelemy et al. 2008, Sect. 3.2, Fig. 5, Eq. 3.
 
@@ -7,8 +7,8 @@ inverters (I3, I7) load the single shared node A. A settles at -(Vin+ + Vin-)/2 
 into it is -gm (Vin+ + Vin-), i.e. two inverters drive it, I1 from Vin+ and I5 from Vin-. Each
 output is the sum of two inverters, Iout+ = I2(Vin-) + I4(A) and Iout- = I6(Vin+) + I8(A), which
 gives Iout+ = (gm/2)(Vin+ - Vin-) with gm = gmN + gmP of one inverter. That is I1..I8: eight
-identical inverters. The command name stays `inv6` as users type it. The paper's power figure
-agrees: 8 x 40 uA x 2.5 V = 800 uW (Table 2).
+identical inverters. The command name stays `inv6` as users type it. The power figure of
+Barthelemy et al. 2008 (Sect. 3.5, Table 2) agrees: 8 x 40 uA x 2.5 V = 800 uW.
 
 Sizing. The sizes are data, inv6.sizing.toml, written by `rainv size` (rainv/size.py): a hand
 analysis on gm/ID tables of the kit's devices (GMD = gm/2, CMRR = A0 = gm/4gd, f1deg = tan(1 deg)
@@ -37,7 +37,7 @@ TITLE = "inverter-only fully differential OTA (Barthelemy et al. 2008, Fig. 5)"
 KNOB = "vdd"
 HAS_LAYOUT = True
 
-# Fig. 5 of the reference, derived in the module docstring.
+# Barthelemy et al. 2008, Sect. 3.2, Fig. 5, derived in the module docstring.
 INVERTERS = (
     Inverter(1, "inp", "a"),
     Inverter(2, "inm", "outp"),
@@ -70,9 +70,10 @@ SIZED_ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
 
 
 def hand(x: dict) -> dict:
-    """inv6's figures from one inverter's gm, gd, Cgd and ID (Eq. 3 and 6 of the reference):
-    GMD = gm/2, GCM = 2gd, CMRR = A0 = gm/(4gd) (R0 = 1/(2gd) at OUT+), f1deg from the Cgd of the
-    inverter driving the output (node A is quiet under a differential drive), IDD = 8 ID."""
+    """inv6's figures from one inverter's gm, gd, Cgd and ID (Barthelemy et al. 2008,
+    Sect. 3.2, Eq. 3 and Sect. 3.5, Eq. 6): GMD = gm/2, GCM = 2gd, CMRR = A0 = gm/(4gd)
+    (R0 = 1/(2gd) at OUT+), f1deg from the Cgd of the inverter driving the output (node A is quiet
+    under a differential drive), IDD = 8 ID."""
     gm, gd = x["gm"], x["gd"]
     return {"gmd_uS": gm / 2 * 1e6, "gcm_uS": 2 * gd * 1e6,
             "cmrr_dB": 20 * np.log10(gm / (4 * gd)), "a0_dB": 20 * np.log10(gm / 2 / (2 * gd)),

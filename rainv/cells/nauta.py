@@ -1,7 +1,7 @@
 """nauta: Nauta's transconductor as Barthelemy et al. 2008 draws it (Sect. 3.4, Fig. 7, Eq. 5).
 
-Reference: Barthelemy et al. 2008; Arya 2013 (PhD thesis)
-treats the same cell at length.
+Reference: Barthelemy et al. 2008, Sect. 3.4, Fig. 7, Eq. 5. Arya 2013 treats the same cell at
+length (Sect. 3.2, Fig. 3.1) and sets it beside inv6 (Sect. 3.3.4, Fig. 3.3, Eq. 3.5 and 3.6).
 
 Six identical inverters. I1 (from Vin+) drives OUT- and I2 (from Vin-) drives OUT+: they carry the
 signal. The other four set the output common mode and cancel the output conductance: I5 and I6

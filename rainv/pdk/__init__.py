@@ -159,8 +159,26 @@ def corner_section(corner: str) -> str:
     return CORNERS[corner]
 
 
+# A tool rainv names by one word may be installed under another: Debian's package netgen-lvs
+# installs Netgen as `netgen-lvs` (its package `netgen` is an unrelated mesher). Each name is
+# looked for in this order; the first found on PATH is the one run.
+TOOL_NAMES = {"netgen": ("netgen", "netgen-lvs")}
+
+
+def find_tool(name: str, path: str | None = None) -> str | None:
+    """The path of the tool rainv calls `name` (under TOOL_NAMES' other names where the first is
+    absent) on PATH (or on `path`, a PATH string), None where none is there. Every tool rainv
+    starts (procs.popen), every tool check (need_tool, need_kit) and the tests' kit check look
+    tools up here."""
+    for candidate in TOOL_NAMES.get(name, (name,)):
+        found = shutil.which(candidate, path=path)
+        if found:
+            return found
+    return None
+
+
 def need_tool(name: str) -> str:
-    path = shutil.which(name)
+    path = find_tool(name)
     if not path:
         raise RainvError(f"tool '{name}' not found on PATH")
     return path
@@ -170,7 +188,7 @@ def need_kit(*tools: str) -> Path:
     """Fail before any work starts when the kit or one of these tools is missing (exit 3),
     naming every tool that is not on PATH."""
     root = pdk_root()
-    missing = [tool for tool in tools if not shutil.which(tool)]
+    missing = [tool for tool in tools if not find_tool(tool)]
     if missing:
         raise RainvError(f"{', '.join(missing)} not found on PATH (this command needs "
                          f"{', '.join(tools)})")

@@ -25,6 +25,13 @@ DRC_LIMIT = 0
 #: At most this many distinct Magic messages are returned (the count stays exact).
 MAX_MESSAGES = 200
 
+#: At most this many of a deck's messages are named in the sign-off report's DRC line.
+REPORT_MESSAGES = 5
+
+#: How far (um) round the cell Magic's error listing looks: error areas lie beside the shapes,
+#: within a rule's distance of them, far less than this.
+LISTING_MARGIN_UM = 100
+
 #: Lines that KLayout's deck logs when its front-end and back-end sections run: without them
 #: (feol/beol not set) the deck checks nothing and reports 0.
 KLAYOUT_SECTIONS = ("FEOL section", "BEOL section")
@@ -39,6 +46,30 @@ def passes(count: int, limit: int = DRC_LIMIT) -> bool:
     if count < 0:
         raise RainvError(f"negative DRC count {count}")
     return count <= limit
+
+
+def report_line(klayout: dict, magic: dict, limit: int = DRC_LIMIT) -> str:
+    """The sign-off report's DRC line from the two decks' step results: each deck's count and,
+    after "failed:", each deck that failed, named, with where to look (KLayout's report file,
+    Magic's messages, or why the deck has no count)."""
+    line = (f"DRC: KLayout {klayout.get('count', 'error')}, Magic {magic.get('count', 'error')} "
+            f"(limit {limit})")
+    failed = []
+    for name, step in (("KLayout", klayout), ("Magic", magic)):
+        if step.get("ok"):
+            continue
+        if "error" in step:
+            failed.append(f"{name} ({step['error']})")
+        elif step.get("messages"):
+            shown = list(step["messages"])[:REPORT_MESSAGES]
+            more = len(step["messages"]) - len(shown)
+            failed.append(f"{name} ({'; '.join(shown)}" + (f"; {more} more" if more > 0 else "")
+                          + ")")
+        elif step.get("report"):
+            failed.append(f"{name} (report {step['report']})")
+        else:
+            failed.append(name)
+    return line + (f"; failed: {', '.join(failed)}" if failed else "")
 
 
 def _parse_lyrdb(text: str) -> ET.Element:
@@ -106,13 +137,19 @@ def klayout_drc(gds: str | Path, top: str, rundir: str | Path) -> tuple[int, Pat
 
 
 def magic_drc_script(gds: Path, top: str) -> str:
-    """The Tcl script Magic runs: read, full-deck check, count and messages between tags."""
+    """The Tcl script Magic runs: read, full-deck check, count and messages between tags.
+
+    `drc listall why` names only the errors under the box, and `select top cell` leaves the box
+    on the cell's shapes: an error area Magic marks outside them (a width error at the cell's
+    edge lies just past the shape) would be counted and never named. The box is grown by
+    LISTING_MARGIN_UM first."""
     return load_script(gds, top, "RAINV_DRC_ERROR") + f"""\
 drc style drc(full)
 drc check
 drc catchup
 set rainv_count [drc list count total]
 puts "{_COUNT_TAG} $rainv_count"
+box grow c {LISTING_MARGIN_UM}um
 foreach {{rainv_msg rainv_boxes}} [drc listall why] {{
     puts "{_WHY_TAG} [llength $rainv_boxes] $rainv_msg"
 }}

@@ -67,37 +67,62 @@ def _lvs(cell, gds: Path, folder: Path) -> dict:
     return {"ok": ok, "reasons": list(reasons)}
 
 
+def _extract(gds: Path, top: str, folder: Path, rc: str, purpose: str) -> Path:
+    """One extraction at the RC corner `rc`; an extraction that could not run names its RC corner
+    and the points it serves (`purpose`) before its own reason."""
+    try:
+        return pex.extract(gds, top, folder, rc)
+    except procs.Interrupted:
+        raise
+    except RainvError as exc:
+        raise RainvError(f"extraction at RC corner {rc} ({purpose}): {exc}") from exc
+
+
 def _pex(cell, gds: Path, folder: Path, spec, lvs_step=None) -> dict:
     """Extraction and the extracted bench: the nominal point on the nominal RC extraction, each
     tuned sign-off point on the extraction of its RC corner (the spec's [pex] pairs), tuned to
     the nominal extraction's GMD. It follows LVS (`lvs_step`: that step's result, or its
     future): a layout that is not the cell's schematic is not extracted, as in any flow (its
-    netlist would not be the cell's; a short can even crash Magic's resistance extraction)."""
+    netlist would not be the cell's; a short can even crash Magic's resistance extraction).
+    Each result carries the RC corner of the netlist it was benched on ("rc"); the step names
+    each RC corner's netlist ("netlists"). An extraction that could not run, or a netlist that
+    fails its bench, is named with its RC corner."""
     step = lvs_step.result() if hasattr(lvs_step, "result") else lvs_step
     if step is not None and not step.get("ok"):
         return {"ok": False, "error": "not extracted: the layout does not match its schematic "
                                       "(LVS)"}
-    netlist = pex.extract(gds, cell.NAME, folder)
     cond = spec.conditions
-    bench = gm.run(cell, netlist, "pex", [gm.nominal_point(cond)], [], cond,
-                   folder.parent / "bench_pex", jobs=1, benches=spec.benches)
+    nominal = gm.nominal_point(cond)
+    netlist = _extract(gds, cell.NAME, folder, "nominal",
+                       f"for the nominal point {nominal[0]} {nominal[1]:g} C")
+    try:
+        bench = gm.run(cell, netlist, "pex", [nominal], [], cond, folder.parent / "bench_pex",
+                       jobs=1, benches=spec.benches)
+    except BenchFailed as exc:
+        raise BenchFailed(f"the nominal point on the RC corner nominal: {exc}") from exc
     results = [{**r, "rc": "nominal"} for r in bench.results]
     target = results[0]["gmd_uS"]
     pairs = (spec.pex or {}).get("rc_corners", {})
+    points = (spec.tuning or {}).get("signoff_points", [])
     netlists = {"nominal": netlist}
-    for corner, temp in (spec.tuning or {}).get("signoff_points", []):
+    for corner, temp in points:
         rc = pairs.get(corner, "nominal")
         if rc not in netlists:
-            netlists[rc] = pex.extract(gds, cell.NAME, folder.parent / f"pex_{rc}", rc)
+            served = ", ".join(f"{c} {t:g} C" for c, t in points if pairs.get(c, "nominal") == rc)
+            netlists[rc] = _extract(gds, cell.NAME, folder.parent / f"pex_{rc}", rc,
+                                    f"for {served}")
         # a folder a point: two sign-off points of one corner must not share one
-        tuned = gm.run(cell, netlists[rc], "pex", [], [(corner, temp)], cond,
-                       folder.parent / f"bench_pex_{corner}_{temp:g}C", jobs=1,
-                       tuning=spec.tuning, benches=spec.benches, target_uS=target)
+        try:
+            tuned = gm.run(cell, netlists[rc], "pex", [], [(corner, temp)], cond,
+                           folder.parent / f"bench_pex_{corner}_{temp:g}C", jobs=1,
+                           tuning=spec.tuning, benches=spec.benches, target_uS=target)
+        except BenchFailed as exc:
+            raise BenchFailed(f"{corner} {temp:g} C on the RC corner {rc}: {exc}") from exc
         results += [{**r, "rc": rc} for r in tuned.results]
     return {"ok": True, "netlist": str(netlist), "parasitics": pex.parasitics(netlist),
             "results": results, "bench": bench,
-            "rc_corners": {c: pairs.get(c, "nominal")
-                           for c, _ in (spec.tuning or {}).get("signoff_points", [])}}
+            "netlists": {rc: str(path) for rc, path in netlists.items()},
+            "rc_corners": {c: pairs.get(c, "nominal") for c, _ in points}}
 
 
 def _lrc(gds: Path, top: str) -> dict:
@@ -142,6 +167,16 @@ def _mc(cell, folder: Path, spec, jobs: int, bench=None) -> dict:
             "results": [d["result"] for d in done],
             "table": "\n\n".join(f"{d['point'].label(d['vdd_V'])}, {d['point'].runs} runs:\n\n"
                                   + mc.readings_table(spec, d["readings"]) for d in done)}
+
+
+def not_met(verdicts: list, unmet: list) -> list[dict]:
+    """Every row measured and not met, binding or stretch, where it was read, and for a binding
+    row whether the unmet list holds it."""
+    listed = {(u.key, u.view) for u in unmet}
+    return [{"key": v.row.key, "view": v.view, "value": v.value, "unit": v.row.unit, "at": v.at,
+             "binding": v.row.kind == "binding",
+             "listed": bool({(v.row.key, v.view), (v.row.key, specmod.ANY_VIEW)} & listed)}
+            for v in verdicts if v.value is not None and not v.ok]
 
 
 def side_by_side(sch: list[dict], post: list[dict]) -> str:
@@ -242,10 +277,10 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
         "problems": problems,
         "table": specmod.table(verdicts),
         "side_by_side": side_by_side(sch_rows, pex_rows),
+        "not_met": not_met(verdicts, unmet),
     }
     report = (f"# signoff {cell.NAME}{' (fault ' + fault + ')' if fault else ''}\n\n"
-              f"DRC: KLayout {done['drc_klayout'].get('count', 'error')}, "
-              f"Magic {done['drc_magic'].get('count', 'error')} (limit {drc.DRC_LIMIT})\n\n"
+              + drc.report_line(done["drc_klayout"], done["drc_magic"]) + "\n\n"
               f"LVS: {'match' if steps['lvs']['ok'] else 'FAIL'}"
               + "".join(f"; {r}" for r in steps["lvs"].get("reasons", [])) + "\n\n"
               f"Guard rule check: {done['lrc'].get('count', 'error')} (limit {lrc.LRC_LIMIT})"

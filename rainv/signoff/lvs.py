@@ -17,6 +17,9 @@ from .magic import load_script, tcl_word
 
 NO_PIN = "(no matching pin)"
 
+#: At most this many mismatches of one kind (properties, groups of nets) are named in a reason.
+PLACES_SHOWN = 5
+
 _DONE_TAG = "RAINV_EXTRACT_DONE"
 
 
@@ -46,20 +49,44 @@ def _device_counts(entry) -> dict[str, int]:
     return counts
 
 
+def _property_place(pair) -> str:
+    """One property mismatch as Netgen lists it ([[layout device, props], [schematic device,
+    props]]): the schematic device, its layout match and the values that differ."""
+    layout_dev, schem_dev = pair[0], pair[1]
+    lname, lprops = layout_dev[0], dict((k.lower(), v) for k, v in layout_dev[1])
+    sname, sprops = schem_dev[0], dict((k.lower(), v) for k, v in schem_dev[1])
+    diffs = [f"{k} {lprops[k]} (layout) against {sprops[k]} (schematic)" for k in sprops
+             if k in lprops and lprops[k] != sprops[k]]
+    return f"schematic {sname.split(':')[-1]}, layout {lname.split(':')[-1]}, " + ", ".join(diffs)
+
+
+def _net_place(group) -> str:
+    """One group of mismatched nets as Netgen lists it ([layout nets, schematic nets], each net
+    [name, [[device class, pins, fanout], ...]]): the nets on each side and, among the names
+    on both, those whose connections differ."""
+    layout_nets, schem_nets = group[0], group[1]
+
+    def fanout(net):
+        return sorted((str(c), str(p), int(n)) for c, p, n in net[1])
+
+    lmap = {str(n[0]): fanout(n) for n in layout_nets}
+    smap = {str(n[0]): fanout(n) for n in schem_nets}
+    differ = [name for name in lmap if name in smap and lmap[name] != smap[name]]
+    return (f"layout {', '.join(lmap)} against schematic {', '.join(smap)}"
+            + (f", connections differ on {', '.join(differ)}" if differ else ""))
+
+
 def _where(key: str, value) -> str:
-    """The place of a property mismatch, as Netgen names it: the schematic device and the
-    property values on both sides."""
-    if key != "properties":
+    """The place of a mismatch as Netgen names it: for properties, each schematic device and
+    the property values on both sides; for badnets, the nets of each group."""
+    place = {"properties": _property_place, "badnets": _net_place}.get(key)
+    if place is None:
         return ""
     try:
-        layout_dev, schem_dev = value[0][0], value[0][1]
-        lname, lprops = layout_dev[0], dict((k.lower(), v) for k, v in layout_dev[1])
-        sname, sprops = schem_dev[0], dict((k.lower(), v) for k, v in schem_dev[1])
-        diffs = [f"{k} {lprops[k]} (layout) against {sprops[k]} (schematic)" for k in sprops
-                 if k in lprops and lprops[k] != sprops[k]]
-        return f": schematic {sname.split(':')[-1]}, layout {lname.split(':')[-1]}, " + \
-            ", ".join(diffs)
-    except (IndexError, TypeError, ValueError):
+        shown = [place(entry) for entry in value[:PLACES_SHOWN]]
+        more = len(value) - len(shown)
+        return ": " + "; ".join(shown) + (f"; {more} more" if more > 0 else "")
+    except (IndexError, TypeError, ValueError, KeyError):
         return ""
 
 
@@ -98,7 +125,11 @@ def judge(report, top: str | None = None) -> tuple[bool, list[str]]:
     else:
         layout_dev, schem_dev = _device_counts(devices[0]), _device_counts(devices[1])
         if layout_dev != schem_dev:
-            reasons.append(f"device counts differ: layout {layout_dev}, schematic {schem_dev}")
+            differ = [c for c in {**layout_dev, **schem_dev}
+                      if layout_dev.get(c, 0) != schem_dev.get(c, 0)]
+            reasons.append("device counts differ: " + "; ".join(
+                f"{c} layout {layout_dev.get(c, 0)}, schematic {schem_dev.get(c, 0)}"
+                for c in differ))
     pins = last.get("pins")
     if not (isinstance(pins, list) and len(pins) == 2):
         reasons.append("no pin lists in the report")

@@ -9,17 +9,41 @@ the extracted netlist against the same specification.
 ## On a fresh machine
 
 The machine needs ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`
-(default `/opt/pdk`), and Python 3.11 or newer. Two commands:
+(default `/opt/pdk`), and Python 3.11 or newer with its `venv` module. Two commands, run in this
+folder:
 
 ```sh
 make signoff   # sets up .venv and runs the main job: sign-off of inv6 on spec/gm100u.toml, printing the spec table
 make test      # sets up .venv and runs the tests
 ```
 
-CI (`.ci/run`) checks the tools and the kit, runs `make test` with every kit test required
-(`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`: the figures not yet met and what the
-project names that is not yet built. Tests that need the
-kit carry the pytest marker `kit`; the tests write only into a build root of their own.
+What they do. Each first makes the Python environment `.venv` (`make venv`: `python3 -m venv
+.venv`, then pip installs rainv and the packages below into it; once, again only when
+`pyproject.toml` changes). `make signoff` then runs `.venv/bin/rainv signoff inv6 --spec
+spec/gm100u.toml`: it draws the layout, runs DRC (KLayout and Magic), LVS (Magic and Netgen),
+rainv's guard-ring check and the RC extraction, benches the schematic (with its Monte Carlo) and
+the extracted netlist, prints the spec table, and ends in lines that name the steps that passed
+and failed, the binding rows not met (each held in `spec/unmet.toml`, or "none") and the files
+it published (`build/inv6/signoff.json` and `.md`, the extracted netlist). `make test` runs
+`.venv/bin/python -m pytest -q`.
+
+The command `rainv` lives in the venv, not on your PATH: after `make venv` run
+`.venv/bin/rainv ...` (as below, `rainv` stands for it), or activate the venv first with
+`. .venv/bin/activate`.
+
+On Debian 13 (what CI's `.ci/run` does, as root, when something is missing): `apt-get install
+ngspice xschem klayout netgen-lvs make git`. Debian's Netgen is the package `netgen-lvs`, which
+installs the command `netgen-lvs` only (Debian's package `netgen` is an unrelated mesher):
+rainv runs Netgen as `netgen` or, where that is absent, as `netgen-lvs`. `python3 -m venv` needs
+the package `python3-venv` (`python3.13-venv`); without it `make venv` stops and says so. Magic
+has no Debian 13 package: build it from source (http://opencircuitdesign.com/magic/,
+`./configure && make && make install`). The kit comes from the open_pdks flow.
+
+CI (`.ci/run`) checks the tools and the kit (installing with apt-get what Debian has, and
+`python3-venv` where `python3 -m venv` cannot make a venv), runs `make test` with every kit test
+required (`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`: the figures not yet met and what
+the project names that is not yet built. Tests that need the kit carry the pytest marker `kit`;
+the tests write only into a build root of their own.
 
 ## Commands
 
@@ -96,12 +120,13 @@ A bug in rainv itself ends the same way, in one line that says so (`internal err
 ## The cell `inv6`
 
 The inverter-only fully differential OTA of Barthelemy et al. 2008
-(Barthelemy et al. 2008, Sect. 3.2, Fig. 5, Eq. 3): GMD = gm/2,
+(Sect. 3.2, Fig. 5, Eq. 3): GMD = gm/2,
 GCM = 2gd, one shared node A. The command-line name is `inv6`, as users type it, but the cell has
 **eight** identical inverters, I1 to I8. Eq. 3 needs node A to sit at -(Vin+ + Vin-)/2 with
 RA = 1/(2gm): two diode-connected inverters load A (I3, I7, sharing the node) and two drive it
 (I1 from Vin+, I5 from Vin-); each output sums two inverters (outp: I2 from Vin-, I4 from A;
-outm: I6 from Vin+, I8 from A). The paper's power figure agrees: 8 x 40 uA x 2.5 V = 800 uW.
+outm: I6 from Vin+, I8 from A). The power figure of Barthelemy et al. 2008 (Sect. 3.5, Table 2)
+agrees: 8 x 40 uA x 2.5 V = 800 uW.
 The sizing (today Wn/Ln = 3.995/0.45, Wp/Lp = 2.995/0.35 um, one finger each) is data,
 `rainv/cells/inv6.sizing.toml`, chosen by `rainv size` (below).
 
@@ -125,8 +150,8 @@ side by side; cached under the build root by the kit and the sweep. Lookups inte
 log L, VDS and VGS (ID, gm and gds in log).
 
 `rainv size --topo inv6` (`rainv/size.py`) writes the hand analysis as code: the trip point vcm
-where IDn = IDp, GMD = gm/2, CMRR = A0 = gm/(4 gd) (Eq. 3 and 6 of the paper), f1deg =
-tan(1 deg) gm / (2 pi Cgd) of the inverter driving the output, IDD = 8 ID, each at the nominal
+where IDn = IDp, GMD = gm/2, CMRR = A0 = gm/(4 gd) (Barthelemy et al. 2008, Sect. 3.2, Eq. 3
+and Sect. 3.5, Eq. 6), f1deg = tan(1 deg) gm / (2 pi Cgd) of the inverter driving the output, IDD = 8 ID, each at the nominal
 point and, with VDD tuned to hold GMD, at the sign-off points. It searches Ln, Lp and Wp/Wn with W
 set for GMD 110 uS at the point of least GMD, read at its 3-sigma side over local mismatch: the
 mean there is 110 uS / (1 - 3 sigma), sigma inv6's hand Pelgrom spread at that point (3.5 % at
@@ -153,9 +178,10 @@ knows: ports, knob, the devices the benches read at the operating point, its han
 sizing file, schematic template. The bench, the tuned reading, `rainv size`, `rainv compare` and
 the tests ask the cell; a further cell is its own files and one registry line.
 
-- `inv6` (Fig. 5 of the paper): eight inverters, GMD = gm/2, GCM = 2gd, tuned by VDD.
-- `nauta` (Fig. 7, Eq. 5): six inverters; I1/I2 carry the signal, I5/I6 are diodes and I3/I4
-  cross-coupled at the outputs. With the outputs held nothing cancels the common-mode current:
+- `inv6` (Barthelemy et al. 2008, Sect. 3.2, Fig. 5): eight inverters, GMD = gm/2, GCM = 2gd,
+  tuned by VDD.
+- `nauta` (Barthelemy et al. 2008, Sect. 3.4, Fig. 7, Eq. 5; Arya 2013, Sect. 3.2, Fig. 3.1): six
+  inverters; I1/I2 carry the signal, I5/I6 are diodes and I3/I4 cross-coupled at the outputs. With the outputs held nothing cancels the common-mode current:
   GCM -> gm = 2 GMD, CMRR -6 dB whatever the sizing. Tuned by VDD.
 - `diffpair`: the conventional wide-swing fully differential OTA a designer draws for 1.8 V
   (`rainv/cells/pairs.py`): one nmos pair on a long tail, pmos current-source loads whose gates a
@@ -164,9 +190,9 @@ the tests ask the cell; a further cell is its own files and one registry line.
   the bias current: the bench pushes a reference current into the diode at its `ibias` port.
   GMD = gm/2 of the nfet; with the outputs held the tail node follows a common-mode input, so
   GCM = gds_B/2 (the tail's output conductance), and mismatch of the pair moves it only by
-  gds (e1 - e2)/2: its CMRR rests on the tail, not on matching. The seed's Fig. 6 (nmos and
-  pmos pairs stacked between two tails) was this cell before; it does not fit 1.8 V (GMD 85 uS
-  and CMRR 4.9 dB at ss -40 C) and is not kept.
+  gds (e1 - e2)/2: its CMRR rests on the tail, not on matching. The traditional OTA of
+  Barthelemy et al. 2008 (Sect. 3.3, Fig. 6: nmos and pmos pairs stacked between two tails) was
+  this cell before; it does not fit 1.8 V (GMD 85 uS and CMRR 4.9 dB at ss -40 C) and is not kept.
 - `vpair`: rainv's own fourth cell, aimed at the row inv6 fails (CMRR at 3 sigma over mismatch)
   with f1deg, GMD and tuning by the supply kept. It is diffpair's circuit with its bias drawn from
   its own supply (a pmos diode over an nmos diode, mirrored into the tails), so VDD tunes it like
@@ -226,7 +252,8 @@ neighbourhood and an Illinois search on the slope refines it to 10 nV. A planted
 Reports print VDD/2 beside vcm; the reason is written in the spec.
 
 Figures: `vcm_V`, `idd_uA`, `gmd_uS` and `gcm_uS` (at 100 kHz), `cmrr_dB`, `a0_dB` (the open-loop
-gain as Eq. 6 of the paper defines it, GMD R0 at 1 kHz with R0 the output resistance at OUT+;
+gain as Barthelemy et al. 2008 define it in Sect. 3.5, Eq. 6: GMD R0 at 1 kHz with R0 the output
+resistance at OUT+;
 the differential gain with both outputs open, -Y^-1 g from the transconductances g and the 2x2
 output admittance Y of the same instance, is printed beside it as `adiff_dB`), `f1deg_MHz` (1-degree phase deviation of GMD) and
 `gmd_op_uS` ((gmN + gmP)/2 of the inverter driving outp, from the operating point). Tests hold
