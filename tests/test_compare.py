@@ -40,7 +40,7 @@ def point(reading: str, **figures) -> dict:
     tuned = reading == "tuned"
     return {"corner": "ss" if tuned else "tt", "temp_C": -40.0 if tuned else 27.0, "vdd_V": 1.8,
             "ibias_uA": None, "view": "sch", "reading": reading, "binding": True, "tuned": tuned,
-            "off_condition": [], **figures}
+            "tune_status": "ok" if tuned else None, "off_condition": [], **figures}
 
 
 # A cell that meets every row it is read on: GMD >= 100 uS, IDD <= 400 uA, CMRR >= 25 dB, GMD
