@@ -1,6 +1,5 @@
 """Whether a thing the project names exists in rainv yet: the unmet list's second part is held
-against the code (a listed thing that exists is an error, `problems`), and the names the project
-gives against both (each built or listed, `unaccounted`).
+against the code (a listed thing that exists is an error, `problems`).
 
 Where each kind lives once built:
   cell       a registered cell or block (rainv.cells.TOPOLOGIES, or rainv.blocks.BLOCKS)
@@ -67,11 +66,3 @@ def problems(entries: list[specmod.Unbuilt]) -> list[str]:
     """A listed thing that exists now: remove it from the list."""
     return [f"{e.kind} {e.name} exists now: remove it from spec/unmet.toml"
             for e in entries if exists(e.kind, e.name)]
-
-
-def unaccounted(named: dict[str, tuple[str, ...]], entries: list[specmod.Unbuilt]) -> list[str]:
-    """A name the project gives (kind -> names) that is neither built nor listed: list it."""
-    listed = {(e.kind, e.name) for e in entries}
-    return [f"{kind} {name} is named but neither built nor listed in spec/unmet.toml"
-            for kind, names in named.items() for name in names
-            if (kind, name) not in listed and not exists(kind, name)]

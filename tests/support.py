@@ -157,3 +157,14 @@ def mc_runs(gmd_sigma_pct: float = 3.0, vocm_3s_mV: float = 60.0, **readings) ->
             row[key] = want[key] - side * sigma + sigma * z
         rows.append(row)
     return rows
+
+
+def unaccounted(named: dict[str, tuple[str, ...]], entries: list) -> list[str]:
+    """A name the project gives (kind -> names) that is neither built (rainv.unbuilt.exists) nor
+    listed in the unmet list's second part (`entries`)."""
+    from rainv import unbuilt
+
+    listed = {(e.kind, e.name) for e in entries}
+    return [f"{kind} {name} is named but neither built nor listed in spec/unmet.toml"
+            for kind, names in named.items() for name in names
+            if (kind, name) not in listed and not unbuilt.exists(kind, name)]

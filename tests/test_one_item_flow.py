@@ -33,7 +33,7 @@ from rainv.cli import main
 from rainv.errors import BenchFailed, RainvError
 from rainv.signoff import flow
 
-from .support import CASES, ROOT, published
+from .support import CASES, ROOT, published, unaccounted
 from .test_gates_in_flow import SPEC, just, point, stub_signoff, unmet_entries, unmet_file
 from .test_unmet import REQUIRED
 
@@ -468,6 +468,6 @@ def test_one_name_neither_built_nor_listed_is_named(left):
     """The project's names against the real list with one entry left out (its thing unbuilt):
     exactly that name is neither built nor listed."""
     rest = [e for e in REAL if e != left]
-    assert unbuilt.unaccounted(REQUIRED, REAL) == []
-    assert unbuilt.unaccounted(REQUIRED, rest) == [
+    assert unaccounted(REQUIRED, REAL) == []
+    assert unaccounted(REQUIRED, rest) == [
         f"{left.kind} {left.name} is named but neither built nor listed in spec/unmet.toml"]

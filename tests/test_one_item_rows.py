@@ -120,13 +120,21 @@ def test_the_recorded_run_fails_the_tuning_gate_alone(monkeypatch, capsys, tools
 
 # --- the binding rows over the bench's points -----------------------------------------------------
 
-@pytest.mark.parametrize("k", BINDING, ids=[named(RECORD["results"][k]) for k in BINDING])
-@pytest.mark.parametrize("row", POINT_ROWS, ids=lambda r: r.key)
+# Each row at each point it is read at: the point rows at all sixteen binding points, the tuning
+# gate at the fifteen tuned ones (their searches converged).
+ONE_ROW_AT_ONE_POINT = ([(row, k) for row in POINT_ROWS for k in BINDING]
+                        + [(TUNE, k) for k in TUNED])
+
+
+@pytest.mark.parametrize("row,k", ONE_ROW_AT_ONE_POINT,
+                         ids=[f"{row.key}-{named(RECORD['results'][k])}"
+                              for row, k in ONE_ROW_AT_ONE_POINT])
 @pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
 def test_one_point_of_the_pvt_bench_past_one_row(monkeypatch, capsys, tools, k, row, past):
     """One binding point of sixteen carries one row just past its limit (a min row just under, a
-    max row just over), every other point its recorded value: exit 1, the line names the row and
-    that point; just inside, exit 0."""
+    max row just over; the tuning gate's error from the target at a tuned point), every other
+    point its recorded value: exit 1, the line names the row and that point; just inside, exit
+    0."""
     results = good()
     r = results[k]
     r[row.key] = just(row, past)
@@ -189,24 +197,6 @@ def test_one_tuned_point_without_its_tuning_error(monkeypatch, capsys, tools, k)
     r.update(tune_err_pct=None)
     rc, lines, _ = bench(monkeypatch, capsys, results)
     assert rc == 1 and lines[-1] == not_met(TUNE.key, math.nan, r), lines
-
-
-# --- the tuning gate over its tuned points --------------------------------------------------------
-
-@pytest.mark.parametrize("k", TUNED, ids=[named(RECORD["results"][k]) for k in TUNED])
-@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
-def test_one_tuned_point_past_the_tuning_tolerance(monkeypatch, capsys, tools, k, past):
-    """One tuned point of fifteen with GMD just past the tolerance off its target (its search
-    converged), the others inside: exit 1, the gate and the point named; just inside, exit 0."""
-    results = good()
-    r = results[k]
-    r[TUNE.key] = just(TUNE, past)
-    rc, lines, _ = bench(monkeypatch, capsys, results)
-    if past:
-        assert rc == 1 and lines[-1] == not_met(TUNE.key, r[TUNE.key], r), lines
-        assert names_point(lines[-1], r)
-    else:
-        assert rc == 0, lines
 
 
 # --- each view of the sign-off --------------------------------------------------------------------

@@ -14,7 +14,7 @@ from rainv.cli import main
 from rainv.errors import RainvError, UsageError
 from rainv.layout import devices
 
-from .support import ROOT
+from .support import ROOT, unaccounted
 
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 UNMET = ROOT / "spec" / "unmet.toml"
@@ -38,7 +38,7 @@ REQUIRED_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB"
 
 def test_every_name_the_project_gives_is_built_or_listed_never_both():
     entries = specmod.load_unbuilt(UNMET)
-    assert unbuilt.unaccounted(REQUIRED, entries) == []
+    assert unaccounted(REQUIRED, entries) == []
     assert unbuilt.problems(entries) == []
 
 
