@@ -291,6 +291,10 @@ def bench_report(bench, verdicts) -> str:
         extra = gm.extras_table(binding)
         if extra:
             parts.append("## THD, noise, PSRR and output swing at the binding points\n\n" + extra)
+        used = gm.filter_table(binding)
+        if used:
+            parts.append("## As the cell runs in a filter: outputs open, start-up, its "
+                         "common-mode loop, THD at the filter's input\n\n" + used)
     if info:
         parts.append("## Information: fixed VDD away from nominal (not binding: a supply-tuned "
                      "cell runs with its tuning loop)\n\n" + gm.condition_table(info))
@@ -569,7 +573,8 @@ def cmd_unmet(args) -> int:
           f"{len(missing)} thing(s) named not yet built")
     for e in entries:
         row = spec.row(e.key)
-        print(f"  {e.key} [{e.view}] {row.required}: worst {e.worst}; {e.reason}"
+        cell = "" if e.cell == specmod.ANY_CELL else f", {e.cell}"
+        print(f"  {e.key} [{e.view}{cell}] {row.required}: worst {e.worst}; {e.reason}"
               + (f" ({len(e.attempts)} attempt(s) recorded)" if e.attempts else
                  " (no attempt recorded yet)"))
         for k, attempt in enumerate(e.attempts, 1):

@@ -1,14 +1,16 @@
 """`rainv compare`: every rival benched against one specification, in one table, and a winner.
 
 Each cell of the registry is benched on its schematic at the nominal point and, tuned by its own
-knob (the supply, or the reference current), at the spec's tuned sign-off points, with every
-bench of the spec (rainv.benches.gm and rainv.benches.extras), and over local mismatch at each of
+knob (the supply, or the reference current), at every corner and temperature (PVT: the 15 points
+of `make pvt`), with every bench of the spec (rainv.benches.gm, rainv.benches.extras and, as it
+runs in a filter, rainv.benches.filter), and over local mismatch at each of
 the spec's Monte Carlo points (its [montecarlo] condition and each tuned sign-off point, `runs`
 runs each, rainv.mc), all alike. The table has the spec's rows down and the cells across: each
 cell's value at the nominal point, its worst over the tuned points and its worst Monte Carlo
 reading over the points (the row's 3-sigma side, row `<key>@mc`; the matching rows read at the
 [montecarlo] condition), each as the spec's checker reads it (rainv.spec.evaluate) and marked
-pass or FAIL by it, then the supply current, the knob range the tuning used, the device area (sum
+pass or FAIL by it (n/a where the cell's circuit has no use for the row, with why), then the
+supply current, the knob range the tuning used, the device area (sum
 of W L), the binding rows met and the worst margin.
 
 The decision (decide): the winner is the cell that meets the most binding rows (a row is met when
@@ -28,14 +30,18 @@ from . import cells, mc, runs
 from . import spec as specmod
 from .benches import gm
 
+# The corners and temperatures every cell is read at, tuned (as `make pvt`); the spec's tuned
+# sign-off points are among them.
+PVT = tuple((c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 125.0))
+
 
 def bench_cell(cell, spec, jobs=None) -> dict:
-    """The nominal point and the tuned sign-off points of one cell's schematic."""
+    """The nominal point and the 15 tuned points (PVT) of one cell's schematic."""
     folder = runs.run_dir(cell.NAME, "compare")
     dut = folder / f"{cell.NAME}.sch.spice"
     dut.write_text(cell.netlist())
     cond = spec.conditions
-    bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], spec.tuning["signoff_points"],
+    bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], list(PVT),
                    cond, folder, jobs=jobs, tuning=spec.tuning, benches=spec.benches)
     return {"results": bench.results, "dut": dut}
 
@@ -54,9 +60,13 @@ def mc_cell(cell, spec, got: dict, jobs=None) -> list[dict]:
 
 def verdicts(spec, results: list[dict]) -> dict:
     """{row key: (value, ok, at)} as the spec's checker reads these results: the worst value,
-    whether it passes and where it was read; (None, None, "") for a row they do not measure."""
+    whether it passes and where it was read; (None, None, "") for a row they do not measure and
+    (None, True, "n/a: why") for a row the cell's circuit has no use for."""
     out = {row.key: (None, None, "") for row in spec.gates}
     for v in specmod.evaluate(spec, results):
+        if v.na:
+            out[v.row.key] = (None, True, f"n/a: {v.na}")
+            continue
         value = None if v.value is None else float(v.value)
         out[v.row.key] = (value, None if value is None else bool(v.ok), v.at)
     return out
@@ -109,7 +119,9 @@ def summary(cell, spec, got: dict) -> dict:
     binding = [k for k in rows if spec.row(k).kind == "binding"]
     failed = [k for k in binding if False in (rows[k]["nominal_ok"], rows[k]["ok"],
                                               rows[k]["mc_ok"])]
-    read = [k for k in binding if any(rows[k][c] is not None for c, _, _ in COLUMNS)]
+    # a row the circuit has no use for counts as met: nothing of it can fail
+    read = [k for k in binding if any(rows[k][c] is not None for c, _, _ in COLUMNS)
+            or rows[k]["at"].startswith("n/a")]
     worst = (math.inf, "")
     for k in binding:
         for value_key, _, title in COLUMNS:
@@ -150,9 +162,9 @@ def fmt_margin(s: dict) -> str:
     return f"{value} at {s['worst_at']}" if s["worst_at"] else value
 
 
-def fmt(value) -> str:
+def fmt(value, at: str = "") -> str:
     if value is None:
-        return "-"
+        return "n/a" if at.startswith("n/a") else "-"
     if isinstance(value, float) and not math.isfinite(value):
         return "nan"
     return f"{value:.4g}"
@@ -176,7 +188,8 @@ def table(spec, sums: list[dict]) -> str:
         cells_ = []
         for s in sums:
             r = s["rows"][row.key]
-            cells_ += [fmt(r[value]) + mark(r[ok]) for value, ok, _ in COLUMNS]
+            cells_ += [fmt(r[value], r["at"]) + ("" if r[value] is None else mark(r[ok]))
+                       for value, ok, _ in COLUMNS]
         lines.append(f"| {row.key} ({row.kind}) | {op} {row.limit:g} {row.unit} | "
                      + " | ".join(cells_) + " |")
     lines.append("| supply current, nominal (uA) | | " + " | ".join(
@@ -228,8 +241,8 @@ def run(spec, json_path: str | None, jobs=None) -> int:
     text = table(spec, sums)
     decision = decide(sums)
     where_mc = ", ".join(p.label() for p in points)
-    report = (f"# rainv compare ({spec.path}): schematics at the nominal point, tuned at "
-              f"{', '.join(f'{c} {t:g} C' for c, t in spec.tuning['signoff_points'])}, and over "
+    report = (f"# rainv compare ({spec.path}): schematics at the nominal point, tuned at every "
+              f"corner and temperature ({len(PVT)} points), and over "
               f"local mismatch ({m['runs']} runs a point, seed {m['seed']}: {where_mc})\n\n"
               f"{text}\n\n**Winner: {decision['winner']}.** {decision['why'][0].upper()}"
               f"{decision['why'][1:]}.\n")

@@ -9,7 +9,7 @@ from .errors import RainvError, UsageError
 
 # fault -> (command that takes it, the check that must catch it)
 FAULTS = {
-    "pmos_half": ("bench", "cmrr_dB row"),
+    "pmos_half": ("bench", "cmrr_dB row and the gate of the level"),
     "short_outp_vdd": ("signoff", "lvs"),
     "nwell_spacing": ("signoff", "drc (Magic diff/tap.9)"),
     "open_outm": ("signoff", "lvs (outm pin)"),

@@ -21,6 +21,13 @@ its own common-mode point, with the THD bench (rainv.benches.extras) after it, a
   vod_load_mV                      the differential output offset with that load
   vth_n_V, vth_p_V                 the thresholds of the devices that drive OUT+ from IN- (the
                                    Pelgrom check)
+  cm_open_mV, startup_us, startup_ends_us, cm_pm_deg
+                                   the cell as it runs in a filter (rainv.benches.filter) on the
+                                   run's own draw, where the spec's [montecarlo] rows name them:
+                                   one more ngspice process a worker after its Gm benches, the
+                                   same seeds (a row the cell's circuit has no use for, such as
+                                   the loop of a cell without one, is not applicable over
+                                   mismatch either)
 
 The Monte Carlo reading of each binding row the spec's [montecarlo] `rows` names (`reading`): its
 3-sigma side in the row's bad direction (mean - 3 sigma for a min row, mean + 3 sigma for a max
@@ -60,6 +67,10 @@ FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz
         "thd_fund_vpp", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV", "vocm_load_mV",
         "vod_load_mV", "vth_n_V", "vth_p_V")
 BENCH_FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "vcm_V")
+# The figures of the cell as it runs in a filter that a run reads where [montecarlo] rows names
+# one of them (the step check of the loop's margin is left out: it checks the method, not the die).
+FILTER_FIGS = ("cm_open_mV", "cm_open_at_V", "startup_us", "startup_ends_us", "cm_pm_deg",
+               "cm_ugf_MHz", "cm_loop_dc_dB")
 MAX_RUNS = specmod.MC_MAX_RUNS     # runs a point, and the largest seed (the spec's caps)
 MAX_SEED = specmod.MAX_SEED
 # Progress: said at every 5 % of a point's runs; the workers' logs read twice a second.
@@ -186,9 +197,18 @@ def reading(row, runs_: list[dict]) -> dict:
     return out
 
 
+def not_applicable(key: str, runs_: list[dict]) -> str:
+    """Why a row does not apply to the cell's circuit, where every run says so ('' otherwise)."""
+    if runs_ and all(key in (r.get("na") or ()) for r in runs_):
+        return (runs_[0].get("notes") or {}).get(key) or "not applicable"
+    return ""
+
+
 def readings(spec, runs_: list[dict]) -> dict:
-    """The Monte Carlo reading of every row the spec's [montecarlo] `rows` names."""
-    return {key: reading(spec.row(key), runs_) for key in spec.montecarlo["rows"]}
+    """The Monte Carlo reading of every row the spec's [montecarlo] `rows` names that applies to
+    the cell's circuit."""
+    return {key: reading(spec.row(key), runs_) for key in spec.montecarlo["rows"]
+            if not not_applicable(key, runs_)}
 
 
 def matching(summary: dict) -> dict:
@@ -203,12 +223,17 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
     """The runs' statistics, their readings and the result row the spec's rows are held against
     (a binding schematic point, reading "mc"): `<key>@mc` of every reading, and the matching rows
     where the point is the [montecarlo] condition, whose rows they are."""
-    summary = {k: stats([r[k] for r in rows]) for k in FIGS if all(k in r for r in rows)}
+    summary = {k: stats([r[k] for r in rows]) for k in FIGS + FILTER_FIGS
+               if all(r.get(k) is not None for r in rows)}
     read = readings(spec, rows)
     figures = {f"{key}{MC}": r["value"] for key, r in read.items()}
     # how a reading not taken at its 3-sigma side was taken (its worst run, or not read at its
     # condition): the spec's verdict names it beside the point
     notes = {f"{key}{MC}": r["by"] for key, r in read.items() if r["by"] != "3 sigma"}
+    # a row the cell's circuit has no use for is not applicable over mismatch either
+    na = {f"{key}{MC}": not_applicable(key, rows) for key in spec.montecarlo["rows"]
+          if not_applicable(key, rows)}
+    notes.update(na)
     info = matching(summary)
     m = spec.montecarlo
     own = (point.corner, point.temp_C) == (m["corner"], float(m["temp_C"])) and not point.tuned
@@ -216,9 +241,25 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
         figures.update(info)
     result = {"view": "sch", "binding": True, "corner": point.corner, "temp_C": point.temp_C,
               "vdd_V": float(vdd), "tuned": False, "vdd_tuned": point.tuned, "reading": "mc",
-              "runs": len(rows), **figures, "notes": notes}
+              "runs": len(rows), **figures, "na": sorted(na), "notes": notes}
     return {"summary": summary, "readings": read, "figures": figures, "matching": info,
             "result": result}
+
+
+def design_levels(cell, dut: Path, spec, corner: str, temp: float, vdd: float,
+                  ibias: float | None, folder: Path) -> dict[float, float]:
+    """The level the cell is designed to hold its open outputs at, at each supply the filter
+    benches read (rainv.benches.filter: the point's VDD, the open-output sweep, the tuning
+    range's ends), read on the schematic without mismatch: a die's open outputs are held against
+    the design's level (its inputs sit there, where the previous cell of a filter puts them),
+    not against a level of its own (the trip point of a die's own inverters, solved on that die,
+    would hide its offset). One filter run of the corner's library without mismatch."""
+    from .benches import filter as fb
+
+    (nominal,) = fb.run(cell, dut, "sch", corner, [{"temp_C": temp, "vdd_V": vdd,
+                                                    "ibias_A": ibias}],
+                        spec, folder / "design", checks=False)
+    return {float(v): float(level) for v, level, _ in nominal["curves"]["open"]}
 
 
 def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int | None,
@@ -241,6 +282,11 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
     load = float(benches["thd_load_ohm"]) if benches else 20e3
     started: list[int] = []         # a deck's model library loads, one entry a process started
     where = f"{cell.NAME} {corner} {temp:g} C {vdd:.3f} V"
+    in_filter = bool(benches) and any(k in FILTER_FIGS for k in spec.montecarlo["rows"])
+    levels = {}
+    if in_filter:
+        levels = design_levels(cell, dut, spec, corner, temp, vdd, ibias, folder)
+        started.append(1)
 
     def one(j: int) -> list[dict]:
         points = [gm.Point(corner, temp, vdd, "fixed", seed=run_seed(seed, k), thd=bool(benches),
@@ -252,6 +298,16 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
         deck = (job.folder / "bench.cir").read_text()
         started.append(len(re.findall(r"^\s*\.lib\s", deck, re.M | re.I)))
         rows = job.finish(proc, None)
+        used = [{}] * len(chunks[j])
+        if in_filter:
+            from .benches import filter as fb
+
+            used = fb.run(cell, dut, "sch", corner,
+                          [{"temp_C": temp, "vdd_V": vdd, "ibias_A": ibias,
+                            "seed": run_seed(seed, k), "levels": levels} for k in chunks[j]],
+                          spec, folder / f"w{j}" / "filter", lib=lib,
+                          section=pdk.mismatch_section(corner), checks=False)
+            started.append(1)
         out = []
         for n, k in enumerate(chunks[j]):
             raw = job.plots(n)          # read once, by the bench's own figures
@@ -261,6 +317,8 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
             out.append({"run": k, "seed": run_seed(seed, k),
                         **{key: r[key] for key in BENCH_FIGS}, **thd,
                         **mc_figures(r, raw, job.devices, load),
+                        **{key: used[n][key] for key in FILTER_FIGS if key in used[n]},
+                        "na": list(used[n].get("na", [])), "notes": dict(used[n].get("notes", {})),
                         "thd_corrected": r.get("thd_corrected"),
                         "off_condition": list(r.get("off_condition") or [])})
         return out
@@ -375,9 +433,13 @@ def histograms(cell: str, label: str, rows: list[dict]) -> bytes:
     panels = [(k, t) for k, t in (("gmd_uS", "GMD (uS)"), ("cmrr_dB", "CMRR (dB)"),
                                   ("a0_dB", "A0 (dB)"), ("f1deg_MHz", "f1deg (MHz)"),
                                   ("thd_pct", "THD (%)"),
-                                  ("vocm_load_mV", "output CM offset, loaded (mV)"))
-              if all(k in r for r in rows)]
-    fig, axes = plt.subplots(2, 3, figsize=(13, 6.6))
+                                  ("vocm_load_mV", "output CM offset, loaded (mV)"),
+                                  ("cm_open_mV", "open outputs' CM off its level (mV)"),
+                                  ("startup_us", "start-up (us)"),
+                                  ("cm_pm_deg", "CM loop phase margin (deg)"))
+              if all(r.get(k) is not None for r in rows)]
+    fig, axes = plt.subplots(math.ceil(len(panels) / 3), 3, figsize=(13, 3.3 * math.ceil(
+        len(panels) / 3)), squeeze=False)
     for ax, (key, title) in zip(axes.flat, panels):
         ax.hist([r[key] for r in rows], bins=max(10, int(math.sqrt(len(rows))) + 1))
         ax.set_xlabel(title)
@@ -401,8 +463,9 @@ def summary_table(summary: dict) -> str:
     return "\n".join(lines)
 
 
-def readings_table(spec, read: dict) -> str:
-    """Each binding row's Monte Carlo reading beside its worst run and its normality."""
+def readings_table(spec, read: dict, na: dict | None = None) -> str:
+    """Each binding row's Monte Carlo reading beside its worst run and its normality; a row the
+    cell's circuit has no use for (`na`: row key with its suffix -> why) says so."""
     lines = ["| row | limit | mean | sigma | 3-sigma side | worst run (run) | normal? (Shapiro p) "
              "| reading | by | status |", "|---|---|---|---|---|---|---|---|---|---|"]
     for key, r in read.items():
@@ -414,7 +477,19 @@ def readings_table(spec, read: dict) -> str:
                      f"{r['sigma']:.3g} | {r['three_sigma']:.4g} | {r['worst']:.4g} "
                      f"({r['worst_run']}) | {normal} ({r['basis']}, {r['normal_p']:.2g}) | "
                      f"{r['value']:.4g} | {r['by']} | {'pass' if ok else 'FAIL'} |")
+    for key, why in (na or {}).items():
+        row = spec.row(key)
+        op = ">=" if row.sense == "min" else "<="
+        lines.append(f"| {key[:-len(MC)]} | {op} {row.limit:g} {row.unit} | - | - | - | - | - | - "
+                     f"| {why} | n/a |")
     return "\n".join(lines)
+
+
+def na_of(done: dict) -> dict:
+    """The rows of a point's result that do not apply to the cell's circuit, with why."""
+    result = done.get("result") or {}
+    return {key: (result.get("notes") or {}).get(key, "not applicable")
+            for key in result.get("na", [])}
 
 
 def point_report(cell, spec, done: dict, seed: int) -> str:
@@ -426,7 +501,8 @@ def point_report(cell, spec, done: dict, seed: int) -> str:
     section = pdk.mismatch_section(p.corner)
     return (f"## {label}: {p.runs} runs, seed {seed} ({section})\n\n"
             f"Model loads: {done['loads']} ({done['processes']} ngspice processes, one a worker)."
-            f"\n\n### Binding rows over mismatch\n\n{readings_table(spec, done['readings'])}\n\n"
+            f"\n\n### Binding rows over mismatch\n\n"
+            f"{readings_table(spec, done['readings'], na_of(done))}\n\n"
             f"GMD spread {m['gmd_sigma_pct']:.3g} % (sigma/mean); output common-mode offset, "
             f"loaded, at 3 sigma {m['vocm_3s_mV']:.4g} mV"
             + ("" if "gmd_sigma_pct" in done["figures"] else
@@ -510,6 +586,6 @@ def run(cell, spec, points: list[McPoint], seed: int, jobs: int | None,
 def require_rows(spec) -> None:
     """The rows a Monte Carlo reads must be figures a run gives."""
     for key in spec.montecarlo["rows"]:
-        if key not in FIGS:
+        if key not in FIGS + FILTER_FIGS:
             raise UsageError(f"{spec.path}: [montecarlo] rows names {key}, which a Monte Carlo "
                              f"run does not read")

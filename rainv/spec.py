@@ -40,6 +40,10 @@ SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
 VIEWS = ("sch", "pex")      # the schematic and the extracted netlist
 TUNE_KEY = "tune_err_pct"
+# The gate of the level ([conditions] vcm_hold_max_pct): a point whose output holds carry more
+# common-mode DC current than this share of the supply current is not read at the cell's own
+# level, and none of its figures counts.
+HOLD_KEY = "ihold_cm_pct"
 # A binding row read over local mismatch is the gate `<key>@mc` (rainv.mc: its 3-sigma side).
 MC_SUFFIX = "@mc"
 # Magic's RC corners of the extraction (sky130A tech, style ngspice).
@@ -61,6 +65,8 @@ MAX_SWEEP_VALUES = 101          # tune_sweep_V, as an option of the command line
 # nothing beyond.
 FREQ_RANGE_HZ = (1.0e-3, 1.0e11)
 MAX_LOAD_F = 1.0e-6             # psrr_load_F (today 0.5 pF)
+# cm_open_sweep_V: the open-output common mode is read at this many supplies at least (today 8)
+MIN_OPEN_STEPS = 8
 
 
 @dataclass(frozen=True)
@@ -228,6 +234,9 @@ CONDITION_FIELDS = {
     "vcm": Field("name", choices=("self",), optional=True,
                  why="the cell's own common-mode voltage, found on the benched instance"),
     "vcm_required": Field("text", optional=True),
+    "vcm_hold_max_pct": Field("number", 0, 100, above=True, below=True, unit="%", optional=True,
+                              why="the gate of the level: the holds' common-mode current over "
+                                  "the supply current"),
 }
 # [benches]: the conditions of the benches beside the Gm bench (rainv.benches.extras).
 BENCH_FIELDS = {
@@ -241,6 +250,15 @@ BENCH_FIELDS = {
     "psrr_freq_Hz": FREQ, "psrr_load_F": Field("number", 0, MAX_LOAD_F, above=True, unit="F"),
     "swing_gmd_drop_pct": PCT, "swing_dvin_V": AMPLITUDE, "swing_step_V": AMPLITUDE,
     "tune_sweep_V": Field("list", what="[start, stop, step] in V"),
+    # the cell as it runs in a filter (rainv.benches.filter): outputs open, start-up, its
+    # common-mode loop; and THD at the filter's input level (rainv.benches.extras)
+    "thd_input_vpp": AMPLITUDE,
+    "cm_open_sweep_V": Field("list", what="[start, stop, step] in V"),
+    "startup_ramp_s": Field("number", 0, 1.0e-3, above=True, unit="s"),
+    "startup_tol_V": Field("number", 0, 0.1, above=True, unit="V"),
+    "startup_stop_s": Field("number", 0, 1.0e-2, above=True, unit="s"),
+    "startup_ends_stop_s": Field("number", 0, 1.0e-2, above=True, unit="s"),
+    "cm_step_A": Field("number", 0, 1.0e-3, above=True, unit="A"),
 }
 TUNING_FIELDS = {
     "knob": Field("name", choices=("vdd",), why="inverter cells are tuned by their supply"),
@@ -305,18 +323,31 @@ class Spec:
         return tuple(out)
 
     @property
+    def hold_gate(self) -> tuple[Row, ...]:
+        """The gate of the level, where [conditions] sets one (vcm_hold_max_pct)."""
+        limit = self.conditions.get("vcm_hold_max_pct")
+        if limit is None:
+            return ()
+        return (Row(key=HOLD_KEY, what=("the output holds' common-mode DC current at the level, "
+                                        "over the supply current"),
+                    unit="%", sense="max", limit=float(limit),
+                    required=(f"every point read at the cell's own level: the holds' common-mode "
+                              f"current at most {_g(limit)} % of the supply current"),
+                    kind="binding", conditions="every point the benches read"),)
+
+    @property
     def gates(self) -> tuple[Row, ...]:
-        """The rows, their Monte Carlo readings and, with a [tuning] table, its gate on GMD at
-        the tuned points."""
+        """The rows, their Monte Carlo readings, the gate of the level and, with a [tuning]
+        table, its gate on GMD at the tuned points."""
         if not self.tuning:
-            return self.rows + self.mc_gates
+            return self.rows + self.mc_gates + self.hold_gate
         t = self.tuning
         tune = Row(key=TUNE_KEY, what="GMD off its target at the tuned VDD", unit="%",
                    sense="max", limit=float(t["tol_pct"]),
                    required=(f"the tuning range covers every point (VDD {t['min_V']:g}-{t['max_V']:g} V; "
                           "a bias-tuned cell: its own current range)"),
                    kind="binding", conditions="every tuned point")
-        return self.rows + self.mc_gates + (tune,)
+        return self.rows + self.mc_gates + self.hold_gate + (tune,)
 
     def require(self, *tables: str, who: str) -> None:
         """Fail before any work starts when `who` (a command or option) needs a table the spec
@@ -380,9 +411,10 @@ def _rows(raw: list, bad: str) -> list[Row]:
         key = table.get("key") if isinstance(table, dict) else None
         at = f"{bad} row '{key}'" if isinstance(key, str) and key else f"{bad} row {number}"
         fields = _fields(table, ROW_FIELDS, at)
-        if key == TUNE_KEY or key.endswith(MC_SUFFIX):
+        if key in (TUNE_KEY, HOLD_KEY) or key.endswith(MC_SUFFIX):
             raise UsageError(f"{at} key is the name of a gate the spec adds itself ({TUNE_KEY}, "
-                             f"the [tuning] gate; <key>{MC_SUFFIX}, a row over mismatch)")
+                             f"the [tuning] gate; {HOLD_KEY}, the gate of the level; "
+                             f"<key>{MC_SUFFIX}, a row over mismatch)")
         if key in seen:
             raise UsageError(f"{at} appears twice")
         seen.add(key)
@@ -466,7 +498,7 @@ def _benches(raw: dict | None, bad: str, conditions: dict) -> dict | None:
         raise UsageError(f"{bad} thd_points_per_period must be at least 4 x thd_harmonics "
                          f"({4 * b['thd_harmonics']}), not {b['thd_points_per_period']}")
     vdd = conditions["vdd_V"]
-    for name in ("thd_vpp", "swing_dvin_V", "swing_step_V"):
+    for name in ("thd_vpp", "thd_input_vpp", "swing_dvin_V", "swing_step_V"):
         if not b[name] < vdd:
             raise UsageError(f"{bad} {name} {_g(b[name])} V must lie below [conditions] vdd_V "
                              f"{_g(vdd)} V")
@@ -480,6 +512,14 @@ def _benches(raw: dict | None, bad: str, conditions: dict) -> dict | None:
     for end, f in zip(("low", "high"), b["noise_band_Hz"]):
         _in_ac_sweep(conditions, f"noise_band_Hz {end}", f, bad, why)
     b["tune_sweep_V"] = _sweep(b["tune_sweep_V"], f"{bad} tune_sweep_V")
+    b["cm_open_sweep_V"] = _sweep(b["cm_open_sweep_V"], f"{bad} cm_open_sweep_V")
+    if len(sweep_of(b["cm_open_sweep_V"])) < MIN_OPEN_STEPS:
+        raise UsageError(f"{bad} cm_open_sweep_V {_shown(b['cm_open_sweep_V'])} gives fewer than "
+                         f"{MIN_OPEN_STEPS} supplies (a tuning loop sweeps the whole range)")
+    for name in ("startup_stop_s", "startup_ends_stop_s"):
+        if not b[name] > b["startup_ramp_s"]:
+            raise UsageError(f"{bad} {name} {_g(b[name])} s must lie past the supply ramp "
+                             f"startup_ramp_s {_g(b['startup_ramp_s'])} s")
     return b
 
 
@@ -498,6 +538,13 @@ def _sweep(value: list, bad: str) -> list[float]:
         raise UsageError(f"{bad} {_shown(value)} gives {count} value{'s' * (count > 1)}; "
                          f"give 2 to {MAX_SWEEP_VALUES}")
     return [start, stop, step]
+
+
+def sweep_of(sweep: list[float]) -> list[float]:
+    """The values of a [start, stop, step] sweep (as rainv.benches.extras.sweep_values)."""
+    start, stop, step = sweep
+    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    return [round(start + k * step, 9) for k in range(count)]
 
 
 def _tuning(raw: dict | None, bad: str) -> dict | None:
@@ -552,9 +599,10 @@ def worst(row: Row, values: list[float | None]) -> float | None:
 class Verdict:
     row: Row
     view: str
-    value: float | None  # None: not measured
+    value: float | None  # None: not measured (or not applicable, `na`)
     ok: bool
     at: str = ""         # the point that gave the worst value
+    na: str = ""         # why the row does not apply to the cell's circuit ("" where it does)
 
 
 def failures(verdicts: list[Verdict]) -> list[Verdict]:
@@ -587,13 +635,18 @@ def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
     """One verdict per row and view: the worst value over every binding point of that view (a
     result without a `binding` key counts as binding), and where it was read. The tuning gate
     reads every tuned point, and applies only to a view that has some. A row fails at a point
-    that gives it no number: a figure not read at its condition (`off_condition`), a tuned point
-    without its error from the target; and the tuning gate fails at a tuned point whose search
-    did not end (`tune_status` not in ENDED: not converged, no outcome), whatever error it
-    reads; a point stopped at a range end is judged by its error, and named with its status. A
+    that gives it no number: a figure not read at its condition (`off_condition`), a point not
+    read at the cell's own level (its holds' common-mode current past the gate of the level), a
+    tuned point without its error from the target; and the tuning gate fails at a tuned point
+    whose search did not end (`tune_status` not in ENDED: not converged, no outcome), whatever
+    error it reads; a point stopped at a range end is judged by its error, and named with its
+    status. A row the cell's circuit has no use for (no point of the view reads it, and the
+    points that would name it in `na`, with the reason in `notes`) is not applicable: it neither
+    passes nor fails, and says why. A
     result may carry `notes` ({row key: text}, e.g. the run a Monte Carlo reading was taken
     from), which `at` adds."""
     views = sorted({r["view"] for r in results}) or ["sch"]
+    hold = next(iter(spec.hold_gate), None)
     verdicts = []
     for view in views:
         mine = [r for r in results if r["view"] == view and r.get("binding", True)]
@@ -606,14 +659,20 @@ def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
                     continue
             else:
                 have = [r for r in mine if r.get(row.key) is not None]
-            values = [_reading(row, r) for r in have]
+            if not have:
+                na = [r for r in mine if row.key in (r.get("na") or ())]
+                if na:
+                    why = (na[0].get("notes") or {}).get(row.key) or "not applicable"
+                    verdicts.append(Verdict(row, view, None, True, "", na=why))
+                    continue
+            values = [_reading(row, r, hold) for r in have]
             value = worst(row, values) if have else None
             ok = value is not None and check(row, value)
             at = ""
             if have and value is not None:
                 k = values.index(value) if math.isfinite(value) else \
                     next(n for n, v in enumerate(values) if not math.isfinite(v))
-                at = where(have[k]) + _marks(row, have[k])
+                at = where(have[k]) + _marks(row, have[k], hold)
                 unended = [r for r in have if row.key == TUNE_KEY
                            and r.get("tune_status") not in ENDED]
                 if ok and unended:
@@ -625,21 +684,36 @@ def evaluate(spec: Spec, results: list[dict]) -> list[Verdict]:
     return verdicts
 
 
-def _reading(row: Row, result: dict) -> float:
+def _off_level(result: dict, hold: Row | None) -> bool:
+    """Whether a point was read away from the cell's own level: its holds' common-mode current
+    past the gate of the level."""
+    if hold is None or result.get(HOLD_KEY) is None:
+        return False
+    return not check(hold, result[HOLD_KEY])
+
+
+def _reading(row: Row, result: dict, hold: Row | None = None) -> float:
     """What one point gives a row: its figure, NaN where the figure was not read at the row's
-    condition or is missing."""
+    condition, the point not at the cell's own level (for every row but that gate), or the
+    figure is missing."""
     value = result.get(row.key)
     if row.key in result.get("off_condition", ()) or value is None:
+        return float("nan")
+    if row.key != HOLD_KEY and _off_level(result, hold):
         return float("nan")
     return value
 
 
-def _marks(row: Row, result: dict) -> str:
+def _marks(row: Row, result: dict, hold: Row | None = None) -> str:
     """What the verdict's `at` adds to the point that decides a row: not read at its condition,
-    and the result's own note on the row."""
+    not read at the cell's own level, and the result's own note on the row."""
     marks = []
     if row.key in result.get("off_condition", ()):
         marks.append("not read at its condition")
+    if row.key != HOLD_KEY and _off_level(result, hold):
+        marks.append(f"not read at the cell's own level: the holds carry "
+                     f"{result.get('ihold_cm_uA', float('nan')):.4g} uA of common-mode current, "
+                     f"{result[HOLD_KEY]:.4g} % of the supply current")
     note = (result.get("notes") or {}).get(row.key)
     if note:
         marks.append(note)
@@ -649,6 +723,9 @@ def _marks(row: Row, result: dict) -> str:
 ANY_VIEW = "*"
 
 
+ANY_CELL = "*"
+
+
 @dataclass(frozen=True)
 class Unmet:
     key: str
@@ -656,10 +733,21 @@ class Unmet:
     reason: str
     worst: str = ""
     attempts: tuple[str, ...] = ()
+    cell: str = ANY_CELL    # the cell whose reading misses the row (ANY_CELL: every cell)
+
+
+def _cell_name(value: str, what: str) -> None:
+    from .cells import get
+
+    try:
+        get(value)
+    except UsageError as exc:
+        raise UsageError(f"{what}: {exc}") from None
 
 
 UNMET_FIELDS = {
     "key": TEXT, "reason": TEXT, "worst": TEXT,
+    "cell": Field("name", optional=True, check=_cell_name, why="or left out for every cell"),
     "view": Field("name", choices=VIEWS, optional=True, why="or left out for every view"),
     "attempts": Field("list", optional=True, what="a list of texts, none empty"),
 }
@@ -711,7 +799,7 @@ def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> li
         if not all(isinstance(a, str) and a for a in attempts):
             raise UsageError(f"{bad} attempts must be a list of texts, none empty, not "
                              f"{_shown(attempts)}")
-        key, view = e["key"], e.get("view", ANY_VIEW)
+        key, view, cell = e["key"], e.get("view", ANY_VIEW), e.get("cell", ANY_CELL)
         if spec is not None:
             row = next((r for r in spec.gates if r.key == key), None)
             if row is None:
@@ -722,7 +810,7 @@ def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> li
             if row.view and view not in (ANY_VIEW, row.view):
                 raise UsageError(f"{bad} lists {key} for {view}, a row read on {row.view} only")
         for other, earlier in entries:
-            if earlier.key != key:
+            if earlier.key != key or ANY_CELL not in (earlier.cell, cell) and earlier.cell != cell:
                 continue
             if earlier.view == view:
                 raise UsageError(f"{bad} lists {key} {_for(view)} again (entry {other})")
@@ -730,7 +818,7 @@ def load_unmet(path: Path | str = DEFAULT_UNMET, spec: Spec | None = None) -> li
                 raise UsageError(f"{bad} lists {key} {_for(view)} and entry {other} "
                                  f"{_for(earlier.view)}: an entry without view holds for every "
                                  "view")
-        entries.append((number, Unmet(key, view, e["reason"], e["worst"], tuple(attempts))))
+        entries.append((number, Unmet(key, view, e["reason"], e["worst"], tuple(attempts), cell)))
     return [entry for _, entry in entries]
 
 
@@ -749,12 +837,20 @@ def load_unbuilt(path: Path | str = DEFAULT_UNMET) -> list[Unbuilt]:
     return entries
 
 
-def reconcile(verdicts: list[Verdict], unmet: list[Unmet]) -> list[str]:
-    """Problems that fail CI: a binding row that fails unlisted, a listed row that now passes."""
-    listed = {(u.key, u.view) for u in unmet}
+def reconcile(verdicts: list[Verdict], unmet: list[Unmet], cell: str | None = None
+              ) -> list[str]:
+    """Problems that fail CI: a binding row that fails unlisted, a listed row that now passes
+    (or does not apply to the cell). `cell` names the cell the verdicts read: the entries of
+    other cells are not its."""
+    listed = {(u.key, u.view) for u in unmet if cell is None or u.cell in (ANY_CELL, cell)}
     problems = []
     for v in verdicts:
         is_listed = (v.row.key, v.view) in listed or (v.row.key, ANY_VIEW) in listed
+        if v.na:
+            if is_listed:
+                problems.append(f"{v.row.key} ({v.view}) does not apply to this cell ({v.na}): "
+                                "remove it from spec/unmet.toml")
+            continue
         if v.value is None:
             if v.row.kind == "binding" and not is_listed:
                 problems.append(f"{v.row.key} ({v.view}) is not measured and not in spec/unmet.toml")
@@ -776,7 +872,9 @@ def table(verdicts: list[Verdict]) -> str:
     for v in verdicts:
         op = ">=" if v.row.sense == "min" else "<="
         value = "-" if v.value is None else f"{v.value:.4g}"
-        status = "not measured" if v.value is None else ("pass" if v.ok else "FAIL")
+        status = ("n/a" if v.na else "not measured" if v.value is None else
+                  "pass" if v.ok else "FAIL")
+        at = v.na if v.na else (v.at or "-")
         lines.append(f"| {v.row.key} | {v.view} | {op} {v.row.limit:g} {v.row.unit} | {value} | "
-                     f"{v.at or '-'} | {status} | {v.row.required} |")
+                     f"{at} | {status} | {v.row.required} |")
     return "\n".join(lines)

@@ -125,8 +125,10 @@ _Z = np.array([-3.0, -1.0, 1.0, 3.0]) / np.std([-3.0, -1.0, 1.0, 3.0], ddof=1)
 #: Monte Carlo readings (rainv.mc: a row's 3-sigma side) comfortably inside every row's limit,
 #: and the sigma each figure is given.
 MC_READINGS = {"gmd_uS": 127.4, "idd_uA": 103.0, "cmrr_dB": 30.0, "a0_dB": 26.1,
-               "thd_pct": 0.35, "f1deg_MHz": 135.0}
-MC_SIGMA = {"idd_uA": 1.0, "a0_dB": 0.3, "thd_pct": 0.05, "f1deg_MHz": 5.0}
+               "thd_pct": 0.35, "f1deg_MHz": 135.0, "cm_open_mV": 20.0, "startup_us": 3.0,
+               "startup_ends_us": 8.0, "cm_pm_deg": 60.0}
+MC_SIGMA = {"idd_uA": 1.0, "a0_dB": 0.3, "thd_pct": 0.05, "f1deg_MHz": 5.0, "cm_open_mV": 3.0,
+            "startup_us": 0.2, "startup_ends_us": 0.5, "cm_pm_deg": 2.0}
 
 
 def mc_runs(gmd_sigma_pct: float = 3.0, vocm_3s_mV: float = 60.0, **readings) -> list[dict]:
@@ -147,8 +149,8 @@ def mc_runs(gmd_sigma_pct: float = 3.0, vocm_3s_mV: float = 60.0, **readings) ->
     gcm = gcm_3s / 2 + gcm_3s / 6 * _Z                        # sigma a sixth, mean a half
     rows = []
     for k, z in enumerate(_Z):
-        row = {"run": k, "seed": k + 1, **dict.fromkeys(mc.FIGS, 1.0), "vcm_V": 0.7,
-               "thd_corrected": False, "off_condition": [],
+        row = {"run": k, "seed": k + 1, **dict.fromkeys(mc.FIGS + mc.FILTER_FIGS, 1.0),
+               "vcm_V": 0.7, "na": [], "notes": {}, "thd_corrected": False, "off_condition": [],
                "gmd_uS": float(gmd[k]), "gcm_uS": float(gcm[k]),
                "cmrr_dB": 20 * float(np.log10(gmd[k] / gcm[k])),
                "vocm_load_mV": vocm_3s_mV / 3 * z}

@@ -92,7 +92,8 @@ def bench_results(tmp_path_factory):
 def test_bench_json_keys(bench_results):
     assert len(bench_results) == 8
     for r in bench_results:
-        assert set(r) == set(gm.KEYS)
+        # the binding point is also read as the cell runs in a filter (rainv.benches.filter)
+        assert set(r) == set(gm.KEYS) | (set(gm.filter_keys()) if r["binding"] else set())
         assert r["view"] == "sch" and not r["tuned"]
         assert r["binding"] == ((r["corner"], r["temp_C"], r["vdd_V"]) == ("tt", 27.0, 1.8))
 
@@ -204,7 +205,9 @@ def test_figures_read_at_spec_frequencies():
     # output admittance: 4 uS on the diagonal, 1 uS across (at dc_freq_Hz)
     yp = _lin(cond, **{"i(vhp)": [4e-6, 0, 0], "i(vhm)": [1e-6, 0, 0]})
     ym = _lin(cond, **{"i(vhp)": [1e-6, 0, 0], "i(vhm)": [4e-6, 0, 0]})
-    op = {"v(cm)": np.array([0.72]), "i(vdd)": np.array([-90e-6])}
+    # the holds at the level: 0.06 uA out of the cell into each, and 0.04 uA more at outp
+    op = {"v(cm)": np.array([0.72]), "i(vdd)": np.array([-90e-6]),
+          "i(vhp)": np.array([0.10e-6]), "i(vhm)": np.array([0.06e-6])}
     for kind, model in (("n", pdk.NFET), ("p", pdk.PFET)):
         op[gm.op_vector("x1", f"xm{kind}2", model, "gm")] = np.array([150e-6])
         op[gm.op_vector("x1", f"xm{kind}2", model, "gds")] = np.array([1.5e-6])
@@ -219,6 +222,9 @@ def test_figures_read_at_spec_frequencies():
     assert fig["a0_dB"] == pytest.approx(20 * math.log10(160 / 3), abs=1e-6)
     assert fig["idd_uA"] == pytest.approx(90)           # supply current counted positive
     assert fig["vcm_V"] == pytest.approx(0.72)
+    assert fig["ihold_cm_uA"] == pytest.approx(0.08)   # the mean of the two holds
+    assert fig["ihold_off_uA"] == pytest.approx(0.04)  # outp's less outm's
+    assert fig["ihold_cm_pct"] == pytest.approx(0.08 / 90 * 100)
     assert fig["gmd_op_uS"] == pytest.approx(150)
     assert fig["gd_op_uS"] == pytest.approx(3.0)
     assert fig["f1deg_MHz"] == pytest.approx(5e9 * TAN1 / 1e6, rel=2e-3)
@@ -233,7 +239,8 @@ def test_open_loop_gain_by_hand():
 # --- the sense checks of a point's figures, on each side of each limit (no kit) ------------------
 
 SANE = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,
-        "a0_dB": 26.9, "adiff_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "gd_op_uS": 2.4}
+        "a0_dB": 26.9, "adiff_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "gd_op_uS": 2.4,
+        "ihold_cm_uA": 0.0, "ihold_off_uA": 0.0, "ihold_cm_pct": 0.0}
 VDD = 1.8
 MV = 1e-3   # how far past or inside a limit the cases sit
 
@@ -303,7 +310,8 @@ def test_sanity_wants_finite_figures(key):
 EXTRAS = {"thd_pct": 0.2, "thd_fourier_pct": 0.2, "thd_fund_vpp": 0.8, "thd_in_vpp": 0.16,
           "noise_nV": 80.0, "noise_int_uV": 400.0, "psrr_dB": 40.0, "swing_Vpp": 1.5,
           "swing_lo_V": 0.1, "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0,
-          "gmd_tune_ratio": 6.0}
+          "gmd_tune_ratio": 6.0, "thd_in_pct": 0.9, "thd_in_iout_uApp": 115.0,
+          "thd_in_fourier_pct": 0.9}
 
 
 @pytest.mark.kit          # the command looks for the kit and ngspice before it benches
@@ -352,10 +360,15 @@ def test_lin_plot_at_other_frequencies_is_refused():
 
 
 @pytest.mark.kit
-def test_pmos_half_fails_cmrr(tmp_path, capsys):
-    """The fault breaks the common-mode cancellation of outp: CMRR fails. vcm is found on the
-    benched copy itself (node A's inverters are intact), so the supply current and the gain stay
-    near the clean cell's; GMD drops with the halved pfet's gm, as it should."""
+def test_pmos_half_fails_cmrr_and_the_gate_of_the_level(tmp_path, capsys):
+    """The fault halves I2's pfet: it breaks the common-mode cancellation of outp (CMRR fails),
+    and no input level holds both outputs at once. vcm is found on the benched copy itself (node
+    A's inverters are intact, so it stays where the clean cell's is), and there outp's hold
+    carries I2's imbalance: a common-mode DC current of half of it (the mean of the two holds)
+    and an offset of all of it (their difference), about 2.7 % of the supply current, past the
+    gate of the level. The point does not count: the gate and every row fail, each named as not
+    read at the cell's own level; the supply current and the gain read there stay near the clean
+    cell's, GMD drops with the halved pfet's gm, as it should."""
     out = tmp_path / "fault.json"
     rc = main(["bench", "inv6", "--fault", "pmos_half", "--json", str(out)])
     assert rc == 1
@@ -366,11 +379,30 @@ def test_pmos_half_fails_cmrr(tmp_path, capsys):
     (c,) = json.loads(clean.read_text())["results"]
     spec = specmod.load()
     assert not specmod.check(spec.row("cmrr_dB"), r["cmrr_dB"])
+    assert r["ihold_off_uA"] == pytest.approx(2 * r["ihold_cm_uA"], rel=1e-3)  # outp's alone
+    assert r["ihold_cm_uA"] < 0 and not specmod.check(spec.row(specmod.HOLD_KEY),
+                                                      r["ihold_cm_pct"])
+    assert abs(c["ihold_cm_uA"]) < 1e-4 and abs(c["ihold_off_uA"]) < 1e-4
     failed = err.split("spec not met:")[1]
-    assert "cmrr_dB" in failed
-    for key in ("idd_uA", "a0_dB", "f1deg_MHz"):        # not dragged with it
+    assert f"{specmod.HOLD_KEY}={r['ihold_cm_pct']:.4g}" in failed
+    for key in ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz"):
+        assert f"{key}=nan" in failed, key
+    assert failed.count("not read at the cell's own level") >= 5
+    for key in ("idd_uA", "a0_dB", "f1deg_MHz"):        # what was read there stays sane
         assert specmod.check(spec.row(key), r[key]), key
-        assert key not in failed
     assert r["idd_uA"] == pytest.approx(c["idd_uA"], rel=0.10)
     assert r["a0_dB"] == pytest.approx(c["a0_dB"], abs=1.5)
     assert r["vcm_V"] == pytest.approx(c["vcm_V"], abs=1e-6)
+
+
+def test_a_stepping_failure_that_the_transient_op_recovers_is_no_failure():
+    """ngspice's last way to an operating point (a pseudo-transient from zero) found one: the
+    stepping's failure lines before it fail nothing; where it did not, the point fails."""
+    points = [gm.Point("tt", 27.0, 1.8, "nominal")]
+    head = "rainv: point 0 tt 27 C\nrainv: vdd 1.8\n"
+    steps = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+             "Note: Starting source stepping\nWarning: source stepping failed\n"
+             "Note: Transient op started\n")
+    assert gm._failure(head + steps + "Note: Transient op finished successfully\n", points) is None
+    failed = gm._failure(head + steps + "doAnalyses: iteration limit reached\n", points)
+    assert failed == (points[0], "Warning: source stepping failed", "1.8")

@@ -99,13 +99,14 @@ def test_bench_of_every_cell(nominal, cell):
     """The bench's figures, and its exit code: a cell fails exactly the rows it misses."""
     rc, doc = nominal[cell.NAME]
     (r,) = doc["results"]
-    assert set(r) == set(gm.KEYS)
+    assert set(r) == set(gm.KEYS) | set(gm.filter_keys())
     assert (r["corner"], r["temp_C"], r["vdd_V"]) == ("tt", 27.0, 1.8)
     if cell.KNOB == "ibias":
         assert r["ibias_uA"] == pytest.approx(cell.knob()["nominal"] * 1e6, rel=1e-5)
     else:
         assert r["ibias_uA"] is None
     failing = [row.key for row in SPEC.rows if row.kind == "binding" and row.key in r
+               and row.key not in r.get("na", [])
                and (row.key in r.get("off_condition", []) or not specmod.check(row, r[row.key]))]
     assert rc == (1 if failing else 0), failing
 

@@ -124,10 +124,12 @@ def test_table_and_files(compared):
                 and f"{name} MC 3 sigma" in header)
     for row in compare.table_rows(SPEC):
         assert f"| {row.key} ({row.kind}) |" in text
-    # every cell benched at the nominal point and the two extreme tuned points
+    # every cell benched at the nominal point and tuned at every corner and temperature
     for c in by.values():
         got = {(r["corner"], r["temp_C"], r["reading"]) for r in c["results"]}
-        assert got == {("tt", 27.0, "nominal"), ("ss", -40.0, "tuned"), ("ff", 125.0, "tuned")}
+        assert got == {("tt", 27.0, "nominal")} | {(k, t, "tuned") for k, t in compare.PVT}
+        assert len(compare.PVT) == 15 and set(map(tuple, SPEC.tuning["signoff_points"])) <= \
+            set(compare.PVT)
 
 
 @pytest.mark.kit
@@ -153,6 +155,9 @@ def test_monte_carlo_column_of_every_cell(compared):
     for c in by.values():
         for key in SPEC.montecarlo["rows"]:
             value = c["rows"][key]["mc"]
+            if c["rows"][key]["at"].startswith("n/a"):       # a loop the cell has not
+                assert value is None and c["cell"] in ("inv6", "nauta"), (c["cell"], key)
+                continue
             assert value is not None and math.isfinite(value), (c["cell"], key)
         assert c["rows"]["gmd_sigma_pct"]["mc"] > 0
     assert by["nauta"]["rows"]["cmrr_dB"]["mc"] == pytest.approx(-6.0, abs=1.5)
@@ -183,6 +188,9 @@ def test_monte_carlo_at_every_spec_point(compared):
         assert all(r["runs"] == m["runs"] for r in c["mc_results"])
         for key in SPEC.montecarlo["rows"]:
             row = SPEC.row(key + specmod.MC_SUFFIX)
+            if all(row.key in r["na"] for r in c["mc_results"]):
+                assert c["rows"][key]["mc"] is None, key
+                continue
             values = [r[row.key] for r in c["mc_results"]]
             assert c["rows"][key]["mc"] == pytest.approx(specmod.worst(row, values)), key
         tuned = {(r["corner"], float(r["temp_C"])): r for r in c["results"] if r["tuned"]}
@@ -203,6 +211,9 @@ def test_marks_and_decision_against_the_spec_checker(compared):
             row = SPEC.row(key)
             for value, ok in ((r["nominal"], r["nominal_ok"]), (r["worst_tuned"], r["ok"]),
                               (r["mc"], r["mc_ok"])):
+                if r["at"].startswith("n/a"):               # neither met nor failed
+                    assert value is None and ok in (True, None), (c["cell"], key)
+                    continue
                 assert ok is (None if value is None else specmod.check(row, value)), (c["cell"], key)
         binding = [k for k in c["rows"] if SPEC.row(k).kind == "binding"]
         failed = [k for k in binding if False in (c["rows"][k]["nominal_ok"], c["rows"][k]["ok"],

@@ -26,14 +26,16 @@ B = SPEC.benches
 K_BOLTZMANN = 1.380649e-23
 ZERO_C_K = 273.15
 
-# The issue's conditions (issue 6), written here a second time on purpose.
-ISSUE = {"thd_freq_Hz": 1e6, "thd_vpp": 0.8, "thd_load_ohm": 20e3, "thd_harmonics": 9,
-         "thd_amp_tol_pct": 2.0, "noise_freq_Hz": 1e6, "psrr_freq_Hz": 1e3, "psrr_load_F": 0.5e-12,
-         "swing_gmd_drop_pct": 10.0, "tune_sweep_V": [1.6, 2.0, 0.1]}
+# The benches' conditions as the specification states them, written here a second time on
+# purpose.
+STATED = {"thd_freq_Hz": 1e6, "thd_vpp": 0.8, "thd_load_ohm": 20e3, "thd_harmonics": 9,
+          "thd_amp_tol_pct": 2.0, "noise_freq_Hz": 1e6, "psrr_freq_Hz": 1e3,
+          "psrr_load_F": 0.5e-12, "swing_gmd_drop_pct": 10.0, "tune_sweep_V": [1.6, 2.0, 0.1],
+          "thd_input_vpp": 0.4}
 
 
-def test_bench_conditions_match_the_issue():
-    for key, value in ISSUE.items():
+def test_bench_conditions_match_the_specification():
+    for key, value in STATED.items():
         assert B[key] == value, key
     lo, hi = B["noise_band_Hz"]
     assert lo < B["noise_freq_Hz"] < hi
@@ -155,7 +157,7 @@ def test_thd_off_its_amplitude(sign, past):
 
 
 SANE_EXTRAS = {"thd_pct": 0.2, "thd_fund_vpp": 0.8, "noise_nV": 80.0, "noise_int_uV": 400.0,
-               "psrr_dB": 40.0, "swing_Vpp": 1.5}
+               "psrr_dB": 40.0, "swing_Vpp": 1.5, "thd_in_pct": 1.2, "thd_in_iout_uApp": 100.0}
 
 
 @pytest.mark.parametrize("key", ["noise_nV", "swing_Vpp"])
@@ -197,7 +199,10 @@ def _extra_plots(psrr_own: bool) -> dict:
              "noise": {"frequency": noise_f, "onoise_spectrum": np.full_like(noise_f, 1e-11)},
              "thd": {"time": t, "v(outp)": v / 2, "v(outm)": -v / 2},
              "swp": {"v(outp)": sv, "i(vhp)": gmd * dvin},
-             "swm": {"v(outp)": sv, "i(vhp)": -gmd * dvin}}
+             "swm": {"v(outp)": sv, "i(vhp)": -gmd * dvin},
+             # the held outputs' currents for the input sine: the same wave as 20 uA a side in
+             # antiphase, 40 uA of differential fundamental (80 uApp), its 1 % third harmonic
+             "thdin": {"time": t, "i(vhp)": v / 0.4 * 20e-6, "i(vhm)": -v / 0.4 * 20e-6}}
     if psrr_own:
         plots.update(pdiff=one(300e-6, -300e-6), pyp=one(3e-6, 1e-6), pym=one(1e-6, 3e-6))
     return plots
@@ -216,7 +221,10 @@ def test_extra_figures_and_their_curves(psrr_own):
     assert fig["thd_fund_vpp"] == pytest.approx(0.8, rel=1e-9)
     assert fig["noise_nV"] == pytest.approx(100, rel=1e-9)
     assert fig["swing_Vpp"] == pytest.approx(math.sqrt(0.1), abs=4e-4)
-    assert set(fig) == set(xb.FIGURES) - {"thd_in_vpp", "thd_fourier_pct", "gmd_tune_ratio"}
+    assert fig["thd_in_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert fig["thd_in_iout_uApp"] == pytest.approx(80.0, rel=1e-9)
+    assert set(fig) == set(xb.FIGURES) - {"thd_in_vpp", "thd_fourier_pct", "gmd_tune_ratio",
+                                          "thd_in_fourier_pct"}
     assert curves["noise_in"] == pytest.approx(np.full(101, 1e-7), rel=1e-9)
     assert list(curves["harmonics"]) == list(range(1, B["thd_harmonics"] + 1))
     assert curves["harmonic_amp"][:3] == pytest.approx([0.4, 0, 0.004], abs=1e-12)
@@ -226,7 +234,7 @@ def test_extra_figures_and_their_curves(psrr_own):
 def test_psrr_shares_the_gm_sweeps_only_at_their_frequency():
     cond = SPEC.conditions
     assert xb.psrr_shared(B, cond["dc_freq_Hz"])
-    assert xb.plots_of(B, cond["dc_freq_Hz"]) == ("pvdd", "noise", "thd", "swp", "swm")
+    assert xb.plots_of(B, cond["dc_freq_Hz"]) == ("pvdd", "noise", "thd", "swp", "swm", "thdin")
     assert not xb.psrr_shared(B, 2 * cond["dc_freq_Hz"])
     assert xb.plots_of(B, 2 * cond["dc_freq_Hz"]) == xb.PLOTS
 
@@ -338,6 +346,11 @@ def test_extras_against_independent(run, tmp_path, reading):
     # THD: ngspice's own fourier on the same waveform, and the fundamental where the spec asks
     assert r["thd_pct"] == pytest.approx(r["thd_fourier_pct"], rel=0.05)
     assert r["thd_fund_vpp"] == pytest.approx(B["thd_vpp"], rel=B["thd_amp_tol_pct"] / 100)
+    # THD at the filter's input: ngspice's fourier of the same current, and its fundamental
+    # against the small-signal hand figure 2 GMD vin (inv6 is near linear at 0.4 Vpp: THD about
+    # 1 %; its gm rises with the swing, so the fundamental lands a few % above)
+    assert r["thd_in_pct"] == pytest.approx(r["thd_in_fourier_pct"], rel=0.05)
+    assert r["thd_in_iout_uApp"] == pytest.approx(2 * gmd * B["thd_input_vpp"] * 1e6, rel=0.08)
 
 
 @pytest.mark.kit
@@ -346,7 +359,9 @@ def test_thd_falls_at_half_amplitude(run, tmp_path):
     doc, points, _ = run
     text = (ROOT / "spec" / "gm100u.toml").read_text()
     half = tmp_path / "half.toml"
-    half.write_text(re.sub(r"^thd_vpp = .*$", f"thd_vpp = {B['thd_vpp'] / 2}", text, flags=re.M))
+    text = re.sub(r"^thd_vpp = .*$", f"thd_vpp = {B['thd_vpp'] / 2}", text, flags=re.M)
+    half.write_text(re.sub(r"^thd_input_vpp = .*$", f"thd_input_vpp = {B['thd_input_vpp'] / 2}",
+                           text, flags=re.M))
     out = tmp_path / "half.json"
     proc = rainv("bench", "inv6", "--corners", "ss", "--temp", "-40", "--tune", "--spec", str(half),
                  "--json", str(out), env={"RAINV_BUILD": str(tmp_path / "build")})
@@ -356,6 +371,14 @@ def test_thd_falls_at_half_amplitude(run, tmp_path):
         assert small[reading]["thd_fund_vpp"] == pytest.approx(B["thd_vpp"] / 2, rel=0.02)
         assert small[reading]["thd_in_vpp"] == pytest.approx(r["thd_in_vpp"] / 2, rel=0.03)
         assert small[reading]["thd_pct"] < 0.6 * r["thd_pct"], reading
+        # at the input: at half the drive the current's fundamental nears the small-signal
+        # 2 GMD vin (inv6's gm grows with the swing: at full drive it lands 4 % above), and the
+        # third harmonic (a weakly nonlinear cell: HD3 as the amplitude squared) takes THD to
+        # about a quarter
+        linear = 2 * r["gmd_uS"] * B["thd_input_vpp"] / 2
+        assert small[reading]["thd_in_iout_uApp"] == pytest.approx(linear, rel=0.03)
+        assert small[reading]["thd_in_iout_uApp"] < r["thd_in_iout_uApp"] / 2
+        assert 0.15 < small[reading]["thd_in_pct"] / r["thd_in_pct"] < 0.4, reading
 
 
 @pytest.mark.kit

@@ -25,7 +25,9 @@ GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB"
         "thd_fourier_pct": 0.2, "thd_fund_vpp": 0.8, "thd_in_vpp": 0.16, "noise_nV": 80.0,
         "noise_int_uV": 400.0, "psrr_dB": 40.0, "swing_Vpp": 1.5, "swing_lo_V": 0.1,
         "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0, "gmd_tune_ratio": 6.0,
-        "gmd_sigma_pct": 3.0, "vocm_3s_mV": 60.0}
+        "gmd_sigma_pct": 3.0, "vocm_3s_mV": 60.0, "ihold_cm_uA": 0.0, "ihold_off_uA": 0.0,
+        "ihold_cm_pct": 0.0, "cm_open_mV": 10.0, "startup_us": 3.0, "startup_ends_us": 30.0,
+        "cm_pm_deg": 70.0, "thd_in_pct": 0.5}
 # Monte Carlo readings (rows <key>@mc) well inside their limits
 GOOD.update({r.key: (r.limit * 1.2 if r.sense == "min" else r.limit * 0.5) for r in SPEC.mc_gates})
 
@@ -76,8 +78,10 @@ def test_bench_command_gates_each_row(monkeypatch, tmp_path, capsys, row, past):
     rc = main(["bench", "inv6", "--tune", "--json", str(out)])
     err = capsys.readouterr().err
     if past and row.kind == "binding":
-        assert rc == 1 and f"spec not met: {row.key}=" in err
-        assert "(ff 125 C 1.640 V tuned)" in err
+        # the gate of the level takes every row of its point with it (none counts there)
+        first = "gmd_uS" if row.key == specmod.HOLD_KEY else row.key
+        assert rc == 1 and f"spec not met: {first}=" in err and f"{row.key}=" in err
+        assert "(ff 125 C 1.640 V tuned" in err
     else:
         assert rc == 0, err
     assert json.loads(out.read_text())["results"][3][row.key] == just(row, past)

@@ -68,32 +68,37 @@ def ci_runs(tmp_path_factory):
                if v.row.key in doc["figures"]}
     named = set(re.findall(r"(\S+)=\S+ \(MC ", proc.stderr))
     assert named == failing and (proc.returncode == 1) == bool(failing), proc.stderr
-    listed = {e.key for e in specmod.load_unmet(specmod.DEFAULT_UNMET, SPEC) if e.view != "pex"}
+    listed = {e.key for e in specmod.load_unmet(specmod.DEFAULT_UNMET, SPEC)
+              if e.view != "pex" and e.cell in ("inv6", specmod.ANY_CELL)}
     assert failing <= listed, failing - listed
     return doc, tmp / "build", count.read_text().split()
 
 
 def model_loads(build, tag: str) -> int:
-    """The model library lines of every worker's deck (each deck is run by one ngspice)."""
-    decks = sorted((build / "inv6" / tag).rglob("w*/*/bench.cir"))
+    """The model library lines of every deck (each run by one ngspice): each worker's Gm bench
+    and filter bench, and the filter bench that reads the design's level."""
+    where = build / "inv6" / tag
+    decks = sorted(list(where.rglob("w*/*/bench.cir")) + list(where.rglob("filter.cir")))
     return sum(len(re.findall(r"^\s*\.lib\s", d.read_text(), re.M | re.I)) for d in decks)
 
 
 @pytest.mark.kit
 def test_same_seed_same_runs_on_one_worker(ci_runs, tmp_path):
-    """One ngspice a worker, the library loaded once in each: the starts counted outside rainv
-    and the decks' .lib lines against the reported loads; the runs bit for bit on 1 and 4."""
+    """Two ngspice a worker (its Gm benches, then the cell as it runs in a filter), the library
+    loaded once in each, and one that reads the design's level for the filter benches: the starts
+    counted outside rainv and the decks' .lib lines against the reported loads; the runs bit for
+    bit on 1 and 4."""
     doc, build, starts = ci_runs
-    assert len(starts) == 4 and len(set(starts)) == 4              # four workers, one start each
-    assert doc["loads"] == doc["processes"] == 4 == model_loads(build, "mc-tt-27C")
+    assert len(starts) == 9 and len(set(starts)) == 9              # 4 workers, two starts each
+    assert doc["loads"] == doc["processes"] == 9 == model_loads(build, "mc-tt-27C")
     env, count = counting_path(tmp_path)
     out = tmp_path / "one.json"
     proc = rainv("mc", "inv6", "--runs", "12", "--seed", str(doc["seed"]), "--jobs", "1",
                  "--json", str(out), env={**env, "RAINV_BUILD": str(tmp_path / "b")})
     assert proc.returncode in (0, 1), proc.stderr
     one = json.loads(out.read_text())
-    assert len(count.read_text().split()) == 1
-    assert one["loads"] == one["processes"] == 1 == model_loads(tmp_path / "b", "mc-tt-27C")
+    assert len(count.read_text().split()) == 3
+    assert one["loads"] == one["processes"] == 3 == model_loads(tmp_path / "b", "mc-tt-27C")
     assert one["per_run"] == doc["per_run"][:12]          # bit for bit, 1 worker against 4
     other = tmp_path / "other.json"
     rainv("mc", "inv6", "--runs", "12", "--seed", "8", "--jobs", "1", "--json", str(other),
@@ -136,6 +141,10 @@ def test_monte_carlo_rows_and_their_hand_limits(ci_runs):
         assert specmod.check(row, doc["figures"][key]), (key, doc["figures"][key])
     assert doc["summary"]["gmd_uS"]["sigma"] > 0 and doc["runs"] == SPEC.montecarlo["runs"]
     for key in SPEC.montecarlo["rows"]:
+        if all(key in r["na"] for r in doc["per_run"]):     # inv6 has no common-mode loop
+            assert key == "cm_pm_deg" and key + specmod.MC_SUFFIX in doc["result"]["na"]
+            assert all(r[key] is None for r in doc["per_run"])
+            continue
         assert all(math.isfinite(r[key]) for r in doc["per_run"]), key
         assert doc["figures"][key + specmod.MC_SUFFIX] == doc["readings"][key]["value"]
     assert all(0.79 < r["thd_fund_vpp"] < 0.81 for r in doc["per_run"])    # THD at 0.8 Vpp

@@ -41,8 +41,10 @@ PAIRS = SPEC.pex["rc_corners"]
 NOMINAL = gm.nominal_point(SPEC.conditions)
 TUNED = [tuple(p) for p in SPEC.tuning["signoff_points"]]
 TUNED_VDD = 1.9               # the VDD the stub bench gives every tuned point
-# The rows a bench reads at a point, min rows and max rows (the tuning gate among them).
-POINT_ROWS = [r for r in SPEC.gates if r.kind == "binding" and not r.view]
+# The rows a bench reads at a point, min rows and max rows (the tuning gate among them; the gate
+# of the level, which takes every row of its point with it, has a case of its own).
+POINT_ROWS = [r for r in SPEC.gates if r.kind == "binding" and not r.view
+              and r.key != specmod.HOLD_KEY]
 TAG = "* stub extraction at RC corner "
 LIST = CASES / "unmet_four_rows_six_unbuilt.toml"
 
@@ -147,6 +149,33 @@ def test_one_extracted_point_past_a_limit_fails_the_signoff_naming_it(monkeypatc
         return
     assert summary["failed"] == ["spec"]
     assert problems(summary) == [pex_line(row, at, just(row, past=True))]
+
+
+@pytest.mark.parametrize("view", specmod.VIEWS)
+@pytest.mark.parametrize("at", [NOMINAL[:2]] + TUNED, ids=_id)
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_one_point_off_its_level_fails_the_signoff_naming_it(monkeypatch, tmp_path, view, at,
+                                                             past):
+    """One point of one view has its holds carry common-mode current just past (just inside) the
+    gate of the level: the spec step alone fails; the gate's problem line names the point (and
+    its RC corner, extracted), and every other problem is a row of that same point, not read at
+    the cell's own level."""
+    hold = SPEC.row(specmod.HOLD_KEY)
+    calls = stub_rc(monkeypatch, values={(view, *at): {hold.key: just(hold, past)}})
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
+    assert benched_on(calls)[at] == rc_at(at)
+    if not past:
+        assert summary["failed"] == [] and problems(summary) == []
+        return
+    assert summary["failed"] == ["spec"]
+    got = problems(summary)
+    line = pex_line(hold, at, just(hold, past=True))
+    if view == "sch":
+        line = line.replace("(pex)", "(sch)").replace(f", RC corner {rc_at(at)}", "")
+    assert line in got
+    where = line.split("(", 2)[2].split(")")[0]     # the point (and its RC corner)
+    rest = [p for p in got if not p.startswith(hold.key)]
+    assert rest and all(f"({where} (not read at the cell's own level" in p for p in rest), rest
 
 
 @pytest.mark.parametrize("row", [SPEC.row("f1deg_MHz"), SPEC.row("thd_pct")], ids=lambda r: r.key)
@@ -369,8 +398,9 @@ def test_one_listed_row_that_passes_fails_naming_it(monkeypatch, tmp_path, item)
 
 
 # (row key, view) of each binding row the list does not hold: the rows read at a point on each
-# view, the Monte Carlo rows not listed.
-UNLISTED = [(r.key, v) for r in SPEC.gates if r.kind == "binding"
+# view, the Monte Carlo rows not listed (the gate of the level, which takes every row of its
+# point with it, has a case of its own above).
+UNLISTED = [(r.key, v) for r in SPEC.gates if r.kind == "binding" and r.key != specmod.HOLD_KEY
             for v in ([r.view] if r.view else specmod.VIEWS) if (r.key, v) not in LISTED]
 
 
@@ -391,8 +421,12 @@ def test_one_unlisted_row_that_fails_fails_naming_it(monkeypatch, tmp_path, item
     summary = flow.signoff(inv6, SPEC, unmet=UNMET)
     assert summary["failed"] == ["spec"]
     where = read_at(summary, key, view, at)
+    # a Monte Carlo reading is worked out from its runs: the planted value to rounding
+    (value,) = [r["value"] for r in summary["steps"]["spec"]["not_met"]
+                if (r["key"], r["view"]) == (key, view)]
+    assert value == pytest.approx(just(row, past=True), rel=1e-9)
     assert problems(summary) == [
-        f"{key} ({view}) fails at {just(row, past=True):.4g} {row.unit} ({where}) (limit "
+        f"{key} ({view}) fails at {value:.4g} {row.unit} ({where}) (limit "
         f"{row.sense} {row.limit:g}) and is not in spec/unmet.toml"]
     if view == "pex":
         assert where == f"{at[0]} {at[1]:g} C {TUNED_VDD:.3f} V tuned, RC corner {PAIRS[at[0]]}"

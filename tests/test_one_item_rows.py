@@ -47,15 +47,19 @@ def named(r: dict) -> str:
 
 def test_the_record_holds_the_pvt_points():
     """16 binding points (nominal, 5 corners x 3 temperatures tuned) beside 14 fixed points at
-    1.8 V, each binding point with every figure the point rows read."""
+    1.8 V, each binding point with every figure the point rows read (inv6 has no common-mode
+    loop: cm_pm_deg is not applicable at every point, and says why)."""
     results = RECORD["results"]
     assert named(results[BINDING[0]]) == "nominal-tt-27C"
     assert {(results[k]["corner"], results[k]["temp_C"]) for k in TUNED} == {
         (c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 125.0)}
     assert len(TUNED) == 15 and len(results) - len(BINDING) == 14
     for k in BINDING:
-        assert all(math.isfinite(results[k][row.key]) for row in POINT_ROWS)
-        assert results[k]["off_condition"] == []
+        r = results[k]
+        assert r["na"] == [key for key in r["na"] if key.startswith("cm_")] and "cm_pm_deg" in r["na"]
+        assert r["notes"]["cm_pm_deg"] == inv6.CM_LOOP_ABSENT and r["cm_pm_deg"] is None
+        assert all(math.isfinite(r[row.key]) for row in POINT_ROWS if row.key not in r["na"])
+        assert r["off_condition"] == []
 
 
 def good() -> list[dict]:
@@ -138,6 +142,10 @@ def test_one_point_of_the_pvt_bench_past_one_row(monkeypatch, capsys, tools, k, 
     results = good()
     r = results[k]
     r[row.key] = just(row, past)
+    # a row inv6 has no use for (its common-mode loop) is read at this one point as a cell with
+    # that loop would read it; the others say it does not apply
+    r["na"] = [key for key in r["na"] if key != row.key]
+    r["notes"] = {key: text for key, text in r["notes"].items() if key != row.key}
     rc, lines, _ = bench(monkeypatch, capsys, results)
     if past:
         assert rc == 1 and lines[-1] == not_met(row.key, r[row.key], r), lines
@@ -179,7 +187,7 @@ def test_one_tuned_point_whose_tuning_did_not_reach_its_target(monkeypatch, caps
     r = results[k]
     status = STOPPED[TUNED.index(k) % len(STOPPED)]
     r.update(tune_status=status, tune_err_pct=just(TUNE, past=past))
-    assert all(specmod.check(row, r[row.key]) for row in POINT_ROWS)
+    assert all(specmod.check(row, r[row.key]) for row in POINT_ROWS if row.key not in r["na"])
     rc, lines, _ = bench(monkeypatch, capsys, results)
     if status in specmod.ENDED and not past:
         assert rc == 0, lines
@@ -282,7 +290,8 @@ MC_ROWS = [SPEC.row(k) for k in SPEC.montecarlo["rows"]]
 # each figure of a run: its mean and sigma, every reading well inside its limit
 BASE = {"gmd_uS": (144.0, 3.0), "gcm_uS": (4.0, 0.5), "idd_uA": (90.0, 2.0),
         "a0_dB": (27.0, 0.3), "thd_pct": (0.2, 0.03), "f1deg_MHz": (126.0, 4.0),
-        "vocm_load_mV": (0.0, 20.0)}
+        "vocm_load_mV": (0.0, 20.0), "cm_open_mV": (15.0, 3.0), "startup_us": (2.0, 0.2),
+        "startup_ends_us": (5.0, 0.5), "cm_pm_deg": (62.0, 2.0)}
 SEEDS = {key: 11 + j for j, key in enumerate(BASE)}
 
 
@@ -308,8 +317,8 @@ def runs_of(cols: dict[str, np.ndarray]) -> list[dict]:
     n = len(cols["gmd_uS"])
     rows = []
     for k in range(n):
-        r = {"run": k, "seed": k + 1, **dict.fromkeys(mc.FIGS, 1.0), "vcm_V": 0.7,
-             "thd_corrected": False, "off_condition": []}
+        r = {"run": k, "seed": k + 1, **dict.fromkeys(mc.FIGS + mc.FILTER_FIGS, 1.0),
+             "vcm_V": 0.7, "na": [], "notes": {}, "thd_corrected": False, "off_condition": []}
         r.update({key: float(values[k]) for key, values in cols.items()})
         r["cmrr_dB"] = 20 * math.log10(r["gmd_uS"] / abs(r["gcm_uS"]))
         rows.append(r)

@@ -54,7 +54,7 @@ def test_devices_as_drawn(cell):
         assert "ibias" not in cell.PORTS and "N" not in d
         assert (d["P"]["d"], d["P"]["g"], d["P"]["s"]) == ("nb", "nb", "vdd")
         assert (d["A"]["d"], d["A"]["g"]) == ("nb", "nb") and d["B"]["g"] == "nb"
-    assert cell.CM_NODE == "ref" and cells.op_devices(cell) == {"n": ("inm", "outp"),
+    assert cell.CM_REF == "ref" and cells.op_devices(cell) == {"n": ("inm", "outp"),
                                                                   "p": ("pg", "outp")}
     assert cells.gmd_kinds(cell) == ("n",)
 
@@ -102,8 +102,8 @@ def test_body_effect_against_the_kit(tmp_path):
         assert pairs.body(vsb) == pytest.approx(vt[vsb] - vt[0.0], rel=0.10), vsb
 
 
-# A bench of its own: the cell at the Gm bench's common-mode point (inputs = outputs = v(ref)),
-# the operating point of its pair device and tail, then an AC common-mode drive and an AC
+# A bench of its own: the cell at the Gm bench's level (inputs = outputs = vcm), the DC currents
+# of its holds there, the operating point of its pair device and tail, then an AC common-mode drive and an AC
 # differential drive with the outputs held, each read at freq_Hz.
 OWN = """* {name}: a common-mode bench of its own
 .lib {lib} {section}
@@ -119,6 +119,8 @@ Vhm outm c 0
 set num_threads=1
 op
 echo OP ref $&v(x1.ref)
+echo OP ihp $&i(vhp)
+echo OP ihm $&i(vhm)
 echo OP gds_b $&@m.x1.xmb.msky130_fd_pr__nfet_01v8[gds]
 echo OP gm $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gm]
 echo OP gmb $&@m.x1.xm2.msky130_fd_pr__nfet_01v8[gmbs]
@@ -162,8 +164,9 @@ def benched(nominal):
 @pytest.mark.kit
 @pytest.mark.parametrize("cell", PAIRS, ids=[c.NAME for c in PAIRS])
 def test_gcm_cmrr_and_gmd_against_a_bench_of_its_own(benched, cell, tmp_path):
-    """The Gm bench's vcm is the cell's reference level; its GMD, GCM and CMRR against a deck of
-    the test's own at that point: GMD = |i(Vhp)| under a differential drive and gm/2 of the pair
+    """The Gm bench's vcm is the cell's own level (the holds carry no DC current there, in the
+    test's own deck; it lies below the feedback's reference ref, by the loop's offset); its GMD,
+    GCM and CMRR against a deck of the test's own at that point: GMD = |i(Vhp)| under a differential drive and gm/2 of the pair
     device (within 5 %); GCM = |i(Vhp)| under a common-mode drive (within 5 %) and the hand form
     from the operating point: the tail node follows the input, so GCM = gm gds_B / (2 (gm + gmb
     + gds) + gds_B) (within 15 %, the tail's gds read at the operating point is a small-signal
@@ -171,7 +174,8 @@ def test_gcm_cmrr_and_gmd_against_a_bench_of_its_own(benched, cell, tmp_path):
     r = benched[cell.NAME]
     cm = own_bench(cell, tmp_path, r, "cm")
     dm = own_bench(cell, tmp_path, r, "dm")
-    assert r["vcm_V"] == pytest.approx(cm["ref"], abs=1e-5)
+    assert abs(cm["ihp"]) < 1e-10 and abs(cm["ihm"]) < 1e-10       # under 0.1 nA a hold
+    assert 0 < cm["ref"] - r["vcm_V"] < 0.05
     assert r["gmd_uS"] == pytest.approx(dm["i"] * 1e6, rel=0.05)
     assert r["gmd_uS"] == pytest.approx(dm["gm"] / 2 * 1e6, rel=0.05)
     assert r["gcm_uS"] == pytest.approx(cm["i"] * 1e6, rel=0.05)

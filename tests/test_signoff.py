@@ -93,6 +93,9 @@ def test_post_layout_figures(clean):
     spec = specmod.load(ROOT / "spec" / "gm100u.toml")
     for row in spec.rows:
         if row.key in post and row.kind == "binding":
+            if row.key in post["na"]:               # inv6 has no common-mode loop
+                assert post[row.key] is None and post["notes"][row.key] == inv6.CM_LOOP_ABSENT
+                continue
             assert specmod.check(row, post[row.key]), (row.key, post[row.key])
     assert summary["steps"]["spec"]["ok"], summary["steps"]["spec"]["problems"]
 
@@ -104,7 +107,8 @@ def test_schematic_held_at_nominal_and_extreme_tuned_points(clean):
     rows = summary["steps"]["bench_sch"]["results"]
     got = {(r["corner"], r["temp_C"], r["reading"]) for r in rows}
     assert got == {("tt", 27.0, "nominal"), ("ss", -40.0, "tuned"), ("ff", 125.0, "tuned")}
-    assert summary["steps"]["bench_sch"]["model_loads"] == {"tt": 1, "ss": 1, "ff": 1}
+    # two ngspice a corner: the Gm bench, then the cell as it runs in a filter
+    assert summary["steps"]["bench_sch"]["model_loads"] == {"tt": 2, "ss": 2, "ff": 2}
     spec = specmod.load(ROOT / "spec" / "gm100u.toml")
     # the spec's Monte Carlo on the schematic, its rows met
     mc = summary["steps"]["mc"]

@@ -58,10 +58,28 @@ PINNED = {
             "gmd_tune_ratio": ("stretch", "min", 1.5, "x", "",
                                "[benches] tune_sweep_V: tt 27 C, VDD 1.6 to 2.0 V, current mode, "
                                "f = freq_Hz"),
+            "cm_open_mV": ("binding", "max", 50.0, "mV", "",
+                           "[benches] cm_open_sweep_V: outputs open, inputs at the level, at the "
+                           "point's VDD and at each supply of the sweep; the worst"),
+            "startup_us": ("binding", "max", 20.0, "us", "",
+                           "[benches] startup_*: supplies and levels ramped 0 -> value in 1 us, "
+                           "transient with every node from 0 V (uic), settled within "
+                           "startup_tol_V"),
+            "startup_ends_us": ("binding", "max", 200.0, "us", "",
+                                "[benches] startup_*: as startup_us, at [tuning] min_V and max_V, "
+                                "simulated to startup_ends_stop_s"),
+            "cm_pm_deg": ("binding", "min", 45.0, "deg", "",
+                          "[benches] psrr_load_F on each output: the loop broken at its own node "
+                          "without moving its operating point (Middlebrook's double injection), "
+                          "checked against the ringing of a cm_step_A step into both outputs"),
+            "thd_in_pct": ("stretch", "max", 1.0, "%", "",
+                           "[benches] thd_input_vpp, thd_freq_Hz and the THD bench's timing and "
+                           "FFT: outputs held (current mode)"),
         },
         "conditions": {"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "freq_Hz": 100e3,
                        "dc_freq_Hz": 1e3, "ac_start_Hz": 1e3, "ac_stop_Hz": 1e10,
-                       "ac_points_per_decade": 40, "vcm": "self", "vcm_required": "VDD/2"},
+                       "ac_points_per_decade": 40, "vcm": "self", "vcm_required": "VDD/2",
+                       "vcm_hold_max_pct": 0.1},
         "tuning": {"knob": "vdd", "min_V": 1.60, "max_V": 1.95, "target": "nominal",
                    "tol_pct": 0.5, "max_solves": 24,
                    "signoff_points": [["ss", -40.0], ["ff", 125.0]]},
@@ -70,10 +88,14 @@ PINNED = {
                     "thd_harmonics": 9, "thd_amp_tol_pct": 2.0, "noise_freq_Hz": 1e6,
                     "noise_band_Hz": [1e3, 100e6], "noise_points_per_decade": 20,
                     "psrr_freq_Hz": 1e3, "psrr_load_F": 0.5e-12, "swing_gmd_drop_pct": 10.0,
-                    "swing_dvin_V": 1e-3, "swing_step_V": 5e-3, "tune_sweep_V": [1.6, 2.0, 0.1]},
+                    "swing_dvin_V": 1e-3, "swing_step_V": 5e-3, "tune_sweep_V": [1.6, 2.0, 0.1],
+                    "thd_input_vpp": 0.4, "cm_open_sweep_V": [1.60, 1.95, 0.05],
+                    "startup_ramp_s": 1e-6, "startup_tol_V": 1e-3, "startup_stop_s": 40e-6,
+                    "startup_ends_stop_s": 250e-6, "cm_step_A": 2e-6},
         "montecarlo": {"runs": 40, "runs_full": 500, "runs_full_tuned": 200, "seed": 7,
                        "corner": "tt", "temp_C": 27.0,
-                       "rows": ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz"]},
+                       "rows": ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz",
+                                "cm_open_mV", "startup_us", "startup_ends_us", "cm_pm_deg"]},
         "rc_corners": {"tt": "nominal", "ss": "hrhc", "ff": "lrlc", "sf": "nominal",
                        "fs": "nominal"},
     },
@@ -300,7 +322,9 @@ def _verdicts(values: dict) -> list:
     return specmod.evaluate(SPEC, results)
 
 
-GOOD = {"gmd_uS": 150, "idd_uA": 90, "cmrr_dB": 26, "a0_dB": 32, "f1deg_MHz": 140}
+GOOD = {"gmd_uS": 150, "idd_uA": 90, "cmrr_dB": 26, "a0_dB": 32, "f1deg_MHz": 140,
+        "cm_open_mV": 10, "startup_us": 5, "startup_ends_us": 50, "cm_pm_deg": 60,
+        "ihold_cm_pct": 0.0}
 
 
 def test_reconcile_listed_row_that_passes_is_a_problem():
@@ -474,8 +498,11 @@ def test_row_view_is_a_known_view(tmp_path, view, ok):
             specmod.load(path)
 
 
+# the gates the spec adds itself, as a row that takes one's name is told
+GATE_NAMES = ("tune_err_pct, the [tuning] gate; ihold_cm_pct, the gate of the level; <key>@mc, a "
+              "row over mismatch")
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven",
-         8: "eight", 9: "nine", 10: "ten"}
+         8: "eight", 9: "nine", 10: "ten", 11: "eleven", 12: "twelve"}
 
 
 def test_readme_counts_the_spec_rows():
@@ -636,9 +663,11 @@ def test_spec_title_is_a_text(tmp_path):
      "row 'idd_uA' colour is not a known key (known: key, what, unit, sense, limit, required, "
      "kind, conditions, changed, view)"),
     ('key = "gmd_uS"', 'key = "gmd_uS@mc"', "row 'gmd_uS@mc' key is the name of a gate the spec "
-     "adds itself (tune_err_pct, the [tuning] gate; <key>@mc, a row over mismatch)"),
+     f"adds itself ({GATE_NAMES})"),
     ('key = "noise_nV"', 'key = "tune_err_pct"', "row 'tune_err_pct' key is the name of a gate "
-     "the spec adds itself (tune_err_pct, the [tuning] gate; <key>@mc, a row over mismatch)"),
+     f"the spec adds itself ({GATE_NAMES})"),
+    ('key = "noise_nV"', 'key = "ihold_cm_pct"', "row 'ihold_cm_pct' key is the name of a gate "
+     f"the spec adds itself ({GATE_NAMES})"),
     ('key = "noise_nV"', 'key = "gmd_uS"', "row 'gmd_uS' appears twice"),
 ])
 def test_row_fields_of_the_wrong_kind(tmp_path, old, new, message):

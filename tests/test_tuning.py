@@ -48,15 +48,21 @@ def tuned(tmp_path_factory):
 
 def test_one_model_load_a_corner(tuned):
     doc, starts, build = tuned
-    assert len(starts) == 3 and len(set(starts)) == 3          # one ngspice a corner
+    # two ngspice a corner: its Gm bench, then the cell as it runs in a filter (in a folder of
+    # the corner's own)
+    assert len(starts) == 6 and len(set(starts)) == 6
+    corner_of = [Path(s).parent.name if Path(s).name == "filter" else Path(s).name
+                 for s in starts]
     # what the bench reports: the processes it started, as the shim counted them in each
-    # corner's folder
-    assert doc["model_loads"] == dict(Counter(Path(s).name for s in starts))
-    assert doc["model_loads"] == {"tt": 1, "ss": 1, "ff": 1}
+    # corner's folders
+    assert doc["model_loads"] == dict(Counter(corner_of))
+    assert doc["model_loads"] == {"tt": 2, "ss": 2, "ff": 2}
     for corner in ("tt", "ss", "ff"):
-        deck = (build / "inv6" / "bench-sch" / corner / "bench.cir").read_text()
-        assert len(re.findall(r"^\.lib\s", deck, re.M | re.I)) == 1
-        assert not re.search(r"^\s*(reset|source|load)\b", deck, re.M)
+        for deck in (build / "inv6" / "bench-sch" / corner / "bench.cir",
+                     build / "inv6" / "bench-sch" / corner / "filter" / "filter.cir"):
+            text = deck.read_text()
+            assert len(re.findall(r"^\.lib\s", text, re.M | re.I)) == 1
+            assert not re.search(r"^\s*(reset|source|load)\b", text, re.M)
         assert doc["solves"][corner] >= 4                       # two range ends a tuned point
 
 

@@ -33,7 +33,10 @@ REQUIRED = {
 }
 # The specified binding figures for the Gm cell: row key -> (sense, limit).
 REQUIRED_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB": ("min", 25.0),
-                "a0_dB": ("min", 25.0), "thd_pct": ("max", 1.0), "f1deg_MHz": ("min", 100.0)}
+                "a0_dB": ("min", 25.0), "thd_pct": ("max", 1.0), "f1deg_MHz": ("min", 100.0),
+                # the cell as it runs in a filter
+                "cm_open_mV": ("max", 50.0), "startup_us": ("max", 20.0),
+                "startup_ends_us": ("max", 200.0), "cm_pm_deg": ("min", 45.0)}
 
 
 def test_every_name_the_project_gives_is_built_or_listed_never_both():
@@ -190,8 +193,8 @@ def _load_unmet(path):
                                    "['a', '']"),
     (_unmet(attempts='["a", 2]'), "entry 1 attempts must be a list of texts, none empty, not "
                                   "['a', 2]"),
-    (_unmet(colour='"red"'), "entry 1 colour is not a known key (known: key, reason, worst, view, "
-                             "attempts)"),
+    (_unmet(colour='"red"'), "entry 1 colour is not a known key (known: key, reason, worst, cell, "
+                             "view, attempts)"),
     (_unmet("cmrr"), f"entry 1 key 'cmrr' is not a row of spec {SPEC.path}"),
     (_unmet("psrr_dB"), "entry 1 key 'psrr_dB' is a stretch row; the list holds binding rows only"),
     (_unmet("cmrr_dB@mc", view='"pex"'),
@@ -266,3 +269,27 @@ def test_the_list_is_read_as_text_through_read_input(tmp_path):
     assert _refused(path, _load_unmet) == f"cannot read unmet list {path}: not UTF-8 text (byte 0)"
     path.write_text("[[unmet]\n")
     assert _refused(path, _load_unmet).startswith(f"malformed unmet list {path}: not TOML: ")
+
+
+# --- the supply-tuned candidate's misses, listed for it ----------------------------------------
+
+@pytest.mark.kit
+def test_vpair_s_misses_are_its_entries(tmp_path):
+    """vpair (the supply-tuned candidate) read as CI reads the cells, with every bench of the
+    spec at the nominal point and its tuned sign-off points: each binding row it misses there is
+    an entry of the list naming vpair, and each entry naming vpair (a row read at a point; its
+    Monte Carlo gates are read by `rainv compare`) still fails. An entry naming inv6 is none of
+    vpair's."""
+    from rainv.benches import gm
+
+    cell = cells.get("vpair")
+    dut = tmp_path / "vpair.spice"
+    dut.write_text(cell.netlist())
+    bench = gm.run(cell, dut, "sch", [gm.nominal_point(SPEC.conditions)],
+                   SPEC.tuning["signoff_points"], SPEC.conditions, tmp_path, jobs=2,
+                   tuning=SPEC.tuning, benches=SPEC.benches)
+    measured = [v for v in specmod.evaluate(SPEC, bench.results)
+                if v.value is not None or v.na]
+    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == "vpair"]
+    assert mine and all(not e.key.endswith(specmod.MC_SUFFIX) for e in mine)
+    assert specmod.reconcile(measured, mine, "vpair") == []

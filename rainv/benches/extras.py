@@ -22,6 +22,11 @@ spec's [benches] table. Figures (keys):
   iout_lo_uA, iout_hi_uA
                   the outp current out of the cell at those ends (inputs at vcm)
   gmd_tune_ratio  GMD at the top of tune_sweep_V over GMD at its bottom (nominal point only)
+  thd_in_pct      THD at the filter's input: the outputs held (current mode), a differential
+                  input sine of thd_input_vpp about the level, THD of the differential hold
+                  current i+ - i- (the THD bench's timing and FFT)
+  thd_in_iout_uApp its fundamental, peak to peak (2 GMD thd_input_vpp while the cell is linear)
+  thd_in_fourier_pct the same THD by ngspice's own `fourier` (a check, not a row)
 """
 from __future__ import annotations
 
@@ -33,10 +38,10 @@ from ..errors import RainvError
 
 FIGURES = ("thd_pct", "thd_fund_vpp", "thd_in_vpp", "thd_fourier_pct", "noise_nV",
            "noise_int_uV", "psrr_dB", "swing_lo_V", "swing_hi_V", "swing_Vpp", "iout_lo_uA",
-           "iout_hi_uA", "gmd_tune_ratio")
+           "iout_hi_uA", "gmd_tune_ratio", "thd_in_pct", "thd_in_iout_uApp", "thd_in_fourier_pct")
 # The extra plots of a point, in the order the deck writes them after the Gm bench's six. PSRR's
 # first three are left out where the Gm bench's own sweeps hold them (see psrr_shared).
-PLOTS = ("pdiff", "pyp", "pym", "pvdd", "noise", "thd", "swp", "swm")
+PLOTS = ("pdiff", "pyp", "pym", "pvdd", "noise", "thd", "swp", "swm", "thdin")
 # The hold resistance in current mode (the THD load replaces it while THD runs).
 R_HOLD = 1e-3
 
@@ -74,9 +79,10 @@ def noise_span(b: dict) -> tuple[float, float]:
 
 
 def sweep_values(sweep: list[float]) -> list[float]:
-    start, stop, step = sweep
-    count = int(math.floor((stop - start) / step + 1e-9)) + 1
-    return [round(start + k * step, 9) for k in range(count)]
+    """The values of a [start, stop, step] sweep of the spec."""
+    from ..spec import sweep_of
+
+    return sweep_of(sweep)
 
 
 def thd_from_waveform(time: np.ndarray, v: np.ndarray, freq: float, periods: int,
@@ -170,6 +176,15 @@ def thd_figures(plot: dict, spec_b: dict) -> tuple[dict, np.ndarray]:
     return {"thd_pct": thd, "thd_fund_vpp": 2 * fund}, amps
 
 
+def thd_in_figures(plot: dict, spec_b: dict) -> tuple[dict, np.ndarray]:
+    """THD of the differential hold current for the input sine of thd_input_vpp, and its
+    fundamental peak to peak (uA), with the amplitudes of harmonics 1..thd_harmonics."""
+    idiff = np.real(plot["i(vhp)"] - plot["i(vhm)"])
+    thd, fund, amps = thd_from_waveform(np.real(plot["time"]), idiff, spec_b["thd_freq_Hz"],
+                                        spec_b["thd_periods"], spec_b["thd_harmonics"])
+    return {"thd_in_pct": thd, "thd_in_iout_uApp": 2 * fund * 1e6}, amps
+
+
 def figures(plots: dict, spec_b: dict, vcm: float) -> tuple[dict, dict]:
     """The extra figures of one point from its extra plots (see plots_of) and the Gm bench's
     (its sweep for GMD across frequency; its diff, yp and ym where PSRR shares them); with the
@@ -197,11 +212,12 @@ def figures(plots: dict, spec_b: dict, vcm: float) -> tuple[dict, dict]:
     sw, swing_v, swing_gmd = swing(np.real(swp["v(outp)"]), np.real(swp["i(vhp)"]),
                                    np.real(swm["i(vhp)"]), spec_b["swing_dvin_V"], vcm,
                                    spec_b["swing_gmd_drop_pct"])
+    thd_in, amps_in = thd_in_figures(plots["thdin"], spec_b)
     fig = {**thd_fig, "psrr_dB": psrr,
-           "noise_nV": density * 1e9, "noise_int_uV": total * 1e6, **sw}
+           "noise_nV": density * 1e9, "noise_int_uV": total * 1e6, **sw, **thd_in}
     curves = {"noise_f": noise_f, "noise_in": noise_in,
               "harmonics": np.arange(1, spec_b["thd_harmonics"] + 1), "harmonic_amp": amps,
-              "swing_v": swing_v, "swing_gmd": swing_gmd}
+              "swing_v": swing_v, "swing_gmd": swing_gmd, "harmonic_amp_in": amps_in}
     return fig, curves
 
 
@@ -209,7 +225,8 @@ def sanity(fig: dict, thd_only: bool = False) -> str:
     """Why a point's extra figures (its THD alone, thd_only) make no physical sense ('' when
     they do)."""
     keys = ("thd_pct", "thd_fund_vpp") + (() if thd_only else
-                                          ("noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp"))
+                                          ("noise_nV", "noise_int_uV", "psrr_dB", "swing_Vpp",
+                                           "thd_in_pct", "thd_in_iout_uApp"))
     bad = [k for k in keys if fig.get(k) is None or not math.isfinite(fig[k])]
     if bad:
         return f"no finite value for {', '.join(bad)}"

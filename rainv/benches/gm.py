@@ -6,8 +6,18 @@ target (the cell's own GMD at the nominal condition), as the cell's users run it
 loop. One instance X1 of the cell is benched at every point; each point writes one raw file of six
 plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
 
-  vcm_V      the common-mode point of X1 itself: the voltage of inputs = outputs at which the two
-             hold currents are smallest (least squares); both are zero there in a symmetric cell
+  vcm_V      the cell's own level, found on X1 itself: the voltage of inputs = outputs at which the
+             output holds' common-mode DC current (the mean of the two) vanishes; both are zero
+             there in a symmetric cell. A cell with a common-mode node of its own (CM_NODE: inv6's
+             node A) takes the input level at which that node sits at the same level, the same
+             point in the schematic and better conditioned over mismatch
+  ihold_cm_uA the two holds' DC currents at the level, their mean (the common-mode part; a cell
+             read away from its own level shows here)
+  ihold_off_uA their difference, outp's less outm's (the cell's offset)
+  ihold_cm_pct |ihold_cm_uA| as a percentage of the supply current: the gate of the level
+             ([conditions] vcm_hold_max_pct; a point past it does not count)
+  level_reached 1.0 when the level search found the crossing, 0.0 where none lies between 0 and
+             VDD (the point is read at the least common-mode current on the search's grid)
   idd_uA     supply current, inputs and outputs at vcm
   gmd_uS     |Iout+ / (Vin+ - Vin-)| at freq_Hz, outputs held at vcm
   gcm_uS     |Iout+ / Vcm| at freq_Hz, outputs held at vcm
@@ -23,8 +33,14 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
   gd_op_uS   gdsN + gdsP of the nfet and pfet at outp (the gd of Barthelemy et al. 2008,
              Sect. 3.2, Eq. 3; a pair's output conductance)
 
-A failed point (ngspice's failure lines in the log, no zero of the hold currents, a figure without
-physical sense) ends the run with one line naming corner, temperature and VDD; nothing is written.
+A failed point (ngspice's failure lines in the log, a level search that does not converge, a
+figure without physical sense) ends the run with one line naming corner, temperature and VDD;
+nothing is written. A level no input voltage reaches is no failure of the run but of the cell:
+the point is read and the gate of the level fails it.
+
+At every point that runs the extra benches, the corner's thread then reads the cell as it runs in
+a filter (rainv.benches.filter: open outputs, start-up, its common-mode loop), in one more ngspice
+process, at the VDD (and reference current) the point was read at.
 """
 from __future__ import annotations
 
@@ -39,6 +55,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
@@ -47,18 +64,32 @@ from .. import cells, pdk, procs
 from ..errors import BenchFailed, RainvError
 from . import extras as xb
 
-FIGURES = ("vcm_V", "idd_uA", "gmd_uS", "gcm_uS", "cmrr_dB", "a0_dB", "adiff_dB", "f1deg_MHz",
+FIGURES = ("vcm_V", "ihold_cm_uA", "ihold_off_uA", "ihold_cm_pct", "idd_uA", "gmd_uS", "gcm_uS",
+           "cmrr_dB", "a0_dB", "adiff_dB", "f1deg_MHz",
            "gmd_op_uS", "gd_op_uS")
 TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_err_pct")
 KEYS = ("corner", "temp_C", "vdd_V", "ibias_uA", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + \
     ("thd_corrected", "off_condition")
+
+
+def filter_keys() -> tuple[str, ...]:
+    """What a point where the cell is also read as it runs in a filter (rainv.benches.filter:
+    every point the extra benches run at) adds: its figures, its open outputs across the supply,
+    the rows its circuit has no use for ("na") and the notes on them. (The filter benches read
+    the Gm bench's raw files with its reader: imported when used.)"""
+    from . import filter as fb
+
+    return fb.FIGURES + ("cm_open_curve", "na", "notes")
+
+
 PHASE_DEG = 1.0
 # The model of each kind of device the benches read at the operating point (cells.op_devices).
 MODELS = {"n": pdk.NFET, "p": pdk.PFET}
 
-# The vcm search: a DC sweep on this grid finds the neighbourhood, Illinois on the slope of the
-# squared hold currents (a finite difference of this step) refines it to the tolerance.
-SOLVER = {"vcm_grid_V": 0.025, "vcm_step_V": 1e-5, "vcm_tol_V": 1e-8, "vcm_max_iter": 30}
+# The level search: a DC sweep on this grid finds the crossing of the holds' common-mode current
+# (of the cell's common-mode node against the inputs, where it has one), Illinois refines it to
+# the tolerance.
+SOLVER = {"vcm_grid_V": 0.025, "vcm_tol_V": 1e-8, "vcm_max_iter": 30}
 # The VDD search stops when GMD is this close to its target (relative; the gate is the spec's
 # tolerance, 50 times wider).
 TUNE_SOLVER_TOL = 1e-4
@@ -301,9 +332,14 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
     gm_op = sum(opv(devices[k], MODELS[k], "gm") for k in gmd_kinds)
     gd_op = sum(opv(devices[k], model, "gds") for k, model in MODELS.items())
     freq = np.real(sweep["frequency"])
+    idd = -float(np.real(op["i(vdd)"][0]))
+    ihp, ihm = (float(np.real(op[f"i({name})"][0])) for name in ("vhp", "vhm"))
     return {
         "vcm_V": float(np.real(op["v(cm)"][0])),
-        "idd_uA": -float(np.real(op["i(vdd)"][0])) * 1e6,
+        "ihold_cm_uA": (ihp + ihm) / 2 * 1e6,
+        "ihold_off_uA": (ihp - ihm) * 1e6,
+        "ihold_cm_pct": abs(ihp + ihm) / 2 / idd * 100 if idd > 0 else float("inf"),
+        "idd_uA": idd * 1e6,
         "gmd_uS": gmd * 1e6,
         "gcm_uS": gcm * 1e6,
         "cmrr_dB": 20 * math.log10(gmd / gcm) if gcm > 0 else float("inf"),
@@ -337,10 +373,25 @@ def sanity(fig: dict, op: dict, vdd: float) -> str:
     return ""
 
 
+# ngspice's last way to an operating point, after gmin and source stepping have failed: a
+# pseudo-transient from zero. Where it ends well, the operating point it found is a solution and
+# the stepping's failure lines before it are no failure of the point.
+RECOVERED = re.compile(r"^Note: Transient op finished successfully", re.M)
+
+
+def recovered(lines: list[str], k: int) -> bool:
+    """Whether the failure line k of a log is a stepping failure that ngspice's transient
+    operating point recovered from (its success within the next few lines)."""
+    if "stepping failed" not in lines[k]:
+        return False
+    return any(RECOVERED.search(line) for line in lines[k + 1:k + 4])
+
+
 def _failure(log: str, points: list[Point]) -> tuple[Point | None, str, str | None] | None:
     """The first failure in an ngspice log: (point, the line, VDD at the time) or None."""
     current, vdd = None, None
-    for line in log.splitlines():
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
         marker = re.match(r"rainv: point (\d+) ", line)
         if marker:
             current, vdd = points[int(marker.group(1))], None
@@ -349,7 +400,7 @@ def _failure(log: str, points: list[Point]) -> tuple[Point | None, str, str | No
         if trial:
             vdd = trial.group(1)
             continue
-        if FAILURE_LINES.search(line):
+        if FAILURE_LINES.search(line) and not recovered(lines, k):
             return current, line.strip(), vdd
     return None
 
@@ -372,8 +423,12 @@ class CornerRun:
     def __init__(self, cell_mod, dut: Path, view: str, corner: str, points: list[Point],
                  spec_conditions: dict, tuning: dict | None, rundir: Path,
                  lib: Path | None = None, benches: dict | None = None,
-                 section: str | None = None, sizing=None):
+                 section: str | None = None, sizing=None, supply_range: dict | None = None):
         self.cell_mod, self.dut, self.view, self.corner = cell_mod, dut, view, corner
+        # what the filter benches read: the conditions, the [benches] table and the tuning
+        # range (supply_range: the spec's [tuning], also where this deck tunes nothing)
+        self.spec = SimpleNamespace(conditions=spec_conditions, benches=benches,
+                                    tuning=supply_range or tuning)
         self.section = section
         self.points, self.cond, self.tuning, self.lib = points, spec_conditions, tuning, lib
         self.benches = benches
@@ -466,7 +521,38 @@ class CornerRun:
                              f"amplitude or fourier result, see {self.folder / 'ngspice.log'}")
         out["thd_in_vpp"] = 4 * float(amp.group(1))        # two inputs in antiphase, peak to peak
         out["thd_fourier_pct"] = float(four.group(1))
+        if self.points[k].extras:
+            four_in = re.search(rf"^rainv: fourier_in {k}$.*?THD: (\S+) %", log, re.M | re.S)
+            if not four_in:
+                raise RainvError(f"{self._what()}: {self.points[k].where()}: the THD run at the "
+                                 f"input printed no fourier result, see "
+                                 f"{self.folder / 'ngspice.log'}")
+            out["thd_in_fourier_pct"] = float(four_in.group(1))
         return out
+
+    def in_filter(self, rows: list[dict]) -> None:
+        """The cell as it runs in a filter (rainv.benches.filter), at every point that ran the
+        extra benches, at the VDD (and reference current) the point was read at: its figures
+        join the point's row, with the rows its circuit has no use for and why."""
+        mine = [k for k, p in enumerate(self.points) if p.extras and self.benches]
+        if not mine or self.spec.tuning is None:    # no tuning range: no range to sweep
+            return
+        from . import filter as fb
+
+        points = [{"temp_C": self.points[k].temp_C, "vdd_V": rows[k]["vdd_V"],
+                   "ibias_A": (None if rows[k].get("ibias_uA") is None
+                               else rows[k]["ibias_uA"] * 1e-6)} for k in mine]
+        got = fb.run(self.cell_mod, self.dut, self.view, self.corner, points, self.spec,
+                     self.folder / "filter", lib=self.lib)
+        self.processes += 1
+        for k, fig in zip(mine, got):
+            rows[k].update({key: fig[key] for key in fb.FIGURES})
+            # the open outputs across the supply: [VDD, level, the outputs' common mode] (V)
+            rows[k]["cm_open_curve"] = [[float(x) for x in step]
+                                        for step in (fig.get("curves") or {}).get("open", [])]
+            rows[k]["na"] = list(fig.get("na", []))
+            rows[k]["notes"] = {**rows[k].get("notes", {}), **fig.get("notes", {})}
+            self.traces.setdefault(k, {})["filter"] = fig.get("curves")
 
     def finish(self, proc: subprocess.Popen, target: float | None) -> list[dict]:
         rc = procs.wait(proc)
@@ -523,7 +609,9 @@ class CornerRun:
 
 
 COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"), ("vdd_V", "VDD (V)", "{:.4f}"),
-           ("view", "view", "{}"), ("vcm_V", "vcm (V)", "{:.4f}"), ("idd_uA", "IDD (uA)", "{:.2f}"),
+           ("view", "view", "{}"), ("vcm_V", "vcm (V)", "{:.4f}"),
+           ("ihold_cm_uA", "holds cm (uA)", "{:.2g}"), ("ihold_off_uA", "holds +- (uA)", "{:.2g}"),
+           ("idd_uA", "IDD (uA)", "{:.2f}"),
            ("gmd_uS", "GMD (uS)", "{:.2f}"), ("gcm_uS", "GCM (uS)", "{:.3f}"),
            ("cmrr_dB", "CMRR (dB)", "{:.2f}"), ("a0_dB", "A0 (dB)", "{:.2f}"),
            ("adiff_dB", "Adiff (dB)", "{:.2f}"),
@@ -553,6 +641,36 @@ EXTRA_COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"), ("vdd_
                  ("swing_lo_V", "from (V)", "{:.3f}"), ("swing_hi_V", "to (V)", "{:.3f}"),
                  ("iout_lo_uA", "Iout lo (uA)", "{:.2f}"), ("iout_hi_uA", "Iout hi (uA)", "{:.2f}"),
                  ("gmd_tune_ratio", "GMD top/bottom VDD", "{:.3f}"))
+
+
+FILTER_COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"),
+                  ("vdd_V", "VDD (V)", "{:.4f}"), ("view", "view", "{}"),
+                  ("cm_open_mV", "open cm off (mV)", "{:.1f}"), ("cm_open_at_V", "at (V)", "{:.2f}"),
+                  ("cm_open_tuned_mV", "at VDD (mV)", "{:.1f}"),
+                  ("startup_us", "start-up (us)", "{:.2f}"),
+                  ("startup_ends_us", "at the ends (us)", "{:.2f}"),
+                  ("startup_ends_at_V", "worst end (V)", "{:.2f}"),
+                  ("cm_pm_deg", "cm loop PM (deg)", "{:.1f}"),
+                  ("cm_pm_ring_deg", "from ringing (deg)", "{:.1f}"),
+                  ("cm_ugf_MHz", "crossing (MHz)", "{:.1f}"),
+                  ("cm_loop_dc_dB", "loop gain (dB)", "{:.1f}"),
+                  ("thd_in_pct", "THD at 0.4 Vpp in (%)", "{:.3f}"))
+
+
+def filter_table(results: list[dict]) -> str:
+    """The cell as it runs in a filter, at every point that read it: open-output common mode,
+    start-up, the common-mode loop's phase margin (n/a where the cell has none) and THD at the
+    filter's input."""
+    rows = [r for r in results if r.get("startup_us") is not None]
+    head = [title for _, title, _ in FILTER_COLUMNS]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    loop = ("cm_pm_deg", "cm_pm_ring_deg", "cm_ugf_MHz", "cm_loop_dc_dB")
+    for r in rows:
+        no_loop = "cm_pm_deg" in (r.get("na") or ())
+        lines.append("| " + " | ".join(
+            ("n/a" if no_loop and k in loop else "-") if r.get(k) is None else fmt.format(r[k])
+            for k, _, fmt in FILTER_COLUMNS) + " |")
+    return "\n".join(lines) if rows else ""
 
 
 def extras_table(results: list[dict]) -> str:
@@ -624,11 +742,13 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
     follows it."""
     for corner in {p[0] for p in fixed + tuned}:
         pdk.corner_section(corner)
+    supply_range = tuning
     tuning = tuning if tuned else None
     decks = plan(fixed, tuned, spec_conditions, extras=benches is not None,
                  own_target=target_uS is None)
     runs = {c: CornerRun(cell_mod, dut, view, c, pts, spec_conditions, tuning, rundir,
-                         lib_of(c) if lib_of else None, benches, sizing=sizing)
+                         lib_of(c) if lib_of else None, benches, sizing=sizing,
+                         supply_range=supply_range)
             for c, pts in decks.items()}
     first = next(iter(runs))
     ready = threading.Event()
@@ -669,6 +789,9 @@ def run(cell_mod, dut: Path, view: str, fixed: list[tuple[str, float, float]],
                 target_from(job, proc)
                 ready.set()
             out = job.finish(proc, state["target"])
+            procs.end(proc)
+            proc = None
+            job.in_filter(out)
         except BaseException as exc:
             if leader and not ready.is_set():
                 state["error"] = str(exc)

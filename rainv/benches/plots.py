@@ -26,10 +26,58 @@ def curve_csv(curve: list[tuple[float, float]], knob: str = "vdd_V") -> bytes:
     return ("\n".join(lines) + "\n").encode()
 
 
+def filter_png(cell: str, view: str, result: dict, curves: dict) -> bytes:
+    """The cell as it runs in a filter at one point: its open outputs' common mode off the level
+    across the supply, the start-up's worst node deviation from the operating point, and the
+    common-mode loop's gain and phase (where the cell has a loop)."""
+    from matplotlib import pyplot as plt
+
+    fig, axes = plt.subplots(1, 3, figsize=(13, 3.6))
+    ax = axes[0]
+    vdd, level, vout = (np.array(c) for c in zip(*curves["open"]))
+    ax.plot(vdd, (vout - level) * 1e3, "o-")
+    ax.axhline(0, color="gray", lw=0.8)
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("open outputs' cm - level (mV)")
+    ax.set_title(f"worst {result['cm_open_mV']:.3g} mV at {result['cm_open_at_V']:.2f} V")
+    ax.grid(True, alpha=0.4)
+    ax = axes[1]
+    t, dev = curves["startup"]
+    ax.semilogy(t, np.maximum(np.asarray(dev), 1e-6) * 1e3)
+    ax.axvline(result["startup_us"], color="gray", ls="--")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("worst node off its op (mV)")
+    ax.set_title(f"start-up {result['startup_us']:.3g} us at {result['vdd_V']:.3f} V")
+    ax.grid(True, which="both", alpha=0.3)
+    ax = axes[2]
+    if curves.get("loop") is not None:
+        f, loop = curves["loop"]
+        loop = np.asarray(loop)
+        ax.semilogx(f, 20 * np.log10(np.abs(loop)), label="|T| (dB)")
+        ax.set_xlabel("f (Hz)")
+        ax.set_ylabel("|T| (dB)")
+        twin = ax.twinx()
+        twin.semilogx(f, np.degrees(np.unwrap(np.angle(loop))), color="tab:orange")
+        twin.set_ylabel("phase of T (deg)")
+        ax.set_title(f"cm loop: margin {result['cm_pm_deg']:.3g} deg"
+                     if result.get("cm_pm_deg") is not None else "cm loop")
+        ax.grid(True, which="both", alpha=0.3)
+    else:
+        ax.set_axis_off()
+        ax.set_title("no common-mode loop")
+    fig.suptitle(f"{cell} {view} in a filter: {result['corner']} {result['temp_C']:g} C "
+                 f"{result['vdd_V']:.3f} V ({result['reading']})")
+    fig.tight_layout()
+    data = png_bytes(fig)
+    plt.close(fig)
+    return data
+
+
 def files(cell: str, view: str, curve: list[tuple[float, float]],
           traces: list[tuple[dict, dict]], knob: str = "vdd_V") -> dict[str, bytes]:
     """The plots of a run: GMD across VDD (PNG and CSV) and, for every point with the extra
-    benches, its input noise, THD harmonics and GMD across the output hold voltage (PNG)."""
+    benches, its input noise, THD harmonics and GMD across the output hold voltage (PNG), and the
+    cell as it runs in a filter there (PNG)."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -77,4 +125,6 @@ def files(cell: str, view: str, curve: list[tuple[float, float]],
         fig.tight_layout()
         out[f"{_name(result)}.png"] = png_bytes(fig)
         plt.close(fig)
+        if tr.get("filter"):
+            out[f"{_name(result)}.filter.png"] = filter_png(cell, view, result, tr["filter"])
     return out

@@ -5,7 +5,11 @@ gate and drain nets of the devices whose (gmN + gmP)/2 is GMD from the operating
 whose output is driven by one kind only gives OP_DEVICES and GMD_KINDS instead, see op_devices),
 SIZED_ROWS, size_search(tabs, points, spec, say) (its `rainv size` search on the gm/ID tables),
 SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(), netlist(), area_um2()
-and HAS_LAYOUT. The inverter cells add hand(x), their figures from one inverter, which the search
+and HAS_LAYOUT. For the benches of the cell as it runs in a filter (rainv.benches.filter):
+CM_LOOP, its common-mode feedback loop as (net, devices whose gate is on it on the loop's
+receiving side), or None with CM_LOOP_ABSENT saying why the cell has none; CM_REF, the node whose
+level that loop holds the outputs at (absent: an inverter cell, held at its trip point). CM_NODE
+(inv6's node A) gives the Gm bench its level better conditioned than the holds' own current. The inverter cells add hand(x), their figures from one inverter, which the search
 of rainv.size reads. Adding a cell: its own files and one line here.
 """
 from __future__ import annotations

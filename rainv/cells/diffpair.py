@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pairs
-from .pairs import CM_NODE, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS, Sizing  # noqa: F401
+from .pairs import CM_LOOP, CM_REF, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS, Sizing  # noqa: F401
 
 NAME = "diffpair"
 TITLE = ("wide-swing fully differential OTA: nmos pair on a long tail, pmos loads set by a "

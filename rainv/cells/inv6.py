@@ -62,7 +62,10 @@ GMD_NETS = ("inm", "outp")
 # that input level as vcm: the hold currents' own zero is ill-conditioned (their common-mode
 # slope is only 2 gd, the cell's rejection), and under mismatch it wanders by hundreds of mV.
 CM_NODE = "a"
-
+# No common-mode loop: the outputs drive no node of the cell (their common mode with the outputs
+# open is set by I2, I4, I6 and I8 at their trip point), so there is no loop to break.
+CM_LOOP = None
+CM_LOOP_ABSENT = "no common-mode loop: the outputs drive no node of the cell"
 SIZING_FILE = Path(__file__).with_name("inv6.sizing.toml")
 SCHEMATIC_FILE = Path(__file__).with_name("inv6.sch")
 # The rows the sizing designs for (all of the specified binding rows that a hand figure gives).

@@ -38,7 +38,10 @@ INVERTERS = (
     Inverter(6, "outm", "outm"),
 )
 GMD_NETS = ("inm", "outp")
-
+# No common-mode loop beyond a node: the diode-connected I5 and I6 hold each output's common mode
+# at the node itself (a diode, not a loop through other nodes), so there is no loop to break.
+CM_LOOP = None
+CM_LOOP_ABSENT = "no common-mode loop: diode-connected inverters hold the outputs at their node"
 SIZING_FILE = Path(__file__).with_name("nauta.sizing.toml")
 SCHEMATIC_FILE = Path(__file__).with_name("nauta.sch")
 # CMRR cannot be met by this topology in current mode (about -6 dB): the sizing designs for the rest.

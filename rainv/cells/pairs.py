@@ -33,7 +33,11 @@ the tail VDSAT above tn = ref - VGS(pair). Tuned, VDD falls to 1.63 V at the hot
 VDD down, and |Vtp| - Vtn tracks what each side needs at the skewed corners (a slow pmos needs
 more room at the top and lowers ref). A plain diode reference (an nmos of long L) rose 0.3 V from
 -40 to 125 C with the tuned current and squeezed the loads (THD 2.2 % at ss and fs 125 C).
-The benches read the cell's common mode as ref (CM_NODE): inputs = outputs = v(ref).
+The benches read the cell at its own level: inputs = outputs = the voltage at which the held
+outputs' common-mode DC current vanishes (not ref: the loop's offsets put the two apart). ref is
+the level the feedback is designed to hold the outputs at (CM_REF), what the open-output bench
+holds them against; the loop is broken for its phase margin at pg, between the diode MG (and
+MF's drain) and the loads' gates (CM_LOOP).
 
 Hand analysis (`hand_at`, on the gm/ID tables, read at VSB = 0; the nmos body effect of MR and
 of the pair added by GAMMA and PHI below):
@@ -80,9 +84,12 @@ from .inverters import FET_PROPS, PIN_SYMBOL, TAN1
 # the load at outp; GMD from the operating point is the nfet's gm / 2.
 OP_DEVICES = {"n": ("inm", "outp"), "p": ("pg", "outp")}
 GMD_KINDS = ("n",)
-# The cell's own common-mode node: the feedback's reference (the benches hold inputs and outputs
-# at its level).
-CM_NODE = "ref"
+# The level the common-mode feedback is designed to hold the outputs at (rainv.benches.filter
+# reads the open outputs against it).
+CM_REF = "ref"
+# The common-mode loop, broken for its phase margin (rainv.benches.filter): at net pg, the loads'
+# gates (these devices) on one side, the diode MG and MF's drain on the other.
+CM_LOOP = ("pg", ("XM3", "XM4"))
 SIZED_ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
 # `rainv size` reads a pair cell at every corner and temperature, not only at the spec's points:
 # its headroom binds at the skewed corners (the loads at a slow pmos and 125 C, the tail at a slow

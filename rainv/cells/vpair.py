@@ -42,7 +42,7 @@ import numpy as np
 
 from . import pairs
 from .inverters import PORTS  # noqa: F401
-from .pairs import CM_NODE, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS, Sizing  # noqa: F401
+from .pairs import CM_LOOP, CM_REF, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS, Sizing  # noqa: F401
 
 NAME = "vpair"
 TITLE = ("supply-tuned nmos pair on a long tail, pmos loads set by a two-pair common-mode "

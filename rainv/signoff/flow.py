@@ -97,7 +97,7 @@ def _pex(cell, gds: Path, folder: Path, spec, lvs_step=None) -> dict:
                        f"for the nominal point {nominal[0]} {nominal[1]:g} C")
     try:
         bench = gm.run(cell, netlist, "pex", [nominal], [], cond, folder.parent / "bench_pex",
-                       jobs=1, benches=spec.benches)
+                       jobs=1, tuning=spec.tuning, benches=spec.benches)
     except BenchFailed as exc:
         raise BenchFailed(f"the nominal point on the RC corner nominal: {exc}") from exc
     results = [{**r, "rc": "nominal"} for r in bench.results]
@@ -166,13 +166,15 @@ def _mc(cell, folder: Path, spec, jobs: int, bench=None) -> dict:
                         "figures": d["figures"], "summary": d["summary"]} for d in done],
             "results": [d["result"] for d in done],
             "table": "\n\n".join(f"{d['point'].label(d['vdd_V'])}, {d['point'].runs} runs:\n\n"
-                                  + mc.readings_table(spec, d["readings"]) for d in done)}
+                                  + mc.readings_table(spec, d["readings"], mc.na_of(d))
+                                  for d in done)}
 
 
-def not_met(verdicts: list, unmet: list) -> list[dict]:
+def not_met(verdicts: list, unmet: list, cell: str | None = None) -> list[dict]:
     """Every row measured and not met, binding or stretch, where it was read, and for a binding
-    row whether the unmet list holds it."""
-    listed = {(u.key, u.view) for u in unmet}
+    row whether the unmet list holds it (for `cell`, where given)."""
+    listed = {(u.key, u.view) for u in unmet
+              if cell is None or u.cell in (specmod.ANY_CELL, cell)}
     return [{"key": v.row.key, "view": v.view, "value": v.value, "unit": v.row.unit, "at": v.at,
              "binding": v.row.kind == "binding",
              "listed": bool({(v.row.key, v.view), (v.row.key, specmod.ANY_VIEW)} & listed)}
@@ -186,7 +188,9 @@ def side_by_side(sch: list[dict], post: list[dict]) -> str:
     b = next((r for r in post if r["reading"] == "nominal"), None)
     if a is None or b is None:
         return "\n".join(lines)
-    for key in gm.FIGURES:
+    for key in gm.FIGURES + ("cm_open_mV", "startup_us", "startup_ends_us", "cm_pm_deg"):
+        if a.get(key) is None or b.get(key) is None:
+            continue
         change = (b[key] - a[key]) / abs(a[key]) * 100 if a[key] else float("nan")
         lines.append(f"| {key} | {a[key]:.4g} | {b[key]:.4g} | {change:+.1f} % |")
     return "\n".join(lines)
@@ -265,7 +269,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
     verdicts = specmod.evaluate(spec, sch_rows + mc_rows + pex_rows)
     if unmet is None:
         unmet = specmod.load_unmet(specmod.DEFAULT_UNMET, spec)
-    problems = specmod.reconcile(verdicts, unmet)
+    problems = specmod.reconcile(verdicts, unmet, cell.NAME)
     if not done["bench_sch"]["ok"]:
         problems.append(f"schematic bench failed: {done['bench_sch'].get('error')}")
     if not done["pex"]["ok"]:
@@ -277,7 +281,7 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
         "problems": problems,
         "table": specmod.table(verdicts),
         "side_by_side": side_by_side(sch_rows, pex_rows),
-        "not_met": not_met(verdicts, unmet),
+        "not_met": not_met(verdicts, unmet, cell.NAME),
     }
     report = (f"# signoff {cell.NAME}{' (fault ' + fault + ')' if fault else ''}\n\n"
               + drc.report_line(done["drc_klayout"], done["drc_magic"]) + "\n\n"
@@ -287,6 +291,8 @@ def signoff(cell, spec, fault: str | None = None, jobs: int | None = None,
               + "".join(f"; {m}" for m in done["lrc"].get("messages", [])) + "\n\n"
               + (gm.condition_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
               + (gm.extras_table(sch_rows + pex_rows) + "\n\n" if sch_rows or pex_rows else "")
+              + (gm.filter_table(sch_rows + pex_rows) + "\n\n"
+                 if gm.filter_table(sch_rows + pex_rows) else "")
               + (f"Monte Carlo (schematic, local mismatch):\n\n{done['mc']['table']}\n\n"
                  if done.get("mc", {}).get("ok") else "")
               + f"{steps['spec']['side_by_side']}\n\n{steps['spec']['table']}\n"

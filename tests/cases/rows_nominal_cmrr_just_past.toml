@@ -39,6 +39,10 @@ ac_points_per_decade = 40
 # which inputs = outputs = v draws no DC current into the holds. Reports print VDD/2 beside vcm.
 vcm = "self"
 vcm_required = "VDD/2"
+# The level's gate: at the level the output holds' common-mode DC current (the mean of the two)
+# must be at most this share of the supply current (%); a point past it is not read at the
+# cell's own level and does not count (gate "ihold_cm_pct"). Their difference is the offset.
+vcm_hold_max_pct = 0.1
 
 [benches]
 # Conditions of the benches beside the current-mode Gm bench; every row that uses one names it.
@@ -73,6 +77,26 @@ swing_step_V = 5.0e-3
 # GMD across VDD (row gmd_tune_ratio): the nominal corner and temperature over the specified sweep
 # (start, stop, step in V); the ratio of GMD at the top to GMD at the bottom.
 tune_sweep_V = [1.6, 2.0, 0.1]
+# THD at the filter's input (row thd_in_pct): the THD bench's timing and FFT, the outputs held
+# (current mode), a differential input sine of thd_input_vpp about the cell's level; THD of the
+# differential hold current.
+thd_input_vpp = 0.4
+# The cell as it runs in a filter (rows cm_open_mV, startup_us, startup_ends_us, cm_pm_deg):
+# both outputs open, each loaded by the input of a copy of the cell (whose outputs sit at the
+# level), the inputs at the level the cell is designed to hold its outputs at.
+# Open-output common mode: at the point's VDD and at each supply of this sweep (start, stop, step
+# in V; the tuning range, at least 8 supplies).
+cm_open_sweep_V = [1.60, 1.95, 0.05]
+# Start-up: supplies and levels ramped from 0 in startup_ramp_s, every node from 0 V; the time
+# after which every node of the cell stays within startup_tol_V of its operating point, simulated
+# to startup_stop_s at the point's VDD and to startup_ends_stop_s at the tuning range's ends.
+startup_ramp_s = 1.0e-6
+startup_tol_V = 1.0e-3
+startup_stop_s = 40.0e-6
+startup_ends_stop_s = 250.0e-6
+# The common-mode loop's step (the check on its phase margin): this current into each output,
+# psrr_load_F on each, the ringing's decay read.
+cm_step_A = 2.0e-6
 
 [tuning]
 # Why the tuned reading binds away from nominal. An inverter cell has no tail current: in moderate
@@ -112,8 +136,9 @@ seed = 7
 corner = "tt"
 temp_C = 27.0
 # The binding rows read in every run and held over mismatch (rows `<key>@mc`): every binding row
-# a bench reads at a point.
-rows = ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz"]
+# a bench reads at a point, those of the cell as it runs in a filter too (rainv.benches.filter on
+# each run's own draw; its check of the phase margin by a step's ringing is left to the benches).
+rows = ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz", "cm_open_mV", "startup_us", "startup_ends_us", "cm_pm_deg"]
 
 [pex]
 # Device corner -> the RC corner of Magic's extraction (sky130A tech, style ngspice: nominal, or
@@ -241,3 +266,57 @@ limit = 1.5
 required = "stretch: GMD across the VDD sweep (no written figure; Barthelemy et al. 2008 tune 72 to 108.4 uS, a ratio of 1.5, over VDD 2.0 to 2.5 V: Sect. 3.5, Fig. 10)"
 kind = "stretch"
 conditions = "[benches] tune_sweep_V: tt 27 C, VDD 1.6 to 2.0 V, current mode, f = freq_Hz"
+
+[[row]]
+key = "cm_open_mV"
+what = "the outputs' common mode with both outputs open, each loaded by a copy of the cell's input (as the next cell of a filter loads it), off the level the cell is designed to hold them at"
+unit = "mV"
+sense = "max"
+limit = 50.0
+required = "no written figure: a cell that reaches its figures only with its outputs held is no use in a filter; open, its outputs' common mode within 50 mV of its designed level (a pair cell's reference ref, an inverter cell's trip point) at every corner and temperature, at the tuned VDD and over the whole tuning range 1.60 to 1.95 V, which a tuning loop sweeps while it settles"
+kind = "binding"
+conditions = "[benches] cm_open_sweep_V: outputs open, inputs at the level, at the point's VDD and at each supply of the sweep; the worst"
+changed = "set from the use in a filter (2026-12-17): an output common mode 50 mV off its level takes a quarter of the 0.2 V each output swings at the THD row's 0.8 Vpp out of the next cell's input range"
+
+[[row]]
+key = "startup_us"
+what = "start-up time at the point's VDD: supplies ramped from 0 V, every node from 0 V, outputs open and loaded as in cm_open_mV, until every node of the cell stays within 1 mV of its operating point"
+unit = "us"
+sense = "max"
+limit = 20.0
+required = "no written figure: a filter cell must power up into its operating point, within 20 us at its tuned VDD"
+kind = "binding"
+conditions = "[benches] startup_*: supplies and levels ramped 0 -> value in 1 us, transient with every node from 0 V (uic), settled within startup_tol_V"
+changed = "set from the use in a filter (2026-12-17): a tuning loop that settles in tens of microseconds needs its cells at their operating point within 20 us of power-up"
+
+[[row]]
+key = "startup_ends_us"
+what = "start-up time at the ends of the tuning range (1.60 and 1.95 V), the worse of the two: the start-up of startup_us"
+unit = "us"
+sense = "max"
+limit = 200.0
+required = "no written figure: at either end of the tuning range the cell must reach its operating point (no latch, no oscillation) within 200 us, the second limit of the start-up requirement"
+kind = "binding"
+conditions = "[benches] startup_*: as startup_us, at [tuning] min_V and max_V, simulated to startup_ends_stop_s"
+changed = "set from the use in a filter (2026-12-17): at either end of the tuning range the cell must still start; 200 us, ten times startup_us, tells a slow start from a latch or an oscillation"
+
+[[row]]
+key = "cm_pm_deg"
+what = "phase margin of the cell's common-mode feedback loop, psrr_load_F from each output to ground, outputs open"
+unit = "deg"
+sense = "min"
+limit = 45.0
+required = "no written figure: a common-mode loop that rings is no use in a filter; at least 45 degrees with 0.5 pF per output (the PSRR bench's load). A cell without a common-mode loop says so"
+kind = "binding"
+conditions = "[benches] psrr_load_F on each output: the loop broken at its own node without moving its operating point (Middlebrook's double injection), checked against the ringing of a cm_step_A step into both outputs"
+changed = "set from the use in a filter (2026-12-17): 45 degrees holds a common-mode step's overshoot near 23 % and its ringing to about one cycle; 0.5 pF a side is the PSRR bench's load"
+
+[[row]]
+key = "thd_in_pct"
+what = "total harmonic distortion of the held outputs' differential current for a 0.4 Vpp differential input sine about the level: the cell as a filter's input stage"
+unit = "%"
+sense = "max"
+limit = 1.0
+required = "stretch: THD at the filter's input level, 0.4 Vpp differential at 1 MHz, at most 1 % (a biquad's rows will bind it there)"
+kind = "stretch"
+conditions = "[benches] thd_input_vpp, thd_freq_Hz and the THD bench's timing and FFT: outputs held (current mode)"

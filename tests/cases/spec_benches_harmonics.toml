@@ -43,6 +43,13 @@ swing_step_V = 5.0e-3
 # GMD across VDD (row gmd_tune_ratio): the nominal corner and temperature over the specified sweep
 # (start, stop, step in V); the ratio of GMD at the top to GMD at the bottom.
 tune_sweep_V = [1.6, 2.0, 0.1]
+thd_input_vpp = 0.4
+cm_open_sweep_V = [1.60, 1.95, 0.05]
+startup_ramp_s = 1.0e-6
+startup_tol_V = 1.0e-3
+startup_stop_s = 40.0e-6
+startup_ends_stop_s = 250.0e-6
+cm_step_A = 2.0e-6
 
 [tuning]
 knob = "vdd"

@@ -52,6 +52,7 @@ let fa = 0
 let fb = 0
 let fcm = 0
 let fmin = 0
+let reached = 1
 let ga = 0
 let gb = 0
 let it = 0
@@ -73,18 +74,12 @@ let amp1 = 0
 let a1 = 0
 let b1 = 0
 {#- ---------------------------------------------------------------------------------------- #}
-{%- macro slope_at(var, out) %}
+{%- macro hold_at(var, out) %}
 alter vcm dc = {{ var }}
 op
-let fa = i(vhp)
-let fb = i(vhm)
+let {{ out }} = i(vhp) + i(vhm)
 destroy all
-let vh = {{ var }} + {{ solver.vcm_step_V }}
-alter vcm dc = vh
-op
-let {{ out }} = (fa * (i(vhp) - fa) + fb * (i(vhm) - fb)) / {{ solver.vcm_step_V }}
-destroy all
-let nop = nop + 2
+let nop = nop + 1
 {%- endmacro %}
 {%- macro cm_at(var, out) %}
 alter vcm dc = {{ var }}
@@ -94,87 +89,87 @@ destroy all
 let nop = nop + 1
 {%- endmacro %}
 {%- macro solve_vcm(label) %}
-* vcm at VDD = vddv: the voltage of inputs = outputs at which the hold currents are smallest,
-* min s = (i(vhp)^2 + i(vhm)^2) / 2; for a symmetric cell both are zero there. A DC sweep on a
-* coarse grid finds the neighbourhood; Illinois finds the zero of ds/dv (slopes by a finite
-* difference) inside one grid step either side.
+* The level at VDD = vddv: the voltage of inputs = outputs at which the output holds' common-mode
+* DC current, i(vhp) + i(vhm), vanishes (both currents do, in a symmetric cell). A DC sweep on a
+* coarse grid finds the crossing nearest its least magnitude; Illinois refines it.
+{%- if cm_node %}
+* This cell's own common-mode node gives the same level better conditioned: x1.{{ cm_node }}
+* crosses the inputs' level exactly where its sensing inverters sit at their trip point, where
+* the holds carry no current; their own sum has a common-mode slope of only 2 gd.
+{%- endif %}
+* Where no crossing lies between 0 and VDD the level is not reached: the point is read at the
+* grid's least magnitude and says so; the hold-current gate then fails it.
 echo rainv: vdd $&vddv
 alter vdd dc = vddv
 {%- if knob.name == 'ibias' %}
 echo rainv: ibias $&kbv
 alter ib dc = kbv
 {%- endif %}
-{%- if cm_node %}
-* the cell's own common-mode node: vcm is the input level at which x1.{{ cm_node }} sits at the
-* same level (its sensing inverters at their trip point), found by a DC sweep and Illinois
 dc vcm 0 $&vddv {{ solver.vcm_grid_V }}
+{%- if cm_node %}
 let fcm = v(x1.{{ cm_node }}) - v(cm)
+{%- else %}
+let fcm = i(vhp) + i(vhm)
+{%- endif %}
 let fmin = vecmin(abs(fcm))
 let vc = vecmax((abs(fcm) <= fmin) * v(cm))
-destroy all
-let va = vc - {{ solver.vcm_grid_V }}
-let vz = vc + {{ solver.vcm_grid_V }}
-{{- cm_at("va", "ya") }}
-{{- cm_at("vz", "yz") }}
-if ya * yz > 0
-  echo rainv: fail {{ label }} VDD $&vddv V: the common-mode node never crosses the inputs' level
-  quit 1
-end
-{%- else %}
-dc vcm 0 $&vddv {{ solver.vcm_grid_V }}
-let ssq = i(vhp) * i(vhp) + i(vhm) * i(vhm)
-let smin = vecmin(ssq)
-let vc = vecmax((ssq <= smin) * v(cm))
 destroy all
 let va = vc - {{ solver.vcm_grid_V }}
 if va < 0
   let va = 0
 end
 let vz = vc + {{ solver.vcm_grid_V }}
-if vz > vddv - {{ solver.vcm_step_V }}
-  let vz = vddv - {{ solver.vcm_step_V }}
+if vz > vddv
+  let vz = vddv
 end
-{{- slope_at("va", "ya") }}
-{{- slope_at("vz", "yz") }}
-if ya * yz > 0
-  echo rainv: fail {{ label }} VDD $&vddv V: no common-mode point between 0 and VDD
-  quit 1
-end
-{%- endif %}
-let vprev = -1
-let side = 0
-let it = 0
-while it < {{ solver.vcm_max_iter }}
-  let vprev = vc
-  let vc = (va * yz - vz * ya) / (yz - ya)
 {%- if cm_node %}
-{{- cm_at("vc", "yc") | indent(2) }}
+{{- cm_at("va", "ya") }}
+{{- cm_at("vz", "yz") }}
 {%- else %}
-{{- slope_at("vc", "yc") | indent(2) }}
+{{- hold_at("va", "ya") }}
+{{- hold_at("vz", "yz") }}
 {%- endif %}
-  let it = it + 1
-  if abs(vc - vprev) < {{ solver.vcm_tol_V }}
-    break
-  end
-  if yc * yz > 0
-    let vz = vc
-    let yz = yc
-    if side = -1
-      let ya = ya / 2
-    end
-    let side = -1
-  else
-    let va = vc
-    let ya = yc
-    if side = 1
-      let yz = yz / 2
-    end
-    let side = 1
-  end
+let reached = 1
+if ya * yz > 0
+  let reached = 0
+  echo rainv: level unreached VDD $&vddv V at $&vc V
 end
-if abs(vc - vprev) >= {{ solver.vcm_tol_V }}
-  echo rainv: fail {{ label }} VDD $&vddv V: vcm did not converge in {{ solver.vcm_max_iter }} steps
-  quit 1
+if reached = 1
+  let vprev = -1
+  let side = 0
+  let it = 0
+  while it < {{ solver.vcm_max_iter }}
+    let vprev = vc
+    let vc = (va * yz - vz * ya) / (yz - ya)
+{%- if cm_node %}
+{{- cm_at("vc", "yc") | indent(4) }}
+{%- else %}
+{{- hold_at("vc", "yc") | indent(4) }}
+{%- endif %}
+    let it = it + 1
+    if abs(vc - vprev) < {{ solver.vcm_tol_V }}
+      break
+    end
+    if yc * yz > 0
+      let vz = vc
+      let yz = yc
+      if side = -1
+        let ya = ya / 2
+      end
+      let side = -1
+    else
+      let va = vc
+      let ya = yc
+      if side = 1
+        let yz = yz / 2
+      end
+      let side = 1
+    end
+  end
+  if abs(vc - vprev) >= {{ solver.vcm_tol_V }}
+    echo rainv: fail {{ label }} VDD $&vddv V: the level did not converge in {{ solver.vcm_max_iter }} steps
+    quit 1
+  end
 end
 alter vcm dc = vc
 {%- endmacro %}
@@ -311,6 +306,21 @@ alter rlm = {{ r_hold }}
 alter @vip[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
 alter @vim[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
 {%- endmacro %}
+{%- macro thd_in_bench(k) %}
+* --- THD at the filter's input: outputs held (current mode), a differential sine of
+* {{ b.thd_input_vpp }} Vpp about the level at the inputs; the differential hold current
+alter @vip[sin] = [ 0 {{ b.thd_input_vpp / 4 }} {{ b.thd_freq_Hz }} ]
+alter @vim[sin] = [ 0 {{ -b.thd_input_vpp / 4 }} {{ b.thd_freq_Hz }} ]
+tran {{ thd.step }} {{ thd.stop }} {{ thd.start }} {{ thd.step }}
+linearize vhp#branch vhm#branch
+let idiff = vhp#branch - vhm#branch
+echo rainv: fourier_in {{ k }}
+fourier {{ b.thd_freq_Hz }} idiff
+write x{{ k }}.raw
+destroy all
+alter @vip[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
+alter @vim[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
+{%- endmacro %}
 {%- macro swing_bench(k) %}
 * --- output swing: DC sweeps of the outp hold over the rails at Vin+ - Vin- = +d and -d
 let lo = -vc
@@ -412,6 +422,7 @@ echo $&target > target.ready
 {{- psrr_noise(loop.index0) }}
 {{- thd_bench(loop.index0) }}
 {{- swing_bench(loop.index0) }}
+{{- thd_in_bench(loop.index0) }}
 {%- elif p.thd and b %}
 * (a Monte Carlo run: the THD bench alone, the binding row among the extra benches)
 {{- thd_bench(loop.index0) }}

@@ -201,55 +201,82 @@ the tests ask the cell; a further cell is its own files and one registry line.
   area of node A's inverters), and tails under inverters do not fit 1.95 V; a pair with the pfets
   out of the signal path does both.
 
-`rainv compare` benches each schematic at the nominal point and tuned by its own knob at ss -40 C
-and ff 125 C, with every bench of the spec, and over local mismatch alike for every cell (the
-spec's 40 runs at tt 27 C and at each tuned point, `rainv mc`'s reading of each binding row: its
-3-sigma side), and prints the spec's rows against the cells (nominal value, worst tuned value,
-worst Monte Carlo reading, pass or fail), the supply current, the knob range used, the device
+`rainv compare` benches each schematic at the nominal point and tuned by its own knob at all 15
+corner and temperature points (tt, ss, ff, sf, fs at -40, 27 and 125 C), with every bench of the
+spec, the cell as it runs in a filter too, and over local mismatch alike for every cell (the
+spec's 40 runs at tt 27 C and at the tuned ss -40 C and ff 125 C, `rainv mc`'s reading of each
+binding row: its 3-sigma side), and prints the spec's rows against the cells (nominal value,
+worst tuned value, worst Monte Carlo reading, pass, FAIL, or n/a where the cell's circuit has no
+use for the row), the supply current, the knob range used, the device
 area, the binding rows met and the worst margin (in units of 6 dB or of a factor of 2). The
 winner meets the most binding rows, ties broken by the worst margin; the report says which and
 why. `build/compare.md`, `.csv` and `.json` hold it. Today's table (schematics; nominal / worst
-tuned / Monte Carlo 3 sigma, the worst of the three points):
+of the 15 tuned points / Monte Carlo 3 sigma, the worst of its three points):
 
 | row | limit | inv6 | nauta | diffpair | vpair |
 |---|---|---|---|---|---|
-| GMD | >= 100 uS | 127.3 / 123.5 / 109.4 | 113.6 / 111.8 / 102.7 | 315.6 / 315.6 / 302.7 | 293.1 / 293.1 / 283.0 |
-| IDD | <= 400 uA | 79.9 / 100.4 / 103.4 | 50.1 / 63.1 / 64.7 | 141.9 / 182.5 / 188.2 | 121.8 / 145.4 / 150.4 |
-| CMRR | >= 25 dB | 27.5 / 25.8 / 9.8 FAIL | -6.0 / -6.0 / -6.8 FAIL | 35.9 / 34.5 / 33.2 | 36.7 / 28.9 / 26.2 |
-| A0 (Eq. 6) | >= 25 dB | 27.3 / 25.5 / 24.99 FAIL | 24.8 / 23.2 / -6.5 FAIL | 33.7 / 31.7 / 31.3 | 33.9 / 31.9 / 31.6 |
-| THD at 0.8 Vpp | <= 1 % | 0.12 / 0.39 / 0.63 | 1.8 / 2.3 / 3.8 FAIL | 0.32 / 0.41 / 0.58 | 0.36 / 0.49 / 0.68 |
-| f1deg | >= 100 MHz | 119 / 113 / 66 FAIL | 82 / 79 / 73 FAIL | 160 / 157 / 118 | 149 / 147 / 113 |
+| GMD | >= 100 uS | 127.3 / 123.5 / 109.4 | 113.6 / 111.8 / 102.7 | 315.4 / 315.4 / 302.6 | 292.9 / 292.9 / 282.9 |
+| IDD | <= 400 uA | 79.9 / 104.3 / 103.4 | 50.1 / 64.9 / 64.7 | 144.0 / 196.4 / 192.8 | 123.6 / 165.6 / 161.5 |
+| CMRR | >= 25 dB | 27.5 / 25.8 / 9.8 FAIL | -6.0 / -6.0 / -6.8 FAIL | 35.7 / 27.9 / 32.1 | 36.5 / 14.5 / 13.4 FAIL |
+| A0 (Eq. 6) | >= 25 dB | 27.3 / 25.5 / 24.99 FAIL | 24.8 / 23.2 / -6.5 FAIL | 33.7 / 31.6 / 31.3 | 33.9 / 31.9 / 31.6 |
+| THD at 0.8 Vpp | <= 1 % | 0.12 / 0.39 / 0.63 | 1.8 / 2.4 / 3.8 FAIL | 0.32 / 0.47 / 0.58 | 0.36 / 0.54 / 0.68 |
+| f1deg | >= 100 MHz | 119 / 113 / 66 FAIL | 82 / 79 / 73 FAIL | 160 / 156 / 118 | 149 / 145 / 113 |
+| open outputs off their level | <= 50 mV | < 0.001 / < 0.001 / 754 FAIL | < 0.001 / < 0.001 / 110 FAIL | 69 / 683 / 408 FAIL | 70 / 1107 / 1098 FAIL |
+| start-up | <= 20 us | 1.00 / 1.00 / 1.03 | 1.00 / 1.00 / 1.04 | 1.25 / 1.30 / 1.64 | 1.72 / 1.83 / 2.31 |
+| start-up at 1.60 and 1.95 V | <= 200 us | 1.00 / 1.00 / 2.37 | 1.00 / 1.00 / 250 FAIL | 1.51 / 1.73 / 5.48 | 1.95 / 7.16 / 8.83 |
+| common-mode loop margin | >= 45 deg | n/a | n/a | 17.3 / 16.9 / 11.4 FAIL | 15.5 / 14.6 / 10.1 FAIL |
 | GMD spread (MC) | <= 4 % | 3.2 % | 2.5 % | 0.90 % | 0.83 % |
-| output CM offset (MC) | <= 80 mV | 71 mV | 0.6 mV | 36 mV | 41 mV |
-| tuning range | <= 0.5 % off | 3.1 % FAIL (ss -40 C) | 1.6 % FAIL | 0.009 % | 0.002 % |
-| noise (stretch) | <= 85 nV/rtHz | 83 / 88 | 77 / 83 | 126 / 136 | 137 / 141 |
-| supply, knob | | VDD 1.600-1.950 V | VDD 1.603-1.950 V | Iref 3.98-6.56 uA | VDD 1.629-1.933 V |
+| output CM offset (MC) | <= 80 mV | 71 mV | 0.6 mV | 0.1 mV | 0.2 mV |
+| tuning range | <= 0.5 % off | 3.1 % FAIL (ss -40 C) | 1.6 % FAIL | 0.007 % | 0.002 % |
+| the holds' common-mode current | <= 0.1 % of IDD | < 1e-6 % | < 2e-6 % | < 1e-6 % | < 1e-6 % |
+| noise (stretch) | <= 85 nV/rtHz | 83 / 88 | 77 / 83 | 125 / 148 | 136 / 154 |
+| THD at 0.4 Vpp in (stretch) | <= 1 % | 1.2 / 2.4 | 2.7 / 4.2 | 8.4 / 13.4 | 9.2 / 14.2 |
+| supply, knob | | VDD 1.600-1.950 V | VDD 1.603-1.950 V | Iref 3.87-6.94 uA | VDD 1.634-1.933 V |
 | device area | | 22.8 um2 | 22.8 um2 | 830 um2 | 818 um2 |
-| binding rows met | | 5 of 9 | 4 of 9 | 9 of 9 | 9 of 9 |
-| worst margin | | -5.1 (tuning, ss -40 C) | -5.3 (CMRR, MC) | +0.18 (f1deg, MC) | +0.13 (f1deg, MC) |
+| binding rows met | | 9 of 14 | 7 of 14 | 12 of 14 | 11 of 14 |
+| worst margin | | -14.1 (open outputs, MC) | -5.3 (CMRR, MC) | -12.7 (open outputs, tuned) | -21.1 (open outputs, tuned) |
 
-**diffpair wins**: it meets all 9 binding rows, as vpair does, and has the larger worst margin
-(f1deg at 3 sigma, 118 against 113 MHz). Both pair cells hold every binding row at all 15 corner
-and temperature points tuned (`rainv bench CELL --corners tt,ss,ff,sf,fs --temp -40,27,125
---tune`) and over mismatch at the three Monte Carlo points. What they pay: ten times the gate area
-(the loads and the tail are long), about 1.5 times the current, and input noise above the stretch
-row (126-141 nV/rtHz against inv6's 83). Their GMD is near 300 uS, three times the row: the THD
-row sets the tail current (each output carries 10 uA at 0.8 Vpp into 20 kOhm, so the pair's
-currents swing 20 uA, a fifth of the tail), and at that current the pair gives that gm. inv6
-stays the signed-off cell for now: the winner's layout and sign-off is a later step (diffpair has
-no layout yet). Nauta's A0 over mismatch collapses: its R0 rests on the cancellation of its diode
-and cross-coupled pairs.
+Each rival's misses: inv6 CMRR, A0 and f1deg over mismatch, the tuning range, and its open
+outputs over mismatch (nothing in the cell senses its outputs: a die's trip mismatch moves them by
+gm / (2 gd) times itself, hundreds of mV); nauta CMRR, A0, THD, f1deg, the tuning range, its open
+outputs over mismatch and a start-up at 1.95 V that latches in some dies (its cross-coupled
+inverters); diffpair its open outputs (683 mV below ref at sf 125 C across the supply sweep, its
+supply not being its knob) and its common-mode loop (17 degrees); vpair CMRR at the hot corners
+(read at its own level, 82 mV below its reference at ff 125 C, where the feedback's tail MT is in
+triode and the pair's tail MB near its edge of saturation: 14.5 dB at sf 125 C, 27.2 dB read at
+ref before), its open outputs (the feedback out of
+range from about 1.70 V up at the hot corners) and its common-mode loop (15 degrees). **diffpair
+wins** on the most rows met (12 of 14), then vpair (11). No cell meets its specification as it
+runs in a filter: both pair cells' common-mode loops ring, and their open outputs leave their
+level at the hot end of the supply; the inverter cells hold their outputs only by matching. inv6
+stays the signed-off cell for now: the winner's redesign, layout and sign-off are later steps.
+`spec/unmet.toml` holds inv6's misses and vpair's (as the supply-tuned candidate), each with its
+figures and reason. Nauta's A0 over mismatch collapses: its R0 rests on the cancellation of its
+diode and cross-coupled pairs.
 
 ## The bench
 
 Current mode at the spec's conditions: both outputs held by 0 V sources at the cell's own
-common-mode voltage vcm. The written specification says VDD/2; on SKY130 the trip point of an
-nfet_01v8/pfet_01v8 inverter is far below it (about 0.72 V at 1.8 V), so vcm is found on the
-benched instance itself: the voltage of inputs = outputs at which the two hold currents are
-smallest (least squares; both are zero there for a symmetric cell). A coarse DC sweep finds its
-neighbourhood and an Illinois search on the slope refines it to 10 nV. A planted asymmetry
-(`--fault pmos_half`) therefore moves vcm with the cell it belongs to and fails CMRR alone.
-Reports print VDD/2 beside vcm; the reason is written in the spec.
+level vcm. The written specification says VDD/2; on SKY130 the trip point of an
+nfet_01v8/pfet_01v8 inverter is far below it (about 0.72 V at 1.8 V), and a pair cell's outputs
+settle where its common-mode feedback puts them, so every cell, pair cells too, is read at its
+own level, found on the benched instance itself: the voltage of inputs = outputs at which the
+output holds' common-mode DC current (the mean of the two hold currents) vanishes. A coarse DC
+sweep finds the crossing, an Illinois search refines it to 10 nV. inv6 takes the input level at
+which its node A sits at the inputs' level, the same point in the schematic and better
+conditioned (the holds' own common-mode slope is only 2 gd). Both hold currents are reported
+beside the figures: their mean (`ihold_cm_uA`) is gated, `ihold_cm_pct` at most 0.1 % of the
+supply current ([conditions] `vcm_hold_max_pct`), and a point past it does not count (every row
+fails there, "not read at the cell's own level"); their difference (`ihold_off_uA`) is the
+cell's offset. Where no input voltage between 0 and VDD zeroes the current, the point is read at
+the least current on the grid and the gate fails it (a planted cell, `tests/cases/
+vpair_level_unreached.spice`, shows it). A pair cell read at its feedback's reference `ref`
+instead, as rainv did before, is read off its level: vpair at ff 125 C and its tuned 1.629 V
+then has its holds feed each output 6.6 uA the cell cannot supply. A planted asymmetry (`--fault
+pmos_half`, I2's pfet halved) leaves vcm where node A puts it, and there outp's hold carries
+I2's imbalance, 2.7 % of the supply current as common mode: it fails CMRR and the gate of the
+level, and its point does not count. Reports print VDD/2
+beside vcm; the reason is written in the spec.
 
 Figures: `vcm_V`, `idd_uA`, `gmd_uS` and `gcm_uS` (at 100 kHz), `cmrr_dB`, `a0_dB` (the open-loop
 gain as Barthelemy et al. 2008 define it in Sect. 3.5, Eq. 6: GMD R0 at 1 kHz with R0 the output
@@ -307,6 +334,9 @@ the spec's `[benches]` table:
   at those ends.
 - GMD across VDD (`gmd_tune_ratio`, stretch): at the nominal corner and temperature over the
   specified sweep 1.6:2.0:0.1 V, the ratio top over bottom; the curve as CSV and PNG.
+- THD at the filter's input (`thd_in_pct`, stretch): the outputs held, a 0.4 Vpp differential
+  input sine about the level, THD of the differential hold current (below); its fundamental is
+  held against 2 GMD vin, its THD against ngspice's `fourier` and a run at half the drive.
 
 Each point's noise spectrum, THD harmonics and GMD-versus-hold-voltage curve are drawn into a PNG
 beside the results (`bench-sch.<corner>_<T>C_<reading>.png`, `bench-sch.gmd_vs_knob.png` and
@@ -318,6 +348,47 @@ its thermal floor against 4kT gamma gm; PSRR against DC finite differences of th
 the swing ends against GMD by AC at those hold voltages; the tune ratio against two single-VDD
 bench runs.
 
+### As the cell runs in a filter
+
+In a gm-C filter a cell's outputs drive capacitors and the next cell's inputs, not a hold. At
+every binding point, after its Gm bench, each corner runs one more ngspice process
+(`rainv/benches/filter.py`): instance X1's outputs open, each loaded by an input of a copy X2 of
+the cell (X2's outputs held at the level), X1's inputs at the level the cell is designed to hold
+its outputs at: a pair cell's feedback reference `ref` (`CM_REF`), an inverter cell's trip point
+(the input voltage at which its open outputs' common mode equals it). Four binding rows and their
+figures (conditions in the spec's `[benches]`):
+
+- `cm_open_mV` (at most 50 mV): the open outputs' common mode off that level, at the point's VDD
+  and at each of the 8 supplies 1.60 to 1.95 V (a tuning loop sweeps the supply while it
+  settles); the worst, its supply beside it.
+- `startup_us` (at most 20 us) and `startup_ends_us` (at most 200 us, at 1.60 and 1.95 V):
+  supplies, bias and levels ramped from 0 in 1 us, every node from 0 V (`uic`), until every node
+  of the cell stays within 1 mV of its operating point (the `op` of the same circuit at the final
+  values). A start that has not settled by the window's end reads the window's end (the row
+  fails): a latch or an oscillation. Every start-up is simulated over 10 us first; only a cell
+  not settled by its middle runs the row's window (40 us), and at the range's ends the 250 us
+  window behind it (the figure is the same: the transient to 10 us does not depend on the
+  window's end; a circuit at rest within 1 mV of a stable operating point for half a window
+  stays there, and the loop's stability is read by `cm_pm_deg`).
+- `cm_pm_deg` (at least 45 degrees): the phase margin of the common-mode feedback loop with
+  0.5 pF from each output to ground, the loop broken at its own node without moving its
+  operating point by Middlebrook's double injection (a copy of the cell in the run folder with the
+  loads' gates moved to a net of their own, a 0 V source and a current source there; T = (Tv Ti -
+  1) / (Tv + Ti + 2)), checked by the ringing of a 2 uA common-mode step into both outputs (the
+  logarithmic decrement gives the closed loop's damping and the second-order margin). A voltage
+  injection alone reads vpair's margin as 42.6 degrees where it is 15.5. A cell without such a loop
+  (inv6: its outputs drive no node of the cell; nauta: diode-connected inverters hold each
+  output) says so: the row is "n/a" in every table, neither met nor failed.
+
+Beside them the stretch row `thd_in_pct` (at most 1 %): THD of the held outputs' differential
+current for a 0.4 Vpp differential input sine at 1 MHz about the level, the cell as a biquad's
+input stage (the THD row asks only about 70 mV at the input of a 293 uS cell). Tests hold each
+figure against decks of their own and hand formulas (`tests/test_filter.py`): the open outputs
+against an E source following `ref` (vpair at ff 125 C) and an inverter cell's trip point solved
+by feedback; start-up against a run at half the step and an RC cell's ln(dV/tol) RC; planted cells
+that latch and that oscillate read the window's end; the double injection against a loop of known
+margin (within 1 degree), where a voltage injection alone misses by over 20 degrees.
+
 ### Monte Carlo
 
 `rainv mc CELL` runs the kit's local-mismatch section (`tt_mm`, ...) on the schematic: run k of
@@ -327,10 +398,13 @@ corner, temperature and VDD; the model library loads once a worker (the report c
 processes started and the libraries their decks load). Each run is the Gm bench on its own cell
 and its own common-mode point (for inv6 the input level at which node A sits at the same level:
 the hold currents' own zero is ill-conditioned, their common-mode slope being only 2 gd), then
-the THD bench into 20 kOhm at 0.8 Vpp. Per run: GMD, GCM, CMRR, IDD, A0 (Eq. 6), f1deg, THD (every
+the THD bench into 20 kOhm at 0.8 Vpp, then the cell as it runs in a filter (one more ngspice
+process a worker, the same seeds; the inputs at the level of the design without mismatch, read
+once a point, so that a die's own offset shows). Per run: GMD, GCM, CMRR, IDD, A0 (Eq. 6), f1deg, THD (every
 binding row the bench reads at a point), the DC current into each output hold, the input-referred
-offset, the output common-mode shift with the outputs open and with 20 kOhm to vcm each, and the
-thresholds of I2's devices. A test reads three of CI's runs again, one at a time, in an independent
+offset, the output common-mode shift with the outputs open and with 20 kOhm to vcm each, the
+thresholds of I2's devices, and the open outputs' common mode off the level, the start-up times
+and the common-mode loop's margin (where the cell has a loop). A test reads three of CI's runs again, one at a time, in an independent
 deck on the same die (the same seed and instance: I2's thresholds agree to 1 uV): A0 from two DC
 transfer slopes within 0.1 dB, f1deg from a finer AC sweep within 2 %.
 
@@ -360,6 +434,10 @@ Today (seed 7; the reading as held, with the worst run where it matters):
 | f1deg (MHz) | >= 100 | 80.4 / 78.6 FAIL (89.2) | 65.8 / 63.8 FAIL (84.3) | 91.3 / 90.0 FAIL (101.0) |
 | GMD spread (%) | <= 4 | 3.20 / 3.26 | | |
 | output CM offset (mV) | <= 80 | 71.1 / 71.2 | | |
+| open outputs off their level (mV) | <= 50 | 660 FAIL (worst run) / - | 754 FAIL / - | 495 FAIL / - |
+| start-up (us) | <= 20 | 1.02 / - | 1.03 / - | 1.01 / - |
+| start-up at 1.60 and 1.95 V (us) | <= 200 | 1.12 / - | 2.37 / - | 1.01 / - |
+| common-mode loop margin | >= 45 deg | n/a | n/a | n/a |
 
 The hand figures beside them (`rainv/cells/inv6.py`, `pelgrom` and `mismatch_bounds`, checked
 by the tests): sigma(Vth) of I2's devices against the kit's Pelgrom figure; CMRR at 3 sigma
@@ -374,11 +452,13 @@ rows stand in `spec/unmet.toml` with their analyses and attempts.
 
 ## Specification and the unmet list
 
-`spec/gm100u.toml` holds eight binding rows (the six written and two Monte Carlo rows of
-matching, `gmd_sigma_pct` and `vocm_3s_mV`, schematic only) and three stretch rows, each with unit,
-sense (min/max), conditions and the written figure; the `[tuning]` table, which adds one binding
-gate of its own (`tune_err_pct`); the `[montecarlo]` table, whose `rows` adds a binding gate
-`<key>@mc` for each of the six written rows over mismatch (same limit, schematic); and the
+`spec/gm100u.toml` holds twelve binding rows (the six written, two Monte Carlo rows of
+matching, `gmd_sigma_pct` and `vocm_3s_mV`, schematic only, and four of the cell as it runs in a
+filter: `cm_open_mV`, `startup_us`, `startup_ends_us`, `cm_pm_deg`) and four stretch rows, each
+with unit, sense (min/max), conditions and the figure as written or why it was set; the gate of
+the level (`ihold_cm_pct`, [conditions] `vcm_hold_max_pct`); the `[tuning]` table, which adds one
+binding gate of its own (`tune_err_pct`); the `[montecarlo]` table, whose `rows` adds a binding
+gate `<key>@mc` for each of the ten point rows over mismatch (same limit, schematic); and the
 `[benches]` and `[pex]` tables. A limit never changes: the written figures stand, and a
 test holds every written row's limit and its Monte Carlo gate at the written figure. Every corner,
 temperature, VDD and view the spec names is checked when it loads, and the spec and the unmet list
@@ -393,7 +473,9 @@ most 5000), amplitudes (`thd_vpp`, the swing steps) above 0 and below `vdd_V`, p
 `spec/unmet.toml` is the one list of what is not yet met, in two parts. `[[unmet]]`: every binding
 row that fails (or is not measured), with its reason, its best figure so far (`worst`: where and
 how it was measured) and the attempts made, in order; an entry without `view` holds for sch and
-pex alike. `[[unbuilt]]`: every cell, block, verb, view, primitive, row and fault the project names
+pex alike, and each names the cell whose reading misses it (`cell`: inv6, the cell signed off,
+or vpair, the supply-tuned candidate; an entry without it holds for every cell). A row a cell's
+circuit has no use for is not listed for it. `[[unbuilt]]`: every cell, block, verb, view, primitive, row and fault the project names
 that rainv does not build yet, with the name it will have and what closes it. `rainv unmet` and CI
 print both. A listed row that passes, or a listed thing that exists (a registered cell, a verb, a
 view writer of `rainv views`, a layout primitive of `rainv/layout/devices.py`, a spec row, a planted
@@ -402,8 +484,11 @@ holds each built or listed, never both. **No release while the list holds an ent
 stand at a release only when a written analysis and three recorded attempts show it out of reach;
 from the first release on, a miss fails CI.
 
-Today it holds four rows (the tuning range at ss -40 C; CMRR, f1deg and, by 0.01 dB at ff 125 C,
-A0 over mismatch) and thirteen things not built (the gyrator, the biquad, both sample-and-hold
+Today it holds eight rows: five of inv6 (the tuning range at ss -40 C; CMRR, f1deg and, by 0.01 dB
+at ff 125 C, A0 over mismatch; its open outputs over mismatch) and three of vpair (CMRR at the hot
+corners, its open outputs over the supply sweep, its common-mode loop's margin, each with the
+attempts that found the way: shorter sense devices and 0.2 pF from each output to pg), and
+thirteen things not built (the gyrator, the biquad, both sample-and-hold
 cells, `rainv views` and its four views, the cap_mim_m3_1 and res_high_po primitives, the
 sample-and-hold's tracking-error and pedestal rows).
 
@@ -411,7 +496,7 @@ sample-and-hold's tracking-error and pedestal rows).
 
 Each is applied to a copy in a run folder, never to committed sources, and names the step that
 must catch it (each step's report names the place):
-`rainv bench inv6 --fault pmos_half` (the CMRR row fails),
+`rainv bench inv6 --fault pmos_half` (the CMRR row and the gate of the level fail),
 `rainv signoff inv6 --fault short_outp_vdd` (LVS: pins),
 `--fault nwell_spacing` (Magic's DRC fails on diff/tap.9; the KLayout deck lacks that rule),
 `--fault open_outm` (the outm track cut between its pin and its drivers: LVS, the outm pin),
