@@ -8,7 +8,12 @@ against the unmet list: a binding row that fails must be listed, a listed row th
 error. The [tuning] table adds one gate of its own, `tune_err_pct`: GMD within the tolerance of
 its target at every tuned point, i.e. the tuning range covers every corner and temperature (a
 point stopped at a range end is judged by its error; a search that did not converge, or wrote no
-outcome, fails the gate whatever its error).
+outcome, fails the gate whatever its error). [conditions] vcm_hold_max_pct adds the gate of the
+level, `ihold_cm_pct`: a point whose output holds carry more common-mode DC current than that
+share of the supply current is not read at the cell's own level, and none of its rows counts
+there. A row a cell's circuit has no use for (the loop of a cell without one) is not applicable:
+its verdict says why and neither passes nor fails; the unmet list's entries name the cell whose
+reading misses them.
 
 Both files are read through rainv.runs.read_input and validated whole before anything runs: each
 table is described field by field (`Field`: its kind, its range, whether it may be left out) and

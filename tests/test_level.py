@@ -254,8 +254,12 @@ def test_a_cell_whose_level_no_input_reaches_fails_the_gate(tmp_path):
     assert re.search(r"^rainv: level unreached VDD 1\.8 V at ", log, re.M)
     # out of the cell into the holds: what the pair cannot sink, 400 uA less its tail's half a side
     assert 300 < r["ihold_cm_uA"] < 400 and r["ihold_cm_pct"] > 10
+    assert r["notes"] == {specmod.HOLD_KEY: "no input level between 0 and VDD zeroes the holds' "
+                                            "common-mode current"}
     verdicts = {v.row.key: v for v in specmod.evaluate(SPEC, [r])}
-    assert not verdicts[specmod.HOLD_KEY].ok
+    gate = verdicts[specmod.HOLD_KEY]
+    assert not gate.ok and gate.at.endswith("(no input level between 0 and VDD zeroes the holds' "
+                                            "common-mode current)")
     for row in POINT_ROWS:
         v = verdicts[row.key]
         if row.key in verdicts and v.value is not None:

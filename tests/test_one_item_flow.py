@@ -134,6 +134,20 @@ def pex_line(row, at, value) -> str:
             "spec/unmet.toml")
 
 
+def one_point_signoff(monkeypatch, tmp_path, view: str, at, row, past: bool) -> dict | None:
+    """The sign-off with one point of one view carrying `row` just past (just inside) its limit,
+    each point on its RC corner's netlist: just inside, it passes (None); just past, the spec
+    step alone fails, and its summary comes back."""
+    calls = stub_rc(monkeypatch, values={(view, *at): {row.key: just(row, past)}})
+    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
+    assert benched_on(calls)[at] == rc_at(at)
+    if not past:
+        assert summary["failed"] == [] and problems(summary) == []
+        return None
+    assert summary["failed"] == ["spec"]
+    return summary
+
+
 @pytest.mark.parametrize("row,at", PEX_ITEMS, ids=[f"{r.key}-{_id(a)}" for r, a in PEX_ITEMS])
 @pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
 def test_one_extracted_point_past_a_limit_fails_the_signoff_naming_it(monkeypatch, tmp_path,
@@ -141,14 +155,9 @@ def test_one_extracted_point_past_a_limit_fails_the_signoff_naming_it(monkeypatc
     """One extracted point carries a figure just past (just inside) its row's limit, every other
     point of both views passes: the spec step alone fails, in one problem line naming the row,
     the view, the point and its RC corner (and passes just inside)."""
-    calls = stub_rc(monkeypatch, values={("pex", *at): {row.key: just(row, past)}})
-    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
-    assert benched_on(calls)[at] == rc_at(at)
-    if not past:
-        assert summary["failed"] == [] and problems(summary) == []
-        return
-    assert summary["failed"] == ["spec"]
-    assert problems(summary) == [pex_line(row, at, just(row, past=True))]
+    summary = one_point_signoff(monkeypatch, tmp_path, "pex", at, row, past)
+    if summary is not None:
+        assert problems(summary) == [pex_line(row, at, just(row, past=True))]
 
 
 @pytest.mark.parametrize("view", specmod.VIEWS)
@@ -161,13 +170,9 @@ def test_one_point_off_its_level_fails_the_signoff_naming_it(monkeypatch, tmp_pa
     its RC corner, extracted), and every other problem is a row of that same point, not read at
     the cell's own level."""
     hold = SPEC.row(specmod.HOLD_KEY)
-    calls = stub_rc(monkeypatch, values={(view, *at): {hold.key: just(hold, past)}})
-    summary = flow.signoff(inv6, SPEC, unmet=unmet_entries(tmp_path))
-    assert benched_on(calls)[at] == rc_at(at)
-    if not past:
-        assert summary["failed"] == [] and problems(summary) == []
+    summary = one_point_signoff(monkeypatch, tmp_path, view, at, hold, past)
+    if summary is None:
         return
-    assert summary["failed"] == ["spec"]
     got = problems(summary)
     line = pex_line(hold, at, just(hold, past=True))
     if view == "sch":

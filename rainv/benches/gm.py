@@ -405,6 +405,16 @@ def _failure(log: str, points: list[Point]) -> tuple[Point | None, str, str | No
     return None
 
 
+def unreached(log: str, k: int, vdd: float) -> bool:
+    """Whether point k's level search found no crossing at the VDD it was read at (the deck's
+    `rainv: level unreached` line in that point's part of the log)."""
+    part = re.split(r"^rainv: point \d+ .*$", log, flags=re.M)
+    if k + 1 >= len(part):
+        return False
+    return any(abs(float(v) - vdd) < 1e-5 for v in
+               re.findall(r"^rainv: level unreached VDD (\S+) V", part[k + 1], re.M))
+
+
 def _where_failed(corner: str, point: Point | None, vdd: str | None) -> str:
     if point is None:
         return f"{corner} (the deck did not load)"
@@ -590,6 +600,9 @@ class CornerRun:
                                      if p.extras or p.thd else [])}
             knob_value = re.search(rf"^rainv: knob {k} (\S+)$", log, re.M)
             row["ibias_uA"] = float(knob_value.group(1)) * 1e6 if knob_value else None
+            if unreached(log, k, vdd):
+                row["notes"] = {"ihold_cm_pct": "no input level between 0 and VDD zeroes the "
+                                                "holds' common-mode current"}
             if p.tuned:
                 status, solves = tuned.get(k, ("missing", 0))
                 row.update(tune_status=status, tune_solves=solves,

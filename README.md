@@ -278,7 +278,9 @@ I2's imbalance, 2.7 % of the supply current as common mode: it fails CMRR and th
 level, and its point does not count. Reports print VDD/2
 beside vcm; the reason is written in the spec.
 
-Figures: `vcm_V`, `idd_uA`, `gmd_uS` and `gcm_uS` (at 100 kHz), `cmrr_dB`, `a0_dB` (the open-loop
+Figures: `vcm_V`, `ihold_cm_uA` and `ihold_off_uA` (the holds' DC currents at the level: their
+mean and their difference), `ihold_cm_pct` (the mean over the supply current, the gate's figure),
+`idd_uA`, `gmd_uS` and `gcm_uS` (at 100 kHz), `cmrr_dB`, `a0_dB` (the open-loop
 gain as Barthelemy et al. 2008 define it in Sect. 3.5, Eq. 6: GMD R0 at 1 kHz with R0 the output
 resistance at OUT+;
 the differential gain with both outputs open, -Y^-1 g from the transconductances g and the 2x2
@@ -387,7 +389,11 @@ figure against decks of their own and hand formulas (`tests/test_filter.py`): th
 against an E source following `ref` (vpair at ff 125 C) and an inverter cell's trip point solved
 by feedback; start-up against a run at half the step and an RC cell's ln(dV/tol) RC; planted cells
 that latch and that oscillate read the window's end; the double injection against a loop of known
-margin (within 1 degree), where a voltage injection alone misses by over 20 degrees.
+margin (within 1 degree), where a voltage injection alone misses by over 20 degrees. Each point's
+curves are drawn beside its results (`bench-sch.<corner>_<T>C_<reading>.filter.png`: the open
+outputs across the supply, the start-up's worst node, the loop's gain and phase), and its JSON
+carries the open outputs across the supply (`cm_open_curve`: VDD, level, common mode). The Monte
+Carlo reads the four rows on every die, its inputs at the level of the design without mismatch.
 
 ### Monte Carlo
 
