@@ -169,7 +169,9 @@ def worse(sense: str, a: float, b: float) -> bool:
 def reading(row, runs_: list[dict]) -> dict:
     """The Monte Carlo reading of one binding row over the runs (see the module docstring)."""
     key = row.key
-    values = np.array([r[key] for r in runs_], dtype=float)
+    # a run that could not read the figure (a loop whose gain never reaches 1 has no margin)
+    # reads NaN: the reading is then no number, and the row fails
+    values = np.array([np.nan if r[key] is None else r[key] for r in runs_], dtype=float)
     if key == "cmrr_dB":
         g = stats([r["gmd_uS"] for r in runs_])
         c = stats([abs(r["gcm_uS"]) for r in runs_])
@@ -194,6 +196,12 @@ def reading(row, runs_: list[dict]) -> dict:
     off = [r["run"] for r in runs_ if key in r.get("off_condition", ())]
     if off:
         out.update(value=float("nan"), by=f"not read at its condition in run(s) {off[:5]}")
+    unread = [r["run"] for r in runs_ if r[key] is None]
+    if unread:
+        first = next(r for r in runs_ if r[key] is None)
+        why = (first.get("notes") or {}).get(key, "")
+        out.update(value=float("nan"), by=f"no figure in run(s) {unread[:5]}"
+                   + (f": {why}" if why else ""))
     return out
 
 

@@ -260,6 +260,17 @@ def test_reading_fails_where_thd_is_off_its_condition():
     assert math.isnan(r["value"]) and not specmod.check(SPEC.row("thd_pct"), r["value"])
 
 
+def test_reading_fails_where_a_run_has_no_figure():
+    """A die whose common-mode loop gain never reaches 1 has no margin: its run reads none, the
+    row's reading is not a number (fails) and names the run and why."""
+    runs_ = mc_runs()
+    runs_[3]["cm_pm_deg"] = None
+    runs_[3]["notes"] = {"cm_pm_deg": "the loop gain never reaches 1"}
+    r = mc.reading(SPEC.row("cm_pm_deg"), runs_)
+    assert math.isnan(r["value"]) and not specmod.check(SPEC.row("cm_pm_deg"), r["value"])
+    assert r["by"] == "no figure in run(s) [3]: the loop gain never reaches 1"
+
+
 MC_GATES = [r.key for r in SPEC.gates if r.view == "sch"]
 
 

@@ -49,7 +49,7 @@ the tests write only into a build root of their own.
 
 ```sh
 rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair vpair   # size by hand analysis on gm/ID tables (make size)
-rainv compare [--json FILE]                          # every rival benched on the spec, one table and the winner
+rainv compare [--json FILE]                          # every rival at all 15 points and over mismatch, one table, the winner
 rainv mc inv6 [--runs N] [--seed S] [--corner C] [--temp T] [--vdd V | --tune] [--jobs J]   # local mismatch, one point (make mc)
 rainv mc inv6 --signoff | --full                     # the spec's points: 40 runs each, or 500 + 200 at each tuned point (make mc-full)
 rainv lut                                            # the gm/ID tables alone (make lut; cached)
