@@ -239,8 +239,8 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
     # condition): the spec's verdict names it beside the point
     notes = {f"{key}{MC}": r["by"] for key, r in read.items() if r["by"] != "3 sigma"}
     # a row the cell's circuit has no use for is not applicable over mismatch either
-    na = {f"{key}{MC}": not_applicable(key, rows) for key in spec.montecarlo["rows"]
-          if not_applicable(key, rows)}
+    na = {f"{key}{MC}": why for key in spec.montecarlo["rows"]
+          if (why := not_applicable(key, rows))}
     notes.update(na)
     info = matching(summary)
     m = spec.montecarlo

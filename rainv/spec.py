@@ -530,7 +530,7 @@ def _benches(raw: dict | None, bad: str, conditions: dict) -> dict | None:
 
 def _sweep(value: list, bad: str) -> list[float]:
     """[start, stop, step] in V: start and stop VDDs the benches accept, 2 to MAX_SWEEP_VALUES
-    values (counted as rainv.benches.extras.sweep_values counts them)."""
+    values (as sweep_of counts them)."""
     if len(value) != 3 or not all(_number(v) for v in value) or not value[0] < value[1] \
             or not value[2] > 0:
         raise UsageError(f"{bad} must be [start, stop, step] in V, start below stop and step "
@@ -538,7 +538,7 @@ def _sweep(value: list, bad: str) -> list[float]:
     start, stop, step = (float(v) for v in value)
     _vdd(start, f"{bad} start")
     _vdd(stop, f"{bad} stop")
-    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    count = len(sweep_of([start, stop, step]))
     if not 2 <= count <= MAX_SWEEP_VALUES:
         raise UsageError(f"{bad} {_shown(value)} gives {count} value{'s' * (count > 1)}; "
                          f"give 2 to {MAX_SWEEP_VALUES}")
@@ -546,7 +546,7 @@ def _sweep(value: list, bad: str) -> list[float]:
 
 
 def sweep_of(sweep: list[float]) -> list[float]:
-    """The values of a [start, stop, step] sweep (as rainv.benches.extras.sweep_values)."""
+    """The values of a [start, stop, step] sweep, the stop included (to a nanovolt)."""
     start, stop, step = sweep
     count = int(math.floor((stop - start) / step + 1e-9)) + 1
     return [round(start + k * step, 9) for k in range(count)]
@@ -842,15 +842,21 @@ def load_unbuilt(path: Path | str = DEFAULT_UNMET) -> list[Unbuilt]:
     return entries
 
 
+def listed(unmet: list[Unmet], key: str, view: str, cell: str | None = None) -> bool:
+    """Whether the unmet list holds row `key` for `view` (an entry for that view or every view)
+    and for `cell` (an entry for that cell or every cell; any cell where None)."""
+    return any(u.key == key and u.view in (view, ANY_VIEW)
+               and (cell is None or u.cell in (ANY_CELL, cell)) for u in unmet)
+
+
 def reconcile(verdicts: list[Verdict], unmet: list[Unmet], cell: str | None = None
               ) -> list[str]:
     """Problems that fail CI: a binding row that fails unlisted, a listed row that now passes
     (or does not apply to the cell). `cell` names the cell the verdicts read: the entries of
     other cells are not its."""
-    listed = {(u.key, u.view) for u in unmet if cell is None or u.cell in (ANY_CELL, cell)}
     problems = []
     for v in verdicts:
-        is_listed = (v.row.key, v.view) in listed or (v.row.key, ANY_VIEW) in listed
+        is_listed = listed(unmet, v.row.key, v.view, cell)
         if v.na:
             if is_listed:
                 problems.append(f"{v.row.key} ({v.view}) does not apply to this cell ({v.na}): "

@@ -498,6 +498,7 @@ def test_row_view_is_a_known_view(tmp_path, view, ok):
             specmod.load(path)
 
 
+WHY_HOLD = "the gate of the level: the holds' common-mode current over the supply current"
 # the gates the spec adds itself, as a row that takes one's name is told
 GATE_NAMES = ("tune_err_pct, the [tuning] gate; ihold_cm_pct, the gate of the level; <key>@mc, a "
               "row over mismatch")
@@ -722,6 +723,13 @@ def test_rows_that_are_not_tables(tmp_path):
     ("corner", "5", "corner must be a name, not 5"),
     ("temp_C", '"hot"', "temp_C must be a number, not 'hot'"),
     ("vdd_V", "true", "vdd_V must be a number, not true"),
+    # the gate of the level: a share of the supply current, above 0 and below 100 %
+    ("vcm_hold_max_pct", "99.9", None),
+    ("vcm_hold_max_pct", "100", "vcm_hold_max_pct must be a number above 0 and below 100 %, not "
+                                f"100 ({WHY_HOLD})"),
+    ("vcm_hold_max_pct", "1e-9", None),
+    ("vcm_hold_max_pct", "0", "vcm_hold_max_pct must be a number above 0 and below 100 %, not 0 "
+                              f"({WHY_HOLD})"),
 ])
 def test_conditions_at_both_edges(tmp_path, key, value, message):
     _at_edge(tmp_path, "conditions", key, value, message)
@@ -850,6 +858,34 @@ def test_every_field_is_required(tmp_path, table, key):
                                       "below stop and step above 0, not [1.6, 2, 0]"),
     ("tune_sweep_V", '"1.6:2.0:0.1"', "tune_sweep_V must be [start, stop, step] in V, not "
                                       "'1.6:2.0:0.1'"),
+    # the open outputs: read at 8 supplies at least (the tuning range in 0.05 V steps)
+    ("cm_open_sweep_V", "[1.60, 1.95, 0.05]", None),
+    ("cm_open_sweep_V", "[1.60, 1.95, 0.051]", "cm_open_sweep_V [1.6, 1.95, 0.051] gives fewer "
+                                               "than 8 supplies (a tuning loop sweeps the whole "
+                                               "range)"),
+    # the start-up's windows lie past the ramp; the ramp, the tolerance and the step in range
+    ("startup_stop_s", "1.001e-6", None),
+    ("startup_stop_s", "1e-6", "startup_stop_s 1e-06 s must lie past the supply ramp "
+                               "startup_ramp_s 1e-06 s"),
+    ("startup_ends_stop_s", "1e-6", "startup_ends_stop_s 1e-06 s must lie past the supply ramp "
+                                    "startup_ramp_s 1e-06 s"),
+    ("startup_ramp_s", "1e-3", "startup_stop_s 4e-05 s must lie past the supply ramp "
+                               "startup_ramp_s 0.001 s"),
+    ("startup_ramp_s", "1.001e-3", "startup_ramp_s must be a number above 0 and at most 0.001 s, "
+                                   "not 0.001001"),
+    ("startup_ramp_s", "0", "startup_ramp_s must be a number above 0 and at most 0.001 s, not 0"),
+    ("startup_tol_V", "0.1", None),
+    ("startup_tol_V", "0.1001", "startup_tol_V must be a number above 0 and at most 0.1 V, not "
+                                "0.1001"),
+    ("startup_tol_V", "0", "startup_tol_V must be a number above 0 and at most 0.1 V, not 0"),
+    ("cm_step_A", "1e-3", None),
+    ("cm_step_A", "1.001e-3", "cm_step_A must be a number above 0 and at most 0.001 A, not "
+                              "0.001001"),
+    ("cm_step_A", "0", "cm_step_A must be a number above 0 and at most 0.001 A, not 0"),
+    # the drive of THD at the filter's input lies below the supply, as thd_vpp does
+    ("thd_input_vpp", "1.79", None),
+    ("thd_input_vpp", "1.8", "thd_input_vpp 1.8 V must lie below [conditions] vdd_V 1.8 V"),
+    ("thd_input_vpp", "0", "thd_input_vpp must be a number above 0 V, not 0"),
 ])
 def test_benches_at_both_edges(tmp_path, key, value, message):
     _at_edge(tmp_path, "benches", key, value, message)

@@ -106,10 +106,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
 from .. import pdk, procs
 from ..errors import BenchFailed, RainvError
+from .gm import (FAILURE_LINES, env, failed_at, first_failure, joined, knob_of, net_of,
+                 read_plots, subckt_ports)
 
 FIGURES = ("cm_open_mV", "cm_open_at_V", "cm_open_tuned_mV", "startup_us", "startup_ends_us",
            "startup_ends_at_V", "cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_ring_deg",
@@ -214,20 +214,10 @@ class Group:
         raise KeyError(vdd)
 
 
-def _env() -> Environment:
-    return Environment(loader=FileSystemLoader(Path(__file__).with_name("templates")),
-                       undefined=StrictUndefined, keep_trailing_newline=True)
-
-
-def _joined(text: str) -> str:
-    """A netlist with its continuation lines joined to the line they continue."""
-    return re.sub(r"\n[ \t]*\+", " ", text)
-
-
 def _subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
     """name (lower case) -> (ports, element lines) of every .subckt in a netlist."""
     out, name, ports, lines = {}, None, [], []
-    for line in _joined(text).splitlines():
+    for line in joined(text).splitlines():
         toks = line.split()
         if not toks or toks[0].startswith("*"):
             continue
@@ -292,9 +282,7 @@ def loop_copy(text: str, cell: str, net: str, devices: tuple[str, ...],
     """The cell's subckt, renamed <cell>_loop, in which the `terminal` node of each of `devices`
     (the loop's receivers) moves from net `net` to a new net <net>r. Returns (subckt text, the
     driver-side node, the receiver-side node), the nodes as named inside the subckt."""
-    from .gm import net_of
-
-    lines = _joined(text).splitlines()
+    lines = joined(text).splitlines()
     out, inside, found, driver = [], False, [], None
     receiver = f"{net}r"
     wanted = {d.lower() for d in devices}
@@ -409,8 +397,6 @@ def render(cell: str, x1_cell: str, text: str, corner: str, section: str, lib: P
            level_expr: str, view: str, nodes: list[str], checks: bool = True) -> str:
     """The deck. nodes: the vectors a start-up is read on (its settling), checks: run the
     step check of the loop's margin."""
-    from .gm import subckt_ports
-
     order = subckt_ports(text, cell)
     b = spec.benches
     x1_nets = {p: p for p in ("inp", "inm", "outp", "outm", "vdd", "vss", "ibias")}
@@ -424,7 +410,7 @@ def render(cell: str, x1_cell: str, text: str, corner: str, section: str, lib: P
     step = STEP
     pulse = [0.0, float(b["cm_step_A"]), step["delay_s"], step["rise_s"], step["rise_s"],
              1.0, 2.0]
-    return _env().get_template("filter.cir.j2").render(
+    return env().get_template("filter.cir.j2").render(
         cell=cell, x1_cell=x1_cell, view=view, corner=corner, section=section, lib=lib,
         dut=Path(dut).resolve(), loop_file=loop_file, brk=loop_nodes,
         x1_ports=" ".join(x1_nets[p] for p in order), x2_ports=" ".join(x2_nets[p] for p in order),
@@ -595,26 +581,18 @@ def _where(cell: str, view: str, corner: str, temp, vdd, seed=None) -> str:
 
 def _failure(log: str) -> tuple[str | None, str | None, str | None, str] | None:
     """(temperature, VDD, seed, line) of the first failure in the log, or None."""
-    from .gm import FAILURE_LINES, recovered
-
-    temp = vdd = seed = None
-    lines = log.splitlines()
-    for k, line in enumerate(lines):
-        at = re.match(r"rainv: temp (\S+)(?: seed (\S+))?", line)
-        if at:
-            temp, seed, vdd = at.group(1), at.group(2), None
-            continue
-        at = re.match(r"rainv: vdd (\S+)", line)
-        if at:
-            vdd = at.group(1)
-            continue
-        if FAILURE_LINES.search(line) and not recovered(lines, k):
-            if line.startswith("Error on line"):
-                # the netlist line follows, then what was wrong with it
-                why = [w.strip() for w in lines[k + 1:k + 4] if FAILURE_LINES.search(w)]
-                line = why[0] if why else line
-            return temp, vdd, seed, line.strip()
-    return None
+    found = first_failure(log)
+    if found is None:
+        return None
+    lines, k = found
+    at, vdd = failed_at(lines, k, r"rainv: temp (\S+)(?: seed (\S+))?", r"rainv: vdd (\S+)")
+    line = lines[k]
+    if line.startswith("Error on line"):
+        # the netlist line follows, then what was wrong with it
+        why = [w.strip() for w in lines[k + 1:k + 4] if FAILURE_LINES.search(w)]
+        line = why[0] if why else line
+    return (None if at is None else at.group(1), None if vdd is None else vdd.group(1),
+            None if at is None else at.group(2), line.strip())
 
 
 def run(cell_mod, dut: Path, view: str, corner: str, points: list[dict], spec, folder: Path,
@@ -632,8 +610,6 @@ def run(cell_mod, dut: Path, view: str, corner: str, points: list[dict], spec, f
     Returns one dict a point: every key of FIGURES, plus "na": [row keys not applicable],
     "notes": {row key: text}, "curves": {"open": [(vdd, level, vcm_out), ...],
     "startup": (time_us array, worst deviation array), "loop": (freq, T complex array) or None}"""
-    from .gm import knob_of
-
     if not points:
         return []
     if spec.benches is None or spec.tuning is None:
@@ -672,8 +648,6 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
          folder: Path, lib: Path, section: str, ib_nom: float | None, checks: bool,
          first_s: float | None) -> list[dict]:
     """run, past its checks: the deck written, run and read."""
-    from .gm import read_plots
-
     cell = cell_mod.NAME
     cm_ref = getattr(cell_mod, "CM_REF", None)
     cm_loop = getattr(cell_mod, "CM_LOOP", None)

@@ -15,9 +15,9 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
              read away from its own level shows here)
   ihold_off_uA their difference, outp's less outm's (the cell's offset)
   ihold_cm_pct |ihold_cm_uA| as a percentage of the supply current: the gate of the level
-             ([conditions] vcm_hold_max_pct; a point past it does not count)
-  level_reached 1.0 when the level search found the crossing, 0.0 where none lies between 0 and
-             VDD (the point is read at the least common-mode current on the search's grid)
+             ([conditions] vcm_hold_max_pct; a point past it does not count). Where no input
+             voltage between 0 and VDD zeroes that current the point is read at the least of it
+             on the search's grid, and its notes say so
   idd_uA     supply current, inputs and outputs at vcm
   gmd_uS     |Iout+ / (Vin+ - Vin-)| at freq_Hz, outputs held at vcm
   gcm_uS     |Iout+ / Vcm| at freq_Hz, outputs held at vcm
@@ -149,9 +149,14 @@ class BenchRun:
     knob: str = "vdd_V"                                            # the curve's knob, unit
 
 
+def joined(text: str) -> str:
+    """A netlist with its continuation lines joined to the line they continue."""
+    return re.sub(r"\n[ \t]*\+", " ", text)
+
+
 def subckt_ports(text: str, name: str) -> list[str]:
     """The port names of `.subckt name ...` in a netlist (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", text)
+    text = joined(text)
     match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
     if not match:
         raise BenchFailed(f"netlist holds no .subckt {name}")
@@ -166,7 +171,7 @@ def net_of(node: str) -> str:
 
 def find_device(text: str, model: str, gate: str, drain: str) -> str:
     """Instance name of the `model` device with this gate whose drain or source is `drain`."""
-    text = re.sub(r"\n\+", " ", text)
+    text = joined(text)
     found = []
     for line in text.splitlines():
         toks = line.split()
@@ -185,7 +190,8 @@ def op_vector(instance: str, device: str, model: str, param: str) -> str:
     return f"@m.{instance}.{device}.m{model}[{param}]".lower()
 
 
-def _env() -> Environment:
+def env() -> Environment:
+    """The benches' templates (rainv/benches/templates)."""
     return Environment(loader=FileSystemLoader(Path(__file__).with_name("templates")),
                        undefined=StrictUndefined, keep_trailing_newline=True)
 
@@ -252,7 +258,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
     noise_start, noise_stop = xb.noise_span(benches) if benches else (None, None)
     port_nets = {name: STANDARD_NETS[name] for name in order if name in STANDARD_NETS}
     section = section or pdk.corner_section(corner)
-    return _env().get_template("gm.cir.j2").render(
+    return env().get_template("gm.cir.j2").render(
         cell=cell, view=view, corner=corner, section=section,
         lib=lib or pdk.corner_library(corner), dut=Path(dut).resolve(), ports=ports,
         points=points, op_vectors=vectors, vdd0=spec_conditions["vdd_V"],
@@ -387,22 +393,43 @@ def recovered(lines: list[str], k: int) -> bool:
     return any(RECOVERED.search(line) for line in lines[k + 1:k + 4])
 
 
-def _failure(log: str, points: list[Point]) -> tuple[Point | None, str, str | None] | None:
-    """The first failure in an ngspice log: (point, the line, VDD at the time) or None."""
-    current, vdd = None, None
+def first_failure(log: str) -> tuple[list[str], int] | None:
+    """(the log's lines, the index of its first failure line) or None: ngspice's failure lines,
+    less a stepping failure its transient operating point recovered from."""
     lines = log.splitlines()
     for k, line in enumerate(lines):
-        marker = re.match(r"rainv: point (\d+) ", line)
-        if marker:
-            current, vdd = points[int(marker.group(1))], None
-            continue
-        trial = re.match(r"rainv: vdd (\S+)", line)
-        if trial:
-            vdd = trial.group(1)
-            continue
         if FAILURE_LINES.search(line) and not recovered(lines, k):
-            return current, line.strip(), vdd
+            return lines, k
     return None
+
+
+def failed_at(lines: list[str], k: int, head: str, inner: str
+              ) -> tuple[re.Match | None, re.Match | None]:
+    """Where failure line k happened: the last line before it matching `head` (a deck's marker
+    of its point), and the last after that one matching `inner` (its marker of the supply)."""
+    start, got = 0, None
+    for n in range(k - 1, -1, -1):
+        got = re.match(head, lines[n])
+        if got:
+            start = n
+            break
+    within = None
+    for n in range(k - 1, start - 1, -1):
+        within = re.match(inner, lines[n])
+        if within:
+            break
+    return got, within
+
+
+def _failure(log: str, points: list[Point]) -> tuple[Point | None, str, str | None] | None:
+    """The first failure in an ngspice log: (point, the line, VDD at the time) or None."""
+    found = first_failure(log)
+    if found is None:
+        return None
+    lines, k = found
+    point, vdd = failed_at(lines, k, r"rainv: point (\d+) ", r"rainv: vdd (\S+)")
+    return (None if point is None else points[int(point.group(1))], lines[k].strip(),
+            None if vdd is None else vdd.group(1))
 
 
 def unreached(log: str, k: int, vdd: float) -> bool:

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from .. import layout, mc, procs, runs
 from .. import spec as specmod
+from ..benches import filter as fb
 from ..benches import gm
 from ..errors import BenchFailed, RainvError
 from . import drc, lrc, lvs, pex
@@ -173,11 +174,9 @@ def _mc(cell, folder: Path, spec, jobs: int, bench=None) -> dict:
 def not_met(verdicts: list, unmet: list, cell: str | None = None) -> list[dict]:
     """Every row measured and not met, binding or stretch, where it was read, and for a binding
     row whether the unmet list holds it (for `cell`, where given)."""
-    listed = {(u.key, u.view) for u in unmet
-              if cell is None or u.cell in (specmod.ANY_CELL, cell)}
     return [{"key": v.row.key, "view": v.view, "value": v.value, "unit": v.row.unit, "at": v.at,
              "binding": v.row.kind == "binding",
-             "listed": bool({(v.row.key, v.view), (v.row.key, specmod.ANY_VIEW)} & listed)}
+             "listed": specmod.listed(unmet, v.row.key, v.view, cell)}
             for v in verdicts if v.value is not None and not v.ok]
 
 
@@ -188,7 +187,7 @@ def side_by_side(sch: list[dict], post: list[dict]) -> str:
     b = next((r for r in post if r["reading"] == "nominal"), None)
     if a is None or b is None:
         return "\n".join(lines)
-    for key in gm.FIGURES + ("cm_open_mV", "startup_us", "startup_ends_us", "cm_pm_deg"):
+    for key in gm.FIGURES + fb.FIGURES:
         if a.get(key) is None or b.get(key) is None:
             continue
         change = (b[key] - a[key]) / abs(a[key]) * 100 if a[key] else float("nan")
