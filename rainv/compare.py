@@ -54,7 +54,8 @@ def mc_cell(cell, spec, got: dict, jobs=None) -> list[dict]:
     folder = runs.run_dir(cell.NAME, "compare-mc")
     points = mc.spec_points(spec, int(m["runs"]))
     done = mc.run_points(cell, spec, points, int(m["seed"]), jobs, folder,
-                         tuned=mc.tuned_knobs(got["results"]), dut=got["dut"])
+                         tuned=mc.tuned_knobs(got["results"]), dut=got["dut"],
+                         levels=mc.levels_of(got["results"]))
     return [d["result"] for d in done]
 
 

@@ -270,9 +270,17 @@ def design_levels(cell, dut: Path, spec, corner: str, temp: float, vdd: float,
     return {float(v): float(level) for v, level, _ in nominal["curves"]["open"]}
 
 
+def levels_of(results: list[dict]) -> dict[tuple[str, float, float], dict[float, float]]:
+    """The design's levels a bench already read at each of its points (its open outputs across
+    the supply, `cm_open_curve`): (corner, temperature, VDD) -> {supply: level}."""
+    return {(r["corner"], float(r["temp_C"]), round(float(r["vdd_V"]), 9)):
+            {float(v): float(level) for v, level, _ in r["cm_open_curve"]}
+            for r in results if r.get("cm_open_curve")}
+
+
 def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs: int | None,
              folder: Path, dut: Path | None = None, vdd: float | None = None,
-             ibias: float | None = None) -> dict:
+             ibias: float | None = None, levels: dict[float, float] | None = None) -> dict:
     """Every run at (corner, temp, vdd: the spec's VDD where None; ibias: a bias-tuned cell's
     reference current in A, its nominal where None), split among workers; returns
     the runs in order and the cost: the ngspice processes started and the model library loads
@@ -291,8 +299,7 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
     started: list[int] = []         # a deck's model library loads, one entry a process started
     where = f"{cell.NAME} {corner} {temp:g} C {vdd:.3f} V"
     in_filter = bool(benches) and any(k in FILTER_FIGS for k in spec.montecarlo["rows"])
-    levels = {}
-    if in_filter:
+    if in_filter and not levels:         # the design's levels, where no bench read them here
         levels = design_levels(cell, dut, spec, corner, temp, vdd, ibias, folder)
         started.append(1)
 
@@ -406,11 +413,13 @@ def tuned_settings(cell, spec, points: list[tuple[str, float]], folder: Path,
 
 
 def run_points(cell, spec, points: list[McPoint], seed: int, jobs: int | None, folder: Path,
-               tuned: dict | None = None, dut: Path | None = None) -> list[dict]:
+               tuned: dict | None = None, dut: Path | None = None,
+               levels: dict | None = None) -> list[dict]:
     """Every point's runs and summary, on `dut` (the schematic's netlist, written once, where
     None). `tuned` gives the knob of the tuned points where a bench already tuned them
     (tuned_knobs of the sign-off's or compare's schematic bench); else a tuned bench finds it
-    first (tuned_settings)."""
+    first (tuned_settings). `levels` gives the design's levels a bench already read there
+    (levels_of the same bench); else each point reads them first (design_levels)."""
     require_rows(spec)
     tuned = dict(tuned or {})
     need = [(p.corner, p.temp_C) for p in points if p.tuned and (p.corner, p.temp_C) not in tuned]
@@ -423,7 +432,8 @@ def run_points(cell, spec, points: list[McPoint], seed: int, jobs: int | None, f
     for point in points:
         vdd, ibias = tuned[(point.corner, point.temp_C)] if point.tuned else (point.vdd_V, None)
         sim = simulate(cell, spec, point.runs, seed, point.corner, point.temp_C, jobs,
-                       folder / point.tag(), dut=dut, vdd=vdd, ibias=ibias)
+                       folder / point.tag(), dut=dut, vdd=vdd, ibias=ibias,
+                       levels=(levels or {}).get((point.corner, point.temp_C, round(vdd, 9))))
         dut = sim.get("dut", dut)     # netlisted once, at the latest by the first point
         done.append({"point": point, "vdd_V": vdd, "loads": sim["loads"],
                      "ibias_uA": None if ibias is None else ibias * 1e6,

@@ -145,7 +145,7 @@ def stub_signoff(monkeypatch, drc_klayout=0, drc_magic=0, lvs_ok=True, sch=None,
     figures = {key.replace(specmod.MC_SUFFIX, ""): value for key, value in (mc_figures or {}).items()}
 
     def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
-                 ibias=None):
+                 ibias=None, levels=None):
         calls.append({"mc": n_runs, "jobs": jobs, "corner": corner, "temp_C": temp, "vdd": vdd})
         return {"runs": mc_runs(**figures), "loads": 1, "processes": 1}
 

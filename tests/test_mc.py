@@ -304,7 +304,7 @@ def test_mc_command_gates_each_row(monkeypatch, tmp_path, capsys, key, past):
     seen = {}
 
     def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
-                 ibias=None):
+                 ibias=None, levels=None):
         seen.update(runs=n_runs, jobs=jobs, corner=corner, vdd=vdd)
         return {"runs": runs_with(key, just(row, past)), "loads": 1, "processes": 1}
 
@@ -332,7 +332,7 @@ def test_mc_tuned_point_runs_at_the_tuned_vdd(monkeypatch, tmp_path, capsys):
     seen = {}
 
     def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
-                 ibias=None):
+                 ibias=None, levels=None):
         seen.update(corner=corner, temp=temp, vdd=vdd)
         return {"runs": mc_runs(gmd_sigma_pct=9.0), "loads": 1, "processes": 1}
 
@@ -361,6 +361,46 @@ def test_tuned_knobs_read_what_the_bench_tuned():
     assert got == {("ss", -40.0): (1.8, pytest.approx(6.5e-6)), ("ff", 125.0): (1.63, None)}
 
 
+def test_levels_of_read_what_the_bench_read_and_reach_the_runs(monkeypatch, tmp_path):
+    """The design's levels a bench read at its points (its open outputs across the supply) are
+    handed to the Monte Carlo at the same point, which then reads them no second time; a point
+    the bench did not read gets none (the Monte Carlo reads them itself)."""
+    results = [{"corner": "tt", "temp_C": 27.0, "vdd_V": 1.8, "tuned": False,
+                "cm_open_curve": [[1.6, 0.62, 0.62], [1.8, 0.68, 0.68]]},
+               {"corner": "ff", "temp_C": 125.0, "vdd_V": 1.6, "tuned": True,
+                "cm_open_curve": [[1.6, 0.65, 0.65]]},
+               {"corner": "ss", "temp_C": -40.0, "vdd_V": 1.95, "tuned": True}]
+    levels = mc.levels_of(results)
+    assert levels == {("tt", 27.0, 1.8): {1.6: 0.62, 1.8: 0.68}, ("ff", 125.0, 1.6): {1.6: 0.65}}
+    handed = {}
+
+    def fake_simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
+                      ibias=None, levels=None):
+        handed[(corner, temp)] = levels
+        return {"runs": mc_runs(), "loads": 1, "processes": 1, "vdd_V": vdd, "dut": dut}
+
+    monkeypatch.setattr(mc, "simulate", fake_simulate)
+    points = mc.spec_points(SPEC, 4)
+    mc.run_points(inv6, SPEC, points, 7, 1, tmp_path, tuned=mc.tuned_knobs(results),
+                  dut=tmp_path / "inv6.spice", levels=levels)
+    assert handed == {("tt", 27.0): {1.6: 0.62, 1.8: 0.68}, ("ss", -40.0): None,
+                      ("ff", 125.0): {1.6: 0.65}}
+
+
+@pytest.mark.kit
+def test_the_benchs_levels_are_the_design_levels(nominal, tmp_path):
+    """The levels the nominal bench of inv6 read (the filter benches at its point) are those the
+    Monte Carlo reads itself where no bench read them (design_levels, a run of its own)."""
+    (r,) = nominal["inv6"][1]["results"]
+    dut = tmp_path / "inv6.spice"
+    dut.write_text(inv6.netlist())
+    own = mc.design_levels(inv6, dut, SPEC, "tt", 27.0, 1.8, None, tmp_path)
+    bench = mc.levels_of([r])[("tt", 27.0, 1.8)]
+    assert sorted(own) == sorted(bench)
+    assert [own[v] for v in sorted(own)] == pytest.approx([bench[v] for v in sorted(own)],
+                                                         abs=1e-9)
+
+
 def test_a_bias_tuned_cell_runs_at_its_tuned_reference_current(monkeypatch, tmp_path):
     """A cell tuned by its reference current (diffpair): at a tuned point the runs take the
     current its tuning loop set there (a stand-in tuned bench gives 6.5 uA at ss -40 C), at the
@@ -368,7 +408,7 @@ def test_a_bias_tuned_cell_runs_at_its_tuned_reference_current(monkeypatch, tmp_
     seen = []
 
     def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
-                 ibias=None):
+                 ibias=None, levels=None):
         seen.append((corner, temp, vdd, ibias))
         return {"runs": mc_runs(), "loads": 1, "processes": 1}
 

@@ -376,7 +376,7 @@ def mc_command(monkeypatch, capsys, runs_at: dict, args: list[str]) -> tuple[int
     on stderr. The tuned points sit at VDD 1.95 V (ss -40 C) and 1.6 V (ff 125 C), as a stand-in
     tuned bench sets them."""
     def simulate(cell, spec, n_runs, seed, corner, temp, jobs, folder, dut=None, vdd=None,
-                 ibias=None):
+                 ibias=None, levels=None):
         return {"runs": copy.deepcopy(runs_at[(corner, temp)]), "loads": 1, "processes": 1}
 
     def tuned_settings(cell, spec, points, folder, jobs=None, dut=None):

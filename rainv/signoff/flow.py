@@ -154,9 +154,9 @@ def _mc(cell, folder: Path, spec, jobs: int, bench=None) -> dict:
     m = spec.montecarlo
     folder.mkdir(parents=True, exist_ok=True)
     step = bench.result() if hasattr(bench, "result") else bench
-    tuned = mc.tuned_knobs((step or {}).get("results", []))
+    results = (step or {}).get("results", [])
     done = mc.run_points(cell, spec, mc.spec_points(spec, int(m["runs"])), int(m["seed"]), jobs,
-                         folder, tuned)
+                         folder, mc.tuned_knobs(results), levels=mc.levels_of(results))
     return {"ok": True, "runs": int(m["runs"]), "seed": int(m["seed"]),
             "loads": sum(d["loads"] for d in done),
             "processes": sum(d["processes"] for d in done),
