@@ -110,6 +110,13 @@ def summary(cell, spec, got: dict) -> dict:
             nom, nom_ok = None, None
         rows[row.key] = {"nominal": nom, "nominal_ok": nom_ok, "worst_tuned": worst, "at": at,
                          "ok": ok, "mc": mc_value, "mc_ok": mc_ok, "mc_at": mc_at}
+        if row.key in mc.DEVICE_OF:      # the figure names its device in each column
+            dev = mc.DEVICE_OF[row.key]
+            gave = [r for r in tuned if r.get(row.key) == worst]
+            rows[row.key]["devices"] = {
+                "nominal": nominal.get(dev),
+                "worst_tuned": gave[0].get(dev) if gave else None,
+                "mc": device_named(mc_at)}
     # the knob as the bench reports it: a bias-tuned cell's reference current, else the supply
     iref = [r["ibias_uA"] for r in tuned if r.get("ibias_uA") is not None]
     if iref:
@@ -117,6 +124,10 @@ def summary(cell, spec, got: dict) -> dict:
     else:
         used = [r["vdd_V"] for r in tuned]
         knob = f"VDD {min(used):.3f}-{max(used):.3f} V"
+    # the devices the cell does not hold to the headroom row, with why (its own note)
+    unheld = {key: note.split("not held to it: ", 1)[1]
+              for key in mc.DEVICE_OF if "not held to it: " in
+              (note := (nominal.get("notes") or {}).get(key, ""))}
     binding = [k for k in rows if spec.row(k).kind == "binding"]
     failed = [k for k in binding if False in (rows[k]["nominal_ok"], rows[k]["ok"],
                                               rows[k]["mc_ok"])]
@@ -133,10 +144,19 @@ def summary(cell, spec, got: dict) -> dict:
                     worst = (got_margin, f"{k} {title}")
     return {"cell": cell.NAME, "rows": rows, "idd_nominal_uA": nominal["idd_uA"],
             "knob_used": knob, "area_um2": cell.area_um2(), "binding_failed": failed,
+            "unheld": unheld,
             "binding_met": len([k for k in read if k not in failed]),
             "binding_rows": len(binding),
             "worst_margin": worst[0], "worst_at": worst[1], "results": results,
             "mc_results": mc_results}
+
+
+def device_named(at: str) -> str | None:
+    """The device a verdict's place names ("least at XMT ..."), or None."""
+    import re
+
+    found = re.search(r"least at (\S+?)[;) ]", at + " ")
+    return found.group(1) if found else None
 
 
 def decide(sums: list[dict]) -> dict:
@@ -189,10 +209,17 @@ def table(spec, sums: list[dict]) -> str:
         cells_ = []
         for s in sums:
             r = s["rows"][row.key]
-            cells_ += [fmt(r[value], r["at"]) + ("" if r[value] is None else mark(r[ok]))
+            devices = r.get("devices") or {}
+            cells_ += [fmt(r[value], r["at"])
+                       + (f" ({devices[value]})" if r[value] is not None and devices.get(value)
+                          else "")
+                       + ("" if r[value] is None else mark(r[ok]))
                        for value, ok, _ in COLUMNS]
         lines.append(f"| {row.key} ({row.kind}) | {op} {row.limit:g} {row.unit} | "
                      + " | ".join(cells_) + " |")
+    for key in mc.DEVICE_OF:
+        lines.append(f"| devices not held to {key} | | " + " | ".join(
+            f"{s['unheld'].get(key, 'none')}{gap}" for s in sums) + " |")
     lines.append("| supply current, nominal (uA) | | " + " | ".join(
         f"{s['idd_nominal_uA']:.4g}{gap}" for s in sums) + " |")
     lines.append("| knob range used | | " + " | ".join(f"{s['knob_used']}{gap}" for s in sums)

@@ -11,10 +11,11 @@ Stored per unit width (devices of each width of WIDTHS, one finger): id (A/um), 
 gate's signal into the drain, |cdg| + cgdo (the intrinsic transcapacitance and the overlap): the
 one that sets the phase of a transconductor's output current.
 
-Tables are cached under the build root, keyed by the kit's model library and the sweep, so a
-second build costs nothing. `Table.at()` interpolates (`Table.at_many()` at arrays of VGS and
-VDS in one call): log of id, gm and gds (they are exponential in weak inversion), linear for the
-capacitances and vth; log of W and of L.
+Tables are cached under the build root, keyed by the kit's model library, the sweep and the
+simulator's mode (pdk.SPICEINIT, which every deck runs with), so a second build costs nothing.
+`Table.at()` interpolates (`Table.at_many()` at arrays of VGS and VDS in one call): log of id,
+gm and gds (they are exponential in weak inversion), linear for the capacitances and vth; log of
+W and of L.
 """
 from __future__ import annotations
 
@@ -58,7 +59,7 @@ def grid(step: float) -> np.ndarray:
 @functools.cache
 def _key() -> str:
     lib = pdk.corner_library("tt")
-    text = json.dumps(sweep(), sort_keys=True) + str(lib.parent.name)
+    text = json.dumps(sweep(), sort_keys=True) + str(lib.parent.name) + "|".join(pdk.SPICEINIT)
     return hashlib.sha1(text.encode()).hexdigest()[:12]
 
 
@@ -110,7 +111,7 @@ def _characterise(device: str, corner: str, temp: float) -> Path:
     (folder / "table.raw").unlink(missing_ok=True)
     (folder / "lut.cir").write_text(_deck(device, corner, temp))
     what = f"gm/ID table of {device} at {corner} {temp:g} C"
-    run_tool(["ngspice", "-b", "lut.cir"], cwd=folder, log="ngspice.log", what=what)
+    run_tool(pdk.ngspice("lut.cir", folder), cwd=folder, log="ngspice.log", what=what)
     if "rainv: done" not in (folder / "ngspice.log").read_text(errors="replace"):
         raise RainvError(f"{what} stopped early, see {folder / 'ngspice.log'}")
     plots = read_plots(folder / "table.raw")

@@ -8,8 +8,8 @@ process was started on), and the same draws at every point (corner, temperature,
 dies, read at another condition. Each run is the Gm bench of rainv.benches.gm on its own cell and
 its own common-mode point, with the THD bench (rainv.benches.extras) after it, and reads:
 
-  gmd_uS, gcm_uS, cmrr_dB, idd_uA, a0_dB, adiff_dB, f1deg_MHz
-                                   the Gm bench's figures of the run's cell
+  gmd_uS, gcm_uS, cmrr_dB, idd_uA, a0_dB, adiff_dB, f1deg_MHz, headroom_mV (headroom_dev)
+                                   the Gm bench's figures of the run's cell, at its own level
   thd_pct, thd_fund_vpp            THD into the spec's load at its output amplitude (and
   thd_fourier_pct                  ngspice's `fourier` of the same waveform, a check)
   ihp_uA, ihm_uA                   the DC current into each output hold at vcm
@@ -63,14 +63,18 @@ from .benches import gm, plots
 from .benches.extras import open_outputs
 from .errors import UsageError
 
-FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "thd_pct",
+FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "headroom_mV",
+        "thd_pct",
         "thd_fund_vpp", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV", "vocm_load_mV",
         "vod_load_mV", "vth_n_V", "vth_p_V")
-BENCH_FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "vcm_V")
+BENCH_FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "vcm_V",
+              "headroom_mV", "headroom_dev")
 # The figures of the cell as it runs in a filter that a run reads where [montecarlo] rows names
 # one of them (the step check of the loop's margin is left out: it checks the method, not the die).
 FILTER_FIGS = ("cm_open_mV", "cm_open_at_V", "startup_us", "startup_ends_us", "cm_pm_deg",
                "cm_ugf_MHz", "cm_loop_dc_dB")
+# A figure that names the device it comes from: the key of that name in a run.
+DEVICE_OF = {"headroom_mV": "headroom_dev"}
 MAX_RUNS = specmod.MC_MAX_RUNS     # runs a point, and the largest seed (the spec's caps)
 MAX_SEED = specmod.MAX_SEED
 # Progress: said at every 5 % of a point's runs; the workers' logs read twice a second.
@@ -238,6 +242,17 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
     # how a reading not taken at its 3-sigma side was taken (its worst run, or not read at its
     # condition): the spec's verdict names it beside the point
     notes = {f"{key}{MC}": r["by"] for key, r in read.items() if r["by"] != "3 sigma"}
+    # a figure that names its device names it for the worst run too, with the devices the cell
+    # does not hold to it (its runs' own note)
+    for key, dev_key in DEVICE_OF.items():
+        if key in read:
+            run = next(x for x in rows if x["run"] == read[key]["worst_run"])
+            if run.get(dev_key):
+                read[key]["worst_dev"] = run[dev_key]
+                dev = f"least at {run[dev_key]} in the worst run {run['run']}"
+                held = (run.get("notes") or {}).get(key, "").partition("; not held to it: ")[2]
+                dev += f"; not held to it: {held}" if held else ""
+                notes[key + MC] = f"{notes[key + MC]}; {dev}" if key + MC in notes else dev
     # a row the cell's circuit has no use for is not applicable over mismatch either
     na = {f"{key}{MC}": why for key in spec.montecarlo["rows"]
           if (why := not_applicable(key, rows))}
@@ -256,12 +271,13 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
 
 def design_levels(cell, dut: Path, spec, corner: str, temp: float, vdd: float,
                   ibias: float | None, folder: Path) -> dict[float, float]:
-    """The level the cell is designed to hold its open outputs at, at each supply the filter
-    benches read (rainv.benches.filter: the point's VDD, the open-output sweep, the tuning
-    range's ends), read on the schematic without mismatch: a die's open outputs are held against
-    the design's level (its inputs sit there, where the previous cell of a filter puts them),
-    not against a level of its own (the trip point of a die's own inverters, solved on that die,
-    would hide its offset). One filter run of the corner's library without mismatch."""
+    """The cell's own level (the Gm bench's: rainv.benches.gm, templates/level.j2) at each supply
+    the filter benches read (rainv.benches.filter: the point's VDD, the open-output sweep, the
+    tuning range's ends), read on the schematic without mismatch: a die's filter benches hold
+    its inputs at the design's level, where the previous cell of a filter (a design without this
+    die's mismatch) puts them, not at a level of its own (solved on that die, it would hide the
+    die's offset: at its own level a die's open outputs sit where its held ones do). One filter
+    run of the corner's library without mismatch."""
     from .benches import filter as fb
 
     (nominal,) = fb.run(cell, dut, "sch", corner, [{"temp_C": temp, "vdd_V": vdd,
@@ -333,7 +349,8 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
                         **{key: r[key] for key in BENCH_FIGS}, **thd,
                         **mc_figures(r, raw, job.devices, load),
                         **{key: used[n][key] for key in FILTER_FIGS if key in used[n]},
-                        "na": list(used[n].get("na", [])), "notes": dict(used[n].get("notes", {})),
+                        "na": list(used[n].get("na", [])),
+                        "notes": {**(r.get("notes") or {}), **used[n].get("notes", {})},
                         "thd_corrected": r.get("thd_corrected"),
                         "off_condition": list(r.get("off_condition") or [])})
         return out
@@ -349,14 +366,35 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
 class Progress:
     """Runs done, read from the workers' ngspice logs (a run is done when the next one starts,
     or its deck ends) and said on stderr at every PROGRESS_STEP of the runs, so that a long
-    Monte Carlo shows it moves, on one worker as on eight."""
+    Monte Carlo shows it moves, on one worker as on eight; then, where the runs read the cell as
+    it runs in a filter, the same for those benches (each worker's filter deck, in the folder
+    `filter` beside its Gm deck's: a run is done when the next run's draw starts, or the deck
+    ends)."""
 
     def __init__(self, what: str, total: int, folders: list[Path]):
         self.what, self.total, self.folders = what, total, folders
         self.step = max(1, math.ceil(total * PROGRESS_STEP))
         self.said = 0
+        self.said_filter = 0
         self.stop = threading.Event()
         self.thread = threading.Thread(target=self._watch, daemon=True)
+
+    def filter_done(self) -> int:
+        count = 0
+        for folder in self.folders:
+            try:
+                log = (folder.parent / "filter" / "ngspice.log").read_text(errors="replace")
+            except OSError:
+                continue
+            count += max(0, len(re.findall(r"^rainv: temp \S+ seed \S+$", log, re.M)) - 1)
+            count += bool(re.search(r"^rainv: done$", log, re.M))
+        return count
+
+    def say_filter(self, count: int) -> None:
+        if count >= self.said_filter + self.step or (count == self.total > self.said_filter):
+            self.said_filter = count
+            print(f"rainv: {self.what}: filter benches {count}/{self.total} runs",
+                  file=sys.stderr, flush=True)
 
     def done(self) -> int:
         count = 0
@@ -372,6 +410,7 @@ class Progress:
     def _watch(self) -> None:
         while not self.stop.wait(PROGRESS_POLL_S):
             self.say(self.done())
+            self.say_filter(self.filter_done())
 
     def say(self, count: int) -> None:
         if count >= self.said + self.step or (count == self.total > self.said):
@@ -387,6 +426,7 @@ class Progress:
         self.thread.join()
         if kind is None:
             self.say(self.total)
+            self.say_filter(self.filter_done())     # said only where filter benches ran
 
 
 def tuned_knobs(results: list[dict]) -> dict[tuple[str, float], tuple[float, float | None]]:
@@ -491,9 +531,10 @@ def readings_table(spec, read: dict, na: dict | None = None) -> str:
         op = ">=" if row.sense == "min" else "<="
         ok = specmod.check(row, r["value"])
         normal = "yes" if r["normal"] else "NO"
+        dev = f", {r['worst_dev']}" if r.get("worst_dev") else ""
         lines.append(f"| {key} | {op} {row.limit:g} {row.unit} | {r['mean']:.4g} | "
                      f"{r['sigma']:.3g} | {r['three_sigma']:.4g} | {r['worst']:.4g} "
-                     f"({r['worst_run']}) | {normal} ({r['basis']}, {r['normal_p']:.2g}) | "
+                     f"({r['worst_run']}{dev}) | {normal} ({r['basis']}, {r['normal_p']:.2g}) | "
                      f"{r['value']:.4g} | {r['by']} | {'pass' if ok else 'FAIL'} |")
     for key, why in (na or {}).items():
         row = spec.row(key)

@@ -69,7 +69,7 @@ MAX_SWEEP_VALUES = 101          # tune_sweep_V, as an option of the command line
 # Every frequency of the spec: from 1 mHz to 100 GHz (today 1 kHz to 10 GHz); the models mean
 # nothing beyond.
 FREQ_RANGE_HZ = (1.0e-3, 1.0e11)
-MAX_LOAD_F = 1.0e-6             # psrr_load_F (today 0.5 pF)
+MAX_LOAD_F = 1.0e-6             # psrr_load_F, cm_loop_load_F, cm_loop_int_F (today 0.5, 0.5, 10 pF)
 # cm_open_sweep_V: the open-output common mode is read at this many supplies at least (today 8)
 MIN_OPEN_STEPS = 8
 
@@ -264,6 +264,8 @@ BENCH_FIELDS = {
     "startup_stop_s": Field("number", 0, 1.0e-2, above=True, unit="s"),
     "startup_ends_stop_s": Field("number", 0, 1.0e-2, above=True, unit="s"),
     "cm_step_A": Field("number", 0, 1.0e-3, above=True, unit="A"),
+    "cm_loop_load_F": Field("number", 0, MAX_LOAD_F, above=True, unit="F"),
+    "cm_loop_int_F": Field("number", 0, MAX_LOAD_F, above=True, unit="F"),
 }
 TUNING_FIELDS = {
     "knob": Field("name", choices=("vdd",), why="inverter cells are tuned by their supply"),

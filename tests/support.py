@@ -126,9 +126,9 @@ _Z = np.array([-3.0, -1.0, 1.0, 3.0]) / np.std([-3.0, -1.0, 1.0, 3.0], ddof=1)
 #: and the sigma each figure is given.
 MC_READINGS = {"gmd_uS": 127.4, "idd_uA": 103.0, "cmrr_dB": 30.0, "a0_dB": 26.1,
                "thd_pct": 0.35, "f1deg_MHz": 135.0, "cm_open_mV": 20.0, "startup_us": 3.0,
-               "startup_ends_us": 8.0, "cm_pm_deg": 60.0}
+               "startup_ends_us": 8.0, "cm_pm_deg": 60.0, "headroom_mV": 120.0}
 MC_SIGMA = {"idd_uA": 1.0, "a0_dB": 0.3, "thd_pct": 0.05, "f1deg_MHz": 5.0, "cm_open_mV": 3.0,
-            "startup_us": 0.2, "startup_ends_us": 0.5, "cm_pm_deg": 2.0}
+            "startup_us": 0.2, "startup_ends_us": 0.5, "cm_pm_deg": 2.0, "headroom_mV": 10.0}
 
 
 def mc_runs(gmd_sigma_pct: float = 3.0, vocm_3s_mV: float = 60.0, **readings) -> list[dict]:

@@ -68,7 +68,7 @@ def independent(tmp_path, corner: str, temp: float, vdd: float) -> dict:
         lib=pdk.model_lib(), section=pdk.corner_section(corner), dut=dut, cell="inv6",
         vdd=vdd, temp=temp, saves=" ".join(saves), quantities=quantities)
     (tmp_path / "indep.cir").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=tmp_path, capture_output=True,
+    out = subprocess.run(pdk.ngspice("indep.cir", tmp_path), cwd=tmp_path, capture_output=True,
                          text=True, check=True).stdout
     values = dict(re.findall(r"^INDEP (\S+) (\S+)$", out, re.M))
     return {k: float(v) for k, v in values.items()}
@@ -240,7 +240,7 @@ def test_open_loop_gain_by_hand():
 
 SANE = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB": 26.9,
         "a0_dB": 26.9, "adiff_dB": 32.7, "f1deg_MHz": 126.0, "gmd_op_uS": 144.7, "gd_op_uS": 2.4,
-        "ihold_cm_uA": 0.0, "ihold_off_uA": 0.0, "ihold_cm_pct": 0.0}
+        "ihold_cm_uA": 0.0, "ihold_off_uA": 0.0, "ihold_cm_pct": 0.0, "headroom_mV": 200.0}
 VDD = 1.8
 MV = 1e-3   # how far past or inside a limit the cases sit
 
@@ -330,7 +330,8 @@ def test_thd_off_its_amplitude_fails_the_bench(monkeypatch, tmp_path, capsys, si
     row = {"corner": "tt", "temp_C": 27.0, "vdd_V": VDD, "ibias_uA": None, "view": "sch",
            "reading": "nominal", "binding": True, "tuned": False, "tune_status": None,
            "tune_solves": None, "tune_err_pct": None, **fig, "thd_corrected": True,
-           "off_condition": xb.off_condition(fig, b)}
+           "off_condition": xb.off_condition(fig, b), "headroom_dev": "XMN2",
+           "levels_V": {"gm": SANE["vcm_V"]}, "notes": {}}
     assert set(row) == set(gm.KEYS)
 
     def fake_run(*args, **kwargs):

@@ -158,7 +158,12 @@ def test_monte_carlo_column_of_every_cell(compared):
             if c["rows"][key]["at"].startswith("n/a"):       # a loop the cell has not
                 assert value is None and c["cell"] in ("inv6", "nauta"), (c["cell"], key)
                 continue
-            assert value is not None and math.isfinite(value), (c["cell"], key)
+            assert value is not None, (c["cell"], key)
+            if not math.isfinite(value):
+                # a run whose figure was not read at its condition (a die of nauta whose THD
+                # bench does not reach its amplitude): no number, and the row fails, naming it
+                assert "not read at its condition in run(s)" in c["rows"][key]["mc_at"], key
+                assert c["rows"][key]["mc_ok"] is False, (c["cell"], key)
         assert c["rows"]["gmd_sigma_pct"]["mc"] > 0
     assert by["nauta"]["rows"]["cmrr_dB"]["mc"] == pytest.approx(-6.0, abs=1.5)
     assert by["inv6"]["rows"]["cmrr_dB"]["mc"] == pytest.approx(
@@ -192,7 +197,11 @@ def test_monte_carlo_at_every_spec_point(compared):
                 assert c["rows"][key]["mc"] is None, key
                 continue
             values = [r[row.key] for r in c["mc_results"]]
-            assert c["rows"][key]["mc"] == pytest.approx(specmod.worst(row, values)), key
+            expected = specmod.worst(row, values)
+            if math.isnan(expected):                   # a point's reading is no number
+                assert math.isnan(c["rows"][key]["mc"]), key
+            else:
+                assert c["rows"][key]["mc"] == pytest.approx(expected), key
         tuned = {(r["corner"], float(r["temp_C"])): r for r in c["results"] if r["tuned"]}
         for r in c["mc_results"]:
             if r["vdd_tuned"]:

@@ -292,7 +292,7 @@ def independent(tmp_path, r: dict) -> dict:
         thd_tmax=period / INDEP_THD["points_per_period"],
         thd_stop=(INDEP_THD["settle_periods"] + 1) * period)
     (tmp_path / "indep.cir").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=tmp_path, capture_output=True,
+    out = subprocess.run(pdk.ngspice("indep.cir", tmp_path), cwd=tmp_path, capture_output=True,
                          text=True, check=True).stdout
     values = {k: float(v) for k, v in re.findall(r"^INDEP (\S+) (\S+)$", out, re.M)}
     four = re.search(r"^INDEP fourier$.*?THD: (\S+) %.*?^\s*1\s+\S+\s+(\S+)", out, re.M | re.S)

@@ -33,7 +33,7 @@ SHORT = dataclasses.replace(SPEC, benches={**B, "startup_stop_s": 3e-6,
 # Every start-up over the long window (the short window no shorter than the ends' long one: the
 # ends run the long window at once), to hold the short-first ends against.
 FULL = dataclasses.replace(SPEC, benches={**B, "startup_stop_s": B["startup_ends_stop_s"]})
-# A short window of 20 us, whose middle (10 us) the RC cell has not settled by (about 15.5 us):
+# A short window of 20 us, whose middle (10 us) the RC cell has not settled by (about 14.3 us):
 # its ends run the long window as well.
 LATE = dataclasses.replace(SPEC, benches={**B, "startup_stop_s": 20e-6})
 # Monte Carlo seeds as rainv.mc makes them: run_seed(1, 0) and run_seed(1, 1).
@@ -59,7 +59,7 @@ def point(temp: float, vdd: float, ibias: float | None = None, seed: int | None 
 
 def ngspice(folder: Path, deck: str) -> str:
     (folder / "own.cir").write_text(deck)
-    return subprocess.run(["ngspice", "-b", "own.cir"], cwd=folder, capture_output=True,
+    return subprocess.run(pdk.ngspice("own.cir", folder), cwd=folder, capture_output=True,
                           text=True, check=True).stdout
 
 
@@ -73,10 +73,12 @@ def library(folder: Path, corner: str) -> str:
 # --- arithmetic on known curves (no kit) --------------------------------------------------------
 
 def test_figure_keys():
-    assert fb.FIGURES == ("cm_open_mV", "cm_open_at_V", "cm_open_tuned_mV", "startup_us",
-                          "startup_ends_us", "startup_ends_at_V", "cm_pm_deg", "cm_ugf_MHz",
-                          "cm_loop_dc_dB", "cm_pm_ring_deg", "cm_ring_MHz", "cm_ring_cycles")
+    assert fb.FIGURES == ("cm_open_mV", "cm_open_at_V", "cm_open_tuned_mV", "cm_ref_off_mV",
+                          "startup_us", "startup_ends_us", "startup_ends_at_V", "cm_pm_deg",
+                          "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_int_deg", "cm_pm_ring_deg",
+                          "cm_ring_MHz", "cm_ring_cycles")
     assert set(fb.LOOP_FIGURES) <= set(fb.FIGURES)
+    assert set(fb.RING_FIGURES) < set(fb.CHECK_FIGURES) <= set(fb.LOOP_FIGURES)
 
 
 def test_loop_copy_moves_only_the_receivers_gates():
@@ -227,7 +229,14 @@ JOBS = {
     "inv6_tt": ("inv6", "tt", [point(27.0, 1.8)], SPEC),
     "nauta_tt": ("nauta", "tt", [point(27.0, 1.8)], SHORT),
     "vpair_5pF": ("vpair", "tt", [point(27.0, 1.8)],
-                  dataclasses.replace(SHORT, benches={**SHORT.benches, "psrr_load_F": 5e-12})),
+                  dataclasses.replace(SHORT, benches={**SHORT.benches, "cm_loop_load_F": 5e-12})),
+    # the integrating capacitor as the row's load: its margin is the information figure's
+    "vpair_int": ("vpair", "tt", [point(27.0, 1.8)],
+                  dataclasses.replace(SHORT, benches={**SHORT.benches,
+                                                      "cm_loop_load_F": B["cm_loop_int_F"]})),
+    # the PSRR bench's load is not the loop's
+    "vpair_psrr5pF": ("vpair", "tt", [point(27.0, 1.8)],
+                      dataclasses.replace(SHORT, benches={**SHORT.benches, "psrr_load_F": 5e-12})),
     "vpair_three": ("vpair", "tt", [point(27.0, 1.8), point(27.0, 1.7), point(-40.0, 1.8)],
                     SHORT),
     "vpair_18": ("vpair", "tt", [point(27.0, 1.8)], SHORT),
@@ -238,6 +247,7 @@ JOBS = {
     "rc_full": ("filter_rc", "tt", [point(27.0, 1.8)], FULL, {"first_s": None}),
     "rc_late": ("filter_rc", "tt", [point(27.0, 1.8)], LATE),
     "latch": ("filter_latch", "tt", [point(27.0, 1.8)], SPEC),
+    "nolevel": ("filter_nolevel", "tt", [point(27.0, 1.8)], SHORT),
     "loop": ("filter_loop", "tt", [point(27.0, 1.8)], SPEC),
 }
 
@@ -259,7 +269,7 @@ def duts(tmp_path_factory):
         path = folder / f"{name}.spice"
         path.write_text(cells.get(name).netlist())
         out[name] = path
-    for name in ("filter_rc", "filter_latch", "filter_ring", "filter_loop"):
+    for name in ("filter_rc", "filter_latch", "filter_ring", "filter_loop", "filter_nolevel"):
         out[name] = CASES / f"{name}.spice"
     return out
 
@@ -303,44 +313,88 @@ def result(runs, name: str, k: int = 0) -> dict:
 
 # --- open outputs -------------------------------------------------------------------------------
 
+OWN_LEVEL = """* vpair's own level at each supply: the holds on its outputs, inputs = outputs = v
+{lib}
+.include {dut}
+Vdd vdd 0 1.8
+Vv v 0 {guess}
+X1 v v outp outm vdd 0 vpair
+Vhp outp v 0
+Vhm outm v 0
+.control
+set num_threads=1
+option temp={temp}
+{sweeps}
+quit 0
+.endc
+.end
+"""
+OWN_OPEN = """* vpair's open outputs with its inputs at the levels given, X2 loading them
+{lib}
+.include {dut}
+Vdd vdd 0 1.8
+Vin inp 0 0
+X1 inp inp outp outm vdd 0 vpair
+X2 outp outm hp hm vdd 0 vpair
+Vhp hp inp 0
+Vhm hm inp 0
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+option temp={temp}
+save v(outp) v(outm) v(inp) v(x1.ref)
+{ops}
+quit 0
+.endc
+.end
+"""
+
+
 @pytest.mark.kit
 def test_open_outputs_of_vpair_against_own_dc_deck(runs, duts, tmp_path):
-    """vpair at ff 125 C: an E source holds the inputs at x1.ref, an op a supply; the outputs'
-    common mode against ref. Its feedback holds the outputs about 52 mV below ref at 1.60 V and
-    runs out of range above, the outputs falling to about 0.3 V at 1.80 V."""
+    """vpair at ff 125 C, its tuned 1.629 V and each supply of the sweep, in two decks of this
+    test's own: the level, the zero of the holds' common-mode current with inputs = outputs
+    (a DC sweep of 20 mV about it in 0.1 mV steps, `meas` between them); then the outputs
+    opened, X2 on them, the inputs at that level. The bench solves the same level at every
+    supply (to 10 uV), and open there the outputs sit at it (the holds carried no common-mode
+    current): under 0.05 mV off at every supply. Its feedback's reference sits 60 to 110 mV above
+    the level at 1.629 V, where the bench read the cell before; the bench reports that distance
+    (cm_ref_off_mV)."""
     r = result(runs, "vpair_ff")
     supplies = [1.629] + specmod.sweep_of(B["cm_open_sweep_V"])
-    deck = "\n".join([
-        "* open outputs of vpair, inputs following x1.ref", library(tmp_path, "ff"),
-        f".include {duts['vpair']}", "Vdd vdd 0 1.8", "Ein inp 0 x1.ref 0 1",
-        "X1 inp inp outp outm vdd 0 vpair", "X2 outp outm hp hm vdd 0 vpair",
-        "Vhp hp inp 0", "Vhm hm inp 0", ".control", "set num_threads=1", "set filetype=binary",
-        "set appendwrite", "option temp=125", "save v(outp) v(outm) v(x1.ref) v(inp)",
-        *[f"alter vdd dc = {v}\nop\nwrite open.raw\ndestroy all" for v in supplies],
-        ".endc", ".end", ""])
-    ngspice(tmp_path, deck)
-    own = {}
-    for v, p in zip(supplies, read_plots(tmp_path / "open.raw")):
-        ref = float(np.real(p["v(x1.ref)"][0]))
-        vcm = (float(np.real(p["v(outp)"][0])) + float(np.real(p["v(outm)"][0]))) / 2
-        assert float(np.real(p["v(inp)"][0])) == pytest.approx(ref, abs=1e-9)
-        own[v] = (ref, vcm)
-    # the bench's curve, supply by supply
     curve = {round(v, 9): (level, vcm) for v, level, vcm in r["curves"]["open"]}
-    assert sorted(curve) == sorted(own)
-    for v, (ref, vcm) in own.items():
-        assert curve[v][0] == pytest.approx(ref, abs=2e-6), v
-        assert curve[v][1] - curve[v][0] == pytest.approx(vcm - ref, abs=5e-5), v
-    # the stated behaviour: 52 mV below ref at 1.60 V, the outputs near 0.3 V at 1.80 V
-    assert -0.065 < own[1.6][1] - own[1.6][0] < -0.040
-    assert 0.2 < own[1.8][1] < 0.4
+    assert sorted(curve) == sorted(supplies)
+    sweeps = "\n".join(
+        f"alter vdd dc = {v}\ndc vv {curve[v][0] - 0.01} {curve[v][0] + 0.01} 1e-4\n"
+        f"let isum = i(vhp) + i(vhm)\nmeas dc zero when isum=0\necho OWN {v} $&zero\n"
+        "destroy all" for v in supplies)
+    out = ngspice(tmp_path, OWN_LEVEL.format(lib=library(tmp_path, "ff"), dut=duts["vpair"],
+                                             guess=curve[1.629][0], temp=125, sweeps=sweeps))
+    own = {float(v): float(x) for v, x in re.findall(r"^OWN (\S+) (\S+)$", out, re.M)}
+    assert sorted(own) == sorted(supplies)
+    for v in supplies:
+        assert curve[v][0] == pytest.approx(own[v], abs=1e-5), v
+    ops = "\n".join(f"alter vdd dc = {v}\nalter vin dc = {own[v]}\nop\nwrite open.raw\n"
+                     "destroy all" for v in supplies)
+    (tmp_path / "open.raw").unlink(missing_ok=True)
+    ngspice(tmp_path, OWN_OPEN.format(lib=library(tmp_path, "ff"), dut=duts["vpair"], temp=125,
+                                      ops=ops))
+    for v, p in zip(supplies, read_plots(tmp_path / "open.raw")):
+        vcm = (float(np.real(p["v(outp)"][0])) + float(np.real(p["v(outm)"][0]))) / 2
+        assert abs(vcm - own[v]) < 5e-5, v
+        assert curve[v][1] - curve[v][0] == pytest.approx(vcm - own[v], abs=2e-5), v
+        if v == 1.629:
+            ref = float(np.real(p["v(x1.ref)"][0]))
+            assert 0.06 < ref - own[v] < 0.11
+            assert r["cm_ref_off_mV"] == pytest.approx((own[v] - ref) * 1e3, abs=0.02)
     # the figures: the worst over the sweep and the point's own supply, and the own supply's
-    off = {v: abs(vcm - ref) * 1e3 for v, (ref, vcm) in own.items()}
+    off = {v: abs(vcm - level) * 1e3 for v, (level, vcm) in curve.items()}
     worst = max(off, key=off.get)
-    assert r["cm_open_mV"] == pytest.approx(off[worst], abs=0.05)
+    assert r["cm_open_mV"] == pytest.approx(off[worst]) and r["cm_open_mV"] < 0.05
     assert r["cm_open_at_V"] == pytest.approx(worst)
-    assert r["cm_open_tuned_mV"] == pytest.approx(off[1.629], abs=0.05)
-    assert r["cm_open_tuned_mV"] < 0.5 * r["cm_open_mV"]
+    assert r["cm_open_tuned_mV"] == pytest.approx(off[1.629])
+    assert r["off_condition"] == [] and r["levels"]["open"] == pytest.approx(own[1.629], abs=1e-5)
 
 
 @pytest.mark.kit
@@ -368,26 +422,27 @@ def test_open_outputs_of_inv6_sit_at_its_trip_point(runs, duts, tmp_path):
 
 @pytest.mark.kit
 def test_startup_of_vpair_with_half_the_step(runs, duts, tmp_path):
-    """The same start-up in a deck of these tests' own: vpair at tt 27 C, 1.8 V, the level from
-    two ops of its own (x1.ref does not depend on the inputs), half the bench's largest step. Its
+    """The same start-up in a deck of these tests' own: vpair at tt 27 C, 1.8 V, its inputs at
+    the level the bench read it at (test_open_outputs_of_vpair_against_own_dc_deck holds the
+    level to a deck of its own), half the bench's largest step. Its
     tolerances are tight (reltol 1e-6, trtol 1): at ngspice's defaults the solution is good to
     about 1 mV, the tolerance the start-up is read to, and the figure wanders by 3 % with the
     step."""
     r = result(runs, "vpair_tt")
+    level = {round(v, 9): lv for v, lv, _ in r["curves"]["open"]}[1.8]
+    assert r["levels"]["startup"] == pytest.approx(level, abs=1e-12)
     nodes = ["inp", "inm", "outp", "outm"] + [f"x1.{n}" for n in VPAIR_NETS]
     ramp, stop = B["startup_ramp_s"], B["startup_stop_s"]
     step = fb.STARTUP_MAX_STEP_S / 2
     deck = "\n".join([
         "* vpair from zero", library(tmp_path, "tt"), f".include {duts['vpair']}",
-        f"Vdd vdd 0 dc 1.8 pwl(0 0 {ramp} 1.8)", "Vlev lev 0 dc 0.9 pwl(0 0 1 0)",
+        f"Vdd vdd 0 dc 1.8 pwl(0 0 {ramp} 1.8)",
+        f"Vlev lev 0 dc {level} pwl(0 0 {ramp} {level})",
         "Vip inp lev 0", "Vim inm lev 0", "X1 inp inm outp outm vdd 0 vpair",
         "X2 outp outm hp hm vdd 0 vpair", "Vhp hp lev 0", "Vhm hm lev 0",
         ".control", "set num_threads=1", "set filetype=binary",
         f"save {' '.join(f'v({n})' for n in nodes)}",
-        "let pw = vector(4) * 0", f"let pw[2] = {ramp}", "option temp=27",
-        "op", "let pw[3] = v(x1.ref)", "destroy all", "alter vlev dc = pw[3]",
-        "op", "let pw[3] = v(x1.ref)", "destroy all", "alter vlev dc = pw[3]",
-        "alter @vlev[pwl] = pw", "op", "write op.raw", "destroy all",
+        "option temp=27", "op", "write op.raw", "destroy all",
         "option reltol=1e-6 trtol=1", f"tran {step} {stop} 0 {step} uic", "write tran.raw",
         ".endc", ".end", ""])
     ngspice(tmp_path, deck)
@@ -409,9 +464,10 @@ def test_startup_of_vpair_with_half_the_step(runs, duts, tmp_path):
 
 
 def rc_settle(vdd: float) -> float:
-    """The RC cell's start-up time (us) by hand (tests/cases/filter_rc.spice)."""
+    """The RC cell's start-up time (us) by hand (tests/cases/filter_rc.spice): its outputs follow
+    ref, half the supply."""
     rc, tr, tol = 2e-6, B["startup_ramp_s"], B["startup_tol_V"]
-    dv = vdd * rc / tr * (1 - math.exp(-tr / rc))
+    dv = vdd / 2 * rc / tr * (1 - math.exp(-tr / rc))
     return (tr + rc * math.log(dv / tol)) * 1e6
 
 
@@ -488,7 +544,7 @@ def test_settled_ends_read_the_short_window_as_the_long_one(runs, run_folder, na
 
 @pytest.mark.kit
 def test_an_end_settled_late_in_the_short_window_runs_the_long_one(runs, run_folder):
-    """A short window of 20 us: the RC cell settles at about 15.5 us, after its middle; both
+    """A short window of 20 us: the RC cell settles at about 14.3 us, after its middle; both
     ends run the long window and read the hand formula there, as with the 40 us window."""
     r = result(runs, "rc_late")
     assert rc_settle(1.95) > 10 and rc_settle(1.6) > 10
@@ -502,7 +558,7 @@ def test_an_end_settled_late_in_the_short_window_runs_the_long_one(runs, run_fol
 # --- the common-mode loop -----------------------------------------------------------------------
 
 # The planted loop (tests/cases/filter_loop.spice): gml, R0, gmf, gmg, the gate capacitance of
-# each load, the diode side's, the output's own; the bench adds psrr_load_F to each output.
+# each load, the diode side's, the output's own; the bench adds cm_loop_load_F to each output.
 LOOP = {"gml": 200e-6, "r0": 100e3, "gmf": 200e-6, "gmg": 100e-6, "cg": 0.1e-12,
         "cgd": 0.1e-12, "co": 0.1e-12}
 
@@ -532,7 +588,7 @@ def loop_by_hand(load: float) -> dict:
 
 @pytest.mark.kit
 def test_double_injection_on_a_loop_with_a_known_margin(runs):
-    hand = loop_by_hand(B["psrr_load_F"])
+    hand = loop_by_hand(B["cm_loop_load_F"])
     assert 30 < hand["pm"] < 50
     r = result(runs, "loop")
     assert r["cm_pm_deg"] == pytest.approx(hand["pm"], abs=1.0)
@@ -552,7 +608,7 @@ def test_a_voltage_injection_alone_misses_the_margin(runs, tmp_path):
     """The same loop broken by this test's own copy (the loads' gates on pgr) and a voltage
     injection alone: Tv = -v(pg)/v(pgr) counts the gates' admittance against the diode's, which
     are comparable near the crossing, and overstates the margin by tens of degrees."""
-    hand = loop_by_hand(B["psrr_load_F"])
+    hand = loop_by_hand(B["cm_loop_load_F"])
     text = (CASES / "filter_loop.spice").read_text()
     text = text.replace("XM3 outm pg ", "XM3 outm pgr ").replace("XM4 outp pg ", "XM4 outp pgr ")
     (tmp_path / "broken.spice").write_text(text.replace(".subckt filter_loop ",
@@ -560,7 +616,7 @@ def test_a_voltage_injection_alone_misses_the_margin(runs, tmp_path):
     deck = "\n".join([
         "* the planted loop, voltage injection alone", ".include broken.spice", "Vdd vdd 0 1.8",
         "Ein inp 0 x1.ref 0 1", "X1 inp inp outp outm vdd 0 broken",
-        f"CLP outp 0 {B['psrr_load_F']}", f"CLM outm 0 {B['psrr_load_F']}",
+        f"CLP outp 0 {B['cm_loop_load_F']}", f"CLM outm 0 {B['cm_loop_load_F']}",
         "Vz x1.pgr x1.pg dc 0 ac 1", ".control", "set num_threads=1", "set filetype=binary",
         "ac dec 40 1k 10G", "write ac.raw", ".endc", ".end", ""])
     ngspice(tmp_path, deck)
@@ -605,7 +661,7 @@ def test_vpair_loop_at_ff_125(runs):
 
 @pytest.mark.kit
 def test_a_larger_load_raises_the_margin(runs):
-    """psrr_load_F 5 pF on each output puts the outputs' pole ten times lower: the crossing
+    """cm_loop_load_F 5 pF on each output puts the outputs' pole ten times lower: the crossing
     falls and the margin rises to about 60 degrees."""
     small, large = result(runs, "vpair_tt"), result(runs, "vpair_5pF")
     assert 50 < large["cm_pm_deg"] < 70
@@ -613,6 +669,21 @@ def test_a_larger_load_raises_the_margin(runs):
     assert large["cm_ugf_MHz"] < small["cm_ugf_MHz"] / 2
     assert large["cm_loop_dc_dB"] == pytest.approx(small["cm_loop_dc_dB"], abs=0.1)
     assert large["cm_pm_ring_deg"] == pytest.approx(large["cm_pm_deg"], abs=5)
+
+
+@pytest.mark.kit
+def test_the_margin_at_the_integrating_capacitor_and_the_loop_s_own_load(runs):
+    """The margin at the gyrator's integrating capacitor (cm_loop_int_F, information) is the
+    row's margin of a run whose loop load is that capacitor, to the digit; the row's own load
+    is cm_loop_load_F, not the PSRR bench's psrr_load_F (moving it to 5 pF moves no loop
+    figure). 10 pF a side lowers the outputs' pole twenty times: the margin rises past 60
+    degrees."""
+    own, at_int = result(runs, "vpair_18"), result(runs, "vpair_int")
+    assert own["cm_pm_int_deg"] == pytest.approx(at_int["cm_pm_deg"], abs=1e-6)
+    assert at_int["cm_pm_deg"] > 60 > own["cm_pm_deg"]
+    psrr = result(runs, "vpair_psrr5pF")
+    for key in ("cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_ring_deg", "cm_pm_int_deg"):
+        assert psrr[key] == pytest.approx(own[key], abs=1e-6), key
 
 
 @pytest.mark.kit
@@ -697,40 +768,42 @@ def test_each_seed_reads_its_own_draw(runs, run_folder, cell):
 def test_the_seed_draws_the_gm_benchs_die_for_x1(runs, duts, tmp_path):
     """X1 is the deck's first instance: under one seed its devices draw what the one instance
     of a deck holding the cell alone (as the Gm bench's) draws, so a Monte Carlo run reads the
-    same die in both benches. vpair's level, v(x1.ref), depends on X1's bias devices alone: this
-    test's own deck of X1 alone under seed A gives the bench's level at 1.8 V (to the level
-    solver's tolerance); seed B's is millivolts away."""
-    mm = pdk.mismatch_section("tt")
-    lib = os.path.relpath(pdk.corner_library("tt", mismatch=True), tmp_path)
-    deck = "\n".join([
-        "* vpair alone under seed A", f".lib {lib} {mm}", f".include {duts['vpair']}",
-        "Vdd vdd 0 1.8", "Vin in 0 0.9", "X1 in in outp outm vdd 0 vpair", "Vhp outp in 0",
-        "Vhm outm in 0", ".control", "set num_threads=1", "set filetype=binary",
-        f"setseed {SEED_A}", "reset", "option temp=27", "save v(x1.ref)", "op", "write op.raw",
-        ".endc", ".end", ""])
-    ngspice(tmp_path, deck)
-    ref = float(np.real(read_plots(tmp_path / "op.raw")[0]["v(x1.ref)"][0]))
+    same die in both benches. The level the filter bench solved on seed A's die at 1.8 V is the
+    zero of the holds' common-mode current of this test's own deck of X1 alone under seed A (to
+    10 uV, its sweep's 0.1 mV steps with `meas` between them); seed B's level is tenths of a mV
+    or more away from it."""
 
     def level(r: dict) -> float:
         return {round(v, 9): lv for v, lv, _ in r["curves"]["open"]}[1.8]
 
     a, b = result(runs, "mc_vpair", 0), result(runs, "mc_vpair", 1)
-    assert level(a) == pytest.approx(ref, abs=2e-6)
-    assert abs(level(b) - ref) > 1e-4
+    mm = pdk.mismatch_section("tt")
+    lib = os.path.relpath(pdk.corner_library("tt", mismatch=True), tmp_path)
+    deck = "\n".join([
+        "* vpair alone under seed A", f".lib {lib} {mm}", f".include {duts['vpair']}",
+        "Vdd vdd 0 1.8", f"Vv v 0 {level(a)}", "X1 v v outp outm vdd 0 vpair", "Vhp outp v 0",
+        "Vhm outm v 0", ".control", "set num_threads=1", f"setseed {SEED_A}", "reset",
+        "option temp=27", f"dc vv {level(a) - 0.01} {level(a) + 0.01} 1e-4",
+        "let isum = i(vhp) + i(vhm)", "meas dc zero when isum=0", "echo OWN $&zero",
+        ".endc", ".end", ""])
+    own = float(re.search(r"^OWN (\S+)$", ngspice(tmp_path, deck), re.M).group(1))
+    assert level(a) == pytest.approx(own, abs=1e-5)
+    assert abs(level(b) - own) > 1e-4
 
 
 @pytest.mark.kit
 def test_without_checks_the_ringing_is_not_read(runs, run_folder):
-    """checks=False: no step runs; the ringing's figures are None and not in "na" (not read,
-    not inapplicable), every other figure as with the check. A cell without a loop still lists
-    all its loop keys in "na"."""
+    """checks=False: no step runs, no loop at the integrating capacitor; their figures are None
+    and not in "na" (not read, not inapplicable), every other figure as with the checks. A cell
+    without a loop still lists all its loop keys in "na"."""
     r, full = result(runs, "vpair_18_nochecks"), result(runs, "vpair_18")
-    for key in fb.RING_FIGURES:
+    for key in fb.CHECK_FIGURES:
         assert r[key] is None and full[key] is not None
     assert r["na"] == [] and "cm_pm_ring_deg" not in r["notes"]
-    assert {k: r[k] for k in fb.FIGURES if k not in fb.RING_FIGURES} == \
-        {k: full[k] for k in fb.FIGURES if k not in fb.RING_FIGURES}
+    assert {k: r[k] for k in fb.FIGURES if k not in fb.CHECK_FIGURES} == \
+        {k: full[k] for k in fb.FIGURES if k not in fb.CHECK_FIGURES}
     assert not list((run_folder / "vpair_18_nochecks").glob("step*.raw"))
+    assert not list((run_folder / "vpair_18_nochecks").glob("loopi*.raw"))
     inv6 = result(runs, "mc_inv6")
     assert inv6["na"] == list(fb.LOOP_FIGURES)
     assert all(inv6[key] is None for key in fb.LOOP_FIGURES)
@@ -740,13 +813,12 @@ def test_without_checks_the_ringing_is_not_read(runs, run_folder):
 
 @pytest.mark.kit
 @pytest.mark.parametrize("name, dut, why", [
-    ("filter_nolevel", "filter_nolevel", "no level at VDD 1.8 V"),
     ("filter_nomodel", "filter_nomodel", "could not find a valid modelname"),
     ("filter_absent", "filter_rc", "netlist holds no .subckt filter_absent"),
 ])
 def test_a_failed_point_is_one_line(tmp_path, name, dut, why):
-    """A level that cannot be found, a deck ngspice cannot load, a netlist without the cell:
-    one line naming the cell, the corner, temperature and VDD, and the log where there is one."""
+    """A deck ngspice cannot load, a netlist without the cell: one line naming the cell, the
+    corner, temperature and VDD, and the log where there is one."""
     with pytest.raises(BenchFailed) as err:
         fb.run(planted(name), CASES / f"{dut}.spice", "schematic", "tt", [point(27.0, 1.8)],
                SPEC, tmp_path / "run")
@@ -761,13 +833,38 @@ def test_a_failed_point_is_one_line(tmp_path, name, dut, why):
 @pytest.mark.kit
 def test_a_failed_monte_carlo_point_names_its_seed(tmp_path):
     with pytest.raises(BenchFailed) as err:
-        fb.run(planted("filter_nolevel"), CASES / "filter_nolevel.spice", "schematic", "tt",
+        fb.run(planted("filter_nomodel"), CASES / "filter_nomodel.spice", "schematic", "tt",
                [point(27.0, 1.8, seed=SEED_A)], SPEC, tmp_path / "run",
                section=pdk.mismatch_section("tt"))
     text = str(err.value)
-    assert "\n" not in text and "no level at VDD 1.8 V" in text
-    assert text.startswith(f"filter_nolevel schematic: filter bench at tt, 27 C, VDD 1.8 V, "
+    assert "\n" not in text and "could not find a valid modelname" in text
+    assert text.startswith(f"filter_nomodel schematic: filter bench at tt, 27 C, VDD 1.8 V, "
                            f"seed {SEED_A}: ")
+
+
+@pytest.mark.kit
+def test_a_supply_without_a_level_marks_what_it_read(runs, run_folder):
+    """The planted cell whose outputs are pulled to 1.2 VDD: no input = output voltage zeroes the
+    holds' current at any supply. The deck says so at each supply and goes on at the least
+    current of its grid; every figure read at such a supply (the open outputs over the sweep,
+    both start-ups) is not read at its condition, and its note names the supplies. Nothing
+    stops the run: a point's rows fail there (rainv.spec: a figure off its condition)."""
+    r = result(runs, "nolevel")
+    sweep = [1.8] + specmod.sweep_of(B["cm_open_sweep_V"])
+    log = (run_folder / "nolevel" / "ngspice.log").read_text()
+    unreached = {float(v) for v in re.findall(r"^rainv: level unreached VDD (\S+) V", log, re.M)}
+    assert unreached == set(sweep) | {SPEC.tuning["min_V"], SPEC.tuning["max_V"]}
+    assert r["off_condition"] == ["cm_open_mV", "startup_us", "startup_ends_us"]
+    assert r["notes"]["startup_us"] == ("no level between 0 and VDD at 1.8 V: read at the least "
+                                        "common-mode current of the search's grid")
+    assert r["notes"]["startup_ends_us"].startswith(
+        f"no level between 0 and VDD at {SPEC.tuning['min_V']:g} V, {SPEC.tuning['max_V']:g} V")
+    assert all(f"{v:g} V" in r["notes"]["cm_open_mV"] for v in sweep)
+    # the level read: the grid's least current, the top of the sweep (the pull is upward)
+    assert {round(v, 9): lv for v, lv, _ in r["curves"]["open"]}[1.8] == pytest.approx(1.8)
+    verdicts = {v.row.key: v for v in specmod.evaluate(SPEC, [{**r, "view": "sch"}])
+                if v.row.key in r["off_condition"]}
+    assert all(not v.ok and "not read at its condition" in v.at for v in verdicts.values())
 
 
 @pytest.mark.kit

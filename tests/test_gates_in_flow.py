@@ -27,7 +27,7 @@ GOOD = {"vcm_V": 0.72, "idd_uA": 90.0, "gmd_uS": 144.0, "gcm_uS": 6.5, "cmrr_dB"
         "swing_hi_V": 1.6, "iout_lo_uA": 6.0, "iout_hi_uA": -8.0, "gmd_tune_ratio": 6.0,
         "gmd_sigma_pct": 3.0, "vocm_3s_mV": 60.0, "ihold_cm_uA": 0.0, "ihold_off_uA": 0.0,
         "ihold_cm_pct": 0.0, "cm_open_mV": 10.0, "startup_us": 3.0, "startup_ends_us": 30.0,
-        "cm_pm_deg": 70.0, "thd_in_pct": 0.5}
+        "cm_pm_deg": 70.0, "thd_in_pct": 0.5, "headroom_mV": 200.0}
 # Monte Carlo readings (rows <key>@mc) well inside their limits
 GOOD.update({r.key: (r.limit * 1.2 if r.sense == "min" else r.limit * 0.5) for r in SPEC.mc_gates})
 

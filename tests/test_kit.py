@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -35,7 +36,7 @@ def currents(tmp_path, corner):
     deck = tmp_path / f"{corner}.cir"
     deck.write_text(DECK.format(lib=pdk.model_lib(), section=pdk.corner_section(corner),
                                 nfet=pdk.NFET, pfet=pdk.PFET))
-    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+    out = subprocess.run(pdk.ngspice(deck.name, tmp_path), cwd=tmp_path, capture_output=True, text=True,
                          check=True).stdout
     n, p = re.search(r"^CURRENTS (\S+) (\S+)$", out, re.M).groups()
     return abs(float(n)), abs(float(p))
@@ -108,3 +109,82 @@ def test_netgen_is_found_as_netgen_lvs(tmp_path, monkeypatch):
     (bin_ / "netgen-lvs").unlink()
     with pytest.raises(RainvError, match=r"^netgen not found on PATH \(this command needs "):
         pdk.need_kit(*cli.TOOLS["signoff"])
+
+
+# --- the kit's simulator mode -------------------------------------------------------------------
+
+def test_rainv_s_settings_are_the_kit_s_spinit():
+    """The `set` lines of the kit's own ngspice start-up file are rainv's, in order."""
+    spinit = pdk.pdk_root() / "libs.tech" / "ngspice" / "spinit"
+    lines = [line.strip() for line in spinit.read_text().splitlines()
+             if line.strip().startswith("set ")]
+    assert tuple(lines) == pdk.SPICEINIT
+    assert "set ngbehavior=hsa" in pdk.SPICEINIT
+
+
+def test_every_ngspice_run_starts_from_one_place():
+    """rainv and its tests start ngspice through pdk.ngspice alone (which writes the settings
+    beside the deck): no other command line names ngspice with its batch flag."""
+    root = Path(__file__).resolve().parent.parent
+    found = []
+    for path in sorted((root / "rainv").rglob("*.py")) + sorted((root / "tests").rglob("*.py")):
+        for k, line in enumerate(path.read_text().splitlines(), 1):
+            if re.search(r"""["']ngspice["']\s*,\s*["']-b["']""", line):
+                found.append(f"{path.relative_to(root)}:{k}")
+    assert [place.split(":")[0] for place in found] == ["rainv/pdk/__init__.py"], found
+
+
+def test_the_settings_sit_beside_the_deck(tmp_path):
+    """pdk.ngspice writes them as the deck folder's .spiceinit (ngspice reads that, and a
+    .spiceinit in HOME only where the folder has none) and names the deck as given."""
+    command = pdk.ngspice("a.cir", tmp_path / "run")
+    assert command[0] == "ngspice" and command[1:] == ["-b", "a.cir"]
+    text = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert [line for line in text if not line.startswith("*")] == list(pdk.SPICEINIT)
+
+
+@pytest.mark.kit
+def test_vpair_reads_as_under_the_kit_s_own_spinit(tmp_path):
+    """vpair at ss -40 C 1.933 V (its devices on model bin edges, where the two modes pick other
+    bins): rainv's Gm deck run again in a folder holding a copy of the kit's own spinit as its
+    .spiceinit gives every figure to the last digit; run with no start-up file at all (HOME
+    empty), the same deck reads GCM 0.1 % or more apart."""
+    import shutil
+
+    from rainv import cells
+    from rainv import spec as specmod
+    from rainv.benches import gm, headroom
+
+    spec = specmod.load()
+    cell = cells.get("vpair")
+    dut = tmp_path / "vpair.spice"
+    dut.write_text(cell.netlist())
+    (r,) = gm.run(cell, dut, "sch", [("ss", -40.0, 1.933)], [], spec.conditions,
+                  tmp_path / "rainv").results
+    text = dut.read_text()
+    devices = {k: gm.find_device(text, gm.MODELS[k], g, d)
+               for k, (g, d) in cells.op_devices(cell).items()}
+    held, _ = headroom.held(cell, text)
+
+    def again(name: str, spinit: Path | None) -> dict:
+        folder = tmp_path / name / "ss"     # as deep as the bench's (its .lib is relative)
+        shutil.copytree(tmp_path / "rainv" / "ss", folder)
+        for old in list(folder.glob("*.raw")) + [folder / ".spiceinit"]:
+            old.unlink(missing_ok=True)
+        if spinit is not None:
+            shutil.copy(spinit, folder / ".spiceinit")
+        home = tmp_path / f"home_{name}"
+        home.mkdir()
+        # ngspice as it is, with this folder's own start-up file (or none): not pdk.ngspice
+        subprocess.run([pdk.find_tool("ngspice"), "-b", "bench.cir"], cwd=folder,
+                       capture_output=True, text=True, check=True,
+                       env={"HOME": str(home), "PATH": "/usr/bin:/bin"})
+        plots = gm.read_plots(folder / "p0.raw")
+        return gm.figures(dict(zip(gm.PLOTS, plots)), devices, spec.conditions,
+                          cells.gmd_kinds(cell), held)
+
+    kit = again("kit", pdk.pdk_root() / "libs.tech" / "ngspice" / "spinit")
+    for key, value in kit.items():
+        assert value == r[key], key
+    plain = again("plain", None)
+    assert abs(plain["gcm_uS"] / r["gcm_uS"] - 1) > 1e-3

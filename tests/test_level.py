@@ -130,9 +130,9 @@ def test_unmet_entries_name_their_cell(tmp_path):
 
 def test_the_project_s_entries_name_their_cell():
     """Every entry of the project's list names the cell whose reading misses it: inv6 (signed
-    off) or vpair (the supply-tuned candidate)."""
+    off), vpair (the supply-tuned candidate) or diffpair (the winner of rainv compare)."""
     for e in specmod.load_unmet(specmod.DEFAULT_UNMET, SPEC):
-        assert e.cell in ("inv6", "vpair"), e.key
+        assert e.cell in ("inv6", "vpair", "diffpair"), e.key
 
 
 # --- the level on the kit: the bench's against a DC deck of this file's own ---------------------
@@ -179,7 +179,7 @@ def own_level(cell, dut: Path, corner: str, temp: float, vdd: float, level: floa
                            lo=level - 0.02, hi=level + 0.02,
                            ref=REF_LINES if getattr(cell, "CM_REF", None) else "")
     (folder / "own.cir").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "own.cir"], cwd=folder, capture_output=True,
+    out = subprocess.run(pdk.ngspice("own.cir", folder), cwd=folder, capture_output=True,
                          text=True).stdout
     got = {"level": float(re.search(r"^OWN level (\S+)", out, re.M).group(1))}
     if getattr(cell, "CM_REF", None):
@@ -254,8 +254,8 @@ def test_a_cell_whose_level_no_input_reaches_fails_the_gate(tmp_path):
     assert re.search(r"^rainv: level unreached VDD 1\.8 V at ", log, re.M)
     # out of the cell into the holds: what the pair cannot sink, 400 uA less its tail's half a side
     assert 300 < r["ihold_cm_uA"] < 400 and r["ihold_cm_pct"] > 10
-    assert r["notes"] == {specmod.HOLD_KEY: "no input level between 0 and VDD zeroes the holds' "
-                                            "common-mode current"}
+    assert r["notes"][specmod.HOLD_KEY] == ("no input level between 0 and VDD zeroes the holds' "
+                                            "common-mode current")
     verdicts = {v.row.key: v for v in specmod.evaluate(SPEC, [r])}
     gate = verdicts[specmod.HOLD_KEY]
     assert not gate.ok and gate.at.endswith("(no input level between 0 and VDD zeroes the holds' "
@@ -264,3 +264,67 @@ def test_a_cell_whose_level_no_input_reaches_fails_the_gate(tmp_path):
         v = verdicts[row.key]
         if row.key in verdicts and v.value is not None:
             assert not v.ok and "not read at the cell's own level" in v.at, row.key
+
+
+# --- one level a point: every bench of it reads the cell there ---------------------------------
+
+@pytest.fixture(scope="module")
+def hot(tmp_path_factory) -> dict:
+    """vpair with every bench of the spec at the nominal point and tuned at ff 125 C, where its
+    level sits furthest below its feedback's reference."""
+    from rainv.benches import gm
+
+    folder = tmp_path_factory.mktemp("hot")
+    cell = cells.get("vpair")
+    dut = folder / "vpair.spice"
+    dut.write_text(cell.netlist())
+    bench = gm.run(cell, dut, "sch", [], [("ff", 125.0)], SPEC.conditions, folder,
+                   tuning=SPEC.tuning, benches=SPEC.benches)
+    return {"cell": cell, "dut": dut, "folder": folder,
+            "rows": {r["reading"]: r for r in bench.results}}
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("reading", ["nominal", "tuned"])
+def test_every_bench_of_a_point_reads_the_cell_at_one_level(hot, reading):
+    """The level each bench of the point ran at, as each reports it (the Gm bench's operating
+    point; the cm source as PSRR, noise, THD, the swing and THD at the input began; the open
+    outputs' operating point, the start-up's inputs at its end and the level source as the
+    loop began): one value, the Gm bench's vcm, to the 12 digits the deck prints."""
+    from rainv.benches import filter as fb
+    from rainv.benches import gm
+
+    r = hot["rows"][reading]
+    levels = r["levels_V"]
+    assert set(levels) == {"gm", *gm.LEVEL_BENCHES, *fb.LEVEL_BENCHES}
+    for bench, value in levels.items():
+        assert value == pytest.approx(r["vcm_V"], rel=1e-11, abs=0), bench
+    assert {round(v, 9): lv for v, lv, _ in r["cm_open_curve"]}[round(r["vdd_V"], 9)] == \
+        pytest.approx(r["vcm_V"], rel=1e-14, abs=0)
+
+
+@pytest.mark.kit
+def test_a_pair_cell_at_a_hot_corner_at_its_level_by_a_deck_of_its_own(hot):
+    """vpair tuned at ff 125 C: the level all its benches read it at is the zero of the holds'
+    common-mode current in this file's own sweep (to 0.2 mV, its step; `meas` interpolates),
+    tens of mV below its feedback's reference, which the filter benches held its inputs at
+    before."""
+    r = hot["rows"]["tuned"]
+    own = own_level(hot["cell"], hot["dut"], "ff", 125.0, r["vdd_V"], r["vcm_V"],
+                    hot["folder"] / "own")
+    assert r["vcm_V"] == pytest.approx(own["level"], abs=2e-4)
+    assert 0.05 < own["ref"] - r["vcm_V"] < 0.15
+    assert r["cm_ref_off_mV"] == pytest.approx((r["vcm_V"] - own["ref"]) * 1e3, abs=0.01)
+
+
+@pytest.mark.kit
+def test_the_filter_deck_solves_the_gm_bench_s_level(hot, tmp_path):
+    """Not given the level at the point's own supply, the filter deck solves it by the same
+    search (templates/level.j2, X1's outputs held for it): the Gm bench's vcm to 10 nV."""
+    from rainv.benches import filter as fb
+
+    r = hot["rows"]["tuned"]
+    (alone,) = fb.run(hot["cell"], hot["dut"], "sch", "ff",
+                      [{"temp_C": 125.0, "vdd_V": r["vdd_V"]}], SPEC, tmp_path, checks=False)
+    assert alone["levels"]["open"] == pytest.approx(r["vcm_V"], abs=1e-8)
+    assert "the level given" not in (tmp_path / "filter.cir").read_text()

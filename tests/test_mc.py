@@ -128,16 +128,19 @@ def test_pelgrom_check(ci_runs):
 
 @pytest.mark.kit
 def test_monte_carlo_rows_and_their_hand_limits(ci_runs):
-    """The matching rows are met and read within 35 % of the hand Pelgrom estimate of today's
-    sizing (a factor of 2 is caught), which lies inside the filed limits (set at 1.5 x the hand
-    figure of the sizing they were filed with; a limit never changes); every binding row the
-    spec names is read in every run and over the runs."""
+    """The matching rows are met and read within 45 % of the hand Pelgrom estimate of today's
+    sizing (a factor of 2 either way is caught: 50 % under, 100 % over), which lies inside the
+    filed limits (set at 1.5 x the hand figure of the sizing they were filed with; a limit never
+    changes); every binding row the spec names is read in every run and over the runs. Why 45 %:
+    the estimate is first-order, and sits 20 to 30 % under the long Monte Carlo's loaded output
+    common mode (README); 40 runs move a 3-sigma figure by a further 10 % or so (the sample
+    sigma's own spread)."""
     doc, build, _ = ci_runs
     hand = inv6.pelgrom()
     for key, filed in (("gmd_sigma_pct", 4.0), ("vocm_3s_mV", 80.0)):
         row = SPEC.row(key)
         assert row.limit == filed and hand[key] < row.limit, key
-        assert doc["figures"][key] == pytest.approx(hand[key], rel=0.35), key
+        assert doc["figures"][key] == pytest.approx(hand[key], rel=0.45), key
         assert specmod.check(row, doc["figures"][key]), (key, doc["figures"][key])
     assert doc["summary"]["gmd_uS"]["sigma"] > 0 and doc["runs"] == SPEC.montecarlo["runs"]
     for key in SPEC.montecarlo["rows"]:
@@ -168,7 +171,7 @@ def independent_run(tmp_path, seed: int, corner="tt", temp=27.0, vdd=1.8) -> dic
         vth_n=gm.op_vector("x1", "XMN2", pdk.NFET, "vth"),
         vth_p=gm.op_vector("x1", "XMP2", pdk.PFET, "vth"))
     (tmp_path / "indep.cir").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=tmp_path, capture_output=True,
+    out = subprocess.run(pdk.ngspice("indep.cir", tmp_path), cwd=tmp_path, capture_output=True,
                          text=True)
     got = {k: float(v) for k, v in re.findall(r"^INDEP (\S+) (\S+)$", out.stdout, re.M)}
     assert {"vcm", "idd", "vth_n", "vth_p", "gin", "gout", "f1"} <= set(got), out.stdout[-2000:]

@@ -291,7 +291,7 @@ MC_ROWS = [SPEC.row(k) for k in SPEC.montecarlo["rows"]]
 BASE = {"gmd_uS": (144.0, 3.0), "gcm_uS": (4.0, 0.5), "idd_uA": (90.0, 2.0),
         "a0_dB": (27.0, 0.3), "thd_pct": (0.2, 0.03), "f1deg_MHz": (126.0, 4.0),
         "vocm_load_mV": (0.0, 20.0), "cm_open_mV": (15.0, 3.0), "startup_us": (2.0, 0.2),
-        "startup_ends_us": (5.0, 0.5), "cm_pm_deg": (62.0, 2.0)}
+        "startup_ends_us": (5.0, 0.5), "cm_pm_deg": (62.0, 2.0), "headroom_mV": (150.0, 10.0)}
 SEEDS = {key: 11 + j for j, key in enumerate(BASE)}
 
 

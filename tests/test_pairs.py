@@ -95,7 +95,7 @@ def test_body_effect_against_the_kit(tmp_path):
                   f"echo VT {vsb} $&@m.xm1.msky130_fd_pr__nfet_01v8[vth]"]
     lines += ["quit", ".endc", ".end"]
     (tmp_path / "b.cir").write_text("\n".join(lines) + "\n")
-    out = subprocess.run(["ngspice", "-b", "b.cir"], cwd=tmp_path, capture_output=True,
+    out = subprocess.run(pdk.ngspice("b.cir", tmp_path), cwd=tmp_path, capture_output=True,
                          text=True, check=True).stdout
     vt = {float(a): float(b) for a, b in re.findall(r"^VT (\S+) (\S+)$", out, re.M)}
     for vsb in (0.2, 0.4, 0.6, 0.8):
@@ -148,7 +148,7 @@ def own_bench(cell, tmp_path, r: dict, drive: str) -> dict:
                       bias=f"Ib vdd ibias dc {r['ibias_uA'] * 1e-6}\n" if ibias else "",
                       ports="ibias " if ibias else "", freq=SPEC.conditions["freq_Hz"])
     (tmp_path / f"{drive}.cir").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", f"{drive}.cir"], cwd=tmp_path, capture_output=True,
+    out = subprocess.run(pdk.ngspice(f"{drive}.cir", tmp_path), cwd=tmp_path, capture_output=True,
                          text=True, check=True).stdout
     got = {k: float(v) for k, v in re.findall(r"^OP (\S+) (\S+)$", out, re.M)}
     got["i"] = math.hypot(got["i_re"], got["i_im"])

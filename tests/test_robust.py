@@ -414,6 +414,19 @@ def test_monte_carlo_progress_counts_runs_done(tmp_path, capsys):
         progress.say(count)
     lines = capsys.readouterr().err.splitlines()
     assert lines == [f"rainv: mc inv6 tt 27 C 1.800 V: {n}/40 runs" for n in (2, 5, 40)]
+    # then the runs' filter benches, one deck a worker beside its Gm deck
+    for folder in workers:
+        (folder.parent / "filter").mkdir()
+    assert progress.filter_done() == 0
+    (workers[0].parent / "filter" / "ngspice.log").write_text(
+        "".join(f"rainv: temp 27 seed {k}\nx\n" for k in range(3)))
+    (workers[1].parent / "filter" / "ngspice.log").write_text("rainv: temp 27 seed 9\nrainv: done\n")
+    assert progress.filter_done() == 3                       # the third of w0 is running
+    for count in (1, 2, 3, 40):
+        progress.say_filter(count)
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"rainv: mc inv6 tt 27 C 1.800 V: filter benches {n}/40 runs"
+                     for n in (2, 40)]
 
 
 @pytest.mark.kit

@@ -230,7 +230,7 @@ def test_lookup_against_a_direct_operating_point(tmp_path, device):
     (tmp_path / "op.cir").write_text(OP_DECK.format(
         lib=pdk.corner_library("tt"), section="tt", vg=sign * vgs, vd=sign * vds, model=model,
         l=length, w=w, ad=w * ext, pd=2 * (w + ext), nr=ext / w))
-    out = subprocess.run(["ngspice", "-b", "op.cir"], cwd=tmp_path, capture_output=True,
+    out = subprocess.run(pdk.ngspice("op.cir", tmp_path), cwd=tmp_path, capture_output=True,
                          text=True, check=True).stdout
     i_d, gm, gds, cdg, cgdo = (abs(float(x)) for x in re.search(r"^OP (.+)$", out, re.M).group(1).split())
     got = {q: table.at(q, length, vgs, vds, w) for q in ("id", "gm", "gds", "cgd")}

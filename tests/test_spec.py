@@ -43,6 +43,11 @@ PINNED = {
                         "[benches] thd_*: 0.8 Vpp differential output at 1 MHz, 20 kOhm from each "
                         "output to vcm"),
             "f1deg_MHz": ("binding", "min", 100.0, "MHz", "", "current mode"),
+            "headroom_mV": ("binding", "min", 50.0, "mV", "",
+                            "DC operating point of the Gm bench (current mode, outputs held at the "
+                            "level); ngspice's BSIM4 vds and vdsat of each device; the devices the "
+                            "cell declares unsaturated (UNSATURATED in its file) left out and "
+                            "named"),
             "gmd_sigma_pct": ("binding", "max", 4.0, "%", "sch",
                               "[montecarlo] runs at its corner and temperature, schematic, tt_mm "
                               "local mismatch"),
@@ -59,8 +64,9 @@ PINNED = {
                                "[benches] tune_sweep_V: tt 27 C, VDD 1.6 to 2.0 V, current mode, "
                                "f = freq_Hz"),
             "cm_open_mV": ("binding", "max", 50.0, "mV", "",
-                           "[benches] cm_open_sweep_V: outputs open, inputs at the level, at the "
-                           "point's VDD and at each supply of the sweep; the worst"),
+                           "[benches] cm_open_sweep_V: outputs open, inputs at the cell's own "
+                           "level there (a supply where no level lies between 0 and VDD fails the "
+                           "row), at the point's VDD and at each supply of the sweep; the worst"),
             "startup_us": ("binding", "max", 20.0, "us", "",
                            "[benches] startup_*: supplies and levels ramped 0 -> value in 1 us, "
                            "transient with every node from 0 V (uic), settled within "
@@ -69,7 +75,7 @@ PINNED = {
                                 "[benches] startup_*: as startup_us, at [tuning] min_V and max_V, "
                                 "simulated to startup_ends_stop_s"),
             "cm_pm_deg": ("binding", "min", 45.0, "deg", "",
-                          "[benches] psrr_load_F on each output: the loop broken at its own node "
+                          "[benches] cm_loop_load_F on each output: the loop broken at its own node "
                           "without moving its operating point (Middlebrook's double injection), "
                           "checked against the ringing of a cm_step_A step into both outputs"),
             "thd_in_pct": ("stretch", "max", 1.0, "%", "",
@@ -91,11 +97,13 @@ PINNED = {
                     "swing_dvin_V": 1e-3, "swing_step_V": 5e-3, "tune_sweep_V": [1.6, 2.0, 0.1],
                     "thd_input_vpp": 0.4, "cm_open_sweep_V": [1.60, 1.95, 0.05],
                     "startup_ramp_s": 1e-6, "startup_tol_V": 1e-3, "startup_stop_s": 40e-6,
-                    "startup_ends_stop_s": 250e-6, "cm_step_A": 2e-6},
+                    "startup_ends_stop_s": 250e-6, "cm_loop_load_F": 0.5e-12,
+                    "cm_loop_int_F": 10e-12, "cm_step_A": 2e-6},
         "montecarlo": {"runs": 40, "runs_full": 500, "runs_full_tuned": 200, "seed": 7,
                        "corner": "tt", "temp_C": 27.0,
                        "rows": ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz",
-                                "cm_open_mV", "startup_us", "startup_ends_us", "cm_pm_deg"]},
+                                "headroom_mV", "cm_open_mV", "startup_us", "startup_ends_us",
+                                "cm_pm_deg"]},
         "rc_corners": {"tt": "nominal", "ss": "hrhc", "ff": "lrlc", "sf": "nominal",
                        "fs": "nominal"},
     },
@@ -323,8 +331,8 @@ def _verdicts(values: dict) -> list:
 
 
 GOOD = {"gmd_uS": 150, "idd_uA": 90, "cmrr_dB": 26, "a0_dB": 32, "f1deg_MHz": 140,
-        "cm_open_mV": 10, "startup_us": 5, "startup_ends_us": 50, "cm_pm_deg": 60,
-        "ihold_cm_pct": 0.0}
+        "headroom_mV": 120, "cm_open_mV": 10, "startup_us": 5, "startup_ends_us": 50,
+        "cm_pm_deg": 60, "ihold_cm_pct": 0.0}
 
 
 def test_reconcile_listed_row_that_passes_is_a_problem():
@@ -503,7 +511,8 @@ WHY_HOLD = "the gate of the level: the holds' common-mode current over the suppl
 GATE_NAMES = ("tune_err_pct, the [tuning] gate; ihold_cm_pct, the gate of the level; <key>@mc, a "
               "row over mismatch")
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven",
-         8: "eight", 9: "nine", 10: "ten", 11: "eleven", 12: "twelve"}
+         8: "eight", 9: "nine", 10: "ten", 11: "eleven", 12: "twelve", 13: "thirteen",
+         14: "fourteen"}
 
 
 def test_readme_counts_the_spec_rows():
@@ -882,6 +891,15 @@ def test_every_field_is_required(tmp_path, table, key):
     ("cm_step_A", "1.001e-3", "cm_step_A must be a number above 0 and at most 0.001 A, not "
                               "0.001001"),
     ("cm_step_A", "0", "cm_step_A must be a number above 0 and at most 0.001 A, not 0"),
+    # the common-mode loop's load, and the integrating capacitor its margin is also read at
+    ("cm_loop_load_F", "1e-6", None),
+    ("cm_loop_load_F", "1.001e-6", "cm_loop_load_F must be a number above 0 and at most 1e-06 F, "
+                                   "not 1.001e-06"),
+    ("cm_loop_load_F", "0", "cm_loop_load_F must be a number above 0 and at most 1e-06 F, not 0"),
+    ("cm_loop_int_F", "1e-6", None),
+    ("cm_loop_int_F", "1.001e-6", "cm_loop_int_F must be a number above 0 and at most 1e-06 F, "
+                                  "not 1.001e-06"),
+    ("cm_loop_int_F", "0", "cm_loop_int_F must be a number above 0 and at most 1e-06 F, not 0"),
     # the drive of THD at the filter's input lies below the supply, as thd_vpp does
     ("thd_input_vpp", "1.79", None),
     ("thd_input_vpp", "1.8", "thd_input_vpp 1.8 V must lie below [conditions] vdd_V 1.8 V"),

@@ -36,7 +36,9 @@ REQUIRED_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB"
                 "a0_dB": ("min", 25.0), "thd_pct": ("max", 1.0), "f1deg_MHz": ("min", 100.0),
                 # the cell as it runs in a filter
                 "cm_open_mV": ("max", 50.0), "startup_us": ("max", 20.0),
-                "startup_ends_us": ("max", 200.0), "cm_pm_deg": ("min", 45.0)}
+                "startup_ends_us": ("max", 200.0), "cm_pm_deg": ("min", 45.0),
+                # every device meant to be saturated, 50 mV past its VDSAT
+                "headroom_mV": ("min", 50.0)}
 
 
 def test_every_name_the_project_gives_is_built_or_listed_never_both():
@@ -271,25 +273,26 @@ def test_the_list_is_read_as_text_through_read_input(tmp_path):
     assert _refused(path, _load_unmet).startswith(f"malformed unmet list {path}: not TOML: ")
 
 
-# --- the supply-tuned candidate's misses, listed for it ----------------------------------------
+# --- the candidates' misses, listed for them ----------------------------------------------------
 
 @pytest.mark.kit
-def test_vpair_s_misses_are_its_entries(tmp_path):
-    """vpair (the supply-tuned candidate) read as CI reads the cells, with every bench of the
-    spec at the nominal point and its tuned sign-off points: each binding row it misses there is
-    an entry of the list naming vpair, and each entry naming vpair (a row read at a point; its
-    Monte Carlo gates are read by `rainv compare`) still fails. An entry naming inv6 is none of
-    vpair's."""
+@pytest.mark.parametrize("name", ["vpair", "diffpair"])
+def test_the_candidates_misses_are_their_entries(tmp_path, name):
+    """vpair (the supply-tuned candidate) and diffpair (the bias-tuned winner of rainv compare)
+    read as CI reads the cells, with every bench of the spec at the nominal point and the tuned
+    sign-off points: each binding row a cell misses there is an entry of the list naming it,
+    and each entry naming it (a row read at a point; its Monte Carlo gates are read by `rainv
+    compare`) still fails. An entry naming another cell is none of its."""
     from rainv.benches import gm
 
-    cell = cells.get("vpair")
-    dut = tmp_path / "vpair.spice"
+    cell = cells.get(name)
+    dut = tmp_path / f"{name}.spice"
     dut.write_text(cell.netlist())
     bench = gm.run(cell, dut, "sch", [gm.nominal_point(SPEC.conditions)],
                    SPEC.tuning["signoff_points"], SPEC.conditions, tmp_path, jobs=2,
                    tuning=SPEC.tuning, benches=SPEC.benches)
     measured = [v for v in specmod.evaluate(SPEC, bench.results)
                 if v.value is not None or v.na]
-    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == "vpair"]
+    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == name]
     assert mine and all(not e.key.endswith(specmod.MC_SUFFIX) for e in mine)
-    assert specmod.reconcile(measured, mine, "vpair") == []
+    assert specmod.reconcile(measured, mine, name) == []

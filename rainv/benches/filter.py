@@ -5,16 +5,22 @@ a low-impedance hold: their common mode is whatever the cell itself holds them a
 reads one corner's points in one ngspice process (rainv/benches/templates/filter.cir.j2; the
 model library loaded once). Instance X1 is the cell under test; its outputs are open, each
 loaded by an input of a copy X2 (X2's inputs on X1's outputs, X2's outputs held by 0 V sources
-at the level), as the next cell of a filter loads it. X1's inputs sit at the level:
-  pair cells (CM_REF set)  v(x1.<CM_REF>), the node whose level the common-mode feedback is
-                           designed to hold the outputs at (it does not depend on the inputs);
-  inverter cells           the input voltage at which the open outputs' common mode equals it
-                           (their trip point).
-Either is found on X1 itself at each supply: a DC sweep of the inputs over 0..VDD finds the
-crossing of f(v) = (that level) - v, Illinois refines it to LEVEL_SOLVER["tol_V"]. No crossing
-fails the point. A point may give the levels instead ("levels": {VDD: level}): the Monte Carlo
-gives the design's, read without mismatch (rainv.mc.design_levels), so that a die's open outputs
-are held against the level its neighbours in a filter expect, not one of its own.
+at the level), as the next cell of a filter loads it. X1's inputs sit at the cell's own level,
+the one the Gm bench reads every point at (rainv.benches.gm): the voltage of inputs = outputs at
+which the output holds' common-mode DC current vanishes (for a cell with a common-mode node of
+its own, CM_NODE, the input level at which that node sits at the inputs' level). A cell in a
+filter sits there: the next cell's inputs are its outputs, and a capacitor takes no DC current.
+At the point's own VDD the Gm bench gives the level ("levels": {VDD: level}, rainv.benches.gm
+hands over its vcm); at every other supply (the open-output sweep, the tuning range's ends) the
+deck solves it again on X1 by the same search (templates/level.j2, X1's outputs held behind
+1 mOhm for it and open after). A supply where no level lies between 0 and VDD is read at the
+search's least common-mode current, and each figure read there is marked not read at its
+condition (the point's `off_condition`), with a note naming the supply. The Monte Carlo gives
+the design's levels at every supply, read without mismatch (rainv.mc.design_levels), so that a
+die's open outputs are held against the level its neighbours in a filter expect, not one of its
+own. The levels each bench read the cell at are returned as "levels": {"open": the open
+outputs' operating point's input, "startup": the start-up's input at its end, "loop": the level
+source as the loop's runs began}, all at the point's own VDD.
 
 Figures (FIGURES; each a float, or None where it does not apply or cannot be read: see "na"
 and "notes" of a result):
@@ -23,6 +29,9 @@ and "notes" of a result):
                     loop ramps the supply over that range)
   cm_open_at_V      the supply of that worst
   cm_open_tuned_mV  the same at the point's own VDD
+  cm_ref_off_mV     the level less the common-mode feedback's reference v(x1.<CM_REF>) at the
+                    point's own VDD (information; None for a cell without one): how far the cell
+                    sits from where its feedback is designed to hold it
   startup_us        supplies, bias and level ramped from 0 in startup_ramp_s (PWL), every node
                     from 0 V (uic): the time after which every node of X1 (inputs, outputs and
                     every node x1.*) stays within startup_tol_V of its operating point (the op
@@ -35,19 +44,22 @@ and "notes" of a result):
                     over a window's second half, that window's reading is the figure, else the
                     deck (ngspice tests the deviations itself) runs the next
   cm_pm_deg         phase margin of the common-mode loop (pair cells), outputs open with
-                    psrr_load_F to ground each, X2 off, from Middlebrook's double injection at
+                    cm_loop_load_F to ground each, X2 off, from Middlebrook's double injection at
                     the loop's break (CM_LOOP: the loads' gates moved to a net of their own)
   cm_ugf_MHz        where |T| crosses 1;  cm_loop_dc_dB  |T| at LOOP_AC["start_Hz"]
+  cm_pm_int_deg     the same margin with cm_loop_int_F on each output instead (the gyrator's
+                    integrating capacitor; information)
   cm_pm_ring_deg    the same margin read from the ringing of the outputs' common mode after a
-                    step of cm_step_A into each output (the loop unbroken, psrr_load_F loads):
+                    step of cm_step_A into each output (the loop unbroken, cm_loop_load_F loads):
                     the logarithmic decrement of two successive peaks of one sign gives the
                     damping ratio of the closed loop's poles, the second-order loop its margin
   cm_ring_MHz       the ringing's frequency;  cm_ring_cycles  its cycles until the common mode
                     stays within 1 % of the step's settled change
 Cells without a common-mode loop (CM_LOOP None: the inverter cells) report the loop's figures as
 None, their keys in "na" and the cell's CM_LOOP_ABSENT in "notes". run(..., checks=False) leaves
-the step check out (the Monte Carlo: it checks the method, not the die): the ringing's figures
-(RING_FIGURES) are None and not in "na", as they were not read, not inapplicable.
+the checks out (the Monte Carlo: the step checks the method, not the die, and the integrating
+capacitor's margin is information): their figures (CHECK_FIGURES) are None and not in "na", as
+they were not read, not inapplicable.
 
 Why half a window tells a settled start-up. Every start-up runs a first window of
 STARTUP_FIRST_S (10 us) and the row's window (startup_stop_s, then at the tuning range's ends
@@ -108,21 +120,22 @@ from pathlib import Path
 import numpy as np
 from .. import pdk, procs
 from ..errors import BenchFailed, RainvError
-from .gm import (FAILURE_LINES, env, failed_at, first_failure, joined, knob_of, net_of,
-                 read_plots, subckt_ports)
+from .gm import (FAILURE_LINES, SOLVER, env, failed_at, first_failure, joined, knob_of,
+                 level_function, net_of, read_plots, subckt_ports)
 
-FIGURES = ("cm_open_mV", "cm_open_at_V", "cm_open_tuned_mV", "startup_us", "startup_ends_us",
-           "startup_ends_at_V", "cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_ring_deg",
-           "cm_ring_MHz", "cm_ring_cycles")
+FIGURES = ("cm_open_mV", "cm_open_at_V", "cm_open_tuned_mV", "cm_ref_off_mV", "startup_us",
+           "startup_ends_us", "startup_ends_at_V", "cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB",
+           "cm_pm_int_deg", "cm_pm_ring_deg", "cm_ring_MHz", "cm_ring_cycles")
 # The figures of the common-mode loop: not applicable to a cell without one.
-LOOP_FIGURES = ("cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_ring_deg", "cm_ring_MHz",
-                "cm_ring_cycles")
-# The figures of the step check (run(..., checks=False) leaves them unread: None).
+LOOP_FIGURES = ("cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_int_deg", "cm_pm_ring_deg",
+                "cm_ring_MHz", "cm_ring_cycles")
+# The figures of the checks beside the loop's margin, the step's ringing and the margin at the
+# integrating capacitor (run(..., checks=False) leaves them unread: None).
 RING_FIGURES = ("cm_pm_ring_deg", "cm_ring_MHz", "cm_ring_cycles")
-
-# The level search: a DC sweep of the inputs on this grid brackets the crossing, Illinois
-# refines it until a step moves the level by less than tol_V.
-LEVEL_SOLVER = {"grid_V": 0.025, "tol_V": 1e-7, "max_iter": 40}
+CHECK_FIGURES = RING_FIGURES + ("cm_pm_int_deg",)
+# The benches of this deck that report the level their inputs sat at (a point's levels_V, beside
+# the Gm deck's: rainv.benches.gm.LEVEL_BENCHES).
+LEVEL_BENCHES = ("open", "startup", "loop")
 
 # Start-up transients: the largest time step. The common-mode loops of the pair cells ring near
 # 30 MHz (a period of 33 ns); a step of 5 ns puts 6.7 points in that period, so that a ringing
@@ -351,7 +364,10 @@ def plan(points: list[dict], spec, ibias_nominal: float | None,
         def supply(v: float) -> Supply:
             nonlocal n_supply
             try:
-                return g.supply(v)
+                s = g.supply(v)
+                if s.fixed is None and round(v, 9) in levels:
+                    s.fixed = levels[round(v, 9)]    # another point's sweep made it first
+                return s
             except KeyError:
                 s = Supply(n_supply, v, levels.get(round(v, 9)))
                 n_supply += 1
@@ -394,9 +410,10 @@ def plan(points: list[dict], spec, ibias_nominal: float | None,
 def render(cell: str, x1_cell: str, text: str, corner: str, section: str, lib: Path,
            dut: Path, loop_file: Path | None, loop_nodes: tuple[str, str] | None,
            groups: list[Group], spec, ibias_nominal: float | None, saves: list[str],
-           level_expr: str, view: str, nodes: list[str], checks: bool = True) -> str:
-    """The deck. nodes: the vectors a start-up is read on (its settling), checks: run the
-    step check of the loop's margin."""
+           level_f: str, view: str, nodes: list[str], checks: bool = True) -> str:
+    """The deck. level_f: the function whose zero is the level (gm.level_function); nodes: the
+    vectors a start-up is read on (its settling); checks: run the step check of the loop's
+    margin and the margin at the integrating capacitor."""
     order = subckt_ports(text, cell)
     b = spec.benches
     x1_nets = {p: p for p in ("inp", "inm", "outp", "outm", "vdd", "vss", "ibias")}
@@ -415,10 +432,11 @@ def render(cell: str, x1_cell: str, text: str, corner: str, section: str, lib: P
         dut=Path(dut).resolve(), loop_file=loop_file, brk=loop_nodes,
         x1_ports=" ".join(x1_nets[p] for p in order), x2_ports=" ".join(x2_nets[p] for p in order),
         ibias=ibias_nominal is not None, ib0=ibias_nominal or 0.0, vdd0=groups[0].supplies[0].vdd,
-        groups=groups, saves=saves, level=level_expr, solver=LEVEL_SOLVER,
+        groups=groups, saves=saves, level_f=level_f, solver=SOLVER,
         n_supplies=sum(len(g.supplies) for g in groups),
         ramp=repr(float(b["startup_ramp_s"])), tmax=repr(STARTUP_MAX_STEP_S),
-        cl=repr(float(b["psrr_load_F"])), r_on=repr(R_ON), r_off=repr(R_OFF), ac=LOOP_AC,
+        cl=repr(float(b["cm_loop_load_F"])), cl_int=repr(float(b["cm_loop_int_F"])),
+        r_on=repr(R_ON), r_off=repr(R_OFF), ac=LOOP_AC,
         tol=TOLERANCES, nodes=nodes, settle_tol=repr(float(b["startup_tol_V"])), checks=checks,
         pulse=" ".join(repr(v) for v in pulse), step=step,
         step_stop=repr(step["delay_s"] + step["window_s"]))
@@ -608,7 +626,9 @@ def run(cell_mod, dut: Path, view: str, corner: str, points: list[dict], spec, f
     figures are None, not read, and not listed in "na"). first_s: the first start-up window (None:
     each start-up runs its row's window at once, as a check of the first window does).
     Returns one dict a point: every key of FIGURES, plus "na": [row keys not applicable],
-    "notes": {row key: text}, "curves": {"open": [(vdd, level, vcm_out), ...],
+    "notes": {row key: text}, "off_condition": [row keys read at a supply without a level],
+    "levels": {bench: the level it read the cell at, at the point's VDD} (LEVEL_BENCHES; "loop"
+    only for a cell with a loop), "curves": {"open": [(vdd, level, vcm_out), ...],
     "startup": (time_us array, worst deviation array), "loop": (freq, T complex array) or None}"""
     if not points:
         return []
@@ -664,25 +684,25 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
         x1_cell = f"{cell}_loop"
         if f"x1.{receiver}" not in nodes:
             nodes.append(f"x1.{receiver}")
-    if cm_ref:
-        if f"x1.{cm_ref.lower()}" not in nodes:
-            raise BenchFailed(f"{dut}: subckt {cell} has no node {cm_ref} (its CM_REF)")
-        level_expr = f"v(x1.{cm_ref.lower()}) - v(inp)"
-    else:
-        level_expr = "(v(outp) + v(outm)) / 2 - v(inp)"
+    if cm_ref and f"x1.{cm_ref.lower()}" not in nodes:
+        raise BenchFailed(f"{dut}: subckt {cell} has no node {cm_ref} (its CM_REF)")
+    cm_node = getattr(cell_mod, "CM_NODE", None)
+    if cm_node and f"x1.{cm_node.lower()}" not in nodes:
+        raise BenchFailed(f"{dut}: subckt {cell} has no node {cm_node} (its CM_NODE)")
+    level_f = level_function(cm_node and cm_node.lower(), "v(lev)")
     node_vecs = [f"v({n})" for n in ("inp", "inm", "outp", "outm")] + [f"v({n})" for n in nodes]
-    saves = node_vecs + ["v(vdd)"] + (["i(vz)"] if cm_loop else [])
+    saves = node_vecs + ["v(vdd)", "v(lev)", "i(vhp)", "i(vhm)"] + (["i(vz)"] if cm_loop else [])
     groups, where = plan(points, spec, ib_nom, first_s)
     lib_rel = Path(os.path.relpath(lib, folder))
     deck = render(cell, x1_cell, text, corner, section, lib_rel, dut,
                   loop_file.name if loop_file else None, loop_nodes, groups, spec, ib_nom,
-                  saves, level_expr, view, node_vecs, checks)
+                  saves, level_f, view, node_vecs, checks)
     (folder / "filter.cir").write_text(deck)
     pdk.need_tool("ngspice")
     log_path = folder / "ngspice.log"
     stdbuf = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
     with open(log_path, "w") as log_handle:
-        proc = procs.popen(stdbuf + ["ngspice", "-b", "filter.cir"], cwd=folder,
+        proc = procs.popen(stdbuf + pdk.ngspice("filter.cir", folder), cwd=folder,
                            stdout=log_handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         try:
             rc = procs.wait(proc)
@@ -723,6 +743,7 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
                               f"(see {log_path})")
         for s, pl in zip(g.supplies, plots):
             open_of[s.index] = pl
+    unreached = unreached_levels(log, groups)
     tol = float(spec.benches["startup_tol_V"])
     startup_of: dict[int, tuple] = {}
 
@@ -732,7 +753,8 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
         if time[-1] < stop * (1 - 1e-9):
             raise BenchFailed(f"{where_text(g, r.vdd)}: the start-up transient ended at "
                               f"{time[-1]:g} s, not {stop:g} s (see {log_path})")
-        return t_settle, time, worst
+        # the level its inputs end at: the last value of v(inp)
+        return t_settle, time, worst, float(np.real(tran["v(inp)"][-1]))
 
     def startup(g: Group, r: Startup) -> tuple:
         """(the window's reading, the long window's reading or None where it did not run): each
@@ -776,10 +798,21 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
                 time = np.real(st[0]["time"])
                 vcm = (np.real(st[0]["v(outp)"]) + np.real(st[0]["v(outm)"])) / 2
                 ring, ring_note = ring_reading(time, vcm, STEP["delay_s"])
+                li = read_plots(folder / f"loopi{s.index}.raw")
+                if len(li) != 2:
+                    raise BenchFailed(f"{where_text(g, s.vdd)}: the loop runs at the "
+                                      f"integrating capacitor wrote {len(li)} plots, not 2 "
+                                      f"(see {log_path})")
+                at_int, _ = phase_margin(*middlebrook(li[0], li[1], *loop_nodes)[:2])
+                ring["cm_pm_int_deg"] = at_int["cm_pm_deg"]
             else:
-                # not read: the ringing's figures are None and not inapplicable
-                ring, ring_note = dict.fromkeys(RING_FIGURES), ""
-            loop_of[s.index] = (pm, pm_note, ring, ring_note, (freq, t))
+                # not read: the checks' figures are None and not inapplicable
+                ring, ring_note = dict.fromkeys(CHECK_FIGURES), ""
+            level = re.search(rf"^rainv: level s{s.index} loop\s*\nlvl = (\S+)\s*$", log, re.M)
+            if not level:
+                raise BenchFailed(f"{where_text(g, s.vdd)}: the loop runs printed no level "
+                                  f"(see {log_path})")
+            loop_of[s.index] = (pm, pm_note, ring, ring_note, (freq, t), float(level.group(1)))
         return loop_of[s.index]
 
     results = []
@@ -799,8 +832,12 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
         off = [abs(vcm - level) * 1e3 for _, level, vcm in curve]
         worst = int(np.argmax(off))
         fig = {"cm_open_mV": off[worst], "cm_open_at_V": curve[worst][0],
-               "cm_open_tuned_mV": off[0]}
-        t_own, time, worst_dev = startup(g, own_run)[0]
+               "cm_open_tuned_mV": off[0], "cm_ref_off_mV": None}
+        if cm_ref:
+            ref = float(np.real(open_of[own.index][f"v(x1.{cm_ref.lower()})"][0]))
+            fig["cm_ref_off_mV"] = (curve[0][1] - ref) * 1e3
+        t_own, time, worst_dev, end_level = startup(g, own_run)[0]
+        levels = {"open": curve[0][1], "startup": end_level}
         stop_us = own_run.stop * 1e6
         if t_own is None:
             fig["startup_us"] = stop_us
@@ -822,7 +859,7 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
                 f"not settled in {w:g} us at {v:g} V" for _, v, _, w in unsettled)
         loop_curve = None
         if cm_loop:
-            pm, pm_note, ring, ring_note, loop_curve = loop(g, own)
+            pm, pm_note, ring, ring_note, loop_curve, levels["loop"] = loop(g, own)
             fig.update(pm)
             fig.update(ring)
             if pm_note:
@@ -834,8 +871,34 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
             na = list(LOOP_FIGURES)
             why = getattr(cell_mod, "CM_LOOP_ABSENT", "the cell has no common-mode loop")
             notes.update({key: why for key in ("cm_pm_deg", "cm_pm_ring_deg")})
+        # a figure read at a supply where no level lies between 0 and VDD is not read at its
+        # condition (the cell at its own level): the row fails there, its note says where
+        off_condition = []
+        reads = {"cm_open_mV": [own.vdd] + list(sweep), "startup_us": [own.vdd],
+                 "startup_ends_us": [r.vdd for r in end_runs],
+                 "cm_pm_deg": [own.vdd] if cm_loop else []}
+        for key, vdds in reads.items():
+            lost = sorted({v for v in vdds if any(abs(v - u) < 1e-9 for u in unreached[g.index])})
+            if lost:
+                off_condition.append(key)
+                text = ("no level between 0 and VDD at " + ", ".join(f"{v:g} V" for v in lost)
+                        + ": read at the least common-mode current of the search's grid")
+                notes[key] = f"{notes[key]}; {text}" if key in notes else text
         fig = {k: (None if v is None else float(v)) for k, v in fig.items()}
         results.append({**{k: fig[k] for k in FIGURES}, "na": na, "notes": notes,
+                        "off_condition": off_condition, "levels": levels,
                         "curves": {"open": sorted(curve), "startup": (time * 1e6, worst_dev),
                                    "loop": loop_curve}})
     return results
+
+
+def unreached_levels(log: str, groups: list[Group]) -> dict[int, list[float]]:
+    """group index -> the supplies at which the deck's level search found no crossing between 0
+    and VDD (its `rainv: level unreached VDD <V> V` lines, in the part of the log of that group:
+    the groups run in order, each after its `rainv: temp` line)."""
+    parts = re.split(r"^rainv: temp \S+.*$", log, flags=re.M)[1:]
+    out = {g.index: [] for g in groups}
+    for g, part in zip(groups, parts):
+        out[g.index] = [float(v) for v in
+                        re.findall(r"^rainv: level unreached VDD (\S+) V", part, re.M)]
+    return out

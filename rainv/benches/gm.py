@@ -32,15 +32,23 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
              (gm / 2 of the nfet alone for a pair with a pmos load: cells.gmd_kinds)
   gd_op_uS   gdsN + gdsP of the nfet and pfet at outp (the gd of Barthelemy et al. 2008,
              Sect. 3.2, Eq. 3; a pair's output conductance)
+  headroom_mV the least VDS - VDSAT (magnitudes for a pfet) over the cell's devices meant to be
+             saturated, at the operating point (rainv.benches.headroom); `headroom_dev` names
+             the device, the row's note the devices the cell declares unsaturated, with why
+  levels_V   the level every bench of the point read the cell at: {bench: V}, the Gm bench's
+             vcm ("gm") and those the extra benches and the filter benches report; one value
 
 A failed point (ngspice's failure lines in the log, a level search that does not converge, a
 figure without physical sense) ends the run with one line naming corner, temperature and VDD;
 nothing is written. A level no input voltage reaches is no failure of the run but of the cell:
 the point is read and the gate of the level fails it.
 
-At every point that runs the extra benches, the corner's thread then reads the cell as it runs in
-a filter (rainv.benches.filter: open outputs, start-up, its common-mode loop), in one more ngspice
-process, at the VDD (and reference current) the point was read at.
+One level a point: the extra benches (rainv.benches.extras) run on in the same deck with the
+inputs where the Gm bench left them, and at every point that runs them the corner's thread then
+reads the cell as it runs in a filter (rainv.benches.filter: open outputs, start-up, its
+common-mode loop), in one more ngspice process, at the VDD (and reference current) the point was
+read at and with its inputs at the Gm bench's level there (the filter deck solves the same level
+again, by the same search, at the other supplies of its sweep).
 """
 from __future__ import annotations
 
@@ -63,13 +71,18 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from .. import cells, pdk, procs
 from ..errors import BenchFailed, RainvError
 from . import extras as xb
+from . import headroom
 
 FIGURES = ("vcm_V", "ihold_cm_uA", "ihold_off_uA", "ihold_cm_pct", "idd_uA", "gmd_uS", "gcm_uS",
            "cmrr_dB", "a0_dB", "adiff_dB", "f1deg_MHz",
-           "gmd_op_uS", "gd_op_uS")
+           "gmd_op_uS", "gd_op_uS", "headroom_mV")
 TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_err_pct")
 KEYS = ("corner", "temp_C", "vdd_V", "ibias_uA", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + \
-    ("thd_corrected", "off_condition")
+    ("headroom_dev", "levels_V", "notes", "thd_corrected", "off_condition")
+# The benches of the Gm deck that report the level their inputs sat at (the deck's `rainv: level`
+# lines, the cm source's value as each ran): with the Gm bench's own (its operating point's v(cm))
+# they form a point's `levels_V`, beside those of the filter benches (rainv.benches.filter).
+LEVEL_BENCHES = ("psrr", "noise", "thd", "swing", "thd_in")
 
 
 def filter_keys() -> tuple[str, ...]:
@@ -231,10 +244,12 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
            spec_conditions: dict, devices: dict[str, str], tuning: dict | None = None,
            target: float | None = None, lib: Path | None = None,
            benches: dict | None = None, knob: dict | None = None,
-           section: str | None = None, cm_node: str | None = None) -> str:
+           section: str | None = None, cm_node: str | None = None,
+           held: list[dict] | None = None) -> str:
     """The bench deck of one corner. `lib` is the model library file (default: the corner's own
     section cut from the kit's combined library); `knob` the cell's tuning knob (knob_of; the
-    supply when None)."""
+    supply when None); `held` the devices whose vds and vdsat the operating point saves for the
+    headroom (rainv.benches.headroom.held)."""
     text = Path(dut).read_text()
     order = subckt_ports(text, cell)
 
@@ -250,6 +265,7 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
         raise RainvError("the extra benches need the spec's [benches] table")
     vectors = [op_vector("x1", devices[k], model, param)
                for k, model in MODELS.items() for param in ("gm", "gds", "id", "vth")]
+    vectors += [v for v in headroom.vectors(held or []) if v not in vectors]
     tune = None
     if tuning:
         tune = {"max_solves": int(tuning["max_solves"]), "solver_tol": TUNE_SOLVER_TOL}
@@ -266,12 +282,18 @@ def render(cell: str, dut: Path, view: str, corner: str, points: list[Point],
         psrr_shared=bool(benches) and xb.psrr_shared(benches, spec_conditions["dc_freq_Hz"]),
         noise_start=noise_start, noise_stop=noise_stop,
         curve=knob["sweep"], knob=knob, port_nets=port_nets, solver=SOLVER, tuning=tune,
-        cm_node=cm_node,
+        cm_node=cm_node, level_f=level_function(cm_node, "v(cm)"),
         target=None if target is None else repr(float(target)),
         freq=spec_conditions["freq_Hz"], fdc=spec_conditions["dc_freq_Hz"],
         ac={"points": int(spec_conditions["ac_points_per_decade"]),
             "start": spec_conditions["ac_start_Hz"], "stop": spec_conditions["ac_stop_Hz"]},
     )
+
+
+def level_function(cm_node: str | None, level: str) -> str:
+    """The function whose zero is the cell's own level (templates/level.j2), `level` the level's
+    vector: the cell's common-mode node against it, or the output holds' common-mode current."""
+    return f"v(x1.{cm_node}) - {level}" if cm_node else "i(vhp) + i(vhm)"
 
 
 def read_plots(path: Path) -> list[dict[str, np.ndarray]]:
@@ -314,9 +336,10 @@ def open_loop_gain(g: np.ndarray, y: np.ndarray) -> complex:
 
 
 def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: dict,
-            gmd_kinds: tuple[str, ...] = ("n", "p")) -> dict:
+            gmd_kinds: tuple[str, ...] = ("n", "p"), held: list[dict] | None = None) -> dict:
     """The bench's figures of one point from its six plots (see PLOTS); GMD from the operating
-    point is half the gm of the devices of `gmd_kinds` (cells.gmd_kinds)."""
+    point is half the gm of the devices of `gmd_kinds` (cells.gmd_kinds); the headroom over the
+    devices `held` (rainv.benches.headroom.held; None: not read), its device as `headroom_dev`."""
     op, sweep = plots["op"], plots["sweep"]
     # the lin plots run from dc_freq_Hz to freq_Hz: read their first and last points
     diff, cm, yp, ym = (plots[k] for k in ("diff", "cm", "yp", "ym"))
@@ -354,12 +377,21 @@ def figures(plots: dict[str, dict], devices: dict[str, str], spec_conditions: di
         "f1deg_MHz": phase_deviation_freq(freq, sweep["i(vhp)"]) / 1e6,
         "gmd_op_uS": gm_op / 2 * 1e6,
         "gd_op_uS": gd_op * 1e6,
+        **headroom_figures(op, held),
     }
+
+
+def headroom_figures(op: dict, held: list[dict] | None) -> dict:
+    """headroom_mV and headroom_dev at an operating point (nothing where `held` is None)."""
+    if held is None:
+        return {}
+    value, device = headroom.reading(op, held)
+    return {"headroom_mV": value, "headroom_dev": device}
 
 
 def sanity(fig: dict, op: dict, vdd: float) -> str:
     """Why a point's figures make no physical sense ('' when they do)."""
-    bad = [k for k, v in fig.items() if not math.isfinite(v)]
+    bad = [k for k, v in fig.items() if isinstance(v, (int, float)) and not math.isfinite(v)]
     if bad:
         return f"no finite value for {', '.join(bad)}"
     # node voltages only: the saved device quantities (v(@m...[vth]) and the like) are not nodes
@@ -442,6 +474,14 @@ def unreached(log: str, k: int, vdd: float) -> bool:
                re.findall(r"^rainv: level unreached VDD (\S+) V", part[k + 1], re.M))
 
 
+def bench_levels(log: str, k: int) -> dict[str, float]:
+    """{bench: V} of point k: the level each extra bench of the Gm deck ran at, as the deck read
+    it from the cm source when that bench started (its `rainv: level k bench` line, then the
+    value printed to 12 digits)."""
+    return {bench: float(v) for bench, v in
+            re.findall(rf"^rainv: level {k} (\w+)\s*\nlvl = (\S+)\s*$", log, re.M)}
+
+
 def _where_failed(corner: str, point: Point | None, vdd: str | None) -> str:
     if point is None:
         return f"{corner} (the deck did not load)"
@@ -479,6 +519,8 @@ class CornerRun:
         self.devices = {k: find_device(text, MODELS[k], gate, drain)
                         for k, (gate, drain) in cells.op_devices(cell_mod).items()}
         self.gmd_kinds = cells.gmd_kinds(cell_mod)
+        # the devices held to the headroom row, and those the cell declares unsaturated
+        self.held, self.exempt = headroom.held(cell_mod, text)
 
     def _what(self) -> str:
         return f"{self.cell_mod.NAME} {self.view}"
@@ -492,7 +534,8 @@ class CornerRun:
         lib = Path(os.path.relpath(self.lib or pdk.corner_library(self.corner), self.folder))
         deck = render(self.cell_mod.NAME, self.dut, self.view, self.corner, self.points,
                       self.cond, self.devices, self.tuning, target, lib, self.benches,
-                      self.knob, self.section, getattr(self.cell_mod, "CM_NODE", None))
+                      self.knob, self.section, getattr(self.cell_mod, "CM_NODE", None),
+                      self.held)
         (self.folder / "bench.cir").write_text(deck)
         pdk.need_tool("ngspice")
         self.log_handle = open(self.folder / "ngspice.log", "w")
@@ -500,7 +543,7 @@ class CornerRun:
         # reach the log in the order they happen.
         stdbuf = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
         self.processes += 1
-        return procs.popen(stdbuf + ["ngspice", "-b", "bench.cir"], cwd=self.folder,
+        return procs.popen(stdbuf + pdk.ngspice("bench.cir", self.folder), cwd=self.folder,
                            stdout=self.log_handle, stderr=subprocess.STDOUT,
                            stdin=subprocess.DEVNULL)
 
@@ -520,7 +563,7 @@ class CornerRun:
                 raise RainvError(f"{self._what()}: {self.points[k].where()}: the raw file holds "
                                  f"{len(plots)} plots, not {len(PLOTS)}, see {self.folder}")
             named = dict(zip(PLOTS, plots))
-            fig = figures(named, self.devices, self.cond, self.gmd_kinds)
+            fig = figures(named, self.devices, self.cond, self.gmd_kinds, self.held)
             op = named["op"]
             vdd = float(np.real(op["v(vdd)"][0]))
             why = sanity(fig, op, vdd)
@@ -569,8 +612,11 @@ class CornerRun:
 
     def in_filter(self, rows: list[dict]) -> None:
         """The cell as it runs in a filter (rainv.benches.filter), at every point that ran the
-        extra benches, at the VDD (and reference current) the point was read at: its figures
-        join the point's row, with the rows its circuit has no use for and why."""
+        extra benches, at the VDD (and reference current) the point was read at and at the level
+        this bench solved there (its vcm; the filter deck solves the same level at its other
+        supplies): its figures join the point's row, with the rows its circuit has no use for
+        and why, the figures read at a supply without a level (off_condition) and the levels its
+        benches read the cell at (levels_V)."""
         mine = [k for k, p in enumerate(self.points) if p.extras and self.benches]
         if not mine or self.spec.tuning is None:    # no tuning range: no range to sweep
             return
@@ -578,7 +624,8 @@ class CornerRun:
 
         points = [{"temp_C": self.points[k].temp_C, "vdd_V": rows[k]["vdd_V"],
                    "ibias_A": (None if rows[k].get("ibias_uA") is None
-                               else rows[k]["ibias_uA"] * 1e-6)} for k in mine]
+                               else rows[k]["ibias_uA"] * 1e-6),
+                   "levels": {rows[k]["vdd_V"]: rows[k]["vcm_V"]}} for k in mine]
         got = fb.run(self.cell_mod, self.dut, self.view, self.corner, points, self.spec,
                      self.folder / "filter", lib=self.lib)
         self.processes += 1
@@ -589,6 +636,10 @@ class CornerRun:
                                         for step in (fig.get("curves") or {}).get("open", [])]
             rows[k]["na"] = list(fig.get("na", []))
             rows[k]["notes"] = {**rows[k].get("notes", {}), **fig.get("notes", {})}
+            rows[k]["off_condition"] = list(rows[k].get("off_condition") or []) + \
+                [key for key in fig.get("off_condition", [])
+                 if key not in (rows[k].get("off_condition") or [])]
+            rows[k]["levels_V"] = {**rows[k].get("levels_V", {}), **fig.get("levels", {})}
             self.traces.setdefault(k, {})["filter"] = fig.get("curves")
 
     def finish(self, proc: subprocess.Popen, target: float | None) -> list[dict]:
@@ -627,9 +678,11 @@ class CornerRun:
                                      if p.extras or p.thd else [])}
             knob_value = re.search(rf"^rainv: knob {k} (\S+)$", log, re.M)
             row["ibias_uA"] = float(knob_value.group(1)) * 1e6 if knob_value else None
+            row["levels_V"] = {"gm": fig["vcm_V"], **bench_levels(log, k)}
+            row["notes"] = {headroom.KEY: headroom.note(fig["headroom_dev"], self.exempt)}
             if unreached(log, k, vdd):
-                row["notes"] = {"ihold_cm_pct": "no input level between 0 and VDD zeroes the "
-                                                "holds' common-mode current"}
+                row["notes"]["ihold_cm_pct"] = ("no input level between 0 and VDD zeroes the "
+                                                "holds' common-mode current")
             if p.tuned:
                 status, solves = tuned.get(k, ("missing", 0))
                 row.update(tune_status=status, tune_solves=solves,
@@ -655,7 +708,8 @@ COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"), ("vdd_V", "V
            ("gmd_uS", "GMD (uS)", "{:.2f}"), ("gcm_uS", "GCM (uS)", "{:.3f}"),
            ("cmrr_dB", "CMRR (dB)", "{:.2f}"), ("a0_dB", "A0 (dB)", "{:.2f}"),
            ("adiff_dB", "Adiff (dB)", "{:.2f}"),
-           ("f1deg_MHz", "f1deg (MHz)", "{:.1f}"), ("gmd_op_uS", "GMD op (uS)", "{:.2f}"))
+           ("f1deg_MHz", "f1deg (MHz)", "{:.1f}"), ("gmd_op_uS", "GMD op (uS)", "{:.2f}"),
+           ("headroom_mV", "headroom (mV)", "{:.1f}"), ("headroom_dev", "least at", "{}"))
 
 
 def condition_table(results: list[dict]) -> str:
@@ -664,7 +718,7 @@ def condition_table(results: list[dict]) -> str:
     head = [title for _, title, _ in COLUMNS] + (["tuning", "solves", "GMD off (%)"] if tuned else [])
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in results:
-        cells_ = [fmt.format(r[key]) for key, _, fmt in COLUMNS]
+        cells_ = ["-" if r.get(key) is None else fmt.format(r[key]) for key, _, fmt in COLUMNS]
         if tuned:
             cells_ += [str(r.get("tune_status") or "-"), str(r.get("tune_solves") or "-"),
                        "-" if r.get("tune_err_pct") is None else f"{r['tune_err_pct']:.3f}"]
@@ -687,6 +741,7 @@ FILTER_COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"),
                   ("vdd_V", "VDD (V)", "{:.4f}"), ("view", "view", "{}"),
                   ("cm_open_mV", "open cm off (mV)", "{:.1f}"), ("cm_open_at_V", "at (V)", "{:.2f}"),
                   ("cm_open_tuned_mV", "at VDD (mV)", "{:.1f}"),
+                  ("cm_ref_off_mV", "level - ref (mV)", "{:.1f}"),
                   ("startup_us", "start-up (us)", "{:.2f}"),
                   ("startup_ends_us", "at the ends (us)", "{:.2f}"),
                   ("startup_ends_at_V", "worst end (V)", "{:.2f}"),
@@ -694,6 +749,7 @@ FILTER_COLUMNS = (("corner", "corner", "{}"), ("temp_C", "T (C)", "{:g}"),
                   ("cm_pm_ring_deg", "from ringing (deg)", "{:.1f}"),
                   ("cm_ugf_MHz", "crossing (MHz)", "{:.1f}"),
                   ("cm_loop_dc_dB", "loop gain (dB)", "{:.1f}"),
+                  ("cm_pm_int_deg", "PM at the int. C (deg)", "{:.1f}"),
                   ("thd_in_pct", "THD at 0.4 Vpp in (%)", "{:.3f}"))
 
 
@@ -704,7 +760,7 @@ def filter_table(results: list[dict]) -> str:
     rows = [r for r in results if r.get("startup_us") is not None]
     head = [title for _, title, _ in FILTER_COLUMNS]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    loop = ("cm_pm_deg", "cm_pm_ring_deg", "cm_ugf_MHz", "cm_loop_dc_dB")
+    loop = ("cm_pm_deg", "cm_pm_ring_deg", "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_int_deg")
     for r in rows:
         no_loop = "cm_pm_deg" in (r.get("na") or ())
         lines.append("| " + " | ".join(

@@ -8,9 +8,12 @@ SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(), netlist(
 and HAS_LAYOUT. For the benches of the cell as it runs in a filter (rainv.benches.filter):
 CM_LOOP, its common-mode feedback loop as (net, devices whose gate is on it on the loop's
 receiving side), or None with CM_LOOP_ABSENT saying why the cell has none; CM_REF, the node whose
-level that loop holds the outputs at (absent: an inverter cell, held at its trip point). CM_NODE
-(inv6's node A) gives the Gm bench its level better conditioned than the holds' own current. The inverter cells add hand(x), their figures from one inverter, which the search
-of rainv.size reads. Adding a cell: its own files and one line here.
+level that loop is designed to hold the outputs at (the filter bench reports the cell's own level
+against it; absent for an inverter cell). CM_NODE (inv6's node A) gives every bench its level
+better conditioned than the holds' own current. UNSATURATED (rainv.benches.headroom) declares
+the devices not meant to be saturated, with why; by default none. The inverter cells add hand(x),
+their figures from one inverter, which the search of rainv.size reads. Adding a cell: its own
+files and one line here.
 """
 from __future__ import annotations
 

@@ -28,6 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..benches.headroom import Unsaturated
 from . import inverters as inv
 from .inverters import (FET_PROPS, PIN_SYMBOL, PORTS, Dummy, Inverter, Sizing,  # noqa: F401
                         device as _device, device_name, sizing_toml)
@@ -53,6 +54,14 @@ INVERTERS = (
 # vdd each (rainv/layout/inv6.py draws them, the schematic carries them for LVS).
 DUMMIES = (Dummy("DN1", "n", "vss"), Dummy("DP1", "p", "vdd"),
            Dummy("DN2", "n", "vss"), Dummy("DP2", "p", "vdd"))
+# The devices not meant to be saturated (rainv.benches.headroom): the dummies alone. Gate, drain
+# and source on one rail, each is off with no VDS at all; its job, to give the end columns the
+# neighbours the active ones see, holds in any state. Every inverter, the diodes of node A too, is
+# meant to be saturated: an inverter at its trip point with VDS = vcm (nfet) and VDD - vcm (pfet)
+# far above its VDSAT of about 0.1 V in moderate inversion.
+UNSATURATED = tuple(Unsaturated(f"XM{d.name}", d.net, d.net, d.net,
+                                "dummies: gate, drain and source on their rail, off")
+                    for d in DUMMIES)
 
 # The inverter that drives outp from inm (I2): (gmN + gmP)/2 of its devices is GMD from the
 # operating point. Given as (gate net, drain net) so that extracted netlists are searched alike.

@@ -34,10 +34,13 @@ VDD down, and |Vtp| - Vtn tracks what each side needs at the skewed corners (a s
 more room at the top and lowers ref). A plain diode reference (an nmos of long L) rose 0.3 V from
 -40 to 125 C with the tuned current and squeezed the loads (THD 2.2 % at ss and fs 125 C).
 The benches read the cell at its own level: inputs = outputs = the voltage at which the held
-outputs' common-mode DC current vanishes (not ref: the loop's offsets put the two apart). ref is
-the level the feedback is designed to hold the outputs at (CM_REF), what the open-output bench
-holds them against; the loop is broken for its phase margin at pg, between the diode MG (and
-MF's drain) and the loads' gates (CM_LOOP).
+outputs' common-mode DC current vanishes (not ref: the loop's offsets put the two apart, and at
+the hot corners, where the feedback's tail MT leaves saturation, by tens of mV: vpair's 49 to
+104 mV at 125 C). ref is the level the feedback is designed to hold the outputs at (CM_REF):
+the filter bench reports the level's distance from it; the loop is broken for its phase margin
+at pg, between the diode MG (and MF's drain) and the loads' gates (CM_LOOP). Every device is meant to be saturated (none is
+declared otherwise for the headroom row): MF and MT, the reference device and the tail of the
+feedback, are the ones that leave it first (spec/unmet.toml).
 
 Hand analysis (`hand_at`, on the gm/ID tables, read at VSB = 0; the nmos body effect of MR and
 of the pair added by GAMMA and PHI below):
@@ -85,7 +88,7 @@ from .inverters import FET_PROPS, PIN_SYMBOL, TAN1
 OP_DEVICES = {"n": ("inm", "outp"), "p": ("pg", "outp")}
 GMD_KINDS = ("n",)
 # The level the common-mode feedback is designed to hold the outputs at (rainv.benches.filter
-# reads the open outputs against it).
+# reports the cell's own level against it, cm_ref_off_mV).
 CM_REF = "ref"
 # The common-mode loop, broken for its phase margin (rainv.benches.filter): at net pg, the loads'
 # gates (these devices) on one side, the diode MG and MF's drain on the other.

@@ -141,6 +141,27 @@ def corner_library(corner: str, mismatch: bool = False) -> Path:
     return path.resolve()
 
 
+# The kit's own start-up settings for ngspice, as its libs.tech/ngspice/spinit sets them and its
+# xschem and CACE set-ups copy beside their decks: model bins and multi-finger devices (nf > 1)
+# read as HSPICE reads them, model checks off. On a bin edge (L 0.5, 2, 8 um; W 7 um) the two
+# modes pick different bins, and a Monte Carlo seed draws other dies in each. Every deck rainv
+# runs gets them through `ngspice` below; tests/test_kit.py holds them to the kit's file.
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
+
+def ngspice(deck: str, folder: Path) -> list[str]:
+    """The command that runs `deck` (a file in `folder`, run from there) in the kit's mode:
+    writes SPICEINIT into folder/.spiceinit, which ngspice reads after its own spinit (a
+    .spiceinit in HOME only where the folder has none, so a user's own settings never reach a
+    rainv deck). The one place every ngspice run of rainv and of its tests starts from."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "* rainv: the kit's ngspice settings (its libs.tech/ngspice/spinit)\n"
+        + "\n".join(SPICEINIT) + "\n")
+    return ["ngspice", "-b", str(deck)]
+
+
 def magicrc() -> Path:
     return pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
 

@@ -94,8 +94,16 @@ startup_ramp_s = 1.0e-6
 startup_tol_V = 1.0e-3
 startup_stop_s = 40.0e-6
 startup_ends_stop_s = 250.0e-6
+# The common-mode loop's load (row cm_pm_deg): the least load a filter gives each output, the
+# next cell's input and the wiring between them (a cell's input is about 0.1 pF, the wiring of a
+# laid-out block a few hundred fF). The least load is the one a loop that is stabilised by its
+# output pole is weakest at, so the row holds there.
+cm_loop_load_F = 0.5e-12
+# The loop's margin is also read, as information, with the gyrator's integrating capacitor on
+# each output (10 pF a side, Barthelemy et al. 2008, Sect. 4.1, Fig. 12), the load it sees there.
+cm_loop_int_F = 10.0e-12
 # The common-mode loop's step (the check on its phase margin): this current into each output,
-# psrr_load_F on each, the ringing's decay read.
+# cm_loop_load_F on each, the ringing's decay read.
 cm_step_A = 2.0e-6
 
 [tuning]
@@ -138,7 +146,7 @@ temp_C = 27.0
 # The binding rows read in every run and held over mismatch (rows `<key>@mc`): every binding row
 # a bench reads at a point, those of the cell as it runs in a filter too (rainv.benches.filter on
 # each run's own draw; its check of the phase margin by a step's ringing is left to the benches).
-rows = ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz", "cm_open_mV", "startup_us", "startup_ends_us", "cm_pm_deg"]
+rows = ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz", "headroom_mV", "cm_open_mV", "startup_us", "startup_ends_us", "cm_pm_deg"]
 
 [pex]
 # Device corner -> the RC corner of Magic's extraction (sky130A tech, style ngspice: nominal, or
@@ -214,6 +222,17 @@ conditions = "current mode"
 changed = "confirmed at 100 MHz: f1deg = tan(1 deg) gm / (2 pi Cgd) of the inverter driving the output (node A is quiet under a differential drive); with Ln = Lp = L the tables give 115 MHz at L = 0.40 um and 92 MHz at 0.45 um, so the specified 'long L' stops near 0.42 um for both devices; Ln = 0.45, Lp = 0.35 um gives about 113 MHz at the worst tuned point (ss -40 C)"
 
 [[row]]
+key = "headroom_mV"
+what = "the least VDS - VDSAT (|VDS| - |VDSAT| for a pfet) over the cell's devices meant to be saturated, at the operating point, the cell at its own level; the device that gives it named beside it"
+unit = "mV"
+sense = "min"
+limit = 50.0
+required = "no written figure: every figure of a cell rests on its devices staying where its analysis puts them; a tail or load that slips into triode loses its output resistance (GCM, A0), a loop its gain. At least 50 mV past VDSAT for every device the cell's file does not declare otherwise (a switch, a MOS resistor, a dummy, a device matched to a replica in the same state), at every binding point and over mismatch"
+kind = "binding"
+conditions = "DC operating point of the Gm bench (current mode, outputs held at the level); ngspice's BSIM4 vds and vdsat of each device; the devices the cell declares unsaturated (UNSATURATED in its file) left out and named"
+changed = "set from the analysis with the row (2026-12-18): 50 mV is about two thermal voltages at 27 C past VDSAT, which marks the knee of the output curve itself: a device at 0 mV already sits where its output conductance rises steeply; over mismatch the row reads the 3-sigma side of the same figure"
+
+[[row]]
 key = "gmd_sigma_pct"
 what = "GMD spread over local mismatch: sigma / mean of GMD over the Monte Carlo runs"
 unit = "%"
@@ -269,14 +288,14 @@ conditions = "[benches] tune_sweep_V: tt 27 C, VDD 1.6 to 2.0 V, current mode, f
 
 [[row]]
 key = "cm_open_mV"
-what = "the outputs' common mode with both outputs open, each loaded by a copy of the cell's input (as the next cell of a filter loads it), off the level the cell is designed to hold them at"
+what = "the outputs' common mode with both outputs open, each loaded by a copy of the cell's input (as the next cell of a filter loads it), off the cell's own level (the Gm bench's: inputs = outputs with no common-mode current into the holds), the inputs at that level"
 unit = "mV"
 sense = "max"
 limit = 50.0
-required = "no written figure: a cell that reaches its figures only with its outputs held is no use in a filter; open, its outputs' common mode within 50 mV of its designed level (a pair cell's reference ref, an inverter cell's trip point) at every corner and temperature, at the tuned VDD and over the whole tuning range 1.60 to 1.95 V, which a tuning loop sweeps while it settles"
+required = "no written figure: a cell that reaches its figures only with its outputs held is no use in a filter; open, its outputs' common mode within 50 mV of its level at every corner and temperature, at the tuned VDD and over the whole tuning range 1.60 to 1.95 V, which a tuning loop sweeps while it settles, and over mismatch against the level of the design without it (where the previous cell of a filter puts the inputs)"
 kind = "binding"
-conditions = "[benches] cm_open_sweep_V: outputs open, inputs at the level, at the point's VDD and at each supply of the sweep; the worst"
-changed = "set from the use in a filter (2026-12-17): an output common mode 50 mV off its level takes a quarter of the 0.2 V each output swings at the THD row's 0.8 Vpp out of the next cell's input range"
+conditions = "[benches] cm_open_sweep_V: outputs open, inputs at the cell's own level there (a supply where no level lies between 0 and VDD fails the row), at the point's VDD and at each supply of the sweep; the worst"
+changed = "set from the use in a filter (2026-12-17): an output common mode 50 mV off its level takes a quarter of the 0.2 V each output swings at the THD row's 0.8 Vpp out of the next cell's input range. Read since 2026-12-18 at the cell's own level, the level every bench of a point reads it at (before: a pair cell's inputs at its feedback's reference ref, an inverter cell's at its trip point)"
 
 [[row]]
 key = "startup_us"
@@ -302,14 +321,14 @@ changed = "set from the use in a filter (2026-12-17): at either end of the tunin
 
 [[row]]
 key = "cm_pm_deg"
-what = "phase margin of the cell's common-mode feedback loop, psrr_load_F from each output to ground, outputs open"
+what = "phase margin of the cell's common-mode feedback loop, cm_loop_load_F from each output to ground, outputs open"
 unit = "deg"
 sense = "min"
 limit = 45.0
-required = "no written figure: a common-mode loop that rings is no use in a filter; at least 45 degrees with 0.5 pF per output (the PSRR bench's load). A cell without a common-mode loop says so"
+required = "no written figure: a common-mode loop that rings is no use in a filter; at least 45 degrees with 0.5 pF per output (the least load a filter gives an output). A cell without a common-mode loop says so"
 kind = "binding"
-conditions = "[benches] psrr_load_F on each output: the loop broken at its own node without moving its operating point (Middlebrook's double injection), checked against the ringing of a cm_step_A step into both outputs"
-changed = "set from the use in a filter (2026-12-17): 45 degrees holds a common-mode step's overshoot near 23 % and its ringing to about one cycle; 0.5 pF a side is the PSRR bench's load"
+conditions = "[benches] cm_loop_load_F on each output: the loop broken at its own node without moving its operating point (Middlebrook's double injection), checked against the ringing of a cm_step_A step into both outputs"
+changed = "set from the use in a filter (2026-12-17): 45 degrees holds a common-mode step's overshoot near 23 % and its ringing to about one cycle; the load, 0.5 pF a side, is since 2026-12-18 a field of its own (cm_loop_load_F: the least load a filter gives an output, the next cell's input and the wiring), no longer the PSRR bench's"
 
 [[row]]
 key = "thd_in_pct"

@@ -49,6 +49,8 @@ startup_ramp_s = 1.0e-6
 startup_tol_V = 1.0e-3
 startup_stop_s = 40.0e-6
 startup_ends_stop_s = 250.0e-6
+cm_loop_load_F = 0.5e-12
+cm_loop_int_F = 10.0e-12
 cm_step_A = 2.0e-6
 
 [tuning]

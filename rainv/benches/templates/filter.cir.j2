@@ -27,6 +27,12 @@ Ib vdd ibias dc {{ ib0 }} pwl(0 0 {{ ramp }} {{ ib0 }})
 Ib2 vdd x2ib dc {{ ib0 }} pwl(0 0 {{ ramp }} {{ ib0 }})
 {%- endif %}
 X1 {{ x1_ports }} {{ x1_cell }}
+* X1's output holds at the level, behind RHP/RHM: {{ r_on }} Ohm while the level is solved (the Gm
+* bench's holds), {{ r_off }} Ohm otherwise (the outputs open)
+RHP outp hp {{ r_off }}
+RHM outm hm {{ r_off }}
+VHP hp lev 0
+VHM hm lev 0
 * the next cell of the filter: X2's inputs on X1's outputs through RXP/RXM ({{ r_on }} Ohm;
 * {{ r_off }} Ohm takes X2 off for the loop and step runs), its outputs held at the level
 RXP outp x2ip {{ r_on }}
@@ -45,6 +51,7 @@ VZ {{ brk[1] }} {{ brk[0] }} dc 0 ac 0
 IZ 0 {{ brk[1] }} dc 0 ac 0
 {%- endif %}
 
+{%- import "level.j2" as level %}
 .control
 set num_threads=1
 set filetype=binary
@@ -61,14 +68,18 @@ save {{ saves | join(' ') }}
 * Vectors made before the first analysis live in the const plot and survive `destroy all`.
 let vc = 0
 let va = 0
-let vb = 0
+let vz = 0
 let vprev = 0
 let ya = 0
-let yb = 0
+let yz = 0
 let yc = 0
 let side = 0
+let fcm = 0
 let fmin = 0
 let it = 0
+let reached = 1
+let nop = 0
+let lvl = 0
 let pw = vector(4) * 0
 let pw[2] = {{ ramp }}
 let nbad = 0
@@ -79,75 +90,17 @@ let opv{{ s.index }} = vector({{ nodes | length }}) * 0
 {%- endif %}
 {%- endfor %}{% endfor %}
 {#- ---------------------------------------------------------------------------------------- #}
-{%- macro f_at(var, out) %}
-alter vlev dc = {{ var }}
-op
-let {{ out }} = {{ level }}
-destroy all
-{%- endmacro %}
 {%- macro solve_level(s) %}
-* the level at VDD {{ s.vdd }} V: f(v) = {{ level }} crosses zero. A DC sweep of the inputs
-* on a {{ solver.grid_V }} V grid finds the grid point of least |f|, the neighbours bracket the
-* crossing, Illinois refines it.
+* the level at VDD {{ s.vdd }} V, as the Gm bench solves it (rainv/benches/templates/level.j2):
+* X1's outputs held at the level for the search, open again after it
 echo rainv: vdd {{ s.vdd }}
 alter vdd dc = {{ s.vdd }}
-dc vlev 0 {{ s.vdd }} {{ solver.grid_V }}
-let fmin = vecmin(abs({{ level }}))
-let vc = vecmax((abs({{ level }}) <= fmin) * v(inp))
-destroy all
-let va = vc - {{ solver.grid_V }}
-if va < 0
-  let va = 0
-end
-let vb = vc + {{ solver.grid_V }}
-if vb > {{ s.vdd }}
-  let vb = {{ s.vdd }}
-end
-{{- f_at("va", "ya") }}
-{{- f_at("vb", "yb") }}
-if ya * yb > 0
-  echo rainv: fail no level at VDD {{ s.vdd }} V: f = {{ level }} has no zero in 0..VDD
-  echo rainv: (least |f| near $&vc V)
-  quit 1
-end
-let vprev = -1
-let side = 0
-let it = 0
-while it < {{ solver.max_iter }}
-  let vprev = vc
-  let vc = (va * yb - vb * ya) / (yb - ya)
-{{- f_at("vc", "yc") | indent(2) }}
-  let it = it + 1
-  if abs(vc - vprev) < {{ solver.tol_V }}
-    break
-  end
-  if yc = 0
-    break
-  end
-  if yc * yb > 0
-    let vb = vc
-    let yb = yc
-    if side = -1
-      let ya = ya / 2
-    end
-    let side = -1
-  else
-    let va = vc
-    let ya = yc
-    if side = 1
-      let yb = yb / 2
-    end
-    let side = 1
-  end
-end
-if abs(vc - vprev) >= {{ solver.tol_V }}
-  if abs(yc) > 0
-    echo rainv: fail the level at VDD {{ s.vdd }} V did not converge in {{ solver.max_iter }} steps
-    quit 1
-  end
-end
+alter rhp = {{ r_on }}
+alter rhm = {{ r_on }}
+{{- level.solve("vlev", "v(lev)", level_f, s.vdd, s.vdd, "the level", solver) }}
+alter rhp = {{ r_off }}
+alter rhm = {{ r_off }}
 let lv{{ s.index }} = vc
-alter vlev dc = vc
 {%- endmacro %}
 {#- ---------------------------------------------------------------------------------------- #}
 {%- macro at_supply(s) %}
@@ -156,6 +109,18 @@ alter vdd dc = {{ s.vdd }}
 alter vlev dc = lv{{ s.index }}
 {%- endmacro %}
 {#- ---------------------------------------------------------------------------------------- #}
+{%- macro injection(name) %}
+alter @vz[acmag] = 1
+ac dec {{ ac.points }} {{ ac.start_Hz }} {{ ac.stop_Hz }}
+write {{ name }}.raw
+destroy all
+alter @vz[acmag] = 0
+alter @iz[acmag] = 1
+ac dec {{ ac.points }} {{ ac.start_Hz }} {{ ac.stop_Hz }}
+write {{ name }}.raw
+destroy all
+alter @iz[acmag] = 0
+{%- endmacro %}
 {%- for g in groups %}
 {%- if g.seed is not none %}
 * --- Monte Carlo run: this group's mismatch draw depends on its seed alone (setseed, then reset
@@ -180,7 +145,8 @@ alter @ib2[pwl] = pw
 * one plot a supply)
 {%- for s in g.supplies %}
 {%- if s.fixed is not none %}
-* the level given: the cell's design level at this supply (read without mismatch)
+* the level given: the Gm bench's at this supply (or, in a Monte Carlo run, the design's, read
+* without mismatch)
 echo rainv: vdd {{ s.vdd }}
 alter vdd dc = {{ s.vdd }}
 let lv{{ s.index }} = {{ s.fixed }}
@@ -279,17 +245,20 @@ alter @ib[pwl] = pw
 alter @ib2[pwl] = pw
 {%- endif %}
 let pw[1] = 0
-alter @vz[acmag] = 1
-ac dec {{ ac.points }} {{ ac.start_Hz }} {{ ac.stop_Hz }}
-write loop{{ s.index }}.raw
-destroy all
-alter @vz[acmag] = 0
-alter @iz[acmag] = 1
-ac dec {{ ac.points }} {{ ac.start_Hz }} {{ ac.stop_Hz }}
-write loop{{ s.index }}.raw
-destroy all
-alter @iz[acmag] = 0
+* the level the loop runs at
+let lvl = @vlev[dc]
+echo rainv: level s{{ s.index }} loop
+set numdgt=12
+print lvl
+unset numdgt
+{{- injection("loop" ~ s.index) }}
 {%- if checks %}
+* the margin at the gyrator's integrating capacitor (information), then the row's load again
+alter clp = {{ cl_int }}
+alter clm = {{ cl_int }}
+{{- injection("loopi" ~ s.index) }}
+alter clp = {{ cl }}
+alter clm = {{ cl }}
 alter @isp[pulse] = [ {{ pulse }} ]
 alter @ism[pulse] = [ {{ pulse }} ]
 tran {{ step.max_step_s }} {{ step_stop }} 0 {{ step.max_step_s }}

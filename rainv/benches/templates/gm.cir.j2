@@ -30,6 +30,7 @@ Ib vdd ibias dc {{ knob.nominal }}
 {%- endif %}
 X1 {{ ports(**port_nets) }} {{ cell }}
 
+{%- import "level.j2" as level %}
 .control
 set num_threads=1
 set filetype=binary
@@ -73,105 +74,26 @@ let nampin = 0
 let amp1 = 0
 let a1 = 0
 let b1 = 0
+let lvl = 0
 {#- ---------------------------------------------------------------------------------------- #}
-{%- macro hold_at(var, out) %}
-alter vcm dc = {{ var }}
-op
-let {{ out }} = i(vhp) + i(vhm)
-destroy all
-let nop = nop + 1
-{%- endmacro %}
-{%- macro cm_at(var, out) %}
-alter vcm dc = {{ var }}
-op
-let {{ out }} = v(x1.{{ cm_node }}) - v(cm)
-destroy all
-let nop = nop + 1
-{%- endmacro %}
 {%- macro solve_vcm(label) %}
-* The level at VDD = vddv: the voltage of inputs = outputs at which the output holds' common-mode
-* DC current, i(vhp) + i(vhm), vanishes (both currents do, in a symmetric cell). A DC sweep on a
-* coarse grid finds the crossing nearest its least magnitude; Illinois refines it.
+* The level at VDD = vddv (rainv/benches/templates/level.j2, the search the filter deck runs too):
 {%- if cm_node %}
-* This cell's own common-mode node gives the same level better conditioned: x1.{{ cm_node }}
-* crosses the inputs' level exactly where its sensing inverters sit at their trip point, where
-* the holds carry no current; their own sum has a common-mode slope of only 2 gd.
+* the input level at which this cell's own common-mode node x1.{{ cm_node }} sits at the inputs'
+* level, where its sensing inverters are at their trip point and the holds carry no current: the
+* same level as the holds' own zero, better conditioned (their common-mode slope is only 2 gd).
+{%- else %}
+* the voltage of inputs = outputs at which the output holds' common-mode DC current vanishes.
 {%- endif %}
-* Where no crossing lies between 0 and VDD the level is not reached: the point is read at the
-* grid's least magnitude and says so; the hold-current gate then fails it.
+* Where no crossing lies between 0 and VDD the point is read at the grid's least magnitude and
+* says so; the hold-current gate then fails it.
 echo rainv: vdd $&vddv
 alter vdd dc = vddv
 {%- if knob.name == 'ibias' %}
 echo rainv: ibias $&kbv
 alter ib dc = kbv
 {%- endif %}
-dc vcm 0 $&vddv {{ solver.vcm_grid_V }}
-{%- if cm_node %}
-let fcm = v(x1.{{ cm_node }}) - v(cm)
-{%- else %}
-let fcm = i(vhp) + i(vhm)
-{%- endif %}
-let fmin = vecmin(abs(fcm))
-let vc = vecmax((abs(fcm) <= fmin) * v(cm))
-destroy all
-let va = vc - {{ solver.vcm_grid_V }}
-if va < 0
-  let va = 0
-end
-let vz = vc + {{ solver.vcm_grid_V }}
-if vz > vddv
-  let vz = vddv
-end
-{%- if cm_node %}
-{{- cm_at("va", "ya") }}
-{{- cm_at("vz", "yz") }}
-{%- else %}
-{{- hold_at("va", "ya") }}
-{{- hold_at("vz", "yz") }}
-{%- endif %}
-let reached = 1
-if ya * yz > 0
-  let reached = 0
-  echo rainv: level unreached VDD $&vddv V at $&vc V
-end
-if reached = 1
-  let vprev = -1
-  let side = 0
-  let it = 0
-  while it < {{ solver.vcm_max_iter }}
-    let vprev = vc
-    let vc = (va * yz - vz * ya) / (yz - ya)
-{%- if cm_node %}
-{{- cm_at("vc", "yc") | indent(4) }}
-{%- else %}
-{{- hold_at("vc", "yc") | indent(4) }}
-{%- endif %}
-    let it = it + 1
-    if abs(vc - vprev) < {{ solver.vcm_tol_V }}
-      break
-    end
-    if yc * yz > 0
-      let vz = vc
-      let yz = yc
-      if side = -1
-        let ya = ya / 2
-      end
-      let side = -1
-    else
-      let va = vc
-      let ya = yc
-      if side = 1
-        let yz = yz / 2
-      end
-      let side = 1
-    end
-  end
-  if abs(vc - vprev) >= {{ solver.vcm_tol_V }}
-    echo rainv: fail {{ label }} VDD $&vddv V: the level did not converge in {{ solver.vcm_max_iter }} steps
-    quit 1
-  end
-end
-alter vcm dc = vc
+{{- level.solve("vcm", "v(cm)", level_f, "$&vddv", "vddv", label, solver) }}
 {%- endmacro %}
 {#- ---------------------------------------------------------------------------------------- #}
 {%- macro gmd_at(label) %}
@@ -242,7 +164,16 @@ let a1 = 2 * mean(vd * cos(wt))
 let b1 = 2 * mean(vd * sin(wt))
 let amp1 = sqrt(a1 * a1 + b1 * b1)
 {%- endmacro %}
+{%- macro level_line(k, bench) %}
+* the level this bench runs at: the cm source's value now (rainv reads it as levels_V)
+let lvl = @vcm[dc]
+echo rainv: level {{ k }} {{ bench }}
+set numdgt=12
+print lvl
+unset numdgt
+{%- endmacro %}
 {%- macro psrr_noise(k) %}
+{{- level_line(k, "psrr") }}
 * --- PSRR at psrr_freq_Hz: transconductances, output admittance and the VDD drive of the same
 * instance; rainv adds the load and solves for the open outputs.
 {%- if psrr_shared %}
@@ -274,6 +205,7 @@ destroy all
 alter @vdd[acmag] = 0
 alter @vip[acmag] = 0.5
 alter @vim[acmag] = 0.5
+{{- level_line(k, "noise") }}
 * --- noise of the outp hold current (current mode), written as its spectrum
 noise v(nout) vip dec {{ b.noise_points_per_decade }} {{ noise_start }} {{ noise_stop }}
 setplot previous
@@ -281,6 +213,7 @@ write x{{ k }}.raw
 destroy all
 {%- endmacro %}
 {%- macro thd_bench(k) %}
+{{- level_line(k, "thd") }}
 * --- THD: the load from each output to its hold source, the input amplitude from the
 * small-signal gain, corrected once if the fundamental misses the target
 alter rlp = {{ b.thd_load_ohm }}
@@ -307,6 +240,7 @@ alter @vip[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
 alter @vim[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
 {%- endmacro %}
 {%- macro thd_in_bench(k) %}
+{{- level_line(k, "thd_in") }}
 * --- THD at the filter's input: outputs held (current mode), a differential sine of
 * {{ b.thd_input_vpp }} Vpp about the level at the inputs; the differential hold current
 alter @vip[sin] = [ 0 {{ b.thd_input_vpp / 4 }} {{ b.thd_freq_Hz }} ]
@@ -322,6 +256,7 @@ alter @vip[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
 alter @vim[sin] = [ 0 0 {{ b.thd_freq_Hz }} ]
 {%- endmacro %}
 {%- macro swing_bench(k) %}
+{{- level_line(k, "swing") }}
 * --- output swing: DC sweeps of the outp hold over the rails at Vin+ - Vin- = +d and -d
 let lo = -vc
 let hi = vddv - vc

@@ -155,8 +155,8 @@ and Sect. 3.5, Eq. 6), f1deg = tan(1 deg) gm / (2 pi Cgd) of the inverter drivin
 point and, with VDD tuned to hold GMD, at the sign-off points. It searches Ln, Lp and Wp/Wn with W
 set for GMD 110 uS at the point of least GMD, read at its 3-sigma side over local mismatch: the
 mean there is 110 uS / (1 - 3 sigma), sigma inv6's hand Pelgrom spread at that point (3.5 % at
-ss -40 C by hand, 4.2 % simulated), so GMD holds over mismatch at the cold end too (the widths
-grew 12 % for it). It keeps the sizings that meet every binding row with a margin (10 % on GMD,
+ss -40 C by hand, 3.9 % simulated over 200 runs), so GMD holds over mismatch at the cold end too
+(the widths grew 12 % for it). It keeps the sizings that meet every binding row with a margin (10 % on GMD,
 IDD and f1deg, 0.5 dB on CMRR and A0) and takes the least supply current. It
 prints the reasoning (predicted figure, limit, margin), writes `rainv/cells/inv6.sizing.toml` and
 the schematic `rainv/cells/inv6.sch` (a Jinja2 template with the kit's xschem symbols), benches the
@@ -215,44 +215,60 @@ of the 15 tuned points / Monte Carlo 3 sigma, the worst of its three points):
 
 | row | limit | inv6 | nauta | diffpair | vpair |
 |---|---|---|---|---|---|
-| GMD | >= 100 uS | 127.3 / 123.5 / 109.4 | 113.6 / 111.8 / 102.7 | 315.4 / 315.4 / 302.6 | 292.9 / 292.9 / 282.9 |
-| IDD | <= 400 uA | 79.9 / 104.3 / 103.4 | 50.1 / 64.9 / 64.7 | 144.0 / 196.4 / 192.8 | 123.6 / 165.6 / 161.5 |
-| CMRR | >= 25 dB | 27.5 / 25.8 / 9.8 FAIL | -6.0 / -6.0 / -6.8 FAIL | 35.7 / 27.9 / 32.1 | 36.5 / 14.5 / 13.4 FAIL |
-| A0 (Eq. 6) | >= 25 dB | 27.3 / 25.5 / 24.99 FAIL | 24.8 / 23.2 / -6.5 FAIL | 33.7 / 31.6 / 31.3 | 33.9 / 31.9 / 31.6 |
-| THD at 0.8 Vpp | <= 1 % | 0.12 / 0.39 / 0.63 | 1.8 / 2.4 / 3.8 FAIL | 0.32 / 0.47 / 0.58 | 0.36 / 0.54 / 0.68 |
-| f1deg | >= 100 MHz | 119 / 113 / 66 FAIL | 82 / 79 / 73 FAIL | 160 / 156 / 118 | 149 / 145 / 113 |
-| open outputs off their level | <= 50 mV | < 0.001 / < 0.001 / 754 FAIL | < 0.001 / < 0.001 / 110 FAIL | 69 / 683 / 408 FAIL | 70 / 1107 / 1098 FAIL |
-| start-up | <= 20 us | 1.00 / 1.00 / 1.03 | 1.00 / 1.00 / 1.04 | 1.25 / 1.30 / 1.64 | 1.72 / 1.83 / 2.31 |
-| start-up at 1.60 and 1.95 V | <= 200 us | 1.00 / 1.00 / 2.37 | 1.00 / 1.00 / 250 FAIL | 1.51 / 1.73 / 5.48 | 1.95 / 7.16 / 8.83 |
-| common-mode loop margin | >= 45 deg | n/a | n/a | 17.3 / 16.9 / 11.4 FAIL | 15.5 / 14.6 / 10.1 FAIL |
-| GMD spread (MC) | <= 4 % | 3.2 % | 2.5 % | 0.90 % | 0.83 % |
-| output CM offset (MC) | <= 80 mV | 71 mV | 0.6 mV | 0.1 mV | 0.2 mV |
-| tuning range | <= 0.5 % off | 3.1 % FAIL (ss -40 C) | 1.6 % FAIL | 0.007 % | 0.002 % |
+| GMD | >= 100 uS | 127.3 / 123.5 / 107.8 | 113.6 / 111.8 / 101.6 | 315.4 / 315.4 / 302.9 | 292.9 / 292.9 / 285.3 |
+| IDD | <= 400 uA | 79.9 / 104.3 / 104.5 | 50.1 / 64.9 / 65.0 | 144.0 / 196.3 / 193.1 | 123.6 / 165.4 / 161.6 |
+| CMRR | >= 25 dB | 27.5 / 25.8 / 11.2 FAIL | -6.0 / -6.0 / -6.8 FAIL | 35.7 / 28.0 / 32.3 | 36.5 / 14.5 / 14.0 FAIL |
+| A0 (Eq. 6) | >= 25 dB | 27.3 / 25.5 / 25.02 | 24.8 / 23.2 / -10.2 FAIL | 33.7 / 31.2 / 30.9 | 33.9 / 31.5 / 31.2 |
+| THD at 0.8 Vpp | <= 1 % | 0.12 / 0.39 / 0.63 | 1.8 / 2.4 / not read FAIL | 0.32 / 0.47 / 0.63 | 0.36 / 0.54 / 0.65 |
+| f1deg | >= 100 MHz | 119 / 113 / 71 FAIL | 82 / 79 / 73 FAIL | 160 / 156 / 113 | 149 / 145 / 112 |
+| headroom (device) | >= 50 mV | 604 / 504 / 511 (XMN1) | 587 / 487 / 495 | 27 (XMF) / -22 (XMT) / -8 FAIL | 22 (XMF) / -63 (XMT) / -70 FAIL |
+| open outputs off their level | <= 50 mV | < 0.001 / < 0.001 / 639 FAIL | < 0.001 / < 0.001 / 103 FAIL | < 0.001 / < 0.001 / 228 FAIL | < 0.001 / < 0.001 / 299 FAIL |
+| start-up | <= 20 us | 1.00 / 1.00 / 1.03 | 1.00 / 1.00 / 40 FAIL | 1.25 / 1.30 / 1.83 | 1.72 / 1.85 / 2.56 |
+| start-up at 1.60 and 1.95 V | <= 200 us | 1.00 / 1.00 / 2.42 | 1.00 / 1.00 / 353 FAIL | 1.51 / 1.73 / 2.18 | 1.95 / 7.15 / 9.31 |
+| common-mode loop margin | >= 45 deg | n/a | n/a | 17.2 / 16.9 / 12.6 FAIL | 15.5 / 14.6 / 11.0 FAIL |
+| the margin with 10 pF a side (information) | | n/a | n/a | 72.4 / 70.5 | 72.5 / 70.4 |
+| GMD spread (MC) | <= 4 % | 3.3 % | 2.5 % | 0.90 % | 0.60 % |
+| output CM offset (MC) | <= 80 mV | 78 mV | 0.7 mV | 0.1 mV | 0.1 mV |
+| tuning range | <= 0.5 % off | 3.1 % FAIL (ss -40 C) | 1.6 % FAIL | 0.006 % | 0.003 % |
 | the holds' common-mode current | <= 0.1 % of IDD | < 1e-6 % | < 2e-6 % | < 1e-6 % | < 1e-6 % |
 | noise (stretch) | <= 85 nV/rtHz | 83 / 88 | 77 / 83 | 125 / 148 | 136 / 154 |
-| THD at 0.4 Vpp in (stretch) | <= 1 % | 1.2 / 2.4 | 2.7 / 4.2 | 8.4 / 13.4 | 9.2 / 14.2 |
-| supply, knob | | VDD 1.600-1.950 V | VDD 1.603-1.950 V | Iref 3.87-6.94 uA | VDD 1.634-1.933 V |
+| THD at 0.4 Vpp in (stretch) | <= 1 % | 1.2 / 2.4 | 2.7 / 4.2 | 8.4 / 13.5 | 9.2 / 14.3 |
+| supply, knob | | VDD 1.600-1.950 V | VDD 1.603-1.950 V | Iref 3.86-6.93 uA | VDD 1.634-1.933 V |
 | device area | | 22.8 um2 | 22.8 um2 | 830 um2 | 818 um2 |
-| binding rows met | | 9 of 14 | 7 of 14 | 12 of 14 | 11 of 14 |
-| worst margin | | -14.1 (open outputs, MC) | -5.3 (CMRR, MC) | -12.7 (open outputs, tuned) | -21.1 (open outputs, tuned) |
+| binding rows met | | 11 of 15 | 7 of 15 | 12 of 15 | 11 of 15 |
+| worst margin | | -11.8 (open outputs, MC) | not a number (THD, MC) | -3.6 (open outputs, MC) | -5.0 (open outputs, MC) |
 
-Each rival's misses: inv6 CMRR, A0 and f1deg over mismatch, the tuning range, and its open
-outputs over mismatch (nothing in the cell senses its outputs: a die's trip mismatch moves them by
-gm / (2 gd) times itself, hundreds of mV); nauta CMRR, A0, THD, f1deg, the tuning range, its open
-outputs over mismatch and a start-up at 1.95 V that latches in some dies (its cross-coupled
-inverters); diffpair its open outputs (683 mV below ref at sf 125 C across the supply sweep, its
-supply not being its knob) and its common-mode loop (17 degrees); vpair CMRR at the hot corners
-(read at its own level, 82 mV below its reference at ff 125 C, where the feedback's tail MT is in
-triode and the pair's tail MB near its edge of saturation: 14.5 dB at sf 125 C, 27.2 dB read at
-ref before), its open outputs (the feedback out of
-range from about 1.70 V up at the hot corners) and its common-mode loop (15 degrees). **diffpair
-wins** on the most rows met (12 of 14), then vpair (11). No cell meets its specification as it
-runs in a filter: both pair cells' common-mode loops ring, and their open outputs leave their
-level at the hot end of the supply; the inverter cells hold their outputs only by matching. inv6
-stays the signed-off cell for now: the winner's redesign, layout and sign-off are later steps.
-`spec/unmet.toml` holds inv6's misses and vpair's (as the supply-tuned candidate), each with its
-figures and reason. Nauta's A0 over mismatch collapses: its R0 rests on the cancellation of its
-diode and cross-coupled pairs.
+The run: `rainv compare` (seed 7, 40 runs a Monte Carlo point) on the code of commit COMMIT_C.
+Beside the table the report names the devices each cell does not hold to the headroom row: inv6's
+four dummies, none in the others. Each rival's misses: inv6 CMRR and f1deg over mismatch, the
+tuning range, and its open outputs over mismatch (nothing in the cell senses its outputs: a die's
+trip mismatch moves them by gm / (2 gd) times itself, hundreds of mV); nauta CMRR, A0, THD (a die
+whose THD bench does not reach 0.8 Vpp is not read at its condition, the row's reading no
+number), f1deg, the tuning range, its open outputs over mismatch and start-ups that latch in some
+dies (its cross-coupled inverters); diffpair its devices' headroom (its feedback's reference
+device MF 11 to 36 mV past VDSAT, its feedback's tail MT 7 and 22 mV into triode at ss and sf
+125 C), its open
+outputs over mismatch (228 mV) and its common-mode loop (17 degrees); vpair CMRR at the hot
+corners (14.5 dB at sf 125 C), its devices' headroom (MF 6 to 31 mV past VDSAT, MT 17 to 63 mV
+into triode at every 125 C point: the feedback's tail in triode takes the loop's gain and the
+pair's tail's headroom with it), its open outputs over mismatch (299 mV) and its common-mode loop
+(15 degrees). **diffpair wins** on the most rows met (12 of 15), then vpair and inv6 (11 each,
+vpair on the worst margin). Read at its own level, every cell's open outputs without mismatch sit
+at that level (the level exists at every supply of the sweep for all four), and over mismatch
+none holds them within 50 mV. No cell meets its specification as it runs in a filter: both pair
+cells' common-mode loops ring and their feedback devices sit at the edge of saturation, and the
+inverter cells hold their outputs only by matching. inv6 stays the signed-off cell for now: the
+winner's redesign, layout and sign-off are later steps. `spec/unmet.toml` holds inv6's misses
+and the point rows vpair (the supply-tuned candidate) and diffpair (the winner) miss, each with
+its figures and reason; their readings over mismatch stand in this table. Nauta's A0 over
+mismatch collapses: its R0 rests on the cancellation of its diode and cross-coupled pairs.
+
+Read before at its feedback's reference, and in ngspice's own mode, the pair cells' figures
+moved (`rainv compare` before this change, seed 7): diffpair's open outputs 69 / 683 / 408 mV,
+vpair's 70 / 1107 / 1098 mV (their inputs at ref, not at their level); vpair's loop margin 38.9
+and 47.4 degrees at ff and sf 125 C (at its own level 36.5 and 41.3: the margin rose only as the
+loop lost gain); inv6's A0 over mismatch 24.99 dB (25.02 dB in the kit's mode, other dies of the
+same seed: the mode changes the draw).
 
 ## The bench
 
@@ -289,6 +305,31 @@ output admittance Y of the same instance, is printed beside it as `adiff_dB`), `
 each against other analyses in an independent deck (a DC sweep for vcm, device currents and gm,
 gds and capacitances from the operating point, a DC transfer slope for A0).
 
+One level a point. Every bench of a binding point reads the cell at that level: THD, noise,
+PSRR, the swing and THD at the input run on in the Gm deck with the inputs where its search
+left them, and the filter benches take it over (above). Each reports the level it ran at (the
+cm source's value as it began, printed to 12 digits; the open outputs' operating point, the
+start-up's inputs at its end, the level source as the loop began), gathered in the point's JSON
+as `levels_V`; a test holds them to one value at the nominal point and at vpair's tuned ff 125 C,
+and that value to a sweep of the holds' current in a deck of its own.
+
+Headroom (`headroom_mV`, binding, at least 50 mV): at the Gm bench's operating point, the least
+VDS - VDSAT over the cell's devices meant to be saturated (|VDS| - |VDSAT| for a pfet: ngspice's
+BSIM4 gives a pfet's as magnitudes), ngspice's own vds and vdsat of each device
+(`rainv/benches/headroom.py`); `headroom_dev` names the device, and the verdict prints it beside
+the figure. By default every MOS device of the cell is held to it; a device whose job holds out
+of saturation (a switch, a MOS resistor, a dummy, a device matched to a replica in the same
+state) is declared in the cell's file (`UNSATURATED`: instance, gate, drain and source nets,
+and why) and named, with why, beside the row in every table. inv6 declares its four tied-off
+dummies (gate, drain and source on their rail: no VDS at all); the other cells declare none. A
+declared device is found by name, or by its nets in a netlist that names its devices otherwise
+(an extracted one). Read at every binding point, on the extracted netlist, and over mismatch
+(`headroom_mV@mc`, the device of the worst run named). A test reads vpair's devices at ff 125 C
+in a deck of its own (`print` of every vds and vdsat): the same least margin and device, its
+feedback's tail MT in triode; inv6 with a stack planted between its supplies
+(`tests/cases/inv6_triode_just_past.spice`, `..._just_inside.spice`, its lower device 49.95 or
+50.05 mV past VDSAT) fails the row alone, naming the device, or passes.
+
 One ngspice process a corner loads the model library once and runs every point of that corner;
 spicelib reads one raw file a point. The library is that corner's own section cut from the kit's
 combined `sky130.lib.spice` (its `.param` lines and its `.include`s made absolute, cached under
@@ -296,6 +337,17 @@ the build root by the kit library's path, size and time): asked for one section 
 library ngspice still reads the files of all 19, which took most of a corner's time. A test
 compares the figures of the two libraries bit for bit. Corners run side by side, one process each,
 up to the cores (`--jobs`).
+
+Every deck runs in the kit's own simulator mode: the settings of the kit's ngspice start-up
+file (`libs.tech/ngspice/spinit`: `set ngbehavior=hsa`, `set ng_nomodcheck`), which its xschem
+and CACE set-ups copy beside their decks, written by one function (`pdk.ngspice`) as the
+`.spiceinit` of every run folder, the Gm, filter, Monte Carlo and gm/ID decks and the tests' own
+alike (a `.spiceinit` there also keeps one in HOME from reaching a deck). On a model bin edge
+(L 0.5, 2, 8 um; W 7 um: vpair and diffpair sit on them) the two modes pick different bins, a
+Monte Carlo seed draws other dies in each, and multi-finger devices (nf > 1) simulate only in
+this mode. Tests hold the settings to the kit's file, find no ngspice started another way, and
+run vpair's Gm deck at ss -40 C 1.933 V again with a copy of the kit's own spinit beside it
+(every figure to the last digit) and with none (GCM 0.1 % or more apart).
 
 ### The supply-tuned reading
 
@@ -355,14 +407,25 @@ bench runs.
 In a gm-C filter a cell's outputs drive capacitors and the next cell's inputs, not a hold. At
 every binding point, after its Gm bench, each corner runs one more ngspice process
 (`rainv/benches/filter.py`): instance X1's outputs open, each loaded by an input of a copy X2 of
-the cell (X2's outputs held at the level), X1's inputs at the level the cell is designed to hold
-its outputs at: a pair cell's feedback reference `ref` (`CM_REF`), an inverter cell's trip point
-(the input voltage at which its open outputs' common mode equals it). Four binding rows and their
-figures (conditions in the spec's `[benches]`):
+the cell (X2's outputs held at the level), X1's inputs at the cell's own level, the one its Gm
+bench read it at (below). A cell in a filter sits there: the next cell's inputs are its outputs
+and a capacitor takes no DC current. At the point's own VDD the Gm bench hands its level over;
+at the other supplies of the open-output sweep and at the tuning range's ends the filter deck
+solves it again by the same search (`rainv/benches/templates/level.j2`, X1's outputs held behind
+1 mOhm for it and open after). A supply where no input voltage between 0 and VDD zeroes the
+holds' common-mode current is read at the search's least current, and each figure read there is
+marked not read at its condition, with a note naming the supply: the row fails there. Before,
+a pair cell's filter benches held its inputs at its feedback's reference `ref` (`CM_REF`): at the
+hot corners tens of mV from its own level (vpair 49 to 104 mV below it at 125 C), a second level
+at one point; the distance is printed beside the figures as `cm_ref_off_mV`. Four binding rows
+and their figures (conditions in the spec's `[benches]`):
 
-- `cm_open_mV` (at most 50 mV): the open outputs' common mode off that level, at the point's VDD
+- `cm_open_mV` (at most 50 mV): the open outputs' common mode off the level, at the point's VDD
   and at each of the 8 supplies 1.60 to 1.95 V (a tuning loop sweeps the supply while it
-  settles); the worst, its supply beside it.
+  settles); the worst, its supply beside it. Without mismatch the outputs opened at the level
+  sit at it (the holds carried no common-mode current there), within microvolts: the row reads
+  a supply where the cell has no level at all, and over mismatch a die's outputs against the
+  level of the design without mismatch, where the previous cell of a filter holds its inputs.
 - `startup_us` (at most 20 us) and `startup_ends_us` (at most 200 us, at 1.60 and 1.95 V):
   supplies, bias and levels ramped from 0 in 1 us, every node from 0 V (`uic`), until every node
   of the cell stays within 1 mV of its operating point (the `op` of the same circuit at the final
@@ -373,23 +436,29 @@ figures (conditions in the spec's `[benches]`):
   window's end; a circuit at rest within 1 mV of a stable operating point for half a window
   stays there, and the loop's stability is read by `cm_pm_deg`).
 - `cm_pm_deg` (at least 45 degrees): the phase margin of the common-mode feedback loop with
-  0.5 pF from each output to ground, the loop broken at its own node without moving its
+  `cm_loop_load_F` from each output to ground (0.5 pF: the least load a filter gives an output,
+  the next cell's input and the wiring; a field of its own, no longer the PSRR bench's load),
+  the loop broken at its own node without moving its
   operating point by Middlebrook's double injection (a copy of the cell in the run folder with the
   loads' gates moved to a net of their own, a 0 V source and a current source there; T = (Tv Ti -
   1) / (Tv + Ti + 2)), checked by the ringing of a 2 uA common-mode step into both outputs (the
   logarithmic decrement gives the closed loop's damping and the second-order margin). A voltage
   injection alone reads vpair's margin as 42.6 degrees where it is 15.5. A cell without such a loop
   (inv6: its outputs drive no node of the cell; nauta: diode-connected inverters hold each
-  output) says so: the row is "n/a" in every table, neither met nor failed.
+  output) says so: the row is "n/a" in every table, neither met nor failed. The margin is also
+  printed, as information, with the gyrator's integrating capacitor on each output
+  (`cm_loop_int_F`, 10 pF a side: `cm_pm_int_deg`).
 
 Beside them the stretch row `thd_in_pct` (at most 1 %): THD of the held outputs' differential
 current for a 0.4 Vpp differential input sine at 1 MHz about the level, the cell as a biquad's
 input stage (the THD row asks only about 70 mV at the input of a 293 uS cell). Tests hold each
-figure against decks of their own and hand formulas (`tests/test_filter.py`): the open outputs
-against an E source following `ref` (vpair at ff 125 C) and an inverter cell's trip point solved
-by feedback; start-up against a run at half the step and an RC cell's ln(dV/tol) RC; planted cells
+figure against decks of their own and hand formulas (`tests/test_filter.py`): the level at every
+supply of vpair's sweep at ff 125 C against a sweep of its own holds' current, and its open
+outputs there, and an inverter cell's trip point solved by feedback; start-up against a run at half the step and an RC cell's ln(dV/tol) RC; planted cells
 that latch and that oscillate read the window's end; the double injection against a loop of known
-margin (within 1 degree), where a voltage injection alone misses by over 20 degrees. Each point's
+margin (within 1 degree), where a voltage injection alone misses by over 20 degrees; the margin
+at the integrating capacitor against a run with that capacitor as the loop's load, and the
+loop's own load apart from the PSRR bench's. Each point's
 curves are drawn beside its results (`bench-sch.<corner>_<T>C_<reading>.filter.png`: the open
 outputs across the supply, the start-up's worst node, the loop's gain and phase), and its JSON
 carries the open outputs across the supply (`cm_open_curve`: VDD, level, common mode). The Monte
@@ -405,12 +474,17 @@ processes started and the libraries their decks load). Each run is the Gm bench 
 and its own common-mode point (for inv6 the input level at which node A sits at the same level:
 the hold currents' own zero is ill-conditioned, their common-mode slope being only 2 gd), then
 the THD bench into 20 kOhm at 0.8 Vpp, then the cell as it runs in a filter (one more ngspice
-process a worker, the same seeds; the inputs at the level of the design without mismatch, read
-once a point, so that a die's own offset shows). Per run: GMD, GCM, CMRR, IDD, A0 (Eq. 6), f1deg, THD (every
-binding row the bench reads at a point), the DC current into each output hold, the input-referred
-offset, the output common-mode shift with the outputs open and with 20 kOhm to vcm each, the
-thresholds of I2's devices, and the open outputs' common mode off the level, the start-up times
-and the common-mode loop's margin (where the cell has a loop). A test reads three of CI's runs again, one at a time, in an independent
+process a worker, the same seeds; the inputs at the level of the design without mismatch, the
+Gm bench's level solved once a point on the cell without mismatch, where the previous cell of a
+filter holds them, so that a die's own offset shows: at its own level a die's open outputs would
+sit where its held ones do). Per run: GMD, GCM, CMRR, IDD, A0 (Eq. 6), f1deg, the headroom and its
+device, THD (every binding row the bench reads at a point), the DC current into each output
+hold, the input-referred offset, the output common-mode shift with the outputs open and with
+20 kOhm to vcm each, the thresholds of I2's devices, and the open outputs' common mode off the
+level, the start-up times and the common-mode loop's margin (where the cell has a loop). Runs
+done are said every 5 % of a point's runs, for their Gm benches and then for their filter
+benches. A test
+reads three of CI's runs again, one at a time, in an independent
 deck on the same die (the same seed and instance: I2's thresholds agree to 1 uV): A0 from two DC
 transfer slopes within 0.1 dB, f1deg from a finer AC sweep within 2 %.
 
@@ -428,28 +502,38 @@ as a loop holds the mean cell); sign-off and `rainv mc --signoff` the spec's `ru
 27 C and `runs_full_tuned` (200) at ss -40 C and ff 125 C. Summary with mean, sigma, min, max and
 mean -+ 3 sigma; histograms (PNG), JSON per run and CSV.
 
-Today (seed 7; the reading as held, with the worst run where it matters):
+Today (seed 7; the reading as held, with the worst run where it matters; the 40 runs of each
+point as `rainv compare` and sign-off read them, the long runs of `rainv mc inv6 --full`, both
+on the code of commit COMMIT_C, in the kit's simulator mode):
 
 | row | limit | tt 27 C, 40 / 500 runs | ss -40 C 1.95 V, 40 / 200 | ff 125 C 1.60 V, 40 / 200 |
 |---|---|---|---|---|
-| GMD (uS) | >= 100 | 115.7 / 114.9 (worst run 114.2) | 109.4 / 108.1 (110.0) | 118.2 / 117.3 (118.6) |
-| IDD (uA) | <= 400 | 82.9 / 83.8 | 66.4 / 67.0 | 103.4 / 104.1 |
-| CMRR (dB) | >= 25 | 11.3 / 11.2 FAIL (worst run) | 9.8 / 9.8 FAIL | 12.4 / 12.5 FAIL |
-| A0 (dB) | >= 25 | 26.6 / 26.6 | 27.6 / 27.6 | 24.99 / 24.99 FAIL (25.08) |
-| THD (%) | <= 1 | 0.32 / 0.39 (worst run) | 0.63 / 0.74 | 0.23 / 0.26 |
-| f1deg (MHz) | >= 100 | 80.4 / 78.6 FAIL (89.2) | 65.8 / 63.8 FAIL (84.3) | 91.3 / 90.0 FAIL (101.0) |
-| GMD spread (%) | <= 4 | 3.20 / 3.26 | | |
-| output CM offset (mV) | <= 80 | 71.1 / 71.2 | | |
-| open outputs off their level (mV) | <= 50 | 660 FAIL (worst run) / - | 754 FAIL / - | 495 FAIL / - |
-| start-up (us) | <= 20 | 1.02 / - | 1.03 / - | 1.01 / - |
-| start-up at 1.60 and 1.95 V (us) | <= 200 | 1.12 / - | 2.37 / - | 1.01 / - |
+| GMD (uS) | >= 100 | 114.4 / 114.9 (worst run 113.5) | 107.8 / 109.5 (113.4) | 117.1 / 118.3 (120.9) |
+| IDD (uA) | <= 400 | 83.9 / 83.9 | 67.4 / 67.5 | 104.5 / 104.5 |
+| CMRR (dB) | >= 25 | 12.5 / 9.5 FAIL (worst run) | 11.2 / 10.4 FAIL (worst run) | 13.5 / 13.1 FAIL |
+| A0 (dB) | >= 25 | 26.6 / 26.6 | 27.6 / 27.6 | 25.02 / 25.01 (25.04) |
+| THD (%) | <= 1 | 0.29 / 0.45 (worst run) | 0.63 / 0.63 | 0.19 / 0.25 (worst run) |
+| f1deg (MHz) | >= 100 | 85.0 / 81.7 FAIL (94.7) | 70.7 / 67.9 FAIL (85.5) | 95.0 / 92.0 FAIL (100.9) |
+| headroom (mV) | >= 50 | 597.9 / 598.0 | 668.8 / 668.9 | 510.7 / 510.9 |
+| GMD spread (%) | <= 4 | 3.32 / 3.21 | | |
+| output CM offset (mV) | <= 80 | 78.3 / 71.8 | | |
+| open outputs off their level (mV) | <= 50 | 559 FAIL / 593 FAIL (worst run) | 639 FAIL / 628 FAIL (worst run) | 435 FAIL / 435 FAIL (worst run) |
+| start-up (us) | <= 20 | 1.02 / 1.02 | 1.03 / 1.03 | 1.01 / 1.01 |
+| start-up at 1.60 and 1.95 V (us) | <= 200 | 1.12 / 1.12 | 2.42 / 2.32 | 1.01 / 1.01 |
 | common-mode loop margin | >= 45 deg | n/a | n/a | n/a |
+
+In ngspice's own mode, before every deck ran in the kit's, the same seed drew other dies: CMRR
+11.3 / 11.2, 9.8 / 9.8 and 12.4 / 12.5 dB, A0 24.99 / 24.99 dB at ff 125 C (the row's only miss
+there, by 0.01 dB; now 25.02 / 25.01 dB), f1deg 80.4 / 78.6, 65.8 / 63.8 and 91.3 / 90.0 MHz,
+the output common-mode offset 71.1 / 71.2 mV, the open outputs 660, 754 and 495 mV: the
+readings move by a few tenths of a dB and some MHz from one set of dies to another, the misses
+stand.
 
 The hand figures beside them (`rainv/cells/inv6.py`, `pelgrom` and `mismatch_bounds`, checked
 by the tests): sigma(Vth) of I2's devices against the kit's Pelgrom figure; CMRR at 3 sigma
 10.2 dB (GCM = 2 gd plus the gm errors of I2, I4 and node A's four inverters, sigma sqrt(3) gm e:
-matching, not gd, sets an inverter cell's CMRR); f1deg's spread 11.1 % by hand against 11.8 %
-simulated. f1deg spreads because node A is quiet under a differential drive only while I1 and I5
+matching, not gd, sets an inverter cell's CMRR); f1deg's spread 11.1 % by hand against 10.9 %
+simulated (500 runs). f1deg spreads because node A is quiet under a differential drive only while I1 and I5
 match: their gm difference leaks into A and reaches OUT+ through I4 behind node A's pole
 (1.14 GHz), a phase of its own beside the 1 degree of I2's gate-drain zero. Scaling W and L of
 every device by s raises the linear CMRR at 3 sigma as s^0.94 but lowers f1deg as s^-1.97 (I2's
@@ -458,13 +542,14 @@ rows stand in `spec/unmet.toml` with their analyses and attempts.
 
 ## Specification and the unmet list
 
-`spec/gm100u.toml` holds twelve binding rows (the six written, two Monte Carlo rows of
-matching, `gmd_sigma_pct` and `vocm_3s_mV`, schematic only, and four of the cell as it runs in a
-filter: `cm_open_mV`, `startup_us`, `startup_ends_us`, `cm_pm_deg`) and four stretch rows, each
+`spec/gm100u.toml` holds thirteen binding rows (the six written, two Monte Carlo rows of
+matching, `gmd_sigma_pct` and `vocm_3s_mV`, schematic only, the devices' headroom `headroom_mV`,
+and four of the cell as it runs in a filter: `cm_open_mV`, `startup_us`, `startup_ends_us`,
+`cm_pm_deg`) and four stretch rows, each
 with unit, sense (min/max), conditions and the figure as written or why it was set; the gate of
 the level (`ihold_cm_pct`, [conditions] `vcm_hold_max_pct`); the `[tuning]` table, which adds one
 binding gate of its own (`tune_err_pct`); the `[montecarlo]` table, whose `rows` adds a binding
-gate `<key>@mc` for each of the ten point rows over mismatch (same limit, schematic); and the
+gate `<key>@mc` for each of the eleven point rows over mismatch (same limit, schematic); and the
 `[benches]` and `[pex]` tables. A limit never changes: the written figures stand, and a
 test holds every written row's limit and its Monte Carlo gate at the written figure. Every corner,
 temperature, VDD and view the spec names is checked when it loads, and the spec and the unmet list
@@ -480,8 +565,10 @@ most 5000), amplitudes (`thd_vpp`, the swing steps) above 0 and below `vdd_V`, p
 row that fails (or is not measured), with its reason, its best figure so far (`worst`: where and
 how it was measured) and the attempts made, in order; an entry without `view` holds for sch and
 pex alike, and each names the cell whose reading misses it (`cell`: inv6, the cell signed off,
-or vpair, the supply-tuned candidate; an entry without it holds for every cell). A row a cell's
-circuit has no use for is not listed for it. `[[unbuilt]]`: every cell, block, verb, view, primitive, row and fault the project names
+vpair, the supply-tuned candidate, or diffpair, the winner of `rainv compare`; an entry without it
+holds for every cell; a test benches vpair and diffpair at CI's three points and holds their
+entries to the rows they miss there). A row a cell's circuit has no use for is not listed for
+it. `[[unbuilt]]`: every cell, block, verb, view, primitive, row and fault the project names
 that rainv does not build yet, with the name it will have and what closes it. `rainv unmet` and CI
 print both. A listed row that passes, or a listed thing that exists (a registered cell, a verb, a
 view writer of `rainv views`, a layout primitive of `rainv/layout/devices.py`, a spec row, a planted
@@ -490,13 +577,16 @@ holds each built or listed, never both. **No release while the list holds an ent
 stand at a release only when a written analysis and three recorded attempts show it out of reach;
 from the first release on, a miss fails CI.
 
-Today it holds eight rows: five of inv6 (the tuning range at ss -40 C; CMRR, f1deg and, by 0.01 dB
-at ff 125 C, A0 over mismatch; its open outputs over mismatch) and three of vpair (CMRR at the hot
-corners, its open outputs over the supply sweep, its common-mode loop's margin, each with the
-attempts that found the way: shorter sense devices and 0.2 pF from each output to pg), and
-thirteen things not built (the gyrator, the biquad, both sample-and-hold
-cells, `rainv views` and its four views, the cap_mim_m3_1 and res_high_po primitives, the
-sample-and-hold's tracking-error and pedestal rows).
+Today it holds nine rows: four of inv6 (the tuning range at ss -40 C; CMRR, f1deg and its open
+outputs over mismatch; its A0 over mismatch, listed before by 0.01 dB, reads 25.02 dB over
+sign-off's 40 runs in the kit's simulator mode and is no longer listed), three of vpair (CMRR at
+the hot corners, its devices' headroom, its common-mode loop's margin) and two of diffpair (its
+devices' headroom and its loop's margin), each with the attempts made (shorter or wider sense
+devices, 0.2 pF from each output to pg), and thirteen things not built (the gyrator, the biquad,
+both sample-and-hold cells, `rainv views` and its four views, the cap_mim_m3_1 and res_high_po
+primitives, the sample-and-hold's tracking-error and pedestal rows). vpair's open outputs, listed
+before when they were read against its feedback's reference, sit at its own level at every point
+and supply; over mismatch they miss, with every cell's (the table above).
 
 ## Planted faults
 
