@@ -238,7 +238,7 @@ of the 15 tuned points / Monte Carlo 3 sigma, the worst of its three points):
 | binding rows met | | 11 of 15 | 7 of 15 | 12 of 15 | 11 of 15 |
 | worst margin | | -11.8 (open outputs, MC) | not a number (THD, MC) | -3.6 (open outputs, MC) | -5.0 (open outputs, MC) |
 
-The run: `rainv compare` (seed 7, 40 runs a Monte Carlo point) on the code of commit COMMIT_C.
+The run: `rainv compare` (seed 7, 40 runs a Monte Carlo point) on the code of commit acae2dd.
 Beside the table the report names the devices each cell does not hold to the headroom row: inv6's
 four dummies, none in the others. Each rival's misses: inv6 CMRR and f1deg over mismatch, the
 tuning range, and its open outputs over mismatch (nothing in the cell senses its outputs: a die's
@@ -264,11 +264,11 @@ its figures and reason; their readings over mismatch stand in this table. Nauta'
 mismatch collapses: its R0 rests on the cancellation of its diode and cross-coupled pairs.
 
 Read before at its feedback's reference, and in ngspice's own mode, the pair cells' figures
-moved (`rainv compare` before this change, seed 7): diffpair's open outputs 69 / 683 / 408 mV,
-vpair's 70 / 1107 / 1098 mV (their inputs at ref, not at their level); vpair's loop margin 38.9
-and 47.4 degrees at ff and sf 125 C (at its own level 36.5 and 41.3: the margin rose only as the
-loop lost gain); inv6's A0 over mismatch 24.99 dB (25.02 dB in the kit's mode, other dies of the
-same seed: the mode changes the draw).
+moved (`rainv compare` on the code of commit d731782, seed 7): diffpair's open outputs 69 / 683 /
+408 mV, vpair's 70 / 1107 / 1098 mV (their inputs at ref, not at their level); vpair's loop
+margin 38.9 and 47.4 degrees at ff and sf 125 C (at its own level 36.5 and 41.3: the margin rose
+only as the loop lost gain); inv6's A0 over mismatch 24.99 dB (25.02 dB in the kit's mode, other
+dies of the same seed: the mode changes the draw).
 
 ## The bench
 
@@ -504,7 +504,7 @@ mean -+ 3 sigma; histograms (PNG), JSON per run and CSV.
 
 Today (seed 7; the reading as held, with the worst run where it matters; the 40 runs of each
 point as `rainv compare` and sign-off read them, the long runs of `rainv mc inv6 --full`, both
-on the code of commit COMMIT_C, in the kit's simulator mode):
+on the code of commit acae2dd, in the kit's simulator mode):
 
 | row | limit | tt 27 C, 40 / 500 runs | ss -40 C 1.95 V, 40 / 200 | ff 125 C 1.60 V, 40 / 200 |
 |---|---|---|---|---|
@@ -522,12 +522,12 @@ on the code of commit COMMIT_C, in the kit's simulator mode):
 | start-up at 1.60 and 1.95 V (us) | <= 200 | 1.12 / 1.12 | 2.42 / 2.32 | 1.01 / 1.01 |
 | common-mode loop margin | >= 45 deg | n/a | n/a | n/a |
 
-In ngspice's own mode, before every deck ran in the kit's, the same seed drew other dies: CMRR
-11.3 / 11.2, 9.8 / 9.8 and 12.4 / 12.5 dB, A0 24.99 / 24.99 dB at ff 125 C (the row's only miss
-there, by 0.01 dB; now 25.02 / 25.01 dB), f1deg 80.4 / 78.6, 65.8 / 63.8 and 91.3 / 90.0 MHz,
-the output common-mode offset 71.1 / 71.2 mV, the open outputs 660, 754 and 495 mV: the
-readings move by a few tenths of a dB and some MHz from one set of dies to another, the misses
-stand.
+In ngspice's own mode, before every deck ran in the kit's, the same seed drew other dies (this
+table before, seed 7): CMRR 11.3 / 11.2, 9.8 / 9.8 and 12.4 / 12.5 dB, A0 24.99 / 24.99 dB at
+ff 125 C (the row's only miss there, by 0.01 dB; now 25.02 / 25.01 dB), f1deg 80.4 / 78.6, 65.8 /
+63.8 and 91.3 / 90.0 MHz, the output common-mode offset 71.1 / 71.2 mV, the open outputs 660, 754
+and 495 mV: the readings move by up to 1.7 dB (CMRR, read at its worst run) and 5 MHz (f1deg)
+from one set of dies to another; the misses stand.
 
 The hand figures beside them (`rainv/cells/inv6.py`, `pelgrom` and `mismatch_bounds`, checked
 by the tests): sigma(Vth) of I2's devices against the kit's Pelgrom figure; CMRR at 3 sigma
