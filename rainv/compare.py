@@ -28,7 +28,7 @@ import sys
 
 from . import cells, mc, runs
 from . import spec as specmod
-from .benches import gm
+from .benches import gm, headroom
 
 # The corners and temperatures every cell is read at, tuned (as `make pvt`); the spec's tuned
 # sign-off points are among them.
@@ -111,12 +111,14 @@ def summary(cell, spec, got: dict) -> dict:
         rows[row.key] = {"nominal": nom, "nominal_ok": nom_ok, "worst_tuned": worst, "at": at,
                          "ok": ok, "mc": mc_value, "mc_ok": mc_ok, "mc_at": mc_at}
         if row.key in mc.DEVICE_OF:      # the figure names its device in each column
-            dev = mc.DEVICE_OF[row.key]
+            dev = mc.DEVICE_OF[row.key][0]
             gave = [r for r in tuned if r.get(row.key) == worst]
+            mc_gave = [r for r in mc_results if r.get(row.key + specmod.MC_SUFFIX) == mc_value]
             rows[row.key]["devices"] = {
                 "nominal": nominal.get(dev),
                 "worst_tuned": gave[0].get(dev) if gave else None,
-                "mc": device_named(mc_at)}
+                "mc": (mc_gave[0].get("devices") or {}).get(row.key + specmod.MC_SUFFIX)
+                if mc_gave else None}
     # the knob as the bench reports it: a bias-tuned cell's reference current, else the supply
     iref = [r["ibias_uA"] for r in tuned if r.get("ibias_uA") is not None]
     if iref:
@@ -124,10 +126,9 @@ def summary(cell, spec, got: dict) -> dict:
     else:
         used = [r["vdd_V"] for r in tuned]
         knob = f"VDD {min(used):.3f}-{max(used):.3f} V"
-    # the devices the cell does not hold to the headroom row, with why (its own note)
-    unheld = {key: note.split("not held to it: ", 1)[1]
-              for key in mc.DEVICE_OF if "not held to it: " in
-              (note := (nominal.get("notes") or {}).get(key, ""))}
+    # the devices the cell does not hold to the headroom row, with why
+    unheld = {key: headroom.unheld(nominal[exempt]) for key, (_, exempt) in mc.DEVICE_OF.items()
+              if nominal.get(exempt)}
     binding = [k for k in rows if spec.row(k).kind == "binding"]
     failed = [k for k in binding if False in (rows[k]["nominal_ok"], rows[k]["ok"],
                                               rows[k]["mc_ok"])]
@@ -149,14 +150,6 @@ def summary(cell, spec, got: dict) -> dict:
             "binding_rows": len(binding),
             "worst_margin": worst[0], "worst_at": worst[1], "results": results,
             "mc_results": mc_results}
-
-
-def device_named(at: str) -> str | None:
-    """The device a verdict's place names ("least at XMT ..."), or None."""
-    import re
-
-    found = re.search(r"least at (\S+?)[;) ]", at + " ")
-    return found.group(1) if found else None
 
 
 def decide(sums: list[dict]) -> dict:

@@ -59,7 +59,7 @@ import numpy as np
 
 from . import pdk, runs
 from . import spec as specmod
-from .benches import gm, plots
+from .benches import gm, headroom, plots
 from .benches.extras import open_outputs
 from .errors import UsageError
 
@@ -68,18 +68,21 @@ FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz
         "thd_fund_vpp", "ihp_uA", "ihm_uA", "vos_in_mV", "vocm_open_mV", "vocm_load_mV",
         "vod_load_mV", "vth_n_V", "vth_p_V")
 BENCH_FIGS = ("gmd_uS", "gcm_uS", "cmrr_dB", "idd_uA", "a0_dB", "adiff_dB", "f1deg_MHz", "vcm_V",
-              "headroom_mV", "headroom_dev")
+              "headroom_mV", "headroom_dev", "headroom_exempt")
 # The figures of the cell as it runs in a filter that a run reads where [montecarlo] rows names
 # one of them (the step check of the loop's margin is left out: it checks the method, not the die).
 FILTER_FIGS = ("cm_open_mV", "cm_open_at_V", "startup_us", "startup_ends_us", "cm_pm_deg",
                "cm_ugf_MHz", "cm_loop_dc_dB")
-# A figure that names the device it comes from: the key of that name in a run.
-DEVICE_OF = {"headroom_mV": "headroom_dev"}
+# A figure that names the device it comes from: the keys of that name and of the devices the cell
+# does not hold to the figure ({instance: why}) in a run.
+DEVICE_OF = {"headroom_mV": ("headroom_dev", "headroom_exempt")}
 MAX_RUNS = specmod.MC_MAX_RUNS     # runs a point, and the largest seed (the spec's caps)
 MAX_SEED = specmod.MAX_SEED
 # Progress: said at every 5 % of a point's runs; the workers' logs read twice a second.
 PROGRESS_STEP = 0.05
 PROGRESS_POLL_S = 0.5
+# The stages of a run that progress counts: its Gm benches, then its filter benches.
+STAGES = ("", "filter benches ")
 SEED_STRIDE = 100003        # run k of seed S draws after setseed(S * SEED_STRIDE + k)
 # A distribution is "far from normal" when the Shapiro-Wilk test rejects normality at this level.
 NORMAL_P = 0.01
@@ -243,15 +246,14 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
     # condition): the spec's verdict names it beside the point
     notes = {f"{key}{MC}": r["by"] for key, r in read.items() if r["by"] != "3 sigma"}
     # a figure that names its device names it for the worst run too, with the devices the cell
-    # does not hold to it (its runs' own note)
-    for key, dev_key in DEVICE_OF.items():
+    # does not hold to it; the result carries the device (compare's table names it)
+    devices = {}
+    for key, (dev_key, exempt_key) in DEVICE_OF.items():
         if key in read:
             run = next(x for x in rows if x["run"] == read[key]["worst_run"])
             if run.get(dev_key):
-                read[key]["worst_dev"] = run[dev_key]
-                dev = f"least at {run[dev_key]} in the worst run {run['run']}"
-                held = (run.get("notes") or {}).get(key, "").partition("; not held to it: ")[2]
-                dev += f"; not held to it: {held}" if held else ""
+                read[key]["worst_dev"] = devices[key + MC] = run[dev_key]
+                dev = headroom.note(run[dev_key], run.get(exempt_key) or {}, run["run"])
                 notes[key + MC] = f"{notes[key + MC]}; {dev}" if key + MC in notes else dev
     # a row the cell's circuit has no use for is not applicable over mismatch either
     na = {f"{key}{MC}": why for key in spec.montecarlo["rows"]
@@ -264,7 +266,7 @@ def summarise(spec, rows: list[dict], point: McPoint, vdd: float) -> dict:
         figures.update(info)
     result = {"view": "sch", "binding": True, "corner": point.corner, "temp_C": point.temp_C,
               "vdd_V": float(vdd), "tuned": False, "vdd_tuned": point.tuned, "reading": "mc",
-              "runs": len(rows), **figures, "na": sorted(na), "notes": notes}
+              "runs": len(rows), **figures, "na": sorted(na), "notes": notes, "devices": devices}
     return {"summary": summary, "readings": read, "figures": figures, "matching": info,
             "result": result}
 
@@ -349,8 +351,7 @@ def simulate(cell, spec, n_runs: int, seed: int, corner: str, temp: float, jobs:
                         **{key: r[key] for key in BENCH_FIGS}, **thd,
                         **mc_figures(r, raw, job.devices, load),
                         **{key: used[n][key] for key in FILTER_FIGS if key in used[n]},
-                        "na": list(used[n].get("na", [])),
-                        "notes": {**(r.get("notes") or {}), **used[n].get("notes", {})},
+                        "na": list(used[n].get("na", [])), "notes": dict(used[n].get("notes", {})),
                         "thd_corrected": r.get("thd_corrected"),
                         "off_condition": list(r.get("off_condition") or [])})
         return out
@@ -374,48 +375,43 @@ class Progress:
     def __init__(self, what: str, total: int, folders: list[Path]):
         self.what, self.total, self.folders = what, total, folders
         self.step = max(1, math.ceil(total * PROGRESS_STEP))
-        self.said = 0
-        self.said_filter = 0
+        self.said = {STAGES[0]: 0, STAGES[1]: 0}
         self.stop = threading.Event()
         self.thread = threading.Thread(target=self._watch, daemon=True)
 
-    def filter_done(self) -> int:
+    def _count(self, log_of, start: str) -> int:
+        """Runs done over the workers: in each worker's log (log_of(its Gm deck's folder)) the
+        lines that start a run, less the one running, and one more where the deck ended."""
         count = 0
         for folder in self.folders:
             try:
-                log = (folder.parent / "filter" / "ngspice.log").read_text(errors="replace")
+                log = log_of(folder).read_text(errors="replace")
             except OSError:
                 continue
-            count += max(0, len(re.findall(r"^rainv: temp \S+ seed \S+$", log, re.M)) - 1)
+            count += max(0, len(re.findall(start, log, re.M)) - 1)
             count += bool(re.search(r"^rainv: done$", log, re.M))
         return count
-
-    def say_filter(self, count: int) -> None:
-        if count >= self.said_filter + self.step or (count == self.total > self.said_filter):
-            self.said_filter = count
-            print(f"rainv: {self.what}: filter benches {count}/{self.total} runs",
-                  file=sys.stderr, flush=True)
 
     def done(self) -> int:
-        count = 0
-        for folder in self.folders:
-            try:
-                log = (folder / "ngspice.log").read_text(errors="replace")
-            except OSError:
-                continue
-            count += max(0, len(re.findall(r"^rainv: point \d+ ", log, re.M)) - 1)
-            count += bool(re.search(r"^rainv: done$", log, re.M))
-        return count
+        return self._count(lambda folder: folder / "ngspice.log", r"^rainv: point \d+ ")
+
+    def filter_done(self) -> int:
+        return self._count(lambda folder: folder.parent / "filter" / "ngspice.log",
+                           r"^rainv: temp \S+ seed \S+$")
 
     def _watch(self) -> None:
         while not self.stop.wait(PROGRESS_POLL_S):
             self.say(self.done())
             self.say_filter(self.filter_done())
 
-    def say(self, count: int) -> None:
-        if count >= self.said + self.step or (count == self.total > self.said):
-            self.said = count
-            print(f"rainv: {self.what}: {count}/{self.total} runs", file=sys.stderr, flush=True)
+    def say(self, count: int, stage: str = "") -> None:
+        if count >= self.said[stage] + self.step or (count == self.total > self.said[stage]):
+            self.said[stage] = count
+            print(f"rainv: {self.what}: {stage}{count}/{self.total} runs", file=sys.stderr,
+                  flush=True)
+
+    def say_filter(self, count: int) -> None:
+        self.say(count, STAGES[1])
 
     def __enter__(self):
         self.thread.start()

@@ -331,6 +331,7 @@ def test_thd_off_its_amplitude_fails_the_bench(monkeypatch, tmp_path, capsys, si
            "reading": "nominal", "binding": True, "tuned": False, "tune_status": None,
            "tune_solves": None, "tune_err_pct": None, **fig, "thd_corrected": True,
            "off_condition": xb.off_condition(fig, b), "headroom_dev": "XMN2",
+           "headroom_exempt": {},
            "levels_V": {"gm": SANE["vcm_V"]}, "notes": {}}
     assert set(row) == set(gm.KEYS)
 

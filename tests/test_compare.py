@@ -291,3 +291,22 @@ def test_pair_f1deg_spread_against_the_hand_leak(compared):
         drop = nominal(c)["f1deg_MHz"] - mc_tt["f1deg_MHz@mc"]
         hand = h["f1deg_MHz"] - h["f1deg_3s_MHz"]
         assert 1 / 1.5 < drop / hand < 1.5, (cell.NAME, drop, hand)
+
+
+@pytest.mark.kit
+def test_the_headroom_row_names_its_device_in_each_column(compared):
+    """The headroom row names, beside each reading, the device that gives it: the nominal
+    point's, the tuned point's of least headroom and the Monte Carlo point's of the least
+    reading (its worst run's); and the devices each cell does not hold to the row (inv6's
+    dummies, none in the others)."""
+    by, text, _ = compared
+    for c in by.values():
+        r = c["rows"]["headroom_mV"]
+        tuned = min((x for x in c["results"] if x["tuned"]), key=lambda x: x["headroom_mV"])
+        worst_mc = min(c["mc_results"], key=lambda x: x["headroom_mV@mc"])
+        assert r["devices"] == {"nominal": nominal(c)["headroom_dev"],
+                                "worst_tuned": tuned["headroom_dev"],
+                                "mc": worst_mc["devices"]["headroom_mV@mc"]}, c["cell"]
+        assert f"{r['worst_tuned']:.4g} ({tuned['headroom_dev']})" in text
+    assert by["inv6"]["unheld"]["headroom_mV"].startswith("XMDN1, XMDP1, XMDN2, XMDP2 (dummies")
+    assert all(c["unheld"] == {} for name, c in by.items() if name != "inv6")

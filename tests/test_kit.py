@@ -153,18 +153,14 @@ def test_vpair_reads_as_under_the_kit_s_own_spinit(tmp_path):
 
     from rainv import cells
     from rainv import spec as specmod
-    from rainv.benches import gm, headroom
+    from rainv.benches import gm
 
     spec = specmod.load()
     cell = cells.get("vpair")
     dut = tmp_path / "vpair.spice"
     dut.write_text(cell.netlist())
-    (r,) = gm.run(cell, dut, "sch", [("ss", -40.0, 1.933)], [], spec.conditions,
-                  tmp_path / "rainv").results
-    text = dut.read_text()
-    devices = {k: gm.find_device(text, gm.MODELS[k], g, d)
-               for k, (g, d) in cells.op_devices(cell).items()}
-    held, _ = headroom.held(cell, text)
+    point = ("ss", -40.0, 1.933)
+    (r,) = gm.run(cell, dut, "sch", [point], [], spec.conditions, tmp_path / "rainv").results
 
     def again(name: str, spinit: Path | None) -> dict:
         folder = tmp_path / name / "ss"     # as deep as the bench's (its .lib is relative)
@@ -179,9 +175,10 @@ def test_vpair_reads_as_under_the_kit_s_own_spinit(tmp_path):
         subprocess.run([pdk.find_tool("ngspice"), "-b", "bench.cir"], cwd=folder,
                        capture_output=True, text=True, check=True,
                        env={"HOME": str(home), "PATH": "/usr/bin:/bin"})
-        plots = gm.read_plots(folder / "p0.raw")
-        return gm.figures(dict(zip(gm.PLOTS, plots)), devices, spec.conditions,
-                          cells.gmd_kinds(cell), held)
+        # the bench's own reader of that folder's raw file
+        job = gm.CornerRun(cell, dut, "sch", "ss", [gm.Point(*point, "fixed")],
+                           spec.conditions, None, tmp_path / name)
+        return job.point_figures(0)[0]
 
     kit = again("kit", pdk.pdk_root() / "libs.tech" / "ngspice" / "spinit")
     for key, value in kit.items():

@@ -121,7 +121,7 @@ import numpy as np
 from .. import pdk, procs
 from ..errors import BenchFailed, RainvError
 from .gm import (FAILURE_LINES, SOLVER, env, failed_at, first_failure, joined, knob_of,
-                 level_function, net_of, read_plots, subckt_ports)
+                 level_function, net_of, printed_levels, read_plots, subckt_ports)
 
 FIGURES = ("cm_open_mV", "cm_open_at_V", "cm_open_tuned_mV", "cm_ref_off_mV", "startup_us",
            "startup_ends_us", "startup_ends_at_V", "cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB",
@@ -808,11 +808,11 @@ def _run(cell_mod, dut: Path, text: str, view: str, corner: str, points: list[di
             else:
                 # not read: the checks' figures are None and not inapplicable
                 ring, ring_note = dict.fromkeys(CHECK_FIGURES), ""
-            level = re.search(rf"^rainv: level s{s.index} loop\s*\nlvl = (\S+)\s*$", log, re.M)
-            if not level:
+            level = printed_levels(log, f"s{s.index}").get("loop")
+            if level is None:
                 raise BenchFailed(f"{where_text(g, s.vdd)}: the loop runs printed no level "
                                   f"(see {log_path})")
-            loop_of[s.index] = (pm, pm_note, ring, ring_note, (freq, t), float(level.group(1)))
+            loop_of[s.index] = (pm, pm_note, ring, ring_note, (freq, t), level)
         return loop_of[s.index]
 
     results = []

@@ -34,7 +34,8 @@ plots, read back with spicelib. Figures (keys are those of spec/gm100u.toml):
              Sect. 3.2, Eq. 3; a pair's output conductance)
   headroom_mV the least VDS - VDSAT (magnitudes for a pfet) over the cell's devices meant to be
              saturated, at the operating point (rainv.benches.headroom); `headroom_dev` names
-             the device, the row's note the devices the cell declares unsaturated, with why
+             the device, `headroom_exempt` the devices the cell declares unsaturated, with why
+             ({instance: why}; the row's note says both)
   levels_V   the level every bench of the point read the cell at: {bench: V}, the Gm bench's
              vcm ("gm") and those the extra benches and the filter benches report; one value
 
@@ -78,7 +79,7 @@ FIGURES = ("vcm_V", "ihold_cm_uA", "ihold_off_uA", "ihold_cm_pct", "idd_uA", "gm
            "gmd_op_uS", "gd_op_uS", "headroom_mV")
 TUNE_KEYS = ("reading", "binding", "tuned", "tune_status", "tune_solves", "tune_err_pct")
 KEYS = ("corner", "temp_C", "vdd_V", "ibias_uA", "view") + TUNE_KEYS + FIGURES + xb.FIGURES + \
-    ("headroom_dev", "levels_V", "notes", "thd_corrected", "off_condition")
+    ("headroom_dev", "headroom_exempt", "levels_V", "notes", "thd_corrected", "off_condition")
 # The benches of the Gm deck that report the level their inputs sat at (the deck's `rainv: level`
 # lines, the cm source's value as each ran): with the Gm bench's own (its operating point's v(cm))
 # they form a point's `levels_V`, beside those of the filter benches (rainv.benches.filter).
@@ -474,12 +475,14 @@ def unreached(log: str, k: int, vdd: float) -> bool:
                re.findall(r"^rainv: level unreached VDD (\S+) V", part[k + 1], re.M))
 
 
-def bench_levels(log: str, k: int) -> dict[str, float]:
-    """{bench: V} of point k: the level each extra bench of the Gm deck ran at, as the deck read
-    it from the cm source when that bench started (its `rainv: level k bench` line, then the
-    value printed to 12 digits)."""
+def printed_levels(log: str, tag: str) -> dict[str, float]:
+    """{bench: V}: the level each bench of a deck ran at, as the deck read it from its level
+    source when that bench started (templates/level.j2 `report`: a `rainv: level <tag> <bench>`
+    line, then the value printed to 12 digits). The Gm deck tags a point's benches with its
+    index, the filter deck a supply's loop with s<index>."""
     return {bench: float(v) for bench, v in
-            re.findall(rf"^rainv: level {k} (\w+)\s*\nlvl = (\S+)\s*$", log, re.M)}
+            re.findall(rf"^rainv: level {re.escape(tag)} (\w+)\s*\nlvl = (\S+)\s*$", log,
+                       re.M)}
 
 
 def _where_failed(corner: str, point: Point | None, vdd: str | None) -> str:
@@ -678,7 +681,8 @@ class CornerRun:
                                      if p.extras or p.thd else [])}
             knob_value = re.search(rf"^rainv: knob {k} (\S+)$", log, re.M)
             row["ibias_uA"] = float(knob_value.group(1)) * 1e6 if knob_value else None
-            row["levels_V"] = {"gm": fig["vcm_V"], **bench_levels(log, k)}
+            row["levels_V"] = {"gm": fig["vcm_V"], **printed_levels(log, str(k))}
+            row["headroom_exempt"] = dict(self.exempt)
             row["notes"] = {headroom.KEY: headroom.note(fig["headroom_dev"], self.exempt)}
             if unreached(log, k, vdd):
                 row["notes"]["ihold_cm_pct"] = ("no input level between 0 and VDD zeroes the "

@@ -26,44 +26,23 @@ MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 KEY = "headroom_mV"
 
 
-def _lines(text: str, cell: str) -> list[list[str]]:
-    """The element lines of `.subckt cell` as words (continuation lines joined)."""
-    from .gm import joined
-
-    out, inside = [], False
-    for line in joined(text).splitlines():
-        toks = line.split()
-        if not toks or toks[0].startswith("*"):
-            continue
-        head = toks[0].lower()
-        if head == ".subckt":
-            inside = len(toks) > 1 and toks[1].lower() == cell.lower()
-        elif head == ".ends":
-            inside = False
-        elif inside and not head.startswith("."):
-            out.append(toks)
-    return out
-
-
 def mos_devices(text: str, cell: str) -> list[dict]:
     """Every MOS device of the kit in `.subckt cell`: instance name (as the netlist gives it),
-    model, and its drain, gate and source nets."""
+    model, and its drain, gate and source nets (the filter bench's netlist reader,
+    rainv.benches.filter, reads the subckt and each element's nodes)."""
+    from .filter import _element_nodes, _subckts
     from .gm import net_of
 
     found = []
-    for toks in _lines(text, cell):
-        words = []
-        for t in toks[1:]:
-            if "=" in t:
-                break
-            words.append(t)
-        if len(words) < 5:
+    for line in _subckts(text).get(cell.lower(), ((), []))[1]:
+        nodes, model = _element_nodes(line)
+        toks = line.split()
+        if model is None and toks[0][0].lower() == "m" and len(toks) > 5:
+            model = toks[5].lower()         # a MOS element line: d g s b model
+        if not model or not MOS.match(model) or len(nodes) < 4:
             continue
-        model = words[4] if toks[0][0].lower() in "xm" else ""
-        if not MOS.match(model):
-            continue
-        d, g, s = (net_of(w).lower() for w in words[:3])
-        found.append({"name": toks[0], "model": model.lower(), "d": d, "g": g, "s": s})
+        d, g, s = (net_of(n) for n in nodes[:3])
+        found.append({"name": toks[0], "model": model, "d": d, "g": g, "s": s})
     return found
 
 
@@ -145,14 +124,17 @@ def reading(op: dict, devices: list[dict], instance: str = "x1") -> tuple[float,
     return float(least), name
 
 
-def note(device: str, exempt: dict[str, str]) -> str:
-    """What the row's verdict says beside its figure: the device that gives it, and the devices
-    the cell does not hold to it, with why."""
-    text = f"least at {device}"
-    if exempt:
-        whys: dict[str, list[str]] = {}
-        for name, why in exempt.items():
-            whys.setdefault(why, []).append(name)
-        text += "; not held to it: " + "; ".join(f"{', '.join(n)} ({why})"
-                                                  for why, n in whys.items())
-    return text
+def unheld(exempt: dict[str, str]) -> str:
+    """The devices a cell does not hold to the row, grouped by why ('' where none)."""
+    whys: dict[str, list[str]] = {}
+    for name, why in exempt.items():
+        whys.setdefault(why, []).append(name)
+    return "; ".join(f"{', '.join(names)} ({why})" for why, names in whys.items())
+
+
+def note(device: str, exempt: dict[str, str], run: int | None = None) -> str:
+    """What the row's verdict says beside its figure: the device that gives it (in the worst
+    run `run` of a Monte Carlo reading), and the devices the cell does not hold to it, with
+    why."""
+    text = f"least at {device}" + ("" if run is None else f" in the worst run {run}")
+    return text + (f"; not held to it: {unheld(exempt)}" if exempt else "")

@@ -245,12 +245,7 @@ alter @ib[pwl] = pw
 alter @ib2[pwl] = pw
 {%- endif %}
 let pw[1] = 0
-* the level the loop runs at
-let lvl = @vlev[dc]
-echo rainv: level s{{ s.index }} loop
-set numdgt=12
-print lvl
-unset numdgt
+{{- level.report("vlev", "s" ~ s.index ~ " loop") }}
 {{- injection("loop" ~ s.index) }}
 {%- if checks %}
 * the margin at the gyrator's integrating capacitor (information), then the row's load again

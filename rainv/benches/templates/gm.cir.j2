@@ -165,12 +165,7 @@ let b1 = 2 * mean(vd * sin(wt))
 let amp1 = sqrt(a1 * a1 + b1 * b1)
 {%- endmacro %}
 {%- macro level_line(k, bench) %}
-* the level this bench runs at: the cm source's value now (rainv reads it as levels_V)
-let lvl = @vcm[dc]
-echo rainv: level {{ k }} {{ bench }}
-set numdgt=12
-print lvl
-unset numdgt
+{{- level.report("vcm", k ~ " " ~ bench) }}
 {%- endmacro %}
 {%- macro psrr_noise(k) %}
 {{- level_line(k, "psrr") }}

@@ -11,7 +11,17 @@ its const plot before its first analysis.
 
 src: the level's voltage source; node: the vector of the level in a DC sweep; f: the function
 whose zero is the level; top_text, top_vec: VDD as the dc command takes it and as a vector
-expression; label: the point, in a failure line; solver: rainv.benches.gm.SOLVER. -#}
+expression; label: the point, in a failure line; solver: rainv.benches.gm.SOLVER. `report`
+prints the level a bench runs at (the deck declares the vector lvl too). -#}
+{%- macro report(src, tag) %}
+* the level this bench runs at: the level source's value now, printed to 12 digits (rainv reads
+* it as levels_V: rainv.benches.gm.printed_levels)
+let lvl = @{{ src }}[dc]
+echo rainv: level {{ tag }}
+set numdgt=12
+print lvl
+unset numdgt
+{%- endmacro %}
 {%- macro f_at(src, var, out, f) %}
 alter {{ src }} dc = {{ var }}
 op
