@@ -10,13 +10,18 @@ cell's value at the nominal point, its worst over the tuned points and its worst
 reading over the points (the row's 3-sigma side, row `<key>@mc`; the matching rows read at the
 [montecarlo] condition), each as the spec's checker reads it (rainv.spec.evaluate) and marked
 pass or FAIL by it (n/a where the cell's circuit has no use for the row, with why), then the
-supply current, the knob range the tuning used, the device area (sum
-of W L), the binding rows met and the worst margin.
+supply current, the knob range the tuning used, whether the cell may win (eligible), the device
+area (sum of W L), the binding rows met and the worst margin.
 
-The decision (decide): the winner is the cell that meets the most binding rows (a row is met when
-every reading of it passes: nominal, worst tuned, Monte Carlo), ties broken by the worst margin
-over every binding reading, in units of 6 dB or of a factor of 2 (rainv.size.normalised). Written
-as Markdown, CSV and JSON.
+The decision (decide): the gm-C filters built from the winner are tuned by their supply (VDD), so
+only a cell tuned that way may win. A cell is eligible when its figure is tuned by its supply
+(KNOB "vdd") and every bias is drawn from its own supply pins (no pin the bench must feed but its
+supplies, see eligibility); a cell whose GMD follows a current the bench feeds cannot be tuned by
+VDD in a filter, however many rows it meets. Among the eligible cells the winner meets the most
+binding rows (a row is met when every reading of it passes: nominal, worst tuned, Monte Carlo),
+ties broken by the worst margin over every binding reading, in units of 6 dB or of a factor of 2
+(rainv.size.normalised); the cells not eligible follow, ranked the same way, each named with why.
+With no eligible cell there is no winner. Written as Markdown, CSV and JSON.
 """
 from __future__ import annotations
 
@@ -29,10 +34,16 @@ import sys
 from . import cells, mc, runs
 from . import spec as specmod
 from .benches import gm, headroom
+from .errors import RainvError
 
 # The corners and temperatures every cell is read at, tuned (as `make pvt`); the spec's tuned
 # sign-off points are among them.
 PVT = tuple((c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 125.0))
+
+# The pins of a cell that may win: its signal pins and its supply pins. Any other pin is one the
+# bench must feed (a reference current, a bias voltage), and the cell's figure follows what it
+# feeds there, not its supply alone.
+SUPPLY_TUNED_PORTS = ("inp", "inm", "outp", "outm", "vdd", "vss")
 
 
 def bench_cell(cell, spec, jobs=None) -> dict:
@@ -57,6 +68,21 @@ def mc_cell(cell, spec, got: dict, jobs=None) -> list[dict]:
                          tuned=mc.tuned_knobs(got["results"]), dut=got["dut"],
                          levels=mc.levels_of(got["results"]))
     return [d["result"] for d in done]
+
+
+def eligibility(cell) -> tuple[bool, str | None]:
+    """Whether the cell may win, and why not in words: the filters built from the winner are tuned
+    by VDD, so its figure must be tuned by its supply (KNOB "vdd") and every bias drawn from its
+    own supply pins (no pin but SUPPLY_TUNED_PORTS)."""
+    extra = [p for p in cell.PORTS if p not in SUPPLY_TUNED_PORTS]
+    why = []
+    if cell.KNOB != "vdd":
+        what = " (a reference current the bench feeds)" if cell.KNOB == "ibias" else ""
+        why.append(f"tuned by its knob '{cell.KNOB}'{what}, not by its supply")
+    if extra:
+        why.append(f"the bench must feed its pin{'s' if len(extra) > 1 else ''} "
+                   f"{', '.join(extra)}, beside its supplies")
+    return (not why), ("; ".join(why) or None)
 
 
 def verdicts(spec, results: list[dict]) -> dict:
@@ -93,7 +119,8 @@ def summary(cell, spec, got: dict) -> dict:
     """One cell's column: per row its nominal value, its worst tuned value and its Monte Carlo
     reading (`got["mc"]`, the result rows of rainv.mc, where given: the worst over its points),
     each with the verdict of the spec's checker on it; the binding rows failed at any of them,
-    the binding rows met, and the worst margin over every binding reading (and where)."""
+    the binding rows met, the worst margin over every binding reading (and where), and whether
+    the cell may win (eligibility)."""
     results = got["results"]
     nominal = next(r for r in results if r["reading"] == "nominal")
     tuned = [r for r in results if r["tuned"]]
@@ -143,7 +170,9 @@ def summary(cell, spec, got: dict) -> dict:
                 got_margin = margin(spec.row(k), value)
                 if got_margin < worst[0]:
                     worst = (got_margin, f"{k} {title}")
-    return {"cell": cell.NAME, "rows": rows, "idd_nominal_uA": nominal["idd_uA"],
+    eligible, not_eligible_why = eligibility(cell)
+    return {"cell": cell.NAME, "eligible": eligible, "not_eligible_why": not_eligible_why,
+            "rows": rows, "idd_nominal_uA": nominal["idd_uA"],
             "knob_used": knob, "area_um2": cell.area_um2(), "binding_failed": failed,
             "unheld": unheld,
             "binding_met": len([k for k in read if k not in failed]),
@@ -153,12 +182,19 @@ def summary(cell, spec, got: dict) -> dict:
 
 
 def decide(sums: list[dict]) -> dict:
-    """The winner: the most binding rows met, ties broken by the worst margin (the larger wins);
-    with the reason in words."""
-    ranked = sorted(sums, key=lambda s: (-s["binding_met"], -s["worst_margin"]))
+    """The winner: the eligible cells first (eligibility), then the most binding rows met, ties
+    broken by the worst margin (the larger wins); the first eligible cell wins, with the reason in
+    words, each cell not eligible named with why. No eligible cell is an error: no winner."""
+    eligible = [s for s in sums if s["eligible"]]
+    if not eligible:
+        raise RainvError("no cell is tuned by its supply, so none may win ("
+                         + "; ".join(f"{s['cell']}: {s['not_eligible_why']}" for s in sums)
+                         + ")")
+    ranked = sorted(sums, key=lambda s: (not s["eligible"], -s["binding_met"],
+                                         -s["worst_margin"]))
     win = ranked[0]
     others = ", ".join(f"{s['cell']} {s['binding_met']}" for s in ranked[1:])
-    tied = [s for s in ranked[1:] if s["binding_met"] == win["binding_met"]]
+    tied = [s for s in eligible if s is not win and s["binding_met"] == win["binding_met"]]
     why = (f"{win['cell']} meets {win['binding_met']} of {win['binding_rows']} binding rows "
            f"(the others: {others or 'none'})")
     if tied:
@@ -167,6 +203,8 @@ def decide(sums: list[dict]) -> dict:
                 + ", ".join(fmt_margin(s) for s in tied) + ")")
     else:
         why += f"; its worst margin {fmt_margin(win)}"
+    why += "".join(f". {s['cell']} not eligible: {s['not_eligible_why']}" for s in ranked
+                   if not s["eligible"])
     return {"winner": win["cell"], "why": why, "order": [s["cell"] for s in ranked]}
 
 
@@ -184,12 +222,17 @@ def fmt(value, at: str = "") -> str:
     return f"{value:.4g}"
 
 
+def fmt_eligible(s: dict) -> str:
+    return "yes" if s["eligible"] else f"no: {s['not_eligible_why']}"
+
+
 def mark(ok: bool | None) -> str:
     return "" if ok is None else (" pass" if ok else " FAIL")
 
 
 COLUMNS = (("nominal", "nominal_ok", "nominal"), ("worst_tuned", "ok", "worst tuned"),
            ("mc", "mc_ok", "MC 3 sigma"))
+ELIGIBLE_ROW = "eligible (tuned by its supply, bias from its own pins)"
 
 
 def table(spec, sums: list[dict]) -> str:
@@ -217,7 +260,9 @@ def table(spec, sums: list[dict]) -> str:
         f"{s['idd_nominal_uA']:.4g}{gap}" for s in sums) + " |")
     lines.append("| knob range used | | " + " | ".join(f"{s['knob_used']}{gap}" for s in sums)
                  + " |")
-    lines.append("| device area, sum of W L (um2) | | " + " | ".join(
+    lines.append(f"| {ELIGIBLE_ROW} | | " + " | ".join(f"{fmt_eligible(s)}{gap}" for s in sums)
+                 + " |")
+    lines.append("| device area, sum of W L (um2: gates, MIM plates, resistors) | | " + " | ".join(
         f"{s['area_um2']:.4g}{gap}" for s in sums) + " |")
     lines.append("| binding rows failed | | " + " | ".join(
         f"{', '.join(s['binding_failed']) or 'none'}{gap}" for s in sums) + " |")
@@ -245,6 +290,8 @@ def as_csv(spec, sums: list[dict]) -> str:
                        ("worst_margin", "worst_margin")):
         w.writerow([label, "", "", "", ""] + [v for s in sums
                                               for v in (s[key],) + ("",) * (len(what) - 1)])
+    w.writerow([ELIGIBLE_ROW, "", "", "", ""] + [
+        v for s in sums for v in (fmt_eligible(s),) + ("",) * (len(what) - 1)])
     return out.getvalue()
 
 

@@ -65,19 +65,23 @@ def test_netlist_from_xschem(cell):
     assert gm.find_device(text, pdk.NFET, *ops["n"])
     assert gm.find_device(text, pdk.PFET, *ops["p"])
     schematic_devices = cell.SCHEMATIC_FILE.read_text().count("{sky130_fd_pr/")
-    assert len([line for line in text.splitlines() if line.startswith("XM")]) == schematic_devices
+    assert len([line for line in text.splitlines() if line.startswith("X")]) == schematic_devices
 
 
 def device_area(netlist: str) -> float:
-    """Sum of W L m of the devices of a netlist that carry signal: a tied-off device (a layout
-    dummy, every terminal on one net) is left out, as the compare table's device area leaves it."""
+    """Sum of W L m of the devices of a netlist that carry signal: MOS gates, MIM capacitors' plates
+    and poly resistors (their width from the kit model's name, res_high_po_0p35: 0.35 um); a
+    tied-off MOS device (a layout dummy, every terminal on one net) is left out, as the compare
+    table's device area leaves it."""
     total = 0.0
     for line in netlist.replace("\n+", " ").splitlines():
         toks = line.split()
-        if not line.startswith("XM") or len(set(toks[1:5])) == 1:
+        if not line.startswith("X") or (line.startswith("XM") and len(set(toks[1:5])) == 1):
             continue
         p = dict(re.findall(r"\b(L|W|m)=([0-9.eE+-]+)(?=\s|$)", line))
-        total += float(p["W"]) * float(p["L"]) * float(p.get("m", 1))
+        width = re.search(r"res_high_po_(\d)p(\d+)", line)
+        w = float(f"{width.group(1)}.{width.group(2)}") if width else float(p["W"])
+        total += w * float(p["L"]) * float(p.get("m", 1))
     return total
 
 

@@ -2,16 +2,20 @@
 mode (Table 2, Sect. 3.5) and against each cell's own hand equations from the operating point."""
 from __future__ import annotations
 
+import csv
+import io
 import json
 import math
 import os
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import pytest
 
 from rainv import cells, compare
 from rainv import spec as specmod
+from rainv.errors import RainvError
 
 from .support import ROOT
 
@@ -212,8 +216,9 @@ def test_monte_carlo_at_every_spec_point(compared):
 @pytest.mark.kit
 def test_marks_and_decision_against_the_spec_checker(compared):
     """Every mark of the table is the spec's checker on the value shown (specmod.check); a row
-    is met when no reading fails; the winner meets the most binding rows, ties broken by the
-    larger worst margin, and the report names it with its reason."""
+    is met when no reading fails; the winner is the eligible cell (tuned by its supply) that
+    meets the most binding rows, ties broken by the larger worst margin, and the report names it
+    with its reason and each cell not eligible with why."""
     by, text, _ = compared
     for c in by.values():
         for key, r in c["rows"].items():
@@ -229,24 +234,106 @@ def test_marks_and_decision_against_the_spec_checker(compared):
                                                   c["rows"][k]["mc_ok"])]
         assert c["binding_failed"] == failed
         assert c["binding_met"] == len(binding) - len(failed)
-    best = max(by.values(), key=lambda c: (c["binding_met"], c["worst_margin"]))
+    for name, c in by.items():
+        assert (c["eligible"], c["not_eligible_why"]) == compare.eligibility(cells.get(name))
+    best = max((c for c in by.values() if c["eligible"]),
+               key=lambda c: (c["binding_met"], c["worst_margin"]))
     assert f"**Winner: {best['cell']}.**" in text
+    for c in by.values():
+        if not c["eligible"]:
+            assert f"{c['cell']} not eligible: {c['not_eligible_why']}" in text
 
 
 def sums(*cells_):
-    """Stand-in columns: (name, rows met, worst margin)."""
+    """Stand-in columns: (name, rows met, worst margin), and a fourth item, why the cell is not
+    eligible, for one that is not."""
     return [{"cell": n, "binding_met": k, "binding_rows": 9, "worst_margin": w,
-             "worst_at": "cmrr_dB MC 3 sigma"} for n, k, w in cells_]
+             "worst_at": "cmrr_dB MC 3 sigma", "eligible": not why,
+             "not_eligible_why": why[0] if why else None} for n, k, w, *why in cells_]
+
+
+def decide_both_ways(*cells_) -> dict:
+    """decide on the columns in the order given and reversed: the same decision either way."""
+    got = compare.decide(sums(*cells_))
+    again = compare.decide(sums(*reversed(cells_)))
+    assert (again["winner"], again["order"]) == (got["winner"], got["order"])
+    return got
 
 
 def test_decide_most_rows_then_worst_margin():
-    """More binding rows met wins whatever the margins; a tie goes to the larger worst margin,
-    and a margin that is not a number loses the tie."""
-    assert compare.decide(sums(("a", 8, 0.5), ("b", 9, -3.0)))["winner"] == "b"
-    got = compare.decide(sums(("a", 9, 0.134), ("b", 9, 0.184), ("c", 5, -5.0)))
+    """Among eligible cells, more binding rows met wins whatever the margins; a tie goes to the
+    larger worst margin, and a margin that is not a number loses the tie; in either order."""
+    assert decide_both_ways(("a", 8, 0.5), ("b", 9, -3.0))["winner"] == "b"
+    got = decide_both_ways(("a", 9, 0.134), ("b", 9, 0.184), ("c", 5, -5.0))
     assert got["winner"] == "b" and got["order"] == ["b", "a", "c"]
     assert "tied with a" in got["why"] and "+0.184" in got["why"]
-    assert compare.decide(sums(("a", 9, -math.inf), ("b", 9, -0.01)))["winner"] == "b"
+    assert decide_both_ways(("a", 9, -math.inf), ("b", 9, -0.01))["winner"] == "b"
+    assert decide_both_ways(("a", 9, -0.2), ("b", 9, 0.1))["winner"] == "b"
+
+
+def test_decide_an_eligible_cell_first():
+    """A cell not eligible ranks behind every eligible one, however many rows it meets and
+    whatever its margin; the ineligible follow ranked the same way among themselves, and the
+    reason names each of them with why."""
+    got = decide_both_ways(("d", 9, 0.5, "tuned by its knob 'ibias'"), ("v", 7, -0.2),
+                           ("n", 6, 0.3), ("e", 8, 0.1, "the bench must feed its pin vbias"))
+    assert got["winner"] == "v" and got["order"] == ["v", "n", "d", "e"]
+    assert got["why"].startswith("v meets 7 of 9 binding rows")
+    assert "d not eligible: tuned by its knob 'ibias'" in got["why"]
+    assert "e not eligible: the bench must feed its pin vbias" in got["why"]
+    assert "tied" not in got["why"]
+    # a tie among the eligible is told against the eligible only
+    got = decide_both_ways(("d", 7, 0.9, "tuned by its knob 'ibias'"), ("v", 7, -0.2),
+                           ("n", 7, 0.3))
+    assert got["winner"] == "n" and "tied with v, it has" in got["why"]
+
+
+def test_decide_no_eligible_cell_is_no_winner():
+    """With no cell tuned by its supply nothing is crowned: one line naming why."""
+    with pytest.raises(RainvError, match="no cell is tuned by its supply") as err:
+        compare.decide(sums(("d", 9, 0.5, "tuned by its knob 'ibias'")))
+    assert "\n" not in str(err.value) and "d: tuned by its knob 'ibias'" in str(err.value)
+
+
+def test_eligibility_of_the_registered_cells():
+    """inv6, nauta and vpair are tuned by their supply with no pin but signals and supplies;
+    diffpair is tuned by the reference current the bench feeds at its ibias pin."""
+    for name in cells.TOPOLOGIES:
+        ok, why = compare.eligibility(cells.get(name))
+        if name == "diffpair":
+            assert not ok and "'ibias'" in why and "pin ibias" in why
+        else:
+            assert (ok, why) == (True, None), name
+    assert set(cells.TOPOLOGIES) == {"inv6", "nauta", "vpair", "diffpair"}
+
+
+def test_eligibility_of_stand_in_cells():
+    """A supply-tuned cell with a pin the bench must feed is not eligible, the pin named; a cell
+    of the standard pins tuned by a reference current is not either, the knob named."""
+    ok, why = compare.eligibility(SimpleNamespace(
+        KNOB="vdd", PORTS=compare.SUPPLY_TUNED_PORTS + ("vbias",)))
+    assert not ok and "pin vbias" in why and "knob" not in why
+    ok, why = compare.eligibility(SimpleNamespace(KNOB="ibias", PORTS=compare.SUPPLY_TUNED_PORTS))
+    assert not ok and "tuned by its knob 'ibias'" in why and "pin" not in why
+    ok, why = compare.eligibility(SimpleNamespace(
+        KNOB="vdd", PORTS=tuple(reversed(compare.SUPPLY_TUNED_PORTS))))
+    assert (ok, why) == (True, None)
+
+
+def test_table_and_csv_carry_the_eligibility_row():
+    """The summary records whether the cell may win; the table and the CSV carry it, yes or no
+    with why, under each cell's first column."""
+    sums_ = [summary({}, [{}], cell="inv6"), summary({}, [{}], cell="diffpair")]
+    assert (sums_[0]["eligible"], sums_[0]["not_eligible_why"]) == (True, None)
+    why = sums_[1]["not_eligible_why"]
+    assert sums_[1]["eligible"] is False and "ibias" in why
+    line = next(line for line in compare.table(SPEC, sums_).splitlines()
+                if line.startswith(f"| {compare.ELIGIBLE_ROW} |"))
+    assert line == f"| {compare.ELIGIBLE_ROW} | | yes |  |  | no: {why} |  |  |"
+    row = next(r for r in csv.reader(io.StringIO(compare.as_csv(SPEC, sums_)))
+               if r[0] == compare.ELIGIBLE_ROW)
+    assert row == [compare.ELIGIBLE_ROW, "", "", "", "", "yes"] + [""] * 5 + [f"no: {why}"] \
+        + [""] * 5
 
 
 @pytest.mark.parametrize("key, value, want", [

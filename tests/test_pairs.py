@@ -25,10 +25,12 @@ PAIRS = (diffpair, vpair)
 
 @pytest.mark.parametrize("cell", PAIRS, ids=[c.NAME for c in PAIRS])
 def test_devices_as_drawn(cell):
-    """Mirror ratios and the nets of the circuit in rainv/cells/pairs.py: the tails k and kc
-    times MA, the sink kk times, MQ q times MP, MF twice a sense device, MG kc/k of a load; the
-    pair on tn, the loads on pg, the feedback's reference side on ref; diffpair's bias at its
-    ibias port, vpair's a pmos diode over MA from the supply."""
+    """Mirror ratios and the nets of the circuit in rainv/cells/pairs.py: the tail k times MA,
+    each of the feedback's four tails kc/4 times, MQ q times MP, MG kc/k of a load; the pair on
+    tn, the loads on pg; each output's sense pair (MSx against MFx, MFx's gate on ref and drain
+    on pg) on two tails of its own with a res_high_po between their sources; MR a diode from ref
+    to vss with MU (gate on vss) and MQ feeding it; a cap_mim_m3_1 from each output to pg;
+    diffpair's bias at its ibias port, vpair's a pmos diode over MA from the supply."""
     s = cell.load_sizing()
     d = {x["name"]: x for x in cell.devices()}
 
@@ -36,17 +38,26 @@ def test_devices_as_drawn(cell):
         return d[name]["w"] * d[name]["m"]
 
     assert width("B") == pytest.approx(s.k * width("A"), rel=1e-3)
-    assert width("T") == pytest.approx(s.kc * width("A"), rel=1e-3)
-    assert width("K") == pytest.approx(s.kk * width("A"), rel=1e-3)
+    for tail in ("T1a", "T1b", "T2a", "T2b"):
+        assert width(tail) == pytest.approx(s.kc / 4 * width("A"), rel=1e-3)
+        assert d[tail]["g"] == d["B"]["g"] and d[tail]["l"] == d["A"]["l"]
     assert width("Q") == pytest.approx(s.q * width("P"), rel=1e-3)
-    assert width("F") == pytest.approx(2 * width("S1"), rel=1e-3)
     assert width("G") == pytest.approx(width("3") * s.kc / s.k, rel=1e-3)
     assert (d["2"]["g"], d["2"]["d"], d["2"]["s"]) == ("inm", "outp", "tn")
     assert (d["1"]["g"], d["1"]["d"], d["1"]["s"]) == ("inp", "outm", "tn")
     assert (d["4"]["kind"], d["4"]["g"], d["4"]["d"]) == ("pfet", "pg", "outp")
-    assert (d["F"]["g"], d["F"]["d"]) == ("ref", "pg")
-    assert {d["S1"]["g"], d["S2"]["g"]} == {"outp", "outm"}
-    assert (d["R"]["d"], d["R"]["g"], d["R"]["s"]) == ("ref", "ref", "y")
+    for k, out in (("1", "outp"), ("2", "outm")):
+        assert (d[f"S{k}"]["g"], d[f"S{k}"]["d"], d[f"S{k}"]["s"]) == (out, "vdd", f"tc{k}a")
+        assert (d[f"F{k}"]["g"], d[f"F{k}"]["d"], d[f"F{k}"]["s"]) == ("ref", "pg", f"tc{k}b")
+        assert width(f"S{k}") == pytest.approx(width(f"F{k}"), rel=1e-9)
+    assert {(r["p"], r["m"], r["l"], r["model"]) for r in pairs.resistors(s)} == {
+        ("tc1a", "tc1b", s.lres, "res_high_po_0p35"), ("tc2a", "tc2b", s.lres, "res_high_po_0p35")}
+    caps = pairs.capacitors(s)
+    assert {(c["c0"], c["c1"]) for c in caps} == {("outp", "pg"), ("outm", "pg")}
+    assert all(pairs.mim_fF(c["w"]) == pytest.approx(s.cc_fF, rel=0.01) for c in caps)
+    assert (d["R"]["d"], d["R"]["g"], d["R"]["s"]) == ("ref", "ref", "vss")
+    assert (d["U"]["kind"], d["U"]["d"], d["U"]["g"], d["U"]["s"]) == ("pfet", "ref", "vss", "vdd")
+    assert [u.name for u in cell.UNSATURATED] == ["XMU"]
     if cell is diffpair:
         assert "ibias" in cell.PORTS and (d["A"]["d"], d["A"]["g"]) == ("ibias", "ibias")
         assert d["B"]["g"] == "ibias" and d["N"]["g"] == "ibias"
@@ -57,6 +68,27 @@ def test_devices_as_drawn(cell):
     assert cell.CM_REF == "ref" and cells.op_devices(cell) == {"n": ("inm", "outp"),
                                                                   "p": ("pg", "outp")}
     assert cells.gmd_kinds(cell) == ("n",)
+
+
+@pytest.mark.parametrize("c_fF", [4.0, 50.0, 100.0, 1000.0])
+def test_mim_side_against_the_model(c_fF):
+    """The square cap_mim_m3_1 drawn for a capacitance: 2 fF/um2 over (W + 0.15)(L + 0.15), the
+    kit model's law (toolchain notes), back to the value within the 0.01 um grid."""
+    side = pairs.mim_side(c_fF)
+    assert 2e-15 * (side + 0.15) ** 2 * 1e15 == pytest.approx(c_fF, rel=0.01)
+    assert pairs.mim_fF(side) == pytest.approx(c_fF, rel=0.01)
+
+
+def test_a_capacitor_below_the_least_mim_is_refused(tmp_path):
+    """capm.1: a side of at least 1 um (a cap_mim_m3_1 of 2.65 fF); 2.6 fF is refused, 2.7 fF
+    taken."""
+    s = vpair.load_sizing()
+    path = tmp_path / "s.toml"
+    path.write_text(vpair.sizing_toml(replace(s, cc_fF=2.6)))
+    with pytest.raises(UsageError, match="least MIM"):
+        vpair.load_sizing(path)
+    path.write_text(vpair.sizing_toml(replace(s, cc_fF=2.7)))
+    assert vpair.load_sizing(path).cc_fF == 2.7
 
 
 def test_sizing_files_round_trip_and_refuse_nonsense(tmp_path):
@@ -213,14 +245,17 @@ def test_hand_equations_against_the_bench(benched, cell):
 @pytest.mark.kit
 def test_vpair_bias_stack_against_the_kit(benched):
     """vpair's bias current: the stack MP over MA at 1.8 V from the tables (stack_current) times
-    the tail ratio against the tail current the bench's supply current implies (IDD = Ib (1 + kk
-    + k + kc)), within 10 %."""
+    the tail ratios, with the reference branch's current from the tables (MR's at ref_node),
+    against the bench's supply current (IDD = Ib (1 + k + kc) + I(MR)), within 10 %."""
     pt = ("tt", 27.0)
     tabs = lut.tables([pt])
+    n, p = tabs[("nfet", *pt)], tabs[("pfet", *pt)]
     s = vpair.load_sizing()
-    ib = pairs.stack_current(tabs[("nfet", *pt)], tabs[("pfet", *pt)], s, 1.8)
+    ib = pairs.stack_current(n, p, s, 1.8)
+    ref = pairs.ref_node(n, p, s, 1.8, s.q * ib)
+    i_ref = float(n.at_many("id", s.lr, [ref], [ref], s.wr)[0])
     r = benched["vpair"]
-    assert r["idd_uA"] * 1e-6 / (1 + s.kk + s.k + s.kc) == pytest.approx(ib, rel=0.10)
+    assert (r["idd_uA"] * 1e-6 - i_ref) / (1 + s.k + s.kc) == pytest.approx(ib, rel=0.10)
 
 
 def test_tuned_rows_hold_the_nominal_gmd(monkeypatch):
@@ -245,9 +280,13 @@ def test_tuned_rows_hold_the_nominal_gmd(monkeypatch):
 @pytest.mark.parametrize("key, inside, past", [
     ("tail_room_V", pairs.HEADROOM_V + 1e-6, pairs.HEADROOM_V - 1e-6),
     ("load_room_V", pairs.HEADROOM_V + 1e-6, pairs.HEADROOM_V - 1e-6),
+    ("fb_tail_room_V", pairs.HEADROOM_V + 1e-6, pairs.HEADROOM_V - 1e-6),
+    ("fb_ref_room_V", pairs.HEADROOM_V + 1e-6, pairs.HEADROOM_V - 1e-6),
     ("thd_hand_pct", pairs.THD_HAND_MAX - 1e-6, pairs.THD_HAND_MAX + 1e-6)])
 def test_sizing_rules_at_their_edges(key, inside, past):
-    """The search's headroom and THD rules (pairs.fits): just inside each passes, just past fails."""
-    ok = {"tail_room_V": 1.0, "load_room_V": 1.0, "thd_hand_pct": 0.0}
+    """The search's headroom and THD rules (pairs.fits): just inside each passes, just past fails,
+    each room alone."""
+    ok = {"tail_room_V": 1.0, "load_room_V": 1.0, "fb_tail_room_V": 1.0, "fb_ref_room_V": 1.0,
+          "thd_hand_pct": 0.0}
     assert pairs.fits({**ok, key: inside}) and not pairs.fits({**ok, key: past})
 

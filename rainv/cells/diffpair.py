@@ -13,11 +13,11 @@ cell before: squeezed into 1.8 V it collapsed at ss -40 C (GMD 85 uS, CMRR 4.9 d
 Sizing (diffpair.sizing.toml, written by `rainv size`): the THD row sets the current. Each output
 carries 10 uA at the THD bench's swing, so the pair's currents swing 20 uA: a tail of 100 uA
 (k = 20 at Iref 5 uA) keeps the pair's third harmonic near x^2 / 12 = 0.3 %. At that current the
-pair in moderate-to-strong inversion (W/L 10/0.5 um, gm/ID about 6 /V) gives GMD about 300 uS,
-three times the row: GMD is not what binds. L 0.5 um keeps its Cgd small (f1deg about 160 MHz);
-the loads and the tails are long (L 2 um) for A0 and CMRR; the sense devices long (3/8 um) so that
-their match keeps the feedback out of R0 over mismatch. Gate area about 830 um2, most of it the
-loads and the tail.
+pair in moderate inversion (W/L 10/0.5 um) gives GMD about 315 uS, three times the row: GMD is
+not what binds. L 0.5 um keeps its Cgd small (f1deg about 160 MHz); the tails are long (L 2 um)
+for CMRR; the loads, the feedback, its reference and its compensation are vpair's (rainv/cells/
+vpair.py gives their analysis). Device area about 730 um2 with the MIM capacitors and the
+resistors, most of it the loads and the tail.
 """
 from __future__ import annotations
 
@@ -26,7 +26,8 @@ from pathlib import Path
 import numpy as np
 
 from . import pairs
-from .pairs import CM_LOOP, CM_REF, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS, Sizing  # noqa: F401
+from .pairs import (CM_LOOP, CM_REF, GMD_KINDS, OP_DEVICES, SIZE_POINTS, SIZED_ROWS,  # noqa: F401
+                    UNSATURATED, Sizing)
 
 NAME = "diffpair"
 TITLE = ("wide-swing fully differential OTA: nmos pair on a long tail, pmos loads set by a "

@@ -3,50 +3,49 @@ current-source loads whose gates a common-mode feedback sets, a reference for th
 a bias branch that sets the tail. The two cells differ in the bias branch only: diffpair takes a
 reference current from the bench into a diode (its knob), vpair draws it from its own supply
 through a pmos diode over an nmos diode (an inverter with its input on its output), so that the
-supply tunes it like the inverter cells.
+supply tunes it like the inverter cells. Why the circuit has the form it has (its headroom over
+the tuning range, the feedback's range and loop) is vpair's analysis: rainv/cells/vpair.py.
 
 The circuit (drawn here, not copied; the textbook fully differential pair with a two-pair
-common-mode feedback, Johns and Martin's form, fitted to 1.8 V and to the tuning):
+common-mode feedback, Johns and Martin's form, each sense pair degenerated; fitted to 1.8 V and
+to the tuning):
   MA      nmos diode at node nb carrying the bias current Ib
   MB      nmos tail of the pair, k times MA: I0 = k Ib; its drain tn
   M1, M2  nmos pair, gates inp / inm, drains outm / outp: the outputs
   M3, M4  pmos loads from vdd, gates at pg
-  MT      nmos tail of the common-mode feedback, kc times MA: Ic = kc Ib; its drain tc
-  MS1,MS2 sense devices, gates outp / outm, drains vdd, sources tc; long, so that their match
-          keeps the feedback silent to a differential output (below)
-  MF      the reference side, twice one sense device, gate ref, drain pg
+  MS1,MF1 the outp sense pair: MS1 (gate outp, drain vdd, source tc1a) against MF1 (gate ref,
+          drain pg, source tc1b), each on its own tail (MT1a, MT1b, kc/4 times MA) with the
+          resistor R1 (res_high_po, lres long) between the two sources
+  MS2,MF2 the outm sense pair alike (MT2a, MT2b, R2): together Ic = kc Ib
   MG      pmos diode at pg: the loads mirror it (kc/k as wide as a load)
-  MK      nmos, kk times MA, sinking kk Ib from node y
-  MY      pmos diode from vdd to y: y = VDD - VSG(MY)
-  MQ, MR  MQ, a pmos mirror q times the bias pmos MP, feeds MR, an nmos diode from ref down to y:
-          ref = VDD - VSG(MY) + VGS(MR), the outputs' common mode
+  C1, C2  cap_mim_m3_1 from each output to pg (cc_fF): the loop's compensation
+  MQ      a pmos mirror q times the bias pmos MP: q Ib into ref
+  MU      a pmos from vdd to ref with its gate on vss: a current that follows the supply
+  MR      an nmos diode from ref to vss: ref = VGS(MR at q Ib + I(MU)), the outputs' common mode
   MN, MP  (diffpair) MN mirrors MA into MP, a pmos diode at pb that MQ mirrors
   MP      (vpair) a pmos diode at nb over MA: Ib is the current of that stack at VDD
-The feedback: an output common mode above ref takes current from MF, so MG and the loads carry
-less and the outputs fall; it settles where MF carries Ic/2, with the outputs' common mode at ref.
-A differential output moves MS1 and MS2 in opposite senses and leaves tc still; mismatched, they
-leak a differential output into the loads as (k/kc) (gmS1 - gmS2) / 2, which the spec's A0 (R0 =
-1 / (Y11 - Y12) at OUT+) reads: hence long sense devices (W L 24 um2) in moderate inversion.
-Why ref hangs from VDD: the outputs must stay VDSAT + 0.2 V (the THD bench's swing) below VDD and
-the tail VDSAT above tn = ref - VGS(pair). Tuned, VDD falls to 1.63 V at the hot end and rises to
-1.93 V at the cold end while the pair's VGS moves less: a reference VDD - VSG(MY) + VGS(MR) follows
-VDD down, and |Vtp| - Vtn tracks what each side needs at the skewed corners (a slow pmos needs
-more room at the top and lowers ref). A plain diode reference (an nmos of long L) rose 0.3 V from
--40 to 125 C with the tuned current and squeezed the loads (THD 2.2 % at ss and fs 125 C).
+The feedback: an output common mode above ref takes current from MF1 and MF2, so MG and the loads
+carry less and the outputs fall; it settles where MF1 and MF2 carry Ic/4 each, the outputs'
+common mode at ref. Each output has a pair of its own: a differential output moves the two
+pairs by equal and opposite amounts and, since a symmetric pair's current is odd in its input,
+their sum into pg stays put however large the swing, as long as neither pair runs out of range.
+Mismatched, MS1 and MS2 leak a differential output into the loads, which the spec's A0 (R0 = 1 /
+(Y11 - Y12) at OUT+) reads. The resistor between each pair's two sources carries no current at
+balance (its two tails match), so it costs no headroom, and widens the range a pair can take
+before one side carries both tails (the open outputs' common mode over mismatch, vpair.py).
 The benches read the cell at its own level: inputs = outputs = the voltage at which the held
-outputs' common-mode DC current vanishes (not ref: the loop's offsets put the two apart, and at
-the hot corners, where the feedback's tail MT leaves saturation, by tens of mV: vpair's 49 to
-104 mV at 125 C). ref is the level the feedback is designed to hold the outputs at (CM_REF):
+outputs' common-mode DC current vanishes (not ref: the loop's offsets put the two apart by up to
+a few tens of mV). ref is the level the feedback is designed to hold the outputs at (CM_REF):
 the filter bench reports the level's distance from it; the loop is broken for its phase margin
-at pg, between the diode MG (and MF's drain) and the loads' gates (CM_LOOP). Every device is meant to be saturated (none is
-declared otherwise for the headroom row): MF and MT, the reference device and the tail of the
-feedback, are the ones that leave it first (spec/unmet.toml).
+at pg, between the diode MG (and MF1's and MF2's drains) and the loads' gates (CM_LOOP). Every
+device but MU is meant to be saturated (UNSATURATED: MU is a MOS resistor).
 
-Hand analysis (`hand_at`, on the gm/ID tables, read at VSB = 0; the nmos body effect of MR and
-of the pair added by GAMMA and PHI below):
-  vcm     = ref = y + VGS(MR at q Ib, its source at y); y = VDD - VSG(MY) where MK's current
-            (kk Ib in saturation, less once y nears its VDSAT) equals MY's and MQ's
-  tn      = vcm - VGS of the pair at I0/2
+Hand analysis (`hand_at`, on the gm/ID tables, read at VSB = 0; the nmos body effect of the pair
+and of the sense devices added by GAMMA and PHI below):
+  vcm     = ref, where MR's diode current equals q Ib and MU's current (VSG = VDD, VSD = VDD -
+            ref, saturated or not) together
+  tn      = vcm - VGS of the pair at I0/2;  tc = vcm - VGS of a sense device at Ic/4
+  pg      = VDD - VSG of a load at I0/2 (MG carries Ic/2 at the loads' density)
   GMD     = gm / 2 of one pair device (Iout+ = gm (Vin- - Vin+) / 2)
   GCM     = gds_B / 2: with the outputs held a common-mode input moves tn with it, and only the
             tail's output conductance passes current; mismatch of the pair adds gds (e1 - e2) / 2,
@@ -58,9 +57,11 @@ of the pair added by GAMMA and PHI below):
             mismatch their gm differ by delta and tn leaks delta of the input through its pole
             f_tn = 2 gm / (2 pi C_tn) (C_tn: the pair's Cgs, the tail's drain and the pair's
             source junctions): f1deg's relative sigma is sigma_delta (180/pi) f1 / f_tn, the same
-            law as inv6's node A, so a long tail of small drain area keeps f1deg at 3 sigma
-  IDD     = the bias branch (twice for diffpair: MA's and MN's) + kk Ib (MQ and MY into MK)
-            + I0 + Ic
+            law as inv6's node A (a first-order figure: the bench spreads f1deg about three times
+            more, as the tail's own capacitance near its knee adds to C_tn)
+  IDD     = the bias branch (twice for diffpair: MA's and MN's) + MR's current + I0 + Ic
+  rooms   what each device that must be saturated keeps past VDSAT: the tail MB (tn), the
+          feedback's tails (tc), MF (pg - tc), the loads at the top of the THD swing
   swing   an output may move from tn + VDSAT of the pair to VDD - VSDAT of the loads (the
             bench's swing_Vpp: the range of the outp hold voltage)
   THD     each output carries 10 uA at the THD bench's 0.8 Vpp into 20 kOhm, so the pair's
@@ -79,6 +80,7 @@ import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from .. import pdk
+from ..benches.headroom import Unsaturated
 from ..errors import RainvError, UsageError
 from . import netlister, parts
 from .inverters import FET_PROPS, PIN_SYMBOL, TAN1
@@ -94,6 +96,14 @@ CM_REF = "ref"
 # gates (these devices) on one side, the diode MG and MF's drain on the other.
 CM_LOOP = ("pg", ("XM3", "XM4"))
 SIZED_ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
+# MU, the pull-up of ref (gate on vss), is a MOS resistor: at the cold end of the tuning, where
+# VDD is high and |Vtp| large, it is saturated; at the hot end VDD - ref falls below its VDSAT of
+# VDD - |Vtp| and it conducts in triode. Either way its job is a current that grows with the
+# supply, and the headroom it leaves the devices that must be saturated (MB, MF1, MF2) is what
+# the row reads (rainv.benches.headroom).
+UNSATURATED = (Unsaturated("XMU", "vss", "ref", "vdd",
+                           "MOS resistor: ref's pull-up, gate on vss, in triode at the hot end "
+                           "of the tuning by design"),)
 # `rainv size` reads a pair cell at every corner and temperature, not only at the spec's points:
 # its headroom binds at the skewed corners (the loads at a slow pmos and 125 C, the tail at a slow
 # nmos), where the spec's two tuned sign-off points do not look.
@@ -120,11 +130,12 @@ def body(vsb: float) -> float:
 
 @dataclass(frozen=True)
 class Sizing:
-    """W, L in um: the pair (n), the loads (l), the bias nmos diode MA (a; the tails MB and MT and
-    the sink MK are k, kc and kk times as wide, same L), the bias pmos MP (b; MQ is q times as
-    wide), the reference diodes MR (r, nmos) and MY (y, pmos), the sense devices (s: MS1, MS2;
-    MF twice as wide); and the nominal reference current in uA (diffpair's knob; 0 for a cell
-    that draws its own)."""
+    """W, L in um: the pair (n), the loads (l), the bias nmos diode MA (a; the tail MB and the
+    feedback's two tails MT1, MT2 are k and kc/2 times as wide, same L), the bias pmos MP (b; MQ
+    is q times as wide), the reference nmos diode MR (r), the sense devices (s: MS1, MS2, MF1,
+    MF2 alike); the compensation capacitor from each output to pg in fF (cc_fF, a cap_mim_m3_1
+    drawn square); and the nominal reference current in uA (diffpair's knob; 0 for a cell that
+    draws its own)."""
 
     wn: float
     ln: float
@@ -134,16 +145,17 @@ class Sizing:
     la: float
     k: float
     kc: float
-    kk: float
     wb: float
     lb: float
     q: float
     wr: float
     lr: float
-    wy: float
-    ly: float
+    wu: float
+    lu: float
     ws: float
     ls: float
+    lres: float
+    cc_fF: float
     iref_uA: float = 0.0
 
 
@@ -157,6 +169,9 @@ def load_sizing(path: Path | str) -> Sizing:
     values = asdict(sizing)
     if min(v for k, v in values.items() if k != "iref_uA") <= 0 or sizing.iref_uA < 0:
         raise UsageError(f"sizing {path}: sizes and ratios must be positive")
+    if mim_side(sizing.cc_fF) < MIM_SIDE_MIN:
+        raise UsageError(f"sizing {path}: cc_fF {sizing.cc_fF:g} is below the least MIM "
+                         f"capacitor ({mim_fF(MIM_SIDE_MIN):.1f} fF, {MIM_SIDE_MIN} um a side)")
     return sizing
 
 
@@ -173,8 +188,26 @@ def _split(width: float) -> tuple[float, int]:
     return round(width / m, 4), m
 
 
+# The kit's MIM capacitor (cap_mim_m3_1): C = MIM_F_UM2 (W + MIM_EDGE)(L + MIM_EDGE) at tt, W and
+# L in um (its model, libs.ref/sky130_fd_pr/spice; no perimeter term), at least MIM_SIDE_MIN a
+# side (capm.1). The cells draw it square.
+MIM_F_UM2 = 2.0e-15
+MIM_EDGE = 0.15
+MIM_SIDE_MIN = 1.0
+
+
+def mim_side(c_fF: float) -> float:
+    """The side (um) of a square cap_mim_m3_1 of `c_fF` fF, to 0.01 um."""
+    return round(math.sqrt(max(c_fF, 0.0) * 1e-15 / MIM_F_UM2) - MIM_EDGE, 2)
+
+
+def mim_fF(side: float) -> float:
+    """The capacitance (fF) of a square cap_mim_m3_1 `side` um a side."""
+    return MIM_F_UM2 * (side + MIM_EDGE) ** 2 * 1e15
+
+
 def devices(s: Sizing, supply: bool) -> list[dict]:
-    """Every device: name, role, kind, terminals, W (per device), L and multiplier."""
+    """Every MOS device: name, role, kind, terminals, W (per device), L and multiplier."""
     def dev(name, role, kind, d, g, src, w, length):
         w1, m = _split(w)
         return {"name": name, "role": role, "kind": kind, "d": d, "g": g, "s": src,
@@ -193,35 +226,60 @@ def devices(s: Sizing, supply: bool) -> list[dict]:
         nb, pb = "ibias", "pb"
     return bias + [
         dev("Q", "reference current, q x MP", "pfet", "ref", pb, "vdd", s.wb * s.q, s.lb),
-        dev("R", "reference nmos diode, ref to y", "nfet", "ref", "ref", "y", s.wr, s.lr),
-        dev("Y", "reference pmos diode, vdd to y", "pfet", "y", "y", "vdd", s.wy, s.ly),
-        dev("K", "sink of y, kk x MA", "nfet", "y", nb, "vss", s.wa * s.kk, s.la),
+        dev("U", "pull-up of ref, gate on vss: its current follows the supply", "pfet", "ref",
+            "vss", "vdd", s.wu, s.lu),
+        dev("R", "reference nmos diode, ref to vss", "nfet", "ref", "ref", "vss", s.wr, s.lr),
         dev("B", "tail of the pair, k x MA", "nfet", "tn", nb, "vss", s.wa * s.k, s.la),
         dev("1", "pair", "nfet", "outm", "inp", "tn", s.wn, s.ln),
         dev("2", "pair", "nfet", "outp", "inm", "tn", s.wn, s.ln),
         dev("3", "load", "pfet", "outm", "pg", "vdd", s.wl, s.ll),
         dev("4", "load", "pfet", "outp", "pg", "vdd", s.wl, s.ll),
-        dev("T", "tail of the common-mode feedback, kc x MA", "nfet", "tc", nb, "vss",
-            s.wa * s.kc, s.la),
-        dev("S1", "common-mode sense", "nfet", "vdd", "outp", "tc", s.ws, s.ls),
-        dev("S2", "common-mode sense", "nfet", "vdd", "outm", "tc", s.ws, s.ls),
-        dev("F", "common-mode reference side", "nfet", "pg", "ref", "tc", 2 * s.ws, s.ls),
+        dev("T1a", "tail of MS1, kc/4 x MA", "nfet", "tc1a", nb, "vss", s.wa * s.kc / 4, s.la),
+        dev("T1b", "tail of MF1, kc/4 x MA", "nfet", "tc1b", nb, "vss", s.wa * s.kc / 4, s.la),
+        dev("S1", "common-mode sense of outp", "nfet", "vdd", "outp", "tc1a", s.ws, s.ls),
+        dev("F1", "reference side of the outp pair", "nfet", "pg", "ref", "tc1b", s.ws, s.ls),
+        dev("T2a", "tail of MS2, kc/4 x MA", "nfet", "tc2a", nb, "vss", s.wa * s.kc / 4, s.la),
+        dev("T2b", "tail of MF2, kc/4 x MA", "nfet", "tc2b", nb, "vss", s.wa * s.kc / 4, s.la),
+        dev("S2", "common-mode sense of outm", "nfet", "vdd", "outm", "tc2a", s.ws, s.ls),
+        dev("F2", "reference side of the outm pair", "nfet", "pg", "ref", "tc2b", s.ws, s.ls),
         dev("G", "pmos diode the loads mirror", "pfet", "pg", "pg", "vdd", s.wl * s.kc / s.k,
             s.ll),
     ]
+
+
+# The kit's high-resistance poly resistor of width 0.35 um (res_high_po_0p35): the sense pairs'
+# degeneration, its length the sizing's lres.
+RES_MODEL = "res_high_po_0p35"
+
+
+def resistors(s: Sizing) -> list[dict]:
+    """The sense pairs' degeneration: name, role, its two ends (p, m), body, L (um)."""
+    return [{"name": f"R{k}", "role": f"degeneration of the {out} sense pair", "p": f"tc{k}a",
+             "m": f"tc{k}b", "b": "vss", "l": s.lres, "model": RES_MODEL}
+            for k, out in ((1, "outp"), (2, "outm"))]
+
+
+def capacitors(s: Sizing) -> list[dict]:
+    """The compensation capacitors: name, role, top plate (c0), bottom plate (c1), W = L (um)."""
+    side = mim_side(s.cc_fF)
+    return [{"name": f"C{k}", "role": f"compensation, {out} to pg", "c0": out, "c1": "pg",
+             "w": side, "l": side} for k, out in ((1, "outp"), (2, "outm"))]
 
 
 def schematic(name: str, title: str, ports, s: Sizing, supply: bool, sizing_file: str) -> str:
     env = Environment(loader=FileSystemLoader(Path(__file__).with_name("templates")),
                       undefined=StrictUndefined, keep_trailing_newline=True)
     return env.get_template("devices.sch.j2").render(
-        name=name, title=title, ports=ports, devices=devices(s, supply), pin_symbol=PIN_SYMBOL,
-        fet_props=FET_PROPS, sizing_file=sizing_file)
+        name=name, title=title, ports=ports, devices=devices(s, supply), caps=capacitors(s),
+        resistors=resistors(s),
+        pin_symbol=PIN_SYMBOL, fet_props=FET_PROPS, sizing_file=sizing_file)
 
 
 def area_um2(s: Sizing, supply: bool) -> float:
-    """Gate area of every device, sum of W L."""
-    return sum(d["w"] * d["l"] * d["m"] for d in devices(s, supply))
+    """Device area, the sum of W L: every MOS gate and the MIM capacitors' plates."""
+    return (sum(d["w"] * d["l"] * d["m"] for d in devices(s, supply))
+            + sum(c["w"] * c["l"] for c in capacitors(s))
+            + sum(0.35 * r["l"] for r in resistors(s)))
 
 
 def cell_functions(name: str, title: str, ports, supply: bool, sizing_file: Path,
@@ -289,26 +347,24 @@ def stack_current(n, p, s: Sizing, vdd: float) -> float:
     return _q(n, "id", s.la, s.wa, nb, nb)
 
 
-def _node_y(n, p, s: Sizing, vdd: float, vga: float, ik: float, iq: float) -> float:
-    """Node y, where MK (gate at MA's VGS, up to kk Ib in saturation, less once y nears its
-    VDSAT) sinks what MY (pmos diode from vdd) and MQ (q Ib) bring."""
-    y = np.linspace(0.02, vdd - 0.3, 400)
-    wk, mk = _split(s.wa * s.kk)
-    wy, my = _split(s.wy)
-    i_k = n.at_many("id", s.la, np.full(y.size, vga), y, wk) * mk
-    i_y = p.at_many("id", s.ly, vdd - y, vdd - y, wy) * my
-    # falls as y rises: MY gives more, MK no more
-    return _zero(y, i_k - i_y - iq, f"the reference branch at VDD {vdd:g} V")
+def ref_node(n, p, s: Sizing, vdd: float, iq: float) -> float:
+    """ref, where the nmos diode MR carries what MQ (q Ib) and the pull-up MU (gate on vss, VSG
+    = VDD, saturated or not) bring."""
+    x = np.linspace(0.3, vdd - 0.02, 400)
+    wr, mr = _split(s.wr)
+    wu, mu = _split(s.wu)
+    i_r = n.at_many("id", s.lr, x, x, wr) * mr
+    i_u = p.at_many("id", s.lu, np.full(x.size, vdd), vdd - x, wu) * mu
+    # rises with x: MR takes more, MU gives less
+    return _zero(x, i_r - i_u - iq, f"the reference at VDD {vdd:g} V")
 
 
 def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
     """The pair cell's figures at one supply and bias current `ib` (module docstring)."""
-    i0, ic, iq, ik = s.k * ib, s.kc * ib, s.q * ib, s.kk * ib
-    if ik <= iq:
-        raise RainvError("the sink MK must carry more than MQ feeds (kk > q)")
+    i0, ic, iq = s.k * ib, s.kc * ib, s.q * ib
     vga = _vgs_at(n, s.la, s.wa, ib)
-    y = _node_y(n, p, s, vdd, vga, ik, iq)
-    vcm = y + _vgs_at(n, s.lr, s.wr, iq) + body(y)
+    vcm = ref_node(n, p, s, vdd, iq)
+    i_ref = _q(n, "id", s.lr, s.wr, vcm, vcm)           # MR's current: MQ's and MU's
     vgs0 = _vgs_at(n, s.ln, s.wn, i0 / 2)
     tn = vcm - vgs0
     for _ in range(3):                     # the pair's own body effect, its source at tn
@@ -328,6 +384,16 @@ def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
     sat_b = vga - _q(n, "vth", s.la, s.wa * s.k, vga, tn)
     sat_n = vgs0 - _q(n, "vth", s.ln, s.wn, vgs0, vgs)
     sat_l = vsg_l - _q(p, "vth", s.ll, s.wl, vsg_l, vsd_l)
+    # the feedback at balance: each sense device carries Ic/4 (its pair's two tails Ic/4 each,
+    # the degeneration between them carrying nothing), its source at tc (body effect);
+    # MG carries Ic/2 at the loads' density, so pg = VDD - VSG of a load
+    vgs_f0 = _vgs_at(n, s.ls, s.ws, ic / 4)
+    tc = vcm - vgs_f0
+    for _ in range(3):
+        tc = vcm - vgs_f0 - body(tc)
+    pg = vdd - _vgs_at(p, s.ll, s.wl * s.kc / s.k, ic / 2)
+    sat_t = vga - _q(n, "vth", s.la, s.wa * s.kc / 2, vga, max(tc, 0.01))
+    sat_f = vgs_f0 - _q(n, "vth", s.ls, s.ws, vgs_f0, max(pg - tc, 0.01))
     # the tail node under mismatch: tn is quiet only while M1 and M2 match; their gm differ by
     # delta = (gm1 - gm2) / (gm1 + gm2) = (1/2) (d ln gm / d VGS) dVth / 2 with dVth of sigma
     # sqrt(2) sigma(Vth), so tn carries delta of the input and the pair passes it to OUT+
@@ -353,8 +419,10 @@ def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
             "a0_dB": 20 * math.log10(gmd / (gds + g_l)),
             "f1deg_MHz": f1 / 1e6, "f_tn_MHz": f_tn / 1e6, "c_tn_fF": c_tn * 1e15,
             "f1deg_sigma_pct": f1_rel * 100, "f1deg_3s_MHz": f1 * (1 - 3 * f1_rel) / 1e6,
-            "idd_uA": ((1 if supply else 2) * ib + ik + i0 + ic) * 1e6,
+            "idd_uA": ((1 if supply else 2) * ib + i_ref + i0 + ic) * 1e6,
             "tn_V": tn, "tail_room_V": tn - max(sat_b, 0.0),
+            "tc_V": tc, "pg_V": pg, "fb_tail_room_V": tc - max(sat_t, 0.0),
+            "fb_ref_room_V": pg - tc - max(sat_f, 0.0),
             "load_room_V": vsd_l - V_SWING - max(sat_l, 0.0),
             "swing_Vpp": (vdd - max(sat_l, 0.0)) - (tn + max(sat_n, 0.0)),
             "thd_hand_pct": 100 * (I_SWING / i0) ** 2 / 12}
@@ -362,8 +430,8 @@ def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
 
 def fits(r: dict) -> bool:
     """The headroom and THD rules of a hand point."""
-    return (r["tail_room_V"] >= HEADROOM_V and r["load_room_V"] >= HEADROOM_V
-            and r["thd_hand_pct"] <= THD_HAND_MAX)
+    return (min(r["tail_room_V"], r["load_room_V"], r["fb_tail_room_V"],
+                r["fb_ref_room_V"]) >= HEADROOM_V and r["thd_hand_pct"] <= THD_HAND_MAX)
 
 
 def at_knob(pt, s: Sizing, value: float, vdd: float, supply: bool) -> dict:
@@ -401,13 +469,14 @@ def tuned_rows(pts, s: Sizing, nominal: float, grid, vdd: float, supply: bool) -
 
 
 def search(name: str, tabs: dict, points, spec, say, supply: bool, base: Sizing, knob) -> dict:
-    """`rainv size` for a pair cell: the pair's W and L, the tail ratio k and the reference
-    nmos diode's W around `base`, each shape read on the hand equations at the nominal point and
-    at every point it is given (SIZE_POINTS) (the knob tuned to hold the nominal GMD); a shape must keep
-    the headroom and THD rules (fits) everywhere. The feasible shape of least supply current (to
-    5 uA) wins, then the one of best worst margin; if none is feasible, the least bad (best worst
-    margin). `knob(s) -> (nominal, grid)`: the knob's nominal value and the settings read at a
-    tuned point (reference currents for diffpair, supplies for vpair)."""
+    """`rainv size` for a pair cell: the pair's W and L, the tail ratio k and MQ's ratio q (it
+    sets ref's share that rises with temperature) around `base`, each shape read on the hand
+    equations at the nominal point and at every point it is given (SIZE_POINTS, the knob tuned
+    to hold the nominal GMD); a shape must keep the headroom and THD rules (fits) everywhere.
+    The feasible shape of least supply current (to 5 uA) wins, then the one of best worst
+    margin; if none is feasible, the least bad (best worst margin). `knob(s) -> (nominal,
+    grid)`: the knob's nominal value and the settings read at a tuned point (reference currents
+    for diffpair, supplies for vpair)."""
     from ..size import margins_met, met, worst_normalised
 
     vdd = float(spec.conditions["vdd_V"])
@@ -416,9 +485,9 @@ def search(name: str, tabs: dict, points, spec, say, supply: bool, base: Sizing,
     for ln in (0.5, 0.65):
         for wn in (6.0, 8.0, 10.0):
             for k in (base.k * 0.8, base.k, base.k * 1.2):
-                for wr in (base.wr * 0.8, base.wr, base.wr * 1.25):
+                for q in (base.q * 0.8, base.q, base.q * 1.25):
                     tried += 1
-                    s = replace(base, wn=wn, ln=ln, k=round(k, 3), wr=round(wr, 3))
+                    s = replace(base, wn=wn, ln=ln, k=round(k, 3), q=round(q, 3))
                     nominal, grid = knob(s)
                     try:
                         rows = tuned_rows(pts, s, nominal, grid, vdd, supply)

@@ -24,3 +24,20 @@ C {lab_pin.sym} {{ x + 20 }} {{ y - 30 }} 0 0 {name=l{{ d.name }}s lab={{ d.s }}
 C {lab_pin.sym} {{ x - 20 }} {{ y }} 0 0 {name=l{{ d.name }}g lab={{ d.g }}}
 C {lab_pin.sym} {{ x + 20 }} {{ y }} 0 0 {name=l{{ d.name }}b lab={{ d.b }}}
 {%- endfor %}
+{%- for c in caps | default([]) %}
+{%- set x = 200 * ((devices | length + loop.index0) % 6) %}
+{%- set y = 300 * ((devices | length + loop.index0) // 6) %}
+T {{ '{' }}{{ c.name }}: {{ c.role }}{{ '}' }} {{ x }} {{ y - 100 }} 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} {{ x }} {{ y }} 0 0 {name={{ c.name }} model=cap_mim_m3_1 W={{ c.w }} L={{ c.l }} MF=1 spiceprefix=X}
+C {lab_pin.sym} {{ x }} {{ y - 30 }} 0 0 {name=l{{ c.name }}t lab={{ c.c0 }}}
+C {lab_pin.sym} {{ x }} {{ y + 30 }} 0 0 {name=l{{ c.name }}b lab={{ c.c1 }}}
+{%- endfor %}
+{%- for r in resistors | default([]) %}
+{%- set x = 200 * ((devices | length + 2 + loop.index0) % 6) %}
+{%- set y = 300 * ((devices | length + 2 + loop.index0) // 6) %}
+T {{ '{' }}{{ r.name }}: {{ r.role }}{{ '}' }} {{ x }} {{ y - 100 }} 0 0 0.25 0.25 {}
+C {sky130_fd_pr/{{ r.model }}.sym} {{ x }} {{ y }} 0 0 {name={{ r.name }} L={{ r.l }} model={{ r.model }} spiceprefix=X mult=1}
+C {lab_pin.sym} {{ x }} {{ y - 30 }} 0 0 {name=l{{ r.name }}p lab={{ r.p }}}
+C {lab_pin.sym} {{ x }} {{ y + 30 }} 0 0 {name=l{{ r.name }}m lab={{ r.m }}}
+C {lab_pin.sym} {{ x - 20 }} {{ y }} 0 0 {name=l{{ r.name }}b lab={{ r.b }}}
+{%- endfor %}
