@@ -760,7 +760,7 @@ UNMET_FIELDS = {
 }
 UNMET_OPTIONAL = tuple(name for name, f in UNMET_FIELDS.items() if f.optional)
 # The second part of the list: what the project names and rainv does not build yet.
-UNBUILT_KINDS = ("cell", "verb", "view", "primitive", "row", "fault")
+UNBUILT_KINDS = ("cell", "verb", "view", "primitive", "row", "fault", "layout", "signoff")
 UNBUILT_FIELDS = {"kind": Field("name", choices=UNBUILT_KINDS), "name": TEXT, "what": TEXT,
                   "closes": TEXT}
 TOP_TABLES = ("unmet", "unbuilt")

@@ -8,6 +8,9 @@ Where each kind lives once built:
   primitive  a layout primitive, a function of rainv.layout.devices of that name
   row        a row of a spec under spec/ (by key)
   fault      a planted fault (rainv.faults.FAULTS)
+  layout     a registered cell's layout (its module's HAS_LAYOUT: `rainv layout` draws it)
+  signoff    a registered cell signed off (its module's SIGNED_OFF: its sign-off passes every
+             step and meets every binding row, which a kit test holds)
 """
 from __future__ import annotations
 
@@ -59,6 +62,13 @@ def exists(kind: str, name: str) -> bool:
         from . import faults
 
         return name in faults.FAULTS
+    if kind in ("layout", "signoff"):
+        from . import cells
+
+        if name not in cells.TOPOLOGIES:
+            return False
+        flag = "HAS_LAYOUT" if kind == "layout" else "SIGNED_OFF"
+        return bool(getattr(cells.get(name), flag, False))
     raise ValueError(f"unknown kind {kind}")
 
 

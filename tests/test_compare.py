@@ -19,6 +19,7 @@ from rainv.errors import RainvError
 
 from .support import ROOT
 
+UNMET = ROOT / "spec" / "unmet.toml"
 SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 
 
@@ -385,7 +386,7 @@ def test_the_headroom_row_names_its_device_in_each_column(compared):
     """The headroom row names, beside each reading, the device that gives it: the nominal
     point's, the tuned point's of least headroom and the Monte Carlo point's of the least
     reading (its worst run's); and the devices each cell does not hold to the row (inv6's
-    dummies, none in the others)."""
+    dummies, the pair cells' MU, none in nauta)."""
     by, text, _ = compared
     for c in by.values():
         r = c["rows"]["headroom_mV"]
@@ -396,4 +397,23 @@ def test_the_headroom_row_names_its_device_in_each_column(compared):
                                 "mc": worst_mc["devices"]["headroom_mV@mc"]}, c["cell"]
         assert f"{r['worst_tuned']:.4g} ({tuned['headroom_dev']})" in text
     assert by["inv6"]["unheld"]["headroom_mV"].startswith("XMDN1, XMDP1, XMDN2, XMDP2 (dummies")
-    assert all(c["unheld"] == {} for name, c in by.items() if name != "inv6")
+    assert by["nauta"]["unheld"] == {}
+    for name in ("vpair", "diffpair"):
+        assert by[name]["unheld"]["headroom_mV"].startswith("XMU (MOS resistor"), name
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", ["vpair", "diffpair"])
+def test_the_candidates_misses_over_all_points_and_mismatch_are_their_entries(compared, name):
+    """vpair (the winner) and diffpair (its bias-tuned form) as rainv compare read them, at the
+    nominal point, at all 15 tuned points and over mismatch at the spec's three Monte Carlo
+    points: each binding row either cell misses anywhere, its Monte Carlo rows too, is an entry
+    of spec/unmet.toml naming it, and each entry naming it still fails there (a listed miss
+    that now passes fails this test)."""
+    c = compared[0][name]
+    verdicts = [v for v in specmod.evaluate(SPEC, c["results"] + c["mc_results"])
+                if v.value is not None or v.na]
+    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == name]
+    assert specmod.reconcile(verdicts, mine, name) == []
+    read = {v.row.key for v in verdicts}
+    assert all(e.key in read for e in mine), [e.key for e in mine if e.key not in read]

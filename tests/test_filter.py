@@ -38,7 +38,7 @@ FULL = dataclasses.replace(SPEC, benches={**B, "startup_stop_s": B["startup_ends
 LATE = dataclasses.replace(SPEC, benches={**B, "startup_stop_s": 20e-6})
 # Monte Carlo seeds as rainv.mc makes them: run_seed(1, 0) and run_seed(1, 1).
 SEED_A, SEED_B = 100003, 100004
-VPAIR_NETS = ("nb", "ref", "y", "tn", "pg", "tc")     # vpair's internal nets (vpair.sch)
+VPAIR_NETS = ("nb", "ref", "tn", "pg", "tc1a", "tc1b", "tc2a", "tc2b")  # vpair's own (vpair.sch)
 
 
 def planted(name: str, ref: str | None = "ref", loop=None):
@@ -225,6 +225,8 @@ JOBS = {
     "mc_inv6_a": ("inv6", "tt", [point(27.0, 1.8, seed=SEED_A)], SPEC, {**MM, "checks": False}),
     "vpair_ff": ("vpair", "ff", [point(125.0, 1.629)], SPEC),
     "vpair_tt": ("vpair", "tt", [point(27.0, 1.8)], SPEC),
+    # vpair without its compensation capacitors (XC1, XC2 taken out of a netlist copy)
+    "vpair_nocc": ("vpair_nocc", "tt", [point(27.0, 1.8)], SPEC),
     "diffpair_tt": ("diffpair", "tt", [point(27.0, 1.8)], SPEC),
     "inv6_tt": ("inv6", "tt", [point(27.0, 1.8)], SPEC),
     "nauta_tt": ("nauta", "tt", [point(27.0, 1.8)], SHORT),
@@ -253,6 +255,8 @@ JOBS = {
 
 
 def cell_of(name: str):
+    if name == "vpair_nocc":
+        return cells.get("vpair")
     if name == "filter_loop":
         return PLANTED_LOOP
     if name.startswith("filter_"):
@@ -271,6 +275,11 @@ def duts(tmp_path_factory):
         out[name] = path
     for name in ("filter_rc", "filter_latch", "filter_ring", "filter_loop", "filter_nolevel"):
         out[name] = CASES / f"{name}.spice"
+    text = cells.get("vpair").netlist()
+    bare = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("XC"))
+    assert text.count("\nXC") == 2 and "XC" not in bare
+    out["vpair_nocc"] = folder / "vpair_nocc.spice"
+    out["vpair_nocc"].write_text(bare)
     return out
 
 
@@ -358,9 +367,8 @@ def test_open_outputs_of_vpair_against_own_dc_deck(runs, duts, tmp_path):
     (a DC sweep of 20 mV about it in 0.1 mV steps, `meas` between them); then the outputs
     opened, X2 on them, the inputs at that level. The bench solves the same level at every
     supply (to 10 uV), and open there the outputs sit at it (the holds carried no common-mode
-    current): under 0.05 mV off at every supply. Its feedback's reference sits 60 to 110 mV above
-    the level at 1.629 V, where the bench read the cell before; the bench reports that distance
-    (cm_ref_off_mV)."""
+    current): under 0.05 mV off at every supply. Its feedback's reference sits 5 to 40 mV above
+    the level at 1.629 V (the loop's offset); the bench reports that distance (cm_ref_off_mV)."""
     r = result(runs, "vpair_ff")
     supplies = [1.629] + specmod.sweep_of(B["cm_open_sweep_V"])
     curve = {round(v, 9): (level, vcm) for v, level, vcm in r["curves"]["open"]}
@@ -386,7 +394,7 @@ def test_open_outputs_of_vpair_against_own_dc_deck(runs, duts, tmp_path):
         assert curve[v][1] - curve[v][0] == pytest.approx(vcm - own[v], abs=2e-5), v
         if v == 1.629:
             ref = float(np.real(p["v(x1.ref)"][0]))
-            assert 0.06 < ref - own[v] < 0.11
+            assert 0.005 < ref - own[v] < 0.04
             assert r["cm_ref_off_mV"] == pytest.approx((own[v] - ref) * 1e3, abs=0.02)
     # the figures: the worst over the sweep and the point's own supply, and the own supply's
     off = {v: abs(vcm - level) * 1e3 for v, (level, vcm) in curve.items()}
@@ -631,44 +639,63 @@ def test_a_voltage_injection_alone_misses_the_margin(runs, tmp_path):
 
 
 @pytest.mark.kit
-@pytest.mark.parametrize("name", ["vpair_tt", "diffpair_tt"])
-def test_pair_cells_margin_against_their_ringing(runs, name):
-    """Both readings of the loop at tt 27 C: 6 to 18 degrees (earlier measurements). The ringing
-    maps the closed loop's damping to the margin of a second-order loop; the cells' loops have
-    a third pole (the sense pair's tail, the pair's tail) that damps the closed loop less than
-    the margin at the crossing says: the two agree within 25 % (the planted two-pole loop,
-    where the mapping is exact but for the finite DC gain, within 1 degree). A factor of 2 or a
-    sign is far outside."""
-    r = result(runs, name)
-    assert 6 < r["cm_pm_deg"] < 20 and 6 < r["cm_pm_ring_deg"] < 20
+def test_a_loop_that_rings_against_its_ringing(runs):
+    """vpair without its compensation capacitors (a netlist copy, XC1 and XC2 taken out): its two
+    poles close under 37 dB of loop gain leave 35 to 50 degrees (42 to 44 in earlier
+    measurements), and the loop rings. Both readings of the loop: the ringing maps the closed
+    loop's damping to the margin of a second-order loop; the cell's loop has a third pole (the
+    sense pairs' tails, the pair's tail) that damps the closed loop less than the margin at the
+    crossing says: the two agree within 25 % (the planted two-pole loop, where the mapping is
+    exact but for the finite DC gain, within 1 degree). A factor of 2 or a sign is far
+    outside."""
+    r = result(runs, "vpair_nocc")
+    assert 35 < r["cm_pm_deg"] < 50 and 30 < r["cm_pm_ring_deg"] < 55
     assert r["cm_pm_ring_deg"] == pytest.approx(r["cm_pm_deg"], rel=0.25)
     # the ringing's frequency is the crossing's (a loop with little margin rings at it)
     assert r["cm_ring_MHz"] == pytest.approx(r["cm_ugf_MHz"], rel=0.2)
-    assert 36 < r["cm_loop_dc_dB"] < 48
-    assert r["cm_ring_cycles"] > 2 and r["na"] == []
+    assert 30 < r["cm_loop_dc_dB"] < 42
+    assert r["cm_ring_cycles"] > 1 and r["na"] == []
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", ["vpair_tt", "diffpair_tt"])
+def test_the_compensation_raises_the_margin(runs, name):
+    """The pair cells' loops with their capacitors from each output to pg (rainv/cells/vpair.py):
+    over 80 degrees at tt 27 C (86.9 at least over the 15 tuned points in `rainv compare`),
+    vpair's above the same cell's without them by over 30 degrees at the same loop gain and
+    crossing within 30 % (the capacitors add a zero below the crossing, not gain); a
+    common-mode step then settles within 1 % before a tenth of its residue's cycle, where the
+    bare loop rings for more than one."""
+    r = result(runs, name)
+    assert 80 < r["cm_pm_deg"] < 100
+    assert r["cm_pm_ring_deg"] > 60 and r["cm_ring_cycles"] < 0.1
+    if name == "vpair_tt":
+        bare = result(runs, "vpair_nocc")
+        assert r["cm_pm_deg"] > bare["cm_pm_deg"] + 30
+        assert r["cm_loop_dc_dB"] == pytest.approx(bare["cm_loop_dc_dB"], abs=0.1)
+        assert r["cm_ugf_MHz"] == pytest.approx(bare["cm_ugf_MHz"], rel=0.3)
 
 
 @pytest.mark.kit
 def test_vpair_loop_at_ff_125(runs):
-    """At ff 125 C (its tuned 1.629 V) vpair's outputs sit about 0.1 V below ref, its sense pair
-    unbalanced: less loop gain, more margin (20 to 37 degrees from earlier measurements)."""
+    """At ff 125 C (1.629 V, by its tuned 1.624 V) vpair's feedback keeps its devices saturated
+    (its level some 20 mV below ref): its loop gain 2 to 10 dB under that at tt 27 C (31.5 against
+    36.8 dB in `rainv compare`) and its margin above 80 degrees."""
     r = result(runs, "vpair_ff")
-    assert 20 < r["cm_pm_deg"] < 40
-    assert r["cm_pm_ring_deg"] == pytest.approx(r["cm_pm_deg"], rel=0.25)
-    assert r["cm_ring_MHz"] == pytest.approx(r["cm_ugf_MHz"], rel=0.2)
-    assert r["cm_loop_dc_dB"] < result(runs, "vpair_tt")["cm_loop_dc_dB"]
+    tt = result(runs, "vpair_tt")
+    assert 80 < r["cm_pm_deg"] < 100
+    assert tt["cm_loop_dc_dB"] - 10 < r["cm_loop_dc_dB"] < tt["cm_loop_dc_dB"] - 2
 
 
 @pytest.mark.kit
-def test_a_larger_load_raises_the_margin(runs):
-    """cm_loop_load_F 5 pF on each output puts the outputs' pole ten times lower: the crossing
-    falls and the margin rises to about 60 degrees."""
+def test_a_larger_load_keeps_the_margin(runs):
+    """cm_loop_load_F 5 pF on each output instead of 0.5 pF puts the outputs' pole ten times
+    lower; the compensated loop keeps its margin (80 to 100 degrees) and its loop gain, and
+    crosses lower."""
     small, large = result(runs, "vpair_tt"), result(runs, "vpair_5pF")
-    assert 50 < large["cm_pm_deg"] < 70
-    assert large["cm_pm_deg"] > small["cm_pm_deg"] + 30
-    assert large["cm_ugf_MHz"] < small["cm_ugf_MHz"] / 2
+    assert 80 < large["cm_pm_deg"] < 100
+    assert large["cm_ugf_MHz"] < small["cm_ugf_MHz"]
     assert large["cm_loop_dc_dB"] == pytest.approx(small["cm_loop_dc_dB"], abs=0.1)
-    assert large["cm_pm_ring_deg"] == pytest.approx(large["cm_pm_deg"], abs=5)
 
 
 @pytest.mark.kit
@@ -676,11 +703,11 @@ def test_the_margin_at_the_integrating_capacitor_and_the_loop_s_own_load(runs):
     """The margin at the gyrator's integrating capacitor (cm_loop_int_F, information) is the
     row's margin of a run whose loop load is that capacitor, to the digit; the row's own load
     is cm_loop_load_F, not the PSRR bench's psrr_load_F (moving it to 5 pF moves no loop
-    figure). 10 pF a side lowers the outputs' pole twenty times: the margin rises past 60
-    degrees."""
+    figure). 10 pF a side lowers the outputs' pole twenty times: the compensated loop keeps
+    more than 60 degrees there too."""
     own, at_int = result(runs, "vpair_18"), result(runs, "vpair_int")
     assert own["cm_pm_int_deg"] == pytest.approx(at_int["cm_pm_deg"], abs=1e-6)
-    assert at_int["cm_pm_deg"] > 60 > own["cm_pm_deg"]
+    assert at_int["cm_pm_deg"] > 60 and own["cm_pm_deg"] > 60
     psrr = result(runs, "vpair_psrr5pF")
     for key in ("cm_pm_deg", "cm_ugf_MHz", "cm_loop_dc_dB", "cm_pm_ring_deg", "cm_pm_int_deg"):
         assert psrr[key] == pytest.approx(own[key], abs=1e-6), key

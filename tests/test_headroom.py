@@ -155,8 +155,15 @@ def test_inv6_declares_its_dummies_on_their_own_nets():
         assert hr.signature(devices[u.name]) == u.signature, u.name
     keep, exempt = hr.held(inv6, text)
     assert len(keep) == 16 and sorted(exempt) == sorted(u.name for u in inv6.UNSATURATED)
-    for name in ("nauta", "diffpair", "vpair"):
-        assert getattr(cells.get(name), "UNSATURATED", ()) == (), name
+    assert getattr(cells.get("nauta"), "UNSATURATED", ()) == ()
+    for name in ("diffpair", "vpair"):          # MU, ref's pull-up: a MOS resistor
+        cell = cells.get(name)
+        text = cell.netlist()
+        devices = {d["name"]: d for d in hr.mos_devices(text, name)}
+        assert [u.name for u in cell.UNSATURATED] == ["XMU"], name
+        assert hr.signature(devices["XMU"]) == cell.UNSATURATED[0].signature
+        keep, exempt = hr.held(cell, text)
+        assert list(exempt) == ["XMU"] and len(keep) == len(devices) - 1
 
 
 @pytest.fixture(scope="module")
@@ -173,8 +180,10 @@ def vpair_ff(tmp_path_factory):
 @pytest.mark.kit
 def test_the_figure_against_the_operating_point_of_a_deck_of_its_own(vpair_ff, tmp_path):
     """This file's own deck: vpair at ff 125 C 1.634 V, inputs and outputs held at the bench's
-    level, `print` of every device's vds and vdsat. The least |vds| - |vdsat| and its device are
-    the bench's (to 1 uV); the feedback's tail MT is in triode there, tens of mV past VDSAT."""
+    level, `print` of every device's vds and vdsat. Over the devices the cell holds to the row,
+    the least |vds| - |vdsat| and its device are the bench's (to 1 uV), the row met; the one
+    device it declares, MU (ref's pull-up, a MOS resistor), is in triode there, as its
+    declaration says, and would be the least were it held."""
     cell, dut, r, _ = vpair_ff
     devices = hr.mos_devices(dut.read_text(), "vpair")
     vectors = [gm.op_vector("x1", d["name"], d["model"], p) for d in devices
@@ -192,11 +201,14 @@ def test_the_figure_against_the_operating_point_of_a_deck_of_its_own(vpair_ff, t
     got = {k.lower(): float(v) for k, v in re.findall(r"^(@\S+) = (\S+)$", out, re.M)}
     margins = {d["name"]: (abs(got[vectors[2 * k]]) - abs(got[vectors[2 * k + 1]])) * 1e3
                for k, d in enumerate(devices)}
-    least = min(margins, key=margins.get)
-    assert (least, r["headroom_dev"]) == ("XMT", "XMT")
-    assert r["headroom_mV"] == pytest.approx(margins[least], abs=1e-3)
-    assert -80 < r["headroom_mV"] < -20
-    assert r["notes"]["headroom_mV"] == "least at XMT"
+    held = {k: v for k, v in margins.items() if k != "XMU"}
+    least = min(held, key=held.get)
+    assert least == r["headroom_dev"]
+    assert r["headroom_mV"] == pytest.approx(held[least], abs=1e-3)
+    assert 50 < r["headroom_mV"] < 200
+    assert r["notes"]["headroom_mV"] == (f"least at {least}; not held to it: XMU "
+                                         f"({cell.UNSATURATED[0].why})")
+    assert min(margins, key=margins.get) == "XMU" and margins["XMU"] < 0
 
 
 @pytest.mark.kit

@@ -226,16 +226,18 @@ def test_the_level_against_a_deck_of_its_own(levels, name, corner):
 
 @pytest.mark.kit
 def test_vpair_read_at_its_reference_was_off_its_level(levels):
-    """Why the level moved: at ff 125 C and its tuned 1.629 V vpair's holds at the feedback's
-    reference ref feed each output about 6.6 uA the cell cannot supply (4.5 % of its supply
-    current, 45 times the gate); at its own level, tens of mV below ref, they feed none."""
+    """Why every bench reads the level, not ref: at ff 125 C and 1.629 V vpair's holds at the
+    feedback's reference ref feed each output about 2.5 uA the cell cannot supply (1.5 % of its
+    supply current, 15 times the gate); at its own level, the loop's offset of some 20 mV below
+    ref, they feed none. (Before the feedback's redesign the level sat 80 mV below ref there and
+    the holds at ref fed 6.6 uA.)"""
     cell, dut, r, folder = levels[("vpair", "ff")]
     own = own_level(cell, dut, "ff", 125.0, 1.629, r["vcm_V"], folder / "own_ref")
     ip, im = own["at_ref_uA"]
     assert ip == pytest.approx(im, rel=1e-6)
-    assert 5.0 < -ip < 8.5          # from the hold into the output: the cell sinks it
+    assert 1.5 < -ip < 4.0          # from the hold into the output: the cell sinks it
     assert abs(ip) / r["idd_uA"] * 100 > 10 * SPEC.conditions["vcm_hold_max_pct"]
-    assert 0.02 < own["ref"] - r["vcm_V"] < 0.15
+    assert 0.005 < own["ref"] - r["vcm_V"] < 0.04
 
 
 @pytest.mark.kit
@@ -307,13 +309,13 @@ def test_every_bench_of_a_point_reads_the_cell_at_one_level(hot, reading):
 def test_a_pair_cell_at_a_hot_corner_at_its_level_by_a_deck_of_its_own(hot):
     """vpair tuned at ff 125 C: the level all its benches read it at is the zero of the holds'
     common-mode current in this file's own sweep (to 0.2 mV, its step; `meas` interpolates),
-    tens of mV below its feedback's reference, which the filter benches held its inputs at
-    before."""
+    some 20 mV below its feedback's reference (the loop's offset), where the filter benches held
+    its inputs before."""
     r = hot["rows"]["tuned"]
     own = own_level(hot["cell"], hot["dut"], "ff", 125.0, r["vdd_V"], r["vcm_V"],
                     hot["folder"] / "own")
     assert r["vcm_V"] == pytest.approx(own["level"], abs=2e-4)
-    assert 0.05 < own["ref"] - r["vcm_V"] < 0.15
+    assert 0.005 < own["ref"] - r["vcm_V"] < 0.04
     assert r["cm_ref_off_mV"] == pytest.approx((r["vcm_V"] - own["ref"]) * 1e3, abs=0.01)
 
 

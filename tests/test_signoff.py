@@ -115,7 +115,8 @@ def test_schematic_held_at_nominal_and_extreme_tuned_points(clean):
     assert mc["runs"] == spec.montecarlo["runs"]
     for key in ("gmd_sigma_pct", "vocm_3s_mV"):
         assert specmod.check(spec.row(key), mc["points"][0]["figures"][key]), key
-    listed = {e.key for e in specmod.load_unmet(ROOT / "spec" / "unmet.toml", spec)}
+    listed = {e.key for e in specmod.load_unmet(ROOT / "spec" / "unmet.toml", spec)
+              if e.cell in (specmod.ANY_CELL, "inv6")}
     # over mismatch: at the [montecarlo] condition and at each tuned sign-off point, at the VDD
     # the schematic bench tuned there; each row read there holds or is listed
     tuned = {(r["corner"], r["temp_C"]): r["vdd_V"] for r in rows if r["tuned"]}
@@ -131,6 +132,8 @@ def test_schematic_held_at_nominal_and_extreme_tuned_points(clean):
         if row.kind != "binding" or row.key in listed or row.key not in rows[0]:
             continue
         for r in rows:
+            if row.key in r.get("na", ()):          # a row inv6's circuit has no use for
+                continue
             assert specmod.check(row, r[row.key]), (row.key, r["corner"], r["temp_C"], r[row.key])
 
 

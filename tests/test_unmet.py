@@ -30,6 +30,9 @@ REQUIRED = {
     "primitive": ("cap_mim_m3_1", "res_high_po"),
     "row": ("track_err_mV", "pedestal_mV"),
     "fault": (),
+    # the winner of rainv compare, laid out and signed off
+    "layout": ("vpair",),
+    "signoff": ("vpair",),
 }
 # The specified binding figures for the Gm cell: row key -> (sense, limit).
 REQUIRED_LIMITS = {"gmd_uS": ("min", 100.0), "idd_uA": ("max", 400.0), "cmrr_dB": ("min", 25.0),
@@ -75,6 +78,9 @@ def entry(kind: str, name: str) -> str:
     ("primitive", "cap_mim_m3_1", lambda mp: mp.setattr(devices, "cap_mim_m3_1", lambda *a: None,
                                                         raising=False)),
     ("fault", "ring_gap", lambda mp: mp.setitem(faults.FAULTS, "ring_gap", ("signoff", "lrc"))),
+    ("layout", "vpair", lambda mp: mp.setattr(cells.get("vpair"), "HAS_LAYOUT", True)),
+    ("signoff", "vpair", lambda mp: mp.setattr(cells.get("vpair"), "SIGNED_OFF", True,
+                                               raising=False)),
 ])
 def test_a_listed_thing_that_exists_fails_rainv_unmet(monkeypatch, tmp_path, capsys, kind, name,
                                                        build):
@@ -99,6 +105,13 @@ def test_a_listed_row_that_a_spec_now_holds_is_a_problem(monkeypatch, tmp_path):
     assert unbuilt.problems(listed) == []
     (specs / "sh.toml").write_text('[[row]]\nkey = "pedestal_mV"\n')
     assert unbuilt.problems(listed) == ["row pedestal_mV exists now: remove it from spec/unmet.toml"]
+
+
+def test_layout_and_signoff_of_a_cell_that_is_none():
+    """The layout and sign-off kinds name a registered cell: another name is never built; inv6
+    has its layout and is not signed off (its sign-off misses binding rows)."""
+    assert not unbuilt.exists("layout", "nocell") and not unbuilt.exists("signoff", "nocell")
+    assert unbuilt.exists("layout", "inv6") and not unbuilt.exists("signoff", "inv6")
 
 
 @pytest.mark.parametrize("text, needle", [
@@ -245,7 +258,7 @@ def test_without_a_spec_the_keys_are_not_held_to_a_spec(tmp_path):
 
 @pytest.mark.parametrize("text,message", [
     ('[[unbuilt]]\nkind = 5\nname = "bpf"\nwhat = "w"\ncloses = "c"\n',
-     "unbuilt entry 1 kind must be one of cell, verb, view, primitive, row, fault, not 5"),
+     "unbuilt entry 1 kind must be one of cell, verb, view, primitive, row, fault, layout, signoff, not 5"),
     ('[[unbuilt]]\nkind = "cell"\nname = ""\nwhat = "w"\ncloses = "c"\n',
      "unbuilt entry 1 name must be a non-empty text, not ''"),
     ('[[unbuilt]]\nkind = "cell"\nname = "bpf"\nwhat = ["w"]\ncloses = "c"\n',
@@ -278,11 +291,12 @@ def test_the_list_is_read_as_text_through_read_input(tmp_path):
 @pytest.mark.kit
 @pytest.mark.parametrize("name", ["vpair", "diffpair"])
 def test_the_candidates_misses_are_their_entries(tmp_path, name):
-    """vpair (the supply-tuned candidate) and diffpair (the bias-tuned winner of rainv compare)
-    read as CI reads the cells, with every bench of the spec at the nominal point and the tuned
-    sign-off points: each binding row a cell misses there is an entry of the list naming it,
-    and each entry naming it (a row read at a point; its Monte Carlo gates are read by `rainv
-    compare`) still fails. An entry naming another cell is none of its."""
+    """vpair (the winner of rainv compare) and diffpair (its bias-tuned form) read with every
+    bench of the spec at the nominal point and the tuned sign-off points: each binding row a
+    cell misses there is an entry of the list naming it, and each entry naming it that these
+    points read still fails. Its Monte Carlo rows and its other tuned points are rainv
+    compare's (tests/test_compare.py holds those entries to its table). An entry naming another
+    cell is none of its."""
     from rainv.benches import gm
 
     cell = cells.get(name)
@@ -293,6 +307,6 @@ def test_the_candidates_misses_are_their_entries(tmp_path, name):
                    tuning=SPEC.tuning, benches=SPEC.benches)
     measured = [v for v in specmod.evaluate(SPEC, bench.results)
                 if v.value is not None or v.na]
-    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == name]
-    assert mine and all(not e.key.endswith(specmod.MC_SUFFIX) for e in mine)
+    read = {v.row.key for v in measured}
+    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == name and e.key in read]
     assert specmod.reconcile(measured, mine, name) == []

@@ -4,16 +4,17 @@ A cell module gives: NAME, PORTS, KNOB ("vdd", or "ibias" with knob(sizing=None)
 gate and drain nets of the devices whose (gmN + gmP)/2 is GMD from the operating point; a cell
 whose output is driven by one kind only gives OP_DEVICES and GMD_KINDS instead, see op_devices),
 SIZED_ROWS, size_search(tabs, points, spec, say) (its `rainv size` search on the gm/ID tables),
-SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(), netlist(), area_um2()
-and HAS_LAYOUT. For the benches of the cell as it runs in a filter (rainv.benches.filter):
-CM_LOOP, its common-mode feedback loop as (net, devices whose gate is on it on the loop's
-receiving side), or None with CM_LOOP_ABSENT saying why the cell has none; CM_REF, the node whose
-level that loop is designed to hold the outputs at (the filter bench reports the cell's own level
-against it; absent for an inverter cell). CM_NODE (inv6's node A) gives every bench its level
-better conditioned than the holds' own current. UNSATURATED (rainv.benches.headroom) declares
-the devices not meant to be saturated, with why; by default none. The inverter cells add hand(x),
-their figures from one inverter, which the search of rainv.size reads. Adding a cell: its own
-files and one line here.
+SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(), netlist(), area_um2() and
+HAS_LAYOUT (`rainv layout` draws it); SIGNED_OFF, where given, says its sign-off passes every step
+and meets every binding row (absent: not signed off). For the benches of the cell as it runs in a
+filter (rainv.benches.filter): CM_LOOP, its common-mode feedback loop as (net, devices whose gate
+is on it on the loop's receiving side), or None with CM_LOOP_ABSENT saying why the cell has none;
+CM_REF, the node whose level that loop is designed to hold the outputs at (the filter bench reports
+the cell's own level against it; absent for an inverter cell). CM_NODE (inv6's node A) gives every
+bench its level better conditioned than the holds' own current. UNSATURATED
+(rainv.benches.headroom) declares the devices not meant to be saturated, with why; by default none.
+The inverter cells add hand(x), their figures from one inverter, which the search of rainv.size
+reads. Adding a cell: its own files and one line here.
 """
 from __future__ import annotations
 

@@ -57,8 +57,8 @@ and of the sense devices added by GAMMA and PHI below):
             mismatch their gm differ by delta and tn leaks delta of the input through its pole
             f_tn = 2 gm / (2 pi C_tn) (C_tn: the pair's Cgs, the tail's drain and the pair's
             source junctions): f1deg's relative sigma is sigma_delta (180/pi) f1 / f_tn, the same
-            law as inv6's node A (a first-order figure: the bench spreads f1deg about three times
-            more, as the tail's own capacitance near its knee adds to C_tn)
+            law as inv6's node A (a first-order figure: the bench's spread at tt 27 C is 1.35 to
+            1.45 times it, the tail's own capacitance near its knee adding to C_tn)
   IDD     = the bias branch (twice for diffpair: MA's and MN's) + MR's current + I0 + Ic
   rooms   what each device that must be saturated keeps past VDSAT: the tail MB (tn), the
           feedback's tails (tc), MF (pg - tc), the loads at the top of the THD swing

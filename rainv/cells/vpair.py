@@ -70,16 +70,16 @@ lowest (1.62 to 1.69 V), binds, and where ref sits there. Four changes follow fr
      of the two ends of the tuning range. At ss -40 C and 1.60 V the cell runs on 6.7 uA (GMD
      10.5 uS, the bias stack below its thresholds): its sense pairs' range is a few thermal
      voltages and the open outputs over mismatch leave by 135 mV (spec/unmet.toml).
-  4. Compensation: a cap_mim_m3_1 of 100 fF (6.92 um a side) from each output to pg. The loop's
-     two poles, pg (MG's 1/gm with the loads' gates) and the outputs (0.5 pF a side against
-     their resistance), sit close under 37 dB of loop gain (41.8 to 43.5 degrees of margin with
-     the degeneration alone); the capacitors feed each output forward to pg, a zero in the left
-     half plane below the crossing, and the margin is 86.9 degrees at least over the 15 tuned
-     points (88.6 at tt 27 C, crossing 24.8 MHz). The cost: 100 fF more on each output in
-     differential mode (pg is the common-mode node), a 1 % shift of a filter's f0 on a 10 pF
-     integrating capacitor, and 2 x 48 um2 of MIM; the settling is faster, not slower: a
-     common-mode step settles to 1 % in 0.05 cycles of its 1.5 MHz residue (33 ns) against
-     1.9 cycles of a 24.6 MHz ring (77 ns) without the capacitors (filter bench, tt 27 C).
+  4. Compensation: a cap_mim_m3_1 of 100 fF (6.92 um a side) from each output to pg. The loop's two
+     poles, pg (MG's 1/gm with the loads' gates) and the outputs (0.5 pF a side against their
+     resistance), sit close under 37 dB of loop gain (41.8 to 43.5 degrees of margin with 2.7 fF,
+     the least MIM, in the capacitors' place); the capacitors feed each output forward to pg, a
+     zero in the left half plane below the crossing, and the margin is 86.9 degrees at least over
+     the 15 tuned points (88.6 at tt 27 C, crossing 24.8 MHz). The cost: 100 fF more on each output
+     in differential mode (pg is the common-mode node), a 1 % shift of a filter's f0 on a 10 pF
+     integrating capacitor, and 2 x 48 um2 of MIM; the settling is faster, not slower: a common-
+     mode step settles to 1 % in 0.05 cycles of its 1.5 MHz residue (33 ns) against 1.9 cycles of a
+     24.6 MHz ring (77 ns) with 2.7 fF (filter bench, tt 27 C).
 The input's linearity (the stretch row thd_in_pct, 0.4 Vpp): the pair's VGS sits at the window's
 lower edge. THD at 0.4 Vpp falls as the pair's overdrive grows, but each step of VGS comes out of
 MB's room at the hot end: a pair of W 3 um instead of 10 reads THD 2.2 % at tt 27 C (5.8 % at
