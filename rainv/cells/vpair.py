@@ -41,13 +41,13 @@ in a window:
               ref <= VDD - VSDAT(load) - 0.2 V - 50 mV             (the loads at the THD swing)
 VGS(MF) - VDSAT(MF) is about MF's threshold (0.6 V with its body effect) whatever its size, so
 the room MF keeps is pg + Vth(MF) - ref: the earlier form, with ref = VDD - VSG(MY) + VGS(MR) at
-1.19 V and loads 68/2 um (pg 0.59 V at tt 27 C), left MF 6 to 36 mV; its ref also fell with the
+1.19 V and loads 68/2 um (pg 0.59 V at tt 27 C), left MF 6 to 31 mV; its ref also fell with the
 tuned supply at the hot corners below the lower bounds, MT's and MB's (their triode: CMRR 14.5
 and 20.4 dB at sf and ff 125 C). Read from the operating points of the 15 tuned points, the
 window (its 50 mV margins included) is 0.27 to 0.43 V wide at -40 C but only 0.02 to 0.05 V at
 125 C with loads 68/2 um, 0.13 to 0.17 V with 68/1 um: the hot end, where the tuned supply is
 lowest (1.62 to 1.69 V), binds, and where ref sits there. Four changes follow from it:
-  1. Loads 68/1 um instead of 68/2: a shorter pfet has a lower threshold, pg rises 85 mV (0.674
+  1. Loads 68/1 um instead of 68/2: a shorter pfet has a lower threshold, pg rises about 85 mV (0.67
      V at tt 27 C) and the window with it; the load's gds doubles but stays a fifth of the
      pair's (A0 32.9 dB at tt 27 C, 30.0 dB at the worst tuned point).
   2. ref from ground, not from VDD: an nmos diode MR (0.84/1 um) fed by q Ib (MQ, q = 2) and by
@@ -60,13 +60,13 @@ lowest (1.62 to 1.69 V), binds, and where ref sits there. Four changes follow fr
      of 45 um, about 50 kOhm, between the sources of MS and MF on split tails). With the outputs
      open, a die's input offset (sigma 2 mV) times the differential gain (about 39 dB) puts the
      outputs 0.2 to 0.4 V apart: a single sense pair reads that swing as a common-mode rise of
-     v^2 / (2 Vov) (the square law: 224 mV at 3 sigma before), and a pair that runs out of range
+     v^2 / (2 Vov) (the square law: 224 mV over mismatch before), and a pair that runs out of range
      stops holding. Two pairs cancel the even term, the degeneration widens each one's range by
      its tail current times R: the open outputs' common mode over mismatch (seed 7, 40 runs)
      went from 224 to 49 mV at tt 27 C and from 105 to 41 mV at ff 125 C. The resistor carries
      no current at balance, so it costs no headroom; it costs an offset where the two tails of
      a pair mismatch (their difference times R): at 1.95 V, where the tails carry most, the
-     offset grows with R (21 to 50 mV over R = 15 to 60 um at ff 125 C), so R is the balance
+     offset grows with R (21 to 50 mV for R of 15 to 60 um at ff 125 C, on the shapes tried), so R is the balance
      of the two ends of the tuning range. At ss -40 C and 1.60 V the cell runs on 6.7 uA (GMD
      10.5 uS, the bias stack below its thresholds): its sense pairs' range is a few thermal
      voltages and the open outputs over mismatch leave by 135 mV (spec/unmet.toml).
@@ -80,6 +80,14 @@ lowest (1.62 to 1.69 V), binds, and where ref sits there. Four changes follow fr
      integrating capacitor, and 2 x 48 um2 of MIM; the settling is faster, not slower: a common-
      mode step settles to 1 % in 0.05 cycles of its 1.5 MHz residue (33 ns) against 1.9 cycles of a
      24.6 MHz ring (77 ns) with 2.7 fF (filter bench, tt 27 C).
+What the reference does not do: far above the tuned supply the window closes from above. At ff
+125 C the supply current grows 3.7 times from the tuned 1.624 V to 1.95 V; ref (MR's VGS at that
+current, and MU's share) rises faster than pg, and MF1/MF2 keep 102, 101, 72, 40 and 5 mV at
+1.60 to 1.80 V and leave saturation above (-106 mV at 1.95 V). The open outputs still sit at
+their level there (the cm_open_mV row, over the whole sweep), and no binding row reads those
+fixed supplies, but the feedback's reference devices are not held saturated over the whole
+range at the hot fast corner: that takes a reference whose VGS grows with the current as the
+loads' VSG does, which this one, sized for the tuned points, does not.
 The input's linearity (the stretch row thd_in_pct, 0.4 Vpp): the pair's VGS sits at the window's
 lower edge. THD at 0.4 Vpp falls as the pair's overdrive grows, but each step of VGS comes out of
 MB's room at the hot end: a pair of W 3 um instead of 10 reads THD 2.2 % at tt 27 C (5.8 % at
