@@ -221,7 +221,8 @@ def test_gcm_cmrr_and_gmd_against_a_bench_of_its_own(benched, cell, tmp_path):
 @pytest.mark.parametrize("cell", PAIRS, ids=[c.NAME for c in PAIRS])
 def test_hand_equations_against_the_bench(benched, cell):
     """pairs.hand_at on the gm/ID tables at the nominal point against the bench: GMD and f1deg
-    within 5 %, vcm within 0.1 V, A0 within 1.5 dB, CMRR within 4 dB (the tail's gds near its
+    within 5 %, vcm (ref by hand: the loop's offset puts the level some 20 mV below it) within
+    0.05 V, A0 within 1.5 dB, CMRR within 4 dB (the tail's gds near its
     saturation edge), IDD within 10 %, the output swing (one output's range) within 15 %, and the
     THD bench against the pair's third harmonic x^2 / 12 within a factor of 1.5."""
     r = benched[cell.NAME]
@@ -234,7 +235,7 @@ def test_hand_equations_against_the_bench(benched, cell):
         vpair.hand_at(n, p, s, 1.8)
     assert h["gmd_uS"] == pytest.approx(r["gmd_uS"], rel=0.05)
     assert h["f1deg_MHz"] == pytest.approx(r["f1deg_MHz"], rel=0.05)
-    assert h["vcm_V"] == pytest.approx(r["vcm_V"], abs=0.1)
+    assert h["vcm_V"] == pytest.approx(r["vcm_V"], abs=0.05)     # ref by hand, the level benched
     assert h["a0_dB"] == pytest.approx(r["a0_dB"], abs=1.5)
     assert h["cmrr_dB"] == pytest.approx(r["cmrr_dB"], abs=4.0)
     assert h["idd_uA"] == pytest.approx(r["idd_uA"], rel=0.10)
@@ -248,6 +249,7 @@ def test_vpair_bias_stack_against_the_kit(benched):
     the tail ratios, with the reference branch's current from the tables (MR's at ref_node),
     against the bench's supply current (IDD = Ib (1 + k + kc) + I(MR)), within 10 %."""
     pt = ("tt", 27.0)
+    lut.build([pt], say=lambda text: None)         # cached: a test of its own builds them too
     tabs = lut.tables([pt])
     n, p = tabs[("nfet", *pt)], tabs[("pfet", *pt)]
     s = vpair.load_sizing()
@@ -290,3 +292,26 @@ def test_sizing_rules_at_their_edges(key, inside, past):
           "thd_hand_pct": 0.0}
     assert pairs.fits({**ok, key: inside}) and not pairs.fits({**ok, key: past})
 
+
+
+@pytest.mark.kit
+def test_compensation_and_degeneration_against_the_kit(tmp_path):
+    """The passive devices of the committed sizing as the kit's models give them (ngspice, tt
+    27 C): each cap_mim_m3_1 drawn for cc_fF holds it within 1 % (an AC current at 1 MHz), and
+    each res_high_po_0p35 of lres reads about 50 kOhm, the degeneration vpair.py's analysis is
+    sized on (within 10 %)."""
+    s = vpair.load_sizing()
+    (cap,), (res,) = pairs.capacitors(s)[:1], pairs.resistors(s)[:1]
+    lines = [f".lib {pdk.corner_library('tt')} {pdk.corner_section('tt')}",
+             "Vc a 0 dc 0 ac 1", f"XC a 0 sky130_fd_pr__{cap['model']} W={cap['w']} L={cap['l']} MF=1",
+             "Vr b 0 dc 1", f"XR b 0 0 sky130_fd_pr__{res['model']} L={res['l']} mult=1",
+             ".control", "set num_threads=1", "op", "echo R $&i(vr)",
+             "ac lin 1 1e6 1e6", "let im = imag(i(vc))", "echo C $&im", "quit", ".endc", ".end"]
+    (tmp_path / "p.cir").write_text("\n".join(lines) + "\n")
+    out = subprocess.run(pdk.ngspice("p.cir", tmp_path), cwd=tmp_path, capture_output=True,
+                         text=True, check=True).stdout
+    i_dc = float(re.search(r"^R (\S+)$", out, re.M).group(1))
+    i_ac = float(re.search(r"^C (\S+)$", out, re.M).group(1))
+    c_fF = abs(i_ac) / (2 * math.pi * 1e6) * 1e15
+    assert c_fF == pytest.approx(s.cc_fF, rel=0.01)
+    assert 1 / abs(i_dc) == pytest.approx(50e3, rel=0.10)

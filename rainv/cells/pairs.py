@@ -105,8 +105,8 @@ UNSATURATED = (Unsaturated("XMU", "vss", "ref", "vdd",
                            "MOS resistor: ref's pull-up, gate on vss, in triode at the hot end "
                            "of the tuning by design"),)
 # `rainv size` reads a pair cell at every corner and temperature, not only at the spec's points:
-# its headroom binds at the skewed corners (the loads at a slow pmos and 125 C, the tail at a slow
-# nmos), where the spec's two tuned sign-off points do not look.
+# its headroom binds where the spec's two tuned sign-off points do not look (the feedback's
+# reference devices at sf 125 C, the pair's tail at the cold corners of a fast nfet).
 SIZE_POINTS = tuple((c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 125.0))
 # The THD rule: the pair's current swing (20 uA at the THD bench's 0.8 Vpp into 20 kOhm a side)
 # as a fraction x of its tail current gives a third harmonic of x^2 / 12 (the tanh of a pair in
@@ -131,9 +131,10 @@ def body(vsb: float) -> float:
 @dataclass(frozen=True)
 class Sizing:
     """W, L in um: the pair (n), the loads (l), the bias nmos diode MA (a; the tail MB and the
-    feedback's two tails MT1, MT2 are k and kc/2 times as wide, same L), the bias pmos MP (b; MQ
-    is q times as wide), the reference nmos diode MR (r), the sense devices (s: MS1, MS2, MF1,
-    MF2 alike); the compensation capacitor from each output to pg in fF (cc_fF, a cap_mim_m3_1
+    feedback's four tails MT1a, MT1b, MT2a, MT2b are k and kc/4 times as wide, same L), the bias
+    pmos MP (b; MQ is q times as wide), ref's pull-up MU (u), the reference nmos diode MR (r),
+    the sense devices (s: MS1, MS2, MF1, MF2 alike), the length of each sense pair's
+    res_high_po_0p35 (lres); the compensation capacitor from each output to pg in fF (cc_fF, a cap_mim_m3_1
     drawn square); and the nominal reference current in uA (diffpair's knob; 0 for a cell that
     draws its own)."""
 
@@ -248,14 +249,15 @@ def devices(s: Sizing, supply: bool) -> list[dict]:
 
 
 # The kit's high-resistance poly resistor of width 0.35 um (res_high_po_0p35): the sense pairs'
-# degeneration, its length the sizing's lres.
-RES_MODEL = "res_high_po_0p35"
+# degeneration, its length the sizing's lres. The MIM capacitor's model beside it.
+RES_MODEL, RES_W_UM = "res_high_po_0p35", 0.35
+MIM_MODEL = "cap_mim_m3_1"
 
 
 def resistors(s: Sizing) -> list[dict]:
     """The sense pairs' degeneration: name, role, its two ends (p, m), body, L (um)."""
     return [{"name": f"R{k}", "role": f"degeneration of the {out} sense pair", "p": f"tc{k}a",
-             "m": f"tc{k}b", "b": "vss", "l": s.lres, "model": RES_MODEL}
+             "m": f"tc{k}b", "b": "vss", "w": RES_W_UM, "l": s.lres, "model": RES_MODEL}
             for k, out in ((1, "outp"), (2, "outm"))]
 
 
@@ -263,7 +265,7 @@ def capacitors(s: Sizing) -> list[dict]:
     """The compensation capacitors: name, role, top plate (c0), bottom plate (c1), W = L (um)."""
     side = mim_side(s.cc_fF)
     return [{"name": f"C{k}", "role": f"compensation, {out} to pg", "c0": out, "c1": "pg",
-             "w": side, "l": side} for k, out in ((1, "outp"), (2, "outm"))]
+             "w": side, "l": side, "model": MIM_MODEL} for k, out in ((1, "outp"), (2, "outm"))]
 
 
 def schematic(name: str, title: str, ports, s: Sizing, supply: bool, sizing_file: str) -> str:
@@ -276,10 +278,10 @@ def schematic(name: str, title: str, ports, s: Sizing, supply: bool, sizing_file
 
 
 def area_um2(s: Sizing, supply: bool) -> float:
-    """Device area, the sum of W L: every MOS gate and the MIM capacitors' plates."""
+    """Device area, the sum of W L: every MOS gate, the MIM capacitors' plates and the poly
+    resistors' bodies."""
     return (sum(d["w"] * d["l"] * d["m"] for d in devices(s, supply))
-            + sum(c["w"] * c["l"] for c in capacitors(s))
-            + sum(0.35 * r["l"] for r in resistors(s)))
+            + sum(x["w"] * x["l"] for x in capacitors(s) + resistors(s)))
 
 
 def cell_functions(name: str, title: str, ports, supply: bool, sizing_file: Path,
@@ -364,7 +366,7 @@ def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
     i0, ic, iq = s.k * ib, s.kc * ib, s.q * ib
     vga = _vgs_at(n, s.la, s.wa, ib)
     vcm = ref_node(n, p, s, vdd, iq)
-    i_ref = _q(n, "id", s.lr, s.wr, vcm, vcm)           # MR's current: MQ's and MU's
+    i_ref = _q(n, "id", s.lr, s.wr, vcm, vcm)           # MR's current: MQ's and MU's together
     vgs0 = _vgs_at(n, s.ln, s.wn, i0 / 2)
     tn = vcm - vgs0
     for _ in range(3):                     # the pair's own body effect, its source at tn
@@ -392,7 +394,7 @@ def hand_at(n, p, s: Sizing, vdd: float, ib: float, supply: bool) -> dict:
     for _ in range(3):
         tc = vcm - vgs_f0 - body(tc)
     pg = vdd - _vgs_at(p, s.ll, s.wl * s.kc / s.k, ic / 2)
-    sat_t = vga - _q(n, "vth", s.la, s.wa * s.kc / 2, vga, max(tc, 0.01))
+    sat_t = vga - _q(n, "vth", s.la, s.wa * s.kc / 4, vga, max(tc, 0.01))
     sat_f = vgs_f0 - _q(n, "vth", s.ls, s.ws, vgs_f0, max(pg - tc, 0.01))
     # the tail node under mismatch: tn is quiet only while M1 and M2 match; their gm differ by
     # delta = (gm1 - gm2) / (gm1 + gm2) = (1/2) (d ln gm / d VGS) dVth / 2 with dVth of sigma

@@ -28,7 +28,7 @@ C {lab_pin.sym} {{ x + 20 }} {{ y }} 0 0 {name=l{{ d.name }}b lab={{ d.b }}}
 {%- set x = 200 * ((devices | length + loop.index0) % 6) %}
 {%- set y = 300 * ((devices | length + loop.index0) // 6) %}
 T {{ '{' }}{{ c.name }}: {{ c.role }}{{ '}' }} {{ x }} {{ y - 100 }} 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} {{ x }} {{ y }} 0 0 {name={{ c.name }} model=cap_mim_m3_1 W={{ c.w }} L={{ c.l }} MF=1 spiceprefix=X}
+C {sky130_fd_pr/{{ c.model }}.sym} {{ x }} {{ y }} 0 0 {name={{ c.name }} model={{ c.model }} W={{ c.w }} L={{ c.l }} MF=1 spiceprefix=X}
 C {lab_pin.sym} {{ x }} {{ y - 30 }} 0 0 {name=l{{ c.name }}t lab={{ c.c0 }}}
 C {lab_pin.sym} {{ x }} {{ y + 30 }} 0 0 {name=l{{ c.name }}b lab={{ c.c1 }}}
 {%- endfor %}
