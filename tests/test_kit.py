@@ -140,7 +140,95 @@ def test_the_settings_sit_beside_the_deck(tmp_path):
     command = pdk.ngspice("a.cir", tmp_path / "run")
     assert command[0] == "ngspice" and command[1:] == ["-b", "a.cir"]
     text = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
-    assert [line for line in text if not line.startswith("*")] == list(pdk.SPICEINIT)
+    assert [line for line in text if not line.startswith("*")] == \
+        list(pdk.SPICEINIT) + list(pdk.SOLVER)
+
+
+def test_the_solver_counts_are_ngspice_s_defaults_and_the_transient_op_is_off():
+    """SOLVER states ngspice's own iteration counts (itl1 100, itl2 50, itl4 10, the adaptive
+    gmin and source ladders) and deselects the operating point by transient (its step 0)."""
+    option, optran = pdk.SOLVER
+    got = dict(item.split("=") for item in option.split()[1:])
+    assert got == {"itl1": "100", "itl2": "50", "itl4": "10", "gminsteps": "1", "srcsteps": "1"}
+    assert optran.split() == ["optran", "1", "1", "1", "0", "10u", "0"]
+
+
+NO_DC = """* an operating point that cannot converge (tests/cases/inv6_no_converge.spice)
+.lib "{lib}" tt
+.include "{dut}"
+Vdd vdd 0 1.8
+Vss vss 0 0
+Vc cm 0 0.7
+X1 cm cm cm cm vdd vss inv6
+.control
+set num_threads=1
+op
+op
+quit 0
+.endc
+.end
+"""
+
+
+@pytest.mark.kit
+def test_an_operating_point_without_a_solution_fails_after_its_counts(tmp_path):
+    """A deck whose operating point has no solution, run as rainv runs every deck (pdk.ngspice):
+    each `op` ends after the source stepping fails, the transient op never starts. The same deck
+    with the optran line taken out of its .spiceinit does start it, each time: the line is what
+    stops it."""
+    from .support import CASES
+
+    def run(folder: Path, drop_optran: bool) -> str:
+        command = pdk.ngspice("d.cir", folder)
+        (folder / "d.cir").write_text(NO_DC.format(lib=pdk.corner_library("tt"),
+                                                   dut=CASES / "inv6_no_converge.spice"))
+        if drop_optran:
+            init = folder / ".spiceinit"
+            init.write_text("".join(line for line in init.read_text().splitlines(True)
+                                    if not line.startswith("optran")))
+        proc = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        return proc.stdout + proc.stderr
+
+    ours = run(tmp_path / "ours", False)
+    assert ours.count("source stepping failed") == 2, ours
+    assert "Transient op started" not in ours
+    assert ours.count("The operating point could not be simulated") == 2
+    without = run(tmp_path / "without", True)
+    assert without.count("Transient op started") == 2, without
+
+
+@pytest.mark.kit
+def test_the_solver_counts_leave_a_converging_point_as_it_was(tmp_path):
+    """inv6 at the nominal point and vpair at ss -40 C 1.933 V: rainv's Gm deck run again in a
+    folder whose .spiceinit holds the kit's settings alone (no SOLVER) gives every figure to the
+    last digit."""
+    import shutil
+
+    from rainv import cells
+    from rainv import spec as specmod
+    from rainv.benches import gm
+
+    spec = specmod.load()
+    for name, point in (("inv6", ("tt", 27.0, 1.8)), ("vpair", ("ss", -40.0, 1.933))):
+        cell = cells.get(name)
+        dut = tmp_path / f"{name}.spice"
+        dut.write_text(cell.netlist())
+        ours = tmp_path / name / "ours"
+        (r,) = gm.run(cell, dut, "sch", [point], [], spec.conditions, ours).results
+        base = tmp_path / name / "kit-only"
+        folder = base / point[0]            # as deep as the bench's (its .lib is relative)
+        shutil.copytree(ours / point[0], folder)
+        for old in folder.glob("*.raw"):
+            old.unlink()
+        (folder / ".spiceinit").write_text("\n".join(pdk.SPICEINIT) + "\n")
+        subprocess.run([pdk.find_tool("ngspice"), "-b", "bench.cir"], cwd=folder,
+                       capture_output=True, text=True, check=True)
+        job = gm.CornerRun(cell, dut, "sch", point[0], [gm.Point(*point, "fixed")],
+                           spec.conditions, None, base)
+        again = job.point_figures(0)[0]
+        assert len(again) > 10 and "gmd_uS" in again, again
+        for key, value in again.items():
+            assert value == r[key], (name, key)
 
 
 @pytest.mark.kit

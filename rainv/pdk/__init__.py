@@ -148,17 +148,30 @@ def corner_library(corner: str, mismatch: bool = False) -> Path:
 # runs gets them through `ngspice` below; tests/test_kit.py holds them to the kit's file.
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
+# How far ngspice tries before an analysis fails: counts, never time. An operating point takes
+# itl1 Newton iterations, then gmin stepping, then source stepping (1: ngspice's adaptive
+# ladders; each step itl2 iterations at most), a DC sweep point itl2 and a transient time point
+# itl4; every count is ngspice's own default, so a point that converges is solved as before
+# (tests/test_kit.py holds one to the last digit). After the source stepping ngspice 45 would
+# also try an operating point by a transient of 10 us from zero (optran), which no rainv bench
+# needs (no deck of a whole `rainv compare` reached it) and which, on a circuit with no DC
+# solution, takes about a second each time the deck asks for an operating point: a step of 0
+# deselects it, so such a simulation fails after its counts, in seconds.
+SOLVER = ("option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1", "optran 1 1 1 0 10u 0")
+
 
 def ngspice(deck: str, folder: Path) -> list[str]:
     """The command that runs `deck` (a file in `folder`, run from there) in the kit's mode:
-    writes SPICEINIT into folder/.spiceinit, which ngspice reads after its own spinit (a
-    .spiceinit in HOME only where the folder has none, so a user's own settings never reach a
+    writes SPICEINIT and SOLVER into folder/.spiceinit, which ngspice reads after its own spinit
+    (a .spiceinit in HOME only where the folder has none, so a user's own settings never reach a
     rainv deck). The one place every ngspice run of rainv and of its tests starts from."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         "* rainv: the kit's ngspice settings (its libs.tech/ngspice/spinit)\n"
-        + "\n".join(SPICEINIT) + "\n")
+        + "\n".join(SPICEINIT) + "\n"
+        + "* rainv: how far ngspice tries before an analysis fails (rainv.pdk.SOLVER)\n"
+        + "\n".join(SOLVER) + "\n")
     return ["ngspice", "-b", str(deck)]
 
 
