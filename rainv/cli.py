@@ -210,6 +210,9 @@ def build_parser() -> argparse.ArgumentParser:
     z.add_argument("--topo", nargs="+", default=["inv6"], help=f"cells to size: {CELLS}")
     z.add_argument("-o", "--output", help="folder for <cell>.sizing.toml and <cell>.sch "
                    "(default: the cell's own files in rainv/cells)")
+    z.add_argument("--narrow", action="store_true",
+                   help="search only the grid's neighbours of each value of the cell's committed "
+                        "sizing (the tests' short form; without it, the whole grid)")
     jobs_option(z)
 
     m = sub.add_parser("mc", help="local-mismatch Monte Carlo of a cell's schematic")
@@ -236,6 +239,10 @@ def build_parser() -> argparse.ArgumentParser:
 
     c = sub.add_parser("compare", help="bench every rival on the spec, print one table and the winner")
     spec_option(c)
+    c.add_argument("--short", action="store_true",
+                   help="the short form: tuned at the spec's sign-off points only, and the spec's "
+                        "[montecarlo] runs_short a point (the tests' form; `make compare` is the "
+                        "whole one)")
     json_option(c, "write the comparison (JSON) here too")
     jobs_option(c)
 
@@ -509,7 +516,7 @@ def cmd_size(args) -> int:
     mods = [cells.get(t) for t in args.topo]
     pdk.need_kit(*TOOLS["size"])
     with runs.lock(*(c.NAME for c in mods), command=f"rainv size --topo {' '.join(args.topo)}"):
-        return size.run(spec, args.topo, args.output, args.jobs)
+        return size.run(spec, args.topo, args.output, args.jobs, narrow=args.narrow)
 
 
 def cmd_mc(args) -> int:
@@ -560,7 +567,7 @@ def cmd_compare(args) -> int:
     spec.require("tuning", "benches", "montecarlo", who="rainv compare")
     pdk.need_kit(*TOOLS["compare"])
     with runs.lock("compare", command="rainv compare"):
-        return compare.run(spec, args.json, args.jobs)
+        return compare.run(spec, args.json, args.jobs, short=args.short)
 
 
 def cmd_unmet(args) -> int:

@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import functools
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -200,10 +201,8 @@ class Table:
                        {q: z[q] for q in QUANTITIES if q in z})
 
     def _interpolator(self, q: str, length: float):
-        """The interpolator of q over the table's axes of more than one value, and those axes'
-        indices among (W, L, VDS, VGS); built on first use."""
-        from scipy.interpolate import RegularGridInterpolator
-
+        """The grid of q (log of the quantities in LOG) over the table's axes of more than one
+        value, those axes, and their indices among (W, L, VDS, VGS); built on first use."""
         if q not in self.data:
             raise RainvError(f"the table holds no {q}")
         if len(self.lengths) > 1 and not self.lengths[0] <= length <= self.lengths[-1]:
@@ -215,10 +214,37 @@ class Table:
         keep = [k for k, a in enumerate(axes) if len(a) > 1]    # a table of one W or one L
         if q not in self._interp:
             values = np.log(np.maximum(self.data[q], FLOOR)) if q in LOG else self.data[q]
-            values = values.reshape([len(axes[k]) for k in keep])
-            self._interp[q] = RegularGridInterpolator([axes[k] for k in keep], values,
-                                                      bounds_error=False, fill_value=None)
+            values = np.ascontiguousarray(values.reshape([len(axes[k]) for k in keep]),
+                                          dtype=float)      # C order: _linear's flat indices
+            self._interp[q] = (values, [np.asarray(axes[k], dtype=float) for k in keep])
         return self._interp[q], keep
+
+    @staticmethod
+    def _linear(values: np.ndarray, axes: list, cols: list) -> np.ndarray:
+        """Multilinear interpolation of `values` on the grid `axes` at the points `cols` (one
+        array a axis), extrapolated linearly beyond an axis's ends from its end cells. Each
+        axis: the cell i with axis[i] <= x < axis[i + 1] (the last cell at and past the end,
+        the first before the start), the fraction t of the way across it; the value is the sum
+        over the cell's corners of the corner's value times the product of its weights (1 - t
+        at the cell's lower side, t at its upper), corners added one after another in
+        lexicographic order, each axis's lower side first. That is the order and the arithmetic
+        of scipy's RegularGridInterpolator (method "linear"), which this replaces for speed: the
+        hand analyses read the tables a few points at a time, where scipy's checks and set-up
+        cost far more than the sum (tests/test_size.py holds the two equal)."""
+        values = np.ascontiguousarray(values)
+        corners = np.array(list(itertools.product((0, 1), repeat=len(axes))))
+        base, weight = 0, 1.0
+        for d, (axis, x) in enumerate(zip(axes, cols)):
+            i = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
+            t = (x - axis[i]) / (axis[i + 1] - axis[i])
+            stride = values.strides[d] // values.itemsize
+            base = base + (i + corners[:, d, None]) * stride
+            weight = weight * np.where(corners[:, d, None] == 1, t, 1 - t)
+        terms = values.ravel()[base] * weight
+        value = terms[0]
+        for term in terms[1:]:
+            value = value + term
+        return value
 
     def at(self, q: str, length: float, vgs: float, vds: float, width: float = 1.0) -> float:
         """Quantity q of a device W wide (um) and L long at |VGS|, |VDS|: per-width value x W
@@ -228,13 +254,13 @@ class Table:
     def at_many(self, q: str, length: float, vgs, vds=None, width: float = 1.0) -> np.ndarray:
         """`at` of one device at each of the |VGS| in `vgs` and |VDS| in `vds` (VGS where not
         given; flattened): one interpolation call for them all."""
-        interp, keep = self._interpolator(q, length)
+        (grid, axes), keep = self._interpolator(q, length)
         vgs = np.clip(np.asarray(vgs, dtype=float).ravel(), 0.0, V_MAX)
         vds = vgs if vds is None else np.clip(np.broadcast_to(np.asarray(vds, dtype=float),
                                                               vgs.shape).ravel(), 0.0, V_MAX)
         wf = min(max(width, self.widths[0]), self.widths[-1])
         cols = [np.full(vgs.size, math.log(wf)), np.full(vgs.size, math.log(length)), vds, vgs]
-        values = interp(np.column_stack([cols[k] for k in keep]))
+        values = self._linear(grid, axes, [cols[k] for k in keep])
         values = np.exp(values) if q in LOG else values
         return values * (width if q != "vth" else 1.0)
 

@@ -176,7 +176,14 @@ def mismatch_factor(points: list[Point], c: Sizing, rows: list[dict], spec) -> f
     return 1.0 / (1.0 - 3.0 * sigma)
 
 
-def search(points: list[Point], spec, say=None) -> dict:
+def neighbours(grid, value: float) -> tuple:
+    """The grid's value nearest `value` and the grid's values on each side of it (two at an
+    end of the grid): what a search narrowed around a sizing reads of that grid."""
+    k = min(range(len(grid)), key=lambda j: abs(grid[j] - value))
+    return tuple(grid[max(0, k - 1): k + 2])
+
+
+def search(points: list[Point], spec, say=None, around: Sizing | None = None) -> dict:
     """Every (Ln, Lp, Wp/Wn) with W set for GMD = limit x (1 + margin) at the point of least GMD,
     at its 3-sigma side over mismatch where the cell has a hand Pelgrom estimate
     (mismatch_factor); the feasible one of least nominal supply current, preferring those whose
@@ -184,15 +191,21 @@ def search(points: list[Point], spec, say=None) -> dict:
 
     CMRR, A0 and f1deg do not depend on W at fixed L and Wp/Wn (gm, gds and the capacitances
     scale together), so each shape is read at a trial width first; the shapes that pass are then
-    sized exactly and read again."""
+    sized exactly and read again. With `around` (a sizing), the search is narrowed to the grid's
+    neighbours of its Ln, Lp and Wp/Wn (neighbours): 27 shapes of the 490 at most (fewer where a
+    value is at the grid's end), among them the one the whole search would choose when `around`
+    is what it chose."""
     say = say or (lambda text: None)
     vdd = float(spec.conditions["vdd_V"])
     gmd_aim = spec.row("gmd_uS").limit * (1 + MARGINS["gmd_uS"])
     keys = points[0].cell.SIZED_ROWS
+    lns, lps, ratios = ((LENGTHS, LENGTHS, RATIOS) if around is None else
+                        (neighbours(LENGTHS, around.ln), neighbours(LENGTHS, around.lp),
+                         neighbours(RATIOS, around.wp / around.wn)))
     shapes, tried, fallback = [], 0, None
-    for ln in LENGTHS:
-        for lp in LENGTHS:
-            for ratio in RATIOS:
+    for ln in lns:
+        for lp in lps:
+            for ratio in ratios:
                 tried += 1
                 trial = Sizing(3.0, ln, snap(3.0 * ratio), lp)
                 try:
@@ -315,11 +328,12 @@ def compare_table(pred: list[dict], sim: list[dict]) -> str:
     return "\n".join(lines)
 
 
-def size_inverter_cell(cell, tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+def size_inverter_cell(cell, tabs: dict, points: list[tuple[str, float]], spec, say,
+                       narrow: bool = False) -> dict:
     """The search over Ln, Lp and Wp/Wn for an inverter cell, on its own hand equations (the
-    inverter cells' size_search)."""
+    inverter cells' size_search); with `narrow`, around the cell's committed sizing."""
     model = [Point(c, t, tabs, cell) for c, t in points]
-    found = search(model, spec, say)
+    found = search(model, spec, say, around=cell.load_sizing() if narrow else None)
     c = found["candidate"]
     sizing = replace(c, nfn=cells.parts(c.wn), nfp=cells.parts(c.wp))
     found["sizing"] = sizing
@@ -335,8 +349,10 @@ def size_inverter_cell(cell, tabs: dict, points: list[tuple[str, float]], spec, 
     return found
 
 
-def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
-    """`rainv size`: tables, then for each cell the search, its sizing written as data and
+def run(spec, topos: list[str], output: str | None, jobs: int | None,
+        narrow: bool = False) -> int:
+    """`rainv size`: tables, then for each cell the search (with `narrow`, only the grid's
+    neighbours of each value of its committed sizing), its sizing written as data and
     schematic, and the bench on the new schematic."""
     import sys
 
@@ -365,19 +381,19 @@ def run(spec, topos: list[str], output: str | None, jobs: int | None) -> int:
             print(f"rainv: size {name}: {text}", file=sys.stderr, flush=True)
 
         own = list(dict.fromkeys(points + list(getattr(cell, "SIZE_POINTS", ()))))
-        code = size_one(cell, spec, tabs, own, built, output, jobs, say)
+        code = size_one(cell, spec, tabs, own, built, output, jobs, say, narrow)
         worst = max(worst, code)
     return worst
 
 
-def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
+def size_one(cell, spec, tabs, points, built, output, jobs, say, narrow=False) -> int:
     import json
     import sys
 
     from . import runs
     from .benches import gm
 
-    found = cell.size_search(tabs, points, spec, say)
+    found = cell.size_search(tabs, points, spec, say, narrow=narrow)
     sizing, pred = found["sizing"], found["rows"]
     say(f"chosen: {found['describe']} ({found['tried']} shapes read, {found['feasible']} "
         "feasible); verifying with the bench")
@@ -398,7 +414,10 @@ def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
              + ("least supply current wins." if not found.get("least_bad") else
                 "none does, so the least bad is taken: the best worst margin, counted in units "
                 "of 6 dB or a factor of 2.")
-             + f" The tuning range covers every point: {'yes' if found['covered'] else 'no'}.",
+             + f" The tuning range covers every point: {'yes' if found['covered'] else 'no'}."
+             + (" The search was narrowed to the grid's neighbours of each value of the "
+                "committed sizing (--narrow); `make size` reads the whole grid." if narrow
+                else ""),
              "## Hand analysis: predicted figure, limit, margin\n\n"
              + reasoning_table(pred, spec, sized),
              "## Predicted beside simulated (the bench on the new schematic)\n\n"
@@ -413,7 +432,7 @@ def size_one(cell, spec, tabs, points, built, output, jobs, say) -> int:
     report = "\n\n".join(parts)
     doc = {"cell": cell.NAME, "sizing": dict(sizing.__dict__), "predicted": pred, "simulated": sim,
            "margins": found["margins"], "sized_rows": list(sized), "tried": found["tried"],
-           "feasible": found["feasible"], "covered": found["covered"],
+           "feasible": found["feasible"], "covered": found["covered"], "narrow": narrow,
            "least_bad": bool(found.get("least_bad")),
            "f1deg_vs_length": found.get("lengths"),
            "lut": {k: v for k, v in built.items() if k != "tables"}}

@@ -64,6 +64,35 @@ def test_table_physics(fixture_table):
     assert 0.5 < fixture_table.at("vth", 0.45, 0.7, 0.9) < 0.7
 
 
+def test_table_interpolation_is_scipy_s_to_the_last_digit():
+    """lut.Table._linear (the tables' multilinear interpolation) against scipy's
+    RegularGridInterpolator (linear, extrapolating) on a grid of four unevenly spaced axes:
+    points inside, on grid lines, at the ends and beyond them on every side give the same
+    number to the last digit."""
+    from scipy.interpolate import RegularGridInterpolator
+
+    rng = np.random.default_rng(3)
+    axes = [np.log([0.42, 1.0, 3.0, 7.0]), np.log([0.15, 0.3, 0.5, 1.0, 4.0]),
+            np.array([0.0, 0.05, 0.2, 0.9, 1.8]), np.linspace(0.0, 1.8, 7)]
+    values = rng.normal(size=[len(a) for a in axes])
+    ref = RegularGridInterpolator(axes, values, bounds_error=False, fill_value=None)
+    n = 400
+    cols = [rng.uniform(a[0] - 0.3 * (a[-1] - a[0]), a[-1] + 0.3 * (a[-1] - a[0]), n)
+            for a in axes]
+    for d, a in enumerate(axes):             # grid lines and the ends themselves
+        cols[d][: len(a)] = a
+        cols[d][len(a): 2 * len(a)] = a[::-1]
+    got = lut.Table._linear(values, axes, cols)
+    want = ref(np.column_stack(cols))
+    assert got.shape == want.shape == (n,)
+    assert np.array_equal(got, want)
+    # and the interpolation is not the nearest value: halfway along one axis is the mean
+    mid = [np.array([a[1]]) for a in axes]
+    mid[3] = np.array([(axes[3][1] + axes[3][2]) / 2])
+    assert lut.Table._linear(values, axes, mid)[0] == pytest.approx(
+        (values[1, 1, 1, 1] + values[1, 1, 1, 2]) / 2, rel=1e-12)
+
+
 @pytest.mark.parametrize("q", lut.QUANTITIES)
 def test_table_lookups_at_many_points_are_the_lookups_one_at_a_time(fixture_table, q):
     """at_many (what the hand analyses read) against at: VGS and VDS off the grid and beyond its
@@ -167,7 +196,7 @@ def test_size_benches_the_sizing_it_found(tmp_path, monkeypatch, capsys, f1deg, 
         used["dut"] = dut.read_text()
         return gm.BenchRun(results=[{**pred, "f1deg_MHz": f1deg}])
 
-    monkeypatch.setattr(diffpair, "size_search", lambda *args: found)
+    monkeypatch.setattr(diffpair, "size_search", lambda *args, narrow=False: found)
     monkeypatch.setattr(diffpair, "netlist", lambda sizing=None, lvs=False: f"* {sizing}\n")
     monkeypatch.setattr(gm, "run", bench)
     built = {"processes": 0, "points": 0, "cached": 6}
@@ -253,10 +282,14 @@ def test_committed_fixture_is_what_the_table_build_writes():
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
+    """`rainv size --narrow` of every cell: the search read at the grid's neighbours of each
+    value of the committed sizing (27 of inv6's 490 shapes, 18 of nauta's, 36 of a pair cell's
+    54), then the bench on the sizing it chooses. The whole search is `make size`'s."""
     tmp = tmp_path_factory.mktemp("size")
     build = tmp / "build"
     names = [c.NAME for c in cells.registry()]
-    proc = rainv("size", "--topo", *names, "-o", str(tmp), env={"RAINV_BUILD": str(build)})
+    proc = rainv("size", "--narrow", "--topo", *names, "-o", str(tmp),
+                 env={"RAINV_BUILD": str(build)})
     # inv6 meets every row it is sized for; the rivals miss rows by their topology
     assert proc.returncode == 1, proc.stderr
     assert "rainv: size inv6: the bench misses" not in proc.stderr
@@ -268,10 +301,80 @@ def sized(tmp_path_factory):
 @pytest.mark.kit
 @pytest.mark.parametrize("name", cells.TOPOLOGIES)
 def test_size_reproduces_the_committed_sizing_and_schematic(sized, name):
-    tmp = sized[0]
+    """The narrowed search chooses the committed sizing again and writes it and its schematic
+    to the byte, reading the shapes it says it read; its report says it was narrowed."""
+    tmp, build = sized[0], sized[3]
     cell = cells.get(name)
     assert (tmp / cell.SIZING_FILE.name).read_text() == cell.SIZING_FILE.read_text()
     assert (tmp / cell.SCHEMATIC_FILE.name).read_text() == cell.SCHEMATIC_FILE.read_text()
+    doc = json.loads((build / name / "size.json").read_text())
+    assert doc["narrow"] is True
+    # inv6's Wp/Wn (0.75) has a neighbour each side; nauta's (0.5) is the grid's first
+    assert doc["tried"] == {"inv6": 27, "nauta": 18, "diffpair": 36, "vpair": 36}[name]
+    assert "narrowed to the grid's neighbours" in (build / name / "size.md").read_text()
+
+
+def test_neighbours_of_a_value_on_the_grid():
+    """The grid's value nearest the one given and one grid value each side; two at an end; a
+    value off the grid takes its nearest; the grid's order is kept whichever side is nearer."""
+    grid = (0.30, 0.35, 0.40, 0.45, 0.50)
+    assert size.neighbours(grid, 0.40) == (0.35, 0.40, 0.45)
+    assert size.neighbours(grid, 0.30) == (0.30, 0.35)
+    assert size.neighbours(grid, 0.50) == (0.45, 0.50)
+    assert size.neighbours(grid, 0.3649) == (0.30, 0.35, 0.40)
+    assert size.neighbours(grid, 0.3751) == (0.35, 0.40, 0.45)
+    assert size.neighbours(grid, 9.0) == (0.45, 0.50)
+    assert size.neighbours(grid, -1.0) == (0.30, 0.35)
+    assert size.neighbours(size.RATIOS, 2.995 / 3.995) == (0.6, 0.75, 0.9)
+
+
+def test_the_narrowed_search_reads_the_committed_values_and_their_neighbours(monkeypatch):
+    """size.search with `around` reads exactly the shapes made of the grid's neighbours of the
+    sizing's Ln, Lp and Wp/Wn (3 x 3 x 3 for inv6), without it the whole grid (7 x 7 x 10); the
+    pair cells' search narrows L and W to theirs and keeps k and q at base and one step each
+    side (2 x 2 x 3 x 3)."""
+    from rainv.cells import pairs
+
+    read = []
+
+    def evaluate(points, trial, spec):
+        read.append((trial.ln, trial.lp, round(trial.wp / trial.wn, 3)))
+        raise RainvError("stand-in: no operating point")
+
+    monkeypatch.setattr(size, "evaluate", evaluate)
+    point = size.Point.__new__(size.Point)
+    point.cell = inv6
+    around = inv6.load_sizing()
+    with pytest.raises(RainvError, match="no sizing of 27 shapes"):
+        size.search([point], SPEC, around=around)
+    assert sorted(set(read)) == sorted(
+        (ln, lp, r) for ln in (0.40, 0.45, 0.50) for lp in (0.30, 0.35, 0.40)
+        for r in (0.6, 0.75, 0.9))
+    assert len(read) == 27
+    read.clear()
+    with pytest.raises(RainvError, match="no sizing of 490 shapes"):
+        size.search([point], SPEC)
+    assert len(set(read)) == 490
+    shapes = []
+
+    def tuned_rows(pts, s, nominal, grid, vdd, supply):
+        shapes.append((s.ln, s.wn, s.k, s.q))
+        raise RainvError("stand-in: no operating point")
+
+    monkeypatch.setattr(pairs, "tuned_rows", tuned_rows)
+    base = cells.get("vpair").load_sizing()
+    for narrow, want in ((True, 36), (False, 54)):
+        shapes.clear()
+        with pytest.raises(RainvError, match=f"no shape of {want} has an operating point"):
+            pairs.search("vpair", {}, [], SPEC, lambda text: None, True, base,
+                         lambda s: (1.8, [1.8]), narrow)
+        assert len(set(shapes)) == want
+        if narrow:
+            assert {(ln, wn) for ln, wn, _, _ in shapes} == {(0.5, 8.0), (0.5, 10.0),
+                                                            (0.65, 8.0), (0.65, 10.0)}
+            assert (base.ln, base.wn) == (0.5, 10.0)
+    assert {(ln, wn) for ln, wn, _, _ in shapes} == {(ln, wn) for ln in pairs.PAIR_LENGTHS
+                                                    for wn in pairs.PAIR_WIDTHS}
 
 
 @pytest.mark.kit

@@ -3,7 +3,8 @@
 A cell module gives: NAME, PORTS, KNOB ("vdd", or "ibias" with knob(sizing=None)), GMD_NETS (the
 gate and drain nets of the devices whose (gmN + gmP)/2 is GMD from the operating point; a cell
 whose output is driven by one kind only gives OP_DEVICES and GMD_KINDS instead, see op_devices),
-SIZED_ROWS, size_search(tabs, points, spec, say) (its `rainv size` search on the gm/ID tables),
+SIZED_ROWS, size_search(tabs, points, spec, say, narrow) (its `rainv size` search on the gm/ID
+tables; with narrow, only the grid's neighbours of its committed sizing),
 SIZING_FILE, SCHEMATIC_FILE, load_sizing(), sizing_toml(), schematic(), netlist(), area_um2() and
 HAS_LAYOUT (`rainv layout` draws it); SIGNED_OFF, where given, says its sign-off passes every step
 and meets every binding row (absent: not signed off). For the benches of the cell as it runs in a

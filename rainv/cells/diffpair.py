@@ -62,7 +62,8 @@ def hand_at(n, p, s: Sizing, vdd: float, iref: float) -> dict:
     return pairs.hand_at(n, p, s, vdd, iref, supply=False)
 
 
-def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+def size_search(tabs: dict, points: list[tuple[str, float]], spec, say,
+                narrow: bool = False) -> dict:
     """pairs.search around the committed sizing, the reference current tuned at each point in
     KNOB_RANGE (9 steps)."""
     base = load_sizing()
@@ -71,4 +72,4 @@ def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
         k = knob(s)
         return k["nominal"], list(np.geomspace(k["min"], k["max"], 9))
 
-    return pairs.search(NAME, tabs, points, spec, say, False, base, knob_of)
+    return pairs.search(NAME, tabs, points, spec, say, False, base, knob_of, narrow)

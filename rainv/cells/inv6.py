@@ -99,13 +99,14 @@ load_sizing, schematic, netlist, area_um2 = inv.cell_functions(
     NAME, TITLE, INVERTERS, SIZING_FILE, SCHEMATIC_FILE, DUMMIES)
 
 
-def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+def size_search(tabs: dict, points: list[tuple[str, float]], spec, say,
+                narrow: bool = False) -> dict:
     """`rainv size`: the search of rainv.size over Ln, Lp and Wp/Wn on hand(), and how long L may
     get before the f1deg row binds (f1deg and CMRR with Ln = Lp = L at the nominal point)."""
     from .. import size
 
     me = sys.modules[__name__]
-    found = size.size_inverter_cell(me, tabs, points, spec, say)
+    found = size.size_inverter_cell(me, tabs, points, spec, say, narrow)
     found["lengths"] = size.f1deg_vs_length(size.Point(*points[0], tabs, me), spec)
     return found
 

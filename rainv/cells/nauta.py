@@ -66,8 +66,9 @@ load_sizing, schematic, netlist, area_um2 = inv.cell_functions(
     NAME, TITLE, INVERTERS, SIZING_FILE, SCHEMATIC_FILE)
 
 
-def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+def size_search(tabs: dict, points: list[tuple[str, float]], spec, say,
+                narrow: bool = False) -> dict:
     """`rainv size`: the search of rainv.size over Ln, Lp and Wp/Wn on hand()."""
     from .. import size
 
-    return size.size_inverter_cell(sys.modules[__name__], tabs, points, spec, say)
+    return size.size_inverter_cell(sys.modules[__name__], tabs, points, spec, say, narrow)

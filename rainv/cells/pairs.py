@@ -96,6 +96,9 @@ CM_REF = "ref"
 # gates (these devices) on one side, the diode MG and MF's drain on the other.
 CM_LOOP = ("pg", ("XM3", "XM4"))
 SIZED_ROWS = ("gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "f1deg_MHz")
+# The pair's lengths and widths `rainv size` reads (um; search)
+PAIR_LENGTHS = (0.5, 0.65)
+PAIR_WIDTHS = (6.0, 8.0, 10.0)
 # MU, the pull-up of ref (gate on vss), is a MOS resistor: at the cold end of the tuning, where
 # VDD is high and |Vtp| large, it is saturated; at the hot end VDD - ref falls below its VDSAT of
 # VDD - |Vtp| and it conducts in triode. Either way its job is a current that grows with the
@@ -470,7 +473,8 @@ def tuned_rows(pts, s: Sizing, nominal: float, grid, vdd: float, supply: bool) -
     return out
 
 
-def search(name: str, tabs: dict, points, spec, say, supply: bool, base: Sizing, knob) -> dict:
+def search(name: str, tabs: dict, points, spec, say, supply: bool, base: Sizing, knob,
+           narrow: bool = False) -> dict:
     """`rainv size` for a pair cell: the pair's W and L, the tail ratio k and MQ's ratio q (it
     sets ref's share that rises with temperature) around `base`, each shape read on the hand
     equations at the nominal point and at every point it is given (SIZE_POINTS, the knob tuned
@@ -478,14 +482,19 @@ def search(name: str, tabs: dict, points, spec, say, supply: bool, base: Sizing,
     The feasible shape of least supply current (to 5 uA) wins, then the one of best worst
     margin; if none is feasible, the least bad (best worst margin). `knob(s) -> (nominal,
     grid)`: the knob's nominal value and the settings read at a tuned point (reference currents
-    for diffpair, supplies for vpair)."""
-    from ..size import margins_met, met, worst_normalised
+    for diffpair, supplies for vpair). With `narrow`, the pair's L and W are read at the grid's
+    neighbours of base's alone (k and q, read at base's and one step each side, are so already):
+    36 shapes of the 54."""
+    from ..size import margins_met, met, neighbours, worst_normalised
 
     vdd = float(spec.conditions["vdd_V"])
     pts = [(c, t, tabs[("nfet", c, t)], tabs[("pfet", c, t)]) for c, t in points]
     tried, feasible, best, fallback = 0, 0, None, None
-    for ln in (0.5, 0.65):
-        for wn in (6.0, 8.0, 10.0):
+    lns, wns = PAIR_LENGTHS, PAIR_WIDTHS
+    if narrow:
+        lns, wns = neighbours(lns, base.ln), neighbours(wns, base.wn)
+    for ln in lns:
+        for wn in wns:
             for k in (base.k * 0.8, base.k, base.k * 1.2):
                 for q in (base.q * 0.8, base.q, base.q * 1.25):
                     tried += 1

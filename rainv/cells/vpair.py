@@ -135,7 +135,8 @@ def hand_at(n, p, s: Sizing, vdd: float) -> dict:
     return pairs.hand_at(n, p, s, vdd, pairs.stack_current(n, p, s, vdd), supply=True)
 
 
-def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
+def size_search(tabs: dict, points: list[tuple[str, float]], spec, say,
+                narrow: bool = False) -> dict:
     """pairs.search around the committed sizing, VDD tuned at each point over the spec's
     [tuning] range (15 steps)."""
     base = load_sizing()
@@ -144,4 +145,4 @@ def size_search(tabs: dict, points: list[tuple[str, float]], spec, say) -> dict:
     def knob_of(s):
         return float(spec.conditions["vdd_V"]), list(np.linspace(t["min_V"], t["max_V"], 15))
 
-    return pairs.search(NAME, tabs, points, spec, say, True, base, knob_of)
+    return pairs.search(NAME, tabs, points, spec, say, True, base, knob_of, narrow)
