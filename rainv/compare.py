@@ -13,6 +13,12 @@ pass or FAIL by it (n/a where the cell's circuit has no use for the row, with wh
 supply current, the knob range the tuning used, whether the cell may win (eligible), the device
 area (sum of W L), the binding rows met and the worst margin.
 
+The short form (`rainv compare --short`, what the tests run): the nominal point and the spec's
+tuned sign-off points alone (its [tuning] signoff_points: the slowest corner at its coldest, the
+fastest at its hottest), and the Monte Carlo at the same three points with the spec's
+runs_short runs each; its table says so and is published as compare-short.*. The 15 points with
+the spec's `runs` (`make compare`) make the table the README carries.
+
 The decision (decide): the gm-C filters built from the winner are tuned by their supply (VDD), so
 only a cell tuned that way may win. A cell is eligible when its figure is tuned by its supply
 (KNOB "vdd") and every bias is drawn from its own supply pins (no pin the bench must feed but its
@@ -21,7 +27,8 @@ VDD in a filter, however many rows it meets. Among the eligible cells the winner
 binding rows (a row is met when every reading of it passes: nominal, worst tuned, Monte Carlo),
 ties broken by the worst margin over every binding reading, in units of 6 dB or of a factor of 2
 (rainv.size.normalised); the cells not eligible follow, ranked the same way, each named with why.
-With no eligible cell there is no winner. Written as Markdown, CSV and JSON.
+With no eligible cell there is no winner. Written as Markdown, CSV and JSON, with every
+point's figures beside them (compare-points.csv).
 """
 from __future__ import annotations
 
@@ -46,24 +53,37 @@ PVT = tuple((c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0
 SUPPLY_TUNED_PORTS = ("inp", "inm", "outp", "outm", "vdd", "vss")
 
 
-def bench_cell(cell, spec, jobs=None) -> dict:
-    """The nominal point and the 15 tuned points (PVT) of one cell's schematic."""
+def form(spec, short: bool = False) -> dict:
+    """What a compare reads: the tuned points (all 15, or the short form's sign-off points), the
+    Monte Carlo runs a point (the spec's runs, or its runs_short) and the name it publishes
+    under."""
+    m = spec.montecarlo
+    if short:
+        return {"short": True, "points": [(c, float(t)) for c, t in spec.tuning["signoff_points"]],
+                "runs": int(m["runs_short"]), "name": "compare-short"}
+    return {"short": False, "points": list(PVT), "runs": int(m["runs"]), "name": "compare"}
+
+
+def bench_cell(cell, spec, jobs=None, points=PVT) -> dict:
+    """The nominal point and the tuned points (the 15 of PVT, or those given) of one cell's
+    schematic."""
     folder = runs.run_dir(cell.NAME, "compare")
     dut = folder / f"{cell.NAME}.sch.spice"
     dut.write_text(cell.netlist())
     cond = spec.conditions
-    bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], list(PVT),
+    bench = gm.run(cell, dut, "sch", [gm.nominal_point(cond)], list(points),
                    cond, folder, jobs=jobs, tuning=spec.tuning, benches=spec.benches)
     return {"results": bench.results, "dut": dut}
 
 
-def mc_cell(cell, spec, got: dict, jobs=None) -> list[dict]:
+def mc_cell(cell, spec, got: dict, jobs=None, runs_: int | None = None) -> list[dict]:
     """The Monte Carlo of one cell's schematic netlist (bench_cell's `got`) at each of the spec's
     Monte Carlo points (mc.spec_points: the [montecarlo] condition and each tuned sign-off point,
-    at the knob the bench tuned there), its `runs` runs each: the result rows."""
+    at the knob the bench tuned there), `runs_` runs each (default the spec's `runs`): the result
+    rows."""
     m = spec.montecarlo
     folder = runs.run_dir(cell.NAME, "compare-mc")
-    points = mc.spec_points(spec, int(m["runs"]))
+    points = mc.spec_points(spec, int(m["runs"]) if runs_ is None else runs_)
     done = mc.run_points(cell, spec, points, int(m["seed"]), jobs, folder,
                          tuned=mc.tuned_knobs(got["results"]), dut=got["dut"],
                          levels=mc.levels_of(got["results"]))
@@ -295,31 +315,53 @@ def as_csv(spec, sums: list[dict]) -> str:
     return out.getvalue()
 
 
-def run(spec, json_path: str | None, jobs=None) -> int:
+def points_csv(spec, sums: list[dict]) -> str:
+    """Every point each cell was read at, one line a point: the nominal and each tuned point
+    (its figure of each of the spec's rows), then each Monte Carlo point (its reading of each row
+    over mismatch: `<key>@mc`, and the matching rows read there alone). The figures the table's
+    worst values are taken from, point by point."""
+    keys = [row.key for row in spec.gates]
+    out = io.StringIO()
+    w = csv.writer(out)
+    w.writerow(["cell", "reading", "corner", "temp_C", "vdd_V", "runs"] + keys)
+    for s in sums:
+        for r in s["results"] + s["mc_results"]:
+            w.writerow([s["cell"], r["reading"], r["corner"], r["temp_C"], r["vdd_V"],
+                        r.get("runs", "")] + ["" if r.get(k) is None else r[k] for k in keys])
+    return out.getvalue()
+
+
+def run(spec, json_path: str | None, jobs=None, short: bool = False) -> int:
     sums = []
     m = spec.montecarlo
-    points = mc.spec_points(spec, int(m["runs"]))
+    f = form(spec, short)
+    points = mc.spec_points(spec, f["runs"])
     for cell in cells.registry():
         print(f"rainv: compare: benching {cell.NAME}", file=sys.stderr, flush=True)
-        got = bench_cell(cell, spec, jobs)
+        got = bench_cell(cell, spec, jobs, f["points"])
         print(f"rainv: compare: Monte Carlo of {cell.NAME} at {len(points)} points",
               file=sys.stderr, flush=True)
-        got["mc"] = mc_cell(cell, spec, got, jobs)
+        got["mc"] = mc_cell(cell, spec, got, jobs, f["runs"])
         sums.append(summary(cell, spec, got))
     text = table(spec, sums)
     decision = decide(sums)
     where_mc = ", ".join(p.label() for p in points)
-    report = (f"# rainv compare ({spec.path}): schematics at the nominal point, tuned at every "
-              f"corner and temperature ({len(PVT)} points), and over "
-              f"local mismatch ({m['runs']} runs a point, seed {m['seed']}: {where_mc})\n\n"
+    where = (f"tuned at every corner and temperature ({len(PVT)} points)" if not short else
+             "tuned at the spec's sign-off points alone ("
+             + ", ".join(f"{c} {t:g} C" for c, t in f["points"]) + "; the short form: "
+             "`make compare` reads all 15)")
+    report = (f"# rainv compare ({spec.path}): schematics at the nominal point, {where}, and over "
+              f"local mismatch ({f['runs']} runs a point, seed {m['seed']}: {where_mc})\n\n"
               f"{text}\n\n**Winner: {decision['winner']}.** {decision['why'][0].upper()}"
               f"{decision['why'][1:]}.\n")
-    doc = json.dumps({"spec": str(spec.path), "winner": decision, "cells": sums}, indent=1,
-                     default=float) + "\n"
-    base = runs.build_root() / "compare"
+    doc = json.dumps({"spec": str(spec.path), "short": short,
+                      "tuned_points": [list(p) for p in f["points"]], "mc_runs": f["runs"],
+                      "winner": decision, "cells": sums}, indent=1, default=float) + "\n"
+    base = runs.build_root() / f["name"]
     out = runs.Publication()
     out.add(base.with_suffix(".md"), report)
     out.add(base.with_suffix(".csv"), as_csv(spec, sums))
+    out.add(base.with_name(base.name + "-points.csv"), points_csv(spec, sums))
     out.add(base.with_suffix(".json"), doc)
     if json_path:
         out.add(json_path, doc)

@@ -60,9 +60,9 @@ MAX_PERIODS = 1000              # thd_settle_periods, thd_periods (today 3, 8)
 MAX_POINTS_PER_PERIOD = 4096    # thd_points_per_period (today 256)
 MAX_HARMONICS = 50              # thd_harmonics (today 9)
 MAX_SOLVES = 200                # [tuning] max_solves (today 24)
-# [montecarlo] runs, runs_full, runs_full_tuned (today 40, 500, 200) and seed (today 7): what
-# `rainv mc` takes, rainv.mc.MAX_RUNS and MAX_SEED (written here again, since rainv.mc imports this
-# module; a test holds them equal).
+# [montecarlo] runs, runs_short, runs_full, runs_full_tuned (today 40, 10, 500, 200) and seed
+# (today 7): what `rainv mc` takes, rainv.mc.MAX_RUNS and MAX_SEED (written here again, since
+# rainv.mc imports this module; a test holds them equal).
 MC_MAX_RUNS = 5000
 MAX_SEED = 2**31 - 1
 MAX_SWEEP_VALUES = 101          # tune_sweep_V, as an option of the command line (cli.MAX_VALUES)
@@ -275,7 +275,8 @@ TUNING_FIELDS = {
     "signoff_points": Field("list", what="a list of [corner, temperature] pairs"),
 }
 MC_FIELDS = {
-    "runs": _count(MC_MAX_RUNS, lo=2), "runs_full": _count(MC_MAX_RUNS, lo=2),
+    "runs": _count(MC_MAX_RUNS, lo=2), "runs_short": _count(MC_MAX_RUNS, lo=2),
+    "runs_full": _count(MC_MAX_RUNS, lo=2),
     "runs_full_tuned": _count(MC_MAX_RUNS, lo=2), "seed": _count(MAX_SEED, lo=0),
     "corner": CORNER, "temp_C": TEMP, "rows": Field("list", what="a list of row keys"),
 }

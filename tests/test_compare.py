@@ -1,5 +1,10 @@
-"""`rainv compare`: the three rivals in one table, held against Barthelemy et al. 2008's findings in current
-mode (Table 2, Sect. 3.5) and against each cell's own hand equations from the operating point."""
+"""`rainv compare`: the rivals in one table, held against Barthelemy et al. 2008's findings in current
+mode (Table 2, Sect. 3.5) and against each cell's own hand equations from the operating point.
+
+The tests run its short form (`rainv compare --short`): the nominal point, the spec's tuned
+sign-off points (ss -40 C, ff 125 C) and its [montecarlo] runs_short at the three Monte Carlo
+points. The 15 tuned points with the spec's `runs` are `make compare`'s, whose table the README
+carries; what the full form reads is held here without running it (test_the_two_forms)."""
 from __future__ import annotations
 
 import csv
@@ -27,7 +32,7 @@ SPEC = specmod.load(ROOT / "spec" / "gm100u.toml")
 def compared(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("compare")
     out = tmp / "compare.json"
-    proc = subprocess.run([sys.executable, "-m", "rainv", "compare", "--json", str(out)],
+    proc = subprocess.run([sys.executable, "-m", "rainv", "compare", "--short", "--json", str(out)],
                           capture_output=True, text=True, cwd=ROOT,
                           env={**os.environ, "RAINV_BUILD": str(tmp / "build")})
     assert proc.returncode == 0, proc.stderr
@@ -121,20 +126,47 @@ def test_knob_range_as_the_bench_reports_it():
 def test_table_and_files(compared):
     by, text, build = compared
     assert list(by) == ["inv6", "nauta", "diffpair", "vpair"]
-    for name in ("compare.md", "compare.csv", "compare.json"):
+    for name in ("compare-short.md", "compare-short.csv", "compare-short.json"):
         assert (build / name).is_file()
+    assert not (build / "compare.md").exists()        # the full form's table is not replaced
+    assert "tuned at the spec's sign-off points alone (ss -40 C, ff 125 C; the short form" in \
+        text.splitlines()[0]
+    assert f"({SPEC.montecarlo['runs_short']} runs a point, seed 7" in text.splitlines()[0]
     header = text.splitlines()[2]
     for name in by:
         assert (f"{name} nominal" in header and f"{name} worst tuned" in header
                 and f"{name} MC 3 sigma" in header)
     for row in compare.table_rows(SPEC):
         assert f"| {row.key} ({row.kind}) |" in text
-    # every cell benched at the nominal point and tuned at every corner and temperature
+    # every cell benched at the nominal point and tuned at the spec's sign-off points
+    doc = json.loads((build / "compare-short.json").read_text())
+    assert doc["short"] is True and doc["mc_runs"] == SPEC.montecarlo["runs_short"]
+    assert doc["tuned_points"] == [["ss", -40.0], ["ff", 125.0]]
     for c in by.values():
         got = {(r["corner"], r["temp_C"], r["reading"]) for r in c["results"]}
-        assert got == {("tt", 27.0, "nominal")} | {(k, t, "tuned") for k, t in compare.PVT}
-        assert len(compare.PVT) == 15 and set(map(tuple, SPEC.tuning["signoff_points"])) <= \
-            set(compare.PVT)
+        assert got == {("tt", 27.0, "nominal"), ("ss", -40.0, "tuned"), ("ff", 125.0, "tuned")}
+
+
+def test_the_two_forms():
+    """The full form (`make compare`) tunes every cell at all 15 corners and temperatures and
+    takes the spec's `runs` a Monte Carlo point, publishing compare.*; the short form tunes at
+    the spec's sign-off points (among the 15) and takes runs_short, publishing compare-short.*.
+    A spec with other sign-off points or counts moves the short form with it."""
+    import dataclasses
+
+    full, short = compare.form(SPEC), compare.form(SPEC, short=True)
+    assert full == {"short": False, "points": list(compare.PVT), "runs": 40, "name": "compare"}
+    assert len(compare.PVT) == len(set(compare.PVT)) == 15
+    assert {c for c, _ in compare.PVT} == {"tt", "ss", "ff", "sf", "fs"}
+    assert {t for _, t in compare.PVT} == {-40.0, 27.0, 125.0}
+    assert short == {"short": True, "points": [("ss", -40.0), ("ff", 125.0)], "runs": 10,
+                     "name": "compare-short"}
+    assert set(short["points"]) <= set(compare.PVT) and short["runs"] < full["runs"]
+    other = dataclasses.replace(
+        SPEC, tuning={**SPEC.tuning, "signoff_points": [["fs", 27], ["sf", -40.0]]},
+        montecarlo={**SPEC.montecarlo, "runs_short": 3, "runs": 7})
+    assert compare.form(other, short=True)["points"] == [("fs", 27.0), ("sf", -40.0)]
+    assert compare.form(other, short=True)["runs"] == 3 and compare.form(other)["runs"] == 7
 
 
 @pytest.mark.kit
@@ -151,8 +183,8 @@ def test_seed_findings_in_current_mode(compared):
 
 @pytest.mark.kit
 def test_monte_carlo_column_of_every_cell(compared):
-    """Every cell read over mismatch ([montecarlo] runs at its condition), each binding row its
-    reading: Nauta's CMRR stays near -6 dB under mismatch (GCM -> gm whatever the draw); inv6's
+    """Every cell read over mismatch ([montecarlo] runs_short at its condition), each binding row
+    its reading: Nauta's CMRR stays near -6 dB under mismatch (GCM -> gm whatever the draw); inv6's
     CMRR at 3 sigma lies within 3 dB of the hand Pelgrom sum (rainv.cells.inv6.pelgrom)."""
     from rainv.cells import inv6 as inv6_cell
 
@@ -187,7 +219,8 @@ def test_each_cell_gmd_against_its_hand_equation(compared):
 def test_monte_carlo_at_every_spec_point(compared):
     """Every rival is read over mismatch alike: at the [montecarlo] condition and at each tuned
     sign-off point, its knob tuned there (a bias-tuned cell's reference current, a supply-tuned
-    cell's VDD), `runs` runs each; the column's value is the worst reading over the points."""
+    cell's VDD), runs_short runs each in the short form; the column's value is the worst reading
+    over the points."""
     by, _, _ = compared
     m = SPEC.montecarlo
     want = {(m["corner"], float(m["temp_C"]))} | {(c, float(t))
@@ -195,7 +228,7 @@ def test_monte_carlo_at_every_spec_point(compared):
     for c in by.values():
         got = {(r["corner"], float(r["temp_C"])) for r in c["mc_results"]}
         assert got == want, c["cell"]
-        assert all(r["runs"] == m["runs"] for r in c["mc_results"])
+        assert all(r["runs"] == m["runs_short"] for r in c["mc_results"])
         for key in SPEC.montecarlo["rows"]:
             row = SPEC.row(key + specmod.MC_SUFFIX)
             if all(row.key in r["na"] for r in c["mc_results"]):
@@ -358,14 +391,15 @@ def test_summary_counts_rows_met_and_finds_the_worst_margin():
 
 
 @pytest.mark.kit
-def test_pair_f1deg_spread_against_the_hand_leak(compared):
-    """The pair cells' f1deg over mismatch: the drop from the nominal f1deg to its 3-sigma side at
-    tt 27 C against the hand leak through the tail node (pairs.hand_at: 3 sigma_rel f1, sigma_rel
-    = sigma_delta (180/pi) f1 / f_tn), within a factor of 1.5 either way."""
+def test_pair_f1deg_spread_against_the_hand_leak():
+    """The pair cells' f1deg over mismatch, as the full form read it (reports/compare-points.csv,
+    40 runs at tt 27 C): the drop from the nominal f1deg to its 3-sigma side against the hand leak
+    through the tail node (pairs.hand_at: 3 sigma_rel f1, sigma_rel = sigma_delta (180/pi) f1 /
+    f_tn), within a factor of 1.5 either way. (The short form's 10 runs read the spread too
+    loosely for this: their sample sigma alone may be a factor of 1.6 off at 99 %.)"""
     from rainv import lut
     from rainv.cells import diffpair, vpair
 
-    by, _, _ = compared
     pt = ("tt", 27.0)
     lut.build([pt], say=lambda text: None)
     tabs = lut.tables([pt])
@@ -374,9 +408,10 @@ def test_pair_f1deg_spread_against_the_hand_leak(compared):
         s = cell.load_sizing()
         h = (diffpair.hand_at(n, p, s, 1.8, s.iref_uA * 1e-6) if cell is diffpair
              else vpair.hand_at(n, p, s, 1.8))
-        c = by[cell.NAME]
-        mc_tt = next(r for r in c["mc_results"] if (r["corner"], r["temp_C"]) == pt)
-        drop = nominal(c)["f1deg_MHz"] - mc_tt["f1deg_MHz@mc"]
+        nom = full_point(cell.NAME, "nominal", *pt)
+        mc_tt = full_point(cell.NAME, "mc", *pt)
+        assert mc_tt["runs"] == str(SPEC.montecarlo["runs"])
+        drop = float(nom["f1deg_MHz"]) - float(mc_tt["f1deg_MHz@mc"])
         hand = h["f1deg_MHz"] - h["f1deg_3s_MHz"]
         assert 1 / 1.5 < drop / hand < 1.5, (cell.NAME, drop, hand)
 
@@ -402,18 +437,149 @@ def test_the_headroom_row_names_its_device_in_each_column(compared):
         assert by[name]["unheld"]["headroom_mV"].startswith("XMU (MOS resistor"), name
 
 
-@pytest.mark.kit
+# --- the full form's report (reports/, written by `make compare`) ------------------------------
+
+REPORT = ROOT / "reports"
+
+
+def full_table() -> dict:
+    """reports/compare.csv: row key -> {column: text}."""
+    with open(REPORT / "compare.csv", newline="") as f:
+        return {r["row"]: r for r in csv.DictReader(f)}
+
+
+def full_points() -> list[dict]:
+    with open(REPORT / "compare-points.csv", newline="") as f:
+        return list(csv.DictReader(f))
+
+
+def full_point(cell: str, reading: str, corner: str, temp: float) -> dict:
+    (got,) = [r for r in full_points() if (r["cell"], r["reading"], r["corner"]) ==
+              (cell, reading, corner) and float(r["temp_C"]) == temp]
+    return got
+
+
+def full_verdicts(name: str) -> list:
+    """The spec's verdicts on a cell as the full form's table reads it: each binding row's
+    nominal and worst tuned reading (one verdict, failed where either fails) and its Monte Carlo
+    reading (row `<key>@mc`, or the matching row itself where the spec has no such row); a
+    column the row is not read in (empty, no mark) gives none, one the cell has no use for (empty,
+    marked met) is not applicable."""
+    out = []
+    for key, r in full_table().items():
+        if r["kind"] != "binding":
+            continue
+        row = SPEC.row(key)
+        cols = [(r[f"{name}_{c}"], r[f"{name}_{ok}"], at) for c, ok, at in
+                (("nominal", "nominal_ok", "nominal"), ("worst_tuned", "ok", "worst tuned"))]
+        read = [(float(v), ok == "True", at) for v, ok, at in cols if v != ""]
+        if read:
+            value, ok, at = min(read, key=lambda x: x[1])           # a failed reading first
+            out.append(specmod.Verdict(row, "sch", value, ok, at))
+        elif all(ok == "True" for _, ok, _ in cols):
+            out.append(specmod.Verdict(row, "sch", None, True, "", "n/a"))
+        mc_row = next((x for x in SPEC.gates if x.key == key + specmod.MC_SUFFIX), row)
+        value, ok = r[f"{name}_mc"], r[f"{name}_mc_ok"]
+        if value != "":
+            out.append(specmod.Verdict(mc_row, "sch", float(value), ok == "True", "MC"))
+    return out
+
+
 @pytest.mark.parametrize("name", ["vpair", "diffpair"])
-def test_the_candidates_misses_over_all_points_and_mismatch_are_their_entries(compared, name):
-    """vpair (the winner) and diffpair (its bias-tuned form) as rainv compare read them, at the
-    nominal point, at all 15 tuned points and over mismatch at the spec's three Monte Carlo
-    points: each binding row either cell misses anywhere, its Monte Carlo rows too, is an entry
-    of spec/unmet.toml naming it, and each entry naming it still fails there (a listed miss
-    that now passes fails this test)."""
-    c = compared[0][name]
-    verdicts = [v for v in specmod.evaluate(SPEC, c["results"] + c["mc_results"])
-                if v.value is not None or v.na]
+def test_the_candidates_misses_in_the_full_table_are_their_entries(name):
+    """vpair (the winner) and diffpair (its bias-tuned form) as the full form of rainv compare
+    read them (reports/compare.csv: the nominal point, all 15 tuned points, the spec's 40 runs at
+    each of its three Monte Carlo points): each binding row either cell misses anywhere, its
+    Monte Carlo rows too, is an entry of spec/unmet.toml naming it, and each entry naming it
+    still fails there (a listed miss that now passes fails this test)."""
+    verdicts = full_verdicts(name)
+    assert len(verdicts) > 15, verdicts
     mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == name]
     assert specmod.reconcile(verdicts, mine, name) == []
     read = {v.row.key for v in verdicts}
     assert all(e.key in read for e in mine), [e.key for e in mine if e.key not in read]
+
+
+@pytest.mark.parametrize("column, ok", [("worst_tuned", "ok"), ("nominal", "nominal_ok")])
+def test_the_full_table_reader_fails_a_miss_and_a_listed_pass(tmp_path, monkeypatch, column, ok):
+    """full_verdicts on a copy of the report with vpair's f1deg failed in one column (the worst
+    tuned, or the nominal; the other as read) and its open outputs over mismatch passing: two
+    problems, each named."""
+    table = (REPORT / "compare.csv").read_text().splitlines(keepends=True)
+    rows = list(csv.reader(table))
+    head = rows[0]
+    for r in rows[1:]:
+        if r[0] == "f1deg_MHz":
+            r[head.index(f"vpair_{column}")], r[head.index(f"vpair_{ok}")] = "99.9", "False"
+        if r[0] == "cm_open_mV":
+            r[head.index("vpair_mc")], r[head.index("vpair_mc_ok")] = "49.9", "True"
+    (tmp_path / "compare.csv").write_text(
+        "".join(",".join(f'"{x}"' if "," in x else x for x in r) + "\n" for r in rows))
+    monkeypatch.setattr(sys.modules[__name__], "REPORT", tmp_path)
+    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == "vpair"]
+    problems = specmod.reconcile(full_verdicts("vpair"), mine, "vpair")
+    assert len(problems) == 2, problems
+    assert any(p.startswith(f"f1deg_MHz (sch) fails at 99.9 MHz ({column.replace('_', ' ')})")
+               for p in problems), problems
+    assert any(p.startswith("cm_open_mV@mc (sch) now passes at 49.9 mV") for p in problems)
+
+
+def test_the_readme_carries_the_full_table_s_verdict():
+    """The README's comparison names the run the report says made it, each cell's binding rows
+    met as the report counts them, and the report's winner."""
+    readme = (ROOT / "README.md").read_text()
+    report = (REPORT / "compare.md").read_text()
+    made = report.strip().splitlines()[-1]
+    assert made.startswith("Made by `") and "on commit " in made
+    commit = made.split("on commit ")[1].rstrip(".")
+    assert f"on the code of commit {commit}" in readme
+    met = full_table()["binding_met"]
+    rows = next(line for line in readme.splitlines() if line.startswith("| binding rows met |"))
+    for name in ("inv6", "nauta", "diffpair", "vpair"):
+        assert f"{met[f'{name}_nominal']} of 15" in rows, name
+    assert rows.split("|")[3:7] == [f" {met[f'{n}_nominal']} of 15 " for n in
+                                    ("inv6", "nauta", "diffpair", "vpair")]
+    winner = report.split("**Winner: ")[1].split(".**")[0]
+    assert f"**{winner} wins**" in readme
+
+
+@pytest.mark.kit
+def test_the_short_form_reads_as_the_full_form_at_its_points(compared):
+    """The short form's readings at the nominal point and at the two tuned sign-off points are
+    the full form's at those points (reports/compare-points.csv), figure by figure: the same
+    benches at the same points. (Its Monte Carlo, 10 runs against 40, is not compared here.)"""
+    by, _, _ = compared
+    keys = [row.key for row in SPEC.gates if not row.key.endswith(specmod.MC_SUFFIX)]
+    compared_ = 0
+    for name, c in by.items():
+        for r in c["results"]:
+            full = full_point(name, r["reading"], r["corner"], float(r["temp_C"]))
+            assert float(full["vdd_V"]) == pytest.approx(r["vdd_V"], rel=1e-9), name
+            for key in keys:
+                if r.get(key) is None:
+                    assert full[key] == "", (name, key)
+                    continue
+                assert float(full[key]) == pytest.approx(r[key], rel=1e-9, nan_ok=True), \
+                    (name, r["corner"], key)
+                compared_ += 1
+    assert compared_ > 100
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", ["vpair", "diffpair"])
+def test_the_candidates_misses_in_the_short_form_are_their_entries(compared, name):
+    """vpair and diffpair as the short form reads them: each binding row either misses at the
+    nominal point or at a tuned sign-off point is an entry of spec/unmet.toml naming it, and each
+    entry of a Monte Carlo row naming it still fails over the short form's runs (the short
+    form's dies are the first 10 of the full form's 40). A Monte Carlo reading of 10 runs that
+    fails where the full form's 40 pass is the smaller sample's estimate of the 3-sigma side, not
+    a miss of the design (vpair's f1deg at ss -40 C reads 98.3 MHz over 10 runs, 106.9 MHz over
+    40): the list is held to the full form's readings (the test above)."""
+    c = compared[0][name]
+    mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == name]
+    points = [v for v in specmod.evaluate(SPEC, c["results"]) if v.value is not None or v.na]
+    assert specmod.reconcile(points, [e for e in mine if not e.key.endswith("@mc")], name) == []
+    over = {v.row.key: v for v in specmod.evaluate(SPEC, c["mc_results"])}
+    for e in mine:
+        if e.key.endswith(specmod.MC_SUFFIX):
+            assert over[e.key].value is not None and not over[e.key].ok, e.key

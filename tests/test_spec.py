@@ -99,7 +99,8 @@ PINNED = {
                     "startup_ramp_s": 1e-6, "startup_tol_V": 1e-3, "startup_stop_s": 40e-6,
                     "startup_ends_stop_s": 250e-6, "cm_loop_load_F": 0.5e-12,
                     "cm_loop_int_F": 10e-12, "cm_step_A": 2e-6},
-        "montecarlo": {"runs": 40, "runs_full": 500, "runs_full_tuned": 200, "seed": 7,
+        "montecarlo": {"runs": 40, "runs_short": 10, "runs_full": 500, "runs_full_tuned": 200,
+                       "seed": 7,
                        "corner": "tt", "temp_C": 27.0,
                        "rows": ["gmd_uS", "idd_uA", "cmrr_dB", "a0_dB", "thd_pct", "f1deg_MHz",
                                 "headroom_mV", "cm_open_mV", "startup_us", "startup_ends_us",
@@ -604,7 +605,9 @@ def test_today_values_lie_well_inside_the_caps():
     assert 10 * max(b["thd_periods"], b["thd_settle_periods"]) <= specmod.MAX_PERIODS
     assert 5 * b["thd_harmonics"] <= specmod.MAX_HARMONICS
     assert 5 * t["max_solves"] <= specmod.MAX_SOLVES
-    assert 10 * max(m["runs"], m["runs_full"], m["runs_full_tuned"]) <= specmod.MC_MAX_RUNS
+    assert 10 * max(m["runs"], m["runs_short"], m["runs_full"], m["runs_full_tuned"]) <= \
+        specmod.MC_MAX_RUNS
+    assert 2 <= m["runs_short"] < m["runs"]
 
 
 KNOWN_TOP = ", ".join(specmod.SPEC_FIELDS)
@@ -956,7 +959,7 @@ def test_tuning_at_both_edges(tmp_path, key, value, message):
 
 
 @pytest.mark.parametrize("key,value,message", [
-    (key, value, message) for key in ("runs", "runs_full", "runs_full_tuned")
+    (key, value, message) for key in ("runs", "runs_short", "runs_full", "runs_full_tuned")
     for value, message in (("2", None), ("5000", None),
                            ("1", f"{key} must be a whole number 2..5000, not 1"),
                            ("5001", f"{key} must be a whole number 2..5000, not 5001"),

@@ -134,10 +134,13 @@ signoff_points = [["ss", -40.0], ["ff", 125.0]]
 # Local mismatch (the kit's <corner>_mm sections), read by `rainv mc`. Its points: this table's
 # condition (corner, temp_C, at [conditions] vdd_V) and each tuned sign-off point of [tuning], at
 # the VDD the tuning loop of the cell without mismatch sets there (a tuning loop holds the mean
-# cell; it cannot see one die's mismatch). CI and sign-off take `runs` at every point; `rainv mc
+# cell; it cannot see one die's mismatch). Sign-off and `make compare` take `runs` at every
+# point; the short form of `rainv compare` (--short, what CI runs) takes runs_short; `rainv mc
 # --full` (`make mc-full`) takes runs_full at this condition and runs_full_tuned at each tuned
-# point. The same seed draws the same dies at every point.
+# point. The same seed draws the same dies at every point, run k from the seed and k alone (the
+# short form's dies are the first runs_short of the others').
 runs = 40
+runs_short = 10
 runs_full = 500
 runs_full_tuned = 200
 seed = 7
