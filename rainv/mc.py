@@ -479,10 +479,7 @@ def run_points(cell, spec, points: list[McPoint], seed: int, jobs: int | None, f
 
 
 def histograms(cell: str, label: str, rows: list[dict]) -> bytes:
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot as plt
+    from matplotlib.figure import Figure
 
     panels = [(k, t) for k, t in (("gmd_uS", "GMD (uS)"), ("cmrr_dB", "CMRR (dB)"),
                                   ("a0_dB", "A0 (dB)"), ("f1deg_MHz", "f1deg (MHz)"),
@@ -492,8 +489,14 @@ def histograms(cell: str, label: str, rows: list[dict]) -> bytes:
                                   ("startup_us", "start-up (us)"),
                                   ("cm_pm_deg", "CM loop phase margin (deg)"))
               if all(r.get(k) is not None for r in rows)]
-    fig, axes = plt.subplots(math.ceil(len(panels) / 3), 3, figsize=(13, 3.3 * math.ceil(
-        len(panels) / 3)), squeeze=False)
+    rows_ = math.ceil(len(panels) / 3)
+    fig = Figure(figsize=(13, 3.3 * rows_))
+    axes = fig.subplots(rows_, 3, squeeze=False)
+    # margins set once, not fitted to the text (plots.THREE_PANELS says why), in inches: the
+    # same at every number of rows
+    height = 3.3 * rows_
+    fig.subplots_adjust(left=0.055, right=0.98, bottom=0.55 / height, top=1 - 0.6 / height,
+                        wspace=0.3, hspace=0.75 / 3.3)
     for ax, (key, title) in zip(axes.flat, panels):
         ax.hist([r[key] for r in rows], bins=max(10, int(math.sqrt(len(rows))) + 1))
         ax.set_xlabel(title)
@@ -502,10 +505,7 @@ def histograms(cell: str, label: str, rows: list[dict]) -> bytes:
     for ax in list(axes.flat)[len(panels):]:
         ax.set_visible(False)
     fig.suptitle(f"{cell}: local-mismatch Monte Carlo, {len(rows)} runs, {label}")
-    fig.tight_layout()
-    data = plots.png_bytes(fig)
-    plt.close(fig)
-    return data
+    return plots.png_bytes(fig)
 
 
 def summary_table(summary: dict) -> str:

@@ -5,6 +5,13 @@ missing such a test is skipped with a reason that starts with "kit:", unless RAI
 (CI sets it), in which case the missing kit is a failure.
 
 Every test writes into one build root of the session's own (RAINV_BUILD), never the user's build/.
+
+`make test` runs the tests side by side (pytest-xdist, one worker a core, `--dist loadgroup`).
+A result that several tests share (a fixture of module or session scope: a compare, a sign-off,
+a Monte Carlo, a sizing) is built once a run: every test that uses it, and every test that shares
+another such result with one of those, joins one group (shared_groups), and a group runs on one
+worker, which builds the result into that fixture's own build root. No test depends on another's
+order.
 """
 from __future__ import annotations
 
@@ -35,7 +42,47 @@ def pytest_configure(config):
                             "skipped (reason 'kit: ...') where they are not installed")
 
 
+def shared_groups(uses: dict[str, set[str]]) -> dict[str, str]:
+    """test -> group, from test -> the shared results (module or session fixtures) it uses: the
+    tests linked by the results they share, directly or through one another, form one group,
+    named after the first of its results by name; a test that shares none is in no group."""
+    parent: dict[str, str] = {}
+
+    def root(key: str) -> str:
+        while parent.setdefault(key, key) != key:
+            key = parent[key]
+        return key
+
+    for keys in uses.values():
+        first, *rest = sorted(keys) or [""]
+        for key in rest:
+            a, b = sorted((root(first), root(key)))
+            parent[b] = a
+    return {test: root(min(keys)) for test, keys in uses.items() if keys}
+
+
+def _shared_results(item) -> set[str]:
+    """The project's fixtures of module or session scope that a test uses (directly or through
+    other fixtures): a module fixture by its module and name, a session fixture by its name."""
+    out = set()
+    defs = getattr(item, "_fixtureinfo", None)
+    for name in getattr(item, "fixturenames", ()):
+        chain = defs.name2fixturedefs.get(name) if defs else None
+        if not chain:
+            continue
+        fixture = chain[-1]
+        if fixture.scope not in ("module", "package", "session") or \
+                not getattr(fixture.func, "__module__", "").startswith("tests."):
+            continue
+        out.add(name if fixture.scope != "module" else f"{item.module.__name__}::{name}")
+    return out
+
+
 def pytest_collection_modifyitems(config, items):
+    groups = shared_groups({item.nodeid: _shared_results(item) for item in items})
+    for item in items:
+        if item.nodeid in groups:
+            item.add_marker(pytest.mark.xdist_group(groups[item.nodeid]))
     missing = _missing()
     if not missing:
         return

@@ -3,11 +3,11 @@ side), the Pelgrom check, the per-run figures against an independent single-run 
 die, and each Monte Carlo gate just past and just inside its limit."""
 from __future__ import annotations
 
+import dataclasses
 import json
+import math
 import re
 import subprocess
-
-import math
 
 import numpy as np
 import pytest
@@ -101,7 +101,7 @@ def test_same_seed_same_runs_on_one_worker(ci_runs, tmp_path):
     assert one["loads"] == one["processes"] == 3 == model_loads(tmp_path / "b", "mc-tt-27C")
     assert one["per_run"] == doc["per_run"][:12]          # bit for bit, 1 worker against 4
     other = tmp_path / "other.json"
-    rainv("mc", "inv6", "--runs", "12", "--seed", "8", "--jobs", "1", "--json", str(other),
+    rainv("mc", "inv6", "--runs", "2", "--seed", "8", "--jobs", "1", "--json", str(other),
           env={"RAINV_BUILD": str(tmp_path / "c")})
     assert json.loads(other.read_text())["per_run"][0]["gmd_uS"] != one["per_run"][0]["gmd_uS"]
 
@@ -442,8 +442,11 @@ def test_mismatch_bounds_against_a_scaled_cell(tmp_path):
     sizing = Sizing(s0.wn * 2, s0.ln * 2, s0.wp * 2, s0.lp * 2)
     dut = tmp_path / "inv6.spice"
     dut.write_text(inv6.netlist(sizing))
-    sim = mc.simulate(inv6, SPEC, 40, 7, "tt", 27.0, 2, tmp_path / "mc", dut=dut)
-    read = mc.readings(SPEC, sim["runs"])
+    # the Gm bench alone in each run (no THD, noise or filter benches): CMRR is all it reads
+    gm_only = dataclasses.replace(SPEC, benches=None,
+                                  montecarlo={**SPEC.montecarlo, "rows": ["cmrr_dB"]})
+    sim = mc.simulate(inv6, gm_only, 40, 7, "tt", 27.0, 2, tmp_path / "mc", dut=dut)
+    read = mc.readings(gm_only, sim["runs"])
     assert read["cmrr_dB"]["three_sigma"] == pytest.approx(member["cmrr_3s_dB"], abs=2.5)
     bench = gm.run(inv6, dut, "sch", [gm.nominal_point(SPEC.conditions)], [], SPEC.conditions,
                    tmp_path / "bench")

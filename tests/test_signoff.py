@@ -239,9 +239,18 @@ def test_nwell_spacing_fails_drc(clean, capsys):
 
 
 def test_bench_view_pex_after_signoff(clean, tmp_path):
-    """`rainv bench inv6 --view pex` benches the extracted netlist of the last clean sign-off."""
+    """`rainv bench inv6 --view pex` benches the extracted netlist of the last clean sign-off:
+    its GMD is the sign-off's at the nominal point. (The Gm bench alone: the spec is the
+    project's without its [benches] table, so no THD, noise or filter bench runs; GMD is all this
+    test reads.)"""
+    text = (ROOT / "spec" / "gm100u.toml").read_text()
+    start = text.index("\n[benches]\n")
+    gm_only = tmp_path / "gm_only.toml"
+    gm_only.write_text(text[:start] + text[text.index("\n[", start + 1):])
+    assert specmod.load(gm_only).benches is None
     out = tmp_path / "pex.json"
-    assert main(["bench", "inv6", "--view", "pex", "--json", str(out)]) == 0
+    assert main(["bench", "inv6", "--view", "pex", "--spec", str(gm_only), "--json",
+                 str(out)]) == 0
     (row,) = json.loads(out.read_text())["results"]
     signed = next(r for r in clean[1]["steps"]["pex"]["results"] if r["reading"] == "nominal")
     assert row["view"] == "pex"

@@ -17,6 +17,25 @@ def png_bytes(fig, dpi: int = 110) -> bytes:
     return buf.getvalue()
 
 
+# Margins of the bench's figures (fractions of the figure), set once instead of fitted to the
+# text at each figure (tight_layout draws the figure once more to measure it, some 40 % of the
+# time a plot takes): a figure of one panel, and a row of three (the third with a twin axis on
+# its right).
+ONE_PANEL = {"left": 0.15, "right": 0.96, "bottom": 0.15, "top": 0.88}
+THREE_PANELS = {"left": 0.055, "right": 0.93, "bottom": 0.15, "top": 0.82, "wspace": 0.42}
+
+
+def figure(ncols: int, figsize: tuple[float, float]):
+    """A figure of `ncols` panels in a row, its margins set (ONE_PANEL, THREE_PANELS): a
+    matplotlib Figure drawn by the Agg backend, outside pyplot (nothing to close)."""
+    from matplotlib.figure import Figure
+
+    fig = Figure(figsize=figsize)
+    axes = fig.subplots(1, ncols)
+    fig.subplots_adjust(**(ONE_PANEL if ncols == 1 else THREE_PANELS))
+    return fig, axes
+
+
 def _name(result: dict) -> str:
     return f"{result['corner']}_{result['temp_C']:g}C_{result['reading']}"
 
@@ -30,9 +49,7 @@ def filter_png(cell: str, view: str, result: dict, curves: dict) -> bytes:
     """The cell as it runs in a filter at one point: its open outputs' common mode off the level
     across the supply, the start-up's worst node deviation from the operating point, and the
     common-mode loop's gain and phase (where the cell has a loop)."""
-    from matplotlib import pyplot as plt
-
-    fig, axes = plt.subplots(1, 3, figsize=(13, 3.6))
+    fig, axes = figure(3, (13, 3.6))
     ax = axes[0]
     vdd, level, vout = (np.array(c) for c in zip(*curves["open"]))
     ax.plot(vdd, (vout - level) * 1e3, "o-")
@@ -67,10 +84,7 @@ def filter_png(cell: str, view: str, result: dict, curves: dict) -> bytes:
         ax.set_title("no common-mode loop")
     fig.suptitle(f"{cell} {view} in a filter: {result['corner']} {result['temp_C']:g} C "
                  f"{result['vdd_V']:.3f} V ({result['reading']})")
-    fig.tight_layout()
-    data = png_bytes(fig)
-    plt.close(fig)
-    return data
+    return png_bytes(fig)
 
 
 def files(cell: str, view: str, curve: list[tuple[float, float]],
@@ -78,26 +92,19 @@ def files(cell: str, view: str, curve: list[tuple[float, float]],
     """The plots of a run: GMD across VDD (PNG and CSV) and, for every point with the extra
     benches, its input noise, THD harmonics and GMD across the output hold voltage (PNG), and the
     cell as it runs in a filter there (PNG)."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot as plt
-
     out: dict[str, bytes] = {}
     if curve:
         v, g = np.array(curve).T
-        fig, ax = plt.subplots(figsize=(5, 3.5))
+        fig, ax = figure(1, (5, 3.5))
         ax.plot(v * (1e6 if knob == "ibias_A" else 1), g, "o-")
         ax.set_xlabel("reference current (uA)" if knob == "ibias_A" else "VDD (V)")
         ax.set_ylabel("GMD (uS)")
         ax.set_title(f"{cell} {view}: GMD across its knob, ratio {g[-1] / g[0]:.2f}")
         ax.grid(True, alpha=0.4)
-        fig.tight_layout()
         out["gmd_vs_knob.png"] = png_bytes(fig)
         out["gmd_vs_knob.csv"] = curve_csv(curve, knob)
-        plt.close(fig)
     for result, tr in traces:
-        fig, axes = plt.subplots(1, 3, figsize=(13, 3.6))
+        fig, axes = figure(3, (13, 3.6))
         ax = axes[0]
         ax.loglog(tr["noise_f"], tr["noise_in"] * 1e9)
         ax.set_xlabel("f (Hz)")
@@ -122,9 +129,7 @@ def files(cell: str, view: str, curve: list[tuple[float, float]],
         ax.grid(True, alpha=0.4)
         fig.suptitle(f"{cell} {view}: {result['corner']} {result['temp_C']:g} C "
                      f"{result['vdd_V']:.3f} V ({result['reading']})")
-        fig.tight_layout()
         out[f"{_name(result)}.png"] = png_bytes(fig)
-        plt.close(fig)
         if tr.get("filter"):
             out[f"{_name(result)}.filter.png"] = filter_png(cell, view, result, tr["filter"])
     return out

@@ -14,7 +14,7 @@ folder:
 
 ```sh
 make signoff   # sets up .venv and runs the main job: sign-off of inv6 on spec/gm100u.toml, printing the spec table
-make test      # sets up .venv and runs the tests
+make test      # sets up .venv and runs the tests, side by side on every core
 ```
 
 What they do. Each first makes the Python environment `.venv` (`make venv`: `python3 -m venv
@@ -25,7 +25,9 @@ rainv's guard-ring check and the RC extraction, benches the schematic (with its 
 the extracted netlist, prints the spec table, and ends in lines that name the steps that passed
 and failed, the binding rows not met (each held in `spec/unmet.toml`, or "none") and the files
 it published (`build/inv6/signoff.json` and `.md`, the extracted netlist). `make test` runs
-`.venv/bin/python -m pytest -q`.
+`.venv/bin/python -m pytest -q -n N --dist loadgroup`: pytest-xdist with one worker a core
+this process may use (`nproc`, which follows `taskset`; `make test TEST_JOBS=1` runs them one
+after another).
 
 The command `rainv` lives in the venv, not on your PATH: after `make venv` run
 `.venv/bin/rainv ...` (as below, `rainv` stands for it), or activate the venv first with
@@ -45,11 +47,48 @@ required (`RAINV_REQUIRE_KIT=1`) and prints `spec/unmet.toml`: the figures not y
 the project names that is not yet built. Tests that need the kit carry the pytest marker `kit`;
 the tests write only into a build root of their own.
 
+### What CI runs, and what only make runs
+
+The tests run side by side. A result several tests share (a compare, a sign-off, a Monte Carlo,
+a sizing: a fixture of module or session scope) is built once a run: the tests that use it, and
+those that share another such result with them, form one group (`tests/conftest.py`,
+`shared_groups`), and a group runs on one worker, into that fixture's own build root. No test
+depends on another's order.
+
+CI runs the short form of what is long:
+
+- `rainv compare --short`: every cell at the nominal point and tuned at the spec's sign-off
+  points (ss -40 C, ff 125 C), every bench, and the Monte Carlo at the spec's three points with
+  its `runs_short` (10) runs each, the first 10 dies of the full form's 40. Its readings at those
+  points are held figure by figure to the full form's (`reports/compare-points.csv`). Its
+  Monte Carlo is a smoke reading: 10 runs estimate a 3-sigma side too loosely to judge a row by
+  (vpair's f1deg over mismatch at ss -40 C reads 98.3 MHz over 10 runs, 106.9 MHz over 40), so
+  the unmet list and the hand check of the pair cells' spread are held to the full form's
+  report, not to it.
+- `rainv size --narrow`: each cell's search at the grid's neighbours of each value of its
+  committed sizing (27 of inv6's 490 shapes, 18 of nauta's, whose Wp/Wn is the grid's first,
+  36 of a pair cell's 54), which must choose the committed sizing again and write it and its
+  schematic to the byte.
+- Every other bench as before: the sign-off of inv6 (its 40 Monte Carlo runs at each of the
+  spec's three points), `rainv mc` at the spec's runs, the benches at the typical point and at
+  the extreme corners and temperatures.
+
+Only make runs the whole of them: `make compare` (all 15 tuned points, the spec's 40 runs a
+Monte Carlo point; it writes `reports/compare.md`, `.csv` and `compare-points.csv`, the run the
+README's table comes from), `make size CELL=...` (the whole search), `make mc-full` (500 and 200
+runs). A simulation that cannot converge fails by count: ngspice's iteration counts are stated
+in one place (`rainv/pdk`, `SOLVER`, written beside every deck) and its operating point by
+transient is deselected, so such a run ends in seconds; a test holds a converging point
+unchanged by them to the last digit. `make ci-times` times `make test` on cores 0,1 and on
+every core and lists its ten slowest tests (`tools/ci_times.py`, `build/ci-times/`).
+
 ## Commands
 
 ```sh
 rainv size --spec spec/gm100u.toml --topo inv6 nauta diffpair vpair   # size by hand analysis on gm/ID tables (make size)
-rainv compare [--json FILE]                          # every rival at all 15 points and over mismatch, one table, the winner
+rainv size --narrow --topo inv6                      # the search at the grid's neighbours of the committed sizing (the tests' form)
+rainv compare [--json FILE]                          # every rival at all 15 points and over mismatch, one table, the winner (make compare)
+rainv compare --short                                # the sign-off points and 10 Monte Carlo runs a point (the tests' form)
 rainv mc inv6 [--runs N] [--seed S] [--corner C] [--temp T] [--vdd V | --tune] [--jobs J]   # local mismatch, one point (make mc)
 rainv mc inv6 --signoff | --full                     # the spec's points: 40 runs each, or 500 + 200 at each tuned point (make mc-full)
 rainv lut                                            # the gm/ID tables alone (make lut; cached)
@@ -225,8 +264,10 @@ range used, whether the cell may win, the device area, the binding rows met and 
 filters built from it are tuned by their supply, so only a cell tuned by its supply, every bias
 drawn from its own supply pins, may win (a cell whose GMD follows a current the bench feeds is
 printed with that reason); among those, the most binding rows met, ties broken by the worst
-margin. `build/compare.md`, `.csv` and `.json` hold it. Today's table (schematics; nominal /
-worst of the 15 tuned points / Monte Carlo, the worst of its three points):
+margin. `build/compare.md`, `.csv` and `.json` hold it, and `compare-points.csv` every point's
+figures; `make compare` copies the table, the CSV and the points into `reports/`, which the
+tests hold the unmet list and this README to. Today's table (schematics; nominal / worst of the
+15 tuned points / Monte Carlo, the worst of its three points):
 
 | row | limit | inv6 | nauta | diffpair | vpair |
 |---|---|---|---|---|---|
@@ -255,7 +296,8 @@ worst of the 15 tuned points / Monte Carlo, the worst of its three points):
 | binding rows met | | 11 of 15 | 7 of 15 | 15 of 15 | 14 of 15 |
 | worst margin | | -11.8 (open outputs, MC) | not a number (THD, MC) | +0.12 (f1deg, MC) | -1.69 (open outputs, MC) |
 
-The run: `rainv compare` (seed 7, 40 runs a Monte Carlo point) on the code of commit 6c3026b.
+The run: `rainv compare` (seed 7, 40 runs a Monte Carlo point) on the code of commit 6c3026b
+(`reports/compare.md`).
 Beside the table the report names the devices each cell does not hold to the headroom row:
 inv6's four dummies, the pair cells' MU (ref's pull-up, a MOS resistor), none in
 nauta. **vpair wins**: it is tuned by its supply and meets 14 of 15 binding rows, every row at the
@@ -585,9 +627,10 @@ row that fails (or is not measured), with its reason, its best figure so far (`w
 how it was measured) and the attempts made, in order; an entry without `view` holds for sch and
 pex alike, and each names the cell whose reading misses it (`cell`: inv6, the cell signed off
 today, vpair, the winner of `rainv compare`, or diffpair, its bias-tuned form; an entry without
-it holds for every cell; a test benches vpair and diffpair at CI's three points, and another
-reads them in `rainv compare`'s table at all 15 points and over mismatch, and holds their entries
-to the rows they miss there). A row a cell's circuit has no use for is not listed for it.
+it holds for every cell; a test benches vpair and diffpair at CI's three points, another holds
+their entries to the rows they miss in the full form of `rainv compare` (`reports/compare.csv`:
+all 15 points, 40 runs at each Monte Carlo point), and a third to the short form's readings at
+the nominal and sign-off points). A row a cell's circuit has no use for is not listed for it.
 `[[unbuilt]]`: every cell, block, verb, view, primitive, row, fault, layout and sign-off the
 project names that rainv does not build yet, with the name it will have and what closes it.
 `rainv unmet` and CI print both. A listed row that passes, or a listed thing that exists (a
@@ -645,5 +688,5 @@ picture of the layout (`signoff.layout.png`) is written beside the report.
 
 ## Packages
 
-numpy, scipy, spicelib, jinja2, klayout, matplotlib (the PNG plots) and pytest, all installed from
-PyPI into `.venv`.
+numpy, scipy, spicelib, jinja2, klayout, matplotlib (the PNG plots), pytest and pytest-xdist (the
+tests side by side), all installed from PyPI into `.venv`.
