@@ -54,7 +54,9 @@ def shared_groups(uses: dict[str, set[str]]) -> dict[str, str]:
         return key
 
     for keys in uses.values():
-        first, *rest = sorted(keys) or [""]
+        if not keys:
+            continue
+        first, *rest = sorted(keys)
         for key in rest:
             a, b = sorted((root(first), root(key)))
             parent[b] = a

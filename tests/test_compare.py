@@ -513,8 +513,8 @@ def test_the_full_table_reader_fails_a_miss_and_a_listed_pass(tmp_path, monkeypa
             r[head.index(f"vpair_{column}")], r[head.index(f"vpair_{ok}")] = "99.9", "False"
         if r[0] == "cm_open_mV":
             r[head.index("vpair_mc")], r[head.index("vpair_mc_ok")] = "49.9", "True"
-    (tmp_path / "compare.csv").write_text(
-        "".join(",".join(f'"{x}"' if "," in x else x for x in r) + "\n" for r in rows))
+    with open(tmp_path / "compare.csv", "w", newline="") as f:
+        csv.writer(f).writerows(rows)
     monkeypatch.setattr(sys.modules[__name__], "REPORT", tmp_path)
     mine = [e for e in specmod.load_unmet(UNMET, SPEC) if e.cell == "vpair"]
     problems = specmod.reconcile(full_verdicts("vpair"), mine, "vpair")
